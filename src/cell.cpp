@@ -1,0 +1,333 @@
+#include "cell.h"
+
+#include <algorithm>
+#include <cctype>
+#include <fstream>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include "kit.h"
+
+namespace ixsat {
+
+// EXPRESSION TREE
+
+struct Expression::Node {
+  enum Kind { Variable, Constant, Not, And, Or, Xor } kind;
+  std::string name;
+  bool value = false;
+  std::shared_ptr<const Node> left, right;
+};
+
+namespace {
+
+using NodePtr = std::shared_ptr<const Expression::Node>;
+
+class Parser {
+ public:
+  explicit Parser(const std::string &text) : text_(text) {}
+
+  NodePtr parse() {
+    NodePtr node = parseOr();
+    skipSpace();
+    if (position_ != text_.size())
+      fail("unexpected '" + std::string(1, text_[position_]) + "'");
+    return node;
+  }
+
+ private:
+  void skipSpace() {
+    while (position_ < text_.size() && std::isspace(static_cast<unsigned char>(text_[position_])))
+      ++position_;
+  }
+
+  [[noreturn]] void fail(const std::string &what) const {
+    throw KitError("function \"" + text_ + "\": " + what + " at column " +
+                   std::to_string(position_ + 1));
+  }
+
+  static NodePtr make(Expression::Node::Kind kind, NodePtr left, NodePtr right = nullptr) {
+    auto node = std::make_shared<Expression::Node>();
+    node->kind = kind;
+    node->left = std::move(left);
+    node->right = std::move(right);
+    return node;
+  }
+
+  NodePtr parseOr() {
+    NodePtr left = parseXor();
+    for (;;) {
+      skipSpace();
+      if (position_ < text_.size() && (text_[position_] == '|' || text_[position_] == '+')) {
+        ++position_;
+        left = make(Expression::Node::Or, left, parseXor());
+      } else {
+        return left;
+      }
+    }
+  }
+
+  NodePtr parseXor() {
+    NodePtr left = parseAnd();
+    for (;;) {
+      skipSpace();
+      if (position_ < text_.size() && text_[position_] == '^') {
+        ++position_;
+        left = make(Expression::Node::Xor, left, parseAnd());
+      } else {
+        return left;
+      }
+    }
+  }
+
+  // A space between two operands is an AND in Liberty.
+  NodePtr parseAnd() {
+    NodePtr left = parseUnary();
+    for (;;) {
+      skipSpace();
+      if (position_ >= text_.size()) return left;
+      char next = text_[position_];
+      if (next == '&' || next == '*') {
+        ++position_;
+        left = make(Expression::Node::And, left, parseUnary());
+      } else if (next == '!' || next == '(' || std::isalnum(static_cast<unsigned char>(next)) ||
+                 next == '_') {
+        left = make(Expression::Node::And, left, parseUnary());
+      } else {
+        return left;
+      }
+    }
+  }
+
+  NodePtr parseUnary() {
+    skipSpace();
+    if (position_ >= text_.size()) fail("operand missing");
+    NodePtr node;
+    char next = text_[position_];
+    if (next == '!') {
+      ++position_;
+      node = make(Expression::Node::Not, parseUnary());
+    } else if (next == '(') {
+      ++position_;
+      node = parseOr();
+      skipSpace();
+      if (position_ >= text_.size() || text_[position_] != ')') fail("')' missing");
+      ++position_;
+    } else if (std::isalnum(static_cast<unsigned char>(next)) || next == '_') {
+      size_t start = position_;
+      while (position_ < text_.size() &&
+             (std::isalnum(static_cast<unsigned char>(text_[position_])) || text_[position_] == '_'))
+        ++position_;
+      auto leaf = std::make_shared<Expression::Node>();
+      std::string word = text_.substr(start, position_ - start);
+      if (word == "0" || word == "1") {
+        leaf->kind = Expression::Node::Constant;
+        leaf->value = word == "1";
+      } else {
+        leaf->kind = Expression::Node::Variable;
+        leaf->name = word;
+      }
+      node = leaf;
+    } else {
+      fail("unexpected '" + std::string(1, next) + "'");
+    }
+    skipSpace();
+    while (position_ < text_.size() && text_[position_] == '\'') {
+      ++position_;
+      node = make(Expression::Node::Not, node);
+      skipSpace();
+    }
+    return node;
+  }
+
+  const std::string &text_;
+  size_t position_ = 0;
+};
+
+bool evaluateNode(const Expression::Node &node, const std::map<std::string, bool> &values) {
+  switch (node.kind) {
+    case Expression::Node::Variable: {
+      auto found = values.find(node.name);
+      if (found == values.end()) throw KitError("function variable " + node.name + " has no value");
+      return found->second;
+    }
+    case Expression::Node::Constant: return node.value;
+    case Expression::Node::Not: return !evaluateNode(*node.left, values);
+    case Expression::Node::And:
+      return evaluateNode(*node.left, values) && evaluateNode(*node.right, values);
+    case Expression::Node::Or:
+      return evaluateNode(*node.left, values) || evaluateNode(*node.right, values);
+    case Expression::Node::Xor:
+      return evaluateNode(*node.left, values) != evaluateNode(*node.right, values);
+  }
+  return false;
+}
+
+void collect(const Expression::Node &node, std::set<std::string> &names) {
+  if (node.kind == Expression::Node::Variable) names.insert(node.name);
+  if (node.left) collect(*node.left, names);
+  if (node.right) collect(*node.right, names);
+}
+
+}  // namespace
+
+Expression Expression::parse(const std::string &text) {
+  Expression expression;
+  expression.text_ = text;
+  expression.root_ = Parser(text).parse();
+  return expression;
+}
+
+bool Expression::evaluate(const std::map<std::string, bool> &values) const {
+  if (!root_) throw KitError("empty function");
+  return evaluateNode(*root_, values);
+}
+
+std::vector<std::string> Expression::variables() const {
+  std::set<std::string> names;
+  if (root_) collect(*root_, names);
+  return {names.begin(), names.end()};
+}
+
+// CELL SPECIFICATION
+
+const char *senseName(Sense sense) {
+  switch (sense) {
+    case Sense::Positive: return "positive_unate";
+    case Sense::Negative: return "negative_unate";
+    case Sense::NonUnate: return "non_unate";
+  }
+  return "";
+}
+
+std::string SideState::label() const {
+  if (levels.empty()) return "-";
+  std::string text;
+  for (const auto &[pin, level] : levels) {
+    if (!text.empty()) text += ' ';
+    text += pin + "=" + (level ? "1" : "0");
+  }
+  return text;
+}
+
+const OutputPin &CellSpec::output(const std::string &name) const {
+  for (const auto &pin : outputs)
+    if (pin.name == name) return pin;
+  throw KitError(this->name + " has no output " + name);
+}
+
+std::vector<Arc> CellSpec::combinationalArcs() const {
+  std::vector<Arc> arcs;
+  for (const auto &out : outputs) {
+    auto used = out.function.variables();
+    for (const auto &related : inputs) {
+      if (std::find(used.begin(), used.end(), related) == used.end()) continue;
+
+      std::vector<std::string> side;
+      for (const auto &pin : inputs)
+        if (pin != related) side.push_back(pin);
+
+      Arc arc;
+      arc.related = related;
+      arc.output = out.name;
+      bool positive = false, negative = false;
+      for (unsigned code = 0; code < (1u << side.size()); ++code) {
+        SideState state;
+        for (size_t bit = 0; bit < side.size(); ++bit)
+          state.levels[side[bit]] = (code >> (side.size() - 1 - bit)) & 1u;
+        if (!out.threeState.empty()) {
+          auto enable = state.levels;
+          enable[related] = false;
+          bool disabledLow = Expression::parse(out.threeState).evaluate(enable);
+          enable[related] = true;
+          bool disabledHigh = Expression::parse(out.threeState).evaluate(enable);
+          if (disabledLow || disabledHigh) continue;
+        }
+        auto values = state.levels;
+        values[related] = false;
+        bool low = out.function.evaluate(values);
+        values[related] = true;
+        bool high = out.function.evaluate(values);
+        if (low == high) continue;
+        (high ? positive : negative) = true;
+        arc.states.push_back(state);
+      }
+      if (arc.states.empty()) continue;
+      arc.sense = positive && negative ? Sense::NonUnate
+                                       : (positive ? Sense::Positive : Sense::Negative);
+      arcs.push_back(arc);
+    }
+  }
+  return arcs;
+}
+
+CellSpec parseCellSpec(const std::string &text, const std::string &shortName) {
+  CellSpec spec;
+  spec.shortName = shortName;
+  std::istringstream lines(text);
+  std::string line;
+  int number = 0;
+  std::map<std::string, std::string> threeStates;
+  while (std::getline(lines, line)) {
+    ++number;
+    std::istringstream words(line);
+    std::string key;
+    if (!(words >> key) || key[0] == '#') continue;
+    std::string where = "cells/" + shortName + ":" + std::to_string(number);
+    if (key == "cell") {
+      words >> spec.name;
+    } else if (key == "input") {
+      std::string pin;
+      while (words >> pin) spec.inputs.push_back(pin);
+    } else if (key == "output") {
+      std::string pin;
+      while (words >> pin) spec.outputs.push_back({pin, Expression(), ""});
+    } else if (key == "function" || key == "three_state") {
+      std::string pin, rest;
+      words >> pin;
+      std::getline(words, rest);
+      if (pin.empty() || rest.find_first_not_of(" \t") == std::string::npos)
+        throw KitError(where + ": " + key + " needs a pin and an expression");
+      bool found = false;
+      for (auto &out : spec.outputs) {
+        if (out.name != pin) continue;
+        found = true;
+        if (key == "function") out.function = Expression::parse(rest);
+        else out.threeState = rest.substr(rest.find_first_not_of(" \t"));
+      }
+      if (!found) throw KitError(where + ": " + pin + " is not an output");
+    } else {
+      throw KitError(where + ": unknown key " + key);
+    }
+  }
+  if (spec.name.empty()) throw KitError("cells/" + shortName + ": no cell line");
+  if (spec.inputs.empty() || spec.outputs.empty())
+    throw KitError("cells/" + shortName + ": inputs and outputs are needed");
+  for (const auto &out : spec.outputs) {
+    if (out.function.text().empty())
+      throw KitError("cells/" + shortName + ": output " + out.name + " has no function");
+    for (const auto &name : out.function.variables())
+      if (std::find(spec.inputs.begin(), spec.inputs.end(), name) == spec.inputs.end())
+        throw KitError("cells/" + shortName + ": " + name + " is not an input");
+  }
+  return spec;
+}
+
+CellSpec readCellSpec(const std::string &cellsDir, const std::string &shortName) {
+  std::ifstream file(cellsDir + "/" + shortName);
+  if (!file) throw KitError("no cell file " + cellsDir + "/" + shortName);
+  std::stringstream text;
+  text << file.rdbuf();
+  return parseCellSpec(text.str(), shortName);
+}
+
+size_t slowestState(const std::vector<double> &delays) {
+  if (delays.empty()) throw std::invalid_argument("no side state to choose from");
+  size_t worst = 0;
+  for (size_t index = 1; index < delays.size(); ++index)
+    if (delays[index] > delays[worst]) worst = index;
+  return worst;
+}
+
+}  // namespace ixsat

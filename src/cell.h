@@ -1,0 +1,62 @@
+#pragma once
+
+#include <map>
+#include <memory>
+#include <string>
+#include <vector>
+
+namespace ixsat {
+
+// Liberty boolean expression: ! ' & * space ^ | + and parentheses.
+class Expression {
+ public:
+  static Expression parse(const std::string &text);
+  bool evaluate(const std::map<std::string, bool> &values) const;
+  std::vector<std::string> variables() const;
+  const std::string &text() const { return text_; }
+
+  struct Node;
+
+ private:
+  std::shared_ptr<const Node> root_;
+  std::string text_;
+};
+
+struct OutputPin {
+  std::string name;
+  Expression function;
+  std::string threeState;   // Liberty three_state expression, empty if none
+};
+
+enum class Sense { Positive, Negative, NonUnate };
+const char *senseName(Sense sense);
+
+struct SideState {
+  std::map<std::string, bool> levels;   // every input but the related one
+  std::string label() const;            // B=1 C=1, or - when there is no side input
+};
+
+struct Arc {
+  std::string related;
+  std::string output;
+  Sense sense = Sense::Negative;
+  std::vector<SideState> states;        // every sensitising state
+};
+
+struct CellSpec {
+  std::string shortName;                // inv_8
+  std::string name;                     // sky130_fd_sc_hd__inv_8
+  std::vector<std::string> inputs;
+  std::vector<OutputPin> outputs;
+
+  std::vector<Arc> combinationalArcs() const;
+  const OutputPin &output(const std::string &name) const;
+};
+
+CellSpec parseCellSpec(const std::string &text, const std::string &shortName);
+CellSpec readCellSpec(const std::string &cellsDir, const std::string &shortName);
+
+// Index of the side state whose delay is largest; ties keep the first.
+size_t slowestState(const std::vector<double> &delays);
+
+}  // namespace ixsat

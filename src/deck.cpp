@@ -1,0 +1,310 @@
+#include "deck.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+#include <stdexcept>
+
+namespace ixsat {
+
+namespace {
+
+std::string number(double value) {
+  char buffer[40];
+  std::snprintf(buffer, sizeof buffer, "%.9g", value);
+  return buffer;
+}
+
+std::string lower(std::string text) {
+  for (auto &c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+  return text;
+}
+
+bool isSupply(const std::string &port) {
+  return port == "VPWR" || port == "VGND" || port == "VPB" || port == "VNB";
+}
+
+}  // namespace
+
+std::string roleText(unsigned roles) {
+  std::string text;
+  auto add = [&](unsigned bit, const char *name) {
+    if (!(roles & bit)) return;
+    if (!text.empty()) text += '+';
+    text += name;
+  };
+  add(RoleLiberty, "liberty");
+  add(RoleFit, "fit");
+  add(RoleHoldout, "holdout");
+  add(RoleRefine, "refine");
+  return text.empty() ? "none" : text;
+}
+
+unsigned parseRoles(const std::string &text) {
+  unsigned roles = 0;
+  std::istringstream parts(text);
+  std::string part;
+  while (std::getline(parts, part, '+')) {
+    if (part == "liberty") roles |= RoleLiberty;
+    else if (part == "fit") roles |= RoleFit;
+    else if (part == "holdout") roles |= RoleHoldout;
+    else if (part == "refine") roles |= RoleRefine;
+    else if (part != "none") throw std::invalid_argument("unknown role " + part);
+  }
+  return roles;
+}
+
+// DRIVER WAVEFORM
+
+std::vector<double> waveformTimes(const DriverWaveform &waveform, double timeScale, double slew) {
+  const auto &slews = waveform.slews;
+  if (slews.size() < 2 || waveform.times.size() != slews.size())
+    throw std::invalid_argument("driver waveform needs two slews");
+  double value = slew / timeScale;
+  size_t row = std::upper_bound(slews.begin(), slews.end(), value) - slews.begin();
+  row = row == 0 ? 0 : std::min(row - 1, slews.size() - 2);
+  double u = (value - slews[row]) / (slews[row + 1] - slews[row]);
+  std::vector<double> times;
+  for (size_t k = 0; k < waveform.voltages.size(); ++k) {
+    double low = waveform.times[row].at(k), high = waveform.times[row + 1].at(k);
+    times.push_back(((1 - u) * low + u * high) * timeScale);
+  }
+  return times;
+}
+
+double waveformSlew(const DriverWaveform &waveform, double timeScale, double slew,
+                    double lowFraction, double highFraction) {
+  auto times = waveformTimes(waveform, timeScale, slew);
+  auto timeAt = [&](double fraction) {
+    const auto &volts = waveform.voltages;
+    for (size_t k = 0; k + 1 < volts.size(); ++k)
+      if (fraction >= volts[k] && fraction <= volts[k + 1])
+        return times[k] + (fraction - volts[k]) / (volts[k + 1] - volts[k]) * (times[k + 1] - times[k]);
+    throw std::invalid_argument("threshold outside the driver waveform");
+  };
+  return timeAt(highFraction) - timeAt(lowFraction);
+}
+
+std::string instantiate(const std::string &templ, const std::map<std::string, std::string> &values) {
+  std::string text;
+  size_t position = 0;
+  while (position < templ.size()) {
+    size_t open = templ.find('@', position);
+    if (open == std::string::npos) {
+      text += templ.substr(position);
+      break;
+    }
+    size_t close = templ.find('@', open + 1);
+    if (close == std::string::npos) throw std::invalid_argument("unclosed @ in deck template");
+    std::string key = templ.substr(open + 1, close - open - 1);
+    auto found = values.find(key);
+    if (found == values.end()) throw std::invalid_argument("deck template key @" + key + "@ has no value");
+    text += templ.substr(position, open - position) + found->second;
+    position = close + 1;
+  }
+  return text;
+}
+
+// DECK AND CONTROL
+
+namespace {
+
+struct Thresholds {
+  double inRise, inFall, outRise, outFall, lowRise, highRise, lowFall, highFall;
+};
+
+Thresholds thresholds(const KitHeader &header) {
+  return {header.inputThresholdRise / 100, header.inputThresholdFall / 100,
+          header.outputThresholdRise / 100, header.outputThresholdFall / 100,
+          header.slewLowerRise / 100,       header.slewUpperRise / 100,
+          header.slewLowerFall / 100,       header.slewUpperFall / 100};
+}
+
+void transitionPoint(std::ostringstream &control, const Point &point, const Kit &kit,
+                     const CellSpec &cell, const DeckSettings &settings) {
+  const auto &header = kit.header;
+  Thresholds th = thresholds(header);
+  auto times = waveformTimes(header.driverWaveform, header.timeScale, point.slew);
+  double ramp = times.back() - times.front();
+  double vdd = point.vdd;
+  std::string in = "v(" + point.related + ")";
+  std::string out = "v(" + point.output + ")";
+  std::string source = "v" + lower(point.related);
+  const char *first = point.outputRisesFirst ? "rise" : "fall";
+  const char *second = point.outputRisesFirst ? "fall" : "rise";
+  double outFirst = (point.outputRisesFirst ? th.outRise : th.outFall) * vdd;
+  double outSecond = (point.outputRisesFirst ? th.outFall : th.outRise) * vdd;
+
+  control << "\n* " << point.id << " " << point.related << " to " << point.output << " slew "
+          << number(point.slew) << " load " << number(point.load) << " vdd " << number(vdd) << "\n";
+  control << "alterparam vdd=" << number(vdd) << "\n";
+  control << "alterparam cload=" << number(point.deckLoad) << "\n";
+  for (size_t k = 0; k < times.size(); ++k)
+    control << "alterparam w" << k << "=" << number(times[k] - times.front()) << "\n";
+  for (const auto &pin : cell.inputs) {
+    double low, high;
+    if (pin == point.related) {
+      low = 0;
+      high = vdd;
+    } else {
+      low = high = point.levels.at(pin) ? vdd : 0;
+    }
+    control << "alterparam va0_" << pin << "=" << number(low) << "\n";
+    control << "alterparam va1_" << pin << "=" << number(high) << "\n";
+  }
+
+  if (point.neighbour.empty()) {
+    control << "let txlo = " << number(settings.firstTransition) << "\n";
+    control << "let txhi = " << number(settings.firstTransition) << "\n";
+  } else {
+    control << "let txlo = $txlo_" << point.neighbour << "\n";
+    control << "let txhi = $txhi_" << point.neighbour << "\n";
+  }
+  control << "let tmax = txlo / " << number(settings.stepDivisor) << "\n";
+  control << "let window = " << number(settings.settleTransitions * point.stretch) << " * txhi + "
+          << number(settings.settleFloor) << "\n";
+  control << "let t1 = " << number(settings.start + ramp) << " + window\n";
+  control << "let tstop = t1 + " << number(ramp) << " + window\n";
+  control << "let tend1 = t1 - tmax\n";
+  control << "let tend2 = tstop - tmax\n";
+  control << "alterparam t1=$&t1\n";
+  control << "reset\n";
+  control << "tran $&tmax $&tstop 0 $&tmax\n";
+
+  std::string from1 = "from=" + number(settings.start) + " to=$&t1";
+  std::string from2 = "from=$&t1 to=$&tstop";
+  control << "meas tran d_r trig " << in << " val=" << number(th.inRise * vdd) << " rise=1 targ " << out
+          << " val=" << number(outFirst) << " " << first << "=1\n";
+  control << "meas tran d_f trig " << in << " val=" << number(th.inFall * vdd) << " fall=1 targ " << out
+          << " val=" << number(outSecond) << " " << second << "=1\n";
+
+  auto slewMeasure = [&](const std::string &name, const std::string &node, bool rising) {
+    double low = (rising ? th.lowRise : th.lowFall) * vdd;
+    double high = (rising ? th.highRise : th.highFall) * vdd;
+    const char *edge = rising ? "rise" : "fall";
+    control << "meas tran " << name << " trig " << node << " val=" << number(rising ? low : high) << " "
+            << edge << "=1 targ " << node << " val=" << number(rising ? high : low) << " " << edge << "=1\n";
+  };
+  slewMeasure("s_r", out, point.outputRisesFirst);
+  slewMeasure("s_f", out, !point.outputRisesFirst);
+  slewMeasure("sin_r", in, true);
+  slewMeasure("sin_f", in, false);
+
+  control << "meas tran q_r integ i(vpwr) " << from1 << "\n";
+  control << "meas tran q_f integ i(vpwr) " << from2 << "\n";
+  control << "meas tran il_r find i(vpwr) at=$&tend1\n";
+  control << "meas tran il_f find i(vpwr) at=$&tend2\n";
+  control << "meas tran pk_r min i(vpwr) " << from1 << "\n";
+  control << "meas tran pk_f min i(vpwr) " << from2 << "\n";
+  control << "meas tran qin_r integ i(" << source << ") " << from1 << "\n";
+  control << "meas tran qin_f integ i(" << source << ") " << from2 << "\n";
+  control << "meas tran vo_r find " << out << " at=$&tend1\n";
+  control << "meas tran vo_f find " << out << " at=$&tend2\n";
+  control << "meas tran vdd_rb find v(VPWR) at=$&t1\n";
+  control << "let cl_rb = @cload_" << lower(point.output) << "[capacitance]\n";
+  control << "let last = time[length(time)-1]\n";
+  control << "echo \"point " << point.id
+          << " cload=$&cl_rb vdd=$&vdd_rb sin_r=$&sin_r sin_f=$&sin_f last=$&last tstop=$&tstop"
+             " d_r=$&d_r d_f=$&d_f s_r=$&s_r s_f=$&s_f q_r=$&q_r q_f=$&q_f il_r=$&il_r il_f=$&il_f"
+             " pk_r=$&pk_r pk_f=$&pk_f qin_r=$&qin_r qin_f=$&qin_f vo_r=$&vo_r vo_f=$&vo_f"
+             " window=$&window t1=$&t1 t0=" << number(settings.start) << "\"\n";
+  control << "let txlo = (s_r le s_f) * s_r + (s_r gt s_f) * s_f\n";
+  control << "let txhi = (s_r ge s_f) * s_r + (s_r lt s_f) * s_f\n";
+  control << "set txlo_" << point.id << " = $&txlo\n";
+  control << "set txhi_" << point.id << " = $&txhi\n";
+  control << "destroy all\n";
+}
+
+void leakagePoint(std::ostringstream &control, const Point &point, const CellSpec &cell) {
+  control << "\n* " << point.id << " leakage vdd " << number(point.vdd) << "\n";
+  control << "alterparam vdd=" << number(point.vdd) << "\n";
+  control << "alterparam cload=0\n";
+  for (const auto &pin : cell.inputs) {
+    double level = point.levels.at(pin) ? point.vdd : 0;
+    control << "alterparam va0_" << pin << "=" << number(level) << "\n";
+    control << "alterparam va1_" << pin << "=" << number(level) << "\n";
+  }
+  control << "reset\n";
+  control << "op\n";
+  control << "let il = -i(vpwr)\n";
+  control << "let ib = -i(vpb)\n";
+  control << "let vdd_rb = v(VPWR)\n";
+  std::string levels;
+  for (const auto &pin : cell.inputs) {
+    control << "let lv_" << lower(pin) << " = v(" << pin << ")\n";
+    levels += " v_" + pin + "=$&lv_" + lower(pin);
+  }
+  control << "echo \"point " << point.id << " vdd=$&vdd_rb il=$&il ib=$&ib" << levels << "\"\n";
+  control << "destroy all\n";
+}
+
+}  // namespace
+
+DeckText buildDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
+                   const std::vector<Point> &points, const DeckSettings &settings) {
+  const auto &header = kit.header;
+  const auto &waveform = header.driverWaveform;
+  auto times = waveformTimes(waveform, header.timeScale, waveform.slews.front() * header.timeScale);
+
+  std::map<std::string, std::string> values;
+  values["VDD"] = number(header.nomVoltage * header.voltageScale);
+  values["TEMP"] = number(header.nomTemperature);
+  values["MODELS"] = settings.modelLibrary;
+  values["NETLIST"] = settings.netlistPath;
+  values["CELL"] = cell.name;
+
+  std::string ports;
+  for (const auto &port : settings.ports) ports += (ports.empty() ? "" : " ") + port;
+  values["PORTS"] = ports;
+
+  std::string waveParams = ".param";
+  for (size_t k = 0; k < times.size(); ++k)
+    waveParams += " w" + std::to_string(k) + "=" + number(times[k] - times.front());
+  values["WAVE_PARAMS"] = waveParams;
+
+  std::string levelParams = ".param";
+  std::string sources;
+  for (const auto &pin : cell.inputs) {
+    levelParams += " va0_" + pin + "=0 va1_" + pin + "=0";
+    std::string a = "va0_" + pin, b = "va1_" + pin;
+    std::string line = "V" + pin + " " + pin + " 0 PWL(0 {" + a + "}";
+    for (size_t k = 0; k < times.size(); ++k)
+      line += " {" + number(settings.start) + "+w" + std::to_string(k) + "} {" + a + "+(" + b + "-" + a +
+              ")*" + number(waveform.voltages[k]) + "}";
+    for (size_t k = 0; k < times.size(); ++k)
+      line += " {t1+w" + std::to_string(k) + "} {" + b + "+(" + a + "-" + b + ")*" +
+              number(waveform.voltages[k]) + "}";
+    sources += line + ")\n";
+  }
+  values["LEVEL_PARAMS"] = levelParams;
+  values["INPUT_SOURCES"] = sources;
+
+  std::string loads;
+  for (const auto &out : cell.outputs) loads += "Cload_" + out.name + " " + out.name + " 0 {cload}\n";
+  values["LOADS"] = loads;
+
+  for (const auto &port : settings.ports) {
+    if (isSupply(port)) continue;
+    bool known = std::find(cell.inputs.begin(), cell.inputs.end(), port) != cell.inputs.end();
+    for (const auto &out : cell.outputs) known = known || out.name == port;
+    if (!known) throw KitError(cell.name + ": netlist port " + port + " is not in cells/" + cell.shortName);
+  }
+
+  std::ostringstream control;
+  control << ".control\n";
+  control << "set num_threads=1\n";
+  control << "echo \"session begin " << cell.shortName << "\"\n";
+  for (const auto &point : points) {
+    if (point.kind == PointKind::Transition) transitionPoint(control, point, kit, cell, settings);
+    else leakagePoint(control, point, cell);
+  }
+  control << "echo \"session end " << cell.shortName << "\"\n";
+  control << "quit\n";
+  control << ".endc";
+  values["CONTROL"] = control.str();
+
+  return {instantiate(templ, values)};
+}
+
+}  // namespace ixsat

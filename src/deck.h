@@ -1,0 +1,62 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "cell.h"
+#include "kit.h"
+
+namespace ixsat {
+
+enum class PointKind { Transition, Leakage };
+
+// Roles a record plays: the Liberty tables, the fit, the hold-out comparison.
+enum Role : unsigned { RoleLiberty = 1, RoleFit = 2, RoleHoldout = 4, RoleRefine = 8 };
+std::string roleText(unsigned roles);
+unsigned parseRoles(const std::string &text);
+
+struct Point {
+  std::string id;
+  PointKind kind = PointKind::Transition;
+  std::string output;                 // measured output
+  std::string related;                // switching input; empty for leakage
+  size_t state = 0;                   // index into the arc's side states
+  std::map<std::string, bool> levels; // side inputs, or every input for leakage
+  bool outputRisesFirst = false;      // output edge on the rising input edge
+  double slew = 0;                    // seconds, 20-80% of the input
+  double load = 0;                    // farad, total net capacitance
+  double deckLoad = 0;                // farad, the capacitor in the deck
+  double vdd = 0;
+  unsigned roles = 0;
+  std::string neighbour;              // point whose output transitions set this one's step
+  double stretch = 1;                 // load and slew ratio to the neighbour
+};
+
+struct DeckSettings {
+  std::string modelLibrary;           // sky130.lib.spice
+  std::string netlistPath;
+  std::vector<std::string> ports;     // subcircuit ports in netlist order
+  double stepDivisor = 10;            // output transitions per largest time step
+  double firstTransition = 5e-12;     // guess for a point with no neighbour
+  double settleTransitions = 6;      // window after the ramp, in output transitions
+  double settleFloor = 100e-12;
+  double start = 20e-12;              // input edge start
+};
+
+struct DeckText {
+  std::string deck;
+};
+
+// Time of each normalized voltage of the driver waveform for one slew, from the start of
+// the edge; slews between the waveform's rows are interpolated, beyond them extrapolated.
+std::vector<double> waveformTimes(const DriverWaveform &waveform, double timeScale, double slew);
+double waveformSlew(const DriverWaveform &waveform, double timeScale, double slew,
+                    double lowFraction, double highFraction);
+
+std::string instantiate(const std::string &templ, const std::map<std::string, std::string> &values);
+
+DeckText buildDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
+                   const std::vector<Point> &points, const DeckSettings &settings);
+
+}  // namespace ixsat

@@ -1,0 +1,620 @@
+#include "kit.h"
+
+#include <algorithm>
+#include <array>
+#include <cctype>
+#include <charconv>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+#include <string_view>
+
+namespace ixsat {
+
+namespace {
+
+// TEXT HELPERS
+
+std::string_view trim(std::string_view text) {
+  const char *blanks = " \t\r\n";
+  size_t first = text.find_first_not_of(blanks);
+  if (first == std::string_view::npos) return {};
+  size_t last = text.find_last_not_of(blanks);
+  return text.substr(first, last - first + 1);
+}
+
+bool parseNumber(std::string_view text, double &value) {
+  text = trim(text);
+  if (!text.empty() && text.front() == '+') text.remove_prefix(1);
+  if (text.empty()) return false;
+  auto [end, error] = std::from_chars(text.data(), text.data() + text.size(), value);
+  return error == std::errc() && end == text.data() + text.size() && std::isfinite(value);
+}
+
+std::string readFile(const std::string &path, const std::string &what) {
+  std::ifstream stream(path, std::ios::binary);
+  if (!stream) throw KitError("cannot read " + what + " " + path);
+  std::ostringstream buffer;
+  buffer << stream.rdbuf();
+  return buffer.str();
+}
+
+std::string describe(const LibertyGroup &group) {
+  std::string text = group.type + " (";
+  for (size_t i = 0; i < group.names.size(); ++i) text += (i ? ", " : "") + group.names[i];
+  return text + ")";
+}
+
+// LIBERTY PARSER
+
+class LibertyReader {
+ public:
+  LibertyReader(const std::string &text, const std::string &source)
+      : position_(text.data()), end_(text.data() + text.size()), source_(source) {
+    for (unsigned char c : std::string_view(" \t\r\n\f\v\"(){}:;,\\")) delimiter_[c] = true;
+  }
+
+  LibertyGroup read() {
+    skipSpace(true);
+    if (position_ == end_) fail("no library group");
+
+    LibertyGroup top;
+    int openLine = line_;
+    top.type = readWord();
+    if (top.type.empty()) fail(std::string("unexpected '") + *position_ + "'");
+    skipSpace(true);
+    if (!consume('(')) fail("expected '(' after " + top.type + " at the top level");
+    top.names = readArguments(top.type);
+    skipSpace(true);
+    if (!consume('{')) fail("expected '{' after " + describe(top));
+    readBody(top, openLine);
+
+    skipSpace(true);
+    if (position_ != end_) fail("unexpected text after the end of " + describe(top));
+    return top;
+  }
+
+ private:
+  const char *position_;
+  const char *end_;
+  const std::string &source_;
+  int line_ = 1;
+  std::array<bool, 256> delimiter_{};
+
+  [[noreturn]] void fail(const std::string &message, int line = 0) const {
+    throw KitError(source_ + ":" + std::to_string(line ? line : line_) + ": " + message);
+  }
+
+  bool atEnd() const { return position_ == end_; }
+  bool at(char c) const { return position_ != end_ && *position_ == c; }
+
+  bool consume(char c) {
+    if (!at(c)) return false;
+    ++position_;
+    return true;
+  }
+
+  bool atWordChar() const {
+    if (position_ == end_ || delimiter_[static_cast<unsigned char>(*position_)]) return false;
+    return !(*position_ == '/' && position_ + 1 < end_ && position_[1] == '*');
+  }
+
+  // Skips blanks, comments and backslash continuations; newlines only if acrossLines.
+  void skipSpace(bool acrossLines) {
+    while (position_ != end_) {
+      char c = *position_;
+      if (c == ' ' || c == '\t' || c == '\r' || c == '\f' || c == '\v') {
+        ++position_;
+      } else if (c == '\n') {
+        if (!acrossLines) return;
+        ++line_;
+        ++position_;
+      } else if (c == '\\') {
+        const char *next = position_ + 1;
+        while (next != end_ && (*next == ' ' || *next == '\t' || *next == '\r')) ++next;
+        if (next != end_ && *next != '\n') return;
+        if (next != end_) ++line_, ++next;
+        position_ = next;
+      } else if (c == '/' && position_ + 1 < end_ && position_[1] == '*') {
+        int openLine = line_;
+        const char *close = position_ + 2;
+        while (close + 1 < end_ && !(close[0] == '*' && close[1] == '/')) {
+          if (*close == '\n') ++line_;
+          ++close;
+        }
+        if (close + 1 >= end_) fail("comment is not closed", openLine);
+        position_ = close + 2;
+      } else {
+        return;
+      }
+    }
+  }
+
+  std::string readWord() {
+    const char *start = position_;
+    while (atWordChar()) ++position_;
+    return std::string(start, position_);
+  }
+
+  // A backslash before a newline joins the lines; other escapes are kept as written.
+  std::string readQuoted() {
+    int openLine = line_;
+    ++position_;
+    std::string text;
+    const char *chunk = position_;
+    while (true) {
+      if (position_ == end_ || *position_ == '\n') fail("string is not closed", openLine);
+      char c = *position_;
+      if (c == '"') break;
+      if (c != '\\') {
+        ++position_;
+        continue;
+      }
+
+      const char *next = position_ + 1;
+      while (next != end_ && (*next == ' ' || *next == '\t' || *next == '\r')) ++next;
+      if (next != end_ && *next == '\n') {
+        text.append(chunk, position_);
+        ++line_;
+        position_ = next + 1;
+        chunk = position_;
+      } else {
+        position_ += position_ + 1 < end_ ? 2 : 1;
+      }
+    }
+    text.append(chunk, position_);
+    ++position_;
+    return text;
+  }
+
+  std::vector<std::string> readArguments(const std::string &owner) {
+    std::vector<std::string> arguments;
+    skipSpace(true);
+    if (consume(')')) return arguments;
+
+    while (true) {
+      skipSpace(true);
+      if (atEnd()) fail("argument list of " + owner + " is not closed");
+      if (at('"')) {
+        arguments.push_back(readQuoted());
+      } else {
+        std::string word = readWord();
+        if (word.empty()) fail(std::string("unexpected '") + *position_ + "' in arguments of " + owner);
+        arguments.push_back(std::move(word));
+      }
+
+      skipSpace(true);
+      if (consume(')')) return arguments;
+      if (!consume(',')) {
+        if (atEnd()) fail("argument list of " + owner + " is not closed");
+        fail("expected ',' or ')' in arguments of " + owner);
+      }
+    }
+  }
+
+  bool atStatementEnd() const { return atEnd() || at('\n') || at('}'); }
+
+  void readSimple(LibertyGroup &group, std::string name) {
+    skipSpace(false);
+    if (atStatementEnd() || at(';')) fail("missing value of " + name);
+
+    std::string value;
+    if (at('"')) {
+      value = readQuoted();
+    } else {
+      value = readWord();
+      if (value.empty()) fail(std::string("unexpected '") + *position_ + "' in the value of " + name);
+      skipSpace(false);
+      while (atWordChar()) {
+        value += ' ';
+        value += readWord();
+        skipSpace(false);
+      }
+    }
+
+    skipSpace(false);
+    if (!consume(';') && !atStatementEnd()) fail("expected ';' after the value of " + name);
+    group.simple.emplace_back(std::move(name), std::move(value));
+  }
+
+  void addComplex(LibertyGroup &group, std::string name, std::vector<std::string> arguments) {
+    std::vector<std::string> entries;
+    entries.reserve(arguments.size());
+    for (const std::string &argument : arguments) {
+      std::string_view rest(argument);
+      while (true) {
+        size_t comma = rest.find(',');
+        std::string_view piece = trim(rest.substr(0, comma));
+        if (!piece.empty()) entries.emplace_back(piece);
+        if (comma == std::string_view::npos) break;
+        rest.remove_prefix(comma + 1);
+      }
+    }
+    group.complex.emplace_back(std::move(name), std::move(entries));
+  }
+
+  void readBody(LibertyGroup &group, int openLine) {
+    while (true) {
+      skipSpace(true);
+      if (atEnd()) fail(describe(group) + " opened on line " + std::to_string(openLine) + " is not closed");
+      if (consume('}')) {
+        skipSpace(false);
+        consume(';');
+        return;
+      }
+
+      int statementLine = line_;
+      std::string name = readWord();
+      if (name.empty()) fail(std::string("unexpected '") + *position_ + "' in " + describe(group));
+      skipSpace(false);
+
+      if (consume(':')) {
+        readSimple(group, std::move(name));
+        continue;
+      }
+      if (!consume('(')) fail("expected ':' or '(' after " + name);
+      std::vector<std::string> arguments = readArguments(name);
+
+      // The brace of a group may sit on the next line.
+      skipSpace(false);
+      bool isGroup = at('{');
+      if (!isGroup && at('\n')) {
+        const char *saved = position_;
+        int savedLine = line_;
+        skipSpace(true);
+        isGroup = at('{');
+        if (!isGroup) position_ = saved, line_ = savedLine;
+      }
+
+      if (isGroup) {
+        ++position_;
+        LibertyGroup child;
+        child.type = std::move(name);
+        child.names = std::move(arguments);
+        readBody(child, statementLine);
+        group.groups.push_back(std::move(child));
+      } else {
+        if (!consume(';') && !atStatementEnd()) fail("expected ';' after " + name + "(...)");
+        addComplex(group, std::move(name), std::move(arguments));
+      }
+    }
+  }
+};
+
+// UNITS
+
+double prefixScale(std::string_view prefix) {
+  if (prefix.empty()) return 1;
+  if (prefix.size() != 1) return 0;
+  switch (prefix.front()) {
+    case 'k': return 1e3;
+    case 'm': return 1e-3;
+    case 'u': return 1e-6;
+    case 'n': return 1e-9;
+    case 'p': return 1e-12;
+    case 'f': return 1e-15;
+    default: return 0;
+  }
+}
+
+bool endsWithUnit(std::string_view text, std::string_view unit) {
+  if (text.size() < unit.size()) return false;
+  std::string_view tail = text.substr(text.size() - unit.size());
+  return std::equal(tail.begin(), tail.end(), unit.begin(), [](char a, char b) {
+    return std::tolower(static_cast<unsigned char>(a)) == std::tolower(static_cast<unsigned char>(b));
+  });
+}
+
+// Scale of a unit such as "1ns" or "100uA" in SI units of unit.
+double unitScale(const std::string &text, std::string_view unit, const std::string &field) {
+  std::string_view rest = trim(text);
+  size_t numberLength = rest.find_first_not_of("0123456789.");
+  double count = 0;
+  if (numberLength == 0 || numberLength == std::string_view::npos ||
+      !parseNumber(rest.substr(0, numberLength), count) || count <= 0 || !endsWithUnit(rest, unit))
+    throw KitError(field + " '" + text + "' is not a unit of " + std::string(unit));
+
+  std::string_view prefix = rest.substr(numberLength, rest.size() - numberLength - unit.size());
+  double scale = prefixScale(prefix);
+  if (scale == 0) throw KitError(field + " '" + text + "' has an unknown prefix");
+  return count * scale;
+}
+
+// HEADER FIELDS
+
+std::string requiredText(const LibertyGroup &library, const std::string &field) {
+  const std::string *value = library.attribute(field);
+  if (!value) throw KitError(describe(library) + " has no " + field);
+  return *value;
+}
+
+double requiredNumber(const LibertyGroup &library, const std::string &field) {
+  std::string text = requiredText(library, field);
+  double value = 0;
+  if (!parseNumber(text, value)) throw KitError(field + " '" + text + "' of " + describe(library) + " is not a number");
+  return value;
+}
+
+double requiredPercent(const LibertyGroup &library, const std::string &field) {
+  double value = requiredNumber(library, field);
+  if (value < 0 || value > 100) throw KitError(field + " of " + describe(library) + " is not a percentage");
+  return value;
+}
+
+std::vector<double> requiredNumbers(const LibertyGroup &group, const std::string &name, const std::string &field) {
+  if (!group.complexAttribute(name)) throw KitError(field + " has no " + name);
+  return group.numbers(name);
+}
+
+DriverWaveform readDriverWaveform(const LibertyGroup &library) {
+  const std::string field = "normalized_driver_waveform";
+  std::vector<const LibertyGroup *> groups = library.children(field);
+  if (groups.empty()) throw KitError(describe(library) + " has no " + field);
+
+  const LibertyGroup &table = *groups.front();
+  DriverWaveform waveform;
+  waveform.slews = requiredNumbers(table, "index_1", field);
+  waveform.voltages = requiredNumbers(table, "index_2", field);
+  std::vector<double> values = requiredNumbers(table, "values", field);
+  size_t columns = waveform.voltages.size();
+  if (waveform.slews.empty() || columns == 0 || values.size() != waveform.slews.size() * columns)
+    throw KitError(field + " has " + std::to_string(values.size()) + " values for " +
+                   std::to_string(waveform.slews.size()) + " slews and " + std::to_string(columns) + " voltages");
+
+  for (size_t row = 0; row < waveform.slews.size(); ++row)
+    waveform.times.emplace_back(values.begin() + row * columns, values.begin() + (row + 1) * columns);
+  return waveform;
+}
+
+// KNOWN KITS
+
+struct KnownKit {
+  const char *name;
+  const char *technology;
+  const char *corner;
+};
+
+constexpr KnownKit knownKits[] = {
+    {"sky130_fd_sc_hd", "sky130A", "tt_025C_1v80"},
+};
+
+std::vector<std::string> splitWords(const std::string &text) {
+  std::vector<std::string> words;
+  std::istringstream stream(text);
+  for (std::string word; stream >> word;) words.push_back(word);
+  return words;
+}
+
+}  // namespace
+
+// LIBERTY GROUP
+
+const std::string *LibertyGroup::attribute(const std::string &name) const {
+  for (const auto &[key, value] : simple)
+    if (key == name) return &value;
+  return nullptr;
+}
+
+const std::vector<std::string> *LibertyGroup::complexAttribute(const std::string &name) const {
+  for (const auto &[key, values] : complex)
+    if (key == name) return &values;
+  return nullptr;
+}
+
+std::vector<const LibertyGroup *> LibertyGroup::children(const std::string &childType) const {
+  std::vector<const LibertyGroup *> found;
+  for (const LibertyGroup &group : groups)
+    if (group.type == childType) found.push_back(&group);
+  return found;
+}
+
+const LibertyGroup *LibertyGroup::child(const std::string &childType, const std::string &name) const {
+  for (const LibertyGroup &group : groups)
+    if (group.type == childType && std::find(group.names.begin(), group.names.end(), name) != group.names.end())
+      return &group;
+  return nullptr;
+}
+
+std::vector<double> LibertyGroup::numbers(const std::string &name) const {
+  const std::vector<std::string> *texts = complexAttribute(name);
+  if (!texts) throw KitError(describe(*this) + " has no " + name);
+
+  std::vector<double> values(texts->size());
+  for (size_t i = 0; i < texts->size(); ++i)
+    if (!parseNumber((*texts)[i], values[i]))
+      throw KitError(name + " of " + describe(*this) + " has a non-number '" + (*texts)[i] + "'");
+  return values;
+}
+
+LibertyGroup parseLiberty(const std::string &text, const std::string &source) {
+  return LibertyReader(text, source).read();
+}
+
+LibertyGroup readLibertyFile(const std::string &path) {
+  return parseLiberty(readFile(path, "Liberty file"), path);
+}
+
+// HEADER
+
+KitHeader readHeader(const LibertyGroup &library) {
+  if (library.type != "library") throw KitError("expected a library group, found " + describe(library));
+  if (library.names.empty()) throw KitError("library group has no name");
+
+  KitHeader header;
+  header.libraryName = library.names.front();
+
+  // Units
+  header.timeUnit = requiredText(library, "time_unit");
+  header.voltageUnit = requiredText(library, "voltage_unit");
+  header.currentUnit = requiredText(library, "current_unit");
+  header.leakagePowerUnit = requiredText(library, "leakage_power_unit");
+  header.timeScale = unitScale(header.timeUnit, "s", "time_unit");
+  header.voltageScale = unitScale(header.voltageUnit, "V", "voltage_unit");
+  header.currentScale = unitScale(header.currentUnit, "A", "current_unit");
+  header.leakageScale = unitScale(header.leakagePowerUnit, "W", "leakage_power_unit");
+
+  // Capacitance unit
+  const std::vector<std::string> *load = library.complexAttribute("capacitive_load_unit");
+  if (!load) throw KitError(describe(library) + " has no capacitive_load_unit");
+  if (load->size() != 2 || !parseNumber((*load)[0], header.capacitanceScale) || header.capacitanceScale <= 0)
+    throw KitError("capacitive_load_unit of " + describe(library) + " is not (number, unit)");
+  header.capacitanceUnit = (*load)[1];
+  std::transform(header.capacitanceUnit.begin(), header.capacitanceUnit.end(), header.capacitanceUnit.begin(),
+                 [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+  header.capacitanceScaleFarad =
+      header.capacitanceScale * unitScale("1" + header.capacitanceUnit, "f", "capacitive_load_unit");
+
+  // Thresholds
+  header.inputThresholdRise = requiredPercent(library, "input_threshold_pct_rise");
+  header.inputThresholdFall = requiredPercent(library, "input_threshold_pct_fall");
+  header.outputThresholdRise = requiredPercent(library, "output_threshold_pct_rise");
+  header.outputThresholdFall = requiredPercent(library, "output_threshold_pct_fall");
+  header.slewLowerRise = requiredPercent(library, "slew_lower_threshold_pct_rise");
+  header.slewUpperRise = requiredPercent(library, "slew_upper_threshold_pct_rise");
+  header.slewLowerFall = requiredPercent(library, "slew_lower_threshold_pct_fall");
+  header.slewUpperFall = requiredPercent(library, "slew_upper_threshold_pct_fall");
+  if (header.slewLowerRise >= header.slewUpperRise || header.slewLowerFall >= header.slewUpperFall)
+    throw KitError(describe(library) + " has slew lower thresholds at or above the upper ones");
+  header.slewDerate = requiredNumber(library, "slew_derate_from_library");
+
+  // Nominal corner
+  header.nomVoltage = requiredNumber(library, "nom_voltage");
+  header.nomTemperature = requiredNumber(library, "nom_temperature");
+  header.nomProcess = requiredNumber(library, "nom_process");
+
+  header.driverWaveform = readDriverWaveform(library);
+  return header;
+}
+
+// KIT
+
+Kit openKit(const std::string &pdkRoot, const std::string &kitName) {
+  const KnownKit *known = nullptr;
+  for (const KnownKit &candidate : knownKits)
+    if (kitName == candidate.name) known = &candidate;
+  if (!known) throw KitError("unknown kit '" + kitName + "'; the known kit is sky130_fd_sc_hd");
+  if (pdkRoot.empty()) throw KitError("no PDK root given for kit " + kitName);
+
+  namespace fs = std::filesystem;
+  fs::path reference = fs::path(pdkRoot) / known->technology / "libs.ref" / kitName;
+  Kit kit;
+  kit.name = kitName;
+  kit.libertyPath = (reference / "lib" / (kitName + "__" + known->corner + ".lib")).string();
+  kit.lefPath = (reference / "lef" / (kitName + ".lef")).string();
+  kit.gdsPath = (reference / "gds" / (kitName + ".gds")).string();
+  for (const std::string *path : {&kit.libertyPath, &kit.lefPath, &kit.gdsPath})
+    if (!fs::is_regular_file(*path)) throw KitError("kit " + kitName + " is missing " + *path);
+
+  kit.library = readLibertyFile(kit.libertyPath);
+  kit.header = readHeader(kit.library);
+  return kit;
+}
+
+const LibertyGroup &Kit::cell(const std::string &cellName) const {
+  const LibertyGroup *found = library.child("cell", cellName);
+  if (!found) throw KitError("kit " + name + " has no cell " + cellName);
+  return *found;
+}
+
+CellIndices Kit::delayIndices(const std::string &cellName, const std::string &outputPin,
+                              const std::string &relatedPin) const {
+  const LibertyGroup &cellGroup = cell(cellName);
+  const LibertyGroup *pin = cellGroup.child("pin", outputPin);
+  if (!pin) throw KitError("cell " + cellName + " has no pin " + outputPin);
+  std::string arc = relatedPin + " -> " + outputPin + " of " + cellName;
+
+  bool arcFound = false;
+  for (const LibertyGroup *timing : pin->children("timing")) {
+    const std::string *related = timing->attribute("related_pin");
+    if (!related) continue;
+    std::vector<std::string> relatedPins = splitWords(*related);
+    if (std::find(relatedPins.begin(), relatedPins.end(), relatedPin) == relatedPins.end()) continue;
+    arcFound = true;
+
+    std::vector<const LibertyGroup *> tables = timing->children("cell_rise");
+    if (tables.empty()) tables = timing->children("cell_fall");
+    if (tables.empty()) continue;
+    const LibertyGroup &table = *tables.front();
+
+    // The template's own indices are placeholders; only its variable order is used.
+    if (table.names.empty()) throw KitError(table.type + " of " + arc + " names no template");
+    const LibertyGroup *tableTemplate = library.child("lu_table_template", table.names.front());
+    if (!tableTemplate) throw KitError(table.type + " of " + arc + " uses unknown template " + table.names.front());
+    const std::string *first = tableTemplate->attribute("variable_1");
+    const std::string *second = tableTemplate->attribute("variable_2");
+    bool slewFirst = first && second && *first == "input_net_transition" && *second == "total_output_net_capacitance";
+    bool loadFirst = first && second && *first == "total_output_net_capacitance" && *second == "input_net_transition";
+    if (!slewFirst && !loadFirst)
+      throw KitError("template " + table.names.front() + " is not indexed by input_net_transition and total_output_net_capacitance");
+
+    std::string field = table.type + " of " + arc;
+    CellIndices indices;
+    indices.slew = requiredNumbers(table, slewFirst ? "index_1" : "index_2", field);
+    indices.load = requiredNumbers(table, slewFirst ? "index_2" : "index_1", field);
+    return indices;
+  }
+
+  if (!arcFound) throw KitError("no timing group for " + arc);
+  throw KitError("no cell_rise or cell_fall table for " + arc);
+}
+
+std::vector<std::string> Kit::pins(const std::string &cellName) const {
+  std::vector<std::string> names;
+  for (const LibertyGroup *pin : cell(cellName).children("pin"))
+    names.insert(names.end(), pin->names.begin(), pin->names.end());
+  return names;
+}
+
+double Kit::area(const std::string &cellName) const {
+  if (lefPath.empty()) throw KitError("kit " + name + " has no LEF");
+  return lefArea(readFile(lefPath, "LEF file"), cellName);
+}
+
+// LEF
+
+double lefArea(const std::string &lefText, const std::string &cell) {
+  std::string_view text(lefText);
+  size_t position = 0;
+  auto nextToken = [&]() -> std::string_view {
+    while (position < text.size()) {
+      char c = text[position];
+      if (c == '#') {
+        position = text.find('\n', position);
+        if (position == std::string_view::npos) position = text.size();
+      } else if (std::isspace(static_cast<unsigned char>(c))) {
+        ++position;
+      } else {
+        break;
+      }
+    }
+    size_t start = position;
+    while (position < text.size() && !std::isspace(static_cast<unsigned char>(text[position]))) ++position;
+    return text.substr(start, position - start);
+  };
+
+  // Find the macro
+  bool found = false;
+  for (std::string_view token = nextToken(); !token.empty(); token = nextToken()) {
+    if (token == "MACRO" && nextToken() == cell) {
+      found = true;
+      break;
+    }
+  }
+  if (!found) throw KitError("LEF has no macro " + cell);
+
+  // SIZE inside the macro
+  for (std::string_view token = nextToken(); !token.empty(); token = nextToken()) {
+    if (token == "END" && nextToken() == cell) break;
+    if (token != "SIZE") continue;
+
+    double width = 0, height = 0;
+    std::string_view widthText = nextToken(), by = nextToken(), heightText = nextToken();
+    if (!parseNumber(widthText, width) || by != "BY" || !parseNumber(heightText, height) || width <= 0 || height <= 0)
+      throw KitError("SIZE of LEF macro " + cell + " is malformed");
+    return width * height;
+  }
+  throw KitError("LEF macro " + cell + " has no SIZE");
+}
+
+}  // namespace ixsat

@@ -1,0 +1,284 @@
+#include "liberty.h"
+
+#include <cmath>
+#include <cstdio>
+#include <limits>
+#include <sstream>
+
+namespace ixsat {
+
+namespace {
+
+std::string number(double value) {
+  char buffer[40];
+  std::snprintf(buffer, sizeof buffer, "%.7g", value);
+  return buffer;
+}
+
+bool near(double a, double b) { return std::fabs(a - b) <= 1e-6 * std::max(std::fabs(a), std::fabs(b)); }
+
+const Record *find(const std::vector<const Record *> &records, double slew, double load) {
+  for (const auto *record : records)
+    if (near(record->point.slew, slew) && near(record->point.load, load)) return record;
+  return nullptr;
+}
+
+}  // namespace
+
+ArcTables arcTables(const std::vector<Record> &records, const Arc &arc, const Grid &grid) {
+  ArcTables tables;
+  tables.related = arc.related;
+  tables.output = arc.output;
+  tables.sense = arc.sense;
+  for (Table *table : {&tables.cellRise, &tables.cellFall, &tables.riseTransition, &tables.fallTransition,
+                       &tables.risePower, &tables.fallPower}) {
+    table->slew = grid.slew;
+    table->load = grid.load;
+  }
+
+  std::vector<std::vector<const Record *>> byState(arc.states.size());
+  for (const auto &record : records) {
+    const auto &p = record.point;
+    if (p.kind != PointKind::Transition || p.related != arc.related || p.output != arc.output) continue;
+    if (p.state >= arc.states.size()) throw RecordError(p.id + ": side state out of range");
+    byState[p.state].push_back(&record);
+  }
+
+  for (double slew : grid.slew) {
+    for (double load : grid.load) {
+      std::vector<const Record *> atPoint;
+      for (const auto &state : byState) {
+        const Record *record = find(state, slew, load);
+        if (!record)
+          throw RecordError(arc.related + " to " + arc.output + ": no record at slew " + number(slew) + " load " +
+                            number(load));
+        atPoint.push_back(record);
+      }
+
+      // which edge of the two-edge point made each output edge
+      for (bool rising : {true, false}) {
+        std::vector<double> delays;
+        for (const auto *record : atPoint) {
+          bool first = record->point.outputRisesFirst == rising;
+          delays.push_back(record->field(first ? "d_r" : "d_f"));
+        }
+        const Record *worst = atPoint[slowestState(delays)];
+        bool first = worst->point.outputRisesFirst == rising;
+        (rising ? tables.cellRise : tables.cellFall).values.push_back(worst->field(first ? "d_r" : "d_f"));
+        (rising ? tables.riseTransition : tables.fallTransition)
+            .values.push_back(worst->field(first ? "s_r" : "s_f"));
+        (rising ? tables.risePower : tables.fallPower).values.push_back(internalEnergy(*worst, first));
+      }
+    }
+  }
+  return tables;
+}
+
+std::map<std::string, PinCapacitance> pinCapacitances(const std::vector<Record> &records, const CellSpec &cell,
+                                                      double slew, double load) {
+  std::map<std::string, PinCapacitance> pins;
+  for (const auto &pin : cell.inputs) {
+    PinCapacitance largest;
+    bool any = false;
+    for (const auto &record : records) {
+      const auto &p = record.point;
+      if (p.kind != PointKind::Transition || p.related != pin || !near(p.slew, slew) || !near(p.load, load)) continue;
+      // ngspice's source current flows into its positive node, so the charge the source puts
+      // into the pin on the rising edge comes out negative
+      double rise = -record.field("qin_r") / p.vdd;
+      double fall = record.field("qin_f") / p.vdd;
+      largest.rise = any ? std::max(largest.rise, rise) : rise;
+      largest.fall = any ? std::max(largest.fall, fall) : fall;
+      any = true;
+    }
+    if (!any) throw RecordError(cell.name + ": no record for the capacitance of pin " + pin);
+    pins[pin] = largest;
+  }
+  return pins;
+}
+
+std::vector<LeakageState> leakageStates(const std::vector<Record> &records) {
+  std::vector<LeakageState> states;
+  for (const auto &record : records) {
+    if (record.point.kind != PointKind::Leakage) continue;
+    double power = record.point.vdd * (record.field("il") + record.field("ib"));
+    states.push_back({record.point.levels, power});
+  }
+  if (states.empty()) throw RecordError("no leakage record");
+  return states;
+}
+
+CellLiberty cellLiberty(const std::vector<Record> &records, const Kit &kit, const CellSpec &cell,
+                        const Grid &grid, double capacitanceSlew, double capacitanceLoad) {
+  CellLiberty liberty;
+  liberty.spec = cell;
+  liberty.area = kit.area(cell.name);
+  liberty.grid = grid;
+  for (const auto &arc : cell.combinationalArcs()) liberty.arcs.push_back(arcTables(records, arc, grid));
+  liberty.pins = pinCapacitances(records, cell, capacitanceSlew, capacitanceLoad);
+  liberty.leakage = leakageStates(records);
+  return liberty;
+}
+
+// WRITER
+
+namespace {
+
+std::string list(const std::vector<double> &values, double scale) {
+  std::string text;
+  for (double value : values) text += (text.empty() ? "" : ", ") + number(value / scale);
+  return "\"" + text + "\"";
+}
+
+void writeTable(std::ostringstream &out, const std::string &name, const std::string &templ, const Table &table,
+                double timeScale, double capScale, double valueScale, const std::string &indent) {
+  out << indent << name << " (\"" << templ << "\") {\n";
+  out << indent << "  index_1 (" << list(table.slew, timeScale) << ");\n";
+  out << indent << "  index_2 (" << list(table.load, capScale) << ");\n";
+  out << indent << "  values ( \\\n";
+  for (size_t row = 0; row < table.slew.size(); ++row) {
+    std::vector<double> line(table.values.begin() + row * table.load.size(),
+                             table.values.begin() + (row + 1) * table.load.size());
+    out << indent << "    " << list(line, valueScale) << (row + 1 < table.slew.size() ? ", \\\n" : " \\\n");
+  }
+  out << indent << "  );\n" << indent << "}\n";
+}
+
+std::string whenText(const std::map<std::string, bool> &levels) {
+  std::string text;
+  for (const auto &[pin, level] : levels) text += (text.empty() ? "" : "&") + std::string(level ? "" : "!") + pin;
+  return text;
+}
+
+}  // namespace
+
+std::string writeLiberty(const std::string &libraryName, const Kit &kit, const std::vector<CellLiberty> &cells,
+                         const std::string &command) {
+  const auto &h = kit.header;
+  double timeScale = h.timeScale;
+  double capScale = h.capacitanceScaleFarad;
+  double energyScale = capScale * h.voltageScale * h.voltageScale;
+  std::string corner = kit.header.libraryName.substr(kit.header.libraryName.rfind("__") + 2);
+
+  std::ostringstream out;
+  out << "/* Generated by ixsat from its own ngspice runs: " << command << " */\n";
+  out << "library (\"" << libraryName << "\") {\n";
+  out << "  technology (\"cmos\");\n";
+  out << "  delay_model : \"table_lookup\";\n";
+  out << "  time_unit : \"" << h.timeUnit << "\";\n";
+  out << "  voltage_unit : \"" << h.voltageUnit << "\";\n";
+  out << "  current_unit : \"" << h.currentUnit << "\";\n";
+  out << "  leakage_power_unit : \"" << h.leakagePowerUnit << "\";\n";
+  out << "  capacitive_load_unit (" << number(h.capacitanceScale) << ", \"" << h.capacitanceUnit << "\");\n";
+  out << "  input_threshold_pct_rise : " << number(h.inputThresholdRise) << ";\n";
+  out << "  input_threshold_pct_fall : " << number(h.inputThresholdFall) << ";\n";
+  out << "  output_threshold_pct_rise : " << number(h.outputThresholdRise) << ";\n";
+  out << "  output_threshold_pct_fall : " << number(h.outputThresholdFall) << ";\n";
+  out << "  slew_lower_threshold_pct_rise : " << number(h.slewLowerRise) << ";\n";
+  out << "  slew_upper_threshold_pct_rise : " << number(h.slewUpperRise) << ";\n";
+  out << "  slew_lower_threshold_pct_fall : " << number(h.slewLowerFall) << ";\n";
+  out << "  slew_upper_threshold_pct_fall : " << number(h.slewUpperFall) << ";\n";
+  out << "  slew_derate_from_library : " << number(h.slewDerate) << ";\n";
+  out << "  nom_process : " << number(h.nomProcess) << ";\n";
+  out << "  nom_temperature : " << number(h.nomTemperature) << ";\n";
+  out << "  nom_voltage : " << number(h.nomVoltage) << ";\n";
+  out << "  default_operating_conditions : \"" << corner << "\";\n";
+  out << "  operating_conditions (\"" << corner << "\") {\n";
+  out << "    process : " << number(h.nomProcess) << ";\n";
+  out << "    temperature : " << number(h.nomTemperature) << ";\n";
+  out << "    voltage : " << number(h.nomVoltage) << ";\n";
+  out << "  }\n";
+  for (const char *name : {"VPWR", "VPB"}) out << "  voltage_map (\"" << name << "\", " << number(h.nomVoltage) << ");\n";
+  for (const char *name : {"VGND", "VNB"}) out << "  voltage_map (\"" << name << "\", 0);\n";
+  out << "  lu_table_template (\"ixsat_delay\") {\n";
+  out << "    variable_1 : \"input_net_transition\";\n";
+  out << "    variable_2 : \"total_output_net_capacitance\";\n";
+  out << "  }\n";
+  out << "  power_lut_template (\"ixsat_power\") {\n";
+  out << "    variable_1 : \"input_transition_time\";\n";
+  out << "    variable_2 : \"total_output_net_capacitance\";\n";
+  out << "  }\n";
+  const auto &wave = h.driverWaveform;
+  out << "  lu_table_template (\"ixsat_driver_waveform\") {\n";
+  out << "    variable_1 : \"input_net_transition\";\n";
+  out << "    variable_2 : \"normalized_voltage\";\n";
+  out << "  }\n";
+  out << "  normalized_driver_waveform (\"ixsat_driver_waveform\") {\n";
+  out << "    driver_waveform_name : \"ramp\";\n";
+  out << "    index_1 (" << list(wave.slews, 1) << ");\n";
+  out << "    index_2 (" << list(wave.voltages, 1) << ");\n";
+  out << "    values ( \\\n";
+  for (size_t row = 0; row < wave.times.size(); ++row)
+    out << "      " << list(wave.times[row], 1) << (row + 1 < wave.times.size() ? ", \\\n" : " \\\n");
+  out << "    );\n  }\n";
+
+  for (const auto &cell : cells) {
+    out << "\n  cell (\"" << cell.spec.name << "\") {\n";
+    out << "    area : " << number(cell.area) << ";\n";
+    out << "    driver_waveform_rise : \"ramp\";\n";
+    out << "    driver_waveform_fall : \"ramp\";\n";
+    double sum = 0;
+    for (const auto &state : cell.leakage) sum += state.power;
+    out << "    cell_leakage_power : " << number(sum / cell.leakage.size() / h.leakageScale) << ";\n";
+    for (const auto &state : cell.leakage) {
+      out << "    leakage_power () {\n";
+      out << "      value : " << number(state.power / h.leakageScale) << ";\n";
+      out << "      when : \"" << whenText(state.levels) << "\";\n";
+      out << "    }\n";
+    }
+    for (auto [name, type] : std::vector<std::pair<const char *, const char *>>{
+             {"VGND", "primary_ground"}, {"VNB", "pwell"}, {"VPB", "nwell"}, {"VPWR", "primary_power"}}) {
+      out << "    pg_pin (\"" << name << "\") {\n";
+      out << "      pg_type : \"" << type << "\";\n";
+      out << "      voltage_name : \"" << name << "\";\n";
+      out << "    }\n";
+    }
+    for (const auto &pin : cell.spec.inputs) {
+      const auto &cap = cell.pins.at(pin);
+      out << "    pin (\"" << pin << "\") {\n";
+      out << "      direction : \"input\";\n";
+      out << "      capacitance : " << number(0.5 * (cap.rise + cap.fall) / capScale) << ";\n";
+      out << "      rise_capacitance : " << number(cap.rise / capScale) << ";\n";
+      out << "      fall_capacitance : " << number(cap.fall / capScale) << ";\n";
+      out << "      related_power_pin : \"VPWR\";\n";
+      out << "      related_ground_pin : \"VGND\";\n";
+      out << "    }\n";
+    }
+    for (const auto &output : cell.spec.outputs) {
+      out << "    pin (\"" << output.name << "\") {\n";
+      out << "      direction : \"output\";\n";
+      out << "      function : \"" << output.function.text() << "\";\n";
+      if (!output.threeState.empty()) out << "      three_state : \"" << output.threeState << "\";\n";
+      out << "      related_power_pin : \"VPWR\";\n";
+      out << "      related_ground_pin : \"VGND\";\n";
+      for (const auto &arc : cell.arcs) {
+        if (arc.output != output.name) continue;
+        out << "      timing () {\n";
+        out << "        related_pin : \"" << arc.related << "\";\n";
+        out << "        timing_sense : \"" << senseName(arc.sense) << "\";\n";
+        out << "        timing_type : \"combinational\";\n";
+        writeTable(out, "cell_rise", "ixsat_delay", arc.cellRise, timeScale, capScale, timeScale, "        ");
+        writeTable(out, "rise_transition", "ixsat_delay", arc.riseTransition, timeScale, capScale, timeScale,
+                   "        ");
+        writeTable(out, "cell_fall", "ixsat_delay", arc.cellFall, timeScale, capScale, timeScale, "        ");
+        writeTable(out, "fall_transition", "ixsat_delay", arc.fallTransition, timeScale, capScale, timeScale,
+                   "        ");
+        out << "      }\n";
+      }
+      for (const auto &arc : cell.arcs) {
+        if (arc.output != output.name) continue;
+        out << "      internal_power () {\n";
+        out << "        related_pin : \"" << arc.related << "\";\n";
+        writeTable(out, "rise_power", "ixsat_power", arc.risePower, timeScale, capScale, energyScale, "        ");
+        writeTable(out, "fall_power", "ixsat_power", arc.fallPower, timeScale, capScale, energyScale, "        ");
+        out << "      }\n";
+      }
+      out << "    }\n";
+    }
+    out << "  }\n";
+  }
+  out << "}\n";
+  return out.str();
+}
+
+}  // namespace ixsat

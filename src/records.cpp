@@ -1,0 +1,264 @@
+#include "records.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <regex>
+#include <set>
+#include <sstream>
+
+namespace ixsat {
+
+double Record::field(const std::string &name) const {
+  auto found = fields.find(name);
+  if (found == fields.end()) throw RecordError(point.id + ": no field " + name);
+  return found->second;
+}
+
+namespace {
+
+const std::vector<std::string> transitionFields = {
+    "cload", "vdd",  "sin_r", "sin_f", "last",  "tstop", "d_r",   "d_f",  "s_r",  "s_f",  "q_r",
+    "q_f",   "il_r", "il_f",  "pk_r",  "pk_f",  "qin_r", "qin_f", "vo_r", "vo_f", "window", "t0", "t1"};
+
+bool parseNumber(const std::string &text, double &value) {
+  if (text.empty()) return false;
+  char *end = nullptr;
+  value = std::strtod(text.c_str(), &end);
+  return end != text.c_str() && *end == '\0' && std::isfinite(value);
+}
+
+// ngspice goes on after most failures, so any of these lines voids the session.
+bool isFailureLine(const std::string &line) {
+  static const std::regex pattern(
+      R"(error|fail|abort|too small|singular|no such|not found|unknown|cannot|can't|invalid|nan\b)",
+      std::regex::icase);
+  return std::regex_search(line, pattern);
+}
+
+std::string number(double value) {
+  char buffer[40];
+  std::snprintf(buffer, sizeof buffer, "%.9g", value);
+  return buffer;
+}
+
+}  // namespace
+
+std::vector<Record> parseLog(const std::string &log, const std::vector<Point> &points, const Kit &kit,
+                             const std::string &source, const ReadBack &readBack) {
+  std::vector<std::string> problems;
+  std::map<std::string, const Point *> expected;
+  for (const auto &point : points) expected[point.id] = &point;
+
+  std::map<std::string, Record> found;
+  std::set<std::string> repeated;
+  bool begun = false, ended = false;
+  std::istringstream lines(log);
+  std::string line;
+  int number_of_line = 0;
+  while (std::getline(lines, line)) {
+    ++number_of_line;
+    if (!line.empty() && line.back() == '\r') line.pop_back();
+    std::string where = source + ":" + std::to_string(number_of_line);
+    if (line.rfind("session begin", 0) == 0) begun = true;
+    if (line.rfind("session end", 0) == 0) ended = true;
+    if (isFailureLine(line)) {
+      problems.push_back(where + ": " + line);
+      continue;
+    }
+    if (line.rfind("point ", 0) != 0) continue;
+
+    std::istringstream words(line.substr(6));
+    std::string id;
+    words >> id;
+    auto point = expected.find(id);
+    if (point == expected.end()) {
+      problems.push_back(where + ": unexpected point " + id);
+      continue;
+    }
+    if (found.count(id)) {
+      repeated.insert(id);
+      problems.push_back(where + ": point " + id + " printed twice");
+      continue;
+    }
+    Record record;
+    record.point = *point->second;
+    std::string pair;
+    while (words >> pair) {
+      auto equals = pair.find('=');
+      std::string name = pair.substr(0, equals);
+      double value = 0;
+      if (equals == std::string::npos || !parseNumber(pair.substr(equals + 1), value)) {
+        problems.push_back(where + ": " + id + " field " + name + " is not a number");
+        continue;
+      }
+      record.fields[name] = value;
+    }
+    found[id] = record;
+  }
+  if (!begun) problems.push_back(source + ": session begin missing");
+  if (!ended) problems.push_back(source + ": session end missing (aborted or cut)");
+
+  std::vector<Record> records;
+  const auto &header = kit.header;
+  for (const auto &point : points) {
+    auto it = found.find(point.id);
+    if (it == found.end()) {
+      problems.push_back(source + ": point " + point.id + " missing");
+      continue;
+    }
+    if (repeated.count(point.id)) continue;
+    Record &record = it->second;
+    auto need = [&](const std::string &name) {
+      if (record.fields.count(name)) return true;
+      problems.push_back(source + ": point " + point.id + " has no number for " + name);
+      return false;
+    };
+    auto mismatch = [&](const std::string &what, double got, double want) {
+      problems.push_back(source + ": point " + point.id + " " + what + " reads back " + number(got) +
+                         ", asked " + number(want));
+    };
+
+    if (point.kind == PointKind::Leakage) {
+      bool complete = need("vdd") && need("il") && need("ib");
+      for (const auto &[pin, level] : point.levels) complete = need("v_" + pin) && complete;
+      if (!complete) continue;
+      if (std::fabs(record.fields["vdd"] - point.vdd) > readBack.supplyAbsolute)
+        mismatch("VPWR", record.fields["vdd"], point.vdd);
+      for (const auto &[pin, level] : point.levels) {
+        double want = level ? point.vdd : 0;
+        if (std::fabs(record.fields["v_" + pin] - want) > readBack.supplyAbsolute)
+          mismatch(pin, record.fields["v_" + pin], want);
+      }
+      records.push_back(record);
+      continue;
+    }
+
+    bool complete = true;
+    for (const auto &name : transitionFields) complete = need(name) && complete;
+    if (!complete) continue;
+    const auto &f = record.fields;
+    if (std::fabs(f.at("cload") - point.deckLoad) > readBack.loadRelative * std::max(point.deckLoad, 1e-18))
+      mismatch("load", f.at("cload"), point.deckLoad);
+    if (std::fabs(f.at("vdd") - point.vdd) > readBack.supplyAbsolute) mismatch("VPWR", f.at("vdd"), point.vdd);
+    for (const char *edge : {"sin_r", "sin_f"}) {
+      bool rising = edge[4] == 'r';
+      double want = waveformSlew(header.driverWaveform, header.timeScale, point.slew,
+                                 (rising ? header.slewLowerRise : header.slewLowerFall) / 100,
+                                 (rising ? header.slewUpperRise : header.slewUpperFall) / 100);
+      if (std::fabs(f.at(edge) - want) > std::max(readBack.slewRelative * want, readBack.slewAbsolute))
+        mismatch(std::string("input slew ") + edge, f.at(edge), want);
+    }
+    if (std::fabs(f.at("last") - f.at("tstop")) > readBack.stopRelative * f.at("tstop"))
+      mismatch("last time point", f.at("last"), f.at("tstop"));
+    double firstRail = point.outputRisesFirst ? point.vdd : 0;
+    double secondRail = point.vdd - firstRail;
+    if (std::fabs(f.at("vo_r") - firstRail) > readBack.settledFraction * point.vdd)
+      mismatch("output before the second edge", f.at("vo_r"), firstRail);
+    if (std::fabs(f.at("vo_f") - secondRail) > readBack.settledFraction * point.vdd)
+      mismatch("output at the end", f.at("vo_f"), secondRail);
+    for (const char *name : {"s_r", "s_f"})
+      if (!(f.at(name) > 0)) mismatch(std::string("transition ") + name, f.at(name), 1);
+    records.push_back(record);
+  }
+
+  if (!problems.empty()) {
+    std::string text = source + ": " + std::to_string(problems.size()) + " problem(s) in the session log";
+    for (size_t i = 0; i < problems.size() && i < 20; ++i) text += "\n  " + problems[i];
+    if (problems.size() > 20) text += "\n  ...";
+    throw RecordError(text);
+  }
+  return records;
+}
+
+// RECORD FILES
+
+std::string writeRecordsCsv(const std::vector<Record> &records) {
+  std::ostringstream text;
+  text << "id,kind,output,related,state,levels,slew,load,deck_load,vdd,roles,rises_first,fields\n";
+  for (const auto &record : records) {
+    const auto &p = record.point;
+    std::string levels;
+    for (const auto &[pin, level] : p.levels) levels += (levels.empty() ? "" : " ") + pin + "=" + (level ? "1" : "0");
+    std::string fields;
+    for (const auto &[name, value] : record.fields) fields += (fields.empty() ? "" : " ") + name + "=" + number(value);
+    text << p.id << "," << (p.kind == PointKind::Leakage ? "leakage" : "transition") << "," << p.output << ","
+         << p.related << "," << p.state << "," << levels << "," << number(p.slew) << "," << number(p.load) << ","
+         << number(p.deckLoad) << "," << number(p.vdd) << "," << roleText(p.roles) << ","
+         << (p.outputRisesFirst ? 1 : 0) << "," << fields << "\n";
+  }
+  return text.str();
+}
+
+std::vector<Record> readRecordsCsv(const std::string &text, const std::string &source) {
+  std::vector<Record> records;
+  std::istringstream lines(text);
+  std::string line;
+  int number_of_line = 0;
+  while (std::getline(lines, line)) {
+    ++number_of_line;
+    if (number_of_line == 1) {
+      if (line.rfind("id,kind,", 0) != 0) throw RecordError(source + ": header missing");
+      continue;
+    }
+    if (line.empty()) continue;
+    std::vector<std::string> cells;
+    std::istringstream parts(line);
+    std::string cell;
+    while (std::getline(parts, cell, ',')) cells.push_back(cell);
+    std::string where = source + ":" + std::to_string(number_of_line);
+    if (cells.size() != 13) throw RecordError(where + ": 13 columns expected");
+    Record record;
+    Point &p = record.point;
+    p.id = cells[0];
+    p.kind = cells[1] == "leakage" ? PointKind::Leakage : PointKind::Transition;
+    p.output = cells[2];
+    p.related = cells[3];
+    p.state = std::stoul(cells[4]);
+    std::istringstream levelWords(cells[5]);
+    std::string word;
+    while (levelWords >> word) {
+      auto equals = word.find('=');
+      if (equals == std::string::npos) throw RecordError(where + ": bad level " + word);
+      p.levels[word.substr(0, equals)] = word.substr(equals + 1) == "1";
+    }
+    double value;
+    if (!parseNumber(cells[6], p.slew) || !parseNumber(cells[7], p.load) || !parseNumber(cells[8], p.deckLoad) ||
+        !parseNumber(cells[9], p.vdd))
+      throw RecordError(where + ": bad number");
+    p.roles = parseRoles(cells[10]);
+    p.outputRisesFirst = cells[11] == "1";
+    std::istringstream fieldWords(cells[12]);
+    while (fieldWords >> word) {
+      auto equals = word.find('=');
+      if (equals == std::string::npos || !parseNumber(word.substr(equals + 1), value))
+        throw RecordError(where + ": bad field " + word);
+      record.fields[word.substr(0, equals)] = value;
+    }
+    records.push_back(record);
+  }
+  return records;
+}
+
+// SUPPLY ENERGY
+
+double internalEnergyFromCharges(double supplyCharge, double leakageCharge, double load, double vdd) {
+  return vdd * (supplyCharge - leakageCharge) - 0.5 * load * vdd * vdd;
+}
+
+// ngspice's source current flows into the positive node, so charge drawn from VPWR is negative.
+double edgeSupplyEnergy(const Record &record, bool firstEdge) {
+  double charge = -record.field(firstEdge ? "q_r" : "q_f");
+  double leakage = -record.field(firstEdge ? "il_r" : "il_f");
+  double duration = firstEdge ? record.field("t1") - record.field("t0")
+                              : record.field("tstop") - record.field("t1");
+  return record.point.vdd * (charge - leakage * duration);
+}
+
+double internalEnergy(const Record &record, bool firstEdge) {
+  const auto &p = record.point;
+  return edgeSupplyEnergy(record, firstEdge) - 0.5 * p.deckLoad * p.vdd * p.vdd;
+}
+
+}  // namespace ixsat

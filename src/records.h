@@ -1,0 +1,44 @@
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "deck.h"
+
+namespace ixsat {
+
+struct RecordError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+struct Record {
+  Point point;
+  std::map<std::string, double> fields;
+  double field(const std::string &name) const;
+};
+
+// Read-back tolerances of a record against what its point asked for.
+struct ReadBack {
+  double loadRelative = 1e-4;
+  double supplyAbsolute = 1e-4;       // volt
+  double slewRelative = 0.01;
+  double slewAbsolute = 0.05e-12;
+  double stopRelative = 1e-6;
+  double settledFraction = 0.01;      // of the supply
+};
+
+// Takes a whole session log or throws RecordError listing every problem found.
+std::vector<Record> parseLog(const std::string &log, const std::vector<Point> &points, const Kit &kit,
+                             const std::string &source, const ReadBack &readBack = {});
+
+std::string writeRecordsCsv(const std::vector<Record> &records);
+std::vector<Record> readRecordsCsv(const std::string &text, const std::string &source);
+
+// Supply energy of one edge less leakage, in joule, and the kit's split of the load's share.
+double edgeSupplyEnergy(const Record &record, bool firstEdge);
+double internalEnergy(const Record &record, bool firstEdge);
+double internalEnergyFromCharges(double supplyCharge, double leakageCharge, double load, double vdd);
+
+}  // namespace ixsat
