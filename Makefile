@@ -7,30 +7,41 @@ KIT := sky130_fd_sc_hd
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-BUILD := build
-IXSAT := $(BUILD)/cmake/ixsat
+# Outputs go under BUILD; the extraction study points it elsewhere for each mode.
+BUILD ?= build
+TOOL := build/cmake
+IXSAT := $(TOOL)/ixsat
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES := $(wildcard src/*.cpp src/*.h) CMakeLists.txt
 
-.PHONY: all library tool test extract simulate refine-check signoff study clean
+SAMPLE := $(shell awk '!/^\#/ && NF {print $$1}' ci/sample)
+APT_PACKAGES := cmake g++ make libeigen3-dev libssl-dev libgtest-dev nlohmann-json3-dev
+
+.PHONY: all check deps library tool test extract simulate refine-check crosscheck signoff pending study clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: library
+all: deps library
+
+# Installs only what is missing, so a machine that has it all needs no network.
+deps:
+	@missing=$$(for package in $(APT_PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || echo $$package; done); \
+	if [ -n "$$missing" ]; then apt-get update -qq && apt-get install -y -qq $$missing; fi
+	@for command in magic ngspice signoff; do command -v $$command >/dev/null || { echo "$$command is not on PATH"; exit 1; }; done
 
 tool: $(IXSAT)
 
 $(IXSAT): $(SOURCES) $(wildcard tests/*.cpp)
-	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release >/dev/null
-	cmake --build $(BUILD)/cmake -j $$(nproc)
+	cmake -S . -B $(TOOL) -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake --build $(TOOL) -j $$(nproc)
 
 test: $(IXSAT)
-	cd $(BUILD)/cmake && ctest --output-on-failure -j $$(nproc)
+	cd $(TOOL) && ctest --output-on-failure -j $$(nproc)
 
 # EXTRACTION
 
 define extract_mode
-$(BUILD)/extract/$(1)/$(KIT)__%.spice: extract/extract.tcl $(IXSAT) cells/%
+$(BUILD)/extract/$(1)/$(KIT)__%.spice: extract/extract.tcl cells/% | $(IXSAT)
 	@mkdir -p $$(@D)/raw
 	IXSAT_CELL=$(KIT)__$$* IXSAT_MODE=$(1) IXSAT_OUT=$$(@D)/raw/$(KIT)__$$*.spice \
 	  magic -dnull -noconsole -rcfile $(MAGIC_RC) extract/extract.tcl > $$(@D)/raw/$$*.magic.log 2>&1 \
@@ -64,8 +75,29 @@ $(BUILD)/lib/tt/ixsat_tt.lib: simulate $(foreach cell,$(CELLS),tests/cases/grids
 
 library: $(BUILD)/lib/tt/ixsat_tt.lib
 
+crosscheck: simulate
+	@for cell in $(CELLS); do \
+	  $(IXSAT) crosscheck --cell $$cell --netlist $(BUILD)/extract/$(KIT)__$$cell.spice \
+	    --records $(BUILD)/run/$$cell/records.csv --run $(BUILD)/run/$$cell/check --cache $(BUILD)/cache \
+	    --report $(BUILD)/reports/crosscheck_$$cell.md || exit 1; done
+
 signoff: library
 	signoff run signoff/ixsat.toml
+
+pending: $(IXSAT)
+	$(IXSAT) pending --file signoff/pending
+
+# The test command: unit tests, the CI sample through signoff, then the open items.
+check: deps
+	@set -e; mkdir -p $(BUILD)/reports; times=$(BUILD)/reports/check_times.txt; : > $$times; \
+	phase() { start=$$(date +%s); $(MAKE) --no-print-directory "$$@" CELLS="$(SAMPLE)"; \
+	  echo "phase $$1: $$(( $$(date +%s) - start )) s" | tee -a $$times; }; \
+	phase test; \
+	phase simulate -j 2; \
+	phase refine-check; \
+	phase crosscheck; \
+	phase signoff; \
+	$(MAKE) --no-print-directory pending
 
 clean:
 	rm -rf $(BUILD)

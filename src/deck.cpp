@@ -154,16 +154,19 @@ void transitionPoint(std::ostringstream &control, const Point &point, const Kit 
     control << "alterparam va1_" << pin << "=" << number(high) << "\n";
   }
 
-  if (point.neighbour.empty()) {
+  if (point.expectLow > 0 && point.expectHigh > 0) {
+    control << "let txlo = " << number(point.expectLow) << "\n";
+    control << "let txhi = " << number(point.expectHigh) << "\n";
+  } else if (point.neighbour.empty()) {
     control << "let txlo = " << number(settings.firstTransition) << "\n";
     control << "let txhi = " << number(settings.firstTransition) << "\n";
   } else {
     control << "let txlo = $txlo_" << point.neighbour << "\n";
     control << "let txhi = $txhi_" << point.neighbour << "\n";
   }
-  control << "let tmax = txlo / " << number(settings.stepDivisor) << "\n";
-  control << "let window = " << number(settings.settleTransitions * point.stretch) << " * txhi + "
-          << number(settings.settleFloor) << "\n";
+  control << "let tmax = txlo / " << number(settings.stepDivisor * point.stepScale) << "\n";
+  control << "let window = " << number(settings.settleTransitions * point.stretch * point.windowScale)
+          << " * txhi + " << number(settings.settleFloor * point.windowScale) << "\n";
   control << "let t1 = " << number(settings.start + ramp) << " + window\n";
   control << "let tstop = t1 + " << number(ramp) << " + window\n";
   control << "let tend1 = t1 - tmax\n";
@@ -241,12 +244,10 @@ void leakagePoint(std::ostringstream &control, const Point &point, const CellSpe
 
 }  // namespace
 
-DeckText buildDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
-                   const std::vector<Point> &points, const DeckSettings &settings) {
-  const auto &header = kit.header;
-  const auto &waveform = header.driverWaveform;
-  auto times = waveformTimes(waveform, header.timeScale, waveform.slews.front() * header.timeScale);
+namespace {
 
+std::map<std::string, std::string> commonValues(const Kit &kit, const CellSpec &cell, const DeckSettings &settings) {
+  const auto &header = kit.header;
   std::map<std::string, std::string> values;
   values["VDD"] = number(header.nomVoltage * header.voltageScale);
   values["TEMP"] = number(header.nomTemperature);
@@ -255,55 +256,125 @@ DeckText buildDeck(const std::string &templ, const Kit &kit, const CellSpec &cel
   values["CELL"] = cell.name;
 
   std::string ports;
-  for (const auto &port : settings.ports) ports += (ports.empty() ? "" : " ") + port;
+  for (const auto &port : settings.ports) {
+    if (!isSupply(port)) {
+      bool known = std::find(cell.inputs.begin(), cell.inputs.end(), port) != cell.inputs.end();
+      for (const auto &out : cell.outputs) known = known || out.name == port;
+      if (!known) throw KitError(cell.name + ": netlist port " + port + " is not in cells/" + cell.shortName);
+    }
+    ports += (ports.empty() ? "" : " ") + port;
+  }
   values["PORTS"] = ports;
+
+  std::string levelParams = ".param";
+  for (const auto &pin : cell.inputs) levelParams += " va0_" + pin + "=0 va1_" + pin + "=0";
+  values["LEVEL_PARAMS"] = levelParams;
+
+  std::string loads;
+  for (const auto &out : cell.outputs) loads += "Cload_" + out.name + " " + out.name + " 0 {cload}\n";
+  values["LOADS"] = loads;
+  return values;
+}
+
+std::string controlBlock(const CellSpec &cell, const std::string &body) {
+  return ".control\nset num_threads=1\necho \"session begin " + cell.shortName + "\"\n" + body +
+         "echo \"session end " + cell.shortName + "\"\nquit\n.endc";
+}
+
+void pinChargePoint(std::ostringstream &control, const Point &point, const CellSpec &cell,
+                    const DeckSettings &settings) {
+  double vdd = point.vdd;
+  std::string pin = point.related;
+  control << "\n* " << point.id << " charge into " << pin << " through the series resistor\n";
+  control << "alterparam vdd=" << number(vdd) << "\n";
+  control << "alterparam cload=" << number(point.deckLoad) << "\n";
+  for (const auto &input : cell.inputs) {
+    bool driven = input == pin;
+    double low = driven ? 0 : (point.levels.at(input) ? vdd : 0);
+    double high = driven ? vdd : low;
+    control << "alterparam va0_" << input << "=" << number(low) << "\n";
+    control << "alterparam va1_" << input << "=" << number(high) << "\n";
+    control << "alterparam r_" << input << "=" << (driven ? "$&rdrive" : "1") << "\n";
+  }
+  control << "let tau = " << number(point.expectHigh) << "\n";
+  control << "let tmax = tau / " << number(20 * settings.stepDivisor) << "\n";
+  control << "let t1 = " << number(settings.start) << " + 15 * tau\n";
+  control << "let tstop = t1 + 15 * tau\n";
+  control << "let tend2 = tstop - tmax\n";
+  control << "alterparam t1=$&t1\n";
+  control << "reset\n";
+  control << "tran $&tmax $&tstop 0 $&tmax\n";
+  std::string source = "v" + lower(pin);
+  control << "meas tran q_r integ i(" << source << ") from=" << number(settings.start) << " to=$&t1\n";
+  control << "meas tran q_f integ i(" << source << ") from=$&t1 to=$&tstop\n";
+  control << "meas tran vp_r find v(" << pin << ") at=$&t1\n";
+  control << "meas tran vp_f find v(" << pin << ") at=$&tend2\n";
+  control << "meas tran vdd_rb find v(VPWR) at=$&t1\n";
+  control << "let last = time[length(time)-1]\n";
+  control << "echo \"point " << point.id
+          << " vdd=$&vdd_rb q_r=$&q_r q_f=$&q_f vp_r=$&vp_r vp_f=$&vp_f last=$&last tstop=$&tstop\"\n";
+  control << "destroy all\n";
+}
+
+}  // namespace
+
+DeckText buildPinDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
+                      const std::vector<Point> &points, const DeckSettings &settings, double resistance) {
+  auto values = commonValues(kit, cell, settings);
+  std::string sources;
+  for (const auto &pin : cell.inputs) {
+    std::string a = "{va0_" + pin + "}", b = "{va1_" + pin + "}";
+    std::string start = number(settings.start);
+    sources += "V" + pin + " " + pin + "_drive 0 PWL(0 " + a + " " + start + " " + a + " {" + start + "+edge} " + b +
+               " {t1} " + b + " {t1+edge} " + a + ")\n";
+    sources += "R" + pin + " " + pin + "_drive " + pin + " {r_" + pin + "}\n";
+    values["LEVEL_PARAMS"] += " r_" + pin + "=1";
+  }
+  values["INPUT_SOURCES"] = sources;
+
+  std::ostringstream body;
+  body << "let rdrive = " << number(resistance) << "\n";
+  for (const auto &point : points) {
+    if (point.kind != PointKind::PinCharge) throw std::invalid_argument(point.id + " is not a pin charge point");
+    pinChargePoint(body, point, cell, settings);
+  }
+  values["CONTROL"] = controlBlock(cell, body.str());
+  return {instantiate(templ, values)};
+}
+
+DeckText buildDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
+                   const std::vector<Point> &points, const DeckSettings &settings) {
+  const auto &header = kit.header;
+  const auto &waveform = header.driverWaveform;
+  auto times = waveformTimes(waveform, header.timeScale, waveform.slews.front() * header.timeScale);
+  auto values = commonValues(kit, cell, settings);
 
   std::string waveParams = ".param";
   for (size_t k = 0; k < times.size(); ++k)
     waveParams += " w" + std::to_string(k) + "=" + number(times[k] - times.front());
   values["WAVE_PARAMS"] = waveParams;
 
-  std::string levelParams = ".param";
   std::string sources;
   for (const auto &pin : cell.inputs) {
-    levelParams += " va0_" + pin + "=0 va1_" + pin + "=0";
     std::string a = "va0_" + pin, b = "va1_" + pin;
     std::string line = "V" + pin + " " + pin + " 0 PWL(0 {" + a + "}";
     for (size_t k = 0; k < times.size(); ++k)
-      line += " {" + number(settings.start) + "+w" + std::to_string(k) + "} {" + a + "+(" + b + "-" + a +
-              ")*" + number(waveform.voltages[k]) + "}";
-    for (size_t k = 0; k < times.size(); ++k)
-      line += " {t1+w" + std::to_string(k) + "} {" + b + "+(" + a + "-" + b + ")*" +
+      line += " {" + number(settings.start) + "+w" + std::to_string(k) + "} {" + a + "+(" + b + "-" + a + ")*" +
               number(waveform.voltages[k]) + "}";
+    for (size_t k = 0; k < times.size(); ++k)
+      line += " {t1+w" + std::to_string(k) + "} {" + b + "+(" + a + "-" + b + ")*" + number(waveform.voltages[k]) +
+              "}";
     sources += line + ")\n";
   }
-  values["LEVEL_PARAMS"] = levelParams;
   values["INPUT_SOURCES"] = sources;
 
-  std::string loads;
-  for (const auto &out : cell.outputs) loads += "Cload_" + out.name + " " + out.name + " 0 {cload}\n";
-  values["LOADS"] = loads;
-
-  for (const auto &port : settings.ports) {
-    if (isSupply(port)) continue;
-    bool known = std::find(cell.inputs.begin(), cell.inputs.end(), port) != cell.inputs.end();
-    for (const auto &out : cell.outputs) known = known || out.name == port;
-    if (!known) throw KitError(cell.name + ": netlist port " + port + " is not in cells/" + cell.shortName);
-  }
-
-  std::ostringstream control;
-  control << ".control\n";
-  control << "set num_threads=1\n";
-  control << "echo \"session begin " << cell.shortName << "\"\n";
+  std::ostringstream body;
   for (const auto &point : points) {
-    if (point.kind == PointKind::Transition) transitionPoint(control, point, kit, cell, settings);
-    else leakagePoint(control, point, cell);
+    if (point.kind == PointKind::Transition) transitionPoint(body, point, kit, cell, settings);
+    else if (point.kind == PointKind::Leakage) leakagePoint(body, point, cell);
+    else throw std::invalid_argument(point.id + " does not belong in the arc deck");
   }
-  control << "echo \"session end " << cell.shortName << "\"\n";
-  control << "quit\n";
-  control << ".endc";
-  values["CONTROL"] = control.str();
-
+  values["CONTROL"] = controlBlock(cell, body.str());
   return {instantiate(templ, values)};
 }
 

@@ -9,7 +9,7 @@
 
 namespace ixsat {
 
-enum class PointKind { Transition, Leakage };
+enum class PointKind { Transition, Leakage, PinCharge };
 
 // Roles a record plays: the Liberty tables, the fit, the hold-out comparison.
 enum Role : unsigned { RoleLiberty = 1, RoleFit = 2, RoleHoldout = 4, RoleRefine = 8 };
@@ -31,13 +31,16 @@ struct Point {
   unsigned roles = 0;
   std::string neighbour;              // point whose output transitions set this one's step
   double stretch = 1;                 // load and slew ratio to the neighbour
+  double expectLow = 0, expectHigh = 0;  // output transitions of an earlier run of this point
+  double stepScale = 1;               // divides the time step further
+  double windowScale = 1;             // lengthens the settling windows
 };
 
 struct DeckSettings {
   std::string modelLibrary;           // sky130.lib.spice
   std::string netlistPath;
   std::vector<std::string> ports;     // subcircuit ports in netlist order
-  double stepDivisor = 10;            // output transitions per largest time step
+  double stepDivisor = 20;            // output transitions per largest time step
   double firstTransition = 5e-12;     // guess for a point with no neighbour
   double settleTransitions = 6;      // window after the ramp, in output transitions
   double settleFloor = 100e-12;
@@ -55,6 +58,11 @@ double waveformSlew(const DriverWaveform &waveform, double timeScale, double sle
                     double lowFraction, double highFraction);
 
 std::string instantiate(const std::string &templ, const std::map<std::string, std::string> &values);
+
+// Pin charge points drive their pin through resistance ohm from a near step; expectHigh holds
+// the expected time constant.
+DeckText buildPinDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
+                      const std::vector<Point> &points, const DeckSettings &settings, double resistance);
 
 DeckText buildDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
                    const std::vector<Point> &points, const DeckSettings &settings);

@@ -67,7 +67,8 @@ ArcTables arcTables(const std::vector<Record> &records, const Arc &arc, const Gr
         (rising ? tables.cellRise : tables.cellFall).values.push_back(worst->field(first ? "d_r" : "d_f"));
         (rising ? tables.riseTransition : tables.fallTransition)
             .values.push_back(worst->field(first ? "s_r" : "s_f"));
-        (rising ? tables.risePower : tables.fallPower).values.push_back(internalEnergy(*worst, first));
+        double leakage = leakageCurrent(records, levelsAfter(worst->point, first), worst->point.vdd);
+        (rising ? tables.risePower : tables.fallPower).values.push_back(internalEnergy(*worst, first, leakage));
       }
     }
   }

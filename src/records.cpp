@@ -37,6 +37,22 @@ bool isFailureLine(const std::string &line) {
   return std::regex_search(line, pattern);
 }
 
+std::string kindText(PointKind kind) {
+  switch (kind) {
+    case PointKind::Transition: return "transition";
+    case PointKind::Leakage: return "leakage";
+    case PointKind::PinCharge: return "pin_charge";
+  }
+  return "";
+}
+
+PointKind parseKind(const std::string &text, const std::string &where) {
+  if (text == "transition") return PointKind::Transition;
+  if (text == "leakage") return PointKind::Leakage;
+  if (text == "pin_charge") return PointKind::PinCharge;
+  throw RecordError(where + ": unknown point kind " + text);
+}
+
 std::string number(double value) {
   char buffer[40];
   std::snprintf(buffer, sizeof buffer, "%.9g", value);
@@ -135,6 +151,21 @@ std::vector<Record> parseLog(const std::string &log, const std::vector<Point> &p
       continue;
     }
 
+    if (point.kind == PointKind::PinCharge) {
+      bool complete = true;
+      for (const char *name : {"vdd", "q_r", "q_f", "vp_r", "vp_f", "last", "tstop"}) complete = need(name) && complete;
+      if (!complete) continue;
+      const auto &f = record.fields;
+      if (std::fabs(f.at("vdd") - point.vdd) > readBack.supplyAbsolute) mismatch("VPWR", f.at("vdd"), point.vdd);
+      if (std::fabs(f.at("last") - f.at("tstop")) > readBack.stopRelative * f.at("tstop"))
+        mismatch("last time point", f.at("last"), f.at("tstop"));
+      if (std::fabs(f.at("vp_r") - point.vdd) > readBack.settledFraction * point.vdd)
+        mismatch("pin before the falling edge", f.at("vp_r"), point.vdd);
+      if (std::fabs(f.at("vp_f")) > readBack.settledFraction * point.vdd) mismatch("pin at the end", f.at("vp_f"), 0);
+      records.push_back(record);
+      continue;
+    }
+
     bool complete = true;
     for (const auto &name : transitionFields) complete = need(name) && complete;
     if (!complete) continue;
@@ -183,7 +214,7 @@ std::string writeRecordsCsv(const std::vector<Record> &records) {
     for (const auto &[pin, level] : p.levels) levels += (levels.empty() ? "" : " ") + pin + "=" + (level ? "1" : "0");
     std::string fields;
     for (const auto &[name, value] : record.fields) fields += (fields.empty() ? "" : " ") + name + "=" + number(value);
-    text << p.id << "," << (p.kind == PointKind::Leakage ? "leakage" : "transition") << "," << p.output << ","
+    text << p.id << "," << kindText(p.kind) << "," << p.output << ","
          << p.related << "," << p.state << "," << levels << "," << number(p.slew) << "," << number(p.load) << ","
          << number(p.deckLoad) << "," << number(p.vdd) << "," << roleText(p.roles) << ","
          << (p.outputRisesFirst ? 1 : 0) << "," << fields << "\n";
@@ -212,7 +243,7 @@ std::vector<Record> readRecordsCsv(const std::string &text, const std::string &s
     Record record;
     Point &p = record.point;
     p.id = cells[0];
-    p.kind = cells[1] == "leakage" ? PointKind::Leakage : PointKind::Transition;
+    p.kind = parseKind(cells[1], where);
     p.output = cells[2];
     p.related = cells[3];
     p.state = std::stoul(cells[4]);
@@ -243,22 +274,38 @@ std::vector<Record> readRecordsCsv(const std::string &text, const std::string &s
 
 // SUPPLY ENERGY
 
+double leakageCurrent(const std::vector<Record> &records, const std::map<std::string, bool> &inputs, double vdd) {
+  for (const auto &record : records) {
+    const auto &p = record.point;
+    if (p.kind == PointKind::Leakage && p.levels == inputs && std::fabs(p.vdd - vdd) < 1e-6) return record.field("il");
+  }
+  std::string state;
+  for (const auto &[pin, level] : inputs) state += " " + pin + "=" + (level ? "1" : "0");
+  throw RecordError("no leakage record for" + state + " at " + number(vdd) + " V");
+}
+
+std::map<std::string, bool> levelsAfter(const Point &point, bool firstEdge) {
+  auto levels = point.levels;
+  levels[point.related] = firstEdge;
+  return levels;
+}
+
 double internalEnergyFromCharges(double supplyCharge, double leakageCharge, double load, double vdd) {
   return vdd * (supplyCharge - leakageCharge) - 0.5 * load * vdd * vdd;
 }
 
 // ngspice's source current flows into the positive node, so charge drawn from VPWR is negative.
-double edgeSupplyEnergy(const Record &record, bool firstEdge) {
+double edgeSupplyEnergy(const Record &record, bool firstEdge, double leakage) {
   double charge = -record.field(firstEdge ? "q_r" : "q_f");
-  double leakage = -record.field(firstEdge ? "il_r" : "il_f");
-  double duration = firstEdge ? record.field("t1") - record.field("t0")
-                              : record.field("tstop") - record.field("t1");
-  return record.point.vdd * (charge - leakage * duration);
+  double duration = firstEdge ? record.field("t1") - record.field("t0") : record.field("tstop") - record.field("t1");
+  return internalEnergyFromCharges(charge, leakage * duration, 0, record.point.vdd);
 }
 
-double internalEnergy(const Record &record, bool firstEdge) {
+double internalEnergy(const Record &record, bool firstEdge, double leakage) {
   const auto &p = record.point;
-  return edgeSupplyEnergy(record, firstEdge) - 0.5 * p.deckLoad * p.vdd * p.vdd;
+  double charge = -record.field(firstEdge ? "q_r" : "q_f");
+  double duration = firstEdge ? record.field("t1") - record.field("t0") : record.field("tstop") - record.field("t1");
+  return internalEnergyFromCharges(charge, leakage * duration, p.deckLoad, p.vdd);
 }
 
 }  // namespace ixsat

@@ -36,9 +36,17 @@ std::vector<Record> parseLog(const std::string &log, const std::vector<Point> &p
 std::string writeRecordsCsv(const std::vector<Record> &records);
 std::vector<Record> readRecordsCsv(const std::string &text, const std::string &source);
 
-// Supply energy of one edge less leakage, in joule, and the kit's split of the load's share.
-double edgeSupplyEnergy(const Record &record, bool firstEdge);
-double internalEnergy(const Record &record, bool firstEdge);
+// VPWR current of the DC leakage record with these input levels, in ampere.
+double leakageCurrent(const std::vector<Record> &records, const std::map<std::string, bool> &inputs, double vdd);
+
+// Input levels once the edge is over: the related input high after the first edge, low after the second.
+std::map<std::string, bool> levelsAfter(const Point &point, bool firstEdge);
+
+// Supply energy of one edge beyond leakage, and the kit's split that leaves half of the load's
+// C VDD^2 to each edge, in joule. The transient's own end current rings under the trapezoidal
+// rule at long steps, so leakage comes from the DC record of the state the edge ends in.
+double edgeSupplyEnergy(const Record &record, bool firstEdge, double leakage);
+double internalEnergy(const Record &record, bool firstEdge, double leakage);
 double internalEnergyFromCharges(double supplyCharge, double leakageCharge, double load, double vdd);
 
 }  // namespace ixsat

@@ -1,0 +1,53 @@
+#include "pending.h"
+
+#include <sstream>
+
+#include "kit.h"
+
+namespace ixsat {
+
+std::vector<PendingRow> parsePending(const std::string &text, const std::string &source) {
+  std::vector<PendingRow> rows;
+  std::istringstream lines(text);
+  std::string line;
+  int number = 0;
+  while (std::getline(lines, line)) {
+    ++number;
+    size_t first = line.find_first_not_of(" \t\r");
+    if (first == std::string::npos || line[first] == '#') continue;
+    std::istringstream words(line.substr(first));
+    PendingRow row;
+    row.line = number;
+    words >> row.key;
+    std::getline(words, row.reason);
+    size_t start = row.reason.find_first_not_of(" \t");
+    row.reason = start == std::string::npos ? "" : row.reason.substr(start);
+    std::string where = source + ":" + std::to_string(number);
+    size_t colon = row.key.find(':');
+    if (colon == std::string::npos || colon == 0 || colon + 1 >= row.key.size())
+      throw KitError(where + ": key " + row.key + " has no NAME:CHECK form");
+    if (row.reason.empty()) throw KitError(where + ": " + row.key + " gives no reason");
+    rows.push_back(row);
+  }
+  return rows;
+}
+
+std::vector<PendingRow> accuracyRows(const std::vector<PendingRow> &rows) {
+  std::vector<PendingRow> found;
+  for (const auto &row : rows) {
+    std::vector<std::string> parts;
+    std::istringstream pieces(row.key);
+    std::string piece;
+    while (std::getline(pieces, piece, ':')) parts.push_back(piece);
+    std::string check = parts.size() > 1 ? parts[1] : "";
+    std::string item = parts.size() > 2 ? parts[2] : "";
+    bool timing = item.find("/delay/") != std::string::npos || item.find("/slew/") != std::string::npos ||
+                  item.find("delay") == 0 || item.find("slew") == 0;
+    if (check == "reference" || (check == "arcs" && (item.empty() || timing)) ||
+        (check == "goals" && item.find("kit_median") != std::string::npos))
+      found.push_back(row);
+  }
+  return found;
+}
+
+}  // namespace ixsat

@@ -1,0 +1,112 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+#include "grid.h"
+#include "kit.h"
+
+using namespace ixsat;
+
+namespace {
+
+// Corners all differ, and the surface is not bilinear, so a wrong axis or cell shows.
+Table cornerTable() {
+  Table table;
+  table.slew = {1, 2, 4};
+  table.load = {10, 20, 40, 80};
+  for (double s : table.slew)
+    for (double l : table.load) table.values.push_back(3 * s + 0.5 * l + 0.25 * s * l + (s == 4 ? 7 : 0));
+  return table;
+}
+
+}  // namespace
+
+TEST(Interpolation, ExactOnTheGrid) {
+  Table table = cornerTable();
+  EXPECT_DOUBLE_EQ(table.interpolate(2, 20), table.at(1, 1));
+  EXPECT_DOUBLE_EQ(table.interpolate(4, 80), table.at(2, 3));
+  EXPECT_DOUBLE_EQ(table.interpolate(1, 10), table.at(0, 0));
+}
+
+TEST(Interpolation, OffTheGridInBothAxes) {
+  Table table = cornerTable();
+  // slew 1.5 and load 15, inside the first cell
+  double low = 0.5 * (table.at(0, 0) + table.at(0, 1));
+  double high = 0.5 * (table.at(1, 0) + table.at(1, 1));
+  EXPECT_NEAR(table.interpolate(1.5, 15), 0.5 * (low + high), 1e-12);
+  // a quarter of the way in slew and three quarters in load
+  double expected = 0.75 * (0.25 * table.at(0, 1) + 0.75 * table.at(0, 2)) +
+                    0.25 * (0.25 * table.at(1, 1) + 0.75 * table.at(1, 2));
+  EXPECT_NEAR(table.interpolate(1.25, 35), expected, 1e-12);
+}
+
+TEST(Interpolation, LastIntervalInBothAxes) {
+  Table table = cornerTable();
+  double u = (3.0 - 2) / 2, v = (60.0 - 40) / 40;
+  double expected = (1 - u) * (1 - v) * table.at(1, 2) + (1 - u) * v * table.at(1, 3) + u * (1 - v) * table.at(2, 2) +
+                    u * v * table.at(2, 3);
+  EXPECT_NEAR(table.interpolate(3, 60), expected, 1e-12);
+  // beyond the last index the last interval extends
+  double beyond = table.interpolate(5, 80);
+  EXPECT_NEAR(beyond, table.at(2, 3) + 0.5 * (table.at(2, 3) - table.at(1, 3)), 1e-12);
+}
+
+TEST(Interpolation, MismatchedTableFails) {
+  Table table = cornerTable();
+  table.values.pop_back();
+  EXPECT_THROW(table.interpolate(1.5, 15), std::invalid_argument);
+}
+
+TEST(Refinement, GeometricMidpoints) {
+  auto middles = geometricMidpoints({1e-12, 4e-12, 16e-12});
+  ASSERT_EQ(middles.size(), 2u);
+  EXPECT_NEAR(middles[0], 2e-12, 1e-24);
+  EXPECT_NEAR(middles[1], 8e-12, 1e-24);
+  EXPECT_EQ(withMidpoints({1, 4, 16}).size(), 5u);
+}
+
+TEST(Refinement, JustPastTwoPercentSplitsJustUnderDoesNot) {
+  RefineRule rule;
+  // line through 100 ps and 200 ps gives 150 ps at the midpoint
+  EXPECT_TRUE(missesMidpoint(100e-12, 200e-12, 150e-12 / 1.0205, rule));
+  EXPECT_FALSE(missesMidpoint(100e-12, 200e-12, 150e-12 / 1.0195, rule));
+  EXPECT_TRUE(missesMidpoint(100e-12, 200e-12, 150e-12 * 1.0205, rule));
+  EXPECT_FALSE(missesMidpoint(100e-12, 200e-12, 150e-12 * 1.0195, rule));
+}
+
+TEST(Refinement, SmallValuesUseTheFloor) {
+  RefineRule rule;
+  // 2% of the 40 ps floor is 0.8 ps
+  EXPECT_FALSE(missesMidpoint(1e-12, 3e-12, 2.79e-12, rule));
+  EXPECT_TRUE(missesMidpoint(1e-12, 3e-12, 2.81e-12, rule));
+  EXPECT_TRUE(missesMidpoint(-1e-12, 3e-12, 1.81e-12, rule));
+}
+
+TEST(GridFile, RoundTripAndGarbledInputs) {
+  Grid grid{{1e-11, 2e-11}, {5e-16, 1e-15, 2e-15}};
+  Grid read = parseGridCsv(writeGridCsv(grid, "ixsat refine --cell x"), "round");
+  EXPECT_EQ(read.slew.size(), 2u);
+  EXPECT_EQ(read.load.size(), 3u);
+  EXPECT_NEAR(read.load[2], 2e-15, 1e-21);
+  EXPECT_THROW(parseGridCsv("", "empty"), KitError);
+  EXPECT_THROW(parseGridCsv("axis,index,value\nslew_s,0,1e-11\nslew_s,1,x\n", "garbled"), KitError);
+  EXPECT_THROW(parseGridCsv("axis,index,value\nslew_s,0,2e-11\nslew_s,1,1e-11\nload_f,0,1\nload_f,1,2\n", "order"),
+               KitError);
+  EXPECT_THROW(parseGridCsv("axis,index,value\nslew_s,0,1e-11\nload_f,0,1e-15\n", "short"), KitError);
+}
+
+TEST(GridFile, FrozenGridsParse) {
+  for (const char *name : {"inv_8", "nand3_2"}) {
+    std::string path = std::string(IXSAT_SOURCE_DIR "/tests/cases/grids/") + name + ".csv";
+    FILE *file = std::fopen(path.c_str(), "r");
+    ASSERT_NE(file, nullptr) << path;
+    std::string text;
+    char buffer[4096];
+    size_t count;
+    while ((count = std::fread(buffer, 1, sizeof buffer, file)) > 0) text.append(buffer, count);
+    std::fclose(file);
+    Grid grid = parseGridCsv(text, path);
+    EXPECT_GE(grid.slew.size(), 7u);
+    EXPECT_GE(grid.load.size(), 7u);
+  }
+}
