@@ -159,7 +159,7 @@ void transitionPoint(std::ostringstream &control, const Point &point, const Kit 
     control << "let txhi = " << number(point.expectHigh) << "\n";
   } else if (point.neighbour.empty()) {
     control << "let txlo = " << number(settings.firstTransition) << "\n";
-    control << "let txhi = " << number(settings.firstTransition) << "\n";
+    control << "let txhi = " << number(settings.firstWindow) << "\n";
   } else {
     control << "let txlo = $txlo_" << point.neighbour << "\n";
     control << "let txhi = $txhi_" << point.neighbour << "\n";

@@ -41,7 +41,8 @@ struct DeckSettings {
   std::string netlistPath;
   std::vector<std::string> ports;     // subcircuit ports in netlist order
   double stepDivisor = 20;            // output transitions per largest time step
-  double firstTransition = 5e-12;     // guess for a point with no neighbour
+  double firstTransition = 5e-12;     // step guess for a point with no neighbour
+  double firstWindow = 200e-12;       // transition guess that sets its settling window
   double settleTransitions = 6;      // window after the ramp, in output transitions
   double settleFloor = 100e-12;
   double start = 20e-12;              // input edge start

@@ -1,0 +1,136 @@
+Design review
+=============
+
+Each row is a case in which the plan or the built flow fails, with its severity, what we did about it, and the test or run that covers it. DR-1 to DR-14 came from the readings of the plan before any code was written. R2 rows came from a second reading of the plan, and IX rows from our own runs. A row whose part is not built yet says so, and the part stands in ``signoff/pending``.
+
+The probe runs named below are
+
+- **P1** ``ixsat simulate --cell fa_1 --netlist build/extract/sky130_fd_sc_hd__fa_1.spice --slews 5.31329e-11 --loads 1e-14``, C-only extraction, one point per arc and side state, both outputs loaded with 10 fF;
+- **P2** the same command for ebufn_4 (A to Z, TE_B low).
+
+Both were run on the commit that added this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR-1
+     - The pull-up VTH is stored negative but used as k (VDD - VTH)^2, so the mirrored worked example gives 11.39 mA and 22.3 ps instead of 7.535 mA and 31.07 ps, and an abs() version hides the sign fault.
+     - high
+     - Signed currents from each network's own rail. The pull-up conducts only while Vin - VDD < VTH < 0. Not built yet (compact model).
+     - pending ``spec:use_case_1:compact_model`` and ``spec:fault:pullup_vth_sign``
+   * - DR-2
+     - An internal-power window that ends 1% short of the rail while the whole C VDD^2 is subtracted makes inv_8's entry negative at 1.035 pF.
+     - high
+     - The window runs six output transitions (scaled by the load step from the neighbour) past the input ramp, the output must read back within 1% of its rail, and the leakage subtracted is the DC leakage of the state the edge ends in (IX-1). The split of the load's share follows DR-13.
+     - ``ixsat crosscheck`` rows "window x10" at the largest load of every arc (reports/crosscheck.md); signoff's energy items
+   * - DR-3
+     - ebufn_4's load index is total net capacitance, so a deck capacitor equal to the index counts the Z pin twice once OpenSTA adds it (up to +31% cell_rise at the smallest load).
+     - high
+     - The deck capacitor is the index less our measured Z capacitance, and the written index is the total. The point carries the index and the deck capacitor apart (``load`` and ``deck_load``). Not built yet for ebufn_4.
+     - pending ``ixsat:liberty:sky130_fd_sc_hd__ebufn_4/tt/present``
+   * - DR-4
+     - A two-edge stimulus on TE_B drives Z to the level its load already holds, so the enable has no 50% crossing and the cell fails.
+     - high
+     - Separate enable and disable transients, A moved while disabled, the disable measured into a pull resistor to 10% of the swing. Not built yet.
+     - pending ``spec:use_case_3:three_state``
+   * - DR-5
+     - A path gate on the model's SDF cannot be written while path arcs miss the hold-out, so CI would fail with an accurate Liberty.
+     - high
+     - The gate is OpenSTA with our Liberty and SPEF only. Not built yet.
+     - pending ``spec:use_case_3:path``
+   * - DR-6
+     - Midpoint refinement picks the same points as a midpoint hold-out list, so hold-out points would become fit points.
+     - high
+     - Refined grids are frozen in tests/cases/grids, and CI fails when a fresh refinement differs. Records carry role sets. Hold-out points at one third and two thirds of the kit intervals are not built yet.
+     - ``make refine-check`` in CI; pending ``spec:use_case_1:holdout``
+   * - DR-7
+     - After a failed alter ngspice repeats the previous measures, and "Timestep too small" prints no error line, so a 0.290 pF point could carry the 0.081 pF delay.
+     - medium
+     - Every record reads back its load capacitor, VPWR, the input's 20-80% time, the last time point and the output level before each edge. Measures are cleared by ``destroy all`` after each point. Any error, abort, "failed" or "too small" line voids the session.
+     - ``RecordParser.*`` on a captured log (tests/fixtures/ngspice) and hand-edited ones (tests/cases/ngspice)
+   * - DR-8
+     - A dropped-parasitic fault planted in the netlist cannot fail, because the fit and the hold-out both use the damaged netlist.
+     - high
+     - The fault drops Cpar in the model. Not built yet.
+     - pending ``spec:fault:dropped_cpar``
+   * - DR-9
+     - The budget counted 0.33 s per edge as per point, and took the driver waveform's 8 slews as the 7-entry index.
+     - high
+     - The slew index is index_1 of the cell's own delay table. Seconds per two-edge point are measured per cell.
+     - reports/budget.md
+   * - DR-10
+     - Step convergence tested at one corner only, and a step set from the delay is undefined where delays are negative (inv_8 at 1.5 ns).
+     - medium
+     - The largest step is 1/20 of the faster output transition of the neighbouring point already simulated (IX-2), never the delay.
+     - ``ixsat crosscheck`` halving rows at the four corners of every arc and side state, both edges (reports/crosscheck.md)
+   * - DR-11
+     - The disable pull resistor stays on into the enable and pulls Z to the enable's target rail.
+     - high
+     - Disable and enable in separate transients, the resistor in the disable one only, and V(Z) read back at the TE_B crossing. Not built yet.
+     - pending ``spec:use_case_3:three_state``
+   * - DR-12
+     - The dropped-Cpar fault had no passing item, because a refit can absorb Cpar into the Miller term.
+     - high
+     - A fixed-parameter model test at the smallest load (31.07 ps, 0.116 ps with the patch) is the primary catch. Not built yet.
+     - pending ``spec:fault:dropped_cpar``
+   * - DR-13
+     - Subtracting VDD C (V_end - V_start) adds C VDD^2 to every falling edge (307 fJ against 44 fJ real on inv_8 at 81 fF).
+     - high
+     - Each edge's internal energy is its supply energy beyond leakage less half of C VDD^2, the kit's split convention.
+     - ``InternalPower.SplitConventionHandCalculation`` (134 fF, 3.3 V: rise plus fall is zero within 1% of 1.459 pJ)
+   * - DR-14
+     - A swapped rise and fall in the SDF moves a 500 ps path total by under 5%.
+     - medium
+     - Every IOPATH value is held to 10% of its stage in the transistor-level path run. Not built yet.
+     - pending ``spec:use_case_3:path``
+   * - R2-1
+     - Only delay and transition remove an arc, so a fit with VTH 0.35 V and k 0.867 in place of 0.45 V and 1 passes on delay and reports crowbar energy 1.58 times the truth.
+     - high
+     - Rule for the model: crowbar charge, peak current and parked-input current enter the hold-out records with a percentage limit each, and an arc's supply-current answers are refused when any is exceeded. Not built yet, so no simulation applies.
+     - pending ``spec:use_case_2:supply_limits``
+   * - R2-2
+     - Taking all VPWR charge of a falling-output edge as crowbar counts other nodes' charging. In P1 (fa_1, B=1, CIN=0, A rises) SUM falls while COUT rises, and VPWR gives 28.6 fC on that edge, of which 18 fC charge COUT's 10 fF. In P2 Z falls and VPWR still gives 18.9 fC, which charges the internal node that drives the output stage.
+     - high
+     - Rule for the crowbar measure: integrate the channel current of the devices that pull the falling output, and report total VPWR charge as a figure of its own. Not built yet.
+     - P1, P2; pending ``spec:use_case_2:crowbar``
+   * - R2-3
+     - fa_1 internal energy is the whole cell's, so it would be written on both outputs when SUM and COUT switch together. In P1, A to SUM and A to COUT in state B=1, CIN=0 draw the same 28.57 fC on the same edge.
+     - high
+     - Rule for the writer: SUM's energy from states where only SUM switches, COUT's as the both-switch energy less SUM's entry, and a test that the tables add up to the cell energy. Not built yet.
+     - P1; pending ``spec:power:fa_1_split``
+   * - R2-4
+     - CI fits only the sampled arcs, so the hold-out gate either fails on every arc outside the sample or, narrowed to the sample, is blind to a fitter change that moves an unsampled arc.
+     - medium
+     - Rule for the gate: the fitted parameters are committed, CI checks every arc not pending against its hold-out grid at its slowest side state, and refits the sampled arcs only. Not built yet.
+     - pending ``spec:model:unsampled_arcs``
+   * - R2-5
+     - A single quadratic discharge cannot give a non-inverting or two-stage arc, where an internal delay precedes a sharp output edge. In P2 ebufn_4 A to Z falls in 169.9 ps with a 45.4 ps transition (ratio 0.27), and in P1 fa_1 A to COUT rises in 234.5 ps with a 127.7 ps transition.
+     - high
+     - Rule for the model: such arcs get an internal stage with its own fitted delay and edge time, driving the output network with the polarity of the arc's timing sense, before fitting starts. Not built yet.
+     - P1, P2; pending ``spec:model:two_stage_arcs``
+   * - IX-1
+     - The VPWR current sampled at the end of a window rings under the trapezoidal rule at long steps (between -54 nA and +117 nA on nand3_2 C to Y at 260 fF, where DC leakage is pA), so subtracting it as leakage moved that arc's cycle energy from 16.4 fJ to 34.5 fJ between a window and one ten times longer.
+     - high
+     - Leakage comes from the DC record of the input state the edge ends in, which every session simulates.
+     - ``InternalPower.LeakageComesFromTheEndState``; crosscheck "rise plus fall" rows
+   * - IX-2
+     - With the largest step at 1/10 of the neighbour's faster transition, halving the step moved nand3_2 transitions at 1.5 ns slews by up to 0.36%, past the 0.2% rule. Gear integration and reltol 1e-4 did not help at that step.
+     - medium
+     - The divisor is 20. A probe of the same points at 1/20 against 1/40 was within 46% of the limit.
+     - crosscheck halving rows in CI
+   * - IX-3
+     - Magic's ``extresist ignore`` with several nets on one line ignores only the first, so the RC mode put resistors on VGND, VPB and VNB.
+     - medium
+     - One call per supply net, and the RC run fails when any resistor touches a supply net.
+     - extract/extract.tcl on every RC extraction
+   * - IX-4
+     - Magic marks capacitors ``**FLOATING`` in every mode (not only C), and ngspice rejects the lines.
+     - medium
+     - ``ixsat netlist`` strips the marker and checks that every kit pin is a port.
+     - ``Netlist.*`` tests
