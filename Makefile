@@ -15,13 +15,14 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES := $(wildcard src/*.cpp src/*.h) CMakeLists.txt
 
 SAMPLE := $(shell awk '!/^\#/ && NF {print $$1}' ci/sample)
-APT_PACKAGES := cmake g++ make libeigen3-dev libssl-dev libgtest-dev nlohmann-json3-dev
+APT_PACKAGES := cmake g++ make libeigen3-dev libssl-dev libgtest-dev nlohmann-json3-dev python3-matplotlib
 
-.PHONY: all check deps library tool test extract simulate refine-check crosscheck signoff pending study clean
+.PHONY: all check deps library tool test unit extract simulate refine-check model holdout-check plots crosscheck signoff \
+  pending study clean
 .DELETE_ON_ERROR:
-.SECONDARY:
+.NOTINTERMEDIATE:
 
-all: deps library
+all: deps library model plots
 
 # Installs only what is missing, so a machine that has it all needs no network.
 deps:
@@ -37,6 +38,10 @@ $(IXSAT): $(SOURCES) $(wildcard tests/*.cpp)
 
 test: $(IXSAT)
 	cd $(TOOL) && ctest --output-on-failure -j $$(nproc)
+
+# Some unit tests by name, for the planted faults: make unit TOOL=build/fault FILTER=...
+unit: $(IXSAT)
+	$(TOOL)/ixsat_tests --gtest_filter='$(FILTER)'
 
 # EXTRACTION
 
@@ -67,6 +72,23 @@ refine-check: simulate
 	@for cell in $(CELLS); do \
 	  $(IXSAT) refine --cell $$cell --records $(BUILD)/run/$$cell/records.csv \
 	    --check tests/cases/grids/$$cell.csv || exit 1; done
+	$(IXSAT) holdout --cells $(CELLS) --check tests/cases/holdout.csv
+
+# MODEL
+
+$(BUILD)/model/params.json: $(foreach cell,$(CELLS),$(BUILD)/run/$(cell)/records.csv) $(IXSAT)
+	@mkdir -p $(BUILD)/reports
+	$(IXSAT) fit --cells $(CELLS) --records-dir $(BUILD)/run --out $@ \
+	  --report $(BUILD)/reports/holdout.md --errors $(BUILD)/reports/holdout_errors.csv
+
+model: $(BUILD)/model/params.json
+
+holdout-check: model
+	$(IXSAT) holdout-check --cells $(CELLS) --params $(BUILD)/model/params.json \
+	  --records-dir $(BUILD)/run --pending signoff/pending
+
+plots: model
+	/usr/bin/python3 scripts/plot_errors.py $(BUILD)/reports/holdout_errors.csv $(BUILD)/reports
 
 # LIBRARY
 
@@ -87,6 +109,23 @@ signoff: library
 pending: $(IXSAT)
 	$(IXSAT) pending --file signoff/pending
 
+# EXTRACTION STUDY
+
+STUDY_MODES := c rc rcall
+
+# Signoff empties build/signoff/ixsat on every run, so the modes run one after the other
+# and each keeps a copy of its report. A mode whose library fails gets no report, the other
+# modes still run, and the summary then fails on the missing report.
+study: $(IXSAT)
+	@for mode in $(STUDY_MODES); do \
+	  rm -f build/study/$$mode/report.json build/study/$$mode/reference.tt.csv; \
+	  $(MAKE) -j2 BUILD=build/study/$$mode MODE=$$mode library || continue; \
+	  signoff run signoff/ixsat.toml -D build=build/study/$$mode --only reference; \
+	  cp build/signoff/ixsat/report.json build/signoff/ixsat/models/reference.tt.csv \
+	    build/study/$$mode/ || exit 1; \
+	done
+	python3 scripts/study_medians.py $(foreach mode,$(STUDY_MODES),build/study/$(mode))
+
 # The test command: unit tests, the CI sample through signoff, then the open items.
 check: deps
 	@set -e; mkdir -p $(BUILD)/reports; times=$(BUILD)/reports/check_times.txt; : > $$times; \
@@ -95,6 +134,8 @@ check: deps
 	phase test; \
 	phase simulate -j 2; \
 	phase refine-check; \
+	phase holdout-check; \
+	phase plots; \
 	phase crosscheck; \
 	phase signoff; \
 	$(MAKE) --no-print-directory pending

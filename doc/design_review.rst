@@ -8,7 +8,7 @@ The probe runs named below are
 - **P1** ``ixsat simulate --cell fa_1 --netlist build/extract/sky130_fd_sc_hd__fa_1.spice --slews 5.31329e-11 --loads 1e-14``, C-only extraction, one point per arc and side state, both outputs loaded with 10 fF;
 - **P2** the same command for ebufn_4 (A to Z, TE_B low).
 
-Both were run on the commit that added this table.
+Both were run with the tool and decks of commit 7522257.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +22,8 @@ Both were run on the commit that added this table.
    * - DR-1
      - The pull-up VTH is stored negative but used as k (VDD - VTH)^2, so the mirrored worked example gives 11.39 mA and 22.3 ps instead of 7.535 mA and 31.07 ps, and an abs() version hides the sign fault.
      - high
-     - Signed currents from each network's own rail. The pull-up conducts only while Vin - VDD < VTH < 0. Not built yet (compact model).
-     - pending ``spec:use_case_1:compact_model`` and ``spec:fault:pullup_vth_sign``
+     - Signed currents from each network's own rail. The pull-up conducts only while Vin - VDD < VTH < 0, and the fitter's mapping gives VTH its sign by network type.
+     - ``Model.PullUpCarriesNoCurrentWithItsGateAtVdd``; ``WorkedExample.MirroredOntoThePullUp`` through the fitter's mapping; fault ``pullup_vth_sign`` (11.295 mA against 7.535 mA)
    * - DR-2
      - An internal-power window that ends 1% short of the rail while the whole C VDD^2 is subtracted makes inv_8's entry negative at 1.035 pF.
      - high
@@ -47,8 +47,8 @@ Both were run on the commit that added this table.
    * - DR-6
      - Midpoint refinement picks the same points as a midpoint hold-out list, so hold-out points would become fit points.
      - high
-     - Refined grids are frozen in tests/cases/grids, and CI fails when a fresh refinement differs. Records carry role sets. Hold-out points at one third and two thirds of the kit intervals are not built yet.
-     - ``make refine-check`` in CI; pending ``spec:use_case_1:holdout``
+     - Refined grids are frozen in tests/cases/grids, and CI fails when a fresh refinement differs. Hold-out points lie at one third of even and two thirds of odd kit intervals in log coordinates (tests/cases/holdout.csv). Records carry role sets, and the fitter refuses to start when a fit point lies within 1% of a hold-out point in slew, load and supply.
+     - ``make refine-check`` (grids and hold-out list) in CI; ``Fit.RefusesAFitPointNearAHoldoutPoint`` in both orders
    * - DR-7
      - After a failed alter ngspice repeats the previous measures, and "Timestep too small" prints no error line, so a 0.290 pF point could carry the 0.081 pF delay.
      - medium
@@ -57,8 +57,8 @@ Both were run on the commit that added this table.
    * - DR-8
      - A dropped-parasitic fault planted in the netlist cannot fail, because the fit and the hold-out both use the damaged netlist.
      - high
-     - The fault drops Cpar in the model. Not built yet.
-     - pending ``spec:fault:dropped_cpar``
+     - The fault drops Cpar in the model (tests/faults/dropped_cpar.patch), and its hold-out entry refits from the cached records. No arc passes its hold-out grid on a clean copy yet (IX-5), so that entry has nothing to move.
+     - fault ``dropped_cpar``; fault ``dropped_cpar_holdout``, pending
    * - DR-9
      - The budget counted 0.33 s per edge as per point, and took the driver waveform's 8 slews as the 7-entry index.
      - high
@@ -77,8 +77,8 @@ Both were run on the commit that added this table.
    * - DR-12
      - The dropped-Cpar fault had no passing item, because a refit can absorb Cpar into the Miller term.
      - high
-     - A fixed-parameter model test at the smallest load (31.07 ps, 0.116 ps with the patch) is the primary catch. Not built yet.
-     - pending ``spec:fault:dropped_cpar``
+     - A fixed-parameter model test at the smallest load is the primary catch: the worked example's k and VTH at 3.3 V, a step, 0.5 fF of load and Cpar 133.5 fF give 31.07 ps, and 0.116 ps with the patch.
+     - ``ModelFixed.ParasiticAtTheSmallestLoad``; fault ``dropped_cpar``
    * - DR-13
      - Subtracting VDD C (V_end - V_start) adds C VDD^2 to every falling edge (307 fJ against 44 fJ real on inv_8 at 81 fF).
      - high
@@ -134,3 +134,14 @@ Both were run on the commit that added this table.
      - medium
      - ``ixsat netlist`` strips the marker and checks that every kit pin is a port.
      - ``Netlist.*`` tests
+   * - IX-5
+     - The quadratic model misses the hold-out grid on every arc of inv_8 and nand3_2. 333 of inv_8's 432 hold-out figures are within 5% or 2 ps, and the worst errors sit at the slowest hold-out slew (1136 ps) and at 1.62 V, for example inv_8's fall delay at -41.4%.
+     - high
+     - The arcs are left out of params.json and stand in ``signoff/pending`` by name with their errors. The article's remark on velocity saturation ("What speed depends on") is the first candidate, and it is adopted only through this review with the measured errors.
+     - ``make holdout-check`` in CI; reports/holdout.md
+   * - IX-6
+     - The first point of each sweep guessed a 5 ps output transition for its window, and nand3_2's RC netlist had not settled within 1% of the rail when the second edge came, so its session failed in the extraction study.
+     - medium
+     - The first point's window comes from a 200 ps guess, while its step still comes from the 5 ps one.
+     - ``make study`` (doc/extraction.rst)
+

@@ -27,6 +27,22 @@ struct RefineRule {
 
 bool missesMidpoint(double low, double high, double simulated, const RefineRule &rule);
 
+// One point inside each interval: a third of the way in even intervals and two thirds in odd
+// ones, in log coordinates, where a midpoint split never lands.
+std::vector<double> holdoutIndex(const std::vector<double> &index);
+
+// Supplies of the fit and hold-out grids, as fractions of nominal.
+constexpr double fitSupplyFraction = 0.90;
+constexpr double holdoutSupplyFractions[] = {1.0, 0.90, 0.95};
+
+struct HoldoutPoint {
+  std::string cell;
+  double slew = 0, load = 0, supply = 0;   // supply as a fraction of nominal
+};
+
+std::string writeHoldoutCsv(const std::vector<HoldoutPoint> &points, const std::string &command);
+std::vector<HoldoutPoint> parseHoldoutCsv(const std::string &text, const std::string &source);
+
 struct Grid {
   std::vector<double> slew;   // seconds
   std::vector<double> load;   // farad, total net capacitance

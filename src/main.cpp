@@ -1,15 +1,20 @@
 #include <algorithm>
+#include <fstream>
 #include <cmath>
 #include <cstdlib>
 #include <sstream>
 #include <filesystem>
 #include <iostream>
 #include <map>
+#include <set>
+#include <nlohmann/json.hpp>
 #include <string>
 #include <vector>
 
+#include "calculator.h"
 #include "cell.h"
 #include "crosscheck.h"
+#include "fit.h"
 #include "deck.h"
 #include "grid.h"
 #include "kit.h"
@@ -82,6 +87,38 @@ Grid denseGrid(const Kit &kit, const CellSpec &cell) {
   return {withMidpoints(kitIndex.slew), withMidpoints(kitIndex.load)};
 }
 
+double nominalSupply(const Kit &kit) { return kit.header.nomVoltage * kit.header.voltageScale; }
+
+std::vector<Record> withRole(const std::vector<Record> &records, unsigned role) {
+  std::vector<Record> kept;
+  for (const auto &record : records)
+    if (record.point.kind == PointKind::Leakage || (record.point.roles & role)) kept.push_back(record);
+  return kept;
+}
+
+Grid frozenGrid(const Options &options, const std::string &cell) {
+  std::string path = options.get("grids", "tests/cases/grids") + "/" + cell + ".csv";
+  return parseGridCsv(readFile(path), path);
+}
+
+std::vector<HoldoutPoint> holdoutFor(const Options &options, const std::string &cell) {
+  std::string path = options.get("holdout", "tests/cases/holdout.csv");
+  std::vector<HoldoutPoint> points;
+  for (const auto &point : parseHoldoutCsv(readFile(path), path))
+    if (point.cell == cell) points.push_back(point);
+  if (points.empty()) throw KitError(path + " has no hold-out point for " + cell);
+  return points;
+}
+
+bool onIndex(double value, const std::vector<double> &index) {
+  for (double entry : index)
+    if (std::abs(entry - value) <= 1e-5 * entry) return true;
+  return false;
+}
+
+// The cell's session: the refinement grid at nominal supply (its refined subset serves the
+// Liberty and the fit), the refined grid at the low fit supply, the hold-out grid at every
+// supply, and every leakage state at nominal.
 std::vector<Point> cellPoints(const Kit &kit, const CellSpec &cell, const Options &options) {
   Grid dense = denseGrid(kit, cell);
   auto numbers = [&](const std::string &name) {
@@ -89,10 +126,35 @@ std::vector<Point> cellPoints(const Kit &kit, const CellSpec &cell, const Option
     for (const auto &word : options.all(name)) values.push_back(std::stod(word));
     return values;
   };
+  bool probe = options.has("slews") || options.has("loads");
   if (options.has("slews")) dense.slew = numbers("slews");
   if (options.has("loads")) dense.load = numbers("loads");
-  double vdd = kit.header.nomVoltage * kit.header.voltageScale;
+  double vdd = nominalSupply(kit);
   auto points = sweepPoints(cell, dense.slew, dense.load, vdd, "n", RoleRefine);
+
+  if (!probe && !options.has("refine-only")) {
+    Grid grid = frozenGrid(options, cell.shortName);
+    for (auto &point : points)
+      if (onIndex(point.slew, grid.slew) && onIndex(point.load, grid.load)) point.roles |= RoleLiberty | RoleFit;
+    auto low = sweepPoints(cell, grid.slew, grid.load, fitSupplyFraction * vdd, "f", RoleFit);
+    points.insert(points.end(), low.begin(), low.end());
+
+    std::map<double, std::pair<std::vector<double>, std::vector<double>>> bySupply;
+    for (const auto &point : holdoutFor(options, cell.shortName)) {
+      auto &axes = bySupply[point.supply];
+      if (!onIndex(point.slew, axes.first)) axes.first.push_back(point.slew);
+      if (!onIndex(point.load, axes.second)) axes.second.push_back(point.load);
+    }
+    int sweep = 0;
+    for (auto &[supply, axes] : bySupply) {
+      std::sort(axes.first.begin(), axes.first.end());
+      std::sort(axes.second.begin(), axes.second.end());
+      std::string prefix = std::string("h") + static_cast<char>('a' + sweep++);
+      auto held = sweepPoints(cell, axes.first, axes.second, supply * vdd, prefix, RoleHoldout);
+      points.insert(points.end(), held.begin(), held.end());
+    }
+  }
+
   auto leakage = leakagePoints(cell, vdd);
   points.insert(points.end(), leakage.begin(), leakage.end());
   return points;
@@ -194,7 +256,7 @@ int refineCommand(const Options &options, const std::string &command) {
   Kit kit = kitFrom(options);
   CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), options.get("cell"));
   std::string recordsPath = options.get("records");
-  auto records = readRecordsCsv(readFile(recordsPath), recordsPath);
+  auto records = withRole(readRecordsCsv(readFile(recordsPath), recordsPath), RoleRefine);
   auto result = refine(records, kit, cell);
   std::cout << cell.shortName << ": refined grid " << result.grid.slew.size() << " slews x "
             << result.grid.load.size() << " loads\n";
@@ -218,9 +280,8 @@ int libertyCommand(const Options &options, const std::string &command) {
   for (const auto &name : options.all("cells")) {
     CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), name);
     std::string recordsPath = options.get("records-dir") + "/" + name + "/records.csv";
-    auto records = readRecordsCsv(readFile(recordsPath), recordsPath);
-    std::string gridPath = options.get("grids", "tests/cases/grids") + "/" + name + ".csv";
-    Grid grid = parseGridCsv(readFile(gridPath), gridPath);
+    auto records = withRole(readRecordsCsv(readFile(recordsPath), recordsPath), RoleLiberty);
+    Grid grid = frozenGrid(options, name);
     Grid kitIndex = kitGrid(kit, cell);
     cells.push_back(cellLiberty(records, kit, cell, grid, kitIndex.slew.at(2), kitIndex.load.front()));
   }
@@ -237,9 +298,8 @@ int crosscheckCommand(const Options &options) {
   std::string netlist = fs::absolute(options.get("netlist")).string();
   std::string models = modelLibrary(options);
   std::string recordsPath = options.get("records");
-  auto records = readRecordsCsv(readFile(recordsPath), recordsPath);
-  std::string gridPath = options.get("grids", "tests/cases/grids") + "/" + cell.shortName + ".csv";
-  Grid grid = parseGridCsv(readFile(gridPath), gridPath);
+  auto records = withRole(readRecordsCsv(readFile(recordsPath), recordsPath), RoleRefine);
+  Grid grid = frozenGrid(options, cell.shortName);
   std::vector<std::string> pins = kit.pins(cell.name);
   for (const char *supply : {"VPWR", "VGND", "VPB", "VNB"}) pins.push_back(supply);
   auto clean = cleanNetlist(readFile(netlist), cell.name, pins);
@@ -387,6 +447,282 @@ int crosscheckCommand(const Options &options) {
   return failures ? 1 : 0;
 }
 
+// HOLD-OUT LIST
+
+std::vector<HoldoutPoint> holdoutPoints(const Kit &kit, const Options &options) {
+  std::vector<HoldoutPoint> points;
+  for (const auto &name : options.all("cells")) {
+    CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), name);
+    Grid kitIndex = kitGrid(kit, cell);
+    for (double supply : holdoutSupplyFractions)
+      for (double slew : holdoutIndex(kitIndex.slew))
+        for (double load : holdoutIndex(kitIndex.load)) points.push_back({name, slew, load, supply});
+  }
+  return points;
+}
+
+int holdoutCommand(const Options &options, const std::string &command) {
+  Kit kit = kitFrom(options);
+  auto points = holdoutPoints(kit, options);
+  if (options.has("write")) {
+    writeFile(options.get("write"), writeHoldoutCsv(points, command));
+    return 0;
+  }
+  std::string path = options.get("check");
+  auto committed = parseHoldoutCsv(readFile(path), path);
+  auto same = [](double a, double b) { return std::abs(a - b) <= 1e-5 * std::abs(b); };
+  for (const auto &point : points) {
+    bool found = false;
+    for (const auto &entry : committed)
+      found = found || (entry.cell == point.cell && same(entry.slew, point.slew) && same(entry.load, point.load) &&
+                        same(entry.supply, point.supply));
+    if (!found) {
+      std::cerr << path << " lacks the hold-out point of " << point.cell << " at slew " << point.slew << " load "
+                << point.load << " supply " << point.supply << "\n";
+      return 1;
+    }
+  }
+  size_t listed = 0;
+  for (const auto &entry : committed)
+    for (const auto &name : options.all("cells")) listed += entry.cell == name ? 1 : 0;
+  if (listed != points.size()) {
+    std::cerr << path << " holds " << listed << " points for these cells where the rule gives " << points.size()
+              << "\n";
+    return 1;
+  }
+  std::cout << path << ": the " << points.size() << " hold-out points of the rule, no more\n";
+  return 0;
+}
+
+// MODEL
+
+std::string arcName(const std::string &cell, const std::string &related, const std::string &output) {
+  return cell + "/" + related + "-" + output;
+}
+
+nlohmann::json edgeJson(const EdgeModel &edge) {
+  return {{"k", edge.network.k}, {"vth", edge.network.vth}, {"cpar", edge.cpar}, {"miller", edge.miller}};
+}
+
+EdgeModel edgeFromJson(const nlohmann::json &json) {
+  EdgeModel edge;
+  edge.network.k = json.at("k").get<double>();
+  edge.network.vth = json.at("vth").get<double>();
+  edge.cpar = json.at("cpar").get<double>();
+  edge.miller = json.at("miller").get<double>();
+  return edge;
+}
+
+std::string percentText(double value) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%+.2f%%", value);
+  return buffer;
+}
+
+struct ArcFit {
+  std::string cell, related, output;
+  FitResult fit;
+  std::vector<EdgeError> errors;
+  std::vector<Target> fitTargets, holdoutTargets;
+  std::pair<int, int> within{0, 0};
+  bool pass = false;
+};
+
+std::vector<ArcFit> fitCells(const Kit &kit, const Options &options) {
+  std::vector<ArcFit> fits;
+  FitSettings settings;
+  if (options.has("max-evaluations")) settings.maxEvaluations = std::stoi(options.get("max-evaluations"));
+  for (const auto &name : options.all("cells")) {
+    CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), name);
+    std::string recordsPath = options.get("records-dir") + "/" + name + "/records.csv";
+    auto records = readRecordsCsv(readFile(recordsPath), recordsPath);
+    for (const auto &arc : cell.combinationalArcs()) {
+      ArcFit entry{name, arc.related, arc.output, {}, {}, {}, {}, {0, 0}, false};
+      entry.fitTargets = arcTargets(records, arc.related, arc.output, RoleFit);
+      entry.holdoutTargets = arcTargets(records, arc.related, arc.output, RoleHoldout);
+      if (entry.holdoutTargets.empty()) throw RecordError(arcName(name, arc.related, arc.output) + " has no hold-out record");
+      checkSeparation(entry.fitTargets, entry.holdoutTargets);
+      if (arc.sense != Sense::Negative) {
+        entry.fit.message = "only inverting single-stage arcs are modelled";
+      } else {
+        entry.fit = fitArc(entry.fitTargets, kit.header, settings);
+      }
+      if (entry.fit.converged) {
+        entry.errors = holdoutErrors(entry.fit.model, entry.holdoutTargets, kit.header);
+        entry.within = figuresWithin(entry.fit.model, entry.holdoutTargets, kit.header);
+        entry.pass = passes(entry.errors);
+      }
+      std::cout << arcName(name, arc.related, arc.output) << ": "
+                << (entry.fit.converged ? "fit converged" : "fit failed: " + entry.fit.message) << ", rms "
+                << entry.fit.rms << " bounds, " << entry.fit.evaluations << " evaluations, hold-out "
+                << (entry.pass ? "passes" : "misses") << "\n";
+      fits.push_back(entry);
+    }
+  }
+  return fits;
+}
+
+std::string holdoutReport(const std::vector<ArcFit> &fits, const std::string &command) {
+  std::ostringstream text;
+  text << "Made by `" << command << "`.\n\n";
+  text << "| arc | fit residual, rms in bounds | hold-out figures within 5% or 2 ps | verdict |\n";
+  text << "|---|---|---|---|\n";
+  for (const auto &fit : fits) {
+    text << "| " << arcName(fit.cell, fit.related, fit.output) << " | ";
+    if (!fit.fit.converged) {
+      text << "not fitted: " << fit.fit.message << " | | miss |\n";
+      continue;
+    }
+    char line[160];
+    std::snprintf(line, sizeof line, "%.2f | %d of %d | %s |\n", fit.fit.rms, fit.within.first, fit.within.second,
+                  fit.pass ? "in params.json" : "left out, listed in signoff/pending");
+    text << line;
+  }
+  text << "\nWorst error per arc, output edge, figure and supply:\n\n";
+  text << "| arc | output edge | figure | supply | worst error | bounds | model | ngspice | at | verdict |\n";
+  text << "|---|---|---|---|---|---|---|---|---|---|\n";
+  for (const auto &fit : fits) {
+    std::string arc = arcName(fit.cell, fit.related, fit.output);
+    if (!fit.fit.converged) {
+      text << "| " << arc << " | | | | | | | | | not fitted: " << fit.fit.message << " |\n";
+      continue;
+    }
+    for (const auto &error : fit.errors) {
+      char line[400];
+      std::snprintf(line, sizeof line, "| %s | %s | %s | %.3g V | %s | %.2f | %.2f ps | %.2f ps | %s | %s |\n",
+                    arc.c_str(), error.outputRises ? "rise" : "fall", error.figure.c_str(), error.vdd,
+                    percentText(error.percent).c_str(), error.ratio, error.model * 1e12, error.simulated * 1e12,
+                    error.where.c_str(), error.ratio <= 1 ? "pass" : "miss");
+      text << line;
+    }
+  }
+  return text.str();
+}
+
+int fitCommand(const Options &options, const std::string &command) {
+  Kit kit = kitFrom(options);
+  auto fits = fitCells(kit, options);
+
+  nlohmann::json params;
+  params["generated_by"] = command;
+  params["library"] = kit.header.libraryName;
+  params["arcs"] = nlohmann::json::array();
+  std::string errors;
+  for (const auto &fit : fits) {
+    if (!fit.fit.converged) continue;
+    errors += errorCsv(fit.cell, fit.related + "-" + fit.output, fit.fit.model, fit.holdoutTargets, kit.header,
+                       errors.empty());
+    if (!fit.pass) continue;
+    double slewLow = 1e9, slewHigh = 0, loadLow = 1e9, loadHigh = 0, vddLow = 1e9, vddHigh = 0;
+    for (const auto *set : {&fit.fitTargets, &fit.holdoutTargets})
+      for (const auto &t : *set) {
+        slewLow = std::min(slewLow, t.slew);
+        slewHigh = std::max(slewHigh, t.slew);
+        loadLow = std::min(loadLow, t.load);
+        loadHigh = std::max(loadHigh, t.load);
+        vddLow = std::min(vddLow, t.vdd);
+        vddHigh = std::max(vddHigh, t.vdd);
+      }
+    params["arcs"].push_back({{"cell", fit.cell},
+                              {"related", fit.related},
+                              {"output", fit.output},
+                              {"fall", edgeJson(fit.fit.model.fall)},
+                              {"rise", edgeJson(fit.fit.model.rise)},
+                              {"fit_rms_bounds", fit.fit.rms},
+                              {"evaluations", fit.fit.evaluations},
+                              {"slew", {slewLow, slewHigh}},
+                              {"load", {loadLow, loadHigh}},
+                              {"vdd", {vddLow, vddHigh}}});
+  }
+  writeFile(options.get("out"), params.dump(2) + "\n");
+  if (options.has("errors")) writeFile(options.get("errors"), errors);
+  if (options.has("report")) writeFile(options.get("report"), holdoutReport(fits, command));
+  return 0;
+}
+
+// Every arc in params.json must pass its hold-out grid again, and every arc left out must stand
+// in the pending list by name, with nothing stale there.
+int holdoutCheckCommand(const Options &options) {
+  Kit kit = kitFrom(options);
+  std::string paramsPath = options.get("params");
+  auto params = nlohmann::json::parse(readFile(paramsPath));
+  std::string pendingPath = options.get("pending", "signoff/pending");
+  auto rows = parsePending(readFile(pendingPath), pendingPath);
+  auto listed = [&](const std::string &arc) {
+    for (const auto &row : rows)
+      if (row.key == "spec:model:" + arc) return true;
+    return false;
+  };
+
+  int failures = 0;
+  std::set<std::string> modelled;
+  for (const auto &entry : params.at("arcs")) {
+    std::string cell = entry.at("cell"), related = entry.at("related"), output = entry.at("output");
+    std::string arc = arcName(cell, related, output);
+    modelled.insert(arc);
+    ArcModel model{edgeFromJson(entry.at("fall")), edgeFromJson(entry.at("rise"))};
+    std::string recordsPath = options.get("records-dir") + "/" + cell + "/records.csv";
+    auto targets = arcTargets(readRecordsCsv(readFile(recordsPath), recordsPath), related, output, RoleHoldout);
+    if (targets.empty()) {
+      std::cerr << arc << ": no hold-out record\n";
+      ++failures;
+      continue;
+    }
+    for (const auto &error : holdoutErrors(model, targets, kit.header)) {
+      if (error.ratio <= 1) continue;
+      std::cerr << arc << ": " << (error.outputRises ? "rise " : "fall ") << error.figure << " at " << error.vdd
+                << " V misses by " << percentText(error.percent) << " (" << error.ratio << " bounds) at "
+                << error.where << "\n";
+      ++failures;
+    }
+    if (listed(arc)) {
+      std::cerr << pendingPath << ": spec:model:" << arc << " is listed, but the arc passes and is modelled\n";
+      ++failures;
+    }
+  }
+  for (const auto &name : options.all("cells")) {
+    CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), name);
+    for (const auto &arc : cell.combinationalArcs()) {
+      std::string nameOfArc = arcName(name, arc.related, arc.output);
+      if (modelled.count(nameOfArc) || listed(nameOfArc)) continue;
+      std::cerr << nameOfArc << " is missing from " << paramsPath << " and has no spec:model row in " << pendingPath
+                << "\n";
+      ++failures;
+    }
+  }
+  std::cout << "hold-out check: " << modelled.size() << " modelled arc(s), " << failures << " failure(s)\n";
+  return failures ? 1 : 0;
+}
+
+std::string engineering(double value, const char *unit) {
+  static const std::pair<double, const char *> prefixes[] = {{1e-15, "f"}, {1e-12, "p"}, {1e-9, "n"},
+                                                             {1e-6, "u"},  {1e-3, "m"},  {1, ""}};
+  double magnitude = std::abs(value);
+  const auto *chosen = &prefixes[0];
+  for (const auto &prefix : prefixes)
+    if (magnitude >= prefix.first) chosen = &prefix;
+  char buffer[64];
+  std::snprintf(buffer, sizeof buffer, "%.4g %s%s", value / chosen->first, chosen->second, unit);
+  return buffer;
+}
+
+int predictCommand(const Options &options) {
+  Kit kit = kitFrom(options);
+  std::string paramsPath = options.get("params", "build/model/params.json");
+  auto params = nlohmann::json::parse(readFile(paramsPath));
+  std::string edge = options.get("edge");
+  if (edge != "rise" && edge != "fall") throw std::invalid_argument("--edge is rise or fall (the output edge)");
+  Question question{options.get("cell"), options.get("pin"), edge == "rise", std::stod(options.get("slew")),
+                    std::stod(options.get("load")), std::stod(options.get("vdd"))};
+  auto result = answer(params, kit.header, question);
+  std::cout << result.arc << ", output " << edge << "\n";
+  std::cout << "  delay             " << engineering(result.prediction.delay, "s") << "\n";
+  std::cout << "  transition        " << engineering(result.prediction.transition, "s") << "\n";
+  std::cout << "  0.5 C VDD / Isat  " << engineering(result.prediction.boundLow, "s") << "\n";
+  std::cout << "  ln2 C VDD / Isat  " << engineering(result.prediction.boundHigh, "s") << "\n";
+  return 0;
+}
+
 int pendingCommand(const Options &options) {
   std::string path = options.get("file", "signoff/pending");
   auto rows = parsePending(readFile(path), path);
@@ -406,7 +742,11 @@ void usage() {
                "  refine   --cell C --records CSV (--write GRID | --check GRID)\n"
                "  liberty  --cells C... --records-dir DIR --out LIB [--grids DIR] [--name NAME]\n"
                "  crosscheck --cell C --netlist N --records CSV --run DIR --report MD\n"
-               "  pending  [--file signoff/pending]\n";
+               "  pending  [--file signoff/pending]\n"
+               "  holdout  --cells C... (--write CSV | --check CSV)\n"
+               "  fit      --cells C... --records-dir DIR --out JSON [--report MD] [--errors CSV]\n"
+               "  holdout-check --cells C... --params JSON --records-dir DIR [--pending FILE]\n"
+               "  predict  --cell C --pin P --edge rise|fall --slew S --load F --vdd V [--params JSON]\n";
 }
 
 }  // namespace
@@ -426,6 +766,10 @@ int main(int argc, char **argv) {
     if (verb == "liberty") return libertyCommand(options, command);
     if (verb == "crosscheck") return crosscheckCommand(options);
     if (verb == "pending") return pendingCommand(options);
+    if (verb == "holdout") return holdoutCommand(options, command);
+    if (verb == "fit") return fitCommand(options, command);
+    if (verb == "holdout-check") return holdoutCheckCommand(options);
+    if (verb == "predict") return predictCommand(options);
     usage();
     return 2;
   } catch (const std::exception &error) {

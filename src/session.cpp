@@ -180,13 +180,19 @@ std::string ngspiceVersion() {
   return text;
 }
 
+// The netlist's content enters the key, not its path, so a copy of the project still hits.
+std::string sessionKey(const std::string &deck, const std::string &netlistPath, const std::string &modelLibrary) {
+  std::string keyDeck = deck;
+  for (size_t at = keyDeck.find(netlistPath); at != std::string::npos; at = keyDeck.find(netlistPath, at))
+    keyDeck.replace(at, netlistPath.size(), "@NETLIST@");
+  return sha256Hex(keyDeck + spiceContentClosure(netlistPath) + spiceContentClosure(modelLibrary) + ngspiceVersion());
+}
+
 SessionResult runSession(const std::string &deck, const std::vector<Point> &points, const Kit &kit,
                          const std::string &netlistPath, const std::string &modelLibrary,
                          const std::string &runDir, const std::string &cacheDir) {
   SessionResult result;
-  std::string keyText = deck + spiceContentClosure(netlistPath) + spiceContentClosure(modelLibrary) +
-                        ngspiceVersion();
-  result.key = sha256Hex(keyText);
+  result.key = sessionKey(deck, netlistPath, modelLibrary);
   fs::path entry = fs::path(cacheDir) / result.key;
   fs::path cached = entry / "session.log";
 

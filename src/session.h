@@ -35,6 +35,10 @@ std::string sha256Hex(const std::string &data);
 std::string spiceContentClosure(const std::string &path);
 std::string ngspiceVersion();
 
+// SHA-256 of the deck, the content of the netlist and the model files it includes, and the
+// ngspice version.
+std::string sessionKey(const std::string &deck, const std::string &netlistPath, const std::string &modelLibrary);
+
 struct SessionResult {
   std::vector<Record> records;
   std::string key;

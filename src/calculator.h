@@ -1,0 +1,26 @@
+#pragma once
+
+#include <nlohmann/json.hpp>
+#include <string>
+
+#include "kit.h"
+#include "model.h"
+
+namespace ixsat {
+
+struct Question {
+  std::string cell, pin;
+  bool outputRises = false;
+  double slew = 0, load = 0, vdd = 0;   // SI units
+};
+
+struct Answer {
+  std::string arc;
+  Prediction prediction;
+};
+
+// Answers from params.json only. Throws std::invalid_argument naming the reason for an arc
+// that is not there or a point outside the slews, loads and supplies it was fitted and judged on.
+Answer answer(const nlohmann::json &params, const KitHeader &header, const Question &question);
+
+}  // namespace ixsat

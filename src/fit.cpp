@@ -1,0 +1,264 @@
+#include "fit.h"
+
+#include <unsupported/Eigen/LevenbergMarquardt>
+#include <unsupported/Eigen/NumericalDiff>
+
+#include <cmath>
+#include <cstdio>
+#include <limits>
+#include <map>
+#include <sstream>
+
+#include "cell.h"
+#include "deck.h"
+
+namespace ixsat {
+
+// PARAMETER MAPPING
+
+Eigen::VectorXd toParameters(const ArcModel &model) {
+  Eigen::VectorXd parameters(parameterCount);
+  int i = 0;
+  for (const EdgeModel *edge : {&model.fall, &model.rise}) {
+    parameters[i++] = std::log(edge->network.k / 1e-3);
+    parameters[i++] = std::log(std::fabs(edge->network.vth));
+    parameters[i++] = std::log(edge->cpar / 1e-15);
+    parameters[i++] = std::log(edge->miller / 1e-15);
+  }
+  return parameters;
+}
+
+ArcModel fromParameters(const Eigen::VectorXd &parameters) {
+  ArcModel model;
+  int i = 0;
+  for (EdgeModel *edge : {&model.fall, &model.rise}) {
+    edge->network.k = std::exp(parameters[i++]) * 1e-3;
+    edge->network.vth = std::exp(parameters[i++]);
+    edge->cpar = std::exp(parameters[i++]) * 1e-15;
+    edge->miller = std::exp(parameters[i++]) * 1e-15;
+  }
+  model.rise.network.vth = -model.rise.network.vth;
+  return model;
+}
+
+// TARGETS
+
+namespace {
+
+bool near(double a, double b, double relative) {
+  return std::fabs(a - b) <= relative * std::max(std::fabs(a), std::fabs(b));
+}
+
+}  // namespace
+
+std::vector<Target> arcTargets(const std::vector<Record> &records, const std::string &related,
+                               const std::string &output, unsigned role) {
+  std::vector<Target> targets;
+  std::map<std::string, size_t> byPlace;
+  for (const auto &record : records) {
+    const auto &p = record.point;
+    if (p.kind != PointKind::Transition || p.related != related || p.output != output || !(p.roles & role)) continue;
+    char key[96];
+    std::snprintf(key, sizeof key, "%.6e %.6e %.6e", p.vdd, p.slew, p.load);
+    bool risesFirst = p.outputRisesFirst;
+    double delayRise = record.field(risesFirst ? "d_r" : "d_f");
+    double delayFall = record.field(risesFirst ? "d_f" : "d_r");
+    double transitionRise = record.field(risesFirst ? "s_r" : "s_f");
+    double transitionFall = record.field(risesFirst ? "s_f" : "s_r");
+    auto found = byPlace.find(key);
+    if (found == byPlace.end()) {
+      byPlace[key] = targets.size();
+      targets.push_back({p.id, p.vdd, p.slew, p.load, delayFall, delayRise, transitionFall, transitionRise});
+      continue;
+    }
+    Target &target = targets[found->second];
+    if (delayFall > target.delayFall) {
+      target.delayFall = delayFall;
+      target.transitionFall = transitionFall;
+    }
+    if (delayRise > target.delayRise) {
+      target.delayRise = delayRise;
+      target.transitionRise = transitionRise;
+    }
+  }
+  return targets;
+}
+
+Stimulus stimulusFor(const KitHeader &header, double vdd, double slew, double load, bool outputRises) {
+  Stimulus stimulus;
+  stimulus.vdd = vdd;
+  auto times = waveformTimes(header.driverWaveform, header.timeScale, slew);
+  stimulus.ramp = times.back() - times.front();
+  stimulus.load = load;
+  stimulus.inputThreshold = (outputRises ? header.inputThresholdFall : header.inputThresholdRise) / 100;
+  stimulus.outputThreshold = (outputRises ? header.outputThresholdRise : header.outputThresholdFall) / 100;
+  stimulus.lowFraction = (outputRises ? header.slewLowerRise : header.slewLowerFall) / 100;
+  stimulus.highFraction = (outputRises ? header.slewUpperRise : header.slewUpperFall) / 100;
+  return stimulus;
+}
+
+double acceptanceBound(double simulated) { return std::max(0.05 * std::fabs(simulated), 2e-12); }
+
+// FIT
+
+namespace {
+
+constexpr double unpredictable = 1e3;   // residual of a point the model cannot predict
+
+struct Residuals : Eigen::DenseFunctor<double> {
+  Residuals(const std::vector<Target> &targets, const KitHeader &header)
+      : DenseFunctor<double>(parameterCount, static_cast<int>(4 * targets.size())), targets(targets),
+        header(header) {}
+
+  int operator()(const InputType &parameters, ValueType &residuals) const {
+    ArcModel model = fromParameters(parameters);
+    for (size_t i = 0; i < targets.size(); ++i) {
+      const Target &t = targets[i];
+      auto fall = predict(model, stimulusFor(header, t.vdd, t.slew, t.load, false), false);
+      auto rise = predict(model, stimulusFor(header, t.vdd, t.slew, t.load, true), true);
+      auto scaled = [](bool valid, double value, double simulated) {
+        return valid ? (value - simulated) / acceptanceBound(simulated) : unpredictable;
+      };
+      residuals[4 * i] = scaled(fall.valid, fall.delay, t.delayFall);
+      residuals[4 * i + 1] = scaled(fall.valid, fall.transition, t.transitionFall);
+      residuals[4 * i + 2] = scaled(rise.valid, rise.delay, t.delayRise);
+      residuals[4 * i + 3] = scaled(rise.valid, rise.transition, t.transitionRise);
+    }
+    return 0;
+  }
+
+  const std::vector<Target> &targets;
+  const KitHeader &header;
+};
+
+// Fixed start: a mid-sized sky130 device pair.
+ArcModel startingPoint() {
+  ArcModel model;
+  model.fall = {{0.5e-3, 0.45}, 5e-15, 1e-15};
+  model.rise = {{0.3e-3, -0.45}, 5e-15, 1e-15};
+  return model;
+}
+
+}  // namespace
+
+FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, const FitSettings &settings) {
+  FitResult result;
+  if (targets.size() < 2) {
+    result.message = "fewer than two fit points";
+    return result;
+  }
+  Residuals functor(targets, header);
+  Eigen::NumericalDiff<Residuals> numeric(functor);
+  Eigen::LevenbergMarquardt<Eigen::NumericalDiff<Residuals>> solver(numeric);
+  solver.setMaxfev(settings.maxEvaluations);
+  Eigen::VectorXd parameters = toParameters(startingPoint());
+  auto status = solver.minimize(parameters);
+  result.status = static_cast<int>(status);
+  result.evaluations = static_cast<int>(solver.nfev());
+  result.converged = status == Eigen::LevenbergMarquardtSpace::RelativeReductionTooSmall ||
+                     status == Eigen::LevenbergMarquardtSpace::RelativeErrorTooSmall ||
+                     status == Eigen::LevenbergMarquardtSpace::RelativeErrorAndReductionTooSmall ||
+                     status == Eigen::LevenbergMarquardtSpace::CosinusTooSmall;
+  result.model = fromParameters(parameters);
+  Eigen::VectorXd residuals(functor.values());
+  functor(parameters, residuals);
+  result.rms = std::sqrt(residuals.squaredNorm() / residuals.size());
+  if (!result.converged) result.message = "Levenberg-Marquardt stopped with status " + std::to_string(result.status);
+  return result;
+}
+
+void checkSeparation(const std::vector<Target> &fit, const std::vector<Target> &holdout) {
+  for (const auto &f : fit)
+    for (const auto &h : holdout)
+      if (near(f.slew, h.slew, 0.01) && near(f.load, h.load, 0.01) && near(f.vdd, h.vdd, 0.01))
+        throw std::invalid_argument("fit point " + f.id + " lies within 1% of hold-out point " + h.id);
+}
+
+// HOLD-OUT
+
+std::vector<EdgeError> holdoutErrors(const ArcModel &model, const std::vector<Target> &targets,
+                                     const KitHeader &header) {
+  std::map<std::string, EdgeError> worst;
+  std::vector<std::string> order;
+  for (const auto &t : targets) {
+    for (bool rises : {false, true}) {
+      auto result = predict(model, stimulusFor(header, t.vdd, t.slew, t.load, rises), rises);
+      for (const char *figure : {"delay", "transition"}) {
+        bool delay = figure[0] == 'd';
+        double simulated = delay ? (rises ? t.delayRise : t.delayFall) : (rises ? t.transitionRise : t.transitionFall);
+        double value = delay ? result.delay : result.transition;
+        double ratio = result.valid && std::isfinite(simulated)
+                           ? std::fabs(value - simulated) / acceptanceBound(simulated)
+                           : std::numeric_limits<double>::infinity();
+        char key[96];
+        std::snprintf(key, sizeof key, "%s %d %.4f", figure, rises ? 1 : 0, t.vdd);
+        auto found = worst.find(key);
+        if (found == worst.end()) {
+          order.push_back(key);
+          found = worst.emplace(key, EdgeError{figure, rises, t.vdd, -1, 0, 0, 0, ""}).first;
+        }
+        if (!(ratio <= found->second.ratio)) {
+          char where[96];
+          std::snprintf(where, sizeof where, "slew %.4g ps, load %.4g fF", t.slew * 1e12, t.load * 1e15);
+          found->second.ratio = ratio;
+          found->second.percent = result.valid ? 100 * (value - simulated) / std::fabs(simulated)
+                                               : std::numeric_limits<double>::infinity();
+          found->second.model = value;
+          found->second.simulated = simulated;
+          found->second.where = where;
+        }
+      }
+    }
+  }
+  std::vector<EdgeError> errors;
+  for (const auto &key : order) errors.push_back(worst[key]);
+  return errors;
+}
+
+bool passes(const std::vector<EdgeError> &errors) {
+  if (errors.empty()) return false;
+  for (const auto &error : errors)
+    if (!(error.ratio <= 1)) return false;
+  return true;
+}
+
+std::pair<int, int> figuresWithin(const ArcModel &model, const std::vector<Target> &targets, const KitHeader &header) {
+  int within = 0, all = 0;
+  for (const auto &t : targets) {
+    for (bool rises : {false, true}) {
+      auto result = predict(model, stimulusFor(header, t.vdd, t.slew, t.load, rises), rises);
+      double delay = rises ? t.delayRise : t.delayFall;
+      double transition = rises ? t.transitionRise : t.transitionFall;
+      all += 2;
+      if (!result.valid) continue;
+      within += std::fabs(result.delay - delay) <= acceptanceBound(delay) ? 1 : 0;
+      within += std::fabs(result.transition - transition) <= acceptanceBound(transition) ? 1 : 0;
+    }
+  }
+  return {within, all};
+}
+
+std::string errorCsv(const std::string &cell, const std::string &arc, const ArcModel &model,
+                     const std::vector<Target> &targets, const KitHeader &header, bool headerLine) {
+  std::ostringstream text;
+  if (headerLine) text << "cell,arc,edge,figure,vdd,slew_s,load_f,simulated_s,model_s,error_pct,error_bounds\n";
+  for (const auto &t : targets) {
+    for (bool rises : {false, true}) {
+      auto result = predict(model, stimulusFor(header, t.vdd, t.slew, t.load, rises), rises);
+      for (const char *figure : {"delay", "transition"}) {
+        bool delay = figure[0] == 'd';
+        double simulated = delay ? (rises ? t.delayRise : t.delayFall) : (rises ? t.transitionRise : t.transitionFall);
+        double value = delay ? result.delay : result.transition;
+        char line[320];
+        std::snprintf(line, sizeof line, "%s,%s,%s,%s,%.4g,%.6e,%.6e,%.6e,%.6e,%.4f,%.4f\n", cell.c_str(), arc.c_str(),
+                      rises ? "rise" : "fall", figure, t.vdd, t.slew, t.load, simulated,
+                      result.valid ? value : NAN, result.valid ? 100 * (value - simulated) / std::fabs(simulated) : NAN,
+                      result.valid ? (value - simulated) / acceptanceBound(simulated) : NAN);
+        text << line;
+      }
+    }
+  }
+  return text.str();
+}
+
+}  // namespace ixsat

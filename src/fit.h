@@ -1,0 +1,75 @@
+#pragma once
+
+#include <Eigen/Dense>
+#include <string>
+#include <vector>
+
+#include "kit.h"
+#include "model.h"
+#include "records.h"
+
+namespace ixsat {
+
+// The fitter's parameters: logarithms of k (mA/V^2), |VTH| (V), Cpar and the Miller
+// capacitance (fF), fall edge first. VTH takes its sign from the network.
+constexpr int parameterCount = 8;
+Eigen::VectorXd toParameters(const ArcModel &model);
+ArcModel fromParameters(const Eigen::VectorXd &parameters);
+
+// One simulated point of an arc, each output edge from its slowest side state.
+struct Target {
+  std::string id;
+  double vdd = 0, slew = 0, load = 0;
+  double delayFall = 0, delayRise = 0, transitionFall = 0, transitionRise = 0;
+};
+
+std::vector<Target> arcTargets(const std::vector<Record> &records, const std::string &related,
+                               const std::string &output, unsigned role);
+
+Stimulus stimulusFor(const KitHeader &header, double vdd, double slew, double load, bool outputRises);
+
+// The acceptance bound of the hold-out check: 5% of the simulated value or 2 ps, the larger.
+double acceptanceBound(double simulated);
+
+struct FitSettings {
+  int maxEvaluations = 4000;   // function evaluations, Jacobian columns included
+};
+
+struct FitResult {
+  bool converged = false;
+  int status = 0;              // Eigen's LevenbergMarquardtSpace::Status
+  int evaluations = 0;
+  ArcModel model;
+  double rms = 0;              // of the residuals, in acceptance bounds
+  std::string message;
+};
+
+FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, const FitSettings &settings = {});
+
+// Throws when a fit point lies within 1% of a hold-out point in slew, load and supply at once.
+void checkSeparation(const std::vector<Target> &fit, const std::vector<Target> &holdout);
+
+struct EdgeError {
+  std::string figure;          // delay or transition
+  bool outputRises = false;
+  double vdd = 0;
+  double ratio = 0;            // worst |model - simulation| over the acceptance bound
+  double percent = 0;          // that point's error in percent of the simulation
+  double model = 0, simulated = 0;
+  std::string where;           // its point
+};
+
+// Worst error per output edge, figure and supply. A point the model cannot predict counts as
+// an infinite error.
+std::vector<EdgeError> holdoutErrors(const ArcModel &model, const std::vector<Target> &targets,
+                                     const KitHeader &header);
+bool passes(const std::vector<EdgeError> &errors);
+
+// How many hold-out figures (delay and transition of both edges) lie within the bound, of all.
+std::pair<int, int> figuresWithin(const ArcModel &model, const std::vector<Target> &targets, const KitHeader &header);
+
+// Every hold-out point's errors, one line each, for the histograms.
+std::string errorCsv(const std::string &cell, const std::string &arc, const ArcModel &model,
+                     const std::vector<Target> &targets, const KitHeader &header, bool header_line);
+
+}  // namespace ixsat

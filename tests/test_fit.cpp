@@ -1,0 +1,146 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+
+#include "fit.h"
+#include "kit.h"
+
+using namespace ixsat;
+
+namespace {
+
+const KitHeader &header() {
+  static const Kit kit = [] {
+    const char *root = std::getenv("PDK_ROOT");
+    return openKit(root ? root : "", "sky130_fd_sc_hd");
+  }();
+  return kit.header;
+}
+
+ArcModel inverter() {
+  ArcModel model;
+  model.fall = {{1.2e-3, 0.55}, 8e-15, 1.5e-15};
+  model.rise = {{0.9e-3, -0.6}, 9e-15, 1.2e-15};
+  return model;
+}
+
+// Targets that the model meets exactly.
+Target exact(const ArcModel &model, double vdd, double slew, double load, const std::string &id) {
+  auto fall = predict(model, stimulusFor(header(), vdd, slew, load, false), false);
+  auto rise = predict(model, stimulusFor(header(), vdd, slew, load, true), true);
+  EXPECT_TRUE(fall.valid && rise.valid);
+  return {id, vdd, slew, load, fall.delay, rise.delay, fall.transition, rise.transition};
+}
+
+std::vector<Target> grid(const ArcModel &model, double vdd) {
+  std::vector<Target> targets;
+  int n = 0;
+  for (double slew : {10e-12, 50e-12, 200e-12})
+    for (double load : {1e-15, 10e-15, 50e-15}) targets.push_back(exact(model, vdd, slew, load, "t" + std::to_string(n++)));
+  return targets;
+}
+
+const EdgeError &find(const std::vector<EdgeError> &errors, const std::string &figure, bool rises) {
+  for (const auto &error : errors)
+    if (error.figure == figure && error.outputRises == rises) return error;
+  throw std::logic_error("no such error row");
+}
+
+}  // namespace
+
+TEST(Fit, RecoversAKnownModel) {
+  auto targets = grid(inverter(), 1.8);
+  auto low = grid(inverter(), 1.62);
+  targets.insert(targets.end(), low.begin(), low.end());
+  auto result = fitArc(targets, header());
+  ASSERT_TRUE(result.converged) << result.message;
+  EXPECT_LT(result.rms, 0.05);
+  EXPECT_TRUE(passes(holdoutErrors(result.model, grid(inverter(), 1.71), header())));
+}
+
+TEST(Fit, NonConvergingFitFailsTheArc) {
+  auto targets = grid(inverter(), 1.8);
+  FitSettings settings;
+  settings.maxEvaluations = 3;
+  auto result = fitArc(targets, header(), settings);
+  EXPECT_FALSE(result.converged);
+  EXPECT_FALSE(result.message.empty());
+  EXPECT_FALSE(fitArc({}, header()).converged);
+}
+
+TEST(Fit, MappingKeepsEachNetworkSign) {
+  auto model = fromParameters(toParameters(inverter()));
+  EXPECT_NEAR(model.fall.network.vth, 0.55, 1e-12);
+  EXPECT_NEAR(model.rise.network.vth, -0.6, 1e-12);
+  EXPECT_NEAR(model.rise.cpar, 9e-15, 1e-27);
+}
+
+TEST(Fit, RefusesAFitPointNearAHoldoutPoint) {
+  std::vector<Target> fit = {{"f0", 1.8, 100e-12, 10e-15}};
+  std::vector<Target> near = {{"h0", 1.8 * 1.009, 100e-12 * 0.991, 10e-15 * 1.009}};
+  std::vector<Target> apart = {{"h1", 1.8, 100e-12 * 1.011, 10e-15}};
+  EXPECT_THROW(checkSeparation(fit, near), std::invalid_argument);
+  EXPECT_THROW(checkSeparation(near, fit), std::invalid_argument);
+  EXPECT_NO_THROW(checkSeparation(fit, apart));
+  EXPECT_NO_THROW(checkSeparation(apart, fit));
+}
+
+TEST(Holdout, JustPastFivePercentFails) {
+  ArcModel model = inverter();
+  Target target = exact(model, 1.8, 100e-12, 50e-15, "h");
+  ASSERT_GT(target.delayFall, 40e-12);
+  Target over = target, under = target;
+  over.delayFall = target.delayFall / 1.0505;
+  under.delayFall = target.delayFall / 1.0495;
+  EXPECT_FALSE(passes(holdoutErrors(model, {over}, header())));
+  EXPECT_TRUE(passes(holdoutErrors(model, {under}, header())));
+  auto errors = holdoutErrors(model, {over}, header());
+  EXPECT_GT(find(errors, "delay", false).ratio, 1);
+}
+
+TEST(Holdout, JustPastTwoPicosecondsFailsAtASmallDelay) {
+  ArcModel model = inverter();
+  Target target = exact(model, 1.8, 10e-12, 1e-15, "h");
+  ASSERT_LT(target.transitionRise, 40e-12);
+  Target over = target, under = target;
+  over.transitionRise = target.transitionRise - 2.05e-12;
+  under.transitionRise = target.transitionRise - 1.95e-12;
+  EXPECT_FALSE(passes(holdoutErrors(model, {over}, header())));
+  EXPECT_TRUE(passes(holdoutErrors(model, {under}, header())));
+}
+
+TEST(Holdout, WorstOfUnequalErrorsInBothOrders) {
+  ArcModel model = inverter();
+  Target small = exact(model, 1.8, 100e-12, 50e-15, "small");
+  Target large = exact(model, 1.8, 200e-12, 50e-15, "large");
+  small.delayRise *= 1.03;
+  large.delayRise *= 1.045;
+  for (auto targets : {std::vector<Target>{small, large}, std::vector<Target>{large, small}}) {
+    auto errors = holdoutErrors(model, targets, header());
+    const auto &error = find(errors, "delay", true);
+    EXPECT_NEAR(std::fabs(error.percent), 100 * (1 - 1 / 1.045), 0.01);
+    EXPECT_NE(error.where.find("slew 200 ps"), std::string::npos) << error.where;
+  }
+}
+
+TEST(Holdout, SuppliesAreJudgedApart) {
+  ArcModel model = inverter();
+  auto errors = holdoutErrors(model, {exact(model, 1.8, 50e-12, 10e-15, "a"), exact(model, 1.62, 50e-12, 10e-15, "b")},
+                              header());
+  EXPECT_EQ(errors.size(), 8u);
+}
+
+TEST(Holdout, MissingOrGarbledRecordsFail) {
+  EXPECT_FALSE(passes(holdoutErrors(inverter(), {}, header())));
+  Target garbled = exact(inverter(), 1.8, 50e-12, 10e-15, "g");
+  garbled.delayFall = NAN;
+  EXPECT_FALSE(passes(holdoutErrors(inverter(), {garbled}, header())));
+  Record record;
+  record.point.id = "h0";
+  record.point.related = "A";
+  record.point.output = "Y";
+  record.point.roles = RoleHoldout;
+  record.fields = {{"d_r", 1e-11}};
+  EXPECT_THROW(arcTargets({record}, "A", "Y", RoleHoldout), RecordError);
+}

@@ -2,6 +2,8 @@
 
 Ixsat characterises sky130_fd_sc_hd cells from their own layouts. Each cell is extracted from the kit's GDS with Magic, simulated in ngspice with one session per cell, and written as NLDM Liberty. Every table entry comes from one of our own ngspice runs. Units, thresholds, the driver waveform and the table indices are read from the kit's tt Liberty, and no table value of the kit enters our files.
 
+Beside the tables, a compact model answers delay questions without a new SPICE run. It is the quadratic discharge of the article "Switching times and power" (sections "The discharge of the output" and "Cross-conduction power"), fitted per arc with Eigen's Levenberg-Marquardt on the Liberty grid at nominal supply and at 0.90 of it, and judged on a hold-out grid that never enters the fit. An arc enters build/model/params.json only when every hold-out point at nominal, 0.90 and 0.95 of nominal is within 5% or 2 ps.
+
 The cells are inv_8, nand3_2, a21oi_1, mux2i_1, ebufn_4 and fa_1. inv_8 and nand3_2 are characterised today. What is not built yet is listed in signoff/pending.
 
 ## Set-up and use
@@ -10,8 +12,8 @@ On a fresh machine of the project's kind, two commands do everything:
 
 | command | what it does |
 |---|---|
-| `make all` | installs missing Debian packages, extracts the cells, runs the ngspice sessions and writes build/lib/tt/ixsat_tt.lib |
-| `make check` | the test command: unit tests, the CI sample of ci/sample through refinement check, cross-checks and sign-off, then prints the open items |
+| `make all` | installs missing Debian packages, extracts the cells, runs the ngspice sessions, writes build/lib/tt/ixsat_tt.lib, fits the model into build/model/params.json and draws the hold-out histograms in build/reports |
+| `make check` | the test command: unit tests, the CI sample of ci/sample through the grid and hold-out list checks, the fit and its hold-out check, cross-checks and sign-off, then prints the open items |
 
 `make all CELLS="inv_8 nand3_2"` limits the run to some cells, and `make -j` runs their sessions side by side. `make study` repeats the extraction study of doc/extraction.rst.
 
@@ -35,7 +37,8 @@ The kit is read from $PDK_ROOT (default /opt/pdk). `signoff` is the project's si
 | extract/ | Magic Tcl for the three extraction modes |
 | cells/ | one file per cell: pins, Liberty function, three_state |
 | signoff/ | signoff configuration, the locked limits and the open items |
-| tests/ | GoogleTest sources; tests/cases holds inputs we wrote and the frozen grids, tests/fixtures holds captured files |
+| tests/ | GoogleTest sources; tests/cases holds inputs we wrote, the frozen grids and the hold-out list, tests/fixtures holds captured files, tests/faults the planted-fault patches |
+| scripts/ | the hold-out histograms and the extraction study's summary |
 | liberty/ | a generated two-cell sample of the Liberty output |
 | doc/ | the design review and the extraction study |
 | reports/ | short reports, each naming the run that made it |
@@ -50,3 +53,9 @@ The kit is read from $PDK_ROOT (default /opt/pdk). `signoff` is the project's si
 | `liberty` | writes the Liberty of the given cells |
 | `crosscheck` | second simulations of the time step, the internal energy window and the pin capacitance |
 | `pending` | prints signoff/pending and fails if an accuracy gate stands in it |
+| `holdout` | writes the hold-out list of tests/cases/holdout.csv, or checks it against the rule |
+| `fit` | fits every arc of the given cells and writes params.json, the hold-out report and the error table |
+| `holdout-check` | judges every arc of params.json on its hold-out grid again, and fails on an arc missing without a pending row |
+| `predict` | delay, transition and the two bounds of one arc at a slew, load and supply, for arcs in params.json |
+
+`ixsat predict --cell inv_8 --pin A --edge fall --slew 50e-12 --load 10e-15 --vdd 1.8` asks for the falling output edge (Liberty's cell_fall) in SI units. It refuses an arc that is not in params.json and a point outside the slews, loads and supplies that the arc was fitted and judged on.
