@@ -13,9 +13,13 @@ TOOL := build/cmake
 IXSAT := $(TOOL)/ixsat
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES := $(wildcard src/*.cpp src/*.h) CMakeLists.txt
+# The planted faults build copies of the project; with the base folder set, ccache serves
+# every unchanged file of a copy from the first build.
+export CCACHE_DIR := $(CURDIR)/build/ccache
+export CCACHE_BASEDIR := $(CURDIR)
 
 SAMPLE := $(shell awk '!/^\#/ && NF {print $$1}' ci/sample)
-APT_PACKAGES := cmake g++ make libeigen3-dev libssl-dev libgtest-dev nlohmann-json3-dev python3-matplotlib
+APT_PACKAGES := cmake g++ make libeigen3-dev libssl-dev libgtest-dev nlohmann-json3-dev python3-matplotlib ccache
 
 .PHONY: all check deps library tool test unit extract simulate refine-check model holdout-check plots crosscheck signoff \
   pending study clean
@@ -28,12 +32,12 @@ all: deps library model plots
 deps:
 	@missing=$$(for package in $(APT_PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || echo $$package; done); \
 	if [ -n "$$missing" ]; then apt-get update -qq && apt-get install -y -qq $$missing; fi
-	@for command in magic ngspice signoff; do command -v $$command >/dev/null || { echo "$$command is not on PATH"; exit 1; }; done
+	@for command in magic ngspice signoff ccache; do command -v $$command >/dev/null || { echo "$$command is not on PATH"; exit 1; }; done
 
 tool: $(IXSAT)
 
 $(IXSAT): $(SOURCES) $(wildcard tests/*.cpp)
-	cmake -S . -B $(TOOL) -DCMAKE_BUILD_TYPE=Release >/dev/null
+	cmake -S . -B $(TOOL) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache >/dev/null
 	cmake --build $(TOOL) -j $$(nproc)
 
 test: $(IXSAT)
