@@ -7,8 +7,6 @@
 
 namespace ixsat {
 
-namespace {
-
 EdgeModel edgeFromJson(const nlohmann::json &json) {
   EdgeModel edge;
   edge.network.k = json.at("k").get<double>();
@@ -18,7 +16,9 @@ EdgeModel edgeFromJson(const nlohmann::json &json) {
   return edge;
 }
 
-}  // namespace
+nlohmann::json edgeToJson(const EdgeModel &edge) {
+  return {{"k", edge.network.k}, {"vth", edge.network.vth}, {"cpar", edge.cpar}, {"miller", edge.miller}};
+}
 
 Answer answer(const nlohmann::json &params, const KitHeader &header, const Question &question) {
   for (const auto &entry : params.at("arcs")) {

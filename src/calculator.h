@@ -8,6 +8,10 @@
 
 namespace ixsat {
 
+// One edge of an arc as params.json holds it.
+EdgeModel edgeFromJson(const nlohmann::json &json);
+nlohmann::json edgeToJson(const EdgeModel &edge);
+
 struct Question {
   std::string cell, pin;
   bool outputRises = false;

@@ -176,39 +176,60 @@ void checkSeparation(const std::vector<Target> &fit, const std::vector<Target> &
 
 // HOLD-OUT
 
-std::vector<EdgeError> holdoutErrors(const ArcModel &model, const std::vector<Target> &targets,
-                                     const KitHeader &header) {
-  std::map<std::string, EdgeError> worst;
-  std::vector<std::string> order;
+namespace {
+
+// One figure of one hold-out point: the model against the simulation.
+struct Comparison {
+  const Target *target;
+  bool outputRises;
+  const char *figure;
+  double model, simulated;
+  double ratio;   // |model - simulated| over the bound, infinite where the model gives no edge
+};
+
+std::vector<Comparison> compare(const ArcModel &model, const std::vector<Target> &targets, const KitHeader &header) {
+  std::vector<Comparison> comparisons;
   for (const auto &t : targets) {
     for (bool rises : {false, true}) {
       auto result = predict(model, stimulusFor(header, t.vdd, t.slew, t.load, rises), rises);
       for (const char *figure : {"delay", "transition"}) {
         bool delay = figure[0] == 'd';
         double simulated = delay ? (rises ? t.delayRise : t.delayFall) : (rises ? t.transitionRise : t.transitionFall);
-        double value = delay ? result.delay : result.transition;
+        double value = result.valid ? (delay ? result.delay : result.transition) : NAN;
         double ratio = result.valid && std::isfinite(simulated)
                            ? std::fabs(value - simulated) / acceptanceBound(simulated)
                            : std::numeric_limits<double>::infinity();
-        char key[96];
-        std::snprintf(key, sizeof key, "%s %d %.4f", figure, rises ? 1 : 0, t.vdd);
-        auto found = worst.find(key);
-        if (found == worst.end()) {
-          order.push_back(key);
-          found = worst.emplace(key, EdgeError{figure, rises, t.vdd, -1, 0, 0, 0, ""}).first;
-        }
-        if (!(ratio <= found->second.ratio)) {
-          char where[96];
-          std::snprintf(where, sizeof where, "slew %.4g ps, load %.4g fF", t.slew * 1e12, t.load * 1e15);
-          found->second.ratio = ratio;
-          found->second.percent = result.valid ? 100 * (value - simulated) / std::fabs(simulated)
-                                               : std::numeric_limits<double>::infinity();
-          found->second.model = value;
-          found->second.simulated = simulated;
-          found->second.where = where;
-        }
+        comparisons.push_back({&t, rises, figure, value, simulated, ratio});
       }
     }
+  }
+  return comparisons;
+}
+
+double percentOff(const Comparison &c) { return 100 * (c.model - c.simulated) / std::fabs(c.simulated); }
+
+}  // namespace
+
+std::vector<EdgeError> holdoutErrors(const ArcModel &model, const std::vector<Target> &targets,
+                                     const KitHeader &header) {
+  std::map<std::string, EdgeError> worst;
+  std::vector<std::string> order;
+  for (const auto &c : compare(model, targets, header)) {
+    char key[96];
+    std::snprintf(key, sizeof key, "%s %d %.4f", c.figure, c.outputRises ? 1 : 0, c.target->vdd);
+    auto found = worst.find(key);
+    if (found == worst.end()) {
+      order.push_back(key);
+      found = worst.emplace(key, EdgeError{c.figure, c.outputRises, c.target->vdd, -1, 0, 0, 0, ""}).first;
+    }
+    if (c.ratio <= found->second.ratio) continue;
+    char where[96];
+    std::snprintf(where, sizeof where, "slew %.4g ps, load %.4g fF", c.target->slew * 1e12, c.target->load * 1e15);
+    found->second.ratio = c.ratio;
+    found->second.percent = std::isfinite(c.ratio) ? percentOff(c) : std::numeric_limits<double>::infinity();
+    found->second.model = c.model;
+    found->second.simulated = c.simulated;
+    found->second.where = where;
   }
   std::vector<EdgeError> errors;
   for (const auto &key : order) errors.push_back(worst[key]);
@@ -224,16 +245,9 @@ bool passes(const std::vector<EdgeError> &errors) {
 
 std::pair<int, int> figuresWithin(const ArcModel &model, const std::vector<Target> &targets, const KitHeader &header) {
   int within = 0, all = 0;
-  for (const auto &t : targets) {
-    for (bool rises : {false, true}) {
-      auto result = predict(model, stimulusFor(header, t.vdd, t.slew, t.load, rises), rises);
-      double delay = rises ? t.delayRise : t.delayFall;
-      double transition = rises ? t.transitionRise : t.transitionFall;
-      all += 2;
-      if (!result.valid) continue;
-      within += std::fabs(result.delay - delay) <= acceptanceBound(delay) ? 1 : 0;
-      within += std::fabs(result.transition - transition) <= acceptanceBound(transition) ? 1 : 0;
-    }
+  for (const auto &c : compare(model, targets, header)) {
+    ++all;
+    within += c.ratio <= 1 ? 1 : 0;
   }
   return {within, all};
 }
@@ -242,21 +256,14 @@ std::string errorCsv(const std::string &cell, const std::string &arc, const ArcM
                      const std::vector<Target> &targets, const KitHeader &header, bool headerLine) {
   std::ostringstream text;
   if (headerLine) text << "cell,arc,edge,figure,vdd,slew_s,load_f,simulated_s,model_s,error_pct,error_bounds\n";
-  for (const auto &t : targets) {
-    for (bool rises : {false, true}) {
-      auto result = predict(model, stimulusFor(header, t.vdd, t.slew, t.load, rises), rises);
-      for (const char *figure : {"delay", "transition"}) {
-        bool delay = figure[0] == 'd';
-        double simulated = delay ? (rises ? t.delayRise : t.delayFall) : (rises ? t.transitionRise : t.transitionFall);
-        double value = delay ? result.delay : result.transition;
-        char line[320];
-        std::snprintf(line, sizeof line, "%s,%s,%s,%s,%.4g,%.6e,%.6e,%.6e,%.6e,%.4f,%.4f\n", cell.c_str(), arc.c_str(),
-                      rises ? "rise" : "fall", figure, t.vdd, t.slew, t.load, simulated,
-                      result.valid ? value : NAN, result.valid ? 100 * (value - simulated) / std::fabs(simulated) : NAN,
-                      result.valid ? (value - simulated) / acceptanceBound(simulated) : NAN);
-        text << line;
-      }
-    }
+  for (const auto &c : compare(model, targets, header)) {
+    bool valid = std::isfinite(c.ratio);
+    char line[320];
+    std::snprintf(line, sizeof line, "%s,%s,%s,%s,%.4g,%.6e,%.6e,%.6e,%.6e,%.4f,%.4f\n", cell.c_str(), arc.c_str(),
+                  c.outputRises ? "rise" : "fall", c.figure, c.target->vdd, c.target->slew, c.target->load,
+                  c.simulated, c.model, valid ? percentOff(c) : NAN,
+                  valid ? (c.model - c.simulated) / acceptanceBound(c.simulated) : NAN);
+    text << line;
   }
   return text.str();
 }

@@ -162,12 +162,24 @@ std::vector<Point> cellPoints(const Kit &kit, const CellSpec &cell, const Option
 
 // COMMANDS
 
+std::vector<std::string> portsToCheck(const Kit &kit, const CellSpec &cell) {
+  std::vector<std::string> pins = kit.pins(cell.name);
+  for (const char *supply : {"VPWR", "VGND", "VPB", "VNB"}) pins.push_back(supply);
+  return pins;
+}
+
+DeckSettings deckSettings(const Kit &kit, const CellSpec &cell, const Options &options) {
+  DeckSettings settings;
+  settings.netlistPath = fs::absolute(options.get("netlist")).string();
+  settings.modelLibrary = modelLibrary(options);
+  settings.ports = cleanNetlist(readFile(settings.netlistPath), cell.name, portsToCheck(kit, cell)).ports;
+  return settings;
+}
+
 int netlistCommand(const Options &options) {
   Kit kit = kitFrom(options);
   CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), options.get("cell"));
-  std::vector<std::string> pins = kit.pins(cell.name);
-  for (const char *supply : {"VPWR", "VGND", "VPB", "VNB"}) pins.push_back(supply);
-  auto clean = cleanNetlist(readFile(options.get("in")), cell.name, pins);
+  auto clean = cleanNetlist(readFile(options.get("in")), cell.name, portsToCheck(kit, cell));
   writeFile(options.get("out"), clean.text);
   return 0;
 }
@@ -175,16 +187,8 @@ int netlistCommand(const Options &options) {
 int simulateCommand(const Options &options) {
   Kit kit = kitFrom(options);
   CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), options.get("cell"));
-  std::string netlist = fs::absolute(options.get("netlist")).string();
-  std::string models = modelLibrary(options);
-  std::vector<std::string> pins = kit.pins(cell.name);
-  for (const char *supply : {"VPWR", "VGND", "VPB", "VNB"}) pins.push_back(supply);
-  auto clean = cleanNetlist(readFile(netlist), cell.name, pins);
-
-  DeckSettings settings;
-  settings.modelLibrary = models;
-  settings.netlistPath = netlist;
-  settings.ports = clean.ports;
+  DeckSettings settings = deckSettings(kit, cell, options);
+  std::string netlist = settings.netlistPath, models = settings.modelLibrary;
   if (options.has("step-divisor")) settings.stepDivisor = std::stod(options.get("step-divisor"));
 
   auto points = cellPoints(kit, cell, options);
@@ -295,19 +299,11 @@ int libertyCommand(const Options &options, const std::string &command) {
 int crosscheckCommand(const Options &options) {
   Kit kit = kitFrom(options);
   CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), options.get("cell"));
-  std::string netlist = fs::absolute(options.get("netlist")).string();
-  std::string models = modelLibrary(options);
+  DeckSettings settings = deckSettings(kit, cell, options);
+  std::string netlist = settings.netlistPath, models = settings.modelLibrary;
   std::string recordsPath = options.get("records");
   auto records = withRole(readRecordsCsv(readFile(recordsPath), recordsPath), RoleRefine);
   Grid grid = frozenGrid(options, cell.shortName);
-  std::vector<std::string> pins = kit.pins(cell.name);
-  for (const char *supply : {"VPWR", "VGND", "VPB", "VNB"}) pins.push_back(supply);
-  auto clean = cleanNetlist(readFile(netlist), cell.name, pins);
-
-  DeckSettings settings;
-  settings.modelLibrary = models;
-  settings.netlistPath = netlist;
-  settings.ports = clean.ports;
 
   auto near = [](double a, double b) { return std::abs(a - b) <= 1e-6 * std::max(std::abs(a), std::abs(b)); };
   auto mainRecord = [&](const Point &point) -> const Record & {
@@ -500,19 +496,6 @@ std::string arcName(const std::string &cell, const std::string &related, const s
   return cell + "/" + related + "-" + output;
 }
 
-nlohmann::json edgeJson(const EdgeModel &edge) {
-  return {{"k", edge.network.k}, {"vth", edge.network.vth}, {"cpar", edge.cpar}, {"miller", edge.miller}};
-}
-
-EdgeModel edgeFromJson(const nlohmann::json &json) {
-  EdgeModel edge;
-  edge.network.k = json.at("k").get<double>();
-  edge.network.vth = json.at("vth").get<double>();
-  edge.cpar = json.at("cpar").get<double>();
-  edge.miller = json.at("miller").get<double>();
-  return edge;
-}
-
 std::string percentText(double value) {
   char buffer[32];
   std::snprintf(buffer, sizeof buffer, "%+.2f%%", value);
@@ -626,8 +609,8 @@ int fitCommand(const Options &options, const std::string &command) {
     params["arcs"].push_back({{"cell", fit.cell},
                               {"related", fit.related},
                               {"output", fit.output},
-                              {"fall", edgeJson(fit.fit.model.fall)},
-                              {"rise", edgeJson(fit.fit.model.rise)},
+                              {"fall", edgeToJson(fit.fit.model.fall)},
+                              {"rise", edgeToJson(fit.fit.model.rise)},
                               {"fit_rms_bounds", fit.fit.rms},
                               {"evaluations", fit.fit.evaluations},
                               {"slew", {slewLow, slewHigh}},

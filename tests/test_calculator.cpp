@@ -3,18 +3,13 @@
 #include <cstdlib>
 
 #include "calculator.h"
+#include "real_kit.h"
 
 using namespace ixsat;
 
 namespace {
 
-const KitHeader &header() {
-  static const Kit kit = [] {
-    const char *root = std::getenv("PDK_ROOT");
-    return openKit(root ? root : "", "sky130_fd_sc_hd");
-  }();
-  return kit.header;
-}
+const KitHeader &header() { return realKit().header; }
 
 nlohmann::json params() {
   return nlohmann::json::parse(R"({"arcs": [{"cell": "inv_8", "related": "A", "output": "Y",

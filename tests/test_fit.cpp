@@ -5,18 +5,13 @@
 
 #include "fit.h"
 #include "kit.h"
+#include "real_kit.h"
 
 using namespace ixsat;
 
 namespace {
 
-const KitHeader &header() {
-  static const Kit kit = [] {
-    const char *root = std::getenv("PDK_ROOT");
-    return openKit(root ? root : "", "sky130_fd_sc_hd");
-  }();
-  return kit.header;
-}
+const KitHeader &header() { return realKit().header; }
 
 ArcModel inverter() {
   ArcModel model;

@@ -9,18 +9,13 @@
 #include "kit.h"
 #include "records.h"
 #include "session.h"
+#include "real_kit.h"
 
 using namespace ixsat;
 
 namespace {
 
-const Kit &kit() {
-  static const Kit opened = [] {
-    const char *root = std::getenv("PDK_ROOT");
-    return openKit(root ? root : "", "sky130_fd_sc_hd");
-  }();
-  return opened;
-}
+const Kit &kit() { return realKit(); }
 
 std::string text(const std::string &relative) {
   std::ifstream file(std::string(IXSAT_SOURCE_DIR) + "/" + relative, std::ios::binary);

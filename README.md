@@ -40,7 +40,7 @@ The kit is read from $PDK_ROOT (default /opt/pdk). `signoff` is the project's si
 | tests/ | GoogleTest sources; tests/cases holds inputs we wrote, the frozen grids and the hold-out list, tests/fixtures holds captured files, tests/faults the planted-fault patches |
 | scripts/ | the hold-out histograms and the extraction study's summary |
 | liberty/ | a generated two-cell sample of the Liberty output |
-| doc/ | the design review and the extraction study |
+| doc/ | the design review, the compact model and the extraction study |
 | reports/ | short reports, each naming the run that made it |
 
 ## The ixsat command
