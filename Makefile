@@ -101,10 +101,11 @@ $(BUILD)/lib/tt/ixsat_tt.lib: simulate $(foreach cell,$(CELLS),tests/cases/grids
 
 library: $(BUILD)/lib/tt/ixsat_tt.lib
 
-crosscheck: simulate
+crosscheck: library
 	@for cell in $(CELLS); do \
 	  $(IXSAT) crosscheck --cell $$cell --netlist $(BUILD)/extract/$(KIT)__$$cell.spice \
-	    --records $(BUILD)/run/$$cell/records.csv --run $(BUILD)/run/$$cell/check --cache $(BUILD)/cache \
+	    --records $(BUILD)/run/$$cell/records.csv --liberty $(BUILD)/lib/tt/ixsat_tt.lib \
+	    --run $(BUILD)/run/$$cell/check --cache $(BUILD)/cache \
 	    --report $(BUILD)/reports/crosscheck_$$cell.md || exit 1; done
 
 signoff: library

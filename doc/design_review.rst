@@ -28,7 +28,7 @@ Both were run with the tool and decks of commit 7522257.
      - An internal-power window that ends 1% short of the rail while the whole C VDD^2 is subtracted makes inv_8's entry negative at 1.035 pF.
      - high
      - The window runs six output transitions (scaled by the load step from the neighbour) past the input ramp, the output must read back within 1% of its rail, and the leakage subtracted is the DC leakage of the state the edge ends in (IX-1). The split of the load's share follows DR-13.
-     - ``ixsat crosscheck`` rows "window x10" at the largest load of every arc (reports/crosscheck.md); signoff's energy items
+     - ``ixsat crosscheck`` rows "window x10" at the smallest slew and largest load of every arc, read from the written library (reports/crosscheck.md); signoff's energy items
    * - DR-3
      - ebufn_4's load index is total net capacitance, so a deck capacitor equal to the index counts the Z pin twice once OpenSTA adds it (up to +31% cell_rise at the smallest load).
      - high
@@ -144,4 +144,9 @@ Both were run with the tool and decks of commit 7522257.
      - medium
      - The first point's window comes from a 200 ps guess, while its step still comes from the 5 ps one.
      - ``make study`` (doc/extraction.rst)
+   * - IX-7
+     - The first cross-checks compared pin capacitance and internal energy as the program held them in memory, so a unit slip in the Liberty writer (pW written where the header says nW) would have passed them, and leakage had no check of our own beside signoff's factor of 1.35.
+     - medium
+     - The cross-checks read the written library back through the Liberty parser and its own header units. Leakage of every input state is compared with the same state reached by a DC sweep of VPWR instead of an operating point.
+     - ``LibertyWriter.ReadsBackInItsOwnUnits``; crosscheck leakage, capacitance and energy rows (reports/crosscheck.md)
 

@@ -56,7 +56,7 @@ std::string checkTable(const std::vector<CheckRow> &rows) {
   text << "| cell | figure | point | reference | value | difference | pass |\n";
   text << "|---|---|---|---|---|---|---|\n";
   for (const auto &row : rows) {
-    double scale = row.unit == "ps" ? 1e12 : row.unit == "fJ" ? 1e15 : 1e15;
+    double scale = row.unit == "ps" ? 1e12 : row.unit == "pW" ? 1e12 : 1e15;
     char buffer[320];
     double percent = row.reference != 0 ? 100 * (row.value - row.reference) / std::fabs(row.reference) : NAN;
     std::snprintf(buffer, sizeof buffer, "| %s | %s | %s | %.4f %s | %.4f %s | %+.3f%% | %s |\n", row.cell.c_str(),

@@ -229,13 +229,21 @@ void leakagePoint(std::ostringstream &control, const Point &point, const CellSpe
     control << "alterparam va1_" << pin << "=" << number(level) << "\n";
   }
   control << "reset\n";
-  control << "op\n";
-  control << "let il = -i(vpwr)\n";
-  control << "let ib = -i(vpb)\n";
-  control << "let vdd_rb = v(VPWR)\n";
+  if (point.sweepSupply) {
+    control << "dc vpwr 0 " << number(point.vdd) << " " << number(point.vdd / 36) << "\n";
+    control << "let last = length(v(VPWR)) - 1\n";
+    control << "let il = -i(vpwr)[$&last]\n";
+    control << "let ib = -i(vpb)[$&last]\n";
+    control << "let vdd_rb = v(VPWR)[$&last]\n";
+  } else {
+    control << "op\n";
+    control << "let il = -i(vpwr)\n";
+    control << "let ib = -i(vpb)\n";
+    control << "let vdd_rb = v(VPWR)\n";
+  }
   std::string levels;
   for (const auto &pin : cell.inputs) {
-    control << "let lv_" << lower(pin) << " = v(" << pin << ")\n";
+    control << "let lv_" << lower(pin) << " = v(" << pin << ")" << (point.sweepSupply ? "[$&last]" : "") << "\n";
     levels += " v_" + pin + "=$&lv_" + lower(pin);
   }
   control << "echo \"point " << point.id << " vdd=$&vdd_rb il=$&il ib=$&ib" << levels << "\"\n";

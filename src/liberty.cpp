@@ -2,6 +2,7 @@
 
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <limits>
 #include <sstream>
 
@@ -121,6 +122,65 @@ CellLiberty cellLiberty(const std::vector<Record> &records, const Kit &kit, cons
   return liberty;
 }
 
+// READ BACK
+
+namespace {
+
+Table readTable(const LibertyGroup &group, double slewScale, double loadScale, double valueScale) {
+  Table table;
+  for (double value : group.numbers("index_1")) table.slew.push_back(value * slewScale);
+  for (double value : group.numbers("index_2")) table.load.push_back(value * loadScale);
+  for (double value : group.numbers("values")) table.values.push_back(value * valueScale);
+  if (table.values.size() != table.slew.size() * table.load.size())
+    throw KitError(group.type + " table size does not match its indices");
+  return table;
+}
+
+double simpleNumber(const LibertyGroup &group, const std::string &name) {
+  const std::string *text = group.attribute(name);
+  if (!text) throw KitError(group.type + " has no " + name);
+  char *end = nullptr;
+  double value = std::strtod(text->c_str(), &end);
+  if (end == text->c_str()) throw KitError(group.type + " " + name + " is not a number");
+  return value;
+}
+
+}  // namespace
+
+WrittenCell readWrittenCell(const LibertyGroup &library, const std::string &cellName) {
+  KitHeader header = readHeader(library);
+  double capScale = header.capacitanceScaleFarad;
+  double energyScale = capScale * header.voltageScale * header.voltageScale;
+  const LibertyGroup *cell = library.child("cell", cellName);
+  if (!cell) throw KitError("the library has no cell " + cellName);
+
+  WrittenCell written;
+  for (const auto *leakage : cell->children("leakage_power")) {
+    const std::string *when = leakage->attribute("when");
+    if (!when) throw KitError(cellName + ": leakage_power without when");
+    written.leakage[*when] = simpleNumber(*leakage, "value") * header.leakageScale;
+  }
+  for (const auto *pin : cell->children("pin")) {
+    const std::string *direction = pin->attribute("direction");
+    if (!direction) throw KitError(cellName + ": pin without direction");
+    if (*direction == "input") {
+      written.pins[pin->names.at(0)] = {simpleNumber(*pin, "rise_capacitance") * capScale,
+                                        simpleNumber(*pin, "fall_capacitance") * capScale};
+      continue;
+    }
+    for (const auto *power : pin->children("internal_power")) {
+      const std::string *related = power->attribute("related_pin");
+      if (!related) throw KitError(cellName + ": internal_power without related_pin");
+      auto rise = power->children("rise_power");
+      auto fall = power->children("fall_power");
+      if (rise.size() != 1 || fall.size() != 1) throw KitError(cellName + ": internal_power needs one of each table");
+      written.risePower[*related] = readTable(*rise[0], header.timeScale, capScale, energyScale);
+      written.fallPower[*related] = readTable(*fall[0], header.timeScale, capScale, energyScale);
+    }
+  }
+  return written;
+}
+
 // WRITER
 
 namespace {
@@ -145,13 +205,13 @@ void writeTable(std::ostringstream &out, const std::string &name, const std::str
   out << indent << "  );\n" << indent << "}\n";
 }
 
+}  // namespace
+
 std::string whenText(const std::map<std::string, bool> &levels) {
   std::string text;
   for (const auto &[pin, level] : levels) text += (text.empty() ? "" : "&") + std::string(level ? "" : "!") + pin;
   return text;
 }
-
-}  // namespace
 
 std::string writeLiberty(const std::string &libraryName, const Kit &kit, const std::vector<CellLiberty> &cells,
                          const std::string &command) {

@@ -48,6 +48,16 @@ std::vector<LeakageState> leakageStates(const std::vector<Record> &records);
 CellLiberty cellLiberty(const std::vector<Record> &records, const Kit &kit, const CellSpec &cell,
                         const Grid &grid, double capacitanceSlew, double capacitanceLoad);
 
+// Figures of one cell read back from a written library, in SI units.
+struct WrittenCell {
+  std::map<std::string, PinCapacitance> pins;
+  std::map<std::string, double> leakage;          // by when, watt
+  std::map<std::string, Table> risePower, fallPower;   // by related pin, joule
+};
+
+std::string whenText(const std::map<std::string, bool> &levels);   // !A&B
+WrittenCell readWrittenCell(const LibertyGroup &library, const std::string &cellName);
+
 std::string writeLiberty(const std::string &libraryName, const Kit &kit, const std::vector<CellLiberty> &cells,
                          const std::string &command);
 

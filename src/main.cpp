@@ -348,40 +348,44 @@ int crosscheckCommand(const Options &options) {
   }
   auto convergence = convergenceRows(cell.shortName, coarseRecords, fineRecords);
 
+  // the written figures, read back from the library
+  std::string libraryPath = options.get("liberty");
+  auto written = readWrittenCell(readLibertyFile(libraryPath), cell.name);
+
   std::vector<CheckRow> energy;
-  for (const auto &record : longRecords) {
-    const Record &earlier = mainRecord(record.point);
-    CheckRow cycle;
-    cycle.cell = cell.shortName;
-    cycle.what = "internal energy rise plus fall, window x10";
-    cycle.where = record.point.related + "-" + record.point.output + " state " + std::to_string(record.point.state) +
-                  ", largest load";
+  for (const auto &arc : cell.combinationalArcs()) {
+    std::vector<const Record *> states;
+    for (const auto &record : longRecords)
+      if (record.point.related == arc.related && record.point.output == arc.output) states.push_back(&record);
+    if (states.empty()) throw RecordError(arc.related + "-" + arc.output + ": no long-window record");
     auto edgeEnergy = [&](const Record &from, bool first) {
       return internalEnergy(from, first, leakageCurrent(records, levelsAfter(from.point, first), from.point.vdd));
     };
-    cycle.reference = edgeEnergy(record, true) + edgeEnergy(record, false);
-    cycle.value = edgeEnergy(earlier, true) + edgeEnergy(earlier, false);
-    cycle.unit = "fJ";
-    cycle.pass = withinPercent(cycle.value, cycle.reference, 10);
-    energy.push_back(cycle);
-    for (bool first : {true, false}) {
-      CheckRow row;
-      row.cell = cell.shortName;
-      bool rises = first == record.point.outputRisesFirst;
-      row.what = std::string("internal energy ") + (rises ? "rise" : "fall") + ", window x10";
-      row.where = record.point.related + "-" + record.point.output + " state " + std::to_string(record.point.state) +
-                  ", largest load";
-      row.reference = edgeEnergy(record, first);
-      row.value = edgeEnergy(earlier, first);
-      row.unit = "fJ";
-      row.pass = withinPercent(row.value, row.reference, 10);
-      energy.push_back(row);
-    }
+    // each edge from its slowest side state, as the table was written
+    auto slowest = [&](bool rises) {
+      std::vector<double> delays;
+      for (const auto *record : states) {
+        bool first = record->point.outputRisesFirst == rises;
+        delays.push_back(mainRecord(record->point).field(first ? "d_r" : "d_f"));
+      }
+      const Record *record = states[slowestState(delays)];
+      return edgeEnergy(*record, record->point.outputRisesFirst == rises);
+    };
+    if (!written.risePower.count(arc.related)) throw RecordError(libraryPath + ": no internal_power from " + arc.related);
+    double slew = grid.slew.front(), load = grid.load.back();
+    double rise = written.risePower.at(arc.related).interpolate(slew, load);
+    double fall = written.fallPower.at(arc.related).interpolate(slew, load);
+    std::string where = arc.related + "-" + arc.output + ", smallest slew, largest load";
+    auto row = [&](const std::string &what, double value, double reference) {
+      CheckRow entry{cell.shortName, what, where, reference, value, "fJ", withinPercent(value, reference, 10)};
+      energy.push_back(entry);
+    };
+    row("internal energy rise plus fall, window x10", rise + fall, slowest(true) + slowest(false));
+    row("internal energy rise, window x10", rise, slowest(true));
+    row("internal energy fall, window x10", fall, slowest(false));
   }
 
-  // pin capacitance through a series resistor, against the Liberty figure
-  Grid kitIndex = kitGrid(kit, cell);
-  auto liberty = pinCapacitances(records, cell, kitIndex.slew.at(2), kitIndex.load.front());
+  // pin capacitance through a series resistor
   double resistance = std::stod(options.get("resistance", "20000"));
   std::vector<Point> pinPoints;
   for (const auto &entry : arcStates(cell)) {
@@ -393,8 +397,9 @@ int crosscheckCommand(const Options &options) {
     point.state = entry.state;
     point.levels = entry.arc.states[entry.state].levels;
     point.vdd = vdd;
-    point.load = point.deckLoad = kitIndex.load.front();
-    const auto &cap = liberty.at(point.related);
+    point.load = point.deckLoad = grid.load.front();
+    if (!written.pins.count(point.related)) throw RecordError(libraryPath + ": no capacitance of " + point.related);
+    const auto &cap = written.pins.at(point.related);
     point.expectHigh = resistance * std::max(cap.rise, cap.fall);
     pinPoints.push_back(point);
   }
@@ -412,34 +417,52 @@ int crosscheckCommand(const Options &options) {
       any = true;
     }
     if (!any) continue;
-    for (bool rising : {true, false}) {
-      CheckRow row;
-      row.cell = cell.shortName;
-      row.what = std::string("capacitance ") + pin + (rising ? " rise" : " fall");
-      row.where = "series resistor " + std::to_string(static_cast<int>(resistance)) + " ohm";
-      row.reference = rising ? rise : fall;
-      row.value = rising ? liberty.at(pin).rise : liberty.at(pin).fall;
-      row.unit = "fF";
-      row.pass = withinPercent(row.value, row.reference, 10);
-      capacitance.push_back(row);
-    }
+    std::string where = "series resistor " + std::to_string(static_cast<int>(resistance)) + " ohm";
+    capacitance.push_back({cell.shortName, "capacitance " + pin + " rise", where, rise, written.pins.at(pin).rise,
+                           "fF", withinPercent(written.pins.at(pin).rise, rise, 10)});
+    capacitance.push_back({cell.shortName, "capacitance " + pin + " fall", where, fall, written.pins.at(pin).fall,
+                           "fF", withinPercent(written.pins.at(pin).fall, fall, 10)});
+  }
+
+  // leakage reached by a DC sweep of VPWR instead of an operating point
+  auto sweeps = leakagePoints(cell, vdd);
+  for (auto &point : sweeps) {
+    point.id = "s" + point.id;
+    point.sweepSupply = true;
+  }
+  auto sweepDeck = buildDeck(readFile(options.get("decks", "decks") + "/comb.sp"), kit, cell, sweeps, settings);
+  auto sweepResult = runSession(sweepDeck.deck, sweeps, kit, netlist, models, run + "/leakage", cache);
+  std::vector<CheckRow> leakage;
+  for (const auto &record : sweepResult.records) {
+    std::string when = whenText(record.point.levels);
+    if (!written.leakage.count(when)) throw RecordError(libraryPath + ": no leakage_power when " + when);
+    double reference = record.point.vdd * (record.field("il") + record.field("ib"));
+    leakage.push_back({cell.shortName, "leakage " + when, "DC sweep of VPWR to " + std::to_string(vdd).substr(0, 4) +
+                       " V", reference, written.leakage.at(when), "pW",
+                       withinPercent(written.leakage.at(when), reference, 10)});
   }
 
   std::ostringstream report;
   report << "## " << cell.shortName << "\n\n";
   report << "Step halving: the tables' corners at the production step against half of it (0.2% or 0.1 ps).\n\n"
          << checkTable(convergence) << "\n";
-  report << "Internal energy at the largest load: the table's window against one ten times longer (10%).\n\n"
+  report << "Internal energy at the smallest slew and largest load: the written table against a window ten times "
+            "longer (10%).\n\n"
          << checkTable(energy) << "\n";
-  report << "Pin capacitance: the Liberty figure against charge over swing through a series resistor (10%).\n\n"
+  report << "Pin capacitance: the written figure against charge over swing through a series resistor (10%).\n\n"
          << checkTable(capacitance) << "\n";
+  report << "Leakage: the written figure against the same state reached by a DC sweep of VPWR (10%).\n\n"
+         << checkTable(leakage) << "\n";
   writeFile(options.get("report"), report.str());
 
-  int failures = 0;
-  for (const auto *rows : {&convergence, &energy, &capacitance})
-    for (const auto &row : *rows) failures += row.pass ? 0 : 1;
-  std::cout << cell.shortName << ": crosscheck " << (failures ? "FAILED" : "passed") << ", "
-            << convergence.size() + energy.size() + capacitance.size() << " figures, " << failures << " outside\n";
+  int failures = 0, figures = 0;
+  for (const auto *rows : {&convergence, &energy, &capacitance, &leakage})
+    for (const auto &row : *rows) {
+      failures += row.pass ? 0 : 1;
+      ++figures;
+    }
+  std::cout << cell.shortName << ": crosscheck " << (failures ? "FAILED" : "passed") << ", " << figures
+            << " figures, " << failures << " outside\n";
   return failures ? 1 : 0;
 }
 
@@ -724,7 +747,7 @@ void usage() {
                "           [--slews S... --loads C...]\n"
                "  refine   --cell C --records CSV (--write GRID | --check GRID)\n"
                "  liberty  --cells C... --records-dir DIR --out LIB [--grids DIR] [--name NAME]\n"
-               "  crosscheck --cell C --netlist N --records CSV --run DIR --report MD\n"
+               "  crosscheck --cell C --netlist N --records CSV --liberty LIB --run DIR --report MD\n"
                "  pending  [--file signoff/pending]\n"
                "  holdout  --cells C... (--write CSV | --check CSV)\n"
                "  fit      --cells C... --records-dir DIR --out JSON [--report MD] [--errors CSV]\n"
