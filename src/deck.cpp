@@ -250,10 +250,6 @@ void leakagePoint(std::ostringstream &control, const Point &point, const CellSpe
   control << "destroy all\n";
 }
 
-}  // namespace
-
-namespace {
-
 std::map<std::string, std::string> commonValues(const Kit &kit, const CellSpec &cell, const DeckSettings &settings) {
   const auto &header = kit.header;
   std::map<std::string, std::string> values;
