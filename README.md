@@ -2,7 +2,7 @@
 
 Ixsat characterises sky130_fd_sc_hd cells from their own layouts. Each cell is extracted from the kit's GDS with Magic, simulated in ngspice with one session per cell, and written as NLDM Liberty. Every table entry comes from one of our own ngspice runs. Units, thresholds, the driver waveform and the table indices are read from the kit's tt Liberty, and no table value of the kit enters our files.
 
-Beside the tables, a compact model answers delay questions without a new SPICE run. It is the quadratic discharge of the article "Switching times and power" (sections "The discharge of the output" and "Cross-conduction power"), fitted per arc with Eigen's Levenberg-Marquardt on the Liberty grid at nominal supply and at 0.90 of it, and judged on a hold-out grid that never enters the fit. An arc enters build/model/params.json only when every hold-out point at nominal, 0.90 and 0.95 of nominal is within 5% or 2 ps.
+Beside the tables, a compact model answers delay questions without a new SPICE run. It is the quadratic discharge of the article "Switching times and power" (sections "The discharge of the output" and "Cross-conduction power"), fitted per arc with Eigen's Levenberg-Marquardt on the Liberty grid at nominal supply and at 0.90 of it, and judged on a hold-out grid that never enters the fit. An arc enters build/model/params.json only when every hold-out point at nominal, 0.90 and 0.95 of nominal is within 5% or 2 ps. No arc of inv_8 or nand3_2 passes yet (reports/holdout.md), so params.json is empty and `ixsat predict` refuses every arc.
 
 The cells are inv_8, nand3_2, a21oi_1, mux2i_1, ebufn_4 and fa_1. inv_8 and nand3_2 are characterised today. What is not built yet is listed in signoff/pending.
 
@@ -24,7 +24,8 @@ On a fresh machine of the project's kind, two commands do everything:
 | Magic with the sky130A tech files | extraction (extract/extract.tcl) |
 | ngspice | every simulation |
 | `signoff` | sign-off of the written library (`signoff run signoff/ixsat.toml`) |
-| cmake, g++, Eigen, OpenSSL, GoogleTest, nlohmann-json | the `ixsat` command and its tests, installed by `make deps` |
+| cmake, g++, ccache, Eigen, OpenSSL, GoogleTest, nlohmann-json | the `ixsat` command and its tests, installed by `make deps` |
+| Python 3 with matplotlib | the hold-out histograms, installed by `make deps` |
 
 The kit is read from $PDK_ROOT (default /opt/pdk). `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. While signoff/pending holds a row, the run ends SIGNOFF OPEN at best, and no release is made.
 
@@ -48,10 +49,10 @@ The kit is read from $PDK_ROOT (default /opt/pdk). `signoff` is the project's si
 | verb | does |
 |---|---|
 | `netlist` | strips Magic's FLOATING markers and checks that every kit pin is a port |
-| `simulate` | one ngspice session for a cell over the refinement grid and every leakage state, through the cache in build/cache |
+| `simulate` | one ngspice session for a cell over the refinement grid, the fit grid at 0.90 of nominal, the hold-out grid and every leakage state, through the cache in build/cache |
 | `refine` | decides the refined grid from a session's records, and writes it or checks it against tests/cases/grids |
 | `liberty` | writes the Liberty of the given cells |
-| `crosscheck` | second simulations of the time step, the internal energy window and the pin capacitance |
+| `crosscheck` | second simulations of the time step, and of the written library's internal energy, pin capacitance and leakage |
 | `pending` | prints signoff/pending and fails if an accuracy gate stands in it |
 | `holdout` | writes the hold-out list of tests/cases/holdout.csv, or checks it against the rule |
 | `fit` | fits every arc of the given cells and writes params.json, the hold-out report and the error table |

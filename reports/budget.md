@@ -17,21 +17,21 @@ inv_8 costs more per point than nand3_2 because its largest load (1.035 pF) give
 
 ## CI by phase
 
-`bash .ci/run` on a fresh clone of d3cc53b with an empty HOME, which runs `make check`:
+`bash .ci/run` on a fresh clone of 9f5ece4 with an empty HOME, which runs `make check`:
 
 | phase | seconds |
 |---|---|
-| test (configure, build through ccache, 102 unit tests) | 185 |
-| simulate (extraction, two sessions side by side) | 356 |
-| refine-check (grids and hold-out list) | 0 |
-| holdout-check (fit of four arcs and the hold-out gate) | 51 |
-| plots | 4 |
-| crosscheck (two sessions a cell, one cell after the other) | 55 |
-| signoff (lock, liberty, logic, arcs, reference, rebuilt, five planted faults) | 506 |
-| whole run | 1157 |
+| test (configure, build through ccache, 108 unit tests) | 202 |
+| simulate (extraction, two sessions side by side) | 311 |
+| refine-check (grids and hold-out list) | 1 |
+| holdout-check (fit of four arcs and the hold-out gate) | 46 |
+| plots | 3 |
+| crosscheck (library, then three sessions a cell, one cell after the other) | 60 |
+| signoff (lock, liberty, logic, arcs, reference, rebuilt, five planted faults) | 485 |
+| whole run | 1108 |
 
 The faults take most of the sign-off phase. Each builds a patched copy of the project, and the two hold-out entries refit all four arcs from the cached records.
 
 ## Projection on 2 cores
 
-The two simulate sessions already run on two cores, so that phase stays near 356 s. The build and the fault builds used eight cores and would take up to four times as long, which puts test near 12 minutes and signoff near 30 minutes at worst. A 2-core CI run should take 45 to 50 minutes at worst, inside the 60-minute budget. This projection was not run on a 2-core machine.
+The two simulate sessions already run on two cores, so that phase stays near 311 s. The build and the fault builds used eight cores and would take up to four times as long, which puts test near 12 minutes and signoff near 30 minutes at worst. A 2-core CI run should take 45 to 50 minutes at worst, inside the 60-minute budget. This projection was not run on a 2-core machine.

@@ -1,6 +1,6 @@
 # Cross-checks
 
-Made by `make check` (its crosscheck phase, `ixsat crosscheck` for each cell of ci/sample) on a fresh clone of commit 7522257. Each table compares a figure of our Liberty or of the production step with a second simulation. CI fails when a row misses its bound.
+Made by `make check` (its crosscheck phase, `ixsat crosscheck` for each cell of ci/sample) on a fresh clone of commit 9f5ece4. Each table compares a figure of the written library, or of the production step, with a second simulation. CI fails when a row misses its bound.
 
 ## inv_8
 
@@ -25,20 +25,27 @@ Step halving: the tables' corners at the production step against half of it (0.2
 | inv_8 | transition fall | A-Y state 0, slew 1500 ps, load 1035 fF | 741.5360 ps | 742.1390 ps | +0.081% | yes |
 | inv_8 | transition rise | A-Y state 0, slew 1500 ps, load 1035 fF | 1388.4800 ps | 1388.7100 ps | +0.017% | yes |
 
-Internal energy at the largest load: the table's window against one ten times longer (10%).
+Internal energy at the smallest slew and largest load: the written table against a window ten times longer (10%).
 
 | cell | figure | point | reference | value | difference | pass |
 |---|---|---|---|---|---|---|
-| inv_8 | internal energy rise plus fall, window x10 | A-Y state 0, largest load | 49.2474 fJ | 49.3334 fJ | +0.175% | yes |
-| inv_8 | internal energy fall, window x10 | A-Y state 0, largest load | -1686.1609 fJ | -1686.1670 fJ | -0.000% | yes |
-| inv_8 | internal energy rise, window x10 | A-Y state 0, largest load | 1735.4083 fJ | 1735.5004 fJ | +0.005% | yes |
+| inv_8 | internal energy rise plus fall, window x10 | A-Y, smallest slew, largest load | 49.2474 fJ | 49.3330 fJ | +0.174% | yes |
+| inv_8 | internal energy rise, window x10 | A-Y, smallest slew, largest load | 1735.4083 fJ | 1735.5000 fJ | +0.005% | yes |
+| inv_8 | internal energy fall, window x10 | A-Y, smallest slew, largest load | -1686.1609 fJ | -1686.1670 fJ | -0.000% | yes |
 
-Pin capacitance: the Liberty figure against charge over swing through a series resistor (10%).
+Pin capacitance: the written figure against charge over swing through a series resistor (10%).
 
 | cell | figure | point | reference | value | difference | pass |
 |---|---|---|---|---|---|---|
 | inv_8 | capacitance A rise | series resistor 20000 ohm | 19.1517 fF | 19.1533 fF | +0.009% | yes |
 | inv_8 | capacitance A fall | series resistor 20000 ohm | 19.1517 fF | 19.1517 fF | -0.000% | yes |
+
+Leakage: the written figure against the same state reached by a DC sweep of VPWR (10%).
+
+| cell | figure | point | reference | value | difference | pass |
+|---|---|---|---|---|---|---|
+| inv_8 | leakage !A | DC sweep of VPWR to 1.80 V | 27.5517 pW | 27.5525 pW | +0.003% | yes |
+| inv_8 | leakage A | DC sweep of VPWR to 1.80 V | 47.5359 pW | 47.5745 pW | +0.081% | yes |
 
 
 ## nand3_2
@@ -96,21 +103,21 @@ Step halving: the tables' corners at the production step against half of it (0.2
 | nand3_2 | transition fall | C-Y state 0, slew 1500 ps, load 260 fF | 1379.4700 ps | 1379.6700 ps | +0.014% | yes |
 | nand3_2 | transition rise | C-Y state 0, slew 1500 ps, load 260 fF | 1420.5000 ps | 1421.0500 ps | +0.039% | yes |
 
-Internal energy at the largest load: the table's window against one ten times longer (10%).
+Internal energy at the smallest slew and largest load: the written table against a window ten times longer (10%).
 
 | cell | figure | point | reference | value | difference | pass |
 |---|---|---|---|---|---|---|
-| nand3_2 | internal energy rise plus fall, window x10 | A-Y state 0, largest load | 18.8154 fJ | 18.8445 fJ | +0.155% | yes |
-| nand3_2 | internal energy fall, window x10 | A-Y state 0, largest load | -422.0886 fJ | -422.0817 fJ | +0.002% | yes |
-| nand3_2 | internal energy rise, window x10 | A-Y state 0, largest load | 440.9040 fJ | 440.9261 fJ | +0.005% | yes |
-| nand3_2 | internal energy rise plus fall, window x10 | B-Y state 0, largest load | 25.8535 fJ | 25.5876 fJ | -1.028% | yes |
-| nand3_2 | internal energy fall, window x10 | B-Y state 0, largest load | -422.0067 fJ | -421.9877 fJ | +0.005% | yes |
-| nand3_2 | internal energy rise, window x10 | B-Y state 0, largest load | 447.8602 fJ | 447.5753 fJ | -0.064% | yes |
-| nand3_2 | internal energy rise plus fall, window x10 | C-Y state 0, largest load | 31.2629 fJ | 30.7381 fJ | -1.679% | yes |
-| nand3_2 | internal energy fall, window x10 | C-Y state 0, largest load | -422.1188 fJ | -422.1183 fJ | +0.000% | yes |
-| nand3_2 | internal energy rise, window x10 | C-Y state 0, largest load | 453.3817 fJ | 452.8564 fJ | -0.116% | yes |
+| nand3_2 | internal energy rise plus fall, window x10 | A-Y, smallest slew, largest load | 18.8154 fJ | 18.8444 fJ | +0.154% | yes |
+| nand3_2 | internal energy rise, window x10 | A-Y, smallest slew, largest load | 440.9040 fJ | 440.9261 fJ | +0.005% | yes |
+| nand3_2 | internal energy fall, window x10 | A-Y, smallest slew, largest load | -422.0886 fJ | -422.0817 fJ | +0.002% | yes |
+| nand3_2 | internal energy rise plus fall, window x10 | B-Y, smallest slew, largest load | 25.8535 fJ | 25.5876 fJ | -1.028% | yes |
+| nand3_2 | internal energy rise, window x10 | B-Y, smallest slew, largest load | 447.8602 fJ | 447.5753 fJ | -0.064% | yes |
+| nand3_2 | internal energy fall, window x10 | B-Y, smallest slew, largest load | -422.0067 fJ | -421.9877 fJ | +0.005% | yes |
+| nand3_2 | internal energy rise plus fall, window x10 | C-Y, smallest slew, largest load | 31.2530 fJ | 30.7381 fJ | -1.648% | yes |
+| nand3_2 | internal energy rise, window x10 | C-Y, smallest slew, largest load | 453.3817 fJ | 452.8564 fJ | -0.116% | yes |
+| nand3_2 | internal energy fall, window x10 | C-Y, smallest slew, largest load | -422.1287 fJ | -422.1183 fJ | +0.002% | yes |
 
-Pin capacitance: the Liberty figure against charge over swing through a series resistor (10%).
+Pin capacitance: the written figure against charge over swing through a series resistor (10%).
 
 | cell | figure | point | reference | value | difference | pass |
 |---|---|---|---|---|---|---|
@@ -120,4 +127,17 @@ Pin capacitance: the Liberty figure against charge over swing through a series r
 | nand3_2 | capacitance B fall | series resistor 20000 ohm | 4.7768 fF | 4.7691 fF | -0.161% | yes |
 | nand3_2 | capacitance C rise | series resistor 20000 ohm | 4.7398 fF | 4.7399 fF | +0.002% | yes |
 | nand3_2 | capacitance C fall | series resistor 20000 ohm | 4.6764 fF | 4.6673 fF | -0.193% | yes |
+
+Leakage: the written figure against the same state reached by a DC sweep of VPWR (10%).
+
+| cell | figure | point | reference | value | difference | pass |
+|---|---|---|---|---|---|---|
+| nand3_2 | leakage !A&!B&!C | DC sweep of VPWR to 1.80 V | 6.6656 pW | 6.6656 pW | -0.000% | yes |
+| nand3_2 | leakage !A&!B&C | DC sweep of VPWR to 1.80 V | 6.6666 pW | 6.6667 pW | +0.002% | yes |
+| nand3_2 | leakage !A&B&!C | DC sweep of VPWR to 1.80 V | 6.7206 pW | 6.7206 pW | +0.000% | yes |
+| nand3_2 | leakage !A&B&C | DC sweep of VPWR to 1.80 V | 6.8876 pW | 6.8881 pW | +0.006% | yes |
+| nand3_2 | leakage A&!B&!C | DC sweep of VPWR to 1.80 V | 16.7832 pW | 16.7825 pW | -0.004% | yes |
+| nand3_2 | leakage A&!B&C | DC sweep of VPWR to 1.80 V | 16.9133 pW | 16.9128 pW | -0.003% | yes |
+| nand3_2 | leakage A&B&!C | DC sweep of VPWR to 1.80 V | 26.5715 pW | 26.5703 pW | -0.005% | yes |
+| nand3_2 | leakage A&B&C | DC sweep of VPWR to 1.80 V | 35.6522 pW | 35.6807 pW | +0.080% | yes |
 

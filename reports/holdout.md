@@ -1,6 +1,6 @@
 # Hold-out errors of the compact model
 
-Made on commit d3cc53b by `make holdout-check`, whose fit step reads the ngspice records of that commit's sessions (C-only extraction, tt, one session per cell). The plots of the same errors are drawn by `make plots` into build/reports and are not committed.
+Made on commit d3cc53b by `make holdout-check`, whose fit step reads the ngspice records of that commit's sessions (C-only extraction, tt, one session per cell). The fresh-clone CI run of commit 9f5ece4 simulated and fitted again and gave the same table. The plots of the same errors are drawn by `make plots` into build/reports and are not committed.
 
 | arc | fit residual, rms in bounds | hold-out figures within 5% or 2 ps | verdict |
 |---|---|---|---|
