@@ -115,14 +115,14 @@ Both were run with the tool and decks of commit 7522257.
      - Rule for the model: such arcs get an internal stage with its own fitted delay and edge time, driving the output network with the polarity of the arc's timing sense, before fitting starts. Not built yet.
      - P1, P2; pending ``spec:model:two_stage_arcs``
    * - IX-1
-     - The VPWR current sampled at the end of a window rings under the trapezoidal rule at long steps (between -54 nA and +117 nA on nand3_2 C to Y at 260 fF, where DC leakage is pA), so subtracting it as leakage moved that arc's cycle energy from 16.4 fJ to 34.5 fJ between a window and one ten times longer.
+     - The VPWR current sampled at the end of a window rings under the trapezoidal rule at long steps (between -54 nA and +117 nA on nand3_2 C to Y at 260 fF, where DC leakage is pA), so subtracting it as leakage moved that arc's cycle energy from 16.4 fJ to 34.5 fJ between a window and one ten times longer (``ixsat crosscheck --cell nand3_2`` with the tool of commit 666fccb).
      - high
      - Leakage comes from the DC record of the input state the edge ends in, which every session simulates.
      - ``InternalPower.LeakageComesFromTheEndState``; crosscheck "rise plus fall" rows
    * - IX-2
-     - With the largest step at 1/10 of the neighbour's faster transition, halving the step moved nand3_2 transitions at 1.5 ns slews by up to 0.36%, past the 0.2% rule. Gear integration and reltol 1e-4 did not help at that step.
+     - With the largest step at 1/10 of the neighbour's faster transition, halving the step moved nand3_2 transitions at 1.5 ns slews by up to 0.36%, past the 0.2% rule (the same crosscheck run as IX-1). Gear integration and reltol 1e-4 did not help at that step, in ngspice runs of that crosscheck deck with the option added.
      - medium
-     - The divisor is 20. A probe of the same points at 1/20 against 1/40 was within 46% of the limit.
+     - The divisor is 20. The same deck run at 1/20 against 1/40 stayed within 46% of the limit, and CI's halving rows pass (reports/crosscheck.md).
      - crosscheck halving rows in CI
    * - IX-3
      - Magic's ``extresist ignore`` with several nets on one line ignores only the first, so the RC mode put resistors on VGND, VPB and VNB.
