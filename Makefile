@@ -1,6 +1,5 @@
 # Cells characterised by default; ci/sample names the CI subset.
 CELLS ?= inv_8 nand3_2
-ALL_CELLS := inv_8 nand3_2 a21oi_1 mux2i_1 ebufn_4 fa_1
 # Extraction mode that is signed off: c (ground and coupling capacitance), see doc/extraction.rst
 MODE ?= c
 KIT := sky130_fd_sc_hd
@@ -66,8 +65,10 @@ extract: $(foreach cell,$(CELLS),$(BUILD)/extract/$(KIT)__$(cell).spice)
 
 # SIMULATION
 
-# One ngspice session per cell; make -j runs the cells side by side.
-$(BUILD)/run/%/records.csv: $(BUILD)/extract/$(KIT)__%.spice $(IXSAT) decks/comb.sp cells/%
+# One ngspice session per cell; make -j runs the cells side by side. The frozen grid and the
+# hold-out list set the session's points, so they are prerequisites too.
+$(BUILD)/run/%/records.csv: $(BUILD)/extract/$(KIT)__%.spice $(IXSAT) decks/comb.sp cells/% \
+  tests/cases/grids/%.csv tests/cases/holdout.csv
 	$(IXSAT) simulate --cell $* --netlist $< --run $(BUILD)/run/$*/work --records $@ --cache $(BUILD)/cache
 
 simulate: $(foreach cell,$(CELLS),$(BUILD)/run/$(cell)/records.csv)
@@ -96,7 +97,7 @@ plots: model
 
 # LIBRARY
 
-$(BUILD)/lib/tt/ixsat_tt.lib: simulate $(foreach cell,$(CELLS),tests/cases/grids/$(cell).csv)
+$(BUILD)/lib/tt/ixsat_tt.lib: $(foreach cell,$(CELLS),$(BUILD)/run/$(cell)/records.csv)
 	$(IXSAT) liberty --cells $(CELLS) --records-dir $(BUILD)/run --out $@
 
 library: $(BUILD)/lib/tt/ixsat_tt.lib

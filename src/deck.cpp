@@ -322,7 +322,7 @@ void pinChargePoint(std::ostringstream &control, const Point &point, const CellS
 
 }  // namespace
 
-DeckText buildPinDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
+std::string buildPinDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
                       const std::vector<Point> &points, const DeckSettings &settings, double resistance) {
   auto values = commonValues(kit, cell, settings);
   std::string sources;
@@ -343,10 +343,10 @@ DeckText buildPinDeck(const std::string &templ, const Kit &kit, const CellSpec &
     pinChargePoint(body, point, cell, settings);
   }
   values["CONTROL"] = controlBlock(cell, body.str());
-  return {instantiate(templ, values)};
+  return instantiate(templ, values);
 }
 
-DeckText buildDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
+std::string buildDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
                    const std::vector<Point> &points, const DeckSettings &settings) {
   const auto &header = kit.header;
   const auto &waveform = header.driverWaveform;
@@ -379,7 +379,7 @@ DeckText buildDeck(const std::string &templ, const Kit &kit, const CellSpec &cel
     else throw std::invalid_argument(point.id + " does not belong in the arc deck");
   }
   values["CONTROL"] = controlBlock(cell, body.str());
-  return {instantiate(templ, values)};
+  return instantiate(templ, values);
 }
 
 }  // namespace ixsat

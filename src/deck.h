@@ -49,10 +49,6 @@ struct DeckSettings {
   double start = 20e-12;              // input edge start
 };
 
-struct DeckText {
-  std::string deck;
-};
-
 // Time of each normalized voltage of the driver waveform for one slew, from the start of
 // the edge; slews between the waveform's rows are interpolated, beyond them extrapolated.
 std::vector<double> waveformTimes(const DriverWaveform &waveform, double timeScale, double slew);
@@ -63,10 +59,10 @@ std::string instantiate(const std::string &templ, const std::map<std::string, st
 
 // Pin charge points drive their pin through resistance ohm from a near step; expectHigh holds
 // the expected time constant.
-DeckText buildPinDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
+std::string buildPinDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
                       const std::vector<Point> &points, const DeckSettings &settings, double resistance);
 
-DeckText buildDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
+std::string buildDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
                    const std::vector<Point> &points, const DeckSettings &settings);
 
 }  // namespace ixsat

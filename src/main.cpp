@@ -194,7 +194,7 @@ int simulateCommand(const Options &options) {
   auto points = cellPoints(kit, cell, options);
   std::string templ = readFile(options.get("decks", "decks") + "/comb.sp");
   auto deck = buildDeck(templ, kit, cell, points, settings);
-  auto result = runSession(deck.deck, points, kit, netlist, models, options.get("run"),
+  auto result = runSession(deck, points, kit, netlist, models, options.get("run"),
                            options.get("cache", "build/cache"));
   writeFile(options.get("records"), writeRecordsCsv(result.records));
   std::cout << cell.shortName << ": " << result.records.size() << " records, "
@@ -287,6 +287,8 @@ int libertyCommand(const Options &options, const std::string &command) {
     auto records = withRole(readRecordsCsv(readFile(recordsPath), recordsPath), RoleLiberty);
     Grid grid = frozenGrid(options, name);
     Grid kitIndex = kitGrid(kit, cell);
+    // pin capacitance from the kit's third slew (53 ps) at the smallest load, where the output
+    // edge follows the input closely enough to bring its Miller charge into the swing
     cells.push_back(cellLiberty(records, kit, cell, grid, kitIndex.slew.at(2), kitIndex.load.front()));
   }
   std::string library = options.get("name", "ixsat_" + kit.header.libraryName);
@@ -339,7 +341,7 @@ int crosscheckCommand(const Options &options) {
   std::string cache = options.get("cache", "build/cache");
   std::string run = options.get("run");
   auto deck = buildDeck(readFile(options.get("decks", "decks") + "/comb.sp"), kit, cell, points, settings);
-  auto arcResult = runSession(deck.deck, points, kit, netlist, models, run + "/arcs", cache);
+  auto arcResult = runSession(deck, points, kit, netlist, models, run + "/arcs", cache);
 
   std::vector<Record> coarseRecords, fineRecords, longRecords;
   for (const auto &record : arcResult.records) {
@@ -405,7 +407,7 @@ int crosscheckCommand(const Options &options) {
   }
   auto pinDeck = buildPinDeck(readFile(options.get("decks", "decks") + "/pincap.sp"), kit, cell, pinPoints, settings,
                               resistance);
-  auto pinResult = runSession(pinDeck.deck, pinPoints, kit, netlist, models, run + "/pins", cache);
+  auto pinResult = runSession(pinDeck, pinPoints, kit, netlist, models, run + "/pins", cache);
   std::vector<CheckRow> capacitance;
   for (const auto &pin : cell.inputs) {
     double rise = 0, fall = 0;
@@ -431,7 +433,7 @@ int crosscheckCommand(const Options &options) {
     point.sweepSupply = true;
   }
   auto sweepDeck = buildDeck(readFile(options.get("decks", "decks") + "/comb.sp"), kit, cell, sweeps, settings);
-  auto sweepResult = runSession(sweepDeck.deck, sweeps, kit, netlist, models, run + "/leakage", cache);
+  auto sweepResult = runSession(sweepDeck, sweeps, kit, netlist, models, run + "/leakage", cache);
   std::vector<CheckRow> leakage;
   for (const auto &record : sweepResult.records) {
     std::string when = whenText(record.point.levels);
@@ -660,6 +662,14 @@ int holdoutCheckCommand(const Options &options) {
     return false;
   };
 
+  std::map<std::string, std::vector<Record>> recordsByCell;
+  auto cellRecords = [&](const std::string &cell) -> const std::vector<Record> & {
+    auto found = recordsByCell.find(cell);
+    if (found != recordsByCell.end()) return found->second;
+    std::string path = options.get("records-dir") + "/" + cell + "/records.csv";
+    return recordsByCell[cell] = readRecordsCsv(readFile(path), path);
+  };
+
   int failures = 0;
   std::set<std::string> modelled;
   for (const auto &entry : params.at("arcs")) {
@@ -667,8 +677,7 @@ int holdoutCheckCommand(const Options &options) {
     std::string arc = arcName(cell, related, output);
     modelled.insert(arc);
     ArcModel model{edgeFromJson(entry.at("fall")), edgeFromJson(entry.at("rise"))};
-    std::string recordsPath = options.get("records-dir") + "/" + cell + "/records.csv";
-    auto targets = arcTargets(readRecordsCsv(readFile(recordsPath), recordsPath), related, output, RoleHoldout);
+    auto targets = arcTargets(cellRecords(cell), related, output, RoleHoldout);
     if (targets.empty()) {
       std::cerr << arc << ": no hold-out record\n";
       ++failures;

@@ -295,12 +295,6 @@ double internalEnergyFromCharges(double supplyCharge, double leakageCharge, doub
 }
 
 // ngspice's source current flows into the positive node, so charge drawn from VPWR is negative.
-double edgeSupplyEnergy(const Record &record, bool firstEdge, double leakage) {
-  double charge = -record.field(firstEdge ? "q_r" : "q_f");
-  double duration = firstEdge ? record.field("t1") - record.field("t0") : record.field("tstop") - record.field("t1");
-  return internalEnergyFromCharges(charge, leakage * duration, 0, record.point.vdd);
-}
-
 double internalEnergy(const Record &record, bool firstEdge, double leakage) {
   const auto &p = record.point;
   double charge = -record.field(firstEdge ? "q_r" : "q_f");

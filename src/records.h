@@ -42,10 +42,9 @@ double leakageCurrent(const std::vector<Record> &records, const std::map<std::st
 // Input levels once the edge is over: the related input high after the first edge, low after the second.
 std::map<std::string, bool> levelsAfter(const Point &point, bool firstEdge);
 
-// Supply energy of one edge beyond leakage, and the kit's split that leaves half of the load's
-// C VDD^2 to each edge, in joule. The transient's own end current rings under the trapezoidal
-// rule at long steps, so leakage comes from the DC record of the state the edge ends in.
-double edgeSupplyEnergy(const Record &record, bool firstEdge, double leakage);
+// Supply energy of one edge beyond leakage less half of the load's C VDD^2, the kit's split, in
+// joule. The transient's own end current rings under the trapezoidal rule at long steps, so
+// leakage comes from the DC record of the state the edge ends in.
 double internalEnergy(const Record &record, bool firstEdge, double leakage);
 double internalEnergyFromCharges(double supplyCharge, double leakageCharge, double load, double vdd);
 
