@@ -1,11 +1,25 @@
 #include "calculator.h"
 
 #include <cstdio>
+#include <fstream>
+#include <sstream>
 #include <stdexcept>
 
 #include "fit.h"
 
 namespace ixsat {
+
+nlohmann::json readJsonFile(const std::string &path) {
+  std::ifstream file(path, std::ios::binary);
+  if (!file) throw KitError("cannot read " + path);
+  std::stringstream text;
+  text << file.rdbuf();
+  try {
+    return nlohmann::json::parse(text.str());
+  } catch (const nlohmann::json::exception &error) {
+    throw KitError(path + ": " + error.what());
+  }
+}
 
 EdgeModel edgeFromJson(const nlohmann::json &json) {
   EdgeModel edge;

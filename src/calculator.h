@@ -8,6 +8,9 @@
 
 namespace ixsat {
 
+// A JSON file; a parse error names the file.
+nlohmann::json readJsonFile(const std::string &path);
+
 // One edge of an arc as params.json holds it.
 EdgeModel edgeFromJson(const nlohmann::json &json);
 nlohmann::json edgeToJson(const EdgeModel &edge);

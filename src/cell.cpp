@@ -262,7 +262,8 @@ std::vector<Arc> CellSpec::combinationalArcs() const {
   return arcs;
 }
 
-CellSpec parseCellSpec(const std::string &text, const std::string &shortName) {
+CellSpec parseCellSpec(const std::string &text, const std::string &shortName, const std::string &source) {
+  std::string origin = source.empty() ? "cells/" + shortName : source;
   CellSpec spec;
   spec.shortName = shortName;
   std::istringstream lines(text);
@@ -274,7 +275,7 @@ CellSpec parseCellSpec(const std::string &text, const std::string &shortName) {
     std::istringstream words(line);
     std::string key;
     if (!(words >> key) || key[0] == '#') continue;
-    std::string where = "cells/" + shortName + ":" + std::to_string(number);
+    std::string where = origin + ":" + std::to_string(number);
     if (key == "cell") {
       words >> spec.name;
     } else if (key == "input") {
@@ -293,7 +294,13 @@ CellSpec parseCellSpec(const std::string &text, const std::string &shortName) {
       for (auto &out : spec.outputs) {
         if (out.name != pin) continue;
         found = true;
-        if (key == "function") out.function = Expression::parse(rest);
+        if (key == "function") {
+          try {
+            out.function = Expression::parse(rest);
+          } catch (const KitError &error) {
+            throw KitError(where + ": " + error.what());
+          }
+        }
         else out.threeState = rest.substr(rest.find_first_not_of(" \t"));
       }
       if (!found) throw KitError(where + ": " + pin + " is not an output");
@@ -301,15 +308,15 @@ CellSpec parseCellSpec(const std::string &text, const std::string &shortName) {
       throw KitError(where + ": unknown key " + key);
     }
   }
-  if (spec.name.empty()) throw KitError("cells/" + shortName + ": no cell line");
+  if (spec.name.empty()) throw KitError(origin + ": no cell line");
   if (spec.inputs.empty() || spec.outputs.empty())
-    throw KitError("cells/" + shortName + ": inputs and outputs are needed");
+    throw KitError(origin + ": inputs and outputs are needed");
   for (const auto &out : spec.outputs) {
     if (out.function.text().empty())
-      throw KitError("cells/" + shortName + ": output " + out.name + " has no function");
+      throw KitError(origin + ": output " + out.name + " has no function");
     for (const auto &name : out.function.variables())
       if (std::find(spec.inputs.begin(), spec.inputs.end(), name) == spec.inputs.end())
-        throw KitError("cells/" + shortName + ": " + name + " is not an input");
+        throw KitError(origin + ": " + name + " is not an input");
   }
   return spec;
 }
@@ -319,7 +326,7 @@ CellSpec readCellSpec(const std::string &cellsDir, const std::string &shortName)
   if (!file) throw KitError("no cell file " + cellsDir + "/" + shortName);
   std::stringstream text;
   text << file.rdbuf();
-  return parseCellSpec(text.str(), shortName);
+  return parseCellSpec(text.str(), shortName, cellsDir + "/" + shortName);
 }
 
 size_t slowestState(const std::vector<double> &delays) {

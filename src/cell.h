@@ -53,7 +53,9 @@ struct CellSpec {
   const OutputPin &output(const std::string &name) const;
 };
 
-CellSpec parseCellSpec(const std::string &text, const std::string &shortName);
+// source names the file in messages, with the line of the fault.
+CellSpec parseCellSpec(const std::string &text, const std::string &shortName,
+                       const std::string &source = "");
 CellSpec readCellSpec(const std::string &cellsDir, const std::string &shortName);
 
 // Index of the side state whose delay is largest; ties keep the first.

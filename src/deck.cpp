@@ -219,7 +219,66 @@ void transitionPoint(std::ostringstream &control, const Point &point, const Kit 
   control << "destroy all\n";
 }
 
-void leakagePoint(std::ostringstream &control, const Point &point, const CellSpec &cell) {
+// An input edge at a side state that leaves the output still: only the supply charge and the
+// read-backs, because the output has no edge to measure.
+void inputEnergyPoint(std::ostringstream &control, const Point &point, const Kit &kit, const CellSpec &cell,
+                      const DeckSettings &settings) {
+  const auto &header = kit.header;
+  Thresholds th = thresholds(header);
+  auto times = waveformTimes(header.driverWaveform, header.timeScale, point.slew);
+  double ramp = times.back() - times.front();
+  double vdd = point.vdd;
+  std::string in = "v(" + point.related + ")";
+  std::string out = "v(" + point.output + ")";
+
+  control << "\n* " << point.id << " " << point.related << " with the output still, slew " << number(point.slew)
+          << " vdd " << number(vdd) << "\n";
+  control << "alterparam vdd=" << number(vdd) << "\n";
+  control << "alterparam cload=" << number(point.deckLoad) << "\n";
+  for (size_t k = 0; k < times.size(); ++k)
+    control << "alterparam w" << k << "=" << number(times[k] - times.front()) << "\n";
+  for (const auto &pin : cell.inputs) {
+    double low = 0, high = vdd;
+    if (pin != point.related) low = high = point.levels.at(pin) ? vdd : 0;
+    control << "alterparam va0_" << pin << "=" << number(low) << "\n";
+    control << "alterparam va1_" << pin << "=" << number(high) << "\n";
+  }
+  double step = std::min(ramp / 20, settings.inputEnergyStep) / point.stepScale;
+  double window = settings.inputEnergySettle * point.windowScale;
+  double t1 = settings.start + ramp + window;
+  double tstop = t1 + ramp + window;
+  control << "let tmax = " << number(step) << "\n";
+  control << "let window = " << number(window) << "\n";
+  control << "let t1 = " << number(t1) << "\n";
+  control << "let tstop = " << number(tstop) << "\n";
+  control << "let tend1 = t1 - tmax\n";
+  control << "let tend2 = tstop - tmax\n";
+  control << "alterparam t1=$&t1\n";
+  control << "reset\n";
+  control << "tran $&tmax $&tstop 0 $&tmax\n";
+
+  for (bool rising : {true, false}) {
+    double low = (rising ? th.lowRise : th.lowFall) * vdd;
+    double high = (rising ? th.highRise : th.highFall) * vdd;
+    const char *edge = rising ? "rise" : "fall";
+    control << "meas tran sin_" << edge[0] << " trig " << in << " val=" << number(rising ? low : high) << " " << edge
+            << "=1 targ " << in << " val=" << number(rising ? high : low) << " " << edge << "=1\n";
+  }
+  control << "meas tran q_r integ i(vpwr) from=" << number(settings.start) << " to=$&t1\n";
+  control << "meas tran q_f integ i(vpwr) from=$&t1 to=$&tstop\n";
+  control << "meas tran vo_r find " << out << " at=$&tend1\n";
+  control << "meas tran vo_f find " << out << " at=$&tend2\n";
+  control << "meas tran vdd_rb find v(VPWR) at=$&t1\n";
+  control << "let cl_rb = @cload_" << lower(point.output) << "[capacitance]\n";
+  control << "let last = time[length(time)-1]\n";
+  control << "echo \"point " << point.id
+          << " cload=$&cl_rb vdd=$&vdd_rb sin_r=$&sin_r sin_f=$&sin_f last=$&last tstop=$&tstop"
+             " q_r=$&q_r q_f=$&q_f vo_r=$&vo_r vo_f=$&vo_f window=$&window t1=$&t1 t0="
+          << number(settings.start) << "\"\n";
+  control << "destroy all\n";
+}
+
+void leakagePoint(std::ostringstream &control, const Point &point, const CellSpec &cell, const DeckSettings &settings) {
   control << "\n* " << point.id << " leakage vdd " << number(point.vdd) << "\n";
   control << "alterparam vdd=" << number(point.vdd) << "\n";
   control << "alterparam cload=0\n";
@@ -229,6 +288,8 @@ void leakagePoint(std::ostringstream &control, const Point &point, const CellSpe
     control << "alterparam va1_" << pin << "=" << number(level) << "\n";
   }
   control << "reset\n";
+  // the option must follow reset, which restores the deck's options
+  control << "option gmin=" << number(settings.leakageGmin) << "\n";
   if (point.sweepSupply) {
     control << "dc vpwr 0 " << number(point.vdd) << " " << number(point.vdd / 36) << "\n";
     control << "let last = length(v(VPWR)) - 1\n";
@@ -247,6 +308,7 @@ void leakagePoint(std::ostringstream &control, const Point &point, const CellSpe
     levels += " v_" + pin + "=$&lv_" + lower(pin);
   }
   control << "echo \"point " << point.id << " vdd=$&vdd_rb il=$&il ib=$&ib" << levels << "\"\n";
+  control << "option gmin=" << number(settings.defaultGmin) << "\n";
   control << "destroy all\n";
 }
 
@@ -375,7 +437,8 @@ std::string buildDeck(const std::string &templ, const Kit &kit, const CellSpec &
   std::ostringstream body;
   for (const auto &point : points) {
     if (point.kind == PointKind::Transition) transitionPoint(body, point, kit, cell, settings);
-    else if (point.kind == PointKind::Leakage) leakagePoint(body, point, cell);
+    else if (point.kind == PointKind::Leakage) leakagePoint(body, point, cell, settings);
+    else if (point.kind == PointKind::InputEnergy) inputEnergyPoint(body, point, kit, cell, settings);
     else throw std::invalid_argument(point.id + " does not belong in the arc deck");
   }
   values["CONTROL"] = controlBlock(cell, body.str());

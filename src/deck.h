@@ -9,7 +9,7 @@
 
 namespace ixsat {
 
-enum class PointKind { Transition, Leakage, PinCharge };
+enum class PointKind { Transition, Leakage, PinCharge, InputEnergy };
 
 // Roles a record plays: the Liberty tables, the fit, the hold-out comparison.
 enum Role : unsigned { RoleLiberty = 1, RoleFit = 2, RoleHoldout = 4, RoleRefine = 8 };
@@ -23,7 +23,7 @@ struct Point {
   std::string related;                // switching input; empty for leakage
   size_t state = 0;                   // index into the arc's side states
   std::map<std::string, bool> levels; // side inputs, or every input for leakage
-  bool outputRisesFirst = false;      // output edge on the rising input edge
+  bool outputRisesFirst = false;      // output edge on the rising input edge; input energy: output high
   double slew = 0;                    // seconds, 20-80% of the input
   double load = 0;                    // farad, total net capacitance
   double deckLoad = 0;                // farad, the capacitor in the deck
@@ -47,6 +47,10 @@ struct DeckSettings {
   double settleTransitions = 6;      // window after the ramp, in output transitions
   double settleFloor = 100e-12;
   double start = 20e-12;              // input edge start
+  double inputEnergyStep = 2e-12;     // largest step of an input-energy point
+  double inputEnergySettle = 300e-12; // its window after the ramp
+  double leakageGmin = 1e-15;         // siemens; the default 1e-12 swamps device leakage
+  double defaultGmin = 1e-12;
 };
 
 // Time of each normalized voltage of the driver waveform for one slew, from the start of

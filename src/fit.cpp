@@ -167,6 +167,27 @@ FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, co
   return result;
 }
 
+void checkHoldoutComplete(const std::vector<Target> &holdout, const std::vector<HoldoutPoint> &listed, double nominal,
+                          const std::string &arc) {
+  if (listed.empty()) throw std::invalid_argument(arc + ": the hold-out list is empty");
+  std::vector<std::string> missing;
+  for (const auto &point : listed) {
+    bool found = false;
+    for (const auto &target : holdout)
+      found = found || (near(target.slew, point.slew, 1e-5) && near(target.load, point.load, 1e-5) &&
+                        near(target.vdd, point.supply * nominal, 1e-5));
+    if (found) continue;
+    char text[160];
+    std::snprintf(text, sizeof text, "slew %.4g ps load %.4g fF at %.4g V", point.slew * 1e12, point.load * 1e15,
+                  point.supply * nominal);
+    missing.push_back(text);
+  }
+  if (missing.empty()) return;
+  std::string message = arc + ": " + std::to_string(missing.size()) + " of " + std::to_string(listed.size()) +
+                         " listed hold-out points have no record, the first at " + missing.front();
+  throw std::invalid_argument(message);
+}
+
 void checkSeparation(const std::vector<Target> &fit, const std::vector<Target> &holdout) {
   for (const auto &f : fit)
     for (const auto &h : holdout)

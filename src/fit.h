@@ -4,6 +4,7 @@
 #include <string>
 #include <vector>
 
+#include "grid.h"
 #include "kit.h"
 #include "model.h"
 #include "records.h"
@@ -45,6 +46,11 @@ struct FitResult {
 };
 
 FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, const FitSettings &settings = {});
+
+// Throws when a point of the hold-out list has no hold-out record of the arc; nominal turns the
+// list's supply fractions into volts.
+void checkHoldoutComplete(const std::vector<Target> &holdout, const std::vector<HoldoutPoint> &listed, double nominal,
+                          const std::string &arc);
 
 // Throws when a fit point lies within 1% of a hold-out point in slew, load and supply at once.
 void checkSeparation(const std::vector<Target> &fit, const std::vector<Target> &holdout);

@@ -101,8 +101,8 @@ Grid parseGridCsv(const std::string &text, const std::string &source) {
       throw KitError(source + ":" + std::to_string(number) + ": three fields expected");
     char *end = nullptr;
     double number_value = std::strtod(value.c_str(), &end);
-    if (end == value.c_str() || *end != '\0' || !(number_value > 0))
-      throw KitError(source + ":" + std::to_string(number) + ": bad value " + value);
+    if (end == value.c_str() || *end != '\0' || !std::isfinite(number_value) || !(number_value > 0))
+      throw KitError(source + ":" + std::to_string(number) + ": '" + value + "' is not a finite positive number");
     std::vector<double> *target = axis == "slew_s" ? &grid.slew : axis == "load_f" ? &grid.load : nullptr;
     if (!target) throw KitError(source + ":" + std::to_string(number) + ": unknown axis " + axis);
     if (index != std::to_string(target->size()))
@@ -111,9 +111,11 @@ Grid parseGridCsv(const std::string &text, const std::string &source) {
   }
   if (grid.slew.size() < 2 || grid.load.size() < 2)
     throw KitError(source + ": a grid needs two slews and two loads");
-  if (!std::is_sorted(grid.slew.begin(), grid.slew.end()) ||
-      !std::is_sorted(grid.load.begin(), grid.load.end()))
-    throw KitError(source + ": index not ascending");
+  for (const auto *axis : {&grid.slew, &grid.load})
+    for (size_t i = 1; i < axis->size(); ++i)
+      if (!((*axis)[i] > (*axis)[i - 1]))
+        throw KitError(source + ": " + (axis == &grid.slew ? "slew" : "load") + " index is not strictly ascending at entry " +
+                       std::to_string(i));
   return grid;
 }
 
@@ -154,8 +156,8 @@ std::vector<HoldoutPoint> parseHoldoutCsv(const std::string &text, const std::st
     for (auto [text_value, target] : {std::pair{&slew, &point.slew}, {&load, &point.load}, {&supply, &point.supply}}) {
       char *end = nullptr;
       *target = std::strtod(text_value->c_str(), &end);
-      if (end == text_value->c_str() || *end != '\0' || !(*target > 0))
-        throw KitError(where + ": bad number " + *text_value);
+      if (end == text_value->c_str() || *end != '\0' || !std::isfinite(*target) || !(*target > 0))
+        throw KitError(where + ": '" + *text_value + "' is not a finite positive number");
     }
     points.push_back(point);
   }

@@ -116,7 +116,13 @@ CellLiberty cellLiberty(const std::vector<Record> &records, const Kit &kit, cons
   liberty.spec = cell;
   liberty.area = kit.area(cell.name);
   liberty.grid = grid;
-  for (const auto &arc : cell.combinationalArcs()) liberty.arcs.push_back(arcTables(records, arc, grid));
+  for (const auto &arc : cell.combinationalArcs()) {
+    try {
+      liberty.arcs.push_back(arcTables(records, arc, grid));
+    } catch (const RecordError &error) {
+      throw RecordError(cell.name + ": " + error.what());
+    }
+  }
   liberty.pins = pinCapacitances(records, cell, capacitanceSlew, capacitanceLoad);
   liberty.leakage = leakageStates(records);
   return liberty;

@@ -20,6 +20,7 @@
 #include "kit.h"
 #include "liberty.h"
 #include "netlist.h"
+#include "options.h"
 #include "pending.h"
 #include "records.h"
 #include "session.h"
@@ -29,56 +30,24 @@ namespace fs = std::filesystem;
 
 namespace {
 
-struct Options {
-  std::map<std::string, std::vector<std::string>> values;
-
-  bool has(const std::string &name) const { return values.count(name) > 0; }
-  std::string get(const std::string &name, const std::string &fallback = "") const {
-    auto found = values.find(name);
-    if (found == values.end() || found->second.empty()) {
-      if (fallback.empty()) throw std::invalid_argument("--" + name + " is needed");
-      return fallback;
-    }
-    return found->second.front();
-  }
-  std::vector<std::string> all(const std::string &name) const {
-    auto found = values.find(name);
-    if (found == values.end() || found->second.empty()) throw std::invalid_argument("--" + name + " is needed");
-    return found->second;
-  }
-};
-
-Options parseOptions(int argc, char **argv, int first) {
-  Options options;
-  std::string current;
-  for (int i = first; i < argc; ++i) {
-    std::string word = argv[i];
-    if (word.rfind("--", 0) == 0) {
-      current = word.substr(2);
-      options.values[current];
-    } else if (current.empty()) {
-      throw std::invalid_argument("unexpected argument " + word);
-    } else {
-      options.values[current].push_back(word);
-    }
-  }
-  return options;
-}
-
 std::string commandLine(int argc, char **argv) {
   std::string text = "ixsat";
   for (int i = 1; i < argc; ++i) text += std::string(" ") + argv[i];
   return text;
 }
 
-Kit kitFrom(const Options &options) {
+// One root feeds the Liberty header, the LEF and the device models, so they come from one kit.
+std::string pdkRoot(const Options &options) {
   const char *root = std::getenv("PDK_ROOT");
-  return openKit(options.get("pdk-root", root ? root : ""), options.get("kit", "sky130_fd_sc_hd"));
+  std::string path = options.get("pdk-root", root ? root : "");
+  if (path.empty()) throw OptionError("no kit: give --pdk-root or set PDK_ROOT");
+  return path;
 }
 
+Kit kitFrom(const Options &options) { return openKit(pdkRoot(options), options.get("kit", "sky130_fd_sc_hd")); }
+
 std::string modelLibrary(const Options &options) {
-  const char *root = std::getenv("PDK_ROOT");
-  return options.get("models", std::string(root ? root : "") + "/sky130A/libs.tech/combined/sky130.lib.spice");
+  return options.get("models", pdkRoot(options) + "/sky130A/libs.tech/combined/sky130.lib.spice");
 }
 
 // Slews and loads of the kit grid with every geometric midpoint added.
@@ -121,14 +90,9 @@ bool onIndex(double value, const std::vector<double> &index) {
 // supply, and every leakage state at nominal.
 std::vector<Point> cellPoints(const Kit &kit, const CellSpec &cell, const Options &options) {
   Grid dense = denseGrid(kit, cell);
-  auto numbers = [&](const std::string &name) {
-    std::vector<double> values;
-    for (const auto &word : options.all(name)) values.push_back(std::stod(word));
-    return values;
-  };
   bool probe = options.has("slews") || options.has("loads");
-  if (options.has("slews")) dense.slew = numbers("slews");
-  if (options.has("loads")) dense.load = numbers("loads");
+  if (options.has("slews")) dense.slew = options.numbers("slews");
+  if (options.has("loads")) dense.load = options.numbers("loads");
   double vdd = nominalSupply(kit);
   auto points = sweepPoints(cell, dense.slew, dense.load, vdd, "n", RoleRefine);
 
@@ -153,6 +117,9 @@ std::vector<Point> cellPoints(const Kit &kit, const CellSpec &cell, const Option
       auto held = sweepPoints(cell, axes.first, axes.second, supply * vdd, prefix, RoleHoldout);
       points.insert(points.end(), held.begin(), held.end());
     }
+
+    auto still = inputEnergyPoints(cell, grid.slew, grid.load.front(), vdd, "e");
+    points.insert(points.end(), still.begin(), still.end());
   }
 
   auto leakage = leakagePoints(cell, vdd);
@@ -189,7 +156,7 @@ int simulateCommand(const Options &options) {
   CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), options.get("cell"));
   DeckSettings settings = deckSettings(kit, cell, options);
   std::string netlist = settings.netlistPath, models = settings.modelLibrary;
-  if (options.has("step-divisor")) settings.stepDivisor = std::stod(options.get("step-divisor"));
+  settings.stepDivisor = options.number("step-divisor", settings.stepDivisor);
 
   auto points = cellPoints(kit, cell, options);
   std::string templ = readFile(options.get("decks", "decks") + "/comb.sp");
@@ -388,7 +355,7 @@ int crosscheckCommand(const Options &options) {
   }
 
   // pin capacitance through a series resistor
-  double resistance = std::stod(options.get("resistance", "20000"));
+  double resistance = options.number("resistance", 20000);
   std::vector<Point> pinPoints;
   for (const auto &entry : arcStates(cell)) {
     Point point;
@@ -539,7 +506,7 @@ struct ArcFit {
 std::vector<ArcFit> fitCells(const Kit &kit, const Options &options) {
   std::vector<ArcFit> fits;
   FitSettings settings;
-  if (options.has("max-evaluations")) settings.maxEvaluations = std::stoi(options.get("max-evaluations"));
+  settings.maxEvaluations = options.count("max-evaluations", settings.maxEvaluations);
   for (const auto &name : options.all("cells")) {
     CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), name);
     std::string recordsPath = options.get("records-dir") + "/" + name + "/records.csv";
@@ -548,7 +515,8 @@ std::vector<ArcFit> fitCells(const Kit &kit, const Options &options) {
       ArcFit entry{name, arc.related, arc.output, {}, {}, {}, {}, {0, 0}, false};
       entry.fitTargets = arcTargets(records, arc.related, arc.output, RoleFit);
       entry.holdoutTargets = arcTargets(records, arc.related, arc.output, RoleHoldout);
-      if (entry.holdoutTargets.empty()) throw RecordError(arcName(name, arc.related, arc.output) + " has no hold-out record");
+      checkHoldoutComplete(entry.holdoutTargets, holdoutFor(options, name), nominalSupply(kit),
+                           arcName(name, arc.related, arc.output));
       checkSeparation(entry.fitTargets, entry.holdoutTargets);
       if (arc.sense != Sense::Negative) {
         entry.fit.message = "only inverting single-stage arcs are modelled";
@@ -653,7 +621,7 @@ int fitCommand(const Options &options, const std::string &command) {
 int holdoutCheckCommand(const Options &options) {
   Kit kit = kitFrom(options);
   std::string paramsPath = options.get("params");
-  auto params = nlohmann::json::parse(readFile(paramsPath));
+  auto params = readJsonFile(paramsPath);
   std::string pendingPath = options.get("pending", "signoff/pending");
   auto rows = parsePending(readFile(pendingPath), pendingPath);
   auto listed = [&](const std::string &arc) {
@@ -678,8 +646,10 @@ int holdoutCheckCommand(const Options &options) {
     modelled.insert(arc);
     ArcModel model{edgeFromJson(entry.at("fall")), edgeFromJson(entry.at("rise"))};
     auto targets = arcTargets(cellRecords(cell), related, output, RoleHoldout);
-    if (targets.empty()) {
-      std::cerr << arc << ": no hold-out record\n";
+    try {
+      checkHoldoutComplete(targets, holdoutFor(options, cell), nominalSupply(kit), arc);
+    } catch (const std::invalid_argument &error) {
+      std::cerr << error.what() << "\n";
       ++failures;
       continue;
     }
@@ -724,11 +694,11 @@ std::string engineering(double value, const char *unit) {
 int predictCommand(const Options &options) {
   Kit kit = kitFrom(options);
   std::string paramsPath = options.get("params", "build/model/params.json");
-  auto params = nlohmann::json::parse(readFile(paramsPath));
+  auto params = readJsonFile(paramsPath);
   std::string edge = options.get("edge");
   if (edge != "rise" && edge != "fall") throw std::invalid_argument("--edge is rise or fall (the output edge)");
-  Question question{options.get("cell"), options.get("pin"), edge == "rise", std::stod(options.get("slew")),
-                    std::stod(options.get("load")), std::stod(options.get("vdd"))};
+  Question question{options.get("cell"), options.get("pin"), edge == "rise", options.number("slew"),
+                    options.number("load"), options.number("vdd")};
   auto result = answer(params, kit.header, question);
   std::cout << result.arc << ", output " << edge << "\n";
   std::cout << "  delay             " << engineering(result.prediction.delay, "s") << "\n";
@@ -761,7 +731,58 @@ void usage() {
                "  holdout  --cells C... (--write CSV | --check CSV)\n"
                "  fit      --cells C... --records-dir DIR --out JSON [--report MD] [--errors CSV]\n"
                "  holdout-check --cells C... --params JSON --records-dir DIR [--pending FILE]\n"
-               "  predict  --cell C --pin P --edge rise|fall --slew S --load F --vdd V [--params JSON]\n";
+               "  predict  --cell C --pin P --edge rise|fall --slew S --load F --vdd V [--params JSON]\n"
+               "options of every verb but pending: --pdk-root DIR --kit NAME --cells-dir DIR\n";
+}
+
+// OPTIONS OF EACH VERB
+
+using Verb = int (*)(const Options &, const std::string &);
+
+struct VerbEntry {
+  Verb run;
+  OptionSpec options;
+};
+
+OptionSpec withKit(OptionSpec spec) {
+  spec["pdk-root"] = Arity::One;
+  spec["kit"] = Arity::One;
+  spec["cells-dir"] = Arity::One;
+  return spec;
+}
+
+const std::map<std::string, VerbEntry> &verbs() {
+  static const std::map<std::string, VerbEntry> table = {
+      {"netlist", {[](const Options &o, const std::string &) { return netlistCommand(o); },
+                   withKit({{"cell", Arity::One}, {"in", Arity::One}, {"out", Arity::One}})}},
+      {"simulate", {[](const Options &o, const std::string &) { return simulateCommand(o); },
+                    withKit({{"cell", Arity::One}, {"netlist", Arity::One}, {"models", Arity::One},
+                             {"run", Arity::One}, {"records", Arity::One}, {"cache", Arity::One},
+                             {"decks", Arity::One}, {"step-divisor", Arity::One}, {"slews", Arity::Many},
+                             {"loads", Arity::Many}, {"refine-only", Arity::Flag}, {"grids", Arity::One},
+                             {"holdout", Arity::One}})}},
+      {"refine", {refineCommand, withKit({{"cell", Arity::One}, {"records", Arity::One}, {"write", Arity::One},
+                                          {"check", Arity::One}})}},
+      {"liberty", {libertyCommand, withKit({{"cells", Arity::Many}, {"records-dir", Arity::One},
+                                            {"grids", Arity::One}, {"name", Arity::One}, {"out", Arity::One}})}},
+      {"crosscheck", {[](const Options &o, const std::string &) { return crosscheckCommand(o); },
+                      withKit({{"cell", Arity::One}, {"netlist", Arity::One}, {"models", Arity::One},
+                               {"records", Arity::One}, {"grids", Arity::One}, {"cache", Arity::One},
+                               {"run", Arity::One}, {"decks", Arity::One}, {"liberty", Arity::One},
+                               {"resistance", Arity::One}, {"report", Arity::One}})}},
+      {"pending", {[](const Options &o, const std::string &) { return pendingCommand(o); }, {{"file", Arity::One}}}},
+      {"holdout", {holdoutCommand, withKit({{"cells", Arity::Many}, {"write", Arity::One}, {"check", Arity::One}})}},
+      {"fit", {fitCommand, withKit({{"cells", Arity::Many}, {"records-dir", Arity::One}, {"out", Arity::One},
+                                    {"report", Arity::One}, {"errors", Arity::One},
+                                    {"max-evaluations", Arity::One}, {"holdout", Arity::One}})}},
+      {"holdout-check", {[](const Options &o, const std::string &) { return holdoutCheckCommand(o); },
+                         withKit({{"cells", Arity::Many}, {"params", Arity::One}, {"records-dir", Arity::One},
+                                  {"pending", Arity::One}, {"holdout", Arity::One}})}},
+      {"predict", {[](const Options &o, const std::string &) { return predictCommand(o); },
+                   withKit({{"params", Arity::One}, {"cell", Arity::One}, {"pin", Arity::One}, {"edge", Arity::One},
+                            {"slew", Arity::One}, {"load", Arity::One}, {"vdd", Arity::One}})}},
+  };
+  return table;
 }
 
 }  // namespace
@@ -772,19 +793,17 @@ int main(int argc, char **argv) {
     return 2;
   }
   std::string verb = argv[1];
+  auto found = verbs().find(verb);
+  if (found == verbs().end()) {
+    usage();
+    return 2;
+  }
   try {
-    Options options = parseOptions(argc, argv, 2);
-    std::string command = commandLine(argc, argv);
-    if (verb == "netlist") return netlistCommand(options);
-    if (verb == "simulate") return simulateCommand(options);
-    if (verb == "refine") return refineCommand(options, command);
-    if (verb == "liberty") return libertyCommand(options, command);
-    if (verb == "crosscheck") return crosscheckCommand(options);
-    if (verb == "pending") return pendingCommand(options);
-    if (verb == "holdout") return holdoutCommand(options, command);
-    if (verb == "fit") return fitCommand(options, command);
-    if (verb == "holdout-check") return holdoutCheckCommand(options);
-    if (verb == "predict") return predictCommand(options);
+    std::vector<std::string> words(argv + 2, argv + argc);
+    Options options = Options::parse(words, found->second.options, verb);
+    return found->second.run(options, commandLine(argc, argv));
+  } catch (const OptionError &error) {
+    std::cerr << "ixsat " << error.what() << "\n";
     usage();
     return 2;
   } catch (const std::exception &error) {

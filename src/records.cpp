@@ -21,6 +21,9 @@ namespace {
 const std::vector<std::string> transitionFields = {
     "cload", "vdd",  "sin_r", "sin_f", "last",  "tstop", "d_r",   "d_f",  "s_r",  "s_f",  "q_r",
     "q_f",   "il_r", "il_f",  "pk_r",  "pk_f",  "qin_r", "qin_f", "vo_r", "vo_f", "window", "t0", "t1"};
+const std::vector<std::string> inputEnergyFields = {"cload", "vdd", "sin_r", "sin_f", "last", "tstop", "q_r",
+                                                    "q_f",   "vo_r", "vo_f", "window", "t0",  "t1"};
+const std::vector<std::string> pinChargeFields = {"vdd", "q_r", "q_f", "vp_r", "vp_f", "last", "tstop"};
 
 bool parseNumber(const std::string &text, double &value) {
   if (text.empty()) return false;
@@ -40,6 +43,7 @@ bool isFailureLine(const std::string &line) {
 std::string kindText(PointKind kind) {
   switch (kind) {
     case PointKind::Transition: return "transition";
+    case PointKind::InputEnergy: return "input_energy";
     case PointKind::Leakage: return "leakage";
     case PointKind::PinCharge: return "pin_charge";
   }
@@ -50,6 +54,7 @@ PointKind parseKind(const std::string &text, const std::string &where) {
   if (text == "transition") return PointKind::Transition;
   if (text == "leakage") return PointKind::Leakage;
   if (text == "pin_charge") return PointKind::PinCharge;
+  if (text == "input_energy") return PointKind::InputEnergy;
   throw RecordError(where + ": unknown point kind " + text);
 }
 
@@ -60,6 +65,20 @@ std::string number(double value) {
 }
 
 }  // namespace
+
+std::vector<std::string> requiredFields(const Point &point) {
+  switch (point.kind) {
+    case PointKind::Transition: return transitionFields;
+    case PointKind::InputEnergy: return inputEnergyFields;
+    case PointKind::PinCharge: return pinChargeFields;
+    case PointKind::Leakage: {
+      std::vector<std::string> names = {"vdd", "il", "ib"};
+      for (const auto &[pin, level] : point.levels) names.push_back("v_" + pin);
+      return names;
+    }
+  }
+  return {};
+}
 
 std::vector<Record> parseLog(const std::string &log, const std::vector<Point> &points, const Kit &kit,
                              const std::string &source, const ReadBack &readBack) {
@@ -126,39 +145,34 @@ std::vector<Record> parseLog(const std::string &log, const std::vector<Point> &p
     }
     if (repeated.count(point.id)) continue;
     Record &record = it->second;
-    auto need = [&](const std::string &name) {
-      if (record.fields.count(name)) return true;
-      problems.push_back(source + ": point " + point.id + " has no number for " + name);
-      return false;
-    };
     auto mismatch = [&](const std::string &what, double got, double want) {
       problems.push_back(source + ": point " + point.id + " " + what + " reads back " + number(got) +
                          ", asked " + number(want));
     };
+    bool complete = true;
+    for (const auto &name : requiredFields(point)) {
+      if (record.fields.count(name)) continue;
+      problems.push_back(source + ": point " + point.id + " has no number for " + name);
+      complete = false;
+    }
+    if (!complete) continue;
+    const auto &f = record.fields;
 
     if (point.kind == PointKind::Leakage) {
-      bool complete = need("vdd") && need("il") && need("ib");
-      for (const auto &[pin, level] : point.levels) complete = need("v_" + pin) && complete;
-      if (!complete) continue;
-      if (std::fabs(record.fields["vdd"] - point.vdd) > readBack.supplyAbsolute)
-        mismatch("VPWR", record.fields["vdd"], point.vdd);
+      if (std::fabs(f.at("vdd") - point.vdd) > readBack.supplyAbsolute) mismatch("VPWR", f.at("vdd"), point.vdd);
       for (const auto &[pin, level] : point.levels) {
         double want = level ? point.vdd : 0;
-        if (std::fabs(record.fields["v_" + pin] - want) > readBack.supplyAbsolute)
-          mismatch(pin, record.fields["v_" + pin], want);
+        if (std::fabs(f.at("v_" + pin) - want) > readBack.supplyAbsolute) mismatch(pin, f.at("v_" + pin), want);
       }
       records.push_back(record);
       continue;
     }
 
+    if (std::fabs(f.at("vdd") - point.vdd) > readBack.supplyAbsolute) mismatch("VPWR", f.at("vdd"), point.vdd);
+    if (std::fabs(f.at("last") - f.at("tstop")) > readBack.stopRelative * f.at("tstop"))
+      mismatch("last time point", f.at("last"), f.at("tstop"));
+
     if (point.kind == PointKind::PinCharge) {
-      bool complete = true;
-      for (const char *name : {"vdd", "q_r", "q_f", "vp_r", "vp_f", "last", "tstop"}) complete = need(name) && complete;
-      if (!complete) continue;
-      const auto &f = record.fields;
-      if (std::fabs(f.at("vdd") - point.vdd) > readBack.supplyAbsolute) mismatch("VPWR", f.at("vdd"), point.vdd);
-      if (std::fabs(f.at("last") - f.at("tstop")) > readBack.stopRelative * f.at("tstop"))
-        mismatch("last time point", f.at("last"), f.at("tstop"));
       if (std::fabs(f.at("vp_r") - point.vdd) > readBack.settledFraction * point.vdd)
         mismatch("pin before the falling edge", f.at("vp_r"), point.vdd);
       if (std::fabs(f.at("vp_f")) > readBack.settledFraction * point.vdd) mismatch("pin at the end", f.at("vp_f"), 0);
@@ -166,13 +180,8 @@ std::vector<Record> parseLog(const std::string &log, const std::vector<Point> &p
       continue;
     }
 
-    bool complete = true;
-    for (const auto &name : transitionFields) complete = need(name) && complete;
-    if (!complete) continue;
-    const auto &f = record.fields;
     if (std::fabs(f.at("cload") - point.deckLoad) > readBack.loadRelative * std::max(point.deckLoad, 1e-18))
       mismatch("load", f.at("cload"), point.deckLoad);
-    if (std::fabs(f.at("vdd") - point.vdd) > readBack.supplyAbsolute) mismatch("VPWR", f.at("vdd"), point.vdd);
     for (const char *edge : {"sin_r", "sin_f"}) {
       bool rising = edge[4] == 'r';
       double want = waveformSlew(header.driverWaveform, header.timeScale, point.slew,
@@ -181,16 +190,17 @@ std::vector<Record> parseLog(const std::string &log, const std::vector<Point> &p
       if (std::fabs(f.at(edge) - want) > std::max(readBack.slewRelative * want, readBack.slewAbsolute))
         mismatch(std::string("input slew ") + edge, f.at(edge), want);
     }
-    if (std::fabs(f.at("last") - f.at("tstop")) > readBack.stopRelative * f.at("tstop"))
-      mismatch("last time point", f.at("last"), f.at("tstop"));
+
+    // an input-energy point holds its output at one rail through both edges
     double firstRail = point.outputRisesFirst ? point.vdd : 0;
-    double secondRail = point.vdd - firstRail;
+    double secondRail = point.kind == PointKind::InputEnergy ? firstRail : point.vdd - firstRail;
     if (std::fabs(f.at("vo_r") - firstRail) > readBack.settledFraction * point.vdd)
       mismatch("output before the second edge", f.at("vo_r"), firstRail);
     if (std::fabs(f.at("vo_f") - secondRail) > readBack.settledFraction * point.vdd)
       mismatch("output at the end", f.at("vo_f"), secondRail);
-    for (const char *name : {"s_r", "s_f"})
-      if (!(f.at(name) > 0)) mismatch(std::string("transition ") + name, f.at(name), 1);
+    if (point.kind == PointKind::Transition)
+      for (const char *name : {"s_r", "s_f"})
+        if (!(f.at(name) > 0)) mismatch(std::string("transition ") + name, f.at(name), 1);
     records.push_back(record);
   }
 
@@ -223,52 +233,78 @@ std::string writeRecordsCsv(const std::vector<Record> &records) {
 }
 
 std::vector<Record> readRecordsCsv(const std::string &text, const std::string &source) {
+  static const std::string header = "id,kind,output,related,state,levels,slew,load,deck_load,vdd,roles,rises_first,fields";
+  if (text.empty()) throw RecordError(source + ": the records file is empty");
+  if (text.back() != '\n') throw RecordError(source + ": the last line has no newline, so the file was cut short");
+
   std::vector<Record> records;
+  std::set<std::string> ids;
   std::istringstream lines(text);
   std::string line;
   int number_of_line = 0;
   while (std::getline(lines, line)) {
     ++number_of_line;
+    std::string where = source + ":" + std::to_string(number_of_line);
     if (number_of_line == 1) {
-      if (line.rfind("id,kind,", 0) != 0) throw RecordError(source + ": header missing");
+      if (line != header) throw RecordError(where + ": header missing or changed");
       continue;
     }
-    if (line.empty()) continue;
+    if (line.empty()) throw RecordError(where + ": empty line");
     std::vector<std::string> cells;
-    std::istringstream parts(line);
-    std::string cell;
-    while (std::getline(parts, cell, ',')) cells.push_back(cell);
-    std::string where = source + ":" + std::to_string(number_of_line);
-    if (cells.size() != 13) throw RecordError(where + ": 13 columns expected");
+    size_t begin = 0;
+    for (size_t comma = line.find(','); ; comma = line.find(',', begin)) {
+      cells.push_back(line.substr(begin, comma == std::string::npos ? std::string::npos : comma - begin));
+      if (comma == std::string::npos) break;
+      begin = comma + 1;
+    }
+    if (cells.size() != 13) throw RecordError(where + ": 13 columns expected, " + std::to_string(cells.size()) + " found");
     Record record;
     Point &p = record.point;
     p.id = cells[0];
+    if (p.id.empty()) throw RecordError(where + ": no point id");
+    if (!ids.insert(p.id).second) throw RecordError(where + ": point " + p.id + " has a second row");
     p.kind = parseKind(cells[1], where);
     p.output = cells[2];
     p.related = cells[3];
-    p.state = std::stoul(cells[4]);
+    char *end = nullptr;
+    unsigned long state = std::strtoul(cells[4].c_str(), &end, 10);
+    if (cells[4].empty() || *end != '\0' || cells[4][0] == '-') throw RecordError(where + ": state '" + cells[4] + "' is not a count");
+    p.state = state;
     std::istringstream levelWords(cells[5]);
     std::string word;
     while (levelWords >> word) {
       auto equals = word.find('=');
-      if (equals == std::string::npos) throw RecordError(where + ": bad level " + word);
-      p.levels[word.substr(0, equals)] = word.substr(equals + 1) == "1";
+      std::string level = equals == std::string::npos ? "" : word.substr(equals + 1);
+      if (equals == 0 || (level != "0" && level != "1")) throw RecordError(where + ": bad level " + word);
+      p.levels[word.substr(0, equals)] = level == "1";
     }
-    double value;
-    if (!parseNumber(cells[6], p.slew) || !parseNumber(cells[7], p.load) || !parseNumber(cells[8], p.deckLoad) ||
-        !parseNumber(cells[9], p.vdd))
-      throw RecordError(where + ": bad number");
-    p.roles = parseRoles(cells[10]);
+    const char *names[] = {"slew", "load", "deck_load", "vdd"};
+    double *targets[] = {&p.slew, &p.load, &p.deckLoad, &p.vdd};
+    for (int i = 0; i < 4; ++i)
+      if (!parseNumber(cells[6 + i], *targets[i]))
+        throw RecordError(where + ": " + names[i] + " '" + cells[6 + i] + "' is not a number");
+    try {
+      p.roles = parseRoles(cells[10]);
+    } catch (const std::invalid_argument &error) {
+      throw RecordError(where + ": " + error.what());
+    }
+    if (cells[11] != "0" && cells[11] != "1")
+      throw RecordError(where + ": rises_first '" + cells[11] + "' is neither 0 nor 1");
     p.outputRisesFirst = cells[11] == "1";
     std::istringstream fieldWords(cells[12]);
     while (fieldWords >> word) {
       auto equals = word.find('=');
-      if (equals == std::string::npos || !parseNumber(word.substr(equals + 1), value))
+      double value;
+      if (equals == std::string::npos || equals == 0 || !parseNumber(word.substr(equals + 1), value))
         throw RecordError(where + ": bad field " + word);
-      record.fields[word.substr(0, equals)] = value;
+      if (!record.fields.emplace(word.substr(0, equals), value).second)
+        throw RecordError(where + ": field " + word.substr(0, equals) + " given twice");
     }
+    for (const auto &name : requiredFields(p))
+      if (!record.fields.count(name)) throw RecordError(where + ": point " + p.id + " has no field " + name);
     records.push_back(record);
   }
+  if (records.empty()) throw RecordError(source + ": the records file holds a header and no record");
   return records;
 }
 

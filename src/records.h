@@ -29,11 +29,16 @@ struct ReadBack {
   double settledFraction = 0.01;      // of the supply
 };
 
+// Fields every record of this point's kind must carry.
+std::vector<std::string> requiredFields(const Point &point);
+
 // Takes a whole session log or throws RecordError listing every problem found.
 std::vector<Record> parseLog(const std::string &log, const std::vector<Point> &points, const Kit &kit,
                              const std::string &source, const ReadBack &readBack = {});
 
 std::string writeRecordsCsv(const std::vector<Record> &records);
+// Strict: a row cut short, a field that is not a number, a second row for one point or a file
+// without records is an error naming the file and line.
 std::vector<Record> readRecordsCsv(const std::string &text, const std::string &source);
 
 // VPWR current of the DC leakage record with these input levels, in ampere.

@@ -1,12 +1,17 @@
 #include "session.h"
 
+#include <fcntl.h>
 #include <openssl/evp.h>
+#include <sys/file.h>
+#include <sys/wait.h>
+#include <unistd.h>
 
 #include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
 #include <set>
 #include <sstream>
 
@@ -25,7 +30,7 @@ std::string readFile(const std::string &path) {
 void writeFile(const std::string &path, const std::string &text) {
   fs::path target(path);
   if (target.has_parent_path()) fs::create_directories(target.parent_path());
-  std::string temporary = path + ".part";
+  std::string temporary = path + ".part" + std::to_string(getpid());
   {
     std::ofstream file(temporary, std::ios::binary);
     if (!file) throw KitError("cannot write " + path);
@@ -81,6 +86,63 @@ std::vector<Point> sweepPoints(const CellSpec &cell, const std::vector<double> &
         points.push_back(point);
       }
     }
+  }
+  return points;
+}
+
+std::vector<InputStill> stillStates(const CellSpec &cell) {
+  std::vector<InputStill> list;
+  for (const auto &pin : cell.inputs) {
+    std::vector<std::string> side;
+    for (const auto &other : cell.inputs)
+      if (other != pin) side.push_back(other);
+    for (unsigned code = 0; code < (1u << side.size()); ++code) {
+      std::map<std::string, bool> levels;
+      for (size_t bit = 0; bit < side.size(); ++bit) levels[side[bit]] = (code >> (side.size() - 1 - bit)) & 1u;
+      bool still = true;
+      for (const auto &output : cell.outputs) {
+        auto values = levels;
+        values[pin] = false;
+        bool low = output.function.evaluate(values);
+        values[pin] = true;
+        still = still && low == output.function.evaluate(values);
+        if (!output.threeState.empty()) {
+          auto enable = Expression::parse(output.threeState);
+          values[pin] = false;
+          bool disabledLow = enable.evaluate(values);
+          values[pin] = true;
+          still = still && disabledLow == enable.evaluate(values);
+        }
+      }
+      if (!still) continue;
+      auto values = levels;
+      values[pin] = false;
+      list.push_back({pin, levels, cell.outputs.front().function.evaluate(values)});
+    }
+  }
+  return list;
+}
+
+std::vector<Point> inputEnergyPoints(const CellSpec &cell, const std::vector<double> &slews, double load, double vdd,
+                                     const std::string &prefix) {
+  std::vector<Point> points;
+  int number = 0;
+  for (const auto &state : stillStates(cell)) {
+    for (size_t i = 0; i < slews.size(); ++i) {
+      Point point;
+      point.kind = PointKind::InputEnergy;
+      point.id = prefix + std::to_string(number) + "s" + std::to_string(i);
+      point.related = state.pin;
+      point.output = cell.outputs.front().name;
+      point.levels = state.levels;
+      point.outputRisesFirst = state.outputHigh;
+      point.slew = slews[i];
+      point.load = point.deckLoad = load;
+      point.vdd = vdd;
+      point.roles = RoleLiberty;
+      points.push_back(point);
+    }
+    ++number;
   }
   return points;
 }
@@ -180,48 +242,121 @@ std::string ngspiceVersion() {
   return text;
 }
 
+// ngspice reads spinit from SPICE_LIB_DIR, else from the share folder beside its own binary.
+std::string systemSpinit() {
+  std::vector<fs::path> places;
+  if (const char *library = std::getenv("SPICE_LIB_DIR")) places.push_back(fs::path(library) / "scripts" / "spinit");
+  if (const char *path = std::getenv("PATH")) {
+    std::istringstream folders(path);
+    std::string folder;
+    while (std::getline(folders, folder, ':')) {
+      fs::path binary = fs::path(folder) / "ngspice";
+      if (folder.empty() || !fs::exists(binary)) continue;
+      places.push_back(fs::canonical(binary).parent_path().parent_path() / "share" / "ngspice" / "scripts" / "spinit");
+      break;
+    }
+  }
+  for (const auto &place : places)
+    if (fs::exists(place)) return place.string();
+  throw KitError("the spinit that ngspice reads was not found (SPICE_LIB_DIR or the share folder beside ngspice)");
+}
+
 // The netlist's content enters the key, not its path, so a copy of the project still hits.
 std::string sessionKey(const std::string &deck, const std::string &netlistPath, const std::string &modelLibrary) {
   std::string keyDeck = deck;
   for (size_t at = keyDeck.find(netlistPath); at != std::string::npos; at = keyDeck.find(netlistPath, at))
     keyDeck.replace(at, netlistPath.size(), "@NETLIST@");
-  return sha256Hex(keyDeck + spiceContentClosure(netlistPath) + spiceContentClosure(modelLibrary) + ngspiceVersion());
+  return sha256Hex(keyDeck + spiceContentClosure(netlistPath) + spiceContentClosure(modelLibrary) + ngspiceVersion() +
+                   "\n#spinit\n" + readFile(systemSpinit()));
+}
+
+// RUN FOLDER LOCK
+
+RunFolderLock::RunFolderLock(const std::string &runDir) : path_((fs::path(runDir) / "session.lock").string()) {
+  fs::create_directories(runDir);
+  descriptor_ = ::open(path_.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+  if (descriptor_ < 0) throw RecordError("cannot open the lock " + path_);
+  if (::flock(descriptor_, LOCK_EX | LOCK_NB) != 0) {
+    ::close(descriptor_);
+    throw RecordError("run folder " + runDir + " is in use by another session (" + path_ + " is locked)");
+  }
+}
+
+RunFolderLock::~RunFolderLock() {
+  ::flock(descriptor_, LOCK_UN);
+  ::close(descriptor_);
+}
+
+// CACHE ENTRIES
+
+namespace {
+
+std::string checksums(const std::string &log, const std::string &records) {
+  return "session.log " + sha256Hex(log) + "\nrecords.csv " + sha256Hex(records) + "\n";
+}
+
+}  // namespace
+
+std::string exitText(int status) {
+  if (status == -1) return "could not be started";
+  if (WIFSIGNALED(status)) return "was killed by signal " + std::to_string(WTERMSIG(status));
+  if (WIFEXITED(status)) return "exited with code " + std::to_string(WEXITSTATUS(status));
+  return "ended with wait status " + std::to_string(status);
+}
+
+std::vector<Record> readCacheEntry(const std::string &entry, const std::vector<Point> &points, const Kit &kit) {
+  fs::path folder(entry);
+  for (const char *name : {"session.log", "records.csv", "checksums"})
+    if (!fs::exists(folder / name)) throw RecordError("cache entry " + entry + " has no " + name);
+  std::string log = readFile((folder / "session.log").string());
+  std::string records = readFile((folder / "records.csv").string());
+  if (readFile((folder / "checksums").string()) != checksums(log, records))
+    throw RecordError("cache entry " + entry + ": session.log or records.csv no longer matches its checksum");
+  auto parsed = parseLog(log, points, kit, (folder / "session.log").string());
+  if (writeRecordsCsv(parsed) != records)
+    throw RecordError("cache entry " + entry + ": records.csv differs from its own session.log");
+  return parsed;
 }
 
 SessionResult runSession(const std::string &deck, const std::vector<Point> &points, const Kit &kit,
                          const std::string &netlistPath, const std::string &modelLibrary,
                          const std::string &runDir, const std::string &cacheDir) {
+  RunFolderLock lock(runDir);
   SessionResult result;
   result.key = sessionKey(deck, netlistPath, modelLibrary);
   fs::path entry = fs::path(cacheDir) / result.key;
-  fs::path cached = entry / "session.log";
 
   auto start = std::chrono::steady_clock::now();
-  if (fs::exists(cached)) {
+  if (fs::exists(entry)) {
     try {
-      result.records = parseLog(readFile(cached.string()), points, kit, cached.string());
+      result.records = readCacheEntry(entry.string(), points, kit);
       result.fromCache = true;
       return result;
-    } catch (const RecordError &) {
-      fs::remove_all(entry);
+    } catch (const RecordError &error) {
+      std::cerr << error.what() << "\n  simulating again; the entry is replaced\n";
     }
   }
 
-  fs::create_directories(runDir);
   std::string deckPath = (fs::path(runDir) / "session.sp").string();
   std::string logPath = (fs::path(runDir) / "session.log").string();
   writeFile(deckPath, deck);
-  std::string command = "cd '" + runDir + "' && OMP_NUM_THREADS=1 ngspice -b session.sp > session.log 2>&1";
+  // -n keeps a user's .spiceinit out of the run; spinit is read and is part of the key
+  std::string command = "cd '" + runDir + "' && OMP_NUM_THREADS=1 ngspice -n -b session.sp > session.log 2>&1";
   int status = std::system(command.c_str());
   result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  if (status != 0) throw RecordError("ngspice " + exitText(status) + "; its log is " + logPath);
   std::string log = readFile(logPath);
-  if (status != 0) throw RecordError(logPath + ": ngspice exited with status " + std::to_string(status));
   result.records = parseLog(log, points, kit, logPath);
 
-  fs::create_directories(entry);
-  writeFile((entry / "session.sp").string(), deck);
-  writeFile((entry / "records.csv").string(), writeRecordsCsv(result.records));
-  writeFile(cached.string(), log);
+  std::string records = writeRecordsCsv(result.records);
+  fs::path staging = fs::path(cacheDir) / (result.key + ".part" + std::to_string(getpid()));
+  fs::remove_all(staging);
+  writeFile((staging / "session.sp").string(), deck);
+  writeFile((staging / "session.log").string(), log);
+  writeFile((staging / "records.csv").string(), records);
+  writeFile((staging / "checksums").string(), checksums(log, records));
+  fs::remove_all(entry);
+  fs::rename(staging, entry);
   return result;
 }
 

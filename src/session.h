@@ -27,6 +27,18 @@ std::vector<Point> sweepPoints(const CellSpec &cell, const std::vector<double> &
                                unsigned roles);
 std::vector<Point> leakagePoints(const CellSpec &cell, double vdd);
 
+// Side states at which an edge of pin leaves every output still (and every enable unchanged).
+struct InputStill {
+  std::string pin;
+  std::map<std::string, bool> levels;   // the other inputs
+  bool outputHigh = false;              // level of the first output
+};
+std::vector<InputStill> stillStates(const CellSpec &cell);
+
+// Input-energy points of every such state over the slews, at one load and supply.
+std::vector<Point> inputEnergyPoints(const CellSpec &cell, const std::vector<double> &slews, double load, double vdd,
+                                     const std::string &prefix);
+
 // Kit grid of the cell at nominal supply: slew and load index of its first arc's delay table, in SI.
 Grid kitGrid(const Kit &kit, const CellSpec &cell);
 
@@ -35,9 +47,31 @@ std::string sha256Hex(const std::string &data);
 std::string spiceContentClosure(const std::string &path);
 std::string ngspiceVersion();
 
-// SHA-256 of the deck, the content of the netlist and the model files it includes, and the
-// ngspice version.
+// The spinit file that ngspice reads unasked.
+std::string systemSpinit();
+
+// SHA-256 of the deck, the content of the netlist and the model files it includes, the ngspice
+// version and the system spinit.
 std::string sessionKey(const std::string &deck, const std::string &netlistPath, const std::string &modelLibrary);
+
+// Exclusive lock on a run folder for one session; a second session fails at once.
+class RunFolderLock {
+ public:
+  explicit RunFolderLock(const std::string &runDir);
+  ~RunFolderLock();
+  RunFolderLock(const RunFolderLock &) = delete;
+  RunFolderLock &operator=(const RunFolderLock &) = delete;
+
+ private:
+  std::string path_;
+  int descriptor_ = -1;
+};
+
+// ngspice's wait status in words: exit code or signal.
+std::string exitText(int status);
+
+// Records of a cache entry whose log and records still match their checksums; throws otherwise.
+std::vector<Record> readCacheEntry(const std::string &entry, const std::vector<Point> &points, const Kit &kit);
 
 struct SessionResult {
   std::vector<Record> records;
@@ -46,8 +80,9 @@ struct SessionResult {
   double seconds = 0;
 };
 
-// One ngspice session for a cell: build the deck, use the cache when its record set is complete,
-// or run ngspice in runDir and cache what it printed.
+// One ngspice session for a cell under the run folder's lock: use the cache entry when it is intact
+// and complete, or run ngspice in runDir and cache what it printed. A damaged entry is reported on
+// stderr by name and simulated again.
 SessionResult runSession(const std::string &deck, const std::vector<Point> &points, const Kit &kit,
                          const std::string &netlistPath, const std::string &modelLibrary,
                          const std::string &runDir, const std::string &cacheDir);

@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <cstdlib>
+#include <fstream>
 
 #include "calculator.h"
 #include "real_kit.h"
@@ -46,4 +47,19 @@ TEST(Calculator, GarbledParametersFail) {
   broken["arcs"][0].erase("fall");
   EXPECT_ANY_THROW(answer(broken, header(), {"inv_8", "A", false, 50e-12, 10e-15, 1.8}));
   EXPECT_ANY_THROW(answer(nlohmann::json::object(), header(), {"inv_8", "A", false, 50e-12, 10e-15, 1.8}));
+}
+
+TEST(Calculator, GarbledParameterFileIsNamed) {
+  std::string path = ::testing::TempDir() + "ixsat_garbled_params.json";
+  {
+    std::ofstream file(path);
+    file << "{\"arcs\": [";
+  }
+  try {
+    readJsonFile(path);
+    ADD_FAILURE() << "a garbled file was read";
+  } catch (const KitError &error) {
+    EXPECT_NE(std::string(error.what()).find(path), std::string::npos) << error.what();
+  }
+  EXPECT_THROW(readJsonFile(path + ".absent"), KitError);
 }

@@ -77,3 +77,12 @@ TEST(SlowestState, PicksTheLargerDelayInBothOrders) {
   EXPECT_EQ(slowestState({-3e-12, -5e-12, -4e-12}), 0u);
   EXPECT_THROW(slowestState({}), std::invalid_argument);
 }
+
+TEST(CellFile, FunctionErrorNamesFileAndLine) {
+  try {
+    parseCellSpec("cell x\ninput A B\noutput Y\nfunction Y (A & \n", "x", "cells/x");
+    ADD_FAILURE() << "a garbled function was taken";
+  } catch (const KitError &error) {
+    EXPECT_NE(std::string(error.what()).find("cells/x:4:"), std::string::npos) << error.what();
+  }
+}

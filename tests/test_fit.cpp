@@ -139,3 +139,24 @@ TEST(Holdout, MissingOrGarbledRecordsFail) {
   record.fields = {{"d_r", 1e-11}};
   EXPECT_THROW(arcTargets({record}, "A", "Y", RoleHoldout), RecordError);
 }
+
+TEST(HoldoutList, EveryListedPointNeedsARecord) {
+  std::vector<Target> records = {{"a", 1.8, 20e-12, 2e-15, 0, 0, 0, 0}, {"b", 1.62, 20e-12, 2e-15, 0, 0, 0, 0},
+                                 {"c", 1.8, 90e-12, 2e-15, 0, 0, 0, 0}};
+  std::vector<HoldoutPoint> listed = {{"inv_8", 20e-12, 2e-15, 1.0}, {"inv_8", 20e-12, 2e-15, 0.9},
+                                      {"inv_8", 90e-12, 2e-15, 1.0}};
+  EXPECT_NO_THROW(checkHoldoutComplete(records, listed, 1.8, "inv_8/A-Y"));
+
+  records.pop_back();
+  try {
+    checkHoldoutComplete(records, listed, 1.8, "inv_8/A-Y");
+    ADD_FAILURE() << "a missing hold-out record was taken";
+  } catch (const std::invalid_argument &error) {
+    EXPECT_NE(std::string(error.what()).find("1 of 3 listed hold-out points have no record"), std::string::npos)
+        << error.what();
+  }
+  EXPECT_THROW(checkHoldoutComplete(records, {}, 1.8, "inv_8/A-Y"), std::invalid_argument);
+  // the same slew and load at another supply is not the listed point
+  std::vector<Target> wrongSupply = {{"a", 1.71, 20e-12, 2e-15, 0, 0, 0, 0}};
+  EXPECT_THROW(checkHoldoutComplete(wrongSupply, {listed[0]}, 1.8, "inv_8/A-Y"), std::invalid_argument);
+}

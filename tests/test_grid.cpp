@@ -1,6 +1,8 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <fstream>
+#include <sstream>
 
 #include "grid.h"
 #include "kit.h"
@@ -109,4 +111,20 @@ TEST(GridFile, FrozenGridsParse) {
     EXPECT_GE(grid.slew.size(), 7u);
     EXPECT_GE(grid.load.size(), 7u);
   }
+}
+
+TEST(GridFile, IndexMustBeFiniteAndStrictlyAscending) {
+  for (const char *name : {"inf_load.csv", "nan_load.csv", "repeated_slew.csv", "descending_load.csv"}) {
+    std::string path = std::string(IXSAT_SOURCE_DIR) + "/tests/cases/grid/" + name;
+    std::ifstream file(path);
+    std::stringstream text;
+    text << file.rdbuf();
+    ASSERT_FALSE(text.str().empty()) << path;
+    EXPECT_THROW(parseGridCsv(text.str(), path), KitError) << name;
+  }
+}
+
+TEST(HoldoutFile, InfiniteValueFails) {
+  EXPECT_THROW(parseHoldoutCsv("cell,slew_s,load_f,supply_fraction\ninv_8,inf,1e-15,1\n", "x"), KitError);
+  EXPECT_THROW(parseHoldoutCsv("cell,slew_s,load_f,supply_fraction\ninv_8,1e-11,1e-15,nan\n", "x"), KitError);
 }

@@ -111,3 +111,45 @@ TEST(InternalPower, LeakageComesFromTheEndState) {
   EXPECT_NE(high, low);
   EXPECT_THROW(leakageCurrent(records, {{"A", true}}, 1.62), RecordError);
 }
+
+// RECORD FILE CASES
+
+namespace {
+
+void expectFileRefused(const std::string &name, const std::string &phrase) {
+  std::string relative = "tests/cases/records/" + name;
+  try {
+    readRecordsCsv(text(relative), relative);
+    ADD_FAILURE() << relative << " was taken";
+  } catch (const RecordError &error) {
+    EXPECT_NE(std::string(error.what()).find(phrase), std::string::npos) << error.what();
+  }
+}
+
+}  // namespace
+
+TEST(RecordFile, GoodFileIsTaken) {
+  auto records = readRecordsCsv(text("tests/cases/records/good.csv"), "good");
+  ASSERT_EQ(records.size(), 6u);
+  EXPECT_DOUBLE_EQ(records[2].field("d_f"), 2.40372e-11);
+}
+
+TEST(RecordFile, NumberCutMidwayFails) {
+  expectFileRefused("cut_number_at_end.csv", "cut short");
+  expectFileRefused("cut_number_inside.csv", "has no field");
+}
+
+TEST(RecordFile, RowCutInsideTheFieldsFails) { expectFileRefused("cut_in_fields.csv", "n0s1l0 has no field"); }
+
+TEST(RecordFile, SecondRowForOnePointFails) { expectFileRefused("two_rows.csv", "n0s0l1 has a second row"); }
+
+TEST(RecordFile, EmptyAndHeaderOnlyFilesHaveTheirOwnMessages) {
+  expectFileRefused("empty.csv", "is empty");
+  expectFileRefused("header_only.csv", "holds a header and no record");
+}
+
+TEST(RecordFile, GarbledColumnsFail) {
+  expectFileRefused("rises_first_yes.csv", "rises_first 'yes'");
+  expectFileRefused("state_garbled.csv", "state '1x'");
+  expectFileRefused("trailing_text.csv", "bad field d_f=1.2e-11ps");
+}

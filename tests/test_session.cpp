@@ -2,6 +2,12 @@
 
 #include <filesystem>
 
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+
+#include "cell.h"
+#include "real_kit.h"
 #include "session.h"
 
 using namespace ixsat;
@@ -45,4 +51,111 @@ TEST(SessionKey, MissingIncludedFileFails) {
 
 TEST(SessionKey, Sha256OfAKnownString) {
   EXPECT_EQ(sha256Hex("abc"), "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad");
+}
+
+TEST(SessionKey, FollowsTheSystemSpinit) {
+  std::string folder = scratch("spinit");
+  writeFile(folder + "/cell.spice", "R1 A Y 1k\n");
+  const char *before = std::getenv("SPICE_LIB_DIR");
+  std::string saved = before ? before : "";
+  writeFile(folder + "/lib/scripts/spinit", "* spinit one\n");
+  setenv("SPICE_LIB_DIR", (folder + "/lib").c_str(), 1);
+  EXPECT_EQ(systemSpinit(), folder + "/lib/scripts/spinit");
+  auto first = sessionKey("* deck\n", folder + "/cell.spice", folder + "/cell.spice");
+  writeFile(folder + "/lib/scripts/spinit", "* spinit two\n");
+  auto second = sessionKey("* deck\n", folder + "/cell.spice", folder + "/cell.spice");
+  if (before) setenv("SPICE_LIB_DIR", saved.c_str(), 1);
+  else unsetenv("SPICE_LIB_DIR");
+  EXPECT_NE(first, second);
+}
+
+TEST(RunFolder, SecondSessionFailsAtOnce) {
+  std::string folder = scratch("lock");
+  {
+    RunFolderLock first(folder);
+    try {
+      RunFolderLock second(folder);
+      ADD_FAILURE() << "two sessions held one run folder";
+    } catch (const RecordError &error) {
+      EXPECT_NE(std::string(error.what()).find("in use by another session"), std::string::npos) << error.what();
+    }
+  }
+  EXPECT_NO_THROW(RunFolderLock again(folder));
+}
+
+TEST(Ngspice, ExitStatusInWords) {
+  EXPECT_EQ(exitText(35072), "exited with code 137");
+  EXPECT_EQ(exitText(9), "was killed by signal 9");
+  EXPECT_EQ(exitText(-1), "could not be started");
+}
+
+// CACHE ENTRIES
+
+namespace {
+
+std::string source(const std::string &relative) {
+  std::ifstream file(std::string(IXSAT_SOURCE_DIR) + "/" + relative, std::ios::binary);
+  std::stringstream buffer;
+  buffer << file.rdbuf();
+  return buffer.str();
+}
+
+std::vector<Point> smallSession() {
+  auto cell = readCellSpec(IXSAT_SOURCE_DIR "/cells", "inv_8");
+  auto points = sweepPoints(cell, {1e-11, 2.30506e-11}, {5e-16, 9.447513e-16}, 1.8, "n", RoleRefine);
+  auto leakage = leakagePoints(cell, 1.8);
+  points.insert(points.end(), leakage.begin(), leakage.end());
+  return points;
+}
+
+// An entry laid out as runSession writes it, from the captured session.
+std::string cacheEntry(const std::string &name) {
+  std::string entry = scratch(name);
+  std::string log = source("tests/fixtures/ngspice/inv_8_small.log");
+  std::string records = writeRecordsCsv(parseLog(log, smallSession(), realKit(), "captured"));
+  writeFile(entry + "/session.log", log);
+  writeFile(entry + "/records.csv", records);
+  writeFile(entry + "/checksums",
+            "session.log " + sha256Hex(log) + "\nrecords.csv " + sha256Hex(records) + "\n");
+  return entry;
+}
+
+void expectEntryRefused(const std::string &entry, const std::string &phrase) {
+  try {
+    readCacheEntry(entry, smallSession(), realKit());
+    ADD_FAILURE() << entry << " was served";
+  } catch (const RecordError &error) {
+    EXPECT_NE(std::string(error.what()).find(phrase), std::string::npos) << error.what();
+    EXPECT_NE(std::string(error.what()).find(entry), std::string::npos) << "the entry is not named";
+  }
+}
+
+}  // namespace
+
+TEST(CacheEntry, IntactEntryIsServed) {
+  auto records = readCacheEntry(cacheEntry("intact"), smallSession(), realKit());
+  EXPECT_EQ(records.size(), 6u);
+}
+
+TEST(CacheEntry, EditedLogIsRefused) {
+  std::string entry = cacheEntry("edited");
+  std::string log = source("tests/fixtures/ngspice/inv_8_small.log");
+  size_t at = log.find("d_r=1.09493E-11");
+  ASSERT_NE(at, std::string::npos);
+  log.replace(at, 15, "d_r=1.19493E-11");
+  writeFile(entry + "/session.log", log);
+  expectEntryRefused(entry, "no longer matches its checksum");
+}
+
+TEST(CacheEntry, EditedRecordsAreRefused) {
+  std::string entry = cacheEntry("records");
+  std::string records = source("tests/cases/records/good.csv");
+  writeFile(entry + "/records.csv", records + "\n");
+  expectEntryRefused(entry, "no longer matches its checksum");
+}
+
+TEST(CacheEntry, EntryWithoutChecksumsIsRefused) {
+  std::string entry = cacheEntry("bare");
+  std::filesystem::remove(entry + "/checksums");
+  expectEntryRefused(entry, "has no checksums");
 }

@@ -1,0 +1,76 @@
+#include <gtest/gtest.h>
+
+#include "cell.h"
+#include "deck.h"
+#include "real_kit.h"
+#include "session.h"
+
+using namespace ixsat;
+
+namespace {
+
+CellSpec spec(const std::string &inputs, const std::string &function) {
+  return parseCellSpec("cell sky130_fd_sc_hd__x\ninput " + inputs + "\noutput Y\nfunction Y " + function + "\n", "x");
+}
+
+DeckSettings settings(const CellSpec &cell) {
+  DeckSettings deck;
+  deck.modelLibrary = "models.spice";
+  deck.netlistPath = "cell.spice";
+  deck.ports = cell.inputs;
+  deck.ports.push_back("Y");
+  for (const char *supply : {"VGND", "VNB", "VPB", "VPWR"}) deck.ports.push_back(supply);
+  return deck;
+}
+
+const std::string templ = "@WAVE_PARAMS@\n@LEVEL_PARAMS@\n@INPUT_SOURCES@\n@LOADS@\n@CONTROL@\n";
+
+}  // namespace
+
+TEST(Deck, LeakageRunsAtLowGminAndRestoresIt) {
+  auto cell = spec("A", "!A");
+  auto deck = buildDeck(templ, realKit(), cell, leakagePoints(cell, 1.8), settings(cell));
+  EXPECT_NE(deck.find("reset\noption gmin=1e-15\nop\n"), std::string::npos) << deck;
+  EXPECT_NE(deck.find("option gmin=1e-12\ndestroy all"), std::string::npos);
+
+  auto sweep = leakagePoints(cell, 1.8);
+  for (auto &point : sweep) point.sweepSupply = true;
+  auto sweepDeck = buildDeck(templ, realKit(), cell, sweep, settings(cell));
+  EXPECT_NE(sweepDeck.find("reset\noption gmin=1e-15\ndc vpwr"), std::string::npos);
+}
+
+TEST(StillStates, OnlyStatesThatHoldEveryOutput) {
+  EXPECT_TRUE(stillStates(spec("A", "!A")).empty());
+
+  auto nand = stillStates(spec("A B C", "(!A) | (!B) | (!C)"));
+  int forA = 0;
+  for (const auto &state : nand) {
+    if (state.pin != "A") continue;
+    ++forA;
+    EXPECT_FALSE(state.levels.at("B") && state.levels.at("C"));
+    EXPECT_TRUE(state.outputHigh);
+  }
+  EXPECT_EQ(forA, 3);
+  EXPECT_EQ(nand.size(), 9u);
+
+  // a21oi: A1 is still unless A2 = 1 and B1 = 0; with B1 = 1 the output holds low
+  auto a21oi = stillStates(spec("A1 A2 B1", "(!A1&!B1) | (!A2&!B1)"));
+  int forA1 = 0;
+  for (const auto &state : a21oi) {
+    if (state.pin != "A1") continue;
+    ++forA1;
+    EXPECT_FALSE(state.levels.at("A2") && !state.levels.at("B1"));
+    EXPECT_EQ(state.outputHigh, !state.levels.at("B1"));
+  }
+  EXPECT_EQ(forA1, 3);
+}
+
+TEST(Deck, InputEnergyPointMeasuresChargeOnly) {
+  auto cell = spec("A B", "!(A&B)");
+  auto points = inputEnergyPoints(cell, {10e-12, 1.5e-9}, 0.5e-15, 1.8, "e");
+  ASSERT_EQ(points.size(), 4u);
+  EXPECT_EQ(points[0].kind, PointKind::InputEnergy);
+  auto deck = buildDeck(templ, realKit(), cell, points, settings(cell));
+  EXPECT_NE(deck.find("meas tran q_r integ i(vpwr)"), std::string::npos);
+  EXPECT_EQ(deck.find("meas tran d_r"), std::string::npos);
+}
