@@ -287,14 +287,16 @@ CellSpec parseCellSpec(const std::string &text, const std::string &shortName) {
       std::string pin, rest;
       words >> pin;
       std::getline(words, rest);
-      if (pin.empty() || rest.find_first_not_of(" \t") == std::string::npos)
+      size_t first = rest.find_first_not_of(" \t\r");
+      if (pin.empty() || first == std::string::npos)
         throw KitError(where + ": " + key + " needs a pin and an expression");
+      rest = rest.substr(first, rest.find_last_not_of(" \t\r") + 1 - first);
       bool found = false;
       for (auto &out : spec.outputs) {
         if (out.name != pin) continue;
         found = true;
         if (key == "function") out.function = Expression::parse(rest);
-        else out.threeState = rest.substr(rest.find_first_not_of(" \t"));
+        else out.threeState = rest;
       }
       if (!found) throw KitError(where + ": " + pin + " is not an output");
     } else {

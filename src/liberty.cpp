@@ -1,5 +1,7 @@
 #include "liberty.h"
 
+#include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -136,6 +138,28 @@ Table readTable(const LibertyGroup &group, double slewScale, double loadScale, d
   return table;
 }
 
+std::vector<double> scaled(const LibertyGroup &group, const std::string &name, double scale) {
+  std::vector<double> values;
+  for (double value : group.numbers(name)) values.push_back(value * scale);
+  return values;
+}
+
+InputPower readInputPower(const LibertyGroup &power, const std::string &where, double timeScale,
+                          double energyScale) {
+  auto rise = power.children("rise_power");
+  auto fall = power.children("fall_power");
+  if (rise.size() != 1 || fall.size() != 1) throw KitError(where + ": internal_power needs one of each table");
+  InputPower input;
+  input.slew = scaled(*rise[0], "index_1", timeScale);
+  input.rise = scaled(*rise[0], "values", energyScale);
+  input.fall = scaled(*fall[0], "values", energyScale);
+  if (scaled(*fall[0], "index_1", timeScale) != input.slew)
+    throw KitError(where + ": rise_power and fall_power have different slews");
+  if (input.rise.size() != input.slew.size() || input.fall.size() != input.slew.size())
+    throw KitError(where + ": input power table size does not match its index");
+  return input;
+}
+
 double simpleNumber(const LibertyGroup &group, const std::string &name) {
   const std::string *text = group.attribute(name);
   if (!text) throw KitError(group.type + " has no " + name);
@@ -164,8 +188,14 @@ WrittenCell readWrittenCell(const LibertyGroup &library, const std::string &cell
     const std::string *direction = pin->attribute("direction");
     if (!direction) throw KitError(cellName + ": pin without direction");
     if (*direction == "input") {
-      written.pins[pin->names.at(0)] = {simpleNumber(*pin, "rise_capacitance") * capScale,
-                                        simpleNumber(*pin, "fall_capacitance") * capScale};
+      const std::string &name = pin->names.at(0);
+      written.pins[name] = {simpleNumber(*pin, "rise_capacitance") * capScale,
+                            simpleNumber(*pin, "fall_capacitance") * capScale};
+      auto powers = pin->children("internal_power");
+      if (powers.size() > 1) throw KitError(cellName + ": pin " + name + " has more than one internal_power");
+      if (!powers.empty())
+        written.inputPower[name] =
+            readInputPower(*powers[0], cellName + " pin " + name, header.timeScale, energyScale);
       continue;
     }
     for (const auto *power : pin->children("internal_power")) {
@@ -191,6 +221,10 @@ std::string list(const std::vector<double> &values, double scale) {
   return "\"" + text + "\"";
 }
 
+std::string delayTemplate(const std::string &shortName) { return "ixsat_delay_" + shortName; }
+std::string powerTemplate(const std::string &shortName) { return "ixsat_power_" + shortName; }
+std::string inputPowerTemplate(const std::string &shortName) { return "ixsat_input_power_" + shortName; }
+
 void writeTable(std::ostringstream &out, const std::string &name, const std::string &templ, const Table &table,
                 double timeScale, double capScale, double valueScale, const std::string &indent) {
   out << indent << name << " (\"" << templ << "\") {\n";
@@ -205,6 +239,31 @@ void writeTable(std::ostringstream &out, const std::string &name, const std::str
   out << indent << "  );\n" << indent << "}\n";
 }
 
+void writeTemplate(std::ostringstream &out, const std::string &group, const std::string &name,
+                   const std::vector<std::pair<std::string, std::string>> &variables) {
+  out << "  " << group << " (\"" << name << "\") {\n";
+  for (size_t axis = 0; axis < variables.size(); ++axis)
+    out << "    variable_" << axis + 1 << " : \"" << variables[axis].first << "\";\n";
+  for (size_t axis = 0; axis < variables.size(); ++axis)
+    out << "    index_" << axis + 1 << " (" << variables[axis].second << ");\n";
+  out << "  }\n";
+}
+
+double largestTransition(const CellLiberty &cell, const std::string &output) {
+  double largest = 0;
+  bool any = false;
+  for (const auto &arc : cell.arcs) {
+    if (arc.output != output) continue;
+    for (const Table *table : {&arc.riseTransition, &arc.fallTransition})
+      for (double value : table->values) {
+        largest = any ? std::max(largest, value) : value;
+        any = true;
+      }
+  }
+  if (!any) throw std::invalid_argument(cell.spec.name + ": output " + output + " has no transition table");
+  return largest;
+}
+
 }  // namespace
 
 std::string whenText(const std::map<std::string, bool> &levels) {
@@ -213,17 +272,33 @@ std::string whenText(const std::map<std::string, bool> &levels) {
   return text;
 }
 
-std::string writeLiberty(const std::string &libraryName, const Kit &kit, const std::vector<CellLiberty> &cells,
-                         const std::string &command) {
+std::string cellFootprint(const std::string &cellName) {
+  size_t underscore = cellName.rfind('_');
+  if (underscore == std::string::npos || underscore == 0 || underscore + 1 == cellName.size() ||
+      cellName[underscore - 1] == '_')
+    return cellName;
+  for (size_t index = underscore + 1; index < cellName.size(); ++index)
+    if (!std::isdigit(static_cast<unsigned char>(cellName[index]))) return cellName;
+  return cellName.substr(0, underscore);
+}
+
+std::string libertyHeader(const std::string &libraryName, const Kit &kit, const std::vector<CellGrid> &grids) {
   const auto &h = kit.header;
   double timeScale = h.timeScale;
   double capScale = h.capacitanceScaleFarad;
-  double energyScale = capScale * h.voltageScale * h.voltageScale;
-  std::string corner = kit.header.libraryName.substr(kit.header.libraryName.rfind("__") + 2);
+  std::string corner = h.libraryName.substr(h.libraryName.rfind("__") + 2);
+
+  if (grids.empty()) throw std::invalid_argument("a library needs at least one cell grid");
+  double maxSlew = 0;
+  for (const auto &cell : grids) {
+    if (cell.grid.slew.empty() || cell.grid.load.empty())
+      throw std::invalid_argument(cell.shortName + ": empty grid");
+    maxSlew = std::max(maxSlew, cell.grid.slew.back());
+  }
 
   std::ostringstream out;
-  out << "/* Generated by ixsat from its own ngspice runs: " << command << " */\n";
   out << "library (\"" << libraryName << "\") {\n";
+  out << "  define(switching_power_split_model,library,string);\n";
   out << "  technology (\"cmos\");\n";
   out << "  delay_model : \"table_lookup\";\n";
   out << "  time_unit : \"" << h.timeUnit << "\";\n";
@@ -231,6 +306,7 @@ std::string writeLiberty(const std::string &libraryName, const Kit &kit, const s
   out << "  current_unit : \"" << h.currentUnit << "\";\n";
   out << "  leakage_power_unit : \"" << h.leakagePowerUnit << "\";\n";
   out << "  capacitive_load_unit (" << number(h.capacitanceScale) << ", \"" << h.capacitanceUnit << "\");\n";
+  out << "  default_max_transition : " << number(maxSlew / timeScale) << ";\n";
   out << "  input_threshold_pct_rise : " << number(h.inputThresholdRise) << ";\n";
   out << "  input_threshold_pct_fall : " << number(h.inputThresholdFall) << ";\n";
   out << "  output_threshold_pct_rise : " << number(h.outputThresholdRise) << ";\n";
@@ -240,6 +316,7 @@ std::string writeLiberty(const std::string &libraryName, const Kit &kit, const s
   out << "  slew_lower_threshold_pct_fall : " << number(h.slewLowerFall) << ";\n";
   out << "  slew_upper_threshold_pct_fall : " << number(h.slewUpperFall) << ";\n";
   out << "  slew_derate_from_library : " << number(h.slewDerate) << ";\n";
+  out << "  switching_power_split_model : \"true\";\n";
   out << "  nom_process : " << number(h.nomProcess) << ";\n";
   out << "  nom_temperature : " << number(h.nomTemperature) << ";\n";
   out << "  nom_voltage : " << number(h.nomVoltage) << ";\n";
@@ -251,19 +328,21 @@ std::string writeLiberty(const std::string &libraryName, const Kit &kit, const s
   out << "  }\n";
   for (const char *name : {"VPWR", "VPB"}) out << "  voltage_map (\"" << name << "\", " << number(h.nomVoltage) << ");\n";
   for (const char *name : {"VGND", "VNB"}) out << "  voltage_map (\"" << name << "\", 0);\n";
-  out << "  lu_table_template (\"ixsat_delay\") {\n";
-  out << "    variable_1 : \"input_net_transition\";\n";
-  out << "    variable_2 : \"total_output_net_capacitance\";\n";
-  out << "  }\n";
-  out << "  power_lut_template (\"ixsat_power\") {\n";
-  out << "    variable_1 : \"input_transition_time\";\n";
-  out << "    variable_2 : \"total_output_net_capacitance\";\n";
-  out << "  }\n";
+
+  // TEMPLATES
+  for (const auto &cell : grids) {
+    std::string slews = list(cell.grid.slew, timeScale), loads = list(cell.grid.load, capScale);
+    writeTemplate(out, "lu_table_template", delayTemplate(cell.shortName),
+                  {{"input_net_transition", slews}, {"total_output_net_capacitance", loads}});
+    writeTemplate(out, "power_lut_template", powerTemplate(cell.shortName),
+                  {{"input_transition_time", slews}, {"total_output_net_capacitance", loads}});
+    writeTemplate(out, "power_lut_template", inputPowerTemplate(cell.shortName), {{"input_transition_time", slews}});
+  }
+
+  // DRIVER WAVEFORM
   const auto &wave = h.driverWaveform;
-  out << "  lu_table_template (\"ixsat_driver_waveform\") {\n";
-  out << "    variable_1 : \"input_net_transition\";\n";
-  out << "    variable_2 : \"normalized_voltage\";\n";
-  out << "  }\n";
+  writeTemplate(out, "lu_table_template", "ixsat_driver_waveform",
+                {{"input_net_transition", list(wave.slews, 1)}, {"normalized_voltage", list(wave.voltages, 1)}});
   out << "  normalized_driver_waveform (\"ixsat_driver_waveform\") {\n";
   out << "    driver_waveform_name : \"ramp\";\n";
   out << "    index_1 (" << list(wave.slews, 1) << ");\n";
@@ -272,72 +351,130 @@ std::string writeLiberty(const std::string &libraryName, const Kit &kit, const s
   for (size_t row = 0; row < wave.times.size(); ++row)
     out << "      " << list(wave.times[row], 1) << (row + 1 < wave.times.size() ? ", \\\n" : " \\\n");
   out << "    );\n  }\n";
+  return out.str();
+}
 
-  for (const auto &cell : cells) {
-    out << "\n  cell (\"" << cell.spec.name << "\") {\n";
-    out << "    area : " << number(cell.area) << ";\n";
-    out << "    driver_waveform_rise : \"ramp\";\n";
-    out << "    driver_waveform_fall : \"ramp\";\n";
-    double sum = 0;
-    for (const auto &state : cell.leakage) sum += state.power;
-    out << "    cell_leakage_power : " << number(sum / cell.leakage.size() / h.leakageScale) << ";\n";
-    for (const auto &state : cell.leakage) {
-      out << "    leakage_power () {\n";
-      out << "      value : " << number(state.power / h.leakageScale) << ";\n";
-      out << "      when : \"" << whenText(state.levels) << "\";\n";
-      out << "    }\n";
-    }
-    for (auto [name, type] : std::vector<std::pair<const char *, const char *>>{
-             {"VGND", "primary_ground"}, {"VNB", "pwell"}, {"VPB", "nwell"}, {"VPWR", "primary_power"}}) {
-      out << "    pg_pin (\"" << name << "\") {\n";
-      out << "      pg_type : \"" << type << "\";\n";
-      out << "      voltage_name : \"" << name << "\";\n";
-      out << "    }\n";
-    }
-    for (const auto &pin : cell.spec.inputs) {
-      const auto &cap = cell.pins.at(pin);
-      out << "    pin (\"" << pin << "\") {\n";
-      out << "      direction : \"input\";\n";
-      out << "      capacitance : " << number(0.5 * (cap.rise + cap.fall) / capScale) << ";\n";
-      out << "      rise_capacitance : " << number(cap.rise / capScale) << ";\n";
-      out << "      fall_capacitance : " << number(cap.fall / capScale) << ";\n";
-      out << "      related_power_pin : \"VPWR\";\n";
-      out << "      related_ground_pin : \"VGND\";\n";
-      out << "    }\n";
-    }
-    for (const auto &output : cell.spec.outputs) {
-      out << "    pin (\"" << output.name << "\") {\n";
-      out << "      direction : \"output\";\n";
-      out << "      function : \"" << output.function.text() << "\";\n";
-      if (!output.threeState.empty()) out << "      three_state : \"" << output.threeState << "\";\n";
-      out << "      related_power_pin : \"VPWR\";\n";
-      out << "      related_ground_pin : \"VGND\";\n";
-      for (const auto &arc : cell.arcs) {
-        if (arc.output != output.name) continue;
-        out << "      timing () {\n";
-        out << "        related_pin : \"" << arc.related << "\";\n";
-        out << "        timing_sense : \"" << senseName(arc.sense) << "\";\n";
-        out << "        timing_type : \"combinational\";\n";
-        writeTable(out, "cell_rise", "ixsat_delay", arc.cellRise, timeScale, capScale, timeScale, "        ");
-        writeTable(out, "rise_transition", "ixsat_delay", arc.riseTransition, timeScale, capScale, timeScale,
-                   "        ");
-        writeTable(out, "cell_fall", "ixsat_delay", arc.cellFall, timeScale, capScale, timeScale, "        ");
-        writeTable(out, "fall_transition", "ixsat_delay", arc.fallTransition, timeScale, capScale, timeScale,
-                   "        ");
-        out << "      }\n";
-      }
-      for (const auto &arc : cell.arcs) {
-        if (arc.output != output.name) continue;
-        out << "      internal_power () {\n";
-        out << "        related_pin : \"" << arc.related << "\";\n";
-        writeTable(out, "rise_power", "ixsat_power", arc.risePower, timeScale, capScale, energyScale, "        ");
-        writeTable(out, "fall_power", "ixsat_power", arc.fallPower, timeScale, capScale, energyScale, "        ");
-        out << "      }\n";
-      }
-      out << "    }\n";
-    }
-    out << "  }\n";
+std::string libertyCell(const Kit &kit, const CellLiberty &cell) {
+  const auto &h = kit.header;
+  double timeScale = h.timeScale;
+  double capScale = h.capacitanceScaleFarad;
+  double energyScale = capScale * h.voltageScale * h.voltageScale;
+  const std::string &shortName = cell.spec.shortName;
+  if (cell.grid.slew.empty() || cell.grid.load.empty()) throw std::invalid_argument(shortName + ": empty grid");
+
+  std::ostringstream out;
+  out << "  cell (\"" << cell.spec.name << "\") {\n";
+  out << "    area : " << number(cell.area) << ";\n";
+  out << "    cell_footprint : \"" << cellFootprint(cell.spec.name) << "\";\n";
+  out << "    driver_waveform_rise : \"ramp\";\n";
+  out << "    driver_waveform_fall : \"ramp\";\n";
+
+  // LEAKAGE
+  double sum = 0;
+  for (const auto &state : cell.leakage) sum += state.power;
+  out << "    cell_leakage_power : " << number(sum / cell.leakage.size() / h.leakageScale) << ";\n";
+  for (const auto &state : cell.leakage) {
+    out << "    leakage_power () {\n";
+    out << "      value : " << number(state.power / h.leakageScale) << ";\n";
+    out << "      when : \"" << whenText(state.levels) << "\";\n";
+    out << "    }\n";
   }
+
+  // SUPPLY PINS
+  struct SupplyPin {
+    const char *name, *type, *bias, *connection;
+  };
+  for (const auto &pin : {SupplyPin{"VGND", "primary_ground", "VNB", nullptr},
+                          SupplyPin{"VNB", "pwell", nullptr, "device_layer"},
+                          SupplyPin{"VPB", "nwell", nullptr, "device_layer"},
+                          SupplyPin{"VPWR", "primary_power", "VPB", nullptr}}) {
+    out << "    pg_pin (\"" << pin.name << "\") {\n";
+    out << "      pg_type : \"" << pin.type << "\";\n";
+    if (pin.bias) out << "      related_bias_pin : \"" << pin.bias << "\";\n";
+    if (pin.connection) out << "      physical_connection : \"" << pin.connection << "\";\n";
+    out << "      voltage_name : \"" << pin.name << "\";\n";
+    out << "    }\n";
+  }
+
+  // INPUTS
+  for (const auto &pin : cell.spec.inputs) {
+    const auto &cap = cell.pins.at(pin);
+    out << "    pin (\"" << pin << "\") {\n";
+    out << "      direction : \"input\";\n";
+    out << "      capacitance : " << number(0.5 * (cap.rise + cap.fall) / capScale) << ";\n";
+    out << "      rise_capacitance : " << number(cap.rise / capScale) << ";\n";
+    out << "      fall_capacitance : " << number(cap.fall / capScale) << ";\n";
+    out << "      max_transition : " << number(cell.grid.slew.back() / timeScale) << ";\n";
+    out << "      related_power_pin : \"VPWR\";\n";
+    out << "      related_ground_pin : \"VGND\";\n";
+    auto power = cell.inputPower.find(pin);
+    if (power != cell.inputPower.end()) {
+      const auto &input = power->second;
+      if (input.slew.empty() || input.rise.size() != input.slew.size() || input.fall.size() != input.slew.size())
+        throw std::invalid_argument(cell.spec.name + " pin " + pin + ": input power needs one entry per slew");
+      out << "      internal_power () {\n";
+      for (auto [name, values] : {std::pair{"rise_power", &input.rise}, std::pair{"fall_power", &input.fall}}) {
+        out << "        " << name << " (\"" << inputPowerTemplate(shortName) << "\") {\n";
+        out << "          index_1 (" << list(input.slew, timeScale) << ");\n";
+        out << "          values (" << list(*values, energyScale) << ");\n";
+        out << "        }\n";
+      }
+      out << "      }\n";
+    }
+    out << "    }\n";
+  }
+  for (const auto &entry : cell.inputPower)
+    if (std::find(cell.spec.inputs.begin(), cell.spec.inputs.end(), entry.first) == cell.spec.inputs.end())
+      throw std::invalid_argument(cell.spec.name + ": input power for " + entry.first + ", which is not an input");
+
+  // OUTPUTS
+  for (const auto &output : cell.spec.outputs) {
+    out << "    pin (\"" << output.name << "\") {\n";
+    out << "      direction : \"output\";\n";
+    out << "      function : \"" << output.function.text() << "\";\n";
+    if (!output.threeState.empty()) out << "      three_state : \"" << output.threeState << "\";\n";
+    out << "      max_capacitance : " << number(cell.grid.load.back() / capScale) << ";\n";
+    out << "      max_transition : " << number(largestTransition(cell, output.name) / timeScale) << ";\n";
+    out << "      power_down_function : \"(!VPWR + VGND)\";\n";
+    out << "      related_power_pin : \"VPWR\";\n";
+    out << "      related_ground_pin : \"VGND\";\n";
+    for (const auto &arc : cell.arcs) {
+      if (arc.output != output.name) continue;
+      out << "      timing () {\n";
+      out << "        related_pin : \"" << arc.related << "\";\n";
+      out << "        timing_sense : \"" << senseName(arc.sense) << "\";\n";
+      out << "        timing_type : \"combinational\";\n";
+      std::string delay = delayTemplate(shortName);
+      writeTable(out, "cell_rise", delay, arc.cellRise, timeScale, capScale, timeScale, "        ");
+      writeTable(out, "rise_transition", delay, arc.riseTransition, timeScale, capScale, timeScale, "        ");
+      writeTable(out, "cell_fall", delay, arc.cellFall, timeScale, capScale, timeScale, "        ");
+      writeTable(out, "fall_transition", delay, arc.fallTransition, timeScale, capScale, timeScale, "        ");
+      out << "      }\n";
+    }
+    for (const auto &arc : cell.arcs) {
+      if (arc.output != output.name) continue;
+      out << "      internal_power () {\n";
+      out << "        related_pin : \"" << arc.related << "\";\n";
+      std::string power = powerTemplate(shortName);
+      writeTable(out, "rise_power", power, arc.risePower, timeScale, capScale, energyScale, "        ");
+      writeTable(out, "fall_power", power, arc.fallPower, timeScale, capScale, energyScale, "        ");
+      out << "      }\n";
+    }
+    out << "    }\n";
+  }
+  out << "  }\n";
+  return out.str();
+}
+
+std::string writeLiberty(const std::string &libraryName, const Kit &kit, const std::vector<CellLiberty> &cells,
+                         const std::string &command) {
+  std::vector<CellGrid> grids;
+  for (const auto &cell : cells) grids.push_back({cell.spec.shortName, cell.grid});
+
+  std::ostringstream out;
+  out << "/* Generated by ixsat from its own ngspice runs: " << command << " */\n";
+  out << libertyHeader(libraryName, kit, grids);
+  for (const auto &cell : cells) out << "\n" << libertyCell(kit, cell);
   out << "}\n";
   return out.str();
 }

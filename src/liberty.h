@@ -30,6 +30,12 @@ struct LeakageState {
   double power = 0;            // watt
 };
 
+// Energy of an input edge that leaves every output still, against input slew.
+struct InputPower {
+  std::vector<double> slew;          // seconds
+  std::vector<double> rise, fall;    // joule, one per slew
+};
+
 struct CellLiberty {
   CellSpec spec;
   double area = 0;             // um^2
@@ -37,6 +43,7 @@ struct CellLiberty {
   std::vector<ArcTables> arcs;
   std::map<std::string, PinCapacitance> pins;
   std::vector<LeakageState> leakage;
+  std::map<std::string, InputPower> inputPower;   // by input pin
 };
 
 // Pin capacitance: charge into the pin over its swing, at the given slew and load of each arc
@@ -53,11 +60,24 @@ struct WrittenCell {
   std::map<std::string, PinCapacitance> pins;
   std::map<std::string, double> leakage;          // by when, watt
   std::map<std::string, Table> risePower, fallPower;   // by related pin, joule
+  std::map<std::string, InputPower> inputPower;        // by input pin
 };
 
 std::string whenText(const std::map<std::string, bool> &levels);   // !A&B
 WrittenCell readWrittenCell(const LibertyGroup &library, const std::string &cellName);
 
+// The library header holds one delay, one power and one input power template per cell, named
+// after the cell's short name and indexed by its grid. It depends on the kit and the grids
+// only, so cell groups written earlier on the same grids still fit a fresh header. The header
+// leaves the library group open, and the caller closes it after the cells.
+struct CellGrid {
+  std::string shortName;       // inv_8
+  Grid grid;
+};
+
+std::string cellFootprint(const std::string &cellName);   // sky130_fd_sc_hd__nand3 for ..._nand3_2
+std::string libertyHeader(const std::string &libraryName, const Kit &kit, const std::vector<CellGrid> &grids);
+std::string libertyCell(const Kit &kit, const CellLiberty &cell);
 std::string writeLiberty(const std::string &libraryName, const Kit &kit, const std::vector<CellLiberty> &cells,
                          const std::string &command);
 

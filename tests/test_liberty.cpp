@@ -50,6 +50,51 @@ Record leakage(bool a, bool b) {
   return record;
 }
 
+// A two-input cell on a 3 x 2 grid whose table entries are made up.
+CellLiberty syntheticCell() {
+  CellLiberty cell;
+  cell.spec = parseCellSpec("cell sky130_fd_sc_hd__x_2\ninput A B\noutput Y\nfunction Y !(A&B)\n", "x_2");
+  cell.area = 3.75;
+  cell.grid = {{1e-11, 5e-11, 1.5e-9}, {5e-16, 1e-14}};
+  ArcTables tables;
+  tables.related = "A";
+  tables.output = "Y";
+  for (Table *table : {&tables.cellRise, &tables.cellFall, &tables.riseTransition, &tables.fallTransition,
+                       &tables.risePower, &tables.fallPower}) {
+    table->slew = cell.grid.slew;
+    table->load = cell.grid.load;
+    table->values = {1, 2, 3, 4, 5, 6};
+  }
+  tables.riseTransition.values = {2e-11, 9e-11, 4e-11, 3e-10, 6e-10, 1.25e-9};
+  tables.fallTransition.values = {1e-11, 8e-11, 3e-11, 2e-10, 1.75e-9, 9e-10};
+  for (auto &value : tables.risePower.values) value *= 1e-15;
+  for (auto &value : tables.fallPower.values) value *= -2e-15;
+  cell.arcs.push_back(tables);
+  cell.pins = {{"A", {2.5e-15, 2.25e-15}}, {"B", {3e-15, 3.5e-15}}};
+  cell.leakage = {{{{"A", false}, {"B", true}}, 4.5e-12}, {{{"A", true}, {"B", true}}, 7e-12}};
+  return cell;
+}
+
+const LibertyGroup &pin(const LibertyGroup &library, const std::string &cell, const std::string &name) {
+  const LibertyGroup *group = library.child("cell", cell);
+  if (!group) throw KitError("no cell " + cell);
+  group = group->child("pin", name);
+  if (!group) throw KitError("no pin " + name);
+  return *group;
+}
+
+double attributeNumber(const LibertyGroup &group, const std::string &name) {
+  const std::string *text = group.attribute(name);
+  if (!text) throw KitError(group.type + " has no " + name);
+  return std::stod(*text);
+}
+
+std::string replaced(std::string text, const std::string &from, const std::string &to) {
+  size_t at = text.find(from);
+  if (at == std::string::npos) throw std::invalid_argument("no " + from + " in the text");
+  return text.replace(at, from.size(), to);
+}
+
 }  // namespace
 
 TEST(DriverWaveform, OffTheGridInSlewAndInTheLastInterval) {
@@ -116,27 +161,8 @@ TEST(ArcTables, SlowestStateInBothOrders) {
 
 TEST(LibertyWriter, ReadsBackInItsOwnUnits) {
   const Kit &kit = realKit();
-  CellLiberty cell;
-  cell.spec = parseCellSpec("cell sky130_fd_sc_hd__x\ninput A B\noutput Y\nfunction Y !(A&B)\n", "x");
-  cell.area = 3.75;
-  cell.grid = {{1e-11, 5e-11, 1.5e-9}, {5e-16, 1e-14}};
-  ArcTables tables;
-  tables.related = "A";
-  tables.output = "Y";
-  for (Table *table : {&tables.cellRise, &tables.cellFall, &tables.riseTransition, &tables.fallTransition,
-                       &tables.risePower, &tables.fallPower}) {
-    table->slew = cell.grid.slew;
-    table->load = cell.grid.load;
-    table->values = {1, 2, 3, 4, 5, 6};
-  }
-  for (auto &value : tables.risePower.values) value *= 1e-15;
-  for (auto &value : tables.fallPower.values) value *= -2e-15;
-  cell.arcs.push_back(tables);
-  cell.pins = {{"A", {2.5e-15, 2.25e-15}}, {"B", {3e-15, 3.5e-15}}};
-  cell.leakage = {{{{"A", false}, {"B", true}}, 4.5e-12}, {{{"A", true}, {"B", true}}, 7e-12}};
-
-  auto text = writeLiberty("ixsat_test", kit, {cell}, "a test");
-  auto written = readWrittenCell(parseLiberty(text, "written"), "sky130_fd_sc_hd__x");
+  auto text = writeLiberty("ixsat_test", kit, {syntheticCell()}, "a test");
+  auto written = readWrittenCell(parseLiberty(text, "written"), "sky130_fd_sc_hd__x_2");
   EXPECT_NEAR(written.pins.at("A").rise, 2.5e-15, 1e-21);
   EXPECT_NEAR(written.pins.at("A").fall, 2.25e-15, 1e-21);
   EXPECT_NEAR(written.leakage.at("!A&B"), 4.5e-12, 1e-18);
@@ -145,5 +171,191 @@ TEST(LibertyWriter, ReadsBackInItsOwnUnits) {
   EXPECT_NEAR(written.fallPower.at("A").at(0, 0), -2e-15, 1e-21);
   EXPECT_NEAR(written.risePower.at("A").load[1], 1e-14, 1e-20);
   EXPECT_NEAR(written.risePower.at("A").slew[2], 1.5e-9, 1e-15);
+  EXPECT_TRUE(written.inputPower.empty());
   EXPECT_THROW(readWrittenCell(parseLiberty(text, "written"), "sky130_fd_sc_hd__nokit"), KitError);
+}
+
+TEST(LibertyWriter, TemplatesCarryTheCellsOwnGrid) {
+  const Kit &kit = realKit();
+  const auto &h = kit.header;
+  CellLiberty first = syntheticCell();
+  CellLiberty second = syntheticCell();
+  second.spec = parseCellSpec("cell sky130_fd_sc_hd__y_1\ninput A B\noutput Y\nfunction Y !(A&B)\n", "y_1");
+  second.grid.load = {5e-16, 2e-14};
+  for (auto &arc : second.arcs)
+    for (Table *table : {&arc.cellRise, &arc.cellFall, &arc.riseTransition, &arc.fallTransition, &arc.risePower,
+                         &arc.fallPower})
+      table->load = second.grid.load;
+  auto library = parseLiberty(writeLiberty("ixsat_test", kit, {first, second}, "a test"), "written");
+
+  for (const auto *cell : {&first, &second}) {
+    const std::string &name = cell->spec.shortName;
+    const auto *delay = library.child("lu_table_template", "ixsat_delay_" + name);
+    const auto *power = library.child("power_lut_template", "ixsat_power_" + name);
+    const auto *input = library.child("power_lut_template", "ixsat_input_power_" + name);
+    ASSERT_TRUE(delay && power && input) << name;
+    for (const auto *group : {delay, power, input}) {
+      auto slews = group->numbers("index_1");
+      ASSERT_EQ(slews.size(), cell->grid.slew.size());
+      for (size_t index = 0; index < slews.size(); ++index)
+        EXPECT_NEAR(slews[index] * h.timeScale, cell->grid.slew[index], 1e-6 * cell->grid.slew[index]);
+    }
+    for (const auto *group : {delay, power}) {
+      auto loads = group->numbers("index_2");
+      ASSERT_EQ(loads.size(), cell->grid.load.size());
+      for (size_t index = 0; index < loads.size(); ++index)
+        EXPECT_NEAR(loads[index] * h.capacitanceScaleFarad, cell->grid.load[index], 1e-6 * cell->grid.load[index]);
+    }
+    EXPECT_EQ(input->complexAttribute("index_2"), nullptr);
+    EXPECT_EQ(*input->attribute("variable_1"), "input_transition_time");
+
+    const auto &output = pin(library, cell->spec.name, "Y");
+    for (const auto *timing : output.children("timing"))
+      for (const char *table : {"cell_rise", "cell_fall", "rise_transition", "fall_transition"})
+        EXPECT_EQ(timing->children(table).at(0)->names.at(0), "ixsat_delay_" + name);
+    for (const auto *internal : output.children("internal_power"))
+      for (const char *table : {"rise_power", "fall_power"})
+        EXPECT_EQ(internal->children(table).at(0)->names.at(0), "ixsat_power_" + name);
+  }
+  EXPECT_EQ(library.children("lu_table_template").size(), 3u);   // two cells and the driver waveform
+}
+
+TEST(LibertyWriter, HeaderDependsOnTheGridsOnly) {
+  const Kit &kit = realKit();
+  CellLiberty cell = syntheticCell();
+  CellLiberty other = syntheticCell();
+  for (auto &value : other.arcs[0].cellRise.values) value *= 3;
+  other.pins.at("A").rise = 9e-15;
+  other.leakage.pop_back();
+  other.inputPower["A"] = {cell.grid.slew, {1e-15, 2e-15, 3e-15}, {-1e-15, -2e-15, -3e-15}};
+
+  auto header = [&](const CellLiberty &written) {
+    std::string text = writeLiberty("ixsat_test", kit, {written}, "a test");
+    return text.substr(0, text.find("\n  cell ("));
+  };
+  std::string expected = "/* Generated by ixsat from its own ngspice runs: a test */\n" +
+                         libertyHeader("ixsat_test", kit, {{"x_2", cell.grid}});
+  EXPECT_EQ(header(cell), expected);
+  EXPECT_EQ(header(other), expected);
+
+  other.grid.load.push_back(2e-14);
+  for (Table *table : {&other.arcs[0].cellRise, &other.arcs[0].cellFall, &other.arcs[0].riseTransition,
+                       &other.arcs[0].fallTransition, &other.arcs[0].risePower, &other.arcs[0].fallPower}) {
+    table->load = other.grid.load;
+    table->values.resize(other.grid.slew.size() * other.grid.load.size(), 1e-10);
+  }
+  EXPECT_NE(header(other), expected);
+
+  EXPECT_THROW(libertyHeader("ixsat_test", kit, {}), std::invalid_argument);
+  EXPECT_THROW(libertyHeader("ixsat_test", kit, {{"x_2", {{}, cell.grid.load}}}), std::invalid_argument);
+}
+
+TEST(LibertyWriter, LimitsFromTheGridAndTheTables) {
+  const Kit &kit = realKit();
+  const auto &h = kit.header;
+  CellLiberty cell = syntheticCell();
+  auto library = parseLiberty(writeLiberty("ixsat_test", kit, {cell}, "a test"), "written");
+
+  EXPECT_NEAR(attributeNumber(library, "default_max_transition") * h.timeScale, 1.5e-9, 1e-15);
+  for (const char *input : {"A", "B"})
+    EXPECT_NEAR(attributeNumber(pin(library, cell.spec.name, input), "max_transition") * h.timeScale, 1.5e-9,
+                1e-15);
+
+  // the largest transition sits inside the fall table, not at its last entry
+  const auto &output = pin(library, cell.spec.name, "Y");
+  double largest = attributeNumber(output, "max_transition") * h.timeScale;
+  EXPECT_NEAR(largest, 1.75e-9, 1e-15);
+  auto fall = output.children("timing").at(0)->children("fall_transition").at(0)->numbers("values");
+  EXPECT_NEAR(*std::max_element(fall.begin(), fall.end()) * h.timeScale, largest, 1e-15);
+  EXPECT_NEAR(attributeNumber(output, "max_capacitance") * h.capacitanceScaleFarad, 1e-14, 1e-20);
+
+  // a value just past the old largest moves the limit with it
+  cell.arcs[0].riseTransition.values[2] = 1.76e-9;
+  library = parseLiberty(writeLiberty("ixsat_test", kit, {cell}, "a test"), "written");
+  EXPECT_NEAR(attributeNumber(pin(library, cell.spec.name, "Y"), "max_transition") * h.timeScale, 1.76e-9, 1e-15);
+
+  cell.arcs.clear();
+  EXPECT_THROW(writeLiberty("ixsat_test", kit, {cell}, "a test"), std::invalid_argument);
+}
+
+TEST(LibertyWriter, InputPowerReadsBackInSiUnits) {
+  const Kit &kit = realKit();
+  CellLiberty cell = syntheticCell();
+  cell.inputPower["B"] = {cell.grid.slew, {1.25e-15, 1.5e-15, 4e-15}, {-0.5e-15, 0.25e-15, 2e-15}};
+  std::string text = writeLiberty("ixsat_test", kit, {cell}, "a test");
+  auto library = parseLiberty(text, "written");
+
+  EXPECT_TRUE(pin(library, cell.spec.name, "A").children("internal_power").empty());
+  const auto *internal = pin(library, cell.spec.name, "B").children("internal_power").at(0);
+  EXPECT_EQ(internal->attribute("related_pin"), nullptr);
+  EXPECT_EQ(internal->children("rise_power").at(0)->names.at(0), "ixsat_input_power_x_2");
+  EXPECT_EQ(internal->children("fall_power").at(0)->names.at(0), "ixsat_input_power_x_2");
+
+  auto written = readWrittenCell(library, cell.spec.name);
+  ASSERT_EQ(written.inputPower.size(), 1u);
+  const auto &power = written.inputPower.at("B");
+  ASSERT_EQ(power.slew.size(), 3u);
+  ASSERT_EQ(power.rise.size(), 3u);
+  ASSERT_EQ(power.fall.size(), 3u);
+  for (size_t index = 0; index < 3; ++index) {
+    EXPECT_NEAR(power.slew[index], cell.grid.slew[index], 1e-6 * cell.grid.slew[index]);
+    EXPECT_NEAR(power.rise[index], cell.inputPower["B"].rise[index], 1e-21);
+    EXPECT_NEAR(power.fall[index], cell.inputPower["B"].fall[index], 1e-21);
+  }
+
+  // garbled on the way back: one value short, a table missing, a word among the numbers
+  std::string risePower = "rise_power (\"ixsat_input_power_x_2\") {\n";
+  std::string shortRow = replaced(text, "values (\"0.00125, 0.0015, 0.004\")", "values (\"0.00125, 0.0015\")");
+  EXPECT_THROW(readWrittenCell(parseLiberty(shortRow, "short"), cell.spec.name), KitError);
+  std::string noRise = replaced(text, risePower, "rise_power_missing (\"ixsat_input_power_x_2\") {\n");
+  EXPECT_THROW(readWrittenCell(parseLiberty(noRise, "missing"), cell.spec.name), KitError);
+  std::string word = replaced(text, "values (\"0.00125, 0.0015, 0.004\")", "values (\"0.00125, fast, 0.004\")");
+  EXPECT_THROW(readWrittenCell(parseLiberty(word, "garbled"), cell.spec.name), KitError);
+
+  // garbled on the way in: one entry short, or a pin that is not an input
+  cell.inputPower["B"].fall.pop_back();
+  EXPECT_THROW(writeLiberty("ixsat_test", kit, {cell}, "a test"), std::invalid_argument);
+  cell.inputPower.erase("B");
+  cell.inputPower["Y"] = {cell.grid.slew, {1e-15, 1e-15, 1e-15}, {1e-15, 1e-15, 1e-15}};
+  EXPECT_THROW(writeLiberty("ixsat_test", kit, {cell}, "a test"), std::invalid_argument);
+}
+
+TEST(LibertyWriter, PinAndHeaderAttributesAsTheKitWritesThem) {
+  const Kit &kit = realKit();
+  CellLiberty cell = syntheticCell();
+  std::string text = writeLiberty("ixsat_test", kit, {cell}, "a test");
+  auto library = parseLiberty(text, "written");
+
+  EXPECT_NE(text.find("  define(switching_power_split_model,library,string);\n"), std::string::npos);
+  EXPECT_EQ(*library.attribute("switching_power_split_model"), "true");
+
+  const auto *group = library.child("cell", cell.spec.name);
+  EXPECT_EQ(*group->attribute("cell_footprint"), "sky130_fd_sc_hd__x");
+  EXPECT_EQ(*group->child("pg_pin", "VPWR")->attribute("related_bias_pin"), "VPB");
+  EXPECT_EQ(*group->child("pg_pin", "VGND")->attribute("related_bias_pin"), "VNB");
+  for (const char *well : {"VPB", "VNB"})
+    EXPECT_EQ(*group->child("pg_pin", well)->attribute("physical_connection"), "device_layer");
+
+  const auto &output = pin(library, cell.spec.name, "Y");
+  EXPECT_EQ(*output.attribute("power_down_function"), "(!VPWR + VGND)");
+  EXPECT_NE(text.find("function : \"!(A&B)\";"), std::string::npos);
+  EXPECT_EQ(*output.attribute("function"), "!(A&B)");
+
+  auto threeState = parseCellSpec("cell sky130_fd_sc_hd__z_4\ninput A E\noutput Z\nfunction Z  A \t\n"
+                                  "three_state Z   !E \n",
+                                  "z_4");
+  EXPECT_EQ(threeState.outputs[0].function.text(), "A");
+  EXPECT_EQ(threeState.outputs[0].threeState, "!E");
+  EXPECT_THROW(parseCellSpec("cell sky130_fd_sc_hd__z_4\ninput A\noutput Z\nfunction Z  \t\n", "z_4"), KitError);
+}
+
+TEST(CellFootprint, DropsTheDriveStrengthOnly) {
+  EXPECT_EQ(cellFootprint("sky130_fd_sc_hd__nand3_2"), "sky130_fd_sc_hd__nand3");
+  EXPECT_EQ(cellFootprint("sky130_fd_sc_hd__inv_8"), "sky130_fd_sc_hd__inv");
+  EXPECT_EQ(cellFootprint("sky130_fd_sc_hd__ebufn_4"), "sky130_fd_sc_hd__ebufn");
+  EXPECT_EQ(cellFootprint("sky130_fd_sc_hd__a21oi_1"), "sky130_fd_sc_hd__a21oi");
+  EXPECT_EQ(cellFootprint("sky130_fd_sc_hd__fa"), "sky130_fd_sc_hd__fa");
+  EXPECT_EQ(cellFootprint("sky130_fd_sc_hd__2"), "sky130_fd_sc_hd__2");
+  EXPECT_EQ(cellFootprint("inv_"), "inv_");
+  EXPECT_EQ(cellFootprint(""), "");
 }
