@@ -20,8 +20,8 @@ export CCACHE_BASEDIR := $(CURDIR)
 SAMPLE := $(shell awk '!/^\#/ && NF {print $$1}' ci/sample)
 APT_PACKAGES := cmake g++ make libeigen3-dev libssl-dev libgtest-dev nlohmann-json3-dev python3-matplotlib ccache
 
-.PHONY: all check deps library tool test unit extract simulate refine-check model holdout-check plots crosscheck signoff \
-  pending study clean
+.PHONY: all check deps library tool test unit extract simulate refine-check model holdout-check plots crosscheck flowcheck \
+  signoff pending study clean
 .DELETE_ON_ERROR:
 .NOTINTERMEDIATE:
 
@@ -109,6 +109,34 @@ crosscheck: library
 	    --run $(BUILD)/run/$$cell/check --cache $(BUILD)/cache \
 	    --report $(BUILD)/reports/crosscheck_$$cell.md || exit 1; done
 
+# FLOW CHECKS
+
+LIBRARY := $(BUILD)/lib/tt/ixsat_tt.lib
+FLOW_LOG := $(BUILD)/reports/flowcheck
+
+# ABC, Yosys and OpenSTA read the written library. Every step fails on a non-zero exit, so a
+# crash, a time-out or a missing file fails the check as well. ABC exits 0 on a file it cannot
+# open, so every cell must also show in its print_lib listing.
+flowcheck: library
+	@for command in yosys-abc yosys sta timeout; do \
+	  command -v $$command >/dev/null || { echo "flowcheck: $$command is not on PATH"; exit 1; }; done
+	@mkdir -p $(BUILD)/reports
+	@echo "flowcheck: yosys-abc read_lib -v $(LIBRARY)"
+	@timeout 300 yosys-abc -c "read_lib -v $(LIBRARY); print_lib" > $(FLOW_LOG)_abc.log 2>&1; status=$$?; \
+	  if [ $$status -ne 0 ]; then tail -20 $(FLOW_LOG)_abc.log; echo "flowcheck: ABC exited with $$status"; exit 1; fi
+	@grep '^Library ".*" has' $(FLOW_LOG)_abc.log || { cat $(FLOW_LOG)_abc.log; echo "flowcheck: ABC read no library"; exit 1; }
+	@for cell in $(CELLS); do \
+	  grep ": $(KIT)__$$cell " $(FLOW_LOG)_abc.log || { echo "flowcheck: ABC did not list $$cell"; exit 1; }; done
+	@echo "flowcheck: yosys read_liberty -lib $(LIBRARY)"
+	@timeout 300 yosys -q -p "read_liberty -lib $(LIBRARY)" > $(FLOW_LOG)_yosys.log 2>&1; status=$$?; \
+	  if [ $$status -ne 0 ]; then cat $(FLOW_LOG)_yosys.log; echo "flowcheck: Yosys exited with $$status"; exit 1; fi
+	@echo "flowcheck: sta sta/limits.tcl"
+	@IXSAT_LIBERTY=$(LIBRARY) IXSAT_NETLIST=tests/cases/limits.v \
+	  timeout 300 sta -no_init -no_splash -exit sta/limits.tcl > $(FLOW_LOG)_sta.log 2>&1; status=$$?; \
+	  cat $(FLOW_LOG)_sta.log; \
+	  if [ $$status -ne 0 ]; then echo "flowcheck: OpenSTA exited with $$status"; exit 1; fi; \
+	  grep -qx 'flowcheck: pass' $(FLOW_LOG)_sta.log || { echo "flowcheck: OpenSTA stopped before the end of the script"; exit 1; }
+
 signoff: library
 	signoff run signoff/ixsat.toml
 
@@ -143,6 +171,7 @@ check: deps
 	phase holdout-check; \
 	phase plots; \
 	phase crosscheck; \
+	phase flowcheck; \
 	phase signoff; \
 	$(MAKE) --no-print-directory pending
 

@@ -6,6 +6,8 @@ Beside the tables, a compact model answers delay questions without a new SPICE r
 
 The cells are inv_8, nand3_2, a21oi_1, mux2i_1, ebufn_4 and fa_1. inv_8 and nand3_2 are characterised today. What is not built yet is listed in signoff/pending.
 
+Our cells carry the kit's names, so a flow must read either our library or the kit's for these cells, never both. With both read, OpenSTA binds each instance to one library and times it with the other, and it gives no warning.
+
 ## Set-up and use
 
 On a fresh machine of the project's kind, two commands do everything:
@@ -13,9 +15,11 @@ On a fresh machine of the project's kind, two commands do everything:
 | command | what it does |
 |---|---|
 | `make all` | installs missing Debian packages, extracts the cells, runs the ngspice sessions, writes build/lib/tt/ixsat_tt.lib, fits the model into build/model/params.json and draws the hold-out histograms in build/reports |
-| `make check` | the test command: unit tests, the CI sample of ci/sample through the grid and hold-out list checks, the fit and its hold-out check, cross-checks and sign-off, then prints the open items |
+| `make check` | the test command: unit tests, the CI sample of ci/sample through the grid and hold-out list checks, the fit and its hold-out check, cross-checks, flow checks and sign-off, then prints the open items |
 
 `make all CELLS="inv_8 nand3_2"` limits the run to some cells, and `make -j` runs their sessions side by side. `make study` repeats the extraction study of doc/extraction.rst.
+
+`make flowcheck` has the written library read by ABC (`read_lib`), Yosys (`read_liberty -lib`) and OpenSTA. The OpenSTA run (sta/limits.tcl on tests/cases/limits.v) sets every input slew and output load 1% past the library's max_transition and max_capacitance, then 1% inside them. The first case must report a max slew violation at every input pin and a max capacitance violation at every output pin, and the second case must report none. The check also fails on any warning while the library is read, and on a missing tool, a crash or a time-out.
 
 ## Tools the project needs
 
@@ -26,6 +30,7 @@ On a fresh machine of the project's kind, two commands do everything:
 | `signoff` | sign-off of the written library (`signoff run signoff/ixsat.toml`) |
 | cmake, g++, ccache, Eigen, OpenSSL, GoogleTest, nlohmann-json | the `ixsat` command and its tests, installed by `make deps` |
 | Python 3 with matplotlib | the hold-out histograms, installed by `make deps` |
+| Yosys with yosys-abc, OpenSTA (`sta`) | `make flowcheck` |
 
 The kit is read from $PDK_ROOT (default /opt/pdk). `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. While signoff/pending holds a row, the run ends SIGNOFF OPEN at best, and no release is made.
 
@@ -36,6 +41,7 @@ The kit is read from $PDK_ROOT (default /opt/pdk). `signoff` is the project's si
 | src/ | the C++17 library and the `ixsat` command |
 | decks/ | SPICE deck templates; the control block of each session is generated |
 | extract/ | Magic Tcl for the three extraction modes |
+| sta/ | the OpenSTA script of `make flowcheck` |
 | cells/ | one file per cell: pins, Liberty function, three_state |
 | signoff/ | signoff configuration, the locked limits and the open items |
 | tests/ | GoogleTest sources; tests/cases holds inputs we wrote, the frozen grids and the hold-out list, tests/fixtures holds captured files, tests/faults the planted-fault patches |
