@@ -116,17 +116,20 @@ FLOW_LOG := $(BUILD)/reports/flowcheck
 
 # ABC, Yosys and OpenSTA read the written library. Every step fails on a non-zero exit, so a
 # crash, a time-out or a missing file fails the check as well. ABC exits 0 on a file it cannot
-# open, so every cell must also show in its print_lib listing.
+# open, and -v turns its report off (the flag toggles), so a second read with the report on
+# must count every cell.
 flowcheck: library
 	@for command in yosys-abc yosys sta timeout; do \
 	  command -v $$command >/dev/null || { echo "flowcheck: $$command is not on PATH"; exit 1; }; done
 	@mkdir -p $(BUILD)/reports
 	@echo "flowcheck: yosys-abc read_lib -v $(LIBRARY)"
-	@timeout 300 yosys-abc -c "read_lib -v $(LIBRARY); print_lib" > $(FLOW_LOG)_abc.log 2>&1; status=$$?; \
-	  if [ $$status -ne 0 ]; then tail -20 $(FLOW_LOG)_abc.log; echo "flowcheck: ABC exited with $$status"; exit 1; fi
-	@grep '^Library ".*" has' $(FLOW_LOG)_abc.log || { cat $(FLOW_LOG)_abc.log; echo "flowcheck: ABC read no library"; exit 1; }
-	@for cell in $(CELLS); do \
-	  grep ": $(KIT)__$$cell " $(FLOW_LOG)_abc.log || { echo "flowcheck: ABC did not list $$cell"; exit 1; }; done
+	@timeout 300 yosys-abc -c "read_lib -v $(LIBRARY)" > $(FLOW_LOG)_abc.log 2>&1; status=$$?; \
+	  cat $(FLOW_LOG)_abc.log; \
+	  if [ $$status -ne 0 ]; then echo "flowcheck: ABC exited with $$status"; exit 1; fi
+	@timeout 300 yosys-abc -c "read_lib -w $(LIBRARY)" > $(FLOW_LOG)_abc_report.log 2>&1; status=$$?; \
+	  if [ $$status -ne 0 ]; then cat $(FLOW_LOG)_abc_report.log; echo "flowcheck: ABC exited with $$status"; exit 1; fi; \
+	  grep '^Library ".*" has $(words $(CELLS)) cells' $(FLOW_LOG)_abc_report.log \
+	    || { cat $(FLOW_LOG)_abc_report.log; echo "flowcheck: ABC did not read $(words $(CELLS)) cells"; exit 1; }
 	@echo "flowcheck: yosys read_liberty -lib $(LIBRARY)"
 	@timeout 300 yosys -q -p "read_liberty -lib $(LIBRARY)" > $(FLOW_LOG)_yosys.log 2>&1; status=$$?; \
 	  if [ $$status -ne 0 ]; then cat $(FLOW_LOG)_yosys.log; echo "flowcheck: Yosys exited with $$status"; exit 1; fi

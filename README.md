@@ -6,7 +6,7 @@ Beside the tables, a compact model answers delay questions without a new SPICE r
 
 The cells are inv_8, nand3_2, a21oi_1, mux2i_1, ebufn_4 and fa_1. inv_8 and nand3_2 are characterised today. What is not built yet is listed in signoff/pending.
 
-Our cells carry the kit's names, so a flow must read either our library or the kit's for these cells, never both. With both read, OpenSTA binds each instance to one library and times it with the other, and it gives no warning.
+Our cells carry the kit's names, so a flow must read either our library or the kit's for these cells, never both. With both read, OpenSTA 3.1 binds each instance to the library read first, times it with the one read last, and gives no warning.
 
 ## Set-up and use
 
