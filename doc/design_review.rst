@@ -150,3 +150,18 @@ Both were run with the tool and decks of commit 7522257.
      - The cross-checks read the written library back through the Liberty parser and its own header units. Leakage of every input state is compared with the same state reached by a DC sweep of VPWR instead of an operating point.
      - ``LibertyWriter.ReadsBackInItsOwnUnits``; crosscheck leakage, capacitance and energy rows (reports/crosscheck.md)
 
+   * - IX-8
+     - ``yosys-abc -c "read_lib -v liberty/ixsat_tt_sample.lib"`` exited 139 (segmentation fault) on the sample of commit 1ee5f36, because its lu_table_template and power_lut_template carried no index_1 or index_2. Yosys' ``abc -liberty`` cannot run on such a library.
+     - high
+     - Every cell has its own delay, power and input power templates (``ixsat_delay_inv_8`` and so on) indexed by its own grid, and its tables name them. The header depends on the cells' grids only. The same command on the library rebuilt with the tool of commit f4da150 from the records of a main-branch CI run exits 0, and ABC counts 2 cells with none skipped. ABC still refuses to map with two cell classes ("Library with only 2 cell classes cannot be used"), so Yosys mapping with our library alone waits for more cells.
+     - ``LibertyWriter.TemplatesCarryTheCellsOwnGrid``; ``LibertyWriter.HeaderDependsOnTheGridsOnly``; ``make flowcheck`` in CI; pending ``spec:use_case_3:yosys_map``
+   * - IX-9
+     - The library carried no default_max_transition, max_transition or max_capacitance, so OpenSTA extrapolated past the tables without a message. With the sample of commit 1ee5f36, tests/cases/limits.v and every input slew and output load 1% past the last index, ``report_check_types -max_slew -max_capacitance -verbose`` printed nothing.
+     - medium
+     - default_max_transition and the max_transition of inputs come from the last slew index, the max_transition of an output from the largest transition in its own tables, and max_capacitance from the last load index. OpenSTA drops a violation whose slack is under 1e-15 in SI units, so a load less than 1 fF past its limit is never reported, and the check therefore steps 1% past and 1% inside. On the rebuilt library (IX-8) the first case reports every input pin on max slew and both outputs on max capacitance, and the second reports none.
+     - ``LibertyWriter.LimitsFromTheGridAndTheTables``; sta/limits.tcl in ``make flowcheck``
+   * - IX-10
+     - Attributes of the kit's tt Liberty were missing: the define and value of switching_power_split_model, cell_footprint, related_bias_pin on VPWR and VGND, physical_connection on VPB and VNB, and power_down_function on outputs. Functions were written with a leading blank (``" (!A)"``), and input pins had no internal_power.
+     - low
+     - All are written as the kit writes them, and the function text is trimmed when the cell file is read. An input pin gets internal_power on a one-dimensional template when the cell carries input power for it, and the records of today's sessions carry none, so the rebuilt library has no such table yet. OpenSTA 3.1 reads the rebuilt library (IX-8) without a warning, and ``yosys -p "read_liberty -lib"`` imports both cells.
+     - ``LibertyWriter.PinAndHeaderAttributesAsTheKitWritesThem``; ``LibertyWriter.InputPowerReadsBackInSiUnits``; the warning check of ``make flowcheck``
