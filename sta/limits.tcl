@@ -1,7 +1,3 @@
-# OpenSTA must flag an input slew just past max_transition and a load just past
-# max_capacitance in our library, and nothing just inside them.
-# Run as: IXSAT_LIBERTY=LIB IXSAT_NETLIST=tests/cases/limits.v sta -no_init -exit sta/limits.tcl
-
 # OpenSTA drops a violation whose slack is under 1e-15 in SI units, so a load less than
 # 1 fF past its limit reports nothing. The step is therefore 1% of each limit.
 set step 0.01

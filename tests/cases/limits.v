@@ -1,3 +1,4 @@
+// One inv_8 and one nand3_2 for the limit checks of sta/limits.tcl.
 module ixsat_limits (a, b, c, d, y, z);
   input a, b, c, d;
   output y, z;
