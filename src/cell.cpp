@@ -288,8 +288,10 @@ CellSpec parseCellSpec(const std::string &text, const std::string &shortName, co
       std::string pin, rest;
       words >> pin;
       std::getline(words, rest);
-      if (pin.empty() || rest.find_first_not_of(" \t") == std::string::npos)
+      size_t first = rest.find_first_not_of(" \t\r");
+      if (pin.empty() || first == std::string::npos)
         throw KitError(where + ": " + key + " needs a pin and an expression");
+      rest = rest.substr(first, rest.find_last_not_of(" \t\r") + 1 - first);
       bool found = false;
       for (auto &out : spec.outputs) {
         if (out.name != pin) continue;
@@ -300,8 +302,9 @@ CellSpec parseCellSpec(const std::string &text, const std::string &shortName, co
           } catch (const KitError &error) {
             throw KitError(where + ": " + error.what());
           }
+        } else {
+          out.threeState = rest;
         }
-        else out.threeState = rest.substr(rest.find_first_not_of(" \t"));
       }
       if (!found) throw KitError(where + ": " + pin + " is not an output");
     } else {
