@@ -35,16 +35,21 @@ deps:
 
 tool: $(IXSAT)
 
-$(IXSAT): $(SOURCES) $(wildcard tests/*.cpp)
+$(TOOL)/CMakeCache.txt: CMakeLists.txt
 	cmake -S . -B $(TOOL) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache >/dev/null
-	cmake --build $(TOOL) -j $$(nproc)
+
+$(IXSAT): $(SOURCES) $(TOOL)/CMakeCache.txt
+	cmake --build $(TOOL) -j $$(nproc) --target ixsat
 
 test: $(IXSAT)
+	cmake --build $(TOOL) -j $$(nproc) --target ixsat_tests
 	cd $(TOOL) && ctest --output-on-failure -j $$(nproc)
 
-# Some unit tests by name, for the planted faults: make unit TOOL=build/fault FILTER=...
-unit: $(IXSAT)
-	$(TOOL)/ixsat_tests --gtest_filter='$(FILTER)'
+# The model's tests by name, for the planted faults: make unit TOOL=build/fault FILTER=...
+# Only that test program and the library it links are built.
+unit: $(TOOL)/CMakeCache.txt
+	cmake --build $(TOOL) -j $$(nproc) --target ixsat_model_tests
+	$(TOOL)/ixsat_model_tests --gtest_filter='$(FILTER)'
 
 # EXTRACTION
 

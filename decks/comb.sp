@@ -3,6 +3,7 @@
 @WAVE_PARAMS@
 @LEVEL_PARAMS@
 .temp @TEMP@
+.option gmin=@GMIN@
 .lib "@MODELS@" tt
 .include "@NETLIST@"
 

@@ -2,6 +2,7 @@
 .param vdd=@VDD@ cload=1f t1=1n edge=1p
 @LEVEL_PARAMS@
 .temp @TEMP@
+.option gmin=@GMIN@
 .lib "@MODELS@" tt
 .include "@NETLIST@"
 

@@ -61,7 +61,8 @@ std::string checkTable(const std::vector<CheckRow> &rows) {
     double percent = row.reference != 0 ? 100 * (row.value - row.reference) / std::fabs(row.reference) : NAN;
     std::snprintf(buffer, sizeof buffer, "| %s | %s | %s | %.4f %s | %.4f %s | %+.3f%% | %s |\n", row.cell.c_str(),
                   row.what.c_str(), row.where.c_str(), row.reference * scale, row.unit.c_str(), row.value * scale,
-                  row.unit.c_str(), percent, row.pass ? "yes" : "NO");
+                  row.unit.c_str(), percent,
+                  row.pass ? "yes" : row.listed.empty() ? "NO" : ("NO, listed as " + row.listed).c_str());
     text << buffer;
   }
   return text.str();

@@ -21,6 +21,7 @@ struct CheckRow {
   double reference = 0, value = 0;   // SI units
   std::string unit;                  // ps, fJ, fF
   bool pass = false;
+  std::string listed;                // pending key of a known miss, which is reported but does not fail
 };
 
 // Rows comparing each delay and transition of coarse records with the same points at half step.

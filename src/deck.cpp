@@ -278,7 +278,7 @@ void inputEnergyPoint(std::ostringstream &control, const Point &point, const Kit
   control << "destroy all\n";
 }
 
-void leakagePoint(std::ostringstream &control, const Point &point, const CellSpec &cell, const DeckSettings &settings) {
+void leakagePoint(std::ostringstream &control, const Point &point, const CellSpec &cell) {
   control << "\n* " << point.id << " leakage vdd " << number(point.vdd) << "\n";
   control << "alterparam vdd=" << number(point.vdd) << "\n";
   control << "alterparam cload=0\n";
@@ -288,8 +288,6 @@ void leakagePoint(std::ostringstream &control, const Point &point, const CellSpe
     control << "alterparam va1_" << pin << "=" << number(level) << "\n";
   }
   control << "reset\n";
-  // the option must follow reset, which restores the deck's options
-  control << "option gmin=" << number(settings.leakageGmin) << "\n";
   if (point.sweepSupply) {
     control << "dc vpwr 0 " << number(point.vdd) << " " << number(point.vdd / 36) << "\n";
     control << "let last = length(v(VPWR)) - 1\n";
@@ -308,7 +306,6 @@ void leakagePoint(std::ostringstream &control, const Point &point, const CellSpe
     levels += " v_" + pin + "=$&lv_" + lower(pin);
   }
   control << "echo \"point " << point.id << " vdd=$&vdd_rb il=$&il ib=$&ib" << levels << "\"\n";
-  control << "option gmin=" << number(settings.defaultGmin) << "\n";
   control << "destroy all\n";
 }
 
@@ -320,6 +317,7 @@ std::map<std::string, std::string> commonValues(const Kit &kit, const CellSpec &
   values["MODELS"] = settings.modelLibrary;
   values["NETLIST"] = settings.netlistPath;
   values["CELL"] = cell.name;
+  values["GMIN"] = number(settings.gmin);
 
   std::string ports;
   for (const auto &port : settings.ports) {
@@ -437,7 +435,7 @@ std::string buildDeck(const std::string &templ, const Kit &kit, const CellSpec &
   std::ostringstream body;
   for (const auto &point : points) {
     if (point.kind == PointKind::Transition) transitionPoint(body, point, kit, cell, settings);
-    else if (point.kind == PointKind::Leakage) leakagePoint(body, point, cell, settings);
+    else if (point.kind == PointKind::Leakage) leakagePoint(body, point, cell);
     else if (point.kind == PointKind::InputEnergy) inputEnergyPoint(body, point, kit, cell, settings);
     else throw std::invalid_argument(point.id + " does not belong in the arc deck");
   }

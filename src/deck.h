@@ -49,8 +49,7 @@ struct DeckSettings {
   double start = 20e-12;              // input edge start
   double inputEnergyStep = 2e-12;     // largest step of an input-energy point
   double inputEnergySettle = 300e-12; // its window after the ramp
-  double leakageGmin = 1e-15;         // siemens; the default 1e-12 swamps device leakage
-  double defaultGmin = 1e-12;
+  double gmin = 1e-15;                // siemens; ngspice's default 1e-12 swamps device leakage
 };
 
 // Time of each normalized voltage of the driver waveform for one slew, from the start of

@@ -489,6 +489,14 @@ KitHeader readHeader(const LibertyGroup &library) {
 
 // KIT
 
+std::string kitRoot(const std::string &option, const char *environment) {
+  std::string root = option.empty() && environment ? environment : option;
+  if (root.empty()) throw KitError("no kit: give --pdk-root or set PDK_ROOT");
+  return root;
+}
+
+std::string deviceModels(const std::string &root) { return root + "/sky130A/libs.tech/combined/sky130.lib.spice"; }
+
 Kit openKit(const std::string &pdkRoot, const std::string &kitName) {
   const KnownKit *known = nullptr;
   for (const KnownKit &candidate : knownKits)

@@ -86,6 +86,11 @@ struct Kit {
   double area(const std::string &cell) const;                     // from the LEF SIZE, um^2
 };
 
+// The kit root: the option when given, else the environment's PDK_ROOT. One root feeds the
+// Liberty header, the LEF and the device models.
+std::string kitRoot(const std::string &option, const char *environment);
+std::string deviceModels(const std::string &root);   // the combined sky130 model library
+
 // Opens the kit under pdkRoot by library name; only sky130_fd_sc_hd is known.
 Kit openKit(const std::string &pdkRoot, const std::string &kitName);
 KitHeader readHeader(const LibertyGroup &library);

@@ -1,5 +1,7 @@
 #include "liberty.h"
 
+#include "session.h"
+
 #include <algorithm>
 #include <cctype>
 #include <cmath>
@@ -112,6 +114,41 @@ std::vector<LeakageState> leakageStates(const std::vector<Record> &records) {
   return states;
 }
 
+std::map<std::string, InputPower> inputPowers(const std::vector<Record> &records, const CellSpec &cell,
+                                              const Grid &grid) {
+  std::map<std::string, InputPower> powers;
+  auto states = stillStates(cell);
+  for (const auto &pin : cell.inputs) {
+    std::vector<const InputStill *> held;
+    for (const auto &state : states)
+      if (state.pin == pin) held.push_back(&state);
+    if (held.empty()) continue;
+    InputPower power;
+    for (double slew : grid.slew) {
+      double rise = 0, fall = 0;
+      for (const auto *state : held) {
+        const Record *found = nullptr;
+        for (const auto &record : records) {
+          const auto &p = record.point;
+          if (p.kind == PointKind::InputEnergy && p.related == pin && p.levels == state->levels && near(p.slew, slew))
+            found = &record;
+        }
+        if (!found)
+          throw RecordError(cell.name + ": no input-energy record of " + pin + " at " + whenText(state->levels) +
+                            ", slew " + number(slew));
+        const Point &p = found->point;
+        rise += inputEdgeEnergy(*found, true, leakageCurrent(records, levelsAfter(p, true), p.vdd));
+        fall += inputEdgeEnergy(*found, false, leakageCurrent(records, levelsAfter(p, false), p.vdd));
+      }
+      power.slew.push_back(slew);
+      power.rise.push_back(rise / held.size());
+      power.fall.push_back(fall / held.size());
+    }
+    powers[pin] = power;
+  }
+  return powers;
+}
+
 CellLiberty cellLiberty(const std::vector<Record> &records, const Kit &kit, const CellSpec &cell,
                         const Grid &grid, double capacitanceSlew, double capacitanceLoad) {
   CellLiberty liberty;
@@ -127,6 +164,7 @@ CellLiberty cellLiberty(const std::vector<Record> &records, const Kit &kit, cons
   }
   liberty.pins = pinCapacitances(records, cell, capacitanceSlew, capacitanceLoad);
   liberty.leakage = leakageStates(records);
+  liberty.inputPower = inputPowers(records, cell, grid);
   return liberty;
 }
 

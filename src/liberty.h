@@ -52,6 +52,11 @@ std::map<std::string, PinCapacitance> pinCapacitances(const std::vector<Record> 
                                                       double slew, double load);
 std::vector<LeakageState> leakageStates(const std::vector<Record> &records);
 
+// Input-pin internal power on the grid's slews: the mean over the side states at which the pin's
+// edge leaves every output still. A pin with such states but a missing record fails.
+std::map<std::string, InputPower> inputPowers(const std::vector<Record> &records, const CellSpec &cell,
+                                              const Grid &grid);
+
 CellLiberty cellLiberty(const std::vector<Record> &records, const Kit &kit, const CellSpec &cell,
                         const Grid &grid, double capacitanceSlew, double capacitanceLoad);
 

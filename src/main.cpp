@@ -1,4 +1,7 @@
 #include <algorithm>
+#include <atomic>
+#include <exception>
+#include <thread>
 #include <fstream>
 #include <cmath>
 #include <cstdlib>
@@ -37,17 +40,12 @@ std::string commandLine(int argc, char **argv) {
 }
 
 // One root feeds the Liberty header, the LEF and the device models, so they come from one kit.
-std::string pdkRoot(const Options &options) {
-  const char *root = std::getenv("PDK_ROOT");
-  std::string path = options.get("pdk-root", root ? root : "");
-  if (path.empty()) throw OptionError("no kit: give --pdk-root or set PDK_ROOT");
-  return path;
-}
+std::string pdkRoot(const Options &options) { return kitRoot(options.get("pdk-root", ""), std::getenv("PDK_ROOT")); }
 
 Kit kitFrom(const Options &options) { return openKit(pdkRoot(options), options.get("kit", "sky130_fd_sc_hd")); }
 
 std::string modelLibrary(const Options &options) {
-  return options.get("models", pdkRoot(options) + "/sky130A/libs.tech/combined/sky130.lib.spice");
+  return options.get("models", deviceModels(pdkRoot(options)));
 }
 
 // Slews and loads of the kit grid with every geometric midpoint added.
@@ -305,15 +303,30 @@ int crosscheckCommand(const Options &options) {
       points.push_back(point);
     }
   }
+  auto stillLong = inputEnergyPoints(cell, {grid.slew.front()}, grid.load.front(), vdd, "x");
+  for (auto &point : stillLong) {
+    point.windowScale = 10;
+    points.push_back(point);
+  }
+  auto stillFine = inputEnergyPoints(cell, {grid.slew.front()}, grid.load.front(), vdd, "y");
+  for (auto &point : stillFine) {
+    point.stepScale = 2;
+    points.push_back(point);
+  }
   std::string cache = options.get("cache", "build/cache");
   std::string run = options.get("run");
   auto deck = buildDeck(readFile(options.get("decks", "decks") + "/comb.sp"), kit, cell, points, settings);
   auto arcResult = runSession(deck, points, kit, netlist, models, run + "/arcs", cache);
 
-  std::vector<Record> coarseRecords, fineRecords, longRecords;
+  std::vector<Record> coarseRecords, fineRecords, longRecords, stillLongRecords, stillFineRecords;
   for (const auto &record : arcResult.records) {
     char prefix = record.point.id[0];
-    (prefix == 'c' ? coarseRecords : prefix == 'h' ? fineRecords : longRecords).push_back(record);
+    (prefix == 'c'   ? coarseRecords
+     : prefix == 'h' ? fineRecords
+     : prefix == 'x' ? stillLongRecords
+     : prefix == 'y' ? stillFineRecords
+                     : longRecords)
+        .push_back(record);
   }
   auto convergence = convergenceRows(cell.shortName, coarseRecords, fineRecords);
 
@@ -352,6 +365,47 @@ int crosscheckCommand(const Options &options) {
     row("internal energy rise plus fall, window x10", rise + fall, slowest(true) + slowest(false));
     row("internal energy rise, window x10", rise, slowest(true));
     row("internal energy fall, window x10", fall, slowest(false));
+  }
+
+  // input pins: the mean over the still states, as written
+  for (const auto &state : stillStates(cell))
+    if (!written.inputPower.count(state.pin))
+      throw RecordError(libraryPath + ": no input internal_power on " + cell.shortName + " pin " + state.pin);
+  std::string pendingPath = options.get("pending", "signoff/pending");
+  auto pendingRows = parsePending(readFile(pendingPath), pendingPath);
+  auto pendingKey = [&](const std::string &key) {
+    for (const auto &row : pendingRows)
+      if (row.key == key) return key;
+    return std::string();
+  };
+  for (const auto &[pin, writtenPower] : written.inputPower) {
+    if (writtenPower.slew.empty() || std::abs(writtenPower.slew.front() - grid.slew.front()) > 1e-6 * grid.slew.front())
+      throw RecordError(libraryPath + ": input power of " + pin + " does not start at the grid's smallest slew");
+    auto mean = [&](const std::vector<Record> &set, bool rise) {
+      double sum = 0;
+      int states = 0;
+      for (const auto &record : set) {
+        if (record.point.related != pin) continue;
+        const Point &p = record.point;
+        sum += inputEdgeEnergy(record, rise, leakageCurrent(records, levelsAfter(p, rise), p.vdd));
+        ++states;
+      }
+      if (!states) throw RecordError(cell.shortName + ": no second input-energy record of " + pin);
+      return sum / states;
+    };
+    std::string where = "pin " + pin + ", smallest slew, output still";
+    auto row = [&](const std::string &what, double value, double reference, const std::string &listed) {
+      CheckRow entry{cell.shortName, what, where, reference, value, "fJ", withinPercent(value, reference, 10), ""};
+      if (!entry.pass) entry.listed = listed;
+      energy.push_back(entry);
+    };
+    row("input internal energy rise, half step", writtenPower.rise.front(), mean(stillFineRecords, true), "");
+    row("input internal energy fall, half step", writtenPower.fall.front(), mean(stillFineRecords, false), "");
+    // a stack node charges in subthreshold after the edge, so this energy grows with the log of
+    // the window and the row is a known miss while its pending row stands
+    std::string listed = pendingKey("spec:power:input_energy_window");
+    row("input internal energy rise, window x10", writtenPower.rise.front(), mean(stillLongRecords, true), listed);
+    row("input internal energy fall, window x10", writtenPower.fall.front(), mean(stillLongRecords, false), listed);
   }
 
   // pin capacitance through a series resistor
@@ -415,8 +469,9 @@ int crosscheckCommand(const Options &options) {
   report << "## " << cell.shortName << "\n\n";
   report << "Step halving: the tables' corners at the production step against half of it (0.2% or 0.1 ps).\n\n"
          << checkTable(convergence) << "\n";
-  report << "Internal energy at the smallest slew and largest load: the written table against a window ten times "
-            "longer (10%).\n\n"
+  report << "Internal energy: output pins at the smallest slew and largest load against a window ten times "
+            "longer, input pins at the smallest slew against half the step and a window ten times longer (10%). "
+            "A row marked listed is a known miss with a row in signoff/pending.\n\n"
          << checkTable(energy) << "\n";
   report << "Pin capacitance: the written figure against charge over swing through a series resistor (10%).\n\n"
          << checkTable(capacitance) << "\n";
@@ -427,7 +482,7 @@ int crosscheckCommand(const Options &options) {
   int failures = 0, figures = 0;
   for (const auto *rows : {&convergence, &energy, &capacitance, &leakage})
     for (const auto &row : *rows) {
-      failures += row.pass ? 0 : 1;
+      failures += row.pass || !row.listed.empty() ? 0 : 1;
       ++figures;
     }
   std::cout << cell.shortName << ": crosscheck " << (failures ? "FAILED" : "passed") << ", " << figures
@@ -505,6 +560,7 @@ struct ArcFit {
 
 std::vector<ArcFit> fitCells(const Kit &kit, const Options &options) {
   std::vector<ArcFit> fits;
+  std::vector<bool> modelled;
   FitSettings settings;
   settings.maxEvaluations = options.count("max-evaluations", settings.maxEvaluations);
   for (const auto &name : options.all("cells")) {
@@ -518,23 +574,45 @@ std::vector<ArcFit> fitCells(const Kit &kit, const Options &options) {
       checkHoldoutComplete(entry.holdoutTargets, holdoutFor(options, name), nominalSupply(kit),
                            arcName(name, arc.related, arc.output));
       checkSeparation(entry.fitTargets, entry.holdoutTargets);
-      if (arc.sense != Sense::Negative) {
-        entry.fit.message = "only inverting single-stage arcs are modelled";
-      } else {
-        entry.fit = fitArc(entry.fitTargets, kit.header, settings);
-      }
-      if (entry.fit.converged) {
-        entry.errors = holdoutErrors(entry.fit.model, entry.holdoutTargets, kit.header);
-        entry.within = figuresWithin(entry.fit.model, entry.holdoutTargets, kit.header);
-        entry.pass = passes(entry.errors);
-      }
-      std::cout << arcName(name, arc.related, arc.output) << ": "
-                << (entry.fit.converged ? "fit converged" : "fit failed: " + entry.fit.message) << ", rms "
-                << entry.fit.rms << " bounds, " << entry.fit.evaluations << " evaluations, hold-out "
-                << (entry.pass ? "passes" : "misses") << "\n";
+      if (arc.sense != Sense::Negative) entry.fit.message = "only inverting single-stage arcs are modelled";
       fits.push_back(entry);
+      modelled.push_back(arc.sense == Sense::Negative);
     }
   }
+
+  // FIT
+  // Arcs are independent, so they are fitted side by side, one thread each; every fit starts from
+  // the same fixed point, so the result does not depend on the order.
+  std::atomic<size_t> next{0};
+  std::vector<std::exception_ptr> errors(fits.size());
+  auto worker = [&] {
+    for (size_t index = next++; index < fits.size(); index = next++) {
+      if (!modelled[index]) continue;
+      try {
+        ArcFit &entry = fits[index];
+        entry.fit = fitArc(entry.fitTargets, kit.header, settings);
+        if (entry.fit.converged) {
+          entry.errors = holdoutErrors(entry.fit.model, entry.holdoutTargets, kit.header);
+          entry.within = figuresWithin(entry.fit.model, entry.holdoutTargets, kit.header);
+          entry.pass = passes(entry.errors);
+        }
+      } catch (...) {
+        errors[index] = std::current_exception();
+      }
+    }
+  };
+  size_t threads = std::min<size_t>(std::max(1u, std::thread::hardware_concurrency()), fits.size());
+  std::vector<std::thread> pool;
+  for (size_t i = 0; i < threads; ++i) pool.emplace_back(worker);
+  for (auto &thread : pool) thread.join();
+  for (const auto &error : errors)
+    if (error) std::rethrow_exception(error);
+
+  for (const auto &entry : fits)
+    std::cout << arcName(entry.cell, entry.related, entry.output) << ": "
+              << (entry.fit.converged ? "fit converged" : "fit failed: " + entry.fit.message) << ", rms "
+              << entry.fit.rms << " bounds, " << entry.fit.evaluations << " evaluations, hold-out "
+              << (entry.pass ? "passes" : "misses") << "\n";
   return fits;
 }
 
@@ -769,7 +847,7 @@ const std::map<std::string, VerbEntry> &verbs() {
                       withKit({{"cell", Arity::One}, {"netlist", Arity::One}, {"models", Arity::One},
                                {"records", Arity::One}, {"grids", Arity::One}, {"cache", Arity::One},
                                {"run", Arity::One}, {"decks", Arity::One}, {"liberty", Arity::One},
-                               {"resistance", Arity::One}, {"report", Arity::One}})}},
+                               {"resistance", Arity::One}, {"report", Arity::One}, {"pending", Arity::One}})}},
       {"pending", {[](const Options &o, const std::string &) { return pendingCommand(o); }, {{"file", Arity::One}}}},
       {"holdout", {holdoutCommand, withKit({{"cells", Arity::Many}, {"write", Arity::One}, {"check", Arity::One}})}},
       {"fit", {fitCommand, withKit({{"cells", Arity::Many}, {"records-dir", Arity::One}, {"out", Arity::One},

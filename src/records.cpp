@@ -338,4 +338,11 @@ double internalEnergy(const Record &record, bool firstEdge, double leakage) {
   return internalEnergyFromCharges(charge, leakage * duration, p.deckLoad, p.vdd);
 }
 
+double inputEdgeEnergy(const Record &record, bool firstEdge, double leakage) {
+  const auto &p = record.point;
+  double charge = -record.field(firstEdge ? "q_r" : "q_f");
+  double duration = firstEdge ? record.field("t1") - record.field("t0") : record.field("tstop") - record.field("t1");
+  return internalEnergyFromCharges(charge, leakage * duration, 0, p.vdd);
+}
+
 }  // namespace ixsat

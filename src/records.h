@@ -51,6 +51,8 @@ std::map<std::string, bool> levelsAfter(const Point &point, bool firstEdge);
 // joule. The transient's own end current rings under the trapezoidal rule at long steps, so
 // leakage comes from the DC record of the state the edge ends in.
 double internalEnergy(const Record &record, bool firstEdge, double leakage);
+// The same for an input edge that leaves the output still: no load share.
+double inputEdgeEnergy(const Record &record, bool firstEdge, double leakage);
 double internalEnergyFromCharges(double supplyCharge, double leakageCharge, double load, double vdd);
 
 }  // namespace ixsat

@@ -1,5 +1,8 @@
 #include <gtest/gtest.h>
 
+#include <fstream>
+#include <sstream>
+
 #include "cell.h"
 #include "deck.h"
 #include "real_kit.h"
@@ -27,16 +30,20 @@ const std::string templ = "@WAVE_PARAMS@\n@LEVEL_PARAMS@\n@INPUT_SOURCES@\n@LOAD
 
 }  // namespace
 
-TEST(Deck, LeakageRunsAtLowGminAndRestoresIt) {
+// ngspice's default gmin of 1e-12 S puts a conductance across every junction, which swamps the
+// device leakage, so every deck runs at 1e-15 S, as signoff does with its spice options.
+TEST(Deck, EveryDeckRunsAtLowGmin) {
   auto cell = spec("A", "!A");
-  auto deck = buildDeck(templ, realKit(), cell, leakagePoints(cell, 1.8), settings(cell));
-  EXPECT_NE(deck.find("reset\noption gmin=1e-15\nop\n"), std::string::npos) << deck;
-  EXPECT_NE(deck.find("option gmin=1e-12\ndestroy all"), std::string::npos);
-
-  auto sweep = leakagePoints(cell, 1.8);
-  for (auto &point : sweep) point.sweepSupply = true;
-  auto sweepDeck = buildDeck(templ, realKit(), cell, sweep, settings(cell));
-  EXPECT_NE(sweepDeck.find("reset\noption gmin=1e-15\ndc vpwr"), std::string::npos);
+  for (const char *name : {"comb.sp", "pincap.sp"}) {
+    std::ifstream file(std::string(IXSAT_SOURCE_DIR) + "/decks/" + name);
+    std::stringstream text;
+    text << file.rdbuf();
+    ASSERT_FALSE(text.str().empty()) << name;
+    auto deck = std::string(name) == "comb.sp"
+                    ? buildDeck(text.str(), realKit(), cell, leakagePoints(cell, 1.8), settings(cell))
+                    : buildPinDeck(text.str(), realKit(), cell, {}, settings(cell), 20e3);
+    EXPECT_NE(deck.find("\n.option gmin=1e-15\n"), std::string::npos) << name;
+  }
 }
 
 TEST(StillStates, OnlyStatesThatHoldEveryOutput) {

@@ -431,3 +431,11 @@ TEST_F(KitReal, LibertyParsesQuickly) {
   EXPECT_LT(seconds, 2.0);
 #endif
 }
+
+TEST(KitRoot, OptionOverridesTheEnvironmentForModelsToo) {
+  EXPECT_EQ(kitRoot("/opt/one", "/opt/two"), "/opt/one");
+  EXPECT_EQ(kitRoot("", "/opt/two"), "/opt/two");
+  EXPECT_THROW(kitRoot("", nullptr), KitError);
+  EXPECT_THROW(kitRoot("", ""), KitError);
+  EXPECT_EQ(deviceModels(kitRoot("/opt/one", "/opt/two")), "/opt/one/sky130A/libs.tech/combined/sky130.lib.spice");
+}

@@ -359,3 +359,45 @@ TEST(CellFootprint, DropsTheDriveStrengthOnly) {
   EXPECT_EQ(cellFootprint("inv_"), "inv_");
   EXPECT_EQ(cellFootprint(""), "");
 }
+
+// INPUT POWER FROM RECORDS
+
+namespace {
+
+Record inputEnergy(const std::string &pin, bool side, double slew, double riseCharge, double fallCharge) {
+  Record record;
+  record.point.kind = PointKind::InputEnergy;
+  record.point.id = "e" + pin + std::to_string(side) + std::to_string(slew);
+  record.point.related = pin;
+  record.point.output = "Y";
+  record.point.levels = {{pin == "A" ? "B" : "A", side}};
+  record.point.slew = slew;
+  record.point.vdd = 1.8;
+  record.point.outputRisesFirst = true;
+  record.fields = {{"q_r", -riseCharge}, {"q_f", -fallCharge}, {"t0", 2e-11}, {"t1", 1e-9}, {"tstop", 2e-9}};
+  return record;
+}
+
+}  // namespace
+
+TEST(InputPower, EnergyOfTheStillEdgeLessLeakage) {
+  auto cell = parseCellSpec("cell sky130_fd_sc_hd__x\ninput A B\noutput Y\nfunction Y !(A&B)\n", "x");
+  Grid grid{{10e-12, 100e-12}, {1e-15, 10e-15}};
+  std::vector<Record> records = {leakage(false, false), leakage(true, false), leakage(false, true),
+                                 leakage(true, true)};
+  for (double slew : grid.slew) {
+    records.push_back(inputEnergy("A", false, slew, 2e-15, 0.5e-15));
+    records.push_back(inputEnergy("B", false, slew, 3e-15, 0.25e-15));
+  }
+  auto powers = inputPowers(records, cell, grid);
+  ASSERT_EQ(powers.size(), 2u);
+  // A rises with B low: the state after the edge is A=1, B=0, whose leakage is 2e-11 A
+  double rise = 1.8 * (2e-15 - 2e-11 * (1e-9 - 2e-11));
+  double fall = 1.8 * (0.5e-15 - 1e-11 * (2e-9 - 1e-9));
+  EXPECT_NEAR(powers.at("A").rise[1], rise, 1e-21);
+  EXPECT_NEAR(powers.at("A").fall[0], fall, 1e-21);
+  EXPECT_GT(powers.at("B").rise[0], powers.at("A").rise[0]);
+
+  records.pop_back();
+  EXPECT_THROW(inputPowers(records, cell, grid), RecordError);
+}
