@@ -163,5 +163,65 @@ Both were run with the tool and decks of commit 7522257.
    * - IX-10
      - Attributes of the kit's tt Liberty were missing: the define and value of switching_power_split_model, cell_footprint, related_bias_pin on VPWR and VGND, physical_connection on VPB and VNB, and power_down_function on outputs. Functions were written with a leading blank (``" (!A)"``), and input pins had no internal_power.
      - low
-     - All are written as the kit writes them, and the function text is trimmed when the cell file is read. An input pin gets internal_power on a one-dimensional template when the cell carries input power for it, and the records of today's sessions carry none, so the rebuilt library has no such table yet. OpenSTA 3.1 reads the rebuilt library (IX-8) without a warning, and ``yosys -p "read_liberty -lib"`` imports both cells.
+     - All are written as the kit writes them, and the function text is trimmed when the cell file is read. An input pin gets internal_power on a one-dimensional template from input-energy points (IX-20). OpenSTA 3.1 reads the rebuilt library (IX-8) without a warning, and ``yosys -p "read_liberty -lib"`` imports both cells.
      - ``LibertyWriter.PinAndHeaderAttributesAsTheKitWritesThem``; ``LibertyWriter.InputPowerReadsBackInSiUnits``; the warning check of ``make flowcheck``
+   * - IX-11
+     - Two ``ixsat simulate`` runs of one cell into one run folder mixed their records, and the mix was cached under the second run's key (2 of 4 trials on commit 1ee5f36).
+     - high
+     - A session takes an exclusive ``flock`` on ``session.lock`` in its run folder before it looks at the cache, and fails at once when another session holds it. Run on commit 149addc: a second ``ixsat simulate --cell inv_8`` into the folder of a running one stopped after 0.25 s with "run folder ... is in use by another session", and the first finished with its 6 records.
+     - ``RunFolder.SecondSessionFailsAtOnce``
+   * - IX-12
+     - The records reader took a number cut mid-way (``d_f=3.7`` became a cell_fall of 3.7e+09), a row cut inside the fields column (a fall_power of -220.37) and two different rows for one point, and read ``rises_first=yes`` as 0.
+     - high
+     - Every field that the point's kind needs must be present and a whole number, a file must end with a newline, a second row for one point is an error, empty and header-only files have messages of their own, and the state, levels and rises_first columns take only their own values.
+     - ``RecordFile.*`` on the files of tests/cases/records
+   * - IX-13
+     - With half of the hold-out rows deleted, ``ixsat fit`` passed the arc and ``holdout-check`` reported no failure, because each judged the rows that were present.
+     - high
+     - The fitter and the hold-out check read tests/cases/holdout.csv and fail when a listed point of the cell, at its slew, load and supply, has no hold-out record of the arc.
+     - ``HoldoutList.EveryListedPointNeedsARecord``
+   * - IX-14
+     - A frozen grid whose last load was ``inf`` gave a Liberty with ``inf`` in index_2, and the smallest load's values in that column.
+     - medium
+     - The grid and hold-out readers take finite positive numbers only, and the grid's indices must be strictly ascending.
+     - ``GridFile.IndexMustBeFiniteAndStrictlyAscending``; ``HoldoutFile.InfiniteValueFails``
+   * - IX-15
+     - Every verb ignored unknown options (``predict --temp 125`` answered at tt), kept the first of a repeated option, dropped extra values and read ``1.8V`` or ``50ps`` through std::stod's prefix.
+     - medium
+     - Each verb declares its options. An unknown or repeated option, a missing or extra value, a value after a flag and a number with trailing text are errors that name the option, and the verb exits 2.
+     - ``Options.*``
+   * - IX-16
+     - An edited value in a cached session log was served as if simulated, a corrupt entry was removed without a word, and neither the system spinit nor a user's .spiceinit entered the result's key.
+     - high
+     - A cache entry holds checksums of its log and records. An entry that no longer matches them, or whose records differ from its own log, is reported on stderr by name and simulated again. The key covers the spinit that ngspice reads, and ngspice runs with ``-n``. Run on commit 149addc: with one delay edited in a cached log, ``ixsat simulate`` reported the entry, simulated again and wrote records equal to the first run's, and the next run took them from the cache.
+     - ``CacheEntry.*``; ``SessionKey.FollowsTheSystemSpinit``
+   * - IX-17
+     - ``--pdk-root`` did not reach the SPICE model path, which read only $PDK_ROOT, so the Liberty header and the device models could come from two kits.
+     - medium
+     - One root, the option when given and $PDK_ROOT otherwise, feeds the kit's Liberty, LEF and device models.
+     - ``KitRoot.OptionOverridesTheEnvironmentForModelsToo``
+   * - IX-18
+     - Messages said too little: a bare ``stod`` or ``stoul``, ``ngspice exited with status 35072``, ``A to Y: no record at ...`` without the cell, a function parse error without file and line, a JSON parse error without the file name.
+     - low
+     - Numbers are parsed by functions that name the option or column, ngspice's wait status is given as its exit code or signal with the log's path, the cell name is added to table errors, cell file errors carry file and line, and a parameter file's parse error names the file.
+     - ``Ngspice.ExitStatusInWords``; ``CellFile.FunctionErrorNamesFileAndLine``; ``Calculator.GarbledParameterFileIsNamed``; ``RecordFile.GarbledColumnsFail``
+   * - IX-19
+     - Leakage was ngspice's gmin current, not the devices'. Signoff's report gave inv_8 !A 27.55 pW at the default gmin against 1.658 pW at 1e-15, and nand3_2 !A&!B&!C 6.666 pW against 0.02649 pW.
+     - high
+     - Every deck runs at ``.option gmin=1e-15``, so leakage, the crosscheck's DC sweep and the transients use one setting, and signoff's ``[spice] options`` name the same gmin so that its runs match ours. The library of commit 149addc writes inv_8 !A at 1.658 pW and nand3_2 !A&!B&!C at 0.02646 pW, and signoff's leakage items pass on both, with equal figures at the configured gmin and at 1e-15.
+     - ``Deck.EveryDeckRunsAtLowGmin``; crosscheck leakage rows; signoff's leakage items
+   * - IX-20
+     - Input pins had no internal_power, because the session simulated sensitising side states only. Once measured, nand3_2 A's rise energy did not settle: after A rises a stack node charges in subthreshold, so the VPWR charge grows with the log of the window.
+     - medium
+     - The session adds input-energy points at every side state that leaves the outputs still, on the grid's slews at the smallest load. Each edge's energy is its VPWR energy less the DC leakage of the state it ends in, over a window that ends 300 ps after the ramp, and the table is the mean over the still states. Two second simulations compare the written value at the smallest slew. Half the step must agree within 10%, and does within 0.06%. A window ten times longer must agree within 10% too, and on nand3_2 A's rising edge it does not (-2.86 fJ written against -2.35 fJ, 22%, crosscheck of commit 149addc), so that row stays in the report as a listed miss. A probe of the same state at the default gmin (commit c7a6473) found the rise charge still moving by about 0.15 fC for each tenfold window up to 100 ns.
+     - ``InputPower.EnergyOfTheStillEdgeLessLeakage``; ``StillStates.OnlyStatesThatHoldEveryOutput``; crosscheck input rows; pending ``spec:power:input_energy_window``
+   * - IX-21
+     - With our library and the kit's both read, OpenSTA 3.1 binds each instance to the library read first and times it with the one read last, without a warning, because the cell names are the kit's.
+     - medium
+     - The README says that a flow reads one of the two libraries for these cells, never both.
+     - README
+   * - IX-22
+     - The planted faults took 890 s of a 1557 s CI run on 2 cores, because each fault built the whole project in its copy, and the test sources carried the project's absolute path, which missed the compiler cache in every copy.
+     - medium
+     - A unit fault builds only the model's test program (``ixsat_model_tests``) and the library it links, a hold-out fault builds only ``ixsat``, the tests find their files relative to the project root so that ccache hits across copies, and the arcs of a refit are fitted side by side. The faults phase of the 2-core CI run is in reports/budget.md.
+     - reports/budget.md

@@ -32,7 +32,7 @@ On a fresh machine of the project's kind, two commands do everything:
 | Python 3 with matplotlib | the hold-out histograms, installed by `make deps` |
 | Yosys with yosys-abc, OpenSTA (`sta`) | `make flowcheck` |
 
-The kit is read from $PDK_ROOT (default /opt/pdk). `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. While signoff/pending holds a row, the run ends SIGNOFF OPEN at best, and no release is made.
+The kit is read from $PDK_ROOT (default /opt/pdk), or from `--pdk-root`, which then feeds the Liberty header, the LEF and the device models alike. Every deck runs at `.option gmin=1e-15`, and signoff's [spice] options say the same, because ngspice's default gmin of 1e-12 S swamps the device leakage. `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. While signoff/pending holds a row, the run ends SIGNOFF OPEN at best, and no release is made.
 
 ## Layout
 
@@ -52,10 +52,12 @@ The kit is read from $PDK_ROOT (default /opt/pdk). `signoff` is the project's si
 
 ## The ixsat command
 
+Options are read strictly. An unknown or repeated option, a missing or extra value, and a number with trailing text (`1.8V`, `50ps`) stop the verb with a message naming the option. Numbers are in SI units. A session takes a lock on its run folder and fails at once when another session holds it. A cache entry keeps checksums of its log and records, and an entry that no longer matches them is reported by name and simulated again.
+
 | verb | does |
 |---|---|
 | `netlist` | strips Magic's FLOATING markers and checks that every kit pin is a port |
-| `simulate` | one ngspice session for a cell over the refinement grid, the fit grid at 0.90 of nominal, the hold-out grid and every leakage state, through the cache in build/cache |
+| `simulate` | one ngspice session for a cell over the refinement grid, the fit grid at 0.90 of nominal, the hold-out grid, the input edges that leave the output still and every leakage state, through the cache in build/cache |
 | `refine` | decides the refined grid from a session's records, and writes it or checks it against tests/cases/grids |
 | `liberty` | writes the Liberty of the given cells |
 | `crosscheck` | second simulations of the time step, and of the written library's internal energy, pin capacitance and leakage |
