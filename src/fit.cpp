@@ -4,6 +4,7 @@
 #include <unsupported/Eigen/NumericalDiff>
 
 #include <cmath>
+#include <cstdlib>
 #include <cstdio>
 #include <limits>
 #include <map>
@@ -22,6 +23,8 @@ Eigen::VectorXd toParameters(const ArcModel &model) {
   for (const EdgeModel *edge : {&model.fall, &model.rise}) {
     parameters[i++] = std::log(edge->network.k / 1e-3);
     parameters[i++] = std::log(std::fabs(edge->network.vth));
+    parameters[i++] = std::log(edge->network.alpha);
+    parameters[i++] = std::log(edge->network.kv);
     parameters[i++] = std::log(edge->cpar / 1e-15);
     parameters[i++] = std::log(edge->miller / 1e-15);
   }
@@ -34,6 +37,8 @@ ArcModel fromParameters(const Eigen::VectorXd &parameters) {
   for (EdgeModel *edge : {&model.fall, &model.rise}) {
     edge->network.k = std::exp(parameters[i++]) * 1e-3;
     edge->network.vth = std::exp(parameters[i++]);
+    edge->network.alpha = std::exp(parameters[i++]);
+    edge->network.kv = std::exp(parameters[i++]);
     edge->cpar = std::exp(parameters[i++]) * 1e-15;
     edge->miller = std::exp(parameters[i++]) * 1e-15;
   }
@@ -105,13 +110,22 @@ namespace {
 
 constexpr double unpredictable = 1e3;   // residual of a point the model cannot predict
 
+// Residuals over the free parameters; the others keep the values of the full vector.
 struct Residuals : Eigen::DenseFunctor<double> {
-  Residuals(const std::vector<Target> &targets, const KitHeader &header)
-      : DenseFunctor<double>(parameterCount, static_cast<int>(4 * targets.size())), targets(targets),
-        header(header) {}
+  Residuals(const std::vector<Target> &targets, const KitHeader &header, const Eigen::VectorXd &full,
+            const std::vector<int> &free)
+      : DenseFunctor<double>(static_cast<int>(free.size()), static_cast<int>(4 * targets.size())),
+        targets(targets), header(header), full(full), free(free) {}
+
+  Eigen::VectorXd expand(const InputType &parameters) const {
+    Eigen::VectorXd all = full;
+    for (size_t i = 0; i < free.size(); ++i) all[free[i]] = parameters[static_cast<int>(i)];
+    return all;
+  }
 
   int operator()(const InputType &parameters, ValueType &residuals) const {
-    ArcModel model = fromParameters(parameters);
+    ++evaluations;
+    ArcModel model = fromParameters(expand(parameters));
     for (size_t i = 0; i < targets.size(); ++i) {
       const Target &t = targets[i];
       auto fall = predict(model, stimulusFor(header, t.vdd, t.slew, t.load, false), false);
@@ -127,16 +141,114 @@ struct Residuals : Eigen::DenseFunctor<double> {
     return 0;
   }
 
+  // Forward differences with a fixed step in the logarithms. The integration is adaptive, so the
+  // residuals move in steps of its tolerance, and Eigen's step of sqrt(epsilon) would difference
+  // that noise instead of the slope.
+  int df(const InputType &parameters, JacobianType &jacobian) const {
+    ValueType base(values()), moved(values());
+    (*this)(parameters, base);
+    for (int column = 0; column < inputs(); ++column) {
+      InputType shifted = parameters;
+      shifted[column] += differenceStep;
+      (*this)(shifted, moved);
+      jacobian.col(column) = (moved - base) / differenceStep;
+    }
+    return 0;
+  }
+
+  static constexpr double differenceStep = 1e-4;
   const std::vector<Target> &targets;
   const KitHeader &header;
+  Eigen::VectorXd full;
+  std::vector<int> free;
+  mutable int evaluations = 0;
 };
 
-// Fixed start: a mid-sized sky130 device pair.
+// Fixed start: a mid-sized sky130 device pair with the quadratic law.
 ArcModel startingPoint() {
   ArcModel model;
-  model.fall = {{0.5e-3, 0.45}, 5e-15, 1e-15};
-  model.rise = {{0.3e-3, -0.45}, 5e-15, 1e-15};
+  model.fall = {{0.5e-3, 0.45, 2, 1}, 5e-15, 1e-15};
+  model.rise = {{0.3e-3, -0.45, 2, 1}, 5e-15, 1e-15};
   return model;
+}
+
+// Plausible range of each parameter's value, and the neutral value it is held at when it runs
+// out of that range; k and VTH have no neutral value, so running away fails the arc.
+struct Range {
+  double low, high, neutral;
+};
+const Range ranges[parametersPerEdge] = {
+    {1e-4, 1e3, NAN},   // k, mA/V^alpha
+    {0.01, 1.5, NAN},   // |VTH|, V
+    {0.5, 4, 2},        // alpha
+    {1.0 / 16, 16, 1},  // kv
+    {1e-3, 1e5, 1e-3},  // Cpar, fF
+    {1e-4, 1e4, 1e-4},  // Miller, fF
+};
+const char *const parameterNames[parametersPerEdge] = {"k", "VTH", "alpha", "Kv", "Cpar", "Cm"};
+
+double rms(const Residuals &functor, const Eigen::VectorXd &free) {
+  Eigen::VectorXd residuals(functor.values());
+  functor(free, residuals);
+  return std::sqrt(residuals.squaredNorm() / residuals.size());
+}
+
+struct Run {
+  Eigen::VectorXd full;
+  double rms = 0;
+  bool failed = false;
+  std::string message;
+};
+
+// One Levenberg-Marquardt run within the evaluation limit.
+Run runOnce(const std::vector<Target> &targets, const KitHeader &header, const Eigen::VectorXd &start,
+            const std::vector<int> &free, const FitSettings &settings, int &evaluations) {
+  Residuals functor(targets, header, start, free);
+  Eigen::VectorXd parameters(static_cast<int>(free.size()));
+  for (size_t i = 0; i < free.size(); ++i) parameters[static_cast<int>(i)] = start[free[i]];
+  Eigen::LevenbergMarquardt<Residuals> solver(functor);
+  auto status = solver.minimizeInit(parameters);
+  Run run;
+  if (status == Eigen::LevenbergMarquardtSpace::ImproperInputParameters) {
+    run.failed = true;
+    run.message = "Levenberg-Marquardt refused its input";
+  } else {
+    do {
+      status = solver.minimizeOneStep(parameters);
+    } while (status == Eigen::LevenbergMarquardtSpace::Running && functor.evaluations < settings.maxEvaluations);
+  }
+  run.full = functor.expand(parameters);
+  run.rms = rms(functor, parameters);
+  evaluations += functor.evaluations;
+  if (std::getenv("IXSAT_FIT_TRACE")) std::fprintf(stderr, "run: status %d, %d evaluations, rms %.6g, iterations %d\n", int(status), int(functor.evaluations), run.rms, int(solver.iterations()));
+  if (!std::isfinite(run.rms)) {
+    run.failed = true;
+    run.message = "the residuals are not finite";
+  }
+  return run;
+}
+
+// Runs from the end point until one lowers the rms by less than the settled share.
+Run converge(const std::vector<Target> &targets, const KitHeader &header, const Eigen::VectorXd &start,
+             const std::vector<int> &free, const FitSettings &settings, FitResult &result) {
+  Run best = runOnce(targets, header, start, free, settings, result.evaluations);
+  ++result.runs;
+  if (best.failed) return best;
+  for (int restart = 0; restart < settings.restarts; ++restart) {
+    Run next = runOnce(targets, header, best.full, free, settings, result.evaluations);
+    ++result.runs;
+    if (next.failed) return next;
+    bool settled = best.rms - next.rms < settings.settled * best.rms;
+    if (next.rms < best.rms) best = next;
+    if (settled) return best;
+  }
+  best.failed = true;
+  result.stalled = true;
+  char text[160];
+  std::snprintf(text, sizeof text, "stalled: still improving after %d restarts (rms %.4g bounds)", settings.restarts,
+                best.rms);
+  best.message = text;
+  return best;
 }
 
 }  // namespace
@@ -147,23 +259,60 @@ FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, co
     result.message = "fewer than two fit points";
     return result;
   }
-  Residuals functor(targets, header);
-  Eigen::NumericalDiff<Residuals> numeric(functor);
-  Eigen::LevenbergMarquardt<Eigen::NumericalDiff<Residuals>> solver(numeric);
-  solver.setMaxfev(settings.maxEvaluations);
-  Eigen::VectorXd parameters = toParameters(startingPoint());
-  auto status = solver.minimize(parameters);
-  result.status = static_cast<int>(status);
-  result.evaluations = static_cast<int>(solver.nfev());
-  result.converged = status == Eigen::LevenbergMarquardtSpace::RelativeReductionTooSmall ||
-                     status == Eigen::LevenbergMarquardtSpace::RelativeErrorTooSmall ||
-                     status == Eigen::LevenbergMarquardtSpace::RelativeErrorAndReductionTooSmall ||
-                     status == Eigen::LevenbergMarquardtSpace::CosinusTooSmall;
-  result.model = fromParameters(parameters);
-  Eigen::VectorXd residuals(functor.values());
-  functor(parameters, residuals);
-  result.rms = std::sqrt(residuals.squaredNorm() / residuals.size());
-  if (!result.converged) result.message = "Levenberg-Marquardt stopped with status " + std::to_string(result.status);
+  std::vector<bool> held(parameterCount, false);
+  auto freeList = [&](bool quadratic) {
+    std::vector<int> free;
+    for (int index = 0; index < parameterCount; ++index) {
+      int kind = index % parametersPerEdge;
+      if (held[index] || (quadratic && (kind == ParameterAlpha || kind == ParameterKv))) continue;
+      free.push_back(index);
+    }
+    return free;
+  };
+
+  Run quadratic = converge(targets, header, toParameters(startingPoint()), freeList(true), settings, result);
+  if (quadratic.failed) {
+    result.model = fromParameters(quadratic.full);
+    result.rms = quadratic.rms;
+    result.message = "quadratic stage: " + quadratic.message;
+    return result;
+  }
+
+  Eigen::VectorXd start = quadratic.full;
+  for (int attempt = 0; attempt <= parametersPerEdge * 2; ++attempt) {
+    Run extended = converge(targets, header, start, freeList(false), settings, result);
+    result.model = fromParameters(extended.full);
+    result.rms = extended.rms;
+    if (extended.failed) {
+      result.message = "extended stage: " + extended.message;
+      return result;
+    }
+    bool ranAway = false;
+    for (int index = 0; index < parameterCount; ++index) {
+      const Range &range = ranges[index % parametersPerEdge];
+      double value = std::exp(extended.full[index]);
+      if (held[index] || (value >= range.low && value <= range.high)) continue;
+      std::string name = std::string(index < parametersPerEdge ? "fall " : "rise ") +
+                         parameterNames[index % parametersPerEdge];
+      if (std::isnan(range.neutral)) {
+        char text[160];
+        std::snprintf(text, sizeof text, "%s ran away to %.4g, outside %.4g to %.4g", name.c_str(), value, range.low,
+                      range.high);
+        result.message = text;
+        return result;
+      }
+      held[index] = true;
+      extended.full[index] = std::log(range.neutral);
+      result.held.push_back(name);
+      ranAway = true;
+    }
+    if (!ranAway) {
+      result.converged = true;
+      return result;
+    }
+    start = extended.full;
+  }
+  result.message = "parameters kept running away";
   return result;
 }
 

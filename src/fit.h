@@ -11,9 +11,12 @@
 
 namespace ixsat {
 
-// The fitter's parameters: logarithms of k (mA/V^2), |VTH| (V), Cpar and the Miller
-// capacitance (fF), fall edge first. VTH takes its sign from the network.
-constexpr int parameterCount = 8;
+// The fitter's parameters, per edge with the fall edge first: logarithms of k (mA/V^alpha),
+// |VTH| (V), alpha, kv, Cpar (fF) and the Miller capacitance (fF). VTH takes its sign from the
+// network.
+constexpr int parametersPerEdge = 6;
+constexpr int parameterCount = 2 * parametersPerEdge;
+enum Parameter { ParameterK, ParameterVth, ParameterAlpha, ParameterKv, ParameterCpar, ParameterMiller };
 Eigen::VectorXd toParameters(const ArcModel &model);
 ArcModel fromParameters(const Eigen::VectorXd &parameters);
 
@@ -33,18 +36,25 @@ Stimulus stimulusFor(const KitHeader &header, double vdd, double slew, double lo
 double acceptanceBound(double simulated);
 
 struct FitSettings {
-  int maxEvaluations = 4000;   // function evaluations, Jacobian columns included
+  int maxEvaluations = 2000;   // residual evaluations of one Levenberg-Marquardt run, Jacobian columns included
+  int restarts = 3;            // runs from the end point that may still lower the rms
+  double settled = 0.01;       // a run that lowers the rms by less than this share has converged
 };
 
 struct FitResult {
   bool converged = false;
-  int status = 0;              // Eigen's LevenbergMarquardtSpace::Status
-  int evaluations = 0;
+  bool stalled = false;        // still improving after every restart
+  int evaluations = 0;         // over every stage and run
+  int runs = 0;
   ArcModel model;
   double rms = 0;              // of the residuals, in acceptance bounds
+  std::vector<std::string> held;   // parameters held at their neutral value after running away
   std::string message;
 };
 
+// Staged fit: the quadratic core (alpha 2, kv 1) from a fixed start, then the extended core
+// from its result. A parameter that runs out of its plausible range is held at its neutral value
+// and the arc refitted.
 FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, const FitSettings &settings = {});
 
 // Throws when a point of the hold-out list has no hold-out record of the arc; nominal turns the

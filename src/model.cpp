@@ -1,134 +1,285 @@
 #include "model.h"
 
+#include <algorithm>
 #include <cmath>
-#include <vector>
 
 namespace ixsat {
 
-double pullDownCurrent(const Network &network, double vin, double vout) {
-  double overdrive = vin - network.vth;
+// NETWORK LAW
+
+double saturationCurrent(const Network &network, double overdrive) {
   if (overdrive <= 0) return 0;
-  if (vout >= overdrive) return network.k * overdrive * overdrive;
-  return network.k * (2 * overdrive * vout - vout * vout);
+  return network.alpha == 2 ? network.k * overdrive * overdrive
+                            : network.k * std::exp(network.alpha * std::log(overdrive));
 }
 
-// VGS and VDS from VDD: both are negative while the pull-up conducts, so the products stay positive.
-double pullUpCurrent(const Network &network, double vin, double vout, double vdd) {
-  double overdrive = (vin - vdd) - network.vth;
-  if (overdrive >= 0) return 0;
-  double vds = vout - vdd;
-  if (vds <= overdrive) return network.k * overdrive * overdrive;
-  return network.k * (2 * overdrive * vds - vds * vds);
+double saturationVoltage(const Network &network, double overdrive) {
+  if (overdrive <= 0) return 0;
+  return network.alpha == 2 ? network.kv * overdrive : network.kv * std::exp(0.5 * network.alpha * std::log(overdrive));
 }
 
 namespace {
+
+// The law once Isat and VDsat are known for the gate's overdrive; U is s VDS.
+double lawCurrent(double isat, double vdsat, double drain) {
+  if (isat <= 0) return 0;
+  if (drain >= vdsat) return isat;
+  double ratio = drain / vdsat;
+  return isat * (2 - ratio) * ratio;
+}
+
+}  // namespace
+
+double networkCurrent(const Network &network, double polarity, double vgs, double vds) {
+  double overdrive = polarity * (vgs - network.vth);
+  if (overdrive <= 0) return 0;
+  return lawCurrent(saturationCurrent(network, overdrive), saturationVoltage(network, overdrive), polarity * vds);
+}
+
+double pullDownCurrent(const Network &network, double vin, double vout) {
+  return networkCurrent(network, pullDown, vin, vout);
+}
+
+// VGS and VDS from VDD are negative while the pull-up conducts; the law's s = -1 makes both positive.
+double pullUpCurrent(const Network &network, double vin, double vout, double vdd) {
+  return networkCurrent(network, pullUp, vin - vdd, vout - vdd);
+}
+
+// INTEGRATION
+
+namespace {
+
+// Both networks at one input voltage: Isat and VDsat do not depend on the output, so they are
+// computed once per stage time, not once per current.
+struct Drive {
+  double isatSwitching = 0, vdsatSwitching = 0;
+  double isatOpposing = 0, vdsatOpposing = 0;
+  double inputSlope = 0;
+  double vin = 0;
+};
 
 struct Crossing {
   bool found = false;
   double time = 0;
 };
 
+class Edge {
+ public:
+  Edge(const ArcModel &model, const Stimulus &stimulus, bool outputRises, double total)
+      : edge_(outputRises ? model.rise : model.fall),
+        opposing_(outputRises ? model.fall.network : model.rise.network),
+        stimulus_(stimulus),
+        rises_(outputRises),
+        vdd_(stimulus.vdd),
+        total_(total) {}
+
+  // The input moves opposite to the output on an inverting arc.
+  double input(double time) const {
+    double ramp = stimulus_.ramp;
+    double fraction = ramp > 0 ? std::min(std::max(time / ramp, 0.0), 1.0) : 1.0;
+    return rises_ ? vdd_ * (1 - fraction) : vdd_ * fraction;
+  }
+
+  Drive drive(double time) const {
+    if (stimulus_.ramp <= 0 || time >= stimulus_.ramp) return settled_;
+    return driveAt(time);
+  }
+
+  // After the ramp the input holds still, so its drive is computed once.
+  void settle() { settled_ = driveAt(stimulus_.ramp > 0 ? stimulus_.ramp : 0.0); }
+
+  double derivative(const Drive &d, double vout) const {
+    double up, down;
+    if (rises_) {
+      up = lawCurrent(d.isatSwitching, d.vdsatSwitching, vdd_ - vout);
+      down = lawCurrent(d.isatOpposing, d.vdsatOpposing, vout);
+    } else {
+      up = lawCurrent(d.isatOpposing, d.vdsatOpposing, vdd_ - vout);
+      down = lawCurrent(d.isatSwitching, d.vdsatSwitching, vout);
+    }
+    return (edge_.miller * d.inputSlope + up - down) / total_;
+  }
+
+  // Positive while the switching network is saturated or off.
+  double saturationMargin(const Drive &d, double vout) const {
+    if (d.isatSwitching <= 0) return 1;
+    double drain = rises_ ? vdd_ - vout : vout;
+    return drain - d.vdsatSwitching;
+  }
+
+  Drive driveAt(double time) const {
+    Drive d;
+    d.vin = input(time);
+    double ramp = stimulus_.ramp;
+    if (ramp > 0 && time < ramp) d.inputSlope = (rises_ ? -vdd_ : vdd_) / ramp;
+    // overdrives from each network's rail: the switching network and the one that opposes it
+    double switching = rises_ ? -((d.vin - vdd_) - edge_.network.vth) : d.vin - edge_.network.vth;
+    double opposing = rises_ ? d.vin - opposing_.vth : -((d.vin - vdd_) - opposing_.vth);
+    saturation(edge_.network, switching, d.isatSwitching, d.vdsatSwitching);
+    if (stimulus_.opposing) saturation(opposing_, opposing, d.isatOpposing, d.vdsatOpposing);
+    return d;
+  }
+
+  // Isat and VDsat together: V^(alpha/2) is the square root of V^alpha.
+  static void saturation(const Network &network, double overdrive, double &isat, double &vdsat) {
+    if (overdrive <= 0) {
+      isat = vdsat = 0;
+      return;
+    }
+    double power = network.alpha == 2 ? overdrive * overdrive : std::exp(network.alpha * std::log(overdrive));
+    isat = network.k * power;
+    vdsat = network.kv * std::sqrt(power);
+  }
+
+  Drive settled_;
+  const EdgeModel &edge_;
+  const Network &opposing_;
+  const Stimulus &stimulus_;
+  bool rises_;
+  double vdd_, total_;
+};
+
+// Dormand-Prince 5(4) tableau
+constexpr double c2 = 1.0 / 5, c3 = 3.0 / 10, c4 = 4.0 / 5, c5 = 8.0 / 9;
+constexpr double a21 = 1.0 / 5;
+constexpr double a31 = 3.0 / 40, a32 = 9.0 / 40;
+constexpr double a41 = 44.0 / 45, a42 = -56.0 / 15, a43 = 32.0 / 9;
+constexpr double a51 = 19372.0 / 6561, a52 = -25360.0 / 2187, a53 = 64448.0 / 6561, a54 = -212.0 / 729;
+constexpr double a61 = 9017.0 / 3168, a62 = -355.0 / 33, a63 = 46732.0 / 5247, a64 = 49.0 / 176,
+                 a65 = -5103.0 / 18656;
+constexpr double b1 = 35.0 / 384, b3 = 500.0 / 1113, b4 = 125.0 / 192, b5 = -2187.0 / 6784, b6 = 11.0 / 84;
+constexpr double e1 = 71.0 / 57600, e3 = -71.0 / 16695, e4 = 71.0 / 1920, e5 = -17253.0 / 339200, e6 = 22.0 / 525,
+                 e7 = -1.0 / 40;
+
+// Cubic Hermite value between two accepted points.
+double hermite(double t0, double v0, double f0, double t1, double v1, double f1, double time) {
+  double h = t1 - t0, s = (time - t0) / h;
+  double s2 = s * s, s3 = s2 * s;
+  return (2 * s3 - 3 * s2 + 1) * v0 + (s3 - 2 * s2 + s) * h * f0 + (-2 * s3 + 3 * s2) * v1 + (s3 - s2) * h * f1;
+}
+
+// Root of g in [t0, t1], where g changes sign, by bisection.
+template <typename Function>
+double bisect(Function g, double t0, double t1) {
+  double g0 = g(t0);
+  for (int i = 0; i < 50; ++i) {
+    double middle = 0.5 * (t0 + t1);
+    double gm = g(middle);
+    if ((gm > 0) == (g0 > 0)) {
+      t0 = middle;
+      g0 = gm;
+    } else {
+      t1 = middle;
+    }
+  }
+  return 0.5 * (t0 + t1);
+}
+
 }  // namespace
 
 Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputRises) {
   Prediction result;
-  const EdgeModel &edge = outputRises ? model.rise : model.fall;
-  const Network &opposing = outputRises ? model.fall.network : model.rise.network;
+  const EdgeModel &switching = outputRises ? model.rise : model.fall;
   double vdd = stimulus.vdd;
-  double capacitance = stimulus.load + edge.cpar;
-  double total = capacitance + edge.miller;
-  if (!(total > 0) || !(edge.network.k > 0) || !(vdd > 0)) return result;
+  double capacitance = stimulus.load + switching.cpar;
+  double total = capacitance + switching.miller;
+  Edge edge(model, stimulus, outputRises, total);
+  if (!(total > 0) || !(switching.network.k > 0) || !(vdd > 0) || !(stimulus.ramp >= 0)) return result;
+  if (!(switching.network.alpha > 0) || !(switching.network.kv > 0)) return result;
 
-  result.isat = outputRises ? pullUpCurrent(edge.network, 0, 0, vdd) : pullDownCurrent(edge.network, vdd, vdd);
-  if (!(result.isat > 0)) return result;
+  double polarity = outputRises ? pullUp : pullDown;
+  double fullOverdrive = polarity * (polarity * vdd - switching.network.vth);
+  result.isat = saturationCurrent(switching.network, fullOverdrive);
+  if (!(result.isat > 0) || !std::isfinite(result.isat)) return result;
   result.boundLow = 0.5 * capacitance * vdd / result.isat;
   result.boundHigh = std::log(2.0) * capacitance * vdd / result.isat;
 
-  // the input moves opposite to the output on an inverting arc
-  double ramp = stimulus.ramp;
-  auto input = [&](double time) {
-    double fraction = ramp > 0 ? std::min(std::max(time / ramp, 0.0), 1.0) : 1.0;
-    return outputRises ? vdd * (1 - fraction) : vdd * fraction;
-  };
-  double slope = ramp > 0 ? (outputRises ? -vdd : vdd) / ramp : 0;
-  auto derivative = [&](double time, double vout) {
-    double vin = input(time);
-    double inputSlope = ramp > 0 && time < ramp ? slope : 0;
-    double current = 0;
-    if (outputRises) {
-      current += pullUpCurrent(edge.network, vin, vout, vdd);
-      if (stimulus.opposing) current -= pullDownCurrent(opposing, vin, vout);
-    } else {
-      current -= pullDownCurrent(edge.network, vin, vout);
-      if (stimulus.opposing) current += pullUpCurrent(opposing, vin, vout, vdd);
-    }
-    return (edge.miller * inputSlope + current) / total;
-  };
-  // positive while the switching network is saturated (or off)
-  auto saturationMargin = [&](double time, double vout) {
-    double vin = input(time);
-    if (outputRises) return ((vin - vdd) - edge.network.vth) - (vout - vdd);
-    return vout - (vin - edge.network.vth);
-  };
-
   // a step input couples its whole swing through the Miller capacitance at once
   double vout = outputRises ? 0 : vdd;
-  if (ramp <= 0) vout += (outputRises ? -vdd : vdd) * edge.miller / total;
+  if (stimulus.ramp <= 0) vout += (outputRises ? -vdd : vdd) * switching.miller / total;
 
+  double ramp = stimulus.ramp;
   double inputCross = (outputRises ? 1 - stimulus.inputThreshold : stimulus.inputThreshold) * ramp;
+  double scale = total * vdd / result.isat;
+  double limit = ramp + 40 * scale;
+  double tolerance = integrationTolerance * vdd;
 
-  double tail = 8 * total * vdd / result.isat;
-  std::vector<double> times, values;
-  times.reserve(rampSteps + tailSteps + 1);
-  values.reserve(rampSteps + tailSteps + 1);
-  double time = 0;
-  times.push_back(time);
-  values.push_back(vout);
+  double levels[3] = {stimulus.outputThreshold * vdd, stimulus.lowFraction * vdd, stimulus.highFraction * vdd};
+  Crossing crossings[3];
   bool leftSaturation = false;
-  double margin = saturationMargin(time, vout);
-  auto advance = [&](double step, int count) {
-    for (int i = 0; i < count; ++i) {
-      double k1 = derivative(time, vout);
-      double k2 = derivative(time + step / 2, vout + step / 2 * k1);
-      double k3 = derivative(time + step / 2, vout + step / 2 * k2);
-      double k4 = derivative(time + step, vout + step * k3);
-      vout += step / 6 * (k1 + 2 * k2 + 2 * k3 + k4);
-      time += step;
-      times.push_back(time);
-      values.push_back(vout);
-      double next = saturationMargin(time, vout);
-      if (!leftSaturation && next < 0) {
-        leftSaturation = true;
-        result.saturated = time - step * next / (next - margin);
-      }
-      margin = next;
-    }
-  };
-  if (ramp > 0) advance(ramp / rampSteps, rampSteps);
-  advance(tail / tailSteps, tailSteps);
 
-  // first crossing in the direction of the edge
-  auto cross = [&](double fraction) {
-    Crossing crossing;
-    double level = fraction * vdd;
-    for (size_t i = 1; i < values.size(); ++i) {
-      bool passes = outputRises ? (values[i - 1] < level && values[i] >= level)
-                                : (values[i - 1] > level && values[i] <= level);
-      if (!passes) continue;
-      double u = (level - values[i - 1]) / (values[i] - values[i - 1]);
-      crossing.found = true;
-      crossing.time = times[i - 1] + u * (times[i] - times[i - 1]);
-      return crossing;
-    }
-    return crossing;
-  };
-  Crossing middle = cross(stimulus.outputThreshold);
-  Crossing low = cross(stimulus.lowFraction);
-  Crossing high = cross(stimulus.highFraction);
-  if (!middle.found || !low.found || !high.found) return result;
+  edge.settle();
+  double time = 0;
+  Drive drive = edge.drive(time);
+  double slope = edge.derivative(drive, vout);
+  double margin = edge.saturationMargin(drive, vout);
+  double step = std::min(ramp > 0 ? ramp / 8 : scale, scale) * 0.05;
+  int steps = 0;
 
-  result.delay = middle.time - inputCross;
-  result.transition = std::fabs(high.time - low.time);
+  auto passes = [&](double before, double after, double level) {
+    return outputRises ? (before < level && after >= level) : (before > level && after <= level);
+  };
+
+  while (true) {
+    bool done = true;
+    for (const auto &crossing : crossings) done = done && crossing.found;
+    if (done) break;
+    if (time >= limit || steps >= integrationStepLimit) return result;
+
+    // the input's corner at the ramp's end is a segment boundary
+    double end = ramp > 0 && time < ramp ? ramp : limit;
+    double h = std::min(step, end - time);
+    bool reachesEnd = h >= end - time;
+
+    double k1 = slope;
+    Drive d2 = edge.drive(time + c2 * h), d3 = edge.drive(time + c3 * h), d4 = edge.drive(time + c4 * h);
+    Drive d5 = edge.drive(time + c5 * h);
+    // the last stages sit at the step's end, which belongs to the segment even when it is the ramp's end
+    Drive d6 = edge.drive(reachesEnd && end == ramp ? std::nextafter(time + h, 0.0) : time + h);
+    double k2 = edge.derivative(d2, vout + h * a21 * k1);
+    double k3 = edge.derivative(d3, vout + h * (a31 * k1 + a32 * k2));
+    double k4 = edge.derivative(d4, vout + h * (a41 * k1 + a42 * k2 + a43 * k3));
+    double k5 = edge.derivative(d5, vout + h * (a51 * k1 + a52 * k2 + a53 * k3 + a54 * k4));
+    double k6 = edge.derivative(d6, vout + h * (a61 * k1 + a62 * k2 + a63 * k3 + a64 * k4 + a65 * k5));
+    double next = vout + h * (b1 * k1 + b3 * k3 + b4 * k4 + b5 * k5 + b6 * k6);
+    double k7 = edge.derivative(d6, next);
+    double error = std::fabs(h * (e1 * k1 + e3 * k3 + e4 * k4 + e5 * k5 + e6 * k6 + e7 * k7));
+    if (!std::isfinite(next) || !std::isfinite(error)) return result;
+
+    double factor = error > 0 ? 0.9 * std::pow(tolerance / error, 0.2) : 5.0;
+    factor = std::min(5.0, std::max(0.2, factor));
+    if (error > tolerance) {
+      step = h * factor;
+      continue;
+    }
+
+    double t1 = reachesEnd ? end : time + h;
+    Drive after = reachesEnd && end == ramp ? edge.drive(t1) : d6;
+    double nextSlope = edge.derivative(after, next);
+    auto at = [&](double t) { return hermite(time, vout, k1, t1, next, k7, t); };
+
+    for (int i = 0; i < 3; ++i) {
+      if (crossings[i].found || !passes(vout, next, levels[i])) continue;
+      crossings[i].found = true;
+      crossings[i].time = bisect([&](double t) { return at(t) - levels[i]; }, time, t1);
+    }
+    double nextMargin = edge.saturationMargin(d6, next);
+    if (!leftSaturation && margin >= 0 && nextMargin < 0) {
+      leftSaturation = true;
+      result.saturated = bisect([&](double t) { return edge.saturationMargin(edge.drive(t), at(t)); }, time, t1);
+    }
+
+    time = t1;
+    vout = next;
+    slope = reachesEnd ? nextSlope : k7;
+    margin = edge.saturationMargin(after, next);
+    step = h * factor;
+    ++steps;
+  }
+
+  result.delay = crossings[0].time - inputCross;
+  result.transition = std::fabs(crossings[2].time - crossings[1].time);
+  result.steps = steps;
   result.valid = true;
   return result;
 }

@@ -3,11 +3,28 @@
 namespace ixsat {
 
 // One switching network in signed form: currents and VTH are measured from the network's own
-// rail, so a pull-down has VTH > 0 and a pull-up VTH < 0.
+// rail, so a pull-down has VTH > 0 and a pull-up VTH < 0. With alpha 2 and kv 1 the law is the
+// quadratic one of the reference article; other values are the velocity-saturated form.
 struct Network {
-  double k = 0;     // A/V^2, Isat = k (VGS - VTH)^2
-  double vth = 0;   // V
+  double k = 0;       // A/V^alpha, Isat = k V^alpha
+  double vth = 0;     // V
+  double alpha = 2;
+  double kv = 1;      // V^(1 - alpha/2), VDsat = kv V^(alpha/2)
 };
+
+// Polarity of a network: +1 for the pull-down, -1 for the pull-up.
+constexpr double pullDown = 1, pullUp = -1;
+
+// Current from the network's rail into the output, with VGS and VDS measured from that rail.
+// The law is written in s times the signed voltages, so no absolute value can hide a sign fault.
+double networkCurrent(const Network &network, double polarity, double vgs, double vds);
+double saturationCurrent(const Network &network, double overdrive);   // k V^alpha
+double saturationVoltage(const Network &network, double overdrive);   // kv V^(alpha/2)
+
+// Magnitudes of the two networks' currents: the pull-down from the output to ground, the pull-up
+// from VDD into the output.
+double pullDownCurrent(const Network &network, double vin, double vout);
+double pullUpCurrent(const Network &network, double vin, double vout, double vdd);
 
 // Parameters of one output edge: its switching network, the output's own capacitance and the
 // input-to-output coupling through which the ramp acts on the output.
@@ -42,14 +59,13 @@ struct Prediction {
   double isat = 0;            // A, the switching network with its gate at the far rail
   double boundLow = 0;        // 0.5 C VDD / Isat, C = load + Cpar
   double boundHigh = 0;       // ln2 C VDD / Isat
+  int steps = 0;              // accepted integration steps
 };
 
-double pullDownCurrent(const Network &network, double vin, double vout);
-double pullUpCurrent(const Network &network, double vin, double vout, double vdd);
-
-// Integration uses a fixed number of steps during the ramp and after it.
-constexpr int rampSteps = 600;
-constexpr int tailSteps = 900;
+// The integration is adaptive (Dormand-Prince 5(4)) on each side of the ramp's end, with the
+// local error held to this fraction of VDD, and stops once the output has passed every threshold.
+constexpr double integrationTolerance = 1e-7;
+constexpr int integrationStepLimit = 20000;
 
 Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputRises);
 

@@ -15,8 +15,8 @@ const KitHeader &header() { return realKit().header; }
 
 ArcModel inverter() {
   ArcModel model;
-  model.fall = {{1.2e-3, 0.55}, 8e-15, 1.5e-15};
-  model.rise = {{0.9e-3, -0.6}, 9e-15, 1.2e-15};
+  model.fall = {{1.2e-3, 0.55, 1.6, 0.9}, 8e-15, 1.5e-15};
+  model.rise = {{0.9e-3, -0.6, 1.5, 1.1}, 9e-15, 1.2e-15};
   return model;
 }
 
@@ -50,17 +50,22 @@ TEST(Fit, RecoversAKnownModel) {
   targets.insert(targets.end(), low.begin(), low.end());
   auto result = fitArc(targets, header());
   ASSERT_TRUE(result.converged) << result.message;
+  EXPECT_FALSE(result.stalled);
   EXPECT_LT(result.rms, 0.05);
   EXPECT_TRUE(passes(holdoutErrors(result.model, grid(inverter(), 1.71), header())));
 }
 
-TEST(Fit, NonConvergingFitFailsTheArc) {
+// Eigen reports convergence on a small relative step even where the damping has only shrunk the
+// step, so a run from the end point must no longer lower the rms by 1%.
+TEST(Fit, StoppedFitIsRefusedAsStalled) {
   auto targets = grid(inverter(), 1.8);
   FitSettings settings;
-  settings.maxEvaluations = 3;
+  settings.maxEvaluations = 12;
   auto result = fitArc(targets, header(), settings);
   EXPECT_FALSE(result.converged);
-  EXPECT_FALSE(result.message.empty());
+  EXPECT_TRUE(result.stalled);
+  EXPECT_NE(result.message.find("stalled"), std::string::npos) << result.message;
+  EXPECT_GE(result.runs, 1 + settings.restarts);
   EXPECT_FALSE(fitArc({}, header()).converged);
 }
 

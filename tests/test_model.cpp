@@ -33,8 +33,12 @@ Stimulus step(double capacitance, double low = 0.2, double high = 0.8) {
   return stimulus;
 }
 
-void expectFigure(const char *figure, double value, double recomputed, double article) {
-  std::printf("  %-34s %9.3f  (recomputed %.3f, article %.3f)\n", figure, value, recomputed, article);
+// The article's printed figure beside ours, where the figure is the article's.
+void expectFigure(const char *figure, double value, double recomputed, double article = NAN) {
+  if (std::isnan(article))
+    std::printf("  %-34s %9.3f  (hand calculation %.3f)\n", figure, value, recomputed);
+  else
+    std::printf("  %-34s %9.3f  (recomputed %.3f, article %.3f)\n", figure, value, recomputed, article);
   EXPECT_NEAR(value, recomputed, 0.005 * recomputed) << figure;
 }
 
@@ -125,4 +129,114 @@ TEST(Model, InvalidParametersGiveNoPrediction) {
   model = example();
   model.fall.network.vth = vdd + 0.1;
   EXPECT_FALSE(predict(model, step(load), false).valid);
+}
+
+// VELOCITY-SATURATED LAW
+
+namespace {
+
+// The article's quadratic law written out, from the network's own rail.
+double quadratic(double k, double overdrive, double drain) {
+  if (overdrive <= 0) return 0;
+  if (drain >= overdrive) return k * overdrive * overdrive;
+  return k * (2 * overdrive * drain - drain * drain);
+}
+
+// Closed form of a step discharge with no opposing network: saturated from V0 down to VDsat, then
+// the law's lower branch, whose integral is (C VDsat / 2 Isat) ln(x / (2 - x)) in x = U / VDsat.
+double stepDelay(double capacitance, double start, double isat, double vdsat, double vdd) {
+  double saturated = capacitance * (start - vdsat) / isat;
+  double lower = capacitance * vdsat / (2 * isat) * std::log(4 * vdsat / vdd - 1);
+  return saturated + lower;
+}
+
+}  // namespace
+
+TEST(Core, NeutralTermsGiveTheQuadraticLawAtFiveBiasPoints) {
+  Network pullDownNetwork{k, vth, 2, 1};
+  Network pullUpNetwork{k, -vth, 2, 1};
+  const double bias[5][2] = {{3.3, 3.3}, {3.3, 0.4}, {1.2, 2.0}, {2.0, 1.0}, {0.5, 0.05}};
+  for (const auto &point : bias) {
+    double vin = point[0], vout = point[1];
+    EXPECT_NEAR(pullDownCurrent(pullDownNetwork, vin, vout), quadratic(k, vin - vth, vout), 1e-15) << vin << " " << vout;
+    // the mirrored bias on the pull-up: gate and drain measured down from VDD
+    EXPECT_NEAR(pullUpCurrent(pullUpNetwork, vdd - vin, vdd - vout, vdd), quadratic(k, vin - vth, vout), 1e-15);
+  }
+}
+
+TEST(Core, CurrentIsContinuousAtSaturation) {
+  Network network{k, vth, 1.4, 0.7};
+  double overdrive = 2.0;
+  double vdsat = saturationVoltage(network, overdrive);
+  EXPECT_NEAR(vdsat, 0.7 * std::pow(2.0, 0.7), 1e-12);
+  double below = networkCurrent(network, pullDown, vth + overdrive, vdsat * (1 - 1e-9));
+  double above = networkCurrent(network, pullDown, vth + overdrive, vdsat * (1 + 1e-9));
+  EXPECT_NEAR(below, above, 1e-8 * above);
+  EXPECT_NEAR(above, k * std::pow(2.0, 1.4), 1e-15);
+}
+
+TEST(Core, NoCurrentWithTheGateAtTheFarRail) {
+  Network pullDownNetwork{k, vth, 1.3, 0.8};
+  Network pullUpNetwork{k, -vth, 1.3, 0.8};
+  EXPECT_EQ(pullDownCurrent(pullDownNetwork, 0, vdd), 0);
+  EXPECT_EQ(pullDownCurrent(pullDownNetwork, vth, vdd), 0);
+  EXPECT_EQ(pullUpCurrent(pullUpNetwork, vdd, 0, vdd), 0);
+  EXPECT_EQ(pullUpCurrent(pullUpNetwork, vdd - vth, 0, vdd), 0);
+  EXPECT_GT(pullUpCurrent(pullUpNetwork, vdd - vth - 1e-3, 0, vdd), 0);
+}
+
+// CR-1: through the fitter's mapping the pull-up carries 7.535 mA with its gate at 0 V and none at
+// VDD; a pull-up VTH of the wrong sign gives about 11.4 mA and conducts at VDD.
+TEST(Core, MirroredWorkedExampleThroughTheSignedLaw) {
+  const Network &pullUpNetwork = mirrored().rise.network;
+  double isat = pullUpCurrent(pullUpNetwork, 0, 0, vdd);
+  expectFigure("pull-up Isat through the mapping, mA", isat * 1e3, 7.535, 7.55);
+  EXPECT_EQ(pullUpCurrent(pullUpNetwork, vdd, 0, vdd), 0);
+}
+
+// alpha and Kv against the closed form of a step discharge: with alpha 1.4 and Kv 0.8 the
+// example's device saturates at k V^1.4 and leaves saturation at Kv V^0.7. A doubled or dropped
+// alpha or Kv moves the delay by far more than the 0.5% allowed.
+TEST(ModelFixed, AlphaAndKvAgainstTheClosedForm) {
+  ArcModel model = example();
+  for (Network *network : {&model.fall.network, &model.rise.network}) {
+    network->alpha = 1.4;
+    network->kv = 0.8;
+  }
+  double overdrive = vdd - vth;
+  double isat = k * std::pow(overdrive, 1.4);
+  double vdsat = 0.8 * std::pow(overdrive, 0.7);
+  double expected = stepDelay(load, vdd, isat, vdsat, vdd);
+  auto fall = predict(model, step(load), false);
+  auto rise = predict(model, step(load), true);
+  ASSERT_TRUE(fall.valid && rise.valid);
+  expectFigure("tpHL, alpha 1.4, Kv 0.8, ps", fall.delay * 1e12, expected * 1e12);
+  expectFigure("tpLH, alpha 1.4, Kv 0.8, ps", rise.delay * 1e12, expected * 1e12);
+  expectFigure("Isat, alpha 1.4, mA", fall.isat * 1e3, isat * 1e3);
+  for (double wrongAlpha : {2.8, 2.0})
+    EXPECT_GT(std::fabs(stepDelay(load, vdd, k * std::pow(overdrive, wrongAlpha), 0.8 * std::pow(overdrive, wrongAlpha / 2), vdd) - expected),
+              0.05 * expected);
+  for (double wrongKv : {1.6, 1.0})
+    EXPECT_GT(std::fabs(stepDelay(load, vdd, isat, wrongKv * std::pow(overdrive, 0.7), vdd) - expected), 0.005 * expected);
+}
+
+// The Miller capacitance against a hand calculation: a step couples VDD Cm / (C + Cm) onto the
+// output at once, and the discharge then runs from that level with C + Cm. At Cm = 40 fF a doubled
+// or dropped Cm moves the delay by more than 10%.
+TEST(ModelFixed, MillerCouplingAgainstAHandCalculation) {
+  ArcModel model = example();
+  model.fall.miller = model.rise.miller = 40e-15;
+  double total = load + 40e-15;
+  double start = vdd * (1 + 40e-15 / total);
+  double overdrive = vdd - vth;
+  double expected = stepDelay(total, start, k * overdrive * overdrive, overdrive, vdd);
+  auto fall = predict(model, step(load), false);
+  auto rise = predict(model, step(load), true);
+  ASSERT_TRUE(fall.valid && rise.valid);
+  expectFigure("tpHL with Cm 40 fF, ps", fall.delay * 1e12, expected * 1e12);
+  expectFigure("tpLH with Cm 40 fF, ps", rise.delay * 1e12, expected * 1e12);
+  double doubled = stepDelay(load + 80e-15, vdd * (1 + 80e-15 / (load + 80e-15)), k * overdrive * overdrive, overdrive, vdd);
+  double dropped = stepDelay(load, vdd, k * overdrive * overdrive, overdrive, vdd);
+  EXPECT_GT(std::fabs(doubled - expected), 0.1 * expected);
+  EXPECT_GT(std::fabs(dropped - expected), 0.1 * expected);
 }
