@@ -1,0 +1,342 @@
+#include "calibration.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <optional>
+#include <string>
+
+namespace ixsat {
+
+namespace {
+
+constexpr Figure allFigures[] = {Figure::DelayFall, Figure::DelayRise, Figure::TransitionFall, Figure::TransitionRise};
+
+constexpr double sameValue = 1e-6;        // relative, grouping of supplies and index values
+constexpr double rangeTolerance = 1e-9;   // relative, ends of the fitted ranges
+constexpr double coreRelative = 1e-9;     // rounding allowed on the core's stored values
+constexpr double coreAbsolute = 1e-18;    // s
+
+int slot(Figure figure) { return static_cast<int>(figure); }
+bool outputRises(Figure figure) { return figure == Figure::DelayRise || figure == Figure::TransitionRise; }
+bool isDelay(Figure figure) { return figure == Figure::DelayFall || figure == Figure::DelayRise; }
+
+bool near(double a, double b, double relative) {
+  return std::fabs(a - b) <= relative * std::max(std::fabs(a), std::fabs(b));
+}
+
+std::string describe(double vdd, double slew, double load) {
+  char text[120];
+  std::snprintf(text, sizeof text, "slew %.6g ps, load %.6g fF at %.6g V", slew * 1e12, load * 1e15, vdd);
+  return text;
+}
+
+double simulatedOf(const Target &target, Figure figure) {
+  switch (figure) {
+    case Figure::DelayFall: return target.delayFall;
+    case Figure::DelayRise: return target.delayRise;
+    case Figure::TransitionFall: return target.transitionFall;
+    case Figure::TransitionRise: return target.transitionRise;
+  }
+  return NAN;
+}
+
+double valueOf(const Prediction &prediction, Figure figure) {
+  return isDelay(figure) ? prediction.delay : prediction.transition;
+}
+
+// All four figures of the core at one point, or nothing when either edge is missing.
+std::optional<std::array<double, figureCount>> coreFigures(const ArcModel &model, const KitHeader &header, double vdd,
+                                                           double slew, double load) {
+  auto fall = predict(model, stimulusFor(header, vdd, slew, load, false), false);
+  auto rise = predict(model, stimulusFor(header, vdd, slew, load, true), true);
+  if (!fall.valid || !rise.valid) return std::nullopt;
+  std::array<double, figureCount> figures{};
+  for (Figure figure : allFigures) figures[slot(figure)] = valueOf(outputRises(figure) ? rise : fall, figure);
+  return figures;
+}
+
+// GRID FROM TARGETS
+
+std::vector<double> distinct(std::vector<double> values) {
+  std::sort(values.begin(), values.end());
+  std::vector<double> index;
+  for (double value : values)
+    if (index.empty() || !near(value, index.back(), sameValue)) index.push_back(value);
+  return index;
+}
+
+size_t position(const std::vector<double> &index, double value) {
+  for (size_t i = 0; i < index.size(); ++i)
+    if (near(value, index[i], sameValue)) return i;
+  return index.size();
+}
+
+void checkTarget(const Target &target) {
+  bool usable = std::isfinite(target.vdd) && target.vdd > 0 && std::isfinite(target.slew) && target.slew > 0 &&
+                std::isfinite(target.load) && target.load > 0;
+  for (Figure figure : allFigures) usable = usable && std::isfinite(simulatedOf(target, figure));
+  if (!usable) throw CalibrationError("fit target " + target.id + " has a missing or non-positive coordinate or figure");
+}
+
+// The core is evaluated at the index values, the ones a question at the point will carry.
+CalibratedSupply calibrateSupply(const std::vector<const Target *> &targets, const ArcModel &model,
+                                 const KitHeader &header) {
+  CalibratedSupply supply;
+  supply.vdd = targets.front()->vdd;
+  std::vector<double> slews, loads;
+  for (const Target *target : targets) {
+    slews.push_back(target->slew);
+    loads.push_back(target->load);
+  }
+  supply.slews = distinct(slews);
+  supply.loads = distinct(loads);
+
+  size_t columns = supply.loads.size();
+  std::vector<const Target *> cells(supply.slews.size() * columns, nullptr);
+  for (const Target *target : targets) {
+    size_t row = position(supply.slews, target->slew), column = position(supply.loads, target->load);
+    const Target *&cell = cells[row * columns + column];
+    if (cell)
+      throw CalibrationError("the fit grid holds " + describe(supply.vdd, target->slew, target->load) + " twice (" +
+                             cell->id + " and " + target->id + ")");
+    cell = target;
+  }
+  for (size_t i = 0; i < cells.size(); ++i)
+    if (!cells[i])
+      throw CalibrationError("the fit grid has no point at " +
+                             describe(supply.vdd, supply.slews[i / columns], supply.loads[i % columns]));
+
+  for (auto &table : supply.simulated) table.resize(cells.size());
+  for (auto &table : supply.core) table.resize(cells.size());
+  for (size_t i = 0; i < cells.size(); ++i) {
+    double slew = supply.slews[i / columns], load = supply.loads[i % columns];
+    auto core = coreFigures(model, header, supply.vdd, slew, load);
+    if (!core) throw CalibrationError("the core gives no edge at fit point " + describe(supply.vdd, slew, load));
+    for (Figure figure : allFigures) {
+      supply.simulated[slot(figure)][i] = simulatedOf(*cells[i], figure);
+      supply.core[slot(figure)][i] = (*core)[slot(figure)];
+    }
+  }
+  return supply;
+}
+
+// INTERPOLATION
+
+struct Bracket {
+  size_t low = 0, high = 0;
+  double weight = 0;   // of high
+};
+
+// The value must already lie inside the index, within the range tolerance.
+Bracket bracket(const std::vector<double> &index, double value, bool logarithmic) {
+  Bracket result;
+  if (index.size() < 2) return result;
+  double clamped = std::min(std::max(value, index.front()), index.back());
+  size_t above = static_cast<size_t>(std::upper_bound(index.begin(), index.end(), clamped) - index.begin());
+  result.low = std::min(above - 1, index.size() - 2);
+  result.high = result.low + 1;
+  double low = index[result.low], high = index[result.high];
+  result.weight = logarithmic ? (std::log(clamped) - std::log(low)) / (std::log(high) - std::log(low))
+                              : (clamped - low) / (high - low);
+  return result;
+}
+
+void checkInside(const char *name, const char *unit, double value, const std::vector<double> &index,
+                 const std::string &where) {
+  double low = index.front(), high = index.back();
+  if (value >= low * (1 - rangeTolerance) && value <= high * (1 + rangeTolerance)) return;
+  char text[200];
+  std::snprintf(text, sizeof text, "%s %.10g %s is outside the fitted range %.10g to %.10g %s", name, value, unit, low,
+                high, unit);
+  throw std::invalid_argument(text + where);
+}
+
+double residualAt(const CalibratedSupply &supply, Figure figure, double slew, double load) {
+  char where[64];
+  std::snprintf(where, sizeof where, " at %.6g V", supply.vdd);
+  checkInside("slew", "s", slew, supply.slews, where);
+  checkInside("load", "F", load, supply.loads, where);
+
+  Bracket row = bracket(supply.slews, slew, true), column = bracket(supply.loads, load, true);
+  const auto &simulated = supply.simulated[slot(figure)];
+  const auto &core = supply.core[slot(figure)];
+  size_t columns = supply.loads.size();
+  auto corner = [&](size_t i, size_t j) { return simulated.at(i * columns + j) - core.at(i * columns + j); };
+
+  // Weights rather than differences, so a fit point returns its own residual exactly.
+  double t = row.weight, u = column.weight;
+  return (1 - t) * (1 - u) * corner(row.low, column.low) + (1 - t) * u * corner(row.low, column.high) +
+         t * (1 - u) * corner(row.high, column.low) + t * u * corner(row.high, column.high);
+}
+
+// JSON READING
+
+const nlohmann::json &member(const nlohmann::json &object, const char *key, const std::string &path) {
+  if (!object.is_object()) throw CalibrationError("calibration: " + path + " is not an object");
+  auto found = object.find(key);
+  if (found == object.end()) throw CalibrationError("calibration: key " + path + "." + key + " is missing");
+  return *found;
+}
+
+double number(const nlohmann::json &value, const std::string &path) {
+  if (!value.is_number()) throw CalibrationError("calibration: " + path + " is not a number");
+  return value.get<double>();
+}
+
+std::vector<double> numbers(const nlohmann::json &value, const std::string &path) {
+  if (!value.is_array()) throw CalibrationError("calibration: " + path + " is not an array");
+  std::vector<double> result;
+  for (size_t i = 0; i < value.size(); ++i) result.push_back(number(value[i], path + "[" + std::to_string(i) + "]"));
+  return result;
+}
+
+void checkIndex(const std::vector<double> &index, const std::string &path) {
+  if (index.empty()) throw CalibrationError("calibration: " + path + " is empty");
+  for (size_t i = 0; i < index.size(); ++i)
+    if (!(index[i] > 0) || (i > 0 && !(index[i] > index[i - 1])))
+      throw CalibrationError("calibration: " + path + " is not positive and ascending");
+}
+
+}  // namespace
+
+const char *figureName(Figure figure) {
+  switch (figure) {
+    case Figure::DelayFall: return "delay_fall";
+    case Figure::DelayRise: return "delay_rise";
+    case Figure::TransitionFall: return "transition_fall";
+    case Figure::TransitionRise: return "transition_rise";
+  }
+  return "unknown";
+}
+
+// BUILD
+
+Calibration buildCalibration(const std::vector<Target> &fitTargets, const ArcModel &model, const KitHeader &header) {
+  if (fitTargets.empty()) throw CalibrationError("no fit targets to calibrate on");
+  std::vector<std::vector<const Target *>> groups;
+  for (const Target &target : fitTargets) {
+    checkTarget(target);
+    auto group = std::find_if(groups.begin(), groups.end(),
+                              [&](const auto &members) { return near(members.front()->vdd, target.vdd, sameValue); });
+    if (group == groups.end())
+      groups.push_back({&target});
+    else
+      group->push_back(&target);
+  }
+  std::sort(groups.begin(), groups.end(),
+            [](const auto &a, const auto &b) { return a.front()->vdd < b.front()->vdd; });
+
+  Calibration calibration;
+  for (const auto &group : groups) calibration.supplies.push_back(calibrateSupply(group, model, header));
+  return calibration;
+}
+
+// QUESTIONS
+
+double residual(const Calibration &calibration, Figure figure, double slew, double load, double vdd) {
+  if (calibration.supplies.empty()) throw std::invalid_argument("the calibration holds no supply");
+  std::vector<double> supplies;
+  for (const auto &supply : calibration.supplies) supplies.push_back(supply.vdd);
+  checkInside("supply", "V", vdd, supplies, "");
+
+  Bracket across = bracket(supplies, vdd, false);
+  double sum = 0;
+  if (across.weight < 1)
+    sum += (1 - across.weight) * residualAt(calibration.supplies[across.low], figure, slew, load);
+  if (across.weight > 0)
+    sum += across.weight * residualAt(calibration.supplies[across.high], figure, slew, load);
+  return sum;
+}
+
+CalibratedAnswer answer(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
+                        Figure figure, double slew, double load, double vdd) {
+  CalibratedAnswer result;
+  result.residual = residual(calibration, figure, slew, load, vdd);
+  bool rises = outputRises(figure);
+  auto prediction = predict(model, stimulusFor(header, vdd, slew, load, rises), rises);
+  if (!prediction.valid)
+    throw std::invalid_argument(std::string("the core gives no ") + (rises ? "rising" : "falling") + " edge at " +
+                                describe(vdd, slew, load));
+  result.core = valueOf(prediction, figure);
+  result.value = result.core + result.residual;
+  return result;
+}
+
+// JSON
+
+nlohmann::json calibrationToJson(const Calibration &calibration) {
+  nlohmann::json supplies = nlohmann::json::array();
+  for (const auto &supply : calibration.supplies) {
+    nlohmann::json entry = {{"vdd", supply.vdd}, {"slews", supply.slews}, {"loads", supply.loads}};
+    for (Figure figure : allFigures)
+      entry[figureName(figure)] = {{"simulated", supply.simulated[slot(figure)]}, {"core", supply.core[slot(figure)]}};
+    supplies.push_back(entry);
+  }
+  return {{"supplies", supplies}};
+}
+
+Calibration calibrationFromJson(const nlohmann::json &json) {
+  Calibration calibration;
+  const auto &supplies = member(json, "supplies", "calibration");
+  if (!supplies.is_array() || supplies.empty())
+    throw CalibrationError("calibration: supplies is not an array of at least one supply");
+
+  for (size_t s = 0; s < supplies.size(); ++s) {
+    std::string path = "supplies[" + std::to_string(s) + "]";
+    const auto &entry = supplies[s];
+    CalibratedSupply supply;
+    supply.vdd = number(member(entry, "vdd", path), path + ".vdd");
+    supply.slews = numbers(member(entry, "slews", path), path + ".slews");
+    supply.loads = numbers(member(entry, "loads", path), path + ".loads");
+    checkIndex(supply.slews, path + ".slews");
+    checkIndex(supply.loads, path + ".loads");
+    if (!(supply.vdd > 0) || (s > 0 && !(supply.vdd > calibration.supplies.back().vdd)))
+      throw CalibrationError("calibration: " + path + ".vdd is not positive and above the supply before it");
+
+    size_t size = supply.slews.size() * supply.loads.size();
+    for (Figure figure : allFigures) {
+      std::string figurePath = path + "." + figureName(figure);
+      const auto &tables = member(entry, figureName(figure), path);
+      supply.simulated[slot(figure)] = numbers(member(tables, "simulated", figurePath), figurePath + ".simulated");
+      supply.core[slot(figure)] = numbers(member(tables, "core", figurePath), figurePath + ".core");
+      if (supply.simulated[slot(figure)].size() != size || supply.core[slot(figure)].size() != size)
+        throw CalibrationError("calibration: " + figurePath + " does not hold " + std::to_string(size) +
+                               " values, one for each slew and load");
+    }
+    calibration.supplies.push_back(supply);
+  }
+  return calibration;
+}
+
+// VERIFICATION
+
+void verifyCalibration(const Calibration &calibration, const ArcModel &model, const KitHeader &header) {
+  if (calibration.supplies.empty()) throw CalibrationError("the calibration holds no supply");
+  for (const auto &supply : calibration.supplies) {
+    size_t columns = supply.loads.size(), size = supply.slews.size() * columns;
+    if (size == 0) throw CalibrationError("a supply of the calibration has an empty grid");
+    for (const auto &table : supply.core)
+      if (table.size() != size) throw CalibrationError("a core table of the calibration does not match its grid");
+    for (size_t i = 0; i < size; ++i) {
+      double slew = supply.slews[i / columns], load = supply.loads[i % columns];
+      auto core = coreFigures(model, header, supply.vdd, slew, load);
+      if (!core)
+        throw CalibrationError("the core gives no edge at fit point " + describe(supply.vdd, slew, load) +
+                               ", so the calibration was made with another core");
+      for (Figure figure : allFigures) {
+        double now = (*core)[slot(figure)], stored = supply.core[slot(figure)][i];
+        double allowed = coreRelative * std::max(std::fabs(now), std::fabs(stored)) + coreAbsolute;
+        if (std::fabs(now - stored) <= allowed) continue;
+        char text[320];
+        std::snprintf(text, sizeof text,
+                      "%s at %s: the core gives %.17g s but the calibration holds %.17g s, so it was made with "
+                      "another core",
+                      figureName(figure), describe(supply.vdd, slew, load).c_str(), now, stored);
+        throw CalibrationError(text);
+      }
+    }
+  }
+}
+
+}  // namespace ixsat

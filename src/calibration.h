@@ -1,0 +1,60 @@
+#pragma once
+
+#include <array>
+#include <nlohmann/json.hpp>
+#include <stdexcept>
+#include <vector>
+
+#include "fit.h"
+#include "kit.h"
+#include "model.h"
+
+namespace ixsat {
+
+// A fit grid that is not complete, a parameter file that cannot be read, or a core that no
+// longer gives the stored values.
+struct CalibrationError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+enum class Figure { DelayFall, DelayRise, TransitionFall, TransitionRise };
+constexpr int figureCount = 4;
+const char *figureName(Figure figure);   // delay_fall, delay_rise, transition_fall, transition_rise
+
+// One fitted supply. Tables are row-major, slew x load, indexed by Figure.
+struct CalibratedSupply {
+  double vdd = 0;                                        // V
+  std::vector<double> slews;                             // s, ascending
+  std::vector<double> loads;                             // F, ascending
+  std::array<std::vector<double>, figureCount> simulated;
+  std::array<std::vector<double>, figureCount> core;
+};
+
+struct Calibration {
+  std::vector<CalibratedSupply> supplies;   // ascending vdd, at least one
+};
+
+// Throws CalibrationError naming the first missing, repeated or unpredictable point.
+Calibration buildCalibration(const std::vector<Target> &fitTargets, const ArcModel &model, const KitHeader &header);
+
+// Simulated less core, log-log bilinear at a supply and linear between supplies. Throws
+// std::invalid_argument for a question outside the fitted slews, loads or supplies.
+double residual(const Calibration &calibration, Figure figure, double slew, double load, double vdd);
+
+struct CalibratedAnswer {
+  double core = 0;       // s
+  double residual = 0;   // s
+  double value = 0;      // core + residual
+};
+
+// Throws std::invalid_argument outside the fitted ranges or where the core gives no edge.
+CalibratedAnswer answer(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
+                        Figure figure, double slew, double load, double vdd);
+
+nlohmann::json calibrationToJson(const Calibration &calibration);
+Calibration calibrationFromJson(const nlohmann::json &json);   // throws CalibrationError naming the key
+
+// Throws CalibrationError when the core now differs from a stored core value beyond rounding.
+void verifyCalibration(const Calibration &calibration, const ArcModel &model, const KitHeader &header);
+
+}  // namespace ixsat
