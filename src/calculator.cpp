@@ -25,35 +25,68 @@ EdgeModel edgeFromJson(const nlohmann::json &json) {
   EdgeModel edge;
   edge.network.k = json.at("k").get<double>();
   edge.network.vth = json.at("vth").get<double>();
+  edge.network.alpha = json.at("alpha").get<double>();
+  edge.network.kv = json.at("kv").get<double>();
   edge.cpar = json.at("cpar").get<double>();
   edge.miller = json.at("miller").get<double>();
   return edge;
 }
 
 nlohmann::json edgeToJson(const EdgeModel &edge) {
-  return {{"k", edge.network.k}, {"vth", edge.network.vth}, {"cpar", edge.cpar}, {"miller", edge.miller}};
+  return {{"k", edge.network.k},         {"vth", edge.network.vth}, {"alpha", edge.network.alpha},
+          {"kv", edge.network.kv},       {"cpar", edge.cpar},       {"miller", edge.miller}};
 }
 
-Answer answer(const nlohmann::json &params, const KitHeader &header, const Question &question) {
-  for (const auto &entry : params.at("arcs")) {
-    if (entry.at("cell") != question.cell || entry.at("related") != question.pin) continue;
-    auto inside = [&](const char *name, double value) {
-      double low = entry.at(name)[0].get<double>(), high = entry.at(name)[1].get<double>();
-      if (value >= low * (1 - 1e-9) && value <= high * (1 + 1e-9)) return;
+std::vector<LoadedArc> loadParameters(const nlohmann::json &params, const KitHeader &header,
+                                      const std::string &source) {
+  std::vector<LoadedArc> arcs;
+  try {
+    for (const auto &entry : params.at("arcs")) {
+      LoadedArc arc;
+      arc.cell = entry.at("cell").get<std::string>();
+      arc.related = entry.at("related").get<std::string>();
+      arc.output = entry.at("output").get<std::string>();
+      arc.model = {edgeFromJson(entry.at("fall")), edgeFromJson(entry.at("rise"))};
+      arc.droop = entry.at("droop").get<bool>();
+      arc.calibration = calibrationFromJson(entry.at("calibration"));
+      try {
+        verifyCalibration(arc.calibration, arc.model, header);
+      } catch (const CalibrationError &error) {
+        throw CalibrationError(arc.name() + ": " + error.what());
+      }
+      arcs.push_back(arc);
+    }
+  } catch (const nlohmann::json::exception &error) {
+    throw KitError(source + ": " + error.what());
+  } catch (const CalibrationError &error) {
+    throw KitError(source + ": " + error.what());
+  }
+  return arcs;
+}
+
+Answer answer(const std::vector<LoadedArc> &arcs, const KitHeader &header, const Question &question) {
+  for (const auto &arc : arcs) {
+    if (arc.cell != question.cell || arc.related != question.pin) continue;
+    const auto &supplies = arc.calibration.supplies;
+    if (!arc.droop && supplies.size() > 1 && question.vdd > supplies.front().vdd * (1 + 1e-9) &&
+        question.vdd < supplies.back().vdd * (1 - 1e-9)) {
       char text[200];
-      std::snprintf(text, sizeof text, "%s %g is outside the characterised range %g to %g", name, value, low, high);
+      std::snprintf(text, sizeof text,
+                    "%s missed its hold-out points between the fitted supplies, so %g V is refused (see signoff/pending)",
+                    arc.name().c_str(), question.vdd);
       throw std::invalid_argument(text);
-    };
-    inside("slew", question.slew);
-    inside("load", question.load);
-    inside("vdd", question.vdd);
-    ArcModel model{edgeFromJson(entry.at("fall")), edgeFromJson(entry.at("rise"))};
+    }
+    Figure delay = question.outputRises ? Figure::DelayRise : Figure::DelayFall;
+    Figure transition = question.outputRises ? Figure::TransitionRise : Figure::TransitionFall;
     Answer result;
-    result.arc = question.cell + "/" + question.pin + "-" + entry.at("output").get<std::string>();
-    result.prediction = predict(model, stimulusFor(header, question.vdd, question.slew, question.load,
-                                                   question.outputRises),
-                                question.outputRises);
-    if (!result.prediction.valid) throw std::invalid_argument("the model gives no edge at this point");
+    result.arc = arc.name();
+    result.delay = calibratedAnswer(arc.calibration, arc.model, header, delay, question.slew, question.load,
+                                    question.vdd);
+    result.transition = calibratedAnswer(arc.calibration, arc.model, header, transition, question.slew, question.load,
+                                         question.vdd);
+    result.core = predict(arc.model, stimulusFor(header, question.vdd, question.slew, question.load,
+                                                 question.outputRises),
+                          question.outputRises);
     return result;
   }
   throw std::invalid_argument("no model for " + question.cell + " pin " + question.pin +

@@ -2,7 +2,9 @@
 
 #include <nlohmann/json.hpp>
 #include <string>
+#include <vector>
 
+#include "calibration.h"
 #include "kit.h"
 #include "model.h"
 
@@ -15,6 +17,20 @@ nlohmann::json readJsonFile(const std::string &path);
 EdgeModel edgeFromJson(const nlohmann::json &json);
 nlohmann::json edgeToJson(const EdgeModel &edge);
 
+// One arc of params.json: its core, and the calibration that was made with that core.
+struct LoadedArc {
+  std::string cell, related, output;
+  ArcModel model;
+  Calibration calibration;
+  bool droop = false;   // passed its hold-out points between the fitted supplies
+  std::string name() const { return cell + "/" + related + "-" + output; }
+};
+
+// Loading recomputes the core at every fit point of every arc and refuses the file on any
+// difference beyond rounding, because a residual is valid only with the core that made it.
+std::vector<LoadedArc> loadParameters(const nlohmann::json &params, const KitHeader &header,
+                                      const std::string &source);
+
 struct Question {
   std::string cell, pin;
   bool outputRises = false;
@@ -23,11 +39,13 @@ struct Question {
 
 struct Answer {
   std::string arc;
-  Prediction prediction;
+  Prediction core;                      // the core alone, with its two bounds
+  CalibratedAnswer delay, transition;   // core, residual and their sum
 };
 
-// Answers from params.json only. Throws std::invalid_argument naming the reason for an arc
-// that is not there or a point outside the slews, loads and supplies it was fitted and judged on.
-Answer answer(const nlohmann::json &params, const KitHeader &header, const Question &question);
+// Throws std::invalid_argument naming the reason for an arc that is not loaded, a point outside
+// the fitted slews, loads and supplies, or a supply between the fitted ones on an arc that
+// missed its hold-out points there.
+Answer answer(const std::vector<LoadedArc> &arcs, const KitHeader &header, const Question &question);
 
 }  // namespace ixsat

@@ -152,7 +152,8 @@ void checkInside(const char *name, const char *unit, double value, const std::ve
   throw std::invalid_argument(text + where);
 }
 
-double residualAt(const CalibratedSupply &supply, Figure figure, double slew, double load) {
+// The residual, or with the core left out the simulated value itself.
+double residualAt(const CalibratedSupply &supply, Figure figure, double slew, double load, bool subtractCore = true) {
   char where[64];
   std::snprintf(where, sizeof where, " at %.6g V", supply.vdd);
   checkInside("slew", "s", slew, supply.slews, where);
@@ -162,7 +163,9 @@ double residualAt(const CalibratedSupply &supply, Figure figure, double slew, do
   const auto &simulated = supply.simulated[slot(figure)];
   const auto &core = supply.core[slot(figure)];
   size_t columns = supply.loads.size();
-  auto corner = [&](size_t i, size_t j) { return simulated.at(i * columns + j) - core.at(i * columns + j); };
+  auto corner = [&](size_t i, size_t j) {
+    return simulated.at(i * columns + j) - (subtractCore ? core.at(i * columns + j) : 0.0);
+  };
 
   // Weights rather than differences, so a fit point returns its own residual exactly.
   double t = row.weight, u = column.weight;
@@ -234,7 +237,10 @@ Calibration buildCalibration(const std::vector<Target> &fitTargets, const ArcMod
 
 // QUESTIONS
 
-double residual(const Calibration &calibration, Figure figure, double slew, double load, double vdd) {
+namespace {
+
+double acrossSupplies(const Calibration &calibration, Figure figure, double slew, double load, double vdd,
+                      bool subtractCore) {
   if (calibration.supplies.empty()) throw std::invalid_argument("the calibration holds no supply");
   std::vector<double> supplies;
   for (const auto &supply : calibration.supplies) supplies.push_back(supply.vdd);
@@ -243,13 +249,23 @@ double residual(const Calibration &calibration, Figure figure, double slew, doub
   Bracket across = bracket(supplies, vdd, false);
   double sum = 0;
   if (across.weight < 1)
-    sum += (1 - across.weight) * residualAt(calibration.supplies[across.low], figure, slew, load);
+    sum += (1 - across.weight) * residualAt(calibration.supplies[across.low], figure, slew, load, subtractCore);
   if (across.weight > 0)
-    sum += across.weight * residualAt(calibration.supplies[across.high], figure, slew, load);
+    sum += across.weight * residualAt(calibration.supplies[across.high], figure, slew, load, subtractCore);
   return sum;
 }
 
-CalibratedAnswer answer(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
+}  // namespace
+
+double residual(const Calibration &calibration, Figure figure, double slew, double load, double vdd) {
+  return acrossSupplies(calibration, figure, slew, load, vdd, true);
+}
+
+double plainInterpolation(const Calibration &calibration, Figure figure, double slew, double load, double vdd) {
+  return acrossSupplies(calibration, figure, slew, load, vdd, false);
+}
+
+CalibratedAnswer calibratedAnswer(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
                         Figure figure, double slew, double load, double vdd) {
   CalibratedAnswer result;
   result.residual = residual(calibration, figure, slew, load, vdd);
@@ -337,6 +353,26 @@ void verifyCalibration(const Calibration &calibration, const ArcModel &model, co
       }
     }
   }
+}
+
+Estimate calibratedEstimate(const ArcModel &model, const Calibration &calibration, const KitHeader &header) {
+  return [model, calibration, &header](const Target &t, bool rises) {
+    auto core = predict(model, stimulusFor(header, t.vdd, t.slew, t.load, rises), rises);
+    if (!core.valid) return EdgeEstimate{};
+    Figure delay = rises ? Figure::DelayRise : Figure::DelayFall;
+    Figure transition = rises ? Figure::TransitionRise : Figure::TransitionFall;
+    return EdgeEstimate{true, core.delay + residual(calibration, delay, t.slew, t.load, t.vdd),
+                        core.transition + residual(calibration, transition, t.slew, t.load, t.vdd)};
+  };
+}
+
+Estimate plainEstimate(const Calibration &calibration) {
+  return [calibration](const Target &t, bool rises) {
+    Figure delay = rises ? Figure::DelayRise : Figure::DelayFall;
+    Figure transition = rises ? Figure::TransitionRise : Figure::TransitionFall;
+    return EdgeEstimate{true, plainInterpolation(calibration, delay, t.slew, t.load, t.vdd),
+                        plainInterpolation(calibration, transition, t.slew, t.load, t.vdd)};
+  };
 }
 
 }  // namespace ixsat

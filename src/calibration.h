@@ -41,6 +41,10 @@ Calibration buildCalibration(const std::vector<Target> &fitTargets, const ArcMod
 // std::invalid_argument for a question outside the fitted slews, loads or supplies.
 double residual(const Calibration &calibration, Figure figure, double slew, double load, double vdd);
 
+// The simulated values alone, interpolated the same way: the voltage scaling a timing tool does
+// between two libraries, with no core beneath.
+double plainInterpolation(const Calibration &calibration, Figure figure, double slew, double load, double vdd);
+
 struct CalibratedAnswer {
   double core = 0;       // s
   double residual = 0;   // s
@@ -48,7 +52,7 @@ struct CalibratedAnswer {
 };
 
 // Throws std::invalid_argument outside the fitted ranges or where the core gives no edge.
-CalibratedAnswer answer(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
+CalibratedAnswer calibratedAnswer(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
                         Figure figure, double slew, double load, double vdd);
 
 nlohmann::json calibrationToJson(const Calibration &calibration);
@@ -56,5 +60,10 @@ Calibration calibrationFromJson(const nlohmann::json &json);   // throws Calibra
 
 // Throws CalibrationError when the core now differs from a stored core value beyond rounding.
 void verifyCalibration(const Calibration &calibration, const ArcModel &model, const KitHeader &header);
+
+// The calibrated core, and the plain interpolation, as estimates for the hold-out comparison.
+// A question outside the fitted ranges throws.
+Estimate calibratedEstimate(const ArcModel &model, const Calibration &calibration, const KitHeader &header);
+Estimate plainEstimate(const Calibration &calibration);
 
 }  // namespace ixsat

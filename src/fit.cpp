@@ -346,27 +346,34 @@ void checkSeparation(const std::vector<Target> &fit, const std::vector<Target> &
 
 // HOLD-OUT
 
+Estimate coreEstimate(const ArcModel &model, const KitHeader &header) {
+  return [model, &header](const Target &t, bool rises) {
+    auto result = predict(model, stimulusFor(header, t.vdd, t.slew, t.load, rises), rises);
+    return EdgeEstimate{result.valid, result.delay, result.transition};
+  };
+}
+
 namespace {
 
-// One figure of one hold-out point: the model against the simulation.
+// One figure of one hold-out point: the estimate against the simulation.
 struct Comparison {
   const Target *target;
   bool outputRises;
   const char *figure;
   double model, simulated;
-  double ratio;   // |model - simulated| over the bound, infinite where the model gives no edge
+  double ratio;   // |model - simulated| over the bound, infinite where the estimate gives no edge
 };
 
-std::vector<Comparison> compare(const ArcModel &model, const std::vector<Target> &targets, const KitHeader &header) {
+std::vector<Comparison> compare(const Estimate &estimate, const std::vector<Target> &targets) {
   std::vector<Comparison> comparisons;
   for (const auto &t : targets) {
     for (bool rises : {false, true}) {
-      auto result = predict(model, stimulusFor(header, t.vdd, t.slew, t.load, rises), rises);
+      auto result = estimate(t, rises);
       for (const char *figure : {"delay", "transition"}) {
         bool delay = figure[0] == 'd';
         double simulated = delay ? (rises ? t.delayRise : t.delayFall) : (rises ? t.transitionRise : t.transitionFall);
         double value = result.valid ? (delay ? result.delay : result.transition) : NAN;
-        double ratio = result.valid && std::isfinite(simulated)
+        double ratio = result.valid && std::isfinite(simulated) && std::isfinite(value)
                            ? std::fabs(value - simulated) / acceptanceBound(simulated)
                            : std::numeric_limits<double>::infinity();
         comparisons.push_back({&t, rises, figure, value, simulated, ratio});
@@ -380,30 +387,42 @@ double percentOff(const Comparison &c) { return 100 * (c.model - c.simulated) / 
 
 }  // namespace
 
-std::vector<EdgeError> holdoutErrors(const ArcModel &model, const std::vector<Target> &targets,
-                                     const KitHeader &header) {
+std::vector<EdgeError> holdoutErrors(const Estimate &estimate, const std::vector<Target> &targets) {
   std::map<std::string, EdgeError> worst;
   std::vector<std::string> order;
-  for (const auto &c : compare(model, targets, header)) {
+  for (const auto &c : compare(estimate, targets)) {
     char key[96];
     std::snprintf(key, sizeof key, "%s %d %.4f", c.figure, c.outputRises ? 1 : 0, c.target->vdd);
     auto found = worst.find(key);
     if (found == worst.end()) {
       order.push_back(key);
-      found = worst.emplace(key, EdgeError{c.figure, c.outputRises, c.target->vdd, -1, 0, 0, 0, ""}).first;
+      EdgeError fresh;
+      fresh.figure = c.figure;
+      fresh.outputRises = c.outputRises;
+      fresh.vdd = c.target->vdd;
+      fresh.ratio = -1;
+      found = worst.emplace(key, fresh).first;
     }
-    if (c.ratio <= found->second.ratio) continue;
+    EdgeError &error = found->second;
+    ++error.count;
+    error.within += c.ratio <= 1 ? 1 : 0;
+    if (c.ratio <= error.ratio) continue;
     char where[96];
     std::snprintf(where, sizeof where, "slew %.4g ps, load %.4g fF", c.target->slew * 1e12, c.target->load * 1e15);
-    found->second.ratio = c.ratio;
-    found->second.percent = std::isfinite(c.ratio) ? percentOff(c) : std::numeric_limits<double>::infinity();
-    found->second.model = c.model;
-    found->second.simulated = c.simulated;
-    found->second.where = where;
+    error.ratio = c.ratio;
+    error.percent = std::isfinite(c.ratio) ? percentOff(c) : std::numeric_limits<double>::infinity();
+    error.model = c.model;
+    error.simulated = c.simulated;
+    error.where = where;
   }
   std::vector<EdgeError> errors;
   for (const auto &key : order) errors.push_back(worst[key]);
   return errors;
+}
+
+std::vector<EdgeError> holdoutErrors(const ArcModel &model, const std::vector<Target> &targets,
+                                     const KitHeader &header) {
+  return holdoutErrors(coreEstimate(model, header), targets);
 }
 
 bool passes(const std::vector<EdgeError> &errors) {
@@ -413,25 +432,39 @@ bool passes(const std::vector<EdgeError> &errors) {
   return true;
 }
 
-std::pair<int, int> figuresWithin(const ArcModel &model, const std::vector<Target> &targets, const KitHeader &header) {
+bool betweenFittedSupplies(double vdd, double nominal) {
+  return vdd > fitSupplyFraction * nominal * (1 + 1e-6) && vdd < nominal * (1 - 1e-6);
+}
+
+bool passesUseCase(const std::vector<EdgeError> &errors, double nominal, bool droop) {
+  bool any = false;
+  for (const auto &error : errors) {
+    if (betweenFittedSupplies(error.vdd, nominal) != droop) continue;
+    any = true;
+    if (!(error.ratio <= 1)) return false;
+  }
+  return any;
+}
+
+std::pair<int, int> figuresWithin(const Estimate &estimate, const std::vector<Target> &targets) {
   int within = 0, all = 0;
-  for (const auto &c : compare(model, targets, header)) {
+  for (const auto &c : compare(estimate, targets)) {
     ++all;
     within += c.ratio <= 1 ? 1 : 0;
   }
   return {within, all};
 }
 
-std::string errorCsv(const std::string &cell, const std::string &arc, const ArcModel &model,
-                     const std::vector<Target> &targets, const KitHeader &header, bool headerLine) {
+std::string errorCsv(const std::string &cell, const std::string &arc, const std::string &layer,
+                     const Estimate &estimate, const std::vector<Target> &targets, bool headerLine) {
   std::ostringstream text;
-  if (headerLine) text << "cell,arc,edge,figure,vdd,slew_s,load_f,simulated_s,model_s,error_pct,error_bounds\n";
-  for (const auto &c : compare(model, targets, header)) {
+  if (headerLine) text << "cell,arc,layer,edge,figure,vdd,slew_s,load_f,simulated_s,model_s,error_pct,error_bounds\n";
+  for (const auto &c : compare(estimate, targets)) {
     bool valid = std::isfinite(c.ratio);
-    char line[320];
-    std::snprintf(line, sizeof line, "%s,%s,%s,%s,%.4g,%.6e,%.6e,%.6e,%.6e,%.4f,%.4f\n", cell.c_str(), arc.c_str(),
-                  c.outputRises ? "rise" : "fall", c.figure, c.target->vdd, c.target->slew, c.target->load,
-                  c.simulated, c.model, valid ? percentOff(c) : NAN,
+    char line[360];
+    std::snprintf(line, sizeof line, "%s,%s,%s,%s,%s,%.4g,%.6e,%.6e,%.6e,%.6e,%.4f,%.4f\n", cell.c_str(), arc.c_str(),
+                  layer.c_str(), c.outputRises ? "rise" : "fall", c.figure, c.target->vdd, c.target->slew,
+                  c.target->load, c.simulated, c.model, valid ? percentOff(c) : NAN,
                   valid ? (c.model - c.simulated) / acceptanceBound(c.simulated) : NAN);
     text << line;
   }

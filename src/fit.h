@@ -1,6 +1,7 @@
 #pragma once
 
 #include <Eigen/Dense>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -65,6 +66,14 @@ void checkHoldoutComplete(const std::vector<Target> &holdout, const std::vector<
 // Throws when a fit point lies within 1% of a hold-out point in slew, load and supply at once.
 void checkSeparation(const std::vector<Target> &fit, const std::vector<Target> &holdout);
 
+// What one layer of the model answers for an output edge at a point; invalid where it gives none.
+struct EdgeEstimate {
+  bool valid = false;
+  double delay = 0, transition = 0;
+};
+using Estimate = std::function<EdgeEstimate(const Target &, bool outputRises)>;
+Estimate coreEstimate(const ArcModel &model, const KitHeader &header);
+
 struct EdgeError {
   std::string figure;          // delay or transition
   bool outputRises = false;
@@ -73,19 +82,26 @@ struct EdgeError {
   double percent = 0;          // that point's error in percent of the simulation
   double model = 0, simulated = 0;
   std::string where;           // its point
+  int within = 0, count = 0;   // figures of this group inside the bound, of all
 };
 
-// Worst error per output edge, figure and supply. A point the model cannot predict counts as
+// Worst error per output edge, figure and supply. A point the estimate cannot answer counts as
 // an infinite error.
+std::vector<EdgeError> holdoutErrors(const Estimate &estimate, const std::vector<Target> &targets);
 std::vector<EdgeError> holdoutErrors(const ArcModel &model, const std::vector<Target> &targets,
                                      const KitHeader &header);
 bool passes(const std::vector<EdgeError> &errors);
 
-// How many hold-out figures (delay and transition of both edges) lie within the bound, of all.
-std::pair<int, int> figuresWithin(const ArcModel &model, const std::vector<Target> &targets, const KitHeader &header);
+// The gate per use case: the fitted supplies (nominal and 0.90 of it) for use case 1, the supplies
+// between them for the droop question. Either fails when it has no figure to judge.
+bool betweenFittedSupplies(double vdd, double nominal);
+bool passesUseCase(const std::vector<EdgeError> &errors, double nominal, bool droop);
 
-// Every hold-out point's errors, one line each, for the histograms.
-std::string errorCsv(const std::string &cell, const std::string &arc, const ArcModel &model,
-                     const std::vector<Target> &targets, const KitHeader &header, bool header_line);
+// How many hold-out figures (delay and transition of both edges) lie within the bound, of all.
+std::pair<int, int> figuresWithin(const Estimate &estimate, const std::vector<Target> &targets);
+
+// Every hold-out point's errors, one line each, for the histograms; layer names the estimate.
+std::string errorCsv(const std::string &cell, const std::string &arc, const std::string &layer,
+                     const Estimate &estimate, const std::vector<Target> &targets, bool headerLine);
 
 }  // namespace ixsat

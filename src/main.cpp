@@ -1,4 +1,6 @@
 #include <algorithm>
+#include <chrono>
+#include <ctime>
 #include <atomic>
 #include <exception>
 #include <thread>
@@ -15,6 +17,7 @@
 #include <vector>
 
 #include "calculator.h"
+#include "calibration.h"
 #include "cell.h"
 #include "crosscheck.h"
 #include "fit.h"
@@ -552,31 +555,44 @@ std::string percentText(double value) {
 struct ArcFit {
   std::string cell, related, output;
   FitResult fit;
-  std::vector<EdgeError> errors;
+  Calibration calibration;
+  std::vector<EdgeError> core, calibrated, plain;
   std::vector<Target> fitTargets, holdoutTargets;
-  std::pair<int, int> within{0, 0};
-  bool pass = false;
+  std::pair<int, int> coreWithin{0, 0};
+  bool modelled = false;     // an arc the core can describe
+  bool pass = false;         // use case 1: every calibrated figure at the fitted supplies
+  bool droop = false;        // the same between them
+  double seconds = 0;        // processor time of the fit
+  std::string name() const { return arcName(cell, related, output); }
 };
+
+double threadSeconds() {
+  timespec now;
+  clock_gettime(CLOCK_THREAD_CPUTIME_ID, &now);
+  return now.tv_sec + 1e-9 * now.tv_nsec;
+}
 
 std::vector<ArcFit> fitCells(const Kit &kit, const Options &options) {
   std::vector<ArcFit> fits;
-  std::vector<bool> modelled;
   FitSettings settings;
   settings.maxEvaluations = options.count("max-evaluations", settings.maxEvaluations);
+  double nominal = nominalSupply(kit);
   for (const auto &name : options.all("cells")) {
     CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), name);
     std::string recordsPath = options.get("records-dir") + "/" + name + "/records.csv";
     auto records = readRecordsCsv(readFile(recordsPath), recordsPath);
     for (const auto &arc : cell.combinationalArcs()) {
-      ArcFit entry{name, arc.related, arc.output, {}, {}, {}, {}, {0, 0}, false};
+      ArcFit entry;
+      entry.cell = name;
+      entry.related = arc.related;
+      entry.output = arc.output;
       entry.fitTargets = arcTargets(records, arc.related, arc.output, RoleFit);
       entry.holdoutTargets = arcTargets(records, arc.related, arc.output, RoleHoldout);
-      checkHoldoutComplete(entry.holdoutTargets, holdoutFor(options, name), nominalSupply(kit),
-                           arcName(name, arc.related, arc.output));
+      checkHoldoutComplete(entry.holdoutTargets, holdoutFor(options, name), nominal, entry.name());
       checkSeparation(entry.fitTargets, entry.holdoutTargets);
-      if (arc.sense != Sense::Negative) entry.fit.message = "only inverting single-stage arcs are modelled";
+      entry.modelled = arc.sense == Sense::Negative;
+      if (!entry.modelled) entry.fit.message = "only inverting single-stage arcs are modelled";
       fits.push_back(entry);
-      modelled.push_back(arc.sense == Sense::Negative);
     }
   }
 
@@ -587,15 +603,22 @@ std::vector<ArcFit> fitCells(const Kit &kit, const Options &options) {
   std::vector<std::exception_ptr> errors(fits.size());
   auto worker = [&] {
     for (size_t index = next++; index < fits.size(); index = next++) {
-      if (!modelled[index]) continue;
+      ArcFit &entry = fits[index];
+      if (!entry.modelled) continue;
       try {
-        ArcFit &entry = fits[index];
+        double start = threadSeconds();
         entry.fit = fitArc(entry.fitTargets, kit.header, settings);
-        if (entry.fit.converged) {
-          entry.errors = holdoutErrors(entry.fit.model, entry.holdoutTargets, kit.header);
-          entry.within = figuresWithin(entry.fit.model, entry.holdoutTargets, kit.header);
-          entry.pass = passes(entry.errors);
-        }
+        entry.seconds = threadSeconds() - start;
+        if (!entry.fit.converged) continue;
+        entry.calibration = buildCalibration(entry.fitTargets, entry.fit.model, kit.header);
+        auto core = coreEstimate(entry.fit.model, kit.header);
+        entry.core = holdoutErrors(core, entry.holdoutTargets);
+        entry.coreWithin = figuresWithin(core, entry.holdoutTargets);
+        entry.calibrated =
+            holdoutErrors(calibratedEstimate(entry.fit.model, entry.calibration, kit.header), entry.holdoutTargets);
+        entry.plain = holdoutErrors(plainEstimate(entry.calibration), entry.holdoutTargets);
+        entry.pass = passesUseCase(entry.calibrated, nominal, false);
+        entry.droop = passesUseCase(entry.calibrated, nominal, true);
       } catch (...) {
         errors[index] = std::current_exception();
       }
@@ -608,54 +631,76 @@ std::vector<ArcFit> fitCells(const Kit &kit, const Options &options) {
   for (const auto &error : errors)
     if (error) std::rethrow_exception(error);
 
-  for (const auto &entry : fits)
-    std::cout << arcName(entry.cell, entry.related, entry.output) << ": "
-              << (entry.fit.converged ? "fit converged" : "fit failed: " + entry.fit.message) << ", rms "
-              << entry.fit.rms << " bounds, " << entry.fit.evaluations << " evaluations, hold-out "
-              << (entry.pass ? "passes" : "misses") << "\n";
+  for (const auto &entry : fits) {
+    std::cout << entry.name() << ": ";
+    if (!entry.fit.converged) {
+      std::cout << "fit failed: " << entry.fit.message << "\n";
+      continue;
+    }
+    char line[240];
+    std::snprintf(line, sizeof line, "core rms %.3f bounds, %d evaluations in %d runs, %.1f s; use case 1 %s, droop %s\n",
+                  entry.fit.rms, entry.fit.evaluations, entry.fit.runs, entry.seconds, entry.pass ? "passes" : "misses",
+                  entry.droop ? "passes" : "misses");
+    std::cout << line;
+  }
   return fits;
 }
 
-std::string holdoutReport(const std::vector<ArcFit> &fits, const std::string &command) {
+std::string holdoutReport(const std::vector<ArcFit> &fits, const std::string &command, double nominal) {
   std::ostringstream text;
   text << "Made by `" << command << "`.\n\n";
-  text << "| arc | fit residual, rms in bounds | hold-out figures within 5% or 2 ps | verdict |\n";
-  text << "|---|---|---|---|\n";
+  text << "An arc enters params.json when every calibrated hold-out figure at the fitted supplies is within 5% or "
+          "2 ps (use case 1). The points at 0.95 of nominal are the droop result. The core's own errors and the "
+          "plain interpolation of the two fitted grids stand beside the calibrated answer; neither is a gate.\n\n";
+  text << "| arc | fit rms, bounds | evaluations | fit seconds | core alone within, of all | use case 1 | droop |\n";
+  text << "|---|---|---|---|---|---|---|\n";
   for (const auto &fit : fits) {
-    text << "| " << arcName(fit.cell, fit.related, fit.output) << " | ";
     if (!fit.fit.converged) {
-      text << "not fitted: " << fit.fit.message << " | | miss |\n";
+      text << "| " << fit.name() << " | not fitted: " << fit.fit.message << " | | | | miss | miss |\n";
       continue;
     }
-    char line[160];
-    std::snprintf(line, sizeof line, "%.2f | %d of %d | %s |\n", fit.fit.rms, fit.within.first, fit.within.second,
-                  fit.pass ? "in params.json" : "left out, listed in signoff/pending");
+    char line[240];
+    std::snprintf(line, sizeof line, "| %s | %.3f | %d | %.1f | %d of %d | %s | %s |\n", fit.name().c_str(), fit.fit.rms,
+                  fit.fit.evaluations, fit.seconds, fit.coreWithin.first, fit.coreWithin.second,
+                  fit.pass ? "pass" : "miss", fit.droop ? "pass" : "miss");
     text << line;
   }
   text << "\nWorst error per arc, output edge, figure and supply:\n\n";
-  text << "| arc | output edge | figure | supply | worst error | bounds | model | ngspice | at | verdict |\n";
-  text << "|---|---|---|---|---|---|---|---|---|---|\n";
+  text << "| arc | edge | figure | supply | calibrated worst | bounds | at | core worst | bounds | core within | "
+          "plain interpolation worst | bounds |\n";
+  text << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
   for (const auto &fit : fits) {
-    std::string arc = arcName(fit.cell, fit.related, fit.output);
-    if (!fit.fit.converged) {
-      text << "| " << arc << " | | | | | | | | | not fitted: " << fit.fit.message << " |\n";
-      continue;
-    }
-    for (const auto &error : fit.errors) {
-      char line[400];
-      std::snprintf(line, sizeof line, "| %s | %s | %s | %.3g V | %s | %.2f | %.2f ps | %.2f ps | %s | %s |\n",
-                    arc.c_str(), error.outputRises ? "rise" : "fall", error.figure.c_str(), error.vdd,
-                    percentText(error.percent).c_str(), error.ratio, error.model * 1e12, error.simulated * 1e12,
-                    error.where.c_str(), error.ratio <= 1 ? "pass" : "miss");
+    if (!fit.fit.converged) continue;
+    for (size_t i = 0; i < fit.calibrated.size(); ++i) {
+      const auto &calibrated = fit.calibrated[i];
+      const auto &core = fit.core.at(i);
+      const auto &plain = fit.plain.at(i);
+      char line[480];
+      std::snprintf(line, sizeof line, "| %s | %s | %s | %.3g V%s | %s | %.2f | %s | %s | %.2f | %d of %d | %s | %.2f |\n",
+                    fit.name().c_str(), calibrated.outputRises ? "rise" : "fall", calibrated.figure.c_str(),
+                    calibrated.vdd, betweenFittedSupplies(calibrated.vdd, nominal) ? " (droop)" : "",
+                    percentText(calibrated.percent).c_str(), calibrated.ratio, calibrated.where.c_str(),
+                    percentText(core.percent).c_str(), core.ratio, core.within, core.count,
+                    percentText(plain.percent).c_str(), plain.ratio);
       text << line;
     }
   }
   return text.str();
 }
 
+nlohmann::json rangeOf(const std::vector<Target> &targets, double Target::*member) {
+  double low = targets.at(0).*member, high = low;
+  for (const auto &target : targets) {
+    low = std::min(low, target.*member);
+    high = std::max(high, target.*member);
+  }
+  return {low, high};
+}
+
 int fitCommand(const Options &options, const std::string &command) {
   Kit kit = kitFrom(options);
   auto fits = fitCells(kit, options);
+  double nominal = nominalSupply(kit);
 
   nlohmann::json params;
   params["generated_by"] = command;
@@ -664,47 +709,42 @@ int fitCommand(const Options &options, const std::string &command) {
   std::string errors;
   for (const auto &fit : fits) {
     if (!fit.fit.converged) continue;
-    errors += errorCsv(fit.cell, fit.related + "-" + fit.output, fit.fit.model, fit.holdoutTargets, kit.header,
-                       errors.empty());
+    errors += errorCsv(fit.cell, fit.related + "-" + fit.output, "core", coreEstimate(fit.fit.model, kit.header),
+                       fit.holdoutTargets, errors.empty());
+    errors += errorCsv(fit.cell, fit.related + "-" + fit.output, "calibrated",
+                       calibratedEstimate(fit.fit.model, fit.calibration, kit.header), fit.holdoutTargets, false);
     if (!fit.pass) continue;
-    double slewLow = 1e9, slewHigh = 0, loadLow = 1e9, loadHigh = 0, vddLow = 1e9, vddHigh = 0;
-    for (const auto *set : {&fit.fitTargets, &fit.holdoutTargets})
-      for (const auto &t : *set) {
-        slewLow = std::min(slewLow, t.slew);
-        slewHigh = std::max(slewHigh, t.slew);
-        loadLow = std::min(loadLow, t.load);
-        loadHigh = std::max(loadHigh, t.load);
-        vddLow = std::min(vddLow, t.vdd);
-        vddHigh = std::max(vddHigh, t.vdd);
-      }
     params["arcs"].push_back({{"cell", fit.cell},
                               {"related", fit.related},
                               {"output", fit.output},
                               {"fall", edgeToJson(fit.fit.model.fall)},
                               {"rise", edgeToJson(fit.fit.model.rise)},
+                              {"held", fit.fit.held},
                               {"fit_rms_bounds", fit.fit.rms},
-                              {"evaluations", fit.fit.evaluations},
-                              {"slew", {slewLow, slewHigh}},
-                              {"load", {loadLow, loadHigh}},
-                              {"vdd", {vddLow, vddHigh}}});
+                              {"slew", rangeOf(fit.fitTargets, &Target::slew)},
+                              {"load", rangeOf(fit.fitTargets, &Target::load)},
+                              {"vdd", rangeOf(fit.fitTargets, &Target::vdd)},
+                              {"droop", fit.droop},
+                              {"calibration", calibrationToJson(fit.calibration)}});
   }
-  writeFile(options.get("out"), params.dump(2) + "\n");
+  writeFile(options.get("out"), params.dump(1) + "\n");
   if (options.has("errors")) writeFile(options.get("errors"), errors);
-  if (options.has("report")) writeFile(options.get("report"), holdoutReport(fits, command));
+  if (options.has("report")) writeFile(options.get("report"), holdoutReport(fits, command, nominal));
   return 0;
 }
 
-// Every arc in params.json must pass its hold-out grid again, and every arc left out must stand
-// in the pending list by name, with nothing stale there.
+// Every arc in params.json must pass its hold-out grid again on fresh records, every arc left out
+// must stand in the pending list by name, and nothing stale may stand there.
 int holdoutCheckCommand(const Options &options) {
   Kit kit = kitFrom(options);
+  double nominal = nominalSupply(kit);
   std::string paramsPath = options.get("params");
-  auto params = readJsonFile(paramsPath);
+  auto arcs = loadParameters(readJsonFile(paramsPath), kit.header, paramsPath);
   std::string pendingPath = options.get("pending", "signoff/pending");
   auto rows = parsePending(readFile(pendingPath), pendingPath);
-  auto listed = [&](const std::string &arc) {
+  auto listed = [&](const std::string &key) {
     for (const auto &row : rows)
-      if (row.key == "spec:model:" + arc) return true;
+      if (row.key == key) return true;
     return false;
   };
 
@@ -718,28 +758,53 @@ int holdoutCheckCommand(const Options &options) {
 
   int failures = 0;
   std::set<std::string> modelled;
-  for (const auto &entry : params.at("arcs")) {
-    std::string cell = entry.at("cell"), related = entry.at("related"), output = entry.at("output");
-    std::string arc = arcName(cell, related, output);
-    modelled.insert(arc);
-    ArcModel model{edgeFromJson(entry.at("fall")), edgeFromJson(entry.at("rise"))};
-    auto targets = arcTargets(cellRecords(cell), related, output, RoleHoldout);
+  double predictionSeconds = 0;
+  int predictions = 0;
+  for (const auto &arc : arcs) {
+    std::string name = arc.name();
+    modelled.insert(name);
+    auto targets = arcTargets(cellRecords(arc.cell), arc.related, arc.output, RoleHoldout);
     try {
-      checkHoldoutComplete(targets, holdoutFor(options, cell), nominalSupply(kit), arc);
+      checkHoldoutComplete(targets, holdoutFor(options, arc.cell), nominal, name);
     } catch (const std::invalid_argument &error) {
       std::cerr << error.what() << "\n";
       ++failures;
       continue;
     }
-    for (const auto &error : holdoutErrors(model, targets, kit.header)) {
+    auto estimate = calibratedEstimate(arc.model, arc.calibration, kit.header);
+    auto start = std::chrono::steady_clock::now();
+    for (const auto &target : targets) {
+      estimate(target, false);
+      estimate(target, true);
+    }
+    predictionSeconds += std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    predictions += static_cast<int>(targets.size());
+
+    bool droopMissed = false;
+    for (const auto &error : holdoutErrors(estimate, targets)) {
       if (error.ratio <= 1) continue;
-      std::cerr << arc << ": " << (error.outputRises ? "rise " : "fall ") << error.figure << " at " << error.vdd
+      bool droop = betweenFittedSupplies(error.vdd, nominal);
+      droopMissed = droopMissed || droop;
+      if (droop && !arc.droop) continue;
+      std::cerr << name << ": " << (error.outputRises ? "rise " : "fall ") << error.figure << " at " << error.vdd
                 << " V misses by " << percentText(error.percent) << " (" << error.ratio << " bounds) at "
                 << error.where << "\n";
       ++failures;
     }
-    if (listed(arc)) {
-      std::cerr << pendingPath << ": spec:model:" << arc << " is listed, but the arc passes and is modelled\n";
+    if (listed("spec:model:" + name)) {
+      std::cerr << pendingPath << ": spec:model:" << name << " is listed, but the arc passes and is modelled\n";
+      ++failures;
+    }
+    if (!arc.droop && !listed("spec:droop:" + name)) {
+      std::cerr << name << " misses its droop points and has no spec:droop row in " << pendingPath << "\n";
+      ++failures;
+    }
+    if (arc.droop && listed("spec:droop:" + name)) {
+      std::cerr << pendingPath << ": spec:droop:" << name << " is listed, but the arc passes its droop points\n";
+      ++failures;
+    }
+    if (!arc.droop && !droopMissed) {
+      std::cerr << name << ": params.json refuses the droop supplies, but the fresh records pass there\n";
       ++failures;
     }
   }
@@ -747,13 +812,18 @@ int holdoutCheckCommand(const Options &options) {
     CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), name);
     for (const auto &arc : cell.combinationalArcs()) {
       std::string nameOfArc = arcName(name, arc.related, arc.output);
-      if (modelled.count(nameOfArc) || listed(nameOfArc)) continue;
+      if (modelled.count(nameOfArc) || listed("spec:model:" + nameOfArc)) continue;
       std::cerr << nameOfArc << " is missing from " << paramsPath << " and has no spec:model row in " << pendingPath
                 << "\n";
       ++failures;
     }
   }
-  std::cout << "hold-out check: " << modelled.size() << " modelled arc(s), " << failures << " failure(s)\n";
+  char timing[160] = "";
+  if (predictions)
+    std::snprintf(timing, sizeof timing, ", %.1f us per calibrated two-edge prediction over %d points",
+                  1e6 * predictionSeconds / predictions, predictions);
+  std::cout << "hold-out check: " << modelled.size() << " modelled arc(s), " << failures << " failure(s)" << timing
+            << "\n";
   return failures ? 1 : 0;
 }
 
@@ -772,17 +842,24 @@ std::string engineering(double value, const char *unit) {
 int predictCommand(const Options &options) {
   Kit kit = kitFrom(options);
   std::string paramsPath = options.get("params", "build/model/params.json");
-  auto params = readJsonFile(paramsPath);
+  auto arcs = loadParameters(readJsonFile(paramsPath), kit.header, paramsPath);
   std::string edge = options.get("edge");
-  if (edge != "rise" && edge != "fall") throw std::invalid_argument("--edge is rise or fall (the output edge)");
+  if (edge != "rise" && edge != "fall") throw OptionError("--edge is rise or fall (the output edge)");
   Question question{options.get("cell"), options.get("pin"), edge == "rise", options.number("slew"),
                     options.number("load"), options.number("vdd")};
-  auto result = answer(params, kit.header, question);
+  auto result = answer(arcs, kit.header, question);
   std::cout << result.arc << ", output " << edge << "\n";
-  std::cout << "  delay             " << engineering(result.prediction.delay, "s") << "\n";
-  std::cout << "  transition        " << engineering(result.prediction.transition, "s") << "\n";
-  std::cout << "  0.5 C VDD / Isat  " << engineering(result.prediction.boundLow, "s") << "\n";
-  std::cout << "  ln2 C VDD / Isat  " << engineering(result.prediction.boundHigh, "s") << "\n";
+  std::cout << "                    answer        core          residual\n";
+  auto row = [](const char *name, const CalibratedAnswer &figure) {
+    char line[160];
+    std::snprintf(line, sizeof line, "  %-16s  %-12s  %-12s  %s\n", name, engineering(figure.value, "s").c_str(),
+                  engineering(figure.core, "s").c_str(), engineering(figure.residual, "s").c_str());
+    std::cout << line;
+  };
+  row("delay", result.delay);
+  row("transition", result.transition);
+  std::cout << "  0.5 C VDD / Isat  " << engineering(result.core.boundLow, "s") << "\n";
+  std::cout << "  ln2 C VDD / Isat  " << engineering(result.core.boundHigh, "s") << "\n";
   return 0;
 }
 

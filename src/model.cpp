@@ -158,21 +158,30 @@ double hermite(double t0, double v0, double f0, double t1, double v1, double f1,
   return (2 * s3 - 3 * s2 + 1) * v0 + (s3 - 2 * s2 + s) * h * f0 + (-2 * s3 + 3 * s2) * v1 + (s3 - s2) * h * f1;
 }
 
-// Root of g in [t0, t1], where g changes sign, by bisection.
+// Root of g in [t0, t1], where g changes sign, by the Illinois form of regula falsi.
 template <typename Function>
 double bisect(Function g, double t0, double t1) {
-  double g0 = g(t0);
-  for (int i = 0; i < 50; ++i) {
-    double middle = 0.5 * (t0 + t1);
-    double gm = g(middle);
-    if ((gm > 0) == (g0 > 0)) {
-      t0 = middle;
-      g0 = gm;
+  double g0 = g(t0), g1 = g(t1);
+  double span = t1 - t0;
+  int side = 0;
+  for (int i = 0; i < 60 && t1 - t0 > 1e-9 * span; ++i) {
+    double t = g1 != g0 ? (t0 * g1 - t1 * g0) / (g1 - g0) : 0.5 * (t0 + t1);
+    if (!(t > t0 && t < t1)) t = 0.5 * (t0 + t1);
+    double gt = g(t);
+    if (gt == 0) return t;
+    if ((gt > 0) == (g0 > 0)) {
+      t0 = t;
+      g0 = gt;
+      if (side == -1) g1 *= 0.5;
+      side = -1;
     } else {
-      t1 = middle;
+      t1 = t;
+      g1 = gt;
+      if (side == 1) g0 *= 0.5;
+      side = 1;
     }
   }
-  return 0.5 * (t0 + t1);
+  return g0 == g1 ? 0.5 * (t0 + t1) : (t0 * g1 - t1 * g0) / (g1 - g0);
 }
 
 }  // namespace

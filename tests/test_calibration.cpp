@@ -107,7 +107,7 @@ TEST(Calibration, AnswerAtEveryFitPointIsTheSimulation) {
   for (Target target : bothSupplies())
     for (Figure figure : figures) {
       double simulated = field(target, figure);
-      auto result = answer(built, inverter(), header(), figure, target.slew, target.load, target.vdd);
+      auto result = calibratedAnswer(built, inverter(), header(), figure, target.slew, target.load, target.vdd);
       EXPECT_EQ(result.residual, simulated - result.core) << figureName(figure) << " at " << target.id;
       EXPECT_NEAR(result.value, simulated, 1e-15 * std::fabs(result.core)) << figureName(figure) << " at " << target.id;
     }
@@ -120,7 +120,7 @@ TEST(Calibration, NegativeSimulatedDelayIsKept) {
   targets[6].delayRise = -3e-12;
   auto built = buildCalibration(targets, inverter(), header());
 
-  auto result = answer(built, inverter(), header(), Figure::DelayRise, 160e-12, 1e-15, nominal());
+  auto result = calibratedAnswer(built, inverter(), header(), Figure::DelayRise, 160e-12, 1e-15, nominal());
   EXPECT_LT(result.value, 0);
   EXPECT_EQ(result.residual, -3e-12 - result.core);
   EXPECT_NEAR(result.value, -3e-12, 1e-26);
@@ -143,7 +143,7 @@ TEST(Calibration, InterpolatesInLogSlewAndLogLoad) {
     EXPECT_NEAR(at(100e-12, 64e-15), 7.0171078576689565 * unit, 1e-24);
   }
 
-  auto result = answer(built, inverter(), header(), Figure::DelayFall, 100e-12, 20e-15, nominal());
+  auto result = calibratedAnswer(built, inverter(), header(), Figure::DelayFall, 100e-12, 20e-15, nominal());
   auto core = predict(inverter(), stimulusFor(header(), nominal(), 100e-12, 20e-15, false), false);
   EXPECT_EQ(result.core, core.delay);
   EXPECT_NEAR(result.residual, 6.808326811859041e-12, 1e-24);
@@ -164,6 +164,27 @@ TEST(Calibration, InterpolatesLinearlyBetweenSupplies) {
     EXPECT_NEAR(residual(built, figure, 10e-12, 64e-15, nominal()), 2 * unit, 1e-24);
     EXPECT_NEAR(residual(built, figure, 100e-12, 20e-15, lowSupply()), 0.6616868449188289 * unit, 1e-24);
   }
+}
+
+// The simulated values alone in the last cell: the same log-log weights on the simulated corners.
+TEST(Calibration, PlainInterpolationOfTheSimulatedValues) {
+  const auto &built = calibration();
+  double t = std::log(2.5) / std::log(4.0), u = std::log(2.5) / std::log(8.0);
+  auto simulated = [&](double slew, double load, Figure figure) {
+    auto core = predict(inverter(), stimulusFor(header(), nominal(), slew, load, figure == Figure::DelayRise ||
+                                                                                   figure == Figure::TransitionRise),
+                        figure == Figure::DelayRise || figure == Figure::TransitionRise);
+    double value = figure == Figure::DelayFall || figure == Figure::DelayRise ? core.delay : core.transition;
+    size_t row = slew == 40e-12 ? 1 : 2, column = load == 8e-15 ? 1 : 2;
+    return value + nominalOffsets[row * 3 + column] * scale(figure);
+  };
+  for (Figure figure : figures) {
+    double expected = (1 - t) * (1 - u) * simulated(40e-12, 8e-15, figure) + (1 - t) * u * simulated(40e-12, 64e-15, figure) +
+                      t * (1 - u) * simulated(160e-12, 8e-15, figure) + t * u * simulated(160e-12, 64e-15, figure);
+    EXPECT_NEAR(plainInterpolation(built, figure, 100e-12, 20e-15, nominal()), expected, 1e-22);
+    EXPECT_NEAR(plainInterpolation(built, figure, 160e-12, 64e-15, nominal()), simulated(160e-12, 64e-15, figure), 1e-24);
+  }
+  EXPECT_THROW(plainInterpolation(built, Figure::DelayFall, 200e-12, 20e-15, nominal()), std::invalid_argument);
 }
 
 // RANGES
@@ -193,7 +214,7 @@ TEST(Calibration, RefusesQuestionsOutsideTheFittedRanges) {
     EXPECT_NO_THROW(ask(slewEnd * (1 + sign * 0.5e-9), loadEnd * (1 + sign * 0.5e-9), supplyEnd * (1 + sign * 0.5e-9)));
   }
 
-  EXPECT_THROW(answer(built, inverter(), header(), Figure::DelayRise, 200e-12, load, vdd), std::invalid_argument);
+  EXPECT_THROW(calibratedAnswer(built, inverter(), header(), Figure::DelayRise, 200e-12, load, vdd), std::invalid_argument);
   EXPECT_THROW(ask(NAN, load, vdd), std::invalid_argument);
   EXPECT_THROW(residual(Calibration{}, Figure::DelayFall, slew, load, vdd), std::invalid_argument);
 }

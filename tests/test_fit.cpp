@@ -165,3 +165,39 @@ TEST(HoldoutList, EveryListedPointNeedsARecord) {
   std::vector<Target> wrongSupply = {{"a", 1.71, 20e-12, 2e-15, 0, 0, 0, 0}};
   EXPECT_THROW(checkHoldoutComplete(wrongSupply, {listed[0]}, 1.8, "inv_8/A-Y"), std::invalid_argument);
 }
+
+// USE-CASE GATE
+
+TEST(Gate, FittedSuppliesAndDroopAreJudgedApart) {
+  ArcModel model = inverter();
+  Target nominal = exact(model, 1.8, 100e-12, 50e-15, "n");
+  Target low = exact(model, 1.62, 100e-12, 50e-15, "l");
+  Target droop = exact(model, 1.71, 100e-12, 50e-15, "d");
+  ASSERT_GT(low.delayRise, 40e-12);
+  ASSERT_GT(droop.delayFall, 40e-12);
+  auto judge = [&](const Target &a, const Target &b, const Target &c, bool droopCase) {
+    return passesUseCase(holdoutErrors(model, {a, b, c}, header()), 1.8, droopCase);
+  };
+  EXPECT_TRUE(judge(nominal, low, droop, false));
+  EXPECT_TRUE(judge(nominal, low, droop, true));
+
+  // just past 5% at the droop supply fails the droop question only
+  Target off = droop;
+  off.delayFall = droop.delayFall / 1.0505;
+  EXPECT_TRUE(judge(nominal, low, off, false));
+  EXPECT_FALSE(judge(nominal, low, off, true));
+  // and just past it at 0.90 fails use case 1 only
+  off = low;
+  off.delayRise = low.delayRise / 1.0505;
+  EXPECT_FALSE(judge(nominal, off, droop, false));
+  EXPECT_TRUE(judge(nominal, off, droop, true));
+  off.delayRise = low.delayRise / 1.0495;
+  EXPECT_TRUE(judge(nominal, off, droop, false));
+
+  // a use case with no figure to judge fails
+  EXPECT_FALSE(passesUseCase(holdoutErrors(model, {nominal, low}, header()), 1.8, true));
+  EXPECT_FALSE(passesUseCase({}, 1.8, false));
+  EXPECT_TRUE(betweenFittedSupplies(1.71, 1.8));
+  EXPECT_FALSE(betweenFittedSupplies(1.62, 1.8));
+  EXPECT_FALSE(betweenFittedSupplies(1.8, 1.8));
+}
