@@ -142,22 +142,25 @@ Bracket bracket(const std::vector<double> &index, double value, bool logarithmic
   return result;
 }
 
-void checkInside(const char *name, const char *unit, double value, const std::vector<double> &index,
-                 const std::string &where) {
+// where is the supply the index belongs to, or zero for the supplies themselves.
+void checkInside(const char *name, const char *unit, double value, const std::vector<double> &index, double where) {
   double low = index.front(), high = index.back();
   if (value >= low * (1 - rangeTolerance) && value <= high * (1 + rangeTolerance)) return;
-  char text[200];
+  char text[240];
   std::snprintf(text, sizeof text, "%s %.10g %s is outside the fitted range %.10g to %.10g %s", name, value, unit, low,
                 high, unit);
-  throw std::invalid_argument(text + where);
+  std::string message = text;
+  if (where > 0) {
+    std::snprintf(text, sizeof text, " at %.6g V", where);
+    message += text;
+  }
+  throw std::invalid_argument(message);
 }
 
 // The residual, or with the core left out the simulated value itself.
 double residualAt(const CalibratedSupply &supply, Figure figure, double slew, double load, bool subtractCore = true) {
-  char where[64];
-  std::snprintf(where, sizeof where, " at %.6g V", supply.vdd);
-  checkInside("slew", "s", slew, supply.slews, where);
-  checkInside("load", "F", load, supply.loads, where);
+  checkInside("slew", "s", slew, supply.slews, supply.vdd);
+  checkInside("load", "F", load, supply.loads, supply.vdd);
 
   Bracket row = bracket(supply.slews, slew, true), column = bracket(supply.loads, load, true);
   const auto &simulated = supply.simulated[slot(figure)];
@@ -243,8 +246,9 @@ double acrossSupplies(const Calibration &calibration, Figure figure, double slew
                       bool subtractCore) {
   if (calibration.supplies.empty()) throw std::invalid_argument("the calibration holds no supply");
   std::vector<double> supplies;
+  supplies.reserve(calibration.supplies.size());
   for (const auto &supply : calibration.supplies) supplies.push_back(supply.vdd);
-  checkInside("supply", "V", vdd, supplies, "");
+  checkInside("supply", "V", vdd, supplies, 0);
 
   Bracket across = bracket(supplies, vdd, false);
   double sum = 0;

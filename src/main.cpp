@@ -1,3 +1,5 @@
+#include <sched.h>
+
 #include <algorithm>
 #include <chrono>
 #include <ctime>
@@ -566,6 +568,13 @@ struct ArcFit {
   std::string name() const { return arcName(cell, related, output); }
 };
 
+// Cores this process may run on, which taskset narrows and hardware_concurrency does not see.
+size_t usableCores() {
+  cpu_set_t set;
+  if (sched_getaffinity(0, sizeof set, &set) != 0) return 1;
+  return std::max(1, CPU_COUNT(&set));
+}
+
 double threadSeconds() {
   timespec now;
   clock_gettime(CLOCK_THREAD_CPUTIME_ID, &now);
@@ -624,7 +633,7 @@ std::vector<ArcFit> fitCells(const Kit &kit, const Options &options) {
       }
     }
   };
-  size_t threads = std::min<size_t>(std::max(1u, std::thread::hardware_concurrency()), fits.size());
+  size_t threads = std::min<size_t>(usableCores(), fits.size());
   std::vector<std::thread> pool;
   for (size_t i = 0; i < threads; ++i) pool.emplace_back(worker);
   for (auto &thread : pool) thread.join();
