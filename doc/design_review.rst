@@ -23,7 +23,7 @@ Both were run with the tool and decks of commit 7522257.
      - The pull-up VTH is stored negative but used as k (VDD - VTH)^2, so the mirrored worked example gives 11.39 mA and 22.3 ps instead of 7.535 mA and 31.07 ps, and an abs() version hides the sign fault.
      - high
      - Signed currents from each network's own rail. The pull-up conducts only while Vin - VDD < VTH < 0, and the fitter's mapping gives VTH its sign by network type.
-     - ``Model.PullUpCarriesNoCurrentWithItsGateAtVdd``; ``WorkedExample.MirroredOntoThePullUp`` through the fitter's mapping; fault ``pullup_vth_sign`` (11.295 mA against 7.535 mA)
+     - ``Model.PullUpCarriesNoCurrentWithItsGateAtVdd``; ``WorkedExample.MirroredOntoThePullUp`` through the fitter's mapping; fault ``pullup_vth_sign`` (11.395 mA against 7.535 mA)
    * - DR-2
      - An internal-power window that ends 1% short of the rail while the whole C VDD^2 is subtracted makes inv_8's entry negative at 1.035 pF.
      - high
@@ -57,8 +57,8 @@ Both were run with the tool and decks of commit 7522257.
    * - DR-8
      - A dropped-parasitic fault planted in the netlist cannot fail, because the fit and the hold-out both use the damaged netlist.
      - high
-     - The fault drops Cpar in the model (tests/faults/dropped_cpar.patch), and its hold-out entry refits from the cached records. No arc passes its hold-out grid on a clean copy yet (IX-5), so that entry has nothing to move.
-     - fault ``dropped_cpar``; fault ``dropped_cpar_holdout``, pending
+     - The fault drops Cpar in the model (tests/faults/dropped_cpar.patch) and is caught by a test with fixed parameters (DR-12). The calibration absorbs it at every hold-out point (IX-24), so it has no hold-out entry.
+     - fault ``dropped_cpar``
    * - DR-9
      - The budget counted 0.33 s per edge as per point, and took the driver waveform's 8 slews as the 7-entry index.
      - high
@@ -135,9 +135,9 @@ Both were run with the tool and decks of commit 7522257.
      - ``ixsat netlist`` strips the marker and checks that every kit pin is a port.
      - ``Netlist.*`` tests
    * - IX-5
-     - The quadratic model misses the hold-out grid on every arc of inv_8 and nand3_2. 333 of inv_8's 432 hold-out figures are within 5% or 2 ps, and the worst errors sit at the slowest hold-out slew (1136 ps) and at 1.62 V, for example inv_8's fall delay at -41.4%.
+     - The quadratic model missed the hold-out grid on every arc of inv_8 and nand3_2 (commit 1ee5f36). 333 of inv_8's 432 hold-out figures were within 5% or 2 ps, and the worst errors sat at the slowest hold-out slew (1136 ps) and at 1.62 V, for example inv_8's fall delay at -41.4%.
      - high
-     - The arcs are left out of params.json and stand in ``signoff/pending`` by name with their errors. The article's remark on velocity saturation ("What speed depends on") is the first candidate, and it is adopted only through this review with the measured errors.
+     - The core gained the velocity saturation of the article's section "What speed depends on" (alpha and Kv), and the answer became the core plus a calibration to the fit records (doc/model.rst). Every arc of the two cells now passes use case 1 and the droop question, at 0.58 bounds at worst, and the core alone puts 321 to 369 of each arc's 432 figures within the bound (reports/holdout.md, tool of commit cde7abb).
      - ``make holdout-check`` in CI; reports/holdout.md
    * - IX-6
      - The first point of each sweep guessed a 5 ps output transition for its window, and nand3_2's RC netlist had not settled within 1% of the rail when the second edge came, so its session failed in the extraction study.
@@ -225,3 +225,33 @@ Both were run with the tool and decks of commit 7522257.
      - medium
      - A unit fault builds only the model's test program (``ixsat_model_tests``) and the library it links, a hold-out fault builds only ``ixsat``, the tests find their files relative to the project root so that ccache hits across copies, and the arcs of a refit are fitted side by side. The faults phase of the 2-core CI run is in reports/budget.md.
      - reports/budget.md
+   * - IX-23
+     - With the adaptive integration, Eigen's numerical Jacobian differenced the integration's own step noise: its step of the square root of the machine epsilon is far below the noise that a change of accepted steps leaves in a delay. On a synthetic arc that the core meets exactly, the quadratic stage still stood at 0.34 bounds rms after three restarts and was refused as stalled.
+     - high
+     - The fitter supplies its own Jacobian by forward differences with a fixed step of 1e-4 in the logarithms. The same synthetic arc is recovered to 2.4e-4 bounds rms.
+     - ``Fit.RecoversAKnownModel``; ``Fit.StoppedFitIsRefusedAsStalled``
+   * - IX-24
+     - Planted fault dropped_cpar (the core discharges the load alone) with the calibration in place, refitted from the records of reports/holdout.md with the tool of commit cde7abb: all four arcs still pass use case 1 and the droop question, the worst calibrated figure at 0.59 bounds (inv_8 fall delay at 1.71 V). The core shows the damage: its fit rms rises from 1.10, 0.86, 0.92 and 1.33 bounds to 1.26, 1.46, 1.30 and 1.63, and its hold-out figures within the bound fall from 367, 369, 341 and 321 to 308, 202, 254 and 209 of 432 (inv_8 A, nand3_2 A, B, C).
+     - high
+     - The calibration masks this fault on the hold-out check, so its hold-out fault entry and pending row were removed with these figures as the reason. The fixed-parameter test at the smallest load stays the catch (0.116 ps against 31.07 ps). The core's own errors stand beside the calibrated ones in reports/holdout.md, where such damage shows.
+     - fault ``dropped_cpar``; ``ModelFixed.ParasiticAtTheSmallestLoad``
+   * - IX-25
+     - Planted fault ln2_coefficient (the delay is ln2 C VDD / Isat over the whole discharge) with the calibration in place, the same run: the three nand3_2 arcs still pass use case 1 and the droop question (worst 0.70 bounds), while inv_8 misses (1.06 bounds at 1.8 V, 1.41 at 1.71 V, both on the fall delay at 1136 ps). The core alone puts only 47 to 57 of 432 figures within the bound, with fit rms near 6 bounds.
+     - high
+     - The worked-example test is the catch (40.678 ps against 31.07 ps). The hold-out check fails on this fault only through inv_8, so no hold-out entry was added for it.
+     - fault ``ln2_coefficient``
+   * - IX-26
+     - Planted fault pullup_vth_sign (the fitter's mapping gives the pull-up a positive VTH) with the calibration in place, the same run: the pull-up then conducts with its gate at VDD, the fit drives the rise VTH towards zero, and every arc is refused with "rise VTH ran away", so the hold-out check fails on four arcs missing from params.json.
+     - high
+     - The calibration does not mask this fault, so its hold-out entry stays and now catches it on that message. The mirrored worked example stays the first catch (11.395 mA against 7.535 mA).
+     - faults ``pullup_vth_sign`` and ``pullup_vth_sign_holdout``; ``Core.MirroredWorkedExampleThroughTheSignedLaw``
+   * - IX-27
+     - A residual is valid only with the core that made it (CR-5). A params.json written with one core and read with another would answer wrongly at points it simulated, inside the gate.
+     - medium
+     - params.json stores the core's value beside each residual, and loading recomputes the core at every fit point of every arc and refuses the file on a difference beyond 1e-9 relative or 1e-18 s. The hold-out check and ``ixsat predict`` load that way.
+     - ``Calculator.ChangedStoredCoreValueIsRefused``; ``Calibration.VerifyRefusesAnotherCore``
+   * - IX-28
+     - ngspice did not repeat itself to the last digit: two sessions of one deck (this machine, and the fresh-clone CI run of commit 149addc) gave equal delays and transitions at every point, but the VPWR current at the window's end, the output's settled level and one supply charge differed in the sixth digit (126 of 435 records of inv_8).
+     - low
+     - The fit reads delays and transitions only, so the committed hold-out report is the one CI reproduces. The Liberty figures that read supply charge stay within the 1% of signoff's rebuilt check. Not investigated further.
+     - reports/holdout.md

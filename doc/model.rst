@@ -1,46 +1,92 @@
 Compact model
 =============
 
-The calculator answers delay questions from four parameters per arc and output edge, fitted to our own ngspice runs. The model is the quadratic MOS discharge of the reference article "Switching times and power" (sections "The discharge of the output" and "Cross-conduction power").
+The calculator answers delay and transition questions from a physical core and a calibration. The core is the MOS discharge of the reference article "Switching times and power" (sections "The discharge of the output" and "Cross-conduction power"), with the velocity saturation that its section "What speed depends on" mentions. The calibration holds the core to the ngspice runs it was fitted on, so every number of an answer still traces back to one of our own runs.
 
-Parameters
-----------
+Core
+----
 
-=========  ==========================================================  ==================
-name       meaning                                                     fitted as
-=========  ==========================================================  ==================
-k          transconductance factor of the switching network, A/V^2     log, in mA/V^2
-VTH        threshold from the network's own rail                       log of abs(VTH)
-Cpar       the output's own capacitance, added to the load             log, in fF
-Cm         input-to-output coupling through which the ramp acts        log, in fF
-=========  ==========================================================  ==================
+Each arc has two edges, and each edge has its own switching network, output capacitance and Miller coupling. The opposing network of an edge is the other edge's switching network, so both edges of an arc are fitted together.
 
-The falling edge uses the pull-down (VTH > 0) and the rising edge the pull-up (VTH < 0). The sign comes from the network type in the fitter's mapping, never from the fit.
+=========  ===========================================================  ===================
+name       meaning                                                      fitted as
+=========  ===========================================================  ===================
+k          transconductance factor of the switching network, A/V^alpha  log, in mA/V^alpha
+VTH        threshold from the network's own rail                        log of abs(VTH)
+alpha      velocity-saturation exponent                                 log
+Kv         saturation voltage factor                                    log
+Cpar       the output's own capacitance, added to the load              log, in fF
+Cm         input-to-output coupling through which the ramp acts         log, in fF
+=========  ===========================================================  ===================
 
-Currents are written in signed form from each network's own rail. The pull-down conducts while VGS = Vin > VTH, with Isat = k (VGS - VTH)^2 in saturation and k (2 (VGS - VTH) VDS - VDS^2) below it. The pull-up has VGS = Vin - VDD and VDS = Vout - VDD, conducts while VGS < VTH < 0, and uses the same two forms, so its current is zero with its gate at VDD.
+Currents are measured from each network's own rail, so the pull-down has VTH > 0 and the pull-up VTH < 0. The sign comes from the network type in the fitter's mapping, never from the fit. Each network has a polarity s, +1 for the pull-down and -1 for the pull-up, and the law is written in s times the signed voltages:
 
-Integration
------------
+==========================  ====================================================
+region                      current from the network's rail into the output
+==========================  ====================================================
+V = s (VGS - VTH) <= 0      none
+U = s VDS >= VDsat          Isat = k V^alpha, with VDsat = Kv V^(alpha/2)
+U < VDsat                   Isat (2 - U/VDsat) (U/VDsat)
+==========================  ====================================================
+
+With alpha = 2 and Kv = 1 this is the article's quadratic law, and the worked-example tests hold our figures to 0.5% of the recomputed values (31.07 ps, 121.7 ps, 7.535 mA and the rest). No absolute value appears anywhere, so a pull-up VTH of the wrong sign conducts with its gate at VDD and gives about 11.4 mA in the mirrored worked example, and the test fails.
 
 The output obeys
 
     (C_load + Cpar + Cm) dVout/dt = Cm dVin/dt + I_pull-up - I_pull-down
 
-with the input a linear ramp whose length follows the kit's driver waveform. The opposing network takes its k and VTH from the other edge of the same arc and conducts while the input passes through the region where both are on, so both edges of an arc are fitted together. The integration is fourth-order Runge-Kutta with 600 steps over the ramp and 900 after it, over eight times C VDD / Isat. Delay and transition are read at the kit's thresholds by linear interpolation between steps. For a step input with no opposing network the result reduces to the article's closed forms, and the worked example is a unit test on both edges.
+with the input a ramp whose length follows the kit's driver waveform. The integration is Dormand-Prince 5(4) with the local error held to 1e-7 of VDD, on each side of the ramp's end, and it stops once the output has passed the delay and both transition thresholds. Crossings are found on the cubic Hermite interpolant between accepted steps. Against a fixed-step fourth-order integration with 30,000 steps the delays and transitions of 80 points (five ramps, four loads, two supplies, both edges) agree within 6e-5. Isat and VDsat depend only on the input voltage, so they are computed once per stage time, and once for the whole tail after the ramp.
 
-Beside every delay the calculator reports 0.5 C VDD / Isat and ln2 C VDD / Isat with C = C_load + Cpar.
+Beside every delay the calculator reports 0.5 C VDD / Isat and ln2 C VDD / Isat with C = C_load + Cpar and Isat at full overdrive.
 
 Fit
 ---
 
-Each arc is fitted with Eigen's Levenberg-Marquardt and numerical derivatives, on the Liberty grid at nominal supply and the same grid at 0.90 of nominal. Residuals are the errors of delay and transition divided by the acceptance bound, the larger of 5% and 2 ps. The start is fixed, the limit is 4000 function evaluations, and a fit that does not report convergence fails the arc.
+The fit points are the refined Liberty grid at nominal supply and the same grid at 0.90 of nominal. Residuals are errors of delay and transition divided by the acceptance bound (the larger of 5% and 2 ps), so the fit works on the metric of the check. Eigen's Levenberg-Marquardt takes forward differences with a fixed step of 1e-4 in the logarithms. The integration is adaptive, so the predicted delays move in small steps as the parameters change, and Eigen's default step of the square root of the machine epsilon would difference that noise instead of the slope.
 
-Hold-out
---------
+The fit is staged. The quadratic core (alpha and Kv held at 2 and 1) is fitted from a fixed start, and its result starts the extended core. Eigen reports convergence on a small relative step even where the damping has only shrunk the step, so a stage counts as converged only when a run started from its end point lowers the rms by less than 1%. Up to three such restarts are made, each within 2000 residual evaluations. A stage still improving after them has stalled, and the arc fails. A parameter that leaves its plausible range is held at its neutral value and the arc refitted:
 
-The hold-out grid has one point inside each kit interval, a third of the way in even intervals and two thirds in odd ones in log slew and log load, at nominal, 0.90 and 0.95 of nominal. A midpoint split of the refinement never lands there, and the fitter refuses to start when a fit point lies within 1% of a hold-out point in slew, load and supply. An arc enters build/model/params.json only when every hold-out figure of both edges at every supply is within the bound. An arc that misses stands in signoff/pending with its worst error.
+=========  ===================  ==============
+parameter  plausible range      neutral value
+=========  ===================  ==============
+k          1e-4 to 1e3 mA/V^a   none, the arc fails
+abs(VTH)   0.01 to 1.5 V        none, the arc fails
+alpha      0.5 to 4             2
+Kv         1/16 to 16           1
+Cpar       1e-3 to 1e5 fF       1e-3 fF
+Cm         1e-4 to 1e4 fF       1e-4 fF
+=========  ===================  ==============
+
+Arcs are independent and are fitted side by side, one thread each, so the result does not depend on the order.
+
+Calibration
+-----------
+
+At every fit point we keep, per arc, the simulated value and the core's value of the fall delay, rise delay, fall transition and rise transition. An answer is the core at the question's slew, load and supply plus the residual (simulated less core), interpolated bilinearly in log slew and log load at each fitted supply and linearly in supply between them. At a fit point the answer is the simulation itself. Between points the core carries the curvature that plain interpolation loses, and across supply it carries the non-linear dependence that linear scaling misses. A question outside the fitted slews, loads and supplies is refused.
+
+A residual is valid only with the core that made it. params.json stores the core's value beside each residual, and loading recomputes the core at every fit point of every arc and refuses the file on any difference beyond rounding (1e-9 relative with a 1e-18 s floor).
+
+Hold-out gate
+-------------
+
+The hold-out list (tests/cases/holdout.csv) has one point inside each kit interval, at one third of even and two thirds of odd intervals in log slew and log load, at nominal, 0.90 and 0.95 of nominal. The fitter and the hold-out check fail when a listed point has no record.
+
+Use case 1 is judged at nominal and 0.90. An arc enters params.json only when every calibrated figure of both edges there is within 5% or 2 ps, and otherwise it stands in signoff/pending as ``spec:model:ARC`` with its worst error. The points at 0.95 are the droop question. An arc that misses there keeps its place in params.json for the fitted supplies, the calculator refuses it between them, and it stands in signoff/pending as ``spec:droop:ARC``.
+
+The core alone and the plain interpolation of the two fitted grids (the voltage scaling a timing tool does between two libraries) are judged on the same points and reported beside the calibrated answer. Neither is a gate. The core's own errors are our measure of the physics.
 
 Results
 -------
 
-reports/holdout.md lists the worst error per arc, edge, figure and supply. No arc of inv_8 or nand3_2 passes yet. Most figures are within the bound, and the misses gather at the slowest hold-out slew (1136 ps) and at 1.62 V, where the quadratic law's dependence on the supply and the input edge is weakest. The article's remark on velocity saturation (section "What speed depends on") is the extension those errors point to, and it has not been built.
+reports/holdout.md gives, per arc, edge, figure and supply, the calibrated worst error and its point, the core's worst error and count within, and the plain interpolation's worst error. In the run it names (tool of commit cde7abb), every arc of inv_8 and nand3_2 passes use case 1 and the droop question:
+
+- the worst calibrated figure at the fitted supplies is 0.53 bounds (nand3_2 C to Y fall transition at 1.62 V), and at 0.95 of nominal 0.58 bounds (nand3_2 C to Y fall delay);
+- the core alone puts 367, 369, 341 and 321 of the 432 hold-out figures of inv_8 A, nand3_2 A, B and C within the bound, with its worst at 5.45 bounds (nand3_2 C to Y fall transition at 1.8 V);
+- the plain interpolation misses the bound in 5 of 32 groups (arc, edge, figure, supply) at the fitted supplies and 8 of 16 at 0.95 of nominal, the worst at 1.71 bounds (inv_8 fall delay at 1.71 V).
+
+One fit took 4.7 to 7.1 s of one core per arc in that run, and a calibrated two-edge prediction 37 us (reports/budget.md).
+
+Planted faults
+--------------
+
+The calibration absorbs what a damaged core leaves at the fit points, so the faults of the core are caught by tests with fixed parameters, not by the hold-out check. doc/design_review.rst (IX-24 to IX-26) gives what each fault does to the hold-out check and to the core's own errors, as measured.

@@ -1,63 +1,67 @@
-# Hold-out errors of the compact model
+# Hold-out results
 
-Made on commit d3cc53b by `make holdout-check`, whose fit step reads the ngspice records of that commit's sessions (C-only extraction, tt, one session per cell). The fresh-clone CI run of commit 9f5ece4 simulated and fitted again and gave the same table. The plots of the same errors are drawn by `make plots` into build/reports and are not committed.
+Run: `ixsat fit` with the tool of commit cde7abb on the records of `make simulate CELLS="inv_8 nand3_2"` (decks of commit 149addc, whose delays and transitions equal those of the fresh-clone CI run of that commit). The fit ran on one core (`taskset -c 6`), so its seconds are the benchmark of reports/budget.md.
 
-| arc | fit residual, rms in bounds | hold-out figures within 5% or 2 ps | verdict |
-|---|---|---|---|
-| inv_8/A-Y | 1.47 | 333 of 432 | left out, listed in signoff/pending |
-| nand3_2/A-Y | 1.17 | 331 of 432 | left out, listed in signoff/pending |
-| nand3_2/B-Y | 1.52 | 317 of 432 | left out, listed in signoff/pending |
-| nand3_2/C-Y | 2.43 | 235 of 432 | left out, listed in signoff/pending |
+The table was made by `ixsat fit --cells inv_8 nand3_2 --records-dir build/run --out /tmp/bench_params.json --report /tmp/bench_holdout.md`.
+
+An arc enters params.json when every calibrated hold-out figure at the fitted supplies is within 5% or 2 ps (use case 1). The points at 0.95 of nominal are the droop result. The core's own errors and the plain interpolation of the two fitted grids stand beside the calibrated answer; neither is a gate.
+
+| arc | fit rms, bounds | evaluations | fit seconds | core alone within, of all | use case 1 | droop |
+|---|---|---|---|---|---|---|
+| inv_8/A-Y | 1.103 | 574 | 6.1 | 367 of 432 | pass | pass |
+| nand3_2/A-Y | 0.860 | 531 | 4.7 | 369 of 432 | pass | pass |
+| nand3_2/B-Y | 0.924 | 724 | 7.1 | 341 of 432 | pass | pass |
+| nand3_2/C-Y | 1.329 | 706 | 6.7 | 321 of 432 | pass | pass |
 
 Worst error per arc, output edge, figure and supply:
 
-| arc | output edge | figure | supply | worst error | bounds | model | ngspice | at | verdict |
-|---|---|---|---|---|---|---|---|---|---|
-| inv_8/A-Y | fall | delay | 1.62 V | -41.35% | 6.50 | 18.43 ps | 31.43 ps | slew 1136 ps, load 0.7642 fF | miss |
-| inv_8/A-Y | fall | transition | 1.62 V | -16.10% | 3.22 | 94.26 ps | 112.35 ps | slew 1136 ps, load 0.7642 fF | miss |
-| inv_8/A-Y | rise | delay | 1.62 V | +5.55% | 1.11 | 840.30 ps | 796.10 ps | slew 13.21 ps, load 677.5 fF | miss |
-| inv_8/A-Y | rise | transition | 1.62 V | -19.84% | 3.97 | 113.82 ps | 141.99 ps | slew 1136 ps, load 0.7642 fF | miss |
-| inv_8/A-Y | fall | delay | 1.71 V | -10.03% | 2.01 | 272.39 ps | 302.76 ps | slew 13.21 ps, load 677.5 fF | miss |
-| inv_8/A-Y | fall | transition | 1.71 V | -14.82% | 2.96 | 88.82 ps | 104.27 ps | slew 1136 ps, load 0.7642 fF | miss |
-| inv_8/A-Y | rise | delay | 1.71 V | +11.01% | 2.20 | 258.21 ps | 232.61 ps | slew 1136 ps, load 0.7642 fF | miss |
-| inv_8/A-Y | rise | transition | 1.71 V | -20.80% | 4.16 | 100.85 ps | 127.32 ps | slew 1136 ps, load 0.7642 fF | miss |
-| inv_8/A-Y | fall | delay | 1.8 V | +90.03% | 6.03 | 25.47 ps | 13.40 ps | slew 1136 ps, load 9.741 fF | miss |
-| inv_8/A-Y | fall | transition | 1.8 V | -13.57% | 2.71 | 84.93 ps | 98.26 ps | slew 1136 ps, load 0.7642 fF | miss |
-| inv_8/A-Y | rise | delay | 1.8 V | +18.62% | 3.72 | 245.75 ps | 207.18 ps | slew 1136 ps, load 0.7642 fF | miss |
-| inv_8/A-Y | rise | transition | 1.8 V | -19.39% | 3.88 | 92.37 ps | 114.59 ps | slew 1136 ps, load 0.7642 fF | miss |
-| nand3_2/A-Y | fall | delay | 1.62 V | -33.67% | 6.73 | 88.84 ps | 133.93 ps | slew 1136 ps, load 0.7077 fF | miss |
-| nand3_2/A-Y | fall | transition | 1.62 V | -16.41% | 2.63 | 26.79 ps | 32.05 ps | slew 13.21 ps, load 0.7077 fF | miss |
-| nand3_2/A-Y | rise | delay | 1.62 V | +3.80% | 0.76 | 902.94 ps | 869.90 ps | slew 13.21 ps, load 183.7 fF | pass |
-| nand3_2/A-Y | rise | transition | 1.62 V | -14.74% | 2.95 | 159.02 ps | 186.51 ps | slew 1136 ps, load 0.7077 fF | miss |
-| nand3_2/A-Y | fall | delay | 1.71 V | -14.59% | 2.92 | 79.41 ps | 92.97 ps | slew 1136 ps, load 0.7077 fF | miss |
-| nand3_2/A-Y | fall | transition | 1.71 V | +12.34% | 2.47 | 63.51 ps | 56.53 ps | slew 213.7 ps, load 0.7077 fF | miss |
-| nand3_2/A-Y | rise | delay | 1.71 V | +4.26% | 0.85 | 307.83 ps | 295.24 ps | slew 1136 ps, load 0.7077 fF | pass |
-| nand3_2/A-Y | rise | transition | 1.71 V | -11.63% | 2.33 | 152.68 ps | 172.76 ps | slew 1136 ps, load 0.7077 fF | miss |
-| nand3_2/A-Y | fall | delay | 1.8 V | +17.90% | 3.58 | 73.04 ps | 61.95 ps | slew 1136 ps, load 0.7077 fF | miss |
-| nand3_2/A-Y | fall | transition | 1.8 V | +11.20% | 2.24 | 61.13 ps | 54.97 ps | slew 213.7 ps, load 0.7077 fF | miss |
-| nand3_2/A-Y | rise | delay | 1.8 V | +9.15% | 1.83 | 282.46 ps | 258.77 ps | slew 1136 ps, load 0.7077 fF | miss |
-| nand3_2/A-Y | rise | transition | 1.8 V | -6.74% | 1.35 | 147.90 ps | 158.60 ps | slew 1136 ps, load 0.7077 fF | miss |
-| nand3_2/B-Y | fall | delay | 1.62 V | -31.64% | 6.33 | 123.98 ps | 181.38 ps | slew 1136 ps, load 0.7077 fF | miss |
-| nand3_2/B-Y | fall | transition | 1.62 V | +24.17% | 4.83 | 84.64 ps | 68.17 ps | slew 372.9 ps, load 0.7077 fF | miss |
-| nand3_2/B-Y | rise | delay | 1.62 V | -8.01% | 1.60 | 379.91 ps | 412.98 ps | slew 1136 ps, load 0.7077 fF | miss |
-| nand3_2/B-Y | rise | transition | 1.62 V | +7.90% | 1.58 | 66.40 ps | 61.54 ps | slew 213.7 ps, load 0.7077 fF | miss |
-| nand3_2/B-Y | fall | delay | 1.71 V | -17.18% | 3.44 | 107.40 ps | 129.69 ps | slew 1136 ps, load 0.7077 fF | miss |
-| nand3_2/B-Y | fall | transition | 1.71 V | +22.48% | 4.50 | 355.25 ps | 290.04 ps | slew 1136 ps, load 22.84 fF | miss |
-| nand3_2/B-Y | rise | delay | 1.71 V | -4.62% | 0.92 | 344.10 ps | 360.78 ps | slew 1136 ps, load 0.7077 fF | pass |
-| nand3_2/B-Y | rise | transition | 1.71 V | +6.31% | 1.26 | 65.13 ps | 61.26 ps | slew 213.7 ps, load 0.7077 fF | miss |
-| nand3_2/B-Y | fall | delay | 1.8 V | +18.01% | 3.60 | 391.60 ps | 331.84 ps | slew 1136 ps, load 22.84 fF | miss |
-| nand3_2/B-Y | fall | transition | 1.8 V | +20.78% | 4.16 | 342.38 ps | 283.47 ps | slew 1136 ps, load 22.84 fF | miss |
-| nand3_2/B-Y | rise | delay | 1.8 V | +3.17% | 0.63 | 716.64 ps | 694.60 ps | slew 1136 ps, load 45.77 fF | pass |
-| nand3_2/B-Y | rise | transition | 1.8 V | +4.62% | 0.92 | 63.60 ps | 60.79 ps | slew 213.7 ps, load 0.7077 fF | pass |
-| nand3_2/C-Y | fall | delay | 1.62 V | -33.58% | 6.72 | 126.82 ps | 190.95 ps | slew 1136 ps, load 0.7077 fF | miss |
-| nand3_2/C-Y | fall | transition | 1.62 V | +45.78% | 9.16 | 82.01 ps | 56.25 ps | slew 372.9 ps, load 0.7077 fF | miss |
-| nand3_2/C-Y | rise | delay | 1.62 V | -11.49% | 2.30 | 401.71 ps | 453.84 ps | slew 1136 ps, load 0.7077 fF | miss |
-| nand3_2/C-Y | rise | transition | 1.62 V | +12.48% | 2.50 | 101.47 ps | 90.21 ps | slew 372.9 ps, load 0.7077 fF | miss |
-| nand3_2/C-Y | fall | delay | 1.71 V | +25.66% | 5.13 | 605.99 ps | 482.25 ps | slew 1136 ps, load 45.77 fF | miss |
-| nand3_2/C-Y | fall | transition | 1.71 V | +40.56% | 8.11 | 95.83 ps | 68.17 ps | slew 372.9 ps, load 2.841 fF | miss |
-| nand3_2/C-Y | rise | delay | 1.71 V | -9.18% | 1.84 | 363.76 ps | 400.53 ps | slew 1136 ps, load 0.7077 fF | miss |
-| nand3_2/C-Y | rise | transition | 1.71 V | +9.81% | 1.96 | 98.77 ps | 89.95 ps | slew 372.9 ps, load 0.7077 fF | miss |
-| nand3_2/C-Y | fall | delay | 1.8 V | +32.72% | 6.54 | 564.50 ps | 425.33 ps | slew 1136 ps, load 45.77 fF | miss |
-| nand3_2/C-Y | fall | transition | 1.8 V | +36.71% | 7.34 | 92.67 ps | 67.78 ps | slew 372.9 ps, load 2.841 fF | miss |
-| nand3_2/C-Y | rise | delay | 1.8 V | -6.64% | 1.33 | 332.78 ps | 356.46 ps | slew 1136 ps, load 0.7077 fF | miss |
-| nand3_2/C-Y | rise | transition | 1.8 V | +7.13% | 1.43 | 95.60 ps | 89.23 ps | slew 372.9 ps, load 0.7077 fF | miss |
+| arc | edge | figure | supply | calibrated worst | bounds | at | core worst | bounds | core within | plain interpolation worst | bounds |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_8/A-Y | fall | delay | 1.62 V | -1.19% | 0.19 | slew 1136 ps, load 0.7642 fF | -11.02% | 2.20 | 30 of 36 | +4.79% | 0.96 |
+| inv_8/A-Y | fall | transition | 1.62 V | +0.71% | 0.14 | slew 1136 ps, load 0.7642 fF | -21.63% | 4.33 | 31 of 36 | +5.64% | 1.13 |
+| inv_8/A-Y | rise | delay | 1.62 V | -0.15% | 0.03 | slew 13.21 ps, load 53.15 fF | -5.25% | 0.94 | 36 of 36 | +4.77% | 0.95 |
+| inv_8/A-Y | rise | transition | 1.62 V | +0.81% | 0.16 | slew 1136 ps, load 0.7642 fF | -11.78% | 2.36 | 31 of 36 | +5.67% | 1.13 |
+| inv_8/A-Y | fall | delay | 1.71 V (droop) | +5.39% | 0.47 | slew 1136 ps, load 4.17 fF | +93.49% | 1.52 | 35 of 36 | +8.54% | 1.71 |
+| inv_8/A-Y | fall | transition | 1.71 V (droop) | +1.30% | 0.26 | slew 1136 ps, load 0.7642 fF | -17.92% | 3.58 | 31 of 36 | +6.59% | 1.32 |
+| inv_8/A-Y | rise | delay | 1.71 V (droop) | +0.45% | 0.09 | slew 1136 ps, load 0.7642 fF | +7.69% | 1.54 | 29 of 36 | +6.43% | 1.29 |
+| inv_8/A-Y | rise | transition | 1.71 V (droop) | -1.58% | 0.32 | slew 1136 ps, load 0.7642 fF | -19.53% | 3.91 | 33 of 36 | +7.52% | 1.50 |
+| inv_8/A-Y | fall | delay | 1.8 V | -0.72% | 0.05 | slew 1136 ps, load 9.741 fF | +20.10% | 2.93 | 32 of 36 | -7.19% | 1.05 |
+| inv_8/A-Y | fall | transition | 1.8 V | +0.69% | 0.14 | slew 1136 ps, load 0.7642 fF | -14.58% | 2.92 | 31 of 36 | +5.80% | 1.16 |
+| inv_8/A-Y | rise | delay | 1.8 V | -0.41% | 0.08 | slew 1136 ps, load 4.17 fF | +17.33% | 3.47 | 16 of 36 | +4.77% | 0.95 |
+| inv_8/A-Y | rise | transition | 1.8 V | +0.60% | 0.12 | slew 1136 ps, load 0.7642 fF | -23.70% | 4.74 | 32 of 36 | +5.87% | 1.17 |
+| nand3_2/A-Y | fall | delay | 1.62 V | -0.23% | 0.05 | slew 1136 ps, load 0.7077 fF | -13.88% | 2.78 | 20 of 36 | +3.14% | 0.63 |
+| nand3_2/A-Y | fall | transition | 1.62 V | +0.48% | 0.10 | slew 213.7 ps, load 0.7077 fF | -13.89% | 2.78 | 26 of 36 | +3.99% | 0.80 |
+| nand3_2/A-Y | rise | delay | 1.62 V | -0.16% | 0.03 | slew 13.21 ps, load 22.84 fF | -5.51% | 1.10 | 35 of 36 | +3.15% | 0.63 |
+| nand3_2/A-Y | rise | transition | 1.62 V | +0.67% | 0.13 | slew 1136 ps, load 0.7077 fF | -6.08% | 1.22 | 35 of 36 | +3.73% | 0.75 |
+| nand3_2/A-Y | fall | delay | 1.71 V (droop) | +1.11% | 0.22 | slew 1136 ps, load 0.7077 fF | -4.81% | 0.96 | 36 of 36 | +4.29% | 0.86 |
+| nand3_2/A-Y | fall | transition | 1.71 V (droop) | +0.76% | 0.15 | slew 213.7 ps, load 2.841 fF | -10.71% | 2.14 | 29 of 36 | +5.10% | 1.02 |
+| nand3_2/A-Y | rise | delay | 1.71 V (droop) | +0.31% | 0.06 | slew 1136 ps, load 0.7077 fF | -4.33% | 0.87 | 36 of 36 | +4.79% | 0.96 |
+| nand3_2/A-Y | rise | transition | 1.71 V (droop) | -1.20% | 0.24 | slew 1136 ps, load 0.7077 fF | -11.10% | 2.22 | 34 of 36 | +5.65% | 1.13 |
+| nand3_2/A-Y | fall | delay | 1.8 V | -0.51% | 0.10 | slew 1136 ps, load 0.7077 fF | +11.30% | 2.26 | 30 of 36 | +3.14% | 0.63 |
+| nand3_2/A-Y | fall | transition | 1.8 V | -0.42% | 0.08 | slew 372.9 ps, load 22.84 fF | +8.87% | 1.77 | 30 of 36 | +4.02% | 0.80 |
+| nand3_2/A-Y | rise | delay | 1.8 V | -0.31% | 0.06 | slew 1136 ps, load 0.7077 fF | +7.32% | 1.46 | 25 of 36 | +3.15% | 0.63 |
+| nand3_2/A-Y | rise | transition | 1.8 V | +0.41% | 0.08 | slew 372.9 ps, load 0.7077 fF | -13.26% | 2.65 | 33 of 36 | +4.06% | 0.81 |
+| nand3_2/B-Y | fall | delay | 1.62 V | -0.49% | 0.10 | slew 1136 ps, load 0.7077 fF | -10.60% | 2.12 | 24 of 36 | +3.10% | 0.62 |
+| nand3_2/B-Y | fall | transition | 1.62 V | -2.48% | 0.41 | slew 70.19 ps, load 0.7077 fF | -16.21% | 2.70 | 17 of 36 | +3.66% | 0.73 |
+| nand3_2/B-Y | rise | delay | 1.62 V | -0.11% | 0.02 | slew 213.7 ps, load 183.7 fF | +2.46% | 0.49 | 36 of 36 | +3.10% | 0.62 |
+| nand3_2/B-Y | rise | transition | 1.62 V | +0.58% | 0.12 | slew 70.19 ps, load 0.7077 fF | -5.50% | 1.10 | 34 of 36 | +3.68% | 0.74 |
+| nand3_2/B-Y | fall | delay | 1.71 V (droop) | -2.59% | 0.52 | slew 1136 ps, load 0.7077 fF | -6.76% | 1.35 | 28 of 36 | +4.24% | 0.85 |
+| nand3_2/B-Y | fall | transition | 1.71 V (droop) | +2.08% | 0.42 | slew 213.7 ps, load 5.691 fF | +12.03% | 2.41 | 17 of 36 | +4.81% | 0.96 |
+| nand3_2/B-Y | rise | delay | 1.71 V (droop) | -0.46% | 0.09 | slew 1136 ps, load 0.7077 fF | -3.23% | 0.65 | 36 of 36 | +4.73% | 0.95 |
+| nand3_2/B-Y | rise | transition | 1.71 V (droop) | +1.79% | 0.36 | slew 1136 ps, load 0.7077 fF | -3.46% | 0.69 | 36 of 36 | +5.59% | 1.12 |
+| nand3_2/B-Y | fall | delay | 1.8 V | -0.94% | 0.19 | slew 1136 ps, load 0.7077 fF | +9.10% | 1.82 | 23 of 36 | +3.09% | 0.62 |
+| nand3_2/B-Y | fall | transition | 1.8 V | -1.90% | 0.38 | slew 70.19 ps, load 2.841 fF | +14.61% | 2.92 | 18 of 36 | +3.78% | 0.76 |
+| nand3_2/B-Y | rise | delay | 1.8 V | -0.09% | 0.02 | slew 13.21 ps, load 0.7077 fF | -3.83% | 0.77 | 36 of 36 | +3.10% | 0.62 |
+| nand3_2/B-Y | rise | transition | 1.8 V | +0.41% | 0.08 | slew 1136 ps, load 0.7077 fF | -2.80% | 0.56 | 36 of 36 | +4.00% | 0.80 |
+| nand3_2/C-Y | fall | delay | 1.62 V | -1.04% | 0.21 | slew 1136 ps, load 0.7077 fF | -11.84% | 2.37 | 21 of 36 | +3.13% | 0.63 |
+| nand3_2/C-Y | fall | transition | 1.62 V | -3.27% | 0.53 | slew 70.19 ps, load 0.7077 fF | -16.46% | 3.29 | 2 of 36 | +3.49% | 0.70 |
+| nand3_2/C-Y | rise | delay | 1.62 V | -0.14% | 0.03 | slew 213.7 ps, load 183.7 fF | +4.27% | 0.85 | 36 of 36 | +3.06% | 0.61 |
+| nand3_2/C-Y | rise | transition | 1.62 V | -0.41% | 0.08 | slew 213.7 ps, load 0.7077 fF | +3.73% | 0.75 | 36 of 36 | +3.63% | 0.73 |
+| nand3_2/C-Y | fall | delay | 1.71 V (droop) | -2.89% | 0.58 | slew 1136 ps, load 0.7077 fF | -12.25% | 2.45 | 26 of 36 | +4.25% | 0.85 |
+| nand3_2/C-Y | fall | transition | 1.71 V (droop) | +2.16% | 0.43 | slew 213.7 ps, load 5.691 fF | +22.97% | 4.59 | 16 of 36 | +4.56% | 0.91 |
+| nand3_2/C-Y | rise | delay | 1.71 V (droop) | -0.26% | 0.05 | slew 40.22 ps, load 0.7077 fF | -4.63% | 0.93 | 36 of 36 | +4.69% | 0.94 |
+| nand3_2/C-Y | rise | transition | 1.71 V (droop) | +0.53% | 0.11 | slew 1136 ps, load 0.7077 fF | +4.75% | 0.95 | 36 of 36 | +5.55% | 1.11 |
+| nand3_2/C-Y | fall | delay | 1.8 V | -1.67% | 0.33 | slew 1136 ps, load 0.7077 fF | +14.90% | 2.98 | 23 of 36 | +3.10% | 0.62 |
+| nand3_2/C-Y | fall | transition | 1.8 V | -2.67% | 0.52 | slew 70.19 ps, load 2.841 fF | +27.23% | 5.45 | 22 of 36 | +3.52% | 0.70 |
+| nand3_2/C-Y | rise | delay | 1.8 V | +0.26% | 0.05 | slew 1136 ps, load 0.7077 fF | -6.93% | 1.39 | 35 of 36 | +3.06% | 0.61 |
+| nand3_2/C-Y | rise | transition | 1.8 V | -0.48% | 0.10 | slew 70.19 ps, load 0.7077 fF | +7.43% | 1.49 | 32 of 36 | +3.97% | 0.79 |
