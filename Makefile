@@ -20,7 +20,7 @@ export CCACHE_BASEDIR := $(CURDIR)
 SAMPLE := $(shell awk '!/^\#/ && NF {print $$1}' ci/sample)
 APT_PACKAGES := cmake g++ make libeigen3-dev libssl-dev libgtest-dev nlohmann-json3-dev python3-matplotlib ccache
 
-.PHONY: all check deps library tool test unit extract simulate refine-check model holdout-check plots crosscheck flowcheck \
+.PHONY: all check deps library tool test unit extract simulate refine refine-check model holdout-check plots crosscheck flowcheck \
   signoff pending study clean
 .DELETE_ON_ERROR:
 .NOTINTERMEDIATE:
@@ -77,6 +77,13 @@ $(BUILD)/run/%/records.csv: $(BUILD)/extract/$(KIT)__%.spice $(IXSAT) decks/comb
 	$(IXSAT) simulate --cell $* --netlist $< --run $(BUILD)/run/$*/work --records $@ --cache $(BUILD)/cache
 
 simulate: $(foreach cell,$(CELLS),$(BUILD)/run/$(cell)/records.csv)
+
+# Freezes each cell's refined grid in tests/cases/grids, simulating the rounds it needs. Run it
+# when a cell, its extraction or the refinement rule changes, and commit the grids.
+refine: $(foreach cell,$(CELLS),$(BUILD)/extract/$(KIT)__$(cell).spice) $(IXSAT)
+	@for cell in $(CELLS); do \
+	  $(IXSAT) refine --cell $$cell --netlist $(BUILD)/extract/$(KIT)__$$cell.spice --run $(BUILD)/run/$$cell/refine \
+	    --cache $(BUILD)/cache --write tests/cases/grids/$$cell.csv || exit 1; done
 
 refine-check: simulate
 	@for cell in $(CELLS); do \

@@ -73,17 +73,20 @@ std::vector<Target> arcTargets(const std::vector<Record> &records, const std::st
     auto found = byPlace.find(key);
     if (found == byPlace.end()) {
       byPlace[key] = targets.size();
-      targets.push_back({p.id, p.vdd, p.slew, p.load, delayFall, delayRise, transitionFall, transitionRise});
+      targets.push_back(
+          {p.id, p.vdd, p.slew, p.load, delayFall, delayRise, transitionFall, transitionRise, p.state, p.state});
       continue;
     }
     Target &target = targets[found->second];
     if (delayFall > target.delayFall) {
       target.delayFall = delayFall;
       target.transitionFall = transitionFall;
+      target.stateFall = p.state;
     }
     if (delayRise > target.delayRise) {
       target.delayRise = delayRise;
       target.transitionRise = transitionRise;
+      target.stateRise = p.state;
     }
   }
   return targets;

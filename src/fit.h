@@ -26,6 +26,7 @@ struct Target {
   std::string id;
   double vdd = 0, slew = 0, load = 0;
   double delayFall = 0, delayRise = 0, transitionFall = 0, transitionRise = 0;
+  size_t stateFall = 0, stateRise = 0;   // side state each edge was taken from
 };
 
 std::vector<Target> arcTargets(const std::vector<Record> &records, const std::string &related,

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <map>
 #include <sstream>
 #include <stdexcept>
 
@@ -47,10 +48,127 @@ std::vector<double> withMidpoints(const std::vector<double> &index) {
   return all;
 }
 
-bool missesMidpoint(double low, double high, double simulated, const RefineRule &rule) {
-  double line = 0.5 * (low + high);
+bool misses(double interpolated, double simulated, const RefineRule &rule) {
   double scale = std::max(std::fabs(simulated), rule.floor);
-  return std::fabs(line - simulated) > rule.percent / 100.0 * scale;
+  return !(std::fabs(interpolated - simulated) <= rule.percent / 100.0 * scale);
+}
+
+bool missesMidpoint(double low, double high, double simulated, const RefineRule &rule) {
+  return misses(0.5 * (low + high), simulated, rule);
+}
+
+// REFINEMENT ROUNDS
+
+namespace {
+
+std::string pointText(double slew, double load) {
+  char text[80];
+  std::snprintf(text, sizeof text, "slew %.4g ps, load %.4g fF", slew * 1e12, load * 1e15);
+  return text;
+}
+
+std::vector<double> merged(const std::vector<double> &index, const std::vector<bool> &split) {
+  std::vector<double> result;
+  for (size_t i = 0; i < index.size(); ++i) {
+    result.push_back(index[i]);
+    if (i + 1 < index.size() && split[i]) result.push_back(std::sqrt(index[i] * index[i + 1]));
+  }
+  return result;
+}
+
+}  // namespace
+
+Refinement refineIndex(const std::vector<double> &slews, const std::vector<double> &loads,
+                       const FigureLookup &lookup, const RefineRule &rule, int maxRounds) {
+  Refinement result;
+  result.slew = slews;
+  result.load = loads;
+  if (slews.size() < 2 || loads.size() < 2) throw std::invalid_argument("refinement needs two slews and two loads");
+
+  for (int round = 1;; ++round) {
+    const auto &s = result.slew;
+    const auto &l = result.load;
+    std::vector<bool> splitSlew(s.size() - 1, false), splitLoad(l.size() - 1, false);
+    std::map<std::pair<double, double>, std::vector<double>> seen;
+    bool missing = false;
+    auto value = [&](double slew, double load) -> const std::vector<double> * {
+      auto key = std::make_pair(slew, load);
+      auto found = seen.find(key);
+      if (found == seen.end()) {
+        found = seen.emplace(key, lookup(slew, load)).first;
+        if (found->second.empty()) result.missing.push_back(key);
+      }
+      if (found->second.empty()) {
+        missing = true;
+        return nullptr;
+      }
+      return &found->second;
+    };
+    auto check = [&](const std::vector<const std::vector<double> *> &corners, const std::vector<double> &weights,
+                     const std::vector<double> *middle) {
+      for (const auto *corner : corners)
+        if (!corner || corner->size() != middle->size())
+          throw std::invalid_argument("refinement: the figures of two points do not match");
+      for (size_t figure = 0; figure < middle->size(); ++figure) {
+        double interpolated = 0;
+        for (size_t c = 0; c < corners.size(); ++c) interpolated += weights[c] * (*corners[c])[figure];
+        if (misses(interpolated, (*middle)[figure], rule)) return true;
+      }
+      return false;
+    };
+
+    for (size_t i = 0; i + 1 < s.size(); ++i) {
+      double middle = std::sqrt(s[i] * s[i + 1]);
+      double u = (middle - s[i]) / (s[i + 1] - s[i]);
+      for (size_t j = 0; j < l.size(); ++j) {
+        const auto *low = value(s[i], l[j]), *high = value(s[i + 1], l[j]), *at = value(middle, l[j]);
+        if (!low || !high || !at || splitSlew[i] || !check({low, high}, {1 - u, u}, at)) continue;
+        splitSlew[i] = true;
+        result.splits.push_back("round " + std::to_string(round) + ": slew midpoint at " + pointText(middle, l[j]));
+      }
+    }
+    for (size_t j = 0; j + 1 < l.size(); ++j) {
+      double middle = std::sqrt(l[j] * l[j + 1]);
+      double v = (middle - l[j]) / (l[j + 1] - l[j]);
+      for (size_t i = 0; i < s.size(); ++i) {
+        const auto *low = value(s[i], l[j]), *high = value(s[i], l[j + 1]), *at = value(s[i], middle);
+        if (!low || !high || !at || splitLoad[j] || !check({low, high}, {1 - v, v}, at)) continue;
+        splitLoad[j] = true;
+        result.splits.push_back("round " + std::to_string(round) + ": load midpoint at " + pointText(s[i], middle));
+      }
+    }
+    for (size_t i = 0; i + 1 < s.size(); ++i) {
+      double slewMiddle = std::sqrt(s[i] * s[i + 1]);
+      double u = (slewMiddle - s[i]) / (s[i + 1] - s[i]);
+      for (size_t j = 0; j + 1 < l.size(); ++j) {
+        double loadMiddle = std::sqrt(l[j] * l[j + 1]);
+        double v = (loadMiddle - l[j]) / (l[j + 1] - l[j]);
+        const auto *a = value(s[i], l[j]), *b = value(s[i], l[j + 1]), *c = value(s[i + 1], l[j]);
+        const auto *d = value(s[i + 1], l[j + 1]), *at = value(slewMiddle, loadMiddle);
+        if (!a || !b || !c || !d || !at) continue;
+        if (!check({a, b, c, d}, {(1 - u) * (1 - v), (1 - u) * v, u * (1 - v), u * v}, at)) continue;
+        splitSlew[i] = splitLoad[j] = true;
+        result.splits.push_back("round " + std::to_string(round) + ": cell centre at " +
+                                pointText(slewMiddle, loadMiddle));
+      }
+    }
+
+    result.rounds = round;
+    if (missing) return result;
+    bool any = false;
+    for (bool split : splitSlew) any = any || split;
+    for (bool split : splitLoad) any = any || split;
+    if (!any) {
+      result.complete = true;
+      return result;
+    }
+    if (round >= maxRounds)
+      throw std::invalid_argument("refinement: round " + std::to_string(round) +
+                                  " still splits, past the limit of " + std::to_string(maxRounds) + " rounds (" +
+                                  result.splits.back() + ")");
+    result.slew = merged(s, splitSlew);
+    result.load = merged(l, splitLoad);
+  }
 }
 
 std::vector<double> holdoutIndex(const std::vector<double> &index) {

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -26,6 +27,27 @@ struct RefineRule {
 };
 
 bool missesMidpoint(double low, double high, double simulated, const RefineRule &rule);
+bool misses(double interpolated, double simulated, const RefineRule &rule);
+
+// Every figure of a cell (each table of each arc) at one slew and load, as simulated; empty when
+// the data holds no such point.
+using FigureLookup = std::function<std::vector<double>(double slew, double load)>;
+
+struct Refinement {
+  bool complete = false;       // the data held every point the rounds needed
+  std::vector<double> slew, load;   // the refined index, or the one reached when incomplete
+  int rounds = 0;              // rounds run, the last one splitting nothing when complete
+  std::vector<std::pair<double, double>> missing;   // slew and load the next round needs
+  std::vector<std::string> splits;                  // one line per split, with its reason
+};
+
+// Refinement from the kit's index. Each round checks, with linear interpolation in the index
+// values as a timing tool does it, the geometric midpoint of every interval at every point of
+// the other axis, and the centre of every cell against its four corners. An interval whose
+// midpoint misses, or a cell whose centre misses, is split at the geometric midpoint, and the
+// rounds repeat until nothing splits. A round beyond maxRounds that would still split throws.
+Refinement refineIndex(const std::vector<double> &slews, const std::vector<double> &loads,
+                       const FigureLookup &lookup, const RefineRule &rule, int maxRounds = 3);
 
 // One point inside each interval: a third of the way in even intervals and two thirds in odd
 // ones, in log coordinates, where a midpoint split never lands.

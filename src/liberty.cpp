@@ -8,6 +8,7 @@
 #include <cstdio>
 #include <cstdlib>
 #include <limits>
+#include <memory>
 #include <sstream>
 
 namespace ixsat {
@@ -78,6 +79,50 @@ ArcTables arcTables(const std::vector<Record> &records, const Arc &arc, const Gr
     }
   }
   return tables;
+}
+
+FigureLookup figureLookup(const std::vector<Record> &records, const CellSpec &cell, double vdd) {
+  // records by arc and state, then by place
+  struct Place {
+    double slew, load;
+    const Record *record;
+  };
+  auto arcs = cell.combinationalArcs();
+  auto byState = std::make_shared<std::vector<std::vector<std::vector<Place>>>>();
+  for (const auto &arc : arcs) {
+    std::vector<std::vector<Place>> states(arc.states.size());
+    for (const auto &record : records) {
+      const auto &p = record.point;
+      if (p.kind != PointKind::Transition || p.related != arc.related || p.output != arc.output) continue;
+      if (std::fabs(p.vdd - vdd) > 1e-6 * vdd) continue;
+      if (p.state >= arc.states.size()) throw RecordError(p.id + ": side state out of range");
+      states[p.state].push_back({p.slew, p.load, &record});
+    }
+    byState->push_back(states);
+  }
+  return [byState](double slew, double load) {
+    std::vector<double> figures;
+    for (const auto &states : *byState) {
+      std::vector<const Record *> atPoint;
+      for (const auto &places : states) {
+        const Record *found = nullptr;
+        for (const auto &place : places)
+          if (near(place.slew, slew) && near(place.load, load)) found = place.record;
+        if (!found) return std::vector<double>{};
+        atPoint.push_back(found);
+      }
+      for (bool rising : {true, false}) {
+        std::vector<double> delays;
+        for (const auto *record : atPoint)
+          delays.push_back(record->field(record->point.outputRisesFirst == rising ? "d_r" : "d_f"));
+        const Record *worst = atPoint[slowestState(delays)];
+        bool first = worst->point.outputRisesFirst == rising;
+        figures.push_back(worst->field(first ? "d_r" : "d_f"));
+        figures.push_back(worst->field(first ? "s_r" : "s_f"));
+      }
+    }
+    return figures;
+  };
 }
 
 std::map<std::string, PinCapacitance> pinCapacitances(const std::vector<Record> &records, const CellSpec &cell,

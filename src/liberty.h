@@ -21,6 +21,11 @@ struct ArcTables {
 
 ArcTables arcTables(const std::vector<Record> &records, const Arc &arc, const Grid &grid);
 
+// The figures the refinement judges at one slew and load: delay and transition of both output
+// edges of every arc, each from the slowest side state there, at one supply. A point that lacks a
+// record of any arc or state gives nothing.
+FigureLookup figureLookup(const std::vector<Record> &records, const CellSpec &cell, double vdd);
+
 struct PinCapacitance {
   double rise = 0, fall = 0;   // farad
 };

@@ -13,6 +13,7 @@
 #include <filesystem>
 #include <iostream>
 #include <map>
+#include <memory>
 #include <set>
 #include <nlohmann/json.hpp>
 #include <string>
@@ -53,12 +54,6 @@ std::string modelLibrary(const Options &options) {
   return options.get("models", deviceModels(pdkRoot(options)));
 }
 
-// Slews and loads of the kit grid with every geometric midpoint added.
-Grid denseGrid(const Kit &kit, const CellSpec &cell) {
-  Grid kitIndex = kitGrid(kit, cell);
-  return {withMidpoints(kitIndex.slew), withMidpoints(kitIndex.load)};
-}
-
 double nominalSupply(const Kit &kit) { return kit.header.nomVoltage * kit.header.voltageScale; }
 
 std::vector<Record> withRole(const std::vector<Record> &records, unsigned role) {
@@ -88,24 +83,58 @@ bool onIndex(double value, const std::vector<double> &index) {
   return false;
 }
 
-// The cell's session: the refinement grid at nominal supply (its refined subset serves the
-// Liberty and the fit), the refined grid at the low fit supply, the hold-out grid at every
-// supply, and every leakage state at nominal.
-std::vector<Point> cellPoints(const Kit &kit, const CellSpec &cell, const Options &options) {
-  Grid dense = denseGrid(kit, cell);
-  bool probe = options.has("slews") || options.has("loads");
-  if (options.has("slews")) dense.slew = options.numbers("slews");
-  if (options.has("loads")) dense.load = options.numbers("loads");
-  double vdd = nominalSupply(kit);
-  auto points = sweepPoints(cell, dense.slew, dense.load, vdd, "n", RoleRefine);
+// The side states that params.json names for the hold-out grid of each arc it holds, and every
+// state of an arc it does not hold.
+StateFilter holdoutStates(const Options &options) {
+  if (!options.has("params")) return nullptr;
+  std::string path = options.get("params");
+  auto params = readJsonFile(path);
+  auto chosen = std::make_shared<std::map<std::string, std::set<size_t>>>();
+  try {
+    for (const auto &entry : params.at("arcs")) {
+      std::string key = entry.at("related").get<std::string>() + "-" + entry.at("output").get<std::string>();
+      auto &states = (*chosen)[entry.at("cell").get<std::string>() + "/" + key];
+      for (const auto &state : entry.at("holdout_states")) states.insert(state.get<size_t>());
+      if (states.empty()) throw KitError(path + ": " + key + " names no hold-out state");
+    }
+  } catch (const nlohmann::json::exception &error) {
+    throw KitError(path + ": " + error.what());
+  }
+  std::string cell = options.get("cell");
+  return [chosen, cell](const ArcState &entry) {
+    auto found = chosen->find(cell + "/" + entry.arc.related + "-" + entry.arc.output);
+    return found == chosen->end() || found->second.count(entry.state) > 0;
+  };
+}
 
-  if (!probe && !options.has("refine-only")) {
+// The cell's session: the dense grid of the frozen refined grid at nominal supply (the refinement
+// data, whose frozen subset serves the Liberty and the fit), the frozen grid at the low fit
+// supply, the hold-out grid at every supply, the input edges that leave the output still, and
+// every leakage state at nominal. --holdout-only keeps the hold-out grid, at the states that
+// holdoutStates gives; its points are those of the full session.
+std::vector<Point> cellPoints(const Kit &kit, const CellSpec &cell, const Options &options) {
+  double vdd = nominalSupply(kit);
+  std::vector<Point> points;
+  bool probe = options.has("slews") || options.has("loads");
+  bool holdoutOnly = options.has("holdout-only");
+  if (probe && holdoutOnly) throw OptionError("simulate: --holdout-only takes no --slews or --loads");
+
+  if (probe) {
+    Grid dense = kitGrid(kit, cell);
+    if (options.has("slews")) dense.slew = options.numbers("slews");
+    if (options.has("loads")) dense.load = options.numbers("loads");
+    points = sweepPoints(cell, dense.slew, dense.load, vdd, "n", RoleRefine);
+  } else if (!holdoutOnly) {
     Grid grid = frozenGrid(options, cell.shortName);
+    points = sweepPoints(cell, withMidpoints(grid.slew), withMidpoints(grid.load), vdd, "n", RoleRefine);
     for (auto &point : points)
       if (onIndex(point.slew, grid.slew) && onIndex(point.load, grid.load)) point.roles |= RoleLiberty | RoleFit;
     auto low = sweepPoints(cell, grid.slew, grid.load, fitSupplyFraction * vdd, "f", RoleFit);
     points.insert(points.end(), low.begin(), low.end());
+  }
 
+  if (!probe) {
+    StateFilter keep = holdoutOnly ? holdoutStates(options) : nullptr;
     std::map<double, std::pair<std::vector<double>, std::vector<double>>> bySupply;
     for (const auto &point : holdoutFor(options, cell.shortName)) {
       auto &axes = bySupply[point.supply];
@@ -117,16 +146,21 @@ std::vector<Point> cellPoints(const Kit &kit, const CellSpec &cell, const Option
       std::sort(axes.first.begin(), axes.first.end());
       std::sort(axes.second.begin(), axes.second.end());
       std::string prefix = std::string("h") + static_cast<char>('a' + sweep++);
-      auto held = sweepPoints(cell, axes.first, axes.second, supply * vdd, prefix, RoleHoldout);
+      auto held = sweepPoints(cell, axes.first, axes.second, supply * vdd, prefix, RoleHoldout, keep);
       points.insert(points.end(), held.begin(), held.end());
     }
+  }
 
+  if (!probe && !holdoutOnly) {
+    Grid grid = frozenGrid(options, cell.shortName);
     auto still = inputEnergyPoints(cell, grid.slew, grid.load.front(), vdd, "e");
     points.insert(points.end(), still.begin(), still.end());
   }
 
-  auto leakage = leakagePoints(cell, vdd);
-  points.insert(points.end(), leakage.begin(), leakage.end());
+  if (!holdoutOnly) {
+    auto leakage = leakagePoints(cell, vdd);
+    points.insert(points.end(), leakage.begin(), leakage.end());
+  }
   return points;
 }
 
@@ -174,48 +208,6 @@ int simulateCommand(const Options &options) {
   return 0;
 }
 
-struct Refinement {
-  Grid grid;
-  std::vector<std::string> reasons;
-};
-
-Refinement refine(const std::vector<Record> &records, const Kit &kit, const CellSpec &cell) {
-  Grid kitIndex = kitGrid(kit, cell);
-  Grid dense = denseGrid(kit, cell);
-  RefineRule rule;
-  auto slewMiddles = geometricMidpoints(kitIndex.slew);
-  auto loadMiddles = geometricMidpoints(kitIndex.load);
-  std::vector<bool> splitSlew(slewMiddles.size()), splitLoad(loadMiddles.size());
-  Refinement result;
-
-  for (const auto &arc : cell.combinationalArcs()) {
-    ArcTables tables = arcTables(records, arc, dense);
-    for (const Table *table : {&tables.cellRise, &tables.cellFall, &tables.riseTransition, &tables.fallTransition}) {
-      auto value = [&](double slew, double load) { return table->interpolate(slew, load); };
-      for (size_t i = 0; i < slewMiddles.size(); ++i)
-        for (double load : kitIndex.load)
-          if (missesMidpoint(value(kitIndex.slew[i], load), value(kitIndex.slew[i + 1], load),
-                             value(slewMiddles[i], load), rule))
-            splitSlew[i] = true;
-      for (size_t j = 0; j < loadMiddles.size(); ++j)
-        for (double slew : kitIndex.slew)
-          if (missesMidpoint(value(slew, kitIndex.load[j]), value(slew, kitIndex.load[j + 1]),
-                             value(slew, loadMiddles[j]), rule))
-            splitLoad[j] = true;
-    }
-  }
-
-  for (size_t i = 0; i < kitIndex.slew.size(); ++i) {
-    result.grid.slew.push_back(kitIndex.slew[i]);
-    if (i < splitSlew.size() && splitSlew[i]) result.grid.slew.push_back(slewMiddles[i]);
-  }
-  for (size_t j = 0; j < kitIndex.load.size(); ++j) {
-    result.grid.load.push_back(kitIndex.load[j]);
-    if (j < splitLoad.size() && splitLoad[j]) result.grid.load.push_back(loadMiddles[j]);
-  }
-  return result;
-}
-
 bool sameGrid(const Grid &a, const Grid &b) {
   auto same = [](const std::vector<double> &x, const std::vector<double> &y) {
     if (x.size() != y.size()) return false;
@@ -226,26 +218,71 @@ bool sameGrid(const Grid &a, const Grid &b) {
   return same(a.slew, b.slew) && same(a.load, b.load);
 }
 
+// The dense grid of a refined index: every point and every geometric midpoint, which holds every
+// point that the refinement rounds of that index look at.
+std::vector<Point> refinementPoints(const CellSpec &cell, const Grid &grid, double vdd) {
+  return sweepPoints(cell, withMidpoints(grid.slew), withMidpoints(grid.load), vdd, "n", RoleRefine);
+}
+
+void printRefinement(const CellSpec &cell, const Refinement &result) {
+  std::cout << cell.shortName << ": " << (result.complete ? "refined" : "incomplete") << " after " << result.rounds
+            << " round(s), " << result.slew.size() << " slews x " << result.load.size() << " loads\n";
+  for (const auto &split : result.splits) std::cout << "  " << split << "\n";
+}
+
+// --check judges the records of the cell's session against the frozen grid. --write simulates
+// the dense grid of the grid reached so far until the rounds run on one session's records give
+// back that same grid, so that the session of the frozen grid reproduces it.
 int refineCommand(const Options &options, const std::string &command) {
   Kit kit = kitFrom(options);
   CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), options.get("cell"));
-  std::string recordsPath = options.get("records");
-  auto records = withRole(readRecordsCsv(readFile(recordsPath), recordsPath), RoleRefine);
-  auto result = refine(records, kit, cell);
-  std::cout << cell.shortName << ": refined grid " << result.grid.slew.size() << " slews x "
-            << result.grid.load.size() << " loads\n";
-  if (options.has("write")) {
-    writeFile(options.get("write"), writeGridCsv(result.grid, command));
+  Grid kitIndex = kitGrid(kit, cell);
+  double vdd = nominalSupply(kit);
+  RefineRule rule;
+
+  if (options.has("check")) {
+    std::string recordsPath = options.get("records");
+    auto records = withRole(readRecordsCsv(readFile(recordsPath), recordsPath), RoleRefine);
+    checkSideStates(records, cell, recordsPath);
+    auto result = refineIndex(kitIndex.slew, kitIndex.load, figureLookup(records, cell, vdd), rule);
+    printRefinement(cell, result);
+    std::string frozenPath = options.get("check");
+    Grid frozen = parseGridCsv(readFile(frozenPath), frozenPath);
+    if (!result.complete) {
+      std::cerr << cell.shortName << ": the session lacks " << result.missing.size()
+                << " point(s) that a fresh refinement needs, so the frozen grid " << frozenPath << " is not the one "
+                << "the rounds reach\n";
+      return 1;
+    }
+    if (!sameGrid(frozen, {result.slew, result.load})) {
+      std::cerr << cell.shortName << ": a fresh refinement differs from " << frozenPath << "\n";
+      return 1;
+    }
+    std::cout << cell.shortName << ": matches " << frozenPath << "\n";
     return 0;
   }
-  std::string frozenPath = options.get("check");
-  Grid frozen = parseGridCsv(readFile(frozenPath), frozenPath);
-  if (!sameGrid(frozen, result.grid)) {
-    std::cerr << cell.shortName << ": a fresh refinement differs from " << frozenPath << "\n";
-    return 1;
+
+  DeckSettings settings = deckSettings(kit, cell, options);
+  std::string templ = readFile(options.get("decks", "decks") + "/comb.sp");
+  Grid grid = kitIndex;
+  for (int session = 1; session <= 6; ++session) {
+    auto points = refinementPoints(cell, grid, vdd);
+    auto deck = buildDeck(templ, kit, cell, points, settings);
+    auto simulated = runSession(deck, points, kit, settings.netlistPath, settings.modelLibrary, options.get("run"),
+                                options.get("cache", "build/cache"));
+    auto result = refineIndex(kitIndex.slew, kitIndex.load, figureLookup(simulated.records, cell, vdd), rule);
+    std::cout << "session " << session << " (" << points.size() << " points, "
+              << (simulated.fromCache ? "from cache" : "simulated") << "): ";
+    printRefinement(cell, result);
+    Grid reached{result.slew, result.load};
+    if (result.complete && sameGrid(reached, grid)) {
+      writeFile(options.get("write"), writeGridCsv(grid, command));
+      return 0;
+    }
+    grid = reached;
   }
-  std::cout << cell.shortName << ": matches " << frozenPath << "\n";
-  return 0;
+  std::cerr << cell.shortName << ": the refinement did not settle on one grid in 6 sessions\n";
+  return 1;
 }
 
 int libertyCommand(const Options &options, const std::string &command) {
@@ -255,6 +292,7 @@ int libertyCommand(const Options &options, const std::string &command) {
     CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), name);
     std::string recordsPath = options.get("records-dir") + "/" + name + "/records.csv";
     auto records = withRole(readRecordsCsv(readFile(recordsPath), recordsPath), RoleLiberty);
+    checkSideStates(records, cell, recordsPath);
     Grid grid = frozenGrid(options, name);
     Grid kitIndex = kitGrid(kit, cell);
     // pin capacitance from the kit's third slew (53 ps) at the smallest load, where the output
@@ -590,6 +628,7 @@ std::vector<ArcFit> fitCells(const Kit &kit, const Options &options) {
     CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), name);
     std::string recordsPath = options.get("records-dir") + "/" + name + "/records.csv";
     auto records = readRecordsCsv(readFile(recordsPath), recordsPath);
+    checkSideStates(records, cell, recordsPath);
     for (const auto &arc : cell.combinationalArcs()) {
       ArcFit entry;
       entry.cell = name;
@@ -706,6 +745,17 @@ nlohmann::json rangeOf(const std::vector<Target> &targets, double Target::*membe
   return {low, high};
 }
 
+// Side states that give a hold-out figure of the arc, the slowest at some point and edge; a
+// hold-out-only session of these states gives the same hold-out targets as the full session.
+std::vector<size_t> holdoutStatesOf(const std::vector<Target> &targets) {
+  std::set<size_t> states;
+  for (const auto &target : targets) {
+    states.insert(target.stateFall);
+    states.insert(target.stateRise);
+  }
+  return {states.begin(), states.end()};
+}
+
 int fitCommand(const Options &options, const std::string &command) {
   Kit kit = kitFrom(options);
   auto fits = fitCells(kit, options);
@@ -734,12 +784,56 @@ int fitCommand(const Options &options, const std::string &command) {
                               {"load", rangeOf(fit.fitTargets, &Target::load)},
                               {"vdd", rangeOf(fit.fitTargets, &Target::vdd)},
                               {"droop", fit.droop},
+                              {"holdout_states", holdoutStatesOf(fit.holdoutTargets)},
                               {"calibration", calibrationToJson(fit.calibration)}});
   }
   writeFile(options.get("out"), params.dump(1) + "\n");
   if (options.has("errors")) writeFile(options.get("errors"), errors);
   if (options.has("report")) writeFile(options.get("report"), holdoutReport(fits, command, nominal));
   return 0;
+}
+
+// Equal hold-out targets, as two sessions of the same points must give; a difference is named.
+std::string sameTargets(const std::vector<Target> &first, const std::vector<Target> &second) {
+  if (first.size() != second.size())
+    return std::to_string(first.size()) + " points against " + std::to_string(second.size());
+  for (size_t i = 0; i < first.size(); ++i) {
+    const auto &a = first[i], &b = second[i];
+    if (a.vdd != b.vdd || a.slew != b.slew || a.load != b.load || a.delayFall != b.delayFall ||
+        a.delayRise != b.delayRise || a.transitionFall != b.transitionFall || a.transitionRise != b.transitionRise)
+      return "point " + a.id + " against " + b.id;
+  }
+  return "";
+}
+
+// Equal parameter entries, numbers within rounding; the first difference is named by its path.
+std::string sameJson(const nlohmann::json &a, const nlohmann::json &b, const std::string &path) {
+  if (a.is_number() && b.is_number()) {
+    double x = a.get<double>(), y = b.get<double>();
+    if (std::fabs(x - y) <= 1e-9 * std::max(std::fabs(x), std::fabs(y))) return "";
+    char text[160];
+    std::snprintf(text, sizeof text, "%s is %.10g against %.10g", path.c_str(), x, y);
+    return text;
+  }
+  if (a.type() != b.type()) return path + " differs in type";
+  if (a.is_object()) {
+    if (a.size() != b.size()) return path + " differs in its keys";
+    for (auto item = a.begin(); item != a.end(); ++item) {
+      if (!b.contains(item.key())) return path + "." + item.key() + " is missing";
+      auto problem = sameJson(item.value(), b.at(item.key()), path + "." + item.key());
+      if (!problem.empty()) return problem;
+    }
+    return "";
+  }
+  if (a.is_array()) {
+    if (a.size() != b.size()) return path + " differs in length";
+    for (size_t i = 0; i < a.size(); ++i) {
+      auto problem = sameJson(a[i], b[i], path + "[" + std::to_string(i) + "]");
+      if (!problem.empty()) return problem;
+    }
+    return "";
+  }
+  return a == b ? "" : path + " differs";
 }
 
 // Every arc in params.json must pass its hold-out grid again on fresh records, every arc left out
@@ -757,22 +851,79 @@ int holdoutCheckCommand(const Options &options) {
     return false;
   };
 
-  std::map<std::string, std::vector<Record>> recordsByCell;
-  auto cellRecords = [&](const std::string &cell) -> const std::vector<Record> & {
-    auto found = recordsByCell.find(cell);
-    if (found != recordsByCell.end()) return found->second;
-    std::string path = options.get("records-dir") + "/" + cell + "/records.csv";
-    return recordsByCell[cell] = readRecordsCsv(readFile(path), path);
+  // Hold-out records come from a cell's hold-out-only session where it has one, else from its full
+  // session; where both exist, their hold-out targets must be equal.
+  std::map<std::string, std::vector<Record>> recordsByFile;
+  auto recordsOf = [&](const std::string &cell, const std::string &path) -> const std::vector<Record> & {
+    auto found = recordsByFile.find(path);
+    if (found != recordsByFile.end()) return found->second;
+    auto records = readRecordsCsv(readFile(path), path);
+    checkSideStates(records, readCellSpec(options.get("cells-dir", "cells"), cell), path);
+    return recordsByFile[path] = records;
+  };
+  auto sessionFiles = [&](const std::string &cell) {
+    std::vector<std::string> files;
+    std::string full = options.get("records-dir") + "/" + cell + "/records.csv";
+    if (fs::exists(full)) files.push_back(full);
+    if (options.has("holdout-dir")) {
+      std::string held = options.get("holdout-dir") + "/" + cell + "/records.csv";
+      if (fs::exists(held)) files.push_back(held);
+    }
+    if (files.empty()) throw RecordError(cell + ": no session records under " + options.get("records-dir"));
+    return files;
   };
 
   int failures = 0;
+  auto holdoutTargets = [&](const std::string &cell, const std::string &related, const std::string &output) {
+    auto files = sessionFiles(cell);
+    auto targets = arcTargets(recordsOf(cell, files.back()), related, output, RoleHoldout);
+    if (files.size() == 2) {
+      auto full = arcTargets(recordsOf(cell, files.front()), related, output, RoleHoldout);
+      std::string problem = sameTargets(full, targets);
+      if (!problem.empty()) {
+        std::cerr << arcName(cell, related, output) << ": the hold-out-only session " << files.back()
+                  << " differs from the full session: " << problem << "\n";
+        ++failures;
+      }
+    }
+    return targets;
+  };
+
+  // the sample's fresh fit must reproduce the committed parameters of its cells
+  if (options.has("fresh")) {
+    std::string freshPath = options.get("fresh");
+    auto fresh = readJsonFile(freshPath);
+    auto committed = readJsonFile(paramsPath);
+    for (const auto &cell : options.all("sample")) {
+      std::map<std::string, nlohmann::json> freshArcs, committedArcs;
+      for (const auto &entry : fresh.at("arcs"))
+        if (entry.at("cell") == cell) freshArcs[entry.at("related").get<std::string>()] = entry;
+      for (const auto &entry : committed.at("arcs"))
+        if (entry.at("cell") == cell) committedArcs[entry.at("related").get<std::string>()] = entry;
+      for (const auto &[related, entry] : committedArcs)
+        if (!freshArcs.count(related)) {
+          std::cerr << cell << "/" << related << ": in " << paramsPath << " but not in the fresh fit " << freshPath
+                    << "\n";
+          ++failures;
+        }
+      for (const auto &[related, entry] : freshArcs) {
+        auto found = committedArcs.find(related);
+        std::string problem = found == committedArcs.end() ? "missing from " + paramsPath
+                                                           : sameJson(entry, found->second, "");
+        if (problem.empty()) continue;
+        std::cerr << cell << "/" << related << ": the fresh fit does not reproduce " << paramsPath << ": " << problem
+                  << "\n";
+        ++failures;
+      }
+    }
+  }
   std::set<std::string> modelled;
   double predictionSeconds = 0;
   int predictions = 0;
   for (const auto &arc : arcs) {
     std::string name = arc.name();
     modelled.insert(name);
-    auto targets = arcTargets(cellRecords(arc.cell), arc.related, arc.output, RoleHoldout);
+    auto targets = holdoutTargets(arc.cell, arc.related, arc.output);
     try {
       checkHoldoutComplete(targets, holdoutFor(options, arc.cell), nominal, name);
     } catch (const std::invalid_argument &error) {
@@ -888,7 +1039,7 @@ void usage() {
                "  netlist  --cell C --in RAW --out CLEAN\n"
                "  simulate --cell C --netlist N --run DIR --records CSV [--cache DIR] [--step-divisor K]\n"
                "           [--slews S... --loads C...]\n"
-               "  refine   --cell C --records CSV (--write GRID | --check GRID)\n"
+               "  refine   --cell C (--records CSV --check GRID | --netlist N --run DIR --write GRID [--cache DIR])\n"
                "  liberty  --cells C... --records-dir DIR --out LIB [--grids DIR] [--name NAME]\n"
                "  crosscheck --cell C --netlist N --records CSV --liberty LIB --run DIR --report MD\n"
                "  pending  [--file signoff/pending]\n"
@@ -923,10 +1074,11 @@ const std::map<std::string, VerbEntry> &verbs() {
                     withKit({{"cell", Arity::One}, {"netlist", Arity::One}, {"models", Arity::One},
                              {"run", Arity::One}, {"records", Arity::One}, {"cache", Arity::One},
                              {"decks", Arity::One}, {"step-divisor", Arity::One}, {"slews", Arity::Many},
-                             {"loads", Arity::Many}, {"refine-only", Arity::Flag}, {"grids", Arity::One},
-                             {"holdout", Arity::One}})}},
+                             {"loads", Arity::Many}, {"grids", Arity::One},
+                             {"holdout", Arity::One}, {"holdout-only", Arity::Flag}, {"params", Arity::One}})}},
       {"refine", {refineCommand, withKit({{"cell", Arity::One}, {"records", Arity::One}, {"write", Arity::One},
-                                          {"check", Arity::One}})}},
+                                          {"check", Arity::One}, {"netlist", Arity::One}, {"models", Arity::One},
+                                          {"run", Arity::One}, {"cache", Arity::One}, {"decks", Arity::One}})}},
       {"liberty", {libertyCommand, withKit({{"cells", Arity::Many}, {"records-dir", Arity::One},
                                             {"grids", Arity::One}, {"name", Arity::One}, {"out", Arity::One}})}},
       {"crosscheck", {[](const Options &o, const std::string &) { return crosscheckCommand(o); },
@@ -941,7 +1093,8 @@ const std::map<std::string, VerbEntry> &verbs() {
                                     {"max-evaluations", Arity::One}, {"holdout", Arity::One}})}},
       {"holdout-check", {[](const Options &o, const std::string &) { return holdoutCheckCommand(o); },
                          withKit({{"cells", Arity::Many}, {"params", Arity::One}, {"records-dir", Arity::One},
-                                  {"pending", Arity::One}, {"holdout", Arity::One}})}},
+                                  {"pending", Arity::One}, {"holdout", Arity::One}, {"holdout-dir", Arity::One},
+                                  {"fresh", Arity::One}, {"sample", Arity::Many}})}},
       {"predict", {[](const Options &o, const std::string &) { return predictCommand(o); },
                    withKit({{"params", Arity::One}, {"cell", Arity::One}, {"pin", Arity::One}, {"edge", Arity::One},
                             {"slew", Arity::One}, {"load", Arity::One}, {"vdd", Arity::One}})}},

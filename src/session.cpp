@@ -57,11 +57,12 @@ std::vector<ArcState> arcStates(const CellSpec &cell) {
 
 std::vector<Point> sweepPoints(const CellSpec &cell, const std::vector<double> &slews,
                                const std::vector<double> &loads, double vdd, const std::string &prefix,
-                               unsigned roles) {
+                               unsigned roles, const StateFilter &keep) {
   std::vector<Point> points;
   int arcNumber = 0;
   for (const auto &entry : arcStates(cell)) {
     std::string base = prefix + std::to_string(arcNumber++);
+    if (keep && !keep(entry)) continue;
     for (size_t i = 0; i < slews.size(); ++i) {
       for (size_t j = 0; j < loads.size(); ++j) {
         Point point;
@@ -121,6 +122,22 @@ std::vector<InputStill> stillStates(const CellSpec &cell) {
     }
   }
   return list;
+}
+
+void checkSideStates(const std::vector<Record> &records, const CellSpec &cell, const std::string &source) {
+  auto arcs = cell.combinationalArcs();
+  for (const auto &record : records) {
+    const auto &p = record.point;
+    if (p.kind != PointKind::Transition) continue;
+    const Arc *arc = nullptr;
+    for (const auto &candidate : arcs)
+      if (candidate.related == p.related && candidate.output == p.output) arc = &candidate;
+    if (!arc) throw RecordError(source + ": " + p.id + " is no arc of " + cell.name + " (" + p.related + " to " + p.output + ")");
+    SideState at{p.levels};
+    if (p.state >= arc->states.size() || arc->states[p.state].levels != p.levels)
+      throw RecordError(source + ": " + p.id + " holds " + at.label() + ", which is not the sensitising state " +
+                        std::to_string(p.state) + " of " + p.related + " to " + p.output);
+  }
 }
 
 std::vector<Point> inputEnergyPoints(const CellSpec &cell, const std::vector<double> &slews, double load, double vdd,

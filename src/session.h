@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -22,9 +23,12 @@ std::vector<ArcState> arcStates(const CellSpec &cell);
 // Transition points of every arc and side state over slews x loads at one supply, in an order
 // where each point's neighbour has the same slew and the next smaller load, or the next smaller
 // slew at the smallest load.
+// A filter keeps only some arcs and side states; their points keep the ids and neighbours they
+// have in the full sweep, so a sweep of some states gives the same deck lines for those states.
+using StateFilter = std::function<bool(const ArcState &)>;
 std::vector<Point> sweepPoints(const CellSpec &cell, const std::vector<double> &slews,
                                const std::vector<double> &loads, double vdd, const std::string &prefix,
-                               unsigned roles);
+                               unsigned roles, const StateFilter &keep = nullptr);
 std::vector<Point> leakagePoints(const CellSpec &cell, double vdd);
 
 // Side states at which an edge of pin leaves every output still (and every enable unchanged).
@@ -34,6 +38,10 @@ struct InputStill {
   bool outputHigh = false;              // level of the first output
 };
 std::vector<InputStill> stillStates(const CellSpec &cell);
+
+// Every transition record must belong to an arc of the cell and carry the side levels of one of
+// its sensitising states; a record at a state that does not sensitise its arc is refused.
+void checkSideStates(const std::vector<Record> &records, const CellSpec &cell, const std::string &source);
 
 // Input-energy points of every such state over the slews, at one load and supply.
 std::vector<Point> inputEnergyPoints(const CellSpec &cell, const std::vector<double> &slews, double load, double vdd,

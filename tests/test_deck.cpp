@@ -1,6 +1,7 @@
 #include <gtest/gtest.h>
 
 #include <fstream>
+#include <map>
 #include <sstream>
 
 #include "cell.h"
@@ -80,4 +81,36 @@ TEST(Deck, InputEnergyPointMeasuresChargeOnly) {
   auto deck = buildDeck(templ, realKit(), cell, points, settings(cell));
   EXPECT_NE(deck.find("meas tran q_r integ i(vpwr)"), std::string::npos);
   EXPECT_EQ(deck.find("meas tran d_r"), std::string::npos);
+}
+
+// The hold-out points of one arc and state make the same deck lines whether the session holds
+// every state or only that one, so a hold-out-only session gives the full session's records.
+TEST(Deck, HoldoutBlockOfOneStateIsTheSameAlone) {
+  auto cell = spec("A1 A2 B1", "(!A1&!B1) | (!A2&!B1)");
+  std::vector<double> slews = {13e-12, 90e-12}, loads = {1e-15, 7e-15};
+  auto full = sweepPoints(cell, slews, loads, 1.71, "hc", RoleHoldout);
+  StateFilter keep = [](const ArcState &entry) { return entry.arc.related == "B1" && entry.state == 1; };
+  auto alone = sweepPoints(cell, slews, loads, 1.71, "hc", RoleHoldout, keep);
+  ASSERT_EQ(alone.size(), 4u);
+  ASSERT_EQ(full.size(), 4u * (1 + 1 + 3));
+
+  auto segments = [&](const std::vector<Point> &points) {
+    auto deck = buildDeck(templ, realKit(), cell, points, settings(cell));
+    std::map<std::string, std::string> byId;
+    for (const auto &point : points) {
+      size_t start = deck.find("\n* " + point.id + " ");
+      size_t end = deck.find("destroy all\n", start);
+      EXPECT_NE(start, std::string::npos) << point.id;
+      byId[point.id] = deck.substr(start, end - start);
+    }
+    return byId;
+  };
+  auto fullSegments = segments(full), aloneSegments = segments(alone);
+  for (const auto &[id, text] : aloneSegments) {
+    ASSERT_TRUE(fullSegments.count(id)) << id;
+    EXPECT_EQ(text, fullSegments.at(id)) << id;
+  }
+  // a point with a neighbour takes its step from that neighbour, which is in the block too
+  for (const auto &point : alone)
+    if (!point.neighbour.empty()) EXPECT_TRUE(aloneSegments.count(point.neighbour)) << point.neighbour;
 }

@@ -128,3 +128,92 @@ TEST(HoldoutFile, InfiniteValueFails) {
   EXPECT_THROW(parseHoldoutCsv("cell,slew_s,load_f,supply_fraction\ninv_8,inf,1e-15,1\n", "x"), KitError);
   EXPECT_THROW(parseHoldoutCsv("cell,slew_s,load_f,supply_fraction\ninv_8,1e-11,1e-15,nan\n", "x"), KitError);
 }
+
+// REFINEMENT ROUNDS
+
+namespace {
+
+const std::vector<double> kitSlews = {10e-12, 40e-12, 160e-12};
+const std::vector<double> kitLoads = {1e-15, 5e-15, 25e-15};
+
+// Bilinear in the index values, so every edge midpoint and centre interpolates exactly, with two
+// figures that differ; bump multiplies both at one point.
+FigureLookup bilinearWith(double bumpSlew, double bumpLoad, double bump) {
+  return [=](double slew, double load) {
+    double base = 50e-12 + 0.8 * slew + 2e3 * load + 1e13 * slew * load;
+    double other = 20e-12 + 0.3 * slew + 4e3 * load;
+    bool at = std::fabs(slew - bumpSlew) < 1e-6 * slew && std::fabs(load - bumpLoad) < 1e-6 * load;
+    double factor = at ? bump : 1.0;
+    return std::vector<double>{base * factor, other * factor};
+  };
+}
+
+double centreSlew() { return std::sqrt(10e-12 * 40e-12); }
+double centreLoad() { return std::sqrt(5e-15 * 25e-15); }
+
+}  // namespace
+
+TEST(RefinementRounds, LinearInTheIndexNeverSplits) {
+  auto result = refineIndex(kitSlews, kitLoads, bilinearWith(0, 0, 1), RefineRule{});
+  EXPECT_TRUE(result.complete);
+  EXPECT_EQ(result.rounds, 1);
+  EXPECT_EQ(result.slew, kitSlews);
+  EXPECT_EQ(result.load, kitLoads);
+}
+
+TEST(RefinementRounds, CentreJustPastTwoPercentSplitsBothAxes) {
+  auto result = refineIndex(kitSlews, kitLoads, bilinearWith(centreSlew(), centreLoad(), 1.0205), RefineRule{});
+  ASSERT_TRUE(result.complete);
+  EXPECT_EQ(result.rounds, 2);
+  ASSERT_EQ(result.slew.size(), 4u);
+  ASSERT_EQ(result.load.size(), 4u);
+  EXPECT_NEAR(result.slew[1], 20e-12, 1e-24);
+  EXPECT_NEAR(result.load[2], centreLoad(), 1e-27);
+  ASSERT_FALSE(result.splits.empty());
+  EXPECT_NE(result.splits.front().find("cell centre"), std::string::npos) << result.splits.front();
+}
+
+TEST(RefinementRounds, CentreJustUnderTwoPercentDoesNotSplit) {
+  auto result = refineIndex(kitSlews, kitLoads, bilinearWith(centreSlew(), centreLoad(), 1.0195), RefineRule{});
+  EXPECT_TRUE(result.complete);
+  EXPECT_EQ(result.rounds, 1);
+  EXPECT_EQ(result.slew.size(), 3u);
+  EXPECT_EQ(result.load.size(), 3u);
+}
+
+TEST(RefinementRounds, EdgeMidpointSplitsItsAxisOnly) {
+  double middle = std::sqrt(40e-12 * 160e-12);
+  auto result = refineIndex(kitSlews, kitLoads, bilinearWith(middle, 25e-15, 0.975), RefineRule{});
+  ASSERT_TRUE(result.complete);
+  EXPECT_EQ(result.slew.size(), 4u);
+  EXPECT_NEAR(result.slew[2], middle, 1e-24);
+  EXPECT_EQ(result.load, kitLoads);
+}
+
+TEST(RefinementRounds, ThirdRoundThatStillSplitsFails) {
+  FigureLookup steep = [](double slew, double load) { return std::vector<double>{1e18 * slew * slew * slew + load}; };
+  EXPECT_THROW(refineIndex({1e-12, 1e-9}, {1e-15, 2e-15}, steep, RefineRule{}), std::invalid_argument);
+  // the same surface gets by with more rounds allowed only if it settles, which it does not in four
+  EXPECT_THROW(refineIndex({1e-12, 1e-9}, {1e-15, 2e-15}, steep, RefineRule{}, 4), std::invalid_argument);
+}
+
+TEST(RefinementRounds, MissingPointLeavesItIncomplete) {
+  auto full = bilinearWith(0, 0, 1);
+  FigureLookup gap = [&](double slew, double load) {
+    if (std::fabs(slew - centreSlew()) < 1e-6 * slew && std::fabs(load - centreLoad()) < 1e-6 * load)
+      return std::vector<double>{};
+    return full(slew, load);
+  };
+  auto result = refineIndex(kitSlews, kitLoads, gap, RefineRule{});
+  EXPECT_FALSE(result.complete);
+  ASSERT_EQ(result.missing.size(), 1u);
+  EXPECT_NEAR(result.missing[0].first, centreSlew(), 1e-24);
+}
+
+TEST(RefinementRounds, GarbledFiguresFail) {
+  FigureLookup garbled = [](double slew, double) {
+    return slew > 20e-12 ? std::vector<double>{1e-11} : std::vector<double>{1e-11, 2e-11};
+  };
+  EXPECT_THROW(refineIndex(kitSlews, kitLoads, garbled, RefineRule{}), std::invalid_argument);
+  EXPECT_THROW(refineIndex({1e-11}, kitLoads, bilinearWith(0, 0, 1), RefineRule{}), std::invalid_argument);
+}

@@ -6,6 +6,7 @@
 #include "deck.h"
 #include "grid.h"
 #include "liberty.h"
+#include "session.h"
 #include "real_kit.h"
 
 using namespace ixsat;
@@ -136,7 +137,7 @@ TEST(ArcTables, SlowestStateInBothOrders) {
   Arc arc;
   arc.related = "A";
   arc.output = "Y";
-  arc.states.resize(2);
+  arc.states = {SideState{{{"B", false}}}, SideState{{{"B", true}}}};
   Grid grid{{1e-11, 2e-11}, {1e-15, 2e-15}};
   std::vector<Record> records;
   for (double slew : grid.slew)
@@ -400,4 +401,53 @@ TEST(InputPower, EnergyOfTheStillEdgeLessLeakage) {
 
   records.pop_back();
   EXPECT_THROW(inputPowers(records, cell, grid), RecordError);
+}
+
+// a21oi_1 B1 has three sensitising states (A1 A2 = 00, 01, 10); the table takes the slowest of
+// each edge at each point, whatever the order of the records.
+TEST(ArcTables, SlowestOfThreeSideStatesInBothOrders) {
+  auto cell = parseCellSpec("cell sky130_fd_sc_hd__a21oi_1\ninput A1 A2 B1\noutput Y\nfunction Y (!A1&!B1) | (!A2&!B1)\n",
+                            "a21oi_1");
+  const Arc *b1 = nullptr;
+  auto arcs = cell.combinationalArcs();
+  for (const auto &arc : arcs)
+    if (arc.related == "B1") b1 = &arc;
+  ASSERT_TRUE(b1);
+  ASSERT_EQ(b1->states.size(), 3u);
+  Grid grid{{1e-11, 2e-11}, {1e-15, 2e-15}};
+  // state 2 is slowest on the rising output and state 1 on the falling one
+  const double rise[3] = {20e-12, 22e-12, 27e-12}, fall[3] = {31e-12, 36e-12, 33e-12};
+  std::vector<Record> records;
+  for (double slew : grid.slew)
+    for (double load : grid.load)
+      for (size_t state = 0; state < 3; ++state) {
+        Record record = transition("b" + std::to_string(state), state, slew, load, rise[state], fall[state]);
+        record.point.related = "B1";
+        record.point.levels = b1->states[state].levels;
+        records.push_back(record);
+      }
+  for (unsigned code = 0; code < 8; ++code) {
+    Record leak;
+    leak.point.kind = PointKind::Leakage;
+    leak.point.id = "leak" + std::to_string(code);
+    leak.point.levels = {{"A1", (code & 4) != 0}, {"A2", (code & 2) != 0}, {"B1", (code & 1) != 0}};
+    leak.point.vdd = 1.8;
+    leak.fields = {{"il", 1e-11}, {"ib", 1e-12}};
+    records.push_back(leak);
+  }
+  for (int order = 0; order < 2; ++order) {
+    auto tables = arcTables(records, *b1, grid);
+    EXPECT_DOUBLE_EQ(tables.cellRise.at(1, 0), 27e-12);
+    EXPECT_DOUBLE_EQ(tables.riseTransition.at(1, 0), 54e-12);
+    EXPECT_DOUBLE_EQ(tables.cellFall.at(0, 1), 36e-12);
+    std::reverse(records.begin(), records.end());
+  }
+  EXPECT_NO_THROW(checkSideStates(records, cell, "made up"));
+
+  // A1 A2 = 11 holds Y low whatever B1 does, so it sensitises nothing
+  records.front().point.levels = {{"A1", true}, {"A2", true}};
+  EXPECT_THROW(checkSideStates(records, cell, "made up"), RecordError);
+  records.front().point.levels = b1->states[0].levels;
+  records.front().point.state = 3;
+  EXPECT_THROW(checkSideStates(records, cell, "made up"), RecordError);
 }
