@@ -83,7 +83,30 @@ struct CellGrid {
 std::string cellFootprint(const std::string &cellName);   // sky130_fd_sc_hd__nand3 for ..._nand3_2
 std::string libertyHeader(const std::string &libraryName, const Kit &kit, const std::vector<CellGrid> &grids);
 std::string libertyCell(const Kit &kit, const CellLiberty &cell);
+std::string libertyCellGroup(const Kit &kit, const CellLiberty &cell);   // libertyCell after a blank line
 std::string writeLiberty(const std::string &libraryName, const Kit &kit, const std::vector<CellLiberty> &cells,
                          const std::string &command);
+
+// A written library cut at its cell groups. A group keeps the blank line written before it, so
+// the header, the groups in file order and the closing text give the file back byte for byte.
+// A library whose cell groups cannot be delimited, that names a cell twice or whose braces do
+// not close is refused with KitError naming the source.
+struct LibertySections {
+  std::string header;                                        // up to the first cell group
+  std::vector<std::pair<std::string, std::string>> cells;    // cell name, group text
+  std::string closing;                                       // the library's closing brace
+};
+
+LibertySections splitLiberty(const std::string &text, const std::string &source);
+
+// A library from a fresh header (as libertyHeader writes it), fresh cell groups and the groups of
+// a committed library, in the given order of cell names. Every cell comes from exactly one of the
+// two sources, and the committed header must equal the fresh one below its first comment line.
+std::string assembleLiberty(const std::string &header, const std::map<std::string, std::string> &fresh,
+                            const std::string &committed, const std::string &committedPath,
+                            const std::vector<std::string> &order, const std::string &command);
+std::string assembleLiberty(const std::string &header, const std::map<std::string, std::string> &fresh,
+                            const LibertySections &committed, const std::string &committedPath,
+                            const std::vector<std::string> &order, const std::string &command);
 
 }  // namespace ixsat
