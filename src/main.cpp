@@ -248,21 +248,69 @@ int refineCommand(const Options &options, const std::string &command) {
   return 0;
 }
 
+// LIBERTY
+
+CellLiberty cellFromRecords(const Kit &kit, const Options &options, const std::string &name) {
+  CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), name);
+  std::string recordsPath = options.get("records-dir") + "/" + name + "/records.csv";
+  auto records = withRole(readRecordsCsv(readFile(recordsPath), recordsPath), RoleLiberty);
+  Grid grid = frozenGrid(options, name);
+  Grid kitIndex = kitGrid(kit, cell);
+  // pin capacitance from the kit's third slew (53 ps) at the smallest load, where the output
+  // edge follows the input closely enough to bring its Miller charge into the swing
+  return cellLiberty(records, kit, cell, grid, kitIndex.slew.at(2), kitIndex.load.front());
+}
+
+std::string libraryName(const Options &options, const Kit &kit) {
+  return options.get("name", "ixsat_" + kit.header.libraryName);
+}
+
 int libertyCommand(const Options &options, const std::string &command) {
   Kit kit = kitFrom(options);
   std::vector<CellLiberty> cells;
-  for (const auto &name : options.all("cells")) {
+  for (const auto &name : options.all("cells")) cells.push_back(cellFromRecords(kit, options, name));
+  writeFile(options.get("out"), writeLiberty(libraryName(options, kit), kit, cells, command));
+  return 0;
+}
+
+// The committed library holds the fresh cells too, because signoff holds the assembled library
+// equal to it. Their committed groups are dropped before assembly, so the sample is written by
+// the fresh run alone.
+int assembleCommand(const Options &options, const std::string &command) {
+  Kit kit = kitFrom(options);
+  auto order = options.all("cells");
+  auto freshNames = options.all("fresh");
+
+  std::vector<CellGrid> grids;
+  std::vector<std::string> cellNames;
+  for (const auto &name : order) {
     CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), name);
-    std::string recordsPath = options.get("records-dir") + "/" + name + "/records.csv";
-    auto records = withRole(readRecordsCsv(readFile(recordsPath), recordsPath), RoleLiberty);
-    Grid grid = frozenGrid(options, name);
-    Grid kitIndex = kitGrid(kit, cell);
-    // pin capacitance from the kit's third slew (53 ps) at the smallest load, where the output
-    // edge follows the input closely enough to bring its Miller charge into the swing
-    cells.push_back(cellLiberty(records, kit, cell, grid, kitIndex.slew.at(2), kitIndex.load.front()));
+    grids.push_back({cell.shortName, frozenGrid(options, name)});
+    cellNames.push_back(cell.name);
   }
-  std::string library = options.get("name", "ixsat_" + kit.header.libraryName);
-  writeFile(options.get("out"), writeLiberty(library, kit, cells, command));
+
+  std::map<std::string, std::string> fresh;
+  for (const auto &name : freshNames) {
+    if (std::find(order.begin(), order.end(), name) == order.end())
+      throw OptionError("assemble: --fresh " + name + " is not among --cells");
+    CellLiberty cell = cellFromRecords(kit, options, name);
+    if (!fresh.emplace(cell.spec.name, libertyCellGroup(kit, cell)).second)
+      throw OptionError("assemble: --fresh names " + name + " twice");
+  }
+
+  std::string committedPath = options.get("committed");
+  LibertySections committed = splitLiberty(readFile(committedPath), committedPath);
+  auto &groups = committed.cells;
+  groups.erase(std::remove_if(groups.begin(), groups.end(), [&](const auto &group) { return fresh.count(group.first); }),
+               groups.end());
+
+  std::string header = libertyHeader(libraryName(options, kit), kit, grids);
+  std::string library = assembleLiberty(header, fresh, committed, committedPath, cellNames, command);
+  std::string out = options.get("out");
+  parseLiberty(library, out);
+  writeFile(out, library);
+  std::cout << out << ": " << fresh.size() << " fresh cell(s), " << groups.size() << " copied from " << committedPath
+            << "\n";
   return 0;
 }
 
@@ -890,6 +938,8 @@ void usage() {
                "           [--slews S... --loads C...]\n"
                "  refine   --cell C --records CSV (--write GRID | --check GRID)\n"
                "  liberty  --cells C... --records-dir DIR --out LIB [--grids DIR] [--name NAME]\n"
+               "  assemble --cells C... --fresh C... --records-dir DIR --committed LIB --out LIB [--grids DIR]\n"
+               "           [--name NAME]\n"
                "  crosscheck --cell C --netlist N --records CSV --liberty LIB --run DIR --report MD\n"
                "  pending  [--file signoff/pending]\n"
                "  holdout  --cells C... (--write CSV | --check CSV)\n"
@@ -929,6 +979,9 @@ const std::map<std::string, VerbEntry> &verbs() {
                                           {"check", Arity::One}})}},
       {"liberty", {libertyCommand, withKit({{"cells", Arity::Many}, {"records-dir", Arity::One},
                                             {"grids", Arity::One}, {"name", Arity::One}, {"out", Arity::One}})}},
+      {"assemble", {assembleCommand, withKit({{"cells", Arity::Many}, {"fresh", Arity::Many},
+                                              {"records-dir", Arity::One}, {"committed", Arity::One},
+                                              {"grids", Arity::One}, {"name", Arity::One}, {"out", Arity::One}})}},
       {"crosscheck", {[](const Options &o, const std::string &) { return crosscheckCommand(o); },
                       withKit({{"cell", Arity::One}, {"netlist", Arity::One}, {"models", Arity::One},
                                {"records", Arity::One}, {"grids", Arity::One}, {"cache", Arity::One},

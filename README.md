@@ -60,6 +60,7 @@ Options are read strictly. An unknown or repeated option, a missing or extra val
 | `simulate` | one ngspice session for a cell over the refinement grid, the fit grid at 0.90 of nominal, the hold-out grid, the input edges that leave the output still and every leakage state, through the cache in build/cache |
 | `refine` | decides the refined grid from a session's records, and writes it or checks it against tests/cases/grids |
 | `liberty` | writes the Liberty of the given cells |
+| `assemble` | writes the library of `--cells` with the cells of `--fresh` written from their records and every other cell group copied unchanged from the `--committed` library, whose header must equal the fresh one |
 | `crosscheck` | second simulations of the time step, and of the written library's internal energy, pin capacitance and leakage |
 | `pending` | prints signoff/pending and fails if an accuracy gate stands in it |
 | `holdout` | writes the hold-out list of tests/cases/holdout.csv, or checks it against the rule |
