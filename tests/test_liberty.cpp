@@ -450,6 +450,8 @@ TEST(ArcTables, SlowestOfThreeSideStatesInBothOrders) {
   records.front().point.levels = b1->states[0].levels;
   records.front().point.state = 3;
   EXPECT_THROW(checkSideStates(records, cell, "made up"), RecordError);
+}
+
 // ASSEMBLY
 
 namespace {
