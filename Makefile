@@ -1,5 +1,9 @@
-# Cells characterised by default; ci/sample names the CI subset.
-CELLS ?= inv_8 nand3_2
+# ci/sample lists every characterised cell with the sessions CI runs for it: full (the whole
+# session, written afresh into the library) or holdout (its hold-out grid alone).
+CHARACTERISED := $(shell awk '!/^\#/ && NF {print $$1}' ci/sample)
+SAMPLE := $(shell awk '!/^\#/ && NF && / full/ {print $$1}' ci/sample)
+HOLDOUT_CELLS := $(shell awk '!/^\#/ && NF && / holdout/ {print $$1}' ci/sample)
+CELLS ?= $(CHARACTERISED)
 # Extraction mode that is signed off: c (ground and coupling capacitance), see doc/extraction.rst
 MODE ?= c
 KIT := sky130_fd_sc_hd
@@ -17,15 +21,19 @@ SOURCES := $(wildcard src/*.cpp src/*.h) CMakeLists.txt
 export CCACHE_DIR := $(CURDIR)/build/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 
-SAMPLE := $(shell awk '!/^\#/ && NF {print $$1}' ci/sample)
 APT_PACKAGES := cmake g++ make libeigen3-dev libssl-dev libgtest-dev nlohmann-json3-dev python3-matplotlib ccache
 
 .PHONY: all check deps library tool test unit extract simulate refine refine-check model holdout-check plots crosscheck flowcheck \
-  signoff pending study clean
+  signoff pending study clean ci-simulate ci-holdout-check ci-library
 .DELETE_ON_ERROR:
 .NOTINTERMEDIATE:
 
-all: deps library model plots
+# Generated files that are committed name the commit whose decks made their records.
+RECORDS_COMMIT = $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+
+all: deps library model plots holdout-check
+	cp $(BUILD)/lib/tt/ixsat_tt.lib liberty/ixsat_tt.lib
+	cp $(BUILD)/model/params.json model/params.json
 
 # Installs only what is missing, so a machine that has it all needs no network.
 deps:
@@ -72,9 +80,19 @@ extract: $(foreach cell,$(CELLS),$(BUILD)/extract/$(KIT)__$(cell).spice)
 
 # One ngspice session per cell; make -j runs the cells side by side. The frozen grid and the
 # hold-out list set the session's points, so they are prerequisites too.
+# SESSION=liberty simulates only what the Liberty needs, for the extraction study.
+SESSION ?= full
 $(BUILD)/run/%/records.csv: $(BUILD)/extract/$(KIT)__%.spice $(IXSAT) decks/comb.sp cells/% \
   tests/cases/grids/%.csv tests/cases/holdout.csv
-	$(IXSAT) simulate --cell $* --netlist $< --run $(BUILD)/run/$*/work --records $@ --cache $(BUILD)/cache
+	$(IXSAT) simulate --cell $* --netlist $< --run $(BUILD)/run/$*/work --records $@ --cache $(BUILD)/cache \
+	  $(if $(filter liberty,$(SESSION)),--liberty-only)
+
+# The hold-out grid alone, at the side states that the committed model/params.json names for each
+# arc; CI's records of the cells outside the sample.
+$(BUILD)/holdout/%/records.csv: $(BUILD)/extract/$(KIT)__%.spice $(IXSAT) decks/comb.sp cells/% \
+  tests/cases/holdout.csv model/params.json
+	$(IXSAT) simulate --cell $* --netlist $< --holdout-only --params model/params.json \
+	  --run $(BUILD)/holdout/$*/work --records $@ --cache $(BUILD)/cache
 
 simulate: $(foreach cell,$(CELLS),$(BUILD)/run/$(cell)/records.csv)
 
@@ -95,7 +113,7 @@ refine-check: simulate
 
 $(BUILD)/model/params.json: $(foreach cell,$(CELLS),$(BUILD)/run/$(cell)/records.csv) $(IXSAT)
 	@mkdir -p $(BUILD)/reports
-	$(IXSAT) fit --cells $(CELLS) --records-dir $(BUILD)/run --out $@ \
+	$(IXSAT) fit --cells $(CELLS) --records-dir $(BUILD)/run --out $@ --records-commit $(RECORDS_COMMIT) \
 	  --report $(BUILD)/reports/holdout.md --errors $(BUILD)/reports/holdout_errors.csv
 
 model: $(BUILD)/model/params.json
@@ -110,11 +128,14 @@ plots: model
 # LIBRARY
 
 $(BUILD)/lib/tt/ixsat_tt.lib: $(foreach cell,$(CELLS),$(BUILD)/run/$(cell)/records.csv)
-	$(IXSAT) liberty --cells $(CELLS) --records-dir $(BUILD)/run --out $@
+	$(IXSAT) liberty --cells $(CELLS) --records-dir $(BUILD)/run --out $@ --records-commit $(RECORDS_COMMIT)
 
 library: $(BUILD)/lib/tt/ixsat_tt.lib
 
-crosscheck: library
+# The checks of the written library build it first, except in CI, which assembles it (ci-library).
+LIBRARY_RULE ?= library
+
+crosscheck: $(LIBRARY_RULE)
 	@for cell in $(CELLS); do \
 	  $(IXSAT) crosscheck --cell $$cell --netlist $(BUILD)/extract/$(KIT)__$$cell.spice \
 	    --records $(BUILD)/run/$$cell/records.csv --liberty $(BUILD)/lib/tt/ixsat_tt.lib \
@@ -130,7 +151,7 @@ FLOW_LOG := $(BUILD)/reports/flowcheck
 # crash, a time-out or a missing file fails the check as well. ABC exits 0 on a file it cannot
 # open, and -v turns its report off (the flag toggles), so a second read with the report on
 # must count every cell.
-flowcheck: library
+flowcheck: $(LIBRARY_RULE)
 	@for command in yosys-abc yosys sta timeout; do \
 	  command -v $$command >/dev/null || { echo "flowcheck: $$command is not on PATH"; exit 1; }; done
 	@mkdir -p $(BUILD)/reports
@@ -152,7 +173,7 @@ flowcheck: library
 	  if [ $$status -ne 0 ]; then echo "flowcheck: OpenSTA exited with $$status"; exit 1; fi; \
 	  grep -qx 'flowcheck: pass' $(FLOW_LOG)_sta.log || { echo "flowcheck: OpenSTA stopped before the end of the script"; exit 1; }
 
-signoff: library
+signoff: $(LIBRARY_RULE)
 	signoff run signoff/ixsat.toml
 
 pending: $(IXSAT)
@@ -168,26 +189,44 @@ STUDY_MODES := c rc rcall
 study: $(IXSAT)
 	@for mode in $(STUDY_MODES); do \
 	  rm -f build/study/$$mode/report.json build/study/$$mode/reference.tt.csv; \
-	  $(MAKE) -j2 BUILD=build/study/$$mode MODE=$$mode library || continue; \
+	  $(MAKE) -j3 BUILD=build/study/$$mode MODE=$$mode SESSION=liberty library || continue; \
 	  signoff run signoff/ixsat.toml -D build=build/study/$$mode --only reference; \
 	  cp build/signoff/ixsat/report.json build/signoff/ixsat/models/reference.tt.csv \
 	    build/study/$$mode/ || exit 1; \
 	done
 	python3 scripts/study_medians.py $(foreach mode,$(STUDY_MODES),build/study/$(mode))
 
+# CI'S SAMPLE
+
+# The sample's fresh fit must reproduce the committed parameters of its cells, every arc of the
+# committed parameters is loaded and judged on CI's fresh hold-out records, and the library is
+# assembled from the sample's fresh cell groups and the committed groups of every other cell.
+ci-simulate: $(foreach cell,$(SAMPLE),$(BUILD)/run/$(cell)/records.csv) \
+  $(foreach cell,$(HOLDOUT_CELLS),$(BUILD)/holdout/$(cell)/records.csv)
+
+ci-holdout-check: model
+	$(IXSAT) holdout-check --cells $(CHARACTERISED) --params model/params.json --records-dir $(BUILD)/run \
+	  --holdout-dir $(BUILD)/holdout --fresh $(BUILD)/model/params.json --sample $(SAMPLE) --pending signoff/pending
+
+ci-library: $(foreach cell,$(SAMPLE),$(BUILD)/run/$(cell)/records.csv) $(IXSAT)
+	@mkdir -p $(BUILD)/lib/tt
+	$(IXSAT) assemble --cells $(CHARACTERISED) --fresh $(SAMPLE) --records-dir $(BUILD)/run \
+	  --committed liberty/ixsat_tt.lib --out $(BUILD)/lib/tt/ixsat_tt.lib
+
 # The test command: unit tests, the CI sample through signoff, then the open items.
 check: deps
 	@set -e; mkdir -p $(BUILD)/reports; times=$(BUILD)/reports/check_times.txt; : > $$times; \
-	phase() { start=$$(date +%s); $(MAKE) --no-print-directory "$$@" CELLS="$(SAMPLE)"; \
+	phase() { start=$$(date +%s); $(MAKE) --no-print-directory "$$@"; \
 	  echo "phase $$1: $$(( $$(date +%s) - start )) s" | tee -a $$times; }; \
 	phase test; \
-	phase simulate -j 2; \
-	phase refine-check; \
-	phase holdout-check; \
-	phase plots; \
-	phase crosscheck; \
-	phase flowcheck; \
-	phase signoff; \
+	phase ci-simulate -j 2; \
+	phase refine-check CELLS="$(SAMPLE)"; \
+	phase ci-holdout-check CELLS="$(SAMPLE)"; \
+	phase plots CELLS="$(SAMPLE)"; \
+	phase ci-library; \
+	phase crosscheck CELLS="$(SAMPLE)" LIBRARY_RULE=; \
+	phase flowcheck CELLS="$(CHARACTERISED)" LIBRARY_RULE=; \
+	phase signoff LIBRARY_RULE=; \
 	$(MAKE) --no-print-directory pending
 
 clean:

@@ -117,13 +117,18 @@ std::vector<Point> cellPoints(const Kit &kit, const CellSpec &cell, const Option
   std::vector<Point> points;
   bool probe = options.has("slews") || options.has("loads");
   bool holdoutOnly = options.has("holdout-only");
-  if (probe && holdoutOnly) throw OptionError("simulate: --holdout-only takes no --slews or --loads");
+  bool libertyOnly = options.has("liberty-only");
+  if (int(probe) + int(holdoutOnly) + int(libertyOnly) > 1)
+    throw OptionError("simulate: --slews or --loads, --holdout-only and --liberty-only exclude each other");
 
   if (probe) {
     Grid dense = kitGrid(kit, cell);
     if (options.has("slews")) dense.slew = options.numbers("slews");
     if (options.has("loads")) dense.load = options.numbers("loads");
     points = sweepPoints(cell, dense.slew, dense.load, vdd, "n", RoleRefine);
+  } else if (libertyOnly) {
+    Grid grid = frozenGrid(options, cell.shortName);
+    points = sweepPoints(cell, grid.slew, grid.load, vdd, "n", RoleLiberty);
   } else if (!holdoutOnly) {
     Grid grid = frozenGrid(options, cell.shortName);
     points = sweepPoints(cell, withMidpoints(grid.slew), withMidpoints(grid.load), vdd, "n", RoleRefine);
@@ -133,7 +138,7 @@ std::vector<Point> cellPoints(const Kit &kit, const CellSpec &cell, const Option
     points.insert(points.end(), low.begin(), low.end());
   }
 
-  if (!probe) {
+  if (!probe && !libertyOnly) {
     StateFilter keep = holdoutOnly ? holdoutStates(options) : nullptr;
     std::map<double, std::pair<std::vector<double>, std::vector<double>>> bySupply;
     for (const auto &point : holdoutFor(options, cell.shortName)) {
@@ -811,6 +816,7 @@ int fitCommand(const Options &options, const std::string &command) {
 
   nlohmann::json params;
   params["generated_by"] = command;
+  if (options.has("records-commit")) params["records_commit"] = options.get("records-commit");
   params["library"] = kit.header.libraryName;
   params["arcs"] = nlohmann::json::array();
   std::string errors;
@@ -1125,12 +1131,14 @@ const std::map<std::string, VerbEntry> &verbs() {
                              {"run", Arity::One}, {"records", Arity::One}, {"cache", Arity::One},
                              {"decks", Arity::One}, {"step-divisor", Arity::One}, {"slews", Arity::Many},
                              {"loads", Arity::Many}, {"grids", Arity::One},
-                             {"holdout", Arity::One}, {"holdout-only", Arity::Flag}, {"params", Arity::One}})}},
+                             {"holdout", Arity::One}, {"holdout-only", Arity::Flag}, {"params", Arity::One},
+                             {"liberty-only", Arity::Flag}})}},
       {"refine", {refineCommand, withKit({{"cell", Arity::One}, {"records", Arity::One}, {"write", Arity::One},
                                           {"check", Arity::One}, {"netlist", Arity::One}, {"models", Arity::One},
                                           {"run", Arity::One}, {"cache", Arity::One}, {"decks", Arity::One}})}},
       {"liberty", {libertyCommand, withKit({{"cells", Arity::Many}, {"records-dir", Arity::One},
-                                            {"grids", Arity::One}, {"name", Arity::One}, {"out", Arity::One}})}},
+                                            {"grids", Arity::One}, {"name", Arity::One}, {"out", Arity::One},
+                                            {"records-commit", Arity::One}})}},
       {"assemble", {assembleCommand, withKit({{"cells", Arity::Many}, {"fresh", Arity::Many},
                                               {"records-dir", Arity::One}, {"committed", Arity::One},
                                               {"grids", Arity::One}, {"name", Arity::One}, {"out", Arity::One}})}},
@@ -1143,7 +1151,8 @@ const std::map<std::string, VerbEntry> &verbs() {
       {"holdout", {holdoutCommand, withKit({{"cells", Arity::Many}, {"write", Arity::One}, {"check", Arity::One}})}},
       {"fit", {fitCommand, withKit({{"cells", Arity::Many}, {"records-dir", Arity::One}, {"out", Arity::One},
                                     {"report", Arity::One}, {"errors", Arity::One},
-                                    {"max-evaluations", Arity::One}, {"holdout", Arity::One}})}},
+                                    {"max-evaluations", Arity::One}, {"holdout", Arity::One},
+                                    {"records-commit", Arity::One}})}},
       {"holdout-check", {[](const Options &o, const std::string &) { return holdoutCheckCommand(o); },
                          withKit({{"cells", Arity::Many}, {"params", Arity::One}, {"records-dir", Arity::One},
                                   {"pending", Arity::One}, {"holdout", Arity::One}, {"holdout-dir", Arity::One},
