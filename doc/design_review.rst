@@ -107,8 +107,8 @@ Both were run with the tool and decks of commit 7522257.
    * - R2-4
      - CI fits only the sampled arcs, so the hold-out gate either fails on every arc outside the sample or, narrowed to the sample, is blind to a fitter change that moves an unsampled arc.
      - medium
-     - Rule for the gate: the fitted parameters are committed, CI checks every arc not pending against its hold-out grid at its slowest side state, and refits the sampled arcs only. Not built yet.
-     - pending ``spec:model:unsampled_arcs``
+     - model/params.json is committed by ``make all``. CI refits the sample's arcs and holds them to it, loads every arc of it (which recomputes the core at every fit point), and judges every arc on fresh hold-out records, those of the cells outside the sample from a session of the hold-out grid alone at the side states that params.json names (IX-30).
+     - ``make check`` phase ci-holdout-check; ``Deck.HoldoutBlockOfOneStateIsTheSameAlone``
    * - R2-5
      - A single quadratic discharge cannot give a non-inverting or two-stage arc, where an internal delay precedes a sharp output edge. In P2 ebufn_4 A to Z falls in 169.9 ps with a 45.4 ps transition (ratio 0.27), and in P1 fa_1 A to COUT rises in 234.5 ps with a 127.7 ps transition.
      - high

@@ -21,8 +21,12 @@ nlohmann::json readJsonFile(const std::string &path) {
   }
 }
 
-EdgeModel edgeFromJson(const nlohmann::json &json) {
+EdgeModel edgeFromJson(const nlohmann::json &json, int stages) {
   EdgeModel edge;
+  if (stages == 2) {
+    edge.internalDelay = json.at("internal_delay").get<double>();
+    edge.internalEdge = json.at("internal_edge").get<double>();
+  }
   edge.network.k = json.at("k").get<double>();
   edge.network.vth = json.at("vth").get<double>();
   edge.network.alpha = json.at("alpha").get<double>();
@@ -32,9 +36,14 @@ EdgeModel edgeFromJson(const nlohmann::json &json) {
   return edge;
 }
 
-nlohmann::json edgeToJson(const EdgeModel &edge) {
-  return {{"k", edge.network.k},         {"vth", edge.network.vth}, {"alpha", edge.network.alpha},
-          {"kv", edge.network.kv},       {"cpar", edge.cpar},       {"miller", edge.miller}};
+nlohmann::json edgeToJson(const EdgeModel &edge, int stages) {
+  nlohmann::json json = {{"k", edge.network.k},   {"vth", edge.network.vth}, {"alpha", edge.network.alpha},
+                          {"kv", edge.network.kv}, {"cpar", edge.cpar},       {"miller", edge.miller}};
+  if (stages == 2) {
+    json["internal_delay"] = edge.internalDelay;
+    json["internal_edge"] = edge.internalEdge;
+  }
+  return json;
 }
 
 std::vector<LoadedArc> loadParameters(const nlohmann::json &params, const KitHeader &header,
@@ -46,7 +55,9 @@ std::vector<LoadedArc> loadParameters(const nlohmann::json &params, const KitHea
       arc.cell = entry.at("cell").get<std::string>();
       arc.related = entry.at("related").get<std::string>();
       arc.output = entry.at("output").get<std::string>();
-      arc.model = {edgeFromJson(entry.at("fall")), edgeFromJson(entry.at("rise"))};
+      int stages = entry.at("stages").get<int>();
+      if (stages != 1 && stages != 2) throw KitError(source + ": " + arc.name() + " has " + std::to_string(stages) + " stages");
+      arc.model = {edgeFromJson(entry.at("fall"), stages), edgeFromJson(entry.at("rise"), stages), stages};
       arc.droop = entry.at("droop").get<bool>();
       arc.calibration = calibrationFromJson(entry.at("calibration"));
       try {

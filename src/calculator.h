@@ -13,9 +13,9 @@ namespace ixsat {
 // A JSON file; a parse error names the file.
 nlohmann::json readJsonFile(const std::string &path);
 
-// One edge of an arc as params.json holds it.
-EdgeModel edgeFromJson(const nlohmann::json &json);
-nlohmann::json edgeToJson(const EdgeModel &edge);
+// One edge of an arc as params.json holds it; a two-stage arc adds its internal stage.
+EdgeModel edgeFromJson(const nlohmann::json &json, int stages);
+nlohmann::json edgeToJson(const EdgeModel &edge, int stages);
 
 // One arc of params.json: its core, and the calibration that was made with that core.
 struct LoadedArc {

@@ -17,6 +17,9 @@ namespace ixsat {
 
 // PARAMETER MAPPING
 
+// A one-stage arc carries no internal stage; its slots hold the start values, unused.
+constexpr double startInternalDelay = 20e-12, startInternalEdge = 40e-12;
+
 Eigen::VectorXd toParameters(const ArcModel &model) {
   Eigen::VectorXd parameters(parameterCount);
   int i = 0;
@@ -27,12 +30,15 @@ Eigen::VectorXd toParameters(const ArcModel &model) {
     parameters[i++] = std::log(edge->network.kv);
     parameters[i++] = std::log(edge->cpar / 1e-15);
     parameters[i++] = std::log(edge->miller / 1e-15);
+    parameters[i++] = std::log((model.stages == 2 ? edge->internalDelay : startInternalDelay) / 1e-12);
+    parameters[i++] = std::log((model.stages == 2 ? edge->internalEdge : startInternalEdge) / 1e-12);
   }
   return parameters;
 }
 
-ArcModel fromParameters(const Eigen::VectorXd &parameters) {
+ArcModel fromParameters(const Eigen::VectorXd &parameters, int stages) {
   ArcModel model;
+  model.stages = stages;
   int i = 0;
   for (EdgeModel *edge : {&model.fall, &model.rise}) {
     edge->network.k = std::exp(parameters[i++]) * 1e-3;
@@ -41,6 +47,12 @@ ArcModel fromParameters(const Eigen::VectorXd &parameters) {
     edge->network.kv = std::exp(parameters[i++]);
     edge->cpar = std::exp(parameters[i++]) * 1e-15;
     edge->miller = std::exp(parameters[i++]) * 1e-15;
+    double internalDelay = std::exp(parameters[i++]) * 1e-12;
+    double internalEdge = std::exp(parameters[i++]) * 1e-12;
+    if (stages == 2) {
+      edge->internalDelay = internalDelay;
+      edge->internalEdge = internalEdge;
+    }
   }
   model.rise.network.vth = -model.rise.network.vth;
   return model;
@@ -98,7 +110,8 @@ Stimulus stimulusFor(const KitHeader &header, double vdd, double slew, double lo
   auto times = waveformTimes(header.driverWaveform, header.timeScale, slew);
   stimulus.ramp = times.back() - times.front();
   stimulus.load = load;
-  stimulus.inputThreshold = (outputRises ? header.inputThresholdFall : header.inputThresholdRise) / 100;
+  stimulus.inputThresholdRise = header.inputThresholdRise / 100;
+  stimulus.inputThresholdFall = header.inputThresholdFall / 100;
   stimulus.outputThreshold = (outputRises ? header.outputThresholdRise : header.outputThresholdFall) / 100;
   stimulus.lowFraction = (outputRises ? header.slewLowerRise : header.slewLowerFall) / 100;
   stimulus.highFraction = (outputRises ? header.slewUpperRise : header.slewUpperFall) / 100;
@@ -116,9 +129,9 @@ constexpr double unpredictable = 1e3;   // residual of a point the model cannot 
 // Residuals over the free parameters; the others keep the values of the full vector.
 struct Residuals : Eigen::DenseFunctor<double> {
   Residuals(const std::vector<Target> &targets, const KitHeader &header, const Eigen::VectorXd &full,
-            const std::vector<int> &free)
+            const std::vector<int> &free, int stages)
       : DenseFunctor<double>(static_cast<int>(free.size()), static_cast<int>(4 * targets.size())),
-        targets(targets), header(header), full(full), free(free) {}
+        targets(targets), header(header), full(full), free(free), stages(stages) {}
 
   Eigen::VectorXd expand(const InputType &parameters) const {
     Eigen::VectorXd all = full;
@@ -128,7 +141,7 @@ struct Residuals : Eigen::DenseFunctor<double> {
 
   int operator()(const InputType &parameters, ValueType &residuals) const {
     ++evaluations;
-    ArcModel model = fromParameters(expand(parameters));
+    ArcModel model = fromParameters(expand(parameters), stages);
     for (size_t i = 0; i < targets.size(); ++i) {
       const Target &t = targets[i];
       auto fall = predict(model, stimulusFor(header, t.vdd, t.slew, t.load, false), false);
@@ -164,14 +177,16 @@ struct Residuals : Eigen::DenseFunctor<double> {
   const KitHeader &header;
   Eigen::VectorXd full;
   std::vector<int> free;
+  int stages;
   mutable int evaluations = 0;
 };
 
 // Fixed start: a mid-sized sky130 device pair with the quadratic law.
-ArcModel startingPoint() {
+ArcModel startingPoint(int stages) {
   ArcModel model;
-  model.fall = {{0.5e-3, 0.45, 2, 1}, 5e-15, 1e-15};
-  model.rise = {{0.3e-3, -0.45, 2, 1}, 5e-15, 1e-15};
+  model.stages = stages;
+  model.fall = {{0.5e-3, 0.45, 2, 1}, 5e-15, 1e-15, startInternalDelay, startInternalEdge};
+  model.rise = {{0.3e-3, -0.45, 2, 1}, 5e-15, 1e-15, startInternalDelay, startInternalEdge};
   return model;
 }
 
@@ -187,8 +202,11 @@ const Range ranges[parametersPerEdge] = {
     {1.0 / 16, 16, 1},  // kv
     {1e-3, 1e5, 1e-3},  // Cpar, fF
     {1e-4, 1e4, 1e-4},  // Miller, fF
+    {0.1, 1e4, NAN},    // internal delay, ps
+    {0.01, 1e4, NAN},   // internal edge time, ps
 };
-const char *const parameterNames[parametersPerEdge] = {"k", "VTH", "alpha", "Kv", "Cpar", "Cm"};
+const char *const parameterNames[parametersPerEdge] = {"k", "VTH", "alpha", "Kv", "Cpar", "Cm", "internal delay",
+                                                       "internal edge"};
 
 double rms(const Residuals &functor, const Eigen::VectorXd &free) {
   Eigen::VectorXd residuals(functor.values());
@@ -205,8 +223,8 @@ struct Run {
 
 // One Levenberg-Marquardt run within the evaluation limit.
 Run runOnce(const std::vector<Target> &targets, const KitHeader &header, const Eigen::VectorXd &start,
-            const std::vector<int> &free, const FitSettings &settings, int &evaluations) {
-  Residuals functor(targets, header, start, free);
+            const std::vector<int> &free, const FitSettings &settings, int stages, int &evaluations) {
+  Residuals functor(targets, header, start, free, stages);
   Eigen::VectorXd parameters(static_cast<int>(free.size()));
   for (size_t i = 0; i < free.size(); ++i) parameters[static_cast<int>(i)] = start[free[i]];
   Eigen::LevenbergMarquardt<Residuals> solver(functor);
@@ -233,12 +251,12 @@ Run runOnce(const std::vector<Target> &targets, const KitHeader &header, const E
 
 // Runs from the end point until one lowers the rms by less than the settled share.
 Run converge(const std::vector<Target> &targets, const KitHeader &header, const Eigen::VectorXd &start,
-             const std::vector<int> &free, const FitSettings &settings, FitResult &result) {
-  Run best = runOnce(targets, header, start, free, settings, result.evaluations);
+             const std::vector<int> &free, const FitSettings &settings, int stages, FitResult &result) {
+  Run best = runOnce(targets, header, start, free, settings, stages, result.evaluations);
   ++result.runs;
   if (best.failed) return best;
   for (int restart = 0; restart < settings.restarts; ++restart) {
-    Run next = runOnce(targets, header, best.full, free, settings, result.evaluations);
+    Run next = runOnce(targets, header, best.full, free, settings, stages, result.evaluations);
     ++result.runs;
     if (next.failed) return next;
     bool settled = best.rms - next.rms < settings.settled * best.rms;
@@ -256,8 +274,13 @@ Run converge(const std::vector<Target> &targets, const KitHeader &header, const 
 
 }  // namespace
 
-FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, const FitSettings &settings) {
+FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, const FitSettings &settings,
+                 int stages) {
   FitResult result;
+  if (stages != 1 && stages != 2) {
+    result.message = "arcs of " + std::to_string(stages) + " stages are not modelled";
+    return result;
+  }
   if (targets.size() < 2) {
     result.message = "fewer than two fit points";
     return result;
@@ -267,15 +290,18 @@ FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, co
     std::vector<int> free;
     for (int index = 0; index < parameterCount; ++index) {
       int kind = index % parametersPerEdge;
+      bool internal = kind == ParameterInternalDelay || kind == ParameterInternalEdge;
       if (held[index] || (quadratic && (kind == ParameterAlpha || kind == ParameterKv))) continue;
+      if (internal && stages == 1) continue;
       free.push_back(index);
     }
     return free;
   };
 
-  Run quadratic = converge(targets, header, toParameters(startingPoint()), freeList(true), settings, result);
+  Run quadratic =
+      converge(targets, header, toParameters(startingPoint(stages)), freeList(true), settings, stages, result);
   if (quadratic.failed) {
-    result.model = fromParameters(quadratic.full);
+    result.model = fromParameters(quadratic.full, stages);
     result.rms = quadratic.rms;
     result.message = "quadratic stage: " + quadratic.message;
     return result;
@@ -283,8 +309,8 @@ FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, co
 
   Eigen::VectorXd start = quadratic.full;
   for (int attempt = 0; attempt <= parametersPerEdge * 2; ++attempt) {
-    Run extended = converge(targets, header, start, freeList(false), settings, result);
-    result.model = fromParameters(extended.full);
+    Run extended = converge(targets, header, start, freeList(false), settings, stages, result);
+    result.model = fromParameters(extended.full, stages);
     result.rms = extended.rms;
     if (extended.failed) {
       result.message = "extended stage: " + extended.message;
@@ -294,6 +320,8 @@ FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, co
     for (int index = 0; index < parameterCount; ++index) {
       const Range &range = ranges[index % parametersPerEdge];
       double value = std::exp(extended.full[index]);
+      int kind = index % parametersPerEdge;
+      if (stages == 1 && (kind == ParameterInternalDelay || kind == ParameterInternalEdge)) continue;
       if (held[index] || (value >= range.low && value <= range.high)) continue;
       std::string name = std::string(index < parametersPerEdge ? "fall " : "rise ") +
                          parameterNames[index % parametersPerEdge];

@@ -13,13 +13,16 @@
 namespace ixsat {
 
 // The fitter's parameters, per edge with the fall edge first: logarithms of k (mA/V^alpha),
-// |VTH| (V), alpha, kv, Cpar (fF) and the Miller capacitance (fF). VTH takes its sign from the
-// network.
-constexpr int parametersPerEdge = 6;
+// |VTH| (V), alpha, kv, Cpar (fF), the Miller capacitance (fF), and the internal stage's delay
+// and edge time (ps), which only a two-stage arc uses. VTH takes its sign from the network.
+constexpr int parametersPerEdge = 8;
 constexpr int parameterCount = 2 * parametersPerEdge;
-enum Parameter { ParameterK, ParameterVth, ParameterAlpha, ParameterKv, ParameterCpar, ParameterMiller };
+enum Parameter {
+  ParameterK, ParameterVth, ParameterAlpha, ParameterKv, ParameterCpar, ParameterMiller,
+  ParameterInternalDelay, ParameterInternalEdge
+};
 Eigen::VectorXd toParameters(const ArcModel &model);
-ArcModel fromParameters(const Eigen::VectorXd &parameters);
+ArcModel fromParameters(const Eigen::VectorXd &parameters, int stages = 1);
 
 // One simulated point of an arc, each output edge from its slowest side state.
 struct Target {
@@ -57,7 +60,8 @@ struct FitResult {
 // Staged fit: the quadratic core (alpha 2, kv 1) from a fixed start, then the extended core
 // from its result. A parameter that runs out of its plausible range is held at its neutral value
 // and the arc refitted.
-FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, const FitSettings &settings = {});
+FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, const FitSettings &settings = {},
+                 int stages = 1);
 
 // Throws when a point of the hold-out list has no hold-out record of the arc; nominal turns the
 // list's supply fractions into volts.

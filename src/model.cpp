@@ -65,28 +65,28 @@ struct Crossing {
 
 class Edge {
  public:
-  Edge(const ArcModel &model, const Stimulus &stimulus, bool outputRises, double total)
+  Edge(const ArcModel &model, const Stimulus &stimulus, bool outputRises, double total, double ramp)
       : edge_(outputRises ? model.rise : model.fall),
         opposing_(outputRises ? model.fall.network : model.rise.network),
         stimulus_(stimulus),
         rises_(outputRises),
         vdd_(stimulus.vdd),
-        total_(total) {}
+        total_(total),
+        ramp_(ramp) {}
 
   // The input moves opposite to the output on an inverting arc.
   double input(double time) const {
-    double ramp = stimulus_.ramp;
-    double fraction = ramp > 0 ? std::min(std::max(time / ramp, 0.0), 1.0) : 1.0;
+    double fraction = ramp_ > 0 ? std::min(std::max(time / ramp_, 0.0), 1.0) : 1.0;
     return rises_ ? vdd_ * (1 - fraction) : vdd_ * fraction;
   }
 
   Drive drive(double time) const {
-    if (stimulus_.ramp <= 0 || time >= stimulus_.ramp) return settled_;
+    if (ramp_ <= 0 || time >= ramp_) return settled_;
     return driveAt(time);
   }
 
   // After the ramp the input holds still, so its drive is computed once.
-  void settle() { settled_ = driveAt(stimulus_.ramp > 0 ? stimulus_.ramp : 0.0); }
+  void settle() { settled_ = driveAt(ramp_ > 0 ? ramp_ : 0.0); }
 
   double derivative(const Drive &d, double vout) const {
     double up, down;
@@ -110,8 +110,7 @@ class Edge {
   Drive driveAt(double time) const {
     Drive d;
     d.vin = input(time);
-    double ramp = stimulus_.ramp;
-    if (ramp > 0 && time < ramp) d.inputSlope = (rises_ ? -vdd_ : vdd_) / ramp;
+    if (ramp_ > 0 && time < ramp_) d.inputSlope = (rises_ ? -vdd_ : vdd_) / ramp_;
     // overdrives from each network's rail: the switching network and the one that opposes it
     double switching = rises_ ? -((d.vin - vdd_) - edge_.network.vth) : d.vin - edge_.network.vth;
     double opposing = rises_ ? d.vin - opposing_.vth : -((d.vin - vdd_) - opposing_.vth);
@@ -137,6 +136,7 @@ class Edge {
   const Stimulus &stimulus_;
   bool rises_;
   double vdd_, total_;
+  double ramp_;   // of the last stage's gate
 };
 
 // Dormand-Prince 5(4) tableau
@@ -192,9 +192,10 @@ Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputR
   double vdd = stimulus.vdd;
   double capacitance = stimulus.load + switching.cpar;
   double total = capacitance + switching.miller;
-  Edge edge(model, stimulus, outputRises, total);
   if (!(total > 0) || !(switching.network.k > 0) || !(vdd > 0) || !(stimulus.ramp >= 0)) return result;
   if (!(switching.network.alpha > 0) || !(switching.network.kv > 0)) return result;
+  if (model.stages != 1 && model.stages != 2) return result;
+  if (model.stages == 2 && (!(switching.internalDelay > 0) || !(switching.internalEdge >= 0))) return result;
 
   double polarity = outputRises ? pullUp : pullDown;
   double fullOverdrive = polarity * (polarity * vdd - switching.network.vth);
@@ -203,12 +204,22 @@ Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputR
   result.boundLow = 0.5 * capacitance * vdd / result.isat;
   result.boundHigh = std::log(2.0) * capacitance * vdd / result.isat;
 
-  // a step input couples its whole swing through the Miller capacitance at once
-  double vout = outputRises ? 0 : vdd;
-  if (stimulus.ramp <= 0) vout += (outputRises ? -vdd : vdd) * switching.miller / total;
 
-  double ramp = stimulus.ramp;
-  double inputCross = (outputRises ? 1 - stimulus.inputThreshold : stimulus.inputThreshold) * ramp;
+  // The last stage's gate moves opposite to the output. It is the input itself on a one-stage arc,
+  // and the internal node on a two-stage one, whose input moves with the output.
+  bool inputRises = model.stages == 2 ? outputRises : !outputRises;
+  double threshold = inputRises ? stimulus.inputThresholdRise : stimulus.inputThresholdFall;
+  double inputCross = (inputRises ? threshold : 1 - threshold) * stimulus.ramp;
+  double gateStart = 0, ramp = stimulus.ramp;
+  if (model.stages == 2) {
+    gateStart = inputCross + switching.internalDelay - 0.5 * switching.internalEdge;
+    ramp = switching.internalEdge;
+  }
+  Edge edge(model, stimulus, outputRises, total, ramp);
+
+  // a step couples its whole swing through the Miller capacitance at once
+  double vout = outputRises ? 0 : vdd;
+  if (ramp <= 0) vout += (outputRises ? -vdd : vdd) * switching.miller / total;
   double scale = total * vdd / result.isat;
   double limit = ramp + 40 * scale;
   double tolerance = integrationTolerance * vdd;
@@ -286,7 +297,7 @@ Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputR
     ++steps;
   }
 
-  result.delay = crossings[0].time - inputCross;
+  result.delay = crossings[0].time + gateStart - inputCross;
   result.transition = std::fabs(crossings[2].time - crossings[1].time);
   result.steps = steps;
   result.valid = true;

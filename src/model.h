@@ -30,20 +30,27 @@ double pullUpCurrent(const Network &network, double vin, double vout, double vdd
 // input-to-output coupling through which the ramp acts on the output.
 struct EdgeModel {
   Network network;
-  double cpar = 0;     // F
-  double miller = 0;   // F
+  double cpar = 0;             // F
+  double miller = 0;           // F
+  double internalDelay = 0;    // s, input threshold to the internal node's midpoint, two-stage arcs only
+  double internalEdge = 0;     // s, 0 to 100% time of the internal node's edge, two-stage arcs only
 };
 
-// Both edges of an arc; each edge's opposing network is the other edge's switching network.
+// Both edges of an arc; each edge's opposing network is the other edge's switching network. A
+// two-stage arc drives the last stage's networks with an internal node that moves opposite to
+// the input, a ramp of its own edge time whose midpoint lies its own delay after the input's
+// threshold crossing, so the output follows the input.
 struct ArcModel {
   EdgeModel fall;      // pull-down, output falls
   EdgeModel rise;      // pull-up, output rises
+  int stages = 1;      // 1 or 2
 };
 
 struct Stimulus {
   double vdd = 0;
   double ramp = 0;            // 0 to 100% time of the input edge, s; 0 is a step
-  double inputThreshold = 0.5;
+  double inputThresholdRise = 0.5;   // fractions of VDD
+  double inputThresholdFall = 0.5;
   double load = 0;            // F
   double outputThreshold = 0.5;
   double lowFraction = 0.2;   // transition thresholds, fractions of VDD

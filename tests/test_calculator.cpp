@@ -45,8 +45,9 @@ nlohmann::json params(bool droop = true) {
   nlohmann::json arc = {{"cell", "inv_8"},
                         {"related", "A"},
                         {"output", "Y"},
-                        {"fall", edgeToJson(inverter().fall)},
-                        {"rise", edgeToJson(inverter().rise)},
+                        {"stages", 1},
+                        {"fall", edgeToJson(inverter().fall, 1)},
+                        {"rise", edgeToJson(inverter().rise, 1)},
                         {"droop", droop},
                         {"calibration", calibrationToJson(buildCalibration(fitPoints(), inverter(), header()))}};
   return {{"arcs", {arc}}};

@@ -201,3 +201,22 @@ TEST(Gate, FittedSuppliesAndDroopAreJudgedApart) {
   EXPECT_FALSE(betweenFittedSupplies(1.62, 1.8));
   EXPECT_FALSE(betweenFittedSupplies(1.8, 1.8));
 }
+
+// A two-stage arc: the internal stage's delay and edge time come back with the networks.
+TEST(Fit, RecoversATwoStageModel) {
+  ArcModel model = inverter();
+  model.stages = 2;
+  model.fall.internalDelay = 35e-12;
+  model.fall.internalEdge = 30e-12;
+  model.rise.internalDelay = 45e-12;
+  model.rise.internalEdge = 25e-12;
+  auto targets = grid(model, 1.8);
+  auto low = grid(model, 1.62);
+  targets.insert(targets.end(), low.begin(), low.end());
+  auto result = fitArc(targets, header(), FitSettings{}, 2);
+  ASSERT_TRUE(result.converged) << result.message;
+  EXPECT_EQ(result.model.stages, 2);
+  EXPECT_LT(result.rms, 0.05);
+  EXPECT_TRUE(passes(holdoutErrors(result.model, grid(model, 1.71), header())));
+  EXPECT_FALSE(fitArc(targets, header(), FitSettings{}, 3).converged);
+}

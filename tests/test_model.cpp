@@ -240,3 +240,50 @@ TEST(ModelFixed, MillerCouplingAgainstAHandCalculation) {
   EXPECT_GT(std::fabs(doubled - expected), 0.1 * expected);
   EXPECT_GT(std::fabs(dropped - expected), 0.1 * expected);
 }
+
+// INTERNAL STAGE
+
+// A two-stage arc with a strong last stage and 1 fF: the internal node ramps over e from
+// d - e/2 after the input's step, the pull-down turns on at e VTH / VDD into the ramp, and the
+// saturated current k (s t)^2, s = VDD / e, removes C VDD / 2 after t = (1.5 C e^2 / (k VDD))^(1/3).
+// A doubled or dropped delay or edge time moves the answer by far more than the 0.5% allowed.
+TEST(ModelFixed, InternalStageAgainstAHandCalculation) {
+  auto delayOf = [](double internalDelay, double internalEdge) {
+    double strong = 1.0, capacitance = 1e-15;
+    double turnOn = internalEdge * vth / vdd;
+    double discharge = std::cbrt(1.5 * capacitance * internalEdge * internalEdge / (strong * vdd));
+    return internalDelay - 0.5 * internalEdge + turnOn + discharge;
+  };
+  ArcModel model;
+  model.stages = 2;
+  model.fall.network = {1.0, vth};
+  model.rise.network = {1.0, -vth};
+  for (EdgeModel *edge : {&model.fall, &model.rise}) {
+    edge->internalDelay = 80e-12;
+    edge->internalEdge = 100e-12;
+  }
+  double expected = delayOf(80e-12, 100e-12);
+  auto fall = predict(model, step(1e-15), false);
+  auto rise = predict(model, step(1e-15), true);
+  ASSERT_TRUE(fall.valid && rise.valid);
+  expectFigure("tpHL through an internal stage, ps", fall.delay * 1e12, expected * 1e12);
+  expectFigure("tpLH through an internal stage, ps", rise.delay * 1e12, expected * 1e12);
+  for (double wrong : {delayOf(160e-12, 100e-12), delayOf(80e-12, 200e-12), delayOf(80e-12, 50e-12), delayOf(0, 0)})
+    EXPECT_GT(std::fabs(wrong - expected), 0.05 * expected);
+
+  // without the internal stage the same networks answer almost at once
+  model.stages = 1;
+  auto direct = predict(model, step(1e-15), false);
+  ASSERT_TRUE(direct.valid);
+  EXPECT_LT(direct.delay, 0.1 * expected);
+}
+
+TEST(Model, InternalStageOnlyWithItsParameters) {
+  ArcModel model = example();
+  model.stages = 2;
+  EXPECT_FALSE(predict(model, step(load), false).valid);
+  model.fall.internalDelay = model.rise.internalDelay = 10e-12;
+  EXPECT_TRUE(predict(model, step(load), false).valid);
+  model.stages = 3;
+  EXPECT_FALSE(predict(model, step(load), false).valid);
+}
