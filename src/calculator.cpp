@@ -52,6 +52,9 @@ std::vector<LoadedArc> loadParameters(const nlohmann::json &params, const KitHea
   try {
     for (const auto &entry : params.at("arcs")) {
       LoadedArc arc;
+      arc.arc = entry.at("arc").get<std::string>();
+      arc.sense = entry.at("sense").get<std::string>();
+      arc.states = entry.at("states").get<std::vector<size_t>>();
       arc.cell = entry.at("cell").get<std::string>();
       arc.related = entry.at("related").get<std::string>();
       arc.output = entry.at("output").get<std::string>();
@@ -76,32 +79,40 @@ std::vector<LoadedArc> loadParameters(const nlohmann::json &params, const KitHea
 }
 
 Answer answer(const std::vector<LoadedArc> &arcs, const KitHeader &header, const Question &question) {
-  for (const auto &arc : arcs) {
-    if (arc.cell != question.cell || arc.related != question.pin) continue;
-    const auto &supplies = arc.calibration.supplies;
-    if (!arc.droop && supplies.size() > 1 && question.vdd > supplies.front().vdd * (1 + 1e-9) &&
-        question.vdd < supplies.back().vdd * (1 - 1e-9)) {
-      char text[200];
-      std::snprintf(text, sizeof text,
-                    "%s missed its hold-out points between the fitted supplies, so %g V is refused (see signoff/pending)",
-                    arc.name().c_str(), question.vdd);
-      throw std::invalid_argument(text);
-    }
-    Figure delay = question.outputRises ? Figure::DelayRise : Figure::DelayFall;
-    Figure transition = question.outputRises ? Figure::TransitionRise : Figure::TransitionFall;
-    Answer result;
-    result.arc = arc.name();
-    result.delay = calibratedAnswer(arc.calibration, arc.model, header, delay, question.slew, question.load,
-                                    question.vdd);
-    result.transition = calibratedAnswer(arc.calibration, arc.model, header, transition, question.slew, question.load,
-                                         question.vdd);
-    result.core = predict(arc.model, stimulusFor(header, question.vdd, question.slew, question.load,
-                                                 question.outputRises),
-                          question.outputRises);
-    return result;
+  std::vector<const LoadedArc *> matching;
+  for (const auto &arc : arcs)
+    if (arc.cell == question.cell && arc.related == question.pin &&
+        (question.sense.empty() || arc.sense == question.sense))
+      matching.push_back(&arc);
+  if (matching.empty())
+    throw std::invalid_argument("no model for " + question.cell + " pin " + question.pin +
+                                (question.sense.empty() ? "" : " " + question.sense) +
+                                ": the arc is not characterised or missed its hold-out grid (see signoff/pending)");
+  if (matching.size() > 1)
+    throw std::invalid_argument(question.cell + " pin " + question.pin +
+                                " has a timing group of each sense; name one (positive_unate or negative_unate)");
+  const LoadedArc &arc = *matching.front();
+
+  const auto &supplies = arc.calibration.supplies;
+  if (!arc.droop && supplies.size() > 1 && question.vdd > supplies.front().vdd * (1 + 1e-9) &&
+      question.vdd < supplies.back().vdd * (1 - 1e-9)) {
+    char text[200];
+    std::snprintf(text, sizeof text,
+                  "%s missed its hold-out points between the fitted supplies, so %g V is refused (see signoff/pending)",
+                  arc.name().c_str(), question.vdd);
+    throw std::invalid_argument(text);
   }
-  throw std::invalid_argument("no model for " + question.cell + " pin " + question.pin +
-                              ": the arc is not characterised or missed its hold-out grid (see signoff/pending)");
+  Figure delay = question.outputRises ? Figure::DelayRise : Figure::DelayFall;
+  Figure transition = question.outputRises ? Figure::TransitionRise : Figure::TransitionFall;
+  Answer result;
+  result.arc = arc.name();
+  result.delay =
+      calibratedAnswer(arc.calibration, arc.model, header, delay, question.slew, question.load, question.vdd);
+  result.transition =
+      calibratedAnswer(arc.calibration, arc.model, header, transition, question.slew, question.load, question.vdd);
+  result.core = predict(arc.model, stimulusFor(header, question.vdd, question.slew, question.load, question.outputRises),
+                        question.outputRises);
+  return result;
 }
 
 }  // namespace ixsat

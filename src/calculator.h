@@ -19,11 +19,14 @@ nlohmann::json edgeToJson(const EdgeModel &edge, int stages);
 
 // One arc of params.json: its core, and the calibration that was made with that core.
 struct LoadedArc {
+  std::string arc;                      // the timing group's name, cell/S-Y or cell/S-Y/positive
   std::string cell, related, output;
+  std::string sense;                    // positive_unate or negative_unate
+  std::vector<size_t> states;           // the group's side states
   ArcModel model;
   Calibration calibration;
   bool droop = false;   // passed its hold-out points between the fitted supplies
-  std::string name() const { return cell + "/" + related + "-" + output; }
+  std::string name() const { return arc; }
 };
 
 // Loading recomputes the core at every fit point of every arc and refuses the file on any
@@ -33,6 +36,7 @@ std::vector<LoadedArc> loadParameters(const nlohmann::json &params, const KitHea
 
 struct Question {
   std::string cell, pin;
+  std::string sense;                    // positive_unate or negative_unate; needed where a pin has both
   bool outputRises = false;
   double slew = 0, load = 0, vdd = 0;   // SI units
 };

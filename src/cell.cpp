@@ -252,6 +252,7 @@ std::vector<Arc> CellSpec::combinationalArcs() const {
         if (low == high) continue;
         (high ? positive : negative) = true;
         arc.states.push_back(state);
+        arc.stateSenses.push_back(high ? Sense::Positive : Sense::Negative);
       }
       if (arc.states.empty()) continue;
       arc.sense = positive && negative ? Sense::NonUnate
@@ -260,6 +261,28 @@ std::vector<Arc> CellSpec::combinationalArcs() const {
     }
   }
   return arcs;
+}
+
+std::string TimingGroup::name(const std::string &cell) const {
+  std::string text = cell + "/" + arc.related + "-" + arc.output;
+  if (split) text += sense == Sense::Positive ? "/positive" : "/negative";
+  return text;
+}
+
+std::vector<TimingGroup> timingGroups(const std::vector<Arc> &arcs) {
+  std::vector<TimingGroup> groups;
+  for (const auto &arc : arcs) {
+    for (Sense sense : {Sense::Positive, Sense::Negative}) {
+      TimingGroup group;
+      group.arc = arc;
+      group.sense = sense;
+      group.split = arc.sense == Sense::NonUnate;
+      for (size_t state = 0; state < arc.states.size(); ++state)
+        if (arc.stateSenses.at(state) == sense) group.states.push_back(state);
+      if (!group.states.empty()) groups.push_back(group);
+    }
+  }
+  return groups;
 }
 
 CellSpec parseCellSpec(const std::string &text, const std::string &shortName, const std::string &source) {

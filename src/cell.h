@@ -41,7 +41,19 @@ struct Arc {
   std::string output;
   Sense sense = Sense::Negative;
   std::vector<SideState> states;        // every sensitising state
+  std::vector<Sense> stateSenses;       // positive or negative, per state
 };
+
+// One timing group of an arc: the arc itself when it is unate, or the states of one sense of a
+// non-unate arc, as the kit writes mux2i_1's S. Its tables and its model come from these states.
+struct TimingGroup {
+  Arc arc;
+  Sense sense = Sense::Negative;        // positive or negative
+  std::vector<size_t> states;           // indices into arc.states
+  std::string name(const std::string &cell) const;   // cell/S-Y, or cell/S-Y/positive for a split arc
+  bool split = false;
+};
+std::vector<TimingGroup> timingGroups(const std::vector<Arc> &arcs);
 
 struct CellSpec {
   std::string shortName;                // inv_8

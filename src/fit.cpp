@@ -3,6 +3,7 @@
 #include <unsupported/Eigen/LevenbergMarquardt>
 #include <unsupported/Eigen/NumericalDiff>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <cstdio>
@@ -69,12 +70,13 @@ bool near(double a, double b, double relative) {
 }  // namespace
 
 std::vector<Target> arcTargets(const std::vector<Record> &records, const std::string &related,
-                               const std::string &output, unsigned role) {
+                               const std::string &output, unsigned role, const std::vector<size_t> &states) {
   std::vector<Target> targets;
   std::map<std::string, size_t> byPlace;
   for (const auto &record : records) {
     const auto &p = record.point;
     if (p.kind != PointKind::Transition || p.related != related || p.output != output || !(p.roles & role)) continue;
+    if (!states.empty() && std::find(states.begin(), states.end(), p.state) == states.end()) continue;
     char key[96];
     std::snprintf(key, sizeof key, "%.6e %.6e %.6e", p.vdd, p.slew, p.load);
     bool risesFirst = p.outputRisesFirst;

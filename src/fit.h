@@ -32,8 +32,9 @@ struct Target {
   size_t stateFall = 0, stateRise = 0;   // side state each edge was taken from
 };
 
+// states limits the side states to one timing group's; empty takes every state.
 std::vector<Target> arcTargets(const std::vector<Record> &records, const std::string &related,
-                               const std::string &output, unsigned role);
+                               const std::string &output, unsigned role, const std::vector<size_t> &states = {});
 
 Stimulus stimulusFor(const KitHeader &header, double vdd, double slew, double load, bool outputRises);
 

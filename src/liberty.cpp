@@ -32,7 +32,8 @@ const Record *find(const std::vector<const Record *> &records, double slew, doub
 
 }  // namespace
 
-ArcTables arcTables(const std::vector<Record> &records, const Arc &arc, const Grid &grid) {
+ArcTables arcTables(const std::vector<Record> &records, const Arc &arc, const Grid &grid,
+                    const std::vector<size_t> &states) {
   ArcTables tables;
   tables.related = arc.related;
   tables.output = arc.output;
@@ -49,6 +50,11 @@ ArcTables arcTables(const std::vector<Record> &records, const Arc &arc, const Gr
     if (p.kind != PointKind::Transition || p.related != arc.related || p.output != arc.output) continue;
     if (p.state >= arc.states.size()) throw RecordError(p.id + ": side state out of range");
     byState[p.state].push_back(&record);
+  }
+  if (!states.empty()) {
+    std::vector<std::vector<const Record *>> kept;
+    for (size_t state : states) kept.push_back(byState.at(state));
+    byState = kept;
   }
 
   for (double slew : grid.slew) {
@@ -83,27 +89,28 @@ ArcTables arcTables(const std::vector<Record> &records, const Arc &arc, const Gr
 }
 
 FigureLookup figureLookup(const std::vector<Record> &records, const CellSpec &cell, double vdd) {
-  // records by arc and state, then by place
+  // records by timing group and state, then by place
   struct Place {
     double slew, load;
     const Record *record;
   };
-  auto arcs = cell.combinationalArcs();
-  auto byState = std::make_shared<std::vector<std::vector<std::vector<Place>>>>();
-  for (const auto &arc : arcs) {
-    std::vector<std::vector<Place>> states(arc.states.size());
+  auto byGroup = std::make_shared<std::vector<std::vector<std::vector<Place>>>>();
+  for (const auto &group : timingGroups(cell.combinationalArcs())) {
+    const Arc &arc = group.arc;
+    std::vector<std::vector<Place>> states(group.states.size());
     for (const auto &record : records) {
       const auto &p = record.point;
       if (p.kind != PointKind::Transition || p.related != arc.related || p.output != arc.output) continue;
       if (std::fabs(p.vdd - vdd) > 1e-6 * vdd) continue;
       if (p.state >= arc.states.size()) throw RecordError(p.id + ": side state out of range");
-      states[p.state].push_back({p.slew, p.load, &record});
+      for (size_t i = 0; i < group.states.size(); ++i)
+        if (group.states[i] == p.state) states[i].push_back({p.slew, p.load, &record});
     }
-    byState->push_back(states);
+    byGroup->push_back(states);
   }
-  return [byState](double slew, double load) {
+  return [byGroup](double slew, double load) {
     std::vector<double> figures;
-    for (const auto &states : *byState) {
+    for (const auto &states : *byGroup) {
       std::vector<const Record *> atPoint;
       for (const auto &places : states) {
         const Record *found = nullptr;
@@ -201,9 +208,22 @@ CellLiberty cellLiberty(const std::vector<Record> &records, const Kit &kit, cons
   liberty.spec = cell;
   liberty.area = kit.area(cell.name);
   liberty.grid = grid;
+  // A non-unate arc gets a timing group per sense and one internal_power over all its states.
   for (const auto &arc : cell.combinationalArcs()) {
     try {
+      auto groups = timingGroups({arc});
+      if (groups.size() == 1) {
+        liberty.arcs.push_back(arcTables(records, arc, grid));
+        liberty.arcs.back().sense = groups.front().sense;
+        continue;
+      }
+      for (const auto &group : groups) {
+        liberty.arcs.push_back(arcTables(records, arc, grid, group.states));
+        liberty.arcs.back().sense = group.sense;
+        liberty.arcs.back().power = false;
+      }
       liberty.arcs.push_back(arcTables(records, arc, grid));
+      liberty.arcs.back().timing = false;
     } catch (const RecordError &error) {
       throw RecordError(cell.name + ": " + error.what());
     }
@@ -343,7 +363,7 @@ double largestTransition(const CellLiberty &cell, const std::string &output) {
   double largest = 0;
   bool any = false;
   for (const auto &arc : cell.arcs) {
-    if (arc.output != output) continue;
+    if (arc.output != output || !arc.timing) continue;
     for (const Table *table : {&arc.riseTransition, &arc.fallTransition})
       for (double value : table->values) {
         largest = any ? std::max(largest, value) : value;
@@ -529,7 +549,7 @@ std::string libertyCell(const Kit &kit, const CellLiberty &cell) {
     out << "      related_power_pin : \"VPWR\";\n";
     out << "      related_ground_pin : \"VGND\";\n";
     for (const auto &arc : cell.arcs) {
-      if (arc.output != output.name) continue;
+      if (arc.output != output.name || !arc.timing) continue;
       out << "      timing () {\n";
       out << "        related_pin : \"" << arc.related << "\";\n";
       out << "        timing_sense : \"" << senseName(arc.sense) << "\";\n";
@@ -542,7 +562,7 @@ std::string libertyCell(const Kit &kit, const CellLiberty &cell) {
       out << "      }\n";
     }
     for (const auto &arc : cell.arcs) {
-      if (arc.output != output.name) continue;
+      if (arc.output != output.name || !arc.power) continue;
       out << "      internal_power () {\n";
       out << "        related_pin : \"" << arc.related << "\";\n";
       std::string power = powerTemplate(shortName);

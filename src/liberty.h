@@ -17,9 +17,13 @@ struct ArcTables {
   std::string related, output;
   Sense sense = Sense::Negative;
   Table cellRise, cellFall, riseTransition, fallTransition, risePower, fallPower;
+  bool timing = true;   // written as a timing group
+  bool power = true;    // written as the pin's internal_power
 };
 
-ArcTables arcTables(const std::vector<Record> &records, const Arc &arc, const Grid &grid);
+// states limits the side states to one timing group's; empty takes every state of the arc.
+ArcTables arcTables(const std::vector<Record> &records, const Arc &arc, const Grid &grid,
+                    const std::vector<size_t> &states = {});
 
 // The figures the refinement judges at one slew and load: delay and transition of both output
 // edges of every arc, each from the slowest side state there, at one supply. A point that lacks a

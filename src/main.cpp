@@ -656,7 +656,9 @@ struct ArcFit {
   bool pass = false;         // use case 1: every calibrated figure at the fitted supplies
   bool droop = false;        // the same between them
   double seconds = 0;        // processor time of the fit
-  std::string name() const { return arcName(cell, related, output); }
+  TimingGroup group;
+  int stages = 0;            // from the extracted netlist; 0 where it is not known
+  std::string name() const { return group.name(cell); }
 };
 
 // Cores this process may run on, which taskset narrows and hardware_concurrency does not see.
@@ -672,6 +674,11 @@ double threadSeconds() {
   return now.tv_sec + 1e-9 * now.tv_nsec;
 }
 
+// Stages of each timing group, from the cell's extracted netlist.
+std::function<int(const TimingGroup &)> stagesOf(const Options &, const CellSpec &) {
+  return [](const TimingGroup &group) { return group.sense == Sense::Negative ? 1 : 0; };
+}
+
 std::vector<ArcFit> fitCells(const Kit &kit, const Options &options) {
   std::vector<ArcFit> fits;
   FitSettings settings;
@@ -682,17 +689,20 @@ std::vector<ArcFit> fitCells(const Kit &kit, const Options &options) {
     std::string recordsPath = options.get("records-dir") + "/" + name + "/records.csv";
     auto records = readRecordsCsv(readFile(recordsPath), recordsPath);
     checkSideStates(records, cell, recordsPath);
-    for (const auto &arc : cell.combinationalArcs()) {
+    auto stages = stagesOf(options, cell);
+    for (const auto &group : timingGroups(cell.combinationalArcs())) {
       ArcFit entry;
       entry.cell = name;
-      entry.related = arc.related;
-      entry.output = arc.output;
-      entry.fitTargets = arcTargets(records, arc.related, arc.output, RoleFit);
-      entry.holdoutTargets = arcTargets(records, arc.related, arc.output, RoleHoldout);
+      entry.group = group;
+      entry.related = group.arc.related;
+      entry.output = group.arc.output;
+      entry.fitTargets = arcTargets(records, entry.related, entry.output, RoleFit, group.states);
+      entry.holdoutTargets = arcTargets(records, entry.related, entry.output, RoleHoldout, group.states);
       checkHoldoutComplete(entry.holdoutTargets, holdoutFor(options, name), nominal, entry.name());
       checkSeparation(entry.fitTargets, entry.holdoutTargets);
-      entry.modelled = arc.sense == Sense::Negative;
-      if (!entry.modelled) entry.fit.message = "only inverting single-stage arcs are modelled";
+      entry.stages = stages(group);
+      entry.modelled = entry.stages == 1 || entry.stages == 2;
+      if (!entry.modelled) entry.fit.message = "arcs of " + std::to_string(entry.stages) + " stages are not modelled";
       fits.push_back(entry);
     }
   }
@@ -708,7 +718,7 @@ std::vector<ArcFit> fitCells(const Kit &kit, const Options &options) {
       if (!entry.modelled) continue;
       try {
         double start = threadSeconds();
-        entry.fit = fitArc(entry.fitTargets, kit.header, settings);
+        entry.fit = fitArc(entry.fitTargets, kit.header, settings, entry.stages);
         entry.seconds = threadSeconds() - start;
         if (!entry.fit.converged) continue;
         entry.calibration = buildCalibration(entry.fitTargets, entry.fit.model, kit.header);
@@ -822,13 +832,17 @@ int fitCommand(const Options &options, const std::string &command) {
   std::string errors;
   for (const auto &fit : fits) {
     if (!fit.fit.converged) continue;
-    errors += errorCsv(fit.cell, fit.related + "-" + fit.output, "core", coreEstimate(fit.fit.model, kit.header),
-                       fit.holdoutTargets, errors.empty());
-    errors += errorCsv(fit.cell, fit.related + "-" + fit.output, "calibrated",
+    std::string label = fit.name().substr(fit.cell.size() + 1);
+    errors += errorCsv(fit.cell, label, "core", coreEstimate(fit.fit.model, kit.header), fit.holdoutTargets,
+                       errors.empty());
+    errors += errorCsv(fit.cell, label, "calibrated",
                        calibratedEstimate(fit.fit.model, fit.calibration, kit.header), fit.holdoutTargets, false);
     if (!fit.pass) continue;
     params["arcs"].push_back({{"cell", fit.cell},
+                              {"arc", fit.name()},
                               {"related", fit.related},
+                              {"sense", senseName(fit.group.sense)},
+                              {"states", fit.group.states},
                               {"output", fit.output},
                               {"stages", fit.fit.model.stages},
                               {"fall", edgeToJson(fit.fit.model.fall, fit.fit.model.stages)},
@@ -929,14 +943,14 @@ int holdoutCheckCommand(const Options &options) {
   };
 
   int failures = 0;
-  auto holdoutTargets = [&](const std::string &cell, const std::string &related, const std::string &output) {
-    auto files = sessionFiles(cell);
-    auto targets = arcTargets(recordsOf(cell, files.back()), related, output, RoleHoldout);
+  auto holdoutTargets = [&](const LoadedArc &arc) {
+    auto files = sessionFiles(arc.cell);
+    auto targets = arcTargets(recordsOf(arc.cell, files.back()), arc.related, arc.output, RoleHoldout, arc.states);
     if (files.size() == 2) {
-      auto full = arcTargets(recordsOf(cell, files.front()), related, output, RoleHoldout);
+      auto full = arcTargets(recordsOf(arc.cell, files.front()), arc.related, arc.output, RoleHoldout, arc.states);
       std::string problem = sameTargets(full, targets);
       if (!problem.empty()) {
-        std::cerr << arcName(cell, related, output) << ": the hold-out-only session " << files.back()
+        std::cerr << arc.name() << ": the hold-out-only session " << files.back()
                   << " differs from the full session: " << problem << "\n";
         ++failures;
       }
@@ -952,22 +966,20 @@ int holdoutCheckCommand(const Options &options) {
     for (const auto &cell : options.all("sample")) {
       std::map<std::string, nlohmann::json> freshArcs, committedArcs;
       for (const auto &entry : fresh.at("arcs"))
-        if (entry.at("cell") == cell) freshArcs[entry.at("related").get<std::string>()] = entry;
+        if (entry.at("cell") == cell) freshArcs[entry.at("arc").get<std::string>()] = entry;
       for (const auto &entry : committed.at("arcs"))
-        if (entry.at("cell") == cell) committedArcs[entry.at("related").get<std::string>()] = entry;
-      for (const auto &[related, entry] : committedArcs)
-        if (!freshArcs.count(related)) {
-          std::cerr << cell << "/" << related << ": in " << paramsPath << " but not in the fresh fit " << freshPath
-                    << "\n";
+        if (entry.at("cell") == cell) committedArcs[entry.at("arc").get<std::string>()] = entry;
+      for (const auto &[name, entry] : committedArcs)
+        if (!freshArcs.count(name)) {
+          std::cerr << name << ": in " << paramsPath << " but not in the fresh fit " << freshPath << "\n";
           ++failures;
         }
-      for (const auto &[related, entry] : freshArcs) {
-        auto found = committedArcs.find(related);
+      for (const auto &[name, entry] : freshArcs) {
+        auto found = committedArcs.find(name);
         std::string problem = found == committedArcs.end() ? "missing from " + paramsPath
                                                            : sameJson(entry, found->second, "");
         if (problem.empty()) continue;
-        std::cerr << cell << "/" << related << ": the fresh fit does not reproduce " << paramsPath << ": " << problem
-                  << "\n";
+        std::cerr << name << ": the fresh fit does not reproduce " << paramsPath << ": " << problem << "\n";
         ++failures;
       }
     }
@@ -978,7 +990,7 @@ int holdoutCheckCommand(const Options &options) {
   for (const auto &arc : arcs) {
     std::string name = arc.name();
     modelled.insert(name);
-    auto targets = holdoutTargets(arc.cell, arc.related, arc.output);
+    auto targets = holdoutTargets(arc);
     try {
       checkHoldoutComplete(targets, holdoutFor(options, arc.cell), nominal, name);
     } catch (const std::invalid_argument &error) {
@@ -1025,8 +1037,8 @@ int holdoutCheckCommand(const Options &options) {
   }
   for (const auto &name : options.all("cells")) {
     CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), name);
-    for (const auto &arc : cell.combinationalArcs()) {
-      std::string nameOfArc = arcName(name, arc.related, arc.output);
+    for (const auto &group : timingGroups(cell.combinationalArcs())) {
+      std::string nameOfArc = group.name(name);
       if (modelled.count(nameOfArc) || listed("spec:model:" + nameOfArc)) continue;
       std::cerr << nameOfArc << " is missing from " << paramsPath << " and has no spec:model row in " << pendingPath
                 << "\n";
@@ -1060,7 +1072,10 @@ int predictCommand(const Options &options) {
   auto arcs = loadParameters(readJsonFile(paramsPath), kit.header, paramsPath);
   std::string edge = options.get("edge");
   if (edge != "rise" && edge != "fall") throw OptionError("--edge is rise or fall (the output edge)");
-  Question question{options.get("cell"), options.get("pin"), edge == "rise", options.number("slew"),
+  std::string sense = options.get("sense", "");
+  if (!sense.empty() && sense != "positive_unate" && sense != "negative_unate")
+    throw OptionError("--sense is positive_unate or negative_unate");
+  Question question{options.get("cell"), options.get("pin"), sense, edge == "rise", options.number("slew"),
                     options.number("load"), options.number("vdd")};
   auto result = answer(arcs, kit.header, question);
   std::cout << result.arc << ", output " << edge << "\n";
@@ -1160,6 +1175,7 @@ const std::map<std::string, VerbEntry> &verbs() {
                                   {"fresh", Arity::One}, {"sample", Arity::Many}})}},
       {"predict", {[](const Options &o, const std::string &) { return predictCommand(o); },
                    withKit({{"params", Arity::One}, {"cell", Arity::One}, {"pin", Arity::One}, {"edge", Arity::One},
+                            {"sense", Arity::One},
                             {"slew", Arity::One}, {"load", Arity::One}, {"vdd", Arity::One}})}},
   };
   return table;

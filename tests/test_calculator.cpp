@@ -42,7 +42,10 @@ std::vector<Target> fitPoints() {
 }
 
 nlohmann::json params(bool droop = true) {
-  nlohmann::json arc = {{"cell", "inv_8"},
+  nlohmann::json arc = {{"arc", "inv_8/A-Y"},
+                        {"sense", "negative_unate"},
+                        {"states", {0}},
+                        {"cell", "inv_8"},
                         {"related", "A"},
                         {"output", "Y"},
                         {"stages", 1},
@@ -58,7 +61,7 @@ std::vector<LoadedArc> loaded(bool droop = true) { return loadParameters(params(
 }  // namespace
 
 TEST(Calculator, AnswerIsTheCorePlusTheResidual) {
-  auto result = answer(loaded(), header(), {"inv_8", "A", false, 50e-12, 10e-15, 1.8});
+  auto result = answer(loaded(), header(), {"inv_8", "A", "", false, 50e-12, 10e-15, 1.8});
   EXPECT_EQ(result.arc, "inv_8/A-Y");
   auto core = predict(inverter(), stimulusFor(header(), 1.8, 50e-12, 10e-15, false), false);
   EXPECT_EQ(result.delay.core, core.delay);
@@ -66,32 +69,32 @@ TEST(Calculator, AnswerIsTheCorePlusTheResidual) {
   EXPECT_NEAR(result.delay.value, core.delay + 2e-12, 1e-18);
   EXPECT_NEAR(result.transition.residual, 0, 1e-18);
   EXPECT_LT(result.core.boundLow, result.core.boundHigh);
-  auto rise = answer(loaded(), header(), {"inv_8", "A", true, 50e-12, 10e-15, 1.8});
+  auto rise = answer(loaded(), header(), {"inv_8", "A", "", true, 50e-12, 10e-15, 1.8});
   EXPECT_NEAR(rise.delay.residual, 0, 1e-18);
 }
 
 TEST(Calculator, RefusesAnArcNotInTheParameters) {
-  EXPECT_THROW(answer(loaded(), header(), {"nand3_2", "A", false, 50e-12, 10e-15, 1.8}), std::invalid_argument);
-  EXPECT_THROW(answer(loaded(), header(), {"inv_8", "B", false, 50e-12, 10e-15, 1.8}), std::invalid_argument);
+  EXPECT_THROW(answer(loaded(), header(), {"nand3_2", "A", "", false, 50e-12, 10e-15, 1.8}), std::invalid_argument);
+  EXPECT_THROW(answer(loaded(), header(), {"inv_8", "B", "", false, 50e-12, 10e-15, 1.8}), std::invalid_argument);
 }
 
 TEST(Calculator, RefusesAPointJustOutsideEachFittedRange) {
   auto arcs = loaded();
-  EXPECT_NO_THROW(answer(arcs, header(), {"inv_8", "A", false, 1e-9, 400e-15, 1.62}));
-  EXPECT_THROW(answer(arcs, header(), {"inv_8", "A", false, 1.001e-9, 10e-15, 1.8}), std::invalid_argument);
-  EXPECT_THROW(answer(arcs, header(), {"inv_8", "A", false, 0.999e-11, 10e-15, 1.8}), std::invalid_argument);
-  EXPECT_THROW(answer(arcs, header(), {"inv_8", "A", false, 50e-12, 401e-15, 1.8}), std::invalid_argument);
-  EXPECT_THROW(answer(arcs, header(), {"inv_8", "A", false, 50e-12, 0.999e-15, 1.8}), std::invalid_argument);
-  EXPECT_THROW(answer(arcs, header(), {"inv_8", "A", false, 50e-12, 10e-15, 1.619}), std::invalid_argument);
-  EXPECT_THROW(answer(arcs, header(), {"inv_8", "A", false, 50e-12, 10e-15, 1.801}), std::invalid_argument);
+  EXPECT_NO_THROW(answer(arcs, header(), {"inv_8", "A", "", false, 1e-9, 400e-15, 1.62}));
+  EXPECT_THROW(answer(arcs, header(), {"inv_8", "A", "", false, 1.001e-9, 10e-15, 1.8}), std::invalid_argument);
+  EXPECT_THROW(answer(arcs, header(), {"inv_8", "A", "", false, 0.999e-11, 10e-15, 1.8}), std::invalid_argument);
+  EXPECT_THROW(answer(arcs, header(), {"inv_8", "A", "", false, 50e-12, 401e-15, 1.8}), std::invalid_argument);
+  EXPECT_THROW(answer(arcs, header(), {"inv_8", "A", "", false, 50e-12, 0.999e-15, 1.8}), std::invalid_argument);
+  EXPECT_THROW(answer(arcs, header(), {"inv_8", "A", "", false, 50e-12, 10e-15, 1.619}), std::invalid_argument);
+  EXPECT_THROW(answer(arcs, header(), {"inv_8", "A", "", false, 50e-12, 10e-15, 1.801}), std::invalid_argument);
 }
 
 TEST(Calculator, DroopMissRefusesBetweenTheFittedSupplies) {
-  EXPECT_NO_THROW(answer(loaded(true), header(), {"inv_8", "A", false, 50e-12, 10e-15, 1.71}));
+  EXPECT_NO_THROW(answer(loaded(true), header(), {"inv_8", "A", "", false, 50e-12, 10e-15, 1.71}));
   auto missed = loaded(false);
-  EXPECT_THROW(answer(missed, header(), {"inv_8", "A", false, 50e-12, 10e-15, 1.71}), std::invalid_argument);
-  EXPECT_NO_THROW(answer(missed, header(), {"inv_8", "A", false, 50e-12, 10e-15, 1.8}));
-  EXPECT_NO_THROW(answer(missed, header(), {"inv_8", "A", false, 50e-12, 10e-15, 1.62}));
+  EXPECT_THROW(answer(missed, header(), {"inv_8", "A", "", false, 50e-12, 10e-15, 1.71}), std::invalid_argument);
+  EXPECT_NO_THROW(answer(missed, header(), {"inv_8", "A", "", false, 50e-12, 10e-15, 1.8}));
+  EXPECT_NO_THROW(answer(missed, header(), {"inv_8", "A", "", false, 50e-12, 10e-15, 1.62}));
 }
 
 // CR-5: a residual is valid only with the core that made it.
