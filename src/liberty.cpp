@@ -202,28 +202,34 @@ std::map<std::string, InputPower> inputPowers(const std::vector<Record> &records
   return powers;
 }
 
+std::vector<ArcTables> timingAndPowerTables(const std::vector<Record> &records, const Arc &arc, const Grid &grid) {
+  std::vector<ArcTables> tables;
+  auto groups = timingGroups({arc});
+  if (groups.size() == 1) {
+    tables.push_back(arcTables(records, arc, grid));
+    tables.back().sense = groups.front().sense;
+    return tables;
+  }
+  for (const auto &group : groups) {
+    tables.push_back(arcTables(records, arc, grid, group.states));
+    tables.back().sense = group.sense;
+    tables.back().power = false;
+  }
+  tables.push_back(arcTables(records, arc, grid));
+  tables.back().timing = false;
+  return tables;
+}
+
 CellLiberty cellLiberty(const std::vector<Record> &records, const Kit &kit, const CellSpec &cell,
                         const Grid &grid, double capacitanceSlew, double capacitanceLoad) {
   CellLiberty liberty;
   liberty.spec = cell;
   liberty.area = kit.area(cell.name);
   liberty.grid = grid;
-  // A non-unate arc gets a timing group per sense and one internal_power over all its states.
   for (const auto &arc : cell.combinationalArcs()) {
     try {
-      auto groups = timingGroups({arc});
-      if (groups.size() == 1) {
-        liberty.arcs.push_back(arcTables(records, arc, grid));
-        liberty.arcs.back().sense = groups.front().sense;
-        continue;
-      }
-      for (const auto &group : groups) {
-        liberty.arcs.push_back(arcTables(records, arc, grid, group.states));
-        liberty.arcs.back().sense = group.sense;
-        liberty.arcs.back().power = false;
-      }
-      liberty.arcs.push_back(arcTables(records, arc, grid));
-      liberty.arcs.back().timing = false;
+      auto tables = timingAndPowerTables(records, arc, grid);
+      liberty.arcs.insert(liberty.arcs.end(), tables.begin(), tables.end());
     } catch (const RecordError &error) {
       throw RecordError(cell.name + ": " + error.what());
     }

@@ -25,6 +25,10 @@ struct ArcTables {
 ArcTables arcTables(const std::vector<Record> &records, const Arc &arc, const Grid &grid,
                     const std::vector<size_t> &states = {});
 
+// The tables of one arc as the library writes them: the arc's own when it is unate; for a non-unate
+// arc a timing group per sense from that sense's states, and one internal_power over all states.
+std::vector<ArcTables> timingAndPowerTables(const std::vector<Record> &records, const Arc &arc, const Grid &grid);
+
 // The figures the refinement judges at one slew and load: delay and transition of both output
 // edges of every arc, each from the slowest side state there, at one supply. A point that lacks a
 // record of any arc or state gives nothing.

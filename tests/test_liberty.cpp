@@ -668,3 +668,88 @@ TEST(LibertyAssembly, RefusesAGarbledCommittedLibrary) {
             }).find("would close the first comment line"),
             std::string::npos);
 }
+
+// TWO TIMING GROUPS ON ONE PIN
+
+// mux2i_1 S: A0 A1 = 01 inverts (state 0) and 10 follows (state 1). Each sense gets its own
+// tables, whatever the order of the records, and the pin keeps one internal_power.
+TEST(LibertyWriter, EachSenseOfANonUnateArcGetsItsOwnGroup) {
+  auto cell = parseCellSpec("cell sky130_fd_sc_hd__mux2i_1\ninput A0 A1 S\noutput Y\nfunction Y (!A0&!S) | (!A1&S)\n",
+                            "mux2i_1");
+  const Arc *select = nullptr;
+  auto arcs = cell.combinationalArcs();
+  for (const auto &arc : arcs)
+    if (arc.related == "S") select = &arc;
+  ASSERT_TRUE(select);
+  ASSERT_EQ(select->sense, Sense::NonUnate);
+  ASSERT_EQ(select->stateSenses, (std::vector<Sense>{Sense::Negative, Sense::Positive}));
+
+  Grid grid{{1e-11, 2e-11}, {1e-15, 2e-15}};
+  std::vector<Record> records;
+  for (double slew : grid.slew)
+    for (double load : grid.load)
+      for (size_t state = 0; state < 2; ++state) {
+        bool follows = state == 1;
+        double rise = follows ? 83e-12 : 38e-12, fall = follows ? 71e-12 : 29e-12;
+        Record record = transition("s" + std::to_string(state), state, slew, load, rise, fall);
+        record.point.related = "S";
+        record.point.levels = select->states[state].levels;
+        record.point.outputRisesFirst = follows;
+        // the first edge is the input's rise, which the output follows in state 1
+        record.fields["d_r"] = follows ? rise : fall;
+        record.fields["d_f"] = follows ? fall : rise;
+        record.fields["s_r"] = 2 * record.fields["d_r"];
+        record.fields["s_f"] = 2 * record.fields["d_f"];
+        records.push_back(record);
+      }
+  for (unsigned code = 0; code < 8; ++code) {
+    Record leak;
+    leak.point.kind = PointKind::Leakage;
+    leak.point.id = "leak" + std::to_string(code);
+    leak.point.levels = {{"A0", (code & 4) != 0}, {"A1", (code & 2) != 0}, {"S", (code & 1) != 0}};
+    leak.point.vdd = 1.8;
+    leak.fields = {{"il", 1e-11}, {"ib", 1e-12}};
+    records.push_back(leak);
+  }
+
+  for (int order = 0; order < 2; ++order) {
+    auto tables = timingAndPowerTables(records, *select, grid);
+    ASSERT_EQ(tables.size(), 3u);
+    int positive = -1, negative = -1, power = -1;
+    for (size_t i = 0; i < tables.size(); ++i) {
+      if (!tables[i].timing) power = static_cast<int>(i);
+      else (tables[i].sense == Sense::Positive ? positive : negative) = static_cast<int>(i);
+    }
+    ASSERT_TRUE(positive >= 0 && negative >= 0 && power >= 0);
+    EXPECT_FALSE(tables[positive].power);
+    EXPECT_FALSE(tables[negative].power);
+    EXPECT_DOUBLE_EQ(tables[positive].cellRise.at(1, 1), 83e-12);
+    EXPECT_DOUBLE_EQ(tables[positive].cellFall.at(0, 0), 71e-12);
+    EXPECT_DOUBLE_EQ(tables[negative].cellRise.at(1, 0), 38e-12);
+    EXPECT_DOUBLE_EQ(tables[negative].fallTransition.at(0, 1), 58e-12);
+
+    // the writer gives each group its sense and its own tables
+    CellLiberty liberty = syntheticCell();
+    liberty.spec = cell;
+    liberty.grid = grid;
+    liberty.arcs = tables;
+    liberty.pins = {{"A0", {1e-15, 1e-15}}, {"A1", {1e-15, 1e-15}}, {"S", {2e-15, 2e-15}}};
+    liberty.inputPower.clear();
+    auto library = parseLiberty(writeLiberty("ixsat_test", realKit(), {liberty}, "test"), "written");
+    const LibertyGroup *pin = library.child("cell", cell.name)->child("pin", "Y");
+    ASSERT_TRUE(pin);
+    int timings = 0, powers = 0;
+    for (const auto *timing : pin->children("timing")) {
+      if (*timing->attribute("related_pin") != "S") continue;
+      ++timings;
+      bool follows = *timing->attribute("timing_sense") == "positive_unate";
+      EXPECT_TRUE(follows || *timing->attribute("timing_sense") == "negative_unate");
+      auto rise = timing->children("cell_rise").at(0)->numbers("values");
+      EXPECT_NEAR(rise.at(3), follows ? 0.083 : 0.038, 1e-9);
+    }
+    for (const auto *group : pin->children("internal_power")) powers += *group->attribute("related_pin") == "S";
+    EXPECT_EQ(timings, 2);
+    EXPECT_EQ(powers, 1);
+    std::reverse(records.begin(), records.end());
+  }
+}
