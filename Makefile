@@ -113,7 +113,8 @@ refine-check: simulate
 
 $(BUILD)/model/params.json: $(foreach cell,$(CELLS),$(BUILD)/run/$(cell)/records.csv) $(IXSAT)
 	@mkdir -p $(BUILD)/reports
-	$(IXSAT) fit --cells $(CELLS) --records-dir $(BUILD)/run --out $@ --records-commit $(RECORDS_COMMIT) \
+	$(IXSAT) fit --cells $(CELLS) --records-dir $(BUILD)/run --extract-dir $(BUILD)/extract --out $@ \
+	  --records-commit $(RECORDS_COMMIT) \
 	  --report $(BUILD)/reports/holdout.md --errors $(BUILD)/reports/holdout_errors.csv
 
 model: $(BUILD)/model/params.json

@@ -33,6 +33,7 @@
 #include "pending.h"
 #include "records.h"
 #include "session.h"
+#include "stages.h"
 
 using namespace ixsat;
 namespace fs = std::filesystem;
@@ -674,9 +675,37 @@ double threadSeconds() {
   return now.tv_sec + 1e-9 * now.tv_nsec;
 }
 
-// Stages of each timing group, from the cell's extracted netlist.
-std::function<int(const TimingGroup &)> stagesOf(const Options &, const CellSpec &) {
-  return [](const TimingGroup &group) { return group.sense == Sense::Negative ? 1 : 0; };
+// Stages of each timing group, from the cell's extracted netlist. Every state of the group must
+// take the same count, the output must move as the function says, and an odd count must invert;
+// otherwise the group fails before fitting, with the reason.
+struct GroupStages {
+  int count = 0;
+  std::string problem;
+};
+
+GroupStages stagesOf(const StageGraph &graph, const TimingGroup &group) {
+  GroupStages result;
+  try {
+    for (size_t state : group.states) {
+      const Arc &arc = group.arc;
+      auto trace = traceStages(graph, arc.related, arc.output, arc.states.at(state).levels);
+      bool follows = group.sense == Sense::Positive;
+      std::string where = arc.related + " to " + arc.output + " at " + arc.states[state].label();
+      if (trace.follows != follows)
+        throw StageError(where + ": the netlist's output " + (trace.follows ? "follows" : "inverts") +
+                         " where the function's " + (follows ? "follows" : "inverts"));
+      if ((trace.count % 2 == 0) != follows)
+        throw StageError(where + ": " + std::to_string(trace.count) + " inverting stages give the wrong sense");
+      if (result.count && trace.count != result.count)
+        throw StageError(where + ": " + std::to_string(trace.count) + " stages where another state of the group has " +
+                         std::to_string(result.count));
+      result.count = trace.count;
+    }
+  } catch (const StageError &error) {
+    result.count = 0;
+    result.problem = error.what();
+  }
+  return result;
 }
 
 std::vector<ArcFit> fitCells(const Kit &kit, const Options &options) {
@@ -689,7 +718,7 @@ std::vector<ArcFit> fitCells(const Kit &kit, const Options &options) {
     std::string recordsPath = options.get("records-dir") + "/" + name + "/records.csv";
     auto records = readRecordsCsv(readFile(recordsPath), recordsPath);
     checkSideStates(records, cell, recordsPath);
-    auto stages = stagesOf(options, cell);
+    auto graph = readStageGraph(options.get("extract-dir", "build/extract") + "/" + cell.name + ".spice", cell);
     for (const auto &group : timingGroups(cell.combinationalArcs())) {
       ArcFit entry;
       entry.cell = name;
@@ -700,9 +729,11 @@ std::vector<ArcFit> fitCells(const Kit &kit, const Options &options) {
       entry.holdoutTargets = arcTargets(records, entry.related, entry.output, RoleHoldout, group.states);
       checkHoldoutComplete(entry.holdoutTargets, holdoutFor(options, name), nominal, entry.name());
       checkSeparation(entry.fitTargets, entry.holdoutTargets);
-      entry.stages = stages(group);
+      auto stages = stagesOf(graph, group);
+      entry.stages = stages.count;
       entry.modelled = entry.stages == 1 || entry.stages == 2;
-      if (!entry.modelled) entry.fit.message = "arcs of " + std::to_string(entry.stages) + " stages are not modelled";
+      if (!stages.problem.empty()) entry.fit.message = "stages: " + stages.problem;
+      else if (!entry.modelled) entry.fit.message = "arcs of " + std::to_string(entry.stages) + " stages are not modelled";
       fits.push_back(entry);
     }
   }
@@ -1168,7 +1199,7 @@ const std::map<std::string, VerbEntry> &verbs() {
       {"fit", {fitCommand, withKit({{"cells", Arity::Many}, {"records-dir", Arity::One}, {"out", Arity::One},
                                     {"report", Arity::One}, {"errors", Arity::One},
                                     {"max-evaluations", Arity::One}, {"holdout", Arity::One},
-                                    {"records-commit", Arity::One}})}},
+                                    {"records-commit", Arity::One}, {"extract-dir", Arity::One}})}},
       {"holdout-check", {[](const Options &o, const std::string &) { return holdoutCheckCommand(o); },
                          withKit({{"cells", Arity::Many}, {"params", Arity::One}, {"records-dir", Arity::One},
                                   {"pending", Arity::One}, {"holdout", Arity::One}, {"holdout-dir", Arity::One},
