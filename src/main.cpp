@@ -456,7 +456,7 @@ int crosscheckCommand(const Options &options) {
     double fall = written.fallPower.at(arc.related).interpolate(slew, load);
     std::string where = arc.related + "-" + arc.output + ", smallest slew, largest load";
     auto row = [&](const std::string &what, double value, double reference) {
-      CheckRow entry{cell.shortName, what, where, reference, value, "fJ", withinPercent(value, reference, 10)};
+      CheckRow entry{cell.shortName, what, where, reference, value, "fJ", withinPercent(value, reference, 10), ""};
       energy.push_back(entry);
     };
     row("internal energy rise plus fall, window x10", rise + fall, slowest(true) + slowest(false));
@@ -539,9 +539,9 @@ int crosscheckCommand(const Options &options) {
     if (!any) continue;
     std::string where = "series resistor " + std::to_string(static_cast<int>(resistance)) + " ohm";
     capacitance.push_back({cell.shortName, "capacitance " + pin + " rise", where, rise, written.pins.at(pin).rise,
-                           "fF", withinPercent(written.pins.at(pin).rise, rise, 10)});
+                           "fF", withinPercent(written.pins.at(pin).rise, rise, 10), ""});
     capacitance.push_back({cell.shortName, "capacitance " + pin + " fall", where, fall, written.pins.at(pin).fall,
-                           "fF", withinPercent(written.pins.at(pin).fall, fall, 10)});
+                           "fF", withinPercent(written.pins.at(pin).fall, fall, 10), ""});
   }
 
   // leakage reached by a DC sweep of VPWR instead of an operating point
@@ -559,7 +559,7 @@ int crosscheckCommand(const Options &options) {
     double reference = record.point.vdd * (record.field("il") + record.field("ib"));
     leakage.push_back({cell.shortName, "leakage " + when, "DC sweep of VPWR to " + std::to_string(vdd).substr(0, 4) +
                        " V", reference, written.leakage.at(when), "pW",
-                       withinPercent(written.leakage.at(when), reference, 10)});
+                       withinPercent(written.leakage.at(when), reference, 10), ""});
   }
 
   std::ostringstream report;
@@ -635,10 +635,6 @@ int holdoutCommand(const Options &options, const std::string &command) {
 }
 
 // MODEL
-
-std::string arcName(const std::string &cell, const std::string &related, const std::string &output) {
-  return cell + "/" + related + "-" + output;
-}
 
 std::string percentText(double value) {
   char buffer[32];

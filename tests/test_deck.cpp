@@ -111,6 +111,9 @@ TEST(Deck, HoldoutBlockOfOneStateIsTheSameAlone) {
     EXPECT_EQ(text, fullSegments.at(id)) << id;
   }
   // a point with a neighbour takes its step from that neighbour, which is in the block too
-  for (const auto &point : alone)
-    if (!point.neighbour.empty()) EXPECT_TRUE(aloneSegments.count(point.neighbour)) << point.neighbour;
+  for (const auto &point : alone) {
+    if (!point.neighbour.empty()) {
+      EXPECT_TRUE(aloneSegments.count(point.neighbour)) << point.neighbour;
+    }
+  }
 }
