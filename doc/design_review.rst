@@ -255,3 +255,33 @@ Both were run with the tool and decks of commit 7522257.
      - low
      - The fit reads delays and transitions only, so the committed hold-out report is the one CI reproduces. The Liberty figures that read supply charge stay within the 1% of signoff's rebuilt check. Not investigated further.
      - reports/holdout.md
+   * - IX-29
+     - The refinement of commit 1ee5f36 ran one round, checked edge midpoints only, and compared the simulation at a geometric midpoint with the mean of the interval's ends, where a timing tool interpolates linearly in the index and puts that point at 1 / (1 + sqrt(ratio)) of the interval (0.40 for the kit's slew ratio of 2.3). A curved cell whose edges pass could stay unsplit (CR-3).
+     - high
+     - Each round checks every edge midpoint and every cell centre against linear interpolation in the index values, splits at the geometric midpoint past 2% (floor 40 ps), and the rounds repeat until one splits nothing. A third round that would still split fails the refinement. ``make refine`` simulates the dense grid (every point and geometric midpoint) of the grid reached so far until the rounds run on one session's records give back that grid, and the cell's session then simulates the dense grid of the frozen one, so CI's check runs the rounds on the same points. Grids frozen this way: inv_8 16 slews by 22 loads after three rounds, nand3_2 12 by 13 after two (``make refine`` with the refinement of commit be428c1).
+     - ``RefinementRounds.*``; ``make check`` phase refine-check
+   * - IX-30
+     - Cells outside the CI sample cannot run their full sessions in CI, and a hold-out session of its own could give other records than the full session, which the committed parameters were judged on.
+     - medium
+     - A hold-out-only session simulates, for each arc, the side states that model/params.json names for it (those that give a hold-out figure), and its points keep the ids and neighbours they have in the full session, so their deck lines are the same. CI runs inv_8's hold-out grid both ways and the hold-out check fails when the two give different targets.
+     - ``Deck.HoldoutBlockOfOneStateIsTheSameAlone``; ``make check`` phases ci-simulate and ci-holdout-check
+   * - IX-31
+     - A committed library that the sample no longer reproduces, or a committed cell group edited by hand, would reach sign-off unnoticed if CI wrote its library from the sample alone.
+     - medium
+     - CI assembles its library from a fresh header, the sample's fresh cell groups and the other cells' groups copied byte for byte from liberty/ixsat_tt.lib, and refuses a committed header that differs from the fresh one. signoff's rebuilt entry then holds the assembled library equal to the committed one within 1%, and the sample's refit must reproduce model/params.json to rounding.
+     - ``LibertyAssembly.*``; ``LibertySplit.*``; signoff rebuilt; ``make check`` phase ci-holdout-check
+   * - IX-32
+     - A record whose side levels do not sensitise its arc (a21oi_1 B1 with A1 = A2 = 1) would enter the slowest-state choice of the tables and the fit.
+     - medium
+     - Every transition record must carry the levels of one of its arc's sensitising states, at that state's index, or the cell's records are refused.
+     - ``ArcTables.SlowestOfThreeSideStatesInBothOrders``
+   * - IX-33
+     - mux2i_1 S is positive unate with A0 = 1, A1 = 0 and negative with A0 = 0, A1 = 1, so one non_unate timing group would time both senses with the slower state's tables, and one inverting core cannot follow the input.
+     - high
+     - A non-unate arc gets a timing group per sense, each from its own states, and one internal_power over all states, as the kit writes this cell. The model fits each group as an arc of its own (``mux2i_1/S-Y/positive`` and ``/negative``), and ``ixsat predict`` asks for the sense where a pin has both.
+     - ``LibertyWriter.EachSenseOfANonUnateArcGetsItsOwnGroup``
+   * - IX-34
+     - The core had no stage before the output network, so a two-stage arc such as mux2i_1 S to Y through the select inverter could not be fitted, and the stage count was nowhere checked against the function (CR-4).
+     - high
+     - The stages of every timing group and side state are found in the extracted netlist by a switch-level, unit-delay run over channel-connected groups. Every state of a group must take the same count, move the output as the function does, and invert on an odd count, or the group fails before fitting. A two-stage group gets an internal node with its own fitted delay and edge time per output edge, which drives the last stage's networks.
+     - ``StageCount.*``; ``StageCheck.*`` with the planted netlist of tests/cases/extract; ``ModelFixed.InternalStageAgainstAHandCalculation``; ``Fit.RecoversATwoStageModel``

@@ -36,18 +36,21 @@ using FigureLookup = std::function<std::vector<double>(double slew, double load)
 struct Refinement {
   bool complete = false;       // the data held every point the rounds needed
   std::vector<double> slew, load;   // the refined index, or the one reached when incomplete
+  std::vector<int> slewRound, loadRound;   // the round that added each point
   int rounds = 0;              // rounds run, the last one splitting nothing when complete
   std::vector<std::pair<double, double>> missing;   // slew and load the next round needs
   std::vector<std::string> splits;                  // one line per split, with its reason
 };
 
-// Refinement from the kit's index. Each round checks, with linear interpolation in the index
-// values as a timing tool does it, the geometric midpoint of every interval at every point of
-// the other axis, and the centre of every cell against its four corners. An interval whose
-// midpoint misses, or a cell whose centre misses, is split at the geometric midpoint, and the
-// rounds repeat until nothing splits. A round beyond maxRounds that would still split throws.
+// Refinement from the kit's index. Round r runs on its own simulation of the dense grid (every
+// point and geometric midpoint) of the grid that round r - 1 left, rounds[r - 1]. It checks, with
+// linear interpolation in the index values as a timing tool does it, the geometric midpoint of
+// every interval at every point of the other axis, and the centre of every cell against its four
+// corners. An interval whose midpoint misses, or a cell whose centre misses, is split at the
+// geometric midpoint, and the rounds repeat until one splits nothing. A round that lacks its
+// simulation leaves the result incomplete; round maxRounds that would still split throws.
 Refinement refineIndex(const std::vector<double> &slews, const std::vector<double> &loads,
-                       const FigureLookup &lookup, const RefineRule &rule, int maxRounds = 3);
+                       const std::vector<FigureLookup> &rounds, const RefineRule &rule, int maxRounds = 3);
 
 // One point inside each interval: a third of the way in even intervals and two thirds in odd
 // ones, in log coordinates, where a midpoint split never lands.
@@ -68,7 +71,12 @@ std::vector<HoldoutPoint> parseHoldoutCsv(const std::string &text, const std::st
 struct Grid {
   std::vector<double> slew;   // seconds
   std::vector<double> load;   // farad, total net capacitance
+  std::vector<int> slewRound, loadRound;   // the refinement round that added each point, 0 for the kit's
 };
+
+// The grids that the refinement rounds ran on: the kit's, then the grid after each round that
+// split, up to the refined one.
+std::vector<Grid> refinementStages(const Grid &refined);
 
 std::string writeGridCsv(const Grid &grid, const std::string &command);
 Grid parseGridCsv(const std::string &text, const std::string &source);

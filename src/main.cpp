@@ -84,6 +84,27 @@ bool onIndex(double value, const std::vector<double> &index) {
   return false;
 }
 
+// The sweep that refinement round + 1 runs on: the dense grid (every point and every geometric
+// midpoint) of the grid that the earlier rounds left. Its ids carry the round, ra... rc.
+std::vector<Point> refinementPoints(const CellSpec &cell, const Grid &grid, double vdd, size_t round) {
+  std::string prefix = std::string("r") + static_cast<char>('a' + round);
+  return sweepPoints(cell, withMidpoints(grid.slew), withMidpoints(grid.load), vdd, prefix, RoleRefine);
+}
+
+// One lookup per refinement round, from the records of that round's sweep.
+std::vector<FigureLookup> roundLookups(const std::vector<Record> &records, const CellSpec &cell, double vdd) {
+  std::vector<FigureLookup> lookups;
+  for (size_t round = 0; round < 3; ++round) {
+    std::string prefix = std::string("r") + static_cast<char>('a' + round);
+    std::vector<Record> sweep;
+    for (const auto &record : records)
+      if (record.point.id.rfind(prefix, 0) == 0) sweep.push_back(record);
+    if (sweep.empty()) break;
+    lookups.push_back(figureLookup(sweep, cell, vdd));
+  }
+  return lookups;
+}
+
 // The side states that params.json names for the hold-out grid of each arc it holds, and every
 // state of an arc it does not hold.
 StateFilter holdoutStates(const Options &options) {
@@ -132,9 +153,15 @@ std::vector<Point> cellPoints(const Kit &kit, const CellSpec &cell, const Option
     points = sweepPoints(cell, grid.slew, grid.load, vdd, "n", RoleLiberty);
   } else if (!holdoutOnly) {
     Grid grid = frozenGrid(options, cell.shortName);
-    points = sweepPoints(cell, withMidpoints(grid.slew), withMidpoints(grid.load), vdd, "n", RoleRefine);
-    for (auto &point : points)
-      if (onIndex(point.slew, grid.slew) && onIndex(point.load, grid.load)) point.roles |= RoleLiberty | RoleFit;
+    auto stages = refinementStages(grid);
+    for (size_t round = 0; round < stages.size(); ++round) {
+      auto sweep = refinementPoints(cell, stages[round], vdd, round);
+      // the last round's sweep holds the frozen grid, which serves the Liberty and the fit
+      if (round + 1 == stages.size())
+        for (auto &point : sweep)
+          if (onIndex(point.slew, grid.slew) && onIndex(point.load, grid.load)) point.roles |= RoleLiberty | RoleFit;
+      points.insert(points.end(), sweep.begin(), sweep.end());
+    }
     auto low = sweepPoints(cell, grid.slew, grid.load, fitSupplyFraction * vdd, "f", RoleFit);
     points.insert(points.end(), low.begin(), low.end());
   }
@@ -221,14 +248,9 @@ bool sameGrid(const Grid &a, const Grid &b) {
       if (std::abs(x[i] - y[i]) > 1e-5 * std::abs(y[i])) return false;
     return true;
   };
-  return same(a.slew, b.slew) && same(a.load, b.load);
+  return same(a.slew, b.slew) && same(a.load, b.load) && a.slewRound == b.slewRound && a.loadRound == b.loadRound;
 }
 
-// The dense grid of a refined index: every point and every geometric midpoint, which holds every
-// point that the refinement rounds of that index look at.
-std::vector<Point> refinementPoints(const CellSpec &cell, const Grid &grid, double vdd) {
-  return sweepPoints(cell, withMidpoints(grid.slew), withMidpoints(grid.load), vdd, "n", RoleRefine);
-}
 
 void printRefinement(const CellSpec &cell, const Refinement &result) {
   std::cout << cell.shortName << ": " << (result.complete ? "refined" : "incomplete") << " after " << result.rounds
@@ -250,7 +272,7 @@ int refineCommand(const Options &options, const std::string &command) {
     std::string recordsPath = options.get("records");
     auto records = withRole(readRecordsCsv(readFile(recordsPath), recordsPath), RoleRefine);
     checkSideStates(records, cell, recordsPath);
-    auto result = refineIndex(kitIndex.slew, kitIndex.load, figureLookup(records, cell, vdd), rule);
+    auto result = refineIndex(kitIndex.slew, kitIndex.load, roundLookups(records, cell, vdd), rule);
     printRefinement(cell, result);
     std::string frozenPath = options.get("check");
     Grid frozen = parseGridCsv(readFile(frozenPath), frozenPath);
@@ -260,7 +282,7 @@ int refineCommand(const Options &options, const std::string &command) {
                 << "the rounds reach\n";
       return 1;
     }
-    if (!sameGrid(frozen, {result.slew, result.load})) {
+    if (!sameGrid(frozen, {result.slew, result.load, result.slewRound, result.loadRound})) {
       std::cerr << cell.shortName << ": a fresh refinement differs from " << frozenPath << "\n";
       return 1;
     }
@@ -271,27 +293,31 @@ int refineCommand(const Options &options, const std::string &command) {
   DeckSettings settings = deckSettings(kit, cell, options);
   std::string templ = readFile(options.get("decks", "decks") + "/comb.sp");
   Grid grid = kitIndex;
-  for (int session = 1; session <= 6; ++session) {
-    auto points = refinementPoints(cell, grid, vdd);
+  std::vector<Record> records;
+  for (size_t round = 0; round < 3; ++round) {
+    auto points = refinementPoints(cell, grid, vdd, round);
     auto deck = buildDeck(templ, kit, cell, points, settings);
     auto simulated = runSession(deck, points, kit, settings.netlistPath, settings.modelLibrary, options.get("run"),
                                 options.get("cache", "build/cache"));
-    auto result = refineIndex(kitIndex.slew, kitIndex.load, figureLookup(simulated.records, cell, vdd), rule);
-    std::cout << "session " << session << " (" << points.size() << " points, "
+    records.insert(records.end(), simulated.records.begin(), simulated.records.end());
+    auto result = refineIndex(kitIndex.slew, kitIndex.load, roundLookups(records, cell, vdd), rule);
+    std::cout << "sweep " << round + 1 << " (" << points.size() << " points, "
               << (simulated.fromCache ? "from cache" : "simulated") << "): ";
     printRefinement(cell, result);
-    Grid reached{result.slew, result.load};
-    if (result.complete && sameGrid(reached, grid)) {
+    grid = {result.slew, result.load, result.slewRound, result.loadRound};
+    if (result.complete) {
       writeFile(options.get("write"), writeGridCsv(grid, command));
       return 0;
     }
-    grid = reached;
+    if (!result.missing.empty()) {
+      std::cerr << cell.shortName << ": sweep " << round + 1 << " lacks " << result.missing.size()
+                << " point(s) its round needs\n";
+      return 1;
+    }
   }
-  std::cerr << cell.shortName << ": the refinement did not settle on one grid in 6 sessions\n";
+  std::cerr << cell.shortName << ": the refinement did not finish in three rounds\n";
   return 1;
 }
-
-// LIBERTY
 
 CellLiberty cellFromRecords(const Kit &kit, const Options &options, const std::string &name) {
   CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), name);

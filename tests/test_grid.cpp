@@ -85,16 +85,23 @@ TEST(Refinement, SmallValuesUseTheFloor) {
 }
 
 TEST(GridFile, RoundTripAndGarbledInputs) {
-  Grid grid{{1e-11, 2e-11}, {5e-16, 1e-15, 2e-15}};
+  Grid grid{{1e-11, 2e-11}, {5e-16, 1e-15, 2e-15}, {0, 0}, {0, 1, 0}};
   Grid read = parseGridCsv(writeGridCsv(grid, "ixsat refine --cell x"), "round");
   EXPECT_EQ(read.slew.size(), 2u);
   EXPECT_EQ(read.load.size(), 3u);
   EXPECT_NEAR(read.load[2], 2e-15, 1e-21);
+  EXPECT_EQ(read.loadRound, (std::vector<int>{0, 1, 0}));
   EXPECT_THROW(parseGridCsv("", "empty"), KitError);
-  EXPECT_THROW(parseGridCsv("axis,index,value\nslew_s,0,1e-11\nslew_s,1,x\n", "garbled"), KitError);
-  EXPECT_THROW(parseGridCsv("axis,index,value\nslew_s,0,2e-11\nslew_s,1,1e-11\nload_f,0,1\nload_f,1,2\n", "order"),
+  EXPECT_THROW(parseGridCsv("axis,index,value,round\nslew_s,0,1e-11,0\nslew_s,1,x,0\n", "garbled"), KitError);
+  EXPECT_THROW(parseGridCsv("axis,index,value,round\nslew_s,0,2e-11,0\nslew_s,1,1e-11,0\nload_f,0,1,0\nload_f,1,2,0\n",
+                            "order"),
                KitError);
-  EXPECT_THROW(parseGridCsv("axis,index,value\nslew_s,0,1e-11\nload_f,0,1e-15\n", "short"), KitError);
+  EXPECT_THROW(parseGridCsv("axis,index,value,round\nslew_s,0,1e-11,0\nload_f,0,1e-15,0\n", "short"), KitError);
+  EXPECT_THROW(parseGridCsv("axis,index,value,round\nslew_s,0,1e-11,0\nslew_s,1,2e-11,x\nload_f,0,1,0\nload_f,1,2,0\n",
+                            "garbled round"),
+               KitError);
+  EXPECT_THROW(parseGridCsv("axis,index,value\nslew_s,0,1e-11\nslew_s,1,2e-11\nload_f,0,1\nload_f,1,2\n", "old"),
+               KitError);
 }
 
 TEST(GridFile, FrozenGridsParse) {
@@ -148,13 +155,16 @@ FigureLookup bilinearWith(double bumpSlew, double bumpLoad, double bump) {
   };
 }
 
+// The same surface simulated for each of three rounds.
+std::vector<FigureLookup> everyRound(const FigureLookup &lookup) { return {lookup, lookup, lookup}; }
+
 double centreSlew() { return std::sqrt(10e-12 * 40e-12); }
 double centreLoad() { return std::sqrt(5e-15 * 25e-15); }
 
 }  // namespace
 
 TEST(RefinementRounds, LinearInTheIndexNeverSplits) {
-  auto result = refineIndex(kitSlews, kitLoads, bilinearWith(0, 0, 1), RefineRule{});
+  auto result = refineIndex(kitSlews, kitLoads, everyRound(bilinearWith(0, 0, 1)), RefineRule{});
   EXPECT_TRUE(result.complete);
   EXPECT_EQ(result.rounds, 1);
   EXPECT_EQ(result.slew, kitSlews);
@@ -162,19 +172,21 @@ TEST(RefinementRounds, LinearInTheIndexNeverSplits) {
 }
 
 TEST(RefinementRounds, CentreJustPastTwoPercentSplitsBothAxes) {
-  auto result = refineIndex(kitSlews, kitLoads, bilinearWith(centreSlew(), centreLoad(), 1.0205), RefineRule{});
+  auto result = refineIndex(kitSlews, kitLoads, everyRound(bilinearWith(centreSlew(), centreLoad(), 1.0205)), RefineRule{});
   ASSERT_TRUE(result.complete);
   EXPECT_EQ(result.rounds, 2);
   ASSERT_EQ(result.slew.size(), 4u);
   ASSERT_EQ(result.load.size(), 4u);
   EXPECT_NEAR(result.slew[1], 20e-12, 1e-24);
   EXPECT_NEAR(result.load[2], centreLoad(), 1e-27);
+  EXPECT_EQ(result.slewRound, (std::vector<int>{0, 1, 0, 0}));
+  EXPECT_EQ(result.loadRound, (std::vector<int>{0, 0, 1, 0}));
   ASSERT_FALSE(result.splits.empty());
   EXPECT_NE(result.splits.front().find("cell centre"), std::string::npos) << result.splits.front();
 }
 
 TEST(RefinementRounds, CentreJustUnderTwoPercentDoesNotSplit) {
-  auto result = refineIndex(kitSlews, kitLoads, bilinearWith(centreSlew(), centreLoad(), 1.0195), RefineRule{});
+  auto result = refineIndex(kitSlews, kitLoads, everyRound(bilinearWith(centreSlew(), centreLoad(), 1.0195)), RefineRule{});
   EXPECT_TRUE(result.complete);
   EXPECT_EQ(result.rounds, 1);
   EXPECT_EQ(result.slew.size(), 3u);
@@ -183,7 +195,7 @@ TEST(RefinementRounds, CentreJustUnderTwoPercentDoesNotSplit) {
 
 TEST(RefinementRounds, EdgeMidpointSplitsItsAxisOnly) {
   double middle = std::sqrt(40e-12 * 160e-12);
-  auto result = refineIndex(kitSlews, kitLoads, bilinearWith(middle, 25e-15, 0.975), RefineRule{});
+  auto result = refineIndex(kitSlews, kitLoads, everyRound(bilinearWith(middle, 25e-15, 0.975)), RefineRule{});
   ASSERT_TRUE(result.complete);
   EXPECT_EQ(result.slew.size(), 4u);
   EXPECT_NEAR(result.slew[2], middle, 1e-24);
@@ -192,9 +204,9 @@ TEST(RefinementRounds, EdgeMidpointSplitsItsAxisOnly) {
 
 TEST(RefinementRounds, ThirdRoundThatStillSplitsFails) {
   FigureLookup steep = [](double slew, double load) { return std::vector<double>{1e18 * slew * slew * slew + load}; };
-  EXPECT_THROW(refineIndex({1e-12, 1e-9}, {1e-15, 2e-15}, steep, RefineRule{}), std::invalid_argument);
+  EXPECT_THROW(refineIndex({1e-12, 1e-9}, {1e-15, 2e-15}, everyRound(steep), RefineRule{}), std::invalid_argument);
   // the same surface gets by with more rounds allowed only if it settles, which it does not in four
-  EXPECT_THROW(refineIndex({1e-12, 1e-9}, {1e-15, 2e-15}, steep, RefineRule{}, 4), std::invalid_argument);
+  EXPECT_THROW(refineIndex({1e-12, 1e-9}, {1e-15, 2e-15}, std::vector<FigureLookup>(4, steep), RefineRule{}, 4), std::invalid_argument);
 }
 
 TEST(RefinementRounds, MissingPointLeavesItIncomplete) {
@@ -204,7 +216,7 @@ TEST(RefinementRounds, MissingPointLeavesItIncomplete) {
       return std::vector<double>{};
     return full(slew, load);
   };
-  auto result = refineIndex(kitSlews, kitLoads, gap, RefineRule{});
+  auto result = refineIndex(kitSlews, kitLoads, everyRound(gap), RefineRule{});
   EXPECT_FALSE(result.complete);
   ASSERT_EQ(result.missing.size(), 1u);
   EXPECT_NEAR(result.missing[0].first, centreSlew(), 1e-24);
@@ -214,6 +226,29 @@ TEST(RefinementRounds, GarbledFiguresFail) {
   FigureLookup garbled = [](double slew, double) {
     return slew > 20e-12 ? std::vector<double>{1e-11} : std::vector<double>{1e-11, 2e-11};
   };
-  EXPECT_THROW(refineIndex(kitSlews, kitLoads, garbled, RefineRule{}), std::invalid_argument);
-  EXPECT_THROW(refineIndex({1e-11}, kitLoads, bilinearWith(0, 0, 1), RefineRule{}), std::invalid_argument);
+  EXPECT_THROW(refineIndex(kitSlews, kitLoads, everyRound(garbled), RefineRule{}), std::invalid_argument);
+  EXPECT_THROW(refineIndex({1e-11}, kitLoads, everyRound(bilinearWith(0, 0, 1)), RefineRule{}), std::invalid_argument);
+}
+
+TEST(RefinementRounds, RoundWithoutItsSweepIsIncomplete) {
+  auto bumped = bilinearWith(centreSlew(), centreLoad(), 1.0205);
+  auto result = refineIndex(kitSlews, kitLoads, {bumped}, RefineRule{});
+  EXPECT_FALSE(result.complete);
+  EXPECT_TRUE(result.missing.empty());
+  EXPECT_EQ(result.rounds, 1);
+  // the grid that round 2 must run on
+  EXPECT_EQ(result.slew.size(), 4u);
+  EXPECT_EQ(result.load.size(), 4u);
+}
+
+TEST(RefinementRounds, StagesFromTheRoundsOfTheFrozenGrid) {
+  Grid grid{{1, 1.5, 2, 4}, {1, 2, 3}, {0, 2, 1, 0}, {0, 0, 0}};
+  auto stages = refinementStages(grid);
+  ASSERT_EQ(stages.size(), 3u);
+  EXPECT_EQ(stages[0].slew, (std::vector<double>{1, 4}));
+  EXPECT_EQ(stages[1].slew, (std::vector<double>{1, 2, 4}));
+  EXPECT_EQ(stages[2].slew, grid.slew);
+  EXPECT_EQ(stages[2].load, grid.load);
+  grid.loadRound.pop_back();
+  EXPECT_THROW(refinementStages(grid), std::invalid_argument);
 }
