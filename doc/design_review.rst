@@ -258,8 +258,8 @@ Both were run with the tool and decks of commit 7522257.
    * - IX-29
      - The refinement of commit 1ee5f36 ran one round, checked edge midpoints only, and compared the simulation at a geometric midpoint with the mean of the interval's ends, where a timing tool interpolates linearly in the index and puts that point at 1 / (1 + sqrt(ratio)) of the interval (0.40 for the kit's slew ratio of 2.3). A curved cell whose edges pass could stay unsplit (CR-3).
      - high
-     - Each round checks every edge midpoint and every cell centre against linear interpolation in the index values, splits at the geometric midpoint past 2% (floor 40 ps), and the rounds repeat until one splits nothing. A third round that would still split fails the refinement. ``make refine`` simulates the dense grid (every point and geometric midpoint) of the grid reached so far until the rounds run on one session's records give back that grid, and the cell's session then simulates the dense grid of the frozen one, so CI's check runs the rounds on the same points. Grids frozen this way: inv_8 16 slews by 22 loads after three rounds, nand3_2 12 by 13 after two (``make refine`` with the refinement of commit be428c1).
-     - ``RefinementRounds.*``; ``make check`` phase refine-check
+     - Each round checks every edge midpoint and every cell centre against linear interpolation in the index values, splits at the geometric midpoint past 2% (floor 40 ps), and the rounds repeat until one splits nothing. A third round that would still split fails the refinement. Round r runs on its own sweep of the dense grid (every point and geometric midpoint) of the grid that round r - 1 left, the frozen grid keeps the round that added each point, and the cell's session carries every round's sweep, so CI runs the rounds again on the same deck lines. A first version judged every round on one sweep of the last grid's dense grid; on a21oi_1 the 0.2% that a point's value may move with its neighbour's step flipped a decision near 2% between sessions, and the grid did not settle.
+     - ``RefinementRounds.*``; ``GridFile.*``; ``make check`` phase refine-check
    * - IX-30
      - Cells outside the CI sample cannot run their full sessions in CI, and a hold-out session of its own could give other records than the full session, which the committed parameters were judged on.
      - medium

@@ -88,8 +88,9 @@ ArcTables arcTables(const std::vector<Record> &records, const Arc &arc, const Gr
   return tables;
 }
 
-FigureLookup figureLookup(const std::vector<Record> &records, const CellSpec &cell, double vdd) {
-  // records by timing group and state, then by place
+FigureLookup figureLookup(const std::vector<Record> &given, const CellSpec &cell, double vdd) {
+  // The lookup outlives the caller's records, so it keeps its own copy.
+  auto records = std::make_shared<const std::vector<Record>>(given);
   struct Place {
     double slew, load;
     const Record *record;
@@ -98,7 +99,7 @@ FigureLookup figureLookup(const std::vector<Record> &records, const CellSpec &ce
   for (const auto &group : timingGroups(cell.combinationalArcs())) {
     const Arc &arc = group.arc;
     std::vector<std::vector<Place>> states(group.states.size());
-    for (const auto &record : records) {
+    for (const auto &record : *records) {
       const auto &p = record.point;
       if (p.kind != PointKind::Transition || p.related != arc.related || p.output != arc.output) continue;
       if (std::fabs(p.vdd - vdd) > 1e-6 * vdd) continue;
@@ -108,7 +109,7 @@ FigureLookup figureLookup(const std::vector<Record> &records, const CellSpec &ce
     }
     byGroup->push_back(states);
   }
-  return [byGroup](double slew, double load) {
+  return [records, byGroup](double slew, double load) {
     std::vector<double> figures;
     for (const auto &states : *byGroup) {
       std::vector<const Record *> atPoint;

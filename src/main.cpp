@@ -304,6 +304,7 @@ int refineCommand(const Options &options, const std::string &command) {
     std::cout << "sweep " << round + 1 << " (" << points.size() << " points, "
               << (simulated.fromCache ? "from cache" : "simulated") << "): ";
     printRefinement(cell, result);
+    std::cout.flush();
     grid = {result.slew, result.load, result.slewRound, result.loadRound};
     if (result.complete) {
       writeFile(options.get("write"), writeGridCsv(grid, command));
@@ -392,7 +393,7 @@ int crosscheckCommand(const Options &options) {
   DeckSettings settings = deckSettings(kit, cell, options);
   std::string netlist = settings.netlistPath, models = settings.modelLibrary;
   std::string recordsPath = options.get("records");
-  auto records = withRole(readRecordsCsv(readFile(recordsPath), recordsPath), RoleRefine);
+  auto records = withRole(readRecordsCsv(readFile(recordsPath), recordsPath), RoleLiberty);
   Grid grid = frozenGrid(options, cell.shortName);
 
   auto near = [](double a, double b) { return std::abs(a - b) <= 1e-6 * std::max(std::abs(a), std::abs(b)); };

@@ -753,3 +753,29 @@ TEST(LibertyWriter, EachSenseOfANonUnateArcGetsItsOwnGroup) {
     std::reverse(records.begin(), records.end());
   }
 }
+
+// The refinement keeps one lookup per round long after the records it was built from are gone.
+TEST(FigureLookup, OutlivesTheRecordsItWasBuiltFrom) {
+  auto cell = parseCellSpec("cell sky130_fd_sc_hd__x\ninput A B\noutput Y\nfunction Y !(A&B)\n", "x");
+  FigureLookup lookup;
+  {
+    std::vector<Record> records;
+    for (double slew : {1e-11, 2e-11})
+      for (double load : {1e-15, 2e-15}) {
+        Record a = transition("a", 0, slew, load, 10e-12, 30e-12);
+        a.point.levels = {{"B", true}};
+        Record b = transition("b", 0, slew, load, 12e-12, 31e-12);
+        b.point.related = "B";
+        b.point.levels = {{"A", true}};
+        records.push_back(a);
+        records.push_back(b);
+      }
+    lookup = figureLookup(records, cell, 1.8);
+    records.assign(records.size(), Record{});
+  }
+  auto figures = lookup(2e-11, 1e-15);
+  ASSERT_EQ(figures.size(), 8u);
+  EXPECT_DOUBLE_EQ(figures[0], 10e-12);
+  EXPECT_DOUBLE_EQ(figures[4], 12e-12);
+  EXPECT_TRUE(lookup(3e-11, 1e-15).empty());
+}
