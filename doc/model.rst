@@ -17,6 +17,7 @@ alpha      velocity-saturation exponent                                 log
 Kv         saturation voltage factor                                    log
 Cpar       the output's own capacitance, added to the load              log, in fF
 Cm         input-to-output coupling through which the ramp acts         log, in fF
+td, te     delay and edge time of the internal node, two-stage arcs     log, in ps
 =========  ===========================================================  ===================
 
 Currents are measured from each network's own rail, so the pull-down has VTH > 0 and the pull-up VTH < 0. The sign comes from the network type in the fitter's mapping, never from the fit. Each network has a polarity s, +1 for the pull-down and -1 for the pull-up, and the law is written in s times the signed voltages:
@@ -39,6 +40,15 @@ with the input a ramp whose length follows the kit's driver waveform. The integr
 
 Beside every delay the calculator reports 0.5 C VDD / Isat and ln2 C VDD / Isat with C = C_load + Cpar and Isat at full overdrive.
 
+Stages
+------
+
+Some arcs pass through more than one stage. mux2i_1 S to Y runs through the select inverter when A0 = 1 and A1 = 0, where Y follows S, and directly when A0 = 0 and A1 = 1, where it inverts. The stages of every arc and side state are found in the extracted netlist. The transistors are grouped into channel-connected groups, the cell is settled at the side state, the pin is switched, and every group's nets are evaluated from the previous step's gate values until the output holds its final level. The step count is the number of stages. Every state of a timing group must take the same count, the output must move as the cell function says, and an odd count must invert, or the group fails before fitting.
+
+A non-unate arc gets a timing group per sense, each from its own side states, and the model fits each group as an arc of its own (``mux2i_1/S-Y/positive`` and ``mux2i_1/S-Y/negative``).
+
+A two-stage group has an internal node between the input and the last stage. It moves opposite to the input as a ramp of its own edge time, whose midpoint lies its own delay after the input's threshold crossing, and it drives both networks of the last stage and the Miller coupling. Delay and edge time are fitted per output edge, as logarithms in ps starting from 20 ps and 40 ps. A one-stage group has no internal node, and its core is exactly the one above. Groups of three stages or more are not modelled.
+
 Fit
 ---
 
@@ -55,6 +65,8 @@ alpha      0.5 to 4             2
 Kv         1/16 to 16           1
 Cpar       1e-3 to 1e5 fF       1e-3 fF
 Cm         1e-4 to 1e4 fF       1e-4 fF
+td         0.1 to 1e4 ps        none, the arc fails
+te         0.01 to 1e4 ps       none, the arc fails
 =========  ===================  ==============
 
 Arcs are independent and are fitted side by side, one thread each, so the result does not depend on the order.
