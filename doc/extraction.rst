@@ -28,47 +28,39 @@ signed off, and resistance extraction stays open with both medians on record.
 Results
 -------
 
-The kit median is the figure ``kit_median_error_tt_extracted_pct`` of the
-``reference`` check, the median error of our delay and slew tables against the kit's
-at tt. The arcs column gives the ``arcs`` check of the same library.
+The kit median is the figure ``kit_median_error_tt_extracted_pct`` of the ``reference``
+check, the median error of our delay and slew tables against the kit's at tt. The cell
+medians come from ``scripts/study_medians.py``, which takes the median of each cell's
+rows in the entries signoff compared.
 
-=====  =======  ======  =======  ============
-Mode   Library  inv_8   nand3_2  Arcs
-=====  =======  ======  =======  ============
-c      5.22%    4.97%   5.25%    pass (44/44)
-rc     13.48%   5.53%   15.24%   pass (44/44)
-rcall  18.12%   10.15%  19.29%   pass (44/44)
-=====  =======  ======  =======  ============
+=====  =======  ======  =======  =======  =======
+Mode   Library  inv_8   nand3_2  a21oi_1  mux2i_1
+=====  =======  ======  =======  =======  =======
+c      4.99%    4.49%   5.24%    5.16%    4.85%
+rc     10.41%   5.26%   15.37%   10.92%   8.72%
+rcall  15.69%   9.64%   19.42%   16.84%   13.66%
+=====  =======  ======  =======  =======  =======
 
-Both runs are on commit ``2f479b3``, with the ``study`` target and
-``scripts/study_medians.py`` not yet committed.
+The run is ``make study CELLS="inv_8 nand3_2 a21oi_1 mux2i_1"`` on commit ``17d71ca``,
+which builds each mode into ``build/study/MODE`` from sessions of the frozen Liberty
+grid alone (``SESSION=liberty``) and runs
+``signoff run signoff/ixsat.toml -D build=build/study/MODE --only reference``. signoff
+compared 8376 entries in each mode. The arcs check was not run on the study's
+libraries.
 
-* The medians come from ``make study``, which builds each mode into
-  ``build/study/MODE`` and runs
-  ``signoff run signoff/ixsat.toml -D build=build/study/MODE --only reference``.
-* The arcs verdicts come from
-  ``signoff run signoff/ixsat.toml -D build=build/study/MODE --only arcs,reference``
-  on the same libraries, which gave the same medians again.
-
-Signoff's item names only the furthest cell, which is nand3_2 in every mode, at 5.25%,
-15.2% and 19.3%. The cell medians in the table come from ``scripts/study_medians.py``,
-which takes the median of each cell's rows in the entries signoff compared.
-
-On the commit before, ``666fccb``, the nand3_2 session failed in rc and rcall. The
-first point of each arc had a window from a 5 ps guess for the output transition, and
-the output with resistance was still more than 1% of the supply from the rail when
-the second edge came. The first window of ``2f479b3`` is long enough, and the c
-medians did not move.
+The first study, on inv_8 and nand3_2 at commit ``2f479b3`` with the grids frozen then,
+gave 5.22%, 13.48% and 18.12% for the three modes.
 
 Decision
 --------
 
-C only is signed off. The RC median over the characterised cells is 13.48%, above the
-10% bar, and nand3_2 alone is at 15.24%.
+C only is signed off. The RC median over the characterised cells is 10.41%, above the
+10% bar. nand3_2 alone is at 15.37% with RC and a21oi_1 at 10.92%, while inv_8 moves
+from 4.49% to 5.26%.
 
 Open
 ----
 
-* Resistance extraction stays open, with a C median of 5.22% and an RC median of 13.48%.
-* Most of the RC error is in nand3_2, at 15.24% against 5.53% for inv_8. We have not
-  found where it comes from.
+* Resistance extraction stays open, with a C median of 4.99% and an RC median of 10.41%.
+* Most of the RC error is in the stacked cells, nand3_2 and a21oi_1. We have not found
+  where it comes from.

@@ -17,7 +17,8 @@ alpha      velocity-saturation exponent                                 log
 Kv         saturation voltage factor                                    log
 Cpar       the output's own capacitance, added to the load              log, in fF
 Cm         input-to-output coupling through which the ramp acts         log, in fF
-td, te     delay and edge time of the internal node, two-stage arcs     log, in ps
+td, te     delay and edge time of the internal node, two-stage arcs     td in ps, log of te in ps
+sd, se     their slopes against the input ramp                          sd as it is, log of se
 =========  ===========================================================  ===================
 
 Currents are measured from each network's own rail, so the pull-down has VTH > 0 and the pull-up VTH < 0. The sign comes from the network type in the fitter's mapping, never from the fit. Each network has a polarity s, +1 for the pull-down and -1 for the pull-up, and the law is written in s times the signed voltages:
@@ -47,7 +48,7 @@ Some arcs pass through more than one stage. mux2i_1 S to Y runs through the sele
 
 A non-unate arc gets a timing group per sense, each from its own side states, and the model fits each group as an arc of its own (``mux2i_1/S-Y/positive`` and ``mux2i_1/S-Y/negative``).
 
-A two-stage group has an internal node between the input and the last stage. It moves opposite to the input as a ramp of its own edge time, whose midpoint lies its own delay after the input's threshold crossing, and it drives both networks of the last stage and the Miller coupling. Delay and edge time are fitted per output edge, as logarithms in ps starting from 20 ps and 40 ps. A one-stage group has no internal node, and its core is exactly the one above. Groups of three stages or more are not modelled.
+A two-stage group has an internal node between the input and the last stage. It moves opposite to the input as a ramp of its own edge time, whose midpoint lies its own delay after the input's threshold crossing, and it drives both networks of the last stage and the Miller coupling. Like any stage's, the delay and edge time grow with the input ramp, so each is a constant plus a slope times the input's 0 to 100% time. The four are fitted per output edge: the delay (ps) and its slope as they are, because either may be negative when the first stage trips below the input's threshold, and the edge time (ps) and its slope as logarithms. A first version with a constant delay and edge time, both as logarithms, drove mux2i_1 S to Y's internal delay towards zero until the fit refused it. A one-stage group has no internal node, and its core is exactly the one above. Groups of three stages or more are not modelled.
 
 Fit
 ---
@@ -65,8 +66,10 @@ alpha      0.5 to 4             2
 Kv         1/16 to 16           1
 Cpar       1e-3 to 1e5 fF       1e-3 fF
 Cm         1e-4 to 1e4 fF       1e-4 fF
-td         0.1 to 1e4 ps        none, the arc fails
+td         -1e3 to 1e4 ps       none, the arc fails
 te         0.01 to 1e4 ps       none, the arc fails
+sd         -0.5 to 1            0
+se         1e-4 to 3            1e-4
 =========  ===================  ==============
 
 Arcs are independent and are fitted side by side, one thread each, so the result does not depend on the order.

@@ -26,6 +26,8 @@ EdgeModel edgeFromJson(const nlohmann::json &json, int stages) {
   if (stages == 2) {
     edge.internalDelay = json.at("internal_delay").get<double>();
     edge.internalEdge = json.at("internal_edge").get<double>();
+    edge.internalDelaySlope = json.at("internal_delay_slope").get<double>();
+    edge.internalEdgeSlope = json.at("internal_edge_slope").get<double>();
   }
   edge.network.k = json.at("k").get<double>();
   edge.network.vth = json.at("vth").get<double>();
@@ -42,6 +44,8 @@ nlohmann::json edgeToJson(const EdgeModel &edge, int stages) {
   if (stages == 2) {
     json["internal_delay"] = edge.internalDelay;
     json["internal_edge"] = edge.internalEdge;
+    json["internal_delay_slope"] = edge.internalDelaySlope;
+    json["internal_edge_slope"] = edge.internalEdgeSlope;
   }
   return json;
 }

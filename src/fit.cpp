@@ -20,6 +20,7 @@ namespace ixsat {
 
 // A one-stage arc carries no internal stage; its slots hold the start values, unused.
 constexpr double startInternalDelay = 20e-12, startInternalEdge = 40e-12;
+constexpr double startDelaySlope = 0, startEdgeSlope = 0.1;
 
 Eigen::VectorXd toParameters(const ArcModel &model) {
   Eigen::VectorXd parameters(parameterCount);
@@ -31,8 +32,10 @@ Eigen::VectorXd toParameters(const ArcModel &model) {
     parameters[i++] = std::log(edge->network.kv);
     parameters[i++] = std::log(edge->cpar / 1e-15);
     parameters[i++] = std::log(edge->miller / 1e-15);
-    parameters[i++] = std::log((model.stages == 2 ? edge->internalDelay : startInternalDelay) / 1e-12);
+    parameters[i++] = (model.stages == 2 ? edge->internalDelay : startInternalDelay) / 1e-12;
     parameters[i++] = std::log((model.stages == 2 ? edge->internalEdge : startInternalEdge) / 1e-12);
+    parameters[i++] = model.stages == 2 ? edge->internalDelaySlope : startDelaySlope;
+    parameters[i++] = std::log(model.stages == 2 ? edge->internalEdgeSlope : startEdgeSlope);
   }
   return parameters;
 }
@@ -48,11 +51,15 @@ ArcModel fromParameters(const Eigen::VectorXd &parameters, int stages) {
     edge->network.kv = std::exp(parameters[i++]);
     edge->cpar = std::exp(parameters[i++]) * 1e-15;
     edge->miller = std::exp(parameters[i++]) * 1e-15;
-    double internalDelay = std::exp(parameters[i++]) * 1e-12;
+    double internalDelay = parameters[i++] * 1e-12;
     double internalEdge = std::exp(parameters[i++]) * 1e-12;
+    double delaySlope = parameters[i++];
+    double edgeSlope = std::exp(parameters[i++]);
     if (stages == 2) {
       edge->internalDelay = internalDelay;
       edge->internalEdge = internalEdge;
+      edge->internalDelaySlope = delaySlope;
+      edge->internalEdgeSlope = edgeSlope;
     }
   }
   model.rise.network.vth = -model.rise.network.vth;
@@ -187,8 +194,10 @@ struct Residuals : Eigen::DenseFunctor<double> {
 ArcModel startingPoint(int stages) {
   ArcModel model;
   model.stages = stages;
-  model.fall = {{0.5e-3, 0.45, 2, 1}, 5e-15, 1e-15, startInternalDelay, startInternalEdge};
-  model.rise = {{0.3e-3, -0.45, 2, 1}, 5e-15, 1e-15, startInternalDelay, startInternalEdge};
+  model.fall = {{0.5e-3, 0.45, 2, 1}, 5e-15, 1e-15, startInternalDelay, startInternalEdge, startDelaySlope,
+                startEdgeSlope};
+  model.rise = {{0.3e-3, -0.45, 2, 1}, 5e-15, 1e-15, startInternalDelay, startInternalEdge, startDelaySlope,
+                startEdgeSlope};
   return model;
 }
 
@@ -204,11 +213,14 @@ const Range ranges[parametersPerEdge] = {
     {1.0 / 16, 16, 1},  // kv
     {1e-3, 1e5, 1e-3},  // Cpar, fF
     {1e-4, 1e4, 1e-4},  // Miller, fF
-    {0.1, 1e4, NAN},    // internal delay, ps
+    {-1e3, 1e4, NAN},   // internal delay, ps, taken as it is
     {0.01, 1e4, NAN},   // internal edge time, ps
+    {-0.5, 1, 0},       // internal delay slope, taken as it is
+    {1e-4, 3, 1e-4},    // internal edge slope
 };
-const char *const parameterNames[parametersPerEdge] = {"k", "VTH", "alpha", "Kv", "Cpar", "Cm", "internal delay",
-                                                       "internal edge"};
+const char *const parameterNames[parametersPerEdge] = {"k",    "VTH", "alpha",          "Kv",
+                                                       "Cpar", "Cm",  "internal delay", "internal edge",
+                                                       "internal delay slope", "internal edge slope"};
 
 double rms(const Residuals &functor, const Eigen::VectorXd &free) {
   Eigen::VectorXd residuals(functor.values());
@@ -292,7 +304,8 @@ FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, co
     std::vector<int> free;
     for (int index = 0; index < parameterCount; ++index) {
       int kind = index % parametersPerEdge;
-      bool internal = kind == ParameterInternalDelay || kind == ParameterInternalEdge;
+      bool internal = kind == ParameterInternalDelay || kind == ParameterInternalEdge ||
+                      kind == ParameterInternalDelaySlope || kind == ParameterInternalEdgeSlope;
       if (held[index] || (quadratic && (kind == ParameterAlpha || kind == ParameterKv))) continue;
       if (internal && stages == 1) continue;
       free.push_back(index);
@@ -323,7 +336,8 @@ FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, co
       const Range &range = ranges[index % parametersPerEdge];
       double value = std::exp(extended.full[index]);
       int kind = index % parametersPerEdge;
-      if (stages == 1 && (kind == ParameterInternalDelay || kind == ParameterInternalEdge)) continue;
+      if (stages == 1 && kind >= ParameterInternalDelay) continue;
+      if (kind == ParameterInternalDelay || kind == ParameterInternalDelaySlope) value = extended.full[index];
       if (held[index] || (value >= range.low && value <= range.high)) continue;
       std::string name = std::string(index < parametersPerEdge ? "fall " : "rise ") +
                          parameterNames[index % parametersPerEdge];
@@ -335,7 +349,7 @@ FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, co
         return result;
       }
       held[index] = true;
-      extended.full[index] = std::log(range.neutral);
+      extended.full[index] = kind == ParameterInternalDelaySlope ? range.neutral : std::log(range.neutral);
       result.held.push_back(name);
       ranAway = true;
     }

@@ -13,13 +13,15 @@
 namespace ixsat {
 
 // The fitter's parameters, per edge with the fall edge first: logarithms of k (mA/V^alpha),
-// |VTH| (V), alpha, kv, Cpar (fF), the Miller capacitance (fF), and the internal stage's delay
-// and edge time (ps), which only a two-stage arc uses. VTH takes its sign from the network.
-constexpr int parametersPerEdge = 8;
+// |VTH| (V), alpha, kv, Cpar (fF), the Miller capacitance (fF), and for the internal stage,
+// which only a two-stage arc uses, its delay (ps) and delay slope themselves, since either may be
+// negative, and the logarithms of its edge time (ps) and edge slope. VTH takes its sign
+// from the network.
+constexpr int parametersPerEdge = 10;
 constexpr int parameterCount = 2 * parametersPerEdge;
 enum Parameter {
   ParameterK, ParameterVth, ParameterAlpha, ParameterKv, ParameterCpar, ParameterMiller,
-  ParameterInternalDelay, ParameterInternalEdge
+  ParameterInternalDelay, ParameterInternalEdge, ParameterInternalDelaySlope, ParameterInternalEdgeSlope
 };
 Eigen::VectorXd toParameters(const ArcModel &model);
 ArcModel fromParameters(const Eigen::VectorXd &parameters, int stages = 1);

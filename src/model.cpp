@@ -195,7 +195,9 @@ Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputR
   if (!(total > 0) || !(switching.network.k > 0) || !(vdd > 0) || !(stimulus.ramp >= 0)) return result;
   if (!(switching.network.alpha > 0) || !(switching.network.kv > 0)) return result;
   if (model.stages != 1 && model.stages != 2) return result;
-  if (model.stages == 2 && (!(switching.internalDelay > 0) || !(switching.internalEdge >= 0))) return result;
+  double internalDelay = switching.internalDelay + switching.internalDelaySlope * stimulus.ramp;
+  double internalEdge = switching.internalEdge + switching.internalEdgeSlope * stimulus.ramp;
+  if (model.stages == 2 && (!(internalEdge >= 0) || !std::isfinite(internalDelay))) return result;
 
   double polarity = outputRises ? pullUp : pullDown;
   double fullOverdrive = polarity * (polarity * vdd - switching.network.vth);
@@ -212,8 +214,8 @@ Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputR
   double inputCross = (inputRises ? threshold : 1 - threshold) * stimulus.ramp;
   double gateStart = 0, ramp = stimulus.ramp;
   if (model.stages == 2) {
-    gateStart = inputCross + switching.internalDelay - 0.5 * switching.internalEdge;
-    ramp = switching.internalEdge;
+    gateStart = inputCross + internalDelay - 0.5 * internalEdge;
+    ramp = internalEdge;
   }
   Edge edge(model, stimulus, outputRises, total, ramp);
 

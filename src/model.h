@@ -32,14 +32,17 @@ struct EdgeModel {
   Network network;
   double cpar = 0;             // F
   double miller = 0;           // F
-  double internalDelay = 0;    // s, input threshold to the internal node's midpoint, two-stage arcs only
+  double internalDelay = 0;    // s, input threshold to the internal node's midpoint, two-stage arcs only; may be negative
   double internalEdge = 0;     // s, 0 to 100% time of the internal node's edge, two-stage arcs only
+  double internalDelaySlope = 0;   // added to the delay per second of input ramp
+  double internalEdgeSlope = 0;    // added to the edge time per second of input ramp
 };
 
 // Both edges of an arc; each edge's opposing network is the other edge's switching network. A
 // two-stage arc drives the last stage's networks with an internal node that moves opposite to
 // the input, a ramp of its own edge time whose midpoint lies its own delay after the input's
-// threshold crossing, so the output follows the input.
+// threshold crossing, so the output follows the input. Like any stage's, that delay and edge
+// time grow with the input ramp: each is a constant plus a slope times the ramp.
 struct ArcModel {
   EdgeModel fall;      // pull-down, output falls
   EdgeModel rise;      // pull-up, output rises

@@ -208,11 +208,18 @@ TEST(Fit, RecoversATwoStageModel) {
   model.stages = 2;
   model.fall.internalDelay = 35e-12;
   model.fall.internalEdge = 30e-12;
+  model.fall.internalDelaySlope = 0.05;
+  model.fall.internalEdgeSlope = 0.3;
   model.rise.internalDelay = 45e-12;
   model.rise.internalEdge = 25e-12;
-  auto targets = grid(model, 1.8);
-  auto low = grid(model, 1.62);
-  targets.insert(targets.end(), low.begin(), low.end());
+  model.rise.internalDelaySlope = -0.02;
+  model.rise.internalEdgeSlope = 0.2;
+  // the internal stage's slopes need more slews than the one-stage grid has
+  std::vector<Target> targets;
+  for (double vdd : {1.8, 1.62})
+    for (double slew : {10e-12, 30e-12, 90e-12, 270e-12, 810e-12})
+      for (double load : {1e-15, 5e-15, 25e-15, 125e-15})
+        targets.push_back(exact(model, vdd, slew, load, "t" + std::to_string(targets.size())));
   auto result = fitArc(targets, header(), FitSettings{}, 2);
   ASSERT_TRUE(result.converged) << result.message;
   EXPECT_EQ(result.model.stages, 2);

@@ -278,12 +278,49 @@ TEST(ModelFixed, InternalStageAgainstAHandCalculation) {
   EXPECT_LT(direct.delay, 0.1 * expected);
 }
 
-TEST(Model, InternalStageOnlyWithItsParameters) {
+TEST(Model, InternalStageOnlyWithSensibleParameters) {
   ArcModel model = example();
   model.stages = 2;
-  EXPECT_FALSE(predict(model, step(load), false).valid);
   model.fall.internalDelay = model.rise.internalDelay = 10e-12;
   EXPECT_TRUE(predict(model, step(load), false).valid);
+  // the internal node may cross before the input, as an inverter with a low trip point does
+  model.fall.internalDelay = -10e-12;
+  EXPECT_TRUE(predict(model, step(load), false).valid);
+  model.fall.internalEdge = -1e-12;
+  EXPECT_FALSE(predict(model, step(load), false).valid);
+  model.fall.internalEdge = 0;
   model.stages = 3;
   EXPECT_FALSE(predict(model, step(load), false).valid);
+}
+
+// The internal stage's delay and edge time grow with the input ramp by their slopes; with a
+// 200 ps input ramp the hand calculation above holds with d + 0.1 x 200 ps and e + 0.2 x 200 ps,
+// measured from the input's 50% crossing. A doubled or dropped slope fails.
+TEST(ModelFixed, InternalStageSlopesAgainstAHandCalculation) {
+  auto delayOf = [](double internalDelay, double internalEdge) {
+    double turnOn = internalEdge * vth / vdd;
+    double discharge = std::cbrt(1.5 * 1e-15 * internalEdge * internalEdge / (1.0 * vdd));
+    return internalDelay - 0.5 * internalEdge + turnOn + discharge;
+  };
+  ArcModel model;
+  model.stages = 2;
+  model.fall.network = {1.0, vth};
+  model.rise.network = {1.0, -vth};
+  for (EdgeModel *edge : {&model.fall, &model.rise}) {
+    edge->internalDelay = 80e-12;
+    edge->internalEdge = 100e-12;
+    edge->internalDelaySlope = 0.1;
+    edge->internalEdgeSlope = 0.2;
+  }
+  Stimulus ramped = step(1e-15);
+  ramped.ramp = 200e-12;
+  double expected = delayOf(80e-12 + 20e-12, 100e-12 + 40e-12);
+  auto fall = predict(model, ramped, false);
+  auto rise = predict(model, ramped, true);
+  ASSERT_TRUE(fall.valid && rise.valid);
+  expectFigure("tpHL, internal stage with slopes, 200 ps ramp, ps", fall.delay * 1e12, expected * 1e12);
+  expectFigure("tpLH, internal stage with slopes, 200 ps ramp, ps", rise.delay * 1e12, expected * 1e12);
+  for (double wrong : {delayOf(80e-12 + 40e-12, 140e-12), delayOf(80e-12, 140e-12), delayOf(100e-12, 180e-12),
+                       delayOf(100e-12, 100e-12)})
+    EXPECT_GT(std::fabs(wrong - expected), 0.05 * expected);
 }
