@@ -32,6 +32,7 @@ APT_PACKAGES := cmake g++ make libeigen3-dev libssl-dev libgtest-dev nlohmann-js
 RECORDS_COMMIT = $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 
 all: deps library model plots holdout-check
+	@mkdir -p liberty model
 	cp $(BUILD)/lib/tt/ixsat_tt.lib liberty/ixsat_tt.lib
 	cp $(BUILD)/model/params.json model/params.json
 
