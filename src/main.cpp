@@ -910,7 +910,7 @@ int fitCommand(const Options &options, const std::string &command) {
                               {"holdout_states", holdoutStatesOf(fit.holdoutTargets)},
                               {"calibration", calibrationToJson(fit.calibration)}});
   }
-  writeFile(options.get("out"), params.dump(1) + "\n");
+  writeFile(options.get("out"), params.dump() + "\n");
   if (options.has("errors")) writeFile(options.get("errors"), errors);
   if (options.has("report")) writeFile(options.get("report"), holdoutReport(fits, command, nominal));
   return 0;
