@@ -1,67 +1,158 @@
 # Hold-out results
 
-Run: `ixsat fit` with the tool of commit cde7abb on the records of `make simulate CELLS="inv_8 nand3_2"` (decks of commit 149addc, whose delays and transitions equal those of the fresh-clone CI run of that commit). The fit ran on one core (`taskset -c 6`), so its seconds are the benchmark of reports/budget.md.
+Run: `make all` on commit 8d509fb (records of the sessions of that commit's frozen grids and decks); the fit's seconds are processor time per arc, each arc on its own thread.
 
-The table was made by `ixsat fit --cells inv_8 nand3_2 --records-dir build/run --out /tmp/bench_params.json --report /tmp/bench_holdout.md`.
+The table was made by `ixsat fit --cells inv_8 nand3_2 a21oi_1 mux2i_1 --records-dir build/run --extract-dir build/extract --out build/model/params.json --records-commit 8d509fb --report build/reports/holdout.md --errors build/reports/holdout_errors.csv`.
 
 An arc enters params.json when every calibrated hold-out figure at the fitted supplies is within 5% or 2 ps (use case 1). The points at 0.95 of nominal are the droop result. The core's own errors and the plain interpolation of the two fitted grids stand beside the calibrated answer; neither is a gate.
 
 | arc | fit rms, bounds | evaluations | fit seconds | core alone within, of all | use case 1 | droop |
 |---|---|---|---|---|---|---|
-| inv_8/A-Y | 1.103 | 574 | 6.1 | 367 of 432 | pass | pass |
-| nand3_2/A-Y | 0.860 | 531 | 4.7 | 369 of 432 | pass | pass |
-| nand3_2/B-Y | 0.924 | 724 | 7.1 | 341 of 432 | pass | pass |
-| nand3_2/C-Y | 1.329 | 706 | 6.7 | 321 of 432 | pass | pass |
+| inv_8/A-Y | 1.193 | 672 | 17.6 | 287 of 432 | pass | pass |
+| nand3_2/A-Y | 0.870 | 694 | 6.8 | 368 of 432 | pass | pass |
+| nand3_2/B-Y | 0.954 | 871 | 9.4 | 335 of 432 | pass | pass |
+| nand3_2/C-Y | 1.299 | 647 | 6.9 | 322 of 432 | pass | pass |
+| a21oi_1/A1-Y | 0.871 | 849 | 13.6 | 344 of 432 | pass | pass |
+| a21oi_1/A2-Y | 1.170 | 919 | 16.0 | 265 of 432 | pass | pass |
+| a21oi_1/B1-Y | 1.045 | 647 | 11.0 | 371 of 432 | pass | pass |
+| mux2i_1/A0-Y | 0.568 | 1123 | 10.5 | 412 of 432 | pass | pass |
+| mux2i_1/A1-Y | 0.576 | 987 | 8.9 | 408 of 432 | pass | pass |
+| mux2i_1/S-Y/positive | 1.208 | 1738 | 13.8 | 326 of 432 | pass | pass |
+| mux2i_1/S-Y/negative | 1.135 | 1257 | 12.4 | 267 of 432 | pass | pass |
 
 Worst error per arc, output edge, figure and supply:
 
 | arc | edge | figure | supply | calibrated worst | bounds | at | core worst | bounds | core within | plain interpolation worst | bounds |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_8/A-Y | fall | delay | 1.62 V | -1.19% | 0.19 | slew 1136 ps, load 0.7642 fF | -11.02% | 2.20 | 30 of 36 | +4.79% | 0.96 |
-| inv_8/A-Y | fall | transition | 1.62 V | +0.71% | 0.14 | slew 1136 ps, load 0.7642 fF | -21.63% | 4.33 | 31 of 36 | +5.64% | 1.13 |
-| inv_8/A-Y | rise | delay | 1.62 V | -0.15% | 0.03 | slew 13.21 ps, load 53.15 fF | -5.25% | 0.94 | 36 of 36 | +4.77% | 0.95 |
-| inv_8/A-Y | rise | transition | 1.62 V | +0.81% | 0.16 | slew 1136 ps, load 0.7642 fF | -11.78% | 2.36 | 31 of 36 | +5.67% | 1.13 |
-| inv_8/A-Y | fall | delay | 1.71 V (droop) | +5.39% | 0.47 | slew 1136 ps, load 4.17 fF | +93.49% | 1.52 | 35 of 36 | +8.54% | 1.71 |
-| inv_8/A-Y | fall | transition | 1.71 V (droop) | +1.30% | 0.26 | slew 1136 ps, load 0.7642 fF | -17.92% | 3.58 | 31 of 36 | +6.59% | 1.32 |
-| inv_8/A-Y | rise | delay | 1.71 V (droop) | +0.45% | 0.09 | slew 1136 ps, load 0.7642 fF | +7.69% | 1.54 | 29 of 36 | +6.43% | 1.29 |
-| inv_8/A-Y | rise | transition | 1.71 V (droop) | -1.58% | 0.32 | slew 1136 ps, load 0.7642 fF | -19.53% | 3.91 | 33 of 36 | +7.52% | 1.50 |
-| inv_8/A-Y | fall | delay | 1.8 V | -0.72% | 0.05 | slew 1136 ps, load 9.741 fF | +20.10% | 2.93 | 32 of 36 | -7.19% | 1.05 |
-| inv_8/A-Y | fall | transition | 1.8 V | +0.69% | 0.14 | slew 1136 ps, load 0.7642 fF | -14.58% | 2.92 | 31 of 36 | +5.80% | 1.16 |
-| inv_8/A-Y | rise | delay | 1.8 V | -0.41% | 0.08 | slew 1136 ps, load 4.17 fF | +17.33% | 3.47 | 16 of 36 | +4.77% | 0.95 |
-| inv_8/A-Y | rise | transition | 1.8 V | +0.60% | 0.12 | slew 1136 ps, load 0.7642 fF | -23.70% | 4.74 | 32 of 36 | +5.87% | 1.17 |
-| nand3_2/A-Y | fall | delay | 1.62 V | -0.23% | 0.05 | slew 1136 ps, load 0.7077 fF | -13.88% | 2.78 | 20 of 36 | +3.14% | 0.63 |
-| nand3_2/A-Y | fall | transition | 1.62 V | +0.48% | 0.10 | slew 213.7 ps, load 0.7077 fF | -13.89% | 2.78 | 26 of 36 | +3.99% | 0.80 |
-| nand3_2/A-Y | rise | delay | 1.62 V | -0.16% | 0.03 | slew 13.21 ps, load 22.84 fF | -5.51% | 1.10 | 35 of 36 | +3.15% | 0.63 |
-| nand3_2/A-Y | rise | transition | 1.62 V | +0.67% | 0.13 | slew 1136 ps, load 0.7077 fF | -6.08% | 1.22 | 35 of 36 | +3.73% | 0.75 |
-| nand3_2/A-Y | fall | delay | 1.71 V (droop) | +1.11% | 0.22 | slew 1136 ps, load 0.7077 fF | -4.81% | 0.96 | 36 of 36 | +4.29% | 0.86 |
-| nand3_2/A-Y | fall | transition | 1.71 V (droop) | +0.76% | 0.15 | slew 213.7 ps, load 2.841 fF | -10.71% | 2.14 | 29 of 36 | +5.10% | 1.02 |
-| nand3_2/A-Y | rise | delay | 1.71 V (droop) | +0.31% | 0.06 | slew 1136 ps, load 0.7077 fF | -4.33% | 0.87 | 36 of 36 | +4.79% | 0.96 |
-| nand3_2/A-Y | rise | transition | 1.71 V (droop) | -1.20% | 0.24 | slew 1136 ps, load 0.7077 fF | -11.10% | 2.22 | 34 of 36 | +5.65% | 1.13 |
-| nand3_2/A-Y | fall | delay | 1.8 V | -0.51% | 0.10 | slew 1136 ps, load 0.7077 fF | +11.30% | 2.26 | 30 of 36 | +3.14% | 0.63 |
-| nand3_2/A-Y | fall | transition | 1.8 V | -0.42% | 0.08 | slew 372.9 ps, load 22.84 fF | +8.87% | 1.77 | 30 of 36 | +4.02% | 0.80 |
-| nand3_2/A-Y | rise | delay | 1.8 V | -0.31% | 0.06 | slew 1136 ps, load 0.7077 fF | +7.32% | 1.46 | 25 of 36 | +3.15% | 0.63 |
-| nand3_2/A-Y | rise | transition | 1.8 V | +0.41% | 0.08 | slew 372.9 ps, load 0.7077 fF | -13.26% | 2.65 | 33 of 36 | +4.06% | 0.81 |
-| nand3_2/B-Y | fall | delay | 1.62 V | -0.49% | 0.10 | slew 1136 ps, load 0.7077 fF | -10.60% | 2.12 | 24 of 36 | +3.10% | 0.62 |
-| nand3_2/B-Y | fall | transition | 1.62 V | -2.48% | 0.41 | slew 70.19 ps, load 0.7077 fF | -16.21% | 2.70 | 17 of 36 | +3.66% | 0.73 |
-| nand3_2/B-Y | rise | delay | 1.62 V | -0.11% | 0.02 | slew 213.7 ps, load 183.7 fF | +2.46% | 0.49 | 36 of 36 | +3.10% | 0.62 |
-| nand3_2/B-Y | rise | transition | 1.62 V | +0.58% | 0.12 | slew 70.19 ps, load 0.7077 fF | -5.50% | 1.10 | 34 of 36 | +3.68% | 0.74 |
-| nand3_2/B-Y | fall | delay | 1.71 V (droop) | -2.59% | 0.52 | slew 1136 ps, load 0.7077 fF | -6.76% | 1.35 | 28 of 36 | +4.24% | 0.85 |
-| nand3_2/B-Y | fall | transition | 1.71 V (droop) | +2.08% | 0.42 | slew 213.7 ps, load 5.691 fF | +12.03% | 2.41 | 17 of 36 | +4.81% | 0.96 |
-| nand3_2/B-Y | rise | delay | 1.71 V (droop) | -0.46% | 0.09 | slew 1136 ps, load 0.7077 fF | -3.23% | 0.65 | 36 of 36 | +4.73% | 0.95 |
-| nand3_2/B-Y | rise | transition | 1.71 V (droop) | +1.79% | 0.36 | slew 1136 ps, load 0.7077 fF | -3.46% | 0.69 | 36 of 36 | +5.59% | 1.12 |
-| nand3_2/B-Y | fall | delay | 1.8 V | -0.94% | 0.19 | slew 1136 ps, load 0.7077 fF | +9.10% | 1.82 | 23 of 36 | +3.09% | 0.62 |
-| nand3_2/B-Y | fall | transition | 1.8 V | -1.90% | 0.38 | slew 70.19 ps, load 2.841 fF | +14.61% | 2.92 | 18 of 36 | +3.78% | 0.76 |
-| nand3_2/B-Y | rise | delay | 1.8 V | -0.09% | 0.02 | slew 13.21 ps, load 0.7077 fF | -3.83% | 0.77 | 36 of 36 | +3.10% | 0.62 |
-| nand3_2/B-Y | rise | transition | 1.8 V | +0.41% | 0.08 | slew 1136 ps, load 0.7077 fF | -2.80% | 0.56 | 36 of 36 | +4.00% | 0.80 |
-| nand3_2/C-Y | fall | delay | 1.62 V | -1.04% | 0.21 | slew 1136 ps, load 0.7077 fF | -11.84% | 2.37 | 21 of 36 | +3.13% | 0.63 |
-| nand3_2/C-Y | fall | transition | 1.62 V | -3.27% | 0.53 | slew 70.19 ps, load 0.7077 fF | -16.46% | 3.29 | 2 of 36 | +3.49% | 0.70 |
-| nand3_2/C-Y | rise | delay | 1.62 V | -0.14% | 0.03 | slew 213.7 ps, load 183.7 fF | +4.27% | 0.85 | 36 of 36 | +3.06% | 0.61 |
-| nand3_2/C-Y | rise | transition | 1.62 V | -0.41% | 0.08 | slew 213.7 ps, load 0.7077 fF | +3.73% | 0.75 | 36 of 36 | +3.63% | 0.73 |
-| nand3_2/C-Y | fall | delay | 1.71 V (droop) | -2.89% | 0.58 | slew 1136 ps, load 0.7077 fF | -12.25% | 2.45 | 26 of 36 | +4.25% | 0.85 |
-| nand3_2/C-Y | fall | transition | 1.71 V (droop) | +2.16% | 0.43 | slew 213.7 ps, load 5.691 fF | +22.97% | 4.59 | 16 of 36 | +4.56% | 0.91 |
-| nand3_2/C-Y | rise | delay | 1.71 V (droop) | -0.26% | 0.05 | slew 40.22 ps, load 0.7077 fF | -4.63% | 0.93 | 36 of 36 | +4.69% | 0.94 |
-| nand3_2/C-Y | rise | transition | 1.71 V (droop) | +0.53% | 0.11 | slew 1136 ps, load 0.7077 fF | +4.75% | 0.95 | 36 of 36 | +5.55% | 1.11 |
-| nand3_2/C-Y | fall | delay | 1.8 V | -1.67% | 0.33 | slew 1136 ps, load 0.7077 fF | +14.90% | 2.98 | 23 of 36 | +3.10% | 0.62 |
-| nand3_2/C-Y | fall | transition | 1.8 V | -2.67% | 0.52 | slew 70.19 ps, load 2.841 fF | +27.23% | 5.45 | 22 of 36 | +3.52% | 0.70 |
-| nand3_2/C-Y | rise | delay | 1.8 V | +0.26% | 0.05 | slew 1136 ps, load 0.7077 fF | -6.93% | 1.39 | 35 of 36 | +3.06% | 0.61 |
-| nand3_2/C-Y | rise | transition | 1.8 V | -0.48% | 0.10 | slew 70.19 ps, load 0.7077 fF | +7.43% | 1.49 | 32 of 36 | +3.97% | 0.79 |
+| inv_8/A-Y | fall | delay | 1.62 V | +0.67% | 0.05 | slew 13.21 ps, load 0.7642 fF | -10.73% | 2.15 | 18 of 36 | +1.88% | 0.36 |
+| inv_8/A-Y | fall | transition | 1.62 V | -1.83% | 0.10 | slew 13.21 ps, load 9.741 fF | -19.26% | 3.85 | 21 of 36 | +2.27% | 0.45 |
+| inv_8/A-Y | rise | delay | 1.62 V | -0.21% | 0.04 | slew 70.19 ps, load 4.17 fF | -14.63% | 2.61 | 28 of 36 | +2.05% | 0.37 |
+| inv_8/A-Y | rise | transition | 1.62 V | +0.63% | 0.06 | slew 40.22 ps, load 4.17 fF | +9.58% | 1.92 | 22 of 36 | +2.09% | 0.42 |
+| inv_8/A-Y | fall | delay | 1.71 V (droop) | +24.61% | 0.40 | slew 1136 ps, load 0.7642 fF | +137.53% | 2.24 | 30 of 36 | +23.95% | 2.08 |
+| inv_8/A-Y | fall | transition | 1.71 V (droop) | +0.59% | 0.12 | slew 1136 ps, load 0.7642 fF | -16.13% | 3.23 | 21 of 36 | +2.74% | 0.53 |
+| inv_8/A-Y | rise | delay | 1.71 V (droop) | -0.20% | 0.04 | slew 70.19 ps, load 9.741 fF | -15.55% | 2.49 | 24 of 36 | +3.20% | 0.64 |
+| inv_8/A-Y | rise | transition | 1.71 V (droop) | -1.40% | 0.28 | slew 1136 ps, load 0.7642 fF | -16.93% | 3.39 | 25 of 36 | +3.46% | 0.69 |
+| inv_8/A-Y | fall | delay | 1.8 V | -0.15% | 0.03 | slew 13.21 ps, load 53.15 fF | +25.66% | 3.75 | 28 of 36 | +1.89% | 0.32 |
+| inv_8/A-Y | fall | transition | 1.8 V | +2.61% | 0.07 | slew 13.21 ps, load 0.7642 fF | -13.05% | 2.61 | 22 of 36 | +2.16% | 0.41 |
+| inv_8/A-Y | rise | delay | 1.8 V | -0.33% | 0.05 | slew 40.22 ps, load 0.7642 fF | +18.26% | 3.65 | 15 of 36 | +2.28% | 0.34 |
+| inv_8/A-Y | rise | transition | 1.8 V | -2.12% | 0.13 | slew 13.21 ps, load 0.7642 fF | -22.73% | 4.55 | 33 of 36 | +2.09% | 0.42 |
+| nand3_2/A-Y | fall | delay | 1.62 V | +0.24% | 0.05 | slew 70.19 ps, load 2.841 fF | -14.23% | 2.85 | 20 of 36 | +3.14% | 0.63 |
+| nand3_2/A-Y | fall | transition | 1.62 V | +0.48% | 0.10 | slew 213.7 ps, load 0.7077 fF | -12.97% | 2.59 | 26 of 36 | +3.99% | 0.80 |
+| nand3_2/A-Y | rise | delay | 1.62 V | -0.15% | 0.03 | slew 13.21 ps, load 22.84 fF | -6.11% | 1.22 | 35 of 36 | +3.15% | 0.63 |
+| nand3_2/A-Y | rise | transition | 1.62 V | +0.72% | 0.14 | slew 1136 ps, load 0.7077 fF | -6.05% | 1.21 | 35 of 36 | +3.73% | 0.75 |
+| nand3_2/A-Y | fall | delay | 1.71 V (droop) | +1.31% | 0.26 | slew 1136 ps, load 0.7077 fF | -4.81% | 0.96 | 36 of 36 | +4.29% | 0.86 |
+| nand3_2/A-Y | fall | transition | 1.71 V (droop) | +0.73% | 0.15 | slew 213.7 ps, load 2.841 fF | -9.53% | 1.91 | 28 of 36 | +5.10% | 1.02 |
+| nand3_2/A-Y | rise | delay | 1.71 V (droop) | +0.45% | 0.09 | slew 1136 ps, load 0.7077 fF | -4.11% | 0.82 | 36 of 36 | +4.79% | 0.96 |
+| nand3_2/A-Y | rise | transition | 1.71 V (droop) | -1.46% | 0.29 | slew 1136 ps, load 0.7077 fF | -11.28% | 2.26 | 34 of 36 | +5.65% | 1.13 |
+| nand3_2/A-Y | fall | delay | 1.8 V | -0.49% | 0.10 | slew 1136 ps, load 0.7077 fF | +11.41% | 2.28 | 31 of 36 | +3.14% | 0.63 |
+| nand3_2/A-Y | fall | transition | 1.8 V | +0.39% | 0.08 | slew 213.7 ps, load 5.691 fF | +9.23% | 1.85 | 31 of 36 | +4.03% | 0.81 |
+| nand3_2/A-Y | rise | delay | 1.8 V | -0.32% | 0.06 | slew 1136 ps, load 0.7077 fF | +7.76% | 1.55 | 23 of 36 | +3.16% | 0.63 |
+| nand3_2/A-Y | rise | transition | 1.8 V | +0.45% | 0.09 | slew 372.9 ps, load 0.7077 fF | -13.09% | 2.62 | 33 of 36 | +4.06% | 0.81 |
+| nand3_2/B-Y | fall | delay | 1.62 V | -0.55% | 0.11 | slew 1136 ps, load 0.7077 fF | -9.46% | 1.89 | 22 of 36 | +3.10% | 0.62 |
+| nand3_2/B-Y | fall | transition | 1.62 V | -2.35% | 0.39 | slew 70.19 ps, load 0.7077 fF | -15.06% | 2.51 | 14 of 36 | +3.66% | 0.73 |
+| nand3_2/B-Y | rise | delay | 1.62 V | +0.16% | 0.03 | slew 1136 ps, load 0.7077 fF | -4.84% | 0.97 | 36 of 36 | +3.10% | 0.62 |
+| nand3_2/B-Y | rise | transition | 1.62 V | +0.65% | 0.13 | slew 70.19 ps, load 0.7077 fF | +3.00% | 0.60 | 36 of 36 | +3.68% | 0.74 |
+| nand3_2/B-Y | fall | delay | 1.71 V (droop) | -1.98% | 0.40 | slew 1136 ps, load 0.7077 fF | -7.80% | 1.56 | 29 of 36 | +4.24% | 0.85 |
+| nand3_2/B-Y | fall | transition | 1.71 V (droop) | +1.96% | 0.39 | slew 213.7 ps, load 5.691 fF | +12.86% | 2.57 | 16 of 36 | +4.82% | 0.96 |
+| nand3_2/B-Y | rise | delay | 1.71 V (droop) | -0.39% | 0.08 | slew 1136 ps, load 0.7077 fF | -5.56% | 1.11 | 35 of 36 | +4.73% | 0.95 |
+| nand3_2/B-Y | rise | transition | 1.71 V (droop) | +1.83% | 0.37 | slew 1136 ps, load 0.7077 fF | +3.67% | 0.73 | 36 of 36 | +5.61% | 1.12 |
+| nand3_2/B-Y | fall | delay | 1.8 V | -0.97% | 0.19 | slew 1136 ps, load 0.7077 fF | +8.91% | 1.78 | 22 of 36 | +3.09% | 0.62 |
+| nand3_2/B-Y | fall | transition | 1.8 V | -1.81% | 0.36 | slew 70.19 ps, load 2.841 fF | +14.88% | 2.98 | 18 of 36 | +3.81% | 0.76 |
+| nand3_2/B-Y | rise | delay | 1.8 V | +0.11% | 0.02 | slew 1136 ps, load 0.7077 fF | -5.12% | 1.02 | 35 of 36 | +3.10% | 0.62 |
+| nand3_2/B-Y | rise | transition | 1.8 V | +0.48% | 0.10 | slew 1136 ps, load 0.7077 fF | -3.99% | 0.80 | 36 of 36 | +4.03% | 0.81 |
+| nand3_2/C-Y | fall | delay | 1.62 V | -1.02% | 0.20 | slew 1136 ps, load 0.7077 fF | -11.86% | 2.37 | 21 of 36 | +3.13% | 0.63 |
+| nand3_2/C-Y | fall | transition | 1.62 V | -3.33% | 0.54 | slew 70.19 ps, load 0.7077 fF | -17.09% | 3.42 | 2 of 36 | +3.49% | 0.70 |
+| nand3_2/C-Y | rise | delay | 1.62 V | -0.15% | 0.03 | slew 213.7 ps, load 183.7 fF | +2.97% | 0.59 | 36 of 36 | +3.06% | 0.61 |
+| nand3_2/C-Y | rise | transition | 1.62 V | +0.26% | 0.05 | slew 1136 ps, load 0.7077 fF | -5.38% | 1.08 | 35 of 36 | +3.63% | 0.73 |
+| nand3_2/C-Y | fall | delay | 1.71 V (droop) | -2.90% | 0.58 | slew 1136 ps, load 0.7077 fF | +11.34% | 2.27 | 26 of 36 | +4.26% | 0.85 |
+| nand3_2/C-Y | fall | transition | 1.71 V (droop) | +2.60% | 0.52 | slew 1136 ps, load 0.7077 fF | +21.68% | 4.34 | 16 of 36 | +4.57% | 0.91 |
+| nand3_2/C-Y | rise | delay | 1.71 V (droop) | +0.19% | 0.04 | slew 1136 ps, load 0.7077 fF | -3.79% | 0.76 | 36 of 36 | +4.69% | 0.94 |
+| nand3_2/C-Y | rise | transition | 1.71 V (droop) | +0.35% | 0.07 | slew 70.19 ps, load 2.841 fF | -3.60% | 0.72 | 36 of 36 | +5.56% | 1.11 |
+| nand3_2/C-Y | fall | delay | 1.8 V | -1.58% | 0.32 | slew 1136 ps, load 0.7077 fF | +15.80% | 3.16 | 23 of 36 | +3.11% | 0.62 |
+| nand3_2/C-Y | fall | transition | 1.8 V | -2.68% | 0.53 | slew 70.19 ps, load 2.841 fF | +26.76% | 5.35 | 20 of 36 | +3.54% | 0.71 |
+| nand3_2/C-Y | rise | delay | 1.8 V | +0.19% | 0.04 | slew 1136 ps, load 0.7077 fF | -6.73% | 1.35 | 35 of 36 | +3.07% | 0.61 |
+| nand3_2/C-Y | rise | transition | 1.8 V | -0.42% | 0.08 | slew 70.19 ps, load 0.7077 fF | +3.77% | 0.75 | 36 of 36 | +3.98% | 0.80 |
+| a21oi_1/A1-Y | fall | delay | 1.62 V | -0.12% | 0.02 | slew 40.22 ps, load 3.494 fF | -6.80% | 1.36 | 30 of 36 | +2.62% | 0.52 |
+| a21oi_1/A1-Y | fall | transition | 1.62 V | +0.27% | 0.05 | slew 213.7 ps, load 3.494 fF | +5.95% | 1.19 | 33 of 36 | +2.64% | 0.53 |
+| a21oi_1/A1-Y | rise | delay | 1.62 V | -1.08% | 0.22 | slew 13.21 ps, load 0.6601 fF | -7.95% | 1.59 | 18 of 36 | +1.96% | 0.39 |
+| a21oi_1/A1-Y | rise | transition | 1.62 V | +0.86% | 0.17 | slew 372.9 ps, load 0.6601 fF | -8.53% | 1.71 | 8 of 36 | +2.09% | 0.42 |
+| a21oi_1/A1-Y | fall | delay | 1.71 V (droop) | +0.43% | 0.09 | slew 13.21 ps, load 56.18 fF | -5.54% | 1.11 | 32 of 36 | +3.36% | 0.67 |
+| a21oi_1/A1-Y | fall | transition | 1.71 V (droop) | +0.89% | 0.18 | slew 1136 ps, load 0.6601 fF | +6.83% | 1.37 | 34 of 36 | +3.47% | 0.69 |
+| a21oi_1/A1-Y | rise | delay | 1.71 V (droop) | +1.13% | 0.23 | slew 13.21 ps, load 56.18 fF | +5.83% | 1.17 | 34 of 36 | +3.85% | 0.77 |
+| a21oi_1/A1-Y | rise | transition | 1.71 V (droop) | +2.19% | 0.44 | slew 372.9 ps, load 2.005 fF | +11.63% | 2.33 | 30 of 36 | +4.01% | 0.80 |
+| a21oi_1/A1-Y | fall | delay | 1.8 V | +0.18% | 0.04 | slew 70.19 ps, load 0.6601 fF | -7.13% | 1.43 | 32 of 36 | +2.87% | 0.57 |
+| a21oi_1/A1-Y | fall | transition | 1.8 V | -0.82% | 0.11 | slew 40.22 ps, load 0.6601 fF | +7.53% | 1.51 | 34 of 36 | +2.54% | 0.51 |
+| a21oi_1/A1-Y | rise | delay | 1.8 V | -1.22% | 0.24 | slew 13.21 ps, load 0.6601 fF | +8.88% | 1.78 | 32 of 36 | +1.96% | 0.39 |
+| a21oi_1/A1-Y | rise | transition | 1.8 V | +1.36% | 0.27 | slew 372.9 ps, load 2.005 fF | +15.34% | 3.07 | 27 of 36 | +2.16% | 0.43 |
+| a21oi_1/A2-Y | fall | delay | 1.62 V | -0.42% | 0.08 | slew 40.22 ps, load 0.6601 fF | -15.18% | 3.04 | 20 of 36 | +2.01% | 0.40 |
+| a21oi_1/A2-Y | fall | transition | 1.62 V | +1.61% | 0.32 | slew 213.7 ps, load 3.494 fF | -12.64% | 2.53 | 19 of 36 | +2.27% | 0.45 |
+| a21oi_1/A2-Y | rise | delay | 1.62 V | -0.80% | 0.16 | slew 40.22 ps, load 0.6601 fF | -9.53% | 1.91 | 23 of 36 | +1.93% | 0.39 |
+| a21oi_1/A2-Y | rise | transition | 1.62 V | -1.01% | 0.20 | slew 213.7 ps, load 2.005 fF | -8.93% | 1.79 | 24 of 36 | +1.98% | 0.40 |
+| a21oi_1/A2-Y | fall | delay | 1.71 V (droop) | +0.73% | 0.15 | slew 13.21 ps, load 56.18 fF | -13.28% | 2.66 | 17 of 36 | +2.99% | 0.60 |
+| a21oi_1/A2-Y | fall | transition | 1.71 V (droop) | +1.29% | 0.26 | slew 213.7 ps, load 3.494 fF | -10.17% | 2.03 | 15 of 36 | +3.20% | 0.64 |
+| a21oi_1/A2-Y | rise | delay | 1.71 V (droop) | +1.16% | 0.23 | slew 13.21 ps, load 56.18 fF | +5.83% | 1.17 | 34 of 36 | +3.82% | 0.76 |
+| a21oi_1/A2-Y | rise | transition | 1.71 V (droop) | +2.54% | 0.51 | slew 372.9 ps, load 0.6601 fF | +9.16% | 1.83 | 30 of 36 | +3.96% | 0.79 |
+| a21oi_1/A2-Y | fall | delay | 1.8 V | +0.79% | 0.16 | slew 70.19 ps, load 0.6601 fF | -11.79% | 2.36 | 15 of 36 | +2.03% | 0.41 |
+| a21oi_1/A2-Y | fall | transition | 1.8 V | -1.06% | 0.21 | slew 70.19 ps, load 3.494 fF | +11.98% | 2.40 | 15 of 36 | +2.32% | 0.46 |
+| a21oi_1/A2-Y | rise | delay | 1.8 V | -0.92% | 0.18 | slew 40.22 ps, load 0.6601 fF | +8.67% | 1.73 | 30 of 36 | +1.94% | 0.39 |
+| a21oi_1/A2-Y | rise | transition | 1.8 V | +1.43% | 0.29 | slew 372.9 ps, load 0.6601 fF | +13.96% | 2.79 | 23 of 36 | +2.10% | 0.42 |
+| a21oi_1/B1-Y | fall | delay | 1.62 V | -0.51% | 0.08 | slew 40.22 ps, load 0.6601 fF | -14.73% | 2.95 | 33 of 36 | +3.11% | 0.62 |
+| a21oi_1/B1-Y | fall | transition | 1.62 V | +1.35% | 0.12 | slew 40.22 ps, load 0.6601 fF | -16.61% | 3.32 | 30 of 36 | +6.96% | 0.62 |
+| a21oi_1/B1-Y | rise | delay | 1.62 V | +0.39% | 0.08 | slew 213.7 ps, load 0.6601 fF | -5.87% | 1.17 | 31 of 36 | +1.96% | 0.39 |
+| a21oi_1/B1-Y | rise | transition | 1.62 V | +0.52% | 0.10 | slew 372.9 ps, load 0.6601 fF | +9.60% | 1.92 | 33 of 36 | +2.12% | 0.42 |
+| a21oi_1/B1-Y | fall | delay | 1.71 V (droop) | +4.01% | 0.80 | slew 1136 ps, load 0.6601 fF | +9.34% | 1.87 | 24 of 36 | +7.21% | 1.44 |
+| a21oi_1/B1-Y | fall | transition | 1.71 V (droop) | +1.56% | 0.14 | slew 40.22 ps, load 0.6601 fF | -14.04% | 2.81 | 32 of 36 | +3.54% | 0.71 |
+| a21oi_1/B1-Y | rise | delay | 1.71 V (droop) | +0.88% | 0.18 | slew 13.21 ps, load 56.18 fF | -4.18% | 0.84 | 36 of 36 | +3.86% | 0.77 |
+| a21oi_1/B1-Y | rise | transition | 1.71 V (droop) | -0.97% | 0.19 | slew 1136 ps, load 0.6601 fF | +8.96% | 1.79 | 35 of 36 | +4.09% | 0.82 |
+| a21oi_1/B1-Y | fall | delay | 1.8 V | -0.63% | 0.10 | slew 40.22 ps, load 2.005 fF | +16.81% | 3.36 | 17 of 36 | +2.96% | 0.59 |
+| a21oi_1/B1-Y | fall | transition | 1.8 V | +2.05% | 0.19 | slew 40.22 ps, load 0.6601 fF | -10.81% | 2.16 | 33 of 36 | +7.08% | 0.65 |
+| a21oi_1/B1-Y | rise | delay | 1.8 V | -0.28% | 0.06 | slew 40.22 ps, load 0.6601 fF | +6.86% | 1.37 | 32 of 36 | +1.97% | 0.39 |
+| a21oi_1/B1-Y | rise | transition | 1.8 V | -0.77% | 0.15 | slew 213.7 ps, load 0.6601 fF | +7.57% | 1.51 | 35 of 36 | +2.29% | 0.46 |
+| mux2i_1/A0-Y | fall | delay | 1.62 V | -0.23% | 0.05 | slew 1136 ps, load 0.6573 fF | -4.43% | 0.89 | 36 of 36 | +2.72% | 0.54 |
+| mux2i_1/A0-Y | fall | transition | 1.62 V | +0.46% | 0.09 | slew 1136 ps, load 0.6573 fF | +6.74% | 1.35 | 33 of 36 | +2.63% | 0.53 |
+| mux2i_1/A0-Y | rise | delay | 1.62 V | +0.15% | 0.03 | slew 213.7 ps, load 0.6573 fF | -4.38% | 0.88 | 36 of 36 | +1.90% | 0.38 |
+| mux2i_1/A0-Y | rise | transition | 1.62 V | -0.77% | 0.15 | slew 372.9 ps, load 0.6573 fF | +3.77% | 0.75 | 36 of 36 | +2.52% | 0.50 |
+| mux2i_1/A0-Y | fall | delay | 1.71 V (droop) | -1.27% | 0.25 | slew 1136 ps, load 0.6573 fF | +4.84% | 0.97 | 36 of 36 | +3.46% | 0.69 |
+| mux2i_1/A0-Y | fall | transition | 1.71 V (droop) | +0.89% | 0.18 | slew 1136 ps, load 1.963 fF | +8.12% | 1.62 | 33 of 36 | +3.47% | 0.69 |
+| mux2i_1/A0-Y | rise | delay | 1.71 V (droop) | +0.81% | 0.16 | slew 13.21 ps, load 52.24 fF | +3.86% | 0.77 | 36 of 36 | +3.76% | 0.75 |
+| mux2i_1/A0-Y | rise | transition | 1.71 V (droop) | +1.43% | 0.29 | slew 1136 ps, load 0.6573 fF | +6.37% | 1.27 | 34 of 36 | +4.30% | 0.86 |
+| mux2i_1/A0-Y | fall | delay | 1.8 V | -0.40% | 0.08 | slew 1136 ps, load 0.6573 fF | +6.94% | 1.39 | 33 of 36 | +2.97% | 0.59 |
+| mux2i_1/A0-Y | fall | transition | 1.8 V | -1.26% | 0.16 | slew 40.22 ps, load 0.6573 fF | +9.02% | 1.80 | 32 of 36 | +2.52% | 0.50 |
+| mux2i_1/A0-Y | rise | delay | 1.8 V | -0.14% | 0.03 | slew 40.22 ps, load 0.6573 fF | +5.48% | 1.10 | 34 of 36 | +1.92% | 0.38 |
+| mux2i_1/A0-Y | rise | transition | 1.8 V | -0.74% | 0.15 | slew 372.9 ps, load 1.963 fF | +7.29% | 1.46 | 33 of 36 | +2.52% | 0.50 |
+| mux2i_1/A1-Y | fall | delay | 1.62 V | -0.30% | 0.06 | slew 1136 ps, load 0.6573 fF | -4.89% | 0.98 | 36 of 36 | +2.61% | 0.52 |
+| mux2i_1/A1-Y | fall | transition | 1.62 V | +0.46% | 0.09 | slew 1136 ps, load 0.6573 fF | +7.44% | 1.49 | 32 of 36 | +2.61% | 0.52 |
+| mux2i_1/A1-Y | rise | delay | 1.62 V | +0.11% | 0.02 | slew 372.9 ps, load 1.963 fF | -4.12% | 0.82 | 36 of 36 | +1.89% | 0.38 |
+| mux2i_1/A1-Y | rise | transition | 1.62 V | -0.91% | 0.18 | slew 372.9 ps, load 0.6573 fF | +5.19% | 1.04 | 35 of 36 | +2.52% | 0.50 |
+| mux2i_1/A1-Y | fall | delay | 1.71 V (droop) | -1.11% | 0.22 | slew 1136 ps, load 0.6573 fF | +4.64% | 0.93 | 36 of 36 | +3.35% | 0.67 |
+| mux2i_1/A1-Y | fall | transition | 1.71 V (droop) | +0.70% | 0.14 | slew 1136 ps, load 1.963 fF | +8.52% | 1.70 | 33 of 36 | +3.43% | 0.69 |
+| mux2i_1/A1-Y | rise | delay | 1.71 V (droop) | +0.79% | 0.16 | slew 13.21 ps, load 52.24 fF | +3.87% | 0.77 | 36 of 36 | +3.75% | 0.75 |
+| mux2i_1/A1-Y | rise | transition | 1.71 V (droop) | +1.41% | 0.28 | slew 1136 ps, load 0.6573 fF | +7.89% | 1.58 | 34 of 36 | +4.30% | 0.86 |
+| mux2i_1/A1-Y | fall | delay | 1.8 V | -0.41% | 0.08 | slew 1136 ps, load 0.6573 fF | +6.58% | 1.32 | 33 of 36 | +2.85% | 0.57 |
+| mux2i_1/A1-Y | fall | transition | 1.8 V | -1.09% | 0.15 | slew 40.22 ps, load 0.6573 fF | +9.11% | 1.82 | 31 of 36 | +2.49% | 0.50 |
+| mux2i_1/A1-Y | rise | delay | 1.8 V | +0.18% | 0.04 | slew 213.7 ps, load 0.6573 fF | +5.50% | 1.10 | 34 of 36 | +1.91% | 0.38 |
+| mux2i_1/A1-Y | rise | transition | 1.8 V | -0.91% | 0.18 | slew 372.9 ps, load 1.963 fF | +8.49% | 1.70 | 32 of 36 | +2.52% | 0.50 |
+| mux2i_1/S-Y/positive | fall | delay | 1.62 V | -0.74% | 0.15 | slew 1136 ps, load 0.6573 fF | -16.08% | 3.22 | 20 of 36 | +1.81% | 0.36 |
+| mux2i_1/S-Y/positive | fall | transition | 1.62 V | +0.55% | 0.09 | slew 213.7 ps, load 0.6573 fF | -6.82% | 1.36 | 34 of 36 | +1.89% | 0.38 |
+| mux2i_1/S-Y/positive | rise | delay | 1.62 V | -0.72% | 0.14 | slew 1136 ps, load 0.6573 fF | -16.60% | 3.32 | 13 of 36 | +1.82% | 0.36 |
+| mux2i_1/S-Y/positive | rise | transition | 1.62 V | +0.13% | 0.03 | slew 1136 ps, load 0.6573 fF | +2.78% | 0.56 | 36 of 36 | +1.85% | 0.37 |
+| mux2i_1/S-Y/positive | fall | delay | 1.71 V (droop) | +0.78% | 0.16 | slew 40.22 ps, load 3.391 fF | -10.74% | 2.15 | 22 of 36 | +2.94% | 0.59 |
+| mux2i_1/S-Y/positive | fall | transition | 1.71 V (droop) | -3.04% | 0.45 | slew 70.19 ps, load 0.6573 fF | -4.92% | 0.98 | 36 of 36 | +2.86% | 0.57 |
+| mux2i_1/S-Y/positive | rise | delay | 1.71 V (droop) | +0.34% | 0.07 | slew 40.22 ps, load 0.6573 fF | -13.87% | 2.77 | 20 of 36 | +3.74% | 0.75 |
+| mux2i_1/S-Y/positive | rise | transition | 1.71 V (droop) | -2.10% | 0.42 | slew 1136 ps, load 0.6573 fF | +0.74% | 0.15 | 36 of 36 | +3.66% | 0.73 |
+| mux2i_1/S-Y/positive | fall | delay | 1.8 V | -1.13% | 0.23 | slew 1136 ps, load 0.6573 fF | +14.38% | 2.88 | 18 of 36 | +1.93% | 0.39 |
+| mux2i_1/S-Y/positive | fall | transition | 1.8 V | +0.74% | 0.15 | slew 1136 ps, load 1.963 fF | +7.12% | 1.42 | 35 of 36 | +1.90% | 0.38 |
+| mux2i_1/S-Y/positive | rise | delay | 1.8 V | -1.63% | 0.33 | slew 1136 ps, load 0.6573 fF | +12.36% | 2.47 | 20 of 36 | +1.90% | 0.38 |
+| mux2i_1/S-Y/positive | rise | transition | 1.8 V | -0.35% | 0.07 | slew 1136 ps, load 3.391 fF | +3.02% | 0.60 | 36 of 36 | +1.85% | 0.37 |
+| mux2i_1/S-Y/negative | fall | delay | 1.62 V | -0.57% | 0.11 | slew 1136 ps, load 0.6573 fF | -13.74% | 2.75 | 23 of 36 | +1.98% | 0.40 |
+| mux2i_1/S-Y/negative | fall | transition | 1.62 V | +1.72% | 0.34 | slew 213.7 ps, load 3.391 fF | -14.81% | 2.96 | 17 of 36 | +2.52% | 0.50 |
+| mux2i_1/S-Y/negative | rise | delay | 1.62 V | -0.77% | 0.15 | slew 213.7 ps, load 0.6573 fF | -7.53% | 1.51 | 23 of 36 | +1.86% | 0.37 |
+| mux2i_1/S-Y/negative | rise | transition | 1.62 V | -0.95% | 0.19 | slew 213.7 ps, load 1.963 fF | -7.30% | 1.46 | 24 of 36 | +2.22% | 0.44 |
+| mux2i_1/S-Y/negative | fall | delay | 1.71 V (droop) | +0.71% | 0.14 | slew 213.7 ps, load 10.13 fF | -11.53% | 2.31 | 18 of 36 | +2.86% | 0.57 |
+| mux2i_1/S-Y/negative | fall | transition | 1.71 V (droop) | +1.36% | 0.27 | slew 213.7 ps, load 3.391 fF | -12.29% | 2.46 | 15 of 36 | +3.14% | 0.63 |
+| mux2i_1/S-Y/negative | rise | delay | 1.71 V (droop) | +0.99% | 0.20 | slew 13.21 ps, load 52.24 fF | +7.95% | 1.59 | 32 of 36 | +3.74% | 0.75 |
+| mux2i_1/S-Y/negative | rise | transition | 1.71 V (droop) | +2.20% | 0.44 | slew 372.9 ps, load 0.6573 fF | +9.90% | 1.98 | 32 of 36 | +4.06% | 0.81 |
+| mux2i_1/S-Y/negative | fall | delay | 1.8 V | +0.50% | 0.10 | slew 70.19 ps, load 0.6573 fF | -10.46% | 2.09 | 15 of 36 | +1.99% | 0.40 |
+| mux2i_1/S-Y/negative | fall | transition | 1.8 V | -1.30% | 0.26 | slew 70.19 ps, load 3.391 fF | +11.13% | 2.23 | 14 of 36 | +2.23% | 0.45 |
+| mux2i_1/S-Y/negative | rise | delay | 1.8 V | -0.88% | 0.18 | slew 40.22 ps, load 0.6573 fF | +10.48% | 2.10 | 30 of 36 | +1.87% | 0.37 |
+| mux2i_1/S-Y/negative | rise | transition | 1.8 V | +1.32% | 0.26 | slew 372.9 ps, load 0.6573 fF | +14.55% | 2.91 | 24 of 36 | +2.24% | 0.45 |
