@@ -112,8 +112,8 @@ Both were run with the tool and decks of commit 7522257.
    * - R2-5
      - A single quadratic discharge cannot give a non-inverting or two-stage arc, where an internal delay precedes a sharp output edge. In P2 ebufn_4 A to Z falls in 169.9 ps with a 45.4 ps transition (ratio 0.27), and in P1 fa_1 A to COUT rises in 234.5 ps with a 127.7 ps transition.
      - high
-     - Rule for the model: such arcs get an internal stage with its own fitted delay and edge time, driving the output network with the polarity of the arc's timing sense, before fitting starts. Not built yet.
-     - P1, P2; pending ``spec:model:two_stage_arcs``
+     - A two-stage timing group gets an internal stage with its own fitted delay and edge time, each growing with the input ramp, driving the last stage's networks (IX-34, IX-35). The stages come from the extracted netlist. mux2i_1 S to Y (positive) is fitted that way. Arcs of three stages (fa_1) are refused before fitting.
+     - P1, P2; IX-34; pending ``spec:model:three_stage_arcs``
    * - IX-1
      - The VPWR current sampled at the end of a window rings under the trapezoidal rule at long steps (between -54 nA and +117 nA on nand3_2 C to Y at 260 fF, where DC leakage is pA), so subtracting it as leakage moved that arc's cycle energy from 16.4 fJ to 34.5 fJ between a window and one ten times longer (``ixsat crosscheck --cell nand3_2`` with the tool of commit 666fccb).
      - high
@@ -137,7 +137,7 @@ Both were run with the tool and decks of commit 7522257.
    * - IX-5
      - The quadratic model missed the hold-out grid on every arc of inv_8 and nand3_2 (commit 1ee5f36). 333 of inv_8's 432 hold-out figures were within 5% or 2 ps, and the worst errors sat at the slowest hold-out slew (1136 ps) and at 1.62 V, for example inv_8's fall delay at -41.4%.
      - high
-     - The core gained the velocity saturation of the article's section "What speed depends on" (alpha and Kv), and the answer became the core plus a calibration to the fit records (doc/model.rst). Every arc of the two cells now passes use case 1 and the droop question, at 0.58 bounds at worst, and the core alone puts 321 to 369 of each arc's 432 figures within the bound (reports/holdout.md, tool of commit cde7abb).
+     - The core gained the velocity saturation of the article's section "What speed depends on" (alpha and Kv), and the answer became the core plus a calibration to the fit records (doc/model.rst). Every arc of the two cells then passed use case 1 and the droop question, at 0.58 bounds at worst, with the core alone putting 321 to 369 of each arc's 432 figures within the bound (tool of commit cde7abb on the two-cell sessions of commit 149addc). The current reports/holdout.md (``make all`` on commit 8d509fb) gives 0.80 bounds at worst over the 11 timing groups of four cells.
      - ``make holdout-check`` in CI; reports/holdout.md
    * - IX-6
      - The first point of each sweep guessed a 5 ps output transition for its window, and nand3_2's RC netlist had not settled within 1% of the rail when the second edge came, so its session failed in the extraction study.
@@ -231,7 +231,7 @@ Both were run with the tool and decks of commit 7522257.
      - The fitter supplies its own Jacobian by forward differences with a fixed step of 1e-4 in the logarithms. The same synthetic arc is recovered to 2.4e-4 bounds rms.
      - ``Fit.RecoversAKnownModel``; ``Fit.StoppedFitIsRefusedAsStalled``
    * - IX-24
-     - Planted fault dropped_cpar (the core discharges the load alone) with the calibration in place, refitted from the records of reports/holdout.md with the tool of commit cde7abb: all four arcs still pass use case 1 and the droop question, the worst calibrated figure at 0.59 bounds (inv_8 fall delay at 1.71 V). The core shows the damage: its fit rms rises from 1.10, 0.86, 0.92 and 1.33 bounds to 1.26, 1.46, 1.30 and 1.63, and its hold-out figures within the bound fall from 367, 369, 341 and 321 to 308, 202, 254 and 209 of 432 (inv_8 A, nand3_2 A, B, C).
+     - Planted fault dropped_cpar (the core discharges the load alone) with the calibration in place, refitted from the two-cell sessions of commit 149addc with the tool of commit cde7abb: all four arcs still pass use case 1 and the droop question, the worst calibrated figure at 0.59 bounds (inv_8 fall delay at 1.71 V). The core shows the damage: its fit rms rises from 1.10, 0.86, 0.92 and 1.33 bounds to 1.26, 1.46, 1.30 and 1.63, and its hold-out figures within the bound fall from 367, 369, 341 and 321 to 308, 202, 254 and 209 of 432 (inv_8 A, nand3_2 A, B, C).
      - high
      - The calibration masks this fault on the hold-out check, so its hold-out fault entry and pending row were removed with these figures as the reason. The fixed-parameter test at the smallest load stays the catch (0.116 ps against 31.07 ps). The core's own errors stand beside the calibrated ones in reports/holdout.md, where such damage shows.
      - fault ``dropped_cpar``; ``ModelFixed.ParasiticAtTheSmallestLoad``
@@ -259,7 +259,7 @@ Both were run with the tool and decks of commit 7522257.
      - The refinement of commit 1ee5f36 ran one round, checked edge midpoints only, and compared the simulation at a geometric midpoint with the mean of the interval's ends, where a timing tool interpolates linearly in the index and puts that point at 1 / (1 + sqrt(ratio)) of the interval (0.40 for the kit's slew ratio of 2.3). A curved cell whose edges pass could stay unsplit (CR-3).
      - high
      - Each round checks every edge midpoint and every cell centre against linear interpolation in the index values, splits at the geometric midpoint past 2% (floor 40 ps), and the rounds repeat until one splits nothing. A third round that would still split fails the refinement. Round r runs on its own sweep of the dense grid (every point and geometric midpoint) of the grid that round r - 1 left, the frozen grid keeps the round that added each point, and the cell's session carries every round's sweep, so CI runs the rounds again on the same deck lines. A first version judged every round on one sweep of the last grid's dense grid; on a21oi_1 the 0.2% that a point's value may move with its neighbour's step flipped a decision near 2% between sessions, and the grid did not settle.
-     - ``RefinementRounds.*``; ``GridFile.*``; ``make check`` phase refine-check
+     - ``RefinementRounds.*``; ``GridFile.*``; ``make check`` phase refine-check; grids of commit 17d71ca (``make refine``): inv_8 16 slews by 22 loads and a21oi_1 13 by 18 after three rounds, nand3_2 12 by 13 and mux2i_1 11 by 13 after two
    * - IX-30
      - Cells outside the CI sample cannot run their full sessions in CI, and a hold-out session of its own could give other records than the full session, which the committed parameters were judged on.
      - medium
@@ -285,3 +285,13 @@ Both were run with the tool and decks of commit 7522257.
      - high
      - The stages of every timing group and side state are found in the extracted netlist by a switch-level, unit-delay run over channel-connected groups. Every state of a group must take the same count, move the output as the function does, and invert on an odd count, or the group fails before fitting. A two-stage group gets an internal node with its own fitted delay and edge time per output edge, which drives the last stage's networks.
      - ``StageCount.*``; ``StageCheck.*`` with the planted netlist of tests/cases/extract; ``ModelFixed.InternalStageAgainstAHandCalculation``; ``Fit.RecoversATwoStageModel``
+   * - IX-35
+     - With a constant internal delay and edge time, both fitted as logarithms, the fit of mux2i_1 S to Y (positive) drove the internal delay towards zero (4.8e-13 s, then 1.8e-17 s) and refused the arc as run away. A stage's delay and edge time grow with its input's ramp, and the select inverter trips below the input's 50% point on slow edges, so the delay the data asked for was negative there.
+     - high
+     - The internal delay and edge time are each a constant plus a slope times the input ramp, and the delay and its slope are fitted as they are, so either may be negative. On the records of commit 17d71ca the group then fits (core rms 1.21 bounds, 326 of 432 hold-out figures within the bound) and passes use case 1 and the droop question with the calibration (reports/holdout.md).
+     - ``ModelFixed.InternalStageSlopesAgainstAHandCalculation``; ``Fit.RecoversATwoStageModel``; reports/holdout.md
+   * - IX-36
+     - Mapping a design with our library alone. With the four cells of commit 8d509fb, ``yosys -p "synth -noabc; abc -liberty liberty/ixsat_tt.lib"`` on a three-output design fails with "ABC failed with status B". ABC itself reads the library, warns that it has no buffer, AND2, NAND2, OR2 or NOR2 gate, and its &nf mapper ends with a segmentation fault (exit 139).
+     - low
+     - None yet. The library has no buffer or two-input gate for ABC to build on, so mapping waits for more cells. The flow check still runs ABC's read_lib on every library.
+     - pending ``spec:use_case_3:yosys_map``

@@ -93,13 +93,13 @@ The core alone and the plain interpolation of the two fitted grids (the voltage 
 Results
 -------
 
-reports/holdout.md gives, per arc, edge, figure and supply, the calibrated worst error and its point, the core's worst error and count within, and the plain interpolation's worst error. In the run it names (tool of commit cde7abb), every arc of inv_8 and nand3_2 passes use case 1 and the droop question:
+reports/holdout.md gives, per timing group, edge, figure and supply, the calibrated worst error and its point, the core's worst error and count within, and the plain interpolation's worst error. In the run it names (``make all`` on commit 8d509fb), all 11 timing groups of inv_8, nand3_2, a21oi_1 and mux2i_1 pass use case 1 and the droop question:
 
-- the worst calibrated figure at the fitted supplies is 0.53 bounds (nand3_2 C to Y fall transition at 1.62 V), and at 0.95 of nominal 0.58 bounds (nand3_2 C to Y fall delay);
-- the core alone puts 367, 369, 341 and 321 of the 432 hold-out figures of inv_8 A, nand3_2 A, B and C within the bound, with its worst at 5.45 bounds (nand3_2 C to Y fall transition at 1.8 V);
-- the plain interpolation misses the bound in 5 of 32 groups (arc, edge, figure, supply) at the fitted supplies and 8 of 16 at 0.95 of nominal, the worst at 1.71 bounds (inv_8 fall delay at 1.71 V).
+- the worst calibrated figure at the fitted supplies is 0.54 bounds (nand3_2 C to Y fall transition at 1.62 V), and at 0.95 of nominal 0.80 bounds (a21oi_1 B1 to Y fall delay at 1136 ps);
+- the core alone puts 265 to 412 of each group's 432 hold-out figures within the bound, with its worst at 5.35 bounds (nand3_2 C to Y fall transition at 1.8 V);
+- the plain interpolation of the two fitted grids stays within the bound at the fitted supplies, where the refined grids are dense, but misses in 6 of the 44 groups (arc, edge, figure) at 0.95 of nominal, the worst at 2.08 bounds (inv_8 fall delay).
 
-One fit took 4.7 to 7.1 s of one core per arc in that run, and a calibrated two-edge prediction 37 us (reports/budget.md).
+One fit took 6.8 to 17.6 s of processor time per group in that run, and a calibrated two-edge prediction 35.6 us (reports/budget.md). An earlier run on inv_8 and nand3_2 alone, with the grids refined in one round (tool of commit cde7abb), gave 0.53 and 0.58 bounds at worst.
 
 Planted faults
 --------------

@@ -1,37 +1,35 @@
 # Budget
 
-Measured on this machine (8 cores). Each figure names its run.
+Each figure names its run. The machine has 8 cores, and CI is timed on two of them (`taskset -c 0,1`).
 
 ## Seconds per two-edge point
 
-Each cell has one ngspice session: the refinement grid at nominal supply (its refined subset is the Liberty grid and the nominal fit grid), the refined grid at 0.90 of nominal, the hold-out grid at three supplies and every leakage state. The step is 1/20 of the neighbour's faster output transition. Model loading was timed once with a deck that only loads the models and the netlist, 10.5 s while other sessions ran.
+Each cell has one ngspice session. It carries a sweep of the dense grid (every point and every geometric midpoint) for each refinement round, the frozen grid at 0.90 of nominal, the hold-out grid at three supplies, the input edges that leave the output still, and every leakage state. The sessions below ran side by side with up to five other sessions on cores 2 to 7, so a point's time includes that sharing and the 10 s or so of model loading.
 
-| cell | two-edge points | leakage points | session | per point, with loading | per point, loading taken off | run |
+| cell | side states | two-edge points | input-energy and leakage points | session | per two-edge point | run |
 |---|---|---|---|---|---|---|
-| inv_8 | 169 | 2 | 76.4 s | 0.45 s | 0.39 s | `make -j2 simulate`, Liberty grid only, commit 7522257 |
-| nand3_2 | 507 | 8 | 137.9 s | 0.27 s | 0.25 s | the same run |
-| inv_8 | 433 | 2 | 192.9 s | 0.45 s | 0.42 s | `make -j2 simulate` with fit and hold-out grids, commit 47c03fb |
-| nand3_2 | 1299 | 8 | 355.8 s | 0.27 s | 0.27 s | the same run |
+| inv_8 | 1 | 2537 | 2 | 755 s | 0.30 s | `make simulate`, grids of commit 17d71ca |
+| nand3_2 | 3 | 3024 | 116 | 737 s | 0.24 s | the same run |
+| a21oi_1 | 5 | 9555 | 99 | 3607 s | 0.38 s | the same run |
+| mux2i_1 | 6 | 5670 | 74 | 2103 s | 0.37 s | the same run |
 
-inv_8 costs more per point than nand3_2 because its largest load (1.035 pF) gives the longest settling windows. Cross-checks add two sessions a cell, with 9 two-edge points and 1 pin run for inv_8 and 27 and 3 for nand3_2.
+inv_8 costs more per point than nand3_2 because its largest load (1.035 pF) gives the longest settling windows. a21oi_1 and mux2i_1 carry more points per side state than the sample cells, because a21oi_1's grid took three refinement rounds and both have five or six states.
+
+## Model benchmarks
+
+These are benchmarks, not timed tests.
+
+| figure | goal | measured | run |
+|---|---|---|---|
+| fit of one arc, processor seconds | 60 s | 6.8 to 17.6 s over the 11 timing groups (inv_8 A to Y the longest, with 704 fit points) | `make all` on commit 8d509fb, build/reports/holdout.md (reports/holdout.md) |
+| one calibrated two-edge prediction | 50 us | 35.6 us, over the 1188 hold-out points of those arcs | `ixsat holdout-check` in the same run |
+
+A prediction costs about 37 us on an idle core (the benchmark of commit cde7abb on inv_8 and nand3_2). The integration is adaptive, so a prediction takes 20 to 40 accepted steps instead of the 1500 fixed ones of commit 1ee5f36, which took 1.3 to 1.7 ms.
 
 ## CI by phase
 
-`bash .ci/run` on a fresh clone of 9f5ece4 with an empty HOME, which runs `make check`:
+CI_PHASES
 
-| phase | seconds |
-|---|---|
-| test (configure, build through ccache, 108 unit tests) | 202 |
-| simulate (extraction, two sessions side by side) | 311 |
-| refine-check (grids and hold-out list) | 1 |
-| holdout-check (fit of four arcs and the hold-out gate) | 46 |
-| plots | 3 |
-| crosscheck (library, then three sessions a cell, one cell after the other) | 60 |
-| signoff (lock, liberty, logic, arcs, reference, rebuilt, five planted faults) | 485 |
-| whole run | 1108 |
+## The whole characterisation
 
-The faults take most of the sign-off phase. Each builds a patched copy of the project, and the two hold-out entries refit all four arcs from the cached records.
-
-## Projection on 2 cores
-
-The two simulate sessions already run on two cores, so that phase stays near 311 s. The build and the fault builds used eight cores and would take up to four times as long, which puts test near 12 minutes and signoff near 30 minutes at worst. A 2-core CI run should take 45 to 50 minutes at worst, inside the 60-minute budget. This projection was not run on a 2-core machine.
+The four sessions above took 60 minutes of wall time side by side, a21oi_1 being the longest. Freezing the grids (`make refine`) took three sweeps for inv_8 and a21oi_1 and two for nand3_2 and mux2i_1. The extraction study (`make study`, three modes, four cells, Liberty grids only) took 18 minutes on cores 2 to 7.
