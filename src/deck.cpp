@@ -121,6 +121,16 @@ Thresholds thresholds(const KitHeader &header) {
           header.slewLowerFall / 100,       header.slewUpperFall / 100};
 }
 
+// What a point reads back to show what it simulated: the output before each edge ends, the
+// supply, the load capacitor and the last time point.
+void readBacks(std::ostringstream &control, const Point &point, const std::string &out) {
+  control << "meas tran vo_r find " << out << " at=$&tend1\n";
+  control << "meas tran vo_f find " << out << " at=$&tend2\n";
+  control << "meas tran vdd_rb find v(VPWR) at=$&t1\n";
+  control << "let cl_rb = @cload_" << lower(point.output) << "[capacitance]\n";
+  control << "let last = time[length(time)-1]\n";
+}
+
 void transitionPoint(std::ostringstream &control, const Point &point, const Kit &kit,
                      const CellSpec &cell, const DeckSettings &settings) {
   const auto &header = kit.header;
@@ -202,11 +212,7 @@ void transitionPoint(std::ostringstream &control, const Point &point, const Kit 
   control << "meas tran pk_f min i(vpwr) " << from2 << "\n";
   control << "meas tran qin_r integ i(" << source << ") " << from1 << "\n";
   control << "meas tran qin_f integ i(" << source << ") " << from2 << "\n";
-  control << "meas tran vo_r find " << out << " at=$&tend1\n";
-  control << "meas tran vo_f find " << out << " at=$&tend2\n";
-  control << "meas tran vdd_rb find v(VPWR) at=$&t1\n";
-  control << "let cl_rb = @cload_" << lower(point.output) << "[capacitance]\n";
-  control << "let last = time[length(time)-1]\n";
+  readBacks(control, point, out);
   control << "echo \"point " << point.id
           << " cload=$&cl_rb vdd=$&vdd_rb sin_r=$&sin_r sin_f=$&sin_f last=$&last tstop=$&tstop"
              " d_r=$&d_r d_f=$&d_f s_r=$&s_r s_f=$&s_f q_r=$&q_r q_f=$&q_f il_r=$&il_r il_f=$&il_f"
@@ -266,11 +272,7 @@ void inputEnergyPoint(std::ostringstream &control, const Point &point, const Kit
   }
   control << "meas tran q_r integ i(vpwr) from=" << number(settings.start) << " to=$&t1\n";
   control << "meas tran q_f integ i(vpwr) from=$&t1 to=$&tstop\n";
-  control << "meas tran vo_r find " << out << " at=$&tend1\n";
-  control << "meas tran vo_f find " << out << " at=$&tend2\n";
-  control << "meas tran vdd_rb find v(VPWR) at=$&t1\n";
-  control << "let cl_rb = @cload_" << lower(point.output) << "[capacitance]\n";
-  control << "let last = time[length(time)-1]\n";
+  readBacks(control, point, out);
   control << "echo \"point " << point.id
           << " cload=$&cl_rb vdd=$&vdd_rb sin_r=$&sin_r sin_f=$&sin_f last=$&last tstop=$&tstop"
              " q_r=$&q_r q_f=$&q_f vo_r=$&vo_r vo_f=$&vo_f window=$&window t1=$&t1 t0="
