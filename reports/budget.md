@@ -28,7 +28,22 @@ A prediction costs about 37 us on an idle core (the benchmark of commit cde7abb 
 
 ## CI by phase
 
-CI_PHASES
+`bash .ci/run` (which runs `make check`) on a fresh clone of commit fe3bb84, with an empty HOME, under `taskset -c 0,1`. Other work ran on cores 2 to 7 meanwhile.
+
+| phase | seconds |
+|---|---|
+| test (configure, build through ccache, 212 unit tests) | 214 |
+| ci-simulate (full sessions of inv_8 and nand3_2, hold-out sessions of inv_8, a21oi_1 and mux2i_1, two at a time) | 1101 |
+| refine-check (the sample's grids and the hold-out list) | 1 |
+| ci-holdout-check (refit of the sample, every committed arc on fresh hold-out records) | 29 |
+| plots | 6 |
+| ci-library (assembly) | 0 |
+| crosscheck (three sessions a sample cell) | 63 |
+| flowcheck (ABC, Yosys, OpenSTA) | 1 |
+| signoff (lock, liberty, logic, arcs, reference, rebuilt, four planted faults) | 114 |
+| whole run | 1529 |
+
+The whole run took 25.5 minutes, inside the 45 minutes of our budget (the specification allows 60). The four planted faults took 106 s of the signoff phase. The sample's two full sessions set the simulate phase; a cell outside the sample adds only its hold-out grid, 108 points for each side state that params.json names.
 
 ## The whole characterisation
 
