@@ -224,18 +224,12 @@ std::vector<Arc> CellSpec::combinationalArcs() const {
     for (const auto &related : inputs) {
       if (std::find(used.begin(), used.end(), related) == used.end()) continue;
 
-      std::vector<std::string> side;
-      for (const auto &pin : inputs)
-        if (pin != related) side.push_back(pin);
-
       Arc arc;
       arc.related = related;
       arc.output = out.name;
       bool positive = false, negative = false;
-      for (unsigned code = 0; code < (1u << side.size()); ++code) {
-        SideState state;
-        for (size_t bit = 0; bit < side.size(); ++bit)
-          state.levels[side[bit]] = (code >> (side.size() - 1 - bit)) & 1u;
+      for (const auto &levels : sideLevels(inputs, related)) {
+        SideState state{levels};
         if (!out.threeState.empty()) {
           auto enable = state.levels;
           enable[related] = false;
@@ -261,6 +255,47 @@ std::vector<Arc> CellSpec::combinationalArcs() const {
     }
   }
   return arcs;
+}
+
+std::vector<std::map<std::string, bool>> sideLevels(const std::vector<std::string> &inputs, const std::string &pin) {
+  std::vector<std::string> side;
+  for (const auto &other : inputs)
+    if (other != pin) side.push_back(other);
+  std::vector<std::map<std::string, bool>> all;
+  for (unsigned code = 0; code < (1u << side.size()); ++code) {
+    std::map<std::string, bool> levels;
+    for (size_t bit = 0; bit < side.size(); ++bit) levels[side[bit]] = (code >> (side.size() - 1 - bit)) & 1u;
+    all.push_back(levels);
+  }
+  return all;
+}
+
+std::vector<InputStill> stillStates(const CellSpec &cell) {
+  std::vector<InputStill> list;
+  for (const auto &pin : cell.inputs) {
+    for (const auto &levels : sideLevels(cell.inputs, pin)) {
+      bool still = true;
+      for (const auto &output : cell.outputs) {
+        auto values = levels;
+        values[pin] = false;
+        bool low = output.function.evaluate(values);
+        values[pin] = true;
+        still = still && low == output.function.evaluate(values);
+        if (!output.threeState.empty()) {
+          auto enable = Expression::parse(output.threeState);
+          values[pin] = false;
+          bool disabledLow = enable.evaluate(values);
+          values[pin] = true;
+          still = still && disabledLow == enable.evaluate(values);
+        }
+      }
+      if (!still) continue;
+      auto values = levels;
+      values[pin] = false;
+      list.push_back({pin, levels, cell.outputs.front().function.evaluate(values)});
+    }
+  }
+  return list;
 }
 
 std::string TimingGroup::name(const std::string &cell) const {

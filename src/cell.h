@@ -66,6 +66,17 @@ struct CellSpec {
 };
 
 // source names the file in messages, with the line of the fault.
+// Every combination of levels of the inputs other than pin, the first of them the most significant.
+std::vector<std::map<std::string, bool>> sideLevels(const std::vector<std::string> &inputs, const std::string &pin);
+
+// Side states at which an edge of pin leaves every output still (and every enable unchanged).
+struct InputStill {
+  std::string pin;
+  std::map<std::string, bool> levels;   // the other inputs
+  bool outputHigh = false;              // level of the first output
+};
+std::vector<InputStill> stillStates(const CellSpec &cell);
+
 CellSpec parseCellSpec(const std::string &text, const std::string &shortName,
                        const std::string &source = "");
 CellSpec readCellSpec(const std::string &cellsDir, const std::string &shortName);

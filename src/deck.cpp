@@ -1,5 +1,7 @@
 #include "deck.h"
 
+#include "netlist.h"
+
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
@@ -14,11 +16,6 @@ std::string number(double value) {
   char buffer[40];
   std::snprintf(buffer, sizeof buffer, "%.9g", value);
   return buffer;
-}
-
-std::string lower(std::string text) {
-  for (auto &c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return text;
 }
 
 bool isSupply(const std::string &port) {
@@ -121,13 +118,28 @@ Thresholds thresholds(const KitHeader &header) {
           header.slewLowerFall / 100,       header.slewUpperFall / 100};
 }
 
+// The supply, load, input waveform and levels of a point whose related pin rises and falls while
+// every other input holds its side level.
+void edgeSetup(std::ostringstream &control, const Point &point, const CellSpec &cell, const std::vector<double> &times) {
+  control << "alterparam vdd=" << number(point.vdd) << "\n";
+  control << "alterparam cload=" << number(point.deckLoad) << "\n";
+  for (size_t k = 0; k < times.size(); ++k)
+    control << "alterparam w" << k << "=" << number(times[k] - times.front()) << "\n";
+  for (const auto &pin : cell.inputs) {
+    double low = 0, high = point.vdd;
+    if (pin != point.related) low = high = point.levels.at(pin) ? point.vdd : 0;
+    control << "alterparam va0_" << pin << "=" << number(low) << "\n";
+    control << "alterparam va1_" << pin << "=" << number(high) << "\n";
+  }
+}
+
 // What a point reads back to show what it simulated: the output before each edge ends, the
 // supply, the load capacitor and the last time point.
 void readBacks(std::ostringstream &control, const Point &point, const std::string &out) {
   control << "meas tran vo_r find " << out << " at=$&tend1\n";
   control << "meas tran vo_f find " << out << " at=$&tend2\n";
   control << "meas tran vdd_rb find v(VPWR) at=$&t1\n";
-  control << "let cl_rb = @cload_" << lower(point.output) << "[capacitance]\n";
+  control << "let cl_rb = @cload_" << lowerCase(point.output) << "[capacitance]\n";
   control << "let last = time[length(time)-1]\n";
 }
 
@@ -140,7 +152,7 @@ void transitionPoint(std::ostringstream &control, const Point &point, const Kit 
   double vdd = point.vdd;
   std::string in = "v(" + point.related + ")";
   std::string out = "v(" + point.output + ")";
-  std::string source = "v" + lower(point.related);
+  std::string source = "v" + lowerCase(point.related);
   const char *first = point.outputRisesFirst ? "rise" : "fall";
   const char *second = point.outputRisesFirst ? "fall" : "rise";
   double outFirst = (point.outputRisesFirst ? th.outRise : th.outFall) * vdd;
@@ -148,21 +160,7 @@ void transitionPoint(std::ostringstream &control, const Point &point, const Kit 
 
   control << "\n* " << point.id << " " << point.related << " to " << point.output << " slew "
           << number(point.slew) << " load " << number(point.load) << " vdd " << number(vdd) << "\n";
-  control << "alterparam vdd=" << number(vdd) << "\n";
-  control << "alterparam cload=" << number(point.deckLoad) << "\n";
-  for (size_t k = 0; k < times.size(); ++k)
-    control << "alterparam w" << k << "=" << number(times[k] - times.front()) << "\n";
-  for (const auto &pin : cell.inputs) {
-    double low, high;
-    if (pin == point.related) {
-      low = 0;
-      high = vdd;
-    } else {
-      low = high = point.levels.at(pin) ? vdd : 0;
-    }
-    control << "alterparam va0_" << pin << "=" << number(low) << "\n";
-    control << "alterparam va1_" << pin << "=" << number(high) << "\n";
-  }
+  edgeSetup(control, point, cell, times);
 
   if (point.expectLow > 0 && point.expectHigh > 0) {
     control << "let txlo = " << number(point.expectLow) << "\n";
@@ -239,16 +237,7 @@ void inputEnergyPoint(std::ostringstream &control, const Point &point, const Kit
 
   control << "\n* " << point.id << " " << point.related << " with the output still, slew " << number(point.slew)
           << " vdd " << number(vdd) << "\n";
-  control << "alterparam vdd=" << number(vdd) << "\n";
-  control << "alterparam cload=" << number(point.deckLoad) << "\n";
-  for (size_t k = 0; k < times.size(); ++k)
-    control << "alterparam w" << k << "=" << number(times[k] - times.front()) << "\n";
-  for (const auto &pin : cell.inputs) {
-    double low = 0, high = vdd;
-    if (pin != point.related) low = high = point.levels.at(pin) ? vdd : 0;
-    control << "alterparam va0_" << pin << "=" << number(low) << "\n";
-    control << "alterparam va1_" << pin << "=" << number(high) << "\n";
-  }
+  edgeSetup(control, point, cell, times);
   double step = std::min(ramp / 20, settings.inputEnergyStep) / point.stepScale;
   double window = settings.inputEnergySettle * point.windowScale;
   double t1 = settings.start + ramp + window;
@@ -304,8 +293,8 @@ void leakagePoint(std::ostringstream &control, const Point &point, const CellSpe
   }
   std::string levels;
   for (const auto &pin : cell.inputs) {
-    control << "let lv_" << lower(pin) << " = v(" << pin << ")" << (point.sweepSupply ? "[$&last]" : "") << "\n";
-    levels += " v_" + pin + "=$&lv_" + lower(pin);
+    control << "let lv_" << lowerCase(pin) << " = v(" << pin << ")" << (point.sweepSupply ? "[$&last]" : "") << "\n";
+    levels += " v_" + pin + "=$&lv_" + lowerCase(pin);
   }
   control << "echo \"point " << point.id << " vdd=$&vdd_rb il=$&il ib=$&ib" << levels << "\"\n";
   control << "destroy all\n";
@@ -370,7 +359,7 @@ void pinChargePoint(std::ostringstream &control, const Point &point, const CellS
   control << "alterparam t1=$&t1\n";
   control << "reset\n";
   control << "tran $&tmax $&tstop 0 $&tmax\n";
-  std::string source = "v" + lower(pin);
+  std::string source = "v" + lowerCase(pin);
   control << "meas tran q_r integ i(" << source << ") from=" << number(settings.start) << " to=$&t1\n";
   control << "meas tran q_f integ i(" << source << ") from=$&t1 to=$&tstop\n";
   control << "meas tran vp_r find v(" << pin << ") at=$&t1\n";

@@ -49,8 +49,10 @@ struct Refinement {
 // corners. An interval whose midpoint misses, or a cell whose centre misses, is split at the
 // geometric midpoint, and the rounds repeat until one splits nothing. A round that lacks its
 // simulation leaves the result incomplete; round maxRounds that would still split throws.
+constexpr size_t refinementRoundLimit = 3;
 Refinement refineIndex(const std::vector<double> &slews, const std::vector<double> &loads,
-                       const std::vector<FigureLookup> &rounds, const RefineRule &rule, int maxRounds = 3);
+                       const std::vector<FigureLookup> &rounds, const RefineRule &rule,
+                       int maxRounds = refinementRoundLimit);
 
 // One point inside each interval: a third of the way in even intervals and two thirds in odd
 // ones, in log coordinates, where a midpoint split never lands.
@@ -71,7 +73,7 @@ std::vector<HoldoutPoint> parseHoldoutCsv(const std::string &text, const std::st
 struct Grid {
   std::vector<double> slew;   // seconds
   std::vector<double> load;   // farad, total net capacitance
-  std::vector<int> slewRound, loadRound;   // the refinement round that added each point, 0 for the kit's
+  std::vector<int> slewRound{}, loadRound{};   // the refinement round that added each point, 0 for the kit's
 };
 
 // The grids that the refinement rounds ran on: the kit's, then the grid after each round that

@@ -57,6 +57,13 @@ std::string modelLibrary(const Options &options) {
 
 double nominalSupply(const Kit &kit) { return kit.header.nomVoltage * kit.header.voltageScale; }
 
+// A cell's records, every transition at a sensitising state of its arc.
+std::vector<Record> cellRecords(const std::string &path, const CellSpec &cell) {
+  auto records = readRecordsCsv(readFile(path), path);
+  checkSideStates(records, cell, path);
+  return records;
+}
+
 std::vector<Record> withRole(const std::vector<Record> &records, unsigned role) {
   std::vector<Record> kept;
   for (const auto &record : records)
@@ -84,18 +91,20 @@ bool onIndex(double value, const std::vector<double> &index) {
   return false;
 }
 
-// The sweep that refinement round + 1 runs on: the dense grid (every point and every geometric
-// midpoint) of the grid that the earlier rounds left. Its ids carry the round, ra... rc.
+// Ids of the sweep that refinement round + 1 runs on start ra, rb or rc.
+std::string roundPrefix(size_t round) { return std::string("r") + static_cast<char>('a' + round); }
+
+// That sweep: the dense grid (every point and every geometric midpoint) of the grid that the
+// earlier rounds left.
 std::vector<Point> refinementPoints(const CellSpec &cell, const Grid &grid, double vdd, size_t round) {
-  std::string prefix = std::string("r") + static_cast<char>('a' + round);
-  return sweepPoints(cell, withMidpoints(grid.slew), withMidpoints(grid.load), vdd, prefix, RoleRefine);
+  return sweepPoints(cell, withMidpoints(grid.slew), withMidpoints(grid.load), vdd, roundPrefix(round), RoleRefine);
 }
 
 // One lookup per refinement round, from the records of that round's sweep.
 std::vector<FigureLookup> roundLookups(const std::vector<Record> &records, const CellSpec &cell, double vdd) {
   std::vector<FigureLookup> lookups;
-  for (size_t round = 0; round < 3; ++round) {
-    std::string prefix = std::string("r") + static_cast<char>('a' + round);
+  for (size_t round = 0; round < refinementRoundLimit; ++round) {
+    std::string prefix = roundPrefix(round);
     std::vector<Record> sweep;
     for (const auto &record : records)
       if (record.point.id.rfind(prefix, 0) == 0) sweep.push_back(record);
@@ -129,11 +138,12 @@ StateFilter holdoutStates(const Options &options) {
   };
 }
 
-// The cell's session: the dense grid of the frozen refined grid at nominal supply (the refinement
-// data, whose frozen subset serves the Liberty and the fit), the frozen grid at the low fit
-// supply, the hold-out grid at every supply, the input edges that leave the output still, and
-// every leakage state at nominal. --holdout-only keeps the hold-out grid, at the states that
-// holdoutStates gives; its points are those of the full session.
+// The cell's session: each refinement round's sweep at nominal supply (the last one holds the
+// frozen grid, which serves the Liberty and the fit), the frozen grid at the low fit supply, the
+// hold-out grid at every supply, the input edges that leave the output still, and every leakage
+// state at nominal. --holdout-only keeps the hold-out grid, at the states that holdoutStates
+// gives, and its points are those of the full session. --liberty-only keeps the frozen grid at
+// nominal, the input edges and the leakage states.
 std::vector<Point> cellPoints(const Kit &kit, const CellSpec &cell, const Options &options) {
   double vdd = nominalSupply(kit);
   std::vector<Point> points;
@@ -143,16 +153,17 @@ std::vector<Point> cellPoints(const Kit &kit, const CellSpec &cell, const Option
   if (int(probe) + int(holdoutOnly) + int(libertyOnly) > 1)
     throw OptionError("simulate: --slews or --loads, --holdout-only and --liberty-only exclude each other");
 
+  Grid grid;
+  if (!probe && !holdoutOnly) grid = frozenGrid(options, cell.shortName);
+
   if (probe) {
     Grid dense = kitGrid(kit, cell);
     if (options.has("slews")) dense.slew = options.numbers("slews");
     if (options.has("loads")) dense.load = options.numbers("loads");
     points = sweepPoints(cell, dense.slew, dense.load, vdd, "n", RoleRefine);
   } else if (libertyOnly) {
-    Grid grid = frozenGrid(options, cell.shortName);
     points = sweepPoints(cell, grid.slew, grid.load, vdd, "n", RoleLiberty);
   } else if (!holdoutOnly) {
-    Grid grid = frozenGrid(options, cell.shortName);
     auto stages = refinementStages(grid);
     for (size_t round = 0; round < stages.size(); ++round) {
       auto sweep = refinementPoints(cell, stages[round], vdd, round);
@@ -185,7 +196,6 @@ std::vector<Point> cellPoints(const Kit &kit, const CellSpec &cell, const Option
   }
 
   if (!probe && !holdoutOnly) {
-    Grid grid = frozenGrid(options, cell.shortName);
     auto still = inputEnergyPoints(cell, grid.slew, grid.load.front(), vdd, "e");
     points.insert(points.end(), still.begin(), still.end());
   }
@@ -258,9 +268,9 @@ void printRefinement(const CellSpec &cell, const Refinement &result) {
   for (const auto &split : result.splits) std::cout << "  " << split << "\n";
 }
 
-// --check judges the records of the cell's session against the frozen grid. --write simulates
-// the dense grid of the grid reached so far until the rounds run on one session's records give
-// back that same grid, so that the session of the frozen grid reproduces it.
+// --check runs the rounds on the sweeps of the cell's session and holds the result to the frozen
+// grid. --write simulates each round's sweep in turn and freezes the grid that the last round
+// leaves, with the round of each point, so that the cell's session can carry the same sweeps.
 int refineCommand(const Options &options, const std::string &command) {
   Kit kit = kitFrom(options);
   CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), options.get("cell"));
@@ -270,8 +280,7 @@ int refineCommand(const Options &options, const std::string &command) {
 
   if (options.has("check")) {
     std::string recordsPath = options.get("records");
-    auto records = withRole(readRecordsCsv(readFile(recordsPath), recordsPath), RoleRefine);
-    checkSideStates(records, cell, recordsPath);
+    auto records = withRole(cellRecords(recordsPath, cell), RoleRefine);
     auto result = refineIndex(kitIndex.slew, kitIndex.load, roundLookups(records, cell, vdd), rule);
     printRefinement(cell, result);
     std::string frozenPath = options.get("check");
@@ -294,7 +303,7 @@ int refineCommand(const Options &options, const std::string &command) {
   std::string templ = readFile(options.get("decks", "decks") + "/comb.sp");
   Grid grid = kitIndex;
   std::vector<Record> records;
-  for (size_t round = 0; round < 3; ++round) {
+  for (size_t round = 0; round < refinementRoundLimit; ++round) {
     auto points = refinementPoints(cell, grid, vdd, round);
     auto deck = buildDeck(templ, kit, cell, points, settings);
     auto simulated = runSession(deck, points, kit, settings.netlistPath, settings.modelLibrary, options.get("run"),
@@ -316,15 +325,14 @@ int refineCommand(const Options &options, const std::string &command) {
       return 1;
     }
   }
-  std::cerr << cell.shortName << ": the refinement did not finish in three rounds\n";
+  std::cerr << cell.shortName << ": the refinement did not finish in " << refinementRoundLimit << " rounds\n";
   return 1;
 }
 
 CellLiberty cellFromRecords(const Kit &kit, const Options &options, const std::string &name) {
   CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), name);
   std::string recordsPath = options.get("records-dir") + "/" + name + "/records.csv";
-  auto records = withRole(readRecordsCsv(readFile(recordsPath), recordsPath), RoleLiberty);
-  checkSideStates(records, cell, recordsPath);
+  auto records = withRole(cellRecords(recordsPath, cell), RoleLiberty);
   Grid grid = frozenGrid(options, name);
   Grid kitIndex = kitGrid(kit, cell);
   // pin capacitance from the kit's third slew (53 ps) at the smallest load, where the output
@@ -393,7 +401,7 @@ int crosscheckCommand(const Options &options) {
   DeckSettings settings = deckSettings(kit, cell, options);
   std::string netlist = settings.netlistPath, models = settings.modelLibrary;
   std::string recordsPath = options.get("records");
-  auto records = withRole(readRecordsCsv(readFile(recordsPath), recordsPath), RoleLiberty);
+  auto records = withRole(cellRecords(recordsPath, cell), RoleLiberty);
   Grid grid = frozenGrid(options, cell.shortName);
 
   auto near = [](double a, double b) { return std::abs(a - b) <= 1e-6 * std::max(std::abs(a), std::abs(b)); };
@@ -497,11 +505,6 @@ int crosscheckCommand(const Options &options) {
       throw RecordError(libraryPath + ": no input internal_power on " + cell.shortName + " pin " + state.pin);
   std::string pendingPath = options.get("pending", "signoff/pending");
   auto pendingRows = parsePending(readFile(pendingPath), pendingPath);
-  auto pendingKey = [&](const std::string &key) {
-    for (const auto &row : pendingRows)
-      if (row.key == key) return key;
-    return std::string();
-  };
   for (const auto &[pin, writtenPower] : written.inputPower) {
     if (writtenPower.slew.empty() || std::abs(writtenPower.slew.front() - grid.slew.front()) > 1e-6 * grid.slew.front())
       throw RecordError(libraryPath + ": input power of " + pin + " does not start at the grid's smallest slew");
@@ -527,7 +530,8 @@ int crosscheckCommand(const Options &options) {
     row("input internal energy fall, half step", writtenPower.fall.front(), mean(stillFineRecords, false), "");
     // a stack node charges in subthreshold after the edge, so this energy grows with the log of
     // the window and the row is a known miss while its pending row stands
-    std::string listed = pendingKey("spec:power:input_energy_window");
+    std::string windowRow = "spec:power:input_energy_window";
+    std::string listed = hasRow(pendingRows, windowRow) ? windowRow : "";
     row("input internal energy rise, window x10", writtenPower.rise.front(), mean(stillLongRecords, true), listed);
     row("input internal energy fall, window x10", writtenPower.fall.front(), mean(stillLongRecords, false), listed);
   }
@@ -739,8 +743,7 @@ std::vector<ArcFit> fitCells(const Kit &kit, const Options &options) {
   for (const auto &name : options.all("cells")) {
     CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), name);
     std::string recordsPath = options.get("records-dir") + "/" + name + "/records.csv";
-    auto records = readRecordsCsv(readFile(recordsPath), recordsPath);
-    checkSideStates(records, cell, recordsPath);
+    auto records = cellRecords(recordsPath, cell);
     auto graph = readStageGraph(options.get("extract-dir", "build/extract") + "/" + cell.name + ".spice", cell);
     for (const auto &group : timingGroups(cell.combinationalArcs())) {
       ArcFit entry;
@@ -968,11 +971,7 @@ int holdoutCheckCommand(const Options &options) {
   auto arcs = loadParameters(readJsonFile(paramsPath), kit.header, paramsPath);
   std::string pendingPath = options.get("pending", "signoff/pending");
   auto rows = parsePending(readFile(pendingPath), pendingPath);
-  auto listed = [&](const std::string &key) {
-    for (const auto &row : rows)
-      if (row.key == key) return true;
-    return false;
-  };
+  auto listed = [&](const std::string &key) { return hasRow(rows, key); };
 
   // Hold-out records come from a cell's hold-out-only session where it has one, else from its full
   // session; where both exist, their hold-out targets must be equal.
@@ -980,9 +979,7 @@ int holdoutCheckCommand(const Options &options) {
   auto recordsOf = [&](const std::string &cell, const std::string &path) -> const std::vector<Record> & {
     auto found = recordsByFile.find(path);
     if (found != recordsByFile.end()) return found->second;
-    auto records = readRecordsCsv(readFile(path), path);
-    checkSideStates(records, readCellSpec(options.get("cells-dir", "cells"), cell), path);
-    return recordsByFile[path] = records;
+    return recordsByFile[path] = cellRecords(path, readCellSpec(options.get("cells-dir", "cells"), cell));
   };
   auto sessionFiles = [&](const std::string &cell) {
     std::vector<std::string> files;

@@ -12,34 +12,16 @@ namespace {
 
 // TEXT HELPERS
 
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-  return text;
-}
-
-bool sameName(const std::string &a, const std::string &b) { return lower(a) == lower(b); }
-
-std::vector<std::string> words(const std::string &line) {
-  std::istringstream stream(line);
-  std::vector<std::string> result;
-  std::string word;
-  while (stream >> word) result.push_back(word);
-  return result;
-}
+bool sameName(const std::string &a, const std::string &b) { return lowerCase(a) == lowerCase(b); }
 
 std::string trimRight(const std::string &line) {
   size_t end = line.find_last_not_of(" \t\r\f\v");
   return end == std::string::npos ? std::string() : line.substr(0, end + 1);
 }
 
-bool isComment(const std::string &line) {
-  size_t start = line.find_first_not_of(" \t");
-  return start == std::string::npos || line[start] == '*';
-}
-
 bool hasKeyword(const std::string &line, const std::string &keyword) {
-  std::vector<std::string> parts = words(line);
-  return !parts.empty() && lower(parts[0]) == keyword;
+  std::vector<std::string> parts = spiceWords(line);
+  return !parts.empty() && lowerCase(parts[0]) == keyword;
 }
 
 // Magic ends a capacitor line on a node it found floating with "**FLOATING", or with
@@ -47,7 +29,7 @@ bool hasKeyword(const std::string &line, const std::string &keyword) {
 // rejects the whole deck, so both forms go.
 std::string stripMarkers(const std::string &line) {
   std::string text = trimRight(line);
-  if (isComment(text)) return text;
+  if (isSpiceComment(text)) return text;
 
   static const std::string marker = "**FLOATING";
   if (text.size() < marker.size() || text.compare(text.size() - marker.size(), marker.size(), marker) != 0)
@@ -57,11 +39,31 @@ std::string stripMarkers(const std::string &line) {
   return text;
 }
 
-bool isParameter(const std::string &word) {
-  return word.find('=') != std::string::npos || lower(word) == "params:";
+}  // namespace
+
+// SPICE TEXT
+
+std::string lowerCase(std::string text) {
+  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+  return text;
 }
 
-}  // namespace
+std::vector<std::string> spiceWords(const std::string &line) {
+  std::istringstream stream(line);
+  std::vector<std::string> result;
+  std::string word;
+  while (stream >> word) result.push_back(word);
+  return result;
+}
+
+bool isSpiceComment(const std::string &line) {
+  size_t start = line.find_first_not_of(" \t\r");
+  return start == std::string::npos || line[start] == '*';
+}
+
+bool isSpiceParameter(const std::string &word) {
+  return word.find('=') != std::string::npos || lowerCase(word) == "params:";
+}
 
 // CLEAN
 
@@ -77,8 +79,8 @@ CleanNetlist cleanNetlist(const std::string &raw, const std::string &cell, const
   // Subcircuit header
   size_t header = lines.size();
   for (size_t i = 0; i < lines.size(); ++i) {
-    std::vector<std::string> parts = words(lines[i]);
-    if (parts.size() >= 2 && lower(parts[0]) == ".subckt" && sameName(parts[1], cell)) {
+    std::vector<std::string> parts = spiceWords(lines[i]);
+    if (parts.size() >= 2 && lowerCase(parts[0]) == ".subckt" && sameName(parts[1], cell)) {
       header = i;
       break;
     }
@@ -86,18 +88,18 @@ CleanNetlist cleanNetlist(const std::string &raw, const std::string &cell, const
   if (header == lines.size()) throw KitError("netlist has no .subckt " + cell);
 
   // Ports, with + continuations
-  std::vector<std::string> tokens = words(lines[header]);
+  std::vector<std::string> tokens = spiceWords(lines[header]);
   tokens.erase(tokens.begin(), tokens.begin() + 2);
   size_t next = header + 1;
   for (; next < lines.size(); ++next) {
     const std::string &text = lines[next];
-    if (isComment(text)) continue;
+    if (isSpiceComment(text)) continue;
     size_t start = text.find_first_not_of(" \t");
     if (text[start] != '+') break;
-    for (const std::string &word : words(text.substr(start + 1))) tokens.push_back(word);
+    for (const std::string &word : spiceWords(text.substr(start + 1))) tokens.push_back(word);
   }
   for (const std::string &token : tokens) {
-    if (isParameter(token)) break;
+    if (isSpiceParameter(token)) break;
     result.ports.push_back(token);
   }
 

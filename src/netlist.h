@@ -5,6 +5,13 @@
 
 namespace ixsat {
 
+// SPICE TEXT
+
+std::string lowerCase(std::string text);                 // SPICE names compare without case
+std::vector<std::string> spiceWords(const std::string &line);
+bool isSpiceComment(const std::string &line);            // blank, or starting with *
+bool isSpiceParameter(const std::string &word);          // name=value or params:
+
 struct CleanNetlist {
   std::string text;
   std::vector<std::string> ports;   // in Magic's order

@@ -32,6 +32,12 @@ std::vector<PendingRow> parsePending(const std::string &text, const std::string 
   return rows;
 }
 
+bool hasRow(const std::vector<PendingRow> &rows, const std::string &key) {
+  for (const auto &row : rows)
+    if (row.key == key) return true;
+  return false;
+}
+
 std::vector<PendingRow> accuracyRows(const std::vector<PendingRow> &rows) {
   std::vector<PendingRow> found;
   for (const auto &row : rows) {

@@ -91,39 +91,6 @@ std::vector<Point> sweepPoints(const CellSpec &cell, const std::vector<double> &
   return points;
 }
 
-std::vector<InputStill> stillStates(const CellSpec &cell) {
-  std::vector<InputStill> list;
-  for (const auto &pin : cell.inputs) {
-    std::vector<std::string> side;
-    for (const auto &other : cell.inputs)
-      if (other != pin) side.push_back(other);
-    for (unsigned code = 0; code < (1u << side.size()); ++code) {
-      std::map<std::string, bool> levels;
-      for (size_t bit = 0; bit < side.size(); ++bit) levels[side[bit]] = (code >> (side.size() - 1 - bit)) & 1u;
-      bool still = true;
-      for (const auto &output : cell.outputs) {
-        auto values = levels;
-        values[pin] = false;
-        bool low = output.function.evaluate(values);
-        values[pin] = true;
-        still = still && low == output.function.evaluate(values);
-        if (!output.threeState.empty()) {
-          auto enable = Expression::parse(output.threeState);
-          values[pin] = false;
-          bool disabledLow = enable.evaluate(values);
-          values[pin] = true;
-          still = still && disabledLow == enable.evaluate(values);
-        }
-      }
-      if (!still) continue;
-      auto values = levels;
-      values[pin] = false;
-      list.push_back({pin, levels, cell.outputs.front().function.evaluate(values)});
-    }
-  }
-  return list;
-}
-
 void checkSideStates(const std::vector<Record> &records, const CellSpec &cell, const std::string &source) {
   auto arcs = cell.combinationalArcs();
   for (const auto &record : records) {
@@ -166,12 +133,11 @@ std::vector<Point> inputEnergyPoints(const CellSpec &cell, const std::vector<dou
 
 std::vector<Point> leakagePoints(const CellSpec &cell, double vdd) {
   std::vector<Point> points;
-  size_t count = cell.inputs.size();
-  for (unsigned code = 0; code < (1u << count); ++code) {
+  for (const auto &levels : sideLevels(cell.inputs, "")) {
     Point point;
     point.kind = PointKind::Leakage;
-    point.id = "leak" + std::to_string(code);
-    for (size_t bit = 0; bit < count; ++bit) point.levels[cell.inputs[bit]] = (code >> (count - 1 - bit)) & 1u;
+    point.id = "leak" + std::to_string(points.size());
+    point.levels = levels;
     point.vdd = vdd;
     points.push_back(point);
   }

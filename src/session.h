@@ -31,14 +31,6 @@ std::vector<Point> sweepPoints(const CellSpec &cell, const std::vector<double> &
                                unsigned roles, const StateFilter &keep = nullptr);
 std::vector<Point> leakagePoints(const CellSpec &cell, double vdd);
 
-// Side states at which an edge of pin leaves every output still (and every enable unchanged).
-struct InputStill {
-  std::string pin;
-  std::map<std::string, bool> levels;   // the other inputs
-  bool outputHigh = false;              // level of the first output
-};
-std::vector<InputStill> stillStates(const CellSpec &cell);
-
 // Every transition record must belong to an arc of the cell and carry the side levels of one of
 // its sensitising states; a record at a state that does not sensitise its arc is refused.
 void checkSideStates(const std::vector<Record> &records, const CellSpec &cell, const std::string &source);

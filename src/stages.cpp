@@ -1,6 +1,7 @@
 #include "stages.h"
 
 #include "kit.h"
+#include "netlist.h"
 
 #include <algorithm>
 #include <cctype>
@@ -13,28 +14,6 @@ namespace ixsat {
 namespace {
 
 // TEXT HELPERS
-
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-  return text;
-}
-
-std::vector<std::string> words(const std::string &line) {
-  std::istringstream stream(line);
-  std::vector<std::string> result;
-  std::string word;
-  while (stream >> word) result.push_back(word);
-  return result;
-}
-
-bool isComment(const std::string &line) {
-  size_t start = line.find_first_not_of(" \t\r");
-  return start == std::string::npos || line[start] == '*';
-}
-
-bool isParameter(const std::string &word) {
-  return word.find('=') != std::string::npos || lower(word) == "params:";
-}
 
 std::string at(const std::string &source, int line) { return source + ":" + std::to_string(line); }
 
@@ -54,15 +33,15 @@ std::vector<Statement> subcircuit(const std::string &text, const std::string &ce
 
   size_t header = lines.size();
   for (size_t i = 0; i < lines.size() && header == lines.size(); ++i) {
-    std::vector<std::string> parts = words(lines[i]);
-    if (parts.size() >= 2 && lower(parts[0]) == ".subckt" && lower(parts[1]) == lower(cell)) header = i;
+    std::vector<std::string> parts = spiceWords(lines[i]);
+    if (parts.size() >= 2 && lowerCase(parts[0]) == ".subckt" && lowerCase(parts[1]) == lowerCase(cell)) header = i;
   }
   if (header == lines.size()) throw KitError(source + ": no .subckt " + cell);
 
   std::vector<Statement> statements;
   for (size_t i = header; i < lines.size(); ++i) {
-    if (isComment(lines[i])) continue;
-    std::vector<std::string> parts = words(lines[i]);
+    if (isSpiceComment(lines[i])) continue;
+    std::vector<std::string> parts = spiceWords(lines[i]);
     if (parts[0][0] == '+') {
       parts[0].erase(0, 1);
       if (parts[0].empty()) parts.erase(parts.begin());
@@ -70,7 +49,7 @@ std::vector<Statement> subcircuit(const std::string &text, const std::string &ce
       last.insert(last.end(), parts.begin(), parts.end());
       continue;
     }
-    std::string key = lower(parts[0]);
+    std::string key = lowerCase(parts[0]);
     if (key == ".ends") return statements;
     if (key == ".subckt" && i != header) break;
     statements.push_back({static_cast<int>(i + 1), parts});
@@ -85,7 +64,7 @@ enum class Channel { Unknown, N, P };
 // Accepts the kit's nfet_* and pfet_* families, with or without the special_ prefix.
 Channel channelOf(const std::string &model) {
   static const std::string library = "sky130_fd_pr__";
-  std::string name = lower(model);
+  std::string name = lowerCase(model);
   if (name.compare(0, library.size(), library) != 0) return Channel::Unknown;
   name.erase(0, library.size());
   if (name.compare(0, 8, "special_") == 0) name.erase(0, 8);
@@ -105,7 +84,7 @@ Device readDevice(const Statement &statement, const std::string &source) {
   const std::vector<std::string> &parts = statement.words;
   std::string where = at(source, statement.line);
   std::vector<std::string> fields;
-  for (size_t k = 1; k < parts.size() && !isParameter(parts[k]); ++k) fields.push_back(parts[k]);
+  for (size_t k = 1; k < parts.size() && !isSpiceParameter(parts[k]); ++k) fields.push_back(parts[k]);
 
   if (fields.size() < 5)
     throw KitError(where + ": transistor " + parts[0] + " needs drain, gate, source, bulk and a model");
@@ -126,7 +105,7 @@ struct Aliases {
   std::map<std::string, std::string> parent;
 
   std::string find(const std::string &name) {
-    std::string key = lower(name);
+    std::string key = lowerCase(name);
     parent.emplace(key, key);
     while (parent[key] != key) {
       parent[key] = parent[parent[key]];
@@ -270,7 +249,7 @@ EdgeRun runEdge(const Switches &switches, std::vector<Logic> state, int pin, int
 // GRAPH
 
 int StageGraph::net(const std::string &name) const {
-  auto found = netIndex.find(lower(name));
+  auto found = netIndex.find(lowerCase(name));
   return found == netIndex.end() ? -1 : found->second;
 }
 
@@ -283,7 +262,7 @@ StageGraph parseStageGraph(const std::string &text, const CellSpec &cell, const 
   graph.source = source;
   graph.inputs = cell.inputs;
   for (const OutputPin &pin : cell.outputs) graph.outputs.push_back(pin.name);
-  for (size_t k = 2; k < header.words.size() && !isParameter(header.words[k]); ++k)
+  for (size_t k = 2; k < header.words.size() && !isSpiceParameter(header.words[k]); ++k)
     graph.ports.push_back(header.words[k]);
 
   // Elements
@@ -311,7 +290,7 @@ StageGraph parseStageGraph(const std::string &text, const CellSpec &cell, const 
   pins.push_back("VGND");
   for (const std::string &pin : pins) {
     bool found = std::any_of(graph.ports.begin(), graph.ports.end(),
-                             [&](const std::string &port) { return lower(port) == lower(pin); });
+                             [&](const std::string &port) { return lowerCase(port) == lowerCase(pin); });
     if (!found) throw KitError(at(source, header.line) + ": pin " + pin + " of " + cell.name + " is not a port");
   }
 
@@ -325,13 +304,13 @@ StageGraph parseStageGraph(const std::string &text, const CellSpec &cell, const 
       byRoot[root] = index;
       graph.nets.push_back(name);
     }
-    graph.netIndex[lower(name)] = index;
+    graph.netIndex[lowerCase(name)] = index;
     return index;
   };
   for (const std::string &port : graph.ports) {
     int before = static_cast<int>(graph.nets.size());
     int index = netOf(port);
-    if (index < before && lower(graph.nets[index]) != lower(port))
+    if (index < before && lowerCase(graph.nets[index]) != lowerCase(port))
       throw KitError(at(source, header.line) + ": ports " + graph.nets[index] + " and " + port +
                      " are joined through resistors");
   }

@@ -243,17 +243,18 @@ TEST(ModelFixed, MillerCouplingAgainstAHandCalculation) {
 
 // INTERNAL STAGE
 
-// A two-stage arc with a strong last stage and 1 fF: the internal node ramps over e from
-// d - e/2 after the input's step, the pull-down turns on at e VTH / VDD into the ramp, and the
-// saturated current k (s t)^2, s = VDD / e, removes C VDD / 2 after t = (1.5 C e^2 / (k VDD))^(1/3).
-// A doubled or dropped delay or edge time moves the answer by far more than the 0.5% allowed.
-TEST(ModelFixed, InternalStageAgainstAHandCalculation) {
-  auto delayOf = [](double internalDelay, double internalEdge) {
-    double strong = 1.0, capacitance = 1e-15;
-    double turnOn = internalEdge * vth / vdd;
-    double discharge = std::cbrt(1.5 * capacitance * internalEdge * internalEdge / (strong * vdd));
-    return internalDelay - 0.5 * internalEdge + turnOn + discharge;
-  };
+namespace {
+
+// The hand calculation of a strong last stage (k 1 A/V^2, 1 fF) behind an internal ramp.
+double strongStageDelay(double internalDelay, double internalEdge) {
+  double strong = 1.0, capacitance = 1e-15;
+  double turnOn = internalEdge * vth / vdd;
+  double discharge = std::cbrt(1.5 * capacitance * internalEdge * internalEdge / (strong * vdd));
+  return internalDelay - 0.5 * internalEdge + turnOn + discharge;
+}
+
+// That last stage behind an internal stage of 80 ps delay and 100 ps edge time.
+ArcModel strongTwoStage() {
   ArcModel model;
   model.stages = 2;
   model.fall.network = {1.0, vth};
@@ -262,13 +263,24 @@ TEST(ModelFixed, InternalStageAgainstAHandCalculation) {
     edge->internalDelay = 80e-12;
     edge->internalEdge = 100e-12;
   }
-  double expected = delayOf(80e-12, 100e-12);
+  return model;
+}
+
+}  // namespace
+
+// A two-stage arc with a strong last stage and 1 fF: the internal node ramps over e from
+// d - e/2 after the input's step, the pull-down turns on at e VTH / VDD into the ramp, and the
+// saturated current k (s t)^2, s = VDD / e, removes C VDD / 2 after t = (1.5 C e^2 / (k VDD))^(1/3).
+// A doubled or dropped delay or edge time moves the answer by far more than the 0.5% allowed.
+TEST(ModelFixed, InternalStageAgainstAHandCalculation) {
+  ArcModel model = strongTwoStage();
+  double expected = strongStageDelay(80e-12, 100e-12);
   auto fall = predict(model, step(1e-15), false);
   auto rise = predict(model, step(1e-15), true);
   ASSERT_TRUE(fall.valid && rise.valid);
   expectFigure("tpHL through an internal stage, ps", fall.delay * 1e12, expected * 1e12);
   expectFigure("tpLH through an internal stage, ps", rise.delay * 1e12, expected * 1e12);
-  for (double wrong : {delayOf(160e-12, 100e-12), delayOf(80e-12, 200e-12), delayOf(80e-12, 50e-12), delayOf(0, 0)})
+  for (double wrong : {strongStageDelay(160e-12, 100e-12), strongStageDelay(80e-12, 200e-12), strongStageDelay(80e-12, 50e-12), strongStageDelay(0, 0)})
     EXPECT_GT(std::fabs(wrong - expected), 0.05 * expected);
 
   // without the internal stage the same networks answer almost at once
@@ -297,30 +309,20 @@ TEST(Model, InternalStageOnlyWithSensibleParameters) {
 // 200 ps input ramp the hand calculation above holds with d + 0.1 x 200 ps and e + 0.2 x 200 ps,
 // measured from the input's 50% crossing. A doubled or dropped slope fails.
 TEST(ModelFixed, InternalStageSlopesAgainstAHandCalculation) {
-  auto delayOf = [](double internalDelay, double internalEdge) {
-    double turnOn = internalEdge * vth / vdd;
-    double discharge = std::cbrt(1.5 * 1e-15 * internalEdge * internalEdge / (1.0 * vdd));
-    return internalDelay - 0.5 * internalEdge + turnOn + discharge;
-  };
-  ArcModel model;
-  model.stages = 2;
-  model.fall.network = {1.0, vth};
-  model.rise.network = {1.0, -vth};
+  ArcModel model = strongTwoStage();
   for (EdgeModel *edge : {&model.fall, &model.rise}) {
-    edge->internalDelay = 80e-12;
-    edge->internalEdge = 100e-12;
     edge->internalDelaySlope = 0.1;
     edge->internalEdgeSlope = 0.2;
   }
   Stimulus ramped = step(1e-15);
   ramped.ramp = 200e-12;
-  double expected = delayOf(80e-12 + 20e-12, 100e-12 + 40e-12);
+  double expected = strongStageDelay(80e-12 + 20e-12, 100e-12 + 40e-12);
   auto fall = predict(model, ramped, false);
   auto rise = predict(model, ramped, true);
   ASSERT_TRUE(fall.valid && rise.valid);
   expectFigure("tpHL, internal stage with slopes, 200 ps ramp, ps", fall.delay * 1e12, expected * 1e12);
   expectFigure("tpLH, internal stage with slopes, 200 ps ramp, ps", rise.delay * 1e12, expected * 1e12);
-  for (double wrong : {delayOf(80e-12 + 40e-12, 140e-12), delayOf(80e-12, 140e-12), delayOf(100e-12, 180e-12),
-                       delayOf(100e-12, 100e-12)})
+  for (double wrong : {strongStageDelay(80e-12 + 40e-12, 140e-12), strongStageDelay(80e-12, 140e-12), strongStageDelay(100e-12, 180e-12),
+                       strongStageDelay(100e-12, 100e-12)})
     EXPECT_GT(std::fabs(wrong - expected), 0.05 * expected);
 }

@@ -9,6 +9,7 @@
 #include "kit.h"
 #include "records.h"
 #include "session.h"
+#include "captured_session.h"
 #include "real_kit.h"
 
 using namespace ixsat;
@@ -18,20 +19,8 @@ namespace {
 const Kit &kit() { return realKit(); }
 
 std::string text(const std::string &relative) {
-  std::ifstream file(std::string(IXSAT_SOURCE_DIR) + "/" + relative, std::ios::binary);
-  EXPECT_TRUE(file.good()) << relative;
-  std::stringstream buffer;
-  buffer << file.rdbuf();
-  return buffer.str();
-}
-
-// The points of the captured session: inv_8 at two slews and two loads, then leakage.
-std::vector<Point> smallSession() {
-  auto cell = readCellSpec(IXSAT_SOURCE_DIR "/cells", "inv_8");
-  auto points = sweepPoints(cell, {1e-11, 2.30506e-11}, {5e-16, 9.447513e-16}, 1.8, "n", RoleRefine);
-  auto leakage = leakagePoints(cell, 1.8);
-  points.insert(points.end(), leakage.begin(), leakage.end());
-  return points;
+  EXPECT_TRUE(projectFileExists(relative)) << relative;
+  return projectText(relative);
 }
 
 void expectFailure(const std::string &relative, const std::string &phrase) {

@@ -7,6 +7,7 @@
 #include <sstream>
 
 #include "cell.h"
+#include "captured_session.h"
 #include "real_kit.h"
 #include "session.h"
 
@@ -93,25 +94,10 @@ TEST(Ngspice, ExitStatusInWords) {
 
 namespace {
 
-std::string source(const std::string &relative) {
-  std::ifstream file(std::string(IXSAT_SOURCE_DIR) + "/" + relative, std::ios::binary);
-  std::stringstream buffer;
-  buffer << file.rdbuf();
-  return buffer.str();
-}
-
-std::vector<Point> smallSession() {
-  auto cell = readCellSpec(IXSAT_SOURCE_DIR "/cells", "inv_8");
-  auto points = sweepPoints(cell, {1e-11, 2.30506e-11}, {5e-16, 9.447513e-16}, 1.8, "n", RoleRefine);
-  auto leakage = leakagePoints(cell, 1.8);
-  points.insert(points.end(), leakage.begin(), leakage.end());
-  return points;
-}
-
 // An entry laid out as runSession writes it, from the captured session.
 std::string cacheEntry(const std::string &name) {
   std::string entry = scratch(name);
-  std::string log = source("tests/fixtures/ngspice/inv_8_small.log");
+  std::string log = projectText("tests/fixtures/ngspice/inv_8_small.log");
   std::string records = writeRecordsCsv(parseLog(log, smallSession(), realKit(), "captured"));
   writeFile(entry + "/session.log", log);
   writeFile(entry + "/records.csv", records);
@@ -139,7 +125,7 @@ TEST(CacheEntry, IntactEntryIsServed) {
 
 TEST(CacheEntry, EditedLogIsRefused) {
   std::string entry = cacheEntry("edited");
-  std::string log = source("tests/fixtures/ngspice/inv_8_small.log");
+  std::string log = projectText("tests/fixtures/ngspice/inv_8_small.log");
   size_t at = log.find("d_r=1.09493E-11");
   ASSERT_NE(at, std::string::npos);
   log.replace(at, 15, "d_r=1.19493E-11");
@@ -149,7 +135,7 @@ TEST(CacheEntry, EditedLogIsRefused) {
 
 TEST(CacheEntry, EditedRecordsAreRefused) {
   std::string entry = cacheEntry("records");
-  std::string records = source("tests/cases/records/good.csv");
+  std::string records = projectText("tests/cases/records/good.csv");
   writeFile(entry + "/records.csv", records + "\n");
   expectEntryRefused(entry, "no longer matches its checksum");
 }
