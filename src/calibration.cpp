@@ -6,6 +6,8 @@
 #include <optional>
 #include <string>
 
+#include "parallel.h"
+
 namespace ixsat {
 
 namespace {
@@ -79,10 +81,9 @@ void checkTarget(const Target &target) {
   if (!usable) throw CalibrationError("fit target " + target.id + " has a missing or non-positive coordinate or figure");
 }
 
-// The core is evaluated at the index values, the ones a question at the point will carry.
-CalibratedSupply calibrateSupply(const std::vector<const Target *> &targets, const ArcModel &model,
-                                 const KitHeader &header) {
-  CalibratedSupply supply;
+// The targets of one supply on their slew x load grid, row-major; a point missing or held twice
+// throws.
+std::vector<const Target *> fitGrid(const std::vector<const Target *> &targets, CalibratedSupply &supply) {
   supply.vdd = targets.front()->vdd;
   std::vector<double> slews, loads;
   for (const Target *target : targets) {
@@ -106,7 +107,33 @@ CalibratedSupply calibrateSupply(const std::vector<const Target *> &targets, con
     if (!cells[i])
       throw CalibrationError("the fit grid has no point at " +
                              describe(supply.vdd, supply.slews[i / columns], supply.loads[i % columns]));
+  return cells;
+}
 
+// The fit targets grouped by supply, ascending.
+std::vector<std::vector<const Target *>> bySupply(const std::vector<Target> &fitTargets) {
+  if (fitTargets.empty()) throw CalibrationError("no fit targets to calibrate on");
+  std::vector<std::vector<const Target *>> groups;
+  for (const Target &target : fitTargets) {
+    checkTarget(target);
+    auto group = std::find_if(groups.begin(), groups.end(),
+                              [&](const auto &members) { return near(members.front()->vdd, target.vdd, sameValue); });
+    if (group == groups.end())
+      groups.push_back({&target});
+    else
+      group->push_back(&target);
+  }
+  std::sort(groups.begin(), groups.end(),
+            [](const auto &a, const auto &b) { return a.front()->vdd < b.front()->vdd; });
+  return groups;
+}
+
+// The core is evaluated at the index values, the ones a question at the point will carry.
+CalibratedSupply calibrateSupply(const std::vector<const Target *> &targets, const ArcModel &model,
+                                 const KitHeader &header) {
+  CalibratedSupply supply;
+  auto cells = fitGrid(targets, supply);
+  size_t columns = supply.loads.size();
   for (auto &table : supply.simulated) table.resize(cells.size());
   for (auto &table : supply.core) table.resize(cells.size());
   for (size_t i = 0; i < cells.size(); ++i) {
@@ -218,23 +245,16 @@ const char *figureName(Figure figure) {
 
 // BUILD
 
-Calibration buildCalibration(const std::vector<Target> &fitTargets, const ArcModel &model, const KitHeader &header) {
-  if (fitTargets.empty()) throw CalibrationError("no fit targets to calibrate on");
-  std::vector<std::vector<const Target *>> groups;
-  for (const Target &target : fitTargets) {
-    checkTarget(target);
-    auto group = std::find_if(groups.begin(), groups.end(),
-                              [&](const auto &members) { return near(members.front()->vdd, target.vdd, sameValue); });
-    if (group == groups.end())
-      groups.push_back({&target});
-    else
-      group->push_back(&target);
+void checkFitGrid(const std::vector<Target> &fitTargets) {
+  for (const auto &group : bySupply(fitTargets)) {
+    CalibratedSupply supply;
+    fitGrid(group, supply);
   }
-  std::sort(groups.begin(), groups.end(),
-            [](const auto &a, const auto &b) { return a.front()->vdd < b.front()->vdd; });
+}
 
+Calibration buildCalibration(const std::vector<Target> &fitTargets, const ArcModel &model, const KitHeader &header) {
   Calibration calibration;
-  for (const auto &group : groups) calibration.supplies.push_back(calibrateSupply(group, model, header));
+  for (const auto &group : bySupply(fitTargets)) calibration.supplies.push_back(calibrateSupply(group, model, header));
   return calibration;
 }
 
@@ -271,15 +291,25 @@ double plainInterpolation(const Calibration &calibration, Figure figure, double 
 
 CalibratedAnswer calibratedAnswer(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
                         Figure figure, double slew, double load, double vdd) {
-  CalibratedAnswer result;
-  result.residual = residual(calibration, figure, slew, load, vdd);
-  bool rises = outputRises(figure);
-  auto prediction = predict(model, stimulusFor(header, vdd, slew, load, rises), rises);
-  if (!prediction.valid)
-    throw std::invalid_argument(std::string("the core gives no ") + (rises ? "rising" : "falling") + " edge at " +
+  auto edge = calibratedEdge(calibration, model, header, outputRises(figure), slew, load, vdd);
+  return isDelay(figure) ? edge.delay : edge.transition;
+}
+
+CalibratedEdge calibratedEdge(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
+                              bool outputRises, double slew, double load, double vdd) {
+  Figure delay = outputRises ? Figure::DelayRise : Figure::DelayFall;
+  Figure transition = outputRises ? Figure::TransitionRise : Figure::TransitionFall;
+  CalibratedEdge result;
+  result.delay.residual = residual(calibration, delay, slew, load, vdd);
+  result.transition.residual = residual(calibration, transition, slew, load, vdd);
+  result.core = predict(model, stimulusFor(header, vdd, slew, load, outputRises), outputRises);
+  if (!result.core.valid)
+    throw std::invalid_argument(std::string("the core gives no ") + (outputRises ? "rising" : "falling") + " edge at " +
                                 describe(vdd, slew, load));
-  result.core = valueOf(prediction, figure);
-  result.value = result.core + result.residual;
+  result.delay.core = result.core.delay;
+  result.transition.core = result.core.transition;
+  result.delay.value = result.delay.core + result.delay.residual;
+  result.transition.value = result.transition.core + result.transition.residual;
   return result;
 }
 
@@ -333,30 +363,36 @@ Calibration calibrationFromJson(const nlohmann::json &json) {
 
 void verifyCalibration(const Calibration &calibration, const ArcModel &model, const KitHeader &header) {
   if (calibration.supplies.empty()) throw CalibrationError("the calibration holds no supply");
+  std::vector<std::pair<const CalibratedSupply *, size_t>> points;
   for (const auto &supply : calibration.supplies) {
-    size_t columns = supply.loads.size(), size = supply.slews.size() * columns;
+    size_t size = supply.slews.size() * supply.loads.size();
     if (size == 0) throw CalibrationError("a supply of the calibration has an empty grid");
     for (const auto &table : supply.core)
       if (table.size() != size) throw CalibrationError("a core table of the calibration does not match its grid");
-    for (size_t i = 0; i < size; ++i) {
-      double slew = supply.slews[i / columns], load = supply.loads[i % columns];
-      auto core = coreFigures(model, header, supply.vdd, slew, load);
-      if (!core)
-        throw CalibrationError("the core gives no edge at fit point " + describe(supply.vdd, slew, load) +
-                               ", so the calibration was made with another core");
-      for (Figure figure : allFigures) {
-        double now = (*core)[slot(figure)], stored = supply.core[slot(figure)][i];
-        double allowed = coreRelative * std::max(std::fabs(now), std::fabs(stored)) + coreAbsolute;
-        if (std::fabs(now - stored) <= allowed) continue;
-        char text[320];
-        std::snprintf(text, sizeof text,
-                      "%s at %s: the core gives %.17g s but the calibration holds %.17g s, so it was made with "
-                      "another core",
-                      figureName(figure), describe(supply.vdd, slew, load).c_str(), now, stored);
-        throw CalibrationError(text);
-      }
-    }
+    for (size_t i = 0; i < size; ++i) points.emplace_back(&supply, i);
   }
+
+  // the points are independent, and this is most of what a question costs
+  parallelFor(points.size(), [&](size_t index) {
+    const CalibratedSupply &supply = *points[index].first;
+    size_t i = points[index].second, columns = supply.loads.size();
+    double slew = supply.slews[i / columns], load = supply.loads[i % columns];
+    auto core = coreFigures(model, header, supply.vdd, slew, load);
+    if (!core)
+      throw CalibrationError("the core gives no edge at fit point " + describe(supply.vdd, slew, load) +
+                             ", so the calibration was made with another core");
+    for (Figure figure : allFigures) {
+      double now = (*core)[slot(figure)], stored = supply.core[slot(figure)][i];
+      double allowed = coreRelative * std::max(std::fabs(now), std::fabs(stored)) + coreAbsolute;
+      if (std::fabs(now - stored) <= allowed) continue;
+      char text[320];
+      std::snprintf(text, sizeof text,
+                    "%s at %s: the core gives %.17g s but the calibration holds %.17g s, so it was made with "
+                    "another core",
+                    figureName(figure), describe(supply.vdd, slew, load).c_str(), now, stored);
+      throw CalibrationError(text);
+    }
+  });
 }
 
 Estimate calibratedEstimate(const ArcModel &model, const Calibration &calibration, const KitHeader &header) {

@@ -34,6 +34,10 @@ struct Calibration {
   std::vector<CalibratedSupply> supplies;   // ascending vdd, at least one
 };
 
+// Throws CalibrationError naming the first missing or repeated point of the fit grid at any
+// supply, before a fit is spent on it.
+void checkFitGrid(const std::vector<Target> &fitTargets);
+
 // Throws CalibrationError naming the first missing, repeated or unpredictable point.
 Calibration buildCalibration(const std::vector<Target> &fitTargets, const ArcModel &model, const KitHeader &header);
 
@@ -54,6 +58,14 @@ struct CalibratedAnswer {
 // Throws std::invalid_argument outside the fitted ranges or where the core gives no edge.
 CalibratedAnswer calibratedAnswer(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
                         Figure figure, double slew, double load, double vdd);
+
+// Both figures of one output edge from a single run of the core.
+struct CalibratedEdge {
+  Prediction core;                      // with its two bounds
+  CalibratedAnswer delay, transition;
+};
+CalibratedEdge calibratedEdge(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
+                              bool outputRises, double slew, double load, double vdd);
 
 nlohmann::json calibrationToJson(const Calibration &calibration);
 Calibration calibrationFromJson(const nlohmann::json &json);   // throws CalibrationError naming the key

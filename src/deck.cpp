@@ -166,8 +166,12 @@ void transitionPoint(std::ostringstream &control, const Point &point, const Kit 
     control << "let txlo = " << number(point.expectLow) << "\n";
     control << "let txhi = " << number(point.expectHigh) << "\n";
   } else if (point.neighbour.empty()) {
-    control << "let txlo = " << number(settings.firstTransition) << "\n";
-    control << "let txhi = " << number(settings.firstWindow) << "\n";
+    // Nothing simulated yet sizes this point, so the guesses grow with its load: a drive stronger
+    // than the strongest cell's sets the step, and one weaker than the weakest sets the window.
+    double low = std::max(settings.firstTransition, point.load * settings.firstStepResistance);
+    double high = std::max(settings.firstWindow, point.load * settings.firstWindowResistance);
+    control << "let txlo = " << number(low) << "\n";
+    control << "let txhi = " << number(high) << "\n";
   } else {
     control << "let txlo = $txlo_" << point.neighbour << "\n";
     control << "let txhi = $txhi_" << point.neighbour << "\n";

@@ -44,6 +44,8 @@ struct DeckSettings {
   double stepDivisor = 20;            // output transitions per largest time step
   double firstTransition = 5e-12;     // step guess for a point with no neighbour
   double firstWindow = 200e-12;       // transition guess that sets its settling window
+  double firstStepResistance = 300;   // ohm; load times this raises the step guess
+  double firstWindowResistance = 20e3;   // ohm; load times this raises the transition guess
   double settleTransitions = 6;      // window after the ramp, in output transitions
   double settleFloor = 100e-12;
   double start = 20e-12;              // input edge start

@@ -435,6 +435,46 @@ LibertyGroup readLibertyFile(const std::string &path) {
   return parseLiberty(readFile(path, "Liberty file"), path);
 }
 
+namespace {
+
+// Start of the first line, at or after from, that opens a cell group; only whole lines count.
+size_t firstCellLine(const std::string &text, size_t from, size_t &scanned) {
+  size_t line = from;
+  while (true) {
+    size_t end = text.find('\n', line);
+    if (end == std::string::npos) {
+      scanned = line;
+      return std::string::npos;
+    }
+    std::string_view content(text.data() + line, end - line);
+    content = trim(content);
+    if (content.size() > 4 && content.compare(0, 4, "cell") == 0) {
+      std::string_view rest = trim(content.substr(4));
+      if (!rest.empty() && rest.front() == '(') return line;
+    }
+    line = end + 1;
+  }
+}
+
+}  // namespace
+
+LibertyGroup readLibertyHeader(const std::string &path) {
+  std::ifstream stream(path, std::ios::binary);
+  if (!stream) throw KitError("cannot read Liberty file " + path);
+  std::string text;
+  size_t scanned = 0;
+  char buffer[1 << 16];
+  while (stream.read(buffer, sizeof buffer) || stream.gcount() > 0) {
+    text.append(buffer, static_cast<size_t>(stream.gcount()));
+    size_t cut = firstCellLine(text, scanned, scanned);
+    if (cut == std::string::npos) continue;
+    text.resize(cut);
+    text += "}\n";
+    return parseLiberty(text, path);
+  }
+  return parseLiberty(text, path);
+}
+
 // HEADER
 
 KitHeader readHeader(const LibertyGroup &library) {
@@ -497,7 +537,10 @@ std::string kitRoot(const std::string &option, const char *environment) {
 
 std::string deviceModels(const std::string &root) { return root + "/sky130A/libs.tech/combined/sky130.lib.spice"; }
 
-Kit openKit(const std::string &pdkRoot, const std::string &kitName) {
+namespace {
+
+// The kit's files under the root, each checked to exist; the library group is not read yet.
+Kit kitFiles(const std::string &pdkRoot, const std::string &kitName, bool headerOnly) {
   const KnownKit *known = nullptr;
   for (const KnownKit &candidate : knownKits)
     if (kitName == candidate.name) known = &candidate;
@@ -511,12 +554,24 @@ Kit openKit(const std::string &pdkRoot, const std::string &kitName) {
   kit.libertyPath = (reference / "lib" / (kitName + "__" + known->corner + ".lib")).string();
   kit.lefPath = (reference / "lef" / (kitName + ".lef")).string();
   kit.gdsPath = (reference / "gds" / (kitName + ".gds")).string();
-  for (const std::string *path : {&kit.libertyPath, &kit.lefPath, &kit.gdsPath})
+  std::vector<const std::string *> needed = {&kit.libertyPath};
+  if (!headerOnly) needed = {&kit.libertyPath, &kit.lefPath, &kit.gdsPath};
+  for (const std::string *path : needed)
     if (!fs::is_regular_file(*path)) throw KitError("kit " + kitName + " is missing " + *path);
+  return kit;
+}
 
+}  // namespace
+
+Kit openKit(const std::string &pdkRoot, const std::string &kitName) {
+  Kit kit = kitFiles(pdkRoot, kitName, false);
   kit.library = readLibertyFile(kit.libertyPath);
   kit.header = readHeader(kit.library);
   return kit;
+}
+
+KitHeader openKitHeader(const std::string &pdkRoot, const std::string &kitName) {
+  return readHeader(readLibertyHeader(kitFiles(pdkRoot, kitName, true).libertyPath));
 }
 
 const LibertyGroup &Kit::cell(const std::string &cellName) const {

@@ -33,6 +33,10 @@ struct LibertyGroup {
 LibertyGroup parseLiberty(const std::string &text, const std::string &source);
 LibertyGroup readLibertyFile(const std::string &path);
 
+// The library group as far as its first cell group, which is the whole header; the file is read
+// only that far. A file with no cell group is read whole.
+LibertyGroup readLibertyHeader(const std::string &path);
+
 struct DriverWaveform {
   std::vector<double> slews;      // index_1, in time units
   std::vector<double> voltages;   // index_2, normalized
@@ -93,6 +97,8 @@ std::string deviceModels(const std::string &root);   // the combined sky130 mode
 
 // Opens the kit under pdkRoot by library name; only sky130_fd_sc_hd is known.
 Kit openKit(const std::string &pdkRoot, const std::string &kitName);
+// The same kit's header alone, for the calculator.
+KitHeader openKitHeader(const std::string &pdkRoot, const std::string &kitName);
 KitHeader readHeader(const LibertyGroup &library);
 double lefArea(const std::string &lefText, const std::string &cell);
 

@@ -1,11 +1,8 @@
-#include <sched.h>
 
 #include <algorithm>
 #include <chrono>
 #include <ctime>
-#include <atomic>
 #include <exception>
-#include <thread>
 #include <fstream>
 #include <cmath>
 #include <cstdlib>
@@ -30,6 +27,7 @@
 #include "liberty.h"
 #include "netlist.h"
 #include "options.h"
+#include "parallel.h"
 #include "pending.h"
 #include "records.h"
 #include "session.h"
@@ -116,24 +114,18 @@ std::vector<FigureLookup> roundLookups(const std::vector<Record> &records, const
 
 // The side states that params.json names for the hold-out grid of each arc it holds, and every
 // state of an arc it does not hold.
-StateFilter holdoutStates(const Options &options) {
+StateFilter holdoutStates(const Options &options, const CellSpec &cell) {
   if (!options.has("params")) return nullptr;
   std::string path = options.get("params");
-  auto params = readJsonFile(path);
   auto chosen = std::make_shared<std::map<std::string, std::set<size_t>>>();
-  try {
-    for (const auto &entry : params.at("arcs")) {
-      std::string key = entry.at("related").get<std::string>() + "-" + entry.at("output").get<std::string>();
-      auto &states = (*chosen)[entry.at("cell").get<std::string>() + "/" + key];
-      for (const auto &state : entry.at("holdout_states")) states.insert(state.get<size_t>());
-      if (states.empty()) throw KitError(path + ": " + key + " names no hold-out state");
-    }
-  } catch (const nlohmann::json::exception &error) {
-    throw KitError(path + ": " + error.what());
+  for (const auto &arc : readParameters(readJsonFile(path), path)) {
+    if (arc.cell != cell.shortName) continue;
+    checkArcStates(arc, cell, path);
+    auto &states = (*chosen)[arc.related + "-" + arc.output];
+    states.insert(arc.holdoutStates.begin(), arc.holdoutStates.end());
   }
-  std::string cell = options.get("cell");
-  return [chosen, cell](const ArcState &entry) {
-    auto found = chosen->find(cell + "/" + entry.arc.related + "-" + entry.arc.output);
+  return [chosen](const ArcState &entry) {
+    auto found = chosen->find(entry.arc.related + "-" + entry.arc.output);
     return found == chosen->end() || found->second.count(entry.state) > 0;
   };
 }
@@ -178,7 +170,7 @@ std::vector<Point> cellPoints(const Kit &kit, const CellSpec &cell, const Option
   }
 
   if (!probe && !libertyOnly) {
-    StateFilter keep = holdoutOnly ? holdoutStates(options) : nullptr;
+    StateFilter keep = holdoutOnly ? holdoutStates(options, cell) : nullptr;
     std::map<double, std::pair<std::vector<double>, std::vector<double>>> bySupply;
     for (const auto &point : holdoutFor(options, cell.shortName)) {
       auto &axes = bySupply[point.supply];
@@ -689,13 +681,6 @@ struct ArcFit {
   std::string name() const { return group.name(cell); }
 };
 
-// Cores this process may run on, which taskset narrows and hardware_concurrency does not see.
-size_t usableCores() {
-  cpu_set_t set;
-  if (sched_getaffinity(0, sizeof set, &set) != 0) return 1;
-  return std::max(1, CPU_COUNT(&set));
-}
-
 double threadSeconds() {
   timespec now;
   clock_gettime(CLOCK_THREAD_CPUTIME_ID, &now);
@@ -753,6 +738,11 @@ std::vector<ArcFit> fitCells(const Kit &kit, const Options &options) {
       entry.output = group.arc.output;
       entry.fitTargets = arcTargets(records, entry.related, entry.output, RoleFit, group.states);
       entry.holdoutTargets = arcTargets(records, entry.related, entry.output, RoleHoldout, group.states);
+      try {
+        checkFitGrid(entry.fitTargets);
+      } catch (const CalibrationError &error) {
+        throw RecordError(recordsPath + ": " + entry.name() + ": " + error.what());
+      }
       checkHoldoutComplete(entry.holdoutTargets, holdoutFor(options, name), nominal, entry.name());
       checkSeparation(entry.fitTargets, entry.holdoutTargets);
       auto stages = stagesOf(graph, group);
@@ -767,37 +757,23 @@ std::vector<ArcFit> fitCells(const Kit &kit, const Options &options) {
   // FIT
   // Arcs are independent, so they are fitted side by side, one thread each; every fit starts from
   // the same fixed point, so the result does not depend on the order.
-  std::atomic<size_t> next{0};
-  std::vector<std::exception_ptr> errors(fits.size());
-  auto worker = [&] {
-    for (size_t index = next++; index < fits.size(); index = next++) {
-      ArcFit &entry = fits[index];
-      if (!entry.modelled) continue;
-      try {
-        double start = threadSeconds();
-        entry.fit = fitArc(entry.fitTargets, kit.header, settings, entry.stages);
-        entry.seconds = threadSeconds() - start;
-        if (!entry.fit.converged) continue;
-        entry.calibration = buildCalibration(entry.fitTargets, entry.fit.model, kit.header);
-        auto core = coreEstimate(entry.fit.model, kit.header);
-        entry.core = holdoutErrors(core, entry.holdoutTargets);
-        entry.coreWithin = figuresWithin(core, entry.holdoutTargets);
-        entry.calibrated =
-            holdoutErrors(calibratedEstimate(entry.fit.model, entry.calibration, kit.header), entry.holdoutTargets);
-        entry.plain = holdoutErrors(plainEstimate(entry.calibration), entry.holdoutTargets);
-        entry.pass = passesUseCase(entry.calibrated, nominal, false);
-        entry.droop = passesUseCase(entry.calibrated, nominal, true);
-      } catch (...) {
-        errors[index] = std::current_exception();
-      }
-    }
-  };
-  size_t threads = std::min<size_t>(usableCores(), fits.size());
-  std::vector<std::thread> pool;
-  for (size_t i = 0; i < threads; ++i) pool.emplace_back(worker);
-  for (auto &thread : pool) thread.join();
-  for (const auto &error : errors)
-    if (error) std::rethrow_exception(error);
+  parallelFor(fits.size(), [&](size_t index) {
+    ArcFit &entry = fits[index];
+    if (!entry.modelled) return;
+    double start = threadSeconds();
+    entry.fit = fitArc(entry.fitTargets, kit.header, settings, entry.stages);
+    entry.seconds = threadSeconds() - start;
+    if (!entry.fit.converged) return;
+    entry.calibration = buildCalibration(entry.fitTargets, entry.fit.model, kit.header);
+    auto core = coreEstimate(entry.fit.model, kit.header);
+    entry.core = holdoutErrors(core, entry.holdoutTargets);
+    entry.coreWithin = figuresWithin(core, entry.holdoutTargets);
+    entry.calibrated =
+        holdoutErrors(calibratedEstimate(entry.fit.model, entry.calibration, kit.header), entry.holdoutTargets);
+    entry.plain = holdoutErrors(plainEstimate(entry.calibration), entry.holdoutTargets);
+    entry.pass = passesUseCase(entry.calibrated, nominal, false);
+    entry.droop = passesUseCase(entry.calibrated, nominal, true);
+  });
 
   for (const auto &entry : fits) {
     std::cout << entry.name() << ": ";
@@ -912,6 +888,8 @@ int fitCommand(const Options &options, const std::string &command) {
                               {"droop", fit.droop},
                               {"holdout_states", holdoutStatesOf(fit.holdoutTargets)},
                               {"calibration", calibrationToJson(fit.calibration)}});
+    auto &entry = params["arcs"].back();
+    entry["sha256"] = arcChecksum(entry);
   }
   writeFile(options.get("out"), params.dump() + "\n");
   if (options.has("errors")) writeFile(options.get("errors"), errors);
@@ -945,6 +923,8 @@ std::string sameJson(const nlohmann::json &a, const nlohmann::json &b, const std
   if (a.is_object()) {
     if (a.size() != b.size()) return path + " differs in its keys";
     for (auto item = a.begin(); item != a.end(); ++item) {
+      // the checksums follow the last digit, where the values themselves may differ by rounding
+      if (item.key() == "sha256") continue;
       if (!b.contains(item.key())) return path + "." + item.key() + " is missing";
       auto problem = sameJson(item.value(), b.at(item.key()), path + "." + item.key());
       if (!problem.empty()) return problem;
@@ -969,6 +949,7 @@ int holdoutCheckCommand(const Options &options) {
   double nominal = nominalSupply(kit);
   std::string paramsPath = options.get("params");
   auto arcs = loadParameters(readJsonFile(paramsPath), kit.header, paramsPath);
+  for (const auto &arc : arcs) checkArcStates(arc, readCellSpec(options.get("cells-dir", "cells"), arc.cell), paramsPath);
   std::string pendingPath = options.get("pending", "signoff/pending");
   auto rows = parsePending(readFile(pendingPath), pendingPath);
   auto listed = [&](const std::string &key) { return hasRow(rows, key); };
@@ -1117,24 +1098,55 @@ std::string engineering(double value, const char *unit) {
   return buffer;
 }
 
+// One question on the command line, or a file of them answered in one process.
 int predictCommand(const Options &options) {
-  Kit kit = kitFrom(options);
-  std::string paramsPath = options.get("params", "build/model/params.json");
-  auto arcs = loadParameters(readJsonFile(paramsPath), kit.header, paramsPath);
+  std::string paramsPath = options.get("params", "model/params.json");
+  KitHeader header = openKitHeader(pdkRoot(options), options.get("kit", "sky130_fd_sc_hd"));
+  Calculator calculator(storedArcs(readFile(paramsPath), paramsPath), header, paramsPath);
+
+  if (options.has("questions")) {
+    for (const char *single : {"cell", "pin", "sense", "edge", "slew", "load", "vdd"})
+      if (options.has(single)) throw OptionError(std::string("predict: --questions and --") + single + " exclude each other");
+    std::string path = options.get("questions");
+    auto questions = parseQuestions(readFile(path), path);
+    std::string answers = answerHeader();
+    int refused = 0;
+    for (const auto &question : questions) {
+      if (!question.refused.empty()) {
+        answers += answerLine(question, nullptr, question.refused);
+        ++refused;
+        continue;
+      }
+      try {
+        auto result = calculator.answer(question.question);
+        answers += answerLine(question, &result, "");
+      } catch (const std::invalid_argument &error) {
+        answers += answerLine(question, nullptr, error.what());
+        ++refused;
+      }
+    }
+    if (options.has("out")) writeFile(options.get("out"), answers);
+    else std::cout << answers;
+    std::cerr << path << ": " << questions.size() << " question(s), " << questions.size() - refused << " answered, "
+              << refused << " refused\n";
+    return 0;
+  }
+
   std::string edge = options.get("edge");
-  if (edge != "rise" && edge != "fall") throw OptionError("--edge is rise or fall (the output edge)");
+  if (edge != "rise" && edge != "fall") throw OptionError("predict: --edge is rise or fall (the output edge)");
   std::string sense = options.get("sense", "");
   if (!sense.empty() && sense != "positive_unate" && sense != "negative_unate")
-    throw OptionError("--sense is positive_unate or negative_unate");
+    throw OptionError("predict: --sense is positive_unate or negative_unate");
   Question question{options.get("cell"), options.get("pin"), sense, edge == "rise", options.number("slew"),
                     options.number("load"), options.number("vdd")};
-  auto result = answer(arcs, kit.header, question);
+  auto result = calculator.answer(question);
   std::cout << result.arc << ", output " << edge << "\n";
-  std::cout << "                    answer        core          residual\n";
+  std::cout << "                    answer        core          residual      core share\n";
   auto row = [](const char *name, const CalibratedAnswer &figure) {
-    char line[160];
-    std::snprintf(line, sizeof line, "  %-16s  %-12s  %-12s  %s\n", name, engineering(figure.value, "s").c_str(),
-                  engineering(figure.core, "s").c_str(), engineering(figure.residual, "s").c_str());
+    char line[200];
+    std::snprintf(line, sizeof line, "  %-16s  %-12s  %-12s  %-12s  %.1f%%\n", name, engineering(figure.value, "s").c_str(),
+                  engineering(figure.core, "s").c_str(), engineering(figure.residual, "s").c_str(),
+                  100 * figure.core / figure.value);
     std::cout << line;
   };
   row("delay", result.delay);
@@ -1155,106 +1167,137 @@ int pendingCommand(const Options &options) {
   return accuracy.empty() ? 0 : 1;
 }
 
-void usage() {
-  std::cerr << "usage: ixsat netlist|simulate|refine|liberty [--option value ...]\n"
-               "  netlist  --cell C --in RAW --out CLEAN\n"
-               "  simulate --cell C --netlist N --run DIR --records CSV [--cache DIR] [--step-divisor K]\n"
-               "           [--slews S... --loads C...]\n"
-               "  refine   --cell C (--records CSV --check GRID | --netlist N --run DIR --write GRID [--cache DIR])\n"
-               "  liberty  --cells C... --records-dir DIR --out LIB [--grids DIR] [--name NAME]\n"
-               "  assemble --cells C... --fresh C... --records-dir DIR --committed LIB --out LIB [--grids DIR]\n"
-               "           [--name NAME]\n"
-               "  crosscheck --cell C --netlist N --records CSV --liberty LIB --run DIR --report MD\n"
-               "  pending  [--file signoff/pending]\n"
-               "  holdout  --cells C... (--write CSV | --check CSV)\n"
-               "  fit      --cells C... --records-dir DIR --out JSON [--report MD] [--errors CSV]\n"
-               "  holdout-check --cells C... --params JSON --records-dir DIR [--pending FILE]\n"
-               "  predict  --cell C --pin P --edge rise|fall --slew S --load F --vdd V [--params JSON]\n"
-               "options of every verb but pending: --pdk-root DIR --kit NAME --cells-dir DIR\n";
-}
-
-// OPTIONS OF EACH VERB
+// VERBS
 
 using Verb = int (*)(const Options &, const std::string &);
 
 struct VerbEntry {
+  const char *name;
   Verb run;
   OptionSpec options;
+  const char *synopsis;   // the verb's own options, after its name
 };
 
 OptionSpec withKit(OptionSpec spec) {
-  spec["pdk-root"] = Arity::One;
-  spec["kit"] = Arity::One;
-  spec["cells-dir"] = Arity::One;
+  spec.insert_or_assign("pdk-root", Arity::One);
+  spec.insert_or_assign("kit", Arity::One);
+  spec.insert_or_assign("cells-dir", Arity::One);
   return spec;
 }
 
-const std::map<std::string, VerbEntry> &verbs() {
-  static const std::map<std::string, VerbEntry> table = {
-      {"netlist", {[](const Options &o, const std::string &) { return netlistCommand(o); },
-                   withKit({{"cell", Arity::One}, {"in", Arity::One}, {"out", Arity::One}})}},
-      {"simulate", {[](const Options &o, const std::string &) { return simulateCommand(o); },
-                    withKit({{"cell", Arity::One}, {"netlist", Arity::One}, {"models", Arity::One},
-                             {"run", Arity::One}, {"records", Arity::One}, {"cache", Arity::One},
-                             {"decks", Arity::One}, {"step-divisor", Arity::One}, {"slews", Arity::Many},
-                             {"loads", Arity::Many}, {"grids", Arity::One},
-                             {"holdout", Arity::One}, {"holdout-only", Arity::Flag}, {"params", Arity::One},
-                             {"liberty-only", Arity::Flag}})}},
-      {"refine", {refineCommand, withKit({{"cell", Arity::One}, {"records", Arity::One}, {"write", Arity::One},
-                                          {"check", Arity::One}, {"netlist", Arity::One}, {"models", Arity::One},
-                                          {"run", Arity::One}, {"cache", Arity::One}, {"decks", Arity::One}})}},
-      {"liberty", {libertyCommand, withKit({{"cells", Arity::Many}, {"records-dir", Arity::One},
-                                            {"grids", Arity::One}, {"name", Arity::One}, {"out", Arity::One},
-                                            {"records-commit", Arity::One}})}},
-      {"assemble", {assembleCommand, withKit({{"cells", Arity::Many}, {"fresh", Arity::Many},
-                                              {"records-dir", Arity::One}, {"committed", Arity::One},
-                                              {"grids", Arity::One}, {"name", Arity::One}, {"out", Arity::One}})}},
-      {"crosscheck", {[](const Options &o, const std::string &) { return crosscheckCommand(o); },
-                      withKit({{"cell", Arity::One}, {"netlist", Arity::One}, {"models", Arity::One},
-                               {"records", Arity::One}, {"grids", Arity::One}, {"cache", Arity::One},
-                               {"run", Arity::One}, {"decks", Arity::One}, {"liberty", Arity::One},
-                               {"resistance", Arity::One}, {"report", Arity::One}, {"pending", Arity::One}})}},
-      {"pending", {[](const Options &o, const std::string &) { return pendingCommand(o); }, {{"file", Arity::One}}}},
-      {"holdout", {holdoutCommand, withKit({{"cells", Arity::Many}, {"write", Arity::One}, {"check", Arity::One}})}},
-      {"fit", {fitCommand, withKit({{"cells", Arity::Many}, {"records-dir", Arity::One}, {"out", Arity::One},
-                                    {"report", Arity::One}, {"errors", Arity::One},
-                                    {"max-evaluations", Arity::One}, {"holdout", Arity::One},
-                                    {"records-commit", Arity::One}, {"extract-dir", Arity::One}})}},
-      {"holdout-check", {[](const Options &o, const std::string &) { return holdoutCheckCommand(o); },
-                         withKit({{"cells", Arity::Many}, {"params", Arity::One}, {"records-dir", Arity::One},
-                                  {"pending", Arity::One}, {"holdout", Arity::One}, {"holdout-dir", Arity::One},
-                                  {"fresh", Arity::One}, {"sample", Arity::Many}})}},
-      {"predict", {[](const Options &o, const std::string &) { return predictCommand(o); },
-                   withKit({{"params", Arity::One}, {"cell", Arity::One}, {"pin", Arity::One}, {"edge", Arity::One},
-                            {"sense", Arity::One},
-                            {"slew", Arity::One}, {"load", Arity::One}, {"vdd", Arity::One}})}},
+const OptionRule slewRange{Arity::One, 1e-12, 1e-8, "s"};
+const OptionRule loadRange{Arity::One, 1e-17, 1e-10, "F"};
+
+const std::vector<VerbEntry> &verbs() {
+  static const std::vector<VerbEntry> table = {
+      {"netlist", [](const Options &o, const std::string &) { return netlistCommand(o); },
+       withKit({{"cell", Arity::One}, {"in", Arity::One}, {"out", Arity::One}}), "--cell C --in RAW --out CLEAN"},
+      {"simulate", [](const Options &o, const std::string &) { return simulateCommand(o); },
+       withKit({{"cell", Arity::One}, {"netlist", Arity::One}, {"models", Arity::One}, {"run", Arity::One},
+                {"records", Arity::One}, {"cache", Arity::One}, {"decks", Arity::One},
+                {"step-divisor", {Arity::One, 10, 200}}, {"slews", {Arity::Many, 1e-12, 1e-8, "s"}},
+                {"loads", {Arity::Many, 1e-17, 1e-10, "F"}}, {"grids", Arity::One}, {"holdout", Arity::One},
+                {"holdout-only", Arity::Flag}, {"params", Arity::One}, {"liberty-only", Arity::Flag}}),
+       "--cell C --netlist N --run DIR --records CSV [--cache DIR] [--step-divisor K]\n"
+       "    [--slews S... --loads C... | --holdout-only --params JSON | --liberty-only]"},
+      {"refine", refineCommand,
+       withKit({{"cell", Arity::One}, {"records", Arity::One}, {"write", Arity::One}, {"check", Arity::One},
+                {"netlist", Arity::One}, {"models", Arity::One}, {"run", Arity::One}, {"cache", Arity::One},
+                {"decks", Arity::One}}),
+       "--cell C (--records CSV --check GRID | --netlist N --run DIR --write GRID [--cache DIR])"},
+      {"liberty", libertyCommand,
+       withKit({{"cells", Arity::Many}, {"records-dir", Arity::One}, {"grids", Arity::One}, {"name", Arity::One},
+                {"out", Arity::One}, {"records-commit", Arity::One}}),
+       "--cells C... --records-dir DIR --out LIB [--grids DIR] [--name NAME]"},
+      {"assemble", assembleCommand,
+       withKit({{"cells", Arity::Many}, {"fresh", Arity::Many}, {"records-dir", Arity::One},
+                {"committed", Arity::One}, {"grids", Arity::One}, {"name", Arity::One}, {"out", Arity::One}}),
+       "--cells C... --fresh C... --records-dir DIR --committed LIB --out LIB [--grids DIR] [--name NAME]"},
+      {"crosscheck", [](const Options &o, const std::string &) { return crosscheckCommand(o); },
+       withKit({{"cell", Arity::One}, {"netlist", Arity::One}, {"models", Arity::One}, {"records", Arity::One},
+                {"grids", Arity::One}, {"cache", Arity::One}, {"run", Arity::One}, {"decks", Arity::One},
+                {"liberty", Arity::One}, {"resistance", {Arity::One, 1e3, 1e6, "ohm"}}, {"report", Arity::One},
+                {"pending", Arity::One}}),
+       "--cell C --netlist N --records CSV --liberty LIB --run DIR --report MD [--resistance R]"},
+      {"pending", [](const Options &o, const std::string &) { return pendingCommand(o); }, {{"file", Arity::One}},
+       "[--file signoff/pending]"},
+      {"holdout", holdoutCommand, withKit({{"cells", Arity::Many}, {"write", Arity::One}, {"check", Arity::One}}),
+       "--cells C... (--write CSV | --check CSV)"},
+      {"fit", fitCommand,
+       withKit({{"cells", Arity::Many}, {"records-dir", Arity::One}, {"out", Arity::One}, {"report", Arity::One},
+                {"errors", Arity::One}, {"max-evaluations", {Arity::One, 100, 100000}}, {"holdout", Arity::One},
+                {"records-commit", Arity::One}, {"extract-dir", Arity::One}}),
+       "--cells C... --records-dir DIR --out JSON [--report MD] [--errors CSV] [--max-evaluations N]"},
+      {"holdout-check", [](const Options &o, const std::string &) { return holdoutCheckCommand(o); },
+       withKit({{"cells", Arity::Many}, {"params", Arity::One}, {"records-dir", Arity::One},
+                {"pending", Arity::One}, {"holdout", Arity::One}, {"holdout-dir", Arity::One},
+                {"fresh", Arity::One}, {"sample", Arity::Many}}),
+       "--cells C... --params JSON --records-dir DIR [--pending FILE] [--holdout-dir DIR --fresh JSON --sample C...]"},
+      {"predict", [](const Options &o, const std::string &) { return predictCommand(o); },
+       withKit({{"params", Arity::One}, {"cell", Arity::One}, {"pin", Arity::One}, {"edge", Arity::One},
+                {"sense", Arity::One}, {"slew", slewRange}, {"load", loadRange},
+                {"vdd", {Arity::One, 0.5, 5, "V"}}, {"questions", Arity::One}, {"out", Arity::One}}),
+       "--cell C --pin P --edge rise|fall --slew S --load F --vdd V [--sense positive_unate|negative_unate]\n"
+       "    | --questions CSV [--out CSV];  [--params JSON], model/params.json unless given"},
   };
   return table;
+}
+
+const VerbEntry *findVerb(const std::string &name) {
+  for (const auto &entry : verbs())
+    if (name == entry.name) return &entry;
+  return nullptr;
+}
+
+std::string verbUsage(const VerbEntry &entry) {
+  std::string text = std::string("  ") + entry.name + " " + entry.synopsis + "\n";
+  std::string ranges;
+  for (const auto &[name, rule] : entry.options)
+    if (rule.ranged) ranges += (ranges.empty() ? "" : ", ") + std::string("--") + name + " " + rangeText(rule);
+  if (!ranges.empty()) text += "    ranges: " + ranges + "\n";
+  return text;
+}
+
+std::string usage(const VerbEntry *only = nullptr) {
+  std::string names;
+  for (const auto &entry : verbs()) names += (names.empty() ? "" : "|") + std::string(entry.name);
+  std::string text = "usage: ixsat " + names + " [--option value ...] [--help]\n";
+  for (const auto &entry : verbs())
+    if (!only || only == &entry) text += verbUsage(entry);
+  text += "options of every verb but pending: --pdk-root DIR --kit NAME --cells-dir DIR; numbers in SI units\n";
+  return text;
 }
 
 }  // namespace
 
 int main(int argc, char **argv) {
-  if (argc < 2) {
-    usage();
+  std::vector<std::string> words(argv + 1, argv + argc);
+  if (words.empty()) {
+    std::cerr << usage();
     return 2;
   }
-  std::string verb = argv[1];
-  auto found = verbs().find(verb);
-  if (found == verbs().end()) {
-    usage();
+  if (words.front() == "--help" || words.front() == "-h" || words.front() == "help") {
+    std::cout << usage();
+    return 0;
+  }
+  const VerbEntry *verb = findVerb(words.front());
+  if (!verb) {
+    std::cerr << "ixsat: unknown verb '" << words.front() << "'\n" << usage();
     return 2;
+  }
+  words.erase(words.begin());
+  if (std::find(words.begin(), words.end(), "--help") != words.end()) {
+    std::cout << usage(verb);
+    return 0;
   }
   try {
-    std::vector<std::string> words(argv + 2, argv + argc);
-    Options options = Options::parse(words, found->second.options, verb);
-    return found->second.run(options, commandLine(argc, argv));
+    Options options = Options::parse(words, verb->options, verb->name);
+    return verb->run(options, commandLine(argc, argv));
   } catch (const OptionError &error) {
-    std::cerr << "ixsat " << error.what() << "\n";
-    usage();
+    std::cerr << "ixsat " << error.what() << "\n" << usage(verb);
     return 2;
   } catch (const std::exception &error) {
-    std::cerr << "ixsat " << verb << ": " << error.what() << "\n";
+    std::cerr << "ixsat " << verb->name << ": " << error.what() << "\n";
     return 1;
   }
 }

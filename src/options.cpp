@@ -2,6 +2,7 @@
 
 #include <cerrno>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 
 namespace ixsat {
@@ -38,31 +39,42 @@ Options Options::parse(const std::vector<std::string> &words, const OptionSpec &
       if (found == spec.end()) throw OptionError(verb + ": unknown option --" + current);
       if (options.values_.count(current)) throw OptionError(verb + ": --" + current + " is given twice");
       options.values_[current];
-      if (found->second == Arity::Flag) current.clear();
+      if (found->second.arity == Arity::Flag) current.clear();
       continue;
     }
     if (current.empty()) throw OptionError(verb + ": unexpected argument '" + word + "'");
     auto &values = options.values_[current];
-    if (spec.at(current) == Arity::One && !values.empty())
+    if (spec.at(current).arity == Arity::One && !values.empty())
       throw OptionError(verb + ": --" + current + " takes one value, '" + word + "' is extra");
     values.push_back(word);
   }
   for (const auto &[name, values] : options.values_)
-    if (spec.at(name) != Arity::Flag && values.empty()) throw OptionError(verb + ": --" + name + " needs a value");
+    if (spec.at(name).arity != Arity::Flag && values.empty()) throw OptionError(verb + ": --" + name + " needs a value");
   return options;
 }
 
-void Options::known(const std::string &name) const {
-  if (!spec_.count(name)) throw std::logic_error(verb_ + " asks for undeclared option --" + name);
+const OptionRule &Options::rule(const std::string &name) const {
+  auto found = spec_.find(name);
+  if (found == spec_.end()) throw std::logic_error(verb_ + " asks for undeclared option --" + name);
+  return found->second;
+}
+
+double Options::ranged(const std::string &name, double value) const {
+  const OptionRule &declared = rule(name);
+  if (!declared.ranged) throw std::logic_error(verb_ + " reads --" + name + " as a number, but it states no range");
+  if (value >= declared.low && value <= declared.high) return value;
+  char text[64];
+  std::snprintf(text, sizeof text, "%g", value);
+  throw OptionError(verb_ + ": --" + name + " " + text + " is outside its range " + rangeText(declared));
 }
 
 bool Options::has(const std::string &name) const {
-  known(name);
+  rule(name);
   return values_.count(name) > 0;
 }
 
 std::string Options::get(const std::string &name) const {
-  known(name);
+  rule(name);
   auto found = values_.find(name);
   if (found == values_.end()) throw OptionError(verb_ + ": --" + name + " is needed");
   return found->second.front();
@@ -73,13 +85,15 @@ std::string Options::get(const std::string &name, const std::string &fallback) c
 }
 
 std::vector<std::string> Options::all(const std::string &name) const {
-  known(name);
+  rule(name);
   auto found = values_.find(name);
   if (found == values_.end()) throw OptionError(verb_ + ": --" + name + " is needed");
   return found->second;
 }
 
-double Options::number(const std::string &name) const { return strictNumber(get(name), "--" + name); }
+double Options::number(const std::string &name) const {
+  return ranged(name, strictNumber(get(name), "--" + name));
+}
 
 double Options::number(const std::string &name, double fallback) const {
   return has(name) ? number(name) : fallback;
@@ -87,15 +101,21 @@ double Options::number(const std::string &name, double fallback) const {
 
 std::vector<double> Options::numbers(const std::string &name) const {
   std::vector<double> values;
-  for (const auto &word : all(name)) values.push_back(strictNumber(word, "--" + name));
+  for (const auto &word : all(name)) values.push_back(ranged(name, strictNumber(word, "--" + name)));
   return values;
 }
 
 int Options::count(const std::string &name, int fallback) const {
   if (!has(name)) return fallback;
   long value = strictInteger(get(name), "--" + name);
-  if (value <= 0 || value > 1000000000) throw OptionError("--" + name + ": " + get(name) + " is not a positive count");
-  return static_cast<int>(value);
+  return static_cast<int>(ranged(name, static_cast<double>(value)));
+}
+
+std::string rangeText(const OptionRule &rule) {
+  if (!rule.ranged) return "";
+  char text[96];
+  std::snprintf(text, sizeof text, "%g to %g%s%s", rule.low, rule.high, *rule.unit ? " " : "", rule.unit);
+  return text;
 }
 
 }  // namespace ixsat

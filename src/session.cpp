@@ -1,10 +1,14 @@
 #include "session.h"
 
 #include <fcntl.h>
-#include <openssl/evp.h>
+#include <signal.h>
 #include <sys/file.h>
+#include <sys/prctl.h>
 #include <sys/wait.h>
 #include <unistd.h>
+
+#include <cerrno>
+#include <cstring>
 
 #include <chrono>
 #include <cmath>
@@ -22,22 +26,30 @@ namespace fs = std::filesystem;
 std::string readFile(const std::string &path) {
   std::ifstream file(path, std::ios::binary);
   if (!file) throw KitError("cannot read " + path);
-  std::stringstream text;
-  text << file.rdbuf();
-  return text.str();
+  std::string text;
+  char buffer[1 << 16];
+  while (file.read(buffer, sizeof buffer) || file.gcount() > 0) text.append(buffer, static_cast<size_t>(file.gcount()));
+  if (file.bad()) throw KitError("cannot read " + path);
+  return text;
 }
 
 void writeFile(const std::string &path, const std::string &text) {
   fs::path target(path);
+  std::error_code error;
+  if (fs::is_directory(target, error)) throw KitError("cannot write " + path + ": it is a folder");
   if (target.has_parent_path()) fs::create_directories(target.parent_path());
   std::string temporary = path + ".part" + std::to_string(getpid());
+  bool written = false;
   {
     std::ofstream file(temporary, std::ios::binary);
-    if (!file) throw KitError("cannot write " + path);
     file << text;
-    if (!file) throw KitError("cannot write " + path);
+    written = static_cast<bool>(file);
   }
-  fs::rename(temporary, target);
+  if (written) fs::rename(temporary, target, error);
+  if (!written || error) {
+    fs::remove(temporary, error);
+    throw KitError("cannot write " + path);
+  }
 }
 
 // POINTS
@@ -156,26 +168,6 @@ Grid kitGrid(const Kit &kit, const CellSpec &cell) {
 
 // CACHE
 
-std::string sha256Hex(const std::string &data) {
-  unsigned char digest[EVP_MAX_MD_SIZE];
-  unsigned int length = 0;
-  EVP_MD_CTX *context = EVP_MD_CTX_new();
-  if (!context || EVP_DigestInit_ex(context, EVP_sha256(), nullptr) != 1 ||
-      EVP_DigestUpdate(context, data.data(), data.size()) != 1 ||
-      EVP_DigestFinal_ex(context, digest, &length) != 1) {
-    EVP_MD_CTX_free(context);
-    throw std::runtime_error("SHA-256 failed");
-  }
-  EVP_MD_CTX_free(context);
-  std::string hex;
-  char buffer[3];
-  for (unsigned int i = 0; i < length; ++i) {
-    std::snprintf(buffer, sizeof buffer, "%02x", digest[i]);
-    hex += buffer;
-  }
-  return hex;
-}
-
 namespace {
 
 void closure(const fs::path &path, std::set<std::string> &seen, std::string &content) {
@@ -213,15 +205,61 @@ std::string spiceContentClosure(const std::string &path) {
   return content;
 }
 
+std::string ngspiceBinary() {
+  const char *path = std::getenv("PATH");
+  std::istringstream folders(path ? path : "");
+  std::string folder;
+  while (std::getline(folders, folder, ':')) {
+    if (folder.empty()) continue;
+    // a folder that cannot be searched is passed over, as the shell passes over it
+    std::error_code error;
+    fs::path binary = fs::path(folder) / "ngspice";
+    if (!fs::is_regular_file(binary, error) || ::access(binary.c_str(), X_OK) != 0) continue;
+    return binary.string();
+  }
+  throw KitError("ngspice is not on PATH");
+}
+
+int runProgram(const std::vector<std::string> &arguments, const std::string &folder, int output, int keep) {
+  std::vector<char *> argv;
+  for (const auto &argument : arguments) argv.push_back(const_cast<char *>(argument.c_str()));
+  argv.push_back(nullptr);
+  pid_t parent = getpid();
+  pid_t child = fork();
+  if (child < 0) return -1;
+  if (child == 0) {
+    // ngspice must not outlive a session that is killed, and holds the run folder's lock while it lives
+    prctl(PR_SET_PDEATHSIG, SIGKILL);
+    if (getppid() != parent) _exit(127);
+    if (keep >= 0) fcntl(keep, F_SETFD, 0);
+    if (!folder.empty() && chdir(folder.c_str()) != 0) _exit(127);
+    if (output >= 0 && (dup2(output, 1) < 0 || dup2(output, 2) < 0)) _exit(127);
+    setenv("OMP_NUM_THREADS", "1", 1);
+    execv(argv[0], argv.data());
+    _exit(127);
+  }
+  int status = 0;
+  while (waitpid(child, &status, 0) < 0)
+    if (errno != EINTR) return -1;
+  return status;
+}
+
 std::string ngspiceVersion() {
-  FILE *pipe = popen("ngspice --version 2>&1", "r");
-  if (!pipe) throw KitError("ngspice cannot be started");
+  std::string binary = ngspiceBinary();
+  int ends[2];
+  if (pipe2(ends, O_CLOEXEC) != 0) throw KitError("ngspice --version: no pipe");
+  // the version text is far smaller than the pipe, so the child never waits on it
+  int status = runProgram({binary, "--version"}, "", ends[1], -1);
+  close(ends[1]);
   std::string text;
   char buffer[256];
-  while (fgets(buffer, sizeof buffer, pipe)) text += buffer;
-  int status = pclose(pipe);
+  for (ssize_t count; (count = read(ends[0], buffer, sizeof buffer)) != 0;) {
+    if (count > 0) text.append(buffer, static_cast<size_t>(count));
+    else if (errno != EINTR) break;
+  }
+  close(ends[0]);
   if (status != 0 || text.find("ngspice") == std::string::npos)
-    throw KitError("ngspice --version failed; is ngspice on PATH?");
+    throw KitError(binary + " --version " + exitText(status));
   return text;
 }
 
@@ -229,16 +267,8 @@ std::string ngspiceVersion() {
 std::string systemSpinit() {
   std::vector<fs::path> places;
   if (const char *library = std::getenv("SPICE_LIB_DIR")) places.push_back(fs::path(library) / "scripts" / "spinit");
-  if (const char *path = std::getenv("PATH")) {
-    std::istringstream folders(path);
-    std::string folder;
-    while (std::getline(folders, folder, ':')) {
-      fs::path binary = fs::path(folder) / "ngspice";
-      if (folder.empty() || !fs::exists(binary)) continue;
-      places.push_back(fs::canonical(binary).parent_path().parent_path() / "share" / "ngspice" / "scripts" / "spinit");
-      break;
-    }
-  }
+  places.push_back(fs::canonical(ngspiceBinary()).parent_path().parent_path() / "share" / "ngspice" / "scripts" /
+                   "spinit");
   for (const auto &place : places)
     if (fs::exists(place)) return place.string();
   throw KitError("the spinit that ngspice reads was not found (SPICE_LIB_DIR or the share folder beside ngspice)");
@@ -249,8 +279,10 @@ std::string sessionKey(const std::string &deck, const std::string &netlistPath, 
   std::string keyDeck = deck;
   for (size_t at = keyDeck.find(netlistPath); at != std::string::npos; at = keyDeck.find(netlistPath, at))
     keyDeck.replace(at, netlistPath.size(), "@NETLIST@");
-  return sha256Hex(keyDeck + spiceContentClosure(netlistPath) + spiceContentClosure(modelLibrary) + ngspiceVersion() +
-                   "\n#spinit\n" + readFile(systemSpinit()));
+  std::string version = ngspiceVersion();
+  std::string spinit = readFile(systemSpinit());
+  return sha256Hex(keyDeck + spiceContentClosure(netlistPath) + spiceContentClosure(modelLibrary) + version +
+                   "\n#spinit\n" + spinit);
 }
 
 // RUN FOLDER LOCK
@@ -320,26 +352,45 @@ SessionResult runSession(const std::string &deck, const std::vector<Point> &poin
     }
   }
 
-  std::string deckPath = (fs::path(runDir) / "session.sp").string();
+  // the cache must take the entry before ngspice runs, or a long session would be lost
+  fs::path staging = fs::path(cacheDir) / (result.key + ".part" + std::to_string(getpid()));
+  try {
+    fs::remove_all(staging);
+    writeFile((staging / "session.sp").string(), deck);
+  } catch (const std::exception &error) {
+    throw RecordError("the cache folder " + cacheDir + " cannot be written (" + error.what() +
+                      "), so nothing was simulated");
+  }
+
   std::string logPath = (fs::path(runDir) / "session.log").string();
-  writeFile(deckPath, deck);
-  // -n keeps a user's .spiceinit out of the run; spinit is read and is part of the key
-  std::string command = "cd '" + runDir + "' && OMP_NUM_THREADS=1 ngspice -n -b session.sp > session.log 2>&1";
-  int status = std::system(command.c_str());
-  result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-  if (status != 0) throw RecordError("ngspice " + exitText(status) + "; its log is " + logPath);
-  std::string log = readFile(logPath);
-  result.records = parseLog(log, points, kit, logPath);
+  std::string text;
+  try {
+    writeFile((fs::path(runDir) / "session.sp").string(), deck);
+    int log = ::open(logPath.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
+    if (log < 0) throw RecordError("cannot write " + logPath);
+    // -n keeps a user's .spiceinit out of the run; spinit is read and is part of the key
+    int status = runProgram({ngspiceBinary(), "-n", "-b", "session.sp"}, runDir, log, lock.descriptor());
+    ::close(log);
+    result.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    if (status != 0) throw RecordError("ngspice " + exitText(status) + "; its log is " + logPath);
+    text = readFile(logPath);
+    result.records = parseLog(text, points, kit, logPath);
+  } catch (...) {
+    std::error_code ignored;
+    fs::remove_all(staging, ignored);
+    throw;
+  }
 
   std::string records = writeRecordsCsv(result.records);
-  fs::path staging = fs::path(cacheDir) / (result.key + ".part" + std::to_string(getpid()));
-  fs::remove_all(staging);
-  writeFile((staging / "session.sp").string(), deck);
-  writeFile((staging / "session.log").string(), log);
-  writeFile((staging / "records.csv").string(), records);
-  writeFile((staging / "checksums").string(), checksums(log, records));
-  fs::remove_all(entry);
-  fs::rename(staging, entry);
+  try {
+    writeFile((staging / "session.log").string(), text);
+    writeFile((staging / "records.csv").string(), records);
+    writeFile((staging / "checksums").string(), checksums(text, records));
+    fs::remove_all(entry);
+    fs::rename(staging, entry);
+  } catch (const std::exception &error) {
+    std::cerr << "the session's records were not cached in " << cacheDir << ": " << error.what() << "\n";
+  }
   return result;
 }
 

@@ -6,6 +6,7 @@
 
 #include "cell.h"
 #include "deck.h"
+#include "digest.h"
 #include "grid.h"
 #include "kit.h"
 #include "records.h"
@@ -42,10 +43,16 @@ std::vector<Point> inputEnergyPoints(const CellSpec &cell, const std::vector<dou
 // Kit grid of the cell at nominal supply: slew and load index of its first arc's delay table, in SI.
 Grid kitGrid(const Kit &kit, const CellSpec &cell);
 
-std::string sha256Hex(const std::string &data);
 // Content of a SPICE file and, in order, of every file that it includes or libs.
 std::string spiceContentClosure(const std::string &path);
+// The ngspice binary that PATH gives; a folder that cannot be searched is passed over.
+std::string ngspiceBinary();
 std::string ngspiceVersion();
+
+// Runs a program without a shell, in folder when it is not empty, its output and errors into the
+// descriptor output, and waits for it. The child is killed when this process dies, and keeps the
+// descriptor keep open while it lives. Returns the wait status, or -1.
+int runProgram(const std::vector<std::string> &arguments, const std::string &folder, int output, int keep);
 
 // The spinit file that ngspice reads unasked.
 std::string systemSpinit();
@@ -61,6 +68,7 @@ class RunFolderLock {
   ~RunFolderLock();
   RunFolderLock(const RunFolderLock &) = delete;
   RunFolderLock &operator=(const RunFolderLock &) = delete;
+  int descriptor() const { return descriptor_; }
 
  private:
   std::string path_;

@@ -2,8 +2,11 @@
 
 #include <cstdlib>
 #include <fstream>
+#include <functional>
+#include <sstream>
 
 #include "calculator.h"
+#include "cell.h"
 #include "real_kit.h"
 
 using namespace ixsat;
@@ -41,10 +44,11 @@ std::vector<Target> fitPoints() {
   return targets;
 }
 
-nlohmann::json params(bool droop = true) {
+nlohmann::json arcEntry(bool droop = true) {
   nlohmann::json arc = {{"arc", "inv_8/A-Y"},
                         {"sense", "negative_unate"},
                         {"states", {0}},
+                        {"holdout_states", {0}},
                         {"cell", "inv_8"},
                         {"related", "A"},
                         {"output", "Y"},
@@ -53,8 +57,31 @@ nlohmann::json params(bool droop = true) {
                         {"rise", edgeToJson(inverter().rise, 1)},
                         {"droop", droop},
                         {"calibration", calibrationToJson(buildCalibration(fitPoints(), inverter(), header()))}};
-  return {{"arcs", {arc}}};
+  arc["sha256"] = arcChecksum(arc);
+  return arc;
 }
+
+nlohmann::json params(bool droop = true) { return {{"arcs", {arcEntry(droop)}}}; }
+
+// The same arc under another cell's name, so a file holds two arcs.
+nlohmann::json secondArc() {
+  auto arc = arcEntry();
+  arc["arc"] = "nand3_2/A-Y";
+  arc["cell"] = "nand3_2";
+  arc["sha256"] = arcChecksum(arc);
+  return arc;
+}
+
+std::string errorOf(const std::function<void()> &action) {
+  try {
+    action();
+  } catch (const std::exception &error) {
+    return error.what();
+  }
+  return "";
+}
+
+bool contains(const std::string &text, const std::string &part) { return text.find(part) != std::string::npos; }
 
 std::vector<LoadedArc> loaded(bool droop = true) { return loadParameters(params(droop), header(), "made up"); }
 
@@ -98,15 +125,205 @@ TEST(Calculator, DroopMissRefusesBetweenTheFittedSupplies) {
 }
 
 // CR-5: a residual is valid only with the core that made it.
+// The checksum is recomputed after each edit, so the core check itself is what refuses.
 TEST(Calculator, ChangedStoredCoreValueIsRefused) {
   auto changed = params();
   auto &core = changed["arcs"][0]["calibration"]["supplies"][1]["delay_fall"]["core"];
   core[4] = core[4].get<double>() * (1 + 1e-6);
-  EXPECT_THROW(loadParameters(changed, header(), "changed"), KitError);
+  changed["arcs"][0]["sha256"] = arcChecksum(changed["arcs"][0]);
+  EXPECT_TRUE(contains(errorOf([&] { loadParameters(changed, header(), "changed"); }), "another core"));
 
   auto otherCore = params();
   otherCore["arcs"][0]["fall"]["alpha"] = 1.61;
+  otherCore["arcs"][0]["sha256"] = arcChecksum(otherCore["arcs"][0]);
   EXPECT_THROW(loadParameters(otherCore, header(), "other core"), KitError);
+}
+
+// Issue 13, case 4: one simulated value raised by 5% moved the answer there and loaded.
+TEST(Calculator, EditedSimulatedValueIsRefused) {
+  auto edited = params();
+  auto &simulated = edited["arcs"][0]["calibration"]["supplies"][1]["delay_fall"]["simulated"];
+  simulated[4] = simulated[4].get<double>() * 1.05;
+  std::string message = errorOf([&] { loadParameters(edited, header(), "edited.json"); });
+  EXPECT_TRUE(contains(message, "sha256")) << message;
+  EXPECT_TRUE(contains(message, "inv_8/A-Y")) << message;
+  EXPECT_TRUE(contains(message, "edited.json")) << message;
+
+  auto unsealed = params();
+  unsealed["arcs"][0].erase("sha256");
+  EXPECT_TRUE(contains(errorOf([&] { readParameters(unsealed, "unsealed"); }), "sha256"));
+  EXPECT_NO_THROW(loadParameters(params(), header(), "intact"));
+}
+
+// Issue 13, case 7: an arc held twice loaded, and predict then refused it for two senses.
+TEST(Calculator, ArcHeldTwiceIsRefused) {
+  nlohmann::json twice = {{"arcs", {arcEntry(), arcEntry()}}};
+  std::string message = errorOf([&] { readParameters(twice, "twice.json"); });
+  EXPECT_TRUE(contains(message, "inv_8/A-Y twice")) << message;
+
+  auto renamed = arcEntry();
+  renamed["arc"] = "inv_8/A-Y/again";
+  nlohmann::json sameArc = {{"arcs", {arcEntry(), renamed}}};
+  message = errorOf([&] { readParameters(sameArc, "same.json"); });
+  EXPECT_TRUE(contains(message, "second arc of inv_8 A to Y")) << message;
+  EXPECT_NO_THROW(readParameters(nlohmann::json{{"arcs", {arcEntry(), secondArc()}}}, "two arcs"));
+}
+
+// Issue 13, case 2: a question checks its own arc only.
+TEST(Calculator, ChecksOnlyTheArcsThatAreAsked) {
+  auto damaged = secondArc();
+  damaged["calibration"]["supplies"][0]["delay_rise"]["simulated"][0] = 1.0;
+  std::string text = nlohmann::json{{"arcs", {arcEntry(), damaged}}}.dump();
+  Calculator calculator(storedArcs(text, "two.json"), header(), "two.json");
+  EXPECT_NO_THROW(calculator.answer({"inv_8", "A", "", false, 50e-12, 10e-15, 1.8}));
+  std::string message = errorOf([&] { calculator.answer({"nand3_2", "A", "", false, 50e-12, 10e-15, 1.8}); });
+  EXPECT_TRUE(contains(message, "nand3_2/A-Y")) << message;
+  EXPECT_THROW(calculator.answer({"nand3_2", "A", "", false, 50e-12, 10e-15, 1.8}), KitError);
+}
+
+TEST(Calculator, CalculatorAnswersAsTheFunctionDoes) {
+  Calculator calculator(storedArcs(params().dump(), "one.json"), header(), "one.json");
+  Question question{"inv_8", "A", "", true, 70e-12, 30e-15, 1.7};
+  auto byClass = calculator.answer(question);
+  auto byFunction = answer(loaded(), header(), question);
+  EXPECT_EQ(byClass.delay.value, byFunction.delay.value);
+  EXPECT_EQ(byClass.transition.residual, byFunction.transition.residual);
+  EXPECT_EQ(byClass.core.boundHigh, byFunction.core.boundHigh);
+}
+
+TEST(Calculator, StoredArcsAreTheEntriesAsWritten) {
+  nlohmann::json file = {{"arcs", {arcEntry(), secondArc()}}, {"generated_by", "ixsat fit \"quoted\" [x]"}};
+  auto arcs = storedArcs(file.dump(2), "pretty.json");
+  ASSERT_EQ(arcs.size(), 2u);
+  EXPECT_EQ(arcs[0].name, "inv_8/A-Y");
+  EXPECT_EQ(arcs[1].name, "nand3_2/A-Y");
+  EXPECT_EQ(nlohmann::json::parse(arcs[1].text), secondArc());
+
+  // a reformatted file still passes its checksums, by the entry printed again
+  Calculator pretty(storedArcs(file.dump(2), "pretty.json"), header(), "pretty.json");
+  EXPECT_NO_THROW(pretty.answer({"nand3_2", "A", "", false, 50e-12, 10e-15, 1.8}));
+  EXPECT_TRUE(storedArcs(nlohmann::json{{"arcs", nlohmann::json::array()}}.dump(), "none.json").empty());
+}
+
+TEST(Calculator, GarbledStoredArcsFail) {
+  std::string text = params().dump();
+  for (const std::string &garbled : {text.substr(0, text.size() / 2), std::string("{}"), std::string("[]"),
+                                     std::string("{\"arcs\": [{\"cell\": \"inv_8\"}]}"), text + "x",
+                                     std::string("{\"library\": \"x\"}"), std::string("")}) {
+    std::string message = errorOf([&] { storedArcs(garbled, "garbled.json"); });
+    EXPECT_TRUE(contains(message, "garbled.json")) << garbled.substr(0, 60) << ": " << message;
+  }
+  std::string twice = nlohmann::json{{"arcs", {arcEntry(), arcEntry()}}}.dump();
+  std::string message = errorOf([&] { Calculator calculator(storedArcs(twice, "twice.json"), header(), "twice.json"); });
+  EXPECT_TRUE(contains(message, "inv_8/A-Y twice")) << message;
+}
+
+TEST(Calculator, EditedEntryTextIsRefused) {
+  std::string text = params().dump();
+  size_t at = text.find("\"droop\":true");
+  ASSERT_NE(at, std::string::npos);
+  text.replace(at, 12, "\"droop\":false");
+  Calculator calculator(storedArcs(text, "edited.json"), header(), "edited.json");
+  std::string message = errorOf([&] { calculator.answer({"inv_8", "A", "", false, 50e-12, 10e-15, 1.8}); });
+  EXPECT_TRUE(contains(message, "sha256")) << message;
+}
+
+// Issue 13, case 11: a state out of range gave "108 of 108 ... no record" instead of its name.
+TEST(Calculator, StateOutOfRangeIsNamed) {
+  auto cell = readCellSpec(IXSAT_SOURCE_DIR "/cells", "inv_8");
+  auto arcs = readParameters(params(), "params.json");
+  EXPECT_NO_THROW(checkArcStates(arcs[0], cell, "params.json"));
+
+  auto outOfRange = arcs[0];
+  outOfRange.states = {0, 1};
+  std::string message = errorOf([&] { checkArcStates(outOfRange, cell, "params.json"); });
+  EXPECT_TRUE(contains(message, "side state 1, but A to Y has 1 sensitising state")) << message;
+
+  auto heldOut = arcs[0];
+  heldOut.holdoutStates = {2};
+  message = errorOf([&] { checkArcStates(heldOut, cell, "params.json"); });
+  EXPECT_TRUE(contains(message, "hold-out state 2")) << message;
+
+  auto mux = readCellSpec(IXSAT_SOURCE_DIR "/cells", "mux2i_1");
+  auto select = arcs[0];
+  select.related = "S";
+  select.states = {0};
+  select.holdoutStates = {1};
+  message = errorOf([&] { checkArcStates(select, mux, "params.json"); });
+  EXPECT_TRUE(contains(message, "hold-out state 1, which is not one of its own")) << message;
+  select.states = {1, 0};
+  EXPECT_NO_THROW(checkArcStates(select, mux, "params.json"));
+
+  auto none = arcs[0];
+  none.holdoutStates.clear();
+  EXPECT_TRUE(contains(errorOf([&] { checkArcStates(none, cell, "params.json"); }), "names no hold-out state"));
+  auto otherPin = arcs[0];
+  otherPin.related = "B";
+  EXPECT_TRUE(contains(errorOf([&] { checkArcStates(otherPin, cell, "params.json"); }), "is no arc of"));
+}
+
+// QUESTION FILES
+
+TEST(Questions, EachLineIsAQuestionOrARefusal) {
+  std::string text =
+      "cell,pin,sense,edge,slew,load,supply,level\n"
+      "inv_8,A,,fall,5e-11,1e-14,1.8,\n"
+      "\n"
+      "inv_8,A,negative_unate,rise,5e-11,1e-14,1.71\n"
+      "inv_8,A,,up,5e-11,1e-14,1.8\n"
+      "inv_8,A,,fall,50ps,1e-14,1.8\n"
+      "inv_8,A,,fall,5e-11,1e-14\n"
+      "inv_8,A,sideways,fall,5e-11,1e-14,1.8\n"
+      "inv_8,A,,fall,5e-11,1e-14,1.8,0.9\n";
+  auto questions = parseQuestions(text, "q.csv");
+  ASSERT_EQ(questions.size(), 7u);
+  EXPECT_EQ(questions[0].refused, "");
+  EXPECT_EQ(questions[0].line, 2);
+  EXPECT_FALSE(questions[0].question.outputRises);
+  EXPECT_EQ(questions[0].question.slew, 5e-11);
+  EXPECT_EQ(questions[1].refused, "");
+  EXPECT_TRUE(questions[1].question.outputRises);
+  EXPECT_EQ(questions[1].question.sense, "negative_unate");
+  EXPECT_TRUE(contains(questions[2].refused, "edge 'up'")) << questions[2].refused;
+  EXPECT_TRUE(contains(questions[3].refused, "50ps")) << questions[3].refused;
+  EXPECT_TRUE(contains(questions[4].refused, "6 fields")) << questions[4].refused;
+  EXPECT_TRUE(contains(questions[5].refused, "sideways")) << questions[5].refused;
+  EXPECT_TRUE(contains(questions[6].refused, "parked-input")) << questions[6].refused;
+}
+
+TEST(Questions, FileWithoutItsHeaderFails) {
+  EXPECT_THROW(parseQuestions("", "empty.csv"), KitError);
+  EXPECT_THROW(parseQuestions("inv_8,A,,fall,5e-11,1e-14,1.8\n", "bare.csv"), KitError);
+  EXPECT_THROW(parseQuestions("cell,pin,edge,slew,load,supply\ninv_8,A,fall,5e-11,1e-14,1.8\n", "short.csv"),
+               KitError);
+}
+
+TEST(Questions, AnswerLineCarriesTheCoreResidualShareAndBounds) {
+  auto questions = parseQuestions("cell,pin,sense,edge,slew,load,supply\ninv_8,A,,fall,5e-11,1e-14,1.8\n", "q.csv");
+  auto result = answer(loaded(), header(), questions[0].question);
+  std::string line = answerLine(questions[0], &result, "");
+  std::vector<std::string> fields;
+  std::istringstream stream(line.substr(0, line.size() - 1));
+  for (std::string field; std::getline(stream, field, ',');) fields.push_back(field);
+  fields.resize(20);
+  std::istringstream header(answerHeader());
+  std::vector<std::string> names;
+  for (std::string name; std::getline(header, name, ',');) names.push_back(name);
+  ASSERT_EQ(names.size(), 20u);
+  auto field = [&](const std::string &name) {
+    auto at = std::find(names.begin(), names.end(), name);
+    return std::stod(fields.at(static_cast<size_t>(at - names.begin())));
+  };
+  EXPECT_EQ(fields[8], "inv_8/A-Y");
+  EXPECT_NEAR(field("delay"), result.delay.value, 1e-5 * result.delay.value);
+  EXPECT_NEAR(field("delay_residual"), 2e-12, 1e-17);
+  EXPECT_NEAR(field("delay_core_share"), result.delay.core / result.delay.value, 1e-5);
+  EXPECT_NEAR(field("bound_low"), result.core.boundLow, 1e-5 * result.core.boundLow);
+  EXPECT_NEAR(field("bound_high"), result.core.boundHigh, 1e-5 * result.core.boundHigh);
+  EXPECT_EQ(line.back(), '\n');
+
+  std::string refused = answerLine(questions[0], nullptr, "outside, the range");
+  EXPECT_TRUE(contains(refused, ",outside; the range\n")) << refused;
 }
 
 TEST(Calculator, GarbledParametersFail) {

@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <chrono>
 #include <cstdlib>
+#include <fstream>
 #include <functional>
 #include <iostream>
 #include <memory>
@@ -49,6 +50,37 @@ const char *headerNumbers[] = {
 };
 
 const char *headerUnits[] = {"time_unit", "voltage_unit", "current_unit", "leakage_power_unit"};
+
+// Every field of two headers, by name, so a test says which one differs.
+void expectSameHeader(const KitHeader &a, const KitHeader &b) {
+  EXPECT_EQ(a.libraryName, b.libraryName);
+  EXPECT_EQ(a.timeUnit, b.timeUnit);
+  EXPECT_EQ(a.voltageUnit, b.voltageUnit);
+  EXPECT_EQ(a.currentUnit, b.currentUnit);
+  EXPECT_EQ(a.leakagePowerUnit, b.leakagePowerUnit);
+  EXPECT_EQ(a.capacitanceUnit, b.capacitanceUnit);
+  EXPECT_EQ(a.capacitanceScale, b.capacitanceScale);
+  EXPECT_EQ(a.timeScale, b.timeScale);
+  EXPECT_EQ(a.capacitanceScaleFarad, b.capacitanceScaleFarad);
+  EXPECT_EQ(a.voltageScale, b.voltageScale);
+  EXPECT_EQ(a.currentScale, b.currentScale);
+  EXPECT_EQ(a.leakageScale, b.leakageScale);
+  EXPECT_EQ(a.inputThresholdRise, b.inputThresholdRise);
+  EXPECT_EQ(a.inputThresholdFall, b.inputThresholdFall);
+  EXPECT_EQ(a.outputThresholdRise, b.outputThresholdRise);
+  EXPECT_EQ(a.outputThresholdFall, b.outputThresholdFall);
+  EXPECT_EQ(a.slewLowerRise, b.slewLowerRise);
+  EXPECT_EQ(a.slewUpperRise, b.slewUpperRise);
+  EXPECT_EQ(a.slewLowerFall, b.slewLowerFall);
+  EXPECT_EQ(a.slewUpperFall, b.slewUpperFall);
+  EXPECT_EQ(a.slewDerate, b.slewDerate);
+  EXPECT_EQ(a.nomVoltage, b.nomVoltage);
+  EXPECT_EQ(a.nomTemperature, b.nomTemperature);
+  EXPECT_EQ(a.nomProcess, b.nomProcess);
+  EXPECT_EQ(a.driverWaveform.slews, b.driverWaveform.slews);
+  EXPECT_EQ(a.driverWaveform.voltages, b.driverWaveform.voltages);
+  EXPECT_EQ(a.driverWaveform.times, b.driverWaveform.times);
+}
 
 Kit tinyKit() {
   Kit kit;
@@ -224,6 +256,34 @@ TEST(KitHeader, ShortWaveformTableThrows) {
   EXPECT_TRUE(contains(errorOf([&] { readHeader(library); }), "normalized_driver_waveform"));
 }
 
+// The calculator reads the header alone (issue 13: the whole kit Liberty took 0.28 s a question).
+TEST(KitHeader, HeaderAloneIsTheWholeFilesHeader) {
+  LibertyGroup header = readLibertyHeader(casePath("tiny.lib"));
+  EXPECT_TRUE(header.children("cell").empty());
+  expectSameHeader(readHeader(header), readHeader(readLibertyFile(casePath("tiny.lib"))));
+}
+
+TEST(KitHeader, HeaderAloneOfAFileWithoutCellsIsTheWholeFile) {
+  std::string path = ::testing::TempDir() + "ixsat_header_only.lib";
+  {
+    std::ifstream in(casePath("tiny.lib"));
+    std::ofstream out(path);
+    for (std::string line; std::getline(in, line);) {
+      if (line.find("cell (") != std::string::npos) break;
+      out << line << "\n";
+    }
+    out << "}\n";
+  }
+  expectSameHeader(readHeader(readLibertyHeader(path)), readHeader(readLibertyFile(casePath("tiny.lib"))));
+}
+
+TEST(KitHeader, GarbledHeaderAloneThrows) {
+  std::string message = errorOf([&] { readHeader(readLibertyHeader(casePath("header_garbled.lib"))); });
+  EXPECT_TRUE(contains(message, "time_unit")) << message;
+  EXPECT_THROW(readLibertyHeader(casePath("syntax_semicolon.lib")), KitError);
+  EXPECT_THROW(readLibertyHeader(casePath("absent.lib")), KitError);
+}
+
 // CELLS OF A MADE-UP KIT
 
 TEST(KitTiny, DelayIndicesFromCellRise) {
@@ -322,6 +382,11 @@ TEST_F(KitReal, PathsUnderPdkRoot) {
   EXPECT_EQ(kit().lefPath, reference + "lef/sky130_fd_sc_hd.lef");
   EXPECT_EQ(kit().gdsPath, reference + "gds/sky130_fd_sc_hd.gds");
   EXPECT_EQ(header().libraryName, "sky130_fd_sc_hd__tt_025C_1v80");
+}
+
+TEST_F(KitReal, HeaderAloneEqualsTheWholeRead) {
+  expectSameHeader(openKitHeader(std::getenv("PDK_ROOT"), "sky130_fd_sc_hd"), header());
+  EXPECT_THROW(openKitHeader(std::getenv("PDK_ROOT"), "nokit"), KitError);
 }
 
 TEST_F(KitReal, HeaderUnits) {

@@ -145,3 +145,100 @@ TEST(CacheEntry, EntryWithoutChecksumsIsRefused) {
   std::filesystem::remove(entry + "/checksums");
   expectEntryRefused(entry, "has no checksums");
 }
+
+// RUNNING NGSPICE
+
+namespace {
+
+// A session of one operating point and no records, with nothing from the kit.
+const char *tinyDeck =
+    "* tiny session\n"
+    "V1 a 0 1\n"
+    "R1 a 0 1k\n"
+    ".control\n"
+    "echo \"session begin tiny\"\n"
+    "op\n"
+    "echo \"session end tiny\"\n"
+    "quit\n"
+    ".endc\n"
+    ".end\n";
+
+// Sets PATH for one scope.
+class PathScope {
+ public:
+  explicit PathScope(const std::string &path) {
+    const char *old = std::getenv("PATH");
+    saved_ = old ? old : "";
+    setenv("PATH", path.c_str(), 1);
+  }
+  ~PathScope() { setenv("PATH", saved_.c_str(), 1); }
+
+ private:
+  std::string saved_;
+};
+
+}  // namespace
+
+// Issue 13, case 6: the run folder was pasted into sh -c, so a quote in it ran the rest.
+TEST(Ngspice, RunFolderWithQuotesIsNotAShellCommand) {
+  std::string folder = scratch("quotes");
+  writeFile(folder + "/part.spice", "R1 a 0 1k\n");
+  std::string run = folder + "/a';echo INJECTED>injected.txt;'b";
+  auto result = runSession(tinyDeck, {}, realKit(), folder + "/part.spice", folder + "/part.spice", run,
+                           folder + "/cache");
+  EXPECT_TRUE(result.records.empty());
+  EXPECT_TRUE(fs::exists(run + "/session.log"));
+  EXPECT_FALSE(fs::exists("injected.txt"));
+  EXPECT_FALSE(fs::exists(folder + "/injected.txt"));
+  EXPECT_FALSE(fs::exists(run + "/injected.txt"));
+  EXPECT_TRUE(fs::exists(folder + "/cache/" + result.key + "/records.csv"));
+}
+
+// Issue 13, case 8: a cache folder that could not be written lost the whole session.
+TEST(Ngspice, CacheThatCannotBeWrittenFailsBeforeSimulating) {
+  std::string folder = scratch("cache_blocked");
+  writeFile(folder + "/part.spice", "R1 a 0 1k\n");
+  writeFile(folder + "/blocked", "a file where the cache folder should be\n");
+  try {
+    runSession(tinyDeck, {}, realKit(), folder + "/part.spice", folder + "/part.spice", folder + "/run",
+               folder + "/blocked/cache");
+    ADD_FAILURE() << "the session ran without a cache";
+  } catch (const RecordError &error) {
+    EXPECT_NE(std::string(error.what()).find("cannot be written"), std::string::npos) << error.what();
+  }
+  EXPECT_FALSE(fs::exists(folder + "/run/session.log"));
+}
+
+// Issue 13, case 11: ngspice missing from PATH was reported as a missing spinit.
+TEST(Ngspice, MissingFromPathIsNamed) {
+  std::string folder = scratch("no_ngspice");
+  writeFile(folder + "/part.spice", "R1 a 0 1k\n");
+  PathScope path(folder);
+  try {
+    sessionKey("* deck\n", folder + "/part.spice", folder + "/part.spice");
+    ADD_FAILURE() << "a key without ngspice";
+  } catch (const KitError &error) {
+    EXPECT_NE(std::string(error.what()).find("ngspice is not on PATH"), std::string::npos) << error.what();
+  }
+}
+
+// Issue 13, case 11: a PATH folder that cannot be searched stopped a run that had ngspice later on
+// PATH. The tests run as root, which searches any folder, so a name too long to look up stands in.
+TEST(Ngspice, FolderThatCannotBeSearchedIsPassedOver) {
+  std::string found = ngspiceBinary();
+  std::string unusable = "/" + std::string(5000, 'x');
+  PathScope path(unusable + ":" + fs::path(found).parent_path().string());
+  EXPECT_EQ(ngspiceBinary(), found);
+}
+
+// Issue 13, case 11: --out naming a folder left a .part file behind.
+TEST(WrittenFile, FolderAsTargetFailsAndLeavesNothing) {
+  std::string folder = scratch("target_folder");
+  fs::create_directories(folder + "/answers.csv");
+  EXPECT_THROW(writeFile(folder + "/answers.csv", "text\n"), KitError);
+  size_t entries = 0;
+  for (const auto &entry : fs::directory_iterator(folder)) entries += entry.path().filename() == "answers.csv" ? 0 : 1;
+  EXPECT_EQ(entries, 0u);
+  writeFile(folder + "/plain.csv", "text\n");
+  EXPECT_EQ(readFile(folder + "/plain.csv"), "text\n");
+}
