@@ -15,7 +15,7 @@ BUILD ?= build
 TOOL := build/cmake
 IXSAT := $(TOOL)/ixsat
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-SOURCES := $(wildcard src/*.cpp src/*.h) CMakeLists.txt
+SOURCES := $(wildcard src/*.cpp src/*.h src/commands/*.cpp src/commands/*.h) CMakeLists.txt
 # The planted faults build copies of the project; with the base folder set, ccache serves
 # every unchanged file of a copy from the first build.
 export CCACHE_DIR := $(CURDIR)/build/ccache
@@ -23,7 +23,7 @@ export CCACHE_BASEDIR := $(CURDIR)
 
 APT_PACKAGES := cmake g++ make libeigen3-dev libssl-dev libgtest-dev nlohmann-json3-dev python3-matplotlib ccache
 
-.PHONY: all check deps library tool test unit extract simulate refine refine-check model holdout-check plots crosscheck flowcheck \
+.PHONY: all check packages deps library tool test unit extract simulate refine refine-check model holdout-check plots crosscheck flowcheck \
   signoff pending study clean ci-simulate ci-holdout-check ci-library
 .DELETE_ON_ERROR:
 .NOTINTERMEDIATE:
@@ -36,15 +36,18 @@ all: deps library model plots holdout-check
 	cp $(BUILD)/lib/tt/ixsat_tt.lib liberty/ixsat_tt.lib
 	cp $(BUILD)/model/params.json model/params.json
 
-# Installs only what is missing, so a machine that has it all needs no network.
-deps:
+# Installs only what is missing, so a machine that has it all needs no network. The calculator
+# needs the packages alone; the flows need the tools as well.
+packages:
 	@missing=$$(for package in $(APT_PACKAGES); do dpkg -s $$package >/dev/null 2>&1 || echo $$package; done); \
 	if [ -n "$$missing" ]; then apt-get update -qq && apt-get install -y -qq $$missing; fi
+
+deps: packages
 	@for command in magic ngspice signoff ccache; do command -v $$command >/dev/null || { echo "$$command is not on PATH"; exit 1; }; done
 
 tool: $(IXSAT)
 
-$(TOOL)/CMakeCache.txt: CMakeLists.txt
+$(TOOL)/CMakeCache.txt: CMakeLists.txt | packages
 	cmake -S . -B $(TOOL) -DCMAKE_BUILD_TYPE=Release -DCMAKE_CXX_COMPILER_LAUNCHER=ccache >/dev/null
 
 $(IXSAT): $(SOURCES) $(TOOL)/CMakeCache.txt

@@ -6,55 +6,11 @@
 #include <vector>
 
 #include "calibration.h"
-#include "cell.h"
 #include "kit.h"
 #include "model.h"
+#include "params.h"
 
 namespace ixsat {
-
-// A JSON file; a parse error names the file.
-nlohmann::json readJsonFile(const std::string &path);
-
-// One edge of an arc as params.json holds it; a two-stage arc adds its internal stage.
-EdgeModel edgeFromJson(const nlohmann::json &json, int stages);
-nlohmann::json edgeToJson(const EdgeModel &edge, int stages);
-
-// What params.json stores under "sha256" in each arc: the SHA-256 of the arc's entry without that
-// key, so that an edited number in the entry is refused on loading.
-std::string arcChecksum(const nlohmann::json &entry);
-
-// One arc of params.json: its core, and the calibration that was made with that core.
-struct LoadedArc {
-  std::string arc;                      // the timing group's name, cell/S-Y or cell/S-Y/positive
-  std::string cell, related, output;
-  std::string sense;                    // positive_unate or negative_unate
-  std::vector<size_t> states;           // the group's side states
-  std::vector<size_t> holdoutStates;    // the states a hold-out-only session simulates
-  ArcModel model;
-  Calibration calibration;
-  bool droop = false;   // passed its hold-out points between the fitted supplies
-  nlohmann::json entry;                 // as read, for the checksum
-  std::string name() const { return arc; }
-};
-
-// Reads every arc of params.json and refuses a file that holds one arc twice, naming it. Neither
-// the checksums nor the core are checked yet.
-std::vector<LoadedArc> readParameters(nlohmann::json params, const std::string &source);
-
-// Refuses an arc whose entry no longer matches its checksum, or whose core no longer gives the
-// core values stored beside its residuals at every fit point, because a residual is valid only
-// with the core that made it. Throws KitError naming the arc and the file. text, where given, is
-// the entry as it stands in the file.
-void checkArc(const LoadedArc &arc, const KitHeader &header, const std::string &source,
-              const std::string *text = nullptr);
-
-// Refuses an arc whose side states or hold-out states are not sensitising states of that arc of
-// the cell, or whose hold-out states are not among its own, naming the state.
-void checkArcStates(const LoadedArc &arc, const CellSpec &cell, const std::string &source);
-
-// readParameters, then checkArc on every arc.
-std::vector<LoadedArc> loadParameters(const nlohmann::json &params, const KitHeader &header,
-                                      const std::string &source);
 
 struct Question {
   std::string cell, pin;
@@ -94,14 +50,6 @@ std::vector<QuestionLine> parseQuestions(const std::string &text, const std::str
 // the residual and the core's share, the two bounds, and the reason of a refusal.
 std::string answerHeader();
 std::string answerLine(const QuestionLine &question, const Answer *answer, const std::string &refused);
-
-// An arc's entry of params.json as text, with its name (the entry's "arc"), found by matching
-// brackets alone; a full parse of params.json costs more than a whole question.
-struct StoredArc {
-  std::string name;
-  std::string text;
-};
-std::vector<StoredArc> storedArcs(const std::string &text, const std::string &source);
 
 // Answers questions from params.json. It parses and checks an arc the first time a question asks
 // it, so a question costs the parsing and the checks of its own arc only; a name held twice

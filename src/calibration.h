@@ -5,9 +5,9 @@
 #include <stdexcept>
 #include <vector>
 
-#include "fit.h"
 #include "kit.h"
 #include "model.h"
+#include "target.h"
 
 namespace ixsat {
 

@@ -1,9 +1,15 @@
 #include "crosscheck.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <map>
 #include <sstream>
+
+#include "files.h"
+#include "liberty_writer.h"
+#include "points.h"
+#include "session.h"
 
 namespace ixsat {
 
@@ -66,6 +72,218 @@ std::string checkTable(const std::vector<CheckRow> &rows) {
     text << buffer;
   }
   return text.str();
+}
+
+CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const DeckSettings &settings,
+                                const std::vector<Record> &records, const Grid &grid,
+                                const std::vector<PendingRow> &pending, const CrosscheckPlaces &where) {
+  auto near = [](double a, double b) { return std::abs(a - b) <= 1e-6 * std::max(std::abs(a), std::abs(b)); };
+  auto mainRecord = [&](const Point &point) -> const Record & {
+    for (const auto &record : records) {
+      const auto &p = record.point;
+      if (p.kind == PointKind::Transition && p.related == point.related && p.output == point.output &&
+          p.state == point.state && near(p.slew, point.slew) && near(p.load, point.load))
+        return record;
+    }
+    throw RecordError(cell.shortName + ": no record at " + point.id);
+  };
+
+  // step halving at the table corners, and a ten times longer window at the largest load
+  double vdd = kit.header.nomVoltage * kit.header.voltageScale;
+  std::vector<double> slews = {grid.slew.front(), grid.slew.back()};
+  std::vector<double> loads = {grid.load.front(), grid.load.back()};
+  auto coarse = sweepPoints(cell, slews, loads, vdd, "c", 0);
+  auto fine = sweepPoints(cell, slews, loads, vdd, "h", 0);
+  auto longWindow = sweepPoints(cell, {grid.slew.front()}, {grid.load.back()}, vdd, "w", 0);
+  std::vector<Point> points;
+  for (auto *set : {&coarse, &fine, &longWindow}) {
+    for (auto &point : *set) {
+      const Record &earlier = mainRecord(point);
+      point.neighbour.clear();
+      point.stretch = 1;
+      point.expectLow = std::min(earlier.field("s_r"), earlier.field("s_f"));
+      point.expectHigh = std::max(earlier.field("s_r"), earlier.field("s_f"));
+      if (set == &fine) point.stepScale = 2;
+      if (set == &longWindow) point.windowScale = 10;
+      points.push_back(point);
+    }
+  }
+  auto stillLong = inputEnergyPoints(cell, {grid.slew.front()}, grid.load.front(), vdd, "x");
+  for (auto &point : stillLong) {
+    point.windowScale = 10;
+    points.push_back(point);
+  }
+  auto stillFine = inputEnergyPoints(cell, {grid.slew.front()}, grid.load.front(), vdd, "y");
+  for (auto &point : stillFine) {
+    point.stepScale = 2;
+    points.push_back(point);
+  }
+  const std::string &cache = where.cache, &run = where.run;
+  std::string netlist = settings.netlistPath, models = settings.modelLibrary;
+  auto deck = buildDeck(readFile(where.decks + "/comb.sp"), kit, cell, points, settings);
+  auto arcResult = runSession(deck, points, kit, netlist, models, run + "/arcs", cache);
+
+  std::vector<Record> coarseRecords, fineRecords, longRecords, stillLongRecords, stillFineRecords;
+  for (const auto &record : arcResult.records) {
+    char prefix = record.point.id[0];
+    (prefix == 'c'   ? coarseRecords
+     : prefix == 'h' ? fineRecords
+     : prefix == 'x' ? stillLongRecords
+     : prefix == 'y' ? stillFineRecords
+                     : longRecords)
+        .push_back(record);
+  }
+  auto convergence = convergenceRows(cell.shortName, coarseRecords, fineRecords);
+
+  // the written figures, read back from the library
+  const std::string &libraryPath = where.liberty;
+  auto written = readWrittenCell(readLibertyFile(libraryPath), cell.name);
+
+  std::vector<CheckRow> energy;
+  for (const auto &arc : cell.combinationalArcs()) {
+    std::vector<const Record *> states;
+    for (const auto &record : longRecords)
+      if (record.point.related == arc.related && record.point.output == arc.output) states.push_back(&record);
+    if (states.empty()) throw RecordError(arc.related + "-" + arc.output + ": no long-window record");
+    auto edgeEnergy = [&](const Record &from, bool first) {
+      return internalEnergy(from, first, leakageCurrent(records, levelsAfter(from.point, first), from.point.vdd));
+    };
+    // each edge from its slowest side state, as the table was written
+    auto slowest = [&](bool rises) {
+      std::vector<double> delays;
+      for (const auto *record : states) {
+        bool first = record->point.outputRisesFirst == rises;
+        delays.push_back(mainRecord(record->point).field(first ? "d_r" : "d_f"));
+      }
+      const Record *record = states[slowestState(delays)];
+      return edgeEnergy(*record, record->point.outputRisesFirst == rises);
+    };
+    if (!written.risePower.count(arc.related)) throw RecordError(libraryPath + ": no internal_power from " + arc.related);
+    double slew = grid.slew.front(), load = grid.load.back();
+    double rise = written.risePower.at(arc.related).interpolate(slew, load);
+    double fall = written.fallPower.at(arc.related).interpolate(slew, load);
+    std::string where = arc.related + "-" + arc.output + ", smallest slew, largest load";
+    auto row = [&](const std::string &what, double value, double reference) {
+      CheckRow entry{cell.shortName, what, where, reference, value, "fJ", withinPercent(value, reference, 10), ""};
+      energy.push_back(entry);
+    };
+    row("internal energy rise plus fall, window x10", rise + fall, slowest(true) + slowest(false));
+    row("internal energy rise, window x10", rise, slowest(true));
+    row("internal energy fall, window x10", fall, slowest(false));
+  }
+
+  // input pins: the mean over the still states, as written
+  for (const auto &state : stillStates(cell))
+    if (!written.inputPower.count(state.pin))
+      throw RecordError(libraryPath + ": no input internal_power on " + cell.shortName + " pin " + state.pin);
+  for (const auto &[pin, writtenPower] : written.inputPower) {
+    if (writtenPower.slew.empty() || std::abs(writtenPower.slew.front() - grid.slew.front()) > 1e-6 * grid.slew.front())
+      throw RecordError(libraryPath + ": input power of " + pin + " does not start at the grid's smallest slew");
+    auto mean = [&](const std::vector<Record> &set, bool rise) {
+      double sum = 0;
+      int states = 0;
+      for (const auto &record : set) {
+        if (record.point.related != pin) continue;
+        const Point &p = record.point;
+        sum += inputEdgeEnergy(record, rise, leakageCurrent(records, levelsAfter(p, rise), p.vdd));
+        ++states;
+      }
+      if (!states) throw RecordError(cell.shortName + ": no second input-energy record of " + pin);
+      return sum / states;
+    };
+    std::string where = "pin " + pin + ", smallest slew, output still";
+    auto row = [&](const std::string &what, double value, double reference, const std::string &listed) {
+      CheckRow entry{cell.shortName, what, where, reference, value, "fJ", withinPercent(value, reference, 10), ""};
+      if (!entry.pass) entry.listed = listed;
+      energy.push_back(entry);
+    };
+    row("input internal energy rise, half step", writtenPower.rise.front(), mean(stillFineRecords, true), "");
+    row("input internal energy fall, half step", writtenPower.fall.front(), mean(stillFineRecords, false), "");
+    // a stack node charges in subthreshold after the edge, so this energy grows with the log of
+    // the window and the row is a known miss while its pending row stands
+    std::string windowRow = "spec:power:input_energy_window";
+    std::string listed = hasRow(pending, windowRow) ? windowRow : "";
+    row("input internal energy rise, window x10", writtenPower.rise.front(), mean(stillLongRecords, true), listed);
+    row("input internal energy fall, window x10", writtenPower.fall.front(), mean(stillLongRecords, false), listed);
+  }
+
+  // pin capacitance through a series resistor
+  double resistance = where.resistance;
+  std::vector<Point> pinPoints;
+  for (const auto &entry : arcStates(cell)) {
+    Point point;
+    point.kind = PointKind::PinCharge;
+    point.id = "q" + std::to_string(pinPoints.size());
+    point.related = entry.arc.related;
+    point.output = entry.arc.output;
+    point.state = entry.state;
+    point.levels = entry.arc.states[entry.state].levels;
+    point.vdd = vdd;
+    point.load = point.deckLoad = grid.load.front();
+    if (!written.pins.count(point.related)) throw RecordError(libraryPath + ": no capacitance of " + point.related);
+    const auto &cap = written.pins.at(point.related);
+    point.expectHigh = resistance * std::max(cap.rise, cap.fall);
+    pinPoints.push_back(point);
+  }
+  auto pinDeck = buildPinDeck(readFile(where.decks + "/pincap.sp"), kit, cell, pinPoints, settings,
+                              resistance);
+  auto pinResult = runSession(pinDeck, pinPoints, kit, netlist, models, run + "/pins", cache);
+  std::vector<CheckRow> capacitance;
+  for (const auto &pin : cell.inputs) {
+    double rise = 0, fall = 0;
+    bool any = false;
+    for (const auto &record : pinResult.records) {
+      if (record.point.related != pin) continue;
+      rise = std::max(rise, -record.field("q_r") / vdd);
+      fall = std::max(fall, record.field("q_f") / vdd);
+      any = true;
+    }
+    if (!any) continue;
+    std::string where = "series resistor " + std::to_string(static_cast<int>(resistance)) + " ohm";
+    capacitance.push_back({cell.shortName, "capacitance " + pin + " rise", where, rise, written.pins.at(pin).rise,
+                           "fF", withinPercent(written.pins.at(pin).rise, rise, 10), ""});
+    capacitance.push_back({cell.shortName, "capacitance " + pin + " fall", where, fall, written.pins.at(pin).fall,
+                           "fF", withinPercent(written.pins.at(pin).fall, fall, 10), ""});
+  }
+
+  // leakage reached by a DC sweep of VPWR instead of an operating point
+  auto sweeps = leakagePoints(cell, vdd);
+  for (auto &point : sweeps) {
+    point.id = "s" + point.id;
+    point.sweepSupply = true;
+  }
+  auto sweepDeck = buildDeck(readFile(where.decks + "/comb.sp"), kit, cell, sweeps, settings);
+  auto sweepResult = runSession(sweepDeck, sweeps, kit, netlist, models, run + "/leakage", cache);
+  std::vector<CheckRow> leakage;
+  for (const auto &record : sweepResult.records) {
+    std::string when = whenText(record.point.levels);
+    if (!written.leakage.count(when)) throw RecordError(libraryPath + ": no leakage_power when " + when);
+    double reference = record.point.vdd * (record.field("il") + record.field("ib"));
+    leakage.push_back({cell.shortName, "leakage " + when, "DC sweep of VPWR to " + std::to_string(vdd).substr(0, 4) +
+                       " V", reference, written.leakage.at(when), "pW",
+                       withinPercent(written.leakage.at(when), reference, 10), ""});
+  }
+
+  std::ostringstream report;
+  report << "## " << cell.shortName << "\n\n";
+  report << "Step halving: the tables' corners at the production step against half of it (0.2% or 0.1 ps).\n\n"
+         << checkTable(convergence) << "\n";
+  report << "Internal energy: output pins at the smallest slew and largest load against a window ten times "
+            "longer, input pins at the smallest slew against half the step and a window ten times longer (10%). "
+            "A row marked listed is a known miss with a row in signoff/pending.\n\n"
+         << checkTable(energy) << "\n";
+  report << "Pin capacitance: the written figure against charge over swing through a series resistor (10%).\n\n"
+         << checkTable(capacitance) << "\n";
+  report << "Leakage: the written figure against the same state reached by a DC sweep of VPWR (10%).\n\n"
+         << checkTable(leakage) << "\n";
+  CrosscheckResult result;
+  result.report = report.str();
+  for (const auto *rows : {&convergence, &energy, &capacitance, &leakage})
+    for (const auto &row : *rows) {
+      result.failures += row.pass || !row.listed.empty() ? 0 : 1;
+      ++result.figures;
+    }
+  return result;
 }
 
 }  // namespace ixsat

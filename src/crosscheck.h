@@ -3,6 +3,10 @@
 #include <string>
 #include <vector>
 
+#include "deck.h"
+#include "grid.h"
+#include "kit.h"
+#include "pending.h"
 #include "records.h"
 
 namespace ixsat {
@@ -29,5 +33,26 @@ std::vector<CheckRow> convergenceRows(const std::string &cell, const std::vector
                                       const std::vector<Record> &fine, const ConvergenceRule &rule = {});
 
 std::string checkTable(const std::vector<CheckRow> &rows);
+
+// Where a cross-check runs and what it reads besides the records.
+struct CrosscheckPlaces {
+  std::string decks;        // the deck templates
+  std::string run, cache;   // its sessions' run folder and the cache
+  std::string liberty;      // the written library it reads back
+  double resistance = 20000;   // ohm, in series with a pin whose charge is measured
+};
+
+struct CrosscheckResult {
+  std::string report;       // markdown, one section for the cell
+  int figures = 0, failures = 0;   // a listed miss is no failure
+};
+
+// Second simulations of figures that signoff compares only roughly: the step at the tables'
+// corners, the internal energy against a window ten times longer, the pin capacitance through a
+// series resistor and the leakage reached by a DC sweep of VPWR. records are the cell's Liberty
+// records, and pending names the known misses.
+CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const DeckSettings &settings,
+                                const std::vector<Record> &records, const Grid &grid,
+                                const std::vector<PendingRow> &pending, const CrosscheckPlaces &where);
 
 }  // namespace ixsat

@@ -6,6 +6,7 @@
 
 #include "cell.h"
 #include "kit.h"
+#include "stimulus.h"
 
 namespace ixsat {
 
@@ -53,12 +54,6 @@ struct DeckSettings {
   double inputEnergySettle = 300e-12; // its window after the ramp
   double gmin = 1e-15;                // siemens; ngspice's default 1e-12 swamps device leakage
 };
-
-// Time of each normalized voltage of the driver waveform for one slew, from the start of
-// the edge; slews between the waveform's rows are interpolated, beyond them extrapolated.
-std::vector<double> waveformTimes(const DriverWaveform &waveform, double timeScale, double slew);
-double waveformSlew(const DriverWaveform &waveform, double timeScale, double slew,
-                    double lowFraction, double highFraction);
 
 std::string instantiate(const std::string &templ, const std::map<std::string, std::string> &values);
 

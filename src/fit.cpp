@@ -113,20 +113,6 @@ std::vector<Target> arcTargets(const std::vector<Record> &records, const std::st
   return targets;
 }
 
-Stimulus stimulusFor(const KitHeader &header, double vdd, double slew, double load, bool outputRises) {
-  Stimulus stimulus;
-  stimulus.vdd = vdd;
-  auto times = waveformTimes(header.driverWaveform, header.timeScale, slew);
-  stimulus.ramp = times.back() - times.front();
-  stimulus.load = load;
-  stimulus.inputThresholdRise = header.inputThresholdRise / 100;
-  stimulus.inputThresholdFall = header.inputThresholdFall / 100;
-  stimulus.outputThreshold = (outputRises ? header.outputThresholdRise : header.outputThresholdFall) / 100;
-  stimulus.lowFraction = (outputRises ? header.slewLowerRise : header.slewLowerFall) / 100;
-  stimulus.highFraction = (outputRises ? header.slewUpperRise : header.slewUpperFall) / 100;
-  return stimulus;
-}
-
 double acceptanceBound(double simulated) { return std::max(0.05 * std::fabs(simulated), 2e-12); }
 
 // FIT
@@ -516,6 +502,12 @@ std::string errorCsv(const std::string &cell, const std::string &arc, const std:
     text << line;
   }
   return text.str();
+}
+
+std::string percentText(double value) {
+  char buffer[32];
+  std::snprintf(buffer, sizeof buffer, "%+.2f%%", value);
+  return buffer;
 }
 
 }  // namespace ixsat

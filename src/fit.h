@@ -9,6 +9,7 @@
 #include "kit.h"
 #include "model.h"
 #include "records.h"
+#include "target.h"
 
 namespace ixsat {
 
@@ -26,19 +27,9 @@ enum Parameter {
 Eigen::VectorXd toParameters(const ArcModel &model);
 ArcModel fromParameters(const Eigen::VectorXd &parameters, int stages = 1);
 
-// One simulated point of an arc, each output edge from its slowest side state.
-struct Target {
-  std::string id;
-  double vdd = 0, slew = 0, load = 0;
-  double delayFall = 0, delayRise = 0, transitionFall = 0, transitionRise = 0;
-  size_t stateFall = 0, stateRise = 0;   // side state each edge was taken from
-};
-
 // states limits the side states to one timing group's; empty takes every state.
 std::vector<Target> arcTargets(const std::vector<Record> &records, const std::string &related,
                                const std::string &output, unsigned role, const std::vector<size_t> &states = {});
-
-Stimulus stimulusFor(const KitHeader &header, double vdd, double slew, double load, bool outputRises);
 
 // The acceptance bound of the hold-out check: 5% of the simulated value or 2 ps, the larger.
 double acceptanceBound(double simulated);
@@ -74,12 +65,6 @@ void checkHoldoutComplete(const std::vector<Target> &holdout, const std::vector<
 // Throws when a fit point lies within 1% of a hold-out point in slew, load and supply at once.
 void checkSeparation(const std::vector<Target> &fit, const std::vector<Target> &holdout);
 
-// What one layer of the model answers for an output edge at a point; invalid where it gives none.
-struct EdgeEstimate {
-  bool valid = false;
-  double delay = 0, transition = 0;
-};
-using Estimate = std::function<EdgeEstimate(const Target &, bool outputRises)>;
 Estimate coreEstimate(const ArcModel &model, const KitHeader &header);
 
 struct EdgeError {
@@ -99,6 +84,7 @@ std::vector<EdgeError> holdoutErrors(const Estimate &estimate, const std::vector
 std::vector<EdgeError> holdoutErrors(const ArcModel &model, const std::vector<Target> &targets,
                                      const KitHeader &header);
 bool passes(const std::vector<EdgeError> &errors);
+std::string percentText(double value);   // +1.23%
 
 // The gate per use case: the fitted supplies (nominal and 0.90 of it) for use case 1, the supplies
 // between them for the droop question. Either fails when it has no figure to judge.

@@ -7,7 +7,7 @@
 #include <sstream>
 #include <stdexcept>
 
-#include "kit.h"
+#include "error.h"
 
 namespace ixsat {
 

@@ -1,5 +1,7 @@
 #pragma once
 
+#include "stimulus.h"
+
 namespace ixsat {
 
 // One switching network in signed form: currents and VTH are measured from the network's own
@@ -47,18 +49,6 @@ struct ArcModel {
   EdgeModel fall;      // pull-down, output falls
   EdgeModel rise;      // pull-up, output rises
   int stages = 1;      // 1 or 2
-};
-
-struct Stimulus {
-  double vdd = 0;
-  double ramp = 0;            // 0 to 100% time of the input edge, s; 0 is a step
-  double inputThresholdRise = 0.5;   // fractions of VDD
-  double inputThresholdFall = 0.5;
-  double load = 0;            // F
-  double outputThreshold = 0.5;
-  double lowFraction = 0.2;   // transition thresholds, fractions of VDD
-  double highFraction = 0.8;
-  bool opposing = true;       // the other network conducts while both are on
 };
 
 struct Prediction {

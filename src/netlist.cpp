@@ -1,6 +1,6 @@
 #include "netlist.h"
 
-#include "kit.h"
+#include "error.h"
 
 #include <algorithm>
 #include <cctype>

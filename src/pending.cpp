@@ -2,7 +2,7 @@
 
 #include <sstream>
 
-#include "kit.h"
+#include "error.h"
 
 namespace ixsat {
 

@@ -7,41 +7,12 @@
 #include "cell.h"
 #include "deck.h"
 #include "digest.h"
+#include "files.h"
 #include "grid.h"
 #include "kit.h"
 #include "records.h"
 
 namespace ixsat {
-
-struct ArcState {
-  Arc arc;
-  size_t state;
-  bool outputRisesFirst;   // output edge when the related input rises
-};
-
-std::vector<ArcState> arcStates(const CellSpec &cell);
-
-// Transition points of every arc and side state over slews x loads at one supply, in an order
-// where each point's neighbour has the same slew and the next smaller load, or the next smaller
-// slew at the smallest load.
-// A filter keeps only some arcs and side states; their points keep the ids and neighbours they
-// have in the full sweep, so a sweep of some states gives the same deck lines for those states.
-using StateFilter = std::function<bool(const ArcState &)>;
-std::vector<Point> sweepPoints(const CellSpec &cell, const std::vector<double> &slews,
-                               const std::vector<double> &loads, double vdd, const std::string &prefix,
-                               unsigned roles, const StateFilter &keep = nullptr);
-std::vector<Point> leakagePoints(const CellSpec &cell, double vdd);
-
-// Every transition record must belong to an arc of the cell and carry the side levels of one of
-// its sensitising states; a record at a state that does not sensitise its arc is refused.
-void checkSideStates(const std::vector<Record> &records, const CellSpec &cell, const std::string &source);
-
-// Input-energy points of every such state over the slews, at one load and supply.
-std::vector<Point> inputEnergyPoints(const CellSpec &cell, const std::vector<double> &slews, double load, double vdd,
-                                     const std::string &prefix);
-
-// Kit grid of the cell at nominal supply: slew and load index of its first arc's delay table, in SI.
-Grid kitGrid(const Kit &kit, const CellSpec &cell);
 
 // Content of a SPICE file and, in order, of every file that it includes or libs.
 std::string spiceContentClosure(const std::string &path);
@@ -94,8 +65,5 @@ struct SessionResult {
 SessionResult runSession(const std::string &deck, const std::vector<Point> &points, const Kit &kit,
                          const std::string &netlistPath, const std::string &modelLibrary,
                          const std::string &runDir, const std::string &cacheDir);
-
-std::string readFile(const std::string &path);
-void writeFile(const std::string &path, const std::string &text);
 
 }  // namespace ixsat

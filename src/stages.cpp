@@ -1,6 +1,6 @@
 #include "stages.h"
 
-#include "kit.h"
+#include "error.h"
 #include "netlist.h"
 
 #include <algorithm>

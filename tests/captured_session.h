@@ -7,6 +7,7 @@
 
 #include "cell.h"
 #include "deck.h"
+#include "points.h"
 #include "session.h"
 
 // A file of the project, read whole; tests run from the project root.

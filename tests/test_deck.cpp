@@ -7,6 +7,7 @@
 #include "cell.h"
 #include "deck.h"
 #include "real_kit.h"
+#include "points.h"
 #include "session.h"
 
 using namespace ixsat;

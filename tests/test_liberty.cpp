@@ -5,7 +5,8 @@
 
 #include "deck.h"
 #include "grid.h"
-#include "liberty.h"
+#include "liberty_writer.h"
+#include "points.h"
 #include "session.h"
 #include "real_kit.h"
 

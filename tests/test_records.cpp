@@ -8,6 +8,7 @@
 #include "cell.h"
 #include "kit.h"
 #include "records.h"
+#include "points.h"
 #include "session.h"
 #include "captured_session.h"
 #include "real_kit.h"

@@ -1,6 +1,5 @@
-#include "liberty.h"
+#include "liberty_writer.h"
 
-#include "session.h"
 
 #include <algorithm>
 #include <cctype>

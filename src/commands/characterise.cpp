@@ -1,0 +1,232 @@
+#include "commands/commands.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <iostream>
+#include <map>
+#include <memory>
+#include <set>
+
+#include "files.h"
+#include "liberty_writer.h"
+#include "netlist.h"
+#include "params.h"
+#include "points.h"
+#include "session.h"
+
+namespace ixsat::commands {
+
+namespace {
+
+// One lookup per refinement round, from the records of that round's sweep.
+std::vector<FigureLookup> roundLookups(const std::vector<Record> &records, const CellSpec &cell, double vdd) {
+  std::vector<FigureLookup> lookups;
+  for (size_t round = 0; round < refinementRoundLimit; ++round) {
+    std::string prefix = roundPrefix(round);
+    std::vector<Record> sweep;
+    for (const auto &record : records)
+      if (record.point.id.rfind(prefix, 0) == 0) sweep.push_back(record);
+    if (sweep.empty()) break;
+    lookups.push_back(figureLookup(sweep, cell, vdd));
+  }
+  return lookups;
+}
+
+// The side states that params.json names for the hold-out grid of each arc it holds, and every
+// state of an arc it does not hold.
+StateFilter holdoutStates(const Options &options, const CellSpec &cell) {
+  if (!options.has("params")) return nullptr;
+  std::string path = options.get("params");
+  auto chosen = std::make_shared<std::map<std::string, std::set<size_t>>>();
+  for (const auto &arc : readParameters(readJsonFile(path), path)) {
+    if (arc.cell != cell.shortName) continue;
+    checkArcStates(arc, cell, path);
+    auto &states = (*chosen)[arc.related + "-" + arc.output];
+    states.insert(arc.holdoutStates.begin(), arc.holdoutStates.end());
+  }
+  return [chosen](const ArcState &entry) {
+    auto found = chosen->find(entry.arc.related + "-" + entry.arc.output);
+    return found == chosen->end() || found->second.count(entry.state) > 0;
+  };
+}
+
+// What simulate runs: the full session, or one of the three narrower kinds its options ask.
+SessionPlan sessionPlan(const CellSpec &cell, const Options &options) {
+  bool probe = options.has("slews") || options.has("loads");
+  bool holdoutOnly = options.has("holdout-only");
+  bool libertyOnly = options.has("liberty-only");
+  if (int(probe) + int(holdoutOnly) + int(libertyOnly) > 1)
+    throw OptionError("simulate: --slews or --loads, --holdout-only and --liberty-only exclude each other");
+  SessionPlan plan;
+  if (probe) {
+    plan.kind = SessionPlan::Kind::Probe;
+    if (options.has("slews")) plan.slews = options.numbers("slews");
+    if (options.has("loads")) plan.loads = options.numbers("loads");
+    return plan;
+  }
+  plan.kind = holdoutOnly ? SessionPlan::Kind::HoldoutOnly
+              : libertyOnly ? SessionPlan::Kind::LibertyOnly
+                            : SessionPlan::Kind::Full;
+  if (!holdoutOnly) plan.frozen = frozenGrid(options, cell.shortName);
+  if (!libertyOnly) plan.holdout = holdoutFor(options, cell.shortName);
+  if (holdoutOnly) plan.keep = holdoutStates(options, cell);
+  return plan;
+}
+
+}  // namespace
+
+int netlistCommand(const Options &options, const std::string &) {
+  Kit kit = kitFrom(options);
+  CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), options.get("cell"));
+  auto clean = cleanNetlist(readFile(options.get("in")), cell.name, portsToCheck(kit, cell));
+  writeFile(options.get("out"), clean.text);
+  return 0;
+}
+
+int simulateCommand(const Options &options, const std::string &) {
+  Kit kit = kitFrom(options);
+  CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), options.get("cell"));
+  DeckSettings settings = deckSettings(kit, cell, options);
+  std::string netlist = settings.netlistPath, models = settings.modelLibrary;
+  settings.stepDivisor = options.number("step-divisor", settings.stepDivisor);
+
+  auto points = sessionPoints(kit, cell, sessionPlan(cell, options));
+  std::string templ = readFile(options.get("decks", "decks") + "/comb.sp");
+  auto deck = buildDeck(templ, kit, cell, points, settings);
+  auto result = runSession(deck, points, kit, netlist, models, options.get("run"),
+                           options.get("cache", "build/cache"));
+  writeFile(options.get("records"), writeRecordsCsv(result.records));
+  std::cout << cell.shortName << ": " << result.records.size() << " records, "
+            << (result.fromCache ? "from cache " : "simulated ") << result.key.substr(0, 12);
+  if (!result.fromCache) std::cout << " in " << result.seconds << " s";
+  std::cout << "\n";
+  return 0;
+}
+
+bool sameGrid(const Grid &a, const Grid &b) {
+  auto same = [](const std::vector<double> &x, const std::vector<double> &y) {
+    if (x.size() != y.size()) return false;
+    for (size_t i = 0; i < x.size(); ++i)
+      if (std::abs(x[i] - y[i]) > 1e-5 * std::abs(y[i])) return false;
+    return true;
+  };
+  return same(a.slew, b.slew) && same(a.load, b.load) && a.slewRound == b.slewRound && a.loadRound == b.loadRound;
+}
+
+
+void printRefinement(const CellSpec &cell, const Refinement &result) {
+  std::cout << cell.shortName << ": " << (result.complete ? "refined" : "incomplete") << " after " << result.rounds
+            << " round(s), " << result.slew.size() << " slews x " << result.load.size() << " loads\n";
+  for (const auto &split : result.splits) std::cout << "  " << split << "\n";
+}
+
+// --check runs the rounds on the sweeps of the cell's session and holds the result to the frozen
+// grid. --write simulates each round's sweep in turn and freezes the grid that the last round
+// leaves, with the round of each point, so that the cell's session can carry the same sweeps.
+int refineCommand(const Options &options, const std::string &command) {
+  Kit kit = kitFrom(options);
+  CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), options.get("cell"));
+  Grid kitIndex = kitGrid(kit, cell);
+  double vdd = nominalSupply(kit);
+  RefineRule rule;
+
+  if (options.has("check")) {
+    std::string recordsPath = options.get("records");
+    auto records = withRole(readCellRecords(recordsPath, cell), RoleRefine);
+    auto result = refineIndex(kitIndex.slew, kitIndex.load, roundLookups(records, cell, vdd), rule);
+    printRefinement(cell, result);
+    std::string frozenPath = options.get("check");
+    Grid frozen = parseGridCsv(readFile(frozenPath), frozenPath);
+    if (!result.complete) {
+      std::cerr << cell.shortName << ": the session lacks " << result.missing.size()
+                << " point(s) that a fresh refinement needs, so the frozen grid " << frozenPath << " is not the one "
+                << "the rounds reach\n";
+      return 1;
+    }
+    if (!sameGrid(frozen, {result.slew, result.load, result.slewRound, result.loadRound})) {
+      std::cerr << cell.shortName << ": a fresh refinement differs from " << frozenPath << "\n";
+      return 1;
+    }
+    std::cout << cell.shortName << ": matches " << frozenPath << "\n";
+    return 0;
+  }
+
+  DeckSettings settings = deckSettings(kit, cell, options);
+  std::string templ = readFile(options.get("decks", "decks") + "/comb.sp");
+  Grid grid = kitIndex;
+  std::vector<Record> records;
+  for (size_t round = 0; round < refinementRoundLimit; ++round) {
+    auto points = refinementPoints(cell, grid, vdd, round);
+    auto deck = buildDeck(templ, kit, cell, points, settings);
+    auto simulated = runSession(deck, points, kit, settings.netlistPath, settings.modelLibrary, options.get("run"),
+                                options.get("cache", "build/cache"));
+    records.insert(records.end(), simulated.records.begin(), simulated.records.end());
+    auto result = refineIndex(kitIndex.slew, kitIndex.load, roundLookups(records, cell, vdd), rule);
+    std::cout << "sweep " << round + 1 << " (" << points.size() << " points, "
+              << (simulated.fromCache ? "from cache" : "simulated") << "): ";
+    printRefinement(cell, result);
+    std::cout.flush();
+    grid = {result.slew, result.load, result.slewRound, result.loadRound};
+    if (result.complete) {
+      writeFile(options.get("write"), writeGridCsv(grid, command));
+      return 0;
+    }
+    if (!result.missing.empty()) {
+      std::cerr << cell.shortName << ": sweep " << round + 1 << " lacks " << result.missing.size()
+                << " point(s) its round needs\n";
+      return 1;
+    }
+  }
+  std::cerr << cell.shortName << ": the refinement did not finish in " << refinementRoundLimit << " rounds\n";
+  return 1;
+}
+
+// HOLD-OUT LIST
+
+std::vector<HoldoutPoint> holdoutPoints(const Kit &kit, const Options &options) {
+  std::vector<HoldoutPoint> points;
+  for (const auto &name : options.all("cells")) {
+    CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), name);
+    Grid kitIndex = kitGrid(kit, cell);
+    for (double supply : holdoutSupplyFractions)
+      for (double slew : holdoutIndex(kitIndex.slew))
+        for (double load : holdoutIndex(kitIndex.load)) points.push_back({name, slew, load, supply});
+  }
+  return points;
+}
+
+int holdoutCommand(const Options &options, const std::string &command) {
+  Kit kit = kitFrom(options);
+  auto points = holdoutPoints(kit, options);
+  if (options.has("write")) {
+    writeFile(options.get("write"), writeHoldoutCsv(points, command));
+    return 0;
+  }
+  std::string path = options.get("check");
+  auto committed = parseHoldoutCsv(readFile(path), path);
+  auto same = [](double a, double b) { return std::abs(a - b) <= 1e-5 * std::abs(b); };
+  for (const auto &point : points) {
+    bool found = false;
+    for (const auto &entry : committed)
+      found = found || (entry.cell == point.cell && same(entry.slew, point.slew) && same(entry.load, point.load) &&
+                        same(entry.supply, point.supply));
+    if (!found) {
+      std::cerr << path << " lacks the hold-out point of " << point.cell << " at slew " << point.slew << " load "
+                << point.load << " supply " << point.supply << "\n";
+      return 1;
+    }
+  }
+  size_t listed = 0;
+  for (const auto &entry : committed)
+    for (const auto &name : options.all("cells")) listed += entry.cell == name ? 1 : 0;
+  if (listed != points.size()) {
+    std::cerr << path << " holds " << listed << " points for these cells where the rule gives " << points.size()
+              << "\n";
+    return 1;
+  }
+  std::cout << path << ": the " << points.size() << " hold-out points of the rule, no more\n";
+  return 0;
+}
+
+}  // namespace ixsat::commands

@@ -1,0 +1,101 @@
+#include "commands/commands.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <iostream>
+#include <map>
+#include <memory>
+#include <set>
+
+#include "crosscheck.h"
+#include "files.h"
+#include "liberty_writer.h"
+#include "points.h"
+
+namespace ixsat::commands {
+
+CellLiberty cellFromRecords(const Kit &kit, const Options &options, const std::string &name) {
+  CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), name);
+  std::string recordsPath = options.get("records-dir") + "/" + name + "/records.csv";
+  auto records = withRole(readCellRecords(recordsPath, cell), RoleLiberty);
+  Grid grid = frozenGrid(options, name);
+  Grid kitIndex = kitGrid(kit, cell);
+  // pin capacitance from the kit's third slew (53 ps) at the smallest load, where the output
+  // edge follows the input closely enough to bring its Miller charge into the swing
+  return cellLiberty(records, kit, cell, grid, kitIndex.slew.at(2), kitIndex.load.front());
+}
+
+std::string libraryName(const Options &options, const Kit &kit) {
+  return options.get("name", "ixsat_" + kit.header.libraryName);
+}
+
+int libertyCommand(const Options &options, const std::string &command) {
+  Kit kit = kitFrom(options);
+  std::vector<CellLiberty> cells;
+  for (const auto &name : options.all("cells")) cells.push_back(cellFromRecords(kit, options, name));
+  writeFile(options.get("out"), writeLiberty(libraryName(options, kit), kit, cells, command));
+  return 0;
+}
+
+// The committed library holds the fresh cells too, because signoff holds the assembled library
+// equal to it. Their committed groups are dropped before assembly, so the sample is written by
+// the fresh run alone.
+int assembleCommand(const Options &options, const std::string &command) {
+  Kit kit = kitFrom(options);
+  auto order = options.all("cells");
+  auto freshNames = options.all("fresh");
+
+  std::vector<CellGrid> grids;
+  std::vector<std::string> cellNames;
+  for (const auto &name : order) {
+    CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), name);
+    grids.push_back({cell.shortName, frozenGrid(options, name)});
+    cellNames.push_back(cell.name);
+  }
+
+  std::map<std::string, std::string> fresh;
+  for (const auto &name : freshNames) {
+    if (std::find(order.begin(), order.end(), name) == order.end())
+      throw OptionError("assemble: --fresh " + name + " is not among --cells");
+    CellLiberty cell = cellFromRecords(kit, options, name);
+    if (!fresh.emplace(cell.spec.name, libertyCellGroup(kit, cell)).second)
+      throw OptionError("assemble: --fresh names " + name + " twice");
+  }
+
+  std::string committedPath = options.get("committed");
+  LibertySections committed = splitLiberty(readFile(committedPath), committedPath);
+  auto &groups = committed.cells;
+  groups.erase(std::remove_if(groups.begin(), groups.end(), [&](const auto &group) { return fresh.count(group.first); }),
+               groups.end());
+
+  std::string header = libertyHeader(libraryName(options, kit), kit, grids);
+  std::string library = assembleLiberty(header, fresh, committed, committedPath, cellNames, command);
+  std::string out = options.get("out");
+  parseLiberty(library, out);
+  writeFile(out, library);
+  std::cout << out << ": " << fresh.size() << " fresh cell(s), " << groups.size() << " copied from " << committedPath
+            << "\n";
+  return 0;
+}
+
+// Second simulations of figures that signoff compares only roughly: the step, the energy window
+// and the pin capacitance.
+int crosscheckCommand(const Options &options, const std::string &) {
+  Kit kit = kitFrom(options);
+  CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), options.get("cell"));
+  DeckSettings settings = deckSettings(kit, cell, options);
+  auto records = withRole(readCellRecords(options.get("records"), cell), RoleLiberty);
+  Grid grid = frozenGrid(options, cell.shortName);
+  std::string pendingPath = options.get("pending", "signoff/pending");
+  CrosscheckPlaces where{options.get("decks", "decks"), options.get("run"), options.get("cache", "build/cache"),
+                         options.get("liberty"), options.number("resistance", 20000)};
+  auto result = crosscheckCell(kit, cell, settings, records, grid, parsePending(readFile(pendingPath), pendingPath),
+                               where);
+  writeFile(options.get("report"), result.report);
+  std::cout << cell.shortName << ": crosscheck " << (result.failures ? "FAILED" : "passed") << ", " << result.figures
+            << " figures, " << result.failures << " outside\n";
+  return result.failures ? 1 : 0;
+}
+
+}  // namespace ixsat::commands

@@ -1,0 +1,62 @@
+#include "commands/commands.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <iostream>
+#include <map>
+#include <memory>
+#include <set>
+
+#include "files.h"
+#include "fitting.h"
+#include "holdout_check.h"
+#include "points.h"
+
+namespace ixsat::commands {
+
+// MODEL
+
+int fitCommand(const Options &options, const std::string &command) {
+  Kit kit = kitFrom(options);
+  FitSettings settings;
+  settings.maxEvaluations = options.count("max-evaluations", settings.maxEvaluations);
+  std::vector<CellFitInput> cells;
+  for (const auto &name : options.all("cells")) {
+    CellFitInput input;
+    input.cell = readCellSpec(options.get("cells-dir", "cells"), name);
+    input.recordsPath = options.get("records-dir") + "/" + name + "/records.csv";
+    input.records = readCellRecords(input.recordsPath, input.cell);
+    input.graph = readStageGraph(options.get("extract-dir", "build/extract") + "/" + input.cell.name + ".spice",
+                                 input.cell);
+    input.holdout = holdoutFor(options, name);
+    cells.push_back(std::move(input));
+  }
+  auto fits = fitArcs(kit.header, cells, settings);
+  std::cout << fitSummary(fits);
+
+  auto params = parameterFile(fits, kit.header, command, options.get("records-commit", ""));
+  writeFile(options.get("out"), params.dump() + "\n");
+  if (options.has("errors")) writeFile(options.get("errors"), errorTable(fits, kit.header));
+  if (options.has("report")) writeFile(options.get("report"), holdoutReport(fits, command, nominalSupply(kit)));
+  return 0;
+}
+
+int holdoutCheckCommand(const Options &options, const std::string &) {
+  Kit kit = kitFrom(options);
+  HoldoutCheckPlaces where;
+  where.params = options.get("params");
+  where.cells = options.all("cells");
+  where.cellsDir = options.get("cells-dir", "cells");
+  where.recordsDir = options.get("records-dir");
+  where.holdoutDir = options.get("holdout-dir", "");
+  where.holdoutList = options.get("holdout", "tests/cases/holdout.csv");
+  where.pending = options.get("pending", "signoff/pending");
+  if (options.has("fresh")) {
+    where.fresh = options.get("fresh");
+    where.sample = options.all("sample");
+  }
+  return holdoutCheck(kit, where, std::cout, std::cerr) ? 1 : 0;
+}
+
+}  // namespace ixsat::commands

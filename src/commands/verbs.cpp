@@ -1,0 +1,96 @@
+#include "commands/commands.h"
+
+namespace ixsat::commands {
+
+namespace {
+
+OptionSpec withKit(OptionSpec spec) {
+  spec.insert_or_assign("pdk-root", Arity::One);
+  spec.insert_or_assign("kit", Arity::One);
+  spec.insert_or_assign("cells-dir", Arity::One);
+  return spec;
+}
+
+std::string verbUsage(const Verb &entry) {
+  std::string text = std::string("  ") + entry.name + " " + entry.synopsis + "\n";
+  std::string ranges;
+  for (const auto &[name, rule] : entry.options)
+    if (rule.ranged) ranges += (ranges.empty() ? "" : ", ") + std::string("--") + name + " " + rangeText(rule);
+  if (!ranges.empty()) text += "    ranges: " + ranges + "\n";
+  return text;
+}
+
+}  // namespace
+
+const std::vector<Verb> &verbs() {
+  static const std::vector<Verb> table = {
+      {"netlist", netlistCommand,
+       withKit({{"cell", Arity::One}, {"in", Arity::One}, {"out", Arity::One}}), "--cell C --in RAW --out CLEAN"},
+      {"simulate", simulateCommand,
+       withKit({{"cell", Arity::One}, {"netlist", Arity::One}, {"models", Arity::One}, {"run", Arity::One},
+                {"records", Arity::One}, {"cache", Arity::One}, {"decks", Arity::One},
+                {"step-divisor", {Arity::One, 10, 200}}, {"slews", {Arity::Many, 1e-12, 1e-8, "s"}},
+                {"loads", {Arity::Many, 1e-17, 1e-10, "F"}}, {"grids", Arity::One}, {"holdout", Arity::One},
+                {"holdout-only", Arity::Flag}, {"params", Arity::One}, {"liberty-only", Arity::Flag}}),
+       "--cell C --netlist N --run DIR --records CSV [--cache DIR] [--step-divisor K]\n"
+       "    [--slews S... --loads C... | --holdout-only --params JSON | --liberty-only]"},
+      {"refine", refineCommand,
+       withKit({{"cell", Arity::One}, {"records", Arity::One}, {"write", Arity::One}, {"check", Arity::One},
+                {"netlist", Arity::One}, {"models", Arity::One}, {"run", Arity::One}, {"cache", Arity::One},
+                {"decks", Arity::One}}),
+       "--cell C (--records CSV --check GRID | --netlist N --run DIR --write GRID [--cache DIR])"},
+      {"liberty", libertyCommand,
+       withKit({{"cells", Arity::Many}, {"records-dir", Arity::One}, {"grids", Arity::One}, {"name", Arity::One},
+                {"out", Arity::One}, {"records-commit", Arity::One}}),
+       "--cells C... --records-dir DIR --out LIB [--grids DIR] [--name NAME]"},
+      {"assemble", assembleCommand,
+       withKit({{"cells", Arity::Many}, {"fresh", Arity::Many}, {"records-dir", Arity::One},
+                {"committed", Arity::One}, {"grids", Arity::One}, {"name", Arity::One}, {"out", Arity::One}}),
+       "--cells C... --fresh C... --records-dir DIR --committed LIB --out LIB [--grids DIR] [--name NAME]"},
+      {"crosscheck", crosscheckCommand,
+       withKit({{"cell", Arity::One}, {"netlist", Arity::One}, {"models", Arity::One}, {"records", Arity::One},
+                {"grids", Arity::One}, {"cache", Arity::One}, {"run", Arity::One}, {"decks", Arity::One},
+                {"liberty", Arity::One}, {"resistance", {Arity::One, 1e3, 1e6, "ohm"}}, {"report", Arity::One},
+                {"pending", Arity::One}}),
+       "--cell C --netlist N --records CSV --liberty LIB --run DIR --report MD [--resistance R]"},
+      {"pending", pendingCommand, {{"file", Arity::One}},
+       "[--file signoff/pending]"},
+      {"holdout", holdoutCommand, withKit({{"cells", Arity::Many}, {"write", Arity::One}, {"check", Arity::One}}),
+       "--cells C... (--write CSV | --check CSV)"},
+      {"fit", fitCommand,
+       withKit({{"cells", Arity::Many}, {"records-dir", Arity::One}, {"out", Arity::One}, {"report", Arity::One},
+                {"errors", Arity::One}, {"max-evaluations", {Arity::One, 100, 100000}}, {"holdout", Arity::One},
+                {"records-commit", Arity::One}, {"extract-dir", Arity::One}}),
+       "--cells C... --records-dir DIR --out JSON [--report MD] [--errors CSV] [--max-evaluations N]"},
+      {"holdout-check", holdoutCheckCommand,
+       withKit({{"cells", Arity::Many}, {"params", Arity::One}, {"records-dir", Arity::One},
+                {"pending", Arity::One}, {"holdout", Arity::One}, {"holdout-dir", Arity::One},
+                {"fresh", Arity::One}, {"sample", Arity::Many}}),
+       "--cells C... --params JSON --records-dir DIR [--pending FILE] [--holdout-dir DIR --fresh JSON --sample C...]"},
+      {"predict", predictCommand,
+       withKit({{"params", Arity::One}, {"cell", Arity::One}, {"pin", Arity::One}, {"edge", Arity::One},
+                {"sense", Arity::One}, {"slew", {Arity::One, 1e-12, 1e-8, "s"}}, {"load", {Arity::One, 1e-17, 1e-10, "F"}},
+                {"vdd", {Arity::One, 0.5, 5, "V"}}, {"questions", Arity::One}, {"out", Arity::One}}),
+       "--cell C --pin P --edge rise|fall --slew S --load F --vdd V [--sense positive_unate|negative_unate]\n"
+       "    | --questions CSV [--out CSV];  [--params JSON], model/params.json unless given"},
+  };
+  return table;
+}
+
+const Verb *findVerb(const std::string &name) {
+  for (const auto &entry : verbs())
+    if (name == entry.name) return &entry;
+  return nullptr;
+}
+
+std::string usage(const Verb *only) {
+  std::string names;
+  for (const auto &entry : verbs()) names += (names.empty() ? "" : "|") + std::string(entry.name);
+  std::string text = "usage: ixsat " + names + " [--option value ...] [--help]\n";
+  for (const auto &entry : verbs())
+    if (!only || only == &entry) text += verbUsage(entry);
+  text += "options of every verb but pending: --pdk-root DIR --kit NAME --cells-dir DIR; numbers in SI units\n";
+  return text;
+}
+
+}  // namespace ixsat::commands

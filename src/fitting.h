@@ -1,0 +1,61 @@
+#pragma once
+
+#include <nlohmann/json.hpp>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "calibration.h"
+#include "cell.h"
+#include "fit.h"
+#include "grid.h"
+#include "records.h"
+#include "stages.h"
+
+namespace ixsat {
+
+// One timing group's fit, its calibration and its errors on the hold-out grid.
+struct ArcFit {
+  std::string cell, related, output;
+  FitResult fit;
+  Calibration calibration;
+  std::vector<EdgeError> core, calibrated, plain;
+  std::vector<Target> fitTargets, holdoutTargets;
+  std::pair<int, int> coreWithin{0, 0};
+  bool modelled = false;     // an arc the core can describe
+  bool pass = false;         // use case 1: every calibrated figure at the fitted supplies
+  bool droop = false;        // the same between them
+  double seconds = 0;        // processor time of the fit
+  TimingGroup group;
+  int stages = 0;            // from the extracted netlist; 0 where it is not known
+  std::string name() const { return group.name(cell); }
+};
+
+// What one cell brings to the fit: its records, its extracted netlist's stages and its hold-out
+// points.
+struct CellFitInput {
+  CellSpec cell;
+  std::string recordsPath;      // for messages
+  std::vector<Record> records;
+  StageGraph graph;
+  std::vector<HoldoutPoint> holdout;
+};
+
+// Every timing group of the cells, fitted side by side, one thread each. Every fit starts from the
+// same fixed point, so the result does not depend on the order. A group whose stages the core does
+// not describe, or whose stages disagree with the function, is carried unfitted with its reason;
+// a fit grid with a point missing throws before any fit, naming the records and the arc.
+std::vector<ArcFit> fitArcs(const KitHeader &header, const std::vector<CellFitInput> &cells,
+                            const FitSettings &settings);
+
+std::string fitSummary(const std::vector<ArcFit> &fits);   // a line each
+std::string holdoutReport(const std::vector<ArcFit> &fits, const std::string &command, double nominal);
+
+// params.json: every arc that passes use case 1, with its checksum.
+nlohmann::json parameterFile(const std::vector<ArcFit> &fits, const KitHeader &header, const std::string &command,
+                             const std::string &recordsCommit);
+
+// Every hold-out point's errors of the core and the calibrated answer, for the histograms.
+std::string errorTable(const std::vector<ArcFit> &fits, const KitHeader &header);
+
+}  // namespace ixsat

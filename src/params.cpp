@@ -1,0 +1,285 @@
+#include "params.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cstring>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+#include "digest.h"
+
+namespace ixsat {
+
+nlohmann::json readJsonFile(const std::string &path) {
+  std::ifstream file(path, std::ios::binary);
+  if (!file) throw KitError("cannot read " + path);
+  std::stringstream text;
+  text << file.rdbuf();
+  try {
+    return nlohmann::json::parse(text.str());
+  } catch (const nlohmann::json::exception &error) {
+    throw KitError(path + ": " + error.what());
+  }
+}
+
+EdgeModel edgeFromJson(const nlohmann::json &json, int stages) {
+  EdgeModel edge;
+  if (stages == 2) {
+    edge.internalDelay = json.at("internal_delay").get<double>();
+    edge.internalEdge = json.at("internal_edge").get<double>();
+    edge.internalDelaySlope = json.at("internal_delay_slope").get<double>();
+    edge.internalEdgeSlope = json.at("internal_edge_slope").get<double>();
+  }
+  edge.network.k = json.at("k").get<double>();
+  edge.network.vth = json.at("vth").get<double>();
+  edge.network.alpha = json.at("alpha").get<double>();
+  edge.network.kv = json.at("kv").get<double>();
+  edge.cpar = json.at("cpar").get<double>();
+  edge.miller = json.at("miller").get<double>();
+  return edge;
+}
+
+nlohmann::json edgeToJson(const EdgeModel &edge, int stages) {
+  nlohmann::json json = {{"k", edge.network.k},   {"vth", edge.network.vth}, {"alpha", edge.network.alpha},
+                          {"kv", edge.network.kv}, {"cpar", edge.cpar},       {"miller", edge.miller}};
+  if (stages == 2) {
+    json["internal_delay"] = edge.internalDelay;
+    json["internal_edge"] = edge.internalEdge;
+    json["internal_delay_slope"] = edge.internalDelaySlope;
+    json["internal_edge_slope"] = edge.internalEdgeSlope;
+  }
+  return json;
+}
+
+// nlohmann::json keeps object keys sorted and prints every double so that it reads back to the
+// same value, so the text of an entry read from the file is the text that was hashed.
+std::string arcChecksum(const nlohmann::json &entry) {
+  nlohmann::json body = entry;
+  body.erase("sha256");
+  return sha256Hex(body.dump());
+}
+
+std::vector<LoadedArc> readParameters(nlohmann::json params, const std::string &source) {
+  std::vector<LoadedArc> arcs;
+  std::set<std::string> names, places;
+  try {
+    for (auto &entry : params.at("arcs")) {
+      LoadedArc arc;
+      arc.arc = entry.at("arc").get<std::string>();
+      arc.sense = entry.at("sense").get<std::string>();
+      arc.states = entry.at("states").get<std::vector<size_t>>();
+      arc.holdoutStates = entry.at("holdout_states").get<std::vector<size_t>>();
+      arc.cell = entry.at("cell").get<std::string>();
+      arc.related = entry.at("related").get<std::string>();
+      arc.output = entry.at("output").get<std::string>();
+      if (!names.insert(arc.arc).second) throw KitError(source + " holds arc " + arc.arc + " twice");
+      if (!places.insert(arc.cell + "/" + arc.related + "-" + arc.output + "/" + arc.sense).second)
+        throw KitError(source + " holds a second arc of " + arc.cell + " " + arc.related + " to " + arc.output + " " +
+                       arc.sense + " (" + arc.arc + ")");
+      int stages = entry.at("stages").get<int>();
+      if (stages != 1 && stages != 2) throw KitError(source + ": " + arc.name() + " has " + std::to_string(stages) + " stages");
+      arc.model = {edgeFromJson(entry.at("fall"), stages), edgeFromJson(entry.at("rise"), stages), stages};
+      arc.droop = entry.at("droop").get<bool>();
+      if (!entry.contains("sha256") || !entry.at("sha256").is_string())
+        throw KitError(source + ": " + arc.name() + " carries no sha256 of its entry");
+      try {
+        arc.calibration = calibrationFromJson(entry.at("calibration"));
+      } catch (const CalibrationError &error) {
+        throw KitError(source + ": " + arc.name() + ": " + error.what());
+      }
+      arc.entry = std::move(entry);
+      arcs.push_back(std::move(arc));
+    }
+  } catch (const nlohmann::json::exception &error) {
+    throw KitError(source + ": " + error.what());
+  }
+  return arcs;
+}
+
+namespace {
+
+// The checksum of an entry's text as the fit wrote it, with the sha256 member taken out; empty
+// where the text does not hold that member as written.
+std::string writtenChecksum(const std::string &text, const std::string &stored) {
+  std::string member = "\"sha256\":\"" + stored + "\"";
+  size_t at = text.find(member);
+  if (at == std::string::npos) return "";
+  std::string body = text;
+  if (at > 0 && body[at - 1] == ',') body.erase(at - 1, member.size() + 1);
+  else if (at + member.size() < body.size() && body[at + member.size()] == ',') body.erase(at, member.size() + 1);
+  else body.erase(at, member.size());
+  return sha256Hex(body);
+}
+
+}  // namespace
+
+void checkArc(const LoadedArc &arc, const KitHeader &header, const std::string &source, const std::string *text) {
+  std::string stored = arc.entry.at("sha256").get<std::string>();
+  // the text as written hashes without printing the entry again; a reformatted file falls back
+  bool intact = text && writtenChecksum(*text, stored) == stored;
+  if (!intact && arcChecksum(arc.entry) != stored)
+    throw KitError(source + ": " + arc.name() + " no longer matches the sha256 stored with it; a number was changed "
+                   "after the fit wrote it");
+  try {
+    verifyCalibration(arc.calibration, arc.model, header);
+  } catch (const CalibrationError &error) {
+    throw KitError(source + ": " + arc.name() + ": " + error.what());
+  }
+}
+
+void checkArcStates(const LoadedArc &arc, const CellSpec &cell, const std::string &source) {
+  const Arc *found = nullptr;
+  auto arcs = cell.combinationalArcs();
+  for (const auto &candidate : arcs)
+    if (candidate.related == arc.related && candidate.output == arc.output) found = &candidate;
+  if (!found) throw KitError(source + ": " + arc.name() + " is no arc of " + cell.name);
+  auto check = [&](const std::vector<size_t> &states, const char *key) {
+    if (states.empty()) throw KitError(source + ": " + arc.name() + " names no " + key);
+    for (size_t state : states)
+      if (state >= found->states.size())
+        throw KitError(source + ": " + arc.name() + " names " + key + " " + std::to_string(state) + ", but " +
+                       arc.related + " to " + arc.output + " has " + std::to_string(found->states.size()) +
+                       " sensitising state(s)");
+  };
+  check(arc.states, "side state");
+  check(arc.holdoutStates, "hold-out state");
+  for (size_t state : arc.holdoutStates)
+    if (std::find(arc.states.begin(), arc.states.end(), state) == arc.states.end())
+      throw KitError(source + ": " + arc.name() + " names hold-out state " + std::to_string(state) +
+                     ", which is not one of its own side states");
+}
+
+std::vector<LoadedArc> loadParameters(const nlohmann::json &params, const KitHeader &header,
+                                      const std::string &source) {
+  auto arcs = readParameters(params, source);
+  for (const auto &arc : arcs) checkArc(arc, header, source);
+  return arcs;
+}
+
+
+// STORED ARCS
+
+namespace {
+
+// Just enough of JSON to find where each value ends: strings with their escapes, and nesting.
+class Skimmer {
+ public:
+  Skimmer(const std::string &text, const std::string &source) : text_(text), source_(source) {}
+
+  size_t position() const { return position_; }
+
+  void blanks() {
+    while (position_ < text_.size() && std::isspace(static_cast<unsigned char>(text_[position_]))) ++position_;
+  }
+
+  bool consume(char c) {
+    blanks();
+    if (position_ < text_.size() && text_[position_] == c) {
+      ++position_;
+      return true;
+    }
+    return false;
+  }
+
+  void expect(char c) {
+    if (!consume(c)) fail(std::string("'") + c + "' expected");
+  }
+
+  std::string string() {
+    blanks();
+    size_t start = position_;
+    if (!consume('"')) fail("a string expected");
+    bool escaped = false;
+    while (position_ < text_.size() && text_[position_] != '"') position_ += text_[position_] == '\\' ? 2 : 1;
+    if (position_ >= text_.size()) fail("a string is not closed");
+    ++position_;
+    for (size_t i = start; i < position_; ++i) escaped = escaped || text_[i] == '\\';
+    std::string token = text_.substr(start, position_ - start);
+    return escaped ? nlohmann::json::parse(token).get<std::string>() : token.substr(1, token.size() - 2);
+  }
+
+  void skipValue() {
+    blanks();
+    if (position_ >= text_.size()) fail("a value expected");
+    char c = text_[position_];
+    if (c == '"') {
+      string();
+      return;
+    }
+    if (c != '{' && c != '[') {
+      while (position_ < text_.size() && !std::strchr(",}] \t\r\n", text_[position_])) ++position_;
+      return;
+    }
+    int depth = 0;
+    while (position_ < text_.size()) {
+      char here = text_[position_];
+      if (here == '"') {
+        string();
+        continue;
+      }
+      if (here == '{' || here == '[') ++depth;
+      if (here == '}' || here == ']') --depth;
+      ++position_;
+      if (depth == 0) return;
+    }
+    fail("an object or array is not closed");
+  }
+
+  [[noreturn]] void fail(const std::string &what) const {
+    throw KitError(source_ + ": " + what + " at byte " + std::to_string(position_));
+  }
+
+ private:
+  const std::string &text_;
+  const std::string &source_;
+  size_t position_ = 0;
+};
+
+}  // namespace
+
+std::vector<StoredArc> storedArcs(const std::string &text, const std::string &source) {
+  Skimmer skim(text, source);
+  std::vector<StoredArc> arcs;
+  bool found = false;
+  skim.expect('{');
+  if (skim.consume('}')) skim.fail("no arcs");
+  do {
+    std::string key = skim.string();
+    skim.expect(':');
+    if (key != "arcs") {
+      skim.skipValue();
+      continue;
+    }
+    found = true;
+    skim.expect('[');
+    if (skim.consume(']')) continue;
+    do {
+      skim.blanks();
+      size_t start = skim.position();
+      StoredArc arc;
+      skim.expect('{');
+      if (!skim.consume('}')) {
+        do {
+          std::string field = skim.string();
+          skim.expect(':');
+          skim.blanks();
+          if (field == "arc" && text[skim.position()] == '"') arc.name = skim.string();
+          else skim.skipValue();
+        } while (skim.consume(','));
+        skim.expect('}');
+      }
+      if (arc.name.empty()) skim.fail("an arc without its name");
+      arc.text = text.substr(start, skim.position() - start);
+      arcs.push_back(std::move(arc));
+    } while (skim.consume(','));
+    skim.expect(']');
+  } while (skim.consume(','));
+  skim.expect('}');
+  skim.blanks();
+  if (skim.position() != text.size()) skim.fail("text after the end");
+  if (!found) skim.fail("no arcs");
+  return arcs;
+}
+
+}  // namespace ixsat

@@ -1,0 +1,205 @@
+#include "points.h"
+
+#include <algorithm>
+#include <cmath>
+#include <map>
+
+#include "files.h"
+
+namespace ixsat {
+
+std::vector<ArcState> arcStates(const CellSpec &cell) {
+  std::vector<ArcState> list;
+  for (const auto &arc : cell.combinationalArcs()) {
+    const auto &function = cell.output(arc.output).function;
+    for (size_t state = 0; state < arc.states.size(); ++state) {
+      auto values = arc.states[state].levels;
+      values[arc.related] = true;
+      list.push_back({arc, state, function.evaluate(values)});
+    }
+  }
+  return list;
+}
+
+std::vector<Point> sweepPoints(const CellSpec &cell, const std::vector<double> &slews,
+                               const std::vector<double> &loads, double vdd, const std::string &prefix,
+                               unsigned roles, const StateFilter &keep) {
+  std::vector<Point> points;
+  int arcNumber = 0;
+  for (const auto &entry : arcStates(cell)) {
+    std::string base = prefix + std::to_string(arcNumber++);
+    if (keep && !keep(entry)) continue;
+    for (size_t i = 0; i < slews.size(); ++i) {
+      for (size_t j = 0; j < loads.size(); ++j) {
+        Point point;
+        point.id = base + "s" + std::to_string(i) + "l" + std::to_string(j);
+        point.output = entry.arc.output;
+        point.related = entry.arc.related;
+        point.state = entry.state;
+        point.levels = entry.arc.states[entry.state].levels;
+        point.outputRisesFirst = entry.outputRisesFirst;
+        point.slew = slews[i];
+        point.load = loads[j];
+        point.deckLoad = loads[j];
+        point.vdd = vdd;
+        point.roles = roles;
+        if (j > 0) {
+          point.neighbour = base + "s" + std::to_string(i) + "l" + std::to_string(j - 1);
+          point.stretch = loads[j] / loads[j - 1];
+        } else if (i > 0) {
+          point.neighbour = base + "s" + std::to_string(i - 1) + "l0";
+          point.stretch = slews[i] / slews[i - 1];
+        }
+        points.push_back(point);
+      }
+    }
+  }
+  return points;
+}
+
+void checkSideStates(const std::vector<Record> &records, const CellSpec &cell, const std::string &source) {
+  auto arcs = cell.combinationalArcs();
+  for (const auto &record : records) {
+    const auto &p = record.point;
+    if (p.kind != PointKind::Transition) continue;
+    const Arc *arc = nullptr;
+    for (const auto &candidate : arcs)
+      if (candidate.related == p.related && candidate.output == p.output) arc = &candidate;
+    if (!arc) throw RecordError(source + ": " + p.id + " is no arc of " + cell.name + " (" + p.related + " to " + p.output + ")");
+    SideState at{p.levels};
+    if (p.state >= arc->states.size() || arc->states[p.state].levels != p.levels)
+      throw RecordError(source + ": " + p.id + " holds " + at.label() + ", which is not the sensitising state " +
+                        std::to_string(p.state) + " of " + p.related + " to " + p.output);
+  }
+}
+
+std::vector<Record> readCellRecords(const std::string &path, const CellSpec &cell) {
+  auto records = readRecordsCsv(readFile(path), path);
+  checkSideStates(records, cell, path);
+  return records;
+}
+
+std::vector<Point> inputEnergyPoints(const CellSpec &cell, const std::vector<double> &slews, double load, double vdd,
+                                     const std::string &prefix) {
+  std::vector<Point> points;
+  int number = 0;
+  for (const auto &state : stillStates(cell)) {
+    for (size_t i = 0; i < slews.size(); ++i) {
+      Point point;
+      point.kind = PointKind::InputEnergy;
+      point.id = prefix + std::to_string(number) + "s" + std::to_string(i);
+      point.related = state.pin;
+      point.output = cell.outputs.front().name;
+      point.levels = state.levels;
+      point.outputRisesFirst = state.outputHigh;
+      point.slew = slews[i];
+      point.load = point.deckLoad = load;
+      point.vdd = vdd;
+      point.roles = RoleLiberty;
+      points.push_back(point);
+    }
+    ++number;
+  }
+  return points;
+}
+
+std::vector<Point> leakagePoints(const CellSpec &cell, double vdd) {
+  std::vector<Point> points;
+  for (const auto &levels : sideLevels(cell.inputs, "")) {
+    Point point;
+    point.kind = PointKind::Leakage;
+    point.id = "leak" + std::to_string(points.size());
+    point.levels = levels;
+    point.vdd = vdd;
+    points.push_back(point);
+  }
+  return points;
+}
+
+Grid kitGrid(const Kit &kit, const CellSpec &cell) {
+  auto arcs = cell.combinationalArcs();
+  if (arcs.empty()) throw KitError(cell.name + " has no combinational arc");
+  auto indices = kit.delayIndices(cell.name, arcs.front().output, arcs.front().related);
+  Grid grid;
+  for (double slew : indices.slew) grid.slew.push_back(slew * kit.header.timeScale);
+  for (double load : indices.load) grid.load.push_back(load * kit.header.capacitanceScaleFarad);
+  return grid;
+}
+
+namespace {
+
+bool onIndex(double value, const std::vector<double> &index) {
+  for (double entry : index)
+    if (std::abs(entry - value) <= 1e-5 * entry) return true;
+  return false;
+}
+
+}  // namespace
+
+std::string roundPrefix(size_t round) { return std::string("r") + static_cast<char>('a' + round); }
+
+std::vector<Point> refinementPoints(const CellSpec &cell, const Grid &grid, double vdd, size_t round) {
+  return sweepPoints(cell, withMidpoints(grid.slew), withMidpoints(grid.load), vdd, roundPrefix(round), RoleRefine);
+}
+
+std::vector<Point> sessionPoints(const Kit &kit, const CellSpec &cell, const SessionPlan &plan) {
+  double vdd = kit.header.nomVoltage * kit.header.voltageScale;
+  std::vector<Point> points;
+  bool probe = plan.kind == SessionPlan::Kind::Probe;
+  bool holdoutOnly = plan.kind == SessionPlan::Kind::HoldoutOnly;
+  bool libertyOnly = plan.kind == SessionPlan::Kind::LibertyOnly;
+  const Grid &grid = plan.frozen;
+
+  if (probe) {
+    Grid dense = kitGrid(kit, cell);
+    if (!plan.slews.empty()) dense.slew = plan.slews;
+    if (!plan.loads.empty()) dense.load = plan.loads;
+    points = sweepPoints(cell, dense.slew, dense.load, vdd, "n", RoleRefine);
+  } else if (libertyOnly) {
+    points = sweepPoints(cell, grid.slew, grid.load, vdd, "n", RoleLiberty);
+  } else if (!holdoutOnly) {
+    auto stages = refinementStages(grid);
+    for (size_t round = 0; round < stages.size(); ++round) {
+      auto sweep = refinementPoints(cell, stages[round], vdd, round);
+      // the last round's sweep holds the frozen grid, which serves the Liberty and the fit
+      if (round + 1 == stages.size())
+        for (auto &point : sweep)
+          if (onIndex(point.slew, grid.slew) && onIndex(point.load, grid.load)) point.roles |= RoleLiberty | RoleFit;
+      points.insert(points.end(), sweep.begin(), sweep.end());
+    }
+    auto low = sweepPoints(cell, grid.slew, grid.load, fitSupplyFraction * vdd, "f", RoleFit);
+    points.insert(points.end(), low.begin(), low.end());
+  }
+
+  if (!probe && !libertyOnly) {
+    if (plan.holdout.empty()) throw KitError("no hold-out point for " + cell.shortName);
+    StateFilter keep = holdoutOnly ? plan.keep : nullptr;
+    std::map<double, std::pair<std::vector<double>, std::vector<double>>> bySupply;
+    for (const auto &point : plan.holdout) {
+      auto &axes = bySupply[point.supply];
+      if (!onIndex(point.slew, axes.first)) axes.first.push_back(point.slew);
+      if (!onIndex(point.load, axes.second)) axes.second.push_back(point.load);
+    }
+    int sweep = 0;
+    for (auto &[supply, axes] : bySupply) {
+      std::sort(axes.first.begin(), axes.first.end());
+      std::sort(axes.second.begin(), axes.second.end());
+      std::string prefix = std::string("h") + static_cast<char>('a' + sweep++);
+      auto held = sweepPoints(cell, axes.first, axes.second, supply * vdd, prefix, RoleHoldout, keep);
+      points.insert(points.end(), held.begin(), held.end());
+    }
+  }
+
+  if (!probe && !holdoutOnly) {
+    auto still = inputEnergyPoints(cell, grid.slew, grid.load.front(), vdd, "e");
+    points.insert(points.end(), still.begin(), still.end());
+  }
+
+  if (!holdoutOnly) {
+    auto leakage = leakagePoints(cell, vdd);
+    points.insert(points.end(), leakage.begin(), leakage.end());
+  }
+  return points;
+}
+
+}  // namespace ixsat

@@ -1,0 +1,73 @@
+#pragma once
+
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "cell.h"
+#include "deck.h"
+#include "grid.h"
+#include "kit.h"
+#include "records.h"
+
+namespace ixsat {
+
+struct ArcState {
+  Arc arc;
+  size_t state;
+  bool outputRisesFirst;   // output edge when the related input rises
+};
+
+std::vector<ArcState> arcStates(const CellSpec &cell);
+
+// Transition points of every arc and side state over slews x loads at one supply, in an order
+// where each point's neighbour has the same slew and the next smaller load, or the next smaller
+// slew at the smallest load.
+// A filter keeps only some arcs and side states; their points keep the ids and neighbours they
+// have in the full sweep, so a sweep of some states gives the same deck lines for those states.
+using StateFilter = std::function<bool(const ArcState &)>;
+std::vector<Point> sweepPoints(const CellSpec &cell, const std::vector<double> &slews,
+                               const std::vector<double> &loads, double vdd, const std::string &prefix,
+                               unsigned roles, const StateFilter &keep = nullptr);
+std::vector<Point> leakagePoints(const CellSpec &cell, double vdd);
+
+// Every transition record must belong to an arc of the cell and carry the side levels of one of
+// its sensitising states; a record at a state that does not sensitise its arc is refused.
+void checkSideStates(const std::vector<Record> &records, const CellSpec &cell, const std::string &source);
+
+// A cell's records file, read strictly, every transition at a sensitising state of its arc.
+std::vector<Record> readCellRecords(const std::string &path, const CellSpec &cell);
+
+// Input-energy points of every such state over the slews, at one load and supply.
+std::vector<Point> inputEnergyPoints(const CellSpec &cell, const std::vector<double> &slews, double load, double vdd,
+                                     const std::string &prefix);
+
+// Kit grid of the cell at nominal supply: slew and load index of its first arc's delay table, in SI.
+Grid kitGrid(const Kit &kit, const CellSpec &cell);
+
+// Ids of the sweep that refinement round + 1 runs start ra, rb or rc.
+std::string roundPrefix(size_t round);
+
+// That sweep: the dense grid (every point and every geometric midpoint) of the grid that the
+// earlier rounds left.
+std::vector<Point> refinementPoints(const CellSpec &cell, const Grid &grid, double vdd, size_t round);
+
+// What one session of a cell simulates.
+struct SessionPlan {
+  enum class Kind { Full, HoldoutOnly, LibertyOnly, Probe };
+  Kind kind = Kind::Full;
+  Grid frozen;                           // the cell's frozen grid; Full and LibertyOnly
+  std::vector<HoldoutPoint> holdout;     // the cell's hold-out points; Full and HoldoutOnly
+  StateFilter keep;                      // HoldoutOnly: the states that params.json names
+  std::vector<double> slews, loads;      // Probe; an empty one takes the kit's index
+};
+
+// The full session: each refinement round's sweep at nominal supply (the last one holds the
+// frozen grid, which serves the Liberty and the fit), the frozen grid at the low fit supply, the
+// hold-out grid at every supply, the input edges that leave the output still, and every leakage
+// state at nominal. A hold-out-only session keeps the hold-out grid at the states that keep
+// passes, and its points are those of the full session. A Liberty-only session keeps the frozen
+// grid at nominal, the input edges and the leakage states. A probe sweeps its slews and loads.
+std::vector<Point> sessionPoints(const Kit &kit, const CellSpec &cell, const SessionPlan &plan);
+
+}  // namespace ixsat

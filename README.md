@@ -17,7 +17,7 @@ On a fresh machine of the project's kind, two commands do everything:
 | `make all` | installs missing Debian packages, extracts the cells, runs the ngspice sessions, writes the library and the model, draws the hold-out histograms in build/reports, and copies the library to liberty/ixsat_tt.lib and the model to model/params.json, both committed |
 | `make check` | the test command: unit tests, the sessions of ci/sample, the grid and hold-out list checks, the sample's refit against model/params.json and the hold-out check of every committed arc, the library assembled from the sample and liberty/ixsat_tt.lib, cross-checks, flow checks and sign-off, then the open items |
 
-`make all CELLS="inv_8 nand3_2"` limits the run to some cells, and `make -j` runs their sessions side by side. `make refine CELLS=...` freezes a cell's refined grid in tests/cases/grids, and `make study` repeats the extraction study of doc/extraction.rst.
+`make tool` alone builds the `ixsat` command (installing missing build packages first), which is all the calculator needs on a fresh clone. `make all CELLS="inv_8 nand3_2"` limits the run to some cells, and `make -j` runs their sessions side by side. `make refine CELLS=...` freezes a cell's refined grid in tests/cases/grids, and `make study` repeats the extraction study of doc/extraction.rst.
 
 The whole characterisation does not fit in CI. ci/sample lists every characterised cell with the sessions CI runs for it. The sample cells (inv_8 and nand3_2) run their full sessions, are refitted and written afresh, and must reproduce the committed library and parameters. Every other cell runs its hold-out grid alone, at the side states that model/params.json names, its arcs are judged on those records, and its Liberty group is copied from liberty/ixsat_tt.lib.
 
@@ -40,7 +40,8 @@ The kit is read from $PDK_ROOT (default /opt/pdk), or from `--pdk-root`, which t
 
 | folder | contents |
 |---|---|
-| src/ | the C++17 library and the `ixsat` command |
+| src/ | the C++17 library, one unit per concern, from the kit's Liberty reader and the input stimulus up through the model, the sessions and the fit to the writers |
+| src/commands/ | the verbs of the `ixsat` command, one file per group, each a thin layer over src/; src/main.cpp only dispatches |
 | decks/ | SPICE deck templates; the control block of each session is generated |
 | extract/ | Magic Tcl for the three extraction modes |
 | sta/ | the OpenSTA script of `make flowcheck` |
@@ -55,7 +56,7 @@ The kit is read from $PDK_ROOT (default /opt/pdk), or from `--pdk-root`, which t
 
 ## The ixsat command
 
-Options are read strictly. An unknown or repeated option, a missing or extra value, and a number with trailing text (`1.8V`, `50ps`) stop the verb with a message naming the option. Numbers are in SI units. A session takes a lock on its run folder and fails at once when another session holds it. A cache entry keeps checksums of its log and records, and an entry that no longer matches them is reported by name and simulated again.
+Options are read strictly. An unknown or repeated option, a missing or extra value, a number with trailing text (`1.8V`, `50ps`) and a number outside the option's range stop the verb with a message naming the option. Numbers are in SI units. `ixsat VERB --help` prints the verb's usage with the range of each of its numbers. A session takes a lock on its run folder and fails at once when another session holds it. A cache entry keeps checksums of its log and records, and an entry that no longer matches them is reported by name and simulated again.
 
 | verb | does |
 |---|---|
@@ -69,6 +70,10 @@ Options are read strictly. An unknown or repeated option, a missing or extra val
 | `holdout` | writes the hold-out list of tests/cases/holdout.csv, or checks it against the rule |
 | `fit` | fits every arc of the given cells and writes params.json, the hold-out report and the error table |
 | `holdout-check` | loads params.json, judges every arc of it on its fresh hold-out records with the calibrated answer, and fails on an arc missing without a pending row or a pending row that no longer holds |
-| `predict` | delay and transition of one arc at a slew, load and supply, with the core's value, the residual and the two bounds, for arcs in params.json |
+| `predict` | delay and transition of one arc at a slew, load and supply, with the core's value, the residual, the core's share and the two bounds, for arcs in params.json; `--questions FILE.csv` answers a file of questions in one process |
 
-`ixsat predict --cell inv_8 --pin A --edge fall --slew 50e-12 --load 10e-15 --vdd 1.8` asks for the falling output edge (Liberty's cell_fall) in SI units. It prints the answer with the core's value and the residual beside it, and the bounds 0.5 C VDD / Isat and ln2 C VDD / Isat. It refuses an arc that is not in params.json, a point outside the slews, loads and supplies that the arc was fitted on, and a supply between the fitted ones for an arc that missed its points there. Loading params.json recomputes the core at every fit point and refuses the file if any value differs from the one stored beside its residual.
+`ixsat predict --cell inv_8 --pin A --edge fall --slew 50e-12 --load 10e-15 --vdd 1.8` asks for the falling output edge (Liberty's cell_fall) in SI units. It reads the committed model/params.json unless `--params` names another file, and the kit's Liberty only as far as its header. It prints the answer with the core's value, the residual and the core's share beside it, and the bounds 0.5 C VDD / Isat and ln2 C VDD / Isat. It refuses an arc that is not in params.json, a point outside the slews, loads and supplies that the arc was fitted on, and a supply between the fitted ones for an arc that missed its points there.
+
+A question file is CSV with the header `cell,pin,sense,edge,slew,load,supply` (sense may be empty, and a `level` column is taken for the parked-input current, which is not built yet). Each question gets one CSV line with the arc, each figure with its core value, residual and core share, the two bounds, and the reason where it is refused. A refused line does not stop the others.
+
+Each arc of params.json carries a SHA-256 of its own entry. Before an arc answers its first question, the calculator checks that checksum and recomputes the core at every fit point, and refuses the whole file if any value differs from the one stored beside its residual. `predict` checks only the arcs it is asked, and `holdout-check`, which CI runs, checks every arc.
