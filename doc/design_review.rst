@@ -295,3 +295,63 @@ Both were run with the tool and decks of commit 7522257.
      - low
      - None yet. The library has no buffer or two-input gate for ABC to build on, so mapping waits for more cells. The flow check still runs ABC's read_lib on every library.
      - pending ``spec:use_case_3:yosys_map``
+   * - IX-37
+     - ``ixsat predict`` read build/model/params.json, which a fresh clone does not have, so the README's example failed there. ``--help`` was an unknown option, and the usage named four of the eleven verbs.
+     - medium
+     - predict reads the committed model/params.json unless ``--params`` names another file, ``make tool`` installs the build packages it needs, and every verb takes ``--help``. The usage's first line names every verb.
+     - ``Verbs.UsageNamesEveryVerbInItsFirstLine``; the README example after ``make tool`` on a fresh clone (closing note of issue 13)
+   * - IX-38
+     - One question cost 0.5 s, more than the ngspice point it replaces: 0.28 s went into reading the kit's whole 12.8 MB Liberty for its header, and most of the rest into recomputing the stored core values of all 11 timing groups.
+     - medium
+     - The calculator reads the kit's Liberty up to its first cell group. It finds each arc's entry in params.json by its brackets alone, and parses and checks only the entries a question asks, spreading the core's recomputation over the usable cores. inv_8 A to Y has 704 fit points, so its check alone costs about as much as the 20 ms goal (reports/budget.md).
+     - ``KitHeader.HeaderAloneIsTheWholeFilesHeader``; ``KitReal.HeaderAloneEqualsTheWholeRead``; ``Calculator.ChecksOnlyTheArcsThatAreAsked``; benchmarks in reports/budget.md
+   * - IX-39
+     - A sweep of questions cost one process each.
+     - low
+     - ``ixsat predict --questions FILE.csv`` answers every line in one process, one CSV line an answer with the core's value, the residual and the core's share of each figure and the two bounds. A line that cannot be read or is refused gets its reason, and the others are still answered.
+     - ``Questions.*``; benchmark in reports/budget.md
+   * - IX-40
+     - Loading checked the stored core values but not the simulated ones, so one simulated value raised by 5% (inv_8 delay_fall at 1.8 V, 53.1 ps, 8.76 fF) moved the answer there from 26.47 ps to 27.79 ps, and the hold-out check still passed.
+     - high
+     - The fit stores the SHA-256 of each arc's entry in the entry, and loading refuses an arc whose entry no longer matches it. CI's refit of the sample compares every number of each arc's entry, the simulated values included, with the committed file to rounding.
+     - ``Calculator.EditedSimulatedValueIsRefused``; ``Calculator.EditedEntryTextIsRefused``; ``make check`` phase ci-holdout-check
+   * - IX-41
+     - With ``ixsat`` killed by ``kill -9``, its ngspice went on writing into the run folder, whose lock was gone, and the next session there could cache a log holding the orphan's lines under a valid checksum.
+     - high
+     - ngspice is started by fork and exec with the parent-death signal set to SIGKILL, and it keeps the run folder's lock descriptor open while it lives, so a second session fails at once until it is gone.
+     - A run on the tool of commit 018180f: an inv_8 probe of 12 points killed with ``kill -9`` after 4 s; its ngspice was gone 0.5 s later, and the next session in that folder simulated all 14 points afresh.
+   * - IX-42
+     - The run folder's path was pasted into ``sh -c``, so a quote in it broke the run, and a folder named ``a';echo INJECTED>injected.txt;'b`` ran the echo.
+     - high
+     - ngspice is started without a shell, in the run folder, with its output sent to the log by a descriptor, and the binary is taken from PATH by the program itself.
+     - ``Ngspice.RunFolderWithQuotesIsNotAShellCommand``
+   * - IX-43
+     - A params.json holding one arc twice passed the hold-out check, and predict then refused that arc as if it had a timing group of each sense.
+     - medium
+     - Loading refuses a file that names an arc twice, or holds two entries for one cell, pin, output and sense, and says which.
+     - ``Calculator.ArcHeldTwiceIsRefused``; ``Calculator.GarbledStoredArcsFail``
+   * - IX-44
+     - A cache folder that could not be written lost the whole session, because the records were written only after the cache entry.
+     - medium
+     - A session writes the deck into the cache's staging folder before ngspice starts, so a cache that cannot be written fails before anything is simulated. A cache write that fails after a run is reported, and the records are still returned and written.
+     - ``Ngspice.CacheThatCannotBeWrittenFailsBeforeSimulating``
+   * - IX-45
+     - ``--step-divisor`` took 0 (an ngspice error that named no option) and 1e6 (still running after 120 s), and a negative probe slew went to ngspice.
+     - medium
+     - Every numeric option states its range in the verb's table, the usage prints it, and a number outside it is refused with the option and the range named. Reading a number of an option without a range is a program error.
+     - ``Verbs.NumericOptionsStateTheirRange``; ``Options.NumberJustPastEachEndOfItsRangeIsRefused``; ``Options.NumberWithoutAStatedRangeIsAProgramError``
+   * - IX-46
+     - A single probe point at the kit's corner (inv_8, ``--slews 1.5e-9 --loads 1e-12``) failed with "output at the end reads back 1.52124", because a point with no neighbour took a fixed 200 ps transition guess, and its window ended long before the output settled.
+     - medium
+     - A point with no neighbour scales its guesses with its load: the step from a drive of 300 ohm (stronger than inv_8's) and the window from one of 20 kohm (weaker than any of the cells). Below 10 fF the guesses are the old ones, so the sessions of the frozen grids keep their decks and cache keys.
+     - A run on the tool of commit 018180f: the inv_8 probe settles (d_r 954.53 ps, s_r 729.15 ps) in 14 s, and half the step moves no figure by more than 0.01%.
+   * - IX-47
+     - Smaller cases of the same probe: a fit record removed failed 13 s later with "the fit grid has no point at ..." and no cell or file; a params.json state out of range gave "108 of 108 ... no record"; ngspice missing from PATH was reported as a missing spinit; a PATH folder that cannot be searched stopped a run that had ngspice later on PATH; ``--out`` naming a folder left a ``.part`` file behind.
+     - low
+     - The fit grid of every arc is checked before any fit, naming the records and the arc. A side state or hold-out state out of range is named with the arc's count of states. ngspice is looked up on PATH first and named when missing, and folders that cannot be searched are passed over. Writing a file refuses a folder in its place and removes its temporary file on any failure.
+     - ``Calibration.FitGridWithAPointMissingIsNamed``; ``Calculator.StateOutOfRangeIsNamed``; ``Ngspice.MissingFromPathIsNamed``; ``Ngspice.FolderThatCannotBeSearchedIsPassedOver``; ``WrittenFile.FolderAsTargetFailsAndLeavesNothing``
+   * - IX-48
+     - src/main.cpp held every verb (1260 lines), the calculator took its stimulus from the fitter, which took it from the deck writer, and the kit unit held the whole Liberty reader. A question climbed back up nine times, and a unit could reach one above it unnoticed.
+     - medium
+     - The verbs live in src/commands, one file per group, and main.cpp only dispatches. The stimulus is a unit below the model, which the calculator, the fitter and the deck writer all include. The Liberty reader is its own unit under the kit header. params.json, the session's points, the fit of a cell set and the hold-out check are units of their own, so each verb is a thin layer. The written library, params.json and the hold-out report were the same byte for byte before and after the move, from the same records.
+     - ``Layers.*`` (no cycle among the units, main includes only the commands, the calculator reaches neither the fitter nor the deck writer); the comparison run in the closing note of issue 14

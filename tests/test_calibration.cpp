@@ -258,6 +258,20 @@ TEST(Calibration, IncompleteOrRepeatedGridFails) {
   EXPECT_TRUE(contains(message, "no edge at fit point slew 10 ps, load 1 fF")) << message;
 }
 
+// Issue 13, case 11: a fit record removed failed only after the fit, 13 s later.
+TEST(Calibration, FitGridWithAPointMissingIsNamed) {
+  auto targets = bothSupplies();
+  EXPECT_NO_THROW(checkFitGrid(targets));
+  auto missing = targets;
+  missing.erase(missing.begin() + 13);
+  std::string message = thrown<CalibrationError>([&] { checkFitGrid(missing); });
+  EXPECT_TRUE(contains(message, "no point at slew 40 ps, load 8 fF at 1.62 V")) << message;
+  auto repeated = targets;
+  repeated.push_back(targets[0]);
+  EXPECT_THROW(checkFitGrid(repeated), CalibrationError);
+  EXPECT_THROW(checkFitGrid({}), CalibrationError);
+}
+
 // JSON
 
 TEST(Calibration, JsonRoundTrip) {
