@@ -43,7 +43,29 @@ Answer answerArc(const LoadedArc &arc, const KitHeader &header, const Question &
   }
   auto edge = calibratedEdge(arc.calibration, arc.model, header, question.outputRises, question.slew, question.load,
                              question.vdd);
-  return {arc.name(), edge.core, edge.delay, edge.transition};
+  Answer result;
+  result.arc = arc.name();
+  result.core = edge.core;
+  result.delay = edge.delay;
+  result.transition = edge.transition;
+
+  bool between = supplies.size() > 1 && question.vdd > supplies.front().vdd * (1 + 1e-9) &&
+                 question.vdd < supplies.back().vdd * (1 - 1e-9);
+  if (!arc.supply)
+    result.supplyRefused = arc.name() + " missed its supply-current hold-out points (see signoff/pending)";
+  else if (between && !arc.supplyDroop)
+    result.supplyRefused = arc.name() + " missed its supply-current hold-out points between the fitted supplies";
+  if (!result.supplyRefused.empty()) return result;
+  result.crowbarEnergy = edge.crowbarEnergy;
+  result.crowbarPeak = edge.crowbarPeak;
+  result.cycleEnergy =
+      calibratedCycleEnergy(arc.calibration, arc.model, header, question.slew, question.load, question.vdd);
+  result.capacitance = cycleCapacitance(arc.model, question.load);
+  const Network &network = question.outputRises ? arc.model.rise.network : arc.model.fall.network;
+  double edgeTime = stimulusFor(header, question.vdd, question.slew, question.load, question.outputRises).ramp;
+  result.articlePeak = articleCrowbarPeak(network.k, network.vth, question.vdd);
+  result.articleEnergy = articleCrowbarEnergy(network.k, network.vth, question.vdd, edgeTime);
+  return result;
 }
 
 }  // namespace
@@ -85,6 +107,18 @@ Question readQuestion(const std::vector<std::string> &fields) {
   question.pin = fields[1];
   question.sense = fields[2];
   if (question.cell.empty() || question.pin.empty()) throw std::invalid_argument("no cell or pin");
+  if (fields.size() > columns && !fields[columns].empty()) {
+    if (!question.sense.empty() || !fields[3].empty() || !fields[4].empty() || !fields[5].empty())
+      throw std::invalid_argument("a parked-input question leaves sense, edge, slew and load empty");
+    try {
+      question.level = strictNumber(fields[columns], "level");
+      question.vdd = strictNumber(fields[6], "supply");
+    } catch (const OptionError &error) {
+      throw std::invalid_argument(error.what());
+    }
+    question.parked = true;
+    return question;
+  }
   if (!question.sense.empty() && question.sense != "positive_unate" && question.sense != "negative_unate")
     throw std::invalid_argument("sense '" + question.sense + "' is not positive_unate or negative_unate");
   if (fields[3] != "rise" && fields[3] != "fall")
@@ -97,9 +131,6 @@ Question readQuestion(const std::vector<std::string> &fields) {
   } catch (const OptionError &error) {
     throw std::invalid_argument(error.what());
   }
-  if (fields.size() > columns && !fields[columns].empty())
-    throw std::invalid_argument("the parked-input current is not built yet (signoff/pending, "
-                                "spec:use_case_2:parked_input)");
   return question;
 }
 
@@ -107,12 +138,6 @@ std::string figureText(double value) {
   char text[32];
   std::snprintf(text, sizeof text, "%.6g", value);
   return text;
-}
-
-std::string figureFields(const CalibratedAnswer &figure) {
-  double share = figure.value != 0 ? figure.core / figure.value : NAN;
-  return figureText(figure.value) + "," + figureText(figure.core) + "," + figureText(figure.residual) + "," +
-         (std::isfinite(share) ? figureText(share) : "");
 }
 
 }  // namespace
@@ -153,38 +178,87 @@ std::vector<QuestionLine> parseQuestions(const std::string &text, const std::str
 
 std::string answerHeader() {
   return joined(questionColumns) + ",level,arc,delay,delay_core,delay_residual,delay_core_share,transition,"
-         "transition_core,transition_residual,transition_core_share,bound_low,bound_high,refused\n";
+         "transition_core,transition_residual,transition_core_share,bound_low,bound_high,crowbar_energy,"
+         "crowbar_energy_core,crowbar_energy_residual,crowbar_energy_core_share,crowbar_peak,crowbar_peak_core,"
+         "crowbar_peak_residual,crowbar_peak_core_share,cycle_energy,cycle_energy_core,cycle_energy_residual,"
+         "cycle_energy_core_share,c_vdd2,article_peak,article_energy,parked_current,parked_state,refused\n";
 }
 
-std::string answerLine(const QuestionLine &question, const Answer *answer, const std::string &refused) {
-  std::vector<std::string> asked = question.fields;
-  asked.resize(questionColumns.size() + 1);
-  std::string text;
-  for (const auto &field : asked) text += field + ",";
-  if (answer) {
-    text += answer->arc + "," + figureFields(answer->delay) + "," + figureFields(answer->transition) + "," +
-            figureText(answer->core.boundLow) + "," + figureText(answer->core.boundHigh) + ",";
-  } else {
-    text += ",,,,,,,,,,,,";
-  }
+std::string answerLine(const QuestionLine &question, const Answer *answer, const ParkedAnswer *parked,
+                       const std::string &refused) {
+  std::vector<std::string> fields = question.fields;
+  fields.resize(questionColumns.size() + 1);
+  std::vector<std::string> answered(28);   // arc, timing, supply, parked
   std::string reason = refused;
+  auto put = [&](size_t at, const CalibratedAnswer &figure) {
+    double share = figure.value != 0 ? figure.core / figure.value : NAN;
+    answered[at] = figureText(figure.value);
+    answered[at + 1] = figureText(figure.core);
+    answered[at + 2] = figureText(figure.residual);
+    answered[at + 3] = std::isfinite(share) ? figureText(share) : "";
+  };
+  if (answer) {
+    answered[0] = answer->arc;
+    put(1, answer->delay);
+    put(5, answer->transition);
+    answered[9] = figureText(answer->core.boundLow);
+    answered[10] = figureText(answer->core.boundHigh);
+    if (answer->supplyRefused.empty()) {
+      double vdd = question.question.vdd;
+      put(11, answer->crowbarEnergy);
+      put(15, answer->crowbarPeak);
+      put(19, answer->cycleEnergy);
+      answered[23] = figureText(answer->capacitance * vdd * vdd);
+      answered[24] = figureText(answer->articlePeak);
+      answered[25] = figureText(answer->articleEnergy);
+    } else {
+      reason = answer->supplyRefused;
+    }
+  } else if (parked) {
+    answered[26] = figureText(parked->current);
+    answered[27] = parked->state->label();
+  }
+  fields.insert(fields.end(), answered.begin(), answered.end());
   for (char &c : reason)
     if (c == ',' || c == '\n') c = ';';
-  return text + reason + "\n";
+  fields.push_back(reason);
+  return joined(fields) + "\n";
 }
 
 Calculator::Calculator(std::vector<StoredArc> arcs, const KitHeader &header, std::string source)
     : stored_(std::move(arcs)), loaded_(stored_.size()), header_(header), source_(std::move(source)) {
   std::set<std::string> names;
   for (const auto &arc : stored_)
-    if (!names.insert(arc.name).second) throw KitError(source_ + " holds arc " + arc.name + " twice");
+    if (!arc.parked && !names.insert(arc.name).second) throw KitError(source_ + " holds arc " + arc.name + " twice");
+}
+
+ParkedAnswer Calculator::parked(const Question &question) {
+  std::string name = question.cell + "/" + question.pin;
+  if (parkedRead_.insert(name).second) {
+    size_t before = parked_.size();
+    for (const auto &stored : stored_) {
+      if (!stored.parked || stored.name != name) continue;
+      nlohmann::json entry;
+      try {
+        entry = nlohmann::json::parse(stored.text);
+      } catch (const nlohmann::json::exception &error) {
+        throw KitError(source_ + ": the parked state of " + name + ": " + error.what());
+      }
+      auto state = readParkedEntry(entry, source_, &stored.text);
+      for (size_t i = before; i < parked_.size(); ++i)
+        if (parked_[i].levels == state.levels)
+          throw KitError(source_ + " holds the parked state of " + name + " at " + state.label() + " twice");
+      parked_.push_back(state);
+    }
+  }
+  return parkedAnswer(parked_, question.cell, question.pin, question.level, question.vdd);
 }
 
 Answer Calculator::answer(const Question &question) {
   std::vector<const LoadedArc *> candidates;
   std::string prefix = question.cell + "/" + question.pin + "-";
   for (size_t i = 0; i < stored_.size(); ++i) {
-    if (stored_[i].name.compare(0, prefix.size(), prefix) != 0) continue;
+    if (stored_[i].parked || stored_[i].name.compare(0, prefix.size(), prefix) != 0) continue;
     if (!loaded_[i]) {
       nlohmann::json entry;
       try {

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <memory>
+#include <set>
 #include <nlohmann/json.hpp>
 #include <string>
 #include <vector>
@@ -17,12 +18,20 @@ struct Question {
   std::string sense;                    // positive_unate or negative_unate; needed where a pin has both
   bool outputRises = false;
   double slew = 0, load = 0, vdd = 0;   // SI units
+  bool parked = false;                  // a parked-input question asks the pin's level and the supply
+  double level = 0;                     // fraction of the supply
 };
 
 struct Answer {
   std::string arc;
   Prediction core;                      // the core alone, with its two bounds
   CalibratedAnswer delay, transition;   // core, residual and their sum
+  // The supply figures, unless the arc's missed their hold-out points at this supply, which
+  // supplyRefused then says.
+  std::string supplyRefused;
+  CalibratedAnswer crowbarEnergy, crowbarPeak, cycleEnergy;
+  double capacitance = 0;               // F, C of C VDD^2: the load and the core's Cpar
+  double articlePeak = 0, articleEnergy = 0;   // the article's forms with the edge's k and VTH
 };
 
 // The arc that answers a question. Throws std::invalid_argument naming the reason for an arc
@@ -34,10 +43,11 @@ const LoadedArc &arcFor(const std::vector<const LoadedArc *> &arcs, const Questi
 // missed its hold-out points there.
 Answer answer(const std::vector<LoadedArc> &arcs, const KitHeader &header, const Question &question);
 
-// A question file: a header line cell,pin,sense,edge,slew,load,supply (and optionally level,
-// the parked input's level), then one question a line in SI units. A line that cannot be read
-// becomes a refusal with its reason, so the other questions are still answered; a file without
-// that header throws KitError.
+// A question file: a header line cell,pin,sense,edge,slew,load,supply (and optionally level),
+// then one question a line in SI units. A line with a level asks the parked-input current at that
+// level, as a fraction of the supply, and leaves sense, edge, slew and load empty. A line that
+// cannot be read becomes a refusal with its reason, so the other questions are still answered; a
+// file without that header throws KitError.
 struct QuestionLine {
   int line = 0;
   std::vector<std::string> fields;   // as written
@@ -47,9 +57,11 @@ struct QuestionLine {
 std::vector<QuestionLine> parseQuestions(const std::string &text, const std::string &source);
 
 // One CSV line an answer: the question as written, then the arc, each figure with the core's value,
-// the residual and the core's share, the two bounds, and the reason of a refusal.
+// the residual and the core's share, the two bounds, the supply figures with C VDD^2 and the
+// article's forms, the parked current with its side state, and the reason of a refusal.
 std::string answerHeader();
-std::string answerLine(const QuestionLine &question, const Answer *answer, const std::string &refused);
+std::string answerLine(const QuestionLine &question, const Answer *answer, const ParkedAnswer *parked,
+                       const std::string &refused);
 
 // Answers questions from params.json. It parses and checks an arc the first time a question asks
 // it, so a question costs the parsing and the checks of its own arc only; a name held twice
@@ -58,13 +70,16 @@ class Calculator {
  public:
   Calculator(std::vector<StoredArc> arcs, const KitHeader &header, std::string source);
 
-  // A refused question throws std::invalid_argument; an arc that fails to parse or fails its
+  // A refused question throws std::invalid_argument; an entry that fails to parse or fails its
   // check throws KitError, which refuses the whole file.
   Answer answer(const Question &question);
+  ParkedAnswer parked(const Question &question);
 
  private:
   std::vector<StoredArc> stored_;
   std::vector<std::unique_ptr<LoadedArc>> loaded_;   // parsed and checked, by index of stored_
+  std::vector<ParkedState> parked_;                   // those of the pins asked so far
+  std::set<std::string> parkedRead_;                  // cell/pin
   KitHeader header_;
   std::string source_;
 };

@@ -12,7 +12,9 @@ namespace ixsat {
 
 namespace {
 
-constexpr Figure allFigures[] = {Figure::DelayFall, Figure::DelayRise, Figure::TransitionFall, Figure::TransitionRise};
+constexpr Figure allFigures[] = {Figure::DelayFall,         Figure::DelayRise,         Figure::TransitionFall,
+                                 Figure::TransitionRise,    Figure::CrowbarEnergyFall, Figure::CrowbarEnergyRise,
+                                 Figure::CrowbarPeakFall,   Figure::CrowbarPeakRise,   Figure::CycleEnergy};
 
 constexpr double sameValue = 1e-6;        // relative, grouping of supplies and index values
 constexpr double rangeTolerance = 1e-9;   // relative, ends of the fitted ranges
@@ -20,8 +22,10 @@ constexpr double coreRelative = 1e-9;     // rounding allowed on the core's stor
 constexpr double coreAbsolute = 1e-18;    // s
 
 int slot(Figure figure) { return static_cast<int>(figure); }
-bool outputRises(Figure figure) { return figure == Figure::DelayRise || figure == Figure::TransitionRise; }
-bool isDelay(Figure figure) { return figure == Figure::DelayFall || figure == Figure::DelayRise; }
+bool outputRises(Figure figure) {
+  return figure == Figure::DelayRise || figure == Figure::TransitionRise || figure == Figure::CrowbarEnergyRise ||
+         figure == Figure::CrowbarPeakRise;
+}
 
 bool near(double a, double b, double relative) {
   return std::fabs(a - b) <= relative * std::max(std::fabs(a), std::fabs(b));
@@ -39,22 +43,45 @@ double simulatedOf(const Target &target, Figure figure) {
     case Figure::DelayRise: return target.delayRise;
     case Figure::TransitionFall: return target.transitionFall;
     case Figure::TransitionRise: return target.transitionRise;
+    case Figure::CrowbarEnergyFall: return target.crowbarEnergyFall;
+    case Figure::CrowbarEnergyRise: return target.crowbarEnergyRise;
+    case Figure::CrowbarPeakFall: return target.crowbarPeakFall;
+    case Figure::CrowbarPeakRise: return target.crowbarPeakRise;
+    case Figure::CycleEnergy: return target.supplyFall + target.supplyRise;
   }
   return NAN;
 }
 
-double valueOf(const Prediction &prediction, Figure figure) {
-  return isDelay(figure) ? prediction.delay : prediction.transition;
+// An edge's own figure from its run of the core; the cycle energy needs both edges.
+double valueOf(const Prediction &prediction, Figure figure, double vdd) {
+  switch (figure) {
+    case Figure::DelayFall:
+    case Figure::DelayRise: return prediction.delay;
+    case Figure::TransitionFall:
+    case Figure::TransitionRise: return prediction.transition;
+    case Figure::CrowbarEnergyFall:
+    case Figure::CrowbarEnergyRise: return vdd * prediction.crowbarCharge;
+    case Figure::CrowbarPeakFall:
+    case Figure::CrowbarPeakRise: return prediction.crowbarPeak;
+    case Figure::CycleEnergy: break;
+  }
+  return NAN;
 }
 
-// All four figures of the core at one point, or nothing when either edge is missing.
+double cycleEnergyOf(const ArcModel &model, const Prediction &fall, const Prediction &rise, double load, double vdd) {
+  return cycleCapacitance(model, load) * vdd * vdd + vdd * (fall.crowbarCharge + rise.crowbarCharge);
+}
+
+// Every figure of the core at one point, or nothing when either edge is missing.
 std::optional<std::array<double, figureCount>> coreFigures(const ArcModel &model, const KitHeader &header, double vdd,
                                                            double slew, double load) {
   auto fall = predict(model, stimulusFor(header, vdd, slew, load, false), false);
   auto rise = predict(model, stimulusFor(header, vdd, slew, load, true), true);
   if (!fall.valid || !rise.valid) return std::nullopt;
   std::array<double, figureCount> figures{};
-  for (Figure figure : allFigures) figures[slot(figure)] = valueOf(outputRises(figure) ? rise : fall, figure);
+  for (Figure figure : allFigures)
+    figures[slot(figure)] = figure == Figure::CycleEnergy ? cycleEnergyOf(model, fall, rise, load, vdd)
+                                                          : valueOf(outputRises(figure) ? rise : fall, figure, vdd);
   return figures;
 }
 
@@ -239,6 +266,11 @@ const char *figureName(Figure figure) {
     case Figure::DelayRise: return "delay_rise";
     case Figure::TransitionFall: return "transition_fall";
     case Figure::TransitionRise: return "transition_rise";
+    case Figure::CrowbarEnergyFall: return "crowbar_energy_fall";
+    case Figure::CrowbarEnergyRise: return "crowbar_energy_rise";
+    case Figure::CrowbarPeakFall: return "crowbar_peak_fall";
+    case Figure::CrowbarPeakRise: return "crowbar_peak_rise";
+    case Figure::CycleEnergy: return "cycle_energy";
   }
   return "unknown";
 }
@@ -291,26 +323,67 @@ double plainInterpolation(const Calibration &calibration, Figure figure, double 
 
 CalibratedAnswer calibratedAnswer(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
                         Figure figure, double slew, double load, double vdd) {
+  if (figure == Figure::CycleEnergy) return calibratedCycleEnergy(calibration, model, header, slew, load, vdd);
   auto edge = calibratedEdge(calibration, model, header, outputRises(figure), slew, load, vdd);
-  return isDelay(figure) ? edge.delay : edge.transition;
+  switch (figure) {
+    case Figure::DelayFall:
+    case Figure::DelayRise: return edge.delay;
+    case Figure::TransitionFall:
+    case Figure::TransitionRise: return edge.transition;
+    case Figure::CrowbarEnergyFall:
+    case Figure::CrowbarEnergyRise: return edge.crowbarEnergy;
+    default: return edge.crowbarPeak;
+  }
 }
+
+double cycleCapacitance(const ArcModel &model, double load) { return load + model.rise.cpar; }
+
+namespace {
+
+Prediction coreEdge(const ArcModel &model, const KitHeader &header, bool outputRises, double slew, double load,
+                    double vdd) {
+  auto prediction = predict(model, stimulusFor(header, vdd, slew, load, outputRises), outputRises);
+  if (!prediction.valid)
+    throw std::invalid_argument(std::string("the core gives no ") + (outputRises ? "rising" : "falling") + " edge at " +
+                                describe(vdd, slew, load));
+  return prediction;
+}
+
+CalibratedAnswer calibrated(const Calibration &calibration, Figure figure, double core, double slew, double load,
+                            double vdd) {
+  CalibratedAnswer answer;
+  answer.core = core;
+  answer.residual = residual(calibration, figure, slew, load, vdd);
+  answer.value = answer.core + answer.residual;
+  return answer;
+}
+
+}  // namespace
 
 CalibratedEdge calibratedEdge(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
                               bool outputRises, double slew, double load, double vdd) {
   Figure delay = outputRises ? Figure::DelayRise : Figure::DelayFall;
   Figure transition = outputRises ? Figure::TransitionRise : Figure::TransitionFall;
+  Figure energy = outputRises ? Figure::CrowbarEnergyRise : Figure::CrowbarEnergyFall;
+  Figure peak = outputRises ? Figure::CrowbarPeakRise : Figure::CrowbarPeakFall;
+  // a point outside the fitted ranges is refused before the core runs
+  residual(calibration, delay, slew, load, vdd);
   CalibratedEdge result;
-  result.delay.residual = residual(calibration, delay, slew, load, vdd);
-  result.transition.residual = residual(calibration, transition, slew, load, vdd);
-  result.core = predict(model, stimulusFor(header, vdd, slew, load, outputRises), outputRises);
-  if (!result.core.valid)
-    throw std::invalid_argument(std::string("the core gives no ") + (outputRises ? "rising" : "falling") + " edge at " +
-                                describe(vdd, slew, load));
-  result.delay.core = result.core.delay;
-  result.transition.core = result.core.transition;
-  result.delay.value = result.delay.core + result.delay.residual;
-  result.transition.value = result.transition.core + result.transition.residual;
+  result.core = coreEdge(model, header, outputRises, slew, load, vdd);
+  result.delay = calibrated(calibration, delay, result.core.delay, slew, load, vdd);
+  result.transition = calibrated(calibration, transition, result.core.transition, slew, load, vdd);
+  result.crowbarEnergy = calibrated(calibration, energy, vdd * result.core.crowbarCharge, slew, load, vdd);
+  result.crowbarPeak = calibrated(calibration, peak, result.core.crowbarPeak, slew, load, vdd);
   return result;
+}
+
+CalibratedAnswer calibratedCycleEnergy(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
+                                       double slew, double load, double vdd) {
+  // a point outside the fitted ranges is refused before the core runs
+  residual(calibration, Figure::CycleEnergy, slew, load, vdd);
+  auto fall = coreEdge(model, header, false, slew, load, vdd);
+  auto rise = coreEdge(model, header, true, slew, load, vdd);
+  return calibrated(calibration, Figure::CycleEnergy, cycleEnergyOf(model, fall, rise, load, vdd), slew, load, vdd);
 }
 
 // JSON
@@ -403,6 +476,48 @@ Estimate calibratedEstimate(const ArcModel &model, const Calibration &calibratio
     Figure transition = rises ? Figure::TransitionRise : Figure::TransitionFall;
     return EdgeEstimate{true, core.delay + residual(calibration, delay, t.slew, t.load, t.vdd),
                         core.transition + residual(calibration, transition, t.slew, t.load, t.vdd)};
+  };
+}
+
+SupplyEstimate coreSupplyEstimate(const ArcModel &model, const KitHeader &header) {
+  return [model, &header](const Target &t) {
+    auto figures = coreFigures(model, header, t.vdd, t.slew, t.load);
+    if (!figures) return SupplyFigures{};
+    const auto &f = *figures;
+    return SupplyFigures{true,
+                         f[slot(Figure::CrowbarEnergyFall)],
+                         f[slot(Figure::CrowbarEnergyRise)],
+                         f[slot(Figure::CrowbarPeakFall)],
+                         f[slot(Figure::CrowbarPeakRise)],
+                         f[slot(Figure::CycleEnergy)]};
+  };
+}
+
+SupplyEstimate calibratedSupplyEstimate(const ArcModel &model, const Calibration &calibration,
+                                        const KitHeader &header) {
+  auto core = coreSupplyEstimate(model, header);
+  return [core, calibration](const Target &t) {
+    SupplyFigures figures = core(t);
+    if (!figures.valid) return figures;
+    auto add = [&](double &value, Figure figure) { value += residual(calibration, figure, t.slew, t.load, t.vdd); };
+    add(figures.crowbarEnergyFall, Figure::CrowbarEnergyFall);
+    add(figures.crowbarEnergyRise, Figure::CrowbarEnergyRise);
+    add(figures.crowbarPeakFall, Figure::CrowbarPeakFall);
+    add(figures.crowbarPeakRise, Figure::CrowbarPeakRise);
+    add(figures.cycleEnergy, Figure::CycleEnergy);
+    return figures;
+  };
+}
+
+SupplyEstimate plainSupplyEstimate(const Calibration &calibration) {
+  return [calibration](const Target &t) {
+    auto value = [&](Figure figure) { return plainInterpolation(calibration, figure, t.slew, t.load, t.vdd); };
+    return SupplyFigures{true,
+                         value(Figure::CrowbarEnergyFall),
+                         value(Figure::CrowbarEnergyRise),
+                         value(Figure::CrowbarPeakFall),
+                         value(Figure::CrowbarPeakRise),
+                         value(Figure::CycleEnergy)};
   };
 }
 

@@ -17,9 +17,14 @@ struct CalibrationError : std::runtime_error {
   using std::runtime_error::runtime_error;
 };
 
-enum class Figure { DelayFall, DelayRise, TransitionFall, TransitionRise };
-constexpr int figureCount = 4;
-const char *figureName(Figure figure);   // delay_fall, delay_rise, transition_fall, transition_rise
+// The timing figures of each output edge, then its supply figures: the crowbar energy (VDD times
+// the opposing network's channel charge) and peak current, and the VPWR energy of a cycle.
+enum class Figure {
+  DelayFall, DelayRise, TransitionFall, TransitionRise,
+  CrowbarEnergyFall, CrowbarEnergyRise, CrowbarPeakFall, CrowbarPeakRise, CycleEnergy
+};
+constexpr int figureCount = 9;
+const char *figureName(Figure figure);   // delay_fall ... crowbar_peak_rise, cycle_energy
 
 // One fitted supply. Tables are row-major, slew x load, indexed by Figure.
 struct CalibratedSupply {
@@ -59,11 +64,18 @@ struct CalibratedAnswer {
 CalibratedAnswer calibratedAnswer(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
                         Figure figure, double slew, double load, double vdd);
 
-// Both figures of one output edge from a single run of the core.
+// The figures of one output edge from a single run of the core.
 struct CalibratedEdge {
   Prediction core;                      // with its two bounds
   CalibratedAnswer delay, transition;
+  CalibratedAnswer crowbarEnergy, crowbarPeak;
 };
+
+// The VPWR energy of a cycle at one point: the core's C VDD^2 (C = load + the rising edge's Cpar)
+// and both edges' crowbar energy, and the residual. Runs the core on both edges.
+CalibratedAnswer calibratedCycleEnergy(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
+                                       double slew, double load, double vdd);
+double cycleCapacitance(const ArcModel &model, double load);   // load + the rising edge's Cpar
 CalibratedEdge calibratedEdge(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
                               bool outputRises, double slew, double load, double vdd);
 
@@ -77,5 +89,10 @@ void verifyCalibration(const Calibration &calibration, const ArcModel &model, co
 // A question outside the fitted ranges throws.
 Estimate calibratedEstimate(const ArcModel &model, const Calibration &calibration, const KitHeader &header);
 Estimate plainEstimate(const Calibration &calibration);
+
+// The same three layers for the supply figures of a point.
+SupplyEstimate coreSupplyEstimate(const ArcModel &model, const KitHeader &header);
+SupplyEstimate calibratedSupplyEstimate(const ArcModel &model, const Calibration &calibration, const KitHeader &header);
+SupplyEstimate plainSupplyEstimate(const Calibration &calibration);
 
 }  // namespace ixsat

@@ -62,7 +62,7 @@ std::string checkTable(const std::vector<CheckRow> &rows) {
   text << "| cell | figure | point | reference | value | difference | pass |\n";
   text << "|---|---|---|---|---|---|---|\n";
   for (const auto &row : rows) {
-    double scale = row.unit == "ps" ? 1e12 : row.unit == "pW" ? 1e12 : 1e15;
+    double scale = row.unit == "ps" || row.unit == "pW" ? 1e12 : row.unit == "uA" ? 1e6 : 1e15;
     char buffer[320];
     double percent = row.reference != 0 ? 100 * (row.value - row.reference) / std::fabs(row.reference) : NAN;
     std::snprintf(buffer, sizeof buffer, "| %s | %s | %s | %.4f %s | %.4f %s | %+.3f%% | %s |\n", row.cell.c_str(),
@@ -75,8 +75,9 @@ std::string checkTable(const std::vector<CheckRow> &rows) {
 }
 
 CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const DeckSettings &settings,
-                                const std::vector<Record> &records, const Grid &grid,
-                                const std::vector<PendingRow> &pending, const CrosscheckPlaces &where) {
+                                const std::vector<Record> &records, const std::vector<Record> &parked,
+                                const Grid &grid, const std::vector<PendingRow> &pending,
+                                const CrosscheckPlaces &where) {
   auto near = [](double a, double b) { return std::abs(a - b) <= 1e-6 * std::max(std::abs(a), std::abs(b)); };
   auto mainRecord = [&](const Point &point) -> const Record & {
     for (const auto &record : records) {
@@ -264,6 +265,61 @@ CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const Deck
                        withinPercent(written.leakage.at(when), reference, 10), ""});
   }
 
+  // crowbar against the quasi-static charge of the parked sweep of the same state, at the slowest
+  // slew and smallest load, where the output follows the input closely
+  std::vector<CheckRow> supply;
+  auto sweepOf = [&](const Point &point) -> const Record * {
+    for (const auto &record : parked)
+      if (record.point.kind == PointKind::Parked && record.point.related == point.related &&
+          record.point.levels == point.levels && std::fabs(record.point.vdd - point.vdd) < 1e-6)
+        return &record;
+    return nullptr;
+  };
+  const auto firstArc = cell.combinationalArcs().at(0);
+  for (const auto &record : records) {
+    const auto &p = record.point;
+    if (p.kind != PointKind::Transition || p.related != firstArc.related || p.output != firstArc.output ||
+        std::fabs(p.slew - grid.slew.back()) > 1e-6 * p.slew || std::fabs(p.load - grid.load.front()) > 1e-6 * p.load)
+      continue;
+    const Record *sweep = sweepOf(p);
+    if (!sweep) throw RecordError(cell.shortName + ": no parked sweep of " + p.related + " at the state of " + p.id);
+    const auto &current = sweep->sweep("ipwr");
+    double step = p.vdd / static_cast<double>(current.size() - 1), integral = 0;
+    for (size_t k = 0; k + 1 < current.size(); ++k) integral += 0.5 * (current[k] + current[k + 1]) * step;
+    auto times = waveformTimes(kit.header.driverWaveform, kit.header.timeScale, p.slew);
+    double quasiStatic = (times.back() - times.front()) / p.vdd * integral;
+    double peak = sweep->field("ipk");
+    std::string where = p.related + "-" + p.output + " at " + SideState{p.levels}.label() + ", slowest slew, smallest load";
+    for (bool first : {true, false}) {
+      bool rises = first == p.outputRisesFirst;
+      const char *edge = rises ? "rising output" : "falling output";
+      double charge = record.field(first ? "qc_r" : "qc_f"), current = record.field(first ? "pc_r" : "pc_f");
+      supply.push_back({cell.shortName, std::string("crowbar charge, ") + edge + ", against the quasi-static charge",
+                        where, quasiStatic, charge, "fC", withinPercent(charge, quasiStatic, 25), ""});
+      supply.push_back({cell.shortName, std::string("crowbar peak, ") + edge + ", against the DC peak (0.5 to 1.0)",
+                        where, peak, current, "uA", current >= 0.5 * peak && current <= peak, ""});
+    }
+  }
+  if (supply.empty()) throw RecordError(cell.shortName + ": no record at the slowest slew and smallest load");
+
+  // a parked current against an operating point at the same level
+  Point level;
+  level.kind = PointKind::ParkedLevel;
+  level.id = "op0";
+  level.related = firstArc.related;
+  level.levels = firstArc.states.at(0).levels;
+  level.vdd = vdd;
+  level.level = 0.5;
+  const Record *levelSweep = sweepOf(level);
+  if (!levelSweep) throw RecordError(cell.shortName + ": no parked sweep of " + level.related + " at nominal");
+  auto levelDeck = buildDeck(readFile(where.decks + "/comb.sp"), kit, cell, {level}, settings);
+  auto levelResult = runSession(levelDeck, {level}, kit, netlist, models, run + "/parked", cache);
+  const auto &swept = levelSweep->sweep("ipwr");
+  double midway = swept.at((swept.size() - 1) / 2);
+  supply.push_back({cell.shortName, "parked current at level 0.5 against an operating point",
+                    level.related + " at " + SideState{level.levels}.label(), levelResult.records.at(0).field("il"),
+                    midway, "uA", withinPercent(midway, levelResult.records.at(0).field("il"), 1), ""});
+
   std::ostringstream report;
   report << "## " << cell.shortName << "\n\n";
   report << "Step halving: the tables' corners at the production step against half of it (0.2% or 0.1 ps).\n\n"
@@ -276,9 +332,13 @@ CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const Deck
          << checkTable(capacitance) << "\n";
   report << "Leakage: the written figure against the same state reached by a DC sweep of VPWR (10%).\n\n"
          << checkTable(leakage) << "\n";
+  report << "Supply current: the crowbar charge of each edge against the quasi-static charge of the parked sweep "
+            "of its state, ramp time over VDD times the integral of the DC current over the input level (25%), "
+            "its peak within 0.5 to 1.0 of the sweep's, and a parked current against an operating point (1%).\n\n"
+         << checkTable(supply) << "\n";
   CrosscheckResult result;
   result.report = report.str();
-  for (const auto *rows : {&convergence, &energy, &capacitance, &leakage})
+  for (const auto *rows : {&convergence, &energy, &capacitance, &leakage, &supply})
     for (const auto &row : *rows) {
       result.failures += row.pass || !row.listed.empty() ? 0 : 1;
       ++result.figures;

@@ -49,10 +49,13 @@ struct CrosscheckResult {
 
 // Second simulations of figures that signoff compares only roughly: the step at the tables'
 // corners, the internal energy against a window ten times longer, the pin capacitance through a
-// series resistor and the leakage reached by a DC sweep of VPWR. records are the cell's Liberty
-// records, and pending names the known misses.
+// series resistor, the leakage reached by a DC sweep of VPWR, the crowbar of the first arc against
+// the quasi-static charge of its parked sweep, and a parked current against an operating point.
+// records are the cell's Liberty records, parked its parked sweeps, and pending names the known
+// misses.
 CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const DeckSettings &settings,
-                                const std::vector<Record> &records, const Grid &grid,
-                                const std::vector<PendingRow> &pending, const CrosscheckPlaces &where);
+                                const std::vector<Record> &records, const std::vector<Record> &parked,
+                                const Grid &grid, const std::vector<PendingRow> &pending,
+                                const CrosscheckPlaces &where);
 
 }  // namespace ixsat

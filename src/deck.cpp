@@ -24,6 +24,20 @@ bool isSupply(const std::string &port) {
 
 }  // namespace
 
+std::string deviceCurrent(const Transistor &device) {
+  return "@m.xdut." + lowerCase(device.name) + ".m" + lowerCase(device.model) + "[id]";
+}
+
+std::map<std::string, std::array<std::vector<std::string>, 2>> crowbarDevices(const StageGraph &graph,
+                                                                             const CellSpec &cell) {
+  std::map<std::string, std::array<std::vector<std::string>, 2>> devices;
+  for (const auto &output : cell.outputs)
+    for (int rises : {0, 1})
+      for (const auto *device : opposingDevices(graph, output.name, rises == 1))
+        devices[output.name][rises].push_back(deviceCurrent(*device));
+  return devices;
+}
+
 std::string roleText(unsigned roles) {
   std::string text;
   auto add = [&](unsigned bit, const char *name) {
@@ -154,7 +168,22 @@ void transitionPoint(std::ostringstream &control, const Point &point, const Kit 
   control << "let tend2 = tstop - tmax\n";
   control << "alterparam t1=$&t1\n";
   control << "reset\n";
+  // reset forgets the save list, so the device currents are saved again at every point
+  auto found = settings.crowbar.find(point.output);
+  if (found == settings.crowbar.end()) throw std::invalid_argument(cell.name + ": no crowbar devices of " + point.output);
+  const auto &[pullUp, pullDown] = found->second;
+  control << "save all";
+  for (const auto *devices : {&pullUp, &pullDown})
+    for (const auto &device : *devices) control << " " << device;
+  control << "\n";
   control << "tran $&tmax $&tstop 0 $&tmax\n";
+  auto sum = [](const std::vector<std::string> &devices) {
+    std::string text;
+    for (const auto &device : devices) text += (text.empty() ? "" : " + ") + device;
+    return text;
+  };
+  control << "let cb_up = " << sum(pullUp) << "\n";
+  control << "let cb_down = " << sum(pullDown) << "\n";
 
   std::string from1 = "from=" + number(settings.start) + " to=$&t1";
   std::string from2 = "from=$&t1 to=$&tstop";
@@ -183,11 +212,19 @@ void transitionPoint(std::ostringstream &control, const Point &point, const Kit 
   control << "meas tran pk_f min i(vpwr) " << from2 << "\n";
   control << "meas tran qin_r integ i(" << source << ") " << from1 << "\n";
   control << "meas tran qin_f integ i(" << source << ") " << from2 << "\n";
+  // the network that opposes each edge: the pull-down while the output rises
+  const char *firstOpposing = point.outputRisesFirst ? "cb_down" : "cb_up";
+  const char *secondOpposing = point.outputRisesFirst ? "cb_up" : "cb_down";
+  control << "meas tran qc_r integ " << firstOpposing << " " << from1 << "\n";
+  control << "meas tran qc_f integ " << secondOpposing << " " << from2 << "\n";
+  control << "meas tran pc_r max " << firstOpposing << " " << from1 << "\n";
+  control << "meas tran pc_f max " << secondOpposing << " " << from2 << "\n";
   readBacks(control, point, out);
   control << "echo \"point " << point.id
           << " cload=$&cl_rb vdd=$&vdd_rb sin_r=$&sin_r sin_f=$&sin_f last=$&last tstop=$&tstop"
              " d_r=$&d_r d_f=$&d_f s_r=$&s_r s_f=$&s_f q_r=$&q_r q_f=$&q_f il_r=$&il_r il_f=$&il_f"
              " pk_r=$&pk_r pk_f=$&pk_f qin_r=$&qin_r qin_f=$&qin_f vo_r=$&vo_r vo_f=$&vo_f"
+             " qc_r=$&qc_r qc_f=$&qc_f pc_r=$&pc_r pc_f=$&pc_f"
              " window=$&window t1=$&t1 t0=" << number(settings.start) << "\"\n";
   control << "let txlo = (s_r le s_f) * s_r + (s_r gt s_f) * s_f\n";
   control << "let txhi = (s_r ge s_f) * s_r + (s_r lt s_f) * s_f\n";
@@ -270,6 +307,67 @@ void leakagePoint(std::ostringstream &control, const Point &point, const CellSpe
     levels += " v_" + pin + "=$&lv_" + lowerCase(pin);
   }
   control << "echo \"point " << point.id << " vdd=$&vdd_rb il=$&il ib=$&ib" << levels << "\"\n";
+  control << "destroy all\n";
+}
+
+// A DC sweep of the related pin with the other inputs at their levels. The parked sweep steps
+// VDD / steps from 0 to VDD; the half-step sweep steps the same between the levels halfway
+// around its neighbour's peak; the level point is an operating point at one level.
+void parkedPoint(std::ostringstream &control, const Point &point, const CellSpec &cell) {
+  double vdd = point.vdd, step = vdd / point.steps;
+  std::string pin = point.related, source = "v" + lowerCase(pin);
+  control << "\n* " << point.id << " " << pin << " parked, vdd " << number(vdd) << "\n";
+  control << "alterparam vdd=" << number(vdd) << "\n";
+  control << "alterparam cload=0\n";
+  for (const auto &input : cell.inputs) {
+    double level = input == pin ? point.level * vdd : (point.levels.at(input) ? vdd : 0);
+    control << "alterparam va0_" << input << "=" << number(level) << "\n";
+    control << "alterparam va1_" << input << "=" << number(level) << "\n";
+  }
+  control << "reset\n";
+  std::string at = "";
+  if (point.kind == PointKind::ParkedLevel) {
+    control << "op\n";
+    control << "let ipwr = -i(vpwr)\n";
+    control << "let lv = v(" << pin << ")\n";
+  } else {
+    if (point.kind == PointKind::Parked) {
+      control << "let lo = 0\n";
+      control << "let hi = " << number(vdd) << "\n";
+    } else {
+      // the half steps stay inside the rails, so a peak near one moves them inwards
+      double below = (point.halfSteps - 0.5) * step, lowest = 0.5 * step;
+      double highest = vdd - (2 * point.halfSteps - 0.5) * step;
+      control << "let lo = $lpk_" << point.neighbour << " - " << number(below) << "\n";
+      control << "let lo = (lo lt " << number(lowest) << ") * " << number(lowest) << " + (lo ge " << number(lowest)
+              << ") * lo\n";
+      control << "let lo = (lo gt " << number(highest) << ") * " << number(highest) << " + (lo le " << number(highest)
+              << ") * lo\n";
+      control << "let hi = lo + " << number((2 * point.halfSteps - 1) * step) << "\n";
+    }
+    control << "dc " << source << " $&lo $&hi " << number(step) << "\n";
+    control << "let ipwr = -i(vpwr)\n";
+    control << "let n = length(ipwr)\n";
+    control << "let lfirst = v(" << pin << ")[0]\n";
+    control << "let llast = v(" << pin << ")[length(ipwr)-1]\n";
+    at = "[0]";
+    if (point.kind == PointKind::Parked) {
+      control << "meas dc ipk max ipwr\n";
+      control << "meas dc lpk max_at ipwr\n";
+      control << "set lpk_" << point.id << " = $&lpk\n";
+    }
+  }
+  control << "let vdd_rb = v(VPWR)" << at << "\n";
+  std::string levels;
+  for (const auto &input : cell.inputs) {
+    if (input == pin) continue;
+    control << "let lv_" << lowerCase(input) << " = v(" << input << ")" << at << "\n";
+    levels += " v_" + input + "=$&lv_" + lowerCase(input);
+  }
+  control << "echo \"point " << point.id << " vdd=$&vdd_rb" << levels;
+  if (point.kind == PointKind::ParkedLevel) control << " lv=$&lv il=$&ipwr\"\n";
+  else if (point.kind == PointKind::Parked) control << " n=$&n first=$&lfirst last=$&llast ipk=$&ipk lpk=$&lpk ipwr\" $&ipwr\n";
+  else control << " n=$&n first=$&lfirst last=$&llast ipwr\" $&ipwr\n";
   control << "destroy all\n";
 }
 
@@ -401,6 +499,9 @@ std::string buildDeck(const std::string &templ, const Kit &kit, const CellSpec &
     if (point.kind == PointKind::Transition) transitionPoint(body, point, kit, cell, settings);
     else if (point.kind == PointKind::Leakage) leakagePoint(body, point, cell);
     else if (point.kind == PointKind::InputEnergy) inputEnergyPoint(body, point, kit, cell, settings);
+    else if (point.kind == PointKind::Parked || point.kind == PointKind::ParkedHalf ||
+             point.kind == PointKind::ParkedLevel)
+      parkedPoint(body, point, cell);
     else throw std::invalid_argument(point.id + " does not belong in the arc deck");
   }
   values["CONTROL"] = controlBlock(cell, body.str());

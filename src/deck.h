@@ -1,16 +1,21 @@
 #pragma once
 
+#include <array>
 #include <map>
 #include <string>
 #include <vector>
 
 #include "cell.h"
 #include "kit.h"
+#include "stages.h"
 #include "stimulus.h"
 
 namespace ixsat {
 
-enum class PointKind { Transition, Leakage, PinCharge, InputEnergy };
+// A parked point sweeps its related pin from 0 to VDD at DC with the other inputs at their levels;
+// a half-step point sweeps the levels halfway between its neighbour's sweep levels around that
+// sweep's peak current; a level point holds the pin at one level, for an operating point.
+enum class PointKind { Transition, Leakage, PinCharge, InputEnergy, Parked, ParkedHalf, ParkedLevel };
 
 // Roles a record plays: the Liberty tables, the fit, the hold-out comparison.
 enum Role : unsigned { RoleLiberty = 1, RoleFit = 2, RoleHoldout = 4, RoleRefine = 8 };
@@ -36,6 +41,9 @@ struct Point {
   bool sweepSupply = false;           // leakage: reach the state by a DC sweep of VPWR, not op
   double stepScale = 1;               // divides the time step further
   double windowScale = 1;             // lengthens the settling windows
+  double level = 0;                   // parked level point: the pin's level as a fraction of VDD
+  int steps = 0;                      // parked sweeps: the step is VDD / steps
+  int halfSteps = 0;                  // half-step sweep: levels on each side of the peak
 };
 
 struct DeckSettings {
@@ -53,7 +61,17 @@ struct DeckSettings {
   double inputEnergyStep = 2e-12;     // largest step of an input-energy point
   double inputEnergySettle = 300e-12; // its window after the ramp
   double gmin = 1e-15;                // siemens; ngspice's default 1e-12 swamps device leakage
+  // The device currents of each output's stage, as ngspice names them: [0] those that oppose a
+  // falling output (the pull-up at VPWR), [1] a rising one (the pull-down at VGND).
+  std::map<std::string, std::array<std::vector<std::string>, 2>> crowbar;
 };
+
+// The device current vector of a transistor of the cell, with the cell instantiated as Xdut.
+std::string deviceCurrent(const Transistor &device);
+
+// The crowbar devices of every output of the cell, from its extracted netlist's stages.
+std::map<std::string, std::array<std::vector<std::string>, 2>> crowbarDevices(const StageGraph &graph,
+                                                                             const CellSpec &cell);
 
 std::string instantiate(const std::string &templ, const std::map<std::string, std::string> &values);
 

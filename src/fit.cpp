@@ -91,11 +91,18 @@ std::vector<Target> arcTargets(const std::vector<Record> &records, const std::st
     double delayFall = record.field(risesFirst ? "d_f" : "d_r");
     double transitionRise = record.field(risesFirst ? "s_r" : "s_f");
     double transitionFall = record.field(risesFirst ? "s_f" : "s_r");
+    // ngspice's source current flows into the positive node, so charge drawn from VPWR is negative
+    double crowbarFall = p.vdd * record.field(risesFirst ? "qc_f" : "qc_r");
+    double crowbarRise = p.vdd * record.field(risesFirst ? "qc_r" : "qc_f");
+    double peakFall = record.field(risesFirst ? "pc_f" : "pc_r");
+    double peakRise = record.field(risesFirst ? "pc_r" : "pc_f");
+    double supplyFall = -p.vdd * record.field(risesFirst ? "q_f" : "q_r");
+    double supplyRise = -p.vdd * record.field(risesFirst ? "q_r" : "q_f");
     auto found = byPlace.find(key);
     if (found == byPlace.end()) {
       byPlace[key] = targets.size();
-      targets.push_back(
-          {p.id, p.vdd, p.slew, p.load, delayFall, delayRise, transitionFall, transitionRise, p.state, p.state});
+      targets.push_back({p.id, p.vdd, p.slew, p.load, delayFall, delayRise, transitionFall, transitionRise, p.state,
+                         p.state, crowbarFall, crowbarRise, peakFall, peakRise, supplyFall, supplyRise});
       continue;
     }
     Target &target = targets[found->second];
@@ -103,11 +110,17 @@ std::vector<Target> arcTargets(const std::vector<Record> &records, const std::st
       target.delayFall = delayFall;
       target.transitionFall = transitionFall;
       target.stateFall = p.state;
+      target.crowbarEnergyFall = crowbarFall;
+      target.crowbarPeakFall = peakFall;
+      target.supplyFall = supplyFall;
     }
     if (delayRise > target.delayRise) {
       target.delayRise = delayRise;
       target.transitionRise = transitionRise;
       target.stateRise = p.state;
+      target.crowbarEnergyRise = crowbarRise;
+      target.crowbarPeakRise = peakRise;
+      target.supplyRise = supplyRise;
     }
   }
   return targets;
@@ -418,12 +431,39 @@ std::vector<Comparison> compare(const Estimate &estimate, const std::vector<Targ
 
 double percentOff(const Comparison &c) { return 100 * (c.model - c.simulated) / std::fabs(c.simulated); }
 
-}  // namespace
+// The supply figures of every point against the estimate, with their own bounds.
+std::vector<Comparison> compareSupply(const SupplyEstimate &estimate, const std::vector<Target> &targets) {
+  struct Entry {
+    const char *figure;
+    bool rises;
+    double SupplyFigures::*value;
+    double simulated;
+    double (*bound)(double);
+  };
+  std::vector<Comparison> comparisons;
+  for (const auto &t : targets) {
+    auto result = estimate(t);
+    const Entry entries[] = {
+        {"crowbar_energy", false, &SupplyFigures::crowbarEnergyFall, t.crowbarEnergyFall, energyBound},
+        {"crowbar_energy", true, &SupplyFigures::crowbarEnergyRise, t.crowbarEnergyRise, energyBound},
+        {"crowbar_peak", false, &SupplyFigures::crowbarPeakFall, t.crowbarPeakFall, peakBound},
+        {"crowbar_peak", true, &SupplyFigures::crowbarPeakRise, t.crowbarPeakRise, peakBound},
+        {"cycle_energy", false, &SupplyFigures::cycleEnergy, t.supplyFall + t.supplyRise, energyBound}};
+    for (const auto &entry : entries) {
+      double value = result.valid ? result.*entry.value : NAN;
+      double ratio = result.valid && std::isfinite(entry.simulated) && std::isfinite(value)
+                         ? std::fabs(value - entry.simulated) / entry.bound(entry.simulated)
+                         : std::numeric_limits<double>::infinity();
+      comparisons.push_back({&t, entry.rises, entry.figure, value, entry.simulated, ratio});
+    }
+  }
+  return comparisons;
+}
 
-std::vector<EdgeError> holdoutErrors(const Estimate &estimate, const std::vector<Target> &targets) {
+std::vector<EdgeError> worstErrors(const std::vector<Comparison> &comparisons) {
   std::map<std::string, EdgeError> worst;
   std::vector<std::string> order;
-  for (const auto &c : compare(estimate, targets)) {
+  for (const auto &c : comparisons) {
     char key[96];
     std::snprintf(key, sizeof key, "%s %d %.4f", c.figure, c.outputRises ? 1 : 0, c.target->vdd);
     auto found = worst.find(key);
@@ -451,6 +491,20 @@ std::vector<EdgeError> holdoutErrors(const Estimate &estimate, const std::vector
   std::vector<EdgeError> errors;
   for (const auto &key : order) errors.push_back(worst[key]);
   return errors;
+}
+
+}  // namespace
+
+std::vector<EdgeError> holdoutErrors(const Estimate &estimate, const std::vector<Target> &targets) {
+  return worstErrors(compare(estimate, targets));
+}
+
+double energyBound(double simulated) { return std::max(0.10 * std::fabs(simulated), 2e-15); }
+
+double peakBound(double simulated) { return std::max(0.10 * std::fabs(simulated), 1e-6); }
+
+std::vector<EdgeError> supplyErrors(const SupplyEstimate &estimate, const std::vector<Target> &targets) {
+  return worstErrors(compareSupply(estimate, targets));
 }
 
 std::vector<EdgeError> holdoutErrors(const ArcModel &model, const std::vector<Target> &targets,
@@ -488,20 +542,35 @@ std::pair<int, int> figuresWithin(const Estimate &estimate, const std::vector<Ta
   return {within, all};
 }
 
-std::string errorCsv(const std::string &cell, const std::string &arc, const std::string &layer,
-                     const Estimate &estimate, const std::vector<Target> &targets, bool headerLine) {
+namespace {
+
+std::string csvLines(const std::string &cell, const std::string &arc, const std::string &layer,
+                     const std::vector<Comparison> &comparisons) {
   std::ostringstream text;
-  if (headerLine) text << "cell,arc,layer,edge,figure,vdd,slew_s,load_f,simulated_s,model_s,error_pct,error_bounds\n";
-  for (const auto &c : compare(estimate, targets)) {
+  for (const auto &c : comparisons) {
     bool valid = std::isfinite(c.ratio);
+    bool cycle = std::string(c.figure) == "cycle_energy";
     char line[360];
     std::snprintf(line, sizeof line, "%s,%s,%s,%s,%s,%.4g,%.6e,%.6e,%.6e,%.6e,%.4f,%.4f\n", cell.c_str(), arc.c_str(),
-                  layer.c_str(), c.outputRises ? "rise" : "fall", c.figure, c.target->vdd, c.target->slew,
-                  c.target->load, c.simulated, c.model, valid ? percentOff(c) : NAN,
-                  valid ? (c.model - c.simulated) / acceptanceBound(c.simulated) : NAN);
+                  layer.c_str(), cycle ? "both" : c.outputRises ? "rise" : "fall", c.figure, c.target->vdd,
+                  c.target->slew, c.target->load, c.simulated, c.model, valid ? percentOff(c) : NAN,
+                  valid ? c.ratio * (c.model < c.simulated ? -1 : 1) : NAN);
     text << line;
   }
   return text.str();
+}
+
+}  // namespace
+
+std::string errorCsv(const std::string &cell, const std::string &arc, const std::string &layer,
+                     const Estimate &estimate, const std::vector<Target> &targets, bool headerLine) {
+  std::string header = "cell,arc,layer,edge,figure,vdd,slew_s,load_f,simulated,model,error_pct,error_bounds\n";
+  return (headerLine ? header : "") + csvLines(cell, arc, layer, compare(estimate, targets));
+}
+
+std::string supplyErrorCsv(const std::string &cell, const std::string &arc, const std::string &layer,
+                           const SupplyEstimate &estimate, const std::vector<Target> &targets) {
+  return csvLines(cell, arc, layer, compareSupply(estimate, targets));
 }
 
 std::string percentText(double value) {

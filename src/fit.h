@@ -84,6 +84,15 @@ std::vector<EdgeError> holdoutErrors(const Estimate &estimate, const std::vector
 std::vector<EdgeError> holdoutErrors(const ArcModel &model, const std::vector<Target> &targets,
                                      const KitHeader &header);
 bool passes(const std::vector<EdgeError> &errors);
+
+// The supply figures' bounds: 10% of the simulated value, or 2 fJ for an energy and 1 uA for a peak,
+// the larger.
+double energyBound(double simulated);
+double peakBound(double simulated);
+
+// Worst error per figure, output edge and supply of the supply figures: crowbar_energy and
+// crowbar_peak of each edge, and cycle_energy, which carries no edge (outputRises false).
+std::vector<EdgeError> supplyErrors(const SupplyEstimate &estimate, const std::vector<Target> &targets);
 std::string percentText(double value);   // +1.23%
 
 // The gate per use case: the fitted supplies (nominal and 0.90 of it) for use case 1, the supplies
@@ -97,5 +106,7 @@ std::pair<int, int> figuresWithin(const Estimate &estimate, const std::vector<Ta
 // Every hold-out point's errors, one line each, for the histograms; layer names the estimate.
 std::string errorCsv(const std::string &cell, const std::string &arc, const std::string &layer,
                      const Estimate &estimate, const std::vector<Target> &targets, bool headerLine);
+std::string supplyErrorCsv(const std::string &cell, const std::string &arc, const std::string &layer,
+                           const SupplyEstimate &estimate, const std::vector<Target> &targets);
 
 }  // namespace ixsat

@@ -3,6 +3,8 @@
 #include <time.h>
 
 #include <algorithm>
+#include <cmath>
+#include <limits>
 #include <cstdio>
 #include <set>
 #include <sstream>
@@ -64,6 +66,10 @@ nlohmann::json rangeOf(const std::vector<Target> &targets, double Target::*membe
 
 // Side states that give a hold-out figure of the arc, the slowest at some point and edge; a
 // hold-out-only session of these states gives the same hold-out targets as the full session.
+bool near(double a, double b, double relative) {
+  return std::fabs(a - b) <= relative * std::max(std::fabs(a), std::fabs(b));
+}
+
 std::vector<size_t> holdoutStatesOf(const std::vector<Target> &targets) {
   std::set<size_t> states;
   for (const auto &target : targets) {
@@ -128,6 +134,12 @@ std::vector<ArcFit> fitArcs(const KitHeader &header, const std::vector<CellFitIn
     entry.plain = holdoutErrors(plainEstimate(entry.calibration), entry.holdoutTargets);
     entry.pass = passesUseCase(entry.calibrated, nominal, false);
     entry.droop = passesUseCase(entry.calibrated, nominal, true);
+    entry.supplyCore = supplyErrors(coreSupplyEstimate(entry.fit.model, header), entry.holdoutTargets);
+    entry.supplyCalibrated =
+        supplyErrors(calibratedSupplyEstimate(entry.fit.model, entry.calibration, header), entry.holdoutTargets);
+    entry.supplyPlain = supplyErrors(plainSupplyEstimate(entry.calibration), entry.holdoutTargets);
+    entry.supply = passesUseCase(entry.supplyCalibrated, nominal, false);
+    entry.supplyDroop = passesUseCase(entry.supplyCalibrated, nominal, true);
   });
 
   return fits;
@@ -192,8 +204,8 @@ std::string holdoutReport(const std::vector<ArcFit> &fits, const std::string &co
   return text.str();
 }
 
-nlohmann::json parameterFile(const std::vector<ArcFit> &fits, const KitHeader &header, const std::string &command,
-                             const std::string &recordsCommit) {
+nlohmann::json parameterFile(const std::vector<ArcFit> &fits, const std::vector<CellParked> &parked,
+                             const KitHeader &header, const std::string &command, const std::string &recordsCommit) {
   nlohmann::json params;
   params["generated_by"] = command;
   if (!recordsCommit.empty()) params["records_commit"] = recordsCommit;
@@ -216,10 +228,21 @@ nlohmann::json parameterFile(const std::vector<ArcFit> &fits, const KitHeader &h
                               {"load", rangeOf(fit.fitTargets, &Target::load)},
                               {"vdd", rangeOf(fit.fitTargets, &Target::vdd)},
                               {"droop", fit.droop},
+                              {"supply", fit.supply},
+                              {"supply_droop", fit.supplyDroop},
                               {"holdout_states", holdoutStatesOf(fit.holdoutTargets)},
                               {"calibration", calibrationToJson(fit.calibration)}});
     auto &entry = params["arcs"].back();
     entry["sha256"] = arcChecksum(entry);
+  }
+  params["parked"] = nlohmann::json::array();
+  for (const auto &cell : parked) {
+    if (!cell.pass) continue;
+    for (const auto &state : cell.states) {
+      params["parked"].push_back(parkedToJson(state));
+      auto &entry = params["parked"].back();
+      entry["sha256"] = arcChecksum(entry);
+    }
   }
   return params;
 }
@@ -233,8 +256,172 @@ std::string errorTable(const std::vector<ArcFit> &fits, const KitHeader &header)
                        errors.empty());
     errors += errorCsv(fit.cell, label, "calibrated", calibratedEstimate(fit.fit.model, fit.calibration, header),
                        fit.holdoutTargets, false);
+    errors += supplyErrorCsv(fit.cell, label, "core", coreSupplyEstimate(fit.fit.model, header), fit.holdoutTargets);
+    errors += supplyErrorCsv(fit.cell, label, "calibrated",
+                             calibratedSupplyEstimate(fit.fit.model, fit.calibration, header), fit.holdoutTargets);
   }
   return errors;
+}
+
+std::vector<ParkedState> parkedStates(const std::vector<Record> &records, const CellSpec &cell) {
+  std::vector<ParkedState> states;
+  for (const auto &record : records) {
+    const auto &p = record.point;
+    if (p.kind != PointKind::Parked || !(p.roles & RoleFit)) continue;
+    auto state = std::find_if(states.begin(), states.end(),
+                              [&](const ParkedState &s) { return s.pin == p.related && s.levels == p.levels; });
+    if (state == states.end()) {
+      states.push_back({cell.shortName, p.related, p.levels, {}});
+      state = states.end() - 1;
+    }
+    for (const auto &sweep : state->sweeps)
+      if (near(sweep.vdd, p.vdd, 1e-6))
+        throw RecordError(p.id + ": a second parked sweep of " + p.related + " at " + state->label() + " at " +
+                          std::to_string(p.vdd) + " V");
+    const auto &current = record.sweep("ipwr");
+    if (current.size() < 2 || current.size() != static_cast<size_t>(record.field("n")))
+      throw RecordError(p.id + ": the parked sweep has a gap (" + std::to_string(current.size()) + " levels)");
+    state->sweeps.push_back({p.vdd, current});
+  }
+  size_t supplies = 0;
+  for (auto &state : states) {
+    std::sort(state.sweeps.begin(), state.sweeps.end(),
+              [](const ParkedSweep &a, const ParkedSweep &b) { return a.vdd < b.vdd; });
+    if (!supplies) supplies = state.sweeps.size();
+    if (state.sweeps.size() != supplies)
+      throw RecordError(cell.shortName + " " + state.pin + " at " + state.label() + ": parked sweeps at " +
+                        std::to_string(state.sweeps.size()) + " supplies where another state has " +
+                        std::to_string(supplies));
+  }
+  return states;
+}
+
+std::vector<ParkedError> parkedErrors(const std::vector<ParkedState> &states, const std::vector<Record> &records) {
+  std::vector<ParkedError> errors;
+  auto judge = [&](const ParkedState *state, double vdd, double level, double simulated, const std::string &what) {
+    auto error = std::find_if(errors.begin(), errors.end(), [&](const ParkedError &e) { return near(e.vdd, vdd, 1e-6); });
+    if (error == errors.end()) {
+      ParkedError fresh;
+      fresh.vdd = vdd;
+      fresh.ratio = -1;
+      errors.push_back(fresh);
+      error = errors.end() - 1;
+    }
+    double model = NAN, ratio = std::numeric_limits<double>::infinity();
+    if (state) {
+      try {
+        model = parkedCurrent(*state, level, vdd);
+        ratio = std::fabs(model - simulated) / parkedBound(simulated);
+      } catch (const std::invalid_argument &) {
+      }
+    }
+    ++error->count;
+    error->within += ratio <= 1 ? 1 : 0;
+    if (ratio <= error->ratio) return;
+    error->ratio = ratio;
+    error->model = model;
+    error->simulated = simulated;
+    error->percent = std::isfinite(ratio) ? 100 * (model - simulated) / std::fabs(simulated) : ratio;
+    char text[160];
+    std::snprintf(text, sizeof text, "%s at %s, %s", what.c_str(), state ? state->label().c_str() : "-",
+                  parkedLevelText(level, vdd).c_str());
+    error->where = text;
+  };
+
+  for (const auto &record : records) {
+    const auto &p = record.point;
+    bool held = p.kind == PointKind::Parked && (p.roles & RoleHoldout);
+    bool half = p.kind == PointKind::ParkedHalf;
+    if (!held && !half) continue;
+    const ParkedState *state = nullptr;
+    for (const auto &candidate : states)
+      if (candidate.pin == p.related && candidate.levels == p.levels) state = &candidate;
+    const auto &current = record.sweep("ipwr");
+    std::string what = "pin " + p.related;
+    if (held) {
+      size_t steps = current.size() - 1;
+      size_t peak = static_cast<size_t>(std::max_element(current.begin(), current.end()) - current.begin());
+      for (size_t index : {steps * 4 / 10, steps / 2, steps * 6 / 10, peak})
+        judge(state, p.vdd, static_cast<double>(index) / static_cast<double>(steps), current[index], what);
+      continue;
+    }
+    double step = (record.field("last") - record.field("first")) / static_cast<double>(current.size() - 1);
+    for (size_t k = 0; k < current.size(); ++k)
+      judge(state, p.vdd, (record.field("first") + static_cast<double>(k) * step) / p.vdd, current[k], what);
+  }
+  std::sort(errors.begin(), errors.end(), [](const ParkedError &a, const ParkedError &b) { return a.vdd > b.vdd; });
+  return errors;
+}
+
+bool parkedPasses(const std::vector<ParkedError> &errors) {
+  if (errors.empty()) return false;
+  for (const auto &error : errors)
+    if (!(error.ratio <= 1)) return false;
+  return true;
+}
+
+std::vector<CellParked> parkedCells(const std::vector<CellFitInput> &cells) {
+  std::vector<CellParked> result;
+  for (const auto &input : cells) {
+    CellParked cell;
+    cell.cell = input.cell.shortName;
+    cell.states = parkedStates(input.records, input.cell);
+    cell.errors = parkedErrors(cell.states, input.records);
+    cell.pass = parkedPasses(cell.errors);
+    result.push_back(cell);
+  }
+  return result;
+}
+
+std::string supplyReport(const std::vector<ArcFit> &fits, const std::vector<CellParked> &parked,
+                         const std::string &command, double nominal) {
+  std::ostringstream text;
+  text << "Made by `" << command << "`.\n\n";
+  text << "An arc answers supply-current questions when every calibrated hold-out figure at the fitted supplies is "
+          "within its bound: crowbar energy and cycle energy within 10% or 2 fJ, crowbar peak within 10% or 1 uA "
+          "(use case 2). The points at 0.95 of nominal are the droop result. The core's own errors and the plain "
+          "interpolation of the records stand beside the calibrated answer; neither is a gate.\n\n";
+  text << "| arc | use case 2 | droop |\n|---|---|---|\n";
+  for (const auto &fit : fits) {
+    if (!fit.fit.converged) continue;
+    text << "| " << fit.name() << " | " << (fit.supply ? "pass" : "miss") << " | " << (fit.supplyDroop ? "pass" : "miss")
+         << " |\n";
+  }
+  text << "\nWorst error per arc, output edge, figure and supply:\n\n";
+  text << "| arc | edge | figure | supply | calibrated worst | bounds | at | core worst | bounds | core within | "
+          "plain interpolation worst | bounds |\n";
+  text << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+  for (const auto &fit : fits) {
+    if (!fit.fit.converged) continue;
+    for (size_t i = 0; i < fit.supplyCalibrated.size(); ++i) {
+      const auto &calibrated = fit.supplyCalibrated[i];
+      const auto &core = fit.supplyCore.at(i);
+      const auto &plain = fit.supplyPlain.at(i);
+      bool cycle = calibrated.figure == "cycle_energy";
+      char line[480];
+      std::snprintf(line, sizeof line, "| %s | %s | %s | %.3g V%s | %s | %.2f | %s | %s | %.2f | %d of %d | %s | %.2f |\n",
+                    fit.name().c_str(), cycle ? "both" : calibrated.outputRises ? "rise" : "fall",
+                    calibrated.figure.c_str(), calibrated.vdd,
+                    betweenFittedSupplies(calibrated.vdd, nominal) ? " (droop)" : "",
+                    percentText(calibrated.percent).c_str(), calibrated.ratio, calibrated.where.c_str(),
+                    percentText(core.percent).c_str(), core.ratio, core.within, core.count,
+                    percentText(plain.percent).c_str(), plain.ratio);
+      text << line;
+    }
+  }
+  text << "\nParked input: the VPWR current with one input at a level and the others at a sensitising state, within "
+          "10% or 1 uA, judged at 0.95 of nominal at levels 0.4, 0.5 and 0.6 and at each sweep's peak, and at the "
+          "fitted supplies halfway between sweep levels around the peak.\n\n";
+  text << "| cell | states | supply | worst | bounds | at | within |\n|---|---|---|---|---|---|---|\n";
+  for (const auto &cell : parked)
+    for (const auto &error : cell.errors) {
+      char line[320];
+      std::snprintf(line, sizeof line, "| %s | %zu | %.3g V | %s | %.2f | %s | %d of %d |\n", cell.cell.c_str(),
+                    cell.states.size(), error.vdd, percentText(error.percent).c_str(), error.ratio, error.where.c_str(),
+                    error.within, error.count);
+      text << line;
+    }
+  return text.str();
 }
 
 }  // namespace ixsat

@@ -8,6 +8,7 @@
 #include "calibration.h"
 #include "cell.h"
 #include "fit.h"
+#include "parked.h"
 #include "grid.h"
 #include "records.h"
 #include "stages.h"
@@ -25,6 +26,9 @@ struct ArcFit {
   bool modelled = false;     // an arc the core can describe
   bool pass = false;         // use case 1: every calibrated figure at the fitted supplies
   bool droop = false;        // the same between them
+  std::vector<EdgeError> supplyCore, supplyCalibrated, supplyPlain;   // crowbar and cycle energy
+  bool supply = false;       // use case 2: every calibrated supply figure at the fitted supplies
+  bool supplyDroop = false;  // the same between them
   double seconds = 0;        // processor time of the fit
   TimingGroup group;
   int stages = 0;            // from the extracted netlist; 0 where it is not known
@@ -49,11 +53,42 @@ std::vector<ArcFit> fitArcs(const KitHeader &header, const std::vector<CellFitIn
                             const FitSettings &settings);
 
 std::string fitSummary(const std::vector<ArcFit> &fits);   // a line each
+
+// The parked states of a cell from its records at the fitted supplies. Throws RecordError for a
+// state that lacks a sweep at a fitted supply or holds one twice, and for a sweep with a gap.
+std::vector<ParkedState> parkedStates(const std::vector<Record> &records, const CellSpec &cell);
+
+// Worst error of the parked answers per supply on a cell's hold-out records: at 0.95 of nominal at
+// levels 0.4, 0.5 and 0.6 of the supply and at each sweep's peak, and at the fitted supplies at the
+// half-step levels around each sweep's peak. Each state is judged on its own sweep.
+struct ParkedError {
+  double vdd = 0;
+  double ratio = 0;                // over the bound; infinite where no answer is given
+  double percent = 0;
+  double model = 0, simulated = 0;
+  std::string where;               // pin, state and level
+  int within = 0, count = 0;
+};
+std::vector<ParkedError> parkedErrors(const std::vector<ParkedState> &states, const std::vector<Record> &records);
+bool parkedPasses(const std::vector<ParkedError> &errors);   // false without a figure
+
+// A cell's parked-input current: its states from the sweeps at the fitted supplies, judged on its
+// hold-out sweeps.
+struct CellParked {
+  std::string cell;
+  std::vector<ParkedState> states;
+  std::vector<ParkedError> errors;
+  bool pass = false;
+};
+std::vector<CellParked> parkedCells(const std::vector<CellFitInput> &cells);
+std::string supplyReport(const std::vector<ArcFit> &fits, const std::vector<CellParked> &parked,
+                         const std::string &command, double nominal);
 std::string holdoutReport(const std::vector<ArcFit> &fits, const std::string &command, double nominal);
 
-// params.json: every arc that passes use case 1, with its checksum.
-nlohmann::json parameterFile(const std::vector<ArcFit> &fits, const KitHeader &header, const std::string &command,
-                             const std::string &recordsCommit);
+// params.json: every arc that passes use case 1, with its checksum, and the parked states of
+// every cell whose parked current passes, each with its checksum.
+nlohmann::json parameterFile(const std::vector<ArcFit> &fits, const std::vector<CellParked> &parked,
+                             const KitHeader &header, const std::string &command, const std::string &recordsCommit);
 
 // Every hold-out point's errors of the core and the calibrated answer, for the histograms.
 std::string errorTable(const std::vector<ArcFit> &fits, const KitHeader &header);

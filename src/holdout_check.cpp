@@ -8,6 +8,7 @@
 
 #include "files.h"
 #include "fit.h"
+#include "fitting.h"
 #include "params.h"
 #include "pending.h"
 #include "points.h"
@@ -15,6 +16,20 @@
 namespace ixsat {
 
 namespace fs = std::filesystem;
+
+namespace {
+
+// The parked hold-out sweeps of a session, by point id.
+std::map<std::string, std::vector<double>> parkedHoldout(const std::vector<Record> &records) {
+  std::map<std::string, std::vector<double>> sweeps;
+  for (const auto &record : records)
+    if (record.point.kind == PointKind::ParkedHalf ||
+        (record.point.kind == PointKind::Parked && (record.point.roles & RoleHoldout)))
+      sweeps[record.point.id] = record.sweep("ipwr");
+  return sweeps;
+}
+
+}  // namespace
 
 // Equal hold-out targets, as two sessions of the same points must give; a difference is named.
 std::string sameTargets(const std::vector<Target> &first, const std::vector<Target> &second) {
@@ -188,6 +203,74 @@ int holdoutCheck(const Kit &kit, const HoldoutCheckPlaces &where, std::ostream &
     }
     if (!arc.droop && !droopMissed) {
       err << name << ": params.json refuses the droop supplies, but the fresh records pass there\n";
+      ++failures;
+    }
+
+    // the supply figures, refused by params.json where they missed and listed by name
+    bool supplyMissed = false, supplyDroopMissed = false;
+    for (const auto &error : supplyErrors(calibratedSupplyEstimate(arc.model, arc.calibration, kit.header), targets)) {
+      if (error.ratio <= 1) continue;
+      bool droop = betweenFittedSupplies(error.vdd, nominal);
+      (droop ? supplyDroopMissed : supplyMissed) = true;
+      if (droop ? !arc.supplyDroop || !arc.supply : !arc.supply) continue;
+      err << name << ": " << (error.figure == "cycle_energy" ? "" : error.outputRises ? "rise " : "fall ")
+          << error.figure << " at " << error.vdd << " V misses by " << percentText(error.percent) << " ("
+          << error.ratio << " bounds) at " << error.where << "\n";
+      ++failures;
+    }
+    auto supplyRows = [&](const std::string &kind, bool passes, bool missed, const std::string &what) {
+      std::string key = "spec:" + kind + ":" + name;
+      if (!passes && !listed(key)) {
+        err << name << " misses its " << what << " and has no " << key << " row in " << pendingPath << "\n";
+        ++failures;
+      }
+      if (passes && listed(key)) {
+        err << pendingPath << ": " << key << " is listed, but the arc passes its " << what << "\n";
+        ++failures;
+      }
+      if (!passes && !missed) {
+        err << name << ": params.json refuses its " << what << ", but the fresh records pass\n";
+        ++failures;
+      }
+    };
+    supplyRows("supply", arc.supply, supplyMissed, "supply-current points");
+    if (arc.supply) supplyRows("supply_droop", arc.supplyDroop, supplyDroopMissed, "supply-current droop points");
+  }
+
+  // the parked-input current of every cell, in params.json or listed by name
+  auto parked = loadParked(readJsonFile(paramsPath), paramsPath);
+  for (const auto &name : where.cells) {
+    std::vector<ParkedState> states;
+    for (const auto &state : parked)
+      if (state.cell == name) states.push_back(state);
+    std::string key = "spec:parked:" + name;
+    if (states.empty()) {
+      if (!listed(key)) {
+        err << name << ": no parked-input current in " << paramsPath << " and no " << key << " row in " << pendingPath
+            << "\n";
+        ++failures;
+      }
+      continue;
+    }
+    if (listed(key)) {
+      err << pendingPath << ": " << key << " is listed, but " << paramsPath << " holds the cell's parked current\n";
+      ++failures;
+    }
+    auto files = sessionFiles(name);
+    auto errors = parkedErrors(states, recordsOf(name, files.back()));
+    if (files.size() == 2 && parkedHoldout(recordsOf(name, files.front())) != parkedHoldout(recordsOf(name, files.back()))) {
+      err << name << ": the parked sweeps of the hold-out-only session " << files.back()
+          << " differ from the full session's\n";
+      ++failures;
+    }
+    if (errors.empty()) {
+      err << name << ": the fresh records hold no parked hold-out sweep\n";
+      ++failures;
+    }
+    for (const auto &error : errors) {
+      if (error.ratio <= 1) continue;
+      err << name << ": parked current at " << error.vdd << " V misses by " << percentText(error.percent) << " ("
+          << error.ratio << " bounds) at " << error.where << "\n";
       ++failures;
     }
   }

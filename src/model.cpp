@@ -100,6 +100,14 @@ class Edge {
     return (edge_.miller * d.inputSlope + up - down) / total_;
   }
 
+  // The magnitude of the current of the network that opposes the edge, the pull-down's while the
+  // output rises. It flows backwards while the Miller charge holds the output beyond its rail, and
+  // ngspice's device current, which the records read, is a magnitude too.
+  double opposing(const Drive &d, double vout) const {
+    return std::fabs(rises_ ? lawCurrent(d.isatOpposing, d.vdsatOpposing, vout)
+                            : lawCurrent(d.isatOpposing, d.vdsatOpposing, vdd_ - vout));
+  }
+
   // Positive while the switching network is saturated or off.
   double saturationMargin(const Drive &d, double vout) const {
     if (d.isatSwitching <= 0) return 1;
@@ -184,6 +192,31 @@ double bisect(Function g, double t0, double t1) {
   return g0 == g1 ? 0.5 * (t0 + t1) : (t0 * g1 - t1 * g0) / (g1 - g0);
 }
 
+// Steps of the current size that the rest of the ramp may take before the quasi-static tail.
+constexpr int quasiStaticSteps = 200;
+
+// The crowbar of the rest of the ramp with the output at its quasi-static level, where the
+// network currents and the Miller current balance: 16-point Gauss-Legendre on [from, to].
+template <typename EdgeType>
+void quasiStaticTail(const EdgeType &edge, double from, double to, double vdd, double &charge, double &peak) {
+  static const double nodes[8] = {0.0950125098376374, 0.2816035507792589, 0.4580167776572274, 0.6178762444026438,
+                                  0.7554044083550030, 0.8656312023878318, 0.9445750230732326, 0.9894009349916499};
+  static const double weights[8] = {0.1894506104550685, 0.1826034150449236, 0.1691565193950025, 0.1495959888165767,
+                                    0.1246289712555339, 0.0951585116824928, 0.0622535239386479, 0.0271524594117541};
+  double middle = 0.5 * (from + to), half = 0.5 * (to - from);
+  auto current = [&](double t) {
+    auto drive = edge.drive(t);
+    double level = bisect([&](double v) { return edge.derivative(drive, v); }, -vdd, 2 * vdd);
+    return edge.opposing(drive, level);
+  };
+  for (int i = 0; i < 8; ++i)
+    for (double side : {-1.0, 1.0}) {
+      double value = current(middle + side * half * nodes[i]);
+      charge += half * weights[i] * value;
+      peak = std::max(peak, value);
+    }
+}
+
 }  // namespace
 
 Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputRises) {
@@ -242,10 +275,18 @@ Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputR
     return outputRises ? (before < level && after >= level) : (before > level && after <= level);
   };
 
+  double charge = 0, peak = edge.opposing(drive, vout);
   while (true) {
-    bool done = true;
-    for (const auto &crossing : crossings) done = done && crossing.found;
-    if (done) break;
+    bool crossed = true;
+    for (const auto &crossing : crossings) crossed = crossed && crossing.found;
+    if (crossed && time >= ramp) break;
+    // Once the output has passed its thresholds, what is left of the ramp only feeds the crowbar.
+    // Where the output's time constant is far below it, the explicit steps would shrink to that
+    // constant, so the output is taken at its quasi-static level instead.
+    if (crossed && ramp - time > quasiStaticSteps * step) {
+      quasiStaticTail(edge, time, ramp, vdd, charge, peak);
+      break;
+    }
     if (time >= limit || steps >= integrationStepLimit) return result;
 
     // the input's corner at the ramp's end is a segment boundary
@@ -258,11 +299,16 @@ Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputR
     Drive d5 = edge.drive(time + c5 * h);
     // the last stages sit at the step's end, which belongs to the segment even when it is the ramp's end
     Drive d6 = edge.drive(reachesEnd && end == ramp ? std::nextafter(time + h, 0.0) : time + h);
-    double k2 = edge.derivative(d2, vout + h * a21 * k1);
-    double k3 = edge.derivative(d3, vout + h * (a31 * k1 + a32 * k2));
-    double k4 = edge.derivative(d4, vout + h * (a41 * k1 + a42 * k2 + a43 * k3));
-    double k5 = edge.derivative(d5, vout + h * (a51 * k1 + a52 * k2 + a53 * k3 + a54 * k4));
-    double k6 = edge.derivative(d6, vout + h * (a61 * k1 + a62 * k2 + a63 * k3 + a64 * k4 + a65 * k5));
+    double v2 = vout + h * a21 * k1;
+    double k2 = edge.derivative(d2, v2);
+    double v3 = vout + h * (a31 * k1 + a32 * k2);
+    double k3 = edge.derivative(d3, v3);
+    double v4 = vout + h * (a41 * k1 + a42 * k2 + a43 * k3);
+    double k4 = edge.derivative(d4, v4);
+    double v5 = vout + h * (a51 * k1 + a52 * k2 + a53 * k3 + a54 * k4);
+    double k5 = edge.derivative(d5, v5);
+    double v6 = vout + h * (a61 * k1 + a62 * k2 + a63 * k3 + a64 * k4 + a65 * k5);
+    double k6 = edge.derivative(d6, v6);
     double next = vout + h * (b1 * k1 + b3 * k3 + b4 * k4 + b5 * k5 + b6 * k6);
     double k7 = edge.derivative(d6, next);
     double error = std::fabs(h * (e1 * k1 + e3 * k3 + e4 * k4 + e5 * k5 + e6 * k6 + e7 * k7));
@@ -274,6 +320,12 @@ Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputR
       step = h * factor;
       continue;
     }
+
+    // the opposing current on the same stages, which the step control does not see
+    double g1 = edge.opposing(drive, vout), g2 = edge.opposing(d2, v2), g3 = edge.opposing(d3, v3);
+    double g4 = edge.opposing(d4, v4), g5 = edge.opposing(d5, v5), g6 = edge.opposing(d6, v6);
+    charge += h * (b1 * g1 + b3 * g3 + b4 * g4 + b5 * g5 + b6 * g6);
+    peak = std::max({peak, g2, g3, g4, g5, g6});
 
     double t1 = reachesEnd ? end : time + h;
     Drive after = reachesEnd && end == ramp ? edge.drive(t1) : d6;
@@ -293,6 +345,7 @@ Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputR
 
     time = t1;
     vout = next;
+    drive = after;
     slope = reachesEnd ? nextSlope : k7;
     margin = edge.saturationMargin(after, next);
     step = h * factor;
@@ -301,9 +354,21 @@ Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputR
 
   result.delay = crossings[0].time + gateStart - inputCross;
   result.transition = std::fabs(crossings[2].time - crossings[1].time);
+  result.crowbarCharge = charge;
+  result.crowbarPeak = peak;
   result.steps = steps;
   result.valid = true;
   return result;
+}
+
+double articleCrowbarPeak(double k, double vth, double vdd) {
+  double overdrive = std::max(0.0, 0.5 * vdd - std::fabs(vth));
+  return k * overdrive * overdrive;
+}
+
+double articleCrowbarEnergy(double k, double vth, double vdd, double edge) {
+  double overdrive = std::max(0.0, 0.5 * vdd - std::fabs(vth));
+  return 2.0 / 3.0 * k * overdrive * overdrive * overdrive * edge;
 }
 
 }  // namespace ixsat

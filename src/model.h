@@ -59,11 +59,21 @@ struct Prediction {
   double isat = 0;            // A, the switching network with its gate at the far rail
   double boundLow = 0;        // 0.5 C VDD / Isat, C = load + Cpar
   double boundHigh = 0;       // ln2 C VDD / Isat
+  double crowbarCharge = 0;    // C, the opposing network's current over the edge
+  double crowbarPeak = 0;      // A, its largest value
   int steps = 0;              // accepted integration steps
 };
 
+// The reference article's cross-conduction forms for the symmetric case, with one network's k
+// and VTH: the peak current k (VDD/2 - |VTH|)^2 and the energy of an edge of t_edge,
+// (2/3) k (VDD/2 - |VTH|)^3 t_edge. Reports beside the answers, not answers.
+double articleCrowbarPeak(double k, double vth, double vdd);
+double articleCrowbarEnergy(double k, double vth, double vdd, double edge);
+
 // The integration is adaptive (Dormand-Prince 5(4)) on each side of the ramp's end, with the
-// local error held to this fraction of VDD, and stops once the output has passed every threshold.
+// local error held to this fraction of VDD, and stops once the output has passed every threshold
+// and the last stage's gate has settled, so that the opposing network is off. The opposing
+// current is integrated on the same steps, and its peak is the largest of its stage values.
 constexpr double integrationTolerance = 1e-7;
 constexpr int integrationStepLimit = 20000;
 

@@ -81,6 +81,8 @@ std::vector<LoadedArc> readParameters(nlohmann::json params, const std::string &
       if (stages != 1 && stages != 2) throw KitError(source + ": " + arc.name() + " has " + std::to_string(stages) + " stages");
       arc.model = {edgeFromJson(entry.at("fall"), stages), edgeFromJson(entry.at("rise"), stages), stages};
       arc.droop = entry.at("droop").get<bool>();
+      arc.supply = entry.at("supply").get<bool>();
+      arc.supplyDroop = entry.at("supply_droop").get<bool>();
       if (!entry.contains("sha256") || !entry.at("sha256").is_string())
         throw KitError(source + ": " + arc.name() + " carries no sha256 of its entry");
       try {
@@ -112,15 +114,22 @@ std::string writtenChecksum(const std::string &text, const std::string &stored) 
   return sha256Hex(body);
 }
 
+// The text as written hashes without printing the entry again; a reformatted file falls back.
+void checkChecksum(const nlohmann::json &entry, const std::string *text, const std::string &what,
+                   const std::string &source) {
+  if (!entry.contains("sha256") || !entry.at("sha256").is_string())
+    throw KitError(source + ": " + what + " carries no sha256 of its entry");
+  std::string stored = entry.at("sha256").get<std::string>();
+  bool intact = text && writtenChecksum(*text, stored) == stored;
+  if (!intact && arcChecksum(entry) != stored)
+    throw KitError(source + ": " + what + " no longer matches the sha256 stored with it; a number was changed "
+                   "after the fit wrote it");
+}
+
 }  // namespace
 
 void checkArc(const LoadedArc &arc, const KitHeader &header, const std::string &source, const std::string *text) {
-  std::string stored = arc.entry.at("sha256").get<std::string>();
-  // the text as written hashes without printing the entry again; a reformatted file falls back
-  bool intact = text && writtenChecksum(*text, stored) == stored;
-  if (!intact && arcChecksum(arc.entry) != stored)
-    throw KitError(source + ": " + arc.name() + " no longer matches the sha256 stored with it; a number was changed "
-                   "after the fit wrote it");
+  checkChecksum(arc.entry, text, arc.name(), source);
   try {
     verifyCalibration(arc.calibration, arc.model, header);
   } catch (const CalibrationError &error) {
@@ -148,6 +157,34 @@ void checkArcStates(const LoadedArc &arc, const CellSpec &cell, const std::strin
     if (std::find(arc.states.begin(), arc.states.end(), state) == arc.states.end())
       throw KitError(source + ": " + arc.name() + " names hold-out state " + std::to_string(state) +
                      ", which is not one of its own side states");
+}
+
+ParkedState readParkedEntry(const nlohmann::json &entry, const std::string &source, const std::string *text) {
+  std::string what = "a parked state";
+  if (entry.is_object() && entry.contains("cell") && entry.contains("pin") && entry["cell"].is_string() &&
+      entry["pin"].is_string())
+    what = "the parked state of " + entry["cell"].get<std::string>() + " " + entry["pin"].get<std::string>();
+  checkChecksum(entry, text, what, source);
+  try {
+    return parkedFromJson(entry);
+  } catch (const KitError &error) {
+    throw KitError(source + ": " + error.what());
+  }
+}
+
+std::vector<ParkedState> loadParked(const nlohmann::json &params, const std::string &source) {
+  std::vector<ParkedState> states;
+  if (!params.is_object() || !params.contains("parked") || !params.at("parked").is_array())
+    throw KitError(source + " has no parked list");
+  for (const auto &entry : params.at("parked")) {
+    auto state = readParkedEntry(entry, source);
+    for (const auto &other : states)
+      if (other.cell == state.cell && other.pin == state.pin && other.levels == state.levels)
+        throw KitError(source + " holds the parked state of " + state.cell + " " + state.pin + " at " + state.label() +
+                       " twice");
+    states.push_back(state);
+  }
+  return states;
 }
 
 std::vector<LoadedArc> loadParameters(const nlohmann::json &params, const KitHeader &header,
@@ -247,29 +284,36 @@ std::vector<StoredArc> storedArcs(const std::string &text, const std::string &so
   do {
     std::string key = skim.string();
     skim.expect(':');
-    if (key != "arcs") {
+    if (key != "arcs" && key != "parked") {
       skim.skipValue();
       continue;
     }
-    found = true;
+    bool parked = key == "parked";
+    found = found || !parked;
     skim.expect('[');
     if (skim.consume(']')) continue;
     do {
       skim.blanks();
       size_t start = skim.position();
       StoredArc arc;
+      arc.parked = parked;
+      std::string cell, pin;
       skim.expect('{');
       if (!skim.consume('}')) {
         do {
           std::string field = skim.string();
           skim.expect(':');
           skim.blanks();
-          if (field == "arc" && text[skim.position()] == '"') arc.name = skim.string();
+          bool quoted = text[skim.position()] == '"';
+          if (!parked && field == "arc" && quoted) arc.name = skim.string();
+          else if (parked && field == "cell" && quoted) cell = skim.string();
+          else if (parked && field == "pin" && quoted) pin = skim.string();
           else skim.skipValue();
         } while (skim.consume(','));
         skim.expect('}');
       }
-      if (arc.name.empty()) skim.fail("an arc without its name");
+      if (parked && !cell.empty() && !pin.empty()) arc.name = cell + "/" + pin;
+      if (arc.name.empty()) skim.fail(parked ? "a parked state without its cell and pin" : "an arc without its name");
       arc.text = text.substr(start, skim.position() - start);
       arcs.push_back(std::move(arc));
     } while (skim.consume(','));

@@ -8,6 +8,7 @@
 #include "cell.h"
 #include "kit.h"
 #include "model.h"
+#include "parked.h"
 
 namespace ixsat {
 
@@ -32,6 +33,8 @@ struct LoadedArc {
   ArcModel model;
   Calibration calibration;
   bool droop = false;   // passed its hold-out points between the fitted supplies
+  bool supply = false;  // its supply figures passed at the fitted supplies
+  bool supplyDroop = false;   // and between them
   nlohmann::json entry;                 // as read, for the checksum
   std::string name() const { return arc; }
 };
@@ -55,11 +58,20 @@ void checkArcStates(const LoadedArc &arc, const CellSpec &cell, const std::strin
 std::vector<LoadedArc> loadParameters(const nlohmann::json &params, const KitHeader &header,
                                       const std::string &source);
 
-// An arc's entry of params.json as text, with its name (the entry's "arc"), found by matching
-// brackets alone; a full parse of params.json costs more than a whole question.
+// A parked state of params.json; its checksum is checked against text where given (the entry as
+// it stands in the file), else against the entry printed again. Throws KitError naming the file.
+ParkedState readParkedEntry(const nlohmann::json &entry, const std::string &source, const std::string *text = nullptr);
+
+// Every parked state of params.json, each checked; a state held twice refuses the file.
+std::vector<ParkedState> loadParked(const nlohmann::json &params, const std::string &source);
+
+// An entry of params.json as text, found by matching brackets alone, because a full parse of
+// params.json costs more than a whole question: an arc named by its "arc", or a parked state named
+// cell/pin.
 struct StoredArc {
   std::string name;
   std::string text;
+  bool parked = false;
 };
 std::vector<StoredArc> storedArcs(const std::string &text, const std::string &source);
 

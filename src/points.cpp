@@ -116,6 +116,49 @@ std::vector<Point> leakagePoints(const CellSpec &cell, double vdd) {
   return points;
 }
 
+std::vector<std::map<std::string, bool>> parkedStates(const CellSpec &cell, const std::string &pin) {
+  std::vector<std::map<std::string, bool>> states;
+  for (const auto &arc : cell.combinationalArcs()) {
+    if (arc.related != pin) continue;
+    for (const auto &state : arc.states)
+      if (std::find(states.begin(), states.end(), state.levels) == states.end()) states.push_back(state.levels);
+  }
+  return states;
+}
+
+std::vector<Point> parkedPoints(const CellSpec &cell, double nominal) {
+  std::vector<Point> points;
+  int number = 0;
+  for (const auto &pin : cell.inputs) {
+    auto states = parkedStates(cell, pin);
+    for (size_t state = 0; state < states.size(); ++state, ++number) {
+      int sweep = 0;
+      for (double fraction : holdoutSupplyFractions) {
+        bool fitted = fraction == 1.0 || fraction == fitSupplyFraction;
+        Point point;
+        point.kind = PointKind::Parked;
+        point.id = "park" + std::to_string(number) + "v" + std::to_string(sweep++);
+        point.related = pin;
+        point.state = state;
+        point.levels = states[state];
+        point.vdd = fraction * nominal;
+        point.roles = fitted ? RoleFit : RoleHoldout;
+        point.steps = parkedSteps;
+        points.push_back(point);
+        if (!fitted) continue;
+        Point half = point;
+        half.kind = PointKind::ParkedHalf;
+        half.id = "half" + point.id.substr(4);
+        half.neighbour = point.id;
+        half.roles = RoleHoldout;
+        half.halfSteps = parkedHalfSteps;
+        points.push_back(half);
+      }
+    }
+  }
+  return points;
+}
+
 Grid kitGrid(const Kit &kit, const CellSpec &cell) {
   auto arcs = cell.combinationalArcs();
   if (arcs.empty()) throw KitError(cell.name + " has no combinational arc");
@@ -198,6 +241,11 @@ std::vector<Point> sessionPoints(const Kit &kit, const CellSpec &cell, const Ses
   if (!holdoutOnly) {
     auto leakage = leakagePoints(cell, vdd);
     points.insert(points.end(), leakage.begin(), leakage.end());
+  }
+
+  if (!probe && !libertyOnly) {
+    auto parked = parkedPoints(cell, vdd);
+    points.insert(points.end(), parked.begin(), parked.end());
   }
   return points;
 }

@@ -42,6 +42,19 @@ std::vector<Record> readCellRecords(const std::string &path, const CellSpec &cel
 std::vector<Point> inputEnergyPoints(const CellSpec &cell, const std::vector<double> &slews, double load, double vdd,
                                      const std::string &prefix);
 
+// A parked pin is swept from 0 to VDD in steps of VDD / parkedSteps, and at the fitted supplies
+// again at the parkedHalfSteps levels halfway between sweep levels on each side of its peak.
+constexpr int parkedSteps = 1000;
+constexpr int parkedHalfSteps = 5;
+
+// The sensitising side states of a pin: those of every arc from it, each once, in arc order.
+std::vector<std::map<std::string, bool>> parkedStates(const CellSpec &cell, const std::string &pin);
+
+// Parked sweeps of every input pin at every sensitising side state, at nominal, 0.90 and 0.95 of
+// nominal (fit, fit and hold-out roles), each followed at the fitted supplies by its half-step
+// sweep.
+std::vector<Point> parkedPoints(const CellSpec &cell, double nominal);
+
 // Kit grid of the cell at nominal supply: slew and load index of its first arc's delay table, in SI.
 Grid kitGrid(const Kit &kit, const CellSpec &cell);
 
@@ -68,6 +81,7 @@ struct SessionPlan {
 // state at nominal. A hold-out-only session keeps the hold-out grid at the states that keep
 // passes, and its points are those of the full session. A Liberty-only session keeps the frozen
 // grid at nominal, the input edges and the leakage states. A probe sweeps its slews and loads.
+// The full and the hold-out-only session end with the parked sweeps.
 std::vector<Point> sessionPoints(const Kit &kit, const CellSpec &cell, const SessionPlan &plan);
 
 }  // namespace ixsat

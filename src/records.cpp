@@ -16,11 +16,18 @@ double Record::field(const std::string &name) const {
   return found->second;
 }
 
+const std::vector<double> &Record::sweep(const std::string &name) const {
+  auto found = series.find(name);
+  if (found == series.end()) throw RecordError(point.id + ": no series " + name);
+  return found->second;
+}
+
 namespace {
 
 const std::vector<std::string> transitionFields = {
-    "cload", "vdd",  "sin_r", "sin_f", "last",  "tstop", "d_r",   "d_f",  "s_r",  "s_f",  "q_r",
-    "q_f",   "il_r", "il_f",  "pk_r",  "pk_f",  "qin_r", "qin_f", "vo_r", "vo_f", "window", "t0", "t1"};
+    "cload", "vdd",  "sin_r", "sin_f", "last",  "tstop", "d_r",   "d_f",  "s_r",  "s_f",    "q_r", "q_f",
+    "il_r",  "il_f", "pk_r",  "pk_f",  "qin_r", "qin_f", "vo_r",  "vo_f", "qc_r", "qc_f", "pc_r", "pc_f",
+    "window", "t0",  "t1"};
 const std::vector<std::string> inputEnergyFields = {"cload", "vdd", "sin_r", "sin_f", "last", "tstop", "q_r",
                                                     "q_f",   "vo_r", "vo_f", "window", "t0",  "t1"};
 const std::vector<std::string> pinChargeFields = {"vdd", "q_r", "q_f", "vp_r", "vp_f", "last", "tstop"};
@@ -46,6 +53,9 @@ std::string kindText(PointKind kind) {
     case PointKind::InputEnergy: return "input_energy";
     case PointKind::Leakage: return "leakage";
     case PointKind::PinCharge: return "pin_charge";
+    case PointKind::Parked: return "parked";
+    case PointKind::ParkedHalf: return "parked_half";
+    case PointKind::ParkedLevel: return "parked_level";
   }
   return "";
 }
@@ -55,6 +65,9 @@ PointKind parseKind(const std::string &text, const std::string &where) {
   if (text == "leakage") return PointKind::Leakage;
   if (text == "pin_charge") return PointKind::PinCharge;
   if (text == "input_energy") return PointKind::InputEnergy;
+  if (text == "parked") return PointKind::Parked;
+  if (text == "parked_half") return PointKind::ParkedHalf;
+  if (text == "parked_level") return PointKind::ParkedLevel;
   throw RecordError(where + ": unknown point kind " + text);
 }
 
@@ -62,6 +75,47 @@ std::string number(double value) {
   char buffer[40];
   std::snprintf(buffer, sizeof buffer, "%.9g", value);
   return buffer;
+}
+
+// What a parked point reads back: the supply and the side levels, the sweep's first and last
+// level and its count, and a peak that is the sweep's own. Empty when all match.
+std::string parkedReadBack(const Record &record, const ReadBack &readBack) {
+  const Point &point = record.point;
+  const auto &f = record.fields;
+  auto off = [&](double got, double want, double tolerance) { return !(std::fabs(got - want) <= tolerance); };
+  auto text = [](const std::string &what, double got, double want) {
+    return what + " reads back " + number(got) + ", asked " + number(want);
+  };
+  if (off(f.at("vdd"), point.vdd, readBack.supplyAbsolute)) return text("VPWR", f.at("vdd"), point.vdd);
+  for (const auto &[pin, level] : point.levels)
+    if (off(f.at("v_" + pin), level ? point.vdd : 0, readBack.supplyAbsolute))
+      return text(pin, f.at("v_" + pin), level ? point.vdd : 0);
+  if (point.kind == PointKind::ParkedLevel) {
+    double want = point.level * point.vdd;
+    return off(f.at("lv"), want, readBack.supplyAbsolute) ? text(point.related, f.at("lv"), want) : "";
+  }
+
+  const auto &current = record.sweep("ipwr");
+  double step = point.vdd / point.steps, tolerance = readBack.levelRelative * point.vdd;
+  bool full = point.kind == PointKind::Parked;
+  double count = full ? point.steps + 1 : 2 * point.halfSteps;
+  if (off(f.at("n"), count, 0.5)) return text("sweep count", f.at("n"), count);
+  if (off(static_cast<double>(current.size()), count, 0.5)) return text("series length", current.size(), count);
+  for (double value : current)
+    if (!std::isfinite(value)) return "has a sweep value that is not finite";
+  if (full) {
+    if (off(f.at("first"), 0, tolerance)) return text("first level", f.at("first"), 0);
+    if (off(f.at("last"), point.vdd, tolerance)) return text("last level", f.at("last"), point.vdd);
+    double peak = *std::max_element(current.begin(), current.end());
+    if (off(f.at("ipk"), peak, 1e-6 * std::fabs(peak))) return text("peak", f.at("ipk"), peak);
+    if (f.at("lpk") < -tolerance || f.at("lpk") > point.vdd + tolerance) return text("peak level", f.at("lpk"), 0);
+    return "";
+  }
+  double span = (count - 1) * step;
+  if (off(f.at("last") - f.at("first"), span, tolerance)) return text("half-step span", f.at("last") - f.at("first"), span);
+  if (f.at("first") < 0.5 * step - tolerance || f.at("last") > point.vdd - 0.5 * step + tolerance)
+    return text("half-step sweep end", f.at("last"), point.vdd - 0.5 * step);
+  return "";
 }
 
 }  // namespace
@@ -76,7 +130,22 @@ std::vector<std::string> requiredFields(const Point &point) {
       for (const auto &[pin, level] : point.levels) names.push_back("v_" + pin);
       return names;
     }
+    case PointKind::Parked:
+    case PointKind::ParkedHalf:
+    case PointKind::ParkedLevel: {
+      std::vector<std::string> names = {"vdd"};
+      if (point.kind == PointKind::ParkedLevel) names.insert(names.end(), {"lv", "il"});
+      else names.insert(names.end(), {"n", "first", "last"});
+      if (point.kind == PointKind::Parked) names.insert(names.end(), {"ipk", "lpk"});
+      for (const auto &[pin, level] : point.levels) names.push_back("v_" + pin);
+      return names;
+    }
   }
+  return {};
+}
+
+std::vector<std::string> requiredSeries(const Point &point) {
+  if (point.kind == PointKind::Parked || point.kind == PointKind::ParkedHalf) return {"ipwr"};
   return {};
 }
 
@@ -120,11 +189,26 @@ std::vector<Record> parseLog(const std::string &log, const std::vector<Point> &p
     Record record;
     record.point = *point->second;
     std::string pair;
+    std::vector<double> *series = nullptr;   // a bare name opens a series of numbers
     while (words >> pair) {
       auto equals = pair.find('=');
-      std::string name = pair.substr(0, equals);
       double value = 0;
-      if (equals == std::string::npos || !parseNumber(pair.substr(equals + 1), value)) {
+      if (equals == std::string::npos) {
+        if (series && parseNumber(pair, value)) {
+          series->push_back(value);
+          continue;
+        }
+        if (record.series.count(pair) || parseNumber(pair, value)) {
+          problems.push_back(where + ": " + id + " series " + pair + " is out of place or given twice");
+          series = nullptr;
+          continue;
+        }
+        series = &record.series[pair];
+        continue;
+      }
+      series = nullptr;
+      std::string name = pair.substr(0, equals);
+      if (!parseNumber(pair.substr(equals + 1), value)) {
         problems.push_back(where + ": " + id + " field " + name + " is not a number");
         continue;
       }
@@ -155,8 +239,21 @@ std::vector<Record> parseLog(const std::string &log, const std::vector<Point> &p
       problems.push_back(source + ": point " + point.id + " has no number for " + name);
       complete = false;
     }
+    for (const auto &name : requiredSeries(point)) {
+      if (record.series.count(name)) continue;
+      problems.push_back(source + ": point " + point.id + " has no series " + name);
+      complete = false;
+    }
     if (!complete) continue;
     const auto &f = record.fields;
+
+    if (point.kind == PointKind::Parked || point.kind == PointKind::ParkedHalf ||
+        point.kind == PointKind::ParkedLevel) {
+      std::string problem = parkedReadBack(record, readBack);
+      if (!problem.empty()) problems.push_back(source + ": point " + point.id + " " + problem);
+      else records.push_back(record);
+      continue;
+    }
 
     if (point.kind == PointKind::Leakage) {
       if (std::fabs(f.at("vdd") - point.vdd) > readBack.supplyAbsolute) mismatch("VPWR", f.at("vdd"), point.vdd);
@@ -224,6 +321,11 @@ std::string writeRecordsCsv(const std::vector<Record> &records) {
     for (const auto &[pin, level] : p.levels) levels += (levels.empty() ? "" : " ") + pin + "=" + (level ? "1" : "0");
     std::string fields;
     for (const auto &[name, value] : record.fields) fields += (fields.empty() ? "" : " ") + name + "=" + number(value);
+    for (const auto &[name, values] : record.series) {
+      fields += (fields.empty() ? "" : " ") + name + "=[";
+      for (size_t i = 0; i < values.size(); ++i) fields += (i ? ";" : "") + number(values[i]);
+      fields += "]";
+    }
     text << p.id << "," << kindText(p.kind) << "," << p.output << ","
          << p.related << "," << p.state << "," << levels << "," << number(p.slew) << "," << number(p.load) << ","
          << number(p.deckLoad) << "," << number(p.vdd) << "," << roleText(p.roles) << ","
@@ -295,13 +397,28 @@ std::vector<Record> readRecordsCsv(const std::string &text, const std::string &s
     while (fieldWords >> word) {
       auto equals = word.find('=');
       double value;
-      if (equals == std::string::npos || equals == 0 || !parseNumber(word.substr(equals + 1), value))
-        throw RecordError(where + ": bad field " + word);
-      if (!record.fields.emplace(word.substr(0, equals), value).second)
-        throw RecordError(where + ": field " + word.substr(0, equals) + " given twice");
+      if (equals == std::string::npos || equals == 0) throw RecordError(where + ": bad field " + word);
+      std::string name = word.substr(0, equals), text = word.substr(equals + 1);
+      if (record.fields.count(name) || record.series.count(name))
+        throw RecordError(where + ": field " + name + " given twice");
+      if (text.size() >= 2 && text.front() == '[' && text.back() == ']') {
+        std::vector<double> values;
+        std::istringstream parts(text.substr(1, text.size() - 2));
+        for (std::string part; std::getline(parts, part, ';');) {
+          if (!parseNumber(part, value)) throw RecordError(where + ": bad value '" + part + "' in series " + name);
+          values.push_back(value);
+        }
+        if (values.empty()) throw RecordError(where + ": series " + name + " is empty");
+        record.series[name] = values;
+        continue;
+      }
+      if (!parseNumber(text, value)) throw RecordError(where + ": bad field " + word);
+      record.fields[name] = value;
     }
     for (const auto &name : requiredFields(p))
       if (!record.fields.count(name)) throw RecordError(where + ": point " + p.id + " has no field " + name);
+    for (const auto &name : requiredSeries(p))
+      if (!record.series.count(name)) throw RecordError(where + ": point " + p.id + " has no series " + name);
     records.push_back(record);
   }
   if (records.empty()) throw RecordError(source + ": the records file holds a header and no record");

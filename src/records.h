@@ -16,7 +16,9 @@ struct RecordError : std::runtime_error {
 struct Record {
   Point point;
   std::map<std::string, double> fields;
+  std::map<std::string, std::vector<double>> series;   // a parked sweep's current, level by level
   double field(const std::string &name) const;
+  const std::vector<double> &sweep(const std::string &name) const;
 };
 
 // Read-back tolerances of a record against what its point asked for.
@@ -27,10 +29,12 @@ struct ReadBack {
   double slewAbsolute = 0.05e-12;
   double stopRelative = 1e-6;
   double settledFraction = 0.01;      // of the supply
+  double levelRelative = 1e-6;        // sweep levels, of the supply
 };
 
-// Fields every record of this point's kind must carry.
+// Fields every record of this point's kind must carry, and its series.
 std::vector<std::string> requiredFields(const Point &point);
+std::vector<std::string> requiredSeries(const Point &point);
 
 // Takes a whole session log or throws RecordError listing every problem found.
 std::vector<Record> parseLog(const std::string &log, const std::vector<Point> &points, const Kit &kit,

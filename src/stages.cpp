@@ -75,6 +75,7 @@ Channel channelOf(const std::string &model) {
 
 struct Device {
   std::string name;
+  std::string model;
   std::vector<std::string> terminals;   // drain, gate, source, bulk
   bool pfet = false;
   int line = 0;
@@ -94,6 +95,7 @@ Device readDevice(const Statement &statement, const std::string &source) {
 
   Device device;
   device.name = parts[0];
+  device.model = fields.back();
   device.terminals.assign(fields.begin(), fields.end() - 1);
   device.pfet = channel == Channel::P;
   device.line = statement.line;
@@ -317,6 +319,7 @@ StageGraph parseStageGraph(const std::string &text, const CellSpec &cell, const 
   for (const Device &device : devices) {
     Transistor transistor;
     transistor.name = device.name;
+    transistor.model = device.model;
     transistor.drain = netOf(device.terminals[0]);
     transistor.gate = netOf(device.terminals[1]);
     transistor.source = netOf(device.terminals[2]);
@@ -463,5 +466,24 @@ std::vector<ArcStages> arcStages(const StageGraph &graph, const CellSpec &cell) 
 }
 
 void checkStages(const StageGraph &graph, const CellSpec &cell) { arcStages(graph, cell); }
+
+// OUTPUT STAGE
+
+std::vector<const Transistor *> opposingDevices(const StageGraph &graph, const std::string &output, bool outputRises) {
+  int net = graph.net(output);
+  if (net < 0 || graph.groupOf[net] < 0)
+    throw KitError(graph.source + ": output " + output + " of " + graph.cell + " is driven by no channel");
+  int group = graph.groupOf[net];
+  int rail = outputRises ? graph.ground : graph.supply;
+  std::vector<const Transistor *> devices;
+  for (const Transistor &device : graph.transistors) {
+    int other = device.drain == rail ? device.source : device.source == rail ? device.drain : -1;
+    if (other >= 0 && graph.groupOf[other] == group) devices.push_back(&device);
+  }
+  if (devices.empty())
+    throw KitError(graph.source + ": the output stage of " + output + " in " + graph.cell + " has no device at " +
+                   graph.nets[rail] + " to oppose its " + (outputRises ? "rise" : "fall"));
+  return devices;
+}
 
 }  // namespace ixsat

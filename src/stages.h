@@ -16,6 +16,7 @@ struct StageError : std::runtime_error {
 
 struct Transistor {
   std::string name;                   // X0, as extracted
+  std::string model;                  // sky130_fd_pr__pfet_01v8_hvt
   int drain = -1, gate = -1, source = -1, bulk = -1;   // net indices
   bool pfet = false;
   int line = 0;                       // in the netlist, for messages
@@ -72,5 +73,12 @@ struct ArcStages {
 // (odd inverts, even follows).
 std::vector<ArcStages> arcStages(const StageGraph &graph, const CellSpec &cell);
 void checkStages(const StageGraph &graph, const CellSpec &cell);   // arcStages, result dropped
+
+// The devices of the output stage that oppose an edge of output: the transistors of the output's
+// channel-connected group with a channel terminal on the opposing rail, VPWR while the output
+// falls and VGND while it rises. Their channel currents, summed, carry the crowbar current of that
+// edge; through a series stack this is the devices at the rail. Throws KitError naming the cell
+// when the group has no such device.
+std::vector<const Transistor *> opposingDevices(const StageGraph &graph, const std::string &output, bool outputRises);
 
 }  // namespace ixsat

@@ -12,6 +12,10 @@ struct Target {
   double vdd = 0, slew = 0, load = 0;
   double delayFall = 0, delayRise = 0, transitionFall = 0, transitionRise = 0;
   size_t stateFall = 0, stateRise = 0;   // side state each edge was taken from
+  // Supply figures of the same states: the opposing network's channel charge times VDD and its
+  // peak current, and the VPWR energy of each edge, J and A.
+  double crowbarEnergyFall = 0, crowbarEnergyRise = 0, crowbarPeakFall = 0, crowbarPeakRise = 0;
+  double supplyFall = 0, supplyRise = 0;
 };
 
 // What one layer of the model answers for an output edge at a point; invalid where it gives none.
@@ -20,5 +24,14 @@ struct EdgeEstimate {
   double delay = 0, transition = 0;
 };
 using Estimate = std::function<EdgeEstimate(const Target &, bool outputRises)>;
+
+// The supply figures of a point as one layer of the model answers them.
+struct SupplyFigures {
+  bool valid = false;
+  double crowbarEnergyFall = 0, crowbarEnergyRise = 0;   // J
+  double crowbarPeakFall = 0, crowbarPeakRise = 0;       // A
+  double cycleEnergy = 0;                                 // J, both edges from VPWR
+};
+using SupplyEstimate = std::function<SupplyFigures(const Target &)>;
 
 }  // namespace ixsat

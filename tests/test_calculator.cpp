@@ -39,6 +39,14 @@ std::vector<Target> fitPoints() {
         target.delayRise = rise.delay;
         target.transitionFall = fall.transition;
         target.transitionRise = rise.transition;
+        // the crowbar energy of the fall 1 fJ above the core, the cycle 3 fJ
+        target.crowbarEnergyFall = vdd * fall.crowbarCharge + 1e-15;
+        target.crowbarEnergyRise = vdd * rise.crowbarCharge;
+        target.crowbarPeakFall = fall.crowbarPeak;
+        target.crowbarPeakRise = rise.crowbarPeak;
+        target.supplyFall = 0;
+        target.supplyRise = (load + inverter().rise.cpar) * vdd * vdd +
+                            vdd * (fall.crowbarCharge + rise.crowbarCharge) + 3e-15;
         targets.push_back(target);
       }
   return targets;
@@ -56,6 +64,8 @@ nlohmann::json arcEntry(bool droop = true) {
                         {"fall", edgeToJson(inverter().fall, 1)},
                         {"rise", edgeToJson(inverter().rise, 1)},
                         {"droop", droop},
+                        {"supply", true},
+                        {"supply_droop", droop},
                         {"calibration", calibrationToJson(buildCalibration(fitPoints(), inverter(), header()))}};
   arc["sha256"] = arcChecksum(arc);
   return arc;
@@ -98,6 +108,32 @@ TEST(Calculator, AnswerIsTheCorePlusTheResidual) {
   EXPECT_LT(result.core.boundLow, result.core.boundHigh);
   auto rise = answer(loaded(), header(), {"inv_8", "A", "", true, 50e-12, 10e-15, 1.8});
   EXPECT_NEAR(rise.delay.residual, 0, 1e-18);
+
+  // the supply figures: core plus residual, with C VDD^2 from the load and the rising edge's Cpar
+  EXPECT_EQ(result.supplyRefused, "");
+  EXPECT_NEAR(result.crowbarEnergy.core, 1.8 * core.crowbarCharge, 1e-24);
+  EXPECT_NEAR(result.crowbarEnergy.residual, 1e-15, 1e-21);
+  EXPECT_NEAR(rise.crowbarEnergy.residual, 0, 1e-21);
+  EXPECT_NEAR(result.crowbarPeak.core, core.crowbarPeak, 1e-15);
+  EXPECT_NEAR(result.cycleEnergy.residual, 3e-15, 1e-21);
+  EXPECT_NEAR(result.capacitance, 10e-15 + 9e-15, 1e-21);
+  EXPECT_NEAR(result.articlePeak, articleCrowbarPeak(1.2e-3, 0.55, 1.8), 1e-12);
+}
+
+TEST(Calculator, SupplyAnswersOfAnArcThatMissedThemAreRefused) {
+  auto missed = params();
+  missed["arcs"][0]["supply"] = false;
+  missed["arcs"][0]["sha256"] = arcChecksum(missed["arcs"][0]);
+  auto result = answer(loadParameters(missed, header(), "missed"), header(), {"inv_8", "A", "", false, 50e-12, 10e-15, 1.8});
+  EXPECT_NE(result.supplyRefused.find("supply-current"), std::string::npos);
+  EXPECT_GT(result.delay.value, 0);
+
+  auto droop = params(true);
+  droop["arcs"][0]["supply_droop"] = false;
+  droop["arcs"][0]["sha256"] = arcChecksum(droop["arcs"][0]);
+  auto arcs = loadParameters(droop, header(), "droop");
+  EXPECT_NE(answer(arcs, header(), {"inv_8", "A", "", false, 50e-12, 10e-15, 1.71}).supplyRefused, "");
+  EXPECT_EQ(answer(arcs, header(), {"inv_8", "A", "", false, 50e-12, 10e-15, 1.62}).supplyRefused, "");
 }
 
 TEST(Calculator, RefusesAnArcNotInTheParameters) {
@@ -274,9 +310,16 @@ TEST(Questions, EachLineIsAQuestionOrARefusal) {
       "inv_8,A,,fall,50ps,1e-14,1.8\n"
       "inv_8,A,,fall,5e-11,1e-14\n"
       "inv_8,A,sideways,fall,5e-11,1e-14,1.8\n"
-      "inv_8,A,,fall,5e-11,1e-14,1.8,0.9\n";
+      "inv_8,A,,fall,5e-11,1e-14,1.8,0.9\n"
+      "inv_8,A,,,,,1.71,0.45\n"
+      "inv_8,A,,,,,1.71,half\n";
   auto questions = parseQuestions(text, "q.csv");
-  ASSERT_EQ(questions.size(), 7u);
+  ASSERT_EQ(questions.size(), 9u);
+  EXPECT_EQ(questions[7].refused, "");
+  EXPECT_TRUE(questions[7].question.parked);
+  EXPECT_EQ(questions[7].question.level, 0.45);
+  EXPECT_EQ(questions[7].question.vdd, 1.71);
+  EXPECT_TRUE(contains(questions[8].refused, "half")) << questions[8].refused;
   EXPECT_EQ(questions[0].refused, "");
   EXPECT_EQ(questions[0].line, 2);
   EXPECT_FALSE(questions[0].question.outputRises);
@@ -301,15 +344,15 @@ TEST(Questions, FileWithoutItsHeaderFails) {
 TEST(Questions, AnswerLineCarriesTheCoreResidualShareAndBounds) {
   auto questions = parseQuestions("cell,pin,sense,edge,slew,load,supply\ninv_8,A,,fall,5e-11,1e-14,1.8\n", "q.csv");
   auto result = answer(loaded(), header(), questions[0].question);
-  std::string line = answerLine(questions[0], &result, "");
+  std::string line = answerLine(questions[0], &result, nullptr, "");
   std::vector<std::string> fields;
   std::istringstream stream(line.substr(0, line.size() - 1));
   for (std::string field; std::getline(stream, field, ',');) fields.push_back(field);
-  fields.resize(20);
+  fields.resize(37);
   std::istringstream header(answerHeader());
   std::vector<std::string> names;
   for (std::string name; std::getline(header, name, ',');) names.push_back(name);
-  ASSERT_EQ(names.size(), 20u);
+  ASSERT_EQ(names.size(), 37u);
   auto field = [&](const std::string &name) {
     auto at = std::find(names.begin(), names.end(), name);
     return std::stod(fields.at(static_cast<size_t>(at - names.begin())));
@@ -320,9 +363,13 @@ TEST(Questions, AnswerLineCarriesTheCoreResidualShareAndBounds) {
   EXPECT_NEAR(field("delay_core_share"), result.delay.core / result.delay.value, 1e-5);
   EXPECT_NEAR(field("bound_low"), result.core.boundLow, 1e-5 * result.core.boundLow);
   EXPECT_NEAR(field("bound_high"), result.core.boundHigh, 1e-5 * result.core.boundHigh);
+  EXPECT_NEAR(field("crowbar_energy"), result.crowbarEnergy.value, 1e-5 * result.crowbarEnergy.value);
+  EXPECT_NEAR(field("crowbar_energy_residual"), 1e-15, 1e-20);
+  EXPECT_NEAR(field("cycle_energy_residual"), 3e-15, 1e-20);
+  EXPECT_NEAR(field("c_vdd2"), 19e-15 * 1.8 * 1.8, 1e-20);
   EXPECT_EQ(line.back(), '\n');
 
-  std::string refused = answerLine(questions[0], nullptr, "outside, the range");
+  std::string refused = answerLine(questions[0], nullptr, nullptr, "outside, the range");
   EXPECT_TRUE(contains(refused, ",outside; the range\n")) << refused;
 }
 

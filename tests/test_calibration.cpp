@@ -24,7 +24,10 @@ ArcModel inverter() {
   return model;
 }
 
-constexpr Figure figures[] = {Figure::DelayFall, Figure::DelayRise, Figure::TransitionFall, Figure::TransitionRise};
+constexpr Figure timing[] = {Figure::DelayFall, Figure::DelayRise, Figure::TransitionFall, Figure::TransitionRise};
+constexpr Figure figures[] = {Figure::DelayFall,         Figure::DelayRise,         Figure::TransitionFall,
+                              Figure::TransitionRise,    Figure::CrowbarEnergyFall, Figure::CrowbarEnergyRise,
+                              Figure::CrowbarPeakFall,   Figure::CrowbarPeakRise,   Figure::CycleEnergy};
 
 // TEST GRID
 
@@ -38,16 +41,28 @@ const Offsets nominalOffsets = {1, 3, 2, 5, 4, 9, 2, 8, 6};
 const Offsets lowOffsets = {-2, 1, 7, 0.5, -3, 4, 6, 2.5, -1};
 
 // Each figure carries its own multiple of the table, so a mixed-up figure shows.
-double scale(Figure figure) { return 1e-12 * (1 + 0.25 * static_cast<int>(figure)); }
+// A peak's residuals are in microampere and an energy's in femtojoule, so that each stands out of
+// the rounding of its own simulated values.
+double scale(Figure figure) {
+  bool peak = figure == Figure::CrowbarPeakFall || figure == Figure::CrowbarPeakRise;
+  bool energy = figure == Figure::CrowbarEnergyFall || figure == Figure::CrowbarEnergyRise || figure == Figure::CycleEnergy;
+  return (peak ? 1e-6 : energy ? 1e-15 : 1e-12) * (1 + 0.25 * static_cast<int>(figure));
+}
 
+// The cycle energy is the two edges' VPWR energy together, so it moves with the rising one.
 double &field(Target &target, Figure figure) {
   switch (figure) {
     case Figure::DelayFall: return target.delayFall;
     case Figure::DelayRise: return target.delayRise;
     case Figure::TransitionFall: return target.transitionFall;
-    case Figure::TransitionRise: break;
+    case Figure::TransitionRise: return target.transitionRise;
+    case Figure::CrowbarEnergyFall: return target.crowbarEnergyFall;
+    case Figure::CrowbarEnergyRise: return target.crowbarEnergyRise;
+    case Figure::CrowbarPeakFall: return target.crowbarPeakFall;
+    case Figure::CrowbarPeakRise: return target.crowbarPeakRise;
+    case Figure::CycleEnergy: break;
   }
-  return target.transitionRise;
+  return target.supplyRise;
 }
 
 // The inverter's own values on the test grid, moved off by the offsets.
@@ -60,6 +75,12 @@ std::vector<Target> gridTargets(double vdd, const Offsets &offsets) {
       EXPECT_TRUE(fall.valid && rise.valid);
       Target target{"f" + std::to_string(targets.size()), vdd, slews[i], loads[j],
                     fall.delay, rise.delay, fall.transition, rise.transition};
+      target.crowbarEnergyFall = vdd * fall.crowbarCharge;
+      target.crowbarEnergyRise = vdd * rise.crowbarCharge;
+      target.crowbarPeakFall = fall.crowbarPeak;
+      target.crowbarPeakRise = rise.crowbarPeak;
+      target.supplyRise = cycleCapacitance(inverter(), loads[j]) * vdd * vdd +
+                          vdd * (fall.crowbarCharge + rise.crowbarCharge);
       for (Figure figure : figures) field(target, figure) += offsets[i * loads.size() + j] * scale(figure);
       targets.push_back(target);
     }
@@ -135,12 +156,12 @@ TEST(Calibration, InterpolatesInLogSlewAndLogLoad) {
     auto at = [&](double slew, double load) { return residual(built, figure, slew, load, nominal()); };
 
     // last cell, t = ln 2.5 / ln 4 and u = ln 2.5 / ln 8, corners 4, 9, 8, 6
-    EXPECT_NEAR(at(100e-12, 20e-15), 6.808326811859041 * unit, 1e-24);
+    EXPECT_NEAR(at(100e-12, 20e-15), 6.808326811859041 * unit, 1e-12 * unit);
     // first cell, t = 1/2 and u = 1/3, corners 1, 3, 5, 4
-    EXPECT_NEAR(at(20e-12, 2e-15), 19.0 / 6 * unit, 1e-24);
+    EXPECT_NEAR(at(20e-12, 2e-15), 19.0 / 6 * unit, 1e-12 * unit);
     // on a grid slew or on the last load only
-    EXPECT_NEAR(at(40e-12, 20e-15), 6.203213491478937 * unit, 1e-24);
-    EXPECT_NEAR(at(100e-12, 64e-15), 7.0171078576689565 * unit, 1e-24);
+    EXPECT_NEAR(at(40e-12, 20e-15), 6.203213491478937 * unit, 1e-12 * unit);
+    EXPECT_NEAR(at(100e-12, 64e-15), 7.0171078576689565 * unit, 1e-12 * unit);
   }
 
   auto result = calibratedAnswer(built, inverter(), header(), Figure::DelayFall, 100e-12, 20e-15, nominal());
@@ -156,13 +177,13 @@ TEST(Calibration, InterpolatesLinearlyBetweenSupplies) {
   double quarter = lowSupply() + 0.25 * (nominal() - lowSupply());
   for (Figure figure : figures) {
     double unit = scale(figure);
-    EXPECT_NEAR(residual(built, figure, 40e-12, 8e-15, middle), 0.5 * unit, 1e-24);
-    EXPECT_NEAR(residual(built, figure, 40e-12, 8e-15, quarter), -1.25 * unit, 1e-24);
-    EXPECT_NEAR(residual(built, figure, 100e-12, 20e-15, middle), 3.735006828388935 * unit, 1e-24);
+    EXPECT_NEAR(residual(built, figure, 40e-12, 8e-15, middle), 0.5 * unit, 1e-12 * unit);
+    EXPECT_NEAR(residual(built, figure, 40e-12, 8e-15, quarter), -1.25 * unit, 1e-12 * unit);
+    EXPECT_NEAR(residual(built, figure, 100e-12, 20e-15, middle), 3.735006828388935 * unit, 1e-12 * unit);
 
-    EXPECT_NEAR(residual(built, figure, 10e-12, 64e-15, lowSupply()), 7 * unit, 1e-24);
-    EXPECT_NEAR(residual(built, figure, 10e-12, 64e-15, nominal()), 2 * unit, 1e-24);
-    EXPECT_NEAR(residual(built, figure, 100e-12, 20e-15, lowSupply()), 0.6616868449188289 * unit, 1e-24);
+    EXPECT_NEAR(residual(built, figure, 10e-12, 64e-15, lowSupply()), 7 * unit, 1e-12 * unit);
+    EXPECT_NEAR(residual(built, figure, 10e-12, 64e-15, nominal()), 2 * unit, 1e-12 * unit);
+    EXPECT_NEAR(residual(built, figure, 100e-12, 20e-15, lowSupply()), 0.6616868449188289 * unit, 1e-12 * unit);
   }
 }
 
@@ -178,7 +199,7 @@ TEST(Calibration, PlainInterpolationOfTheSimulatedValues) {
     size_t row = slew == 40e-12 ? 1 : 2, column = load == 8e-15 ? 1 : 2;
     return value + nominalOffsets[row * 3 + column] * scale(figure);
   };
-  for (Figure figure : figures) {
+  for (Figure figure : timing) {
     double expected = (1 - t) * (1 - u) * simulated(40e-12, 8e-15, figure) + (1 - t) * u * simulated(40e-12, 64e-15, figure) +
                       t * (1 - u) * simulated(160e-12, 8e-15, figure) + t * u * simulated(160e-12, 64e-15, figure);
     EXPECT_NEAR(plainInterpolation(built, figure, 100e-12, 20e-15, nominal()), expected, 1e-22);

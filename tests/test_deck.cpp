@@ -25,6 +25,8 @@ DeckSettings settings(const CellSpec &cell) {
   deck.ports = cell.inputs;
   deck.ports.push_back("Y");
   for (const char *supply : {"VGND", "VNB", "VPB", "VPWR"}) deck.ports.push_back(supply);
+  deck.crowbar["Y"] = {std::vector<std::string>{"@m.xdut.x1.mpfet[id]", "@m.xdut.x2.mpfet[id]"},
+                       std::vector<std::string>{"@m.xdut.x3.mnfet[id]"}};
   return deck;
 }
 
@@ -117,4 +119,53 @@ TEST(Deck, HoldoutBlockOfOneStateIsTheSameAlone) {
       EXPECT_TRUE(aloneSegments.count(point.neighbour)) << point.neighbour;
     }
   }
+}
+
+// Each edge's crowbar is the current of the network that opposes it: the pull-up while the output
+// falls. The devices are saved again after every reset, which forgets them.
+TEST(Deck, CrowbarOfEachEdgeIsTheOpposingNetwork) {
+  auto cell = spec("A", "!A");
+  auto points = sweepPoints(cell, {13e-12, 90e-12}, {1e-15}, 1.8, "n", RoleRefine);
+  auto deck = buildDeck(templ, realKit(), cell, points, settings(cell));
+  EXPECT_NE(deck.find("reset\nsave all @m.xdut.x1.mpfet[id] @m.xdut.x2.mpfet[id] @m.xdut.x3.mnfet[id]\ntran"),
+            std::string::npos);
+  EXPECT_NE(deck.find("let cb_up = @m.xdut.x1.mpfet[id] + @m.xdut.x2.mpfet[id]\n"), std::string::npos);
+  EXPECT_NE(deck.find("let cb_down = @m.xdut.x3.mnfet[id]\n"), std::string::npos);
+  // the inverter's output falls on the first edge, so the pull-up opposes it there
+  EXPECT_NE(deck.find("meas tran qc_r integ cb_up from="), std::string::npos);
+  EXPECT_NE(deck.find("meas tran qc_f integ cb_down from="), std::string::npos);
+  EXPECT_NE(deck.find("meas tran pc_r max cb_up from="), std::string::npos);
+  size_t saves = 0;
+  for (size_t at = deck.find("save all"); at != std::string::npos; at = deck.find("save all", at + 1)) ++saves;
+  EXPECT_EQ(saves, points.size());
+
+  auto buffer = spec("A", "A");
+  auto follow = sweepPoints(buffer, {13e-12}, {1e-15}, 1.8, "n", RoleRefine);
+  auto bufferDeck = buildDeck(templ, realKit(), buffer, follow, settings(buffer));
+  EXPECT_NE(bufferDeck.find("meas tran qc_r integ cb_down from="), std::string::npos);
+
+  auto missing = settings(cell);
+  missing.crowbar.clear();
+  EXPECT_THROW(buildDeck(templ, realKit(), cell, points, missing), std::invalid_argument);
+}
+
+// A parked sweep steps VDD / 1000 from 0 to VDD; its half-step sweep starts half a step off the
+// neighbour's peak and stays inside the rails.
+TEST(Deck, ParkedSweepAndItsHalfSteps) {
+  auto cell = spec("A B", "!(A&B)");
+  auto points = parkedPoints(cell, 1.8);
+  ASSERT_EQ(points.size(), 2u * 5u);
+  EXPECT_EQ(points[0].kind, PointKind::Parked);
+  EXPECT_EQ(points[1].kind, PointKind::ParkedHalf);
+  EXPECT_EQ(points[1].neighbour, points[0].id);
+  EXPECT_NEAR(points[4].vdd, 0.95 * 1.8, 1e-12);
+  EXPECT_EQ(points[4].roles, unsigned(RoleHoldout));
+  auto deck = buildDeck(templ, realKit(), cell, points, settings(cell));
+  EXPECT_NE(deck.find("dc va $&lo $&hi 0.0018\n"), std::string::npos);
+  EXPECT_NE(deck.find("let hi = 1.8\n"), std::string::npos);
+  EXPECT_NE(deck.find("let lo = $lpk_park0v0 - 0.0081\n"), std::string::npos);
+  EXPECT_NE(deck.find("let lo = (lo lt 0.0009) * 0.0009 + (lo ge 0.0009) * lo\n"), std::string::npos);
+  EXPECT_NE(deck.find("let lo = (lo gt 1.7829) * 1.7829 + (lo le 1.7829) * lo\n"), std::string::npos);
+  EXPECT_NE(deck.find("let hi = lo + 0.0162\n"), std::string::npos);
+  EXPECT_NE(deck.find("set lpk_park0v0 = $&lpk\n"), std::string::npos);
 }

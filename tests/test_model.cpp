@@ -326,3 +326,53 @@ TEST(ModelFixed, InternalStageSlopesAgainstAHandCalculation) {
                        strongStageDelay(100e-12, 100e-12)})
     EXPECT_GT(std::fabs(wrong - expected), 0.05 * expected);
 }
+
+// CROSS-CONDUCTION
+
+// The article's forms for the symmetric case: peak k (VDD/2 - VTH)^2, energy
+// (2/3) k (VDD/2 - VTH)^3 t_edge, and C VDD^2 for the load's charge.
+TEST(WorkedExample, CrossConductionForms) {
+  expectFigure("peak cross-conduction current, mA", articleCrowbarPeak(k, vth, vdd) * 1e3, 1.476, 1.48);
+  expectFigure("cross-conduction energy, 30 ps edge, fJ", articleCrowbarEnergy(k, vth, vdd, 30e-12) * 1e15, 38.67, 39);
+  expectFigure("cross-conduction energy, 1 ns edge, pJ", articleCrowbarEnergy(k, -vth, vdd, 1e-9) * 1e12, 1.289, 1.3);
+  expectFigure("C VDD^2, pJ", load * vdd * vdd * 1e12, 1.459, 1.46);
+  EXPECT_EQ(articleCrowbarPeak(k, 1.8, vdd), 0);
+}
+
+// The core integrates the opposing network's current. With the example's networks, a load small
+// enough that the output follows its quasi-static level, and no opposing Miller term, the
+// pull-down is saturated while the input is below VDD/2, so the core's crowbar is the article's:
+// 38.67 fJ for a 30 ps edge, 1.289 pJ for 1 ns, and a peak of 1.476 mA at the input's midpoint.
+// A dropped, doubled or swapped opposing current misses by far more than the 0.5% allowed.
+TEST(ModelFixed, CrowbarOfTheQuasiStaticInverter) {
+  struct Case {
+    double edge, capacitance, energy;
+  };
+  for (const Case &c : {Case{30e-12, 1e-18, 38.67e-15}, Case{1e-9, 3e-17, 1.289e-12}})
+    for (bool rises : {false, true}) {
+      Stimulus ramp = step(c.capacitance);
+      ramp.ramp = c.edge;
+      ramp.opposing = true;
+      auto result = predict(example(), ramp, rises);
+      ASSERT_TRUE(result.valid);
+      char figure[80];
+      std::snprintf(figure, sizeof figure, "crowbar energy, %g ps edge, %s, fJ", c.edge * 1e12, rises ? "rise" : "fall");
+      expectFigure(figure, result.crowbarCharge * vdd * 1e15, c.energy * 1e15);
+      std::snprintf(figure, sizeof figure, "crowbar peak, %g ps edge, %s, mA", c.edge * 1e12, rises ? "rise" : "fall");
+      expectFigure(figure, result.crowbarPeak * 1e3, 1.476);
+    }
+
+  // a stronger opposing network carries more, and none at all carries nothing
+  ArcModel strong = example();
+  strong.rise.network.k *= 2;
+  Stimulus ramp = step(1e-17);
+  ramp.ramp = 30e-12;
+  ramp.opposing = true;
+  auto stronger = predict(strong, ramp, false), plain = predict(example(), ramp, false);
+  ASSERT_TRUE(stronger.valid && plain.valid);
+  EXPECT_GT(stronger.crowbarCharge, 1.1 * plain.crowbarCharge);
+  ramp.opposing = false;
+  auto none = predict(example(), ramp, false);
+  ASSERT_TRUE(none.valid);
+  EXPECT_EQ(none.crowbarCharge, 0);
+}

@@ -5,6 +5,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <fstream>
 #include <sstream>
 
@@ -282,4 +283,64 @@ TEST(StageNetlist, MissingEndsFails) {
   std::string text = replaced(readText(fixturePath(cell)), ".ends", "");
   std::string error = netlistFailure(text, cell);
   EXPECT_TRUE(contains(error, "edited.spice:3: .subckt sky130_fd_sc_hd__mux2i_1 has no .ends")) << error;
+}
+
+// OUTPUT STAGE
+
+namespace {
+
+std::vector<std::string> deviceNames(const std::vector<const Transistor *> &devices) {
+  std::vector<std::string> result;
+  for (const auto *device : devices) result.push_back(device->name);
+  std::sort(result.begin(), result.end());
+  return result;
+}
+
+using Names = std::vector<std::string>;
+
+}  // namespace
+
+TEST(OpposingDevices, EveryPullUpFingerOfInv8) {
+  auto graph = extracted(kitCell("inv_8"));
+  auto falling = opposingDevices(graph, "Y", false);
+  EXPECT_EQ(falling.size(), 8u);
+  for (const auto *device : falling) EXPECT_TRUE(device->pfet) << device->name;
+  auto rising = opposingDevices(graph, "Y", true);
+  EXPECT_EQ(rising.size(), 8u);
+  for (const auto *device : rising) EXPECT_FALSE(device->pfet) << device->name;
+  EXPECT_EQ(falling.front()->model, "sky130_fd_pr__pfet_01v8_hvt");
+}
+
+TEST(OpposingDevices, ParallelPullUpsOfNand3) {
+  auto graph = extracted(kitCell("nand3_2"));
+  EXPECT_EQ(deviceNames(opposingDevices(graph, "Y", false)), (Names{"X1", "X10", "X3", "X4", "X7", "X8"}));
+  EXPECT_EQ(deviceNames(opposingDevices(graph, "Y", true)), (Names{"X0", "X2"}));
+}
+
+TEST(OpposingDevices, OnlyTheRailEndOfASeriesStack) {
+  auto graph = extracted(kitCell("a21oi_1"));
+  EXPECT_EQ(deviceNames(opposingDevices(graph, "Y", false)), (Names{"X1", "X3"}));
+  EXPECT_EQ(deviceNames(opposingDevices(graph, "Y", true)), (Names{"X2", "X5"}));
+}
+
+TEST(OpposingDevices, OutputStageOfMux2iWithoutTheSelectInverter) {
+  auto graph = extracted(kitCell("mux2i_1"));
+  EXPECT_EQ(deviceNames(opposingDevices(graph, "Y", false)), (Names{"X0", "X5"}));
+  EXPECT_EQ(deviceNames(opposingDevices(graph, "Y", true)), (Names{"X7", "X8"}));
+}
+
+TEST(OpposingDevices, StageWithNoDeviceAtTheRailFails) {
+  CellSpec cell = kitCell("a21oi_1");
+  std::string text = readText(fixturePath(cell));
+  text = replaced(text, "X1 a_113_297# A2 VPWR VPB", "X1 a_113_297# A2 VGND VPB");
+  text = replaced(text, "X3 VPWR A1 a_113_297# VPB", "X3 VGND A1 a_113_297# VPB");
+  auto graph = parseStageGraph(text, cell, "edited.spice");
+  try {
+    opposingDevices(graph, "Y", false);
+    ADD_FAILURE() << "a stage with no pull-up at VPWR";
+  } catch (const KitError &error) {
+    EXPECT_TRUE(contains(error.what(), "sky130_fd_sc_hd__a21oi_1")) << error.what();
+    EXPECT_TRUE(contains(error.what(), "VPWR")) << error.what();
+  }
+  EXPECT_NO_THROW(opposingDevices(graph, "Y", true));
 }

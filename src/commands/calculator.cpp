@@ -32,7 +32,7 @@ int predictCommand(const Options &options, const std::string &) {
   Calculator calculator(storedArcs(readFile(paramsPath), paramsPath), header, paramsPath);
 
   if (options.has("questions")) {
-    for (const char *single : {"cell", "pin", "sense", "edge", "slew", "load", "vdd"})
+    for (const char *single : {"cell", "pin", "sense", "edge", "slew", "load", "vdd", "level"})
       if (options.has(single)) throw OptionError(std::string("predict: --questions and --") + single + " exclude each other");
     std::string path = options.get("questions");
     auto questions = parseQuestions(readFile(path), path);
@@ -40,15 +40,20 @@ int predictCommand(const Options &options, const std::string &) {
     int refused = 0;
     for (const auto &question : questions) {
       if (!question.refused.empty()) {
-        answers += answerLine(question, nullptr, question.refused);
+        answers += answerLine(question, nullptr, nullptr, question.refused);
         ++refused;
         continue;
       }
       try {
-        auto result = calculator.answer(question.question);
-        answers += answerLine(question, &result, "");
+        if (question.question.parked) {
+          auto result = calculator.parked(question.question);
+          answers += answerLine(question, nullptr, &result, "");
+        } else {
+          auto result = calculator.answer(question.question);
+          answers += answerLine(question, &result, nullptr, "");
+        }
       } catch (const std::invalid_argument &error) {
-        answers += answerLine(question, nullptr, error.what());
+        answers += answerLine(question, nullptr, nullptr, error.what());
         ++refused;
       }
     }
@@ -56,6 +61,23 @@ int predictCommand(const Options &options, const std::string &) {
     else std::cout << answers;
     std::cerr << path << ": " << questions.size() << " question(s), " << questions.size() - refused << " answered, "
               << refused << " refused\n";
+    return 0;
+  }
+
+  if (options.has("level")) {
+    for (const char *timing : {"sense", "edge", "slew", "load"})
+      if (options.has(timing)) throw OptionError(std::string("predict: --level and --") + timing + " exclude each other");
+    Question question;
+    question.cell = options.get("cell");
+    question.pin = options.get("pin");
+    question.parked = true;
+    question.level = options.number("level");
+    question.vdd = options.number("vdd");
+    auto result = calculator.parked(question);
+    std::cout << question.cell << " pin " << question.pin << " parked at " << question.level << " of "
+              << question.vdd << " V\n";
+    std::cout << "  VPWR current      " << engineering(result.current, "A") << ", the largest of "
+              << question.cell << "'s sensitising side states, at " << result.state->label() << "\n";
     return 0;
   }
 
@@ -69,17 +91,30 @@ int predictCommand(const Options &options, const std::string &) {
   auto result = calculator.answer(question);
   std::cout << result.arc << ", output " << edge << "\n";
   std::cout << "                    answer        core          residual      core share\n";
-  auto row = [](const char *name, const CalibratedAnswer &figure) {
+  auto row = [](const char *name, const CalibratedAnswer &figure, const char *unit) {
     char line[200];
-    std::snprintf(line, sizeof line, "  %-16s  %-12s  %-12s  %-12s  %.1f%%\n", name, engineering(figure.value, "s").c_str(),
-                  engineering(figure.core, "s").c_str(), engineering(figure.residual, "s").c_str(),
+    std::snprintf(line, sizeof line, "  %-16s  %-12s  %-12s  %-12s  %.1f%%\n", name, engineering(figure.value, unit).c_str(),
+                  engineering(figure.core, unit).c_str(), engineering(figure.residual, unit).c_str(),
                   100 * figure.core / figure.value);
     std::cout << line;
   };
-  row("delay", result.delay);
-  row("transition", result.transition);
+  row("delay", result.delay, "s");
+  row("transition", result.transition, "s");
   std::cout << "  0.5 C VDD / Isat  " << engineering(result.core.boundLow, "s") << "\n";
   std::cout << "  ln2 C VDD / Isat  " << engineering(result.core.boundHigh, "s") << "\n";
+  if (!result.supplyRefused.empty()) {
+    std::cout << "  supply current    refused: " << result.supplyRefused << "\n";
+    return 0;
+  }
+  row("crowbar energy", result.crowbarEnergy, "J");
+  row("crowbar peak", result.crowbarPeak, "A");
+  row("cycle energy", result.cycleEnergy, "J");
+  double vdd = question.vdd;
+  std::cout << "  C VDD^2           " << engineering(result.capacitance * vdd * vdd, "J") << "  (C = load + Cpar, "
+            << engineering(result.capacitance, "F") << ")\n";
+  std::cout << "  the article's forms with this edge's k and VTH, a report beside the answers:\n";
+  std::cout << "  k (VDD/2 - VTH)^2 " << engineering(result.articlePeak, "A") << "\n";
+  std::cout << "  (2/3) k (VDD/2 - VTH)^3 t_edge  " << engineering(result.articleEnergy, "J") << "\n";
   return 0;
 }
 

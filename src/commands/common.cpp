@@ -61,6 +61,7 @@ DeckSettings deckSettings(const Kit &kit, const CellSpec &cell, const Options &o
   settings.netlistPath = fs::absolute(options.get("netlist")).string();
   settings.modelLibrary = modelLibrary(options);
   settings.ports = cleanNetlist(readFile(settings.netlistPath), cell.name, portsToCheck(kit, cell)).ports;
+  settings.crowbar = crowbarDevices(readStageGraph(settings.netlistPath, cell), cell);
   return settings;
 }
 

@@ -85,13 +85,17 @@ int crosscheckCommand(const Options &options, const std::string &) {
   Kit kit = kitFrom(options);
   CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), options.get("cell"));
   DeckSettings settings = deckSettings(kit, cell, options);
-  auto records = withRole(readCellRecords(options.get("records"), cell), RoleLiberty);
+  auto all = readCellRecords(options.get("records"), cell);
+  auto records = withRole(all, RoleLiberty);
+  std::vector<Record> parked;
+  for (const auto &record : all)
+    if (record.point.kind == PointKind::Parked) parked.push_back(record);
   Grid grid = frozenGrid(options, cell.shortName);
   std::string pendingPath = options.get("pending", "signoff/pending");
   CrosscheckPlaces where{options.get("decks", "decks"), options.get("run"), options.get("cache", "build/cache"),
                          options.get("liberty"), options.number("resistance", 20000)};
-  auto result = crosscheckCell(kit, cell, settings, records, grid, parsePending(readFile(pendingPath), pendingPath),
-                               where);
+  auto result = crosscheckCell(kit, cell, settings, records, parked, grid,
+                               parsePending(readFile(pendingPath), pendingPath), where);
   writeFile(options.get("report"), result.report);
   std::cout << cell.shortName << ": crosscheck " << (result.failures ? "FAILED" : "passed") << ", " << result.figures
             << " figures, " << result.failures << " outside\n";

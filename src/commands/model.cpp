@@ -33,12 +33,17 @@ int fitCommand(const Options &options, const std::string &command) {
     cells.push_back(std::move(input));
   }
   auto fits = fitArcs(kit.header, cells, settings);
+  auto parked = parkedCells(cells);
   std::cout << fitSummary(fits);
+  for (const auto &cell : parked)
+    std::cout << cell.cell << ": parked current " << (cell.pass ? "passes" : "misses") << "\n";
 
-  auto params = parameterFile(fits, kit.header, command, options.get("records-commit", ""));
+  auto params = parameterFile(fits, parked, kit.header, command, options.get("records-commit", ""));
   writeFile(options.get("out"), params.dump() + "\n");
   if (options.has("errors")) writeFile(options.get("errors"), errorTable(fits, kit.header));
   if (options.has("report")) writeFile(options.get("report"), holdoutReport(fits, command, nominalSupply(kit)));
+  if (options.has("supply-report"))
+    writeFile(options.get("supply-report"), supplyReport(fits, parked, command, nominalSupply(kit)));
   return 0;
 }
 

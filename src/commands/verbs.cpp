@@ -60,8 +60,9 @@ const std::vector<Verb> &verbs() {
       {"fit", fitCommand,
        withKit({{"cells", Arity::Many}, {"records-dir", Arity::One}, {"out", Arity::One}, {"report", Arity::One},
                 {"errors", Arity::One}, {"max-evaluations", {Arity::One, 100, 100000}}, {"holdout", Arity::One},
-                {"records-commit", Arity::One}, {"extract-dir", Arity::One}}),
-       "--cells C... --records-dir DIR --out JSON [--report MD] [--errors CSV] [--max-evaluations N]"},
+                {"records-commit", Arity::One}, {"extract-dir", Arity::One}, {"supply-report", Arity::One}}),
+       "--cells C... --records-dir DIR --out JSON [--report MD] [--supply-report MD] [--errors CSV]\n"
+       "    [--max-evaluations N]"},
       {"holdout-check", holdoutCheckCommand,
        withKit({{"cells", Arity::Many}, {"params", Arity::One}, {"records-dir", Arity::One},
                 {"pending", Arity::One}, {"holdout", Arity::One}, {"holdout-dir", Arity::One},
@@ -70,9 +71,11 @@ const std::vector<Verb> &verbs() {
       {"predict", predictCommand,
        withKit({{"params", Arity::One}, {"cell", Arity::One}, {"pin", Arity::One}, {"edge", Arity::One},
                 {"sense", Arity::One}, {"slew", {Arity::One, 1e-12, 1e-8, "s"}}, {"load", {Arity::One, 1e-17, 1e-10, "F"}},
-                {"vdd", {Arity::One, 0.5, 5, "V"}}, {"questions", Arity::One}, {"out", Arity::One}}),
+                {"vdd", {Arity::One, 0.5, 5, "V"}}, {"level", {Arity::One, 0, 1}}, {"questions", Arity::One},
+                {"out", Arity::One}}),
        "--cell C --pin P --edge rise|fall --slew S --load F --vdd V [--sense positive_unate|negative_unate]\n"
-       "    | --questions CSV [--out CSV];  [--params JSON], model/params.json unless given"},
+       "    | --cell C --pin P --level FRACTION --vdd V | --questions CSV [--out CSV];\n"
+       "    [--params JSON], model/params.json unless given"},
   };
   return table;
 }
