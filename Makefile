@@ -119,7 +119,8 @@ $(BUILD)/model/params.json: $(foreach cell,$(CELLS),$(BUILD)/run/$(cell)/records
 	@mkdir -p $(BUILD)/reports
 	$(IXSAT) fit --cells $(CELLS) --records-dir $(BUILD)/run --extract-dir $(BUILD)/extract --out $@ \
 	  --records-commit $(RECORDS_COMMIT) \
-	  --report $(BUILD)/reports/holdout.md --errors $(BUILD)/reports/holdout_errors.csv
+	  --report $(BUILD)/reports/holdout.md --supply-report $(BUILD)/reports/supply.md \
+	  --errors $(BUILD)/reports/holdout_errors.csv
 
 model: $(BUILD)/model/params.json
 

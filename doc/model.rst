@@ -37,9 +37,20 @@ The output obeys
 
     (C_load + Cpar + Cm) dVout/dt = Cm dVin/dt + I_pull-up - I_pull-down
 
-with the input a ramp whose length follows the kit's driver waveform. The integration is Dormand-Prince 5(4) with the local error held to 1e-7 of VDD, on each side of the ramp's end, and it stops once the output has passed the delay and both transition thresholds. Crossings are found on the cubic Hermite interpolant between accepted steps. Against a fixed-step fourth-order integration with 30,000 steps the delays and transitions of 80 points (five ramps, four loads, two supplies, both edges) agree within 6e-5. Isat and VDsat depend only on the input voltage, so they are computed once per stage time, and once for the whole tail after the ramp.
+with the input a ramp whose length follows the kit's driver waveform. The integration is Dormand-Prince 5(4) with the local error held to 1e-7 of VDD, on each side of the ramp's end, and it stops once the output has passed the delay and both transition thresholds and the last stage's gate has settled. Crossings are found on the cubic Hermite interpolant between accepted steps. Against a fixed-step fourth-order integration with 30,000 steps the delays and transitions of 80 points (five ramps, four loads, two supplies, both edges) agree within 6e-5. Isat and VDsat depend only on the input voltage, so they are computed once per stage time, and once for the whole tail after the ramp.
 
 Beside every delay the calculator reports 0.5 C VDD / Isat and ln2 C VDD / Isat with C = C_load + Cpar and Isat at full overdrive.
+
+Cross-conduction
+----------------
+
+The opposing network of an edge conducts while the input passes between the two thresholds, and its current is the crowbar of that edge. The core integrates its magnitude on the same steps as the output, and its peak is the largest of its stage values. The step control does not see it, so delays and transitions are the same to the last bit as without it. The magnitude is taken because the opposing network carries current backwards while the Miller charge holds the output beyond its rail on a fast edge, and ngspice's device current, which the records read, is a magnitude too.
+
+Once the output has passed its thresholds, the rest of the input ramp only feeds the crowbar. Where the output's time constant is far below what remains of the ramp (more than 200 steps of the current size would be needed), the output sits at its quasi-static level, where the network currents and the Miller current balance, and the rest is integrated at that level with 16-point Gauss-Legendre quadrature. A strong last stage behind a slow internal node would otherwise take tens of thousands of explicit steps.
+
+With the article's symmetric inverter, a load small enough for the output to follow its quasi-static level, and no Miller term, the pull-down is saturated while the input is below VDD/2, so the core's crowbar is the article's closed form: (2/3) k (VDD/2 - VTH)^3 t_edge, 38.67 fJ for a 30 ps edge and 1.289 pJ for 1 ns, with a peak of k (VDD/2 - VTH)^2 = 1.476 mA. A fixed-parameter test holds the core to those values within 0.5%.
+
+The cycle supply energy of the core is C VDD^2, with C the load and the rising edge's Cpar, plus both edges' crowbar energy. The calculator prints the article's forms with the edge's own fitted k and VTH beside its answers as a report, never as an answer.
 
 Stages
 ------
@@ -77,7 +88,7 @@ Arcs are independent and are fitted side by side, one thread each, so the result
 Calibration
 -----------
 
-At every fit point we keep, per arc, the simulated value and the core's value of the fall delay, rise delay, fall transition and rise transition. An answer is the core at the question's slew, load and supply plus the residual (simulated less core), interpolated bilinearly in log slew and log load at each fitted supply and linearly in supply between them. At a fit point the answer is the simulation itself. Between points the core carries the curvature that plain interpolation loses, and across supply it carries the non-linear dependence that linear scaling misses. A question outside the fitted slews, loads and supplies is refused.
+At every fit point we keep, per arc, the simulated value and the core's value of the fall delay, rise delay, fall transition and rise transition, the crowbar energy and peak of each edge, and the cycle supply energy. An answer is the core at the question's slew, load and supply plus the residual (simulated less core), interpolated bilinearly in log slew and log load at each fitted supply and linearly in supply between them. At a fit point the answer is the simulation itself. Between points the core carries the curvature that plain interpolation loses, and across supply it carries the non-linear dependence that linear scaling misses. A question outside the fitted slews, loads and supplies is refused.
 
 A residual is valid only with the core that made it. params.json stores the core's value beside each residual, and loading recomputes the core at every fit point of every arc and refuses the file on any difference beyond rounding (1e-9 relative with a 1e-18 s floor).
 
@@ -89,6 +100,20 @@ The hold-out list (tests/cases/holdout.csv) has one point inside each kit interv
 Use case 1 is judged at nominal and 0.90. An arc enters params.json only when every calibrated figure of both edges there is within 5% or 2 ps, and otherwise it stands in signoff/pending as ``spec:model:ARC`` with its worst error. The points at 0.95 are the droop question. An arc that misses there keeps its place in params.json for the fitted supplies, the calculator refuses it between them, and it stands in signoff/pending as ``spec:droop:ARC``.
 
 The core alone and the plain interpolation of the two fitted grids (the voltage scaling a timing tool does between two libraries) are judged on the same points and reported beside the calibrated answer. Neither is a gate. The core's own errors are our measure of the physics.
+
+Supply current
+--------------
+
+The records carry, for each edge, the crowbar charge and peak: the channel current of the output stage's devices that oppose the edge, read as ngspice's device current of each such device and summed. The devices come from the output's channel-connected group: those with a channel terminal on VPWR while the output falls, on VGND while it rises. Through a series stack these are the devices at the rail, and a stage before the output, such as mux2i_1's select inverter, is left out. VPWR and VGND stay whole, because the current at a rail terminal also carries the gate charge that the opposing devices hand back. The cycle supply energy is VDD times the VPWR charge of both edges.
+
+The crowbar energy (VDD times the charge), the crowbar peak and the cycle energy are calibrated like delay. The gate is use case 2 on the same hold-out points: crowbar and cycle energy within 10% or 2 fJ, crowbar peak within 10% or 1 uA. An arc that misses keeps its delays in params.json, the calculator refuses its supply answers, and it stands in signoff/pending as ``spec:supply:ARC``. The points at 0.95 of nominal are the droop result, listed as ``spec:supply_droop:ARC`` where they miss.
+
+Parked input
+------------
+
+Each input pin is swept at DC from 0 to VDD in steps of VDD/1000 at every sensitising side state, at nominal, 0.90 and 0.95 of nominal, and the VPWR current is recorded at every level. At the fitted supplies a second sweep takes the ten levels halfway between sweep levels around the peak. The answer at a level is linear between sweep levels, and the logarithm of the current is linear in supply between the fitted supplies, because the current grows almost exponentially with the supply. It is the largest over the side states, which the answer names.
+
+The gate is within 10% or 1 uA at 0.95 of nominal, at levels 0.4, 0.5 and 0.6 of the supply and at each sweep's peak, and at the fitted supplies at the half-step levels. A cell whose parked current misses is left out of params.json and stands in signoff/pending as ``spec:parked:CELL``.
 
 Results
 -------

@@ -31,26 +31,35 @@ def main():
             sys.exit(f"{source}:{line}: unknown layer {row.get('layer')}")
         errors[row["cell"]][f'{row["figure"]} {row["edge"]}'][row["layer"]].append(value)
 
+    # timing within 5%, supply figures within 10%; the floors of 2 ps, 2 fJ and 1 uA are not drawn
+    pages = {
+        "holdout": (["delay fall", "delay rise", "transition fall", "transition rise"], 5, (2, 2)),
+        "supply": (["crowbar_energy fall", "crowbar_energy rise", "crowbar_peak fall", "crowbar_peak rise",
+                    "cycle_energy both"], 10, (2, 3)),
+    }
     out.mkdir(parents=True, exist_ok=True)
     for cell, groups in sorted(errors.items()):
-        figure, axes = plt.subplots(2, 2, figsize=(9, 6), sharey=False)
-        for axis, name in zip(axes.flat, ["delay fall", "delay rise", "transition fall", "transition rise"]):
-            for layer, colour in zip(layers, ("tab:blue", "tab:orange")):
-                values = groups.get(name, {}).get(layer, [])
-                if not values:
-                    sys.exit(f"{source}: {cell} has no {layer} rows for {name}")
-                axis.hist(values, bins=40, color=colour, alpha=0.6, label=f"{layer}, {len(values)} points")
-            axis.axvline(-5, color="tab:red", linestyle="--")
-            axis.axvline(5, color="tab:red", linestyle="--")
-            axis.set_title(name)
-            axis.set_xlabel("model against ngspice, %")
-            axis.legend(fontsize="small")
-        figure.suptitle(f"{cell}: hold-out errors, calibrated answer and core alone")
-        figure.tight_layout()
-        target = out / f"holdout_{cell}.png"
-        figure.savefig(target, dpi=100)
-        plt.close(figure)
-        print(target)
+        for page, (names, limit, shape) in pages.items():
+            figure, axes = plt.subplots(*shape, figsize=(4.5 * shape[1], 6), sharey=False)
+            for axis in list(axes.flat)[len(names):]:
+                axis.set_visible(False)
+            for axis, name in zip(axes.flat, names):
+                for layer, colour in zip(layers, ("tab:blue", "tab:orange")):
+                    values = groups.get(name, {}).get(layer, [])
+                    if not values:
+                        sys.exit(f"{source}: {cell} has no {layer} rows for {name}")
+                    axis.hist(values, bins=40, color=colour, alpha=0.6, label=f"{layer}, {len(values)} points")
+                axis.axvline(-limit, color="tab:red", linestyle="--")
+                axis.axvline(limit, color="tab:red", linestyle="--")
+                axis.set_title(name.replace("_", " "))
+                axis.set_xlabel("model against ngspice, %")
+                axis.legend(fontsize="small")
+            figure.suptitle(f"{cell}: hold-out errors, calibrated answer and core alone")
+            figure.tight_layout()
+            target = out / f"{page}_{cell}.png"
+            figure.savefig(target, dpi=100)
+            plt.close(figure)
+            print(target)
 
 
 if __name__ == "__main__":

@@ -51,15 +51,17 @@ Answer answerArc(const LoadedArc &arc, const KitHeader &header, const Question &
 
   bool between = supplies.size() > 1 && question.vdd > supplies.front().vdd * (1 + 1e-9) &&
                  question.vdd < supplies.back().vdd * (1 - 1e-9);
-  if (!arc.supply)
-    result.supplyRefused = arc.name() + " missed its supply-current hold-out points (see signoff/pending)";
-  else if (between && !arc.supplyDroop)
-    result.supplyRefused = arc.name() + " missed its supply-current hold-out points between the fitted supplies";
-  if (!result.supplyRefused.empty()) return result;
+  for (const char *figure : supplyFigures) {
+    if (!arc.supply.at(figure))
+      result.refused[figure] = arc.name() + " " + figure + " missed its hold-out points (see signoff/pending)";
+    else if (between && !arc.supplyDroop.at(figure))
+      result.refused[figure] = arc.name() + " " + figure + " missed its hold-out points between the fitted supplies";
+  }
   result.crowbarEnergy = edge.crowbarEnergy;
   result.crowbarPeak = edge.crowbarPeak;
-  result.cycleEnergy =
-      calibratedCycleEnergy(arc.calibration, arc.model, header, question.slew, question.load, question.vdd);
+  if (result.answers("cycle_energy"))
+    result.cycleEnergy =
+        calibratedCycleEnergy(arc.calibration, arc.model, header, question.slew, question.load, question.vdd);
   result.capacitance = cycleCapacitance(arc.model, question.load);
   const Network &network = question.outputRises ? arc.model.rise.network : arc.model.fall.network;
   double edgeTime = stimulusFor(header, question.vdd, question.slew, question.load, question.outputRises).ramp;
@@ -203,17 +205,14 @@ std::string answerLine(const QuestionLine &question, const Answer *answer, const
     put(5, answer->transition);
     answered[9] = figureText(answer->core.boundLow);
     answered[10] = figureText(answer->core.boundHigh);
-    if (answer->supplyRefused.empty()) {
-      double vdd = question.question.vdd;
-      put(11, answer->crowbarEnergy);
-      put(15, answer->crowbarPeak);
-      put(19, answer->cycleEnergy);
-      answered[23] = figureText(answer->capacitance * vdd * vdd);
-      answered[24] = figureText(answer->articlePeak);
-      answered[25] = figureText(answer->articleEnergy);
-    } else {
-      reason = answer->supplyRefused;
-    }
+    double vdd = question.question.vdd;
+    if (answer->answers("crowbar_energy")) put(11, answer->crowbarEnergy);
+    if (answer->answers("crowbar_peak")) put(15, answer->crowbarPeak);
+    if (answer->answers("cycle_energy")) put(19, answer->cycleEnergy);
+    answered[23] = figureText(answer->capacitance * vdd * vdd);
+    answered[24] = figureText(answer->articlePeak);
+    answered[25] = figureText(answer->articleEnergy);
+    for (const auto &[figure, why] : answer->refused) reason += (reason.empty() ? "" : "; ") + why;
   } else if (parked) {
     answered[26] = figureText(parked->current);
     answered[27] = parked->state->label();

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <map>
 #include <memory>
 #include <set>
 #include <nlohmann/json.hpp>
@@ -26,10 +27,11 @@ struct Answer {
   std::string arc;
   Prediction core;                      // the core alone, with its two bounds
   CalibratedAnswer delay, transition;   // core, residual and their sum
-  // The supply figures, unless the arc's missed their hold-out points at this supply, which
-  // supplyRefused then says.
-  std::string supplyRefused;
+  // The supply figures, each unless it missed its hold-out points at this supply, which refused
+  // then says by the figure's name (crowbar_energy, crowbar_peak, cycle_energy).
+  std::map<std::string, std::string> refused;
   CalibratedAnswer crowbarEnergy, crowbarPeak, cycleEnergy;
+  bool answers(const std::string &figure) const { return !refused.count(figure); }
   double capacitance = 0;               // F, C of C VDD^2: the load and the core's Cpar
   double articlePeak = 0, articleEnergy = 0;   // the article's forms with the edge's k and VTH
 };

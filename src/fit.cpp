@@ -533,6 +533,13 @@ bool passesUseCase(const std::vector<EdgeError> &errors, double nominal, bool dr
   return any;
 }
 
+bool figurePasses(const std::vector<EdgeError> &errors, const std::string &figure, double nominal, bool droop) {
+  std::vector<EdgeError> chosen;
+  for (const auto &error : errors)
+    if (error.figure == figure) chosen.push_back(error);
+  return passesUseCase(chosen, nominal, droop);
+}
+
 std::pair<int, int> figuresWithin(const Estimate &estimate, const std::vector<Target> &targets) {
   int within = 0, all = 0;
   for (const auto &c : compare(estimate, targets)) {

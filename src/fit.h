@@ -93,6 +93,10 @@ double peakBound(double simulated);
 // Worst error per figure, output edge and supply of the supply figures: crowbar_energy and
 // crowbar_peak of each edge, and cycle_energy, which carries no edge (outputRises false).
 std::vector<EdgeError> supplyErrors(const SupplyEstimate &estimate, const std::vector<Target> &targets);
+
+// Whether every error of one figure passes at the fitted supplies, or between them; false where
+// it has no error to judge.
+bool figurePasses(const std::vector<EdgeError> &errors, const std::string &figure, double nominal, bool droop);
 std::string percentText(double value);   // +1.23%
 
 // The gate per use case: the fitted supplies (nominal and 0.90 of it) for use case 1, the supplies

@@ -138,8 +138,10 @@ std::vector<ArcFit> fitArcs(const KitHeader &header, const std::vector<CellFitIn
     entry.supplyCalibrated =
         supplyErrors(calibratedSupplyEstimate(entry.fit.model, entry.calibration, header), entry.holdoutTargets);
     entry.supplyPlain = supplyErrors(plainSupplyEstimate(entry.calibration), entry.holdoutTargets);
-    entry.supply = passesUseCase(entry.supplyCalibrated, nominal, false);
-    entry.supplyDroop = passesUseCase(entry.supplyCalibrated, nominal, true);
+    for (const char *figure : supplyFigures) {
+      entry.supply[figure] = figurePasses(entry.supplyCalibrated, figure, nominal, false);
+      entry.supplyDroop[figure] = figurePasses(entry.supplyCalibrated, figure, nominal, true);
+    }
   });
 
   return fits;
@@ -381,11 +383,12 @@ std::string supplyReport(const std::vector<ArcFit> &fits, const std::vector<Cell
           "within its bound: crowbar energy and cycle energy within 10% or 2 fJ, crowbar peak within 10% or 1 uA "
           "(use case 2). The points at 0.95 of nominal are the droop result. The core's own errors and the plain "
           "interpolation of the records stand beside the calibrated answer; neither is a gate.\n\n";
-  text << "| arc | use case 2 | droop |\n|---|---|---|\n";
+  text << "| arc | figure | use case 2 | droop |\n|---|---|---|---|\n";
   for (const auto &fit : fits) {
     if (!fit.fit.converged) continue;
-    text << "| " << fit.name() << " | " << (fit.supply ? "pass" : "miss") << " | " << (fit.supplyDroop ? "pass" : "miss")
-         << " |\n";
+    for (const char *figure : supplyFigures)
+      text << "| " << fit.name() << " | " << figure << " | " << (fit.supply.at(figure) ? "pass" : "miss") << " | "
+           << (fit.supplyDroop.at(figure) ? "pass" : "miss") << " |\n";
   }
   text << "\nWorst error per arc, output edge, figure and supply:\n\n";
   text << "| arc | edge | figure | supply | calibrated worst | bounds | at | core worst | bounds | core within | "

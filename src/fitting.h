@@ -1,5 +1,6 @@
 #pragma once
 
+#include <map>
 #include <nlohmann/json.hpp>
 #include <string>
 #include <utility>
@@ -27,8 +28,8 @@ struct ArcFit {
   bool pass = false;         // use case 1: every calibrated figure at the fitted supplies
   bool droop = false;        // the same between them
   std::vector<EdgeError> supplyCore, supplyCalibrated, supplyPlain;   // crowbar and cycle energy
-  bool supply = false;       // use case 2: every calibrated supply figure at the fitted supplies
-  bool supplyDroop = false;  // the same between them
+  // use case 2 per supply figure: every calibrated error at the fitted supplies, and between them
+  std::map<std::string, bool> supply, supplyDroop;
   double seconds = 0;        // processor time of the fit
   TimingGroup group;
   int stages = 0;            // from the extracted netlist; 0 where it is not known

@@ -153,6 +153,16 @@ int holdoutCheck(const Kit &kit, const HoldoutCheckPlaces &where, std::ostream &
         err << name << ": the fresh fit does not reproduce " << paramsPath << ": " << problem << "\n";
         ++failures;
       }
+      nlohmann::json freshParked = nlohmann::json::array(), committedParked = nlohmann::json::array();
+      for (const auto &entry : fresh.at("parked"))
+        if (entry.at("cell") == cell) freshParked.push_back(entry);
+      for (const auto &entry : committed.at("parked"))
+        if (entry.at("cell") == cell) committedParked.push_back(entry);
+      std::string problem = sameJson(freshParked, committedParked, "parked");
+      if (!problem.empty()) {
+        err << cell << ": the fresh parked states do not reproduce " << paramsPath << ": " << problem << "\n";
+        ++failures;
+      }
     }
   }
   std::set<std::string> modelled;
@@ -206,35 +216,40 @@ int holdoutCheck(const Kit &kit, const HoldoutCheckPlaces &where, std::ostream &
       ++failures;
     }
 
-    // the supply figures, refused by params.json where they missed and listed by name
-    bool supplyMissed = false, supplyDroopMissed = false;
-    for (const auto &error : supplyErrors(calibratedSupplyEstimate(arc.model, arc.calibration, kit.header), targets)) {
-      if (error.ratio <= 1) continue;
-      bool droop = betweenFittedSupplies(error.vdd, nominal);
-      (droop ? supplyDroopMissed : supplyMissed) = true;
-      if (droop ? !arc.supplyDroop || !arc.supply : !arc.supply) continue;
-      err << name << ": " << (error.figure == "cycle_energy" ? "" : error.outputRises ? "rise " : "fall ")
-          << error.figure << " at " << error.vdd << " V misses by " << percentText(error.percent) << " ("
-          << error.ratio << " bounds) at " << error.where << "\n";
-      ++failures;
+    // the supply figures, each refused by params.json where it missed and listed by name
+    auto supply = supplyErrors(calibratedSupplyEstimate(arc.model, arc.calibration, kit.header), targets);
+    for (const char *figure : supplyFigures) {
+      bool fitted = arc.supply.at(figure), between = arc.supplyDroop.at(figure);
+      bool missed = false, droopMissed = false;
+      for (const auto &error : supply) {
+        if (error.figure != figure || error.ratio <= 1) continue;
+        bool droop = betweenFittedSupplies(error.vdd, nominal);
+        (droop ? droopMissed : missed) = true;
+        if (droop ? !between || !fitted : !fitted) continue;
+        err << name << ": " << (error.figure == "cycle_energy" ? "" : error.outputRises ? "rise " : "fall ")
+            << error.figure << " at " << error.vdd << " V misses by " << percentText(error.percent) << " ("
+            << error.ratio << " bounds) at " << error.where << "\n";
+        ++failures;
+      }
+      auto rows = [&](const std::string &kind, bool passes, bool fresh, const std::string &what) {
+        std::string key = "spec:" + kind + ":" + name + ":" + figure;
+        if (!passes && !listed(key)) {
+          err << name << " " << figure << " misses its " << what << " and has no " << key << " row in " << pendingPath
+              << "\n";
+          ++failures;
+        }
+        if (passes && listed(key)) {
+          err << pendingPath << ": " << key << " is listed, but " << name << " passes its " << what << "\n";
+          ++failures;
+        }
+        if (!passes && !fresh) {
+          err << name << ": params.json refuses its " << figure << " " << what << ", but the fresh records pass\n";
+          ++failures;
+        }
+      };
+      rows("supply", fitted, missed, "hold-out points");
+      if (fitted) rows("supply_droop", between, droopMissed, "droop points");
     }
-    auto supplyRows = [&](const std::string &kind, bool passes, bool missed, const std::string &what) {
-      std::string key = "spec:" + kind + ":" + name;
-      if (!passes && !listed(key)) {
-        err << name << " misses its " << what << " and has no " << key << " row in " << pendingPath << "\n";
-        ++failures;
-      }
-      if (passes && listed(key)) {
-        err << pendingPath << ": " << key << " is listed, but the arc passes its " << what << "\n";
-        ++failures;
-      }
-      if (!passes && !missed) {
-        err << name << ": params.json refuses its " << what << ", but the fresh records pass\n";
-        ++failures;
-      }
-    };
-    supplyRows("supply", arc.supply, supplyMissed, "supply-current points");
-    if (arc.supply) supplyRows("supply_droop", arc.supplyDroop, supplyDroopMissed, "supply-current droop points");
   }
 
   // the parked-input current of every cell, in params.json or listed by name

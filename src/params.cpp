@@ -81,8 +81,10 @@ std::vector<LoadedArc> readParameters(nlohmann::json params, const std::string &
       if (stages != 1 && stages != 2) throw KitError(source + ": " + arc.name() + " has " + std::to_string(stages) + " stages");
       arc.model = {edgeFromJson(entry.at("fall"), stages), edgeFromJson(entry.at("rise"), stages), stages};
       arc.droop = entry.at("droop").get<bool>();
-      arc.supply = entry.at("supply").get<bool>();
-      arc.supplyDroop = entry.at("supply_droop").get<bool>();
+      for (const char *figure : supplyFigures) {
+        arc.supply[figure] = entry.at("supply").at(figure).get<bool>();
+        arc.supplyDroop[figure] = entry.at("supply_droop").at(figure).get<bool>();
+      }
       if (!entry.contains("sha256") || !entry.at("sha256").is_string())
         throw KitError(source + ": " + arc.name() + " carries no sha256 of its entry");
       try {

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <map>
 #include <nlohmann/json.hpp>
 #include <string>
 #include <vector>
@@ -33,8 +34,9 @@ struct LoadedArc {
   ArcModel model;
   Calibration calibration;
   bool droop = false;   // passed its hold-out points between the fitted supplies
-  bool supply = false;  // its supply figures passed at the fitted supplies
-  bool supplyDroop = false;   // and between them
+  // each supply figure (crowbar_energy, crowbar_peak, cycle_energy) that passed its hold-out points
+  // at the fitted supplies, and between them
+  std::map<std::string, bool> supply, supplyDroop;
   nlohmann::json entry;                 // as read, for the checksum
   std::string name() const { return arc; }
 };

@@ -197,7 +197,7 @@ std::vector<Point> sessionPoints(const Kit &kit, const CellSpec &cell, const Ses
     Grid dense = kitGrid(kit, cell);
     if (!plan.slews.empty()) dense.slew = plan.slews;
     if (!plan.loads.empty()) dense.load = plan.loads;
-    points = sweepPoints(cell, dense.slew, dense.load, vdd, "n", RoleRefine);
+    points = sweepPoints(cell, dense.slew, dense.load, plan.supply > 0 ? plan.supply : vdd, "n", RoleRefine);
   } else if (libertyOnly) {
     points = sweepPoints(cell, grid.slew, grid.load, vdd, "n", RoleLiberty);
   } else if (!holdoutOnly) {

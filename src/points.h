@@ -73,6 +73,7 @@ struct SessionPlan {
   std::vector<HoldoutPoint> holdout;     // the cell's hold-out points; Full and HoldoutOnly
   StateFilter keep;                      // HoldoutOnly: the states that params.json names
   std::vector<double> slews, loads;      // Probe; an empty one takes the kit's index
+  double supply = 0;                     // Probe, V; 0 takes nominal
 };
 
 // The full session: each refinement round's sweep at nominal supply (the last one holds the

@@ -107,7 +107,8 @@ std::string parkedReadBack(const Record &record, const ReadBack &readBack) {
     if (off(f.at("first"), 0, tolerance)) return text("first level", f.at("first"), 0);
     if (off(f.at("last"), point.vdd, tolerance)) return text("last level", f.at("last"), point.vdd);
     double peak = *std::max_element(current.begin(), current.end());
-    if (off(f.at("ipk"), peak, 1e-6 * std::fabs(peak))) return text("peak", f.at("ipk"), peak);
+    // the series is printed to six digits, the measure in full
+    if (off(f.at("ipk"), peak, 1e-5 * std::fabs(peak))) return text("peak", f.at("ipk"), peak);
     if (f.at("lpk") < -tolerance || f.at("lpk") > point.vdd + tolerance) return text("peak level", f.at("lpk"), 0);
     return "";
   }

@@ -34,4 +34,7 @@ struct SupplyFigures {
 };
 using SupplyEstimate = std::function<SupplyFigures(const Target &)>;
 
+// The supply figures by the names that the gate, params.json and the pending list use.
+constexpr const char *supplyFigures[] = {"crowbar_energy", "crowbar_peak", "cycle_energy"};
+
 }  // namespace ixsat

@@ -64,8 +64,8 @@ nlohmann::json arcEntry(bool droop = true) {
                         {"fall", edgeToJson(inverter().fall, 1)},
                         {"rise", edgeToJson(inverter().rise, 1)},
                         {"droop", droop},
-                        {"supply", true},
-                        {"supply_droop", droop},
+                        {"supply", {{"crowbar_energy", true}, {"crowbar_peak", true}, {"cycle_energy", true}}},
+                        {"supply_droop", {{"crowbar_energy", droop}, {"crowbar_peak", droop}, {"cycle_energy", droop}}},
                         {"calibration", calibrationToJson(buildCalibration(fitPoints(), inverter(), header()))}};
   arc["sha256"] = arcChecksum(arc);
   return arc;
@@ -110,7 +110,7 @@ TEST(Calculator, AnswerIsTheCorePlusTheResidual) {
   EXPECT_NEAR(rise.delay.residual, 0, 1e-18);
 
   // the supply figures: core plus residual, with C VDD^2 from the load and the rising edge's Cpar
-  EXPECT_EQ(result.supplyRefused, "");
+  EXPECT_TRUE(result.refused.empty());
   EXPECT_NEAR(result.crowbarEnergy.core, 1.8 * core.crowbarCharge, 1e-24);
   EXPECT_NEAR(result.crowbarEnergy.residual, 1e-15, 1e-21);
   EXPECT_NEAR(rise.crowbarEnergy.residual, 0, 1e-21);
@@ -122,18 +122,22 @@ TEST(Calculator, AnswerIsTheCorePlusTheResidual) {
 
 TEST(Calculator, SupplyAnswersOfAnArcThatMissedThemAreRefused) {
   auto missed = params();
-  missed["arcs"][0]["supply"] = false;
+  missed["arcs"][0]["supply"]["crowbar_peak"] = false;
   missed["arcs"][0]["sha256"] = arcChecksum(missed["arcs"][0]);
   auto result = answer(loadParameters(missed, header(), "missed"), header(), {"inv_8", "A", "", false, 50e-12, 10e-15, 1.8});
-  EXPECT_NE(result.supplyRefused.find("supply-current"), std::string::npos);
+  EXPECT_FALSE(result.answers("crowbar_peak"));
+  EXPECT_TRUE(contains(result.refused.at("crowbar_peak"), "crowbar_peak missed")) << result.refused.at("crowbar_peak");
+  EXPECT_TRUE(result.answers("crowbar_energy"));
+  EXPECT_TRUE(result.answers("cycle_energy"));
   EXPECT_GT(result.delay.value, 0);
 
   auto droop = params(true);
-  droop["arcs"][0]["supply_droop"] = false;
+  droop["arcs"][0]["supply_droop"]["cycle_energy"] = false;
   droop["arcs"][0]["sha256"] = arcChecksum(droop["arcs"][0]);
   auto arcs = loadParameters(droop, header(), "droop");
-  EXPECT_NE(answer(arcs, header(), {"inv_8", "A", "", false, 50e-12, 10e-15, 1.71}).supplyRefused, "");
-  EXPECT_EQ(answer(arcs, header(), {"inv_8", "A", "", false, 50e-12, 10e-15, 1.62}).supplyRefused, "");
+  EXPECT_FALSE(answer(arcs, header(), {"inv_8", "A", "", false, 50e-12, 10e-15, 1.71}).answers("cycle_energy"));
+  EXPECT_TRUE(answer(arcs, header(), {"inv_8", "A", "", false, 50e-12, 10e-15, 1.71}).answers("crowbar_peak"));
+  EXPECT_TRUE(answer(arcs, header(), {"inv_8", "A", "", false, 50e-12, 10e-15, 1.62}).answers("cycle_energy"));
 }
 
 TEST(Calculator, RefusesAnArcNotInTheParameters) {

@@ -102,13 +102,14 @@ int predictCommand(const Options &options, const std::string &) {
   row("transition", result.transition, "s");
   std::cout << "  0.5 C VDD / Isat  " << engineering(result.core.boundLow, "s") << "\n";
   std::cout << "  ln2 C VDD / Isat  " << engineering(result.core.boundHigh, "s") << "\n";
-  if (!result.supplyRefused.empty()) {
-    std::cout << "  supply current    refused: " << result.supplyRefused << "\n";
-    return 0;
-  }
-  row("crowbar energy", result.crowbarEnergy, "J");
-  row("crowbar peak", result.crowbarPeak, "A");
-  row("cycle energy", result.cycleEnergy, "J");
+  auto supplyRow = [&](const char *name, const char *figure, const CalibratedAnswer &value, const char *unit) {
+    if (result.answers(figure)) row(name, value, unit);
+    else std::cout << "  " << name << std::string(18 - std::string(name).size(), ' ') << "refused: "
+                   << result.refused.at(figure) << "\n";
+  };
+  supplyRow("crowbar energy", "crowbar_energy", result.crowbarEnergy, "J");
+  supplyRow("crowbar peak", "crowbar_peak", result.crowbarPeak, "A");
+  supplyRow("cycle energy", "cycle_energy", result.cycleEnergy, "J");
   double vdd = question.vdd;
   std::cout << "  C VDD^2           " << engineering(result.capacitance * vdd * vdd, "J") << "  (C = load + Cpar, "
             << engineering(result.capacitance, "F") << ")\n";

@@ -54,6 +54,7 @@ StateFilter holdoutStates(const Options &options, const CellSpec &cell) {
 // What simulate runs: the full session, or one of the three narrower kinds its options ask.
 SessionPlan sessionPlan(const CellSpec &cell, const Options &options) {
   bool probe = options.has("slews") || options.has("loads");
+  if (options.has("vdd") && !probe) throw OptionError("simulate: --vdd is for a probe of --slews or --loads");
   bool holdoutOnly = options.has("holdout-only");
   bool libertyOnly = options.has("liberty-only");
   if (int(probe) + int(holdoutOnly) + int(libertyOnly) > 1)
@@ -63,6 +64,7 @@ SessionPlan sessionPlan(const CellSpec &cell, const Options &options) {
     plan.kind = SessionPlan::Kind::Probe;
     if (options.has("slews")) plan.slews = options.numbers("slews");
     if (options.has("loads")) plan.loads = options.numbers("loads");
+    plan.supply = options.number("vdd", 0);
     return plan;
   }
   plan.kind = holdoutOnly ? SessionPlan::Kind::HoldoutOnly

@@ -30,10 +30,11 @@ const std::vector<Verb> &verbs() {
        withKit({{"cell", Arity::One}, {"netlist", Arity::One}, {"models", Arity::One}, {"run", Arity::One},
                 {"records", Arity::One}, {"cache", Arity::One}, {"decks", Arity::One},
                 {"step-divisor", {Arity::One, 10, 200}}, {"slews", {Arity::Many, 1e-12, 1e-8, "s"}},
-                {"loads", {Arity::Many, 1e-17, 1e-10, "F"}}, {"grids", Arity::One}, {"holdout", Arity::One},
+                {"loads", {Arity::Many, 1e-17, 1e-10, "F"}}, {"vdd", {Arity::One, 0.5, 5, "V"}},
+                {"grids", Arity::One}, {"holdout", Arity::One},
                 {"holdout-only", Arity::Flag}, {"params", Arity::One}, {"liberty-only", Arity::Flag}}),
        "--cell C --netlist N --run DIR --records CSV [--cache DIR] [--step-divisor K]\n"
-       "    [--slews S... --loads C... | --holdout-only --params JSON | --liberty-only]"},
+       "    [--slews S... --loads C... [--vdd V] | --holdout-only --params JSON | --liberty-only]"},
       {"refine", refineCommand,
        withKit({{"cell", Arity::One}, {"records", Arity::One}, {"write", Arity::One}, {"check", Arity::One},
                 {"netlist", Arity::One}, {"models", Arity::One}, {"run", Arity::One}, {"cache", Arity::One},

@@ -4,6 +4,8 @@ Ixsat characterises sky130_fd_sc_hd cells from their own layouts. Each cell is e
 
 Beside the tables, a compact model answers delay questions without a new SPICE run. Its core is the MOS discharge of the article "Switching times and power" (sections "The discharge of the output" and "Cross-conduction power") with the velocity saturation of its section "What speed depends on", fitted per arc with Eigen's Levenberg-Marquardt on the refined Liberty grid at nominal supply and at 0.90 of it. A calibration holds the core to those runs: an answer is the core plus the residual (ngspice less core) interpolated in log slew, log load and supply. An arc enters build/model/params.json only when every calibrated hold-out figure at nominal and 0.90 is within 5% or 2 ps, and the points at 0.95 of nominal decide whether it answers between the two supplies. Every timing group of inv_8, nand3_2, a21oi_1 and mux2i_1 passes both (reports/holdout.md, from `make all` on commit 8d509fb), and doc/model.rst describes the design.
 
+The same model answers the supply-current questions: the crowbar energy and peak of an edge (the channel current of the output stage's devices that oppose it), the VPWR energy of a cycle, and the static current with one input parked at a level. Each is calibrated to our records like delay, and judged on the same hold-out points (reports/supply.md).
+
 The cells are inv_8, nand3_2, a21oi_1, mux2i_1, ebufn_4 and fa_1. inv_8, nand3_2, a21oi_1 and mux2i_1 are characterised today. What is not built yet is listed in signoff/pending.
 
 Our cells carry the kit's names, so a flow must read either our library or the kit's for these cells, never both. With both read, OpenSTA 3.1 binds each instance to the library read first, times it with the one read last, and gives no warning.
@@ -70,10 +72,14 @@ Options are read strictly. An unknown or repeated option, a missing or extra val
 | `holdout` | writes the hold-out list of tests/cases/holdout.csv, or checks it against the rule |
 | `fit` | fits every arc of the given cells and writes params.json, the hold-out report and the error table |
 | `holdout-check` | loads params.json, judges every arc of it on its fresh hold-out records with the calibrated answer, and fails on an arc missing without a pending row or a pending row that no longer holds |
-| `predict` | delay and transition of one arc at a slew, load and supply, with the core's value, the residual, the core's share and the two bounds, for arcs in params.json; `--questions FILE.csv` answers a file of questions in one process |
+| `predict` | delay, transition, crowbar energy and peak and cycle energy of one arc at a slew, load and supply, each with the core's value, the residual and the core's share, the two bounds and the article's forms; or the parked-input current at a level; `--questions FILE.csv` answers a file of questions in one process |
 
 `ixsat predict --cell inv_8 --pin A --edge fall --slew 50e-12 --load 10e-15 --vdd 1.8` asks for the falling output edge (Liberty's cell_fall) in SI units. It reads the committed model/params.json unless `--params` names another file, and the kit's Liberty only as far as its header. It prints the answer with the core's value, the residual and the core's share beside it, and the bounds 0.5 C VDD / Isat and ln2 C VDD / Isat. It refuses an arc that is not in params.json, a point outside the slews, loads and supplies that the arc was fitted on, and a supply between the fitted ones for an arc that missed its points there.
 
-A question file is CSV with the header `cell,pin,sense,edge,slew,load,supply` (sense may be empty, and a `level` column is taken for the parked-input current, which is not built yet). Each question gets one CSV line with the arc, each figure with its core value, residual and core share, the two bounds, and the reason where it is refused. A refused line does not stop the others.
+Beside delay and transition it prints the edge's crowbar energy and peak and the cycle's supply energy, each with the core's value and the residual, C VDD^2 with C the load and the core's Cpar, and the article's forms with the edge's fitted k and VTH (peak k (VDD/2 - VTH)^2, energy (2/3) k (VDD/2 - VTH)^3 t_edge). An arc whose supply figures missed their hold-out points answers its delays and refuses those figures, naming its pending row.
+
+`ixsat predict --cell a21oi_1 --pin B1 --level 0.5 --vdd 1.71` answers the VPWR current with B1 parked at half the supply, the largest over B1's sensitising side states, and names that state.
+
+A question file is CSV with the header `cell,pin,sense,edge,slew,load,supply` (sense may be empty). With a seventh column `level`, a line that gives a level and leaves sense, edge, slew and load empty asks the parked-input current. Each question gets one CSV line with the arc, each figure with its core value, residual and core share, the two bounds, and the reason where it is refused. A refused line does not stop the others.
 
 Each arc of params.json carries a SHA-256 of its own entry. Before an arc answers its first question, the calculator checks that checksum and recomputes the core at every fit point, and refuses the whole file if any value differs from the one stored beside its residual. `predict` checks only the arcs it is asked, and `holdout-check`, which CI runs, checks every arc.
