@@ -355,3 +355,38 @@ Both were run with the tool and decks of commit 7522257.
      - medium
      - The verbs live in src/commands, one file per group, and main.cpp only dispatches. The stimulus is a unit below the model, which the calculator, the fitter and the deck writer all include. The Liberty reader is its own unit under the kit header. params.json, the session's points, the fit of a cell set and the hold-out check are units of their own, so each verb is a thin layer. The written library, params.json and the hold-out report were the same byte for byte before and after the move, from the same records.
      - ``Layers.*`` (no cycle among the units, main includes only the commands, the calculator reaches neither the fitter nor the deck writer); the comparison run in the closing note of issue 14
+   * - TR-1
+     - Third reading. Moving the output stage's rail terminals onto rails of their own leaves VPWR with coupling charge only: inv_8's cycle supply energy reads 0.0 fJ instead of 39.1 fJ at 10 ps and 0.5 fF, and the internal power at 1.5 ns and 1.035 pF reads -3.355 pJ.
+     - high
+     - VPWR and VGND stay whole. The crowbar is read from the opposing devices' own currents, and every supply-charge and internal-power figure stays on VPWR.
+     - the internal-power cross-check and signoff's energy items on the library of the new records; the largest change of any table entry between that library and the one before it (closing note of issue 15)
+   * - TR-2
+     - Third reading. The current at a rail terminal is not the crowbar: on inv_8's falling output at 10 ps and 0.5 fF the pull-up's channel carries +2.41 fC (peak 312 uA) while its rail terminal carries -8.52 fC.
+     - high
+     - The crowbar of an edge is ngspice's device current of each opposing device, summed over the devices of the output's channel-connected group that sit on the opposing rail: VPWR while the output falls, VGND while it rises. The devices come from the stage finder, never from their names. Their vectors are saved again after every ``reset``, which forgets the save list, and a bare ``save`` of them would drop the node voltages, so the deck writes ``save all`` and then the devices.
+     - ``OpposingDevices.*``; ``Deck.CrowbarOfEachEdgeIsTheOpposingNetwork``; the quasi-static rows of ``ixsat crosscheck`` (reports/crosscheck.md)
+   * - TR-3
+     - Third reading. The parked current grows almost exponentially with supply, so a linear interpolation between 1.62 and 1.8 V is 17.6% off at 1.71 V on inv_8.
+     - high
+     - The logarithm of the current is interpolated linearly in supply between the fitted supplies, and the current linearly between sweep levels.
+     - ``ParkedCurrent.InterpolationOffTheGridInLevelAndSupply``; the parked gate at 0.95 of nominal (reports/supply.md)
+   * - TR-4
+     - Third reading. A two-stage cell's parked current peaks narrowly between the levels of a VDD/100 sweep, and judged levels that are sweep levels test no interpolation.
+     - medium
+     - The sweep steps VDD/1000, and at the fitted supplies a second sweep takes the ten levels halfway between sweep levels around the first sweep's peak, which are judged beside levels 0.4, 0.5 and 0.6 and the peak at 0.95 of nominal.
+     - ``Deck.ParkedSweepAndItsHalfSteps``; ``ParkedCurrent.ErrorsOnTheHoldOutSweepsAndAMissingState``; reports/supply.md
+   * - IX-49
+     - ngspice's device current is a magnitude: on a fast edge the Miller charge holds the output beyond its rail and the opposing device carries current back into the rail, which ``id`` counts as positive (inv_8 at 10 ps and 0.5 fF: 2.40 fC of channel charge, almost none of it flowing forward). A core that integrated the signed opposing current would disagree with the records there by more than their own size.
+     - medium
+     - The core integrates the magnitude of the opposing network's current, as the records do. The crowbar charge is thus the channel charge of the opposing devices in both directions, and reports/supply.md gives its errors.
+     - ``ModelFixed.CrowbarOfTheQuasiStaticInverter``; reports/supply.md
+   * - IX-50
+     - To integrate the crowbar the core must run until the last stage's gate has settled, not only until the output has passed its thresholds. Where the output has long settled by then and its time constant is tiny, the explicit steps shrink to that constant: the strong two-stage test model (k of 1 A/V^2 behind a 100 ps internal edge) ran past 20,000 steps and gave no answer.
+     - medium
+     - Once the thresholds are passed and more than 200 steps of the current size remain, the rest of the ramp is taken at the output's quasi-static level with 16-point Gauss-Legendre quadrature. The step control never sees the crowbar, so delays and transitions are the same to the last bit as before: 8376 predictions at the fit points of the 11 groups gave equal values.
+     - ``ModelFixed.InternalStageAgainstAHandCalculation``; ``ModelFixed.CrowbarOfTheQuasiStaticInverter``
+   * - IX-51
+     - A parked sweep's peak read back against the largest of its printed levels failed nand3_2's first session of the new decks: the levels are printed to six digits and the measure in full (1.35707e-05 against 1.35706e-05).
+     - low
+     - The peak is read back within 1e-5 relative. The session's log was parsed again with the fixed reader and cached, so its ngspice run was not repeated.
+     - ``RecordParser.*``

@@ -79,6 +79,35 @@ std::vector<size_t> holdoutStatesOf(const std::vector<Target> &targets) {
   return {states.begin(), states.end()};
 }
 
+// The worst calibrated error per arc, output edge, figure and supply, with the core's and the plain
+// interpolation's beside it, of the timing figures or of the supply figures.
+std::string worstTable(const std::vector<ArcFit> &fits, double nominal, bool supply) {
+  std::ostringstream text;
+  text << "\nWorst error per arc, output edge, figure and supply:\n\n";
+  text << "| arc | edge | figure | supply | calibrated worst | bounds | at | core worst | bounds | core within | "
+          "plain interpolation worst | bounds |\n";
+  text << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
+  for (const auto &fit : fits) {
+    if (!fit.fit.converged) continue;
+    const auto &calibratedErrors = supply ? fit.supplyCalibrated : fit.calibrated;
+    for (size_t i = 0; i < calibratedErrors.size(); ++i) {
+      const auto &calibrated = calibratedErrors[i];
+      const auto &core = (supply ? fit.supplyCore : fit.core).at(i);
+      const auto &plain = (supply ? fit.supplyPlain : fit.plain).at(i);
+      const char *edge = calibrated.figure == "cycle_energy" ? "both" : calibrated.outputRises ? "rise" : "fall";
+      char line[480];
+      std::snprintf(line, sizeof line, "| %s | %s | %s | %.3g V%s | %s | %.2f | %s | %s | %.2f | %d of %d | %s | %.2f |\n",
+                    fit.name().c_str(), edge, calibrated.figure.c_str(), calibrated.vdd,
+                    betweenFittedSupplies(calibrated.vdd, nominal) ? " (droop)" : "",
+                    percentText(calibrated.percent).c_str(), calibrated.ratio, calibrated.where.c_str(),
+                    percentText(core.percent).c_str(), core.ratio, core.within, core.count,
+                    percentText(plain.percent).c_str(), plain.ratio);
+      text << line;
+    }
+  }
+  return text.str();
+}
+
 }  // namespace
 
 
@@ -183,26 +212,7 @@ std::string holdoutReport(const std::vector<ArcFit> &fits, const std::string &co
                   fit.pass ? "pass" : "miss", fit.droop ? "pass" : "miss");
     text << line;
   }
-  text << "\nWorst error per arc, output edge, figure and supply:\n\n";
-  text << "| arc | edge | figure | supply | calibrated worst | bounds | at | core worst | bounds | core within | "
-          "plain interpolation worst | bounds |\n";
-  text << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
-  for (const auto &fit : fits) {
-    if (!fit.fit.converged) continue;
-    for (size_t i = 0; i < fit.calibrated.size(); ++i) {
-      const auto &calibrated = fit.calibrated[i];
-      const auto &core = fit.core.at(i);
-      const auto &plain = fit.plain.at(i);
-      char line[480];
-      std::snprintf(line, sizeof line, "| %s | %s | %s | %.3g V%s | %s | %.2f | %s | %s | %.2f | %d of %d | %s | %.2f |\n",
-                    fit.name().c_str(), calibrated.outputRises ? "rise" : "fall", calibrated.figure.c_str(),
-                    calibrated.vdd, betweenFittedSupplies(calibrated.vdd, nominal) ? " (droop)" : "",
-                    percentText(calibrated.percent).c_str(), calibrated.ratio, calibrated.where.c_str(),
-                    percentText(core.percent).c_str(), core.ratio, core.within, core.count,
-                    percentText(plain.percent).c_str(), plain.ratio);
-      text << line;
-    }
-  }
+  text << worstTable(fits, nominal, false);
   return text.str();
 }
 
@@ -390,28 +400,7 @@ std::string supplyReport(const std::vector<ArcFit> &fits, const std::vector<Cell
       text << "| " << fit.name() << " | " << figure << " | " << (fit.supply.at(figure) ? "pass" : "miss") << " | "
            << (fit.supplyDroop.at(figure) ? "pass" : "miss") << " |\n";
   }
-  text << "\nWorst error per arc, output edge, figure and supply:\n\n";
-  text << "| arc | edge | figure | supply | calibrated worst | bounds | at | core worst | bounds | core within | "
-          "plain interpolation worst | bounds |\n";
-  text << "|---|---|---|---|---|---|---|---|---|---|---|---|\n";
-  for (const auto &fit : fits) {
-    if (!fit.fit.converged) continue;
-    for (size_t i = 0; i < fit.supplyCalibrated.size(); ++i) {
-      const auto &calibrated = fit.supplyCalibrated[i];
-      const auto &core = fit.supplyCore.at(i);
-      const auto &plain = fit.supplyPlain.at(i);
-      bool cycle = calibrated.figure == "cycle_energy";
-      char line[480];
-      std::snprintf(line, sizeof line, "| %s | %s | %s | %.3g V%s | %s | %.2f | %s | %s | %.2f | %d of %d | %s | %.2f |\n",
-                    fit.name().c_str(), cycle ? "both" : calibrated.outputRises ? "rise" : "fall",
-                    calibrated.figure.c_str(), calibrated.vdd,
-                    betweenFittedSupplies(calibrated.vdd, nominal) ? " (droop)" : "",
-                    percentText(calibrated.percent).c_str(), calibrated.ratio, calibrated.where.c_str(),
-                    percentText(core.percent).c_str(), core.ratio, core.within, core.count,
-                    percentText(plain.percent).c_str(), plain.ratio);
-      text << line;
-    }
-  }
+  text << worstTable(fits, nominal, true);
   text << "\nParked input: the VPWR current with one input at a level and the others at a sensitising state, within "
           "10% or 1 uA, judged at 0.95 of nominal at levels 0.4, 0.5 and 0.6 and at each sweep's peak, and at the "
           "fitted supplies halfway between sweep levels around the peak.\n\n";
