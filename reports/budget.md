@@ -26,6 +26,17 @@ These are benchmarks, not timed tests.
 
 A prediction costs about 37 us on an idle core (the benchmark of commit cde7abb on inv_8 and nand3_2). The integration is adaptive, so a prediction takes 20 to 40 accepted steps instead of the 1500 fixed ones of commit 1ee5f36, which took 1.3 to 1.7 ms.
 
+## Calculator benchmarks
+
+These are benchmarks, not timed tests. Both ran with the tool of commit e1d2f93 and the parameters that `make all` wrote on that commit (model/params.json), while four ngspice sessions shared the machine (load average 5.5 of 8 cores), timed by `perf stat` over 20 runs (5 for the file).
+
+| figure | goal | measured | run |
+|---|---|---|---|
+| one question on the command line, wall time | 20 ms | 68 ms for inv_8 A to Y, 37 ms for nand3_2 A to Y, 38 ms for mux2i_1 A0 to Y on one core; 50, 34 and 30 ms on two | `taskset -c 6` (and `6,7`) `ixsat predict --cell CELL --pin PIN --edge fall --slew 50e-12 --load 10e-15 --vdd 1.8` |
+| 10,000 questions from a file, wall time | 1 s of one core | 0.76 s | `taskset -c 6 ixsat predict --questions FILE --out FILE`, 10,000 questions drawn over the 11 arcs inside their fitted ranges |
+
+One question misses its goal. Before the first answer of an arc the calculator recomputes the core at every fit point of that arc, both edges, and compares it with the stored core values (CR-5): 704 points for inv_8 A to Y and 286 to 468 for the others, at 20 to 30 us a two-edge prediction, spread over the usable cores. The rest of a question is about 10 ms: starting the process and loading its libraries, reading the kit's Liberty header (0.7 ms), finding the arcs in params.json by their brackets (2.6 ms), and parsing and checking the asked arc's entry. The file of questions pays that check once per arc. Before this commit one question took 0.5 s (issue 13).
+
 ## CI by phase
 
 `bash .ci/run` (which runs `make check`) on a fresh clone of commit fe3bb84, with an empty HOME, under `taskset -c 0,1`. Other work ran on cores 2 to 7 meanwhile.
