@@ -5,6 +5,7 @@
 #include <cstdio>
 #include <map>
 #include <sstream>
+#include <stdexcept>
 
 #include "files.h"
 #include "liberty_writer.h"
@@ -22,6 +23,15 @@ bool withinPercent(double value, double reference, double percent) {
   if (!std::isfinite(value) || !std::isfinite(reference) || reference == 0) return false;
   return std::fabs(value - reference) <= percent / 100 * std::fabs(reference);
 }
+
+double quasiStaticCharge(const std::vector<double> &sweep, double vdd, double ramp) {
+  if (sweep.size() < 2 || !(vdd > 0) || !(ramp >= 0)) throw std::invalid_argument("a quasi-static charge needs a sweep");
+  double step = vdd / static_cast<double>(sweep.size() - 1), integral = 0;
+  for (size_t k = 0; k + 1 < sweep.size(); ++k) integral += 0.5 * (sweep[k] + sweep[k + 1]) * step;
+  return ramp / vdd * integral;
+}
+
+bool peakWithinDc(double peak, double dcPeak) { return dcPeak > 0 && peak >= 0.5 * dcPeak && peak <= dcPeak; }
 
 std::vector<CheckRow> convergenceRows(const std::string &cell, const std::vector<Record> &coarse,
                                       const std::vector<Record> &fine, const ConvergenceRule &rule) {
@@ -283,11 +293,8 @@ CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const Deck
       continue;
     const Record *sweep = sweepOf(p);
     if (!sweep) throw RecordError(cell.shortName + ": no parked sweep of " + p.related + " at the state of " + p.id);
-    const auto &current = sweep->sweep("ipwr");
-    double step = p.vdd / static_cast<double>(current.size() - 1), integral = 0;
-    for (size_t k = 0; k + 1 < current.size(); ++k) integral += 0.5 * (current[k] + current[k + 1]) * step;
     auto times = waveformTimes(kit.header.driverWaveform, kit.header.timeScale, p.slew);
-    double quasiStatic = (times.back() - times.front()) / p.vdd * integral;
+    double quasiStatic = quasiStaticCharge(sweep->sweep("ipwr"), p.vdd, times.back() - times.front());
     double peak = sweep->field("ipk");
     std::string where = p.related + "-" + p.output + " at " + SideState{p.levels}.label() + ", slowest slew, smallest load";
     for (bool first : {true, false}) {
@@ -297,10 +304,23 @@ CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const Deck
       supply.push_back({cell.shortName, std::string("crowbar charge, ") + edge + ", against the quasi-static charge",
                         where, quasiStatic, charge, "fC", withinPercent(charge, quasiStatic, 25), ""});
       supply.push_back({cell.shortName, std::string("crowbar peak, ") + edge + ", against the DC peak (0.5 to 1.0)",
-                        where, peak, current, "uA", current >= 0.5 * peak && current <= peak, ""});
+                        where, peak, current, "uA", peakWithinDc(current, peak), ""});
     }
   }
   if (supply.empty()) throw RecordError(cell.shortName + ": no record at the slowest slew and smallest load");
+
+  // the cycle's VPWR energy at the largest load, which the load's C VDD^2 all but makes up
+  for (const auto &record : records) {
+    const auto &p = record.point;
+    if (p.kind != PointKind::Transition || p.related != firstArc.related || p.output != firstArc.output ||
+        p.state != 0 || std::fabs(p.slew - grid.slew.front()) > 1e-6 * p.slew ||
+        std::fabs(p.load - grid.load.back()) > 1e-6 * p.load)
+      continue;
+    double cycle = -p.vdd * (record.field("q_r") + record.field("q_f")), hand = p.deckLoad * p.vdd * p.vdd;
+    supply.push_back({cell.shortName, "cycle energy against the load's C VDD^2",
+                      p.related + "-" + p.output + ", smallest slew, largest load", hand, cycle, "fJ",
+                      withinPercent(cycle, hand, 10), ""});
+  }
 
   // a parked current against an operating point at the same level
   Point level;
@@ -334,7 +354,8 @@ CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const Deck
          << checkTable(leakage) << "\n";
   report << "Supply current: the crowbar charge of each edge against the quasi-static charge of the parked sweep "
             "of its state, ramp time over VDD times the integral of the DC current over the input level (25%), "
-            "its peak within 0.5 to 1.0 of the sweep's, and a parked current against an operating point (1%).\n\n"
+            "its peak within 0.5 to 1.0 of the sweep's, a parked current against an operating point (1%), and the "
+            "cycle's VPWR energy at the largest load against the load's C VDD^2 (10%).\n\n"
          << checkTable(supply) << "\n";
   CrosscheckResult result;
   result.report = report.str();

@@ -20,6 +20,15 @@ struct ConvergenceRule {
 bool stepConverged(double coarse, double fine, const ConvergenceRule &rule = {});
 bool withinPercent(double value, double reference, double percent);
 
+// The charge that an edge of ramp (0 to 100%) draws through a cell that follows the input
+// quasi-statically: the ramp over VDD times the integral of the DC current over the input's level,
+// from a sweep of equal steps from 0 to VDD.
+double quasiStaticCharge(const std::vector<double> &sweep, double vdd, double ramp);
+
+// A crowbar peak lies between half the DC sweep's peak and all of it, because the output lags
+// the input and narrows the opposing network's drain voltage.
+bool peakWithinDc(double peak, double dcPeak);
+
 struct CheckRow {
   std::string cell, what, where;
   double reference = 0, value = 0;   // SI units

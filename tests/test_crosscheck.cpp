@@ -61,3 +61,22 @@ TEST(StepConvergence, RowsNameTheEdgeAndFailOnAMiss) {
   garbled.fields.erase("s_f");
   EXPECT_THROW(convergenceRows("x", {record("c0", 1e-10)}, {garbled}), RecordError);
 }
+
+// A constant 10 uA through a 1.5 ns edge at any level is 15 fC; a triangle peaking at VDD/2 half
+// of it.
+TEST(SupplyCrosscheck, QuasiStaticChargeByHand) {
+  EXPECT_NEAR(quasiStaticCharge(std::vector<double>(1001, 10e-6), 1.8, 1.5e-9), 15e-15, 1e-24);
+  std::vector<double> triangle;
+  for (int k = 0; k <= 1000; ++k) triangle.push_back(10e-6 * (1 - std::fabs(k - 500) / 500.0));
+  EXPECT_NEAR(quasiStaticCharge(triangle, 1.8, 1.5e-9), 7.5e-15, 1e-24);
+  EXPECT_THROW(quasiStaticCharge({1e-6}, 1.8, 1e-9), std::invalid_argument);
+  EXPECT_THROW(quasiStaticCharge({}, 1.8, 1e-9), std::invalid_argument);
+}
+
+TEST(SupplyCrosscheck, PeakJustPastEitherEndOfItsBandFails) {
+  EXPECT_TRUE(peakWithinDc(50e-6, 100e-6));
+  EXPECT_TRUE(peakWithinDc(100e-6, 100e-6));
+  EXPECT_FALSE(peakWithinDc(49.99e-6, 100e-6));
+  EXPECT_FALSE(peakWithinDc(100.01e-6, 100e-6));
+  EXPECT_FALSE(peakWithinDc(1e-6, 0));
+}
