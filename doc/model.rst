@@ -118,13 +118,20 @@ The gate is within 10% or 1 uA at 0.95 of nominal, at levels 0.4, 0.5 and 0.6 of
 Results
 -------
 
-reports/holdout.md gives, per timing group, edge, figure and supply, the calibrated worst error and its point, the core's worst error and count within, and the plain interpolation's worst error. In the run it names (``make all`` on commit 8d509fb), all 11 timing groups of inv_8, nand3_2, a21oi_1 and mux2i_1 pass use case 1 and the droop question:
+reports/holdout.md gives, per timing group, edge, figure and supply, the calibrated worst error and its point, the core's worst error and count within, and the plain interpolation's worst error. In the run it names (``make all`` on commit 625a542), all 11 timing groups of inv_8, nand3_2, a21oi_1 and mux2i_1 pass use case 1 and the droop question:
 
 - the worst calibrated figure at the fitted supplies is 0.54 bounds (nand3_2 C to Y fall transition at 1.62 V), and at 0.95 of nominal 0.80 bounds (a21oi_1 B1 to Y fall delay at 1136 ps);
 - the core alone puts 265 to 412 of each group's 432 hold-out figures within the bound, with its worst at 5.35 bounds (nand3_2 C to Y fall transition at 1.8 V);
 - the plain interpolation of the two fitted grids stays within the bound at the fitted supplies, where the refined grids are dense, but misses in 6 of the 44 groups (arc, edge, figure) at 0.95 of nominal, the worst at 2.08 bounds (inv_8 fall delay).
 
-One fit took 6.8 to 17.6 s of processor time per group in that run, and a calibrated two-edge prediction 35.6 us (reports/budget.md). An earlier run on inv_8 and nand3_2 alone, with the grids refined in one round (tool of commit cde7abb), gave 0.53 and 0.58 bounds at worst.
+reports/supply.md gives the same for the supply figures, from the same run:
+
+- the calibrated crowbar energy passes everywhere, at worst 0.13 bounds at the fitted supplies (mux2i_1 S to Y negative, rise, +16.9% under the 2 fJ floor) and 0.22 at 0.95 of nominal; the cycle energy at worst 0.14 and 0.26 bounds;
+- the calibrated crowbar peak misses at the fitted supplies on nand3_2 C, a21oi_1 A2 and both groups of mux2i_1 S (worst 1.76 bounds, mux2i_1 S to Y negative, +17.6%), and at 0.95 of nominal also on inv_8 and nand3_2 A and B; those figures are refused and listed in signoff/pending;
+- the parked current of every cell passes, at worst 0.99 bounds (mux2i_1 S at A0 = 1, A1 = 0, 0.95 of nominal, -13.6% under the 1 uA floor);
+- the core alone is our measure of the physics, and for supply current it is poor: 1322 of 1584 crowbar energy figures, 285 of 1584 peaks and 326 of 792 cycle energies lie within their bounds at the fitted supplies. The fitted networks serve timing, and the Miller charge that the opposing devices carry back on fast edges is far larger in the records than in the core.
+
+One fit took 6.8 to 17.6 s of processor time per group in the run of commit 8d509fb, and a calibrated two-edge prediction 35.6 us (reports/budget.md). An earlier run on inv_8 and nand3_2 alone, with the grids refined in one round (tool of commit cde7abb), gave 0.53 and 0.58 bounds at worst.
 
 Planted faults
 --------------

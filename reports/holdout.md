@@ -1,24 +1,24 @@
 # Hold-out results
 
-Run: `make all` on commit 8d509fb (records of the sessions of that commit's frozen grids and decks); the fit's seconds are processor time per arc, each arc on its own thread.
+Run: `make all` on commit 625a542 (records of the sessions of that commit's frozen grids and decks); the fit's seconds are processor time per arc, each arc on its own thread.
 
-The table was made by `ixsat fit --cells inv_8 nand3_2 a21oi_1 mux2i_1 --records-dir build/run --extract-dir build/extract --out build/model/params.json --records-commit 8d509fb --report build/reports/holdout.md --errors build/reports/holdout_errors.csv`.
+The table was made by `ixsat fit --cells inv_8 nand3_2 a21oi_1 mux2i_1 --records-dir build/run --extract-dir build/extract --out build/model/params.json --records-commit 625a542 --report build/reports/holdout.md --supply-report build/reports/supply.md --errors build/reports/holdout_errors.csv`.
 
 An arc enters params.json when every calibrated hold-out figure at the fitted supplies is within 5% or 2 ps (use case 1). The points at 0.95 of nominal are the droop result. The core's own errors and the plain interpolation of the two fitted grids stand beside the calibrated answer; neither is a gate.
 
 | arc | fit rms, bounds | evaluations | fit seconds | core alone within, of all | use case 1 | droop |
 |---|---|---|---|---|---|---|
-| inv_8/A-Y | 1.193 | 672 | 17.6 | 287 of 432 | pass | pass |
-| nand3_2/A-Y | 0.870 | 694 | 6.8 | 368 of 432 | pass | pass |
-| nand3_2/B-Y | 0.954 | 871 | 9.4 | 335 of 432 | pass | pass |
-| nand3_2/C-Y | 1.299 | 647 | 6.9 | 322 of 432 | pass | pass |
-| a21oi_1/A1-Y | 0.871 | 849 | 13.6 | 344 of 432 | pass | pass |
-| a21oi_1/A2-Y | 1.170 | 919 | 16.0 | 265 of 432 | pass | pass |
-| a21oi_1/B1-Y | 1.045 | 647 | 11.0 | 371 of 432 | pass | pass |
-| mux2i_1/A0-Y | 0.568 | 1123 | 10.5 | 412 of 432 | pass | pass |
-| mux2i_1/A1-Y | 0.576 | 987 | 8.9 | 408 of 432 | pass | pass |
-| mux2i_1/S-Y/positive | 1.208 | 1738 | 13.8 | 326 of 432 | pass | pass |
-| mux2i_1/S-Y/negative | 1.135 | 1257 | 12.4 | 267 of 432 | pass | pass |
+| inv_8/A-Y | 1.193 | 672 | 31.9 | 287 of 432 | pass | pass |
+| nand3_2/A-Y | 0.870 | 694 | 10.4 | 368 of 432 | pass | pass |
+| nand3_2/B-Y | 0.954 | 871 | 14.3 | 335 of 432 | pass | pass |
+| nand3_2/C-Y | 1.299 | 647 | 10.6 | 322 of 432 | pass | pass |
+| a21oi_1/A1-Y | 0.871 | 849 | 22.3 | 344 of 432 | pass | pass |
+| a21oi_1/A2-Y | 1.170 | 919 | 25.3 | 265 of 432 | pass | pass |
+| a21oi_1/B1-Y | 1.045 | 647 | 19.3 | 371 of 432 | pass | pass |
+| mux2i_1/A0-Y | 0.570 | 1079 | 17.4 | 409 of 432 | pass | pass |
+| mux2i_1/A1-Y | 0.576 | 987 | 14.9 | 408 of 432 | pass | pass |
+| mux2i_1/S-Y/positive | 1.208 | 1738 | 20.7 | 326 of 432 | pass | pass |
+| mux2i_1/S-Y/negative | 1.135 | 1257 | 19.9 | 267 of 432 | pass | pass |
 
 Worst error per arc, output edge, figure and supply:
 
@@ -108,18 +108,18 @@ Worst error per arc, output edge, figure and supply:
 | a21oi_1/B1-Y | fall | transition | 1.8 V | +2.05% | 0.19 | slew 40.22 ps, load 0.6601 fF | -10.81% | 2.16 | 33 of 36 | +7.08% | 0.65 |
 | a21oi_1/B1-Y | rise | delay | 1.8 V | -0.28% | 0.06 | slew 40.22 ps, load 0.6601 fF | +6.86% | 1.37 | 32 of 36 | +1.97% | 0.39 |
 | a21oi_1/B1-Y | rise | transition | 1.8 V | -0.77% | 0.15 | slew 213.7 ps, load 0.6601 fF | +7.57% | 1.51 | 35 of 36 | +2.29% | 0.46 |
-| mux2i_1/A0-Y | fall | delay | 1.62 V | -0.23% | 0.05 | slew 1136 ps, load 0.6573 fF | -4.43% | 0.89 | 36 of 36 | +2.72% | 0.54 |
-| mux2i_1/A0-Y | fall | transition | 1.62 V | +0.46% | 0.09 | slew 1136 ps, load 0.6573 fF | +6.74% | 1.35 | 33 of 36 | +2.63% | 0.53 |
-| mux2i_1/A0-Y | rise | delay | 1.62 V | +0.15% | 0.03 | slew 213.7 ps, load 0.6573 fF | -4.38% | 0.88 | 36 of 36 | +1.90% | 0.38 |
-| mux2i_1/A0-Y | rise | transition | 1.62 V | -0.77% | 0.15 | slew 372.9 ps, load 0.6573 fF | +3.77% | 0.75 | 36 of 36 | +2.52% | 0.50 |
-| mux2i_1/A0-Y | fall | delay | 1.71 V (droop) | -1.27% | 0.25 | slew 1136 ps, load 0.6573 fF | +4.84% | 0.97 | 36 of 36 | +3.46% | 0.69 |
-| mux2i_1/A0-Y | fall | transition | 1.71 V (droop) | +0.89% | 0.18 | slew 1136 ps, load 1.963 fF | +8.12% | 1.62 | 33 of 36 | +3.47% | 0.69 |
-| mux2i_1/A0-Y | rise | delay | 1.71 V (droop) | +0.81% | 0.16 | slew 13.21 ps, load 52.24 fF | +3.86% | 0.77 | 36 of 36 | +3.76% | 0.75 |
-| mux2i_1/A0-Y | rise | transition | 1.71 V (droop) | +1.43% | 0.29 | slew 1136 ps, load 0.6573 fF | +6.37% | 1.27 | 34 of 36 | +4.30% | 0.86 |
-| mux2i_1/A0-Y | fall | delay | 1.8 V | -0.40% | 0.08 | slew 1136 ps, load 0.6573 fF | +6.94% | 1.39 | 33 of 36 | +2.97% | 0.59 |
-| mux2i_1/A0-Y | fall | transition | 1.8 V | -1.26% | 0.16 | slew 40.22 ps, load 0.6573 fF | +9.02% | 1.80 | 32 of 36 | +2.52% | 0.50 |
-| mux2i_1/A0-Y | rise | delay | 1.8 V | -0.14% | 0.03 | slew 40.22 ps, load 0.6573 fF | +5.48% | 1.10 | 34 of 36 | +1.92% | 0.38 |
-| mux2i_1/A0-Y | rise | transition | 1.8 V | -0.74% | 0.15 | slew 372.9 ps, load 1.963 fF | +7.29% | 1.46 | 33 of 36 | +2.52% | 0.50 |
+| mux2i_1/A0-Y | fall | delay | 1.62 V | -0.23% | 0.05 | slew 1136 ps, load 0.6573 fF | -4.54% | 0.91 | 36 of 36 | +2.72% | 0.54 |
+| mux2i_1/A0-Y | fall | transition | 1.62 V | +0.47% | 0.09 | slew 1136 ps, load 0.6573 fF | +6.81% | 1.36 | 32 of 36 | +2.63% | 0.53 |
+| mux2i_1/A0-Y | rise | delay | 1.62 V | +0.14% | 0.03 | slew 213.7 ps, load 0.6573 fF | -4.29% | 0.86 | 36 of 36 | +1.90% | 0.38 |
+| mux2i_1/A0-Y | rise | transition | 1.62 V | -0.84% | 0.17 | slew 372.9 ps, load 0.6573 fF | +5.53% | 1.11 | 35 of 36 | +2.52% | 0.50 |
+| mux2i_1/A0-Y | fall | delay | 1.71 V (droop) | -1.11% | 0.22 | slew 1136 ps, load 0.6573 fF | -4.82% | 0.96 | 36 of 36 | +3.46% | 0.69 |
+| mux2i_1/A0-Y | fall | transition | 1.71 V (droop) | +0.67% | 0.13 | slew 1136 ps, load 3.391 fF | +8.08% | 1.62 | 33 of 36 | +3.47% | 0.69 |
+| mux2i_1/A0-Y | rise | delay | 1.71 V (droop) | +0.79% | 0.16 | slew 13.21 ps, load 52.24 fF | +3.97% | 0.79 | 36 of 36 | +3.76% | 0.75 |
+| mux2i_1/A0-Y | rise | transition | 1.71 V (droop) | +1.34% | 0.27 | slew 1136 ps, load 0.6573 fF | +7.53% | 1.51 | 33 of 36 | +4.30% | 0.86 |
+| mux2i_1/A0-Y | fall | delay | 1.8 V | -0.37% | 0.07 | slew 1136 ps, load 0.6573 fF | +6.96% | 1.39 | 33 of 36 | +2.97% | 0.59 |
+| mux2i_1/A0-Y | fall | transition | 1.8 V | -1.29% | 0.16 | slew 40.22 ps, load 0.6573 fF | +8.88% | 1.78 | 33 of 36 | +2.52% | 0.50 |
+| mux2i_1/A0-Y | rise | delay | 1.8 V | -0.15% | 0.03 | slew 40.22 ps, load 0.6573 fF | +5.65% | 1.13 | 34 of 36 | +1.92% | 0.38 |
+| mux2i_1/A0-Y | rise | transition | 1.8 V | -0.77% | 0.15 | slew 372.9 ps, load 1.963 fF | +7.59% | 1.52 | 32 of 36 | +2.52% | 0.50 |
 | mux2i_1/A1-Y | fall | delay | 1.62 V | -0.30% | 0.06 | slew 1136 ps, load 0.6573 fF | -4.89% | 0.98 | 36 of 36 | +2.61% | 0.52 |
 | mux2i_1/A1-Y | fall | transition | 1.62 V | +0.46% | 0.09 | slew 1136 ps, load 0.6573 fF | +7.44% | 1.49 | 32 of 36 | +2.61% | 0.52 |
 | mux2i_1/A1-Y | rise | delay | 1.62 V | +0.11% | 0.02 | slew 372.9 ps, load 1.963 fF | -4.12% | 0.82 | 36 of 36 | +1.89% | 0.38 |
