@@ -59,9 +59,17 @@ Answer answerArc(const LoadedArc &arc, const KitHeader &header, const Question &
   }
   result.crowbarEnergy = edge.crowbarEnergy;
   result.crowbarPeak = edge.crowbarPeak;
-  if (result.answers("cycle_energy"))
-    result.cycleEnergy =
-        calibratedCycleEnergy(arc.calibration, arc.model, header, question.slew, question.load, question.vdd);
+  if (result.answers("cycle_energy")) {
+    // the other edge's run of the core completes the cycle
+    bool other = !question.outputRises;
+    auto second = predict(arc.model, stimulusFor(header, question.vdd, question.slew, question.load, other), other);
+    if (!second.valid)
+      throw std::invalid_argument(arc.name() + ": the core gives no " + (other ? "rising" : "falling") +
+                                  " edge for the cycle");
+    const Prediction &fall = other ? edge.core : second, &rise = other ? second : edge.core;
+    result.cycleEnergy = calibratedCycleEnergy(arc.calibration, arc.model, fall, rise, question.slew, question.load,
+                                               question.vdd);
+  }
   result.capacitance = cycleCapacitance(arc.model, question.load);
   const Network &network = question.outputRises ? arc.model.rise.network : arc.model.fall.network;
   double edgeTime = stimulusFor(header, question.vdd, question.slew, question.load, question.outputRises).ramp;

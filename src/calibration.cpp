@@ -383,6 +383,11 @@ CalibratedAnswer calibratedCycleEnergy(const Calibration &calibration, const Arc
   residual(calibration, Figure::CycleEnergy, slew, load, vdd);
   auto fall = coreEdge(model, header, false, slew, load, vdd);
   auto rise = coreEdge(model, header, true, slew, load, vdd);
+  return calibratedCycleEnergy(calibration, model, fall, rise, slew, load, vdd);
+}
+
+CalibratedAnswer calibratedCycleEnergy(const Calibration &calibration, const ArcModel &model, const Prediction &fall,
+                                       const Prediction &rise, double slew, double load, double vdd) {
   return calibrated(calibration, Figure::CycleEnergy, cycleEnergyOf(model, fall, rise, load, vdd), slew, load, vdd);
 }
 

@@ -75,6 +75,9 @@ struct CalibratedEdge {
 // and both edges' crowbar energy, and the residual. Runs the core on both edges.
 CalibratedAnswer calibratedCycleEnergy(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
                                        double slew, double load, double vdd);
+// The same from both edges' runs of the core, where the caller has them.
+CalibratedAnswer calibratedCycleEnergy(const Calibration &calibration, const ArcModel &model, const Prediction &fall,
+                                       const Prediction &rise, double slew, double load, double vdd);
 double cycleCapacitance(const ArcModel &model, double load);   // load + the rising edge's Cpar
 CalibratedEdge calibratedEdge(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
                               bool outputRises, double slew, double load, double vdd);
