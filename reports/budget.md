@@ -28,14 +28,14 @@ A prediction costs about 37 us on an idle core (the benchmark of commit cde7abb 
 
 ## Calculator benchmarks
 
-These are benchmarks, not timed tests. Both ran with the tool of commit e1d2f93 and the parameters that `make all` wrote on that commit (model/params.json), while four ngspice sessions shared the machine (load average 5.5 of 8 cores), timed by `perf stat` over 20 runs (5 for the file).
+These are benchmarks, not timed tests. They ran with the tool of commit e9addf6 and the parameters of model/params.json (`make all` on commit 625a542), on an idle machine, timed by `perf stat` over 10 runs (5 for the file).
 
 | figure | goal | measured | run |
 |---|---|---|---|
-| one question on the command line, wall time | 20 ms | 68 ms for inv_8 A to Y, 37 ms for nand3_2 A to Y, 38 ms for mux2i_1 A0 to Y on one core; 50, 34 and 30 ms on two | `taskset -c 6` (and `6,7`) `ixsat predict --cell CELL --pin PIN --edge fall --slew 50e-12 --load 10e-15 --vdd 1.8` |
-| 10,000 questions from a file, wall time | 1 s of one core | 0.76 s | `taskset -c 6 ixsat predict --questions FILE --out FILE`, 10,000 questions drawn over the 11 arcs inside their fitted ranges |
+| one question on the command line, wall time | 20 ms | 98 ms for inv_8 A to Y, 68 ms for nand3_2 A to Y, 59 ms for mux2i_1 A0 to Y on one core; 74, 50 and 58 ms on two | `taskset -c 6` (and `6,7`) `ixsat predict --cell CELL --pin PIN --edge fall --slew 50e-12 --load 10e-15 --vdd 1.8` |
+| 10,000 questions from a file, wall time | 1 s of one core | 1.47 s | `taskset -c 6 ixsat predict --questions FILE --out FILE`, 10,000 questions drawn over the 11 arcs inside their fitted ranges |
 
-One question misses its goal. Before the first answer of an arc the calculator recomputes the core at every fit point of that arc, both edges, and compares it with the stored core values (CR-5): 704 points for inv_8 A to Y and 286 to 468 for the others, at 20 to 30 us a two-edge prediction, spread over the usable cores. The rest of a question is about 10 ms: starting the process and loading its libraries, reading the kit's Liberty header (0.7 ms), finding the arcs in params.json by their brackets (2.6 ms), and parsing and checking the asked arc's entry. The file of questions pays that check once per arc. Before this commit one question took 0.5 s (issue 13).
+Both miss their goals. Before the first answer of an arc the calculator recomputes the core at every fit point of that arc, both edges, and compares it with the stored core values (CR-5): 704 points for inv_8 A to Y and 286 to 468 for the others, at about 25 us a two-edge prediction, spread over the usable cores. Since the supply figures were added, the core also integrates the crowbar to the end of the input ramp, an arc's entry holds nine tables a supply instead of four (params.json grew from 0.59 to 1.75 MB), and each answer runs the core on both edges for the cycle energy. The rest of a single question is starting the process, reading the kit's Liberty header (0.7 ms), finding the arcs in params.json by their brackets, and parsing and checking the asked arc's entry. With the timing figures alone (tool of commit e1d2f93, while four ngspice sessions shared the machine) one question took 30 to 68 ms and the file 0.76 s. Before issue 13 one question took 0.5 s.
 
 ## CI by phase
 
