@@ -303,7 +303,7 @@ Both were run with the tool and decks of commit 7522257.
    * - IX-38
      - One question cost 0.5 s, more than the ngspice point it replaces: 0.28 s went into reading the kit's whole 12.8 MB Liberty for its header, and most of the rest into recomputing the stored core values of all 11 timing groups.
      - medium
-     - The calculator reads the kit's Liberty up to its first cell group. It finds each arc's entry in params.json by its brackets alone, and parses and checks only the entries a question asks, spreading the core's recomputation over the usable cores. inv_8 A to Y has 704 fit points, so its check alone costs about as much as the 20 ms goal (reports/budget.md).
+     - The calculator reads the kit's Liberty up to its first cell group. It finds each arc's entry in params.json by its brackets alone, and parses and checks only the entries a question asks, spreading the core's recomputation over the usable cores. inv_8 A to Y has 704 fit points, so its check alone costs more than the 20 ms goal, which one question misses (reports/budget.md, pending spec:calculator:question_time).
      - ``KitHeader.HeaderAloneIsTheWholeFilesHeader``; ``KitReal.HeaderAloneEqualsTheWholeRead``; ``Calculator.ChecksOnlyTheArcsThatAreAsked``; benchmarks in reports/budget.md
    * - IX-39
      - A sweep of questions cost one process each.

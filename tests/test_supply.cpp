@@ -194,6 +194,14 @@ TEST(ParkedCurrent, StatesNeedEverySweepWhole) {
   auto gap = records;
   gap[0].series["ipwr"].pop_back();
   EXPECT_THROW(parkedStates(gap, inverterCell()), RecordError);
+
+  // a second state that lacks its sweep at one of the fitted supplies
+  auto missing = records;
+  missing.push_back(records[0]);
+  missing.back().point.id = "park1v0";
+  missing.back().point.levels = {{"B", true}};
+  std::string message = thrown<RecordError>([&] { parkedStates(missing, inverterCell()); });
+  EXPECT_TRUE(contains(message, "parked sweeps at 1 supplies where another state has 2")) << message;
   auto twice = records;
   twice.push_back(records[0]);
   EXPECT_THROW(parkedStates(twice, inverterCell()), RecordError);
