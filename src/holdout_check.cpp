@@ -45,10 +45,18 @@ std::string sameTargets(const std::vector<Target> &first, const std::vector<Targ
 }
 
 // Equal parameter entries, numbers within rounding; the first difference is named by its path.
+bool measuredFromTheSupply(const std::string &path) {
+  bool figure = path.find(".crowbar_") != std::string::npos || path.find(".cycle_energy") != std::string::npos;
+  return (figure && path.find(".simulated") != std::string::npos) || path.find(".current") != std::string::npos;
+}
+
 std::string sameJson(const nlohmann::json &a, const nlohmann::json &b, const std::string &path) {
   if (a.is_number() && b.is_number()) {
     double x = a.get<double>(), y = b.get<double>();
-    if (std::fabs(x - y) <= 1e-9 * std::max(std::fabs(x), std::fabs(y))) return "";
+    // ngspice repeats delays and transitions to the digit, but a supply current or charge only to
+    // the sixth, because Magic orders the coupling capacitors afresh on every extraction (IX-28)
+    double relative = measuredFromTheSupply(path) ? supplyRepeat : 1e-9;
+    if (std::fabs(x - y) <= relative * std::max(std::fabs(x), std::fabs(y))) return "";
     char text[160];
     std::snprintf(text, sizeof text, "%s is %.10g against %.10g", path.c_str(), x, y);
     return text;

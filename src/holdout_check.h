@@ -15,7 +15,10 @@ namespace ixsat {
 std::string sameTargets(const std::vector<Target> &first, const std::vector<Target> &second);
 
 // Equal parameter entries, numbers within rounding; the first difference is named by its path.
-// The checksums are passed over, because they follow the last digit.
+// The checksums are passed over, because they follow the last digit. The simulated supply figures
+// and the parked currents need only agree within supplyRepeat.
+constexpr double supplyRepeat = 1e-4;
+bool measuredFromTheSupply(const std::string &path);
 std::string sameJson(const nlohmann::json &a, const nlohmann::json &b, const std::string &path);
 
 // What a hold-out check reads.
