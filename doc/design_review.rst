@@ -393,6 +393,6 @@ Both were run with the tool and decks of commit 7522257.
    * - IX-52
      - The first fresh-clone CI run with the supply figures (commit 84ac88a) failed its refit of the sample: the committed parameters held inv_8's and nand3_2's simulated cycle energies, and the fresh sessions gave them again only to the fifth or sixth digit (9.88540e-13 against 9.88539e-13 J, and 1.3e-5 relative on nand3_2 B and C). Delays and transitions repeated to the digit, as IX-28 found. Magic orders the coupling capacitors afresh on every extraction, so CI simulates a netlist in another order.
      - medium
-     - The refit holds the core's values and every timing figure to 1e-9 as before, and the simulated supply figures and parked currents to 1e-4 relative, ten times the largest difference seen.
+     - The refit holds the core's values and every timing figure to 1e-9 as before, and the simulated supply figures and parked currents to 1e-4 relative, about eight times the largest difference seen.
      - ``SameJson.TimingToRoundingSupplyToTheSixthDigit``; ``make check`` phase ci-holdout-check
 
