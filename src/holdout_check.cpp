@@ -44,12 +44,13 @@ std::string sameTargets(const std::vector<Target> &first, const std::vector<Targ
   return "";
 }
 
-// Equal parameter entries, numbers within rounding; the first difference is named by its path.
+// A simulated supply figure or a parked current, which ngspice repeats only to about the sixth digit.
 bool measuredFromTheSupply(const std::string &path) {
   bool figure = path.find(".crowbar_") != std::string::npos || path.find(".cycle_energy") != std::string::npos;
   return (figure && path.find(".simulated") != std::string::npos) || path.find(".current") != std::string::npos;
 }
 
+// Equal parameter entries, numbers within rounding; the first difference is named by its path.
 std::string sameJson(const nlohmann::json &a, const nlohmann::json &b, const std::string &path) {
   if (a.is_number() && b.is_number()) {
     double x = a.get<double>(), y = b.get<double>();

@@ -8,6 +8,7 @@
 #include "calculator.h"
 #include "cell.h"
 #include "real_kit.h"
+#include "thrown.h"
 
 using namespace ixsat;
 
@@ -81,17 +82,6 @@ nlohmann::json secondArc() {
   arc["sha256"] = arcChecksum(arc);
   return arc;
 }
-
-std::string errorOf(const std::function<void()> &action) {
-  try {
-    action();
-  } catch (const std::exception &error) {
-    return error.what();
-  }
-  return "";
-}
-
-bool contains(const std::string &text, const std::string &part) { return text.find(part) != std::string::npos; }
 
 std::vector<LoadedArc> loaded(bool droop = true) { return loadParameters(params(droop), header(), "made up"); }
 
@@ -171,7 +161,7 @@ TEST(Calculator, ChangedStoredCoreValueIsRefused) {
   auto &core = changed["arcs"][0]["calibration"]["supplies"][1]["delay_fall"]["core"];
   core[4] = core[4].get<double>() * (1 + 1e-6);
   changed["arcs"][0]["sha256"] = arcChecksum(changed["arcs"][0]);
-  EXPECT_TRUE(contains(errorOf([&] { loadParameters(changed, header(), "changed"); }), "another core"));
+  EXPECT_TRUE(contains(thrown<std::exception>([&] { loadParameters(changed, header(), "changed"); }), "another core"));
 
   auto otherCore = params();
   otherCore["arcs"][0]["fall"]["alpha"] = 1.61;
@@ -184,27 +174,27 @@ TEST(Calculator, EditedSimulatedValueIsRefused) {
   auto edited = params();
   auto &simulated = edited["arcs"][0]["calibration"]["supplies"][1]["delay_fall"]["simulated"];
   simulated[4] = simulated[4].get<double>() * 1.05;
-  std::string message = errorOf([&] { loadParameters(edited, header(), "edited.json"); });
+  std::string message = thrown<std::exception>([&] { loadParameters(edited, header(), "edited.json"); });
   EXPECT_TRUE(contains(message, "sha256")) << message;
   EXPECT_TRUE(contains(message, "inv_8/A-Y")) << message;
   EXPECT_TRUE(contains(message, "edited.json")) << message;
 
   auto unsealed = params();
   unsealed["arcs"][0].erase("sha256");
-  EXPECT_TRUE(contains(errorOf([&] { readParameters(unsealed, "unsealed"); }), "sha256"));
+  EXPECT_TRUE(contains(thrown<std::exception>([&] { readParameters(unsealed, "unsealed"); }), "sha256"));
   EXPECT_NO_THROW(loadParameters(params(), header(), "intact"));
 }
 
 // Issue 13, case 7: an arc held twice loaded, and predict then refused it for two senses.
 TEST(Calculator, ArcHeldTwiceIsRefused) {
   nlohmann::json twice = {{"arcs", {arcEntry(), arcEntry()}}};
-  std::string message = errorOf([&] { readParameters(twice, "twice.json"); });
+  std::string message = thrown<std::exception>([&] { readParameters(twice, "twice.json"); });
   EXPECT_TRUE(contains(message, "inv_8/A-Y twice")) << message;
 
   auto renamed = arcEntry();
   renamed["arc"] = "inv_8/A-Y/again";
   nlohmann::json sameArc = {{"arcs", {arcEntry(), renamed}}};
-  message = errorOf([&] { readParameters(sameArc, "same.json"); });
+  message = thrown<std::exception>([&] { readParameters(sameArc, "same.json"); });
   EXPECT_TRUE(contains(message, "second arc of inv_8 A to Y")) << message;
   EXPECT_NO_THROW(readParameters(nlohmann::json{{"arcs", {arcEntry(), secondArc()}}}, "two arcs"));
 }
@@ -216,7 +206,7 @@ TEST(Calculator, ChecksOnlyTheArcsThatAreAsked) {
   std::string text = nlohmann::json{{"arcs", {arcEntry(), damaged}}}.dump();
   Calculator calculator(storedArcs(text, "two.json"), header(), "two.json");
   EXPECT_NO_THROW(calculator.answer({"inv_8", "A", "", false, 50e-12, 10e-15, 1.8}));
-  std::string message = errorOf([&] { calculator.answer({"nand3_2", "A", "", false, 50e-12, 10e-15, 1.8}); });
+  std::string message = thrown<std::exception>([&] { calculator.answer({"nand3_2", "A", "", false, 50e-12, 10e-15, 1.8}); });
   EXPECT_TRUE(contains(message, "nand3_2/A-Y")) << message;
   EXPECT_THROW(calculator.answer({"nand3_2", "A", "", false, 50e-12, 10e-15, 1.8}), KitError);
 }
@@ -250,11 +240,11 @@ TEST(Calculator, GarbledStoredArcsFail) {
   for (const std::string &garbled : {text.substr(0, text.size() / 2), std::string("{}"), std::string("[]"),
                                      std::string("{\"arcs\": [{\"cell\": \"inv_8\"}]}"), text + "x",
                                      std::string("{\"library\": \"x\"}"), std::string("")}) {
-    std::string message = errorOf([&] { storedArcs(garbled, "garbled.json"); });
+    std::string message = thrown<std::exception>([&] { storedArcs(garbled, "garbled.json"); });
     EXPECT_TRUE(contains(message, "garbled.json")) << garbled.substr(0, 60) << ": " << message;
   }
   std::string twice = nlohmann::json{{"arcs", {arcEntry(), arcEntry()}}}.dump();
-  std::string message = errorOf([&] { Calculator calculator(storedArcs(twice, "twice.json"), header(), "twice.json"); });
+  std::string message = thrown<std::exception>([&] { Calculator calculator(storedArcs(twice, "twice.json"), header(), "twice.json"); });
   EXPECT_TRUE(contains(message, "inv_8/A-Y twice")) << message;
 }
 
@@ -264,7 +254,7 @@ TEST(Calculator, EditedEntryTextIsRefused) {
   ASSERT_NE(at, std::string::npos);
   text.replace(at, 12, "\"droop\":false");
   Calculator calculator(storedArcs(text, "edited.json"), header(), "edited.json");
-  std::string message = errorOf([&] { calculator.answer({"inv_8", "A", "", false, 50e-12, 10e-15, 1.8}); });
+  std::string message = thrown<std::exception>([&] { calculator.answer({"inv_8", "A", "", false, 50e-12, 10e-15, 1.8}); });
   EXPECT_TRUE(contains(message, "sha256")) << message;
 }
 
@@ -276,12 +266,12 @@ TEST(Calculator, StateOutOfRangeIsNamed) {
 
   auto outOfRange = arcs[0];
   outOfRange.states = {0, 1};
-  std::string message = errorOf([&] { checkArcStates(outOfRange, cell, "params.json"); });
+  std::string message = thrown<std::exception>([&] { checkArcStates(outOfRange, cell, "params.json"); });
   EXPECT_TRUE(contains(message, "side state 1, but A to Y has 1 sensitising state")) << message;
 
   auto heldOut = arcs[0];
   heldOut.holdoutStates = {2};
-  message = errorOf([&] { checkArcStates(heldOut, cell, "params.json"); });
+  message = thrown<std::exception>([&] { checkArcStates(heldOut, cell, "params.json"); });
   EXPECT_TRUE(contains(message, "hold-out state 2")) << message;
 
   auto mux = readCellSpec(IXSAT_SOURCE_DIR "/cells", "mux2i_1");
@@ -289,17 +279,17 @@ TEST(Calculator, StateOutOfRangeIsNamed) {
   select.related = "S";
   select.states = {0};
   select.holdoutStates = {1};
-  message = errorOf([&] { checkArcStates(select, mux, "params.json"); });
+  message = thrown<std::exception>([&] { checkArcStates(select, mux, "params.json"); });
   EXPECT_TRUE(contains(message, "hold-out state 1, which is not one of its own")) << message;
   select.states = {1, 0};
   EXPECT_NO_THROW(checkArcStates(select, mux, "params.json"));
 
   auto none = arcs[0];
   none.holdoutStates.clear();
-  EXPECT_TRUE(contains(errorOf([&] { checkArcStates(none, cell, "params.json"); }), "names no hold-out state"));
+  EXPECT_TRUE(contains(thrown<std::exception>([&] { checkArcStates(none, cell, "params.json"); }), "names no hold-out state"));
   auto otherPin = arcs[0];
   otherPin.related = "B";
-  EXPECT_TRUE(contains(errorOf([&] { checkArcStates(otherPin, cell, "params.json"); }), "is no arc of"));
+  EXPECT_TRUE(contains(thrown<std::exception>([&] { checkArcStates(otherPin, cell, "params.json"); }), "is no arc of"));
 }
 
 // QUESTION FILES

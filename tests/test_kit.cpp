@@ -1,4 +1,5 @@
 #include "kit.h"
+#include "thrown.h"
 
 #include <gtest/gtest.h>
 
@@ -16,19 +17,6 @@ namespace {
 
 std::string casePath(const std::string &name) {
   return std::string(IXSAT_SOURCE_DIR) + "/tests/cases/kit/" + name;
-}
-
-std::string errorOf(const std::function<void()> &action) {
-  try {
-    action();
-  } catch (const KitError &error) {
-    return error.what();
-  }
-  return "";
-}
-
-bool contains(const std::string &text, const std::string &part) {
-  return text.find(part) != std::string::npos;
 }
 
 void eraseSimple(LibertyGroup &group, const std::string &name) {
@@ -136,15 +124,15 @@ TEST(KitLiberty, ReturnsNumbersAsDoubles) {
 }
 
 TEST(KitLiberty, SyntaxErrorsNameFileAndLine) {
-  std::string brace = errorOf([] { readLibertyFile(casePath("syntax_brace.lib")); });
+  std::string brace = thrown<KitError>([] { readLibertyFile(casePath("syntax_brace.lib")); });
   EXPECT_TRUE(contains(brace, "syntax_brace.lib:")) << brace;
   EXPECT_TRUE(contains(brace, "not closed")) << brace;
 
-  std::string semicolon = errorOf([] { readLibertyFile(casePath("syntax_semicolon.lib")); });
+  std::string semicolon = thrown<KitError>([] { readLibertyFile(casePath("syntax_semicolon.lib")); });
   EXPECT_TRUE(contains(semicolon, "syntax_semicolon.lib:19:")) << semicolon;
   EXPECT_TRUE(contains(semicolon, "nom_voltage")) << semicolon;
 
-  std::string string = errorOf([] { readLibertyFile(casePath("syntax_string.lib")); });
+  std::string string = thrown<KitError>([] { readLibertyFile(casePath("syntax_string.lib")); });
   EXPECT_TRUE(contains(string, "syntax_string.lib:49:")) << string;
 }
 
@@ -198,13 +186,13 @@ TEST(KitHeader, ReadsMadeUpHeader) {
 
 TEST(KitHeader, GarbledHeaderThrows) {
   LibertyGroup library = readLibertyFile(casePath("header_garbled.lib"));
-  std::string message = errorOf([&] { readHeader(library); });
+  std::string message = thrown<KitError>([&] { readHeader(library); });
   EXPECT_TRUE(contains(message, "time_unit")) << message;
 }
 
 TEST(KitHeader, MissingFieldThrows) {
   LibertyGroup library = readLibertyFile(casePath("header_missing.lib"));
-  std::string message = errorOf([&] { readHeader(library); });
+  std::string message = thrown<KitError>([&] { readHeader(library); });
   EXPECT_TRUE(contains(message, "time_unit")) << message;
 }
 
@@ -216,19 +204,19 @@ TEST(KitHeader, EveryFieldIsRequired) {
   for (const std::string &field : fields) {
     LibertyGroup changed = library;
     eraseSimple(changed, field);
-    std::string message = errorOf([&] { readHeader(changed); });
+    std::string message = thrown<KitError>([&] { readHeader(changed); });
     EXPECT_TRUE(contains(message, field)) << field << ": " << message;
   }
 
   LibertyGroup noLoadUnit = library;
   noLoadUnit.complex.erase(std::find_if(noLoadUnit.complex.begin(), noLoadUnit.complex.end(),
                                         [](const auto &entry) { return entry.first == "capacitive_load_unit"; }));
-  EXPECT_TRUE(contains(errorOf([&] { readHeader(noLoadUnit); }), "capacitive_load_unit"));
+  EXPECT_TRUE(contains(thrown<KitError>([&] { readHeader(noLoadUnit); }), "capacitive_load_unit"));
 
   LibertyGroup noWaveform = library;
   noWaveform.groups.erase(std::find_if(noWaveform.groups.begin(), noWaveform.groups.end(),
                                        [](const auto &group) { return group.type == "normalized_driver_waveform"; }));
-  EXPECT_TRUE(contains(errorOf([&] { readHeader(noWaveform); }), "normalized_driver_waveform"));
+  EXPECT_TRUE(contains(thrown<KitError>([&] { readHeader(noWaveform); }), "normalized_driver_waveform"));
 }
 
 TEST(KitHeader, NonNumericFieldThrows) {
@@ -236,13 +224,13 @@ TEST(KitHeader, NonNumericFieldThrows) {
   for (const std::string field : headerNumbers) {
     LibertyGroup changed = library;
     setSimple(changed, field, "high");
-    std::string message = errorOf([&] { readHeader(changed); });
+    std::string message = thrown<KitError>([&] { readHeader(changed); });
     EXPECT_TRUE(contains(message, field)) << field << ": " << message;
   }
   for (const std::string field : headerUnits) {
     LibertyGroup changed = library;
     setSimple(changed, field, "1xx");
-    std::string message = errorOf([&] { readHeader(changed); });
+    std::string message = thrown<KitError>([&] { readHeader(changed); });
     EXPECT_TRUE(contains(message, field)) << field << ": " << message;
   }
 }
@@ -253,7 +241,7 @@ TEST(KitHeader, ShortWaveformTableThrows) {
     if (group.type == "normalized_driver_waveform")
       for (auto &entry : group.complex)
         if (entry.first == "values") entry.second.pop_back();
-  EXPECT_TRUE(contains(errorOf([&] { readHeader(library); }), "normalized_driver_waveform"));
+  EXPECT_TRUE(contains(thrown<KitError>([&] { readHeader(library); }), "normalized_driver_waveform"));
 }
 
 // The calculator reads the header alone (issue 13: the whole kit Liberty took 0.28 s a question).
@@ -278,7 +266,7 @@ TEST(KitHeader, HeaderAloneOfAFileWithoutCellsIsTheWholeFile) {
 }
 
 TEST(KitHeader, GarbledHeaderAloneThrows) {
-  std::string message = errorOf([&] { readHeader(readLibertyHeader(casePath("header_garbled.lib"))); });
+  std::string message = thrown<KitError>([&] { readHeader(readLibertyHeader(casePath("header_garbled.lib"))); });
   EXPECT_TRUE(contains(message, "time_unit")) << message;
   EXPECT_THROW(readLibertyHeader(casePath("syntax_semicolon.lib")), KitError);
   EXPECT_THROW(readLibertyHeader(casePath("absent.lib")), KitError);
@@ -300,10 +288,10 @@ TEST(KitTiny, DelayIndicesFollowTemplateOrder) {
 
 TEST(KitTiny, MissingArcsThrow) {
   Kit kit = tinyKit();
-  EXPECT_TRUE(contains(errorOf([&] { kit.delayIndices("tiny__nand_1", "Y", "A"); }), "tiny__nand_1"));
-  EXPECT_TRUE(contains(errorOf([&] { kit.delayIndices("tiny__inv_1", "Z", "A"); }), "Z"));
-  EXPECT_TRUE(contains(errorOf([&] { kit.delayIndices("tiny__inv_1", "Y", "B"); }), "no timing group"));
-  EXPECT_TRUE(contains(errorOf([&] { kit.delayIndices("tiny__buf_1", "Y", "EN"); }), "no cell_rise"));
+  EXPECT_TRUE(contains(thrown<KitError>([&] { kit.delayIndices("tiny__nand_1", "Y", "A"); }), "tiny__nand_1"));
+  EXPECT_TRUE(contains(thrown<KitError>([&] { kit.delayIndices("tiny__inv_1", "Z", "A"); }), "Z"));
+  EXPECT_TRUE(contains(thrown<KitError>([&] { kit.delayIndices("tiny__inv_1", "Y", "B"); }), "no timing group"));
+  EXPECT_TRUE(contains(thrown<KitError>([&] { kit.delayIndices("tiny__buf_1", "Y", "EN"); }), "no cell_rise"));
 }
 
 TEST(KitTiny, PinsInFileOrder) {
@@ -325,20 +313,20 @@ TEST(KitLef, AreaFromSize) {
 
 TEST(KitLef, MissingMacroOrSizeThrows) {
   std::string lef = "MACRO cell_a\n  CLASS CORE ;\nEND cell_a\nMACRO cell_b\n  SIZE 1 BY ;\nEND cell_b\n";
-  EXPECT_TRUE(contains(errorOf([&] { lefArea(lef, "cell_a"); }), "SIZE"));
+  EXPECT_TRUE(contains(thrown<KitError>([&] { lefArea(lef, "cell_a"); }), "SIZE"));
   EXPECT_THROW(lefArea(lef, "cell_b"), KitError);
-  EXPECT_TRUE(contains(errorOf([&] { lefArea(lef, "cell_c"); }), "cell_c"));
+  EXPECT_TRUE(contains(thrown<KitError>([&] { lefArea(lef, "cell_c"); }), "cell_c"));
 }
 
 // OPENING A KIT
 
 TEST(KitOpen, UnknownKitThrows) {
-  std::string message = errorOf([] { openKit(casePath(""), "nokit"); });
+  std::string message = thrown<KitError>([] { openKit(casePath(""), "nokit"); });
   EXPECT_TRUE(contains(message, "nokit")) << message;
 }
 
 TEST(KitOpen, MissingFilesThrow) {
-  std::string message = errorOf([] { openKit(casePath(""), "sky130_fd_sc_hd"); });
+  std::string message = thrown<KitError>([] { openKit(casePath(""), "sky130_fd_sc_hd"); });
   EXPECT_TRUE(contains(message, "missing")) << message;
   EXPECT_THROW(openKit("", "sky130_fd_sc_hd"), KitError);
 }
@@ -480,7 +468,7 @@ TEST_F(KitReal, MissingCellThrows) {
 }
 
 TEST_F(KitReal, MissingTimingGroupThrows) {
-  std::string message = errorOf([&] { kit().delayIndices("sky130_fd_sc_hd__inv_8", "Y", "B"); });
+  std::string message = thrown<KitError>([&] { kit().delayIndices("sky130_fd_sc_hd__inv_8", "Y", "B"); });
   EXPECT_TRUE(contains(message, "no timing group")) << message;
   EXPECT_THROW(kit().delayIndices("sky130_fd_sc_hd__inv_8", "A", "Y"), KitError);
 }

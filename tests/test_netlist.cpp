@@ -1,5 +1,6 @@
 #include "kit.h"
 #include "netlist.h"
+#include "thrown.h"
 
 #include <gtest/gtest.h>
 
@@ -43,8 +44,6 @@ std::vector<std::string> linesStarting(const std::string &text, char first) {
     if (!line.empty() && line[0] == first) result.push_back(line);
   return result;
 }
-
-bool contains(const std::string &text, const std::string &part) { return text.find(part) != std::string::npos; }
 
 }  // namespace
 

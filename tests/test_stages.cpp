@@ -2,6 +2,7 @@
 #include "kit.h"
 #include "netlist.h"
 #include "stages.h"
+#include "thrown.h"
 
 #include <gtest/gtest.h>
 
@@ -68,8 +69,6 @@ std::string replaced(std::string text, const std::string &from, const std::strin
   if (at != std::string::npos) text.replace(at, from.size(), to);
   return text;
 }
-
-bool contains(const std::string &text, const std::string &part) { return text.find(part) != std::string::npos; }
 
 std::vector<std::string> names(const StageGraph &graph, const std::vector<int> &nets) {
   std::vector<std::string> result;

@@ -7,22 +7,11 @@
 #include "fit.h"
 #include "fitting.h"
 #include "parked.h"
+#include "thrown.h"
 
 using namespace ixsat;
 
 namespace {
-
-bool contains(const std::string &text, const std::string &part) { return text.find(part) != std::string::npos; }
-
-template <typename Error>
-std::string thrown(const std::function<void()> &action) {
-  try {
-    action();
-  } catch (const Error &error) {
-    return error.what();
-  }
-  return "";
-}
 
 // One hold-out point whose supply figures are given.
 Target supplyTarget(double crowbarFall, double peakFall, double cycle) {

@@ -3,6 +3,7 @@
 #include <string>
 
 #include "commands/commands.h"
+#include "thrown.h"
 
 using namespace ixsat;
 using namespace ixsat::commands;
@@ -13,15 +14,6 @@ Options parseVerb(const std::string &name, const std::vector<std::string> &words
   const Verb *verb = findVerb(name);
   if (!verb) throw std::logic_error("no verb " + name);
   return Options::parse(words, verb->options, verb->name);
-}
-
-std::string refusal(const std::function<void()> &action) {
-  try {
-    action();
-  } catch (const OptionError &error) {
-    return error.what();
-  }
-  return "";
 }
 
 }  // namespace
@@ -58,15 +50,15 @@ TEST(Verbs, NumericOptionsStateTheirRange) {
 
   for (const char *divisor : {"0", "1e6", "9.99", "200.1"}) {
     auto options = parseVerb("simulate", {"--step-divisor", divisor});
-    std::string message = refusal([&] { options.number("step-divisor", 20); });
+    std::string message = thrown<OptionError>([&] { options.number("step-divisor", 20); });
     EXPECT_NE(message.find("--step-divisor"), std::string::npos) << divisor << ": " << message;
     EXPECT_NE(message.find("10 to 200"), std::string::npos) << divisor << ": " << message;
   }
   EXPECT_EQ(parseVerb("simulate", {"--step-divisor", "10"}).number("step-divisor", 20), 10);
   EXPECT_EQ(parseVerb("simulate", {"--step-divisor", "200"}).number("step-divisor", 20), 200);
-  EXPECT_NE(refusal([] { parseVerb("simulate", {"--slews", "5e-11", "-5e-11"}).numbers("slews"); }).find("--slews"),
+  EXPECT_NE(thrown<OptionError>([] { parseVerb("simulate", {"--slews", "5e-11", "-5e-11"}).numbers("slews"); }).find("--slews"),
             std::string::npos);
-  EXPECT_NE(refusal([] { parseVerb("simulate", {"--loads", "0"}).numbers("loads"); }).find("--loads"),
+  EXPECT_NE(thrown<OptionError>([] { parseVerb("simulate", {"--loads", "0"}).numbers("loads"); }).find("--loads"),
             std::string::npos);
-  EXPECT_NE(refusal([] { parseVerb("predict", {"--vdd", "18"}).number("vdd"); }).find("--vdd"), std::string::npos);
+  EXPECT_NE(thrown<OptionError>([] { parseVerb("predict", {"--vdd", "18"}).number("vdd"); }).find("--vdd"), std::string::npos);
 }
