@@ -24,7 +24,7 @@ export CCACHE_BASEDIR := $(CURDIR)
 APT_PACKAGES := cmake g++ make libeigen3-dev libssl-dev libgtest-dev nlohmann-json3-dev python3-matplotlib ccache
 
 .PHONY: all check packages deps library tool test unit extract simulate refine refine-check model holdout-check plots crosscheck flowcheck \
-  signoff pending study clean ci-simulate ci-holdout-check ci-library
+  signoff pending study clean ci-simulate ci-holdout-check ci-library dcalc
 .DELETE_ON_ERROR:
 .NOTINTERMEDIATE:
 
@@ -86,15 +86,15 @@ extract: $(foreach cell,$(CELLS),$(BUILD)/extract/$(KIT)__$(cell).spice)
 # hold-out list set the session's points, so they are prerequisites too.
 # SESSION=liberty simulates only what the Liberty needs, for the extraction study.
 SESSION ?= full
-$(BUILD)/run/%/records.csv: $(BUILD)/extract/$(KIT)__%.spice $(IXSAT) decks/comb.sp cells/% \
+$(BUILD)/run/%/records.csv: $(BUILD)/extract/$(KIT)__%.spice $(IXSAT) decks/comb.sp decks/three_state.sp cells/% \
   tests/cases/grids/%.csv tests/cases/holdout.csv
 	$(IXSAT) simulate --cell $* --netlist $< --run $(BUILD)/run/$*/work --records $@ --cache $(BUILD)/cache \
 	  $(if $(filter liberty,$(SESSION)),--liberty-only)
 
 # The hold-out grid alone, at the side states that the committed model/params.json names for each
 # arc; CI's records of the cells outside the sample.
-$(BUILD)/holdout/%/records.csv: $(BUILD)/extract/$(KIT)__%.spice $(IXSAT) decks/comb.sp cells/% \
-  tests/cases/holdout.csv model/params.json
+$(BUILD)/holdout/%/records.csv: $(BUILD)/extract/$(KIT)__%.spice $(IXSAT) decks/comb.sp decks/three_state.sp cells/% \
+  tests/cases/grids/%.csv tests/cases/holdout.csv model/params.json
 	$(IXSAT) simulate --cell $* --netlist $< --holdout-only --params model/params.json \
 	  --run $(BUILD)/holdout/$*/work --records $@ --cache $(BUILD)/cache
 
@@ -179,6 +179,29 @@ flowcheck: $(LIBRARY_RULE)
 	  if [ $$status -ne 0 ]; then echo "flowcheck: OpenSTA exited with $$status"; exit 1; fi; \
 	  grep -qx 'flowcheck: pass' $(FLOW_LOG)_sta.log || { echo "flowcheck: OpenSTA stopped before the end of the script"; exit 1; }
 
+# OpenSTA's delay of ebufn_4 A to Z with our library, from a 50 ps edge into 0.5 fF of wire, against
+# a direct ngspice run of the extracted cell at the same total load: the wire plus the Z capacitance
+# that the frozen grid holds and the library writes.
+DCALC_SLEW := 5e-11
+DCALC_WIRE := 5e-16
+DCALC_RECORDS := $(BUILD)/reports/dcalc_ebufn_4.csv
+
+dcalc: $(LIBRARY_RULE) $(BUILD)/extract/$(KIT)__ebufn_4.spice $(IXSAT)
+	@mkdir -p $(BUILD)/reports
+	@load=$$(awk -F, -v wire=$(DCALC_WIRE) '$$1 == "own_capacitance_f" {printf "%.9e", $$3 + wire}' tests/cases/grids/ebufn_4.csv); \
+	  test -n "$$load" || { echo "dcalc: tests/cases/grids/ebufn_4.csv holds no own capacitance"; exit 1; }; \
+	  $(IXSAT) simulate --cell ebufn_4 --netlist $(BUILD)/extract/$(KIT)__ebufn_4.spice --slews $(DCALC_SLEW) \
+	    --loads $$load --run $(BUILD)/run/ebufn_4/dcalc --records $(DCALC_RECORDS) --cache $(BUILD)/cache
+	@command -v sta >/dev/null || { echo "dcalc: sta is not on PATH"; exit 1; }
+	@IXSAT_LIBERTY=$(LIBRARY) IXSAT_NETLIST=tests/cases/ebufn_4_wire.v IXSAT_TOP=ebufn_4_wire \
+	  IXSAT_SLEW=$$(awk 'BEGIN {print $(DCALC_SLEW) * 1e9}') IXSAT_WIRE=$$(awk 'BEGIN {print $(DCALC_WIRE) * 1e12}') \
+	  IXSAT_FROM=buffer/A IXSAT_TO=buffer/Z \
+	  timeout 300 sta -no_init -no_splash -exit sta/dcalc.tcl > $(FLOW_LOG)_dcalc.log 2>&1; status=$$?; \
+	  cat $(FLOW_LOG)_dcalc.log; \
+	  if [ $$status -ne 0 ]; then echo "dcalc: OpenSTA exited with $$status"; exit 1; fi; \
+	  if grep -qi -e warning -e error $(FLOW_LOG)_dcalc.log; then echo "dcalc: OpenSTA warned"; exit 1; fi
+	$(IXSAT) dcalc-check --cell ebufn_4 --pin A --records $(DCALC_RECORDS) --report $(FLOW_LOG)_dcalc.log
+
 signoff: $(LIBRARY_RULE)
 	signoff run signoff/ixsat.toml
 
@@ -232,6 +255,7 @@ check: deps
 	phase ci-library; \
 	phase crosscheck CELLS="$(SAMPLE)" LIBRARY_RULE=; \
 	phase flowcheck CELLS="$(CHARACTERISED)" LIBRARY_RULE=; \
+	phase dcalc LIBRARY_RULE=; \
 	phase signoff LIBRARY_RULE=; \
 	$(MAKE) --no-print-directory pending
 

@@ -257,6 +257,45 @@ std::vector<Arc> CellSpec::combinationalArcs() const {
   return arcs;
 }
 
+std::vector<Arc> CellSpec::enableArcs() const {
+  std::vector<Arc> arcs;
+  for (const auto &out : outputs) {
+    if (out.threeState.empty()) continue;
+    auto enable = Expression::parse(out.threeState);
+    for (const auto &pin : enable.variables()) {
+      Arc arc;
+      arc.related = pin;
+      arc.output = out.name;
+      arc.enable = true;
+      for (bool high : {true, false}) {
+        for (const auto &levels : sideLevels(inputs, pin)) {
+          auto values = levels;
+          values[pin] = false;
+          bool disabledLow = enable.evaluate(values);
+          values[pin] = true;
+          if (disabledLow == enable.evaluate(values)) continue;
+          values[pin] = disabledLow;
+          if (out.function.evaluate(values) != high) continue;
+          arc.states.push_back({levels});
+          arc.stateSenses.push_back(disabledLow ? Sense::Positive : Sense::Negative);
+          break;
+        }
+      }
+      if (arc.states.size() != 2) throw KitError(name + ": " + pin + " does not enable " + out.name + " to both levels");
+      arc.sense = arc.stateSenses[0] == arc.stateSenses[1] ? arc.stateSenses[0] : Sense::NonUnate;
+      arcs.push_back(arc);
+    }
+  }
+  return arcs;
+}
+
+std::vector<Arc> CellSpec::modelArcs() const {
+  auto arcs = combinationalArcs();
+  auto enables = enableArcs();
+  arcs.insert(arcs.end(), enables.begin(), enables.end());
+  return arcs;
+}
+
 std::vector<std::map<std::string, bool>> sideLevels(const std::vector<std::string> &inputs, const std::string &pin) {
   std::vector<std::string> side;
   for (const auto &other : inputs)
@@ -300,6 +339,7 @@ std::vector<InputStill> stillStates(const CellSpec &cell) {
 
 std::string TimingGroup::name(const std::string &cell) const {
   std::string text = cell + "/" + arc.related + "-" + arc.output;
+  if (arc.enable) return text + "/enable";
   if (split) text += sense == Sense::Positive ? "/positive" : "/negative";
   return text;
 }
@@ -311,7 +351,7 @@ std::vector<TimingGroup> timingGroups(const std::vector<Arc> &arcs) {
       TimingGroup group;
       group.arc = arc;
       group.sense = sense;
-      group.split = arc.sense == Sense::NonUnate;
+      group.split = arc.sense == Sense::NonUnate && !arc.enable;
       for (size_t state = 0; state < arc.states.size(); ++state)
         if (arc.stateSenses.at(state) == sense) group.states.push_back(state);
       if (!group.states.empty()) groups.push_back(group);

@@ -42,6 +42,7 @@ struct Arc {
   Sense sense = Sense::Negative;
   std::vector<SideState> states;        // every sensitising state
   std::vector<Sense> stateSenses;       // positive or negative, per state
+  bool enable = false;                  // a three-state enable: states[0] drives the output high, [1] low
 };
 
 // One timing group of an arc: the arc itself when it is unate, or the states of one sense of a
@@ -62,6 +63,10 @@ struct CellSpec {
   std::vector<OutputPin> outputs;
 
   std::vector<Arc> combinationalArcs() const;
+  // The enable of each three-state output by each pin of its three_state expression; the
+  // Liberty's three_state_enable, which the model takes as one more timing group.
+  std::vector<Arc> enableArcs() const;
+  std::vector<Arc> modelArcs() const;   // combinational, then enable
   const OutputPin &output(const std::string &name) const;
 };
 

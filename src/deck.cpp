@@ -442,6 +442,273 @@ void pinChargePoint(std::ostringstream &control, const Point &point, const CellS
   control << "destroy all\n";
 }
 
+
+// THREE-STATE POINTS
+
+// The levels of the data inputs that give the old output level of an enable: each input of the
+// function inverted, which must invert the output.
+std::map<std::string, bool> oldLevels(const Point &point, const OutputPin &output) {
+  auto levels = point.levels;
+  for (const auto &name : output.function.variables())
+    if (levels.count(name)) levels[name] = !levels[name];
+  auto before = levels, after = point.levels;
+  before[point.related] = after[point.related] = false;
+  if (output.function.evaluate(before) == output.function.evaluate(after))
+    throw std::invalid_argument(point.id + ": inverting the data inputs leaves " + output.name + " where it is");
+  return levels;
+}
+
+// The inputs move at most twice: a fast edge at tm from level 0 to 1, then the related pin's
+// measured edge at te from 1 to 2.
+void inputLevels(std::ostringstream &control, const CellSpec &cell, const std::map<std::string, std::array<double, 3>> &levels,
+                 const std::map<std::string, double> &moves) {
+  for (const auto &pin : cell.inputs) {
+    const auto &level = levels.at(pin);
+    for (int k = 0; k < 3; ++k) control << "alterparam x" << k << "_" << pin << "=" << number(level[k]) << "\n";
+    auto move = moves.find(pin);
+    control << "alterparam tm_" << pin << "=" << number(move == moves.end() ? 0 : move->second) << "\n";
+  }
+}
+
+struct Holding {
+  double hold0 = 0, hold1 = 0, holdAt = 0;   // keeper source and the time it ramps
+  bool keep0 = false, keep1 = false;
+  double keepAt = 0;                        // the keeper opens or closes here
+  bool pull = false;
+  double rail = 0;
+};
+
+void outputHolding(std::ostringstream &control, const std::string &output, const Holding &holding) {
+  std::string o = "_" + output;
+  control << "alterparam h0" << o << "=" << number(holding.hold0) << "\n";
+  control << "alterparam h1" << o << "=" << number(holding.hold1) << "\n";
+  control << "alterparam th" << o << "=" << number(holding.holdAt) << "\n";
+  control << "alterparam k0" << o << "=" << (holding.keep0 ? 1 : 0) << "\n";
+  control << "alterparam k1" << o << "=" << (holding.keep1 ? 1 : 0) << "\n";
+  control << "alterparam tk" << o << "=" << number(holding.keepAt) << "\n";
+  control << "alterparam pon" << o << "=" << (holding.pull ? 1 : 0) << "\n";
+  control << "alterparam vrail" << o << "=" << number(holding.rail) << "\n";
+}
+
+// Fixed levels for every input, as the point's levels give them
+std::map<std::string, std::array<double, 3>> heldLevels(const CellSpec &cell, const Point &point) {
+  std::map<std::string, std::array<double, 3>> levels;
+  for (const auto &pin : cell.inputs) {
+    double level = point.levels.count(pin) && point.levels.at(pin) ? point.vdd : 0;
+    levels[pin] = {level, level, level};
+  }
+  return levels;
+}
+
+void outputChargePoint(std::ostringstream &control, const Point &point, const CellSpec &cell,
+                       const DeckSettings &settings) {
+  double vdd = point.vdd, fast = settings.threeStateFastEdge;
+  control << "\n* " << point.id << " charge into " << point.output << " with the driver off\n";
+  control << "alterparam vdd=" << number(vdd) << "\n";
+  control << "alterparam cload=0\n";
+  inputLevels(control, cell, heldLevels(cell, point), {});
+  double window = settings.outputChargeSettle;
+  double t1 = settings.start + fast + window, tstop = t1 + fast + window;
+  Holding holding{0, vdd, settings.start, true, true, 0, false, 0};
+  outputHolding(control, point.output, holding);
+  control << "alterparam t1=" << number(t1) << "\n";
+  control << "alterparam te=" << number(tstop) << "\n";
+  control << "let tmax = " << number(settings.outputChargeStep) << "\n";
+  control << "let tstop = " << number(tstop) << "\n";
+  control << "let tend2 = tstop - tmax\n";
+  control << "reset\n";
+  control << "tran $&tmax $&tstop 0 $&tmax\n";
+  std::string source = "vhold_" + lowerCase(point.output);
+  control << "meas tran q_r integ i(" << source << ") from=" << number(settings.start) << " to=" << number(t1) << "\n";
+  control << "meas tran q_f integ i(" << source << ") from=" << number(t1) << " to=$&tstop\n";
+  control << "meas tran vp_r find v(" << point.output << ") at=" << number(t1) << "\n";
+  control << "meas tran vp_f find v(" << point.output << ") at=$&tend2\n";
+  control << "meas tran vdd_rb find v(VPWR) at=" << number(t1) << "\n";
+  control << "let last = time[length(time)-1]\n";
+  control << "echo \"point " << point.id
+          << " vdd=$&vdd_rb q_r=$&q_r q_f=$&q_f vp_r=$&vp_r vp_f=$&vp_f last=$&last tstop=$&tstop\"\n";
+  control << "destroy all\n";
+}
+
+// The step and window of an edge, from the neighbour's output transition as a transition point
+// takes them
+void edgeStep(std::ostringstream &control, const Point &point, const DeckSettings &settings) {
+  if (point.neighbour.empty()) {
+    double low = std::max(settings.firstTransition, point.load * settings.firstStepResistance);
+    double high = std::max(settings.firstWindow, point.load * settings.firstWindowResistance);
+    control << "let txlo = " << number(low) << "\n";
+    control << "let txhi = " << number(high) << "\n";
+  } else {
+    control << "let txlo = $tx_" << point.neighbour << "\n";
+    control << "let txhi = $tx_" << point.neighbour << "\n";
+  }
+  control << "let tmax = txlo / " << number(settings.stepDivisor * point.stepScale) << "\n";
+  control << "let window = " << number(settings.settleTransitions * point.stretch * point.windowScale)
+          << " * txhi + " << number(settings.settleFloor * point.windowScale) << "\n";
+}
+
+void enablePoint(std::ostringstream &control, const Point &point, const Kit &kit, const CellSpec &cell,
+                 const DeckSettings &settings) {
+  const auto &header = kit.header;
+  Thresholds th = thresholds(header);
+  const auto &output = cell.output(point.output);
+  auto times = waveformTimes(header.driverWaveform, header.timeScale, point.slew);
+  double ramp = times.back() - times.front(), vdd = point.vdd, fast = settings.threeStateFastEdge;
+  bool rises = point.outputRisesFirst;
+
+  // enabled at the old level, disabled, data moved, keeper opened, then the measured enable
+  auto enable = Expression::parse(output.threeState);
+  auto at = point.levels;
+  at[point.related] = false;
+  bool disabledLow = enable.evaluate(at);
+  double on = disabledLow ? vdd : 0, off = disabledLow ? 0 : vdd;
+  auto old = oldLevels(point, output);
+  // The keeper lets go as the enable edge begins. Released 40 ps earlier, it left Z up to 4% of
+  // the swing off its old rail at the smallest load, from the charge of the floating stack node.
+  double disableAt = settings.start, dataAt = disableAt + fast + settings.threeStateSettle;
+  double te = dataAt + fast + settings.threeStateSettle, keepAt = te - settings.keeperRelease;
+  std::map<std::string, std::array<double, 3>> levels;
+  std::map<std::string, double> moves;
+  for (const auto &pin : cell.inputs) {
+    if (pin == point.related) {
+      levels[pin] = {on, off, on};
+      moves[pin] = disableAt;
+    } else {
+      double before = old.at(pin) ? vdd : 0, after = point.levels.at(pin) ? vdd : 0;
+      levels[pin] = {before, after, after};
+      if (before != after) moves[pin] = dataAt;
+    }
+  }
+  double oldRail = rises ? 0 : vdd;
+
+  control << "\n* " << point.id << " " << point.related << " enables " << point.output << " (" << (rises ? "rise" : "fall")
+          << ") slew " << number(point.slew) << " load " << number(point.load) << " vdd " << number(vdd) << "\n";
+  control << "alterparam vdd=" << number(vdd) << "\n";
+  control << "alterparam cload=" << number(point.deckLoad) << "\n";
+  for (size_t k = 0; k < times.size(); ++k)
+    control << "alterparam w" << k << "=" << number(times[k] - times.front()) << "\n";
+  inputLevels(control, cell, levels, moves);
+  for (const auto &other : cell.outputs)
+    if (!other.threeState.empty())
+      outputHolding(control, other.name, Holding{oldRail, oldRail, 0, true, false, keepAt, false, 0});
+  edgeStep(control, point, settings);
+  control << "let tstop = " << number(te + ramp) << " + window\n";
+  control << "let tend = tstop - tmax\n";
+  control << "alterparam te=" << number(te) << "\n";
+  control << "alterparam t1=$&tstop\n";
+  control << "reset\n";
+  // the devices that oppose the edge, which the data input holds off
+  auto found = settings.crowbar.find(point.output);
+  if (found == settings.crowbar.end()) throw std::invalid_argument(cell.name + ": no crowbar devices of " + point.output);
+  const auto &opposing = found->second[rises ? 1 : 0];
+  control << "save all";
+  for (const auto &device : opposing) control << " " << device;
+  control << "\n";
+  control << "tran $&tmax $&tstop 0 $&tmax\n";
+  std::string sum;
+  for (const auto &device : opposing) sum += (sum.empty() ? "" : " + ") + device;
+  control << "let cb = " << sum << "\n";
+
+  std::string in = "v(" + point.related + ")", out = "v(" + point.output + ")";
+  const char *edge = rises ? "rise" : "fall";
+  bool pinFalls = on < off;
+  const char *pinEdge = pinFalls ? "fall" : "rise";
+  double inThreshold = (pinFalls ? th.inFall : th.inRise) * vdd;
+  double outThreshold = (rises ? th.outRise : th.outFall) * vdd;
+  control << "meas tran d trig " << in << " val=" << number(inThreshold) << " " << pinEdge << "=1 targ " << out
+          << " val=" << number(outThreshold) << " " << edge << "=1\n";
+  double low = (rises ? th.lowRise : th.lowFall) * vdd, high = (rises ? th.highRise : th.highFall) * vdd;
+  control << "meas tran s trig " << out << " val=" << number(rises ? low : high) << " " << edge << "=1 targ " << out
+          << " val=" << number(rises ? high : low) << " " << edge << "=1\n";
+  double inLow = (pinFalls ? th.lowFall : th.lowRise) * vdd, inHigh = (pinFalls ? th.highFall : th.highRise) * vdd;
+  control << "meas tran sin trig " << in << " val=" << number(pinFalls ? inHigh : inLow) << " " << pinEdge
+          << "=1 targ " << in << " val=" << number(pinFalls ? inLow : inHigh) << " " << pinEdge << "=1\n";
+  control << "meas tran vz0 find " << out << " at=" << number(te) << "\n";
+  control << "meas tran q integ i(vpwr) from=" << number(te) << " to=$&tstop\n";
+  control << "meas tran qd integ i(vpwr) from=" << number(disableAt) << " to=" << number(dataAt) << "\n";
+  control << "meas tran il find i(vpwr) at=$&tend\n";
+  control << "meas tran qin integ i(v" << lowerCase(point.related) << ") from=" << number(te) << " to=$&tstop\n";
+  control << "meas tran qc integ cb from=" << number(te) << " to=$&tstop\n";
+  control << "meas tran pc max cb from=" << number(te) << " to=$&tstop\n";
+  control << "meas tran vo find " << out << " at=$&tend\n";
+  control << "meas tran vdd_rb find v(VPWR) at=" << number(te) << "\n";
+  control << "let cl_rb = @cload_" << lowerCase(point.output) << "[capacitance]\n";
+  control << "let last = time[length(time)-1]\n";
+  control << "echo \"point " << point.id
+          << " cload=$&cl_rb vdd=$&vdd_rb sin=$&sin last=$&last tstop=$&tstop d=$&d s=$&s vz0=$&vz0"
+             " q=$&q qd=$&qd il=$&il qin=$&qin qc=$&qc pc=$&pc vo=$&vo window=$&window te="
+          << number(te) << "\"\n";
+  control << "set tx_" << point.id << " = $&s\n";
+  control << "destroy all\n";
+}
+
+void disablePoint(std::ostringstream &control, const Point &point, const Kit &kit, const CellSpec &cell,
+                  const DeckSettings &settings) {
+  const auto &header = kit.header;
+  Thresholds th = thresholds(header);
+  const auto &output = cell.output(point.output);
+  auto times = waveformTimes(header.driverWaveform, header.timeScale, point.slew);
+  double ramp = times.back() - times.front(), vdd = point.vdd;
+  bool rises = point.outputRisesFirst;   // pulled up: the output was low
+
+  auto enable = Expression::parse(output.threeState);
+  auto at = point.levels;
+  at[point.related] = false;
+  bool disabledLow = enable.evaluate(at);
+  double on = disabledLow ? vdd : 0, off = disabledLow ? 0 : vdd;
+  auto levels = heldLevels(cell, point);
+  levels[point.related] = {on, on, off};
+  double te = settings.start + settings.threeStateFastEdge;
+
+  control << "\n* " << point.id << " " << point.related << " disables " << point.output << " into the pull to "
+          << (rises ? "VPWR" : "VGND") << ", slew " << number(point.slew) << " load " << number(point.load) << " vdd "
+          << number(vdd) << "\n";
+  control << "alterparam vdd=" << number(vdd) << "\n";
+  control << "alterparam cload=" << number(point.deckLoad) << "\n";
+  for (size_t k = 0; k < times.size(); ++k)
+    control << "alterparam w" << k << "=" << number(times[k] - times.front()) << "\n";
+  inputLevels(control, cell, levels, {});
+  for (const auto &other : cell.outputs)
+    if (!other.threeState.empty())
+      outputHolding(control, other.name,
+                    Holding{0, 0, 0, false, false, 0, other.name == point.output, rises ? vdd : 0});
+  // the output leaves its level at the pull's time constant at most
+  double window = settings.disableWindow * point.resistance * point.load + settings.settleFloor;
+  double tstop = te + ramp + window;
+  double tmax = std::min(ramp, settings.disableWindow * point.resistance * point.load) / settings.stepDivisor;
+  tmax = std::max(tmax, settings.disableStepFloor) / point.stepScale;
+  control << "let tmax = " << number(tmax) << "\n";
+  control << "let tstop = " << number(tstop) << "\n";
+  control << "alterparam te=" << number(te) << "\n";
+  control << "alterparam t1=$&tstop\n";
+  control << "reset\n";
+  control << "tran $&tmax $&tstop 0 $&tmax\n";
+
+  std::string in = "v(" + point.related + ")", out = "v(" + point.output + ")";
+  const char *edge = rises ? "rise" : "fall";
+  bool pinRises = off > on;
+  const char *pinEdge = pinRises ? "rise" : "fall";
+  double inThreshold = (pinRises ? th.inRise : th.inFall) * vdd;
+  control << "meas tran v0 find " << out << " at=" << number(te) << "\n";
+  control << "let target = v0 " << (rises ? "+ " : "- ") << number(settings.disableFraction * vdd) << "\n";
+  control << "meas tran d trig " << in << " val=" << number(inThreshold) << " " << pinEdge << "=1 targ " << out
+          << " val=$&target " << edge << "=1\n";
+  double inLow = (pinRises ? th.lowRise : th.lowFall) * vdd, inHigh = (pinRises ? th.highRise : th.highFall) * vdd;
+  control << "meas tran sin trig " << in << " val=" << number(pinRises ? inLow : inHigh) << " " << pinEdge
+          << "=1 targ " << in << " val=" << number(pinRises ? inHigh : inLow) << " " << pinEdge << "=1\n";
+  control << "meas tran q integ i(vpwr) from=" << number(te) << " to=$&tstop\n";
+  control << "meas tran qin integ i(v" << lowerCase(point.related) << ") from=" << number(te) << " to=$&tstop\n";
+  control << "meas tran vdd_rb find v(VPWR) at=" << number(te) << "\n";
+  control << "let cl_rb = @cload_" << lowerCase(point.output) << "[capacitance]\n";
+  control << "let rp_rb = @rpull_" << lowerCase(point.output) << "[resistance]\n";
+  control << "let last = time[length(time)-1]\n";
+  control << "echo \"point " << point.id
+          << " cload=$&cl_rb vdd=$&vdd_rb rp=$&rp_rb sin=$&sin last=$&last tstop=$&tstop d=$&d v0=$&v0"
+             " q=$&q qin=$&qin te="
+          << number(te) << "\"\n";
+  control << "destroy all\n";
+}
+
 }  // namespace
 
 std::string buildPinDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
@@ -503,6 +770,89 @@ std::string buildDeck(const std::string &templ, const Kit &kit, const CellSpec &
              point.kind == PointKind::ParkedLevel)
       parkedPoint(body, point, cell);
     else throw std::invalid_argument(point.id + " does not belong in the arc deck");
+  }
+  values["CONTROL"] = controlBlock(cell, body.str());
+  return instantiate(templ, values);
+}
+
+double deckParameter(const std::string &templ, const std::string &name) {
+  std::istringstream lines(templ);
+  std::string line;
+  while (std::getline(lines, line)) {
+    if (line.rfind(".param", 0) != 0) continue;
+    std::istringstream words(line.substr(6));
+    std::string word;
+    while (words >> word) {
+      if (word.rfind(name + "=", 0) != 0) continue;
+      std::string text = word.substr(name.size() + 1);
+      double scale = 1;
+      if (!text.empty() && (text.back() == 'k' || text.back() == 'K')) {
+        scale = 1e3;
+        text.pop_back();
+      }
+      char *end = nullptr;
+      double value = std::strtod(text.c_str(), &end);
+      if (end == text.c_str() || *end != '\0' || !std::isfinite(value))
+        throw std::invalid_argument("deck template: ." "param " + name + " is not a number: " + word);
+      return value * scale;
+    }
+  }
+  throw std::invalid_argument("deck template gives no ." "param " + name);
+}
+
+std::string buildThreeStateDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
+                                const std::vector<Point> &points, const DeckSettings &settings) {
+  const auto &header = kit.header;
+  const auto &waveform = header.driverWaveform;
+  auto times = waveformTimes(waveform, header.timeScale, waveform.slews.front() * header.timeScale);
+  auto values = commonValues(kit, cell, settings);
+
+  std::string waveParams = ".param";
+  for (size_t k = 0; k < times.size(); ++k)
+    waveParams += " w" + std::to_string(k) + "=" + number(times[k] - times.front());
+  values["WAVE_PARAMS"] = waveParams;
+
+  std::string levelParams = ".param";
+  std::string sources;
+  for (const auto &pin : cell.inputs) {
+    std::string x0 = "x0_" + pin, x1 = "x1_" + pin, x2 = "x2_" + pin, tm = "tm_" + pin;
+    levelParams += " " + x0 + "=0 " + x1 + "=0 " + x2 + "=0 " + tm + "=0";
+    std::string line = "V" + pin + " " + pin + " 0 PWL(0 {" + x0 + "} {" + tm + "+1e-15} {" + x0 + "} {" + tm +
+                       "+fast} {" + x1 + "}";
+    for (size_t k = 0; k < times.size(); ++k)
+      line += " {te+w" + std::to_string(k) + "} {" + x1 + "+(" + x2 + "-" + x1 + ")*" +
+              number(waveform.voltages[k]) + "}";
+    sources += line + ")\n";
+  }
+  values["INPUT_SOURCES"] = sources;
+
+  std::string loads;
+  for (const auto &out : cell.outputs) {
+    const std::string &o = out.name;
+    loads += "Cload_" + o + " " + o + " 0 {cload}\n";
+    if (out.threeState.empty()) continue;
+    for (const char *name : {"h0", "h1", "th", "k0", "k1", "tk", "pon", "vrail"})
+      levelParams += std::string(" ") + name + "_" + o + "=0";
+    loads += "Vhold_" + o + " " + o + "_hold 0 PWL(0 {h0_" + o + "} {th_" + o + "+1e-15} {h0_" + o + "} {th_" + o +
+             "+fast} {h1_" + o + "} {t1} {h1_" + o + "} {t1+fast} {h0_" + o + "})\n";
+    loads += "Vkeep_" + o + " " + o + "_keep 0 PWL(0 {k0_" + o + "} {tk_" + o + "+1e-15} {k0_" + o + "} {tk_" + o +
+             "+10p} {k1_" + o + "})\n";
+    loads += "Skeep_" + o + " " + o + " " + o + "_hold " + o + "_keep 0 keeper\n";
+    loads += "Rpull_" + o + " " + o + " " + o + "_pull {rpull}\n";
+    loads += "Vpon_" + o + " " + o + "_pon 0 {pon_" + o + "}\n";
+    loads += "Vrail_" + o + " " + o + "_rail 0 {vrail_" + o + "}\n";
+    loads += "Spull_" + o + " " + o + "_pull " + o + "_rail " + o + "_pon 0 keeper\n";
+  }
+  values["LEVEL_PARAMS"] = levelParams;
+  values["LOADS"] = loads;
+  values["FAST"] = number(settings.threeStateFastEdge);
+
+  std::ostringstream body;
+  for (const auto &point : points) {
+    if (point.kind == PointKind::OutputCharge) outputChargePoint(body, point, cell, settings);
+    else if (point.kind == PointKind::Enable) enablePoint(body, point, kit, cell, settings);
+    else if (point.kind == PointKind::Disable) disablePoint(body, point, kit, cell, settings);
+    else throw std::invalid_argument(point.id + " does not belong in the three-state deck");
   }
   values["CONTROL"] = controlBlock(cell, body.str());
   return instantiate(templ, values);

@@ -15,7 +15,11 @@ namespace ixsat {
 // A parked point sweeps its related pin from 0 to VDD at DC with the other inputs at their levels;
 // a half-step point sweeps the levels halfway between its neighbour's sweep levels around that
 // sweep's peak current; a level point holds the pin at one level, for an operating point.
-enum class PointKind { Transition, Leakage, PinCharge, InputEnergy, Parked, ParkedHalf, ParkedLevel };
+// The three-state kinds have a deck of their own: the output's charge over its swing with the
+// driver off, the enable edge of the output, and the disable edge into a pull resistor.
+enum class PointKind {
+  Transition, Leakage, PinCharge, InputEnergy, Parked, ParkedHalf, ParkedLevel, OutputCharge, Enable, Disable
+};
 
 // Roles a record plays: the Liberty tables, the fit, the hold-out comparison.
 enum Role : unsigned { RoleLiberty = 1, RoleFit = 2, RoleHoldout = 4, RoleRefine = 8 };
@@ -44,6 +48,7 @@ struct Point {
   double level = 0;                   // parked level point: the pin's level as a fraction of VDD
   int steps = 0;                      // parked sweeps: the step is VDD / steps
   int halfSteps = 0;                  // half-step sweep: levels on each side of the peak
+  double resistance = 0;              // disable: the pull resistor of the deck, ohm
 };
 
 struct DeckSettings {
@@ -61,6 +66,14 @@ struct DeckSettings {
   double inputEnergyStep = 2e-12;     // largest step of an input-energy point
   double inputEnergySettle = 300e-12; // its window after the ramp
   double gmin = 1e-15;                // siemens; ngspice's default 1e-12 swamps device leakage
+  double threeStateFastEdge = 20e-12; // the disable and data edges before an enable
+  double threeStateSettle = 100e-12;  // after each of them
+  double keeperRelease = 5e-12;       // before the enable edge, half the keeper's 10 ps ramp
+  double outputChargeStep = 1e-12;
+  double outputChargeSettle = 500e-12;
+  double disableFraction = 0.1;       // of the supply, the output's move that ends a disable
+  double disableWindow = 0.5;         // pull time constants simulated after the edge
+  double disableStepFloor = 0.2e-12;
   // The device currents of each output's stage, as ngspice names them: [0] those that oppose a
   // falling output (the pull-up at VPWR), [1] a rising one (the pull-down at VGND).
   std::map<std::string, std::array<std::vector<std::string>, 2>> crowbar;
@@ -82,5 +95,15 @@ std::string buildPinDeck(const std::string &templ, const Kit &kit, const CellSpe
 
 std::string buildDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
                    const std::vector<Point> &points, const DeckSettings &settings);
+
+// The value of a .param of a deck template, for the pull resistor that the three-state deck
+// writes once; throws when the template does not give it as a number.
+double deckParameter(const std::string &templ, const std::string &name);
+
+// Output charge, enable and disable points of the cell's three-state outputs. On an enable
+// the output is held at its old rail by a keeper switch until just before the edge, because the
+// load capacitor alone lets the disable edge and the data input's move pull it off that rail.
+std::string buildThreeStateDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
+                                const std::vector<Point> &points, const DeckSettings &settings);
 
 }  // namespace ixsat

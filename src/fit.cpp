@@ -26,25 +26,29 @@ Eigen::VectorXd toParameters(const ArcModel &model) {
   Eigen::VectorXd parameters(parameterCount);
   int i = 0;
   for (const EdgeModel *edge : {&model.fall, &model.rise}) {
+    bool internal = model.stagesOf(edge == &model.rise) == 2;
     parameters[i++] = std::log(edge->network.k / 1e-3);
     parameters[i++] = std::log(std::fabs(edge->network.vth));
     parameters[i++] = std::log(edge->network.alpha);
     parameters[i++] = std::log(edge->network.kv);
     parameters[i++] = std::log(edge->cpar / 1e-15);
     parameters[i++] = std::log(edge->miller / 1e-15);
-    parameters[i++] = (model.stages == 2 ? edge->internalDelay : startInternalDelay) / 1e-12;
-    parameters[i++] = std::log((model.stages == 2 ? edge->internalEdge : startInternalEdge) / 1e-12);
-    parameters[i++] = model.stages == 2 ? edge->internalDelaySlope : startDelaySlope;
-    parameters[i++] = std::log(model.stages == 2 ? edge->internalEdgeSlope : startEdgeSlope);
+    parameters[i++] = (internal ? edge->internalDelay : startInternalDelay) / 1e-12;
+    parameters[i++] = std::log((internal ? edge->internalEdge : startInternalEdge) / 1e-12);
+    parameters[i++] = internal ? edge->internalDelaySlope : startDelaySlope;
+    parameters[i++] = std::log(internal ? edge->internalEdgeSlope : startEdgeSlope);
   }
   return parameters;
 }
 
-ArcModel fromParameters(const Eigen::VectorXd &parameters, int stages) {
+ArcModel fromParameters(const Eigen::VectorXd &parameters, const ArcShape &shape) {
   ArcModel model;
-  model.stages = stages;
+  model.stages = shape.stages;
+  model.riseStages = shape.riseStages;
+  model.opposed = shape.opposed;
   int i = 0;
   for (EdgeModel *edge : {&model.fall, &model.rise}) {
+    int stages = model.stagesOf(edge == &model.rise);
     edge->network.k = std::exp(parameters[i++]) * 1e-3;
     edge->network.vth = std::exp(parameters[i++]);
     edge->network.alpha = std::exp(parameters[i++]);
@@ -65,6 +69,8 @@ ArcModel fromParameters(const Eigen::VectorXd &parameters, int stages) {
   model.rise.network.vth = -model.rise.network.vth;
   return model;
 }
+
+ArcShape shapeOf(const ArcModel &model) { return {model.stages, model.riseStages, model.opposed}; }
 
 // TARGETS
 
@@ -126,6 +132,59 @@ std::vector<Target> arcTargets(const std::vector<Record> &records, const std::st
   return targets;
 }
 
+std::vector<Target> enableTargets(const std::vector<Record> &records, const Arc &arc, unsigned role) {
+  std::vector<Target> targets;
+  std::map<std::string, size_t> byPlace;
+  std::map<std::string, int> edges;
+  for (const auto &record : records) {
+    const auto &p = record.point;
+    if (p.kind != PointKind::Enable || p.related != arc.related || p.output != arc.output || !(p.roles & role)) continue;
+    size_t state = p.outputRisesFirst ? 0 : 1;
+    if (arc.states.size() != 2 || p.levels != arc.states[state].levels)
+      throw RecordError(p.id + ": enable record at levels other than the arc's state " + std::to_string(state));
+    char key[96];
+    std::snprintf(key, sizeof key, "%.6e %.6e %.6e", p.vdd, p.slew, p.load);
+    auto found = byPlace.find(key);
+    if (found == byPlace.end()) {
+      found = byPlace.emplace(key, targets.size()).first;
+      Target target;
+      target.id = p.id;
+      target.vdd = p.vdd;
+      target.slew = p.slew;
+      target.load = p.load;
+      target.stateRise = 0;
+      target.stateFall = 1;
+      targets.push_back(target);
+    }
+    Target &target = targets[found->second];
+    if (++edges[std::string(key) + (p.outputRisesFirst ? " rise" : " fall")] > 1)
+      throw RecordError(p.id + ": a second enable record of one edge at one point");
+    double crowbar = p.vdd * record.field("qc"), peak = record.field("pc"), supply = -p.vdd * record.field("q");
+    if (p.outputRisesFirst) {
+      target.delayRise = record.field("d");
+      target.transitionRise = record.field("s");
+      target.crowbarEnergyRise = crowbar;
+      target.crowbarPeakRise = peak;
+      target.supplyRise = supply;
+    } else {
+      target.delayFall = record.field("d");
+      target.transitionFall = record.field("s");
+      target.crowbarEnergyFall = crowbar;
+      target.crowbarPeakFall = peak;
+      target.supplyFall = supply;
+    }
+  }
+  for (const auto &[key, index] : byPlace)
+    if (!edges.count(key + " rise") || !edges.count(key + " fall"))
+      throw RecordError(targets[index].id + ": the enable of one output edge has no record at " + key);
+  return targets;
+}
+
+std::vector<Target> groupTargets(const std::vector<Record> &records, const TimingGroup &group, unsigned role) {
+  if (group.arc.enable) return enableTargets(records, group.arc, role);
+  return arcTargets(records, group.arc.related, group.arc.output, role, group.states);
+}
+
 double acceptanceBound(double simulated) { return std::max(0.05 * std::fabs(simulated), 2e-12); }
 
 // FIT
@@ -137,9 +196,9 @@ constexpr double unpredictable = 1e3;   // residual of a point the model cannot 
 // Residuals over the free parameters; the others keep the values of the full vector.
 struct Residuals : Eigen::DenseFunctor<double> {
   Residuals(const std::vector<Target> &targets, const KitHeader &header, const Eigen::VectorXd &full,
-            const std::vector<int> &free, int stages)
+            const std::vector<int> &free, const ArcShape &shape)
       : DenseFunctor<double>(static_cast<int>(free.size()), static_cast<int>(4 * targets.size())),
-        targets(targets), header(header), full(full), free(free), stages(stages) {}
+        targets(targets), header(header), full(full), free(free), shape(shape) {}
 
   Eigen::VectorXd expand(const InputType &parameters) const {
     Eigen::VectorXd all = full;
@@ -149,7 +208,7 @@ struct Residuals : Eigen::DenseFunctor<double> {
 
   int operator()(const InputType &parameters, ValueType &residuals) const {
     ++evaluations;
-    ArcModel model = fromParameters(expand(parameters), stages);
+    ArcModel model = fromParameters(expand(parameters), shape);
     for (size_t i = 0; i < targets.size(); ++i) {
       const Target &t = targets[i];
       auto fall = predict(model, stimulusFor(header, t.vdd, t.slew, t.load, false), false);
@@ -185,14 +244,16 @@ struct Residuals : Eigen::DenseFunctor<double> {
   const KitHeader &header;
   Eigen::VectorXd full;
   std::vector<int> free;
-  int stages;
+  ArcShape shape;
   mutable int evaluations = 0;
 };
 
 // Fixed start: a mid-sized sky130 device pair with the quadratic law.
-ArcModel startingPoint(int stages) {
+ArcModel startingPoint(const ArcShape &shape) {
   ArcModel model;
-  model.stages = stages;
+  model.stages = shape.stages;
+  model.riseStages = shape.riseStages;
+  model.opposed = shape.opposed;
   model.fall = {{0.5e-3, 0.45, 2, 1}, 5e-15, 1e-15, startInternalDelay, startInternalEdge, startDelaySlope,
                 startEdgeSlope};
   model.rise = {{0.3e-3, -0.45, 2, 1}, 5e-15, 1e-15, startInternalDelay, startInternalEdge, startDelaySlope,
@@ -236,8 +297,8 @@ struct Run {
 
 // One Levenberg-Marquardt run within the evaluation limit.
 Run runOnce(const std::vector<Target> &targets, const KitHeader &header, const Eigen::VectorXd &start,
-            const std::vector<int> &free, const FitSettings &settings, int stages, int &evaluations) {
-  Residuals functor(targets, header, start, free, stages);
+            const std::vector<int> &free, const FitSettings &settings, const ArcShape &shape, int &evaluations) {
+  Residuals functor(targets, header, start, free, shape);
   Eigen::VectorXd parameters(static_cast<int>(free.size()));
   for (size_t i = 0; i < free.size(); ++i) parameters[static_cast<int>(i)] = start[free[i]];
   Eigen::LevenbergMarquardt<Residuals> solver(functor);
@@ -264,12 +325,12 @@ Run runOnce(const std::vector<Target> &targets, const KitHeader &header, const E
 
 // Runs from the end point until one lowers the rms by less than the settled share.
 Run converge(const std::vector<Target> &targets, const KitHeader &header, const Eigen::VectorXd &start,
-             const std::vector<int> &free, const FitSettings &settings, int stages, FitResult &result) {
-  Run best = runOnce(targets, header, start, free, settings, stages, result.evaluations);
+             const std::vector<int> &free, const FitSettings &settings, const ArcShape &shape, FitResult &result) {
+  Run best = runOnce(targets, header, start, free, settings, shape, result.evaluations);
   ++result.runs;
   if (best.failed) return best;
   for (int restart = 0; restart < settings.restarts; ++restart) {
-    Run next = runOnce(targets, header, best.full, free, settings, stages, result.evaluations);
+    Run next = runOnce(targets, header, best.full, free, settings, shape, result.evaluations);
     ++result.runs;
     if (next.failed) return next;
     bool settled = best.rms - next.rms < settings.settled * best.rms;
@@ -288,10 +349,10 @@ Run converge(const std::vector<Target> &targets, const KitHeader &header, const 
 }  // namespace
 
 FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, const FitSettings &settings,
-                 int stages) {
+                 const ArcShape &shape) {
   FitResult result;
-  if (stages != 1 && stages != 2) {
-    result.message = "arcs of " + std::to_string(stages) + " stages are not modelled";
+  if (!shape.modelled()) {
+    result.message = "arcs of " + std::to_string(std::max(shape.stages, shape.riseStages)) + " stages are not modelled";
     return result;
   }
   if (targets.size() < 2) {
@@ -306,16 +367,16 @@ FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, co
       bool internal = kind == ParameterInternalDelay || kind == ParameterInternalEdge ||
                       kind == ParameterInternalDelaySlope || kind == ParameterInternalEdgeSlope;
       if (held[index] || (quadratic && (kind == ParameterAlpha || kind == ParameterKv))) continue;
-      if (internal && stages == 1) continue;
+      if (internal && shape.of(index >= parametersPerEdge) == 1) continue;
       free.push_back(index);
     }
     return free;
   };
 
   Run quadratic =
-      converge(targets, header, toParameters(startingPoint(stages)), freeList(true), settings, stages, result);
+      converge(targets, header, toParameters(startingPoint(shape)), freeList(true), settings, shape, result);
   if (quadratic.failed) {
-    result.model = fromParameters(quadratic.full, stages);
+    result.model = fromParameters(quadratic.full, shape);
     result.rms = quadratic.rms;
     result.message = "quadratic stage: " + quadratic.message;
     return result;
@@ -323,8 +384,8 @@ FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, co
 
   Eigen::VectorXd start = quadratic.full;
   for (int attempt = 0; attempt <= parametersPerEdge * 2; ++attempt) {
-    Run extended = converge(targets, header, start, freeList(false), settings, stages, result);
-    result.model = fromParameters(extended.full, stages);
+    Run extended = converge(targets, header, start, freeList(false), settings, shape, result);
+    result.model = fromParameters(extended.full, shape);
     result.rms = extended.rms;
     if (extended.failed) {
       result.message = "extended stage: " + extended.message;
@@ -335,7 +396,7 @@ FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, co
       const Range &range = ranges[index % parametersPerEdge];
       double value = std::exp(extended.full[index]);
       int kind = index % parametersPerEdge;
-      if (stages == 1 && kind >= ParameterInternalDelay) continue;
+      if (shape.of(index >= parametersPerEdge) == 1 && kind >= ParameterInternalDelay) continue;
       if (kind == ParameterInternalDelay || kind == ParameterInternalDelaySlope) value = extended.full[index];
       if (held[index] || (value >= range.low && value <= range.high)) continue;
       std::string name = std::string(index < parametersPerEdge ? "fall " : "rise ") +

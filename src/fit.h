@@ -24,12 +24,30 @@ enum Parameter {
   ParameterK, ParameterVth, ParameterAlpha, ParameterKv, ParameterCpar, ParameterMiller,
   ParameterInternalDelay, ParameterInternalEdge, ParameterInternalDelaySlope, ParameterInternalEdgeSlope
 };
+// The stages and the opposing network of an arc, which the fit does not change.
+struct ArcShape {
+  int stages = 1;
+  int riseStages = 0;
+  bool opposed = true;
+  ArcShape(int stages = 1, int riseStages = 0, bool opposed = true)
+      : stages(stages), riseStages(riseStages), opposed(opposed) {}
+  int of(bool outputRises) const { return outputRises && riseStages ? riseStages : stages; }
+  bool modelled() const { return (stages == 1 || stages == 2) && (riseStages == 0 || riseStages == 1 || riseStages == 2); }
+};
+ArcShape shapeOf(const ArcModel &model);
+
 Eigen::VectorXd toParameters(const ArcModel &model);
-ArcModel fromParameters(const Eigen::VectorXd &parameters, int stages = 1);
+ArcModel fromParameters(const Eigen::VectorXd &parameters, const ArcShape &shape = {});
 
 // states limits the side states to one timing group's; empty takes every state.
 std::vector<Target> arcTargets(const std::vector<Record> &records, const std::string &related,
                                const std::string &output, unsigned role, const std::vector<size_t> &states = {});
+
+// An enable's targets: at each supply, slew and load the rising output from the enable record of
+// the arc's state 0 and the falling one from state 1. The crowbar is the opposing devices' channel
+// charge, which on an enable is the stack node that the enable's own foot discharges.
+std::vector<Target> enableTargets(const std::vector<Record> &records, const Arc &arc, unsigned role);
+std::vector<Target> groupTargets(const std::vector<Record> &records, const TimingGroup &group, unsigned role);
 
 // The acceptance bound of the hold-out check: 5% of the simulated value or 2 ps, the larger.
 double acceptanceBound(double simulated);
@@ -55,7 +73,7 @@ struct FitResult {
 // from its result. A parameter that runs out of its plausible range is held at its neutral value
 // and the arc refitted.
 FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, const FitSettings &settings = {},
-                 int stages = 1);
+                 const ArcShape &shape = {});
 
 // Throws when a point of the hold-out list has no hold-out record of the arc; nominal turns the
 // list's supply fractions into volts.

@@ -27,11 +27,27 @@ double threadSeconds() {
 // otherwise the group fails before fitting, with the reason.
 struct GroupStages {
   int count = 0;
+  int riseCount = 0;       // an enable's rising edge
   std::string problem;
 };
 
-GroupStages stagesOf(const StageGraph &graph, const TimingGroup &group) {
+GroupStages stagesOf(const StageGraph &graph, const CellSpec &cell, const TimingGroup &group) {
   GroupStages result;
+  if (group.arc.enable) {
+    // each output edge of an enable takes its own count
+    try {
+      for (const auto &entry : enableStages(graph, cell)) {
+        if (entry.pin != group.arc.related || entry.output != group.arc.output) continue;
+        (entry.outputRises ? result.riseCount : result.count) = entry.count;
+      }
+      if (!result.count || !result.riseCount)
+        throw StageError(group.arc.related + " to " + group.arc.output + ": the enable of an output edge has no stage count");
+    } catch (const StageError &error) {
+      result.count = result.riseCount = 0;
+      result.problem = error.what();
+    }
+    return result;
+  }
   try {
     for (size_t state : group.states) {
       const Arc &arc = group.arc;
@@ -120,14 +136,14 @@ std::vector<ArcFit> fitArcs(const KitHeader &header, const std::vector<CellFitIn
     const std::string &name = cell.shortName, &recordsPath = input.recordsPath;
     const auto &records = input.records;
     const auto &graph = input.graph;
-    for (const auto &group : timingGroups(cell.combinationalArcs())) {
+    for (const auto &group : timingGroups(cell.modelArcs())) {
       ArcFit entry;
       entry.cell = name;
       entry.group = group;
       entry.related = group.arc.related;
       entry.output = group.arc.output;
-      entry.fitTargets = arcTargets(records, entry.related, entry.output, RoleFit, group.states);
-      entry.holdoutTargets = arcTargets(records, entry.related, entry.output, RoleHoldout, group.states);
+      entry.fitTargets = groupTargets(records, group, RoleFit);
+      entry.holdoutTargets = groupTargets(records, group, RoleHoldout);
       try {
         checkFitGrid(entry.fitTargets);
       } catch (const CalibrationError &error) {
@@ -135,11 +151,13 @@ std::vector<ArcFit> fitArcs(const KitHeader &header, const std::vector<CellFitIn
       }
       checkHoldoutComplete(entry.holdoutTargets, input.holdout, nominal, entry.name());
       checkSeparation(entry.fitTargets, entry.holdoutTargets);
-      auto stages = stagesOf(graph, group);
+      auto stages = stagesOf(graph, cell, group);
       entry.stages = stages.count;
-      entry.modelled = entry.stages == 1 || entry.stages == 2;
+      entry.shape = ArcShape(stages.count, group.arc.enable ? stages.riseCount : 0, !group.arc.enable);
+      entry.modelled = stages.problem.empty() && entry.shape.modelled();
       if (!stages.problem.empty()) entry.fit.message = "stages: " + stages.problem;
-      else if (!entry.modelled) entry.fit.message = "arcs of " + std::to_string(entry.stages) + " stages are not modelled";
+      else if (!entry.modelled)
+        entry.fit.message = "arcs of " + std::to_string(std::max(stages.count, stages.riseCount)) + " stages are not modelled";
       fits.push_back(entry);
     }
   }
@@ -151,7 +169,7 @@ std::vector<ArcFit> fitArcs(const KitHeader &header, const std::vector<CellFitIn
     ArcFit &entry = fits[index];
     if (!entry.modelled) return;
     double start = threadSeconds();
-    entry.fit = fitArc(entry.fitTargets, header, settings, entry.stages);
+    entry.fit = fitArc(entry.fitTargets, header, settings, entry.shape);
     entry.seconds = threadSeconds() - start;
     if (!entry.fit.converged) return;
     entry.calibration = buildCalibration(entry.fitTargets, entry.fit.model, header);
@@ -228,12 +246,12 @@ nlohmann::json parameterFile(const std::vector<ArcFit> &fits, const std::vector<
     params["arcs"].push_back({{"cell", fit.cell},
                               {"arc", fit.name()},
                               {"related", fit.related},
-                              {"sense", senseName(fit.group.sense)},
+                              {"sense", fit.group.arc.enable ? enableSense : senseName(fit.group.sense)},
                               {"states", fit.group.states},
                               {"output", fit.output},
                               {"stages", fit.fit.model.stages},
-                              {"fall", edgeToJson(fit.fit.model.fall, fit.fit.model.stages)},
-                              {"rise", edgeToJson(fit.fit.model.rise, fit.fit.model.stages)},
+                              {"fall", edgeToJson(fit.fit.model.fall, fit.fit.model.stagesOf(false))},
+                              {"rise", edgeToJson(fit.fit.model.rise, fit.fit.model.stagesOf(true))},
                               {"held", fit.fit.held},
                               {"fit_rms_bounds", fit.fit.rms},
                               {"slew", rangeOf(fit.fitTargets, &Target::slew)},
@@ -245,6 +263,8 @@ nlohmann::json parameterFile(const std::vector<ArcFit> &fits, const std::vector<
                               {"holdout_states", holdoutStatesOf(fit.holdoutTargets)},
                               {"calibration", calibrationToJson(fit.calibration)}});
     auto &entry = params["arcs"].back();
+    if (fit.fit.model.riseStages) entry["rise_stages"] = fit.fit.model.riseStages;
+    if (!fit.fit.model.opposed) entry["opposed"] = false;
     entry["sha256"] = arcChecksum(entry);
   }
   params["parked"] = nlohmann::json::array();

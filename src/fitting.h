@@ -33,6 +33,7 @@ struct ArcFit {
   double seconds = 0;        // processor time of the fit
   TimingGroup group;
   int stages = 0;            // from the extracted netlist; 0 where it is not known
+  ArcShape shape;            // the stages of each edge, and whether the other network opposes
   std::string name() const { return group.name(cell); }
 };
 

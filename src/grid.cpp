@@ -230,6 +230,10 @@ std::string writeGridCsv(const Grid &grid, const std::string &command) {
     std::snprintf(buffer, sizeof buffer, "%.6e", grid.load[i]);
     text << "load_f," << i << "," << buffer << "," << roundOf(grid.loadRound, i) << "\n";
   }
+  if (grid.ownCapacitance > 0) {
+    std::snprintf(buffer, sizeof buffer, "%.9e", grid.ownCapacitance);
+    text << "own_capacitance_f,0," << buffer << ",0\n";
+  }
   return text.str();
 }
 
@@ -258,6 +262,12 @@ Grid parseGridCsv(const std::string &text, const std::string &source) {
     double number_value = std::strtod(value.c_str(), &end);
     if (end == value.c_str() || *end != '\0' || !std::isfinite(number_value) || !(number_value > 0))
       throw KitError(source + ":" + std::to_string(number) + ": '" + value + "' is not a finite positive number");
+    if (axis == "own_capacitance_f") {
+      if (index != "0" || grid.ownCapacitance > 0)
+        throw KitError(source + ":" + std::to_string(number) + ": a second own capacitance");
+      grid.ownCapacitance = number_value;
+      continue;
+    }
     std::vector<double> *target = axis == "slew_s" ? &grid.slew : axis == "load_f" ? &grid.load : nullptr;
     if (!target) throw KitError(source + ":" + std::to_string(number) + ": unknown axis " + axis);
     if (index != std::to_string(target->size()))

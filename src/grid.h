@@ -74,6 +74,7 @@ struct Grid {
   std::vector<double> slew;   // seconds
   std::vector<double> load;   // farad, total net capacitance
   std::vector<int> slewRound{}, loadRound{};   // the refinement round that added each point, 0 for the kit's
+  double ownCapacitance = 0;  // farad, of a three-state output; the load index includes it
 };
 
 // The grids that the refinement rounds ran on: the kit's, then the grid after each round that

@@ -125,9 +125,16 @@ int holdoutCheck(const Kit &kit, const HoldoutCheckPlaces &where, std::ostream &
   int failures = 0;
   auto holdoutTargets = [&](const LoadedArc &arc) {
     auto files = sessionFiles(arc.cell);
-    auto targets = arcTargets(recordsOf(arc.cell, files.back()), arc.related, arc.output, RoleHoldout, arc.states);
+    auto targetsOf = [&](const std::string &file) {
+      const auto &records = recordsOf(arc.cell, file);
+      if (!arc.enable()) return arcTargets(records, arc.related, arc.output, RoleHoldout, arc.states);
+      for (const auto &enable : readCellSpec(where.cellsDir, arc.cell).enableArcs())
+        if (enable.related == arc.related && enable.output == arc.output) return enableTargets(records, enable, RoleHoldout);
+      throw KitError(arc.name() + " is no enable of " + arc.cell);
+    };
+    auto targets = targetsOf(files.back());
     if (files.size() == 2) {
-      auto full = arcTargets(recordsOf(arc.cell, files.front()), arc.related, arc.output, RoleHoldout, arc.states);
+      auto full = targetsOf(files.front());
       std::string problem = sameTargets(full, targets);
       if (!problem.empty()) {
         err << arc.name() << ": the hold-out-only session " << files.back()
@@ -300,7 +307,7 @@ int holdoutCheck(const Kit &kit, const HoldoutCheckPlaces &where, std::ostream &
   }
   for (const auto &name : where.cells) {
     CellSpec cell = readCellSpec(where.cellsDir, name);
-    for (const auto &group : timingGroups(cell.combinationalArcs())) {
+    for (const auto &group : timingGroups(cell.modelArcs())) {
       std::string nameOfArc = group.name(name);
       if (modelled.count(nameOfArc) || listed("spec:model:" + nameOfArc)) continue;
       err << nameOfArc << " is missing from " << paramsPath << " and has no spec:model row in " << pendingPath

@@ -1,5 +1,7 @@
 #include "liberty_writer.h"
 
+#include "points.h"
+
 
 #include <algorithm>
 #include <cctype>
@@ -150,6 +152,20 @@ std::map<std::string, PinCapacitance> pinCapacitances(const std::vector<Record> 
       largest.fall = any ? std::max(largest.fall, fall) : fall;
       any = true;
     }
+    // an enable pin: its falling edge from the enable records and its rising one from the
+    // disables, as TE_B is active low
+    bool rise = false, fall = false;
+    for (const auto &record : records) {
+      const auto &p = record.point;
+      bool enable = p.kind == PointKind::Enable, disable = p.kind == PointKind::Disable;
+      if (any || (!enable && !disable) || p.related != pin || !near(p.slew, slew) || !near(p.load, load)) continue;
+      double charge = enable ? record.field("qin") / p.vdd : -record.field("qin") / p.vdd;
+      double &value = enable ? largest.fall : largest.rise;
+      bool &seen = enable ? fall : rise;
+      value = seen ? std::max(value, charge) : charge;
+      seen = true;
+    }
+    any = any || (rise && fall);
     if (!any) throw RecordError(cell.name + ": no record for the capacitance of pin " + pin);
     pins[pin] = largest;
   }
@@ -220,6 +236,83 @@ std::vector<ArcTables> timingAndPowerTables(const std::vector<Record> &records, 
   return tables;
 }
 
+// THREE-STATE ARCS
+
+std::vector<ThreeStateTables> threeStateTables(const std::vector<Record> &records, const CellSpec &cell,
+                                               const Grid &grid) {
+  std::vector<ThreeStateTables> all;
+  for (const auto &output : cell.outputs) {
+    if (output.threeState.empty()) continue;
+    for (const auto &pin : Expression::parse(output.threeState).variables()) {
+      for (bool enable : {true, false}) {
+        ThreeStateTables tables;
+        tables.related = pin;
+        tables.output = output.name;
+        tables.enable = enable;
+        for (Table *table : {&tables.cellRise, &tables.cellFall, &tables.riseTransition, &tables.fallTransition,
+                             &tables.risePower, &tables.fallPower}) {
+          table->slew = grid.slew;
+          table->load = grid.load;
+        }
+        auto kind = enable ? PointKind::Enable : PointKind::Disable;
+        for (bool rises : {true, false}) {
+          std::vector<const Record *> edge;
+          for (const auto &record : records) {
+            const auto &p = record.point;
+            if (p.kind == kind && p.related == pin && p.output == output.name && p.outputRisesFirst == rises)
+              edge.push_back(&record);
+          }
+          for (double slew : grid.slew) {
+            for (double load : grid.load) {
+              const Record *record = find(edge, slew, load);
+              if (!record)
+                throw RecordError(cell.name + ": no " + (enable ? "enable" : "disable") + " record of " + pin + " to " +
+                                  output.name + (rises ? " rising" : " falling") + " at slew " + number(slew) + ", load " +
+                                  number(load));
+              const Point &p = record->point;
+              (rises ? tables.cellRise : tables.cellFall).values.push_back(record->field("d"));
+              if (!enable) continue;
+              (rises ? tables.riseTransition : tables.fallTransition).values.push_back(record->field("s"));
+              auto after = p.levels;
+              after[pin] = !Expression::parse(output.threeState).evaluate([&] {
+                auto values = p.levels;
+                values[pin] = true;
+                return values;
+              }());
+              double leakage = leakageCurrent(records, after, p.vdd);
+              double duration = record->field("tstop") - record->field("te");
+              double energy = internalEnergyFromCharges(-record->field("q"), leakage * duration, p.deckLoad, p.vdd);
+              (rises ? tables.risePower : tables.fallPower).values.push_back(energy);
+              (rises ? tables.riseWhen : tables.fallWhen) = whenText(p.levels);
+            }
+          }
+        }
+        all.push_back(tables);
+      }
+    }
+  }
+  return all;
+}
+
+PinCapacitance outputCapacitance(const std::vector<Record> &records, const CellSpec &cell, const std::string &output,
+                                 const Grid &grid) {
+  auto measured = ownCapacitances(records);
+  auto found = measured.find(output);
+  if (found == measured.end()) throw RecordError(cell.name + ": no charge record of " + output + " with the driver off");
+  double own = grid.ownCapacitance, tolerance = ReadBack{}.loadRelative;
+  if (!(std::fabs(found->second.mean() - own) <= tolerance * own))
+    throw RecordError(cell.name + ": " + output + " measures " + number(found->second.mean()) +
+                      " F with the driver off where the frozen grid holds " + number(own) + " F");
+  for (const auto &record : records) {
+    const auto &p = record.point;
+    if (p.output != output || p.kind == PointKind::OutputCharge || p.kind == PointKind::Leakage) continue;
+    if (!(std::fabs(p.load - p.deckLoad - own) <= tolerance * p.load))
+      throw RecordError(cell.name + ": " + p.id + " has load index " + number(p.load) + " F and deck capacitor " +
+                        number(p.deckLoad) + " F, which differ by other than the own capacitance " + number(own) + " F");
+  }
+  return {found->second.rise, found->second.fall};
+}
+
 CellLiberty cellLiberty(const std::vector<Record> &records, const Kit &kit, const CellSpec &cell,
                         const Grid &grid, double capacitanceSlew, double capacitanceLoad) {
   CellLiberty liberty;
@@ -235,6 +328,9 @@ CellLiberty cellLiberty(const std::vector<Record> &records, const Kit &kit, cons
     }
   }
   liberty.pins = pinCapacitances(records, cell, capacitanceSlew, capacitanceLoad);
+  for (const auto &output : cell.outputs)
+    if (!output.threeState.empty()) liberty.outputPins[output.name] = outputCapacitance(records, cell, output.name, grid);
+  liberty.threeState = threeStateTables(records, cell, grid);
   liberty.leakage = leakageStates(records);
   liberty.inputPower = inputPowers(records, cell, grid);
   return liberty;
@@ -375,6 +471,11 @@ double largestTransition(const CellLiberty &cell, const std::string &output) {
         largest = any ? std::max(largest, value) : value;
         any = true;
       }
+  }
+  for (const auto &arc : cell.threeState) {
+    if (arc.output != output || !arc.enable) continue;
+    for (const Table *table : {&arc.riseTransition, &arc.fallTransition})
+      for (double value : table->values) largest = std::max(largest, value);
   }
   if (!any) throw std::invalid_argument(cell.spec.name + ": output " + output + " has no transition table");
   return largest;
@@ -548,7 +649,13 @@ std::string libertyCell(const Kit &kit, const CellLiberty &cell) {
     out << "    pin (\"" << output.name << "\") {\n";
     out << "      direction : \"output\";\n";
     out << "      function : \"" << output.function.text() << "\";\n";
-    if (!output.threeState.empty()) out << "      three_state : \"" << output.threeState << "\";\n";
+    if (!output.threeState.empty()) {
+      out << "      three_state : \"" << output.threeState << "\";\n";
+      const auto &cap = cell.outputPins.at(output.name);
+      out << "      capacitance : " << number(0.5 * (cap.rise + cap.fall) / capScale) << ";\n";
+      out << "      rise_capacitance : " << number(cap.rise / capScale) << ";\n";
+      out << "      fall_capacitance : " << number(cap.fall / capScale) << ";\n";
+    }
     out << "      max_capacitance : " << number(cell.grid.load.back() / capScale) << ";\n";
     out << "      max_transition : " << number(largestTransition(cell, output.name) / timeScale) << ";\n";
     out << "      power_down_function : \"(!VPWR + VGND)\";\n";
@@ -566,6 +673,31 @@ std::string libertyCell(const Kit &kit, const CellLiberty &cell) {
       writeTable(out, "cell_fall", delay, arc.cellFall, timeScale, capScale, timeScale, "        ");
       writeTable(out, "fall_transition", delay, arc.fallTransition, timeScale, capScale, timeScale, "        ");
       out << "      }\n";
+    }
+    for (const auto &arc : cell.threeState) {
+      if (arc.output != output.name) continue;
+      out << "      timing () {\n";
+      out << "        related_pin : \"" << arc.related << "\";\n";
+      out << "        timing_sense : \"" << (arc.enable ? "negative_unate" : "positive_unate") << "\";\n";
+      out << "        timing_type : \"" << (arc.enable ? "three_state_enable" : "three_state_disable") << "\";\n";
+      std::string delay = delayTemplate(shortName);
+      writeTable(out, "cell_rise", delay, arc.cellRise, timeScale, capScale, timeScale, "        ");
+      if (arc.enable) writeTable(out, "rise_transition", delay, arc.riseTransition, timeScale, capScale, timeScale, "        ");
+      writeTable(out, "cell_fall", delay, arc.cellFall, timeScale, capScale, timeScale, "        ");
+      if (arc.enable) writeTable(out, "fall_transition", delay, arc.fallTransition, timeScale, capScale, timeScale, "        ");
+      out << "      }\n";
+    }
+    for (const auto &arc : cell.threeState) {
+      if (arc.output != output.name || !arc.enable) continue;
+      std::string power = powerTemplate(shortName);
+      for (bool rises : {true, false}) {
+        out << "      internal_power () {\n";
+        out << "        related_pin : \"" << arc.related << "\";\n";
+        out << "        when : \"" << (rises ? arc.riseWhen : arc.fallWhen) << "\";\n";
+        writeTable(out, rises ? "rise_power" : "fall_power", power, rises ? arc.risePower : arc.fallPower, timeScale,
+                   capScale, energyScale, "        ");
+        out << "      }\n";
+      }
     }
     for (const auto &arc : cell.arcs) {
       if (arc.output != output.name || !arc.power) continue;

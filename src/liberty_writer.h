@@ -49,12 +49,34 @@ struct InputPower {
   std::vector<double> rise, fall;    // joule, one per slew
 };
 
+// The enable or the disable of a three-state output by its enable pin, over the grid. A disable
+// has delays only, because its output ends at high impedance: cell_rise for a low output pulled up
+// and cell_fall for a high one pulled down. An enable's power is written per output edge, at the
+// data levels of that edge.
+struct ThreeStateTables {
+  std::string related, output;
+  bool enable = true;
+  Table cellRise, cellFall, riseTransition, fallTransition, risePower, fallPower;
+  std::string riseWhen, fallWhen;
+};
+
+std::vector<ThreeStateTables> threeStateTables(const std::vector<Record> &records, const CellSpec &cell,
+                                               const Grid &grid);
+
+// A three-state output's own capacitance, with the driver off, from its charge records. Every
+// point of that output must carry the grid's frozen capacitance between its index and its deck
+// capacitor, and the fresh charge records must repeat it.
+PinCapacitance outputCapacitance(const std::vector<Record> &records, const CellSpec &cell, const std::string &output,
+                                 const Grid &grid);
+
 struct CellLiberty {
   CellSpec spec;
   double area = 0;             // um^2
   Grid grid;
   std::vector<ArcTables> arcs;
+  std::vector<ThreeStateTables> threeState;
   std::map<std::string, PinCapacitance> pins;
+  std::map<std::string, PinCapacitance> outputPins;   // three-state outputs
   std::vector<LeakageState> leakage;
   std::map<std::string, InputPower> inputPower;   // by input pin
 };

@@ -227,10 +227,11 @@ Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputR
   double total = capacitance + switching.miller;
   if (!(total > 0) || !(switching.network.k > 0) || !(vdd > 0) || !(stimulus.ramp >= 0)) return result;
   if (!(switching.network.alpha > 0) || !(switching.network.kv > 0)) return result;
-  if (model.stages != 1 && model.stages != 2) return result;
+  int stages = model.stagesOf(outputRises);
+  if (stages != 1 && stages != 2) return result;
   double internalDelay = switching.internalDelay + switching.internalDelaySlope * stimulus.ramp;
   double internalEdge = switching.internalEdge + switching.internalEdgeSlope * stimulus.ramp;
-  if (model.stages == 2 && (!(internalEdge >= 0) || !std::isfinite(internalDelay))) return result;
+  if (stages == 2 && (!(internalEdge >= 0) || !std::isfinite(internalDelay))) return result;
 
   double polarity = outputRises ? pullUp : pullDown;
   double fullOverdrive = polarity * (polarity * vdd - switching.network.vth);
@@ -242,15 +243,17 @@ Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputR
 
   // The last stage's gate moves opposite to the output. It is the input itself on a one-stage arc,
   // and the internal node on a two-stage one, whose input moves with the output.
-  bool inputRises = model.stages == 2 ? outputRises : !outputRises;
+  bool inputRises = stages == 2 ? outputRises : !outputRises;
   double threshold = inputRises ? stimulus.inputThresholdRise : stimulus.inputThresholdFall;
   double inputCross = (inputRises ? threshold : 1 - threshold) * stimulus.ramp;
   double gateStart = 0, ramp = stimulus.ramp;
-  if (model.stages == 2) {
+  if (stages == 2) {
     gateStart = inputCross + internalDelay - 0.5 * internalEdge;
     ramp = internalEdge;
   }
-  Edge edge(model, stimulus, outputRises, total, ramp);
+  Stimulus held = stimulus;
+  held.opposing = stimulus.opposing && model.opposed;
+  Edge edge(model, held, outputRises, total, ramp);
 
   // a step couples its whole swing through the Miller capacitance at once
   double vout = outputRises ? 0 : vdd;

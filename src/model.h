@@ -45,10 +45,16 @@ struct EdgeModel {
 // the input, a ramp of its own edge time whose midpoint lies its own delay after the input's
 // threshold crossing, so the output follows the input. Like any stage's, that delay and edge
 // time grow with the input ramp: each is a constant plus a slope times the ramp.
+// On a three-state enable the two output edges go through different numbers of stages (TE_B
+// reaches one network directly and the other through an inverter), and the data input holds the
+// opposing network off, so each edge takes its own count and no opposing current flows.
 struct ArcModel {
   EdgeModel fall;      // pull-down, output falls
   EdgeModel rise;      // pull-up, output rises
   int stages = 1;      // 1 or 2
+  int riseStages = 0;  // the rise edge's count where it differs from stages, else 0
+  bool opposed = true;
+  int stagesOf(bool outputRises) const { return outputRises && riseStages ? riseStages : stages; }
 };
 
 struct Prediction {

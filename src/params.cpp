@@ -78,8 +78,18 @@ std::vector<LoadedArc> readParameters(nlohmann::json params, const std::string &
         throw KitError(source + " holds a second arc of " + arc.cell + " " + arc.related + " to " + arc.output + " " +
                        arc.sense + " (" + arc.arc + ")");
       int stages = entry.at("stages").get<int>();
-      if (stages != 1 && stages != 2) throw KitError(source + ": " + arc.name() + " has " + std::to_string(stages) + " stages");
-      arc.model = {edgeFromJson(entry.at("fall"), stages), edgeFromJson(entry.at("rise"), stages), stages};
+      int riseStages = entry.contains("rise_stages") ? entry.at("rise_stages").get<int>() : 0;
+      bool opposed = entry.contains("opposed") ? entry.at("opposed").get<bool>() : true;
+      if ((stages != 1 && stages != 2) || (riseStages != 0 && riseStages != 1 && riseStages != 2))
+        throw KitError(source + ": " + arc.name() + " has " + std::to_string(stages) + " stages");
+      if (arc.enable() == opposed)
+        throw KitError(source + ": " + arc.name() + (opposed ? " is an enable with an opposing network"
+                                                            : " holds its opposing network off but is no enable"));
+      arc.model.stages = stages;
+      arc.model.riseStages = riseStages;
+      arc.model.opposed = opposed;
+      arc.model.fall = edgeFromJson(entry.at("fall"), arc.model.stagesOf(false));
+      arc.model.rise = edgeFromJson(entry.at("rise"), arc.model.stagesOf(true));
       arc.droop = entry.at("droop").get<bool>();
       for (const char *figure : supplyFigures) {
         arc.supply[figure] = entry.at("supply").at(figure).get<bool>();
@@ -141,9 +151,10 @@ void checkArc(const LoadedArc &arc, const KitHeader &header, const std::string &
 
 void checkArcStates(const LoadedArc &arc, const CellSpec &cell, const std::string &source) {
   const Arc *found = nullptr;
-  auto arcs = cell.combinationalArcs();
+  auto arcs = cell.modelArcs();
   for (const auto &candidate : arcs)
-    if (candidate.related == arc.related && candidate.output == arc.output) found = &candidate;
+    if (candidate.related == arc.related && candidate.output == arc.output && candidate.enable == arc.enable())
+      found = &candidate;
   if (!found) throw KitError(source + ": " + arc.name() + " is no arc of " + cell.name);
   auto check = [&](const std::vector<size_t> &states, const char *key) {
     if (states.empty()) throw KitError(source + ": " + arc.name() + " names no " + key);

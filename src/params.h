@@ -25,10 +25,14 @@ nlohmann::json edgeToJson(const EdgeModel &edge, int stages);
 std::string arcChecksum(const nlohmann::json &entry);
 
 // One arc of params.json: its core, and the calibration that was made with that core.
+// The sense that params.json writes for a three-state enable, as Liberty's timing_type names it.
+constexpr const char *enableSense = "three_state_enable";
+
 struct LoadedArc {
   std::string arc;                      // the timing group's name, cell/S-Y or cell/S-Y/positive
   std::string cell, related, output;
-  std::string sense;                    // positive_unate or negative_unate
+  std::string sense;                    // positive_unate, negative_unate or three_state_enable
+  bool enable() const { return sense == enableSense; }
   std::vector<size_t> states;           // the group's side states
   std::vector<size_t> holdoutStates;    // the states a hold-out-only session simulates
   ArcModel model;

@@ -5,6 +5,7 @@
 #include <map>
 
 #include "files.h"
+#include "liberty_reader.h"
 
 namespace ixsat {
 
@@ -123,6 +124,21 @@ std::vector<std::map<std::string, bool>> parkedStates(const CellSpec &cell, cons
     for (const auto &state : arc.states)
       if (std::find(states.begin(), states.end(), state.levels) == states.end()) states.push_back(state.levels);
   }
+  // an enable pin's states: the data levels at which it turns its output on and off
+  for (const auto &output : cell.outputs) {
+    if (output.threeState.empty()) continue;
+    auto enable = Expression::parse(output.threeState);
+    auto used = enable.variables();
+    if (std::find(used.begin(), used.end(), pin) == used.end()) continue;
+    for (const auto &levels : sideLevels(cell.inputs, pin)) {
+      auto values = levels;
+      values[pin] = false;
+      bool disabledLow = enable.evaluate(values);
+      values[pin] = true;
+      if (disabledLow != enable.evaluate(values) && std::find(states.begin(), states.end(), levels) == states.end())
+        states.push_back(levels);
+    }
+  }
   return states;
 }
 
@@ -159,14 +175,180 @@ std::vector<Point> parkedPoints(const CellSpec &cell, double nominal) {
   return points;
 }
 
-Grid kitGrid(const Kit &kit, const CellSpec &cell) {
+bool hasThreeState(const CellSpec &cell) {
+  for (const auto &output : cell.outputs)
+    if (!output.threeState.empty()) return true;
+  return false;
+}
+
+Grid kitGrid(const Kit &kit, const CellSpec &cell, double ownCapacitance) {
   auto arcs = cell.combinationalArcs();
   if (arcs.empty()) throw KitError(cell.name + " has no combinational arc");
   auto indices = kit.delayIndices(cell.name, arcs.front().output, arcs.front().related);
+  double shift = 0;
+  if (!cell.output(arcs.front().output).threeState.empty()) {
+    if (!(ownCapacitance > 0))
+      throw KitError(cell.name + ": the load index of " + arcs.front().output + " needs its own measured capacitance");
+    const LibertyGroup *pin = kit.cell(cell.name).child("pin", arcs.front().output);
+    const std::string *text = pin ? pin->attribute("capacitance") : nullptr;
+    double kitCapacitance = 0;
+    if (!text || !libertyNumber(*text, kitCapacitance))
+      throw KitError(cell.name + ": the kit gives no capacitance of " + arcs.front().output);
+    shift = ownCapacitance - kitCapacitance * kit.header.capacitanceScaleFarad;
+  }
   Grid grid;
   for (double slew : indices.slew) grid.slew.push_back(slew * kit.header.timeScale);
-  for (double load : indices.load) grid.load.push_back(load * kit.header.capacitanceScaleFarad);
+  for (double load : indices.load) grid.load.push_back(load * kit.header.capacitanceScaleFarad + shift);
+  grid.ownCapacitance = ownCapacitance;
   return grid;
+}
+
+void shiftDeckLoads(std::vector<Point> &points, const CellSpec &cell, double ownCapacitance) {
+  for (auto &point : points) {
+    if (point.output.empty() || cell.output(point.output).threeState.empty()) continue;
+    if (point.kind != PointKind::Transition && point.kind != PointKind::InputEnergy &&
+        point.kind != PointKind::Enable && point.kind != PointKind::Disable)
+      continue;
+    point.deckLoad = point.load - ownCapacitance;
+    if (!(point.deckLoad > 0))
+      throw KitError(point.id + ": load " + std::to_string(point.load * 1e15) + " fF is not above the own capacitance " +
+                     std::to_string(ownCapacitance * 1e15) + " fF of " + point.output);
+  }
+}
+
+std::vector<Point> outputChargePoints(const CellSpec &cell, double vdd) {
+  std::vector<Point> points;
+  for (const auto &output : cell.outputs) {
+    if (output.threeState.empty()) continue;
+    auto enable = Expression::parse(output.threeState);
+    for (const auto &levels : sideLevels(cell.inputs, "")) {
+      if (!enable.evaluate(levels)) continue;
+      Point point;
+      point.kind = PointKind::OutputCharge;
+      point.id = "z" + std::to_string(points.size());
+      point.output = output.name;
+      point.levels = levels;
+      point.vdd = vdd;
+      point.roles = RoleLiberty;
+      points.push_back(point);
+    }
+  }
+  return points;
+}
+
+namespace {
+
+// The data levels at which pin enables output with the output at this level.
+std::map<std::string, bool> enablingSide(const CellSpec &cell, const OutputPin &output, const std::string &pin, bool high) {
+  auto enable = Expression::parse(output.threeState);
+  for (const auto &levels : sideLevels(cell.inputs, pin)) {
+    auto values = levels;
+    values[pin] = false;
+    bool disabledLow = enable.evaluate(values);
+    values[pin] = true;
+    if (disabledLow == enable.evaluate(values)) continue;
+    values[pin] = disabledLow;
+    if (output.function.evaluate(values) == high) return levels;
+  }
+  throw KitError(cell.name + ": no level of the data inputs drives " + output.name + (high ? " high" : " low"));
+}
+
+}  // namespace
+
+std::vector<Point> threeStateSweep(const CellSpec &cell, const std::vector<double> &slews,
+                                   const std::vector<double> &loads, double vdd, const std::string &prefix,
+                                   unsigned roles, PointKind kind, double resistance) {
+  std::vector<Point> points;
+  int number = 0;
+  for (const auto &output : cell.outputs) {
+    if (output.threeState.empty()) continue;
+    for (const auto &pin : Expression::parse(output.threeState).variables()) {
+      for (bool high : {true, false}) {
+        auto side = enablingSide(cell, output, pin, high);
+        std::string base = prefix + (kind == PointKind::Enable ? "en" : "dis") + std::to_string(number++);
+        for (size_t i = 0; i < slews.size(); ++i) {
+          for (size_t j = 0; j < loads.size(); ++j) {
+            Point point;
+            point.kind = kind;
+            point.id = base + "s" + std::to_string(i) + "l" + std::to_string(j);
+            point.output = output.name;
+            point.related = pin;
+            point.levels = side;
+            // an enable's edge is the output's; a disable pulls a low output up
+            point.outputRisesFirst = kind == PointKind::Enable ? high : !high;
+            point.slew = slews[i];
+            point.load = loads[j];
+            point.vdd = vdd;
+            point.roles = roles;
+            point.resistance = kind == PointKind::Disable ? resistance : 0;
+            if (j > 0) {
+              point.neighbour = base + "s" + std::to_string(i) + "l" + std::to_string(j - 1);
+              point.stretch = loads[j] / loads[j - 1];
+            } else if (i > 0) {
+              point.neighbour = base + "s" + std::to_string(i - 1) + "l0";
+              point.stretch = slews[i] / slews[i - 1];
+            }
+            points.push_back(point);
+          }
+        }
+      }
+    }
+  }
+  return points;
+}
+
+std::vector<Point> threeStatePoints(const CellSpec &cell, const Grid &grid, double vdd, double ownCapacitance,
+                                    double resistance) {
+  std::vector<Point> points = outputChargePoints(cell, vdd);
+  for (auto kind : {PointKind::Enable, PointKind::Disable}) {
+    auto sweep = threeStateSweep(cell, grid.slew, grid.load, vdd, "", RoleLiberty, kind, resistance);
+    points.insert(points.end(), sweep.begin(), sweep.end());
+  }
+  shiftDeckLoads(points, cell, ownCapacitance);
+  return points;
+}
+
+std::vector<Point> threeStateSessionPoints(const CellSpec &cell, const SessionPlan &plan, double vdd,
+                                           double resistance) {
+  std::vector<Point> points = outputChargePoints(cell, vdd);
+  auto add = [&](std::vector<Point> more) { points.insert(points.end(), more.begin(), more.end()); };
+  bool full = plan.kind == SessionPlan::Kind::Full;
+  if (full || plan.kind == SessionPlan::Kind::LibertyOnly) {
+    const Grid &grid = plan.frozen;
+    add(threeStateSweep(cell, grid.slew, grid.load, vdd, "", RoleLiberty | (full ? RoleFit : 0u), PointKind::Enable,
+                        resistance));
+    add(threeStateSweep(cell, grid.slew, grid.load, vdd, "", RoleLiberty, PointKind::Disable, resistance));
+    if (full)
+      add(threeStateSweep(cell, grid.slew, grid.load, fitSupplyFraction * vdd, "f", RoleFit, PointKind::Enable,
+                          resistance));
+  }
+  if (full || plan.kind == SessionPlan::Kind::HoldoutOnly) {
+    int sweep = 0;
+    for (const auto &[supply, axes] : holdoutAxes(plan.holdout)) {
+      std::string prefix = std::string("h") + static_cast<char>('a' + sweep++);
+      add(threeStateSweep(cell, axes.first, axes.second, supply * vdd, prefix, RoleHoldout, PointKind::Enable,
+                          resistance));
+    }
+  }
+  shiftDeckLoads(points, cell, plan.ownCapacitance);
+  return points;
+}
+
+std::map<std::string, OwnCapacitance> ownCapacitances(const std::vector<Record> &records) {
+  std::map<std::string, OwnCapacitance> sums;
+  std::map<std::string, int> counts;
+  for (const auto &record : records) {
+    if (record.point.kind != PointKind::OutputCharge) continue;
+    auto &sum = sums[record.point.output];
+    sum.rise += -record.field("q_r") / record.point.vdd;
+    sum.fall += record.field("q_f") / record.point.vdd;
+    ++counts[record.point.output];
+  }
+  for (auto &[output, sum] : sums) {
+    sum.rise /= counts[output];
+    sum.fall /= counts[output];
+  }
+  return sums;
 }
 
 namespace {
@@ -178,6 +360,21 @@ bool onIndex(double value, const std::vector<double> &index) {
 }
 
 }  // namespace
+
+std::map<double, std::pair<std::vector<double>, std::vector<double>>> holdoutAxes(
+    const std::vector<HoldoutPoint> &holdout) {
+  std::map<double, std::pair<std::vector<double>, std::vector<double>>> bySupply;
+  for (const auto &point : holdout) {
+    auto &axes = bySupply[point.supply];
+    if (!onIndex(point.slew, axes.first)) axes.first.push_back(point.slew);
+    if (!onIndex(point.load, axes.second)) axes.second.push_back(point.load);
+  }
+  for (auto &[supply, axes] : bySupply) {
+    std::sort(axes.first.begin(), axes.first.end());
+    std::sort(axes.second.begin(), axes.second.end());
+  }
+  return bySupply;
+}
 
 std::string roundPrefix(size_t round) { return std::string("r") + static_cast<char>('a' + round); }
 
@@ -194,7 +391,7 @@ std::vector<Point> sessionPoints(const Kit &kit, const CellSpec &cell, const Ses
   const Grid &grid = plan.frozen;
 
   if (probe) {
-    Grid dense = kitGrid(kit, cell);
+    Grid dense = kitGrid(kit, cell, plan.ownCapacitance);
     if (!plan.slews.empty()) dense.slew = plan.slews;
     if (!plan.loads.empty()) dense.load = plan.loads;
     points = sweepPoints(cell, dense.slew, dense.load, plan.supply > 0 ? plan.supply : vdd, "n", RoleRefine);
@@ -217,16 +414,8 @@ std::vector<Point> sessionPoints(const Kit &kit, const CellSpec &cell, const Ses
   if (!probe && !libertyOnly) {
     if (plan.holdout.empty()) throw KitError("no hold-out point for " + cell.shortName);
     StateFilter keep = holdoutOnly ? plan.keep : nullptr;
-    std::map<double, std::pair<std::vector<double>, std::vector<double>>> bySupply;
-    for (const auto &point : plan.holdout) {
-      auto &axes = bySupply[point.supply];
-      if (!onIndex(point.slew, axes.first)) axes.first.push_back(point.slew);
-      if (!onIndex(point.load, axes.second)) axes.second.push_back(point.load);
-    }
     int sweep = 0;
-    for (auto &[supply, axes] : bySupply) {
-      std::sort(axes.first.begin(), axes.first.end());
-      std::sort(axes.second.begin(), axes.second.end());
+    for (auto &[supply, axes] : holdoutAxes(plan.holdout)) {
       std::string prefix = std::string("h") + static_cast<char>('a' + sweep++);
       auto held = sweepPoints(cell, axes.first, axes.second, supply * vdd, prefix, RoleHoldout, keep);
       points.insert(points.end(), held.begin(), held.end());
@@ -247,6 +436,7 @@ std::vector<Point> sessionPoints(const Kit &kit, const CellSpec &cell, const Ses
     auto parked = parkedPoints(cell, vdd);
     points.insert(points.end(), parked.begin(), parked.end());
   }
+  if (hasThreeState(cell)) shiftDeckLoads(points, cell, plan.ownCapacitance);
   return points;
 }
 

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <functional>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -47,7 +48,8 @@ std::vector<Point> inputEnergyPoints(const CellSpec &cell, const std::vector<dou
 constexpr int parkedSteps = 1000;
 constexpr int parkedHalfSteps = 5;
 
-// The sensitising side states of a pin: those of every arc from it, each once, in arc order.
+// The sensitising side states of a pin: those of every arc from it, each once, in arc order, then
+// those at which an enable pin switches its output on and off.
 std::vector<std::map<std::string, bool>> parkedStates(const CellSpec &cell, const std::string &pin);
 
 // Parked sweeps of every input pin at every sensitising side state, at nominal, 0.90 and 0.95 of
@@ -56,7 +58,33 @@ std::vector<std::map<std::string, bool>> parkedStates(const CellSpec &cell, cons
 std::vector<Point> parkedPoints(const CellSpec &cell, double nominal);
 
 // Kit grid of the cell at nominal supply: slew and load index of its first arc's delay table, in SI.
-Grid kitGrid(const Kit &kit, const CellSpec &cell);
+// The index is total net capacitance. Where the output has its own capacitance (a three-state
+// output) the kit's index less the kit's pin capacitance is the deck capacitor, so the grid is that
+// plus our own measured capacitance, and ownCapacitance must be given.
+Grid kitGrid(const Kit &kit, const CellSpec &cell, double ownCapacitance = 0);
+
+bool hasThreeState(const CellSpec &cell);
+
+// Points of a three-state output carry the index less its own capacitance as the deck capacitor;
+// an index at or below that capacitance is refused.
+void shiftDeckLoads(std::vector<Point> &points, const CellSpec &cell, double ownCapacitance);
+
+// The three-state session: the charge into each three-state output over its swing with the driver
+// off, at every level of the data inputs, and where a grid is given the enable and disable edges of
+// both output levels over it, disables into a pull resistor of resistance ohm.
+std::vector<Point> outputChargePoints(const CellSpec &cell, double vdd);
+std::vector<Point> threeStatePoints(const CellSpec &cell, const Grid &grid, double vdd, double ownCapacitance,
+                                    double resistance);
+std::vector<Point> threeStateSweep(const CellSpec &cell, const std::vector<double> &slews,
+                                   const std::vector<double> &loads, double vdd, const std::string &prefix,
+                                   unsigned roles, PointKind kind, double resistance);
+
+// Own capacitance of each three-state output: the mean over its charge records of rise and fall.
+struct OwnCapacitance {
+  double rise = 0, fall = 0;          // farad, each the mean over the data levels
+  double mean() const { return 0.5 * (rise + fall); }
+};
+std::map<std::string, OwnCapacitance> ownCapacitances(const std::vector<Record> &records);
 
 // Ids of the sweep that refinement round + 1 runs start ra, rb or rc.
 std::string roundPrefix(size_t round);
@@ -74,6 +102,7 @@ struct SessionPlan {
   StateFilter keep;                      // HoldoutOnly: the states that params.json names
   std::vector<double> slews, loads;      // Probe; an empty one takes the kit's index
   double supply = 0;                     // Probe, V; 0 takes nominal
+  double ownCapacitance = 0;             // of a three-state output, farad; from the frozen grid
 };
 
 // The full session: each refinement round's sweep at nominal supply (the last one holds the
@@ -84,5 +113,15 @@ struct SessionPlan {
 // grid at nominal, the input edges and the leakage states. A probe sweeps its slews and loads.
 // The full and the hold-out-only session end with the parked sweeps.
 std::vector<Point> sessionPoints(const Kit &kit, const CellSpec &cell, const SessionPlan &plan);
+
+// The hold-out list's slews and loads per supply fraction, each sorted.
+std::map<double, std::pair<std::vector<double>, std::vector<double>>> holdoutAxes(
+    const std::vector<HoldoutPoint> &holdout);
+
+// The three-state session that goes with a session plan: the output charge always; the enable and
+// disable edges on the frozen grid of a full or Liberty-only plan, the enables also at the low fit
+// supply in a full one; the enables on the hold-out grid of a full or hold-out-only plan.
+std::vector<Point> threeStateSessionPoints(const CellSpec &cell, const SessionPlan &plan, double vdd,
+                                           double resistance);
 
 }  // namespace ixsat

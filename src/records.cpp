@@ -31,6 +31,9 @@ const std::vector<std::string> transitionFields = {
 const std::vector<std::string> inputEnergyFields = {"cload", "vdd", "sin_r", "sin_f", "last", "tstop", "q_r",
                                                     "q_f",   "vo_r", "vo_f", "window", "t0",  "t1"};
 const std::vector<std::string> pinChargeFields = {"vdd", "q_r", "q_f", "vp_r", "vp_f", "last", "tstop"};
+const std::vector<std::string> enableFields = {"cload", "vdd", "sin", "last", "tstop",  "d",  "s",  "vz0", "q",
+                                               "qd",    "il",  "qin", "qc",   "pc",     "vo", "window", "te"};
+const std::vector<std::string> disableFields = {"cload", "vdd", "rp", "sin", "last", "tstop", "d", "v0", "q", "qin", "te"};
 
 bool parseNumber(const std::string &text, double &value) {
   if (text.empty()) return false;
@@ -56,6 +59,9 @@ std::string kindText(PointKind kind) {
     case PointKind::Parked: return "parked";
     case PointKind::ParkedHalf: return "parked_half";
     case PointKind::ParkedLevel: return "parked_level";
+    case PointKind::OutputCharge: return "output_charge";
+    case PointKind::Enable: return "enable";
+    case PointKind::Disable: return "disable";
   }
   return "";
 }
@@ -68,6 +74,9 @@ PointKind parseKind(const std::string &text, const std::string &where) {
   if (text == "parked") return PointKind::Parked;
   if (text == "parked_half") return PointKind::ParkedHalf;
   if (text == "parked_level") return PointKind::ParkedLevel;
+  if (text == "output_charge") return PointKind::OutputCharge;
+  if (text == "enable") return PointKind::Enable;
+  if (text == "disable") return PointKind::Disable;
   throw RecordError(where + ": unknown point kind " + text);
 }
 
@@ -119,13 +128,53 @@ std::string parkedReadBack(const Record &record, const ReadBack &readBack) {
   return "";
 }
 
+// What an enable or disable point reads back: the supply, the deck capacitor and the input slew,
+// and for an enable the output at its old rail when the edge begins and at its new one at the
+// end, for a disable the deck's pull resistor. Empty when all match.
+std::string threeStateReadBack(const Record &record, const KitHeader &header, const ReadBack &readBack) {
+  const Point &point = record.point;
+  const auto &f = record.fields;
+  auto off = [&](double got, double want, double tolerance) { return !(std::fabs(got - want) <= tolerance); };
+  auto text = [](const std::string &what, double got, double want) {
+    return what + " reads back " + number(got) + ", asked " + number(want);
+  };
+  if (off(f.at("vdd"), point.vdd, readBack.supplyAbsolute)) return text("VPWR", f.at("vdd"), point.vdd);
+  if (off(f.at("last"), f.at("tstop"), readBack.stopRelative * f.at("tstop")))
+    return text("last time point", f.at("last"), f.at("tstop"));
+  if (off(f.at("cload"), point.deckLoad, readBack.loadRelative * std::max(point.deckLoad, 1e-18)))
+    return text("load", f.at("cload"), point.deckLoad);
+
+  // an active-low enable, as TE_B: it rises to disable
+  bool pinRises = point.kind == PointKind::Disable;
+  double lower = (pinRises ? header.slewLowerRise : header.slewLowerFall) / 100;
+  double upper = (pinRises ? header.slewUpperRise : header.slewUpperFall) / 100;
+  double slew = waveformSlew(header.driverWaveform, header.timeScale, point.slew, lower, upper);
+  if (off(f.at("sin"), slew, std::max(readBack.slewRelative * slew, readBack.slewAbsolute)))
+    return text("input slew", f.at("sin"), slew);
+
+  if (point.kind == PointKind::Disable) {
+    if (off(f.at("rp"), point.resistance, readBack.stopRelative * point.resistance))
+      return text("pull resistor", f.at("rp"), point.resistance);
+    return "";
+  }
+  double oldRail = point.outputRisesFirst ? 0 : point.vdd, newRail = point.vdd - oldRail;
+  if (off(f.at("vz0"), oldRail, readBack.settledFraction * point.vdd))
+    return text("output when the enable begins", f.at("vz0"), oldRail);
+  if (off(f.at("vo"), newRail, readBack.settledFraction * point.vdd)) return text("output at the end", f.at("vo"), newRail);
+  if (!(f.at("s") > 0)) return text("transition", f.at("s"), 1);
+  return "";
+}
+
 }  // namespace
 
 std::vector<std::string> requiredFields(const Point &point) {
   switch (point.kind) {
     case PointKind::Transition: return transitionFields;
     case PointKind::InputEnergy: return inputEnergyFields;
-    case PointKind::PinCharge: return pinChargeFields;
+    case PointKind::PinCharge:
+    case PointKind::OutputCharge: return pinChargeFields;
+    case PointKind::Enable: return enableFields;
+    case PointKind::Disable: return disableFields;
     case PointKind::Leakage: {
       std::vector<std::string> names = {"vdd", "il", "ib"};
       for (const auto &[pin, level] : point.levels) names.push_back("v_" + pin);
@@ -270,7 +319,14 @@ std::vector<Record> parseLog(const std::string &log, const std::vector<Point> &p
     if (std::fabs(f.at("last") - f.at("tstop")) > readBack.stopRelative * f.at("tstop"))
       mismatch("last time point", f.at("last"), f.at("tstop"));
 
-    if (point.kind == PointKind::PinCharge) {
+    if (point.kind == PointKind::Enable || point.kind == PointKind::Disable) {
+      std::string problem = threeStateReadBack(record, header, readBack);
+      if (!problem.empty()) problems.push_back(source + ": point " + point.id + " " + problem);
+      else records.push_back(record);
+      continue;
+    }
+
+    if (point.kind == PointKind::PinCharge || point.kind == PointKind::OutputCharge) {
       if (std::fabs(f.at("vp_r") - point.vdd) > readBack.settledFraction * point.vdd)
         mismatch("pin before the falling edge", f.at("vp_r"), point.vdd);
       if (std::fabs(f.at("vp_f")) > readBack.settledFraction * point.vdd) mismatch("pin at the end", f.at("vp_f"), 0);

@@ -133,7 +133,8 @@ class Switches {
     }
   }
 
-  // Every group from the gate levels of the previous step
+  // Every group from the gate levels of the previous step. A net that no channel reaches keeps its
+  // level, as the charge on its load would.
   std::vector<Logic> step(const std::vector<Logic> &state) const {
     std::vector<bool> surelyHigh = reach(state, Logic::One, true), maybeHigh = reach(state, Logic::One, false);
     std::vector<bool> surelyLow = reach(state, Logic::Zero, true), maybeLow = reach(state, Logic::Zero, false);
@@ -196,6 +197,33 @@ std::string arcText(const std::string &cell, const std::string &pin, const std::
   return state.levels.empty() ? text : text + " at " + state.label();
 }
 
+const char *levelName(Logic level) { return level == Logic::One ? "1" : level == Logic::Zero ? "0" : "X"; }
+
+// An acyclic cell is still after at most one step per group. Twice the net count leaves room for
+// glitches and feedback, and stops an output that oscillates.
+int stepLimit(const std::vector<Logic> &state) { return 2 * static_cast<int>(state.size()) + 4; }
+
+// The output level before the first step and after each, the last step changing nothing. Empty
+// when the cell still moves at the step limit.
+std::vector<Logic> stepUntilStill(const Switches &switches, std::vector<Logic> &state, int output) {
+  std::vector<Logic> levels = {state[output]};
+  for (int step = 0; step < stepLimit(state); ++step) {
+    std::vector<Logic> next = switches.step(state);
+    bool still = next == state;
+    state = std::move(next);
+    levels.push_back(state[output]);
+    if (still) return levels;
+  }
+  return {};
+}
+
+// Steps until the output reaches its final level for good
+int settlingStep(const std::vector<Logic> &levels) {
+  int count = static_cast<int>(levels.size()) - 1;
+  while (count > 0 && levels[count - 1] == levels.back()) --count;
+  return count;
+}
+
 struct EdgeRun {
   Logic start = Logic::Unknown, end = Logic::Unknown;
   int count = 0;
@@ -204,10 +232,6 @@ struct EdgeRun {
 // Settles state with the pin at its start level, then switches the pin and steps until still.
 EdgeRun runEdge(const Switches &switches, std::vector<Logic> state, int pin, int output, const std::string &outputName,
                 const std::string &where) {
-  // An acyclic cell is still after at most one step per group. Twice the net count leaves room
-  // for glitches and feedback, and stops an output that oscillates.
-  const int limit = 2 * static_cast<int>(state.size()) + 4;
-
   auto unknown = [&](const std::string &when) {
     std::string text = where + ": " + outputName + " settles to X " + when;
     if (switches.floating(state, output)) text += ", with no path to either rail";
@@ -215,35 +239,49 @@ EdgeRun runEdge(const Switches &switches, std::vector<Logic> state, int pin, int
   };
 
   // Start level
-  bool settled = false;
-  for (int step = 0; step < limit && !settled; ++step) {
-    std::vector<Logic> next = switches.step(state);
-    settled = next == state;
-    state = std::move(next);
-  }
-  if (!settled) throw StageError(where + ": the cell does not settle before the edge");
+  if (stepUntilStill(switches, state, output).empty())
+    throw StageError(where + ": the cell does not settle before the edge");
   EdgeRun run;
   run.start = state[output];
   if (run.start == Logic::Unknown) throw unknown("before the edge");
 
   // Edge
   state[pin] = state[pin] == Logic::One ? Logic::Zero : Logic::One;
-  std::vector<Logic> levels = {run.start};
-  bool still = false;
-  for (int step = 0; step < limit && !still; ++step) {
-    std::vector<Logic> next = switches.step(state);
-    still = next == state;
-    state = std::move(next);
-    levels.push_back(state[output]);
-  }
-  if (!still) throw StageError(where + ": " + outputName + " does not settle within " + std::to_string(limit) + " steps");
+  std::vector<Logic> levels = stepUntilStill(switches, state, output);
+  if (levels.empty())
+    throw StageError(where + ": " + outputName + " does not settle within " + std::to_string(stepLimit(state)) + " steps");
   run.end = levels.back();
   if (run.end == Logic::Unknown) throw unknown("after the edge");
   if (run.end == run.start) throw StageError(where + ": " + outputName + " does not change");
 
-  run.count = static_cast<int>(levels.size()) - 1;
-  while (levels[run.count - 1] == run.end) --run.count;
+  run.count = settlingStep(levels);
   return run;
+}
+
+// Settles the disabled state, the output at its old level with no channel to hold it, then
+// switches the pin and steps until still. Counts the steps until the output is driven to target.
+int runEnable(const Switches &switches, std::vector<Logic> state, int pin, int output, Logic target,
+              const std::string &outputName, const std::string &where) {
+  // Disabled
+  if (stepUntilStill(switches, state, output).empty())
+    throw StageError(where + ": the cell does not settle before the edge");
+  if (!switches.floating(state, output))
+    throw StageError(where + ": " + outputName + " is driven before the edge, while disabled");
+
+  // Edge
+  state[pin] = state[pin] == Logic::One ? Logic::Zero : Logic::One;
+  std::vector<Logic> levels = stepUntilStill(switches, state, output);
+  if (levels.empty())
+    throw StageError(where + ": " + outputName + " does not settle within " + std::to_string(stepLimit(state)) + " steps");
+  Logic end = levels.back();
+  if (switches.floating(state, output))
+    throw StageError(where + ": " + outputName + " is driven by no channel after the edge, its load holds " +
+                     levelName(end));
+  if (end == Logic::Unknown) throw StageError(where + ": " + outputName + " settles to X after the edge");
+  if (end != target)
+    throw StageError(where + ": " + outputName + " is driven to " + levelName(end) + " where the function gives " +
+                     levelName(target));
+  return settlingStep(levels);
 }
 
 }  // namespace
@@ -466,6 +504,84 @@ std::vector<ArcStages> arcStages(const StageGraph &graph, const CellSpec &cell) 
 }
 
 void checkStages(const StageGraph &graph, const CellSpec &cell) { arcStages(graph, cell); }
+
+// ENABLE
+
+std::vector<EnableStages> enableStages(const StageGraph &graph, const CellSpec &cell) {
+  if (graph.cell != cell.name || graph.inputs != cell.inputs)
+    throw std::invalid_argument(graph.source + " is not the netlist of " + cell.name);
+
+  Switches switches(graph);
+  std::vector<EnableStages> result;
+  std::vector<std::string> failures;
+  for (const OutputPin &output : cell.outputs) {
+    if (output.threeState.empty()) continue;
+    std::string named = graph.cell + ": three_state " + output.threeState + " of " + output.name;
+    if (graph.net(output.name) < 0) throw StageError(named + ": " + output.name + " is not in the netlist");
+    Expression threeState;
+    try {
+      threeState = Expression::parse(output.threeState);
+    } catch (const KitError &error) {
+      throw StageError(named + ": " + error.what());
+    }
+    std::vector<std::string> pins = threeState.variables();
+    if (pins.empty()) throw StageError(named + " names no input");
+
+    for (const std::string &pin : pins) {
+      if (std::find(graph.inputs.begin(), graph.inputs.end(), pin) == graph.inputs.end() || graph.net(pin) < 0)
+        throw StageError(named + " names " + pin + ", which is not an input");
+
+      for (bool rises : {true, false}) {
+        std::string edge = output.name + (rises ? " rising" : " falling") + " on enable";
+        bool enables = false;
+        for (const std::map<std::string, bool> &side : sideLevels(cell.inputs, pin)) {
+          // Enable and function levels
+          std::map<std::string, bool> values = side;
+          values[pin] = false;
+          bool disabledLow = threeState.evaluate(values);
+          values[pin] = true;
+          bool disabledHigh = threeState.evaluate(values);
+          if (disabledLow == disabledHigh) continue;
+          values[pin] = !disabledHigh;
+          if (output.function.evaluate(values) != rises) continue;
+          enables = true;
+
+          // Disabled state
+          std::vector<Logic> state(graph.nets.size(), Logic::Unknown);
+          state[graph.supply] = Logic::One;
+          state[graph.ground] = Logic::Zero;
+          for (const auto &[name, level] : side) state[graph.net(name)] = level ? Logic::One : Logic::Zero;
+          state[graph.net(pin)] = disabledHigh ? Logic::One : Logic::Zero;
+          state[graph.net(output.name)] = rises ? Logic::Zero : Logic::One;
+
+          EnableStages stages;
+          stages.pin = pin;
+          stages.output = output.name;
+          stages.side = side;
+          stages.outputRises = rises;
+          std::string where = arcText(graph.cell, pin, output.name, SideState{side}) + ", " + edge;
+          try {
+            stages.count = runEnable(switches, state, graph.net(pin), graph.net(output.name),
+                                     rises ? Logic::One : Logic::Zero, output.name, where);
+          } catch (const StageError &error) {
+            failures.push_back(error.what());
+            continue;
+          }
+          result.push_back(stages);
+        }
+        if (!enables)
+          throw StageError(named + ": no side state lets " + pin + " enable " + output.name + " to " + (rises ? "1" : "0"));
+      }
+    }
+  }
+
+  if (!failures.empty()) {
+    std::string text = "enable check of " + cell.name + " failed:";
+    for (const std::string &failure : failures) text += "\n  " + failure;
+    throw StageError(text);
+  }
+  return result;
+}
 
 // OUTPUT STAGE
 

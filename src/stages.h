@@ -74,6 +74,23 @@ struct ArcStages {
 std::vector<ArcStages> arcStages(const StageGraph &graph, const CellSpec &cell);
 void checkStages(const StageGraph &graph, const CellSpec &cell);   // arcStages, result dropped
 
+struct EnableStages {
+  std::string pin;                    // TE_B
+  std::string output;
+  std::map<std::string, bool> side;   // every other input
+  bool outputRises = false;
+  int count = 0;                      // unit-delay steps until the output is driven to its new level
+};
+
+// Every edge of every three-state output as an enable pin turns it on: for each pin the three_state
+// expression names, each output edge and each side state at which the pin alone enables the output
+// and the function gives the new level. The run starts disabled, the output held at the old level
+// by its load alone, and switches the pin to its enabling level. Throws StageError naming cell,
+// pin, output, edge and state when the output is driven while disabled, does not settle, or does
+// not end driven at the level of the function, and when the expression cannot be read, names a pin
+// that is not an input, or enables no edge.
+std::vector<EnableStages> enableStages(const StageGraph &graph, const CellSpec &cell);
+
 // The devices of the output stage that oppose an edge of output: the transistors of the output's
 // channel-connected group with a channel terminal on the opposing rail, VPWR while the output
 // falls and VGND while it rises. Their channel currents, summed, carry the crowbar current of that

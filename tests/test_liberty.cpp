@@ -9,6 +9,7 @@
 #include "points.h"
 #include "session.h"
 #include "real_kit.h"
+#include "thrown.h"
 
 using namespace ixsat;
 
@@ -779,4 +780,112 @@ TEST(FigureLookup, OutlivesTheRecordsItWasBuiltFrom) {
   EXPECT_DOUBLE_EQ(figures[0], 10e-12);
   EXPECT_DOUBLE_EQ(figures[4], 12e-12);
   EXPECT_TRUE(lookup(3e-11, 1e-15).empty());
+}
+
+// THREE-STATE OUTPUT
+
+namespace {
+
+// Z's own capacitance with the driver off, as the charge records at the two data levels give it
+const double ownRise[2] = {8.9e-15, 9.3e-15}, ownFall[2] = {8.78e-15, 8.38e-15};
+const double ownRiseMean = 9.1e-15, ownFallMean = 8.58e-15, ownMean = 8.84e-15;
+
+CellSpec ebufn() { return readCellSpec(IXSAT_SOURCE_DIR "/cells", "ebufn_4"); }
+
+// Deck capacitors of 0.5 fF and 50 fF plus Z's own capacitance
+Grid ebufnGrid() {
+  Grid grid{{1e-11, 1e-10}, {0.5e-15 + ownMean, 50e-15 + ownMean}};
+  grid.ownCapacitance = ownMean;
+  return grid;
+}
+
+// Every record cellLiberty takes for ebufn_4 on that grid, the figures made up
+std::vector<Record> ebufnRecords() {
+  auto cell = ebufn();
+  Grid grid = ebufnGrid();
+  auto points = sweepPoints(cell, grid.slew, grid.load, 1.8, "n", RoleLiberty);
+  shiftDeckLoads(points, cell, ownMean);
+  auto threeState = threeStatePoints(cell, grid, 1.8, ownMean, 10e3);
+  auto leakage = leakagePoints(cell, 1.8);
+  points.insert(points.end(), threeState.begin(), threeState.end());
+  points.insert(points.end(), leakage.begin(), leakage.end());
+
+  std::vector<Record> records;
+  size_t level = 0;
+  for (const auto &point : points) {
+    Record record;
+    record.point = point;
+    if (point.kind == PointKind::Transition)
+      record.fields = {{"d_r", 40e-12}, {"d_f", 45e-12}, {"s_r", 30e-12},  {"s_f", 25e-12},
+                       {"q_r", -20e-15}, {"q_f", -5e-15}, {"qin_r", -4e-15}, {"qin_f", 4e-15},
+                       {"t0", 2e-11},    {"t1", 1e-9},    {"tstop", 2e-9}};
+    else if (point.kind == PointKind::OutputCharge) {
+      record.fields = {{"q_r", -ownRise[level] * 1.8}, {"q_f", ownFall[level] * 1.8}};
+      ++level;
+    } else if (point.kind == PointKind::Enable)
+      record.fields = {{"d", 60e-12}, {"s", 35e-12}, {"q", -25e-15}, {"qin", 12e-15}, {"te", 2.6e-10}, {"tstop", 1.6e-9}};
+    else if (point.kind == PointKind::Disable)
+      record.fields = {{"d", 30e-12}, {"qin", -12e-15}};
+    else
+      record.fields = {{"il", 2e-13}, {"ib", 1e-12}};
+    records.push_back(record);
+  }
+  EXPECT_EQ(level, 2u);
+  return records;
+}
+
+LibertyGroup writtenEbufn(const std::vector<Record> &records) {
+  Grid grid = ebufnGrid();
+  auto liberty = cellLiberty(records, realKit(), ebufn(), grid, grid.slew[0], grid.load[0]);
+  return parseLiberty(writeLiberty("ixsat_test", realKit(), {liberty}, "a test"), "written");
+}
+
+}  // namespace
+
+TEST(ThreeStateLiberty, FirstLoadIndexIsTheDeckCapacitorPlusTheOwnCapacitance) {
+  auto records = ebufnRecords();
+  auto library = writtenEbufn(records);
+  const Point *first = nullptr;
+  for (const auto &record : records)
+    if (!first && record.point.kind == PointKind::Enable) first = &record.point;
+  ASSERT_TRUE(first);
+  double expected = first->deckLoad + ownCapacitances(records).at("Z").mean();
+  EXPECT_NEAR(expected, 9.34e-15, 1e-21);
+
+  // pF in this kit
+  double scale = realKit().header.capacitanceScaleFarad;
+  ASSERT_EQ(scale, 1e-12);
+  auto templateLoads = library.child("lu_table_template", "ixsat_delay_ebufn_4")->numbers("index_2");
+  EXPECT_NEAR(templateLoads.at(0) * scale, expected, 1e-6 * expected);
+  auto timings = pin(library, ebufn().name, "Z").children("timing");
+  ASSERT_EQ(timings.size(), 3u);
+  for (const auto *timing : timings) {
+    auto loads = timing->children("cell_rise").at(0)->numbers("index_2");
+    EXPECT_NEAR(loads.at(0) * scale, expected, 1e-6 * expected) << *timing->attribute("timing_type");
+  }
+}
+
+TEST(ThreeStateLiberty, RecordOffTheOwnCapacitanceIsRefused) {
+  auto records = ebufnRecords();
+  EXPECT_NO_THROW(outputCapacitance(records, ebufn(), "Z", ebufnGrid()));
+  for (auto &record : records)
+    if (record.point.id == "dis0s1l0") record.point.deckLoad -= 0.1e-15;
+  std::string message = thrown<RecordError>([&] { outputCapacitance(records, ebufn(), "Z", ebufnGrid()); });
+  EXPECT_TRUE(contains(message, "dis0s1l0 has load index")) << message;
+  EXPECT_TRUE(contains(message, "differ by other than the own capacitance")) << message;
+}
+
+// The two data levels give unequal rise and fall, so a swap shows
+TEST(ThreeStateLiberty, OutputPinCapacitanceFromTheChargeRecords) {
+  auto records = ebufnRecords();
+  auto own = ownCapacitances(records).at("Z");
+  EXPECT_NEAR(own.rise, ownRiseMean, 1e-21);
+  EXPECT_NEAR(own.fall, ownFallMean, 1e-21);
+
+  auto library = writtenEbufn(records);
+  const auto &z = pin(library, ebufn().name, "Z");
+  double scale = realKit().header.capacitanceScaleFarad;
+  EXPECT_NEAR(attributeNumber(z, "rise_capacitance") * scale, ownRiseMean, 1e-6 * ownRiseMean);
+  EXPECT_NEAR(attributeNumber(z, "fall_capacitance") * scale, ownFallMean, 1e-6 * ownFallMean);
+  EXPECT_NEAR(attributeNumber(z, "capacitance") * scale, ownMean, 1e-6 * ownMean);
 }

@@ -4,6 +4,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
+#include <stdexcept>
 
 #include "cell.h"
 #include "kit.h"
@@ -12,6 +13,7 @@
 #include "session.h"
 #include "captured_session.h"
 #include "real_kit.h"
+#include "thrown.h"
 
 using namespace ixsat;
 
@@ -142,4 +144,77 @@ TEST(RecordFile, GarbledColumnsFail) {
   expectFileRefused("rises_first_yes.csv", "rises_first 'yes'");
   expectFileRefused("state_garbled.csv", "state '1x'");
   expectFileRefused("trailing_text.csv", "bad field d_f=1.2e-11ps");
+}
+
+// THREE-STATE SESSION CASES
+
+namespace {
+
+// The points of tests/cases/ngspice/ebufn_4_three_state.log: ebufn_4 at 10 ps and 9.32 fF, whose
+// deck capacitor of 0.479861 fF is that load less Z's own capacitance, disables into 10 kohm.
+std::vector<Point> threeStateSession(double resistance = 10e3) {
+  auto cell = readCellSpec(IXSAT_SOURCE_DIR "/cells", "ebufn_4");
+  return threeStatePoints(cell, Grid{{1e-11}, {9.32e-15}}, 1.8, 9.32e-15 - 4.79861e-16, resistance);
+}
+
+std::string threeStateText() { return text("tests/cases/ngspice/ebufn_4_three_state.log"); }
+
+// The log with one field of one point line set to value, or dropped where value is empty.
+std::string withField(std::string log, const std::string &id, const std::string &name, const std::string &value) {
+  size_t line = log.find("point " + id + " ");
+  size_t at = log.find(" " + name + "=", line);
+  if (line == std::string::npos || at == std::string::npos || at > log.find('\n', line))
+    throw std::invalid_argument("no field " + name + " on the line of " + id);
+  size_t end = log.find_first_of(" \n", at + 1);
+  return log.replace(at, end - at, value.empty() ? "" : " " + name + "=" + value);
+}
+
+std::string refusal(const std::string &log, const std::vector<Point> &points = threeStateSession()) {
+  return thrown<RecordError>([&] { parseLog(log, points, kit(), "three-state"); });
+}
+
+}  // namespace
+
+TEST(RecordParser, ThreeStateSessionPasses) {
+  auto records = parseLog(threeStateText(), threeStateSession(), kit(), "three-state");
+  ASSERT_EQ(records.size(), 6u);
+  EXPECT_EQ(records[2].point.id, "en0s0l0");
+  EXPECT_DOUBLE_EQ(records[2].field("d"), 3.93463e-11);
+  EXPECT_DOUBLE_EQ(records[4].field("rp"), 10e3);
+}
+
+TEST(RecordParser, EnableWithoutOutputCrossingFails) {
+  std::string noDelay = withField(threeStateText(), "en0s0l0", "d", "");
+  EXPECT_TRUE(contains(refusal(noDelay), "point en0s0l0 has no number for d")) << refusal(noDelay);
+
+  std::string failed = noDelay;
+  failed.insert(failed.find("point en0s0l0"),
+                " meas tran d trig v(TE_B) val=0.9 fall=1 targ v(Z) val=0.9 rise=1 failed!\n");
+  EXPECT_TRUE(contains(refusal(failed), "rise=1 failed!")) << refusal(failed);
+}
+
+// 1% of 1.8 V is 18 mV: en0s0l0 enables Z rising from 0, en1s0l0 falling from 1.8 V
+TEST(RecordParser, EnableMustBeginWithinOnePercentOfTheOldRail) {
+  const std::string log = threeStateText();
+  EXPECT_EQ(refusal(withField(log, "en0s0l0", "vz0", "0.01782")), "");
+  EXPECT_TRUE(contains(refusal(withField(log, "en0s0l0", "vz0", "0.01818")),
+                       "point en0s0l0 output when the enable begins reads back 0.01818, asked 0"));
+  EXPECT_EQ(refusal(withField(log, "en1s0l0", "vz0", "1.78218")), "");
+  EXPECT_TRUE(contains(refusal(withField(log, "en1s0l0", "vz0", "1.78182")),
+                       "point en1s0l0 output when the enable begins reads back 1.78182, asked 1.8"));
+}
+
+TEST(RecordParser, DisableMustReadBackTheDecksPullResistor) {
+  const std::string log = threeStateText();
+  EXPECT_EQ(refusal(log), "");
+  EXPECT_TRUE(contains(refusal(withField(log, "dis0s0l0", "rp", "10000.1")),
+                       "point dis0s0l0 pull resistor reads back 10000.1, asked 10000"));
+  std::string other = refusal(log, threeStateSession(20e3));
+  EXPECT_TRUE(contains(other, "dis0s0l0 pull resistor") && contains(other, "dis1s0l0 pull resistor")) << other;
+}
+
+TEST(RecordParser, DisableLineWithoutPullResistorFails) {
+  const std::string log = threeStateText();
+  EXPECT_TRUE(contains(refusal(withField(log, "dis1s0l0", "rp", "")), "point dis1s0l0 has no number for rp"));
+  EXPECT_TRUE(contains(refusal(withField(log, "dis1s0l0", "rp", "10k")), "dis1s0l0 field rp is not a number"));
 }

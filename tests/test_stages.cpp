@@ -153,6 +153,68 @@ TEST(StageCount, EvenCountOfABufferPasses) {
   EXPECT_NO_THROW(checkStages(graph, cell));
 }
 
+// THREE-STATE OUTPUT
+
+namespace {
+
+CellSpec threeStateCell(const std::string &name, const std::string &threeState) {
+  return parseCellSpec("cell " + name + "\ninput A TE_B\noutput Z\nfunction Z (A)\nthree_state Z " + threeState + "\n",
+                       name);
+}
+
+}  // namespace
+
+TEST(StageCount, Ebufn4DataTakesTwoStagesAndFollows) {
+  CellSpec cell = kitCell("ebufn_4");
+  StageGraph graph = extracted(cell);
+
+  StageTrace trace = traceStages(graph, "A", "Z", {{"TE_B", false}});
+  EXPECT_EQ(trace.count, 2);
+  EXPECT_TRUE(trace.follows);
+
+  std::vector<ArcStages> arcs = arcStages(graph, cell);
+  ASSERT_EQ(arcs.size(), 1u);
+  EXPECT_EQ(arcs[0].arc.related, "A");
+  EXPECT_EQ(arcs[0].counts, std::vector<int>{2});
+}
+
+TEST(StageCount, Ebufn4EnableEdgesTakeDifferentCounts) {
+  CellSpec cell = kitCell("ebufn_4");
+  std::vector<EnableStages> edges = enableStages(extracted(cell), cell);
+  ASSERT_EQ(edges.size(), 2u);
+
+  const EnableStages &rise = edges[0], &fall = edges[1];
+  EXPECT_EQ(rise.pin, "TE_B");
+  EXPECT_EQ(rise.output, "Z");
+  EXPECT_TRUE(rise.outputRises);
+  EXPECT_EQ(rise.side, (std::map<std::string, bool>{{"A", true}}));
+  EXPECT_EQ(rise.count, 1);
+  EXPECT_FALSE(fall.outputRises);
+  EXPECT_EQ(fall.side, (std::map<std::string, bool>{{"A", false}}));
+  EXPECT_EQ(fall.count, 2);
+}
+
+TEST(StageCheck, EnableThatNeverTurnsTheOutputOnFails) {
+  CellSpec cell = threeStateCell("stages_disabled", "(TE_B)");
+  StageGraph graph = caseGraph("stages_disabled.spice", cell);
+  std::string error = thrown<StageError>([&] { enableStages(graph, cell); });
+  EXPECT_TRUE(contains(error, "stages_disabled TE_B to Z at A=1, Z rising on enable: Z is driven by no channel after "
+                              "the edge, its load holds 0")) << error;
+  EXPECT_TRUE(contains(error, "A=0, Z falling on enable: Z is driven by no channel")) << error;
+}
+
+TEST(StageCheck, EnableOfAPinOutsideTheNetlistFails) {
+  CellSpec cell = kitCell("ebufn_4");
+  cell.outputs[0].threeState = "(EN)";
+  StageGraph graph = extracted(cell);
+  std::string error = thrown<StageError>([&] { enableStages(graph, cell); });
+  EXPECT_TRUE(contains(error, "sky130_fd_sc_hd__ebufn_4: three_state (EN) of Z names EN, which is not an input")) << error;
+
+  cell.outputs[0].threeState = "(TE_B &";
+  error = thrown<StageError>([&] { enableStages(graph, cell); });
+  EXPECT_TRUE(contains(error, "sky130_fd_sc_hd__ebufn_4: three_state (TE_B & of Z: ")) << error;
+}
+
 // PLANTED NETLIST
 
 TEST(StageCheck, MuxWithoutSelectInverterFails) {

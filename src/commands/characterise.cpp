@@ -76,6 +76,50 @@ SessionPlan sessionPlan(const CellSpec &cell, const Options &options) {
   return plan;
 }
 
+// The own capacitance of a three-state output that the frozen grid holds; the load index of such
+// a cell is built on it.
+double frozenOwnCapacitance(const Options &options, const CellSpec &cell) {
+  if (!hasThreeState(cell)) return 0;
+  Grid grid = frozenGrid(options, cell.shortName);
+  if (!(grid.ownCapacitance > 0))
+    throw KitError(cell.shortName + ": the frozen grid holds no own capacitance of the three-state output; run make refine");
+  return grid.ownCapacitance;
+}
+
+// A fresh measure of the own capacitance must repeat the frozen one, which set the deck capacitors.
+void checkOwnCapacitance(const std::vector<Record> &records, const CellSpec &cell, double frozen) {
+  auto measured = ownCapacitances(records);
+  for (const auto &output : cell.outputs) {
+    if (output.threeState.empty()) continue;
+    auto found = measured.find(output.name);
+    if (found == measured.end()) throw RecordError(cell.shortName + ": no charge record of " + output.name);
+    double fresh = found->second.mean();
+    if (std::abs(fresh - frozen) > ReadBack{}.loadRelative * frozen)
+      throw RecordError(cell.shortName + ": the own capacitance of " + output.name + " measures " +
+                        std::to_string(fresh * 1e15) + " fF where the frozen grid holds " + std::to_string(frozen * 1e15) +
+                        " fF; run make refine");
+  }
+}
+
+SessionResult threeStateSession(const Kit &kit, const CellSpec &cell, const DeckSettings &settings,
+                                const Options &options, const std::vector<Point> &points) {
+  std::string templ = readFile(options.get("decks", "decks") + "/three_state.sp");
+  auto deck = buildThreeStateDeck(templ, kit, cell, points, settings);
+  return runSession(deck, points, kit, settings.netlistPath, settings.modelLibrary, options.get("run"),
+                    options.get("cache", "build/cache"));
+}
+
+double pullResistance(const Options &options) {
+  return deckParameter(readFile(options.get("decks", "decks") + "/three_state.sp"), "rpull");
+}
+
+void printSession(const CellSpec &cell, const std::string &what, const SessionResult &result) {
+  std::cout << cell.shortName << what << ": " << result.records.size() << " records, "
+            << (result.fromCache ? "from cache " : "simulated ") << result.key.substr(0, 12);
+  if (!result.fromCache) std::cout << " in " << result.seconds << " s";
+  std::cout << "\n";
+}
+
 }  // namespace
 
 int netlistCommand(const Options &options, const std::string &) {
@@ -93,16 +137,24 @@ int simulateCommand(const Options &options, const std::string &) {
   std::string netlist = settings.netlistPath, models = settings.modelLibrary;
   settings.stepDivisor = options.number("step-divisor", settings.stepDivisor);
 
-  auto points = sessionPoints(kit, cell, sessionPlan(cell, options));
+  auto plan = sessionPlan(cell, options);
+  plan.ownCapacitance = frozenOwnCapacitance(options, cell);
+  auto points = sessionPoints(kit, cell, plan);
   std::string templ = readFile(options.get("decks", "decks") + "/comb.sp");
   auto deck = buildDeck(templ, kit, cell, points, settings);
   auto result = runSession(deck, points, kit, netlist, models, options.get("run"),
                            options.get("cache", "build/cache"));
-  writeFile(options.get("records"), writeRecordsCsv(result.records));
-  std::cout << cell.shortName << ": " << result.records.size() << " records, "
-            << (result.fromCache ? "from cache " : "simulated ") << result.key.substr(0, 12);
-  if (!result.fromCache) std::cout << " in " << result.seconds << " s";
-  std::cout << "\n";
+  auto records = result.records;
+  printSession(cell, "", result);
+
+  if (hasThreeState(cell)) {
+    auto threeState = threeStateSessionPoints(cell, plan, nominalSupply(kit), pullResistance(options));
+    auto second = threeStateSession(kit, cell, settings, options, threeState);
+    checkOwnCapacitance(second.records, cell, plan.ownCapacitance);
+    records.insert(records.end(), second.records.begin(), second.records.end());
+    printSession(cell, " three-state", second);
+  }
+  writeFile(options.get("records"), writeRecordsCsv(records));
   return 0;
 }
 
@@ -129,11 +181,11 @@ void printRefinement(const CellSpec &cell, const Refinement &result) {
 int refineCommand(const Options &options, const std::string &command) {
   Kit kit = kitFrom(options);
   CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), options.get("cell"));
-  Grid kitIndex = kitGrid(kit, cell);
   double vdd = nominalSupply(kit);
   RefineRule rule;
 
   if (options.has("check")) {
+    Grid kitIndex = kitGrid(kit, cell, hasThreeState(cell) ? parseGridCsv(readFile(options.get("check")), options.get("check")).ownCapacitance : 0);
     std::string recordsPath = options.get("records");
     auto records = withRole(readCellRecords(recordsPath, cell), RoleRefine);
     auto result = refineIndex(kitIndex.slew, kitIndex.load, roundLookups(records, cell, vdd), rule);
@@ -155,11 +207,22 @@ int refineCommand(const Options &options, const std::string &command) {
   }
 
   DeckSettings settings = deckSettings(kit, cell, options);
+
+  // a three-state output's own capacitance first, because the load index is built on it
+  double own = 0;
+  if (hasThreeState(cell)) {
+    auto charge = threeStateSession(kit, cell, settings, options, outputChargePoints(cell, vdd));
+    for (const auto &[output, capacitance] : ownCapacitances(charge.records)) own = capacitance.mean();
+    std::cout << cell.shortName << ": own capacitance " << own * 1e15 << " fF\n";
+  }
+  Grid kitIndex = kitGrid(kit, cell, own);
+
   std::string templ = readFile(options.get("decks", "decks") + "/comb.sp");
   Grid grid = kitIndex;
   std::vector<Record> records;
   for (size_t round = 0; round < refinementRoundLimit; ++round) {
     auto points = refinementPoints(cell, grid, vdd, round);
+    shiftDeckLoads(points, cell, own);
     auto deck = buildDeck(templ, kit, cell, points, settings);
     auto simulated = runSession(deck, points, kit, settings.netlistPath, settings.modelLibrary, options.get("run"),
                                 options.get("cache", "build/cache"));
@@ -169,7 +232,7 @@ int refineCommand(const Options &options, const std::string &command) {
               << (simulated.fromCache ? "from cache" : "simulated") << "): ";
     printRefinement(cell, result);
     std::cout.flush();
-    grid = {result.slew, result.load, result.slewRound, result.loadRound};
+    grid = {result.slew, result.load, result.slewRound, result.loadRound, own};
     if (result.complete) {
       writeFile(options.get("write"), writeGridCsv(grid, command));
       return 0;
@@ -190,7 +253,7 @@ std::vector<HoldoutPoint> holdoutPoints(const Kit &kit, const Options &options) 
   std::vector<HoldoutPoint> points;
   for (const auto &name : options.all("cells")) {
     CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), name);
-    Grid kitIndex = kitGrid(kit, cell);
+    Grid kitIndex = kitGrid(kit, cell, frozenOwnCapacitance(options, cell));
     for (double supply : holdoutSupplyFractions)
       for (double slew : holdoutIndex(kitIndex.slew))
         for (double load : holdoutIndex(kitIndex.load)) points.push_back({name, slew, load, supply});

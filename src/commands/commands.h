@@ -41,6 +41,7 @@ int holdoutCommand(const Options &options, const std::string &command);
 int libertyCommand(const Options &options, const std::string &command);
 int assembleCommand(const Options &options, const std::string &command);
 int crosscheckCommand(const Options &options, const std::string &command);
+int dcalcCheckCommand(const Options &options, const std::string &command);
 
 // model
 int fitCommand(const Options &options, const std::string &command);

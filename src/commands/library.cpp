@@ -12,6 +12,7 @@
 #include "files.h"
 #include "liberty_writer.h"
 #include "points.h"
+#include "sta_report.h"
 
 namespace ixsat::commands {
 
@@ -20,7 +21,7 @@ CellLiberty cellFromRecords(const Kit &kit, const Options &options, const std::s
   std::string recordsPath = options.get("records-dir") + "/" + name + "/records.csv";
   auto records = withRole(readCellRecords(recordsPath, cell), RoleLiberty);
   Grid grid = frozenGrid(options, name);
-  Grid kitIndex = kitGrid(kit, cell);
+  Grid kitIndex = kitGrid(kit, cell, grid.ownCapacitance);
   // pin capacitance from the kit's third slew (53 ps) at the smallest load, where the output
   // edge follows the input closely enough to bring its Miller charge into the swing
   return cellLiberty(records, kit, cell, grid, kitIndex.slew.at(2), kitIndex.load.front());
@@ -100,6 +101,43 @@ int crosscheckCommand(const Options &options, const std::string &) {
   std::cout << cell.shortName << ": crosscheck " << (result.failures ? "FAILED" : "passed") << ", " << result.figures
             << " figures, " << result.failures << " outside\n";
   return result.failures ? 1 : 0;
+}
+
+// OpenSTA's delay of one arc, read from its report_dcalc with our library, against a direct ngspice
+// run of the extracted cell at the same slew and total load, within 5% or 2 ps on both input edges.
+int dcalcCheckCommand(const Options &options, const std::string &) {
+  Kit kit = kitFrom(options);
+  CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), options.get("cell"));
+  std::string pin = options.get("pin"), recordsPath = options.get("records"), reportPath = options.get("report");
+  const Record *record = nullptr;
+  auto records = readCellRecords(recordsPath, cell);
+  for (const auto &candidate : records) {
+    if (candidate.point.kind != PointKind::Transition || candidate.point.related != pin) continue;
+    if (record) throw RecordError(recordsPath + ": more than one point of " + pin);
+    record = &candidate;
+  }
+  if (!record) throw RecordError(recordsPath + ": no point of " + pin);
+  const Point &point = record->point;
+
+  auto delays = parseDcalcReport(readFile(reportPath), reportPath);
+  int failures = 0;
+  for (bool inputRises : {true, false}) {
+    bool outputRises = inputRises == point.outputRisesFirst;
+    const DcalcDelay *found = nullptr;
+    for (const auto &delay : delays)
+      if (delay.from == pin && delay.to == point.output && delay.fromRises == inputRises && delay.toRises == outputRises)
+        found = &delay;
+    std::string edge = std::string(inputRises ? "rising" : "falling") + " " + pin;
+    if (!found) throw KitError(reportPath + ": no delay of the " + edge + " to " + point.output);
+    auto comparison = compareDelay(inputRises, found->delay * kit.header.timeScale,
+                                   record->field(inputRises ? "d_r" : "d_f"), 5, 2e-12);
+    std::printf("%s %s: OpenSTA %.4f ps, ngspice %.4f ps, %+.2f%%, slew %.4g ps, load %.4g fF: %s\n",
+                cell.shortName.c_str(), edge.c_str(), comparison.sta * 1e12, comparison.ngspice * 1e12,
+                100 * (comparison.sta / comparison.ngspice - 1), point.slew * 1e12, point.load * 1e15,
+                comparison.within ? "within 5% or 2 ps" : "OUTSIDE 5% or 2 ps");
+    failures += comparison.within ? 0 : 1;
+  }
+  return failures ? 1 : 0;
 }
 
 }  // namespace ixsat::commands
