@@ -32,13 +32,13 @@ Both were run with the tool and decks of commit 7522257.
    * - DR-3
      - ebufn_4's load index is total net capacitance, so a deck capacitor equal to the index counts the Z pin twice once OpenSTA adds it (up to +31% cell_rise at the smallest load).
      - high
-     - The deck capacitor is the index less our measured Z capacitance, and the written index is the total. The point carries the index and the deck capacitor apart (``load`` and ``deck_load``). Not built yet for ebufn_4.
-     - pending ``ixsat:liberty:sky130_fd_sc_hd__ebufn_4/tt/present``
+     - The deck capacitor is the index less our own Z capacitance, and the written index is the total. Our Z capacitance with the driver off is 8.84 fF (mean of rise and fall over both levels of A), above the kit's 5.204 fF and above the kit's first index of 5.70 fF, so the kit's index cannot be kept. The grid is the kit's index less the kit's Z capacitance (the kit's deck capacitors, 0.50 fF to 219.7 fF) plus our own, frozen with the grid in tests/cases/grids/ebufn_4.csv. Every session measures it again, and a session or a library whose fresh value differs by more than 1e-4 from the frozen one fails. The records carry the index and the deck capacitor apart (``load`` and ``deck_load``), and the writer refuses a record whose two differ by other than the frozen capacitance.
+     - ``ThreeStateLiberty.FirstLoadIndexIsTheDeckCapacitorPlusTheOwnCapacitance``, ``ThreeStateLiberty.RecordOffTheOwnCapacitanceIsRefused``, ``ThreeStateLiberty.OutputPinCapacitanceFromTheChargeRecords``; ``make dcalc`` in CI (OpenSTA with our library, 0.5 fF of wire, 50 ps edge, against a direct ngspice run at the same total load)
    * - DR-4
      - A two-edge stimulus on TE_B drives Z to the level its load already holds, so the enable has no 50% crossing and the cell fails.
      - high
-     - Separate enable and disable transients, A moved while disabled, the disable measured into a pull resistor to 10% of the swing. Not built yet.
-     - pending ``spec:use_case_3:three_state``
+     - The three-state points have their own deck (decks/three_state.sp) and one edge per transient. The enable starts enabled at the old level, disables, moves A, and then enables, so Z moves to the other rail. The disable is measured into a 10 kohm pull resistor to the opposite rail, from TE_B's 50% crossing until Z has moved 10% of the swing from where it stood before the edge. A record without a Z crossing fails the parser.
+     - ``RecordParser.EnableWithoutOutputCrossingFails``, ``RecordParser.ThreeStateSessionPasses`` (tests/cases/ngspice/ebufn_4_three_state.log); signoff's arcs items of ebufn_4
    * - DR-5
      - A path gate on the model's SDF cannot be written while path arcs miss the hold-out, so CI would fail with an accurate Liberty.
      - high
@@ -72,8 +72,8 @@ Both were run with the tool and decks of commit 7522257.
    * - DR-11
      - The disable pull resistor stays on into the enable and pulls Z to the enable's target rail.
      - high
-     - Disable and enable in separate transients, the resistor in the disable one only, and V(Z) read back at the TE_B crossing. Not built yet.
-     - pending ``spec:use_case_3:three_state``
+     - Disable and enable are separate transients, and the resistor is connected (through a switch) in the disable one only. Its value is written once in the deck, and each disable record reads it back. The enable record reads back V(Z) where the TE_B edge begins, which must be within 1% of the swing from the old rail (IX-53 gives why there and not at the TE_B crossing).
+     - ``RecordParser.EnableMustBeginWithinOnePercentOfTheOldRail`` (just over and just under 1%, both edges), ``RecordParser.DisableMustReadBackTheDecksPullResistor``, ``RecordParser.DisableLineWithoutPullResistorFails``
    * - DR-12
      - The dropped-Cpar fault had no passing item, because a refit can absorb Cpar into the Miller term.
      - high
@@ -395,4 +395,23 @@ Both were run with the tool and decks of commit 7522257.
      - medium
      - The refit holds the core's values and every timing figure to 1e-9 as before, and the simulated supply figures and parked currents to 1e-4 relative, about eight times the largest difference seen.
      - ``SameJson.TimingToRoundingSupplyToTheSixthDigit``; ``make check`` phase ci-holdout-check
-
+   * - IX-53
+     - The enable as the plan gave it, with only the load capacitor holding Z at its old rail while A moves, left Z 0.078 V (4.3% of the swing) off that rail at the smallest load: the disable edge and A's move couple into Z through the output stage. A keeper released 40 ps before the enable edge still left it 4.2% off, from the charge of the stack node behind the output device that A turns on. At a 1.5 ns TE_B edge Z has also moved 3.7% before TE_B's 50% crossing, because the enable device starts to conduct before it, so a read-back at the crossing would refuse every slow point.
+     - high
+     - A keeper switch (1 ohm on, 1e15 ohm off) holds Z at its old rail through the disable and A's move and lets go as the TE_B edge begins. The stack node then shares its charge with Z during the enable, as it does on a bus whose other driver lets go. The read-back is V(Z) where the edge begins, within 1% of the swing (direct ngspice runs of the deck on the extracted cell, 10 ps and 1.5 ns, 0.5 fF and 100 fF).
+     - ``RecordParser.EnableMustBeginWithinOnePercentOfTheOldRail``
+   * - IX-54
+     - On the enable that pulls Z low, at TE_B slews of 282 ps and more and the smallest loads, the stack node's charge brings Z to about its 80% level before the pull-down's edge, so fall_transition jumps between two neighbouring loads: 36.6 ps at 9.77 fF and 203 ps at 9.34 fF for a 282 ps TE_B edge. Neither the core nor the plain interpolation follows it: the calibrated enable misses its fall transition by +136% at 213.7 ps and 9.62 fF.
+     - medium
+     - The tables are written as measured. The enable stands in signoff/pending with its measured error, and is not in model/params.json.
+     - pending ``spec:model:ebufn_4/TE_B-Z/enable``; reports/holdout.md
+   * - IX-55
+     - With the 10 kohm pull resistor on Z before the disable, the driver holds Z 0.38 V (21% of the swing) below VDD and 0.13 V above ground, and at a 1.5 ns TE_B edge Z has moved 10% of the swing before TE_B's 50% crossing, so the disable delay is negative there (-619 ps for a high Z). The core has no part for a node that only the resistor moves once the driver is off.
+     - medium
+     - The disable is measured from where Z stands before the edge, and its tables are written as measured with cell_rise for a low Z pulled up and cell_fall for a high one. It has no transition tables and no model, and stands in signoff/pending with its measured range.
+     - pending ``spec:model:ebufn_4/TE_B-Z/disable``
+   * - IX-56
+     - The stage finder counted one number per arc, but an enable turns the pull-up on directly (TE_B at the PMOS feet) and the pull-down through TE_B's inverter, and the core took one count for both edges. On the enable the data input holds the other network off, so the core's opposing network would fight an edge that nothing fights.
+     - high
+     - The stage finder runs each enable edge from the disabled state with Z held at its old level, and counts per edge (ebufn_4: rise 1, fall 2). The core takes the count of each edge and, on an enable, no opposing current. A to Z takes two stages and follows.
+     - ``StageCount.Ebufn4EnableEdgesTakeDifferentCounts``, ``StageCount.Ebufn4DataTakesTwoStagesAndFollows``, ``StageCheck.EnableThatNeverTurnsTheOutputOnFails``, ``StageCheck.EnableOfAPinOutsideTheNetlistFails``

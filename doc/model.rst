@@ -61,6 +61,13 @@ A non-unate arc gets a timing group per sense, each from its own side states, an
 
 A two-stage group has an internal node between the input and the last stage. It moves opposite to the input as a ramp of its own edge time, whose midpoint lies its own delay after the input's threshold crossing, and it drives both networks of the last stage and the Miller coupling. Like any stage's, the delay and edge time grow with the input ramp, so each is a constant plus a slope times the input's 0 to 100% time. The four are fitted per output edge: the delay (ps) and its slope as they are, because either may be negative when the first stage trips below the input's threshold, and the edge time (ps) and its slope as logarithms. A first version with a constant delay and edge time, both as logarithms, drove mux2i_1 S to Y's internal delay towards zero until the fit refused it. A one-stage group has no internal node, and its core is exactly the one above. Groups of three stages or more are not modelled.
 
+Three-state enables
+-------------------
+
+ebufn_4's TE_B to Z enable is one more timing group (``ebufn_4/TE_B-Z/enable``), fitted on the enable records of both output edges: Z rising with A = 1 and Z falling with A = 0. TE_B reaches the pull-up's PMOS feet directly and the pull-down's NMOS feet through its inverter, so the stage finder runs each edge from the disabled state with Z held at its old level, and the edges take 1 and 2 stages. The core takes the count of each edge, with an internal stage on the falling edge only. The data input holds the other network's output device off during an enable, so the core carries no opposing current there. The opposing devices at the rail still carry the charge of the stack node between them and the output device, and the records measure it as the enable's crowbar.
+
+The disable has no model. Once the driver is off, its delay is set by the deck's pull resistor and the Z node, which the core does not describe. Its tables are written as measured, and it stands in signoff/pending.
+
 Fit
 ---
 

@@ -672,10 +672,11 @@ void disablePoint(std::ostringstream &control, const Point &point, const Kit &ki
     if (!other.threeState.empty())
       outputHolding(control, other.name,
                     Holding{0, 0, 0, false, false, 0, other.name == point.output, rises ? vdd : 0});
-  // the output leaves its level at the pull's time constant at most
+  // the output leaves its level at the pull's time constant at most, and passes 80% of its way to
+  // the pull's rail after 1.6 of them
   double window = settings.disableWindow * point.resistance * point.load + settings.settleFloor;
   double tstop = te + ramp + window;
-  double tmax = std::min(ramp, settings.disableWindow * point.resistance * point.load) / settings.stepDivisor;
+  double tmax = std::min(ramp, settings.disableFraction * point.resistance * point.load) / settings.stepDivisor;
   tmax = std::max(tmax, settings.disableStepFloor) / point.stepScale;
   control << "let tmax = " << number(tmax) << "\n";
   control << "let tstop = " << number(tstop) << "\n";
@@ -693,6 +694,14 @@ void disablePoint(std::ostringstream &control, const Point &point, const Kit &ki
   control << "let target = v0 " << (rises ? "+ " : "- ") << number(settings.disableFraction * vdd) << "\n";
   control << "meas tran d trig " << in << " val=" << number(inThreshold) << " " << pinEdge << "=1 targ " << out
           << " val=$&target " << edge << "=1\n";
+  // the transition: the slew thresholds of the output's way from where it stood to the pull's rail
+  double rail = rises ? vdd : 0;
+  double low = rises ? th.lowRise : th.highFall, high = rises ? th.highRise : th.lowFall;
+  control << "let way = " << number(rail) << " - v0\n";
+  control << "let from = v0 + " << number(rises ? low : 1 - low) << " * way\n";
+  control << "let to = v0 + " << number(rises ? high : 1 - high) << " * way\n";
+  control << "meas tran s trig " << out << " val=$&from " << edge << "=1 targ " << out << " val=$&to " << edge
+          << "=1\n";
   double inLow = (pinRises ? th.lowRise : th.lowFall) * vdd, inHigh = (pinRises ? th.highRise : th.highFall) * vdd;
   control << "meas tran sin trig " << in << " val=" << number(pinRises ? inLow : inHigh) << " " << pinEdge
           << "=1 targ " << in << " val=" << number(pinRises ? inHigh : inLow) << " " << pinEdge << "=1\n";
@@ -703,7 +712,7 @@ void disablePoint(std::ostringstream &control, const Point &point, const Kit &ki
   control << "let rp_rb = @rpull_" << lowerCase(point.output) << "[resistance]\n";
   control << "let last = time[length(time)-1]\n";
   control << "echo \"point " << point.id
-          << " cload=$&cl_rb vdd=$&vdd_rb rp=$&rp_rb sin=$&sin last=$&last tstop=$&tstop d=$&d v0=$&v0"
+          << " cload=$&cl_rb vdd=$&vdd_rb rp=$&rp_rb sin=$&sin last=$&last tstop=$&tstop d=$&d s=$&s v0=$&v0"
              " q=$&q qin=$&qin te="
           << number(te) << "\"\n";
   control << "destroy all\n";

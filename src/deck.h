@@ -72,7 +72,7 @@ struct DeckSettings {
   double outputChargeStep = 1e-12;
   double outputChargeSettle = 500e-12;
   double disableFraction = 0.1;       // of the supply, the output's move that ends a disable
-  double disableWindow = 0.5;         // pull time constants simulated after the edge
+  double disableWindow = 2;           // pull time constants simulated after the edge
   double disableStepFloor = 0.2e-12;
   // The device currents of each output's stage, as ngspice names them: [0] those that oppose a
   // falling output (the pull-up at VPWR), [1] a rising one (the pull-down at VGND).

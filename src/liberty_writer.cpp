@@ -271,8 +271,8 @@ std::vector<ThreeStateTables> threeStateTables(const std::vector<Record> &record
                                   number(load));
               const Point &p = record->point;
               (rises ? tables.cellRise : tables.cellFall).values.push_back(record->field("d"));
-              if (!enable) continue;
               (rises ? tables.riseTransition : tables.fallTransition).values.push_back(record->field("s"));
+              if (!enable) continue;
               auto after = p.levels;
               after[pin] = !Expression::parse(output.threeState).evaluate([&] {
                 auto values = p.levels;
@@ -651,10 +651,10 @@ std::string libertyCell(const Kit &kit, const CellLiberty &cell) {
     out << "      function : \"" << output.function.text() << "\";\n";
     if (!output.threeState.empty()) {
       out << "      three_state : \"" << output.threeState << "\";\n";
+      // The mean alone, because the deck capacitor of both edges is the index less the mean, and
+      // OpenSTA would add a rise or fall capacitance to the net instead.
       const auto &cap = cell.outputPins.at(output.name);
       out << "      capacitance : " << number(0.5 * (cap.rise + cap.fall) / capScale) << ";\n";
-      out << "      rise_capacitance : " << number(cap.rise / capScale) << ";\n";
-      out << "      fall_capacitance : " << number(cap.fall / capScale) << ";\n";
     }
     out << "      max_capacitance : " << number(cell.grid.load.back() / capScale) << ";\n";
     out << "      max_transition : " << number(largestTransition(cell, output.name) / timeScale) << ";\n";
@@ -682,9 +682,9 @@ std::string libertyCell(const Kit &kit, const CellLiberty &cell) {
       out << "        timing_type : \"" << (arc.enable ? "three_state_enable" : "three_state_disable") << "\";\n";
       std::string delay = delayTemplate(shortName);
       writeTable(out, "cell_rise", delay, arc.cellRise, timeScale, capScale, timeScale, "        ");
-      if (arc.enable) writeTable(out, "rise_transition", delay, arc.riseTransition, timeScale, capScale, timeScale, "        ");
+        writeTable(out, "rise_transition", delay, arc.riseTransition, timeScale, capScale, timeScale, "        ");
       writeTable(out, "cell_fall", delay, arc.cellFall, timeScale, capScale, timeScale, "        ");
-      if (arc.enable) writeTable(out, "fall_transition", delay, arc.fallTransition, timeScale, capScale, timeScale, "        ");
+      writeTable(out, "fall_transition", delay, arc.fallTransition, timeScale, capScale, timeScale, "        ");
       out << "      }\n";
     }
     for (const auto &arc : cell.threeState) {

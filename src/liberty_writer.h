@@ -49,10 +49,11 @@ struct InputPower {
   std::vector<double> rise, fall;    // joule, one per slew
 };
 
-// The enable or the disable of a three-state output by its enable pin, over the grid. A disable
-// has delays only, because its output ends at high impedance: cell_rise for a low output pulled up
-// and cell_fall for a high one pulled down. An enable's power is written per output edge, at the
-// data levels of that edge.
+// The enable or the disable of a three-state output by its enable pin, over the grid. A disable's
+// output ends at high impedance, so its tables are those of the deck's pull resistor: cell_rise and
+// rise_transition for a low output pulled up, the fall tables for a high one pulled down, the
+// transition between the slew thresholds of the output's way to the pull's rail. An enable's power
+// is written per output edge, at the data levels of that edge.
 struct ThreeStateTables {
   std::string related, output;
   bool enable = true;

@@ -33,7 +33,8 @@ const std::vector<std::string> inputEnergyFields = {"cload", "vdd", "sin_r", "si
 const std::vector<std::string> pinChargeFields = {"vdd", "q_r", "q_f", "vp_r", "vp_f", "last", "tstop"};
 const std::vector<std::string> enableFields = {"cload", "vdd", "sin", "last", "tstop",  "d",  "s",  "vz0", "q",
                                                "qd",    "il",  "qin", "qc",   "pc",     "vo", "window", "te"};
-const std::vector<std::string> disableFields = {"cload", "vdd", "rp", "sin", "last", "tstop", "d", "v0", "q", "qin", "te"};
+const std::vector<std::string> disableFields = {"cload", "vdd", "rp", "sin", "last", "tstop", "d", "s",
+                                                "v0",    "q",   "qin", "te"};
 
 bool parseNumber(const std::string &text, double &value) {
   if (text.empty()) return false;
@@ -155,6 +156,7 @@ std::string threeStateReadBack(const Record &record, const KitHeader &header, co
   if (point.kind == PointKind::Disable) {
     if (off(f.at("rp"), point.resistance, readBack.stopRelative * point.resistance))
       return text("pull resistor", f.at("rp"), point.resistance);
+    if (!(f.at("s") > 0)) return text("transition", f.at("s"), 1);
     return "";
   }
   double oldRail = point.outputRisesFirst ? 0 : point.vdd, newRail = point.vdd - oldRail;

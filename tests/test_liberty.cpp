@@ -825,7 +825,7 @@ std::vector<Record> ebufnRecords() {
     } else if (point.kind == PointKind::Enable)
       record.fields = {{"d", 60e-12}, {"s", 35e-12}, {"q", -25e-15}, {"qin", 12e-15}, {"te", 2.6e-10}, {"tstop", 1.6e-9}};
     else if (point.kind == PointKind::Disable)
-      record.fields = {{"d", 30e-12}, {"qin", -12e-15}};
+      record.fields = {{"d", 30e-12}, {"s", 95e-12}, {"qin", -12e-15}};
     else
       record.fields = {{"il", 2e-13}, {"ib", 1e-12}};
     records.push_back(record);
@@ -875,7 +875,7 @@ TEST(ThreeStateLiberty, RecordOffTheOwnCapacitanceIsRefused) {
   EXPECT_TRUE(contains(message, "differ by other than the own capacitance")) << message;
 }
 
-// The two data levels give unequal rise and fall, so a swap shows
+// The two data levels give unequal rise and fall, so a swap of the measured pair shows
 TEST(ThreeStateLiberty, OutputPinCapacitanceFromTheChargeRecords) {
   auto records = ebufnRecords();
   auto own = ownCapacitances(records).at("Z");
@@ -885,7 +885,8 @@ TEST(ThreeStateLiberty, OutputPinCapacitanceFromTheChargeRecords) {
   auto library = writtenEbufn(records);
   const auto &z = pin(library, ebufn().name, "Z");
   double scale = realKit().header.capacitanceScaleFarad;
-  EXPECT_NEAR(attributeNumber(z, "rise_capacitance") * scale, ownRiseMean, 1e-6 * ownRiseMean);
-  EXPECT_NEAR(attributeNumber(z, "fall_capacitance") * scale, ownFallMean, 1e-6 * ownFallMean);
   EXPECT_NEAR(attributeNumber(z, "capacitance") * scale, ownMean, 1e-6 * ownMean);
+  // the deck capacitor of both edges is the index less the mean, so OpenSTA must add the mean
+  EXPECT_EQ(z.attribute("rise_capacitance"), nullptr);
+  EXPECT_EQ(z.attribute("fall_capacitance"), nullptr);
 }
