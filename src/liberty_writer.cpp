@@ -12,6 +12,7 @@
 #include <memory>
 #include <set>
 #include <sstream>
+#include <tuple>
 
 namespace ixsat {
 
@@ -294,6 +295,43 @@ std::vector<ThreeStateTables> threeStateTables(const std::vector<Record> &record
   return all;
 }
 
+std::string threeStateName(const ThreeStateTables &tables) {
+  return tables.related + "-" + tables.output + (tables.enable ? "/three_state_enable" : "/three_state_disable");
+}
+
+TableCheck checkThreeStateTables(const ThreeStateTables &tables, const std::vector<Record> &holdout, double vdd) {
+  TableCheck check;
+  auto kind = tables.enable ? PointKind::Enable : PointKind::Disable;
+  bool inside = true;
+  for (const auto &record : holdout) {
+    const auto &p = record.point;
+    if (p.kind != kind || p.related != tables.related || p.output != tables.output || !(p.roles & RoleHoldout) ||
+        std::fabs(p.vdd - vdd) > 1e-6 * vdd)
+      continue;
+    const Table &delay = p.outputRisesFirst ? tables.cellRise : tables.cellFall;
+    const Table &transition = p.outputRisesFirst ? tables.riseTransition : tables.fallTransition;
+    inside = inside && p.slew >= delay.slew.front() && p.slew <= delay.slew.back() && p.load >= delay.load.front() &&
+             p.load <= delay.load.back();
+    for (auto [table, field, name] : {std::tuple{&delay, "d", "delay"}, std::tuple{&transition, "s", "transition"}}) {
+      double simulated = record.field(field), interpolated = table->interpolate(p.slew, p.load);
+      double bound = std::max(0.05 * std::fabs(simulated), 2e-12);
+      double ratio = std::fabs(interpolated - simulated) / bound;
+      ++check.count;
+      if (ratio <= 1) ++check.within;
+      if (ratio <= check.ratio && check.count > 1) continue;
+      check.ratio = ratio;
+      check.percent = 100 * (interpolated - simulated) / std::fabs(simulated);
+      char text[160];
+      std::snprintf(text, sizeof text, "%s %s at slew %.4g ps, load %.4g fF", p.outputRisesFirst ? "rise" : "fall",
+                    name, p.slew * 1e12, p.load * 1e15);
+      check.where = text;
+    }
+  }
+  check.pass = inside && check.count > 0 && check.within == check.count;
+  if (!inside) check.where += " (a hold-out point off the tables' range)";
+  return check;
+}
+
 PinCapacitance outputCapacitance(const std::vector<Record> &records, const CellSpec &cell, const std::string &output,
                                  const Grid &grid) {
   auto measured = ownCapacitances(records);
@@ -314,7 +352,8 @@ PinCapacitance outputCapacitance(const std::vector<Record> &records, const CellS
 }
 
 CellLiberty cellLiberty(const std::vector<Record> &records, const Kit &kit, const CellSpec &cell,
-                        const Grid &grid, double capacitanceSlew, double capacitanceLoad) {
+                        const Grid &grid, double capacitanceSlew, double capacitanceLoad,
+                        const std::vector<Record> &holdout) {
   CellLiberty liberty;
   liberty.spec = cell;
   liberty.area = kit.area(cell.name);
@@ -330,7 +369,12 @@ CellLiberty cellLiberty(const std::vector<Record> &records, const Kit &kit, cons
   liberty.pins = pinCapacitances(records, cell, capacitanceSlew, capacitanceLoad);
   for (const auto &output : cell.outputs)
     if (!output.threeState.empty()) liberty.outputPins[output.name] = outputCapacitance(records, cell, output.name, grid);
-  liberty.threeState = threeStateTables(records, cell, grid);
+  double vdd = kit.header.nomVoltage * kit.header.voltageScale;
+  for (auto &tables : threeStateTables(records, cell, grid)) {
+    auto check = checkThreeStateTables(tables, holdout, vdd);
+    liberty.threeStateChecks.push_back({threeStateName(tables), check});
+    if (check.pass) liberty.threeState.push_back(std::move(tables));
+  }
   liberty.leakage = leakageStates(records);
   liberty.inputPower = inputPowers(records, cell, grid);
   return liberty;

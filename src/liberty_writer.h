@@ -64,6 +64,18 @@ struct ThreeStateTables {
 std::vector<ThreeStateTables> threeStateTables(const std::vector<Record> &records, const CellSpec &cell,
                                                const Grid &grid);
 
+// How a three-state group's delay and transition tables, interpolated as a timing tool does,
+// meet its hold-out records at nominal supply: each within 5% or 2 ps. A group with no hold-out
+// record, or a record off the tables' range, does not pass.
+struct TableCheck {
+  bool pass = false;
+  int within = 0, count = 0;
+  double percent = 0, ratio = 0;   // the worst entry, in percent and in bounds
+  std::string where;               // its table, edge and point
+};
+TableCheck checkThreeStateTables(const ThreeStateTables &tables, const std::vector<Record> &holdout, double vdd);
+std::string threeStateName(const ThreeStateTables &tables);   // TE_B-Z/three_state_enable
+
 // A three-state output's own capacitance, with the driver off, from its charge records. Every
 // point of that output must carry the grid's frozen capacitance between its index and its deck
 // capacitor, and the fresh charge records must repeat it.
@@ -75,7 +87,8 @@ struct CellLiberty {
   double area = 0;             // um^2
   Grid grid;
   std::vector<ArcTables> arcs;
-  std::vector<ThreeStateTables> threeState;
+  std::vector<ThreeStateTables> threeState;              // those that pass their hold-out records
+  std::vector<std::pair<std::string, TableCheck>> threeStateChecks;   // of every three-state group
   std::map<std::string, PinCapacitance> pins;
   std::map<std::string, PinCapacitance> outputPins;   // three-state outputs
   std::vector<LeakageState> leakage;
@@ -93,8 +106,10 @@ std::vector<LeakageState> leakageStates(const std::vector<Record> &records);
 std::map<std::string, InputPower> inputPowers(const std::vector<Record> &records, const CellSpec &cell,
                                               const Grid &grid);
 
+// holdout, where given, judges the three-state groups; a group that misses is left out.
 CellLiberty cellLiberty(const std::vector<Record> &records, const Kit &kit, const CellSpec &cell,
-                        const Grid &grid, double capacitanceSlew, double capacitanceLoad);
+                        const Grid &grid, double capacitanceSlew, double capacitanceLoad,
+                        const std::vector<Record> &holdout = {});
 
 // Figures of one cell read back from a written library, in SI units.
 struct WrittenCell {

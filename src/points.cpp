@@ -328,6 +328,9 @@ std::vector<Point> threeStateSessionPoints(const CellSpec &cell, const SessionPl
       std::string prefix = std::string("h") + static_cast<char>('a' + sweep++);
       add(threeStateSweep(cell, axes.first, axes.second, supply * vdd, prefix, RoleHoldout, PointKind::Enable,
                           resistance));
+      // the disable's tables are judged between their points at nominal supply only
+      if (supply == 1.0)
+        add(threeStateSweep(cell, axes.first, axes.second, vdd, prefix, RoleHoldout, PointKind::Disable, resistance));
     }
   }
   shiftDeckLoads(points, cell, plan.ownCapacitance);

@@ -834,9 +834,16 @@ std::vector<Record> ebufnRecords() {
   return records;
 }
 
+// The three-state records again as hold-out records on the grid, where the tables meet them exactly
 LibertyGroup writtenEbufn(const std::vector<Record> &records) {
   Grid grid = ebufnGrid();
-  auto liberty = cellLiberty(records, realKit(), ebufn(), grid, grid.slew[0], grid.load[0]);
+  std::vector<Record> holdout;
+  for (auto record : records) {
+    if (record.point.kind != PointKind::Enable && record.point.kind != PointKind::Disable) continue;
+    record.point.roles = RoleHoldout;
+    holdout.push_back(record);
+  }
+  auto liberty = cellLiberty(records, realKit(), ebufn(), grid, grid.slew[0], grid.load[0], holdout);
   return parseLiberty(writeLiberty("ixsat_test", realKit(), {liberty}, "a test"), "written");
 }
 
@@ -858,7 +865,7 @@ TEST(ThreeStateLiberty, FirstLoadIndexIsTheDeckCapacitorPlusTheOwnCapacitance) {
   auto templateLoads = library.child("lu_table_template", "ixsat_delay_ebufn_4")->numbers("index_2");
   EXPECT_NEAR(templateLoads.at(0) * scale, expected, 1e-6 * expected);
   auto timings = pin(library, ebufn().name, "Z").children("timing");
-  ASSERT_EQ(timings.size(), 3u);
+  ASSERT_EQ(timings.size(), 3u);   // combinational, enable and disable
   for (const auto *timing : timings) {
     auto loads = timing->children("cell_rise").at(0)->numbers("index_2");
     EXPECT_NEAR(loads.at(0) * scale, expected, 1e-6 * expected) << *timing->attribute("timing_type");
@@ -889,4 +896,113 @@ TEST(ThreeStateLiberty, OutputPinCapacitanceFromTheChargeRecords) {
   // the deck capacitor of both edges is the index less the mean, so OpenSTA must add the mean
   EXPECT_EQ(z.attribute("rise_capacitance"), nullptr);
   EXPECT_EQ(z.attribute("fall_capacitance"), nullptr);
+}
+
+// THREE-STATE GATE
+
+namespace {
+
+// A 2 x 2 enable whose corners all differ, and one hold-out record of each output edge.
+ThreeStateTables gateTables() {
+  ThreeStateTables tables;
+  tables.related = "TE_B";
+  tables.output = "Z";
+  for (Table *table : {&tables.cellRise, &tables.cellFall, &tables.riseTransition, &tables.fallTransition}) {
+    table->slew = {10e-12, 100e-12};
+    table->load = {10e-15, 50e-15};
+  }
+  tables.cellRise.values = {100e-12, 200e-12, 140e-12, 260e-12};
+  tables.cellFall.values = {110e-12, 210e-12, 150e-12, 270e-12};
+  tables.riseTransition.values = {50e-12, 150e-12, 70e-12, 190e-12};
+  tables.fallTransition.values = {40e-12, 120e-12, 60e-12, 160e-12};
+  return tables;
+}
+
+Record gateRecord(bool rises, double delay, double transition, double slew = 55e-12, double load = 30e-15) {
+  Record record;
+  record.point.kind = PointKind::Enable;
+  record.point.id = rises ? "haen0s0l0" : "haen1s0l0";
+  record.point.related = "TE_B";
+  record.point.output = "Z";
+  record.point.outputRisesFirst = rises;
+  record.point.slew = slew;
+  record.point.load = load;
+  record.point.vdd = 1.8;
+  record.point.roles = RoleHoldout;
+  record.fields = {{"d", delay}, {"s", transition}};
+  return record;
+}
+
+}  // namespace
+
+// Off the grid in both axes: the rise delay table gives 175 ps and its transition 115 ps there.
+TEST(ThreeStateGate, FivePercentOrTwoPicosecondsOffTheGrid) {
+  auto tables = gateTables();
+  double delay = tables.cellRise.interpolate(55e-12, 30e-15);
+  double transition = tables.riseTransition.interpolate(55e-12, 30e-15);
+  ASSERT_NEAR(delay, 175e-12, 1e-18);
+  ASSERT_NEAR(transition, 115e-12, 1e-18);
+  double fallDelay = tables.cellFall.interpolate(55e-12, 30e-15), fallTransition = tables.fallTransition.interpolate(55e-12, 30e-15);
+  auto fall = gateRecord(false, fallDelay, fallTransition);
+
+  EXPECT_TRUE(checkThreeStateTables(tables, {gateRecord(true, delay / 1.049, transition), fall}, 1.8).pass);
+  EXPECT_FALSE(checkThreeStateTables(tables, {gateRecord(true, delay / 1.051, transition), fall}, 1.8).pass);
+  EXPECT_TRUE(checkThreeStateTables(tables, {gateRecord(true, delay, transition / 0.951), fall}, 1.8).pass);
+  EXPECT_FALSE(checkThreeStateTables(tables, {gateRecord(true, delay, transition / 0.949), fall}, 1.8).pass);
+}
+
+// In the last interval of both axes, where 5% of a small value is under the 2 ps floor
+TEST(ThreeStateGate, TwoPicosecondFloorInTheLastInterval) {
+  auto tables = gateTables();
+  tables.fallTransition.values = {4e-12, 6e-12, 8e-12, 20e-12};
+  double at = tables.fallTransition.interpolate(100e-12, 50e-15);
+  ASSERT_NEAR(at, 20e-12, 1e-18);
+  auto check = [&](double simulated) {
+    return checkThreeStateTables(tables, {gateRecord(false, tables.cellFall.interpolate(90e-12, 45e-15), simulated, 90e-12, 45e-15)}, 1.8);
+  };
+  double inside = tables.fallTransition.interpolate(90e-12, 45e-15);
+  EXPECT_TRUE(check(inside + 1.9e-12).pass);
+  EXPECT_FALSE(check(inside + 2.1e-12).pass);
+}
+
+// The worst entry is the one reported, whichever edge comes first
+TEST(ThreeStateGate, WorstEntryInBothOrders) {
+  auto tables = gateTables();
+  double rise = tables.cellRise.interpolate(55e-12, 30e-15), fall = tables.cellFall.interpolate(55e-12, 30e-15);
+  auto small = gateRecord(true, rise * 1.10, tables.riseTransition.interpolate(55e-12, 30e-15));
+  auto large = gateRecord(false, fall * 1.30, tables.fallTransition.interpolate(55e-12, 30e-15));
+  for (const auto &order : {std::vector<Record>{small, large}, std::vector<Record>{large, small}}) {
+    auto check = checkThreeStateTables(tables, order, 1.8);
+    EXPECT_FALSE(check.pass);
+    EXPECT_EQ(check.within, 2);
+    EXPECT_EQ(check.count, 4);
+    EXPECT_TRUE(contains(check.where, "fall delay")) << check.where;
+  }
+}
+
+TEST(ThreeStateGate, NoHoldoutRecordOrOneOffTheTablesFails) {
+  auto tables = gateTables();
+  EXPECT_FALSE(checkThreeStateTables(tables, {}, 1.8).pass);
+  auto other = gateRecord(true, 175e-12, 115e-12);
+  other.point.vdd = 1.62;
+  EXPECT_FALSE(checkThreeStateTables(tables, {other}, 1.8).pass);
+  double delay = tables.cellRise.interpolate(100e-12, 50e-15) , transition = tables.riseTransition.interpolate(100e-12, 50e-15);
+  auto outside = gateRecord(true, delay, transition, 150e-12, 50e-15);
+  auto check = checkThreeStateTables(tables, {outside}, 1.8);
+  EXPECT_FALSE(check.pass);
+  EXPECT_TRUE(contains(check.where, "off the tables' range")) << check.where;
+}
+
+// Without hold-out records neither three-state group can show its tables between points, so only
+// the combinational arc is written.
+TEST(ThreeStateGate, GroupsWithoutHoldoutAreLeftOutOfTheLibrary) {
+  auto records = ebufnRecords();
+  Grid grid = ebufnGrid();
+  auto liberty = cellLiberty(records, realKit(), ebufn(), grid, grid.slew[0], grid.load[0]);
+  EXPECT_TRUE(liberty.threeState.empty());
+  ASSERT_EQ(liberty.threeStateChecks.size(), 2u);
+  auto library = parseLiberty(writeLiberty("ixsat_test", realKit(), {liberty}, "a test"), "written");
+  auto timings = pin(library, ebufn().name, "Z").children("timing");
+  ASSERT_EQ(timings.size(), 1u);
+  EXPECT_EQ(*timings[0]->attribute("timing_type"), "combinational");
 }

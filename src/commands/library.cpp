@@ -19,12 +19,19 @@ namespace ixsat::commands {
 CellLiberty cellFromRecords(const Kit &kit, const Options &options, const std::string &name) {
   CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), name);
   std::string recordsPath = options.get("records-dir") + "/" + name + "/records.csv";
-  auto records = withRole(readCellRecords(recordsPath, cell), RoleLiberty);
+  auto all = readCellRecords(recordsPath, cell);
+  auto records = withRole(all, RoleLiberty);
   Grid grid = frozenGrid(options, name);
   Grid kitIndex = kitGrid(kit, cell, grid.ownCapacitance);
   // pin capacitance from the kit's third slew (53 ps) at the smallest load, where the output
   // edge follows the input closely enough to bring its Miller charge into the swing
-  return cellLiberty(records, kit, cell, grid, kitIndex.slew.at(2), kitIndex.load.front());
+  auto liberty = cellLiberty(records, kit, cell, grid, kitIndex.slew.at(2), kitIndex.load.front(),
+                             withRole(all, RoleHoldout));
+  for (const auto &[group, check] : liberty.threeStateChecks)
+    std::printf("%s %s: %s, %d of %d hold-out figures within 5%% or 2 ps, worst %+.2f%% (%.2f bounds) at %s\n",
+                name.c_str(), group.c_str(), check.pass ? "written" : "LEFT OUT", check.within, check.count,
+                check.percent, check.ratio, check.where.c_str());
+  return liberty;
 }
 
 std::string libraryName(const Options &options, const Kit &kit) {

@@ -6,7 +6,9 @@ Beside the tables, a compact model answers delay questions without a new SPICE r
 
 The same model answers the supply-current questions: the crowbar energy and peak of an edge (the channel current of the output stage's devices that oppose it), the VPWR energy of a cycle, and the static current with one input parked at a level. Each is calibrated to our records like delay, and judged on the same hold-out points (reports/supply.md, the same run). The crowbar energy, the cycle energy and the parked current of all four cells pass at every supply. The crowbar peak passes at the fitted supplies on 7 of the 11 timing groups and is answered between them on 4. Where it misses, that figure is refused and stands in signoff/pending with its worst error.
 
-The cells are inv_8, nand3_2, a21oi_1, mux2i_1, ebufn_4 and fa_1. inv_8, nand3_2, a21oi_1 and mux2i_1 are characterised today. What is not built yet is listed in signoff/pending.
+The cells are inv_8, nand3_2, a21oi_1, mux2i_1, ebufn_4 and fa_1. inv_8, nand3_2, a21oi_1, mux2i_1 and ebufn_4 are characterised today, and fa_1 is not. What is not built yet is listed in signoff/pending.
+
+ebufn_4's Z is a three-state output with a capacitance of its own. Its load index is the total net capacitance: the deck capacitor is the index less our Z capacitance, measured with the driver off (TE_B high) and frozen with the cell's grid, and the library writes that capacitance on Z, so OpenSTA adds it to the wire once. The three-state arcs have their own deck (decks/three_state.sp) with one edge per transient. An enable starts with Z held at its old rail by a keeper switch that lets go as the TE_B edge begins, and a disable is measured into a 10 kohm pull resistor to the opposite rail until Z has moved 10% of the swing. The library carries ebufn_4's combinational, three_state_enable and three_state_disable arcs. The model answers A to Z for delay and supply current. The enable is fitted with a stage count per output edge but misses its hold-out transitions, and the disable has no model, so both stand in signoff/pending.
 
 Our cells carry the kit's names, so a flow must read either our library or the kit's for these cells, never both. With both read, OpenSTA 3.1 binds each instance to the library read first, times it with the one read last, and gives no warning.
 
@@ -24,6 +26,8 @@ On a fresh machine of the project's kind, two commands do everything:
 The whole characterisation does not fit in CI. ci/sample lists every characterised cell with the sessions CI runs for it. The sample cells (inv_8 and nand3_2) run their full sessions, are refitted and written afresh, and must reproduce the committed library and parameters. Every other cell runs its hold-out grid alone, at the side states that model/params.json names, its arcs are judged on those records, and its Liberty group is copied from liberty/ixsat_tt.lib.
 
 `make flowcheck` has the written library read by ABC (`read_lib`), Yosys (`read_liberty -lib`) and OpenSTA. The OpenSTA run (sta/limits.tcl on tests/cases/limits.v) sets every input slew and output load 1% past the library's max_transition and max_capacitance, then 1% inside them. The first case must report a max slew violation at every input pin and a max capacitance violation at every output pin, and the second case must report none. The check also fails on any warning while the library is read, and on a missing tool, a crash or a time-out.
+
+`make dcalc` has OpenSTA time ebufn_4 A to Z with the written library (sta/dcalc.tcl on tests/cases/ebufn_4_wire.v), from a 50 ps edge into 0.5 fF of wire, and holds each edge's delay to a direct ngspice run of the extracted cell at the same total load (the wire plus the frozen Z capacitance) within 5% or 2 ps. It fails on any OpenSTA warning.
 
 ## Tools the project needs
 
@@ -46,7 +50,7 @@ The kit is read from $PDK_ROOT (default /opt/pdk), or from `--pdk-root`, which t
 | src/commands/ | the verbs of the `ixsat` command, one file per group, each a thin layer over src/; src/main.cpp only dispatches |
 | decks/ | SPICE deck templates; the control block of each session is generated |
 | extract/ | Magic Tcl for the three extraction modes |
-| sta/ | the OpenSTA script of `make flowcheck` |
+| sta/ | the OpenSTA scripts of `make flowcheck` and `make dcalc` |
 | cells/ | one file per cell: pins, Liberty function, three_state |
 | signoff/ | signoff configuration, the locked limits and the open items |
 | tests/ | GoogleTest sources; tests/cases holds inputs we wrote, the frozen grids and the hold-out list, tests/fixtures holds captured files, tests/faults the planted-fault patches |
@@ -63,11 +67,12 @@ Options are read strictly. An unknown or repeated option, a missing or extra val
 | verb | does |
 |---|---|
 | `netlist` | strips Magic's FLOATING markers and checks that every kit pin is a port |
-| `simulate` | one ngspice session for a cell over the refinement grid, the fit grid at 0.90 of nominal, the hold-out grid, the input edges that leave the output still and every leakage state, through the cache in build/cache |
+| `simulate` | one ngspice session for a cell over the refinement grid, the fit grid at 0.90 of nominal, the hold-out grid, the input edges that leave the output still and every leakage state, through the cache in build/cache; a cell with a three-state output has a second session of the three-state deck |
 | `refine` | decides the refined grid from a session's records, and writes it or checks it against tests/cases/grids |
 | `liberty` | writes the Liberty of the given cells |
 | `assemble` | writes the library of `--cells` with the cells of `--fresh` written from their records and every other cell group copied unchanged from the `--committed` library, whose header must equal the fresh one |
 | `crosscheck` | second simulations of the time step, and of the written library's internal energy, pin capacitance and leakage |
+| `dcalc-check` | holds the delays of OpenSTA's `report_dcalc` for one arc to a direct ngspice run's records, within 5% or 2 ps on both input edges |
 | `pending` | prints signoff/pending and fails if an accuracy gate stands in it |
 | `holdout` | writes the hold-out list of tests/cases/holdout.csv, or checks it against the rule |
 | `fit` | fits every arc of the given cells and writes params.json, the hold-out report and the error table |

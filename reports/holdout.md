@@ -1,24 +1,26 @@
 # Hold-out results
 
-Run: `make all` on commit 625a542 (records of the sessions of that commit's frozen grids and decks); the fit's seconds are processor time per arc, each arc on its own thread.
+Run: `make all` on commit 22959b9 (records of the sessions of that commit's frozen grids and decks); the fit's seconds are processor time per arc, each arc on its own thread.
 
-The table was made by `ixsat fit --cells inv_8 nand3_2 a21oi_1 mux2i_1 --records-dir build/run --extract-dir build/extract --out build/model/params.json --records-commit 625a542 --report build/reports/holdout.md --supply-report build/reports/supply.md --errors build/reports/holdout_errors.csv`.
+The table was made by `ixsat fit --cells inv_8 nand3_2 a21oi_1 mux2i_1 ebufn_4 --records-dir build/run --extract-dir build/extract --out build/model/params.json --records-commit 22959b9 --report build/reports/holdout.md --supply-report build/reports/supply.md --errors build/reports/holdout_errors.csv`.
 
 An arc enters params.json when every calibrated hold-out figure at the fitted supplies is within 5% or 2 ps (use case 1). The points at 0.95 of nominal are the droop result. The core's own errors and the plain interpolation of the two fitted grids stand beside the calibrated answer; neither is a gate.
 
 | arc | fit rms, bounds | evaluations | fit seconds | core alone within, of all | use case 1 | droop |
 |---|---|---|---|---|---|---|
-| inv_8/A-Y | 1.193 | 672 | 31.9 | 287 of 432 | pass | pass |
-| nand3_2/A-Y | 0.870 | 694 | 10.4 | 368 of 432 | pass | pass |
-| nand3_2/B-Y | 0.954 | 871 | 14.3 | 335 of 432 | pass | pass |
+| inv_8/A-Y | 1.193 | 672 | 31.0 | 287 of 432 | pass | pass |
+| nand3_2/A-Y | 0.870 | 694 | 11.3 | 368 of 432 | pass | pass |
+| nand3_2/B-Y | 0.954 | 871 | 16.6 | 335 of 432 | pass | pass |
 | nand3_2/C-Y | 1.299 | 647 | 10.6 | 322 of 432 | pass | pass |
-| a21oi_1/A1-Y | 0.871 | 849 | 22.3 | 344 of 432 | pass | pass |
-| a21oi_1/A2-Y | 1.170 | 919 | 25.3 | 265 of 432 | pass | pass |
-| a21oi_1/B1-Y | 1.045 | 647 | 19.3 | 371 of 432 | pass | pass |
-| mux2i_1/A0-Y | 0.570 | 1079 | 17.4 | 409 of 432 | pass | pass |
-| mux2i_1/A1-Y | 0.576 | 987 | 14.9 | 408 of 432 | pass | pass |
-| mux2i_1/S-Y/positive | 1.208 | 1738 | 20.7 | 326 of 432 | pass | pass |
-| mux2i_1/S-Y/negative | 1.135 | 1257 | 19.9 | 267 of 432 | pass | pass |
+| a21oi_1/A1-Y | 0.871 | 849 | 23.5 | 344 of 432 | pass | pass |
+| a21oi_1/A2-Y | 1.170 | 919 | 25.8 | 265 of 432 | pass | pass |
+| a21oi_1/B1-Y | 1.045 | 647 | 20.5 | 371 of 432 | pass | pass |
+| mux2i_1/A0-Y | 0.570 | 1079 | 16.7 | 409 of 432 | pass | pass |
+| mux2i_1/A1-Y | 0.576 | 987 | 14.4 | 408 of 432 | pass | pass |
+| mux2i_1/S-Y/positive | 1.208 | 1738 | 21.0 | 326 of 432 | pass | pass |
+| mux2i_1/S-Y/negative | 1.135 | 1257 | 20.7 | 267 of 432 | pass | pass |
+| ebufn_4/A-Z | 1.938 | 1345 | 9.8 | 206 of 432 | pass | pass |
+| ebufn_4/TE_B-Z/enable | 3.667 | 1149 | 7.9 | 209 of 432 | miss | miss |
 
 Worst error per arc, output edge, figure and supply:
 
@@ -156,3 +158,27 @@ Worst error per arc, output edge, figure and supply:
 | mux2i_1/S-Y/negative | fall | transition | 1.8 V | -1.30% | 0.26 | slew 70.19 ps, load 3.391 fF | +11.13% | 2.23 | 14 of 36 | +2.23% | 0.45 |
 | mux2i_1/S-Y/negative | rise | delay | 1.8 V | -0.88% | 0.18 | slew 40.22 ps, load 0.6573 fF | +10.48% | 2.10 | 30 of 36 | +1.87% | 0.37 |
 | mux2i_1/S-Y/negative | rise | transition | 1.8 V | +1.32% | 0.26 | slew 372.9 ps, load 0.6573 fF | +14.55% | 2.91 | 24 of 36 | +2.24% | 0.45 |
+| ebufn_4/A-Z | fall | delay | 1.62 V | -0.78% | 0.16 | slew 1136 ps, load 166.6 fF | -12.20% | 2.44 | 11 of 36 | +5.90% | 1.18 |
+| ebufn_4/A-Z | fall | transition | 1.62 V | +1.05% | 0.18 | slew 372.9 ps, load 9.624 fF | +5.18% | 1.04 | 32 of 36 | +9.48% | 1.90 |
+| ebufn_4/A-Z | rise | delay | 1.62 V | +1.00% | 0.20 | slew 70.19 ps, load 9.624 fF | -19.83% | 3.97 | 8 of 36 | +8.46% | 1.69 |
+| ebufn_4/A-Z | rise | transition | 1.62 V | +1.64% | 0.33 | slew 1136 ps, load 166.6 fF | +28.66% | 5.73 | 2 of 36 | +9.35% | 1.87 |
+| ebufn_4/A-Z | fall | delay | 1.71 V (droop) | +1.24% | 0.25 | slew 70.19 ps, load 9.624 fF | -8.11% | 1.62 | 28 of 36 | +7.04% | 1.41 |
+| ebufn_4/A-Z | fall | transition | 1.71 V (droop) | -1.73% | 0.31 | slew 213.7 ps, load 11.78 fF | +4.07% | 0.68 | 36 of 36 | +10.46% | 2.09 |
+| ebufn_4/A-Z | rise | delay | 1.71 V (droop) | +1.18% | 0.24 | slew 70.19 ps, load 9.624 fF | -15.29% | 3.06 | 14 of 36 | +10.38% | 2.08 |
+| ebufn_4/A-Z | rise | transition | 1.71 V (droop) | -1.62% | 0.32 | slew 372.9 ps, load 9.624 fF | +25.62% | 4.87 | 3 of 36 | +11.29% | 2.26 |
+| ebufn_4/A-Z | fall | delay | 1.8 V | -0.91% | 0.18 | slew 1136 ps, load 166.6 fF | +15.48% | 3.10 | 21 of 36 | +5.94% | 1.19 |
+| ebufn_4/A-Z | fall | transition | 1.8 V | -1.05% | 0.20 | slew 213.7 ps, load 14.56 fF | +7.23% | 1.45 | 35 of 36 | +9.47% | 1.89 |
+| ebufn_4/A-Z | rise | delay | 1.8 V | -1.73% | 0.35 | slew 1136 ps, load 9.624 fF | +19.66% | 3.93 | 11 of 36 | +8.40% | 1.68 |
+| ebufn_4/A-Z | rise | transition | 1.8 V | +1.57% | 0.31 | slew 1136 ps, load 166.6 fF | +24.02% | 4.20 | 5 of 36 | +9.33% | 1.87 |
+| ebufn_4/TE_B-Z/enable | fall | delay | 1.62 V | -2.19% | 0.44 | slew 1136 ps, load 9.624 fF | -16.88% | 3.38 | 13 of 36 | +6.90% | 1.38 |
+| ebufn_4/TE_B-Z/enable | fall | transition | 1.62 V | -17.27% | 3.45 | slew 1136 ps, load 11.78 fF | -94.93% | 18.99 | 23 of 36 | -16.81% | 3.36 |
+| ebufn_4/TE_B-Z/enable | rise | delay | 1.62 V | +1.28% | 0.26 | slew 13.21 ps, load 166.6 fF | -13.52% | 2.70 | 16 of 36 | +9.19% | 1.84 |
+| ebufn_4/TE_B-Z/enable | rise | transition | 1.62 V | +11.21% | 2.24 | slew 1136 ps, load 9.624 fF | -22.02% | 4.40 | 8 of 36 | +11.65% | 2.33 |
+| ebufn_4/TE_B-Z/enable | fall | delay | 1.71 V (droop) | +1.79% | 0.36 | slew 70.19 ps, load 9.624 fF | -12.09% | 2.42 | 21 of 36 | +8.04% | 1.61 |
+| ebufn_4/TE_B-Z/enable | fall | transition | 1.71 V (droop) | -24.15% | 4.83 | slew 1136 ps, load 11.78 fF | -94.52% | 18.90 | 29 of 36 | -23.66% | 4.73 |
+| ebufn_4/TE_B-Z/enable | rise | delay | 1.71 V (droop) | +2.09% | 0.42 | slew 13.21 ps, load 166.6 fF | -7.67% | 1.53 | 22 of 36 | +11.19% | 2.24 |
+| ebufn_4/TE_B-Z/enable | rise | transition | 1.71 V (droop) | +10.19% | 2.04 | slew 1136 ps, load 9.624 fF | +23.96% | 4.79 | 4 of 36 | +12.17% | 2.43 |
+| ebufn_4/TE_B-Z/enable | fall | delay | 1.8 V | -2.46% | 0.49 | slew 1136 ps, load 9.624 fF | +16.82% | 3.36 | 16 of 36 | +6.94% | 1.39 |
+| ebufn_4/TE_B-Z/enable | fall | transition | 1.8 V | +136.39% | 19.89 | slew 213.7 ps, load 9.624 fF | -93.37% | 18.67 | 20 of 36 | +138.25% | 20.17 |
+| ebufn_4/TE_B-Z/enable | rise | delay | 1.8 V | -1.37% | 0.27 | slew 70.19 ps, load 9.624 fF | +10.00% | 2.00 | 31 of 36 | +9.18% | 1.84 |
+| ebufn_4/TE_B-Z/enable | rise | transition | 1.8 V | -1.45% | 0.29 | slew 213.7 ps, load 14.56 fF | +28.81% | 5.76 | 6 of 36 | +10.09% | 2.02 |

@@ -1,8 +1,8 @@
 # Supply-current results
 
-Run: `make all` on commit 625a542, the same run as reports/holdout.md.
+Run: `make all` on commit 22959b9, the same run as reports/holdout.md.
 
-The tables were made by `ixsat fit --cells inv_8 nand3_2 a21oi_1 mux2i_1 --records-dir build/run --extract-dir build/extract --out build/model/params.json --records-commit 625a542 --report build/reports/holdout.md --supply-report build/reports/supply.md --errors build/reports/holdout_errors.csv`.
+The tables were made by `ixsat fit --cells inv_8 nand3_2 a21oi_1 mux2i_1 ebufn_4 --records-dir build/run --extract-dir build/extract --out build/model/params.json --records-commit 22959b9 --report build/reports/holdout.md --supply-report build/reports/supply.md --errors build/reports/holdout_errors.csv`.
 
 An arc answers supply-current questions when every calibrated hold-out figure at the fitted supplies is within its bound: crowbar energy and cycle energy within 10% or 2 fJ, crowbar peak within 10% or 1 uA (use case 2). The points at 0.95 of nominal are the droop result. The core's own errors and the plain interpolation of the records stand beside the calibrated answer; neither is a gate.
 
@@ -41,6 +41,12 @@ An arc answers supply-current questions when every calibrated hold-out figure at
 | mux2i_1/S-Y/negative | crowbar_energy | pass | pass |
 | mux2i_1/S-Y/negative | crowbar_peak | miss | miss |
 | mux2i_1/S-Y/negative | cycle_energy | pass | pass |
+| ebufn_4/A-Z | crowbar_energy | pass | pass |
+| ebufn_4/A-Z | crowbar_peak | pass | pass |
+| ebufn_4/A-Z | cycle_energy | pass | pass |
+| ebufn_4/TE_B-Z/enable | crowbar_energy | pass | pass |
+| ebufn_4/TE_B-Z/enable | crowbar_peak | miss | miss |
+| ebufn_4/TE_B-Z/enable | cycle_energy | pass | pass |
 
 Worst error per arc, output edge, figure and supply:
 
@@ -211,6 +217,36 @@ Worst error per arc, output edge, figure and supply:
 | mux2i_1/S-Y/negative | fall | crowbar_peak | 1.8 V | -13.36% | 1.34 | slew 70.19 ps, load 52.24 fF | -96.70% | 9.67 | 0 of 36 | -13.31% | 1.33 |
 | mux2i_1/S-Y/negative | rise | crowbar_peak | 1.8 V | +17.59% | 1.76 | slew 40.22 ps, load 52.24 fF | +90.45% | 9.04 | 1 of 36 | +17.83% | 1.78 |
 | mux2i_1/S-Y/negative | both | cycle_energy | 1.8 V | -0.82% | 0.08 | slew 40.22 ps, load 0.6573 fF | -80.03% | 8.00 | 0 of 36 | +1.70% | 0.17 |
+| ebufn_4/A-Z | fall | crowbar_energy | 1.62 V | +0.98% | 0.03 | slew 213.7 ps, load 50.15 fF | -96.22% | 3.80 | 0 of 36 | +1.24% | 0.03 |
+| ebufn_4/A-Z | rise | crowbar_energy | 1.62 V | +1.74% | 0.04 | slew 70.19 ps, load 166.6 fF | -99.75% | 4.07 | 0 of 36 | +1.75% | 0.04 |
+| ebufn_4/A-Z | fall | crowbar_peak | 1.62 V | -5.09% | 0.51 | slew 213.7 ps, load 50.15 fF | -83.47% | 8.35 | 0 of 36 | -4.94% | 0.49 |
+| ebufn_4/A-Z | rise | crowbar_peak | 1.62 V | -4.58% | 0.46 | slew 70.19 ps, load 50.15 fF | -99.77% | 9.98 | 0 of 36 | -4.58% | 0.46 |
+| ebufn_4/A-Z | both | cycle_energy | 1.62 V | -0.46% | 0.05 | slew 13.21 ps, load 9.624 fF | -46.18% | 4.62 | 6 of 36 | +8.64% | 0.86 |
+| ebufn_4/A-Z | fall | crowbar_energy | 1.71 V (droop) | -1.57% | 0.06 | slew 1136 ps, load 30.19 fF | -94.20% | 4.15 | 0 of 36 | +1.10% | 0.05 |
+| ebufn_4/A-Z | rise | crowbar_energy | 1.71 V (droop) | +1.98% | 0.05 | slew 213.7 ps, load 166.6 fF | -99.70% | 4.62 | 0 of 36 | +1.98% | 0.05 |
+| ebufn_4/A-Z | fall | crowbar_peak | 1.71 V (droop) | -6.61% | 0.66 | slew 213.7 ps, load 166.6 fF | -80.43% | 8.04 | 0 of 36 | -4.86% | 0.49 |
+| ebufn_4/A-Z | rise | crowbar_peak | 1.71 V (droop) | +4.12% | 0.41 | slew 213.7 ps, load 166.6 fF | -99.74% | 9.97 | 0 of 36 | +4.16% | 0.42 |
+| ebufn_4/A-Z | both | cycle_energy | 1.71 V (droop) | +1.50% | 0.15 | slew 1136 ps, load 9.624 fF | -46.17% | 4.62 | 6 of 36 | +9.01% | 0.90 |
+| ebufn_4/A-Z | fall | crowbar_energy | 1.8 V | +0.60% | 0.03 | slew 1136 ps, load 14.56 fF | -91.87% | 4.44 | 0 of 36 | +1.17% | 0.03 |
+| ebufn_4/A-Z | rise | crowbar_energy | 1.8 V | +1.64% | 0.05 | slew 213.7 ps, load 166.6 fF | -99.66% | 5.19 | 0 of 36 | +1.65% | 0.05 |
+| ebufn_4/A-Z | fall | crowbar_peak | 1.8 V | -6.68% | 0.67 | slew 213.7 ps, load 166.6 fF | -77.83% | 7.78 | 0 of 36 | -4.91% | 0.49 |
+| ebufn_4/A-Z | rise | crowbar_peak | 1.8 V | +3.86% | 0.39 | slew 213.7 ps, load 166.6 fF | -99.71% | 9.97 | 0 of 36 | +3.89% | 0.39 |
+| ebufn_4/A-Z | both | cycle_energy | 1.8 V | -0.34% | 0.03 | slew 13.21 ps, load 9.624 fF | -46.20% | 4.62 | 6 of 36 | +8.62% | 0.86 |
+| ebufn_4/TE_B-Z/enable | fall | crowbar_energy | 1.62 V | -2.90% | 0.06 | slew 1136 ps, load 11.78 fF | -100.00% | 2.19 | 0 of 36 | -2.90% | 0.06 |
+| ebufn_4/TE_B-Z/enable | rise | crowbar_energy | 1.62 V | +34.63% | 0.58 | slew 40.22 ps, load 166.6 fF | -100.00% | 1.79 | 0 of 36 | +34.63% | 0.58 |
+| ebufn_4/TE_B-Z/enable | fall | crowbar_peak | 1.62 V | +46.93% | 4.69 | slew 213.7 ps, load 11.78 fF | -100.00% | 10.00 | 0 of 36 | +46.93% | 4.69 |
+| ebufn_4/TE_B-Z/enable | rise | crowbar_peak | 1.62 V | +15.62% | 1.56 | slew 40.22 ps, load 166.6 fF | -100.00% | 10.00 | 0 of 36 | +15.62% | 1.56 |
+| ebufn_4/TE_B-Z/enable | both | cycle_energy | 1.62 V | -0.34% | 0.03 | slew 13.21 ps, load 9.624 fF | -71.24% | 7.12 | 0 of 36 | +8.05% | 0.80 |
+| ebufn_4/TE_B-Z/enable | fall | crowbar_energy | 1.71 V (droop) | -3.04% | 0.08 | slew 1136 ps, load 11.78 fF | -100.00% | 2.56 | 0 of 36 | -3.04% | 0.08 |
+| ebufn_4/TE_B-Z/enable | rise | crowbar_energy | 1.71 V (droop) | +24.89% | 0.47 | slew 13.21 ps, load 166.6 fF | -100.00% | 2.10 | 0 of 36 | +24.89% | 0.47 |
+| ebufn_4/TE_B-Z/enable | fall | crowbar_peak | 1.71 V (droop) | +17.70% | 1.77 | slew 213.7 ps, load 14.56 fF | -100.00% | 10.00 | 0 of 36 | +17.70% | 1.77 |
+| ebufn_4/TE_B-Z/enable | rise | crowbar_peak | 1.71 V (droop) | +17.21% | 1.72 | slew 13.21 ps, load 166.6 fF | -100.00% | 10.00 | 0 of 36 | +17.21% | 1.72 |
+| ebufn_4/TE_B-Z/enable | both | cycle_energy | 1.71 V (droop) | +0.68% | 0.07 | slew 1136 ps, load 9.624 fF | -71.57% | 7.16 | 0 of 36 | +8.39% | 0.84 |
+| ebufn_4/TE_B-Z/enable | fall | crowbar_energy | 1.8 V | -2.11% | 0.06 | slew 1136 ps, load 11.78 fF | -100.00% | 2.96 | 0 of 36 | -2.11% | 0.06 |
+| ebufn_4/TE_B-Z/enable | rise | crowbar_energy | 1.8 V | +11.58% | 0.26 | slew 13.21 ps, load 166.6 fF | -100.00% | 2.37 | 0 of 36 | +11.58% | 0.26 |
+| ebufn_4/TE_B-Z/enable | fall | crowbar_peak | 1.8 V | -19.06% | 1.91 | slew 213.7 ps, load 9.624 fF | -100.00% | 10.00 | 0 of 36 | -19.06% | 1.91 |
+| ebufn_4/TE_B-Z/enable | rise | crowbar_peak | 1.8 V | +8.65% | 0.86 | slew 1136 ps, load 166.6 fF | -100.00% | 10.00 | 0 of 36 | +8.65% | 0.86 |
+| ebufn_4/TE_B-Z/enable | both | cycle_energy | 1.8 V | -0.21% | 0.02 | slew 13.21 ps, load 9.624 fF | -72.05% | 7.21 | 0 of 36 | +8.03% | 0.80 |
 
 Parked input: the VPWR current with one input at a level and the others at a sensitising state, within 10% or 1 uA, judged at 0.95 of nominal at levels 0.4, 0.5 and 0.6 and at each sweep's peak, and at the fitted supplies halfway between sweep levels around the peak.
 
@@ -228,3 +264,6 @@ Parked input: the VPWR current with one input at a level and the others at a sen
 | mux2i_1 | 6 | 1.8 V | -2.93% | 0.29 | pin S at A0=1 A1=0, level 0.4435 of 1.8 V | 60 of 60 |
 | mux2i_1 | 6 | 1.71 V | -13.59% | 0.99 | pin S at A0=1 A1=0, level 0.4440 of 1.71 V | 24 of 24 |
 | mux2i_1 | 6 | 1.62 V | -4.83% | 0.19 | pin S at A0=1 A1=0, level 0.4455 of 1.62 V | 60 of 60 |
+| ebufn_4 | 3 | 1.8 V | -2.64% | 0.26 | pin A at TE_B=0, level 0.4445 of 1.8 V | 30 of 30 |
+| ebufn_4 | 3 | 1.71 V | -8.28% | 0.83 | pin A at TE_B=0, level 0.4440 of 1.71 V | 12 of 12 |
+| ebufn_4 | 3 | 1.62 V | -3.16% | 0.28 | pin A at TE_B=0, level 0.4465 of 1.62 V | 30 of 30 |
