@@ -156,7 +156,10 @@ FLOW_LOG := $(BUILD)/reports/flowcheck
 # ABC, Yosys and OpenSTA read the written library. Every step fails on a non-zero exit, so a
 # crash, a time-out or a missing file fails the check as well. ABC exits 0 on a file it cannot
 # open, and -v turns its report off (the flag toggles), so a second read with the report on
-# must count every cell.
+# must count every cell. ABC maps no three-state cell, so it must skip exactly those.
+THREE_STATE_CELLS = $(notdir $(shell grep -l '^three_state' $(addprefix cells/,$(CELLS)) 2>/dev/null))
+ABC_CELLS = $(words $(filter-out $(THREE_STATE_CELLS),$(CELLS)))
+ABC_SKIPPED = $(words $(THREE_STATE_CELLS))
 flowcheck: $(LIBRARY_RULE)
 	@for command in yosys-abc yosys sta timeout; do \
 	  command -v $$command >/dev/null || { echo "flowcheck: $$command is not on PATH"; exit 1; }; done
@@ -167,8 +170,12 @@ flowcheck: $(LIBRARY_RULE)
 	  if [ $$status -ne 0 ]; then echo "flowcheck: ABC exited with $$status"; exit 1; fi
 	@timeout 300 yosys-abc -c "read_lib -w $(LIBRARY)" > $(FLOW_LOG)_abc_report.log 2>&1; status=$$?; \
 	  if [ $$status -ne 0 ]; then cat $(FLOW_LOG)_abc_report.log; echo "flowcheck: ABC exited with $$status"; exit 1; fi; \
-	  grep '^Library ".*" has $(words $(CELLS)) cells' $(FLOW_LOG)_abc_report.log \
-	    || { cat $(FLOW_LOG)_abc_report.log; echo "flowcheck: ABC did not read $(words $(CELLS)) cells"; exit 1; }
+	  grep '^Library ".*" has $(ABC_CELLS) cells' $(FLOW_LOG)_abc_report.log \
+	    || { cat $(FLOW_LOG)_abc_report.log; echo "flowcheck: ABC did not read $(ABC_CELLS) cells"; exit 1; }; \
+	  if [ $(ABC_SKIPPED) -gt 0 ]; then \
+	    grep '^Library ".*" has $(ABC_CELLS) cells ($(ABC_SKIPPED) skipped: 0 seq; $(ABC_SKIPPED) tri-state;' \
+	      $(FLOW_LOG)_abc_report.log \
+	      || { echo "flowcheck: ABC did not skip exactly the $(ABC_SKIPPED) three-state cell(s)"; exit 1; }; fi
 	@echo "flowcheck: yosys read_liberty -lib $(LIBRARY)"
 	@timeout 300 yosys -q -p "read_liberty -lib $(LIBRARY)" > $(FLOW_LOG)_yosys.log 2>&1; status=$$?; \
 	  if [ $$status -ne 0 ]; then cat $(FLOW_LOG)_yosys.log; echo "flowcheck: Yosys exited with $$status"; exit 1; fi

@@ -38,7 +38,7 @@ Both were run with the tool and decks of commit 7522257.
      - A two-edge stimulus on TE_B drives Z to the level its load already holds, so the enable has no 50% crossing and the cell fails.
      - high
      - The three-state points have their own deck (decks/three_state.sp) and one edge per transient. The enable starts enabled at the old level, disables, moves A, and then enables, so Z moves to the other rail. The disable is measured into a 10 kohm pull resistor to the opposite rail, from TE_B's 50% crossing until Z has moved 10% of the swing from where it stood before the edge. A record without a Z crossing fails the parser.
-     - ``RecordParser.EnableWithoutOutputCrossingFails``, ``RecordParser.ThreeStateSessionPasses`` (tests/cases/ngspice/ebufn_4_three_state.log); signoff's arcs items of ebufn_4
+     - ``RecordParser.EnableWithoutOutputCrossingFails``, ``RecordParser.ThreeStateSessionPasses`` (tests/cases/ngspice/ebufn_4_three_state.log); the hold-out gate of IX-58
    * - DR-5
      - A path gate on the model's SDF cannot be written while path arcs miss the hold-out, so CI would fail with an accurate Liberty.
      - high
@@ -403,15 +403,26 @@ Both were run with the tool and decks of commit 7522257.
    * - IX-54
      - On the enable that pulls Z low, at TE_B slews of 282 ps and more and the smallest loads, the stack node's charge brings Z to about its 80% level before the pull-down's edge, so fall_transition jumps between two neighbouring loads: 36.6 ps at 9.77 fF and 203 ps at 9.34 fF for a 282 ps TE_B edge. Neither the core nor the plain interpolation follows it: the calibrated enable misses its fall transition by +136% at 213.7 ps and 9.62 fF.
      - medium
-     - The tables are written as measured. The enable stands in signoff/pending with its measured error, and is not in model/params.json.
-     - pending ``spec:model:ebufn_4/TE_B-Z/enable``; reports/holdout.md
+     - The enable is not in model/params.json, and its tables are left out of the library by the gate of IX-58. Both stand in signoff/pending with their measured errors.
+     - pending ``spec:model:ebufn_4/TE_B-Z/enable`` and ``spec:liberty:ebufn_4/TE_B-Z/three_state_enable``; reports/holdout.md
    * - IX-55
      - With the 10 kohm pull resistor on Z before the disable, the driver holds Z 0.38 V (21% of the swing) below VDD and 0.13 V above ground, and at a 1.5 ns TE_B edge Z has moved 10% of the swing before TE_B's 50% crossing, so the disable delay is negative there (-619 ps for a high Z). The core has no part for a node that only the resistor moves once the driver is off.
      - medium
-     - The disable is measured from where Z stands before the edge, and its tables are written as measured with cell_rise for a low Z pulled up and cell_fall for a high one. It has no transition tables and no model, and stands in signoff/pending with its measured range.
-     - pending ``spec:model:ebufn_4/TE_B-Z/disable``
+     - The disable is measured from where Z stands before the edge, with cell_rise and rise_transition for a low Z pulled up and the fall tables for a high one, the transition between the slew thresholds of Z's way to the pull's rail. OpenSTA warns on a disable without transition tables, and no table entry of ours is a default. The disable has no model, and stands in signoff/pending with its measured range.
+     - pending ``spec:model:ebufn_4/TE_B-Z/disable`` and ``spec:liberty:ebufn_4/TE_B-Z/three_state_disable``
    * - IX-56
      - The stage finder counted one number per arc, but an enable turns the pull-up on directly (TE_B at the PMOS feet) and the pull-down through TE_B's inverter, and the core took one count for both edges. On the enable the data input holds the other network off, so the core's opposing network would fight an edge that nothing fights.
      - high
      - The stage finder runs each enable edge from the disabled state with Z held at its old level, and counts per edge (ebufn_4: rise 1, fall 2). The core takes the count of each edge and, on an enable, no opposing current. A to Z takes two stages and follows.
      - ``StageCount.Ebufn4EnableEdgesTakeDifferentCounts``, ``StageCount.Ebufn4DataTakesTwoStagesAndFollows``, ``StageCheck.EnableThatNeverTurnsTheOutputOnFails``, ``StageCheck.EnableOfAPinOutsideTheNetlistFails``
+   * - IX-57
+     - signoff's arcs check puts the load index on Z as the deck capacitor, while the extracted cell carries Z's own capacitance, so it simulates the index plus 8.84 fF. OpenSTA adds the pin's Liberty capacitance to the net (``make dcalc``: 0.5 fF of wire gives a net of 9.34 fF), and the kit's own index starts at its pin capacitance plus 0.5 fF, so both take the index as the total. signoff's liberty check also asks for a capacitance on a three-state output, so no library can satisfy both checks without counting Z twice in OpenSTA. Its first run on ebufn_4 (commit 22959b9, in a scratch worktree) failed 8 A to Z items by -5.0% to -35.5%; our tables read at the index plus 8.84 fF were within 0.5% of its ngspice on all 8.
+     - high
+     - We keep the total as the index (DR-3). The ebufn_4 arcs items stand under a pending row whose reason starts with 'tool:', and ``make dcalc`` stands in: OpenSTA with our library against a direct ngspice run at the same total load, on both edges.
+     - pending ``ixsat:arcs:sky130_fd_sc_hd__ebufn_4/*``; ``make dcalc`` in CI; ``DcalcReport.*``, ``DcalcCompare.*``
+   * - IX-58
+     - The refinement splits the grid for A to Z only, and the enable's tables do not interpolate to their own hold-out points: 139 of 144 figures at nominal supply are within 5% or 2 ps, and the fall transition misses by +117.52% at 213.7 ps and 9.62 fF, at the step of IX-54. signoff cannot judge this (IX-57), and it does not simulate disables at all.
+     - high
+     - The writer judges each three-state group's tables, interpolated as a timing tool does, on hold-out records of its own at nominal supply (the enable's hold-out grid, and a disable hold-out grid at nominal supply), and writes only a group whose every figure is within 5% or 2 ps. A group left out stands in signoff/pending with its worst error.
+     - ``ThreeStateGate.*``; ``ixsat liberty`` output in ``make all``
+

@@ -66,7 +66,7 @@ Three-state enables
 
 ebufn_4's TE_B to Z enable is one more timing group (``ebufn_4/TE_B-Z/enable``), fitted on the enable records of both output edges: Z rising with A = 1 and Z falling with A = 0. TE_B reaches the pull-up's PMOS feet directly and the pull-down's NMOS feet through its inverter, so the stage finder runs each edge from the disabled state with Z held at its old level, and the edges take 1 and 2 stages. The core takes the count of each edge, with an internal stage on the falling edge only. The data input holds the other network's output device off during an enable, so the core carries no opposing current there. The opposing devices at the rail still carry the charge of the stack node between them and the output device, and the records measure it as the enable's crowbar.
 
-The disable has no model. Once the driver is off, its delay is set by the deck's pull resistor and the Z node, which the core does not describe. Its tables are written as measured, and it stands in signoff/pending.
+The disable has no model. Once the driver is off, its delay is set by the deck's pull resistor and the Z node, which the core does not describe, and it stands in signoff/pending.
 
 Fit
 ---

@@ -8,7 +8,9 @@ The same model answers the supply-current questions: the crowbar energy and peak
 
 The cells are inv_8, nand3_2, a21oi_1, mux2i_1, ebufn_4 and fa_1. inv_8, nand3_2, a21oi_1, mux2i_1 and ebufn_4 are characterised today, and fa_1 is not. What is not built yet is listed in signoff/pending.
 
-ebufn_4's Z is a three-state output with a capacitance of its own. Its load index is the total net capacitance: the deck capacitor is the index less our Z capacitance, measured with the driver off (TE_B high) and frozen with the cell's grid, and the library writes that capacitance on Z, so OpenSTA adds it to the wire once. The three-state arcs have their own deck (decks/three_state.sp) with one edge per transient. An enable starts with Z held at its old rail by a keeper switch that lets go as the TE_B edge begins, and a disable is measured into a 10 kohm pull resistor to the opposite rail until Z has moved 10% of the swing. The library carries ebufn_4's combinational, three_state_enable and three_state_disable arcs. The model answers A to Z for delay and supply current. The enable is fitted with a stage count per output edge but misses its hold-out transitions, and the disable has no model, so both stand in signoff/pending.
+ebufn_4's Z is a three-state output with a capacitance of its own. Its load index is the total net capacitance: the deck capacitor is the index less our Z capacitance, measured with the driver off (TE_B high) and frozen with the cell's grid, and the library writes that capacitance on Z, so OpenSTA adds it to the wire once. The three-state arcs have their own deck (decks/three_state.sp) with one edge per transient. An enable starts with Z held at its old rail by a keeper switch that lets go as the TE_B edge begins, and a disable is measured into a 10 kohm pull resistor to the opposite rail until Z has moved 10% of the swing. The writer puts a three-state arc in the library only where its tables, interpolated as a timing tool does, meet its own hold-out records at nominal supply within 5% or 2 ps. Neither does yet (the enable misses by +117.52% at a step in its fall transition, the disable by -8.50% at one point), so the library carries ebufn_4's A to Z arc, its three_state function and its Z capacitance, and both three-state arcs stand in signoff/pending. The model answers A to Z for delay and supply current. The enable is fitted with a stage count per output edge but misses its hold-out transitions, and the disable has no model.
+
+signoff's arcs check simulates ebufn_4 with the load index on Z as the deck capacitor, on top of Z's own capacitance in the extracted cell, so its items of that cell stand under a pending row marked 'tool:' (doc/design_review.rst, IX-57). `make dcalc` stands in for them.
 
 Our cells carry the kit's names, so a flow must read either our library or the kit's for these cells, never both. With both read, OpenSTA 3.1 binds each instance to the library read first, times it with the one read last, and gives no warning.
 

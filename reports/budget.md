@@ -4,16 +4,19 @@ Each figure names its run. The machine has 8 cores, and CI is timed on two of th
 
 ## Seconds per two-edge point
 
-Each cell has one ngspice session. It carries a sweep of the dense grid (every point and every geometric midpoint) for each refinement round, the frozen grid at 0.90 of nominal, the hold-out grid at three supplies, the input edges that leave the output still, and every leakage state. The sessions below ran side by side with up to five other sessions on cores 2 to 7, so a point's time includes that sharing and the 10 s or so of model loading.
+Each cell has one ngspice session of the arc deck. It carries a sweep of the dense grid (every point and every geometric midpoint) for each refinement round, the frozen grid at 0.90 of nominal, the hold-out grid at three supplies, the input edges that leave the output still, every leakage state and the parked-input sweeps. ebufn_4 has a second session of the three-state deck (decks/three_state.sp), with one edge per transient. The sessions below shared the machine with other work, so a point's time includes that sharing and the 10 s or so of model loading.
 
-| cell | side states | two-edge points | input-energy and leakage points | session | per two-edge point | run |
-|---|---|---|---|---|---|---|
-| inv_8 | 1 | 2537 | 2 | 755 s | 0.30 s | `make simulate`, grids of commit 17d71ca |
-| nand3_2 | 3 | 3024 | 116 | 737 s | 0.24 s | the same run |
-| a21oi_1 | 5 | 9555 | 99 | 3607 s | 0.38 s | the same run |
-| mux2i_1 | 6 | 5670 | 74 | 2103 s | 0.37 s | the same run |
+| cell | side states | two-edge points | input-energy and leakage points | parked sweeps | session | per two-edge point | run |
+|---|---|---|---|---|---|---|---|
+| inv_8 | 1 | 2537 | 2 | 5 | 1286 s | 0.51 s | `make simulate`, decks of commit c48d42d, the four sessions side by side on cores 2 to 7 |
+| nand3_2 | 3 | 3024 | 116 | 15 | 1284 s | 0.42 s | the same run |
+| a21oi_1 | 5 | 9555 | 99 | 25 | 8207 s | 0.86 s | the same run |
+| mux2i_1 | 6 | 5670 | 74 | 30 | 3468 s | 0.61 s | the same run |
+| ebufn_4 | 1 | 776 | 4 | 15 | 296 s | 0.38 s | `make all` on commit 43d5679, while four other sessions read their cache entries |
 
-inv_8 costs more per point than nand3_2 because its largest load (1.035 pF) gives the longest settling windows. a21oi_1 and mux2i_1 carry more points per side state than the sample cells, because a21oi_1's grid took three refinement rounds and both have five or six states.
+The earlier decks (commit 17d71ca, no crowbar device currents and no parked sweeps) took 755 s, 737 s, 3607 s and 2103 s for the same four cells, 0.24 s (nand3_2) to 0.38 s (a21oi_1) a point. On one idle core, a 20-point probe of a21oi_1 took 28.2 s with the old decks and 29.8 s with the new ones (+5.8%), so the rest of a21oi_1's doubling comes from the sharing of that run, which we did not trace further.
+
+ebufn_4's three-state session holds 938 transients of one edge each: the two output-charge runs, the enables of both output edges on the frozen grid at nominal and at 0.90 of it and on the hold-out grid at three supplies, and the disables on the frozen grid and on the hold-out grid at nominal. It took 353 s (0.38 s a transient) in `make all` on commit 3f60da9, beside a hold-out-only session of the same cell. That hold-out-only session, which CI runs, took 65 s for its 108 two-edge points and 15 parked sweeps (9 full and 6 half-step), and 114 s for its 290 three-state transients, on cores 4 and 5 with the tool of commit 3f60da9.
 
 ## Model benchmarks
 

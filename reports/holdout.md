@@ -1,26 +1,26 @@
 # Hold-out results
 
-Run: `make all` on commit 22959b9 (records of the sessions of that commit's frozen grids and decks); the fit's seconds are processor time per arc, each arc on its own thread.
+Run: `make all` on commit 3f60da9 (records of the sessions of that commit's frozen grids and decks); the fit's seconds are processor time per arc, each arc on its own thread.
 
-The table was made by `ixsat fit --cells inv_8 nand3_2 a21oi_1 mux2i_1 ebufn_4 --records-dir build/run --extract-dir build/extract --out build/model/params.json --records-commit 22959b9 --report build/reports/holdout.md --supply-report build/reports/supply.md --errors build/reports/holdout_errors.csv`.
+The table was made by `ixsat fit --cells inv_8 nand3_2 a21oi_1 mux2i_1 ebufn_4 --records-dir build/run --extract-dir build/extract --out build/model/params.json --records-commit 3f60da9 --report build/reports/holdout.md --supply-report build/reports/supply.md --errors build/reports/holdout_errors.csv`.
 
 An arc enters params.json when every calibrated hold-out figure at the fitted supplies is within 5% or 2 ps (use case 1). The points at 0.95 of nominal are the droop result. The core's own errors and the plain interpolation of the two fitted grids stand beside the calibrated answer; neither is a gate.
 
 | arc | fit rms, bounds | evaluations | fit seconds | core alone within, of all | use case 1 | droop |
 |---|---|---|---|---|---|---|
-| inv_8/A-Y | 1.193 | 672 | 31.0 | 287 of 432 | pass | pass |
-| nand3_2/A-Y | 0.870 | 694 | 11.3 | 368 of 432 | pass | pass |
-| nand3_2/B-Y | 0.954 | 871 | 16.6 | 335 of 432 | pass | pass |
-| nand3_2/C-Y | 1.299 | 647 | 10.6 | 322 of 432 | pass | pass |
-| a21oi_1/A1-Y | 0.871 | 849 | 23.5 | 344 of 432 | pass | pass |
-| a21oi_1/A2-Y | 1.170 | 919 | 25.8 | 265 of 432 | pass | pass |
-| a21oi_1/B1-Y | 1.045 | 647 | 20.5 | 371 of 432 | pass | pass |
-| mux2i_1/A0-Y | 0.570 | 1079 | 16.7 | 409 of 432 | pass | pass |
-| mux2i_1/A1-Y | 0.576 | 987 | 14.4 | 408 of 432 | pass | pass |
-| mux2i_1/S-Y/positive | 1.208 | 1738 | 21.0 | 326 of 432 | pass | pass |
-| mux2i_1/S-Y/negative | 1.135 | 1257 | 20.7 | 267 of 432 | pass | pass |
-| ebufn_4/A-Z | 1.938 | 1345 | 9.8 | 206 of 432 | pass | pass |
-| ebufn_4/TE_B-Z/enable | 3.667 | 1149 | 7.9 | 209 of 432 | miss | miss |
+| inv_8/A-Y | 1.193 | 672 | 29.9 | 287 of 432 | pass | pass |
+| nand3_2/A-Y | 0.870 | 694 | 11.6 | 368 of 432 | pass | pass |
+| nand3_2/B-Y | 0.954 | 871 | 15.8 | 335 of 432 | pass | pass |
+| nand3_2/C-Y | 1.299 | 647 | 11.3 | 322 of 432 | pass | pass |
+| a21oi_1/A1-Y | 0.871 | 849 | 23.6 | 344 of 432 | pass | pass |
+| a21oi_1/A2-Y | 1.170 | 919 | 24.2 | 265 of 432 | pass | pass |
+| a21oi_1/B1-Y | 1.045 | 647 | 19.5 | 371 of 432 | pass | pass |
+| mux2i_1/A0-Y | 0.570 | 1079 | 16.8 | 409 of 432 | pass | pass |
+| mux2i_1/A1-Y | 0.576 | 987 | 14.3 | 408 of 432 | pass | pass |
+| mux2i_1/S-Y/positive | 1.208 | 1738 | 19.4 | 326 of 432 | pass | pass |
+| mux2i_1/S-Y/negative | 1.135 | 1257 | 20.4 | 267 of 432 | pass | pass |
+| ebufn_4/A-Z | 1.938 | 1345 | 9.7 | 206 of 432 | pass | pass |
+| ebufn_4/TE_B-Z/enable | 3.667 | 1149 | 8.3 | 209 of 432 | miss | miss |
 
 Worst error per arc, output edge, figure and supply:
 

@@ -1,8 +1,8 @@
 # Supply-current results
 
-Run: `make all` on commit 22959b9, the same run as reports/holdout.md.
+Run: `make all` on commit 3f60da9, the same run as reports/holdout.md.
 
-The tables were made by `ixsat fit --cells inv_8 nand3_2 a21oi_1 mux2i_1 ebufn_4 --records-dir build/run --extract-dir build/extract --out build/model/params.json --records-commit 22959b9 --report build/reports/holdout.md --supply-report build/reports/supply.md --errors build/reports/holdout_errors.csv`.
+The tables were made by `ixsat fit --cells inv_8 nand3_2 a21oi_1 mux2i_1 ebufn_4 --records-dir build/run --extract-dir build/extract --out build/model/params.json --records-commit 3f60da9 --report build/reports/holdout.md --supply-report build/reports/supply.md --errors build/reports/holdout_errors.csv`.
 
 An arc answers supply-current questions when every calibrated hold-out figure at the fitted supplies is within its bound: crowbar energy and cycle energy within 10% or 2 fJ, crowbar peak within 10% or 1 uA (use case 2). The points at 0.95 of nominal are the droop result. The core's own errors and the plain interpolation of the records stand beside the calibrated answer; neither is a gate.
 
