@@ -126,6 +126,29 @@ void readBacks(std::ostringstream &control, const Point &point, const std::strin
   control << "let last = time[length(time)-1]\n";
 }
 
+// The step and window of an edge: from an earlier run of the point, else from the output
+// transitions that its neighbour set in the variables of these prefixes.
+void edgeStep(std::ostringstream &control, const Point &point, const DeckSettings &settings, const std::string &low,
+              const std::string &high) {
+  if (point.expectLow > 0 && point.expectHigh > 0) {
+    control << "let txlo = " << number(point.expectLow) << "\n";
+    control << "let txhi = " << number(point.expectHigh) << "\n";
+  } else if (point.neighbour.empty()) {
+    // Nothing simulated yet sizes this point, so the guesses grow with its load: a drive stronger
+    // than the strongest cell's sets the step, and one weaker than the weakest sets the window.
+    double first = std::max(settings.firstTransition, point.load * settings.firstStepResistance);
+    double window = std::max(settings.firstWindow, point.load * settings.firstWindowResistance);
+    control << "let txlo = " << number(first) << "\n";
+    control << "let txhi = " << number(window) << "\n";
+  } else {
+    control << "let txlo = $" << low << point.neighbour << "\n";
+    control << "let txhi = $" << high << point.neighbour << "\n";
+  }
+  control << "let tmax = txlo / " << number(settings.stepDivisor * point.stepScale) << "\n";
+  control << "let window = " << number(settings.settleTransitions * point.stretch * point.windowScale)
+          << " * txhi + " << number(settings.settleFloor * point.windowScale) << "\n";
+}
+
 void transitionPoint(std::ostringstream &control, const Point &point, const Kit &kit,
                      const CellSpec &cell, const DeckSettings &settings) {
   const auto &header = kit.header;
@@ -145,23 +168,7 @@ void transitionPoint(std::ostringstream &control, const Point &point, const Kit 
           << number(point.slew) << " load " << number(point.load) << " vdd " << number(vdd) << "\n";
   edgeSetup(control, point, cell, times);
 
-  if (point.expectLow > 0 && point.expectHigh > 0) {
-    control << "let txlo = " << number(point.expectLow) << "\n";
-    control << "let txhi = " << number(point.expectHigh) << "\n";
-  } else if (point.neighbour.empty()) {
-    // Nothing simulated yet sizes this point, so the guesses grow with its load: a drive stronger
-    // than the strongest cell's sets the step, and one weaker than the weakest sets the window.
-    double low = std::max(settings.firstTransition, point.load * settings.firstStepResistance);
-    double high = std::max(settings.firstWindow, point.load * settings.firstWindowResistance);
-    control << "let txlo = " << number(low) << "\n";
-    control << "let txhi = " << number(high) << "\n";
-  } else {
-    control << "let txlo = $txlo_" << point.neighbour << "\n";
-    control << "let txhi = $txhi_" << point.neighbour << "\n";
-  }
-  control << "let tmax = txlo / " << number(settings.stepDivisor * point.stepScale) << "\n";
-  control << "let window = " << number(settings.settleTransitions * point.stretch * point.windowScale)
-          << " * txhi + " << number(settings.settleFloor * point.windowScale) << "\n";
+  edgeStep(control, point, settings, "txlo_", "txhi_");
   control << "let t1 = " << number(settings.start + ramp) << " + window\n";
   control << "let tstop = t1 + " << number(ramp) << " + window\n";
   control << "let tend1 = t1 - tmax\n";
@@ -402,6 +409,21 @@ std::map<std::string, std::string> commonValues(const Kit &kit, const CellSpec &
   return values;
 }
 
+// The template's common values and the driver waveform's times at the kit's first slew, which the
+// points scale to their own slews.
+std::map<std::string, std::string> waveValues(const Kit &kit, const CellSpec &cell, const DeckSettings &settings,
+                                              std::vector<double> &times) {
+  const auto &header = kit.header;
+  const auto &waveform = header.driverWaveform;
+  times = waveformTimes(waveform, header.timeScale, waveform.slews.front() * header.timeScale);
+  auto values = commonValues(kit, cell, settings);
+  std::string waveParams = ".param";
+  for (size_t k = 0; k < times.size(); ++k)
+    waveParams += " w" + std::to_string(k) + "=" + number(times[k] - times.front());
+  values["WAVE_PARAMS"] = waveParams;
+  return values;
+}
+
 std::string controlBlock(const CellSpec &cell, const std::string &body) {
   return ".control\nset num_threads=1\necho \"session begin " + cell.shortName + "\"\n" + body +
          "echo \"session end " + cell.shortName + "\"\nquit\n.endc";
@@ -530,23 +552,6 @@ void outputChargePoint(std::ostringstream &control, const Point &point, const Ce
   control << "destroy all\n";
 }
 
-// The step and window of an edge, from the neighbour's output transition as a transition point
-// takes them
-void edgeStep(std::ostringstream &control, const Point &point, const DeckSettings &settings) {
-  if (point.neighbour.empty()) {
-    double low = std::max(settings.firstTransition, point.load * settings.firstStepResistance);
-    double high = std::max(settings.firstWindow, point.load * settings.firstWindowResistance);
-    control << "let txlo = " << number(low) << "\n";
-    control << "let txhi = " << number(high) << "\n";
-  } else {
-    control << "let txlo = $tx_" << point.neighbour << "\n";
-    control << "let txhi = $tx_" << point.neighbour << "\n";
-  }
-  control << "let tmax = txlo / " << number(settings.stepDivisor * point.stepScale) << "\n";
-  control << "let window = " << number(settings.settleTransitions * point.stretch * point.windowScale)
-          << " * txhi + " << number(settings.settleFloor * point.windowScale) << "\n";
-}
-
 void enablePoint(std::ostringstream &control, const Point &point, const Kit &kit, const CellSpec &cell,
                  const DeckSettings &settings) {
   const auto &header = kit.header;
@@ -591,7 +596,7 @@ void enablePoint(std::ostringstream &control, const Point &point, const Kit &kit
   for (const auto &other : cell.outputs)
     if (!other.threeState.empty())
       outputHolding(control, other.name, Holding{oldRail, oldRail, 0, true, false, keepAt, false, 0});
-  edgeStep(control, point, settings);
+  edgeStep(control, point, settings, "tx_", "tx_");
   control << "let tstop = " << number(te + ramp) << " + window\n";
   control << "let tend = tstop - tmax\n";
   control << "alterparam te=" << number(te) << "\n";
@@ -746,15 +751,9 @@ std::string buildPinDeck(const std::string &templ, const Kit &kit, const CellSpe
 
 std::string buildDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
                    const std::vector<Point> &points, const DeckSettings &settings) {
-  const auto &header = kit.header;
-  const auto &waveform = header.driverWaveform;
-  auto times = waveformTimes(waveform, header.timeScale, waveform.slews.front() * header.timeScale);
-  auto values = commonValues(kit, cell, settings);
-
-  std::string waveParams = ".param";
-  for (size_t k = 0; k < times.size(); ++k)
-    waveParams += " w" + std::to_string(k) + "=" + number(times[k] - times.front());
-  values["WAVE_PARAMS"] = waveParams;
+  const auto &waveform = kit.header.driverWaveform;
+  std::vector<double> times;
+  auto values = waveValues(kit, cell, settings, times);
 
   std::string sources;
   for (const auto &pin : cell.inputs) {
@@ -811,15 +810,9 @@ double deckParameter(const std::string &templ, const std::string &name) {
 
 std::string buildThreeStateDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
                                 const std::vector<Point> &points, const DeckSettings &settings) {
-  const auto &header = kit.header;
-  const auto &waveform = header.driverWaveform;
-  auto times = waveformTimes(waveform, header.timeScale, waveform.slews.front() * header.timeScale);
-  auto values = commonValues(kit, cell, settings);
-
-  std::string waveParams = ".param";
-  for (size_t k = 0; k < times.size(); ++k)
-    waveParams += " w" + std::to_string(k) + "=" + number(times[k] - times.front());
-  values["WAVE_PARAMS"] = waveParams;
+  const auto &waveform = kit.header.driverWaveform;
+  std::vector<double> times;
+  auto values = waveValues(kit, cell, settings, times);
 
   std::string levelParams = ".param";
   std::string sources;

@@ -250,6 +250,10 @@ std::vector<ThreeStateTables> threeStateTables(const std::vector<Record> &record
         tables.related = pin;
         tables.output = output.name;
         tables.enable = enable;
+        // the pin disables on the edge opposite to the one that enables
+        for (const auto &arc : cell.enableArcs())
+          if (arc.related == pin && arc.output == output.name)
+            tables.sense = enable ? arc.sense : (arc.sense == Sense::Negative ? Sense::Positive : Sense::Negative);
         for (Table *table : {&tables.cellRise, &tables.cellFall, &tables.riseTransition, &tables.fallTransition,
                              &tables.risePower, &tables.fallPower}) {
           table->slew = grid.slew;
@@ -705,32 +709,27 @@ std::string libertyCell(const Kit &kit, const CellLiberty &cell) {
     out << "      power_down_function : \"(!VPWR + VGND)\";\n";
     out << "      related_power_pin : \"VPWR\";\n";
     out << "      related_ground_pin : \"VGND\";\n";
-    for (const auto &arc : cell.arcs) {
-      if (arc.output != output.name || !arc.timing) continue;
+    auto timing = [&](const std::string &related, Sense sense, const char *type, const Table &cellRise,
+                      const Table &riseTransition, const Table &cellFall, const Table &fallTransition) {
       out << "      timing () {\n";
-      out << "        related_pin : \"" << arc.related << "\";\n";
-      out << "        timing_sense : \"" << senseName(arc.sense) << "\";\n";
-      out << "        timing_type : \"combinational\";\n";
+      out << "        related_pin : \"" << related << "\";\n";
+      out << "        timing_sense : \"" << senseName(sense) << "\";\n";
+      out << "        timing_type : \"" << type << "\";\n";
       std::string delay = delayTemplate(shortName);
-      writeTable(out, "cell_rise", delay, arc.cellRise, timeScale, capScale, timeScale, "        ");
-      writeTable(out, "rise_transition", delay, arc.riseTransition, timeScale, capScale, timeScale, "        ");
-      writeTable(out, "cell_fall", delay, arc.cellFall, timeScale, capScale, timeScale, "        ");
-      writeTable(out, "fall_transition", delay, arc.fallTransition, timeScale, capScale, timeScale, "        ");
+      writeTable(out, "cell_rise", delay, cellRise, timeScale, capScale, timeScale, "        ");
+      writeTable(out, "rise_transition", delay, riseTransition, timeScale, capScale, timeScale, "        ");
+      writeTable(out, "cell_fall", delay, cellFall, timeScale, capScale, timeScale, "        ");
+      writeTable(out, "fall_transition", delay, fallTransition, timeScale, capScale, timeScale, "        ");
       out << "      }\n";
-    }
-    for (const auto &arc : cell.threeState) {
-      if (arc.output != output.name) continue;
-      out << "      timing () {\n";
-      out << "        related_pin : \"" << arc.related << "\";\n";
-      out << "        timing_sense : \"" << (arc.enable ? "negative_unate" : "positive_unate") << "\";\n";
-      out << "        timing_type : \"" << (arc.enable ? "three_state_enable" : "three_state_disable") << "\";\n";
-      std::string delay = delayTemplate(shortName);
-      writeTable(out, "cell_rise", delay, arc.cellRise, timeScale, capScale, timeScale, "        ");
-        writeTable(out, "rise_transition", delay, arc.riseTransition, timeScale, capScale, timeScale, "        ");
-      writeTable(out, "cell_fall", delay, arc.cellFall, timeScale, capScale, timeScale, "        ");
-      writeTable(out, "fall_transition", delay, arc.fallTransition, timeScale, capScale, timeScale, "        ");
-      out << "      }\n";
-    }
+    };
+    for (const auto &arc : cell.arcs)
+      if (arc.output == output.name && arc.timing)
+        timing(arc.related, arc.sense, "combinational", arc.cellRise, arc.riseTransition, arc.cellFall,
+               arc.fallTransition);
+    for (const auto &arc : cell.threeState)
+      if (arc.output == output.name)
+        timing(arc.related, arc.sense, arc.enable ? "three_state_enable" : "three_state_disable", arc.cellRise,
+               arc.riseTransition, arc.cellFall, arc.fallTransition);
     for (const auto &arc : cell.threeState) {
       if (arc.output != output.name || !arc.enable) continue;
       std::string power = powerTemplate(shortName);

@@ -57,6 +57,7 @@ struct InputPower {
 struct ThreeStateTables {
   std::string related, output;
   bool enable = true;
+  Sense sense = Sense::Negative;   // negative_unate for an active-low enable, positive for its disable
   Table cellRise, cellFall, riseTransition, fallTransition, risePower, fallPower;
   std::string riseWhen, fallWhen;
 };

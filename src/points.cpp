@@ -9,6 +9,23 @@
 
 namespace ixsat {
 
+namespace {
+
+// The point of a sweep before this one: the next smaller load, or the next smaller slew at the
+// smallest load.
+void sweepNeighbour(Point &point, const std::string &base, size_t i, size_t j, const std::vector<double> &slews,
+                    const std::vector<double> &loads) {
+  if (j > 0) {
+    point.neighbour = base + "s" + std::to_string(i) + "l" + std::to_string(j - 1);
+    point.stretch = loads[j] / loads[j - 1];
+  } else if (i > 0) {
+    point.neighbour = base + "s" + std::to_string(i - 1) + "l0";
+    point.stretch = slews[i] / slews[i - 1];
+  }
+}
+
+}  // namespace
+
 std::vector<ArcState> arcStates(const CellSpec &cell) {
   std::vector<ArcState> list;
   for (const auto &arc : cell.combinationalArcs()) {
@@ -44,13 +61,7 @@ std::vector<Point> sweepPoints(const CellSpec &cell, const std::vector<double> &
         point.deckLoad = loads[j];
         point.vdd = vdd;
         point.roles = roles;
-        if (j > 0) {
-          point.neighbour = base + "s" + std::to_string(i) + "l" + std::to_string(j - 1);
-          point.stretch = loads[j] / loads[j - 1];
-        } else if (i > 0) {
-          point.neighbour = base + "s" + std::to_string(i - 1) + "l0";
-          point.stretch = slews[i] / slews[i - 1];
-        }
+        sweepNeighbour(point, base, i, j, slews, loads);
         points.push_back(point);
       }
     }
@@ -236,60 +247,31 @@ std::vector<Point> outputChargePoints(const CellSpec &cell, double vdd) {
   return points;
 }
 
-namespace {
-
-// The data levels at which pin enables output with the output at this level.
-std::map<std::string, bool> enablingSide(const CellSpec &cell, const OutputPin &output, const std::string &pin, bool high) {
-  auto enable = Expression::parse(output.threeState);
-  for (const auto &levels : sideLevels(cell.inputs, pin)) {
-    auto values = levels;
-    values[pin] = false;
-    bool disabledLow = enable.evaluate(values);
-    values[pin] = true;
-    if (disabledLow == enable.evaluate(values)) continue;
-    values[pin] = disabledLow;
-    if (output.function.evaluate(values) == high) return levels;
-  }
-  throw KitError(cell.name + ": no level of the data inputs drives " + output.name + (high ? " high" : " low"));
-}
-
-}  // namespace
-
 std::vector<Point> threeStateSweep(const CellSpec &cell, const std::vector<double> &slews,
                                    const std::vector<double> &loads, double vdd, const std::string &prefix,
                                    unsigned roles, PointKind kind, double resistance) {
   std::vector<Point> points;
   int number = 0;
-  for (const auto &output : cell.outputs) {
-    if (output.threeState.empty()) continue;
-    for (const auto &pin : Expression::parse(output.threeState).variables()) {
-      for (bool high : {true, false}) {
-        auto side = enablingSide(cell, output, pin, high);
-        std::string base = prefix + (kind == PointKind::Enable ? "en" : "dis") + std::to_string(number++);
-        for (size_t i = 0; i < slews.size(); ++i) {
-          for (size_t j = 0; j < loads.size(); ++j) {
-            Point point;
-            point.kind = kind;
-            point.id = base + "s" + std::to_string(i) + "l" + std::to_string(j);
-            point.output = output.name;
-            point.related = pin;
-            point.levels = side;
-            // an enable's edge is the output's; a disable pulls a low output up
-            point.outputRisesFirst = kind == PointKind::Enable ? high : !high;
-            point.slew = slews[i];
-            point.load = loads[j];
-            point.vdd = vdd;
-            point.roles = roles;
-            point.resistance = kind == PointKind::Disable ? resistance : 0;
-            if (j > 0) {
-              point.neighbour = base + "s" + std::to_string(i) + "l" + std::to_string(j - 1);
-              point.stretch = loads[j] / loads[j - 1];
-            } else if (i > 0) {
-              point.neighbour = base + "s" + std::to_string(i - 1) + "l0";
-              point.stretch = slews[i] / slews[i - 1];
-            }
-            points.push_back(point);
-          }
+  for (const auto &arc : cell.enableArcs()) {
+    for (bool high : {true, false}) {
+      std::string base = prefix + (kind == PointKind::Enable ? "en" : "dis") + std::to_string(number++);
+      for (size_t i = 0; i < slews.size(); ++i) {
+        for (size_t j = 0; j < loads.size(); ++j) {
+          Point point;
+          point.kind = kind;
+          point.id = base + "s" + std::to_string(i) + "l" + std::to_string(j);
+          point.output = arc.output;
+          point.related = arc.related;
+          point.levels = arc.states[high ? 0 : 1].levels;
+          // an enable's edge is the output's; a disable pulls a low output up
+          point.outputRisesFirst = kind == PointKind::Enable ? high : !high;
+          point.slew = slews[i];
+          point.load = loads[j];
+          point.vdd = vdd;
+          point.roles = roles;
+          point.resistance = kind == PointKind::Disable ? resistance : 0;
+          sweepNeighbour(point, base, i, j, slews, loads);
+          points.push_back(point);
         }
       }
     }

@@ -87,45 +87,47 @@ std::string number(double value) {
   return buffer;
 }
 
+bool off(double got, double want, double tolerance) { return !(std::fabs(got - want) <= tolerance); }
+
+std::string readBackText(const std::string &what, double got, double want) {
+  return what + " reads back " + number(got) + ", asked " + number(want);
+}
+
 // What a parked point reads back: the supply and the side levels, the sweep's first and last
 // level and its count, and a peak that is the sweep's own. Empty when all match.
 std::string parkedReadBack(const Record &record, const ReadBack &readBack) {
   const Point &point = record.point;
   const auto &f = record.fields;
-  auto off = [&](double got, double want, double tolerance) { return !(std::fabs(got - want) <= tolerance); };
-  auto text = [](const std::string &what, double got, double want) {
-    return what + " reads back " + number(got) + ", asked " + number(want);
-  };
-  if (off(f.at("vdd"), point.vdd, readBack.supplyAbsolute)) return text("VPWR", f.at("vdd"), point.vdd);
+  if (off(f.at("vdd"), point.vdd, readBack.supplyAbsolute)) return readBackText("VPWR", f.at("vdd"), point.vdd);
   for (const auto &[pin, level] : point.levels)
     if (off(f.at("v_" + pin), level ? point.vdd : 0, readBack.supplyAbsolute))
-      return text(pin, f.at("v_" + pin), level ? point.vdd : 0);
+      return readBackText(pin, f.at("v_" + pin), level ? point.vdd : 0);
   if (point.kind == PointKind::ParkedLevel) {
     double want = point.level * point.vdd;
-    return off(f.at("lv"), want, readBack.supplyAbsolute) ? text(point.related, f.at("lv"), want) : "";
+    return off(f.at("lv"), want, readBack.supplyAbsolute) ? readBackText(point.related, f.at("lv"), want) : "";
   }
 
   const auto &current = record.sweep("ipwr");
   double step = point.vdd / point.steps, tolerance = readBack.levelRelative * point.vdd;
   bool full = point.kind == PointKind::Parked;
   double count = full ? point.steps + 1 : 2 * point.halfSteps;
-  if (off(f.at("n"), count, 0.5)) return text("sweep count", f.at("n"), count);
-  if (off(static_cast<double>(current.size()), count, 0.5)) return text("series length", current.size(), count);
+  if (off(f.at("n"), count, 0.5)) return readBackText("sweep count", f.at("n"), count);
+  if (off(static_cast<double>(current.size()), count, 0.5)) return readBackText("series length", current.size(), count);
   for (double value : current)
     if (!std::isfinite(value)) return "has a sweep value that is not finite";
   if (full) {
-    if (off(f.at("first"), 0, tolerance)) return text("first level", f.at("first"), 0);
-    if (off(f.at("last"), point.vdd, tolerance)) return text("last level", f.at("last"), point.vdd);
+    if (off(f.at("first"), 0, tolerance)) return readBackText("first level", f.at("first"), 0);
+    if (off(f.at("last"), point.vdd, tolerance)) return readBackText("last level", f.at("last"), point.vdd);
     double peak = *std::max_element(current.begin(), current.end());
     // the series is printed to six digits, the measure in full
-    if (off(f.at("ipk"), peak, 1e-5 * std::fabs(peak))) return text("peak", f.at("ipk"), peak);
-    if (f.at("lpk") < -tolerance || f.at("lpk") > point.vdd + tolerance) return text("peak level", f.at("lpk"), 0);
+    if (off(f.at("ipk"), peak, 1e-5 * std::fabs(peak))) return readBackText("peak", f.at("ipk"), peak);
+    if (f.at("lpk") < -tolerance || f.at("lpk") > point.vdd + tolerance) return readBackText("peak level", f.at("lpk"), 0);
     return "";
   }
   double span = (count - 1) * step;
-  if (off(f.at("last") - f.at("first"), span, tolerance)) return text("half-step span", f.at("last") - f.at("first"), span);
+  if (off(f.at("last") - f.at("first"), span, tolerance)) return readBackText("half-step span", f.at("last") - f.at("first"), span);
   if (f.at("first") < 0.5 * step - tolerance || f.at("last") > point.vdd - 0.5 * step + tolerance)
-    return text("half-step sweep end", f.at("last"), point.vdd - 0.5 * step);
+    return readBackText("half-step sweep end", f.at("last"), point.vdd - 0.5 * step);
   return "";
 }
 
@@ -135,15 +137,11 @@ std::string parkedReadBack(const Record &record, const ReadBack &readBack) {
 std::string threeStateReadBack(const Record &record, const KitHeader &header, const ReadBack &readBack) {
   const Point &point = record.point;
   const auto &f = record.fields;
-  auto off = [&](double got, double want, double tolerance) { return !(std::fabs(got - want) <= tolerance); };
-  auto text = [](const std::string &what, double got, double want) {
-    return what + " reads back " + number(got) + ", asked " + number(want);
-  };
-  if (off(f.at("vdd"), point.vdd, readBack.supplyAbsolute)) return text("VPWR", f.at("vdd"), point.vdd);
+  if (off(f.at("vdd"), point.vdd, readBack.supplyAbsolute)) return readBackText("VPWR", f.at("vdd"), point.vdd);
   if (off(f.at("last"), f.at("tstop"), readBack.stopRelative * f.at("tstop")))
-    return text("last time point", f.at("last"), f.at("tstop"));
+    return readBackText("last time point", f.at("last"), f.at("tstop"));
   if (off(f.at("cload"), point.deckLoad, readBack.loadRelative * std::max(point.deckLoad, 1e-18)))
-    return text("load", f.at("cload"), point.deckLoad);
+    return readBackText("load", f.at("cload"), point.deckLoad);
 
   // an active-low enable, as TE_B: it rises to disable
   bool pinRises = point.kind == PointKind::Disable;
@@ -151,19 +149,19 @@ std::string threeStateReadBack(const Record &record, const KitHeader &header, co
   double upper = (pinRises ? header.slewUpperRise : header.slewUpperFall) / 100;
   double slew = waveformSlew(header.driverWaveform, header.timeScale, point.slew, lower, upper);
   if (off(f.at("sin"), slew, std::max(readBack.slewRelative * slew, readBack.slewAbsolute)))
-    return text("input slew", f.at("sin"), slew);
+    return readBackText("input slew", f.at("sin"), slew);
 
   if (point.kind == PointKind::Disable) {
     if (off(f.at("rp"), point.resistance, readBack.stopRelative * point.resistance))
-      return text("pull resistor", f.at("rp"), point.resistance);
-    if (!(f.at("s") > 0)) return text("transition", f.at("s"), 1);
+      return readBackText("pull resistor", f.at("rp"), point.resistance);
+    if (!(f.at("s") > 0)) return readBackText("transition", f.at("s"), 1);
     return "";
   }
   double oldRail = point.outputRisesFirst ? 0 : point.vdd, newRail = point.vdd - oldRail;
   if (off(f.at("vz0"), oldRail, readBack.settledFraction * point.vdd))
-    return text("output when the enable begins", f.at("vz0"), oldRail);
-  if (off(f.at("vo"), newRail, readBack.settledFraction * point.vdd)) return text("output at the end", f.at("vo"), newRail);
-  if (!(f.at("s") > 0)) return text("transition", f.at("s"), 1);
+    return readBackText("output when the enable begins", f.at("vz0"), oldRail);
+  if (off(f.at("vo"), newRail, readBack.settledFraction * point.vdd)) return readBackText("output at the end", f.at("vo"), newRail);
+  if (!(f.at("s") > 0)) return readBackText("transition", f.at("s"), 1);
   return "";
 }
 
