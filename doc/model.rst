@@ -125,18 +125,21 @@ The gate is within 10% or 1 uA at 0.95 of nominal, at levels 0.4, 0.5 and 0.6 of
 Results
 -------
 
-reports/holdout.md gives, per timing group, edge, figure and supply, the calibrated worst error and its point, the core's worst error and count within, and the plain interpolation's worst error. In the run it names (``make all`` on commit 625a542), all 11 timing groups of inv_8, nand3_2, a21oi_1 and mux2i_1 pass use case 1 and the droop question:
+reports/holdout.md gives, per timing group, edge, figure and supply, the calibrated worst error and its point, the core's worst error and count within, and the plain interpolation's worst error. In the run it names (``make all`` on commit 3f60da9), the 11 timing groups of inv_8, nand3_2, a21oi_1 and mux2i_1 and ebufn_4's A to Z pass use case 1 and the droop question, and ebufn_4's enable misses both on its transitions:
 
 - the worst calibrated figure at the fitted supplies is 0.54 bounds (nand3_2 C to Y fall transition at 1.62 V), and at 0.95 of nominal 0.80 bounds (a21oi_1 B1 to Y fall delay at 1136 ps);
-- the core alone puts 265 to 412 of each group's 432 hold-out figures within the bound, with its worst at 5.35 bounds (nand3_2 C to Y fall transition at 1.8 V);
-- the plain interpolation of the two fitted grids stays within the bound at the fitted supplies, where the refined grids are dense, but misses in 6 of the 44 groups (arc, edge, figure) at 0.95 of nominal, the worst at 2.08 bounds (inv_8 fall delay).
+- ebufn_4 A to Z is at worst 0.35 bounds at the fitted supplies and 0.32 at 0.95 of nominal;
+- the core alone puts 206 to 409 of each passing group's 432 hold-out figures within the bound, with its worst at 5.73 bounds (ebufn_4 A to Z rise transition at 1.62 V);
+- the plain interpolation of the two fitted grids stays within the bound at the fitted supplies on the four cells, where the refined grids are dense, but misses in 6 of their 44 groups (arc, edge, figure) at 0.95 of nominal, the worst at 2.08 bounds (inv_8 fall delay). On ebufn_4 A to Z it misses every figure at every supply, at worst 2.26 bounds, because its last slew interval (988 to 1500 ps) is wide for an interpolation in log slew. The Liberty's linear interpolation meets all 144 of that group's hold-out figures at 1.8 V within 0.34 bounds (a reading of the same run's records, outside the tool);
+- ebufn_4's enable meets its delays at every supply but misses its transitions by up to +136.39% (19.89 bounds, fall at 1.8 V, 213.7 ps, 9.62 fF), at the step of doc/design_review.rst IX-54, with the core alone at up to 18.99 bounds.
 
 reports/supply.md gives the same for the supply figures, from the same run:
 
 - the calibrated crowbar energy passes everywhere, at worst 0.13 bounds at the fitted supplies (mux2i_1 S to Y negative, rise, +16.9% under the 2 fJ floor) and 0.22 at 0.95 of nominal; the cycle energy at worst 0.14 and 0.26 bounds;
 - the calibrated crowbar peak misses at the fitted supplies on nand3_2 C, a21oi_1 A2 and both groups of mux2i_1 S (worst 1.76 bounds, mux2i_1 S to Y negative, +17.6%), and at 0.95 of nominal also on inv_8 and nand3_2 A and B; those figures are refused and listed in signoff/pending;
 - the parked current of every cell passes, at worst 0.99 bounds (mux2i_1 S at A0 = 1, A1 = 0, 0.95 of nominal, -13.6% under the 1 uA floor);
-- the core alone is our measure of the physics, and for supply current it is poor: 1322 of 1584 crowbar energy figures, 285 of 1584 peaks and 326 of 792 cycle energies lie within their bounds at the fitted supplies. The fitted networks serve timing, and the Miller charge that the opposing devices carry back on fast edges is far larger in the records than in the core.
+- ebufn_4 A to Z passes every supply figure at every supply;
+- the core alone is our measure of the physics, and for supply current it is poor: over the 12 groups in params.json, 1322 of 1728 crowbar energy figures, 285 of 1728 peaks and 338 of 864 cycle energies lie within their bounds at the fitted supplies (ebufn_4 A to Z adds 0 of 144 energies and 0 of 144 peaks). The fitted networks serve timing, and the Miller charge that the opposing devices carry back on fast edges is far larger in the records than in the core.
 
 One fit took 6.8 to 17.6 s of processor time per group in the run of commit 8d509fb, and a calibrated two-edge prediction 35.6 us (reports/budget.md). An earlier run on inv_8 and nand3_2 alone, with the grids refined in one round (tool of commit cde7abb), gave 0.53 and 0.58 bounds at worst.
 

@@ -2,9 +2,9 @@
 
 Ixsat characterises sky130_fd_sc_hd cells from their own layouts. Each cell is extracted from the kit's GDS with Magic, simulated in ngspice with one session per cell, and written as NLDM Liberty. Every table entry comes from one of our own ngspice runs. Units, thresholds, the driver waveform and the table indices are read from the kit's tt Liberty, and no table value of the kit enters our files.
 
-Beside the tables, a compact model answers delay questions without a new SPICE run. Its core is the MOS discharge of the article "Switching times and power" (sections "The discharge of the output" and "Cross-conduction power") with the velocity saturation of its section "What speed depends on", fitted per arc with Eigen's Levenberg-Marquardt on the refined Liberty grid at nominal supply and at 0.90 of it. A calibration holds the core to those runs: an answer is the core plus the residual (ngspice less core) interpolated in log slew, log load and supply. An arc enters build/model/params.json only when every calibrated hold-out figure at nominal and 0.90 is within 5% or 2 ps, and the points at 0.95 of nominal decide whether it answers between the two supplies. Every timing group of inv_8, nand3_2, a21oi_1 and mux2i_1 passes both (reports/holdout.md, from `make all` on commit 625a542), and doc/model.rst describes the design.
+Beside the tables, a compact model answers delay questions without a new SPICE run. Its core is the MOS discharge of the article "Switching times and power" (sections "The discharge of the output" and "Cross-conduction power") with the velocity saturation of its section "What speed depends on", fitted per arc with Eigen's Levenberg-Marquardt on the refined Liberty grid at nominal supply and at 0.90 of it. A calibration holds the core to those runs: an answer is the core plus the residual (ngspice less core) interpolated in log slew, log load and supply. An arc enters build/model/params.json only when every calibrated hold-out figure at nominal and 0.90 is within 5% or 2 ps, and the points at 0.95 of nominal decide whether it answers between the two supplies. Every timing group of inv_8, nand3_2, a21oi_1 and mux2i_1 and ebufn_4's A to Z passes both (reports/holdout.md, from `make all` on commit 3f60da9). ebufn_4's enable misses its hold-out transitions and stands in signoff/pending. doc/model.rst describes the design.
 
-The same model answers the supply-current questions: the crowbar energy and peak of an edge (the channel current of the output stage's devices that oppose it), the VPWR energy of a cycle, and the static current with one input parked at a level. Each is calibrated to our records like delay, and judged on the same hold-out points (reports/supply.md, the same run). The crowbar energy, the cycle energy and the parked current of all four cells pass at every supply. The crowbar peak passes at the fitted supplies on 7 of the 11 timing groups and is answered between them on 4. Where it misses, that figure is refused and stands in signoff/pending with its worst error.
+The same model answers the supply-current questions: the crowbar energy and peak of an edge (the channel current of the output stage's devices that oppose it), the VPWR energy of a cycle, and the static current with one input parked at a level. Each is calibrated to our records like delay, and judged on the same hold-out points (reports/supply.md, the same run). The crowbar energy, the cycle energy and the parked current of all five cells pass at every supply. The crowbar peak passes at the fitted supplies on 8 of the 12 timing groups in params.json and is answered between them on 6. Where it misses, that figure is refused and stands in signoff/pending with its worst error.
 
 The cells are inv_8, nand3_2, a21oi_1, mux2i_1, ebufn_4 and fa_1. inv_8, nand3_2, a21oi_1, mux2i_1 and ebufn_4 are characterised today, and fa_1 is not. What is not built yet is listed in signoff/pending.
 
