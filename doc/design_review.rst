@@ -401,7 +401,7 @@ Both were run with the tool and decks of commit 7522257.
      - A keeper switch (1 ohm on, 1e15 ohm off) holds Z at its old rail through the disable and A's move and lets go as the TE_B edge begins. The stack node then shares its charge with Z during the enable, as it does on a bus whose other driver lets go. The read-back is V(Z) where the edge begins, within 1% of the swing (direct ngspice runs of the deck on the extracted cell, 10 ps and 1.5 ns, 0.5 fF and 100 fF).
      - ``RecordParser.EnableMustBeginWithinOnePercentOfTheOldRail``
    * - IX-54
-     - On the enable that pulls Z low, at TE_B slews of 282 ps and more and the smallest loads, the stack node's charge brings Z to about its 80% level before the pull-down's edge, so fall_transition jumps between two neighbouring loads: 36.6 ps at 9.77 fF and 203 ps at 9.34 fF for a 282 ps TE_B edge. Neither the core nor the plain interpolation follows it: the calibrated enable misses its fall transition by +136% at 213.7 ps and 9.62 fF.
+     - On the enable that pulls Z low, at TE_B slews of 282 ps and more and the smallest loads, fall_transition jumps between two neighbouring loads: 36.6 ps at 9.77 fF and 203 ps at 9.34 fF for a 282 ps TE_B edge. A direct run of that point's deck (commit 3f60da9) shows why: once the keeper lets go, Z sags from 1.8 V to 1.44 V in the 240 ps before the pull-down's edge, sharing charge with the pull-down's stack node (0.23 V when the keeper lets go), so its 80% crossing comes before the edge. Neither the core nor the plain interpolation follows it: the calibrated enable misses its fall transition by +136% at 213.7 ps and 9.62 fF.
      - medium
      - The enable is not in model/params.json, and its tables are left out of the library by the gate of IX-58. Both stand in signoff/pending with their measured errors.
      - pending ``spec:model:ebufn_4/TE_B-Z/enable`` and ``spec:liberty:ebufn_4/TE_B-Z/three_state_enable``; reports/holdout.md

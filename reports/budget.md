@@ -42,22 +42,23 @@ Both miss their goals. Before the first answer of an arc the calculator recomput
 
 ## CI by phase
 
-`bash .ci/run` (which runs `make check`) on a fresh clone of commit fe3bb84, with an empty HOME, under `taskset -c 0,1`. Other work ran on cores 2 to 7 meanwhile.
+`bash .ci/run` (which runs `make check`) on a fresh clone of commit 7686fa1, with an empty HOME, under `taskset -c 0,1`. Builds of the tool and short ngspice runs of this work shared the machine meanwhile.
 
 | phase | seconds |
 |---|---|
-| test (configure, build through ccache, 212 unit tests) | 214 |
-| ci-simulate (full sessions of inv_8 and nand3_2, hold-out sessions of inv_8, a21oi_1 and mux2i_1, two at a time) | 1101 |
+| test (configure, build through ccache, 284 unit tests) | 491 |
+| ci-simulate (full sessions of inv_8 and nand3_2, hold-out sessions of inv_8, a21oi_1, mux2i_1 and ebufn_4, two at a time) | 1383 |
 | refine-check (the sample's grids and the hold-out list) | 1 |
-| ci-holdout-check (refit of the sample, every committed arc on fresh hold-out records) | 29 |
-| plots | 6 |
-| ci-library (assembly) | 0 |
-| crosscheck (three sessions a sample cell) | 63 |
+| ci-holdout-check (refit of the sample, every committed arc on fresh hold-out records) | 41 |
+| plots | 13 |
+| ci-library (assembly) | 1 |
+| crosscheck (three sessions a sample cell) | 103 |
 | flowcheck (ABC, Yosys, OpenSTA) | 1 |
-| signoff (lock, liberty, logic, arcs, reference, rebuilt, four planted faults) | 114 |
-| whole run | 1529 |
+| dcalc (ebufn_4 probe in ngspice, OpenSTA's delay calculation) | 22 |
+| signoff (lock, liberty, logic, arcs, reference, rebuilt, four planted faults) | 166 |
+| whole run | 2222 |
 
-The whole run took 25.5 minutes, inside the 45 minutes of our budget (the specification allows 60). The four planted faults took 106 s of the signoff phase. The sample's two full sessions set the simulate phase; a cell outside the sample adds only its hold-out grid, 108 points for each side state that params.json names.
+The whole run took 37.0 minutes, inside the 45 minutes of our budget (the specification allows 60). The four planted faults took 151 s of the signoff phase. The sample's two full sessions set the simulate phase (inv_8 1093 s, nand3_2 1072 s); a cell outside the sample adds only its hold-out grid, 108 points for each side state that params.json names, and ebufn_4 adds its three-state hold-out session (290 transients, 95 s). The test phase builds the tool from nothing on two cores.
 
 ## The whole characterisation
 

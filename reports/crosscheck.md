@@ -1,6 +1,6 @@
 # Cross-checks
 
-Made by `make check` (its crosscheck phase, `ixsat crosscheck` for each full-session cell of ci/sample) on a fresh clone of commit fe3bb84. Each table compares a figure of the written library, or of the production step, with a second simulation. CI fails when a row misses its bound, except a row marked as listed, which is a known miss with a row in signoff/pending.
+Made by `make check` (its crosscheck phase, `ixsat crosscheck` for each full-session cell of ci/sample) on a fresh clone of commit 7686fa1. Each table compares a figure of the written library, or of the production step, with a second simulation. CI fails when a row misses its bound, except a row marked as listed, which is a known miss with a row in signoff/pending.
 
 ## inv_8
 
@@ -47,6 +47,16 @@ Leakage: the written figure against the same state reached by a DC sweep of VPWR
 | inv_8 | leakage !A | DC sweep of VPWR to 1.80 V | 1.6583 pW | 1.6581 pW | -0.011% | yes |
 | inv_8 | leakage A | DC sweep of VPWR to 1.80 V | 21.6417 pW | 21.6800 pW | +0.177% | yes |
 
+Supply current: the crowbar charge of each edge against the quasi-static charge of the parked sweep of its state, ramp time over VDD times the integral of the DC current over the input level (25%), its peak within 0.5 to 1.0 of the sweep's, a parked current against an operating point (1%), and the cycle's VPWR energy at the largest load against the load's C VDD^2 (10%).
+
+| cell | figure | point | reference | value | difference | pass |
+|---|---|---|---|---|---|---|
+| inv_8 | crowbar charge, falling output, against the quasi-static charge | A-Y at -, slowest slew, smallest load | 17.2418 fC | 15.6529 fC | -9.216% | yes |
+| inv_8 | crowbar peak, falling output, against the DC peak (0.5 to 1.0) | A-Y at -, slowest slew, smallest load | 55.2857 uA | 35.0121 uA | -36.671% | yes |
+| inv_8 | crowbar charge, rising output, against the quasi-static charge | A-Y at -, slowest slew, smallest load | 17.2418 fC | 14.6790 fC | -14.864% | yes |
+| inv_8 | crowbar peak, rising output, against the DC peak (0.5 to 1.0) | A-Y at -, slowest slew, smallest load | 55.2857 uA | 36.3368 uA | -34.275% | yes |
+| inv_8 | cycle energy against the load's C VDD^2 | A-Y, smallest slew, largest load | 3354.9228 fJ | 3404.2711 fJ | +1.471% | yes |
+| inv_8 | parked current at level 0.5 against an operating point | A at - | 28.5881 uA | 28.5843 uA | -0.013% | yes |
 
 ## nand3_2
 
@@ -152,4 +162,15 @@ Leakage: the written figure against the same state reached by a DC sweep of VPWR
 | nand3_2 | leakage A&!B&C | DC sweep of VPWR to 1.80 V | 0.3309 pW | 0.3310 pW | +0.025% | yes |
 | nand3_2 | leakage A&B&!C | DC sweep of VPWR to 1.80 V | 0.3321 pW | 0.3322 pW | +0.015% | yes |
 | nand3_2 | leakage A&B&C | DC sweep of VPWR to 1.80 V | 16.2316 pW | 16.2602 pW | +0.176% | yes |
+
+Supply current: the crowbar charge of each edge against the quasi-static charge of the parked sweep of its state, ramp time over VDD times the integral of the DC current over the input level (25%), its peak within 0.5 to 1.0 of the sweep's, a parked current against an operating point (1%), and the cycle's VPWR energy at the largest load against the load's C VDD^2 (10%).
+
+| cell | figure | point | reference | value | difference | pass |
+|---|---|---|---|---|---|---|
+| nand3_2 | crowbar charge, falling output, against the quasi-static charge | A-Y at B=1 C=1, slowest slew, smallest load | 3.9577 fC | 2.9912 fC | -24.422% | yes |
+| nand3_2 | crowbar peak, falling output, against the DC peak (0.5 to 1.0) | A-Y at B=1 C=1, slowest slew, smallest load | 12.3390 uA | 6.4767 uA | -47.510% | yes |
+| nand3_2 | crowbar charge, rising output, against the quasi-static charge | A-Y at B=1 C=1, slowest slew, smallest load | 3.9577 fC | 3.7645 fC | -4.883% | yes |
+| nand3_2 | crowbar peak, rising output, against the DC peak (0.5 to 1.0) | A-Y at B=1 C=1, slowest slew, smallest load | 12.3390 uA | 6.6754 uA | -45.900% | yes |
+| nand3_2 | cycle energy against the load's C VDD^2 | A-Y, smallest slew, largest load | 842.4648 fJ | 861.2465 fJ | +2.229% | yes |
+| nand3_2 | parked current at level 0.5 against an operating point | A at B=1 C=1 | 7.1048 uA | 7.1039 uA | -0.013% | yes |
 
