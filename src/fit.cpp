@@ -70,8 +70,6 @@ ArcModel fromParameters(const Eigen::VectorXd &parameters, const ArcShape &shape
   return model;
 }
 
-ArcShape shapeOf(const ArcModel &model) { return {model.stages, model.riseStages, model.opposed}; }
-
 // TARGETS
 
 namespace {
@@ -184,8 +182,6 @@ std::vector<Target> groupTargets(const std::vector<Record> &records, const Timin
   if (group.arc.enable) return enableTargets(records, group.arc, role);
   return arcTargets(records, group.arc.related, group.arc.output, role, group.states);
 }
-
-double acceptanceBound(double simulated) { return std::max(0.05 * std::fabs(simulated), 2e-12); }
 
 // FIT
 

@@ -34,7 +34,6 @@ struct ArcShape {
   int of(bool outputRises) const { return outputRises && riseStages ? riseStages : stages; }
   bool modelled() const { return (stages == 1 || stages == 2) && (riseStages == 0 || riseStages == 1 || riseStages == 2); }
 };
-ArcShape shapeOf(const ArcModel &model);
 
 Eigen::VectorXd toParameters(const ArcModel &model);
 ArcModel fromParameters(const Eigen::VectorXd &parameters, const ArcShape &shape = {});
@@ -49,8 +48,6 @@ std::vector<Target> arcTargets(const std::vector<Record> &records, const std::st
 std::vector<Target> enableTargets(const std::vector<Record> &records, const Arc &arc, unsigned role);
 std::vector<Target> groupTargets(const std::vector<Record> &records, const TimingGroup &group, unsigned role);
 
-// The acceptance bound of the hold-out check: 5% of the simulated value or 2 ps, the larger.
-double acceptanceBound(double simulated);
 
 struct FitSettings {
   int maxEvaluations = 2000;   // residual evaluations of one Levenberg-Marquardt run, Jacobian columns included

@@ -1,6 +1,7 @@
 #include "liberty_writer.h"
 
 #include "points.h"
+#include "target.h"
 
 
 #include <algorithm>
@@ -155,18 +156,20 @@ std::map<std::string, PinCapacitance> pinCapacitances(const std::vector<Record> 
     }
     // an enable pin: its falling edge from the enable records and its rising one from the
     // disables, as TE_B is active low
-    bool rise = false, fall = false;
-    for (const auto &record : records) {
-      const auto &p = record.point;
-      bool enable = p.kind == PointKind::Enable, disable = p.kind == PointKind::Disable;
-      if (any || (!enable && !disable) || p.related != pin || !near(p.slew, slew) || !near(p.load, load)) continue;
-      double charge = enable ? record.field("qin") / p.vdd : -record.field("qin") / p.vdd;
-      double &value = enable ? largest.fall : largest.rise;
-      bool &seen = enable ? fall : rise;
-      value = seen ? std::max(value, charge) : charge;
-      seen = true;
+    if (!any) {
+      bool rise = false, fall = false;
+      for (const auto &record : records) {
+        const auto &p = record.point;
+        bool enable = p.kind == PointKind::Enable, disable = p.kind == PointKind::Disable;
+        if ((!enable && !disable) || p.related != pin || !near(p.slew, slew) || !near(p.load, load)) continue;
+        double charge = enable ? record.field("qin") / p.vdd : -record.field("qin") / p.vdd;
+        double &value = enable ? largest.fall : largest.rise;
+        bool &seen = enable ? fall : rise;
+        value = seen ? std::max(value, charge) : charge;
+        seen = true;
+      }
+      any = rise && fall;
     }
-    any = any || (rise && fall);
     if (!any) throw RecordError(cell.name + ": no record for the capacitance of pin " + pin);
     pins[pin] = largest;
   }
@@ -242,58 +245,51 @@ std::vector<ArcTables> timingAndPowerTables(const std::vector<Record> &records, 
 std::vector<ThreeStateTables> threeStateTables(const std::vector<Record> &records, const CellSpec &cell,
                                                const Grid &grid) {
   std::vector<ThreeStateTables> all;
-  for (const auto &output : cell.outputs) {
-    if (output.threeState.empty()) continue;
-    for (const auto &pin : Expression::parse(output.threeState).variables()) {
-      for (bool enable : {true, false}) {
-        ThreeStateTables tables;
-        tables.related = pin;
-        tables.output = output.name;
-        tables.enable = enable;
-        // the pin disables on the edge opposite to the one that enables
-        for (const auto &arc : cell.enableArcs())
-          if (arc.related == pin && arc.output == output.name)
-            tables.sense = enable ? arc.sense : (arc.sense == Sense::Negative ? Sense::Positive : Sense::Negative);
-        for (Table *table : {&tables.cellRise, &tables.cellFall, &tables.riseTransition, &tables.fallTransition,
-                             &tables.risePower, &tables.fallPower}) {
-          table->slew = grid.slew;
-          table->load = grid.load;
-        }
-        auto kind = enable ? PointKind::Enable : PointKind::Disable;
-        for (bool rises : {true, false}) {
-          std::vector<const Record *> edge;
-          for (const auto &record : records) {
-            const auto &p = record.point;
-            if (p.kind == kind && p.related == pin && p.output == output.name && p.outputRisesFirst == rises)
-              edge.push_back(&record);
-          }
-          for (double slew : grid.slew) {
-            for (double load : grid.load) {
-              const Record *record = find(edge, slew, load);
-              if (!record)
-                throw RecordError(cell.name + ": no " + (enable ? "enable" : "disable") + " record of " + pin + " to " +
-                                  output.name + (rises ? " rising" : " falling") + " at slew " + number(slew) + ", load " +
-                                  number(load));
-              const Point &p = record->point;
-              (rises ? tables.cellRise : tables.cellFall).values.push_back(record->field("d"));
-              (rises ? tables.riseTransition : tables.fallTransition).values.push_back(record->field("s"));
-              if (!enable) continue;
-              auto after = p.levels;
-              after[pin] = !Expression::parse(output.threeState).evaluate([&] {
-                auto values = p.levels;
-                values[pin] = true;
-                return values;
-              }());
-              double leakage = leakageCurrent(records, after, p.vdd);
-              double duration = record->field("tstop") - record->field("te");
-              double energy = internalEnergyFromCharges(-record->field("q"), leakage * duration, p.deckLoad, p.vdd);
-              (rises ? tables.risePower : tables.fallPower).values.push_back(energy);
-              (rises ? tables.riseWhen : tables.fallWhen) = whenText(p.levels);
-            }
-          }
-        }
-        all.push_back(tables);
+  for (const auto &arc : cell.enableArcs()) {
+    const std::string &pin = arc.related;
+    // an active-low pin (negative) enables at its low level, and disables on the opposite edge
+    bool enabling = arc.sense == Sense::Positive;
+    for (bool enable : {true, false}) {
+      ThreeStateTables tables;
+      tables.related = pin;
+      tables.output = arc.output;
+      tables.enable = enable;
+      tables.sense = enable ? arc.sense : (arc.sense == Sense::Negative ? Sense::Positive : Sense::Negative);
+      for (Table *table : {&tables.cellRise, &tables.cellFall, &tables.riseTransition, &tables.fallTransition,
+                           &tables.risePower, &tables.fallPower}) {
+        table->slew = grid.slew;
+        table->load = grid.load;
       }
+      auto kind = enable ? PointKind::Enable : PointKind::Disable;
+      for (bool rises : {true, false}) {
+        std::vector<const Record *> edge;
+        for (const auto &record : records) {
+          const auto &p = record.point;
+          if (p.kind == kind && p.related == pin && p.output == arc.output && p.outputRisesFirst == rises)
+            edge.push_back(&record);
+        }
+        for (double slew : grid.slew) {
+          for (double load : grid.load) {
+            const Record *record = find(edge, slew, load);
+            if (!record)
+              throw RecordError(cell.name + ": no " + (enable ? "enable" : "disable") + " record of " + pin + " to " +
+                                arc.output + (rises ? " rising" : " falling") + " at slew " + number(slew) + ", load " +
+                                number(load));
+            const Point &p = record->point;
+            (rises ? tables.cellRise : tables.cellFall).values.push_back(record->field("d"));
+            (rises ? tables.riseTransition : tables.fallTransition).values.push_back(record->field("s"));
+            if (!enable) continue;
+            auto after = p.levels;
+            after[pin] = enabling;
+            double leakage = leakageCurrent(records, after, p.vdd);
+            double duration = record->field("tstop") - record->field("te");
+            double energy = internalEnergyFromCharges(-record->field("q"), leakage * duration, p.deckLoad, p.vdd);
+            (rises ? tables.risePower : tables.fallPower).values.push_back(energy);
+            (rises ? tables.riseWhen : tables.fallWhen) = whenText(p.levels);
+          }
+        }
+      }
+      all.push_back(tables);
     }
   }
   return all;
@@ -318,8 +314,7 @@ TableCheck checkThreeStateTables(const ThreeStateTables &tables, const std::vect
              p.load <= delay.load.back();
     for (auto [table, field, name] : {std::tuple{&delay, "d", "delay"}, std::tuple{&transition, "s", "transition"}}) {
       double simulated = record.field(field), interpolated = table->interpolate(p.slew, p.load);
-      double bound = std::max(0.05 * std::fabs(simulated), 2e-12);
-      double ratio = std::fabs(interpolated - simulated) / bound;
+      double ratio = std::fabs(interpolated - simulated) / acceptanceBound(simulated);
       ++check.count;
       if (ratio <= 1) ++check.within;
       if (ratio <= check.ratio && check.count > 1) continue;
@@ -338,13 +333,8 @@ TableCheck checkThreeStateTables(const ThreeStateTables &tables, const std::vect
 
 PinCapacitance outputCapacitance(const std::vector<Record> &records, const CellSpec &cell, const std::string &output,
                                  const Grid &grid) {
-  auto measured = ownCapacitances(records);
-  auto found = measured.find(output);
-  if (found == measured.end()) throw RecordError(cell.name + ": no charge record of " + output + " with the driver off");
   double own = grid.ownCapacitance, tolerance = ReadBack{}.loadRelative;
-  if (!(std::fabs(found->second.mean() - own) <= tolerance * own))
-    throw RecordError(cell.name + ": " + output + " measures " + number(found->second.mean()) +
-                      " F with the driver off where the frozen grid holds " + number(own) + " F");
+  auto measured = checkOwnCapacitance(records, cell, output, own);
   for (const auto &record : records) {
     const auto &p = record.point;
     if (p.output != output || p.kind == PointKind::OutputCharge || p.kind == PointKind::Leakage) continue;
@@ -352,7 +342,7 @@ PinCapacitance outputCapacitance(const std::vector<Record> &records, const CellS
       throw RecordError(cell.name + ": " + p.id + " has load index " + number(p.load) + " F and deck capacitor " +
                         number(p.deckLoad) + " F, which differ by other than the own capacitance " + number(own) + " F");
   }
-  return {found->second.rise, found->second.fall};
+  return {measured.rise, measured.fall};
 }
 
 CellLiberty cellLiberty(const std::vector<Record> &records, const Kit &kit, const CellSpec &cell,

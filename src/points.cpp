@@ -135,21 +135,15 @@ std::vector<std::map<std::string, bool>> parkedStates(const CellSpec &cell, cons
     for (const auto &state : arc.states)
       if (std::find(states.begin(), states.end(), state.levels) == states.end()) states.push_back(state.levels);
   }
-  // an enable pin's states: the data levels at which it turns its output on and off
-  for (const auto &output : cell.outputs) {
-    if (output.threeState.empty()) continue;
-    auto enable = Expression::parse(output.threeState);
-    auto used = enable.variables();
-    if (std::find(used.begin(), used.end(), pin) == used.end()) continue;
-    for (const auto &levels : sideLevels(cell.inputs, pin)) {
-      auto values = levels;
-      values[pin] = false;
-      bool disabledLow = enable.evaluate(values);
-      values[pin] = true;
-      if (disabledLow != enable.evaluate(values) && std::find(states.begin(), states.end(), levels) == states.end())
-        states.push_back(levels);
-    }
-  }
+  // an enable pin's states, in the order of the side levels
+  std::vector<std::map<std::string, bool>> enabling;
+  for (const auto &arc : cell.enableArcs())
+    if (arc.related == pin)
+      for (const auto &state : arc.states) enabling.push_back(state.levels);
+  for (const auto &levels : sideLevels(cell.inputs, pin))
+    if (std::find(enabling.begin(), enabling.end(), levels) != enabling.end() &&
+        std::find(states.begin(), states.end(), levels) == states.end())
+      states.push_back(levels);
   return states;
 }
 
@@ -317,6 +311,18 @@ std::vector<Point> threeStateSessionPoints(const CellSpec &cell, const SessionPl
   }
   shiftDeckLoads(points, cell, plan.ownCapacitance);
   return points;
+}
+
+OwnCapacitance checkOwnCapacitance(const std::vector<Record> &records, const CellSpec &cell, const std::string &output,
+                                   double frozen) {
+  auto measured = ownCapacitances(records);
+  auto found = measured.find(output);
+  if (found == measured.end()) throw RecordError(cell.shortName + ": no charge record of " + output + " with the driver off");
+  double fresh = found->second.mean();
+  if (!(std::fabs(fresh - frozen) <= ReadBack{}.loadRelative * frozen))
+    throw RecordError(cell.shortName + ": the own capacitance of " + output + " measures " + std::to_string(fresh * 1e15) +
+                      " fF where the frozen grid holds " + std::to_string(frozen * 1e15) + " fF; run make refine");
+  return found->second;
 }
 
 std::map<std::string, OwnCapacitance> ownCapacitances(const std::vector<Record> &records) {

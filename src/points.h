@@ -86,6 +86,12 @@ struct OwnCapacitance {
 };
 std::map<std::string, OwnCapacitance> ownCapacitances(const std::vector<Record> &records);
 
+// The own capacitance of output from its charge records, which must repeat the frozen one to the
+// read-back tolerance of a load, because the frozen one set the deck capacitors. Throws
+// RecordError naming the cell when the records hold no charge of output or differ.
+OwnCapacitance checkOwnCapacitance(const std::vector<Record> &records, const CellSpec &cell, const std::string &output,
+                                   double frozen);
+
 // Ids of the sweep that refinement round + 1 runs start ra, rb or rc.
 std::string roundPrefix(size_t round);
 

@@ -1,10 +1,15 @@
 #pragma once
 
+#include <algorithm>
+#include <cmath>
 #include <cstddef>
 #include <functional>
 #include <string>
 
 namespace ixsat {
+
+// The acceptance bound of a delay or transition: 5% of the simulated value or 2 ps, the larger.
+inline double acceptanceBound(double simulated) { return std::max(0.05 * std::fabs(simulated), 2e-12); }
 
 // One simulated point of an arc, each output edge from its slowest side state.
 struct Target {

@@ -86,21 +86,6 @@ double frozenOwnCapacitance(const Options &options, const CellSpec &cell) {
   return grid.ownCapacitance;
 }
 
-// A fresh measure of the own capacitance must repeat the frozen one, which set the deck capacitors.
-void checkOwnCapacitance(const std::vector<Record> &records, const CellSpec &cell, double frozen) {
-  auto measured = ownCapacitances(records);
-  for (const auto &output : cell.outputs) {
-    if (output.threeState.empty()) continue;
-    auto found = measured.find(output.name);
-    if (found == measured.end()) throw RecordError(cell.shortName + ": no charge record of " + output.name);
-    double fresh = found->second.mean();
-    if (std::abs(fresh - frozen) > ReadBack{}.loadRelative * frozen)
-      throw RecordError(cell.shortName + ": the own capacitance of " + output.name + " measures " +
-                        std::to_string(fresh * 1e15) + " fF where the frozen grid holds " + std::to_string(frozen * 1e15) +
-                        " fF; run make refine");
-  }
-}
-
 SessionResult threeStateSession(const Kit &kit, const CellSpec &cell, const DeckSettings &settings,
                                 const Options &options, const std::vector<Point> &points) {
   std::string templ = readFile(options.get("decks", "decks") + "/three_state.sp");
@@ -150,7 +135,8 @@ int simulateCommand(const Options &options, const std::string &) {
   if (hasThreeState(cell)) {
     auto threeState = threeStateSessionPoints(cell, plan, nominalSupply(kit), pullResistance(options));
     auto second = threeStateSession(kit, cell, settings, options, threeState);
-    checkOwnCapacitance(second.records, cell, plan.ownCapacitance);
+    for (const auto &output : cell.outputs)
+      if (!output.threeState.empty()) checkOwnCapacitance(second.records, cell, output.name, plan.ownCapacitance);
     records.insert(records.end(), second.records.begin(), second.records.end());
     printSession(cell, " three-state", second);
   }
@@ -185,13 +171,13 @@ int refineCommand(const Options &options, const std::string &command) {
   RefineRule rule;
 
   if (options.has("check")) {
-    Grid kitIndex = kitGrid(kit, cell, hasThreeState(cell) ? parseGridCsv(readFile(options.get("check")), options.get("check")).ownCapacitance : 0);
+    std::string frozenPath = options.get("check");
+    Grid frozen = parseGridCsv(readFile(frozenPath), frozenPath);
+    Grid kitIndex = kitGrid(kit, cell, frozen.ownCapacitance);
     std::string recordsPath = options.get("records");
     auto records = withRole(readCellRecords(recordsPath, cell), RoleRefine);
     auto result = refineIndex(kitIndex.slew, kitIndex.load, roundLookups(records, cell, vdd), rule);
     printRefinement(cell, result);
-    std::string frozenPath = options.get("check");
-    Grid frozen = parseGridCsv(readFile(frozenPath), frozenPath);
     if (!result.complete) {
       std::cerr << cell.shortName << ": the session lacks " << result.missing.size()
                 << " point(s) that a fresh refinement needs, so the frozen grid " << frozenPath << " is not the one "
