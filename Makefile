@@ -24,7 +24,7 @@ export CCACHE_BASEDIR := $(CURDIR)
 APT_PACKAGES := cmake g++ make libeigen3-dev libssl-dev libgtest-dev nlohmann-json3-dev python3-matplotlib ccache
 
 .PHONY: all check packages deps library tool test unit extract simulate refine refine-check model holdout-check plots crosscheck flowcheck \
-  signoff pending study clean ci-simulate ci-holdout-check ci-library dcalc
+  signoff pending study clean ci-simulate ci-holdout-check ci-library dcalc enablecheck
 .DELETE_ON_ERROR:
 .NOTINTERMEDIATE:
 
@@ -209,6 +209,20 @@ dcalc: $(LIBRARY_RULE) $(BUILD)/extract/$(KIT)__ebufn_4.spice $(IXSAT)
 	  if grep -qi -e warning -e error $(FLOW_LOG)_dcalc.log; then echo "dcalc: OpenSTA warned"; exit 1; fi
 	$(IXSAT) dcalc-check --cell ebufn_4 --pin A --records $(DCALC_RECORDS) --report $(FLOW_LOG)_dcalc.log
 
+# ebufn_4's falling enable from the DC state of the disabled cell, at the kit's 282 ps slew with deck
+# capacitors of 0.5 fF and 0.93 fF: against each other, where the old transient history stepped
+# from 224.4 ps to 33.7 ps, against a hand deck of the same state, and against the first DC-state
+# run on commit 006c08d.
+ENABLE_SLEW := 2.823108e-10
+ENABLE_DECK_LOADS := 5e-16 9.3e-16
+ENABLE_REFERENCE := --reference-delay 206.1e-12 --reference-transition 21.1e-12
+
+enablecheck: $(BUILD)/extract/$(KIT)__ebufn_4.spice $(IXSAT)
+	@mkdir -p $(BUILD)/reports
+	timeout 600 $(IXSAT) enable-check --cell ebufn_4 --netlist $(BUILD)/extract/$(KIT)__ebufn_4.spice \
+	  --hand tests/cases/ebufn_4_enable.sp --slew $(ENABLE_SLEW) --deck-loads $(ENABLE_DECK_LOADS) $(ENABLE_REFERENCE) \
+	  --run $(BUILD)/run/ebufn_4/enable --cache $(BUILD)/cache --report $(BUILD)/reports/enable_ebufn_4.md
+
 signoff: $(LIBRARY_RULE)
 	signoff run signoff/ixsat.toml
 
@@ -263,6 +277,7 @@ check: deps
 	phase crosscheck CELLS="$(SAMPLE)" LIBRARY_RULE=; \
 	phase flowcheck CELLS="$(CHARACTERISED)" LIBRARY_RULE=; \
 	phase dcalc LIBRARY_RULE=; \
+	phase enablecheck; \
 	phase signoff LIBRARY_RULE=; \
 	$(MAKE) --no-print-directory pending
 

@@ -72,7 +72,7 @@ std::string checkTable(const std::vector<CheckRow> &rows) {
   text << "| cell | figure | point | reference | value | difference | pass |\n";
   text << "|---|---|---|---|---|---|---|\n";
   for (const auto &row : rows) {
-    double scale = row.unit == "ps" || row.unit == "pW" ? 1e12 : row.unit == "uA" ? 1e6 : 1e15;
+    double scale = row.unit == "ps" || row.unit == "pW" ? 1e12 : row.unit == "uA" ? 1e6 : row.unit == "V" ? 1 : 1e15;
     char buffer[320];
     double percent = row.reference != 0 ? 100 * (row.value - row.reference) / std::fabs(row.reference) : NAN;
     std::snprintf(buffer, sizeof buffer, "| %s | %s | %s | %.4f %s | %.4f %s | %+.3f%% | %s |\n", row.cell.c_str(),
@@ -82,6 +82,82 @@ std::string checkTable(const std::vector<CheckRow> &rows) {
     text << buffer;
   }
   return text.str();
+}
+
+std::map<std::string, double> parseHandLog(const std::string &text, const std::string &source) {
+  std::map<std::string, double> values;
+  std::istringstream lines(text);
+  std::string line;
+  int found = 0, number = 0;
+  while (std::getline(lines, line)) {
+    ++number;
+    std::string where = source + ":" + std::to_string(number);
+    if (isFailureLine(line)) throw RecordError(where + ": ngspice reports a failure: " + line);
+    if (line.rfind("hand ", 0) != 0) continue;
+    if (++found > 1) throw RecordError(where + ": a second line of measures");
+    std::istringstream words(line.substr(5));
+    std::string word;
+    while (words >> word) {
+      auto equals = word.find('=');
+      double value = 0;
+      if (equals == std::string::npos || equals == 0 || !parseNumber(word.substr(equals + 1), value))
+        throw RecordError(where + ": " + word + " is no measure with a number");
+      if (!values.emplace(word.substr(0, equals), value).second)
+        throw RecordError(where + ": " + word.substr(0, equals) + " is given twice");
+    }
+  }
+  if (found == 0) throw RecordError(source + ": no line of measures, so the hand deck did not finish");
+  return values;
+}
+
+std::vector<CheckRow> enableRows(const std::string &cell, const std::vector<Record> &records,
+                                 const std::string &output, const std::map<std::string, double> &hand,
+                                 double referenceDelay, double referenceTransition, const EnableCheckRule &rule) {
+  std::vector<const Record *> falls;
+  for (const auto &record : records)
+    if (record.point.kind == PointKind::Enable && record.point.output == output && !record.point.outputRisesFirst)
+      falls.push_back(&record);
+  if (falls.size() < 2) throw RecordError(cell + ": the enable check needs two falling enables of " + output);
+  for (const auto *record : falls)
+    if (std::fabs(record->point.slew - falls.front()->point.slew) > 1e-6 * falls.front()->point.slew)
+      throw RecordError(cell + ": the falling enables of " + output + " are not at one slew");
+  std::sort(falls.begin(), falls.end(),
+            [](const Record *a, const Record *b) { return a->point.deckLoad < b->point.deckLoad; });
+  const Record &small = *falls[0], &next = *falls[1];
+  auto measure = [&](const char *name) {
+    auto found = hand.find(name);
+    if (found == hand.end()) throw RecordError(cell + ": the hand deck gives no " + name);
+    return found->second;
+  };
+  auto place = [](const Record &record) {
+    char buffer[120];
+    std::snprintf(buffer, sizeof buffer, "slew %.4g ps, deck capacitor %.4g fF", record.point.slew * 1e12,
+                  record.point.deckLoad * 1e15);
+    return std::string(buffer);
+  };
+
+  std::vector<CheckRow> rows;
+  auto row = [&](const std::string &what, const std::string &where, double reference, double value, const char *unit,
+                 bool pass) { rows.push_back({cell, what, where, reference, value, unit, pass, ""}); };
+  row("fall transition at the next deck capacitor", place(next), small.field("s"), next.field("s"), "ps",
+      withinPercent(next.field("s"), small.field("s"), rule.stepPercent));
+  double vdd = small.point.vdd;
+  for (const Record *record : {&small, &next}) {
+    double begins = record->field("vz0");
+    row("output where the edge begins", place(*record), vdd, begins, "V",
+        std::fabs(begins - vdd) <= rule.railFraction * vdd);
+  }
+  row("delay against the hand deck", place(small), measure("d"), small.field("d"), "ps",
+      stepConverged(small.field("d"), measure("d"), rule.hand));
+  row("transition against the hand deck", place(small), measure("s"), small.field("s"), "ps",
+      stepConverged(small.field("s"), measure("s"), rule.hand));
+  row("hand deck's output where the edge begins", "hand deck", vdd, measure("vz0"), "V",
+      std::fabs(measure("vz0") - vdd) <= rule.railFraction * vdd);
+  row("delay against the first DC-state run", place(small), referenceDelay, small.field("d"), "ps",
+      withinPercent(small.field("d"), referenceDelay, rule.referencePercent));
+  row("transition against the first DC-state run", place(small), referenceTransition, small.field("s"), "ps",
+      withinPercent(small.field("s"), referenceTransition, rule.referencePercent));
+  return rows;
 }
 
 CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const DeckSettings &settings,

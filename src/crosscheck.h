@@ -1,5 +1,6 @@
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -42,6 +43,24 @@ std::vector<CheckRow> convergenceRows(const std::string &cell, const std::vector
                                       const std::vector<Record> &fine, const ConvergenceRule &rule = {});
 
 std::string checkTable(const std::vector<CheckRow> &rows);
+
+// ENABLE FROM THE DISABLED STATE
+// A hand deck prints one line "hand name=value ...". Its values by name; a log without exactly
+// one such line, a value that is not a number, or a failure line of ngspice is refused.
+std::map<std::string, double> parseHandLog(const std::string &text, const std::string &source);
+
+struct EnableCheckRule {
+  double stepPercent = 10;                 // fall transition between two neighbouring deck capacitors
+  double railFraction = 0.01;              // of the swing, the output where the edge begins
+  ConvergenceRule hand{0.2, 0.1e-12};      // against the hand deck of the same DC state
+  double referencePercent = 1;             // against the figures of the first DC-state run
+};
+
+// The enables of output falling at one slew: the two smallest deck capacitors against each other,
+// and the smallest against the hand deck (fields d, s, vz0) and the reference delay and transition.
+std::vector<CheckRow> enableRows(const std::string &cell, const std::vector<Record> &records,
+                                 const std::string &output, const std::map<std::string, double> &hand,
+                                 double referenceDelay, double referenceTransition, const EnableCheckRule &rule = {});
 
 // Where a cross-check runs and what it reads besides the records.
 struct CrosscheckPlaces {

@@ -467,19 +467,6 @@ void pinChargePoint(std::ostringstream &control, const Point &point, const CellS
 
 // THREE-STATE POINTS
 
-// The levels of the data inputs that give the old output level of an enable: each input of the
-// function inverted, which must invert the output.
-std::map<std::string, bool> oldLevels(const Point &point, const OutputPin &output) {
-  auto levels = point.levels;
-  for (const auto &name : output.function.variables())
-    if (levels.count(name)) levels[name] = !levels[name];
-  auto before = levels, after = point.levels;
-  before[point.related] = after[point.related] = false;
-  if (output.function.evaluate(before) == output.function.evaluate(after))
-    throw std::invalid_argument(point.id + ": inverting the data inputs leaves " + output.name + " where it is");
-  return levels;
-}
-
 // The inputs move at most twice: a fast edge at tm from level 0 to 1, then the related pin's
 // measured edge at te from 1 to 2.
 void inputLevels(std::ostringstream &control, const CellSpec &cell, const std::map<std::string, std::array<double, 3>> &levels,
@@ -558,32 +545,21 @@ void enablePoint(std::ostringstream &control, const Point &point, const Kit &kit
   Thresholds th = thresholds(header);
   const auto &output = cell.output(point.output);
   auto times = waveformTimes(header.driverWaveform, header.timeScale, point.slew);
-  double ramp = times.back() - times.front(), vdd = point.vdd, fast = settings.threeStateFastEdge;
+  double ramp = times.back() - times.front(), vdd = point.vdd;
   bool rises = point.outputRisesFirst;
 
-  // enabled at the old level, disabled, data moved, keeper opened, then the measured enable
+  // The transient starts from the DC state of the disabled cell, the data inputs already at their
+  // new levels and the output held at its old rail by the keeper. A history of disable, data move
+  // and a short settle left the stack node behind the output device far below where an idle bus
+  // leaves it, and the output then sagged before the enable edge (doc/design_review.rst, FR-1).
   auto enable = Expression::parse(output.threeState);
   auto at = point.levels;
   at[point.related] = false;
   bool disabledLow = enable.evaluate(at);
   double on = disabledLow ? vdd : 0, off = disabledLow ? 0 : vdd;
-  auto old = oldLevels(point, output);
-  // The keeper lets go as the enable edge begins. Released 40 ps earlier, it left Z up to 4% of
-  // the swing off its old rail at the smallest load, from the charge of the floating stack node.
-  double disableAt = settings.start, dataAt = disableAt + fast + settings.threeStateSettle;
-  double te = dataAt + fast + settings.threeStateSettle, keepAt = te - settings.keeperRelease;
-  std::map<std::string, std::array<double, 3>> levels;
-  std::map<std::string, double> moves;
-  for (const auto &pin : cell.inputs) {
-    if (pin == point.related) {
-      levels[pin] = {on, off, on};
-      moves[pin] = disableAt;
-    } else {
-      double before = old.at(pin) ? vdd : 0, after = point.levels.at(pin) ? vdd : 0;
-      levels[pin] = {before, after, after};
-      if (before != after) moves[pin] = dataAt;
-    }
-  }
+  double te = settings.start + settings.threeStateFastEdge, keepAt = te - settings.keeperRelease;
+  std::map<std::string, std::array<double, 3>> levels = heldLevels(cell, point);
+  levels[point.related] = {off, off, on};
   double oldRail = rises ? 0 : vdd;
 
   control << "\n* " << point.id << " " << point.related << " enables " << point.output << " (" << (rises ? "rise" : "fall")
@@ -592,7 +568,7 @@ void enablePoint(std::ostringstream &control, const Point &point, const Kit &kit
   control << "alterparam cload=" << number(point.deckLoad) << "\n";
   for (size_t k = 0; k < times.size(); ++k)
     control << "alterparam w" << k << "=" << number(times[k] - times.front()) << "\n";
-  inputLevels(control, cell, levels, moves);
+  inputLevels(control, cell, levels, {});
   for (const auto &other : cell.outputs)
     if (!other.threeState.empty())
       outputHolding(control, other.name, Holding{oldRail, oldRail, 0, true, false, keepAt, false, 0});
@@ -630,7 +606,6 @@ void enablePoint(std::ostringstream &control, const Point &point, const Kit &kit
           << "=1 targ " << in << " val=" << number(pinFalls ? inLow : inHigh) << " " << pinEdge << "=1\n";
   control << "meas tran vz0 find " << out << " at=" << number(te) << "\n";
   control << "meas tran q integ i(vpwr) from=" << number(te) << " to=$&tstop\n";
-  control << "meas tran qd integ i(vpwr) from=" << number(disableAt) << " to=" << number(dataAt) << "\n";
   control << "meas tran il find i(vpwr) at=$&tend\n";
   control << "meas tran qin integ i(v" << lowerCase(point.related) << ") from=" << number(te) << " to=$&tstop\n";
   control << "meas tran qc integ cb from=" << number(te) << " to=$&tstop\n";
@@ -641,7 +616,7 @@ void enablePoint(std::ostringstream &control, const Point &point, const Kit &kit
   control << "let last = time[length(time)-1]\n";
   control << "echo \"point " << point.id
           << " cload=$&cl_rb vdd=$&vdd_rb sin=$&sin last=$&last tstop=$&tstop d=$&d s=$&s vz0=$&vz0"
-             " q=$&q qd=$&qd il=$&il qin=$&qin qc=$&qc pc=$&pc vo=$&vo window=$&window te="
+             " q=$&q il=$&il qin=$&qin qc=$&qc pc=$&pc vo=$&vo window=$&window te="
           << number(te) << "\"\n";
   control << "set tx_" << point.id << " = $&s\n";
   control << "destroy all\n";

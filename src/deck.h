@@ -66,8 +66,7 @@ struct DeckSettings {
   double inputEnergyStep = 2e-12;     // largest step of an input-energy point
   double inputEnergySettle = 300e-12; // its window after the ramp
   double gmin = 1e-15;                // siemens; ngspice's default 1e-12 swamps device leakage
-  double threeStateFastEdge = 20e-12; // the disable and data edges before an enable
-  double threeStateSettle = 100e-12;  // after each of them
+  double threeStateFastEdge = 20e-12; // the output-charge edges; enables and disables begin after it
   double keeperRelease = 5e-12;       // before the enable edge, half the keeper's 10 ps ramp
   double outputChargeStep = 1e-12;
   double outputChargeSettle = 500e-12;
@@ -100,9 +99,9 @@ std::string buildDeck(const std::string &templ, const Kit &kit, const CellSpec &
 // writes once; throws when the template does not give it as a number.
 double deckParameter(const std::string &templ, const std::string &name);
 
-// Output charge, enable and disable points of the cell's three-state outputs. On an enable
-// the output is held at its old rail by a keeper switch until just before the edge, because the
-// load capacitor alone lets the disable edge and the data input's move pull it off that rail.
+// Output charge, enable and disable points of the cell's three-state outputs. An enable starts
+// from the DC state of the disabled cell with the data inputs at their new levels, and a keeper
+// switch holds the output at its old rail until the edge begins.
 std::string buildThreeStateDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
                                 const std::vector<Point> &points, const DeckSettings &settings);
 

@@ -112,7 +112,21 @@ FigureLookup figureLookup(const std::vector<Record> &given, const CellSpec &cell
     }
     byGroup->push_back(states);
   }
-  return [records, byGroup](double slew, double load) {
+  // each enable and disable edge has one state
+  auto edges = std::make_shared<std::vector<std::vector<Place>>>();
+  for (const auto &arc : cell.enableArcs())
+    for (auto kind : {PointKind::Enable, PointKind::Disable})
+      for (bool rises : {true, false}) {
+        std::vector<Place> places;
+        for (const auto &record : *records) {
+          const auto &p = record.point;
+          if (p.kind == kind && p.related == arc.related && p.output == arc.output && p.outputRisesFirst == rises &&
+              std::fabs(p.vdd - vdd) <= 1e-6 * vdd)
+            places.push_back({p.slew, p.load, &record});
+        }
+        edges->push_back(places);
+      }
+  return [records, byGroup, edges](double slew, double load) {
     std::vector<double> figures;
     for (const auto &states : *byGroup) {
       std::vector<const Record *> atPoint;
@@ -132,6 +146,14 @@ FigureLookup figureLookup(const std::vector<Record> &given, const CellSpec &cell
         figures.push_back(worst->field(first ? "d_r" : "d_f"));
         figures.push_back(worst->field(first ? "s_r" : "s_f"));
       }
+    }
+    for (const auto &places : *edges) {
+      const Record *found = nullptr;
+      for (const auto &place : places)
+        if (near(place.slew, slew) && near(place.load, load)) found = place.record;
+      if (!found) return std::vector<double>{};
+      figures.push_back(found->field("d"));
+      figures.push_back(found->field("s"));
     }
     return figures;
   };

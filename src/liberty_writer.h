@@ -30,8 +30,8 @@ ArcTables arcTables(const std::vector<Record> &records, const Arc &arc, const Gr
 std::vector<ArcTables> timingAndPowerTables(const std::vector<Record> &records, const Arc &arc, const Grid &grid);
 
 // The figures the refinement judges at one slew and load: delay and transition of both output
-// edges of every arc, each from the slowest side state there, at one supply. A point that lacks a
-// record of any arc or state gives nothing.
+// edges of every arc, each from the slowest side state there, and of both output edges of every
+// enable and disable, at one supply. A point that lacks a record of any of them gives nothing.
 FigureLookup figureLookup(const std::vector<Record> &records, const CellSpec &cell, double vdd);
 
 struct PinCapacitance {

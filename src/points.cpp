@@ -24,6 +24,12 @@ void sweepNeighbour(Point &point, const std::string &base, size_t i, size_t j, c
   }
 }
 
+bool onIndex(double value, const std::vector<double> &index) {
+  for (double entry : index)
+    if (std::abs(entry - value) <= 1e-5 * entry) return true;
+  return false;
+}
+
 }  // namespace
 
 std::vector<ArcState> arcStates(const CellSpec &cell) {
@@ -288,15 +294,31 @@ std::vector<Point> threeStateSessionPoints(const CellSpec &cell, const SessionPl
                                            double resistance) {
   std::vector<Point> points = outputChargePoints(cell, vdd);
   auto add = [&](std::vector<Point> more) { points.insert(points.end(), more.begin(), more.end()); };
+  if (plan.kind == SessionPlan::Kind::Probe) {
+    double supply = plan.supply > 0 ? plan.supply : vdd;
+    for (auto kind : {PointKind::Enable, PointKind::Disable})
+      add(threeStateSweep(cell, plan.slews, plan.loads, supply, "n", RoleRefine, kind, resistance));
+    shiftDeckLoads(points, cell, plan.ownCapacitance);
+    return points;
+  }
   bool full = plan.kind == SessionPlan::Kind::Full;
-  if (full || plan.kind == SessionPlan::Kind::LibertyOnly) {
-    const Grid &grid = plan.frozen;
-    add(threeStateSweep(cell, grid.slew, grid.load, vdd, "", RoleLiberty | (full ? RoleFit : 0u), PointKind::Enable,
+  const Grid &grid = plan.frozen;
+  if (full) {
+    // the refinement rounds as in the arc deck, the last one holding the frozen grid
+    auto stages = refinementStages(grid);
+    for (size_t round = 0; round < stages.size(); ++round) {
+      auto sweep = threeStateRefinementPoints(cell, stages[round], vdd, round, resistance);
+      if (round + 1 == stages.size())
+        for (auto &point : sweep)
+          if (onIndex(point.slew, grid.slew) && onIndex(point.load, grid.load))
+            point.roles |= RoleLiberty | (point.kind == PointKind::Enable ? RoleFit : 0u);
+      add(sweep);
+    }
+    add(threeStateSweep(cell, grid.slew, grid.load, fitSupplyFraction * vdd, "f", RoleFit, PointKind::Enable,
                         resistance));
+  } else if (plan.kind == SessionPlan::Kind::LibertyOnly) {
+    add(threeStateSweep(cell, grid.slew, grid.load, vdd, "", RoleLiberty, PointKind::Enable, resistance));
     add(threeStateSweep(cell, grid.slew, grid.load, vdd, "", RoleLiberty, PointKind::Disable, resistance));
-    if (full)
-      add(threeStateSweep(cell, grid.slew, grid.load, fitSupplyFraction * vdd, "f", RoleFit, PointKind::Enable,
-                          resistance));
   }
   if (full || plan.kind == SessionPlan::Kind::HoldoutOnly) {
     int sweep = 0;
@@ -342,15 +364,6 @@ std::map<std::string, OwnCapacitance> ownCapacitances(const std::vector<Record> 
   return sums;
 }
 
-namespace {
-
-bool onIndex(double value, const std::vector<double> &index) {
-  for (double entry : index)
-    if (std::abs(entry - value) <= 1e-5 * entry) return true;
-  return false;
-}
-
-}  // namespace
 
 std::map<double, std::pair<std::vector<double>, std::vector<double>>> holdoutAxes(
     const std::vector<HoldoutPoint> &holdout) {
@@ -371,6 +384,17 @@ std::string roundPrefix(size_t round) { return std::string("r") + static_cast<ch
 
 std::vector<Point> refinementPoints(const CellSpec &cell, const Grid &grid, double vdd, size_t round) {
   return sweepPoints(cell, withMidpoints(grid.slew), withMidpoints(grid.load), vdd, roundPrefix(round), RoleRefine);
+}
+
+std::vector<Point> threeStateRefinementPoints(const CellSpec &cell, const Grid &grid, double vdd, size_t round,
+                                              double resistance) {
+  std::vector<Point> points;
+  for (auto kind : {PointKind::Enable, PointKind::Disable}) {
+    auto sweep = threeStateSweep(cell, withMidpoints(grid.slew), withMidpoints(grid.load), vdd, roundPrefix(round),
+                                 RoleRefine, kind, resistance);
+    points.insert(points.end(), sweep.begin(), sweep.end());
+  }
+  return points;
 }
 
 std::vector<Point> sessionPoints(const Kit &kit, const CellSpec &cell, const SessionPlan &plan) {

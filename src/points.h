@@ -99,6 +99,11 @@ std::string roundPrefix(size_t round);
 // earlier rounds left.
 std::vector<Point> refinementPoints(const CellSpec &cell, const Grid &grid, double vdd, size_t round);
 
+// The three-state sweep of the same round: both edges of every enable and disable over the dense
+// grid of the grid that the earlier rounds left.
+std::vector<Point> threeStateRefinementPoints(const CellSpec &cell, const Grid &grid, double vdd, size_t round,
+                                              double resistance);
+
 // What one session of a cell simulates.
 struct SessionPlan {
   enum class Kind { Full, HoldoutOnly, LibertyOnly, Probe };
@@ -125,8 +130,10 @@ std::map<double, std::pair<std::vector<double>, std::vector<double>>> holdoutAxe
     const std::vector<HoldoutPoint> &holdout);
 
 // The three-state session that goes with a session plan: the output charge always; the enable and
-// disable edges on the frozen grid of a full or Liberty-only plan, the enables also at the low fit
-// supply in a full one; the enables on the hold-out grid of a full or hold-out-only plan.
+// disable edges of each refinement round in a full plan, whose last round holds the frozen grid, and
+// on the frozen grid of a Liberty-only one; the enables at the low fit supply in a full plan; the
+// enables on the hold-out grid of a full or hold-out-only plan, and the disables there at nominal
+// supply; both edges over a probe's slews and loads.
 std::vector<Point> threeStateSessionPoints(const CellSpec &cell, const SessionPlan &plan, double vdd,
                                            double resistance);
 

@@ -22,6 +22,20 @@ const std::vector<double> &Record::sweep(const std::string &name) const {
   return found->second;
 }
 
+bool parseNumber(const std::string &text, double &value) {
+  if (text.empty()) return false;
+  char *end = nullptr;
+  value = std::strtod(text.c_str(), &end);
+  return end != text.c_str() && *end == '\0' && std::isfinite(value);
+}
+
+bool isFailureLine(const std::string &line) {
+  static const std::regex pattern(
+      R"(error|fail|abort|too small|singular|no such|not found|unknown|cannot|can't|invalid|nan\b)",
+      std::regex::icase);
+  return std::regex_search(line, pattern);
+}
+
 namespace {
 
 const std::vector<std::string> transitionFields = {
@@ -32,24 +46,9 @@ const std::vector<std::string> inputEnergyFields = {"cload", "vdd", "sin_r", "si
                                                     "q_f",   "vo_r", "vo_f", "window", "t0",  "t1"};
 const std::vector<std::string> pinChargeFields = {"vdd", "q_r", "q_f", "vp_r", "vp_f", "last", "tstop"};
 const std::vector<std::string> enableFields = {"cload", "vdd", "sin", "last", "tstop",  "d",  "s",  "vz0", "q",
-                                               "qd",    "il",  "qin", "qc",   "pc",     "vo", "window", "te"};
+                                               "il",    "qin", "qc",  "pc",   "vo",     "window", "te"};
 const std::vector<std::string> disableFields = {"cload", "vdd", "rp", "sin", "last", "tstop", "d", "s",
                                                 "v0",    "q",   "qin", "te"};
-
-bool parseNumber(const std::string &text, double &value) {
-  if (text.empty()) return false;
-  char *end = nullptr;
-  value = std::strtod(text.c_str(), &end);
-  return end != text.c_str() && *end == '\0' && std::isfinite(value);
-}
-
-// ngspice goes on after most failures, so any of these lines voids the session.
-bool isFailureLine(const std::string &line) {
-  static const std::regex pattern(
-      R"(error|fail|abort|too small|singular|no such|not found|unknown|cannot|can't|invalid|nan\b)",
-      std::regex::icase);
-  return std::regex_search(line, pattern);
-}
 
 std::string kindText(PointKind kind) {
   switch (kind) {

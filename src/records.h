@@ -32,6 +32,11 @@ struct ReadBack {
   double levelRelative = 1e-6;        // sweep levels, of the supply
 };
 
+// A whole number: no trailing text, finite.
+bool parseNumber(const std::string &text, double &value);
+// ngspice goes on after most failures, so any such line voids a session or a hand run.
+bool isFailureLine(const std::string &line);
+
 // Fields every record of this point's kind must carry, and its series.
 std::vector<std::string> requiredFields(const Point &point);
 std::vector<std::string> requiredSeries(const Point &point);

@@ -251,4 +251,17 @@ SessionResult runSession(const std::string &deck, const std::vector<Point> &poin
   return result;
 }
 
+std::string runHandDeck(const std::string &deck, const std::string &runDir) {
+  fs::create_directories(runDir);
+  RunFolderLock lock(runDir);
+  std::string logPath = (fs::path(runDir) / "hand.log").string();
+  writeFile((fs::path(runDir) / "hand.sp").string(), deck);
+  int log = ::open(logPath.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
+  if (log < 0) throw RecordError("cannot write " + logPath);
+  int status = runProgram({ngspiceBinary(), "-n", "-b", "hand.sp"}, runDir, log, lock.descriptor());
+  ::close(log);
+  if (status != 0) throw RecordError("ngspice " + exitText(status) + "; its log is " + logPath);
+  return readFile(logPath);
+}
+
 }  // namespace ixsat

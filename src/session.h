@@ -66,4 +66,8 @@ SessionResult runSession(const std::string &deck, const std::vector<Point> &poin
                          const std::string &netlistPath, const std::string &modelLibrary,
                          const std::string &runDir, const std::string &cacheDir);
 
+// A deck written by hand, run once in runDir under its lock (hand.sp, hand.log); the log's text.
+// ngspice's failure to finish throws RecordError naming the log.
+std::string runHandDeck(const std::string &deck, const std::string &runDir);
+
 }  // namespace ixsat

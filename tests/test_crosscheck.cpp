@@ -80,3 +80,96 @@ TEST(SupplyCrosscheck, PeakJustPastEitherEndOfItsBandFails) {
   EXPECT_FALSE(peakWithinDc(100.01e-6, 100e-6));
   EXPECT_FALSE(peakWithinDc(1e-6, 0));
 }
+
+// ENABLE FROM THE DISABLED STATE
+
+namespace {
+
+Record enable(double deckLoad, double transition, double begins = 1.8, bool rises = false) {
+  Record result;
+  result.point.id = "n" + std::to_string(deckLoad);
+  result.point.kind = PointKind::Enable;
+  result.point.related = "TE_B";
+  result.point.output = "Z";
+  result.point.outputRisesFirst = rises;
+  result.point.slew = 282.3e-12;
+  result.point.deckLoad = deckLoad;
+  result.point.vdd = 1.8;
+  result.fields = {{"d", 206.25e-12}, {"s", transition}, {"vz0", begins}};
+  return result;
+}
+
+const std::map<std::string, double> hand = {{"d", 206.25e-12}, {"s", 21.1e-12}, {"vz0", 1.8}};
+
+bool passes(const std::vector<CheckRow> &rows, const std::string &what) {
+  bool found = false, pass = true;
+  for (const auto &row : rows)
+    if (row.what == what) {
+      found = true;
+      pass = pass && row.pass;
+    }
+  EXPECT_TRUE(found) << what;
+  return found && pass;
+}
+
+}  // namespace
+
+TEST(EnableCheck, StepJustPastTenPercentFailsInBothOrders) {
+  std::string step = "fall transition at the next deck capacitor";
+  // 10% of 21.1 ps is 2.11 ps
+  EXPECT_TRUE(passes(enableRows("x", {enable(0.5e-15, 21.1e-12), enable(0.93e-15, 23.2e-12)}, "Z", hand, 206.1e-12, 21.1e-12), step));
+  EXPECT_FALSE(passes(enableRows("x", {enable(0.5e-15, 21.1e-12), enable(0.93e-15, 23.22e-12)}, "Z", hand, 206.1e-12, 21.1e-12), step));
+  EXPECT_TRUE(passes(enableRows("x", {enable(0.93e-15, 19.0e-12), enable(0.5e-15, 21.1e-12)}, "Z", hand, 206.1e-12, 21.1e-12), step));
+  EXPECT_FALSE(passes(enableRows("x", {enable(0.93e-15, 18.98e-12), enable(0.5e-15, 21.1e-12)}, "Z", hand, 206.1e-12, 21.1e-12), step));
+  // the step that the old transient history gave
+  EXPECT_FALSE(passes(enableRows("x", {enable(0.5e-15, 224.4e-12), enable(0.93e-15, 33.7e-12)}, "Z", hand, 206.1e-12, 21.1e-12), step));
+}
+
+TEST(EnableCheck, OutputJustOffItsOldRailFails) {
+  std::string rail = "output where the edge begins";
+  EXPECT_TRUE(passes(enableRows("x", {enable(0.5e-15, 21.1e-12, 1.7821), enable(0.93e-15, 22e-12)}, "Z", hand, 206.1e-12, 21.1e-12), rail));
+  EXPECT_FALSE(passes(enableRows("x", {enable(0.5e-15, 21.1e-12, 1.7819), enable(0.93e-15, 22e-12)}, "Z", hand, 206.1e-12, 21.1e-12), rail));
+  EXPECT_FALSE(passes(enableRows("x", {enable(0.5e-15, 21.1e-12), enable(0.93e-15, 22e-12, 1.7819)}, "Z", hand, 206.1e-12, 21.1e-12), rail));
+}
+
+TEST(EnableCheck, HandDeckAndReferenceJustPastTheirBounds) {
+  std::vector<Record> probe = {enable(0.5e-15, 21.1e-12), enable(0.93e-15, 22e-12)};
+  auto handAt = [](double delay, double transition) {
+    return std::map<std::string, double>{{"d", delay}, {"s", transition}, {"vz0", 1.8}};
+  };
+  // 0.2% of 206.25 ps is 0.41 ps; on 21.1 ps the 0.1 ps floor rules
+  EXPECT_TRUE(passes(enableRows("x", probe, "Z", handAt(206.66e-12, 21.1e-12), 206.1e-12, 21.1e-12), "delay against the hand deck"));
+  EXPECT_FALSE(passes(enableRows("x", probe, "Z", handAt(206.67e-12, 21.1e-12), 206.1e-12, 21.1e-12), "delay against the hand deck"));
+  EXPECT_TRUE(passes(enableRows("x", probe, "Z", handAt(206.25e-12, 21.199e-12), 206.1e-12, 21.1e-12), "transition against the hand deck"));
+  EXPECT_FALSE(passes(enableRows("x", probe, "Z", handAt(206.25e-12, 21.201e-12), 206.1e-12, 21.1e-12), "transition against the hand deck"));
+  EXPECT_FALSE(passes(enableRows("x", probe, "Z", handAt(206.25e-12, 20.999e-12), 206.1e-12, 21.1e-12), "transition against the hand deck"));
+  // 1% of the first DC-state run's figures
+  EXPECT_TRUE(passes(enableRows("x", probe, "Z", hand, 208.3e-12, 21.1e-12), "delay against the first DC-state run"));
+  EXPECT_FALSE(passes(enableRows("x", probe, "Z", hand, 208.34e-12, 21.1e-12), "delay against the first DC-state run"));
+  EXPECT_FALSE(passes(enableRows("x", probe, "Z", hand, 206.1e-12, 20.88e-12), "transition against the first DC-state run"));
+}
+
+TEST(EnableCheck, MissingOrGarbledInputFails) {
+  EXPECT_THROW(enableRows("x", {enable(0.5e-15, 21.1e-12)}, "Z", hand, 206.1e-12, 21.1e-12), RecordError);
+  EXPECT_THROW(enableRows("x", {enable(0.5e-15, 21.1e-12), enable(0.93e-15, 22e-12, 1.8, true)}, "Z", hand, 206.1e-12, 21.1e-12), RecordError);
+  auto other = enable(0.93e-15, 22e-12);
+  other.point.slew = 1e-11;
+  EXPECT_THROW(enableRows("x", {enable(0.5e-15, 21.1e-12), other}, "Z", hand, 206.1e-12, 21.1e-12), RecordError);
+  EXPECT_THROW(enableRows("x", {enable(0.5e-15, 21.1e-12), enable(0.93e-15, 22e-12)}, "Z", {{"d", 2e-10}}, 206.1e-12, 21.1e-12), RecordError);
+  auto garbled = enable(0.93e-15, 22e-12);
+  garbled.fields.erase("vz0");
+  EXPECT_THROW(enableRows("x", {enable(0.5e-15, 21.1e-12), garbled}, "Z", hand, 206.1e-12, 21.1e-12), RecordError);
+}
+
+TEST(EnableCheck, HandLogIsReadStrictly) {
+  auto values = parseHandLog("Circuit: ebufn_4\nhand d=2.06252E-10 s=2.10966E-11 vz0=1.8\nngspice-45 done\n", "log");
+  EXPECT_DOUBLE_EQ(values.at("d"), 2.06252e-10);
+  EXPECT_DOUBLE_EQ(values.at("vz0"), 1.8);
+  EXPECT_THROW(parseHandLog("ngspice-45 done\n", "log"), RecordError);
+  EXPECT_THROW(parseHandLog("hand d=2e-10\nhand d=2e-10\n", "log"), RecordError);
+  EXPECT_THROW(parseHandLog("hand d=2e-10ps\n", "log"), RecordError);
+  EXPECT_THROW(parseHandLog("hand d=2e-10 d=3e-10\n", "log"), RecordError);
+  EXPECT_THROW(parseHandLog("hand d\n", "log"), RecordError);
+  EXPECT_THROW(parseHandLog("Error: measure d failed\nhand d=2e-10\n", "log"), RecordError);
+  EXPECT_THROW(parseHandLog("", "log"), RecordError);
+}

@@ -1006,3 +1006,60 @@ TEST(ThreeStateGate, GroupsWithoutHoldoutAreLeftOutOfTheLibrary) {
   ASSERT_EQ(timings.size(), 1u);
   EXPECT_EQ(*timings[0]->attribute("timing_type"), "combinational");
 }
+
+// The refinement judges every enable and disable edge beside A to Z, and a point that lacks one of
+// them gives nothing.
+TEST(FigureLookup, ThreeStateEdgesBesideTheArcs) {
+  auto records = ebufnRecords();
+  Grid grid = ebufnGrid();
+  auto lookup = figureLookup(records, ebufn(), 1.8);
+  auto figures = lookup(grid.slew[1], grid.load[1]);
+  ASSERT_EQ(figures.size(), 12u);
+  // A to Z rise and fall, then the enables (rise, fall) and the disables (rise, fall), delay and transition
+  EXPECT_DOUBLE_EQ(figures[4], 60e-12);
+  EXPECT_DOUBLE_EQ(figures[5], 35e-12);
+  EXPECT_DOUBLE_EQ(figures[8], 30e-12);
+  EXPECT_DOUBLE_EQ(figures[11], 95e-12);
+
+  std::vector<Record> without;
+  for (const auto &record : records)
+    if (!(record.point.kind == PointKind::Disable && !record.point.outputRisesFirst && record.point.slew == grid.slew[1]))
+      without.push_back(record);
+  EXPECT_TRUE(figureLookup(without, ebufn(), 1.8)(grid.slew[1], grid.load[1]).empty());
+  EXPECT_FALSE(figureLookup(without, ebufn(), 1.8)(grid.slew[0], grid.load[1]).empty());
+  EXPECT_TRUE(figureLookup(records, ebufn(), 1.62)(grid.slew[1], grid.load[1]).empty());
+}
+
+// The three-state session of a full plan runs the refinement rounds of the frozen grid as the arc
+// deck does, and only the last round's points on the frozen grid serve the Liberty and the fit.
+TEST(ThreeStateSession, RefinementRoundsEndOnTheFrozenGrid) {
+  Grid frozen{{1e-11, 3e-11, 1e-10}, {9.34e-15, 2e-14, 5e-14}, {0, 1, 0}, {0, 0, 0}, ownMean};
+  SessionPlan plan;
+  plan.frozen = frozen;
+  plan.ownCapacitance = ownMean;
+  plan.holdout = {{"ebufn_4", 2e-11, 1.2e-14, 1.0}};
+  auto points = threeStateSessionPoints(ebufn(), plan, 1.8, 10e3);
+  size_t first = 0, second = 0, liberty = 0, fit = 0, low = 0;
+  for (const auto &point : points) {
+    if (point.kind == PointKind::OutputCharge) continue;
+    if (point.id.rfind("ra", 0) == 0) ++first;
+    if (point.id.rfind("rb", 0) == 0) ++second;
+    if (point.roles & RoleLiberty) {
+      ++liberty;
+      EXPECT_EQ(point.id.substr(0, 2), "rb") << point.id;
+    }
+    if ((point.roles & RoleFit) && point.vdd == 1.8) {
+      ++fit;
+      EXPECT_EQ(point.kind, PointKind::Enable) << point.id;
+    }
+    if ((point.roles & RoleFit) && point.vdd < 1.8) ++low;
+    if (point.kind == PointKind::Enable || point.kind == PointKind::Disable)
+      EXPECT_NEAR(point.deckLoad, point.load - ownMean, 1e-24) << point.id;
+  }
+  // round 1 on the dense grid of 2 x 3, round 2 on that of 3 x 3, four edges each
+  EXPECT_EQ(first, 4u * 3 * 5);
+  EXPECT_EQ(second, 4u * 5 * 5);
+  EXPECT_EQ(liberty, 4u * 9);
+  EXPECT_EQ(fit, 2u * 9);
+  EXPECT_EQ(low, 2u * 9);
+}

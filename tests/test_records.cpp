@@ -179,7 +179,7 @@ TEST(RecordParser, ThreeStateSessionPasses) {
   auto records = parseLog(threeStateText(), threeStateSession(), kit(), "three-state");
   ASSERT_EQ(records.size(), 6u);
   EXPECT_EQ(records[2].point.id, "en0s0l0");
-  EXPECT_DOUBLE_EQ(records[2].field("d"), 3.93463e-11);
+  EXPECT_DOUBLE_EQ(records[2].field("d"), 4.73893e-11);
   EXPECT_DOUBLE_EQ(records[4].field("rp"), 10e3);
 }
 

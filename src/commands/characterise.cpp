@@ -8,6 +8,7 @@
 #include <memory>
 #include <set>
 
+#include "crosscheck.h"
 #include "files.h"
 #include "liberty_writer.h"
 #include "netlist.h"
@@ -124,6 +125,11 @@ int simulateCommand(const Options &options, const std::string &) {
 
   auto plan = sessionPlan(cell, options);
   plan.ownCapacitance = frozenOwnCapacitance(options, cell);
+  if (plan.kind == SessionPlan::Kind::Probe) {
+    Grid index = kitGrid(kit, cell, plan.ownCapacitance);
+    if (plan.slews.empty()) plan.slews = index.slew;
+    if (plan.loads.empty()) plan.loads = index.load;
+  }
   auto points = sessionPoints(kit, cell, plan);
   std::string templ = readFile(options.get("decks", "decks") + "/comb.sp");
   auto deck = buildDeck(templ, kit, cell, points, settings);
@@ -213,6 +219,13 @@ int refineCommand(const Options &options, const std::string &command) {
     auto simulated = runSession(deck, points, kit, settings.netlistPath, settings.modelLibrary, options.get("run"),
                                 options.get("cache", "build/cache"));
     records.insert(records.end(), simulated.records.begin(), simulated.records.end());
+    if (hasThreeState(cell)) {
+      auto edges = threeStateRefinementPoints(cell, grid, vdd, round, pullResistance(options));
+      shiftDeckLoads(edges, cell, own);
+      auto second = threeStateSession(kit, cell, settings, options, edges);
+      records.insert(records.end(), second.records.begin(), second.records.end());
+      points.insert(points.end(), edges.begin(), edges.end());
+    }
     auto result = refineIndex(kitIndex.slew, kitIndex.load, roundLookups(records, cell, vdd), rule);
     std::cout << "sweep " << round + 1 << " (" << points.size() << " points, "
               << (simulated.fromCache ? "from cache" : "simulated") << "): ";
@@ -231,6 +244,47 @@ int refineCommand(const Options &options, const std::string &command) {
   }
   std::cerr << cell.shortName << ": the refinement did not finish in " << refinementRoundLimit << " rounds\n";
   return 1;
+}
+
+// The enable of each three-state output from the DC state of the disabled cell: both edges at one
+// slew and two deck capacitors, the falls against each other, and the smaller against a hand deck
+// of the same state and the figures of the first DC-state run.
+int enableCheckCommand(const Options &options, const std::string &) {
+  Kit kit = kitFrom(options);
+  CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), options.get("cell"));
+  if (!hasThreeState(cell)) throw KitError(cell.name + " has no three-state output");
+  DeckSettings settings = deckSettings(kit, cell, options);
+  double own = frozenOwnCapacitance(options, cell), vdd = nominalSupply(kit);
+  std::vector<double> loads;
+  for (double deckLoad : options.numbers("deck-loads")) loads.push_back(own + deckLoad);
+  auto points = threeStateSweep(cell, {options.number("slew")}, loads, vdd, "n", RoleRefine, PointKind::Enable, 0);
+  shiftDeckLoads(points, cell, own);
+  std::string run = options.get("run");
+  auto probe = threeStateSession(kit, cell, settings, options, points);
+  printSession(cell, " enables", probe);
+
+  std::string handPath = options.get("hand");
+  std::string hand = instantiate(readFile(handPath), {{"MODELS", settings.modelLibrary}, {"NETLIST", settings.netlistPath}});
+  auto measures = parseHandLog(runHandDeck(hand, run + "/hand"), run + "/hand/hand.log");
+
+  std::vector<CheckRow> rows;
+  for (const auto &output : cell.outputs) {
+    if (output.threeState.empty()) continue;
+    auto more = enableRows(cell.shortName, probe.records, output.name, measures, options.number("reference-delay"),
+                           options.number("reference-transition"));
+    rows.insert(rows.end(), more.begin(), more.end());
+  }
+  writeFile(options.get("report"), checkTable(rows));
+  std::cout << checkTable(rows);
+  int failures = 0;
+  for (const auto &row : rows) {
+    if (row.pass) continue;
+    ++failures;
+    std::cout << cell.shortName << " enable check fails: " << row.what << " at " << row.where << "\n";
+  }
+  std::cout << cell.shortName << ": enable check " << (failures ? "FAILED" : "passed") << ", " << rows.size()
+            << " figures, " << failures << " outside\n";
+  return failures ? 1 : 0;
 }
 
 // HOLD-OUT LIST

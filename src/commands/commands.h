@@ -36,6 +36,7 @@ int netlistCommand(const Options &options, const std::string &command);
 int simulateCommand(const Options &options, const std::string &command);
 int refineCommand(const Options &options, const std::string &command);
 int holdoutCommand(const Options &options, const std::string &command);
+int enableCheckCommand(const Options &options, const std::string &command);
 
 // library
 int libertyCommand(const Options &options, const std::string &command);
