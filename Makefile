@@ -144,7 +144,7 @@ LIBRARY_RULE ?= library
 crosscheck: $(LIBRARY_RULE)
 	@for cell in $(CELLS); do \
 	  $(IXSAT) crosscheck --cell $$cell --netlist $(BUILD)/extract/$(KIT)__$$cell.spice \
-	    --records $(BUILD)/run/$$cell/records.csv --liberty $(BUILD)/lib/tt/ixsat_tt.lib \
+	    --records $(BUILD)/run/$$cell/records.csv --liberty $(BUILD)/lib/tt/ixsat_tt.lib --params model/params.json \
 	    --run $(BUILD)/run/$$cell/check --cache $(BUILD)/cache \
 	    --report $(BUILD)/reports/crosscheck_$$cell.md || exit 1; done
 

@@ -37,7 +37,7 @@ Both were run with the tool and decks of commit 7522257.
    * - DR-4
      - A two-edge stimulus on TE_B drives Z to the level its load already holds, so the enable has no 50% crossing and the cell fails.
      - high
-     - The three-state points have their own deck (decks/three_state.sp) and one edge per transient. The enable starts enabled at the old level, disables, moves A, and then enables, so Z moves to the other rail. The disable is measured into a 10 kohm pull resistor to the opposite rail, from TE_B's 50% crossing until Z has moved 10% of the swing from where it stood before the edge. A record without a Z crossing fails the parser.
+     - The three-state points have their own deck (decks/three_state.sp) and one edge per transient. The enable starts from the DC state of the disabled cell with A at its new level and Z held at the old rail (FR-1), so Z moves to the other rail. The disable is measured into a 10 kohm pull resistor to the opposite rail, from TE_B's 50% crossing until Z has moved 10% of the swing from where it stood before the edge. A record without a Z crossing fails the parser.
      - ``RecordParser.EnableWithoutOutputCrossingFails``, ``RecordParser.ThreeStateSessionPasses`` (tests/cases/ngspice/ebufn_4_three_state.log); the hold-out gate of IX-58
    * - DR-5
      - A path gate on the model's SDF cannot be written while path arcs miss the hold-out, so CI would fail with an accurate Liberty.
@@ -396,15 +396,15 @@ Both were run with the tool and decks of commit 7522257.
      - The refit holds the core's values and every timing figure to 1e-9 as before, and the simulated supply figures and parked currents to 1e-4 relative, about eight times the largest difference seen.
      - ``SameJson.TimingToRoundingSupplyToTheSixthDigit``; ``make check`` phase ci-holdout-check
    * - IX-53
-     - The enable as the plan gave it, with only the load capacitor holding Z at its old rail while A moves, left Z 0.078 V (4.3% of the swing) off that rail at the smallest load: the disable edge and A's move couple into Z through the output stage. A keeper released 40 ps before the enable edge still left it 4.2% off, from the charge of the stack node behind the output device that A turns on. At a 1.5 ns TE_B edge Z has also moved 3.7% before TE_B's 50% crossing, because the enable device starts to conduct before it, so a read-back at the crossing would refuse every slow point.
+     - The enable as the plan first gave it, with only the load capacitor holding Z at its old rail while A moves, left Z 0.078 V (4.3% of the swing) off that rail at the smallest load: the disable edge and A's move couple into Z through the output stage. A keeper released 40 ps before the enable edge still left it 4.2% off, from the charge of the stack node behind the output device that A turns on. At a 1.5 ns TE_B edge Z has also moved 3.7% before TE_B's 50% crossing, because the enable device starts to conduct before it, so a read-back at the crossing would refuse every slow point.
      - high
-     - A keeper switch (1 ohm on, 1e15 ohm off) holds Z at its old rail through the disable and A's move and lets go as the TE_B edge begins. The stack node then shares its charge with Z during the enable, as it does on a bus whose other driver lets go. The read-back is V(Z) where the edge begins, within 1% of the swing (direct ngspice runs of the deck on the extracted cell, 10 ps and 1.5 ns, 0.5 fF and 100 fF).
-     - ``RecordParser.EnableMustBeginWithinOnePercentOfTheOldRail``
+     - A keeper switch (1 ohm on, 1e15 ohm off) holds Z at its old rail until the TE_B edge begins, and the read-back is V(Z) there, within 1% of the swing. Since FR-1 the keeper holds Z from the DC state of the disabled cell, with A already at its new level, so neither a disable edge nor A's move comes before the enable.
+     - ``RecordParser.EnableMustBeginWithinOnePercentOfTheOldRail``; the read-back rows of ``make enablecheck``
    * - IX-54
-     - On the enable that pulls Z low, at TE_B slews of 282 ps and more and the smallest loads, fall_transition jumps between two neighbouring loads: 36.6 ps at 9.77 fF and 203 ps at 9.34 fF for a 282 ps TE_B edge. A direct run of that point's deck (commit 3f60da9) shows why: once the keeper lets go, Z sags from 1.8 V to 1.44 V in the 240 ps before the pull-down's edge, sharing charge with the pull-down's stack node (0.23 V when the keeper lets go), so its 80% crossing comes before the edge. Neither the core nor the plain interpolation follows it: the calibrated enable misses its fall transition by +136% at 213.7 ps and 9.62 fF.
-     - medium
-     - The enable is not in model/params.json, and its tables are left out of the library by the gate of IX-58. Both stand in signoff/pending with their measured errors.
-     - pending ``spec:model:ebufn_4/TE_B-Z/enable`` and ``spec:liberty:ebufn_4/TE_B-Z/three_state_enable``; reports/holdout.md
+     - On the enable that pulls Z low, at TE_B slews of 282 ps and more and the smallest loads, fall_transition jumped between two neighbouring loads: 36.6 ps at 9.77 fF and 203 ps at 9.34 fF for a 282 ps TE_B edge (records of commit 3f60da9). The step was the deck's. The transient disabled the cell, moved A and let it settle for 100 ps, and in that time the pull-down's stack node charged in subthreshold only to 0.23 V to 0.28 V, where the DC state of a disabled cell holds 1.51 V. Once the keeper let go, Z shared its charge with that node and sagged to 1.43 V before the pull-down's edge, so its 80% crossing came before the edge at the smallest load and not at the next one.
+     - high
+     - Fixed by FR-1: the enable starts from the DC state of the disabled cell. The same point then gives 21.11 ps at 0.5 fF and 22.06 ps at 0.93 fF of deck capacitor (``make enablecheck`` on commit 7ea8ec9), and the planted copy of the old history gives 203.3 ps and 36.6 ps again. The enable's tables and model are judged like any group's since (IX-58).
+     - ``make enablecheck`` in CI; fault ``enable_history``
    * - IX-55
      - With the 10 kohm pull resistor on Z before the disable, the driver holds Z 0.38 V (21% of the swing) below VDD and 0.13 V above ground, and at a 1.5 ns TE_B edge Z has moved 10% of the swing before TE_B's 50% crossing, so the disable delay is negative there (-619 ps for a high Z). The core has no part for a node that only the resistor moves once the driver is off.
      - medium
@@ -426,3 +426,8 @@ Both were run with the tool and decks of commit 7522257.
      - The writer judges each three-state group's tables, interpolated as a timing tool does, on hold-out records of its own at nominal supply (the enable's hold-out grid, and a disable hold-out grid at nominal supply), and writes only a group whose every figure is within 5% or 2 ps. A group left out stands in signoff/pending with its worst error.
      - ``ThreeStateGate.*``; ``ixsat liberty`` output in ``make all``
 
+   * - FR-1
+     - The enable disabled the cell, moved A and let it settle for 100 ps before the keeper let go. ebufn_4's pull-down stack node was then at 0.28 V where the DC state holds 1.51 V, so Z sagged to 1.43 V before the pull-down's edge, and at 282 ps the fall transition read 224.4 ps with a 0.5 fF deck capacitor and 33.7 ps with 0.93 fF, the step of IX-54 and the +117% and +136% misses of the enable.
+     - high
+     - Every enable transient starts from the DC operating point of the disabled cell, with the data input already at its new level and Z held at its old rail by the keeper, which lets go as the TE_B edge begins. The three-state groups take part in the refinement as A to Z does, so the frozen grid splits where an enable or disable figure misses too.
+     - ``make enablecheck`` in CI: at 282 ps the fall transitions at deck capacitors of 0.5 fF and 0.93 fF within 10% of each other (21.11 and 22.06 ps), V(Z) where the edge begins within 1% of the old rail, the delay and transition within 0.2% or 0.1 ps of a hand deck of the same DC state (tests/cases/ebufn_4_enable.sp: 206.25 and 21.10 ps) and within 1% of the first DC-state run (206.1 and 21.1 ps); fault ``enable_history``, the old history planted in a copy of the deck writer, which the step fails (203.3 against 36.6 ps); ``EnableCheck.*``, ``FigureLookup.ThreeStateEdgesBesideTheArcs``, ``ThreeStateSession.RefinementRoundsEndOnTheFrozenGrid``

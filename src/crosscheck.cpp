@@ -9,6 +9,7 @@
 
 #include "files.h"
 #include "liberty_writer.h"
+#include "params.h"
 #include "points.h"
 #include "session.h"
 
@@ -82,6 +83,39 @@ std::string checkTable(const std::vector<CheckRow> &rows) {
     text << buffer;
   }
   return text.str();
+}
+
+Crossover crossover(const Network &pullDownNetwork, const Network &pullUpNetwork, double vdd) {
+  Crossover result;
+  auto difference = [&](double level) {
+    return saturationCurrent(pullDownNetwork, level - pullDownNetwork.vth) -
+           saturationCurrent(pullUpNetwork, vdd - level + pullUpNetwork.vth);
+  };
+  double low = pullDownNetwork.vth, high = vdd + pullUpNetwork.vth;
+  if (!(low > 0) || !(pullUpNetwork.vth < 0) || !(high > low)) return result;
+  for (int i = 0; i < 200; ++i) {
+    double middle = 0.5 * (low + high);
+    (difference(middle) < 0 ? low : high) = middle;
+  }
+  result.level = 0.5 * (low + high);
+  result.current = saturationCurrent(pullDownNetwork, result.level - pullDownNetwork.vth);
+  result.found = result.current > 0;
+  return result;
+}
+
+Crossover sweepPeak(const std::vector<double> &sweep, double vdd) {
+  if (sweep.size() < 2 || !(vdd > 0)) throw std::invalid_argument("a sweep's peak needs a sweep of two levels");
+  size_t at = 0;
+  for (size_t k = 0; k < sweep.size(); ++k) {
+    if (!std::isfinite(sweep[k])) throw std::invalid_argument("a sweep's current is not a number");
+    if (sweep[k] > sweep[at]) at = k;
+  }
+  return {true, vdd * static_cast<double>(at) / static_cast<double>(sweep.size() - 1), sweep[at]};
+}
+
+bool crossoverLevelWithin(const Crossover &core, const Crossover &sweep, double vdd, const CrossoverRule &rule) {
+  return core.found && sweep.found && std::isfinite(core.level) && std::isfinite(sweep.level) &&
+         std::fabs(core.level - sweep.level) <= rule.levelShare * vdd;
 }
 
 std::map<std::string, double> parseHandLog(const std::string &text, const std::string &source) {
@@ -416,6 +450,69 @@ CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const Deck
                     level.related + " at " + SideState{level.levels}.label(), levelResult.records.at(0).field("il"),
                     midway, "uA", withinPercent(midway, levelResult.records.at(0).field("il"), 1), ""});
 
+  // the first arc's core: its crowbar peak against the fresh run at the fastest slew and smallest load,
+  // where the two edges differ most, and its crossover against the parked sweep's peak
+  const std::string &paramsPath = where.params;
+  const LoadedArc *arc = nullptr;
+  auto arcs = readParameters(readJsonFile(paramsPath), paramsPath);
+  for (const auto &candidate : arcs)
+    if (candidate.cell == cell.shortName && candidate.related == firstArc.related &&
+        candidate.output == firstArc.output && !candidate.enable())
+      arc = &candidate;
+  if (!arc) throw KitError(paramsPath + ": no arc " + firstArc.related + "-" + firstArc.output + " of " + cell.shortName);
+  checkArc(*arc, kit.header, paramsPath);
+  if (arc->model.stages != 1) throw KitError(arc->name() + ": the core's crossover needs a one-stage arc");
+  std::vector<CheckRow> core;
+  auto listed = [&](const std::string &what) {
+    std::string key = "spec:supply:" + arc->name() + ":" + what;
+    return hasRow(pending, key) ? key : std::string();
+  };
+  for (bool rises : {false, true}) {
+    const Record *fresh = nullptr;
+    double slowest = -INFINITY;
+    for (const auto &record : coarseRecords) {
+      const auto &p = record.point;
+      if (p.related != firstArc.related || p.output != firstArc.output ||
+          std::fabs(p.slew - grid.slew.front()) > 1e-6 * p.slew || std::fabs(p.load - grid.load.front()) > 1e-6 * p.load ||
+          std::find(arc->states.begin(), arc->states.end(), p.state) == arc->states.end())
+        continue;
+      bool first = p.outputRisesFirst == rises;
+      if (record.field(first ? "d_r" : "d_f") > slowest) {
+        slowest = record.field(first ? "d_r" : "d_f");
+        fresh = &record;
+      }
+    }
+    if (!fresh) throw RecordError(cell.shortName + ": no fresh record of " + arc->name() + " at the first grid corner");
+    const Point &p = fresh->point;
+    auto predicted = predict(arc->model, stimulusFor(kit.header, p.vdd, p.slew, p.load, rises), rises);
+    if (!predicted.valid) throw KitError(arc->name() + ": the core gives no edge at the first grid corner");
+    double measured = fresh->field(p.outputRisesFirst == rises ? "pc_r" : "pc_f");
+    CheckRow row{cell.shortName, std::string("core's crowbar peak, ") + (rises ? "rising" : "falling") +
+                 " output, against a fresh run (25%)", arc->name() + ", fastest slew, smallest load", measured,
+                 predicted.crowbarPeak, "uA", withinPercent(predicted.crowbarPeak, measured, 25), ""};
+    if (!row.pass) row.listed = listed("core_crowbar_peak");
+    core.push_back(row);
+  }
+  Point nominalState;
+  nominalState.related = firstArc.related;
+  nominalState.levels = firstArc.states.at(arc->states.at(0)).levels;
+  nominalState.vdd = vdd;
+  const Record *peakSweep = sweepOf(nominalState);
+  if (!peakSweep) throw RecordError(cell.shortName + ": no parked sweep of " + firstArc.related + " at nominal");
+  auto measuredPeak = sweepPeak(peakSweep->sweep("ipwr"), vdd);
+  auto fitted = crossover(arc->model.fall.network, arc->model.rise.network, vdd);
+  CrossoverRule rule;
+  std::string state = arc->name() + " at " + SideState{nominalState.levels}.label();
+  CheckRow levelRow{cell.shortName, "core's crossover level against the sweep's peak level (0.05 of the supply)", state,
+                    measuredPeak.level, fitted.level, "V", crossoverLevelWithin(fitted, measuredPeak, vdd, rule), ""};
+  CheckRow currentRow{cell.shortName, "core's crossover current against the sweep's peak (25%)", state,
+                      measuredPeak.current, fitted.current, "uA",
+                      fitted.found && withinPercent(fitted.current, measuredPeak.current, rule.percent), ""};
+  for (CheckRow *row : {&levelRow, &currentRow}) {
+    if (!row->pass) row->listed = listed("core_crossover");
+    core.push_back(*row);
+  }
+
   std::ostringstream report;
   report << "## " << cell.shortName << "\n\n";
   report << "Step halving: the tables' corners at the production step against half of it (0.2% or 0.1 ps).\n\n"
@@ -433,9 +530,13 @@ CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const Deck
             "its peak within 0.5 to 1.0 of the sweep's, a parked current against an operating point (1%), and the "
             "cycle's VPWR energy at the largest load against the load's C VDD^2 (10%).\n\n"
          << checkTable(supply) << "\n";
+  report << "The core's cross-conduction, from " << paramsPath << ": the first arc's crowbar peak on both edges "
+            "against the fresh run at the fastest slew and smallest load (25%), and the level and current where its two "
+            "fitted laws carry equal current against the parked sweep's peak (0.05 of the supply, 25%).\n\n"
+         << checkTable(core) << "\n";
   CrosscheckResult result;
   result.report = report.str();
-  for (const auto *rows : {&convergence, &energy, &capacitance, &leakage, &supply})
+  for (const auto *rows : {&convergence, &energy, &capacitance, &leakage, &supply, &core})
     for (const auto &row : *rows) {
       result.failures += row.pass || !row.listed.empty() ? 0 : 1;
       ++result.figures;

@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "deck.h"
+#include "model.h"
 #include "grid.h"
 #include "kit.h"
 #include "pending.h"
@@ -62,12 +63,34 @@ std::vector<CheckRow> enableRows(const std::string &cell, const std::vector<Reco
                                  const std::string &output, const std::map<std::string, double> &hand,
                                  double referenceDelay, double referenceTransition, const EnableCheckRule &rule = {});
 
+// THE CORE'S CROSS-CONDUCTION
+// The input level at which the two networks' saturation currents are equal, with their fitted
+// alpha, k (VIN - VTH)^alpha from each network's rail, and that current. Not found where the
+// networks never conduct together.
+struct Crossover {
+  bool found = false;
+  double level = 0;     // V
+  double current = 0;   // A
+};
+Crossover crossover(const Network &pullDownNetwork, const Network &pullUpNetwork, double vdd);
+
+// The level and current of a parked sweep's peak, from its equal steps from 0 to vdd.
+Crossover sweepPeak(const std::vector<double> &sweep, double vdd);
+
+// The core's crossover against the sweep: level within this share of the supply, current within percent.
+struct CrossoverRule {
+  double levelShare = 0.05;
+  double percent = 25;
+};
+bool crossoverLevelWithin(const Crossover &core, const Crossover &sweep, double vdd, const CrossoverRule &rule = {});
+
 // Where a cross-check runs and what it reads besides the records.
 struct CrosscheckPlaces {
   std::string decks;        // the deck templates
   std::string run, cache;   // its sessions' run folder and the cache
   std::string liberty;      // the written library it reads back
   double resistance = 20000;   // ohm, in series with a pin whose charge is measured
+  std::string params;       // the fitted model whose first arc's core is compared
 };
 
 struct CrosscheckResult {
@@ -79,6 +102,8 @@ struct CrosscheckResult {
 // corners, the internal energy against a window ten times longer, the pin capacitance through a
 // series resistor, the leakage reached by a DC sweep of VPWR, the crowbar of the first arc against
 // the quasi-static charge of its parked sweep, and a parked current against an operating point.
+// The first arc's core from the fitted model: its crowbar peak on both edges against the fresh run
+// at the fastest slew and smallest load (25%), and its crossover against the parked sweep's peak.
 // records are the cell's Liberty records, parked its parked sweeps, and pending names the known
 // misses.
 CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const DeckSettings &settings,

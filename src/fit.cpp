@@ -189,12 +189,15 @@ namespace {
 
 constexpr double unpredictable = 1e3;   // residual of a point the model cannot predict
 
-// Residuals over the free parameters; the others keep the values of the full vector.
+// Residuals over the free parameters; the others keep the values of the full vector. With a
+// crowbar weight each point adds the crowbar energy and peak of both edges, each in its own bound
+// times the weight.
 struct Residuals : Eigen::DenseFunctor<double> {
   Residuals(const std::vector<Target> &targets, const KitHeader &header, const Eigen::VectorXd &full,
-            const std::vector<int> &free, const ArcShape &shape)
-      : DenseFunctor<double>(static_cast<int>(free.size()), static_cast<int>(4 * targets.size())),
-        targets(targets), header(header), full(full), free(free), shape(shape) {}
+            const std::vector<int> &free, const ArcShape &shape, double crowbarWeight = 0)
+      : DenseFunctor<double>(static_cast<int>(free.size()),
+                             static_cast<int>((crowbarWeight > 0 ? 8 : 4) * targets.size())),
+        targets(targets), header(header), full(full), free(free), shape(shape), crowbarWeight(crowbarWeight) {}
 
   Eigen::VectorXd expand(const InputType &parameters) const {
     Eigen::VectorXd all = full;
@@ -212,10 +215,21 @@ struct Residuals : Eigen::DenseFunctor<double> {
       auto scaled = [](bool valid, double value, double simulated) {
         return valid ? (value - simulated) / acceptanceBound(simulated) : unpredictable;
       };
-      residuals[4 * i] = scaled(fall.valid, fall.delay, t.delayFall);
-      residuals[4 * i + 1] = scaled(fall.valid, fall.transition, t.transitionFall);
-      residuals[4 * i + 2] = scaled(rise.valid, rise.delay, t.delayRise);
-      residuals[4 * i + 3] = scaled(rise.valid, rise.transition, t.transitionRise);
+      size_t stride = crowbarWeight > 0 ? 8 : 4, at = stride * i;
+      residuals[at] = scaled(fall.valid, fall.delay, t.delayFall);
+      residuals[at + 1] = scaled(fall.valid, fall.transition, t.transitionFall);
+      residuals[at + 2] = scaled(rise.valid, rise.delay, t.delayRise);
+      residuals[at + 3] = scaled(rise.valid, rise.transition, t.transitionRise);
+      if (stride == 4) continue;
+      auto weighted = [&](bool valid, double value, double simulated, double bound) {
+        return valid ? crowbarWeight * (value - simulated) / bound : unpredictable;
+      };
+      residuals[at + 4] = weighted(fall.valid, t.vdd * fall.crowbarCharge, t.crowbarEnergyFall,
+                                   energyBound(t.crowbarEnergyFall));
+      residuals[at + 5] = weighted(rise.valid, t.vdd * rise.crowbarCharge, t.crowbarEnergyRise,
+                                   energyBound(t.crowbarEnergyRise));
+      residuals[at + 6] = weighted(fall.valid, fall.crowbarPeak, t.crowbarPeakFall, peakBound(t.crowbarPeakFall));
+      residuals[at + 7] = weighted(rise.valid, rise.crowbarPeak, t.crowbarPeakRise, peakBound(t.crowbarPeakRise));
     }
     return 0;
   }
@@ -241,6 +255,7 @@ struct Residuals : Eigen::DenseFunctor<double> {
   Eigen::VectorXd full;
   std::vector<int> free;
   ArcShape shape;
+  double crowbarWeight = 0;
   mutable int evaluations = 0;
 };
 
@@ -293,8 +308,9 @@ struct Run {
 
 // One Levenberg-Marquardt run within the evaluation limit.
 Run runOnce(const std::vector<Target> &targets, const KitHeader &header, const Eigen::VectorXd &start,
-            const std::vector<int> &free, const FitSettings &settings, const ArcShape &shape, int &evaluations) {
-  Residuals functor(targets, header, start, free, shape);
+            const std::vector<int> &free, const FitSettings &settings, const ArcShape &shape, int &evaluations,
+            double crowbarWeight) {
+  Residuals functor(targets, header, start, free, shape, crowbarWeight);
   Eigen::VectorXd parameters(static_cast<int>(free.size()));
   for (size_t i = 0; i < free.size(); ++i) parameters[static_cast<int>(i)] = start[free[i]];
   Eigen::LevenbergMarquardt<Residuals> solver(functor);
@@ -321,15 +337,16 @@ Run runOnce(const std::vector<Target> &targets, const KitHeader &header, const E
 
 // Runs from the end point until one lowers the rms by less than the settled share.
 Run converge(const std::vector<Target> &targets, const KitHeader &header, const Eigen::VectorXd &start,
-             const std::vector<int> &free, const FitSettings &settings, const ArcShape &shape, FitResult &result) {
-  Run best = runOnce(targets, header, start, free, settings, shape, result.evaluations);
+             const std::vector<int> &free, const FitSettings &settings, const ArcShape &shape, FitResult &result,
+             double crowbarWeight = 0) {
+  Run best = runOnce(targets, header, start, free, settings, shape, result.evaluations, crowbarWeight);
   ++result.runs;
   if (best.failed) return best;
   for (int restart = 0; restart < settings.restarts; ++restart) {
-    Run next = runOnce(targets, header, best.full, free, settings, shape, result.evaluations);
+    Run next = runOnce(targets, header, best.full, free, settings, shape, result.evaluations, crowbarWeight);
     ++result.runs;
     if (next.failed) return next;
-    bool settled = best.rms - next.rms < settings.settled * best.rms;
+    bool settled = best.rms - next.rms < settings.settled * best.rms || next.rms < settings.exact;
     if (next.rms < best.rms) best = next;
     if (settled) return best;
   }
@@ -416,6 +433,56 @@ FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, co
     start = extended.full;
   }
   result.message = "parameters kept running away";
+  return result;
+}
+
+FitResult fitCrowbar(const std::vector<Target> &targets, const KitHeader &header, const FitSettings &settings,
+                     const ArcShape &shape, const ArcModel &timing) {
+  FitResult result;
+  if (!shape.opposed || !(settings.crowbarShare > 0)) {
+    result.message = "no opposing network to fit on its crowbar";
+    return result;
+  }
+  std::vector<int> free;
+  for (int index = 0; index < parameterCount; ++index) {
+    int kind = index % parametersPerEdge;
+    if (kind == ParameterK || kind == ParameterVth || kind == ParameterAlpha || kind == ParameterKv)
+      free.push_back(index);
+  }
+
+  // the weight that gives the crowbar residuals their share of the timing fit's sum of squares
+  Eigen::VectorXd start = toParameters(timing);
+  Residuals measure(targets, header, start, free, shape, 1);
+  Eigen::VectorXd values(measure.values());
+  measure(start(free).eval(), values);
+  double timingSquares = 0, crowbarSquares = 0;
+  for (int i = 0; i < values.size(); ++i) (i % 8 < 4 ? timingSquares : crowbarSquares) += values[i] * values[i];
+  if (!(crowbarSquares > 0) || !std::isfinite(crowbarSquares)) {
+    result.message = "joint fit: the core's crowbar gives no residual at the timing fit";
+    return result;
+  }
+  result.crowbarWeight = std::sqrt(settings.crowbarShare * timingSquares / crowbarSquares);
+
+  Run joint = converge(targets, header, start, free, settings, shape, result, result.crowbarWeight);
+  result.model = fromParameters(joint.full, shape);
+  Residuals timingOnly(targets, header, joint.full, free, shape, 0);
+  result.rms = rms(timingOnly, joint.full(free).eval());
+  if (joint.failed) {
+    result.message = "joint fit: " + joint.message;
+    return result;
+  }
+  for (int index : free) {
+    const Range &range = ranges[index % parametersPerEdge];
+    double value = std::exp(joint.full[index]);
+    if (value >= range.low && value <= range.high) continue;
+    char text[160];
+    std::snprintf(text, sizeof text, "joint fit: %s %s ran away to %.4g, outside %.4g to %.4g",
+                  index < parametersPerEdge ? "fall" : "rise", parameterNames[index % parametersPerEdge], value,
+                  range.low, range.high);
+    result.message = text;
+    return result;
+  }
+  result.converged = true;
   return result;
 }
 

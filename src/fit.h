@@ -53,10 +53,15 @@ struct FitSettings {
   int maxEvaluations = 2000;   // residual evaluations of one Levenberg-Marquardt run, Jacobian columns included
   int restarts = 3;            // runs from the end point that may still lower the rms
   double settled = 0.01;       // a run that lowers the rms by less than this share has converged
+  double exact = 1e-6;         // bounds; an rms below this has converged, as on a model's own figures
+  // The joint fit weighs the crowbar residuals so that at the timing fit's end point they carry this
+  // share of the timing residuals' sum of squares; 0 skips the joint fit.
+  double crowbarShare = 1;
 };
 
 struct FitResult {
   bool converged = false;
+  double crowbarWeight = 0;    // of the joint fit
   bool stalled = false;        // still improving after every restart
   int evaluations = 0;         // over every stage and run
   int runs = 0;
@@ -71,6 +76,14 @@ struct FitResult {
 // and the arc refitted.
 FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, const FitSettings &settings = {},
                  const ArcShape &shape = {});
+
+// The joint fit of an opposed arc: from the timing fit's model, the networks' k, VTH, alpha and Kv
+// refitted on the timing residuals and the crowbar energy and peak of both edges, the crowbar ones
+// in their own bounds (energyBound, peakBound) times one weight, set by the crowbar share. Cpar, Cm
+// and the internal stage keep their timing values. Not converged, with the reason, where a network
+// runs away. Its rms is that of the timing residuals alone.
+FitResult fitCrowbar(const std::vector<Target> &targets, const KitHeader &header, const FitSettings &settings,
+                     const ArcShape &shape, const ArcModel &timing);
 
 // Throws when a point of the hold-out list has no hold-out record of the arc; nominal turns the
 // list's supply fractions into volts.

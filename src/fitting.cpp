@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cmath>
 #include <limits>
+#include <map>
 #include <cstdio>
 #include <set>
 #include <sstream>
@@ -124,8 +125,28 @@ std::string worstTable(const std::vector<ArcFit> &fits, double nominal, bool sup
   return text.str();
 }
 
-}  // namespace
+// The calibration of a converged fit, and its errors on the hold-out grid against each gate.
+void judge(ArcFit &entry, const KitHeader &header, double nominal) {
+  entry.calibration = buildCalibration(entry.fitTargets, entry.fit.model, header);
+  auto core = coreEstimate(entry.fit.model, header);
+  entry.core = holdoutErrors(core, entry.holdoutTargets);
+  entry.coreWithin = figuresWithin(core, entry.holdoutTargets);
+  entry.calibrated =
+      holdoutErrors(calibratedEstimate(entry.fit.model, entry.calibration, header), entry.holdoutTargets);
+  entry.plain = holdoutErrors(plainEstimate(entry.calibration), entry.holdoutTargets);
+  entry.pass = passesUseCase(entry.calibrated, nominal, false);
+  entry.droop = passesUseCase(entry.calibrated, nominal, true);
+  entry.supplyCore = supplyErrors(coreSupplyEstimate(entry.fit.model, header), entry.holdoutTargets);
+  entry.supplyCalibrated =
+      supplyErrors(calibratedSupplyEstimate(entry.fit.model, entry.calibration, header), entry.holdoutTargets);
+  entry.supplyPlain = supplyErrors(plainSupplyEstimate(entry.calibration), entry.holdoutTargets);
+  for (const char *figure : supplyFigures) {
+    entry.supply[figure] = figurePasses(entry.supplyCalibrated, figure, nominal, false);
+    entry.supplyDroop[figure] = figurePasses(entry.supplyCalibrated, figure, nominal, true);
+  }
+}
 
+}  // namespace
 
 std::vector<ArcFit> fitArcs(const KitHeader &header, const std::vector<CellFitInput> &cells,
                             const FitSettings &settings) {
@@ -172,26 +193,66 @@ std::vector<ArcFit> fitArcs(const KitHeader &header, const std::vector<CellFitIn
     entry.fit = fitArc(entry.fitTargets, header, settings, entry.shape);
     entry.seconds = threadSeconds() - start;
     if (!entry.fit.converged) return;
-    entry.calibration = buildCalibration(entry.fitTargets, entry.fit.model, header);
-    auto core = coreEstimate(entry.fit.model, header);
-    entry.core = holdoutErrors(core, entry.holdoutTargets);
-    entry.coreWithin = figuresWithin(core, entry.holdoutTargets);
-    entry.calibrated =
-        holdoutErrors(calibratedEstimate(entry.fit.model, entry.calibration, header), entry.holdoutTargets);
-    entry.plain = holdoutErrors(plainEstimate(entry.calibration), entry.holdoutTargets);
-    entry.pass = passesUseCase(entry.calibrated, nominal, false);
-    entry.droop = passesUseCase(entry.calibrated, nominal, true);
-    entry.supplyCore = supplyErrors(coreSupplyEstimate(entry.fit.model, header), entry.holdoutTargets);
-    entry.supplyCalibrated =
-        supplyErrors(calibratedSupplyEstimate(entry.fit.model, entry.calibration, header), entry.holdoutTargets);
-    entry.supplyPlain = supplyErrors(plainSupplyEstimate(entry.calibration), entry.holdoutTargets);
-    for (const char *figure : supplyFigures) {
-      entry.supply[figure] = figurePasses(entry.supplyCalibrated, figure, nominal, false);
-      entry.supplyDroop[figure] = figurePasses(entry.supplyCalibrated, figure, nominal, true);
+    judge(entry, header, nominal);
+    entry.coreWithinTiming = entry.coreWithin;
+    entry.supplyCoreTiming = entry.supplyCore;
+    if (!entry.shape.opposed || !(settings.crowbarShare > 0)) return;
+
+    // the joint fit replaces the timing-only networks only where no held worst error rises
+    ArcFit joint = entry;
+    joint.fit = fitCrowbar(entry.fitTargets, header, settings, entry.shape, entry.fit.model);
+    joint.fit.evaluations += entry.fit.evaluations;
+    joint.fit.runs += entry.fit.runs;
+    joint.fit.held = entry.fit.held;
+    entry.seconds = threadSeconds() - start;
+    if (!joint.fit.converged) {
+      entry.jointReason = joint.fit.message;
+      return;
     }
+    judge(joint, header, nominal);
+    std::string raised = raisedWorst(entry, joint);
+    if (!raised.empty()) {
+      char text[120];
+      std::snprintf(text, sizeof text, " (crowbar weight %.3g, timing rms %.3f bounds)", joint.fit.crowbarWeight,
+                    joint.fit.rms);
+      entry.jointReason = "refused, " + raised + text;
+      return;
+    }
+    joint.joint = true;
+    joint.seconds = entry.seconds;
+    entry = joint;
   });
 
   return fits;
+}
+
+std::map<std::string, double> heldWorsts(const ArcFit &fit) {
+  std::map<std::string, double> worst;
+  for (const auto *errors : {&fit.calibrated, &fit.supplyCalibrated})
+    for (const auto &error : *errors) {
+      if (error.figure == "crowbar_peak") continue;
+      std::string kind = error.figure == "delay" || error.figure == "transition" ? "timing" : error.figure;
+      char key[96];
+      std::snprintf(key, sizeof key, "%s at %.4g V", kind.c_str(), error.vdd);
+      // an error that could not be judged counts as the largest
+      double ratio = std::isnan(error.ratio) ? std::numeric_limits<double>::infinity() : error.ratio;
+      auto found = worst.emplace(key, ratio).first;
+      found->second = std::max(found->second, ratio);
+    }
+  return worst;
+}
+
+std::string raisedWorst(const ArcFit &timing, const ArcFit &joint) {
+  auto before = heldWorsts(timing);
+  for (const auto &[key, ratio] : heldWorsts(joint)) {
+    auto found = before.find(key);
+    if (found == before.end()) return "the worst " + key + " has no timing-only figure";
+    if (ratio <= found->second) continue;
+    char text[200];
+    std::snprintf(text, sizeof text, "the worst %s rises from %.3f to %.3f bounds", key.c_str(), found->second, ratio);
+    return text;
+  }
+  return "";
 }
 
 std::string fitSummary(const std::vector<ArcFit> &fits) {
@@ -207,6 +268,8 @@ std::string fitSummary(const std::vector<ArcFit> &fits) {
                   entry.fit.rms, entry.fit.evaluations, entry.fit.runs, entry.seconds, entry.pass ? "passes" : "misses",
                   entry.droop ? "passes" : "misses");
     text << line;
+    if (entry.joint) text << "  networks from the joint fit of timing and crowbar\n";
+    else if (!entry.jointReason.empty()) text << "  timing-only networks: " << entry.jointReason << "\n";
   }
   return text.str();
 }
@@ -217,17 +280,19 @@ std::string holdoutReport(const std::vector<ArcFit> &fits, const std::string &co
   text << "An arc enters params.json when every calibrated hold-out figure at the fitted supplies is within 5% or "
           "2 ps (use case 1). The points at 0.95 of nominal are the droop result. The core's own errors and the "
           "plain interpolation of the two fitted grids stand beside the calibrated answer; neither is a gate.\n\n";
-  text << "| arc | fit rms, bounds | evaluations | fit seconds | core alone within, of all | use case 1 | droop |\n";
-  text << "|---|---|---|---|---|---|---|\n";
+  text << "| arc | networks | fit rms, bounds | evaluations | fit seconds | core alone within, of all | "
+          "with the timing-only networks | use case 1 | droop |\n";
+  text << "|---|---|---|---|---|---|---|---|---|\n";
   for (const auto &fit : fits) {
     if (!fit.fit.converged) {
-      text << "| " << fit.name() << " | not fitted: " << fit.fit.message << " | | | | miss | miss |\n";
+      text << "| " << fit.name() << " | | not fitted: " << fit.fit.message << " | | | | | miss | miss |\n";
       continue;
     }
-    char line[240];
-    std::snprintf(line, sizeof line, "| %s | %.3f | %d | %.1f | %d of %d | %s | %s |\n", fit.name().c_str(), fit.fit.rms,
-                  fit.fit.evaluations, fit.seconds, fit.coreWithin.first, fit.coreWithin.second,
-                  fit.pass ? "pass" : "miss", fit.droop ? "pass" : "miss");
+    char line[320];
+    std::snprintf(line, sizeof line, "| %s | %s | %.3f | %d | %.1f | %d of %d | %d of %d | %s | %s |\n",
+                  fit.name().c_str(), fit.joint ? "joint fit" : "timing only", fit.fit.rms, fit.fit.evaluations,
+                  fit.seconds, fit.coreWithin.first, fit.coreWithin.second, fit.coreWithinTiming.first,
+                  fit.coreWithinTiming.second, fit.pass ? "pass" : "miss", fit.droop ? "pass" : "miss");
     text << line;
   }
   text << worstTable(fits, nominal, false);
@@ -419,6 +484,32 @@ std::string supplyReport(const std::vector<ArcFit> &fits, const std::vector<Cell
     for (const char *figure : supplyFigures)
       text << "| " << fit.name() << " | " << figure << " | " << (fit.supply.at(figure) ? "pass" : "miss") << " | "
            << (fit.supplyDroop.at(figure) ? "pass" : "miss") << " |\n";
+  }
+  text << "\nThe networks of an opposed arc are refitted on timing and crowbar together, the crowbar residuals "
+          "weighted to carry as much of the sum of squares as the timing residuals at the timing fit's end point. "
+          "The joint fit replaces the timing-only networks only where no calibrated worst error of timing, "
+          "crowbar energy or cycle energy rises at any supply. The core alone within its bounds, of all "
+          "hold-out figures at every supply, with the timing-only networks and with the networks kept:\n\n";
+  text << "| arc | networks | crowbar energy, timing-only | kept | crowbar peak, timing-only | kept | "
+          "cycle energy, timing-only | kept |\n|---|---|---|---|---|---|---|---|\n";
+  for (const auto &fit : fits) {
+    if (!fit.fit.converged) continue;
+    auto count = [](const std::vector<EdgeError> &errors, const char *figure) {
+      int within = 0, all = 0;
+      for (const auto &error : errors)
+        if (error.figure == figure) {
+          within += error.within;
+          all += error.count;
+        }
+      return std::to_string(within) + " of " + std::to_string(all);
+    };
+    std::string networks = fit.joint ? "joint fit"
+                           : fit.jointReason.empty() ? "timing only, no opposing network"
+                                                     : "timing only: " + fit.jointReason;
+    text << "| " << fit.name() << " | " << networks;
+    for (const char *figure : supplyFigures)
+      text << " | " << count(fit.supplyCoreTiming, figure) << " | " << count(fit.supplyCore, figure);
+    text << " |\n";
   }
   text << worstTable(fits, nominal, true);
   text << "\nParked input: the VPWR current with one input at a level and the others at a sensitising state, within "

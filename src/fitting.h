@@ -31,6 +31,12 @@ struct ArcFit {
   // use case 2 per supply figure: every calibrated error at the fitted supplies, and between them
   std::map<std::string, bool> supply, supplyDroop;
   double seconds = 0;        // processor time of the fit
+  // The joint fit of the networks on timing and crowbar: whether it was kept, and otherwise why the
+  // timing-only networks stayed; the core's counts of the timing-only fit beside the kept one's.
+  bool joint = false;
+  std::string jointReason;
+  std::pair<int, int> coreWithinTiming{0, 0};
+  std::vector<EdgeError> supplyCoreTiming;
   TimingGroup group;
   int stages = 0;            // from the extracted netlist; 0 where it is not known
   ArcShape shape;            // the stages of each edge, and whether the other network opposes
@@ -55,6 +61,15 @@ std::vector<ArcFit> fitArcs(const KitHeader &header, const std::vector<CellFitIn
                             const FitSettings &settings);
 
 std::string fitSummary(const std::vector<ArcFit> &fits);   // a line each
+
+// The calibrated worst error of the timing figures (delay and transition of both edges), of the
+// crowbar energy (both edges) and of the cycle energy, each at each supply, by "KIND at VDD V". The
+// crowbar peak is what the joint fit is for, so it is not held.
+std::map<std::string, double> heldWorsts(const ArcFit &fit);
+
+// The first of them that the joint fit raises above the timing-only fit's, as text; empty where none
+// rises, and a worst that only one of the two has counts as raised.
+std::string raisedWorst(const ArcFit &timing, const ArcFit &joint);
 
 // The parked states of a cell from its records at the fitted supplies. Throws RecordError for a
 // state that lacks a sweep at a fitted supply or holds one twice, and for a sweep with a gap.

@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 
 #include "crosscheck.h"
@@ -172,4 +173,50 @@ TEST(EnableCheck, HandLogIsReadStrictly) {
   EXPECT_THROW(parseHandLog("hand d\n", "log"), RecordError);
   EXPECT_THROW(parseHandLog("Error: measure d failed\nhand d=2e-10\n", "log"), RecordError);
   EXPECT_THROW(parseHandLog("", "log"), RecordError);
+}
+
+// THE CORE'S CROSS-CONDUCTION
+
+// Equal networks cross at VDD/2; with the article's 0.86 mA/V^2 and 0.34 V at 3.3 V the current there
+// is k (VDD/2 - VTH)^2 = 1.476 mA, the article's peak.
+TEST(Crossover, SymmetricNetworksCrossAtHalfTheSupplyByHand) {
+  Network down{0.86e-3, 0.34, 2, 1}, up{0.86e-3, -0.34, 2, 1};
+  auto at = crossover(down, up, 3.3);
+  ASSERT_TRUE(at.found);
+  EXPECT_NEAR(at.level, 1.65, 1e-9);
+  EXPECT_NEAR(at.current, 1.476e-3, 0.005 * 1.476e-3);
+  // a pull-down four times as strong crosses where 2 (V - 0.34) = 3.3 - V - 0.34, at 1.3467 V
+  Network strong{4 * 0.86e-3, 0.34, 2, 1};
+  auto shifted = crossover(strong, up, 3.3);
+  EXPECT_NEAR(shifted.level, (3.3 - 0.34 + 2 * 0.34) / 3, 1e-9);
+  // the networks' own alpha, not the square: alpha 1.5 on both still crosses at VDD/2 with k 1.31^1.5
+  Network down15{0.86e-3, 0.34, 1.5, 1}, up15{0.86e-3, -0.34, 1.5, 1};
+  EXPECT_NEAR(crossover(down15, up15, 3.3).current, 0.86e-3 * std::pow(1.31, 1.5), 1e-12);
+}
+
+TEST(Crossover, NetworksThatNeverConductTogetherHaveNone) {
+  EXPECT_FALSE(crossover({1e-3, 1.0, 2, 1}, {1e-3, -0.9, 2, 1}, 1.8).found);
+  EXPECT_FALSE(crossover({1e-3, -0.4, 2, 1}, {1e-3, -0.4, 2, 1}, 1.8).found);
+  EXPECT_FALSE(crossoverLevelWithin({}, {true, 0.8, 5e-5}, 1.8));
+}
+
+TEST(Crossover, SweepPeakInBothOrdersAndGarbledSweepFails) {
+  std::vector<double> sweep = {0, 1e-6, 5e-6, 3e-6, 0};
+  auto peak = sweepPeak(sweep, 1.8);
+  EXPECT_DOUBLE_EQ(peak.level, 0.9);
+  EXPECT_DOUBLE_EQ(peak.current, 5e-6);
+  std::reverse(sweep.begin(), sweep.end());
+  sweep[1] = 4e-6;
+  EXPECT_DOUBLE_EQ(sweepPeak(sweep, 1.8).level, 0.9);
+  EXPECT_THROW(sweepPeak({1e-6}, 1.8), std::invalid_argument);
+  EXPECT_THROW(sweepPeak({0, NAN, 1e-6}, 1.8), std::invalid_argument);
+}
+
+TEST(Crossover, LevelJustPastFiveHundredthsOfTheSupplyFails) {
+  // 0.05 of 1.8 V is 0.09 V
+  Crossover sweep{true, 0.80, 55e-6};
+  EXPECT_TRUE(crossoverLevelWithin({true, 0.8899, 60e-6}, sweep, 1.8));
+  EXPECT_FALSE(crossoverLevelWithin({true, 0.8901, 60e-6}, sweep, 1.8));
+  EXPECT_TRUE(crossoverLevelWithin({true, 0.7101, 60e-6}, sweep, 1.8));
+  EXPECT_FALSE(crossoverLevelWithin({true, 0.7099, 60e-6}, sweep, 1.8));
 }

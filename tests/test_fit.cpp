@@ -6,6 +6,7 @@
 #include "fit.h"
 #include "kit.h"
 #include "real_kit.h"
+#include "listed.h"
 
 using namespace ixsat;
 
@@ -226,4 +227,89 @@ TEST(Fit, RecoversATwoStageModel) {
   EXPECT_LT(result.rms, 0.05);
   EXPECT_TRUE(passes(holdoutErrors(result.model, grid(model, 1.71), header())));
   EXPECT_FALSE(fitArc(targets, header(), FitSettings{}, 3).converged);
+}
+
+// JOINT FIT OF TIMING AND CROWBAR
+
+namespace {
+
+// The article's symmetric inverter (0.86 mA/V^2, 0.34 V) with a parasitic and a Miller coupling
+ArcModel symmetric() {
+  ArcModel model;
+  model.fall = {{0.86e-3, 0.34, 2, 1}, 10e-15, 2e-15};
+  model.rise = {{0.86e-3, -0.34, 2, 1}, 10e-15, 2e-15};
+  return model;
+}
+
+// Timing and crowbar targets that the model meets exactly, at 3.3 V and 0.90 of it
+std::vector<Target> jointGrid(const ArcModel &model) {
+  std::vector<Target> targets;
+  int n = 0;
+  for (double vdd : {2.97, 3.3})
+    for (double slew : {20e-12, 80e-12, 300e-12})
+      for (double load : {30e-15, 134e-15, 400e-15}) {
+        Target target = exact(model, vdd, slew, load, "j" + std::to_string(n++));
+        auto fall = predict(model, stimulusFor(header(), vdd, slew, load, false), false);
+        auto rise = predict(model, stimulusFor(header(), vdd, slew, load, true), true);
+        target.crowbarEnergyFall = vdd * fall.crowbarCharge;
+        target.crowbarEnergyRise = vdd * rise.crowbarCharge;
+        target.crowbarPeakFall = fall.crowbarPeak;
+        target.crowbarPeakRise = rise.crowbarPeak;
+        targets.push_back(target);
+      }
+  return targets;
+}
+
+}  // namespace
+
+TEST(JointFit, SymmetricInverterReturnsItsKAndVth) {
+  auto targets = jointGrid(symmetric());
+  auto timing = fitArc(targets, header());
+  ASSERT_TRUE(timing.converged) << timing.message;
+  auto joint = fitCrowbar(targets, header(), FitSettings{}, ArcShape{}, timing.model);
+  ASSERT_TRUE(joint.converged) << joint.message;
+  EXPECT_GT(joint.crowbarWeight, 0);
+  for (const auto *network : {&joint.model.fall.network, &joint.model.rise.network}) {
+    EXPECT_NEAR(network->k, 0.86e-3, 0.01 * 0.86e-3);
+    EXPECT_NEAR(std::fabs(network->vth), 0.34, 0.01 * 0.34);
+  }
+  EXPECT_GT(joint.model.fall.network.vth, 0);
+  EXPECT_LT(joint.model.rise.network.vth, 0);
+}
+
+// Started from networks moved off the ones that made the records, the joint fit must find them
+// again. It stops with alpha and Kv taking up VTH's offset, so this case is a listed miss while its
+// row stands in signoff/pending.
+TEST(JointFit, FromNetworksMovedOffTheTimingFit) {
+  auto targets = jointGrid(symmetric());
+  auto timing = fitArc(targets, header());
+  ASSERT_TRUE(timing.converged) << timing.message;
+  ArcModel start = timing.model;
+  start.fall.network.k *= 0.95;
+  start.fall.network.vth = 0.36;
+  start.rise.network.k *= 1.05;
+  start.rise.network.vth = -0.32;
+  auto joint = fitCrowbar(targets, header(), FitSettings{}, ArcShape{}, start);
+  ASSERT_TRUE(joint.converged) << joint.message;
+  bool found = true;
+  for (const auto *network : {&joint.model.fall.network, &joint.model.rise.network})
+    found = found && std::fabs(network->k - 0.86e-3) <= 0.01 * 0.86e-3 && std::fabs(std::fabs(network->vth) - 0.34) <= 0.01 * 0.34;
+  std::printf("joint fit from moved networks: fall k %.4g A/V^2, VTH %.4g V; rise k %.4g A/V^2, VTH %.4g V; "
+              "timing rms %.3f bounds\n",
+              joint.model.fall.network.k, joint.model.fall.network.vth, joint.model.rise.network.k,
+              joint.model.rise.network.vth, joint.rms);
+  if (listedMiss("spec:model:joint_fit_from_moved_networks"))
+    EXPECT_FALSE(found) << "the joint fit now finds the networks, so its pending row no longer holds";
+  else
+    EXPECT_TRUE(found);
+}
+
+TEST(JointFit, NoJointFitWithoutAnOpposingNetwork) {
+  auto targets = jointGrid(symmetric());
+  auto timing = fitArc(targets, header());
+  ASSERT_TRUE(timing.converged) << timing.message;
+  EXPECT_FALSE(fitCrowbar(targets, header(), FitSettings{}, ArcShape(1, 0, false), timing.model).converged);
+  FitSettings none;
+  none.crowbarShare = 0;
+  EXPECT_FALSE(fitCrowbar(targets, header(), none, ArcShape{}, timing.model).converged);
 }

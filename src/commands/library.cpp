@@ -101,7 +101,7 @@ int crosscheckCommand(const Options &options, const std::string &) {
   Grid grid = frozenGrid(options, cell.shortName);
   std::string pendingPath = options.get("pending", "signoff/pending");
   CrosscheckPlaces where{options.get("decks", "decks"), options.get("run"), options.get("cache", "build/cache"),
-                         options.get("liberty"), options.number("resistance", 20000)};
+                         options.get("liberty"), options.number("resistance", 20000), options.get("params")};
   auto result = crosscheckCell(kit, cell, settings, records, parked, grid,
                                parsePending(readFile(pendingPath), pendingPath), where);
   writeFile(options.get("report"), result.report);

@@ -21,6 +21,7 @@ int fitCommand(const Options &options, const std::string &command) {
   Kit kit = kitFrom(options);
   FitSettings settings;
   settings.maxEvaluations = options.count("max-evaluations", settings.maxEvaluations);
+  settings.crowbarShare = options.number("crowbar-share", settings.crowbarShare);
   std::vector<CellFitInput> cells;
   for (const auto &name : options.all("cells")) {
     CellFitInput input;
