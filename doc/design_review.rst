@@ -231,17 +231,17 @@ Both were run with the tool and decks of commit 7522257.
      - The fitter supplies its own Jacobian by forward differences with a fixed step of 1e-4 in the logarithms. The same synthetic arc is recovered to 2.4e-4 bounds rms.
      - ``Fit.RecoversAKnownModel``; ``Fit.StoppedFitIsRefusedAsStalled``
    * - IX-24
-     - Planted fault dropped_cpar (the core discharges the load alone) with the calibration in place, refitted from the two-cell sessions of commit 149addc with the tool of commit cde7abb: all four arcs still pass use case 1 and the droop question, the worst calibrated figure at 0.59 bounds (inv_8 fall delay at 1.71 V). The core shows the damage: its fit rms rises from 1.10, 0.86, 0.92 and 1.33 bounds to 1.26, 1.46, 1.30 and 1.63, and its hold-out figures within the bound fall from 367, 369, 341 and 321 to 308, 202, 254 and 209 of 432 (inv_8 A, nand3_2 A, B, C).
+     - Planted fault dropped_cpar (the core discharges the load alone) with the calibration in place, refitted from the two-cell sessions of commit 149addc with the tool of commit cde7abb: all four arcs still pass use case 1 and the droop question, the worst calibrated figure at 0.59 bounds (inv_8 fall delay at 1.71 V). The core shows the damage: its fit rms rises from 1.10, 0.86, 0.92 and 1.33 bounds to 1.26, 1.46, 1.30 and 1.63, and its hold-out figures within the bound fall from 367, 369, 341 and 321 to 308, 202, 254 and 209 of 432 (inv_8 A, nand3_2 A, B, C). Measured again after the joint fit was added (tool of commit 2572bd1 with the patch, on the records of that commit's ``make all``): every arc still passes both, at worst 0.58 bounds at the fitted supplies and 0.69 at 0.95 of nominal, the core's fit rms is 1.24, 1.47, 1.28 and 1.63 bounds against 1.19, 0.87, 0.95 and 1.30 clean, and its figures within fall from 287, 368, 335 and 322 to 297, 203, 250 and 210; the joint fit was refused or ran away on every arc, as on the clean copy.
      - high
      - The calibration masks this fault on the hold-out check, so its hold-out fault entry and pending row were removed with these figures as the reason. The fixed-parameter test at the smallest load stays the catch (0.116 ps against 31.07 ps). The core's own errors stand beside the calibrated ones in reports/holdout.md, where such damage shows.
      - fault ``dropped_cpar``; ``ModelFixed.ParasiticAtTheSmallestLoad``
    * - IX-25
-     - Planted fault ln2_coefficient (the delay is ln2 C VDD / Isat over the whole discharge) with the calibration in place, the same run: the three nand3_2 arcs still pass use case 1 and the droop question (worst 0.70 bounds), while inv_8 misses (1.06 bounds at 1.8 V, 1.41 at 1.71 V, both on the fall delay at 1136 ps). The core alone puts only 47 to 57 of 432 figures within the bound, with fit rms near 6 bounds.
+     - Planted fault ln2_coefficient (the delay is ln2 C VDD / Isat over the whole discharge) with the calibration in place, the same run: the three nand3_2 arcs still pass use case 1 and the droop question (worst 0.70 bounds), while inv_8 misses (1.06 bounds at 1.8 V, 1.41 at 1.71 V, both on the fall delay at 1136 ps). The core alone puts only 47 to 57 of 432 figures within the bound, with fit rms near 6 bounds. Measured again after the joint fit was added (the same run as in IX-24): all four arcs pass use case 1 (worst 0.48 bounds), and inv_8 now misses only the droop question (1.89 bounds on the fall delay at 1136 ps and 1.71 V); the core puts 46 to 55 of 432 within with fit rms 5.9 to 7.2 bounds, and every joint fit ran a Kv out of range.
      - high
      - The worked-example test is the catch (40.678 ps against 31.07 ps). The hold-out check fails on this fault only through inv_8, so no hold-out entry was added for it.
      - fault ``ln2_coefficient``
    * - IX-26
-     - Planted fault pullup_vth_sign (the fitter's mapping gives the pull-up a positive VTH) with the calibration in place, the same run: the pull-up then conducts with its gate at VDD, the fit drives the rise VTH towards zero, and every arc is refused with "rise VTH ran away", so the hold-out check fails on four arcs missing from params.json.
+     - Planted fault pullup_vth_sign (the fitter's mapping gives the pull-up a positive VTH) with the calibration in place, the same run: the pull-up then conducts with its gate at VDD, the fit drives the rise VTH towards zero, and every arc is refused with "rise VTH ran away", so the hold-out check fails on four arcs missing from params.json. Measured again after the joint fit was added (the same run as in IX-24), with the same result on all four arcs.
      - high
      - The calibration does not mask this fault, so its hold-out entry stays and now catches it on that message. The mirrored worked example stays the first catch (11.395 mA against 7.535 mA).
      - faults ``pullup_vth_sign`` and ``pullup_vth_sign_holdout``; ``Core.MirroredWorkedExampleThroughTheSignedLaw``
@@ -416,16 +416,30 @@ Both were run with the tool and decks of commit 7522257.
      - The stage finder runs each enable edge from the disabled state with Z held at its old level, and counts per edge (ebufn_4: rise 1, fall 2). The core takes the count of each edge and, on an enable, no opposing current. A to Z takes two stages and follows.
      - ``StageCount.Ebufn4EnableEdgesTakeDifferentCounts``, ``StageCount.Ebufn4DataTakesTwoStagesAndFollows``, ``StageCheck.EnableThatNeverTurnsTheOutputOnFails``, ``StageCheck.EnableOfAPinOutsideTheNetlistFails``
    * - IX-57
-     - signoff's arcs check puts the load index on Z as the deck capacitor, while the extracted cell carries Z's own capacitance, so it simulates the index plus 8.84 fF. OpenSTA adds the pin's Liberty capacitance to the net (``make dcalc``: 0.5 fF of wire gives a net of 9.34 fF), and the kit's own index starts at its pin capacitance plus 0.5 fF, so both take the index as the total. signoff's liberty check also asks for a capacitance on a three-state output, so no library can satisfy both checks without counting Z twice in OpenSTA. Its first run on ebufn_4 (commit 22959b9, in a scratch worktree) failed 8 A to Z items by -5.0% to -35.5%; our tables read at the index plus 8.84 fF were within 0.5% of its ngspice on all 8.
+     - signoff's arcs check puts the load index on Z as the deck capacitor, while the extracted cell carries Z's own capacitance, so it simulates the index plus 8.84 fF. OpenSTA adds the pin's Liberty capacitance to the net (``make dcalc``: 0.5 fF of wire gives a net of 9.34 fF), and the kit's own index starts at its pin capacitance plus 0.5 fF, so both take the index as the total. signoff's liberty check also asks for a capacitance on a three-state output, so no library can satisfy both checks without counting Z twice in OpenSTA. Its first run on ebufn_4 (commit 22959b9, in a scratch worktree) failed 8 A to Z items by -5.0% to -35.5%; our tables read at the index plus 8.84 fF were within 0.5% of its ngspice on all 8. On the library of commit 2572bd1, which carries the enable too, it failed 9 of ebufn_4's 16 delay and slew items by -5.2% to -14.2%, and our tables read at the index plus 8.84 fF were within 1.4% of its ngspice on all 16 (a reading of its report.json outside the tool).
      - high
-     - We keep the total as the index (DR-3). The ebufn_4 arcs items stand under a pending row whose reason starts with 'tool:', and ``make dcalc`` stands in: OpenSTA with our library against a direct ngspice run at the same total load, on both edges.
-     - pending ``ixsat:arcs:sky130_fd_sc_hd__ebufn_4/*``; ``make dcalc`` in CI; ``DcalcReport.*``, ``DcalcCompare.*``
+     - We keep the total as the index (DR-3). The ebufn_4 arcs items stand under a pending row whose reason starts with 'tool:', and ``make dcalc`` stands in for A to Z (OpenSTA with our library against a direct ngspice run at the same total load, on both edges) and ``make enablecheck`` for one enable point.
+     - pending ``ixsat:arcs:sky130_fd_sc_hd__ebufn_4/*``; ``make dcalc`` and ``make enablecheck`` in CI; ``DcalcReport.*``, ``DcalcCompare.*``
    * - IX-58
-     - The refinement splits the grid for A to Z only, and the enable's tables do not interpolate to their own hold-out points: 139 of 144 figures at nominal supply are within 5% or 2 ps, and the fall transition misses by +117.52% at 213.7 ps and 9.62 fF, at the step of IX-54. signoff cannot judge this (IX-57), and it does not simulate disables at all.
+     - The refinement split the grid for A to Z only, and the enable's tables did not interpolate to their own hold-out points: 139 of 144 figures at nominal supply were within 5% or 2 ps, and the fall transition missed by +117.52% at 213.7 ps and 9.62 fF, at the step of IX-54 (commit 3f60da9). signoff cannot judge this (IX-57), and it does not simulate disables at all.
      - high
-     - The writer judges each three-state group's tables, interpolated as a timing tool does, on hold-out records of its own at nominal supply (the enable's hold-out grid, and a disable hold-out grid at nominal supply), and writes only a group whose every figure is within 5% or 2 ps. A group left out stands in signoff/pending with its worst error.
-     - ``ThreeStateGate.*``; ``ixsat liberty`` output in ``make all``
-
+     - The writer judges each three-state group's tables, interpolated as a timing tool does, on hold-out records of its own at nominal supply (the enable's hold-out grid, and a disable hold-out grid at nominal supply), and writes only a group whose every figure is within 5% or 2 ps. The three-state groups take part in the refinement, which took ebufn_4's grid from 9 x 12 to 14 x 17 in three rounds, its second and third rounds split by the disable's fall delay alone. In ``make all`` on commit 2572bd1 both groups are written: the enable at worst 0.30 bounds, the disable 0.33.
+     - ``ThreeStateGate.*``, ``FigureLookup.ThreeStateEdgesBesideTheArcs``; ``ixsat liberty`` output in ``make all``
+   * - IX-59
+     - The networks were fitted on timing alone, so their k and VTH were not the devices' own, and the core's crowbar was a small and badly shaped part of the records: at 10 ps and 0.5 fF inv_8's core gives a peak of 8.4 and 33.9 uA where a fresh run gives 310.6 and 453.2 uA, and nand3_2 A's core its crossover current 48% above its parked sweep's peak. The calibration then carries the peak, and its linear interpolation in supply misses at 0.95 of nominal.
+     - medium
+     - The fit tries each opposed group's k, VTH, alpha and Kv again on timing and crowbar together, the crowbar residuals weighted to carry as much of the sum of squares as the timing ones at the timing fit's end point, and keeps the joint networks only where no calibrated worst of timing, crowbar energy or cycle energy rises at any supply. In ``make all`` on commit 2572bd1 it was refused on 11 groups by rises of at most 0.023 bounds and failed on ebufn_4 A to Z, so the peaks that missed still miss and stay listed. The peak's residual as a ratio to the core was measured too and was worse (10.51 against 1.87 bounds on inv_8 at 0.95 of nominal), so it is not used. The core's cross-conduction is checked against fresh runs and sweeps, and where it misses the rows are listed.
+     - ``JointFit.SymmetricInverterReturnsItsKAndVth``, ``JointFitRefusal.*``, ``Crossover.*``; the core rows of ``ixsat crosscheck`` in CI (crowbar peak of both edges against a fresh run at the fastest slew and smallest load within 25%, crossover level within 0.05 of the supply and current within 25% of the parked sweep's peak), listed as ``spec:supply:inv_8/A-Y:core_*`` and ``spec:supply:nand3_2/A-Y:core_*``; reports/supply.md
+   * - IX-60
+     - A fit on records that a core made itself reached 5e-11 bounds of rms and was refused as stalled, because each restart still lowered that rms by more than 1% of itself.
+     - low
+     - A run that ends below 1e-6 bounds has converged. No fit on simulated records comes near that floor, so params.json did not change.
+     - ``JointFit.SymmetricInverterReturnsItsKAndVth``
+   * - IX-61
+     - Started with its networks moved 5% in k and 0.02 V in VTH off those that made its synthetic records, the joint fit stops at 0.50 bounds of timing rms with VTH 0.361 and -0.322 V against 0.34 V: alpha and Kv take up the offset, and Eigen stops on a small relative step.
+     - medium
+     - None yet. The product's joint fit starts from the timing fit's networks and, as this case shows, stays near them, which is one reason it moved the crowbar figures so little (IX-59). The case stays as a listed miss.
+     - ``JointFit.FromNetworksMovedOffTheTimingFit``, listed as ``spec:model:joint_fit_from_moved_networks``
    * - FR-1
      - The enable disabled the cell, moved A and let it settle for 100 ps before the keeper let go. ebufn_4's pull-down stack node was then at 0.28 V where the DC state holds 1.51 V, so Z sagged to 1.43 V before the pull-down's edge, and at 282 ps the fall transition read 224.4 ps with a 0.5 fF deck capacitor and 33.7 ps with 0.93 fF, the step of IX-54 and the +117% and +136% misses of the enable.
      - high

@@ -52,6 +52,12 @@ With the article's symmetric inverter, a load small enough for the output to fol
 
 The cycle supply energy of the core is C VDD^2, with C the load and the rising edge's Cpar, plus both edges' crowbar energy. The calculator prints the article's forms with the edge's own fitted k and VTH beside its answers as a report, never as an answer.
 
+The networks are fitted for timing first, and their k and VTH need not be the devices' own. The fit therefore tries each opposed arc's networks again on timing and crowbar together. Starting from the timing fit, k, VTH, alpha and Kv of both edges are refitted on the timing residuals and on the crowbar energy and peak of both edges, each crowbar residual in its own bound (10% or 2 fJ, 10% or 1 uA). One weight scales the crowbar residuals so that at the timing fit's end point they carry as much of the sum of squares as the timing residuals, because unweighted the peaks alone made up 75% to 96% of it. Cpar, Cm and the internal stage keep their timing values. The joint fit replaces the timing-only networks only where no calibrated worst error of timing (delay and transition of both edges), of crowbar energy or of cycle energy rises at any supply, and the timing-only networks stay otherwise, with the reason in reports/supply.md.
+
+In ``make all`` on commit 2572bd1 the joint fit was refused on 11 of the 12 opposed groups, each on a worst that rose by at most 0.023 bounds, and ebufn_4's A to Z joint fit ran its rise Kv out of range. Probes on inv_8 and nand3_2 with other weights and with Cpar and Cm free as well (the same records, in a scratch copy of the tool) moved the core's own counts of crowbar peaks within their bound from 7, 33, 34 and 40 of 216 to at most 7, 146, 154 and 98, and moved the calibrated droop peaks of nand3_2 B from 1.02 to 0.57 bounds, but every one raised a held worst error on some group. The core's crowbar peak stays far from the fresh runs at fast edges (inv_8 at 10 ps and 0.5 fF: 8.4 and 33.9 uA against 310.6 and 453.2 uA), where the opposing devices mostly carry the Miller charge backwards, so the calibration carries most of the peak.
+
+The residual of the crowbar peak is interpolated as a difference, like every other figure. As a ratio to the core, sim/core at each fit point, it was measured on inv_8 and nand3_2 with the timing-only networks and gave 10.51 bounds at worst at 0.95 of nominal on inv_8 against 1.87 as a difference, because the core's peak is a small and badly shaped part of the records there. It was not chosen.
+
 Stages
 ------
 
@@ -64,16 +70,18 @@ A two-stage group has an internal node between the input and the last stage. It 
 Three-state enables
 -------------------
 
-ebufn_4's TE_B to Z enable is one more timing group (``ebufn_4/TE_B-Z/enable``), fitted on the enable records of both output edges: Z rising with A = 1 and Z falling with A = 0. TE_B reaches the pull-up's PMOS feet directly and the pull-down's NMOS feet through its inverter, so the stage finder runs each edge from the disabled state with Z held at its old level, and the edges take 1 and 2 stages. The core takes the count of each edge, with an internal stage on the falling edge only. The data input holds the other network's output device off during an enable, so the core carries no opposing current there. The opposing devices at the rail still carry the charge of the stack node between them and the output device, and the records measure it as the enable's crowbar.
+ebufn_4's TE_B to Z enable is one more timing group (``ebufn_4/TE_B-Z/enable``), fitted on the enable records of both output edges: Z rising with A = 1 and Z falling with A = 0. TE_B reaches the pull-up's PMOS feet directly and the pull-down's NMOS feet through its inverter, so the stage finder runs each edge from the disabled state with Z held at its old level, and the edges take 1 and 2 stages. The core takes the count of each edge, with an internal stage on the falling edge only. The data input holds the other network's output device off during an enable, so the core carries no opposing current there. The opposing devices at the rail still carry the charge of the stack node between them and the output device, and the records measure it as the enable's crowbar, which the core therefore misses.
 
-The disable has no model. Once the driver is off, its delay is set by the deck's pull resistor and the Z node, which the core does not describe, and it stands in signoff/pending.
+Each enable transient starts from the DC state of the disabled cell, A already at its new level and Z held at its old rail by a keeper that lets go as the TE_B edge begins. The stack node behind the output device then sits where an idle bus leaves it. The first deck disabled the cell, moved A and settled for 100 ps, which left that node at 0.28 V instead of 1.51 V, and Z sagged before the pull-down's edge (doc/design_review.rst, FR-1 and IX-54). From the DC state the enable passes use case 1 and the droop question like the combinational groups.
+
+The disable has no model. Once the driver turns off, Z is moved by the deck's pull resistor, so the output equation would need that resistor in place of the opposing network, and the transient would start from the driver's DC balance against it. That is not built, and the disable stands in signoff/pending with its measured range.
 
 Fit
 ---
 
 The fit points are the refined Liberty grid at nominal supply and the same grid at 0.90 of nominal. Residuals are errors of delay and transition divided by the acceptance bound (the larger of 5% and 2 ps), so the fit works on the metric of the check. Eigen's Levenberg-Marquardt takes forward differences with a fixed step of 1e-4 in the logarithms. The integration is adaptive, so the predicted delays move in small steps as the parameters change, and Eigen's default step of the square root of the machine epsilon would difference that noise instead of the slope.
 
-The fit is staged. The quadratic core (alpha and Kv held at 2 and 1) is fitted from a fixed start, and its result starts the extended core. Eigen reports convergence on a small relative step even where the damping has only shrunk the step, so a stage counts as converged only when a run started from its end point lowers the rms by less than 1%. Up to three such restarts are made, each within 2000 residual evaluations. A stage still improving after them has stalled, and the arc fails. A parameter that leaves its plausible range is held at its neutral value and the arc refitted:
+The fit is staged. The quadratic core (alpha and Kv held at 2 and 1) is fitted from a fixed start, and its result starts the extended core. Eigen reports convergence on a small relative step even where the damping has only shrunk the step, so a stage counts as converged only when a run started from its end point lowers the rms by less than 1%, or ends below 1e-6 bounds, as on records that a core made itself. Up to three such restarts are made, each within 2000 residual evaluations. A stage still improving after them has stalled, and the arc fails. A parameter that leaves its plausible range is held at its neutral value and the arc refitted:
 
 =========  ===================  ==============
 parameter  plausible range      neutral value
@@ -125,23 +133,23 @@ The gate is within 10% or 1 uA at 0.95 of nominal, at levels 0.4, 0.5 and 0.6 of
 Results
 -------
 
-reports/holdout.md gives, per timing group, edge, figure and supply, the calibrated worst error and its point, the core's worst error and count within, and the plain interpolation's worst error. In the run it names (``make all`` on commit 3f60da9), the 11 timing groups of inv_8, nand3_2, a21oi_1 and mux2i_1 and ebufn_4's A to Z pass use case 1 and the droop question, and ebufn_4's enable misses both on its transitions:
+reports/holdout.md gives, per timing group, edge, figure and supply, the calibrated worst error and its point, the core's worst error and count within, and the plain interpolation's worst error. In the run it names (``make all`` on commit 2572bd1), all 13 timing groups of inv_8, nand3_2, a21oi_1, mux2i_1 and ebufn_4 pass use case 1 and the droop question, ebufn_4's enable included:
 
 - the worst calibrated figure at the fitted supplies is 0.54 bounds (nand3_2 C to Y fall transition at 1.62 V), and at 0.95 of nominal 0.80 bounds (a21oi_1 B1 to Y fall delay at 1136 ps);
-- ebufn_4 A to Z is at worst 0.35 bounds at the fitted supplies and 0.32 at 0.95 of nominal;
-- the core alone puts 206 to 409 of each passing group's 432 hold-out figures within the bound, with its worst at 5.73 bounds (ebufn_4 A to Z rise transition at 1.62 V);
-- the plain interpolation of the two fitted grids stays within the bound at the fitted supplies on the four cells, where the refined grids are dense, but misses in 6 of their 44 groups (arc, edge, figure) at 0.95 of nominal, the worst at 2.08 bounds (inv_8 fall delay). On ebufn_4 A to Z it misses every figure at every supply, at worst 2.26 bounds, because its last slew interval (988 to 1500 ps) is wide for an interpolation in log slew. The Liberty's linear interpolation meets all 144 of that group's hold-out figures at 1.8 V within 0.34 bounds (a reading of the same run's records, outside the tool);
-- ebufn_4's enable meets its delays at every supply but misses its transitions by up to +136.39% (19.89 bounds, fall at 1.8 V, 213.7 ps, 9.62 fF), at the step of doc/design_review.rst IX-54, with the core alone at up to 18.99 bounds.
+- ebufn_4 A to Z is at worst 0.21 bounds at the fitted supplies and 0.35 at 0.95 of nominal, its enable 0.28 and 0.43;
+- the core alone puts 226 to 409 of each group's 432 hold-out figures within the bound, with its worst at 9.28 bounds (ebufn_4's enable, rise transition at 1.8 V);
+- the plain interpolation of the two fitted grids stays within the bound at the fitted supplies on every group, but misses in 6 groups (arc, edge, figure) of the four combinational cells at 0.95 of nominal, the worst at 2.08 bounds (inv_8 fall delay). On ebufn_4, whose grid the three-state groups refined further, it stays within 0.76 bounds.
 
 reports/supply.md gives the same for the supply figures, from the same run:
 
-- the calibrated crowbar energy passes everywhere, at worst 0.13 bounds at the fitted supplies (mux2i_1 S to Y negative, rise, +16.9% under the 2 fJ floor) and 0.22 at 0.95 of nominal; the cycle energy at worst 0.14 and 0.26 bounds;
+- the calibrated crowbar energy passes everywhere but on ebufn_4's enable, at worst 0.13 bounds at the fitted supplies (mux2i_1 S to Y negative, rise, +16.9% under the 2 fJ floor) and 0.22 at 0.95 of nominal; the cycle energy everywhere, at worst 0.14 and 0.26 bounds;
 - the calibrated crowbar peak misses at the fitted supplies on nand3_2 C, a21oi_1 A2 and both groups of mux2i_1 S (worst 1.76 bounds, mux2i_1 S to Y negative, +17.6%), and at 0.95 of nominal also on inv_8 and nand3_2 A and B; those figures are refused and listed in signoff/pending;
+- ebufn_4's enable misses its crowbar energy (+150.3% at worst) and peak (-20.6%), because the core carries no opposing current on an enable while the records carry a stack node's charge; both are refused and listed;
 - the parked current of every cell passes, at worst 0.99 bounds (mux2i_1 S at A0 = 1, A1 = 0, 0.95 of nominal, -13.6% under the 1 uA floor);
 - ebufn_4 A to Z passes every supply figure at every supply;
-- the core alone is our measure of the physics, and for supply current it is poor: over the 12 groups in params.json, 1322 of 1728 crowbar energy figures, 285 of 1728 peaks and 338 of 864 cycle energies lie within their bounds at the fitted supplies (ebufn_4 A to Z adds 0 of 144 energies and 0 of 144 peaks). The fitted networks serve timing, and the Miller charge that the opposing devices carry back on fast edges is far larger in the records than in the core.
+- the core alone is our measure of the physics, and for supply current it is poor: over the 12 opposed groups, 1322 of 1728 crowbar energy figures, 285 of 1728 peaks and 338 of 864 cycle energies lie within their bounds at the fitted supplies, the same counts as with the networks of commit 625a542, since the joint fit was refused on every group (ebufn_4's enable adds 0 of 144 of each).
 
-One fit took 6.8 to 17.6 s of processor time per group in the run of commit 8d509fb, and a calibrated two-edge prediction 35.6 us (reports/budget.md). An earlier run on inv_8 and nand3_2 alone, with the grids refined in one round (tool of commit cde7abb), gave 0.53 and 0.58 bounds at worst.
+One fit, the joint one included, took 7.0 to 19.1 s of processor time per group in ``make all`` on commit 2572bd1, and a calibrated two-edge prediction 24.3 us and 26.8 us over 1404 hold-out points in two runs of its hold-out check. An earlier run on inv_8 and nand3_2 alone, with the grids refined in one round (tool of commit cde7abb), gave 0.53 and 0.58 bounds at worst.
 
 Planted faults
 --------------

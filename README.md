@@ -2,15 +2,15 @@
 
 Ixsat characterises sky130_fd_sc_hd cells from their own layouts. Each cell is extracted from the kit's GDS with Magic, simulated in ngspice with one session per cell, and written as NLDM Liberty. Every table entry comes from one of our own ngspice runs. Units, thresholds, the driver waveform and the table indices are read from the kit's tt Liberty, and no table value of the kit enters our files.
 
-Beside the tables, a compact model answers delay questions without a new SPICE run. Its core is the MOS discharge of the article "Switching times and power" (sections "The discharge of the output" and "Cross-conduction power") with the velocity saturation of its section "What speed depends on", fitted per arc with Eigen's Levenberg-Marquardt on the refined Liberty grid at nominal supply and at 0.90 of it. A calibration holds the core to those runs: an answer is the core plus the residual (ngspice less core) interpolated in log slew, log load and supply. An arc enters build/model/params.json only when every calibrated hold-out figure at nominal and 0.90 is within 5% or 2 ps, and the points at 0.95 of nominal decide whether it answers between the two supplies. Every timing group of inv_8, nand3_2, a21oi_1 and mux2i_1 and ebufn_4's A to Z passes both (reports/holdout.md, from `make all` on commit 3f60da9). ebufn_4's enable misses its hold-out transitions and stands in signoff/pending. doc/model.rst describes the design.
+Beside the tables, a compact model answers delay questions without a new SPICE run. Its core is the MOS discharge of the article "Switching times and power" (sections "The discharge of the output" and "Cross-conduction power") with the velocity saturation of its section "What speed depends on", fitted per arc with Eigen's Levenberg-Marquardt on the refined Liberty grid at nominal supply and at 0.90 of it. A calibration holds the core to those runs: an answer is the core plus the residual (ngspice less core) interpolated in log slew, log load and supply. An arc enters build/model/params.json only when every calibrated hold-out figure at nominal and 0.90 is within 5% or 2 ps, and the points at 0.95 of nominal decide whether it answers between the two supplies. Every timing group of inv_8, nand3_2, a21oi_1, mux2i_1 and ebufn_4 passes both, ebufn_4's TE_B to Z enable included (reports/holdout.md, from `make all` on commit 2572bd1). ebufn_4's disable has no model and stands in signoff/pending. doc/model.rst describes the design.
 
-The same model answers the supply-current questions: the crowbar energy and peak of an edge (the channel current of the output stage's devices that oppose it), the VPWR energy of a cycle, and the static current with one input parked at a level. Each is calibrated to our records like delay, and judged on the same hold-out points (reports/supply.md, the same run). The crowbar energy, the cycle energy and the parked current of all five cells pass at every supply. The crowbar peak passes at the fitted supplies on 8 of the 12 timing groups in params.json and is answered between them on 6. Where it misses, that figure is refused and stands in signoff/pending with its worst error.
+The same model answers the supply-current questions: the crowbar energy and peak of an edge (the channel current of the output stage's devices that oppose it), the VPWR energy of a cycle, and the static current with one input parked at a level. Each is calibrated to our records like delay, and judged on the same hold-out points (reports/supply.md, the same run). The crowbar energy, the cycle energy and the parked current of all five cells pass at every supply, except the crowbar energy of ebufn_4's enable, whose records carry the charge of a stack node that the core has no part for. The crowbar peak passes at the fitted supplies on 8 of the 13 timing groups in params.json and is answered between them on 5. Where a figure misses, it is refused and stands in signoff/pending with its worst error. A refit of the networks on timing and crowbar together was refused on every group, because it raised a calibrated worst error of timing, crowbar energy or cycle energy (reports/supply.md).
 
 The cells are inv_8, nand3_2, a21oi_1, mux2i_1, ebufn_4 and fa_1. inv_8, nand3_2, a21oi_1, mux2i_1 and ebufn_4 are characterised today, and fa_1 is not. What is not built yet is listed in signoff/pending.
 
-ebufn_4's Z is a three-state output with a capacitance of its own. Its load index is the total net capacitance: the deck capacitor is the index less our Z capacitance, measured with the driver off (TE_B high) and frozen with the cell's grid, and the library writes that capacitance on Z, so OpenSTA adds it to the wire once. The three-state arcs have their own deck (decks/three_state.sp) with one edge per transient. An enable starts with Z held at its old rail by a keeper switch that lets go as the TE_B edge begins, and a disable is measured into a 10 kohm pull resistor to the opposite rail until Z has moved 10% of the swing. The writer puts a three-state arc in the library only where its tables, interpolated as a timing tool does, meet its own hold-out records at nominal supply within 5% or 2 ps. Neither does yet (the enable misses by +117.52% at a step in its fall transition, the disable by -8.50% at one point), so the library carries ebufn_4's A to Z arc, its three_state function and its Z capacitance, and both three-state arcs stand in signoff/pending. The model answers A to Z for delay and supply current. The enable is fitted with a stage count per output edge but misses its hold-out transitions, and the disable has no model.
+ebufn_4's Z is a three-state output with a capacitance of its own. Its load index is the total net capacitance: the deck capacitor is the index less our Z capacitance, measured with the driver off (TE_B high) and frozen with the cell's grid, and the library writes that capacitance on Z, so OpenSTA adds it to the wire once. The three-state arcs have their own deck (decks/three_state.sp) with one edge per transient. An enable starts from the DC state of the disabled cell with A already at its new level and Z held at its old rail by a keeper switch, which lets go as the TE_B edge begins. A disable is measured into a 10 kohm pull resistor to the opposite rail until Z has moved 10% of the swing. The three-state groups take part in the refinement of the cell's grid, and the writer puts a three-state arc in the library only where its tables, interpolated as a timing tool does, meet its own hold-out records at nominal supply within 5% or 2 ps. Both do (enable at worst 0.30 bounds, disable 0.33, in `make all` on commit 2572bd1), so the library carries ebufn_4's A to Z, three_state_enable and three_state_disable arcs, its three_state function and its Z capacitance.
 
-signoff's arcs check simulates ebufn_4 with the load index on Z as the deck capacitor, on top of Z's own capacitance in the extracted cell, so its items of that cell stand under a pending row marked 'tool:' (doc/design_review.rst, IX-57). `make dcalc` stands in for them.
+signoff's arcs check simulates ebufn_4 with the load index on Z as the deck capacitor, on top of Z's own capacitance in the extracted cell, so its items of that cell stand under a pending row marked 'tool:' (doc/design_review.rst, IX-57). `make dcalc` stands in for A to Z, and `make enablecheck` holds one enable against a hand deck of the same state.
 
 Our cells carry the kit's names, so a flow must read either our library or the kit's for these cells, never both. With both read, OpenSTA 3.1 binds each instance to the library read first, times it with the one read last, and gives no warning.
 
@@ -28,6 +28,8 @@ On a fresh machine of the project's kind, two commands do everything:
 The whole characterisation does not fit in CI. ci/sample lists every characterised cell with the sessions CI runs for it. The sample cells (inv_8 and nand3_2) run their full sessions, are refitted and written afresh, and must reproduce the committed library and parameters. Every other cell runs its hold-out grid alone, at the side states that model/params.json names, its arcs are judged on those records, and its Liberty group is copied from liberty/ixsat_tt.lib.
 
 `make flowcheck` has the written library read by ABC (`read_lib`), Yosys (`read_liberty -lib`) and OpenSTA. The OpenSTA run (sta/limits.tcl on tests/cases/limits.v) sets every input slew and output load 1% past the library's max_transition and max_capacitance, then 1% inside them. The first case must report a max slew violation at every input pin and a max capacitance violation at every output pin, and the second case must report none. The check also fails on any warning while the library is read, and on a missing tool, a crash or a time-out.
+
+`make enablecheck` simulates ebufn_4's falling enable at the kit's 282 ps slew with deck capacitors of 0.5 fF and 0.93 fF. The two fall transitions must agree within 10%, V(Z) where the edge begins must lie within 1% of the old rail, and the first point must meet a hand deck of the same DC state (tests/cases/ebufn_4_enable.sp) within 0.2% or 0.1 ps and the first DC-state run (206.1 ps, 21.1 ps) within 1%.
 
 `make dcalc` has OpenSTA time ebufn_4 A to Z with the written library (sta/dcalc.tcl on tests/cases/ebufn_4_wire.v), from a 50 ps edge into 0.5 fF of wire, and holds each edge's delay to a direct ngspice run of the extracted cell at the same total load (the wire plus the frozen Z capacitance) within 5% or 2 ps. It fails on any OpenSTA warning.
 
@@ -73,11 +75,12 @@ Options are read strictly. An unknown or repeated option, a missing or extra val
 | `refine` | decides the refined grid from a session's records, and writes it or checks it against tests/cases/grids |
 | `liberty` | writes the Liberty of the given cells |
 | `assemble` | writes the library of `--cells` with the cells of `--fresh` written from their records and every other cell group copied unchanged from the `--committed` library, whose header must equal the fresh one |
-| `crosscheck` | second simulations of the time step, and of the written library's internal energy, pin capacitance and leakage |
+| `crosscheck` | second simulations of the time step, and of the written library's internal energy, pin capacitance and leakage; the first arc's core against a fresh run's crowbar peaks and its parked sweep's peak |
+| `enable-check` | a three-state output's enable from the DC state of the disabled cell at two neighbouring deck capacitors, against each other and against a hand deck |
 | `dcalc-check` | holds the delays of OpenSTA's `report_dcalc` for one arc to a direct ngspice run's records, within 5% or 2 ps on both input edges |
 | `pending` | prints signoff/pending and fails if an accuracy gate stands in it |
 | `holdout` | writes the hold-out list of tests/cases/holdout.csv, or checks it against the rule |
-| `fit` | fits every arc of the given cells and writes params.json, the hold-out report and the error table |
+| `fit` | fits every arc of the given cells, tries the networks of each opposed arc again on timing and crowbar together, and writes params.json, the hold-out report and the error table |
 | `holdout-check` | loads params.json, judges every arc of it on its fresh hold-out records with the calibrated answer, and fails on an arc missing without a pending row or a pending row that no longer holds |
 | `predict` | delay, transition, crowbar energy and peak and cycle energy of one arc at a slew, load and supply, each with the core's value, the residual and the core's share, the two bounds and the article's forms; or the parked-input current at a level; `--questions FILE.csv` answers a file of questions in one process |
 

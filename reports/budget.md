@@ -8,15 +8,15 @@ Each cell has one ngspice session of the arc deck. It carries a sweep of the den
 
 | cell | side states | two-edge points | input-energy and leakage points | parked sweeps | session | per two-edge point | run |
 |---|---|---|---|---|---|---|---|
-| inv_8 | 1 | 2537 | 2 | 5 | 1286 s | 0.51 s | `make simulate`, decks of commit c48d42d, the four sessions side by side on cores 2 to 7 |
-| nand3_2 | 3 | 3024 | 116 | 15 | 1284 s | 0.42 s | the same run |
-| a21oi_1 | 5 | 9555 | 99 | 25 | 8207 s | 0.86 s | the same run |
-| mux2i_1 | 6 | 5670 | 74 | 30 | 3468 s | 0.61 s | the same run |
-| ebufn_4 | 1 | 776 | 4 | 15 | 296 s | 0.38 s | `make all` on commit 43d5679, while four other sessions read their cache entries |
+| inv_8 | 1 | 2537 | 2 | 5 | 696 s | 0.27 s | `make simulate` with the tool of commit 006c08d (decks of commit c48d42d), the four sessions and an ebufn_4 session side by side on cores 2 to 7 |
+| nand3_2 | 3 | 3024 | 116 | 15 | 686 s | 0.23 s | the same run |
+| a21oi_1 | 5 | 9555 | 99 | 25 | 3408 s | 0.36 s | the same run |
+| mux2i_1 | 6 | 5670 | 74 | 30 | 1820 s | 0.32 s | the same run |
+| ebufn_4 | 1 | 1881 | 4 | 15 | 659 s | 0.35 s | `make simulate CELLS=ebufn_4` with the tool of commit 7ea8ec9, on cores 2 and 3 |
 
-The earlier decks (commit 17d71ca, no crowbar device currents and no parked sweeps) took 755 s, 737 s, 3607 s and 2103 s for the same four cells, 0.24 s (nand3_2) to 0.38 s (a21oi_1) a point. On one idle core, a 20-point probe of a21oi_1 took 28.2 s with the old decks and 29.8 s with the new ones (+5.8%), so the rest of a21oi_1's doubling comes from the sharing of that run, which we did not trace further.
+The same four sessions took 1286 s, 1284 s, 8207 s and 3468 s in `make simulate` with the decks of commit c48d42d while other work shared the machine, and 755 s, 737 s, 3607 s and 2103 s with the earlier decks of commit 17d71ca (no crowbar device currents and no parked sweeps).
 
-ebufn_4's three-state session holds 938 transients of one edge each: the two output-charge runs, the enables of both output edges on the frozen grid at nominal and at 0.90 of it and on the hold-out grid at three supplies, and the disables on the frozen grid and on the hold-out grid at nominal. It took 353 s (0.38 s a transient) in `make all` on commit 3f60da9, beside a hold-out-only session of the same cell. That hold-out-only session, which CI runs, took 65 s for its 108 two-edge points and 15 parked sweeps (9 full and 6 half-step), and 114 s for its 290 three-state transients, on cores 4 and 5 with the tool of commit 3f60da9.
+ebufn_4's three-state session holds 6906 transients of one edge each: the two output-charge runs, the enables and disables of both output edges in each of the three refinement rounds (the last holds the frozen grid), the enables at 0.90 of nominal on the frozen grid, the enables on the hold-out grid at three supplies and the disables on it at nominal. It took 2048 s (0.30 s a transient) in the run above, after the arc deck's session. Freezing ebufn_4's grid with the three-state groups (`make refine CELLS=ebufn_4` with the tool of commit 7ea8ec9) simulated rounds of 845, 2375 and 4455 points (the arc deck's and the three-state deck's together), about 35 minutes on one core. The hold-out-only session that CI runs for ebufn_4 has the same 108 two-edge points and 290 three-state transients as before.
 
 ## Model benchmarks
 
@@ -24,8 +24,8 @@ These are benchmarks, not timed tests.
 
 | figure | goal | measured | run |
 |---|---|---|---|
-| fit of one arc, processor seconds | 60 s | 6.8 to 17.6 s over the 11 timing groups (inv_8 A to Y the longest, with 704 fit points) | `make all` on commit 8d509fb, build/reports/holdout.md (reports/holdout.md) |
-| one calibrated two-edge prediction | 50 us | 35.6 us, over the 1188 hold-out points of those arcs | `ixsat holdout-check` in the same run |
+| fit of one arc, processor seconds | 60 s | 7.0 to 19.1 s over the 13 timing groups, the joint fit of timing and crowbar included (inv_8 A to Y the longest, with 704 fit points) | `make all` on commit 2572bd1, build/reports/holdout.md (reports/holdout.md) |
+| one calibrated two-edge prediction | 50 us | 24.3 us and 26.8 us, over the 1404 hold-out points of those groups | two runs of `ixsat holdout-check` in the same `make all` |
 
 A prediction costs about 37 us on an idle core (the benchmark of commit cde7abb on inv_8 and nand3_2). The integration is adaptive, so a prediction takes 20 to 40 accepted steps instead of the 1500 fixed ones of commit 1ee5f36, which took 1.3 to 1.7 ms.
 

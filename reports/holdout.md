@@ -1,26 +1,22 @@
-# Hold-out results
-
-Run: `make all` on commit 3f60da9 (records of the sessions of that commit's frozen grids and decks); the fit's seconds are processor time per arc, each arc on its own thread.
-
-The table was made by `ixsat fit --cells inv_8 nand3_2 a21oi_1 mux2i_1 ebufn_4 --records-dir build/run --extract-dir build/extract --out build/model/params.json --records-commit 3f60da9 --report build/reports/holdout.md --supply-report build/reports/supply.md --errors build/reports/holdout_errors.csv`.
+Made by `ixsat fit --cells inv_8 nand3_2 a21oi_1 mux2i_1 ebufn_4 --records-dir build/run --extract-dir build/extract --out build/model/params.json --records-commit 2572bd1 --report build/reports/holdout.md --supply-report build/reports/supply.md --errors build/reports/holdout_errors.csv`.
 
 An arc enters params.json when every calibrated hold-out figure at the fitted supplies is within 5% or 2 ps (use case 1). The points at 0.95 of nominal are the droop result. The core's own errors and the plain interpolation of the two fitted grids stand beside the calibrated answer; neither is a gate.
 
-| arc | fit rms, bounds | evaluations | fit seconds | core alone within, of all | use case 1 | droop |
-|---|---|---|---|---|---|---|
-| inv_8/A-Y | 1.193 | 672 | 29.9 | 287 of 432 | pass | pass |
-| nand3_2/A-Y | 0.870 | 694 | 11.6 | 368 of 432 | pass | pass |
-| nand3_2/B-Y | 0.954 | 871 | 15.8 | 335 of 432 | pass | pass |
-| nand3_2/C-Y | 1.299 | 647 | 11.3 | 322 of 432 | pass | pass |
-| a21oi_1/A1-Y | 0.871 | 849 | 23.6 | 344 of 432 | pass | pass |
-| a21oi_1/A2-Y | 1.170 | 919 | 24.2 | 265 of 432 | pass | pass |
-| a21oi_1/B1-Y | 1.045 | 647 | 19.5 | 371 of 432 | pass | pass |
-| mux2i_1/A0-Y | 0.570 | 1079 | 16.8 | 409 of 432 | pass | pass |
-| mux2i_1/A1-Y | 0.576 | 987 | 14.3 | 408 of 432 | pass | pass |
-| mux2i_1/S-Y/positive | 1.208 | 1738 | 19.4 | 326 of 432 | pass | pass |
-| mux2i_1/S-Y/negative | 1.135 | 1257 | 20.4 | 267 of 432 | pass | pass |
-| ebufn_4/A-Z | 1.938 | 1345 | 9.7 | 206 of 432 | pass | pass |
-| ebufn_4/TE_B-Z/enable | 3.667 | 1149 | 8.3 | 209 of 432 | miss | miss |
+| arc | networks | fit rms, bounds | evaluations | fit seconds | core alone within, of all | with the timing-only networks | use case 1 | droop |
+|---|---|---|---|---|---|---|---|---|
+| inv_8/A-Y | timing only | 1.193 | 672 | 19.1 | 287 of 432 | 287 of 432 | pass | pass |
+| nand3_2/A-Y | timing only | 0.870 | 694 | 7.0 | 368 of 432 | 368 of 432 | pass | pass |
+| nand3_2/B-Y | timing only | 0.954 | 871 | 8.8 | 335 of 432 | 335 of 432 | pass | pass |
+| nand3_2/C-Y | timing only | 1.299 | 647 | 7.9 | 322 of 432 | 322 of 432 | pass | pass |
+| a21oi_1/A1-Y | timing only | 0.871 | 849 | 17.6 | 344 of 432 | 344 of 432 | pass | pass |
+| a21oi_1/A2-Y | timing only | 1.170 | 919 | 16.4 | 265 of 432 | 265 of 432 | pass | pass |
+| a21oi_1/B1-Y | timing only | 1.045 | 647 | 13.6 | 371 of 432 | 371 of 432 | pass | pass |
+| mux2i_1/A0-Y | timing only | 0.570 | 1079 | 8.9 | 409 of 432 | 409 of 432 | pass | pass |
+| mux2i_1/A1-Y | timing only | 0.576 | 987 | 8.5 | 408 of 432 | 408 of 432 | pass | pass |
+| mux2i_1/S-Y/positive | timing only | 1.208 | 1738 | 10.0 | 326 of 432 | 326 of 432 | pass | pass |
+| mux2i_1/S-Y/negative | timing only | 1.135 | 1257 | 10.5 | 267 of 432 | 267 of 432 | pass | pass |
+| ebufn_4/A-Z | timing only | 1.837 | 1291 | 15.7 | 226 of 432 | 226 of 432 | pass | pass |
+| ebufn_4/TE_B-Z/enable | timing only | 2.078 | 1363 | 9.6 | 239 of 432 | 239 of 432 | pass | pass |
 
 Worst error per arc, output edge, figure and supply:
 
@@ -158,27 +154,27 @@ Worst error per arc, output edge, figure and supply:
 | mux2i_1/S-Y/negative | fall | transition | 1.8 V | -1.30% | 0.26 | slew 70.19 ps, load 3.391 fF | +11.13% | 2.23 | 14 of 36 | +2.23% | 0.45 |
 | mux2i_1/S-Y/negative | rise | delay | 1.8 V | -0.88% | 0.18 | slew 40.22 ps, load 0.6573 fF | +10.48% | 2.10 | 30 of 36 | +1.87% | 0.37 |
 | mux2i_1/S-Y/negative | rise | transition | 1.8 V | +1.32% | 0.26 | slew 372.9 ps, load 0.6573 fF | +14.55% | 2.91 | 24 of 36 | +2.24% | 0.45 |
-| ebufn_4/A-Z | fall | delay | 1.62 V | -0.78% | 0.16 | slew 1136 ps, load 166.6 fF | -12.20% | 2.44 | 11 of 36 | +5.90% | 1.18 |
-| ebufn_4/A-Z | fall | transition | 1.62 V | +1.05% | 0.18 | slew 372.9 ps, load 9.624 fF | +5.18% | 1.04 | 32 of 36 | +9.48% | 1.90 |
-| ebufn_4/A-Z | rise | delay | 1.62 V | +1.00% | 0.20 | slew 70.19 ps, load 9.624 fF | -19.83% | 3.97 | 8 of 36 | +8.46% | 1.69 |
-| ebufn_4/A-Z | rise | transition | 1.62 V | +1.64% | 0.33 | slew 1136 ps, load 166.6 fF | +28.66% | 5.73 | 2 of 36 | +9.35% | 1.87 |
-| ebufn_4/A-Z | fall | delay | 1.71 V (droop) | +1.24% | 0.25 | slew 70.19 ps, load 9.624 fF | -8.11% | 1.62 | 28 of 36 | +7.04% | 1.41 |
-| ebufn_4/A-Z | fall | transition | 1.71 V (droop) | -1.73% | 0.31 | slew 213.7 ps, load 11.78 fF | +4.07% | 0.68 | 36 of 36 | +10.46% | 2.09 |
-| ebufn_4/A-Z | rise | delay | 1.71 V (droop) | +1.18% | 0.24 | slew 70.19 ps, load 9.624 fF | -15.29% | 3.06 | 14 of 36 | +10.38% | 2.08 |
-| ebufn_4/A-Z | rise | transition | 1.71 V (droop) | -1.62% | 0.32 | slew 372.9 ps, load 9.624 fF | +25.62% | 4.87 | 3 of 36 | +11.29% | 2.26 |
-| ebufn_4/A-Z | fall | delay | 1.8 V | -0.91% | 0.18 | slew 1136 ps, load 166.6 fF | +15.48% | 3.10 | 21 of 36 | +5.94% | 1.19 |
-| ebufn_4/A-Z | fall | transition | 1.8 V | -1.05% | 0.20 | slew 213.7 ps, load 14.56 fF | +7.23% | 1.45 | 35 of 36 | +9.47% | 1.89 |
-| ebufn_4/A-Z | rise | delay | 1.8 V | -1.73% | 0.35 | slew 1136 ps, load 9.624 fF | +19.66% | 3.93 | 11 of 36 | +8.40% | 1.68 |
-| ebufn_4/A-Z | rise | transition | 1.8 V | +1.57% | 0.31 | slew 1136 ps, load 166.6 fF | +24.02% | 4.20 | 5 of 36 | +9.33% | 1.87 |
-| ebufn_4/TE_B-Z/enable | fall | delay | 1.62 V | -2.19% | 0.44 | slew 1136 ps, load 9.624 fF | -16.88% | 3.38 | 13 of 36 | +6.90% | 1.38 |
-| ebufn_4/TE_B-Z/enable | fall | transition | 1.62 V | -17.27% | 3.45 | slew 1136 ps, load 11.78 fF | -94.93% | 18.99 | 23 of 36 | -16.81% | 3.36 |
-| ebufn_4/TE_B-Z/enable | rise | delay | 1.62 V | +1.28% | 0.26 | slew 13.21 ps, load 166.6 fF | -13.52% | 2.70 | 16 of 36 | +9.19% | 1.84 |
-| ebufn_4/TE_B-Z/enable | rise | transition | 1.62 V | +11.21% | 2.24 | slew 1136 ps, load 9.624 fF | -22.02% | 4.40 | 8 of 36 | +11.65% | 2.33 |
-| ebufn_4/TE_B-Z/enable | fall | delay | 1.71 V (droop) | +1.79% | 0.36 | slew 70.19 ps, load 9.624 fF | -12.09% | 2.42 | 21 of 36 | +8.04% | 1.61 |
-| ebufn_4/TE_B-Z/enable | fall | transition | 1.71 V (droop) | -24.15% | 4.83 | slew 1136 ps, load 11.78 fF | -94.52% | 18.90 | 29 of 36 | -23.66% | 4.73 |
-| ebufn_4/TE_B-Z/enable | rise | delay | 1.71 V (droop) | +2.09% | 0.42 | slew 13.21 ps, load 166.6 fF | -7.67% | 1.53 | 22 of 36 | +11.19% | 2.24 |
-| ebufn_4/TE_B-Z/enable | rise | transition | 1.71 V (droop) | +10.19% | 2.04 | slew 1136 ps, load 9.624 fF | +23.96% | 4.79 | 4 of 36 | +12.17% | 2.43 |
-| ebufn_4/TE_B-Z/enable | fall | delay | 1.8 V | -2.46% | 0.49 | slew 1136 ps, load 9.624 fF | +16.82% | 3.36 | 16 of 36 | +6.94% | 1.39 |
-| ebufn_4/TE_B-Z/enable | fall | transition | 1.8 V | +136.39% | 19.89 | slew 213.7 ps, load 9.624 fF | -93.37% | 18.67 | 20 of 36 | +138.25% | 20.17 |
-| ebufn_4/TE_B-Z/enable | rise | delay | 1.8 V | -1.37% | 0.27 | slew 70.19 ps, load 9.624 fF | +10.00% | 2.00 | 31 of 36 | +9.18% | 1.84 |
-| ebufn_4/TE_B-Z/enable | rise | transition | 1.8 V | -1.45% | 0.29 | slew 213.7 ps, load 14.56 fF | +28.81% | 5.76 | 6 of 36 | +10.09% | 2.02 |
+| ebufn_4/A-Z | fall | delay | 1.62 V | +0.28% | 0.06 | slew 70.19 ps, load 9.624 fF | -11.67% | 2.33 | 13 of 36 | +1.67% | 0.33 |
+| ebufn_4/A-Z | fall | transition | 1.62 V | +0.49% | 0.08 | slew 372.9 ps, load 9.624 fF | +6.00% | 1.05 | 34 of 36 | +1.10% | 0.22 |
+| ebufn_4/A-Z | rise | delay | 1.62 V | +1.03% | 0.21 | slew 70.19 ps, load 9.624 fF | -18.81% | 3.76 | 13 of 36 | +1.93% | 0.39 |
+| ebufn_4/A-Z | rise | transition | 1.62 V | +0.31% | 0.06 | slew 1136 ps, load 30.19 fF | +37.12% | 7.42 | 9 of 36 | +1.55% | 0.31 |
+| ebufn_4/A-Z | fall | delay | 1.71 V (droop) | +1.34% | 0.27 | slew 70.19 ps, load 9.624 fF | +9.74% | 1.95 | 27 of 36 | +3.15% | 0.63 |
+| ebufn_4/A-Z | fall | transition | 1.71 V (droop) | -0.88% | 0.18 | slew 1136 ps, load 50.15 fF | +6.19% | 1.04 | 35 of 36 | +2.72% | 0.54 |
+| ebufn_4/A-Z | rise | delay | 1.71 V (droop) | +1.30% | 0.26 | slew 70.19 ps, load 9.624 fF | +19.46% | 3.89 | 18 of 36 | +3.22% | 0.64 |
+| ebufn_4/A-Z | rise | transition | 1.71 V (droop) | -1.74% | 0.35 | slew 1136 ps, load 9.624 fF | +33.45% | 6.35 | 8 of 36 | +3.27% | 0.65 |
+| ebufn_4/A-Z | fall | delay | 1.8 V | +0.24% | 0.05 | slew 70.19 ps, load 9.624 fF | +19.16% | 3.83 | 19 of 36 | +1.88% | 0.38 |
+| ebufn_4/A-Z | fall | transition | 1.8 V | -0.48% | 0.07 | slew 70.19 ps, load 9.624 fF | +6.26% | 1.25 | 31 of 36 | +1.21% | 0.24 |
+| ebufn_4/A-Z | rise | delay | 1.8 V | +0.92% | 0.18 | slew 70.19 ps, load 9.624 fF | +24.39% | 4.88 | 11 of 36 | +1.95% | 0.39 |
+| ebufn_4/A-Z | rise | transition | 1.8 V | +0.24% | 0.05 | slew 213.7 ps, load 30.19 fF | +30.10% | 5.26 | 8 of 36 | +1.59% | 0.32 |
+| ebufn_4/TE_B-Z/enable | fall | delay | 1.62 V | +0.61% | 0.12 | slew 70.19 ps, load 9.624 fF | -13.60% | 2.72 | 21 of 36 | +2.24% | 0.45 |
+| ebufn_4/TE_B-Z/enable | fall | transition | 1.62 V | -0.24% | 0.05 | slew 1136 ps, load 30.19 fF | +9.88% | 1.10 | 31 of 36 | +1.16% | 0.23 |
+| ebufn_4/TE_B-Z/enable | rise | delay | 1.62 V | -0.31% | 0.06 | slew 70.19 ps, load 9.624 fF | -14.02% | 2.80 | 6 of 36 | +2.72% | 0.54 |
+| ebufn_4/TE_B-Z/enable | rise | transition | 1.62 V | -1.41% | 0.28 | slew 70.19 ps, load 9.624 fF | +32.78% | 6.56 | 5 of 36 | +1.88% | 0.38 |
+| ebufn_4/TE_B-Z/enable | fall | delay | 1.71 V (droop) | +1.49% | 0.30 | slew 70.19 ps, load 9.624 fF | +9.78% | 1.96 | 20 of 36 | +3.77% | 0.75 |
+| ebufn_4/TE_B-Z/enable | fall | transition | 1.71 V (droop) | -2.14% | 0.43 | slew 372.9 ps, load 30.19 fF | -5.59% | 1.12 | 33 of 36 | +2.55% | 0.51 |
+| ebufn_4/TE_B-Z/enable | rise | delay | 1.71 V (droop) | +1.50% | 0.30 | slew 13.21 ps, load 166.6 fF | +14.90% | 2.98 | 18 of 36 | +3.80% | 0.76 |
+| ebufn_4/TE_B-Z/enable | rise | transition | 1.71 V (droop) | +1.57% | 0.31 | slew 70.19 ps, load 30.19 fF | +40.46% | 8.09 | 9 of 36 | +3.78% | 0.76 |
+| ebufn_4/TE_B-Z/enable | fall | delay | 1.8 V | +0.67% | 0.13 | slew 70.19 ps, load 9.624 fF | +19.28% | 3.86 | 18 of 36 | +2.52% | 0.50 |
+| ebufn_4/TE_B-Z/enable | fall | transition | 1.8 V | -1.08% | 0.10 | slew 70.19 ps, load 9.624 fF | +12.15% | 1.45 | 31 of 36 | +1.48% | 0.30 |
+| ebufn_4/TE_B-Z/enable | rise | delay | 1.8 V | -0.76% | 0.15 | slew 70.19 ps, load 9.624 fF | +19.41% | 3.88 | 33 of 36 | +2.40% | 0.48 |
+| ebufn_4/TE_B-Z/enable | rise | transition | 1.8 V | -0.77% | 0.15 | slew 70.19 ps, load 11.78 fF | +46.41% | 9.28 | 14 of 36 | +2.65% | 0.47 |

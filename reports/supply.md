@@ -1,8 +1,4 @@
-# Supply-current results
-
-Run: `make all` on commit 3f60da9, the same run as reports/holdout.md.
-
-The tables were made by `ixsat fit --cells inv_8 nand3_2 a21oi_1 mux2i_1 ebufn_4 --records-dir build/run --extract-dir build/extract --out build/model/params.json --records-commit 3f60da9 --report build/reports/holdout.md --supply-report build/reports/supply.md --errors build/reports/holdout_errors.csv`.
+Made by `ixsat fit --cells inv_8 nand3_2 a21oi_1 mux2i_1 ebufn_4 --records-dir build/run --extract-dir build/extract --out build/model/params.json --records-commit 2572bd1 --report build/reports/holdout.md --supply-report build/reports/supply.md --errors build/reports/holdout_errors.csv`.
 
 An arc answers supply-current questions when every calibrated hold-out figure at the fitted supplies is within its bound: crowbar energy and cycle energy within 10% or 2 fJ, crowbar peak within 10% or 1 uA (use case 2). The points at 0.95 of nominal are the droop result. The core's own errors and the plain interpolation of the records stand beside the calibrated answer; neither is a gate.
 
@@ -44,9 +40,27 @@ An arc answers supply-current questions when every calibrated hold-out figure at
 | ebufn_4/A-Z | crowbar_energy | pass | pass |
 | ebufn_4/A-Z | crowbar_peak | pass | pass |
 | ebufn_4/A-Z | cycle_energy | pass | pass |
-| ebufn_4/TE_B-Z/enable | crowbar_energy | pass | pass |
+| ebufn_4/TE_B-Z/enable | crowbar_energy | miss | miss |
 | ebufn_4/TE_B-Z/enable | crowbar_peak | miss | miss |
 | ebufn_4/TE_B-Z/enable | cycle_energy | pass | pass |
+
+The networks of an opposed arc are refitted on timing and crowbar together, the crowbar residuals weighted to carry as much of the sum of squares as the timing residuals at the timing fit's end point. The joint fit replaces the timing-only networks only where no calibrated worst error of timing, crowbar energy or cycle energy rises at any supply. The core alone within its bounds, of all hold-out figures at every supply, with the timing-only networks and with the networks kept:
+
+| arc | networks | crowbar energy, timing-only | kept | crowbar peak, timing-only | kept | cycle energy, timing-only | kept |
+|---|---|---|---|---|---|---|---|
+| inv_8/A-Y | timing only: refused, the worst crowbar_energy at 1.62 V rises from 0.039 to 0.043 bounds (crowbar weight 0.22, timing rms 1.199 bounds) | 46 of 216 | 46 of 216 | 7 of 216 | 7 of 216 | 96 of 108 | 96 of 108 |
+| nand3_2/A-Y | timing only: refused, the worst crowbar_energy at 1.8 V rises from 0.029 to 0.051 bounds (crowbar weight 0.241, timing rms 0.871 bounds) | 141 of 216 | 141 of 216 | 33 of 216 | 33 of 216 | 80 of 108 | 80 of 108 |
+| nand3_2/B-Y | timing only: refused, the worst crowbar_energy at 1.71 V rises from 0.093 to 0.116 bounds (crowbar weight 0.19, timing rms 0.950 bounds) | 114 of 216 | 114 of 216 | 34 of 216 | 34 of 216 | 72 of 108 | 72 of 108 |
+| nand3_2/C-Y | timing only: refused, the worst crowbar_energy at 1.71 V rises from 0.213 to 0.214 bounds (crowbar weight 0.215, timing rms 1.329 bounds) | 180 of 216 | 180 of 216 | 40 of 216 | 40 of 216 | 66 of 108 | 66 of 108 |
+| a21oi_1/A1-Y | timing only: refused, the worst timing at 1.62 V rises from 0.216 to 0.218 bounds (crowbar weight 0.477, timing rms 0.878 bounds) | 216 of 216 | 216 of 216 | 111 of 216 | 111 of 216 | 18 of 108 | 18 of 108 |
+| a21oi_1/A2-Y | timing only: refused, the worst crowbar_energy at 1.62 V rises from 0.009 to 0.010 bounds (crowbar weight 0.312, timing rms 1.180 bounds) | 210 of 216 | 210 of 216 | 38 of 216 | 38 of 216 | 18 of 108 | 18 of 108 |
+| a21oi_1/B1-Y | timing only: refused, the worst cycle_energy at 1.62 V rises from 0.031 to 0.031 bounds (crowbar weight 0.302, timing rms 1.057 bounds) | 214 of 216 | 214 of 216 | 30 of 216 | 30 of 216 | 50 of 108 | 50 of 108 |
+| mux2i_1/A0-Y | timing only: refused, the worst crowbar_energy at 1.62 V rises from 0.014 to 0.014 bounds (crowbar weight 0.174, timing rms 0.571 bounds) | 216 of 216 | 216 of 216 | 53 of 216 | 53 of 216 | 56 of 108 | 56 of 108 |
+| mux2i_1/A1-Y | timing only: refused, the worst crowbar_energy at 1.62 V rises from 0.013 to 0.013 bounds (crowbar weight 0.182, timing rms 0.577 bounds) | 216 of 216 | 216 of 216 | 62 of 216 | 62 of 216 | 37 of 108 | 37 of 108 |
+| mux2i_1/S-Y/positive | timing only: refused, the worst crowbar_energy at 1.8 V rises from 0.034 to 0.035 bounds (crowbar weight 0.317, timing rms 1.207 bounds) | 216 of 216 | 216 of 216 | 18 of 216 | 18 of 216 | 0 of 108 | 0 of 108 |
+| mux2i_1/S-Y/negative | timing only: refused, the worst crowbar_energy at 1.71 V rises from 0.103 to 0.103 bounds (crowbar weight 0.255, timing rms 1.137 bounds) | 216 of 216 | 216 of 216 | 2 of 216 | 2 of 216 | 0 of 108 | 0 of 108 |
+| ebufn_4/A-Z | timing only: joint fit: rise Kv ran away to 0.05107, outside 0.0625 to 16 | 0 of 216 | 0 of 216 | 0 of 216 | 0 of 216 | 18 of 108 | 18 of 108 |
+| ebufn_4/TE_B-Z/enable | timing only, no opposing network | 0 of 216 | 0 of 216 | 0 of 216 | 0 of 216 | 0 of 108 | 0 of 108 |
 
 Worst error per arc, output edge, figure and supply:
 
@@ -217,36 +231,36 @@ Worst error per arc, output edge, figure and supply:
 | mux2i_1/S-Y/negative | fall | crowbar_peak | 1.8 V | -13.36% | 1.34 | slew 70.19 ps, load 52.24 fF | -96.70% | 9.67 | 0 of 36 | -13.31% | 1.33 |
 | mux2i_1/S-Y/negative | rise | crowbar_peak | 1.8 V | +17.59% | 1.76 | slew 40.22 ps, load 52.24 fF | +90.45% | 9.04 | 1 of 36 | +17.83% | 1.78 |
 | mux2i_1/S-Y/negative | both | cycle_energy | 1.8 V | -0.82% | 0.08 | slew 40.22 ps, load 0.6573 fF | -80.03% | 8.00 | 0 of 36 | +1.70% | 0.17 |
-| ebufn_4/A-Z | fall | crowbar_energy | 1.62 V | +0.98% | 0.03 | slew 213.7 ps, load 50.15 fF | -96.22% | 3.80 | 0 of 36 | +1.24% | 0.03 |
-| ebufn_4/A-Z | rise | crowbar_energy | 1.62 V | +1.74% | 0.04 | slew 70.19 ps, load 166.6 fF | -99.75% | 4.07 | 0 of 36 | +1.75% | 0.04 |
-| ebufn_4/A-Z | fall | crowbar_peak | 1.62 V | -5.09% | 0.51 | slew 213.7 ps, load 50.15 fF | -83.47% | 8.35 | 0 of 36 | -4.94% | 0.49 |
-| ebufn_4/A-Z | rise | crowbar_peak | 1.62 V | -4.58% | 0.46 | slew 70.19 ps, load 50.15 fF | -99.77% | 9.98 | 0 of 36 | -4.58% | 0.46 |
-| ebufn_4/A-Z | both | cycle_energy | 1.62 V | -0.46% | 0.05 | slew 13.21 ps, load 9.624 fF | -46.18% | 4.62 | 6 of 36 | +8.64% | 0.86 |
-| ebufn_4/A-Z | fall | crowbar_energy | 1.71 V (droop) | -1.57% | 0.06 | slew 1136 ps, load 30.19 fF | -94.20% | 4.15 | 0 of 36 | +1.10% | 0.05 |
-| ebufn_4/A-Z | rise | crowbar_energy | 1.71 V (droop) | +1.98% | 0.05 | slew 213.7 ps, load 166.6 fF | -99.70% | 4.62 | 0 of 36 | +1.98% | 0.05 |
-| ebufn_4/A-Z | fall | crowbar_peak | 1.71 V (droop) | -6.61% | 0.66 | slew 213.7 ps, load 166.6 fF | -80.43% | 8.04 | 0 of 36 | -4.86% | 0.49 |
-| ebufn_4/A-Z | rise | crowbar_peak | 1.71 V (droop) | +4.12% | 0.41 | slew 213.7 ps, load 166.6 fF | -99.74% | 9.97 | 0 of 36 | +4.16% | 0.42 |
-| ebufn_4/A-Z | both | cycle_energy | 1.71 V (droop) | +1.50% | 0.15 | slew 1136 ps, load 9.624 fF | -46.17% | 4.62 | 6 of 36 | +9.01% | 0.90 |
-| ebufn_4/A-Z | fall | crowbar_energy | 1.8 V | +0.60% | 0.03 | slew 1136 ps, load 14.56 fF | -91.87% | 4.44 | 0 of 36 | +1.17% | 0.03 |
-| ebufn_4/A-Z | rise | crowbar_energy | 1.8 V | +1.64% | 0.05 | slew 213.7 ps, load 166.6 fF | -99.66% | 5.19 | 0 of 36 | +1.65% | 0.05 |
-| ebufn_4/A-Z | fall | crowbar_peak | 1.8 V | -6.68% | 0.67 | slew 213.7 ps, load 166.6 fF | -77.83% | 7.78 | 0 of 36 | -4.91% | 0.49 |
-| ebufn_4/A-Z | rise | crowbar_peak | 1.8 V | +3.86% | 0.39 | slew 213.7 ps, load 166.6 fF | -99.71% | 9.97 | 0 of 36 | +3.89% | 0.39 |
-| ebufn_4/A-Z | both | cycle_energy | 1.8 V | -0.34% | 0.03 | slew 13.21 ps, load 9.624 fF | -46.20% | 4.62 | 6 of 36 | +8.62% | 0.86 |
-| ebufn_4/TE_B-Z/enable | fall | crowbar_energy | 1.62 V | -2.90% | 0.06 | slew 1136 ps, load 11.78 fF | -100.00% | 2.19 | 0 of 36 | -2.90% | 0.06 |
-| ebufn_4/TE_B-Z/enable | rise | crowbar_energy | 1.62 V | +34.63% | 0.58 | slew 40.22 ps, load 166.6 fF | -100.00% | 1.79 | 0 of 36 | +34.63% | 0.58 |
-| ebufn_4/TE_B-Z/enable | fall | crowbar_peak | 1.62 V | +46.93% | 4.69 | slew 213.7 ps, load 11.78 fF | -100.00% | 10.00 | 0 of 36 | +46.93% | 4.69 |
-| ebufn_4/TE_B-Z/enable | rise | crowbar_peak | 1.62 V | +15.62% | 1.56 | slew 40.22 ps, load 166.6 fF | -100.00% | 10.00 | 0 of 36 | +15.62% | 1.56 |
-| ebufn_4/TE_B-Z/enable | both | cycle_energy | 1.62 V | -0.34% | 0.03 | slew 13.21 ps, load 9.624 fF | -71.24% | 7.12 | 0 of 36 | +8.05% | 0.80 |
-| ebufn_4/TE_B-Z/enable | fall | crowbar_energy | 1.71 V (droop) | -3.04% | 0.08 | slew 1136 ps, load 11.78 fF | -100.00% | 2.56 | 0 of 36 | -3.04% | 0.08 |
-| ebufn_4/TE_B-Z/enable | rise | crowbar_energy | 1.71 V (droop) | +24.89% | 0.47 | slew 13.21 ps, load 166.6 fF | -100.00% | 2.10 | 0 of 36 | +24.89% | 0.47 |
-| ebufn_4/TE_B-Z/enable | fall | crowbar_peak | 1.71 V (droop) | +17.70% | 1.77 | slew 213.7 ps, load 14.56 fF | -100.00% | 10.00 | 0 of 36 | +17.70% | 1.77 |
-| ebufn_4/TE_B-Z/enable | rise | crowbar_peak | 1.71 V (droop) | +17.21% | 1.72 | slew 13.21 ps, load 166.6 fF | -100.00% | 10.00 | 0 of 36 | +17.21% | 1.72 |
-| ebufn_4/TE_B-Z/enable | both | cycle_energy | 1.71 V (droop) | +0.68% | 0.07 | slew 1136 ps, load 9.624 fF | -71.57% | 7.16 | 0 of 36 | +8.39% | 0.84 |
-| ebufn_4/TE_B-Z/enable | fall | crowbar_energy | 1.8 V | -2.11% | 0.06 | slew 1136 ps, load 11.78 fF | -100.00% | 2.96 | 0 of 36 | -2.11% | 0.06 |
-| ebufn_4/TE_B-Z/enable | rise | crowbar_energy | 1.8 V | +11.58% | 0.26 | slew 13.21 ps, load 166.6 fF | -100.00% | 2.37 | 0 of 36 | +11.58% | 0.26 |
-| ebufn_4/TE_B-Z/enable | fall | crowbar_peak | 1.8 V | -19.06% | 1.91 | slew 213.7 ps, load 9.624 fF | -100.00% | 10.00 | 0 of 36 | -19.06% | 1.91 |
-| ebufn_4/TE_B-Z/enable | rise | crowbar_peak | 1.8 V | +8.65% | 0.86 | slew 1136 ps, load 166.6 fF | -100.00% | 10.00 | 0 of 36 | +8.65% | 0.86 |
-| ebufn_4/TE_B-Z/enable | both | cycle_energy | 1.8 V | -0.21% | 0.02 | slew 13.21 ps, load 9.624 fF | -72.05% | 7.21 | 0 of 36 | +8.03% | 0.80 |
+| ebufn_4/A-Z | fall | crowbar_energy | 1.62 V | -0.30% | 0.01 | slew 40.22 ps, load 9.624 fF | -97.56% | 3.86 | 0 of 36 | +0.44% | 0.01 |
+| ebufn_4/A-Z | rise | crowbar_energy | 1.62 V | +0.73% | 0.02 | slew 70.19 ps, load 50.15 fF | -99.52% | 4.06 | 0 of 36 | +0.73% | 0.02 |
+| ebufn_4/A-Z | fall | crowbar_peak | 1.62 V | -1.85% | 0.19 | slew 213.7 ps, load 50.15 fF | -92.17% | 9.22 | 0 of 36 | -1.82% | 0.18 |
+| ebufn_4/A-Z | rise | crowbar_peak | 1.62 V | -6.24% | 0.62 | slew 70.19 ps, load 166.6 fF | -99.61% | 9.96 | 0 of 36 | -6.24% | 0.62 |
+| ebufn_4/A-Z | both | cycle_energy | 1.62 V | -0.46% | 0.05 | slew 13.21 ps, load 9.624 fF | -46.43% | 4.64 | 6 of 36 | +1.03% | 0.10 |
+| ebufn_4/A-Z | fall | crowbar_energy | 1.71 V (droop) | -1.20% | 0.04 | slew 1136 ps, load 30.19 fF | -96.79% | 4.26 | 0 of 36 | +0.99% | 0.04 |
+| ebufn_4/A-Z | rise | crowbar_energy | 1.71 V (droop) | +1.13% | 0.03 | slew 70.19 ps, load 50.15 fF | -99.44% | 4.61 | 0 of 36 | +1.15% | 0.04 |
+| ebufn_4/A-Z | fall | crowbar_peak | 1.71 V (droop) | -2.68% | 0.27 | slew 213.7 ps, load 166.6 fF | -91.55% | 9.16 | 0 of 36 | -2.60% | 0.26 |
+| ebufn_4/A-Z | rise | crowbar_peak | 1.71 V (droop) | -6.18% | 0.62 | slew 70.19 ps, load 166.6 fF | -99.56% | 9.96 | 0 of 36 | -6.17% | 0.62 |
+| ebufn_4/A-Z | both | cycle_energy | 1.71 V (droop) | +1.41% | 0.14 | slew 1136 ps, load 9.624 fF | -46.61% | 4.66 | 6 of 36 | +1.73% | 0.17 |
+| ebufn_4/A-Z | fall | crowbar_energy | 1.8 V | -0.34% | 0.02 | slew 13.21 ps, load 9.624 fF | -95.94% | 4.63 | 0 of 36 | +0.53% | 0.02 |
+| ebufn_4/A-Z | rise | crowbar_energy | 1.8 V | +0.86% | 0.02 | slew 13.21 ps, load 166.6 fF | -99.35% | 5.18 | 0 of 36 | +0.86% | 0.02 |
+| ebufn_4/A-Z | fall | crowbar_peak | 1.8 V | -1.73% | 0.17 | slew 213.7 ps, load 166.6 fF | -90.77% | 9.08 | 0 of 36 | -1.71% | 0.17 |
+| ebufn_4/A-Z | rise | crowbar_peak | 1.8 V | -5.73% | 0.57 | slew 70.19 ps, load 166.6 fF | -99.51% | 9.95 | 0 of 36 | -5.73% | 0.57 |
+| ebufn_4/A-Z | both | cycle_energy | 1.8 V | -0.33% | 0.03 | slew 13.21 ps, load 9.624 fF | -46.87% | 4.69 | 6 of 36 | +1.03% | 0.10 |
+| ebufn_4/TE_B-Z/enable | fall | crowbar_energy | 1.62 V | +0.51% | 0.01 | slew 70.19 ps, load 166.6 fF | -100.00% | 2.57 | 0 of 36 | +0.51% | 0.01 |
+| ebufn_4/TE_B-Z/enable | rise | crowbar_energy | 1.62 V | +150.30% | 3.77 | slew 13.21 ps, load 166.6 fF | -100.00% | 2.65 | 0 of 36 | +150.30% | 3.77 |
+| ebufn_4/TE_B-Z/enable | fall | crowbar_peak | 1.62 V | +6.99% | 0.70 | slew 70.19 ps, load 166.6 fF | -100.00% | 10.00 | 0 of 36 | +6.99% | 0.70 |
+| ebufn_4/TE_B-Z/enable | rise | crowbar_peak | 1.62 V | -20.41% | 2.04 | slew 213.7 ps, load 166.6 fF | -100.00% | 10.00 | 0 of 36 | -20.41% | 2.04 |
+| ebufn_4/TE_B-Z/enable | both | cycle_energy | 1.62 V | -0.69% | 0.07 | slew 13.21 ps, load 9.624 fF | -71.63% | 7.16 | 0 of 36 | +0.73% | 0.07 |
+| ebufn_4/TE_B-Z/enable | fall | crowbar_energy | 1.71 V (droop) | +0.89% | 0.02 | slew 70.19 ps, load 166.6 fF | -100.00% | 2.94 | 0 of 36 | +0.89% | 0.02 |
+| ebufn_4/TE_B-Z/enable | rise | crowbar_energy | 1.71 V (droop) | +138.02% | 3.69 | slew 13.21 ps, load 166.6 fF | -100.00% | 2.92 | 0 of 36 | +138.02% | 3.69 |
+| ebufn_4/TE_B-Z/enable | fall | crowbar_peak | 1.71 V (droop) | +14.59% | 1.46 | slew 213.7 ps, load 9.624 fF | -100.00% | 10.00 | 0 of 36 | +14.59% | 1.46 |
+| ebufn_4/TE_B-Z/enable | rise | crowbar_peak | 1.71 V (droop) | -19.16% | 1.92 | slew 70.19 ps, load 166.6 fF | -100.00% | 10.00 | 0 of 36 | -19.16% | 1.92 |
+| ebufn_4/TE_B-Z/enable | both | cycle_energy | 1.71 V (droop) | +0.68% | 0.07 | slew 1136 ps, load 9.624 fF | -71.98% | 7.20 | 0 of 36 | +1.29% | 0.13 |
+| ebufn_4/TE_B-Z/enable | fall | crowbar_energy | 1.8 V | +0.40% | 0.01 | slew 70.19 ps, load 166.6 fF | -100.00% | 3.35 | 0 of 36 | +0.40% | 0.01 |
+| ebufn_4/TE_B-Z/enable | rise | crowbar_energy | 1.8 V | +114.62% | 3.44 | slew 13.21 ps, load 166.6 fF | -100.00% | 3.34 | 0 of 36 | +114.62% | 3.44 |
+| ebufn_4/TE_B-Z/enable | fall | crowbar_peak | 1.8 V | -12.95% | 1.29 | slew 213.7 ps, load 9.624 fF | -100.00% | 10.00 | 0 of 36 | -12.95% | 1.29 |
+| ebufn_4/TE_B-Z/enable | rise | crowbar_peak | 1.8 V | -20.60% | 2.06 | slew 70.19 ps, load 166.6 fF | -100.00% | 10.00 | 0 of 36 | -20.60% | 2.06 |
+| ebufn_4/TE_B-Z/enable | both | cycle_energy | 1.8 V | -0.43% | 0.04 | slew 13.21 ps, load 9.624 fF | -72.53% | 7.25 | 0 of 36 | +0.73% | 0.07 |
 
 Parked input: the VPWR current with one input at a level and the others at a sensitising state, within 10% or 1 uA, judged at 0.95 of nominal at levels 0.4, 0.5 and 0.6 and at each sweep's peak, and at the fitted supplies halfway between sweep levels around the peak.
 
