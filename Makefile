@@ -20,6 +20,11 @@ SOURCES := $(wildcard src/*.cpp src/*.h src/commands/*.cpp src/commands/*.h) CMa
 # every unchanged file of a copy from the first build.
 export CCACHE_DIR := $(CURDIR)/build/ccache
 export CCACHE_BASEDIR := $(CURDIR)
+# ccache hashes the locale variables, so every build runs in one locale whatever the caller's; a
+# fault copy built from a shell without LANG otherwise missed every object of the test phase's build.
+export LANG := C
+export LC_ALL := C
+unexport LC_CTYPE LC_MESSAGES
 
 APT_PACKAGES := cmake g++ make libeigen3-dev libssl-dev libgtest-dev nlohmann-json3-dev python3-matplotlib ccache
 

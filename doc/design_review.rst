@@ -445,3 +445,63 @@ Both were run with the tool and decks of commit 7522257.
      - high
      - Every enable transient starts from the DC operating point of the disabled cell, with the data input already at its new level and Z held at its old rail by the keeper, which lets go as the TE_B edge begins. The three-state groups take part in the refinement as A to Z does, so the frozen grid splits where an enable or disable figure misses too.
      - ``make enablecheck`` in CI: at 282 ps the fall transitions at deck capacitors of 0.5 fF and 0.93 fF within 10% of each other (21.11 and 22.06 ps), V(Z) where the edge begins within 1% of the old rail, the delay and transition within 0.2% or 0.1 ps of a hand deck of the same DC state (tests/cases/ebufn_4_enable.sp: 206.25 and 21.10 ps) and within 1% of the first DC-state run (206.1 and 21.1 ps); fault ``enable_history``, the old history planted in a copy of the deck writer, which the step fails (203.3 against 36.6 ps); ``EnableCheck.*``, ``FigureLookup.ThreeStateEdgesBesideTheArcs``, ``ThreeStateSession.RefinementRoundsEndOnTheFrozenGrid``
+   * - IX-62
+     - A netlist path holding a quote and a newline reached the deck's ``.include`` line, and ngspice ran a ``shell`` command from it; the session exited 0 and was cached (probe of commit 006c08d, case 1 of the repairs).
+     - high
+     - Every path and device name that enters a deck or a control script (netlist, device models, the hand deck's paths, the netlist's device names) is refused when it holds a quote or a control character, with the character shown.
+     - ``DeckInjection.NetlistPathWithAQuoteAndANewlineIsRefused``, ``DeckInjection.DeviceNamesWithAQuoteAreRefused``
+   * - IX-63
+     - A cell name with a quote and newlines reached the control block's echo lines through ``--cells-dir``, and ``--cell ../cells/inv_8`` was simulated under a new cache key (case 2).
+     - high
+     - A cell name, the cell line of a cell file and every pin name is a plain identifier, checked where a cell file is read and again where a deck is built.
+     - ``DeckInjection.CellAndPinNamesArePlainIdentifiers``
+   * - IX-64
+     - ``--out`` replaced whatever stood at its path: a twin of /dev/null (as root, /dev/null itself), a FIFO with a reader waiting, a read-only file and a symlink (case 3).
+     - high
+     - An output may only be a new file or an existing regular file that may be written; a link, a device, a FIFO, a socket, a folder and a read-only file are refused by name before anything is written.
+     - ``WrittenFile.OnlyANewOrWritableRegularFileIsReplaced``
+   * - IX-65
+     - ``predict --questions q.csv --out q.csv`` overwrote the questions with the answers (case 4).
+     - medium
+     - A file that the process has read is never written, whichever path names it.
+     - ``WrittenFile.AnInputIsNeverAnOutput``
+   * - IX-66
+     - ``--params``, ``--questions`` and ``pending --file`` on /dev/zero, or a link to it, read until the memory ran out and printed ``std::bad_alloc`` without a file name (case 5).
+     - medium
+     - Every input, the Liberty header, the netlist of the stage finder and the cell files included, must be a regular file of at most 512 MiB, checked before it is read.
+     - ``ReadFile.DevicesFifosAndHugeFilesAreRefused``
+   * - IX-67
+     - ``pending --file`` took ``ixsat:arcs:sky130_fd_sc_hd__inv_8/*`` with any reason, which holds a whole cell's delay and slew items open, and took a key twice, the key ``x::`` and a "not characterised" row for a characterised cell (case 6).
+     - high
+     - A wildcard over arcs or reference items counts as an accuracy gate unless its reason starts with 'tool:'. A key that stands twice or has an empty part is refused, and ``ixsat pending`` refuses a row that holds a cell of ci/sample open as missing.
+     - ``Pending.WildcardOverArcsOrReferenceNeedsAToolReason``, ``Pending.RepeatedKeyAndEmptyPartFail``, ``Pending.MissingRowOfACharacterisedCellIsFound``
+   * - IX-68
+     - With the key ``arcs`` twice in params.json, predict answered from the first list and holdout-check kept the last and reported an arc missing (case 7).
+     - medium
+     - A key that stands twice in one object is refused by the full reader and by the calculator's skimming reader alike, at the top, in an arc's entry and deeper in it when the arc is asked.
+     - ``Calculator.KeyTwiceInOneObjectIsRefused``
+   * - IX-69
+     - A stored value of 1e308, with the arc's checksum made again, was answered as a delay of 1e+308 s (case 8).
+     - medium
+     - On loading, every network and internal-stage parameter must lie in the range that the fitter holds it to (one table in the model, which the fitter shares), VTH must carry its network's sign, and every stored simulated and core value must be below 1 us, 1 nJ or 1 A by its kind. An answer more than its core's own span outside the range of its records is refused.
+     - ``Calculator.StoredValueOutsideItsPlausibleRangeIsRefused``, ``Calculator.AnswerBeyondItsRecordsByMoreThanTheCoreIsRefused``
+   * - IX-70
+     - After ``kill -9`` a session's ``KEY.partPID`` staging folder stayed in the cache for good (case 9).
+     - low
+     - Each session removes the staging folders of processes that are gone, and says so. A run: a probe killed with ``kill -9`` after 3 s left its staging folder, and a later session removed it with that message (a zombie not yet reaped still counts as living, so the first session after the kill left it).
+     - ``CacheEntry.StagingFolderOfAGoneSessionIsRemoved``; the run above
+   * - IX-71
+     - A cache entry that could not be read (records.csv replaced by a folder, session.log of mode 000) stopped every session of its key instead of being simulated again (case 10).
+     - medium
+     - Any failure to read or check an entry is reported with the entry's name and the cause, and the session simulates again and replaces it. A run: with records.csv made a folder and session.log of mode 000, the probe reported the entry, simulated again, wrote the first run's records byte for byte, and the next run took them from the cache.
+     - the run above
+   * - IX-72
+     - Messages (case 11): ``--level 1.0000001`` read "--level 1 is outside its range 0 to 1"; an output pin or a missing pin was "not characterised or missed its hold-out grid"; an arc held twice under a new name got the message of a pin with a timing group of each sense; a question line with more fields than its header was answered; ``fit --help`` and ``simulate --help`` left out options that the Makefile passes.
+     - low
+     - A value out of range is printed as it was given; a pin is named as an output, as no pin of its cell (with the cell's inputs) or as an unknown cell; the second arc is named with both entries; a longer line is refused with both counts; the usage names every option the Makefile passes.
+     - ``Verbs.ValueJustPastItsRangeIsPrintedAsGiven``, ``Verbs.UsageNamesTheOptionsTheMakefilePasses``, ``Calculator.PinThatIsNoInputIsNamedForWhatItIs``, ``Calculator.ArcTwiceUnderANewNameIsNamedAsSuch``, ``Questions.LineWithMoreFieldsThanTheHeaderIsRefused``
+   * - IX-73
+     - ccache hashes the locale variables, so a fresh-clone ``.ci/run`` whose environment had no LANG built the tool of every fault copy from nothing (0 hits; the faults took 1169 s against 139 s) while the test phase's build had another locale (case 12).
+     - medium
+     - The Makefile exports LANG and LC_ALL as C and unexports LC_CTYPE and LC_MESSAGES for every build. A run: two copies of the tree built by ``make tool`` through one ccache folder, the first with LANG=en_US.UTF-8 and LC_CTYPE set, the second with LANG and LC_ALL unset, gave 0 of 35 and then 35 of 35 hits.
+     - the run above; the faults' time in CI (reports/budget.md)

@@ -1,11 +1,13 @@
 #include "calculator.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <set>
 #include <sstream>
 #include <stdexcept>
 
+#include "cell.h"
 #include "options.h"
 
 namespace ixsat {
@@ -23,10 +25,36 @@ const LoadedArc &arcFor(const std::vector<const LoadedArc *> &arcs, const Questi
     throw std::invalid_argument("no model for " + question.cell + " pin " + question.pin +
                                 (question.sense.empty() ? "" : " " + question.sense) +
                                 ": the arc is not characterised or missed its hold-out grid (see signoff/pending)");
-  if (matching > 1)
+  if (matching > 1) {
+    for (const auto *arc : arcs)
+      for (const auto *other : arcs)
+        if (arc != other && arc->cell == question.cell && arc->related == question.pin &&
+            other->related == question.pin && arc->cell == other->cell && arc->output == other->output &&
+            arc->sense == other->sense)
+          throw KitError("the parameters hold a second arc of " + arc->cell + " " + arc->related + " to " + arc->output +
+                         " " + arc->sense + " (" + arc->name() + " and " + other->name() + ")");
     throw std::invalid_argument(question.cell + " pin " + question.pin +
                                 " has a timing group of each sense; name one (positive_unate or negative_unate)");
+  }
   return *found;
+}
+
+void refuseUnknownPin(const std::string &cellsDir, const Question &question) {
+  CellSpec cell;
+  try {
+    cell = readCellSpec(cellsDir, question.cell);
+  } catch (const KitError &error) {
+    throw std::invalid_argument("no cell " + question.cell + ": " + error.what());
+  }
+  for (const auto &output : cell.outputs)
+    if (output.name == question.pin)
+      throw std::invalid_argument(question.pin + " is an output of " + question.cell +
+                                  "; a question names the input whose edge it asks about");
+  if (std::find(cell.inputs.begin(), cell.inputs.end(), question.pin) == cell.inputs.end()) {
+    std::string inputs;
+    for (const auto &input : cell.inputs) inputs += (inputs.empty() ? "" : ", ") + input;
+    throw std::invalid_argument(question.pin + " is no pin of " + question.cell + ", whose inputs are " + inputs);
+  }
 }
 
 namespace {
@@ -158,6 +186,7 @@ std::vector<QuestionLine> parseQuestions(const std::string &text, const std::str
   int number = 0;
   std::vector<QuestionLine> questions;
   bool header = false;
+  size_t columns = 0;
   while (std::getline(lines, line)) {
     ++number;
     if (!line.empty() && line.back() == '\r') line.pop_back();
@@ -170,12 +199,16 @@ std::vector<QuestionLine> parseQuestions(const std::string &text, const std::str
         throw KitError(source + ":" + std::to_string(number) + ": the header is not " + joined(questionColumns) +
                        " (and optionally ,level)");
       header = true;
+      columns = fields.size();
       continue;
     }
     QuestionLine entry;
     entry.line = number;
     entry.fields = fields;
     try {
+      if (fields.size() > columns)
+        throw std::invalid_argument("the line has " + std::to_string(fields.size()) + " fields where the header has " +
+                                    std::to_string(columns));
       entry.question = readQuestion(fields);
     } catch (const std::invalid_argument &error) {
       entry.refused = error.what();
@@ -232,8 +265,9 @@ std::string answerLine(const QuestionLine &question, const Answer *answer, const
   return joined(fields) + "\n";
 }
 
-Calculator::Calculator(std::vector<StoredArc> arcs, const KitHeader &header, std::string source)
-    : stored_(std::move(arcs)), loaded_(stored_.size()), header_(header), source_(std::move(source)) {
+Calculator::Calculator(std::vector<StoredArc> arcs, const KitHeader &header, std::string source, std::string cellsDir)
+    : stored_(std::move(arcs)), loaded_(stored_.size()), header_(header), source_(std::move(source)),
+      cellsDir_(std::move(cellsDir)) {
   std::set<std::string> names;
   for (const auto &arc : stored_)
     if (!arc.parked && !names.insert(arc.name).second) throw KitError(source_ + " holds arc " + arc.name + " twice");
@@ -245,12 +279,7 @@ ParkedAnswer Calculator::parked(const Question &question) {
     size_t before = parked_.size();
     for (const auto &stored : stored_) {
       if (!stored.parked || stored.name != name) continue;
-      nlohmann::json entry;
-      try {
-        entry = nlohmann::json::parse(stored.text);
-      } catch (const nlohmann::json::exception &error) {
-        throw KitError(source_ + ": the parked state of " + name + ": " + error.what());
-      }
+      nlohmann::json entry = parseJson(stored.text, source_ + ": the parked state of " + name);
       auto state = readParkedEntry(entry, source_, &stored.text);
       for (size_t i = before; i < parked_.size(); ++i)
         if (parked_[i].levels == state.levels)
@@ -267,18 +296,14 @@ Answer Calculator::answer(const Question &question) {
   for (size_t i = 0; i < stored_.size(); ++i) {
     if (stored_[i].parked || stored_[i].name.compare(0, prefix.size(), prefix) != 0) continue;
     if (!loaded_[i]) {
-      nlohmann::json entry;
-      try {
-        entry = nlohmann::json::parse(stored_[i].text);
-      } catch (const nlohmann::json::exception &error) {
-        throw KitError(source_ + ": " + stored_[i].name + ": " + error.what());
-      }
+      nlohmann::json entry = parseJson(stored_[i].text, source_ + ": " + stored_[i].name);
       auto arcs = readParameters(nlohmann::json{{"arcs", {std::move(entry)}}}, source_);
       checkArc(arcs.front(), header_, source_, &stored_[i].text);
       loaded_[i] = std::make_unique<LoadedArc>(std::move(arcs.front()));
     }
     candidates.push_back(loaded_[i].get());
   }
+  if (candidates.empty()) refuseUnknownPin(cellsDir_, question);
   return answerArc(arcFor(candidates, question), header_, question);
 }
 

@@ -68,9 +68,14 @@ std::string answerLine(const QuestionLine &question, const Answer *answer, const
 // Answers questions from params.json. It parses and checks an arc the first time a question asks
 // it, so a question costs the parsing and the checks of its own arc only; a name held twice
 // refuses the file at once.
+// Throws std::invalid_argument naming what the question's pin is, where its cell file says it is
+// an output or no pin of the cell, or where there is no such cell; returns where it is an input.
+void refuseUnknownPin(const std::string &cellsDir, const Question &question);
+
 class Calculator {
  public:
-  Calculator(std::vector<StoredArc> arcs, const KitHeader &header, std::string source);
+  // cellsDir holds the cell files, which name a pin that has no arc.
+  Calculator(std::vector<StoredArc> arcs, const KitHeader &header, std::string source, std::string cellsDir = "cells");
 
   // A refused question throws std::invalid_argument; an entry that fails to parse or fails its
   // check throws KitError, which refuses the whole file.
@@ -84,6 +89,7 @@ class Calculator {
   std::set<std::string> parkedRead_;                  // cell/pin
   KitHeader header_;
   std::string source_;
+  std::string cellsDir_;
 };
 
 }  // namespace ixsat

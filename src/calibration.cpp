@@ -211,6 +211,19 @@ void checkInside(const char *name, const char *unit, double value, const std::ve
   throw std::invalid_argument(message);
 }
 
+// The largest magnitude a record of a figure can have: 1 us for a time, 1 nJ for an energy, 1 A for
+// a peak, each far past any cell of the library at its largest slew and load.
+double plausibleLimit(Figure figure) {
+  switch (figure) {
+    case Figure::CrowbarEnergyFall:
+    case Figure::CrowbarEnergyRise:
+    case Figure::CycleEnergy: return 1e-9;
+    case Figure::CrowbarPeakFall:
+    case Figure::CrowbarPeakRise: return 1;
+    default: return 1e-6;
+  }
+}
+
 // The residual, or with the core left out the simulated value itself.
 double residualAt(const CalibratedSupply &supply, Figure figure, double slew, double load, bool subtractCore = true) {
   checkInside("slew", "s", slew, supply.slews, supply.vdd);
@@ -355,10 +368,32 @@ CalibratedAnswer calibrated(const Calibration &calibration, Figure figure, doubl
   answer.core = core;
   answer.residual = residual(calibration, figure, slew, load, vdd);
   answer.value = answer.core + answer.residual;
+  checkWithinRecords(calibration, figure, answer.value);
   return answer;
 }
 
 }  // namespace
+
+void checkWithinRecords(const Calibration &calibration, Figure figure, double value) {
+  double lowest = INFINITY, highest = -INFINITY, coreLow = INFINITY, coreHigh = -INFINITY;
+  for (const auto &supply : calibration.supplies) {
+    for (double simulated : supply.simulated[slot(figure)]) {
+      lowest = std::min(lowest, simulated);
+      highest = std::max(highest, simulated);
+    }
+    for (double core : supply.core[slot(figure)]) {
+      coreLow = std::min(coreLow, core);
+      coreHigh = std::max(coreHigh, core);
+    }
+  }
+  double span = coreHigh - coreLow;
+  if (std::isfinite(value) && value >= lowest - span && value <= highest + span) return;
+  char text[240];
+  std::snprintf(text, sizeof text,
+                "the %s answer %.6g lies outside its records' %.6g to %.6g by more than its core's own span of %.6g",
+                figureName(figure), value, lowest, highest, span);
+  throw std::invalid_argument(text);
+}
 
 CalibratedEdge calibratedEdge(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
                               bool outputRises, double slew, double load, double vdd) {
@@ -431,6 +466,15 @@ Calibration calibrationFromJson(const nlohmann::json &json) {
       if (supply.simulated[slot(figure)].size() != size || supply.core[slot(figure)].size() != size)
         throw CalibrationError("calibration: " + figurePath + " does not hold " + std::to_string(size) +
                                " values, one for each slew and load");
+      double limit = plausibleLimit(figure);
+      for (const auto *table : {&supply.simulated[slot(figure)], &supply.core[slot(figure)]})
+        for (double value : *table)
+          if (!(std::fabs(value) <= limit)) {
+            char text[200];
+            std::snprintf(text, sizeof text, "calibration: %s holds %.6g, beyond the %.6g that any record of it can hold",
+                          figurePath.c_str(), value, limit);
+            throw CalibrationError(text);
+          }
     }
     calibration.supplies.push_back(supply);
   }

@@ -54,6 +54,11 @@ double residual(const Calibration &calibration, Figure figure, double slew, doub
 // between two libraries, with no core beneath.
 double plainInterpolation(const Calibration &calibration, Figure figure, double slew, double load, double vdd);
 
+// Throws std::invalid_argument for an answer outside the range of the figure's records by more than
+// the span of its core's own values at the fit points, which no interpolation of the residual reaches
+// while the core stays within that span.
+void checkWithinRecords(const Calibration &calibration, Figure figure, double value);
+
 struct CalibratedAnswer {
   double core = 0;       // s
   double residual = 0;   // s

@@ -8,6 +8,7 @@
 #include <stdexcept>
 
 #include "error.h"
+#include "files.h"
 
 namespace ixsat {
 
@@ -376,12 +377,19 @@ CellSpec parseCellSpec(const std::string &text, const std::string &shortName, co
     std::string where = origin + ":" + std::to_string(number);
     if (key == "cell") {
       words >> spec.name;
+      checkPlainName(spec.name, where + ": cell");
     } else if (key == "input") {
       std::string pin;
-      while (words >> pin) spec.inputs.push_back(pin);
+      while (words >> pin) {
+        checkPlainName(pin, where + ": input");
+        spec.inputs.push_back(pin);
+      }
     } else if (key == "output") {
       std::string pin;
-      while (words >> pin) spec.outputs.push_back({pin, Expression(), ""});
+      while (words >> pin) {
+        checkPlainName(pin, where + ": output");
+        spec.outputs.push_back({pin, Expression(), ""});
+      }
     } else if (key == "function" || key == "three_state") {
       std::string pin, rest;
       words >> pin;
@@ -423,6 +431,8 @@ CellSpec parseCellSpec(const std::string &text, const std::string &shortName, co
 }
 
 CellSpec readCellSpec(const std::string &cellsDir, const std::string &shortName) {
+  checkPlainName(shortName, "cell");
+  checkInputFile(cellsDir + "/" + shortName, "cell file");
   std::ifstream file(cellsDir + "/" + shortName);
   if (!file) throw KitError("no cell file " + cellsDir + "/" + shortName);
   std::stringstream text;

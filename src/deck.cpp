@@ -1,5 +1,6 @@
 #include "deck.h"
 
+#include "files.h"
 #include "netlist.h"
 
 #include <algorithm>
@@ -25,6 +26,8 @@ bool isSupply(const std::string &port) {
 }  // namespace
 
 std::string deviceCurrent(const Transistor &device) {
+  checkDeckText(device.name, "device");
+  checkDeckText(device.model, "device model");
   return "@m.xdut." + lowerCase(device.name) + ".m" + lowerCase(device.model) + "[id]";
 }
 
@@ -383,6 +386,10 @@ std::map<std::string, std::string> commonValues(const Kit &kit, const CellSpec &
   std::map<std::string, std::string> values;
   values["VDD"] = number(header.nomVoltage * header.voltageScale);
   values["TEMP"] = number(header.nomTemperature);
+  checkDeckText(settings.modelLibrary, "device model library");
+  checkDeckText(settings.netlistPath, "netlist");
+  checkPlainName(cell.name, "cell");
+  checkPlainName(cell.shortName, "cell");
   values["MODELS"] = settings.modelLibrary;
   values["NETLIST"] = settings.netlistPath;
   values["CELL"] = cell.name;

@@ -277,17 +277,17 @@ ArcModel startingPoint(const ArcShape &shape) {
 struct Range {
   double low, high, neutral;
 };
+// The model's ranges in the fitter's units: mA/V^alpha, V, fF and ps.
+constexpr Range scaled(const ParameterRange &range, double unit, double neutral) {
+  return {range.low / unit, range.high / unit, neutral};
+}
 const Range ranges[parametersPerEdge] = {
-    {1e-4, 1e3, NAN},   // k, mA/V^alpha
-    {0.01, 1.5, NAN},   // |VTH|, V
-    {0.5, 4, 2},        // alpha
-    {1.0 / 16, 16, 1},  // kv
-    {1e-3, 1e5, 1e-3},  // Cpar, fF
-    {1e-4, 1e4, 1e-4},  // Miller, fF
-    {-1e3, 1e4, NAN},   // internal delay, ps, taken as it is
-    {0.01, 1e4, NAN},   // internal edge time, ps
-    {-0.5, 1, 0},       // internal delay slope, taken as it is
-    {1e-4, 3, 1e-4},    // internal edge slope
+    scaled(kRange, 1e-3, NAN),   scaled(vthRange, 1, NAN),          scaled(alphaRange, 1, 2),
+    scaled(kvRange, 1, 1),       scaled(cparRange, 1e-15, 1e-3),    scaled(millerRange, 1e-15, 1e-4),
+    scaled(internalDelayRange, 1e-12, NAN),   // taken as it is
+    scaled(internalEdgeRange, 1e-12, NAN),
+    scaled(delaySlopeRange, 1, 0),            // taken as it is
+    scaled(edgeSlopeRange, 1, 1e-4),
 };
 const char *const parameterNames[parametersPerEdge] = {"k",    "VTH", "alpha",          "Kv",
                                                        "Cpar", "Cm",  "internal delay", "internal edge",

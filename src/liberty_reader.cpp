@@ -344,6 +344,7 @@ size_t firstCellLine(const std::string &text, size_t from, size_t &scanned) {
 }  // namespace
 
 LibertyGroup readLibertyHeader(const std::string &path) {
+  checkInputFile(path, "Liberty file");
   std::ifstream stream(path, std::ios::binary);
   if (!stream) throw KitError("cannot read Liberty file " + path);
   std::string text;

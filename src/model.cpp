@@ -2,6 +2,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
+#include <utility>
 
 namespace ixsat {
 
@@ -362,6 +364,30 @@ Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputR
   result.steps = steps;
   result.valid = true;
   return result;
+}
+
+std::string implausibleEdge(const EdgeModel &edge, double polarity, int stages) {
+  auto outside = [](const ParameterRange &range, double value) -> std::string {
+    if (std::isfinite(value) && value >= range.low - 1e-9 * std::fabs(range.low) &&
+        value <= range.high + 1e-9 * std::fabs(range.high))
+      return "";
+    char text[160];
+    std::snprintf(text, sizeof text, "%s %.6g lies outside %.6g to %.6g", range.name, value, range.low, range.high);
+    return text;
+  };
+  std::string problem;
+  for (auto [range, value] : {std::pair{&kRange, edge.network.k}, std::pair{&vthRange, std::fabs(edge.network.vth)},
+                              std::pair{&alphaRange, edge.network.alpha}, std::pair{&kvRange, edge.network.kv},
+                              std::pair{&cparRange, edge.cpar}, std::pair{&millerRange, edge.miller}})
+    if (problem.empty()) problem = outside(*range, value);
+  if (problem.empty() && !(polarity * edge.network.vth > 0)) problem = "VTH carries the other network's sign";
+  if (stages == 2)
+    for (auto [range, value] : {std::pair{&internalDelayRange, edge.internalDelay},
+                                std::pair{&internalEdgeRange, edge.internalEdge},
+                                std::pair{&delaySlopeRange, edge.internalDelaySlope},
+                                std::pair{&edgeSlopeRange, edge.internalEdgeSlope}})
+      if (problem.empty()) problem = outside(*range, value);
+  return problem;
 }
 
 double articleCrowbarPeak(double k, double vth, double vdd) {

@@ -1,5 +1,7 @@
 #pragma once
 
+#include <string>
+
 #include "stimulus.h"
 
 namespace ixsat {
@@ -56,6 +58,28 @@ struct ArcModel {
   bool opposed = true;
   int stagesOf(bool outputRises) const { return outputRises && riseStages ? riseStages : stages; }
 };
+
+// PLAUSIBLE PARAMETERS
+// The range of each parameter that a fit may leave, in SI units; the fitter holds a parameter that
+// runs out of its range, and a stored edge outside it is refused. VTH is taken by magnitude.
+struct ParameterRange {
+  const char *name;
+  double low, high;
+};
+constexpr ParameterRange kRange{"k", 1e-7, 1};                        // A/V^alpha
+constexpr ParameterRange vthRange{"VTH", 0.01, 1.5};                  // V
+constexpr ParameterRange alphaRange{"alpha", 0.5, 4};
+constexpr ParameterRange kvRange{"Kv", 1.0 / 16, 16};
+constexpr ParameterRange cparRange{"Cpar", 1e-18, 1e-10};             // F
+constexpr ParameterRange millerRange{"Cm", 1e-19, 1e-11};             // F
+constexpr ParameterRange internalDelayRange{"internal delay", -1e-9, 1e-8};   // s
+constexpr ParameterRange internalEdgeRange{"internal edge", 1e-14, 1e-8};     // s
+constexpr ParameterRange delaySlopeRange{"internal delay slope", -0.5, 1};
+constexpr ParameterRange edgeSlopeRange{"internal edge slope", 1e-4, 3};
+
+// The first parameter of an edge outside its range, as text, or "" where all lie inside; the
+// network's VTH must carry the sign of its polarity. A relative 1e-9 is allowed for rounding.
+std::string implausibleEdge(const EdgeModel &edge, double polarity, int stages);
 
 struct Prediction {
   bool valid = false;

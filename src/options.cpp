@@ -59,12 +59,11 @@ const OptionRule &Options::rule(const std::string &name) const {
   return found->second;
 }
 
-double Options::ranged(const std::string &name, double value) const {
+double Options::ranged(const std::string &name, double value, const std::string &text) const {
   const OptionRule &declared = rule(name);
   if (!declared.ranged) throw std::logic_error(verb_ + " reads --" + name + " as a number, but it states no range");
   if (value >= declared.low && value <= declared.high) return value;
-  char text[64];
-  std::snprintf(text, sizeof text, "%g", value);
+  // as it was given, so that a value just past the range does not read as its end
   throw OptionError(verb_ + ": --" + name + " " + text + " is outside its range " + rangeText(declared));
 }
 
@@ -92,7 +91,8 @@ std::vector<std::string> Options::all(const std::string &name) const {
 }
 
 double Options::number(const std::string &name) const {
-  return ranged(name, strictNumber(get(name), "--" + name));
+  std::string text = get(name);
+  return ranged(name, strictNumber(text, "--" + name), text);
 }
 
 double Options::number(const std::string &name, double fallback) const {
@@ -101,14 +101,15 @@ double Options::number(const std::string &name, double fallback) const {
 
 std::vector<double> Options::numbers(const std::string &name) const {
   std::vector<double> values;
-  for (const auto &word : all(name)) values.push_back(ranged(name, strictNumber(word, "--" + name)));
+  for (const auto &word : all(name)) values.push_back(ranged(name, strictNumber(word, "--" + name), word));
   return values;
 }
 
 int Options::count(const std::string &name, int fallback) const {
   if (!has(name)) return fallback;
-  long value = strictInteger(get(name), "--" + name);
-  return static_cast<int>(ranged(name, static_cast<double>(value)));
+  std::string text = get(name);
+  long value = strictInteger(text, "--" + name);
+  return static_cast<int>(ranged(name, static_cast<double>(value), text));
 }
 
 std::string rangeText(const OptionRule &rule) {

@@ -48,7 +48,7 @@ class Options {
   std::map<std::string, std::vector<std::string>> values_;
 
   const OptionRule &rule(const std::string &name) const;
-  double ranged(const std::string &name, double value) const;
+  double ranged(const std::string &name, double value, const std::string &text) const;
 };
 
 // A whole decimal number, finite, with nothing after it; the message names what it was for.

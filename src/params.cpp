@@ -8,20 +8,38 @@
 #include <sstream>
 
 #include "digest.h"
+#include "files.h"
 
 namespace ixsat {
 
-nlohmann::json readJsonFile(const std::string &path) {
-  std::ifstream file(path, std::ios::binary);
-  if (!file) throw KitError("cannot read " + path);
-  std::stringstream text;
-  text << file.rdbuf();
+nlohmann::json parseJson(const std::string &text, const std::string &source) {
+  // nlohmann keeps the last of two equal keys, and a reader that skims the text for speed finds the
+  // first, so two readers of one file could disagree; a key twice in one object is refused
+  std::vector<std::set<std::string>> keys;
+  std::string repeated;
+  auto callback = [&](int, nlohmann::json::parse_event_t event, nlohmann::json &parsed) {
+    using Event = nlohmann::json::parse_event_t;
+    if (event == Event::object_start) {
+      keys.emplace_back();
+    } else if (event == Event::object_end) {
+      if (!keys.empty()) keys.pop_back();
+    } else if (event == Event::key && !keys.empty() && !keys.back().insert(parsed.get<std::string>()).second &&
+               repeated.empty()) {
+      repeated = parsed.get<std::string>();
+    }
+    return true;
+  };
+  nlohmann::json json;
   try {
-    return nlohmann::json::parse(text.str());
+    json = nlohmann::json::parse(text, callback);
   } catch (const nlohmann::json::exception &error) {
-    throw KitError(path + ": " + error.what());
+    throw KitError(source + ": " + error.what());
   }
+  if (!repeated.empty()) throw KitError(source + ": the key \"" + repeated + "\" stands twice in one object");
+  return json;
 }
+
+nlohmann::json readJsonFile(const std::string &path) { return parseJson(readFile(path), path); }
 
 EdgeModel edgeFromJson(const nlohmann::json &json, int stages) {
   EdgeModel edge;
@@ -90,6 +108,12 @@ std::vector<LoadedArc> readParameters(nlohmann::json params, const std::string &
       arc.model.opposed = opposed;
       arc.model.fall = edgeFromJson(entry.at("fall"), arc.model.stagesOf(false));
       arc.model.rise = edgeFromJson(entry.at("rise"), arc.model.stagesOf(true));
+      for (bool rises : {false, true}) {
+        std::string problem = implausibleEdge(rises ? arc.model.rise : arc.model.fall, rises ? pullUp : pullDown,
+                                              arc.model.stagesOf(rises));
+        if (!problem.empty())
+          throw KitError(source + ": " + arc.name() + ": the " + (rises ? "rise" : "fall") + " edge's " + problem);
+      }
       arc.droop = entry.at("droop").get<bool>();
       for (const char *figure : supplyFigures) {
         arc.supply[figure] = entry.at("supply").at(figure).get<bool>();
@@ -292,10 +316,12 @@ std::vector<StoredArc> storedArcs(const std::string &text, const std::string &so
   Skimmer skim(text, source);
   std::vector<StoredArc> arcs;
   bool found = false;
+  std::set<std::string> keys;
   skim.expect('{');
   if (skim.consume('}')) skim.fail("no arcs");
   do {
     std::string key = skim.string();
+    if (!keys.insert(key).second) skim.fail("the key \"" + key + "\" twice at the top");
     skim.expect(':');
     if (key != "arcs" && key != "parked") {
       skim.skipValue();
@@ -312,9 +338,11 @@ std::vector<StoredArc> storedArcs(const std::string &text, const std::string &so
       arc.parked = parked;
       std::string cell, pin;
       skim.expect('{');
+      std::set<std::string> fields;
       if (!skim.consume('}')) {
         do {
           std::string field = skim.string();
+          if (!fields.insert(field).second) skim.fail("the key \"" + field + "\" twice in one entry");
           skim.expect(':');
           skim.blanks();
           bool quoted = text[skim.position()] == '"';

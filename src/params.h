@@ -13,7 +13,9 @@
 
 namespace ixsat {
 
-// A JSON file; a parse error names the file.
+// A JSON text or file; a parse error or a key that stands twice in one object is refused with
+// KitError naming the source.
+nlohmann::json parseJson(const std::string &text, const std::string &source);
 nlohmann::json readJsonFile(const std::string &path);
 
 // One edge of an arc as params.json holds it; a two-stage arc adds its internal stage.

@@ -16,6 +16,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <regex>
 #include <set>
 #include <sstream>
 
@@ -190,6 +191,27 @@ std::vector<Record> readCacheEntry(const std::string &entry, const std::vector<P
   return parsed;
 }
 
+std::vector<std::string> removeAbandonedStaging(const std::string &cacheDir) {
+  static const std::regex staging(R"([0-9a-f]{64}\.part([0-9]+))");
+  std::vector<std::string> removed;
+  std::error_code error;
+  if (!fs::is_directory(cacheDir, error)) return removed;
+  for (const auto &item : fs::directory_iterator(cacheDir, error)) {
+    std::smatch match;
+    std::string name = item.path().filename().string();
+    if (!std::regex_match(name, match, staging)) continue;
+    long pid = std::strtol(match[1].str().c_str(), nullptr, 10);
+    // a process that still lives, or one this process may not signal, keeps its folder
+    if (pid <= 0 || ::kill(static_cast<pid_t>(pid), 0) == 0 || errno != ESRCH) continue;
+    std::error_code ignored;
+    fs::remove_all(item.path(), ignored);
+    if (ignored) continue;
+    std::cerr << "removed " << item.path().string() << ", the staging folder of a session that is gone\n";
+    removed.push_back(item.path().string());
+  }
+  return removed;
+}
+
 SessionResult runSession(const std::string &deck, const std::vector<Point> &points, const Kit &kit,
                          const std::string &netlistPath, const std::string &modelLibrary,
                          const std::string &runDir, const std::string &cacheDir) {
@@ -199,13 +221,17 @@ SessionResult runSession(const std::string &deck, const std::vector<Point> &poin
   fs::path entry = fs::path(cacheDir) / result.key;
 
   auto start = std::chrono::steady_clock::now();
-  if (fs::exists(entry)) {
+  removeAbandonedStaging(cacheDir);
+  std::error_code missing;
+  if (fs::exists(entry, missing)) {
+    // any entry that cannot be read is simulated again, whatever stands in the way
     try {
       result.records = readCacheEntry(entry.string(), points, kit);
       result.fromCache = true;
       return result;
-    } catch (const RecordError &error) {
-      std::cerr << error.what() << "\n  simulating again; the entry is replaced\n";
+    } catch (const std::exception &error) {
+      std::cerr << "cache entry " << entry.string() << " cannot be used: " << error.what()
+                << "\n  simulating again; the entry is replaced\n";
     }
   }
 

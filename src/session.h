@@ -52,6 +52,10 @@ std::string exitText(int status);
 // Records of a cache entry whose log and records still match their checksums; throws otherwise.
 std::vector<Record> readCacheEntry(const std::string &entry, const std::vector<Point> &points, const Kit &kit);
 
+// Removes the staging folders (KEY.partPID) of sessions whose process is gone, as after a kill -9,
+// and gives their paths.
+std::vector<std::string> removeAbandonedStaging(const std::string &cacheDir);
+
 struct SessionResult {
   std::vector<Record> records;
   std::string key;

@@ -1,6 +1,7 @@
 #include "stages.h"
 
 #include "error.h"
+#include "files.h"
 #include "netlist.h"
 
 #include <algorithm>
@@ -406,6 +407,7 @@ StageGraph parseStageGraph(const std::string &text, const CellSpec &cell, const 
 }
 
 StageGraph readStageGraph(const std::string &path, const CellSpec &cell) {
+  checkInputFile(path, "netlist");
   std::ifstream file(path, std::ios::binary);
   if (!file) throw KitError("cannot read netlist " + path);
   std::ostringstream text;

@@ -391,3 +391,110 @@ TEST(Calculator, GarbledParameterFileIsNamed) {
   }
   EXPECT_THROW(readJsonFile(path + ".absent"), KitError);
 }
+
+// Issue 23, case 7: with "arcs" twice predict answered from the first list and holdout-check kept
+// the last, so a key that stands twice in one object is refused by both readers.
+TEST(Calculator, KeyTwiceInOneObjectIsRefused) {
+  std::string one = nlohmann::json{{"arcs", {arcEntry()}}}.dump();
+  std::string twice = "{\"arcs\":[" + arcEntry().dump() + "],\"arcs\":[" + secondArc().dump() + "]}";
+  EXPECT_TRUE(contains(thrown<KitError>([&] { storedArcs(twice, "twice.json"); }), "\"arcs\" twice at the top"));
+  EXPECT_TRUE(contains(thrown<KitError>([&] { parseJson(twice, "twice.json"); }),
+                       "twice.json: the key \"arcs\" stands twice in one object"));
+  // inside an arc's entry, where the calculator parses it when the arc is asked
+  std::string entry = arcEntry().dump();
+  std::string doubled = "{\"arcs\":[" + entry.substr(0, entry.size() - 1) + ",\"droop\":false}]}";
+  EXPECT_TRUE(contains(thrown<KitError>([&] { storedArcs(doubled, "doubled.json"); }), "\"droop\" twice in one entry"));
+  std::string deep = one;
+  size_t at = deep.find("\"vdd\":");
+  ASSERT_NE(at, std::string::npos);
+  deep.insert(at, "\"vdd\":1.0,");
+  EXPECT_TRUE(contains(thrown<KitError>([&] { parseJson(deep, "deep.json"); }), "\"vdd\" stands twice"));
+  Calculator calculator(storedArcs(deep, "deep.json"), header(), "deep.json");
+  EXPECT_TRUE(contains(thrown<KitError>([&] { calculator.answer({"inv_8", "A", "", false, 50e-12, 10e-15, 1.8}); }),
+                       "stands twice"));
+  EXPECT_NO_THROW(parseJson(one, "one.json"));
+}
+
+// Issue 23, case 8: a stored value of 1e308 with its checksum made again was answered as a delay.
+TEST(Calculator, StoredValueOutsideItsPlausibleRangeIsRefused) {
+  auto huge = params();
+  huge["arcs"][0]["calibration"]["supplies"][1]["delay_fall"]["simulated"][4] = 1e308;
+  huge["arcs"][0]["sha256"] = arcChecksum(huge["arcs"][0]);
+  EXPECT_TRUE(contains(thrown<KitError>([&] { readParameters(huge, "huge.json"); }), "beyond the 1e-06"));
+  auto peak = params();
+  peak["arcs"][0]["calibration"]["supplies"][0]["crowbar_peak_rise"]["core"][0] = 1.5;
+  peak["arcs"][0]["sha256"] = arcChecksum(peak["arcs"][0]);
+  EXPECT_TRUE(contains(thrown<KitError>([&] { readParameters(peak, "peak.json"); }), "crowbar_peak_rise"));
+
+  auto network = [](const char *edge, const char *name, double value) {
+    auto file = params();
+    file["arcs"][0][edge][name] = value;
+    file["arcs"][0]["sha256"] = arcChecksum(file["arcs"][0]);
+    return thrown<KitError>([&] { readParameters(file, "edge.json"); });
+  };
+  EXPECT_TRUE(contains(network("fall", "k", 1e308), "fall edge's k 1e+308 lies outside"));
+  EXPECT_TRUE(contains(network("rise", "alpha", 4.0001), "rise edge's alpha 4.0001 lies outside 0.5 to 4"));
+  EXPECT_EQ(network("rise", "alpha", 3.9999), "");
+  EXPECT_TRUE(contains(network("fall", "vth", -0.55), "VTH carries the other network's sign"));
+  EXPECT_TRUE(contains(network("rise", "vth", -1.5001), "VTH 1.5001"));
+  EXPECT_TRUE(contains(network("fall", "cpar", 0.9e-18), "Cpar"));
+}
+
+TEST(Calculator, AnswerBeyondItsRecordsByMoreThanTheCoreIsRefused) {
+  Calibration calibration;
+  CalibratedSupply supply;
+  supply.vdd = 1.8;
+  supply.slews = {1e-11, 1e-10};
+  supply.loads = {1e-15, 1e-14};
+  for (auto &table : supply.simulated) table = {10e-12, 20e-12, 30e-12, 40e-12};
+  for (auto &table : supply.core) table = {12e-12, 15e-12, 25e-12, 17e-12};
+  calibration.supplies.push_back(supply);
+  // records 10 to 40 ps, the core's own span 13 ps: 3 ps to 53 ps may be answered
+  EXPECT_NO_THROW(checkWithinRecords(calibration, Figure::DelayFall, 52.99e-12));
+  EXPECT_THROW(checkWithinRecords(calibration, Figure::DelayFall, 53.01e-12), std::invalid_argument);
+  EXPECT_NO_THROW(checkWithinRecords(calibration, Figure::DelayRise, -2.99e-12));
+  EXPECT_THROW(checkWithinRecords(calibration, Figure::DelayRise, -3.01e-12), std::invalid_argument);
+  EXPECT_THROW(checkWithinRecords(calibration, Figure::CycleEnergy, NAN), std::invalid_argument);
+  EXPECT_THROW(checkWithinRecords(calibration, Figure::DelayFall, 1e308), std::invalid_argument);
+}
+
+// Issue 23, case 11: an output or a missing pin was "not characterised or missed its hold-out grid",
+// an arc held twice under a new name got the message of a pin with two senses, and a question line
+// with more fields than its header was answered.
+TEST(Calculator, PinThatIsNoInputIsNamedForWhatItIs) {
+  Calculator calculator(storedArcs(params().dump(), "one.json"), header(), "one.json", IXSAT_SOURCE_DIR "/cells");
+  EXPECT_TRUE(contains(thrown<std::invalid_argument>([&] { calculator.answer({"inv_8", "Y", "", false, 50e-12, 10e-15, 1.8}); }),
+                       "Y is an output of inv_8"));
+  EXPECT_TRUE(contains(thrown<std::invalid_argument>([&] { calculator.answer({"inv_8", "Q", "", false, 50e-12, 10e-15, 1.8}); }),
+                       "Q is no pin of inv_8, whose inputs are A"));
+  EXPECT_TRUE(contains(thrown<std::invalid_argument>([&] { calculator.answer({"nokit", "A", "", false, 50e-12, 10e-15, 1.8}); }),
+                       "no cell nokit"));
+  EXPECT_TRUE(contains(thrown<std::invalid_argument>([&] { calculator.answer({"nand3_2", "B", "", false, 50e-12, 10e-15, 1.8}); }),
+                       "not characterised or missed its hold-out grid"));
+}
+
+TEST(Calculator, ArcTwiceUnderANewNameIsNamedAsSuch) {
+  auto renamed = arcEntry();
+  renamed["arc"] = "inv_8/A-Y/again";
+  renamed["sha256"] = arcChecksum(renamed);
+  std::string text = nlohmann::json{{"arcs", {arcEntry(), renamed}}}.dump();
+  Calculator calculator(storedArcs(text, "again.json"), header(), "again.json");
+  std::string message = thrown<KitError>([&] { calculator.answer({"inv_8", "A", "", false, 50e-12, 10e-15, 1.8}); });
+  EXPECT_TRUE(contains(message, "second arc of inv_8 A to Y negative_unate")) << message;
+}
+
+TEST(Questions, LineWithMoreFieldsThanTheHeaderIsRefused) {
+  auto questions = parseQuestions("cell,pin,sense,edge,slew,load,supply\n"
+                                  "inv_8,A,,fall,5e-11,1e-14,1.8\n"
+                                  "inv_8,A,,fall,5e-11,1e-14,1.8,0.5\n",
+                                  "q.csv");
+  ASSERT_EQ(questions.size(), 2u);
+  EXPECT_EQ(questions[0].refused, "");
+  EXPECT_TRUE(contains(questions[1].refused, "8 fields where the header has 7")) << questions[1].refused;
+  auto withLevel = parseQuestions("cell,pin,sense,edge,slew,load,supply,level\n"
+                                  "inv_8,A,,,,,1.8,0.5\n"
+                                  "inv_8,A,,,,,1.8,0.5,x\n",
+                                  "q.csv");
+  EXPECT_EQ(withLevel[0].refused, "");
+  EXPECT_FALSE(withLevel[1].refused.empty());
+}

@@ -9,6 +9,8 @@
 #include "real_kit.h"
 #include "points.h"
 #include "session.h"
+#include "files.h"
+#include "thrown.h"
 
 using namespace ixsat;
 
@@ -168,4 +170,59 @@ TEST(Deck, ParkedSweepAndItsHalfSteps) {
   EXPECT_NE(deck.find("let lo = (lo gt 1.7829) * 1.7829 + (lo le 1.7829) * lo\n"), std::string::npos);
   EXPECT_NE(deck.find("let hi = lo + 0.0162\n"), std::string::npos);
   EXPECT_NE(deck.find("set lpk_park0v0 = $&lpk\n"), std::string::npos);
+}
+
+// NAMES AND PATHS THAT REACH A DECK
+
+namespace {
+
+std::string deckRefusal(const CellSpec &cell, const DeckSettings &deck) {
+  std::string message = thrown<KitError>([&] { buildDeck(templ, realKit(), cell, leakagePoints(cell, 1.8), deck); });
+  EXPECT_EQ(message.find('\n'), std::string::npos) << "the message shows the newline: " << message;
+  return message;
+}
+
+}  // namespace
+
+TEST(DeckInjection, NetlistPathWithAQuoteAndANewlineIsRefused) {
+  auto cell = spec("A", "!A");
+  auto deck = settings(cell);
+  deck.netlistPath = "x\"\n.control\nshell echo INJECTED > pwned.txt\n.endc\n*\"y";
+  EXPECT_TRUE(contains(deckRefusal(cell, deck), "netlist 'x\"\\x0a.control")) << deckRefusal(cell, deck);
+  deck.netlistPath = "cell'.spice";
+  EXPECT_TRUE(contains(deckRefusal(cell, deck), "holds a quote or a control character"));
+  deck.netlistPath = "a\tb.spice";
+  EXPECT_TRUE(contains(deckRefusal(cell, deck), "netlist"));
+  deck = settings(cell);
+  deck.modelLibrary = "models.spice\" tt\n.control";
+  EXPECT_TRUE(contains(deckRefusal(cell, deck), "device model library"));
+  // a path with blanks and dots is a path
+  deck = settings(cell);
+  deck.netlistPath = "/tmp/my cells/../x.spice";
+  EXPECT_EQ(deckRefusal(cell, deck), "");
+}
+
+TEST(DeckInjection, CellAndPinNamesArePlainIdentifiers) {
+  std::string dir = std::string(IXSAT_SOURCE_DIR) + "/cells";
+  EXPECT_TRUE(contains(thrown<KitError>([&] { readCellSpec(dir, "../cells/inv_8"); }), "is not a plain name"));
+  EXPECT_TRUE(contains(thrown<KitError>([&] { readCellSpec(dir, "x\"\nshell echo INJECTED2\necho \"y"); }),
+                       "cell 'x\"\\x0ashell"));
+  EXPECT_EQ(thrown<KitError>([&] { readCellSpec(dir, "inv_8"); }), "");
+  auto refused = [](const std::string &text) {
+    return thrown<KitError>([&] { parseCellSpec(text, "x"); });
+  };
+  EXPECT_TRUE(contains(refused("cell sky130_fd_sc_hd__x\"y\ninput A\noutput Y\nfunction Y !A\n"), "cell"));
+  EXPECT_TRUE(contains(refused("cell sky130_fd_sc_hd__x\ninput A\"\noutput Y\nfunction Y !A\n"), "input"));
+  EXPECT_TRUE(contains(refused("cell sky130_fd_sc_hd__x\ninput A\noutput Y;shell\nfunction Y !A\n"), "output"));
+  EXPECT_TRUE(contains(refused("cell 1x\ninput A\noutput Y\nfunction Y !A\n"), "not a plain name"));
+  EXPECT_EQ(refused("cell sky130_fd_sc_hd__x\ninput A_N B1\noutput Y\nfunction Y !(A_N&B1)\n"), "");
+}
+
+TEST(DeckInjection, DeviceNamesWithAQuoteAreRefused) {
+  Transistor device;
+  device.name = "X0\"";
+  device.model = "sky130_fd_pr__nfet_01v8";
+  EXPECT_THROW(deviceCurrent(device), KitError);
+  device.name = "X0";
+  EXPECT_EQ(deviceCurrent(device), "@m.xdut.x0.msky130_fd_pr__nfet_01v8[id]");
 }

@@ -62,3 +62,24 @@ TEST(Verbs, NumericOptionsStateTheirRange) {
             std::string::npos);
   EXPECT_NE(thrown<OptionError>([] { parseVerb("predict", {"--vdd", "18"}).number("vdd"); }).find("--vdd"), std::string::npos);
 }
+
+// Issue 23, case 11: a value just past a range printed rounded to its end ("--level 1 is outside its
+// range 0 to 1"), and the usage left out options that the Makefile passes.
+TEST(Verbs, ValueJustPastItsRangeIsPrintedAsGiven) {
+  std::string message = thrown<OptionError>([] { parseVerb("predict", {"--level", "1.0000001"}).number("level"); });
+  EXPECT_TRUE(contains(message, "--level 1.0000001 is outside its range 0 to 1")) << message;
+  message = thrown<OptionError>([] { parseVerb("fit", {"--max-evaluations", "99"}).count("max-evaluations", 1); });
+  EXPECT_TRUE(contains(message, "--max-evaluations 99 is outside")) << message;
+}
+
+TEST(Verbs, UsageNamesTheOptionsTheMakefilePasses) {
+  std::map<std::string, std::vector<std::string>> passed = {
+      {"fit", {"extract-dir", "records-commit", "holdout", "supply-report", "errors"}},
+      {"simulate", {"models", "decks", "grids", "holdout", "params", "holdout-only"}},
+      {"crosscheck", {"params"}}};
+  for (const auto &[name, options] : passed)
+    for (const auto &option : options) {
+      EXPECT_TRUE(findVerb(name)->options.count(option)) << name << " --" << option;
+      EXPECT_TRUE(contains(usage(findVerb(name)), "--" + option)) << name << " --" << option;
+    }
+}

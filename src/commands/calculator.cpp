@@ -29,7 +29,8 @@ std::string engineering(double value, const char *unit) {
 int predictCommand(const Options &options, const std::string &) {
   std::string paramsPath = options.get("params", "model/params.json");
   KitHeader header = openKitHeader(pdkRoot(options), options.get("kit", "sky130_fd_sc_hd"));
-  Calculator calculator(storedArcs(readFile(paramsPath), paramsPath), header, paramsPath);
+  Calculator calculator(storedArcs(readFile(paramsPath), paramsPath), header, paramsPath,
+                        options.get("cells-dir", "cells"));
 
   if (options.has("questions")) {
     for (const char *single : {"cell", "pin", "sense", "edge", "slew", "load", "vdd", "level"})

@@ -264,6 +264,8 @@ int enableCheckCommand(const Options &options, const std::string &) {
   printSession(cell, " enables", probe);
 
   std::string handPath = options.get("hand");
+  checkDeckText(settings.modelLibrary, "device model library");
+  checkDeckText(settings.netlistPath, "netlist");
   std::string hand = instantiate(readFile(handPath), {{"MODELS", settings.modelLibrary}, {"NETLIST", settings.netlistPath}});
   auto measures = parseHandLog(runHandDeck(hand, run + "/hand"), run + "/hand/hand.log");
 

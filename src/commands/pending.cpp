@@ -7,6 +7,7 @@
 #include <map>
 #include <memory>
 #include <set>
+#include <sstream>
 
 #include "files.h"
 #include "pending.h"
@@ -21,7 +22,21 @@ int pendingCommand(const Options &options, const std::string &) {
   auto accuracy = accuracyRows(rows);
   for (const auto &row : accuracy)
     std::cerr << path << ":" << row.line << ": an accuracy gate cannot stand open: " << row.key << "\n";
-  return accuracy.empty() ? 0 : 1;
+  // the characterised cells are those that ci/sample lists
+  std::string samplePath = options.get("sample", "ci/sample");
+  std::vector<std::string> characterised;
+  std::istringstream lines(readFile(samplePath));
+  std::string line;
+  while (std::getline(lines, line)) {
+    std::istringstream words(line);
+    std::string cell;
+    if (words >> cell && cell[0] != '#') characterised.push_back(cell);
+  }
+  if (characterised.empty()) throw KitError(samplePath + " lists no characterised cell");
+  auto present = presentRowsOf(rows, characterised);
+  for (const auto &row : present)
+    std::cerr << path << ":" << row.line << ": " << row.key << " holds a characterised cell open as missing\n";
+  return accuracy.empty() && present.empty() ? 0 : 1;
 }
 
 }  // namespace ixsat::commands

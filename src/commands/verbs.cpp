@@ -34,7 +34,8 @@ const std::vector<Verb> &verbs() {
                 {"grids", Arity::One}, {"holdout", Arity::One},
                 {"holdout-only", Arity::Flag}, {"params", Arity::One}, {"liberty-only", Arity::Flag}}),
        "--cell C --netlist N --run DIR --records CSV [--cache DIR] [--step-divisor K]\n"
-       "    [--slews S... --loads C... [--vdd V] | --holdout-only --params JSON | --liberty-only]"},
+       "    [--slews S... --loads C... [--vdd V] | --holdout-only --params JSON | --liberty-only]\n"
+       "    [--models LIB] [--decks DIR] [--grids DIR] [--holdout CSV]"},
       {"refine", refineCommand,
        withKit({{"cell", Arity::One}, {"records", Arity::One}, {"write", Arity::One}, {"check", Arity::One},
                 {"netlist", Arity::One}, {"models", Arity::One}, {"run", Arity::One}, {"cache", Arity::One},
@@ -65,8 +66,8 @@ const std::vector<Verb> &verbs() {
                 {"reference-transition", {Arity::One, 1e-12, 1e-8, "s"}}, {"report", Arity::One}}),
        "--cell C --netlist N --run DIR --hand DECK --slew S --deck-loads C C --reference-delay S\n"
        "    --reference-transition S --report MD [--cache DIR]"},
-      {"pending", pendingCommand, {{"file", Arity::One}},
-       "[--file signoff/pending]"},
+      {"pending", pendingCommand, {{"file", Arity::One}, {"sample", Arity::One}},
+       "[--file signoff/pending] [--sample ci/sample]"},
       {"holdout", holdoutCommand,
        withKit({{"cells", Arity::Many}, {"write", Arity::One}, {"check", Arity::One}, {"grids", Arity::One}}),
        "--cells C... (--write CSV | --check CSV)"},
@@ -76,7 +77,7 @@ const std::vector<Verb> &verbs() {
                 {"records-commit", Arity::One}, {"extract-dir", Arity::One}, {"supply-report", Arity::One},
                 {"crowbar-share", {Arity::One, 0, 10}}}),
        "--cells C... --records-dir DIR --out JSON [--report MD] [--supply-report MD] [--errors CSV]\n"
-       "    [--max-evaluations N] [--crowbar-share S]"},
+       "    [--max-evaluations N] [--crowbar-share S] [--extract-dir DIR] [--records-commit ID] [--holdout CSV]"},
       {"holdout-check", holdoutCheckCommand,
        withKit({{"cells", Arity::Many}, {"params", Arity::One}, {"records-dir", Arity::One},
                 {"pending", Arity::One}, {"holdout", Arity::One}, {"holdout-dir", Arity::One},
