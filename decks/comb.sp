@@ -1,5 +1,7 @@
 * ixsat combinational arc: two edges per transient, supply and side inputs from parameters
 .param vdd=@VDD@ cload=1f t1=1n
+* the load of an output that a point's related pin does not move, on a cell of several outputs
+.param cother=5f
 @WAVE_PARAMS@
 @LEVEL_PARAMS@
 .temp @TEMP@

@@ -104,11 +104,31 @@ Thresholds thresholds(const KitHeader &header) {
           header.slewLowerFall / 100,       header.slewUpperFall / 100};
 }
 
+// Whether output moves when the point's related pin does, the other inputs at their levels.
+bool switches(const CellSpec &cell, const Point &point, const std::string &output) {
+  auto levels = point.levels;
+  levels[point.related] = false;
+  bool low = cell.output(output).function.evaluate(levels);
+  levels[point.related] = true;
+  return low != cell.output(output).function.evaluate(levels);
+}
+
+// On a cell of several outputs, which of them carry the point's load: on a transition those that
+// the related pin moves, the others the template's fixed load; on every other point all of them.
+// Each point sets them all, because alterparam holds a value until the next one.
+void outputLoads(std::ostringstream &control, const CellSpec &cell, const Point *transition) {
+  if (cell.outputs.size() < 2) return;
+  for (const auto &output : cell.outputs)
+    control << "alterparam osel_" << output.name << "="
+            << (!transition || switches(cell, *transition, output.name) ? 1 : 0) << "\n";
+}
+
 // The supply, load, input waveform and levels of a point whose related pin rises and falls while
 // every other input holds its side level.
 void edgeSetup(std::ostringstream &control, const Point &point, const CellSpec &cell, const std::vector<double> &times) {
   control << "alterparam vdd=" << number(point.vdd) << "\n";
   control << "alterparam cload=" << number(point.deckLoad) << "\n";
+  outputLoads(control, cell, point.kind == PointKind::Transition ? &point : nullptr);
   for (size_t k = 0; k < times.size(); ++k)
     control << "alterparam w" << k << "=" << number(times[k] - times.front()) << "\n";
   for (const auto &pin : cell.inputs) {
@@ -152,26 +172,40 @@ void edgeStep(std::ostringstream &control, const Point &point, const DeckSetting
           << " * txhi + " << number(settings.settleFloor * point.windowScale) << "\n";
 }
 
-void transitionPoint(std::ostringstream &control, const Point &point, const Kit &kit,
-                     const CellSpec &cell, const DeckSettings &settings) {
+// One transient for the points of a cell with several outputs that share their related pin, side
+// levels, slew, load and supply: every output that the pin moves carries the point's load, every
+// other output the template's fixed load, and each point measures its own output. A point of one
+// output gives the same transient whether the other output's point is in the deck or not.
+void transitionPoints(std::ostringstream &control, const std::vector<const Point *> &group, const Kit &kit,
+                      const CellSpec &cell, const DeckSettings &settings) {
+  const Point &point = *group.front();
   const auto &header = kit.header;
   Thresholds th = thresholds(header);
   auto times = waveformTimes(header.driverWaveform, header.timeScale, point.slew);
   double ramp = times.back() - times.front();
   double vdd = point.vdd;
   std::string in = "v(" + point.related + ")";
-  std::string out = "v(" + point.output + ")";
   std::string source = "v" + lowerCase(point.related);
-  const char *first = point.outputRisesFirst ? "rise" : "fall";
-  const char *second = point.outputRisesFirst ? "fall" : "rise";
-  double outFirst = (point.outputRisesFirst ? th.outRise : th.outFall) * vdd;
-  double outSecond = (point.outputRisesFirst ? th.outFall : th.outRise) * vdd;
 
-  control << "\n* " << point.id << " " << point.related << " to " << point.output << " slew "
-          << number(point.slew) << " load " << number(point.load) << " vdd " << number(vdd) << "\n";
+  control << "\n* " << point.id << " " << point.related << " to " << point.output;
+  for (size_t k = 1; k < group.size(); ++k) control << " and " << group[k]->id << " to " << group[k]->output;
+  control << " slew " << number(point.slew) << " load " << number(point.load) << " vdd " << number(vdd) << "\n";
   edgeSetup(control, point, cell, times);
 
+  // the group's step follows its fastest neighbour and its window the slowest
   edgeStep(control, point, settings, "txlo_", "txhi_");
+  for (size_t k = 1; k < group.size(); ++k) {
+    std::ostringstream other;
+    edgeStep(other, *group[k], settings, "txlo_", "txhi_");
+    std::string text = other.str();
+    control << text.substr(0, text.find("let tmax")) ;
+    control << "let tmax = (tmax le txlo / " << number(settings.stepDivisor * group[k]->stepScale)
+            << ") * tmax + (tmax gt txlo / " << number(settings.stepDivisor * group[k]->stepScale) << ") * txlo / "
+            << number(settings.stepDivisor * group[k]->stepScale) << "\n";
+    control << "let slower = " << number(settings.settleTransitions * group[k]->stretch * group[k]->windowScale)
+            << " * txhi + " << number(settings.settleFloor * group[k]->windowScale) << "\n";
+    control << "let window = (window ge slower) * window + (window lt slower) * slower\n";
+  }
   control << "let t1 = " << number(settings.start + ramp) << " + window\n";
   control << "let tstop = t1 + " << number(ramp) << " + window\n";
   control << "let tend1 = t1 - tmax\n";
@@ -179,29 +213,18 @@ void transitionPoint(std::ostringstream &control, const Point &point, const Kit 
   control << "alterparam t1=$&t1\n";
   control << "reset\n";
   // reset forgets the save list, so the device currents are saved again at every point
-  auto found = settings.crowbar.find(point.output);
-  if (found == settings.crowbar.end()) throw std::invalid_argument(cell.name + ": no crowbar devices of " + point.output);
-  const auto &[pullUp, pullDown] = found->second;
   control << "save all";
-  for (const auto *devices : {&pullUp, &pullDown})
-    for (const auto &device : *devices) control << " " << device;
+  for (const Point *member : group) {
+    auto found = settings.crowbar.find(member->output);
+    if (found == settings.crowbar.end()) throw std::invalid_argument(cell.name + ": no crowbar devices of " + member->output);
+    for (const auto *devices : {&found->second[0], &found->second[1]})
+      for (const auto &device : *devices) control << " " << device;
+  }
   control << "\n";
   control << "tran $&tmax $&tstop 0 $&tmax\n";
-  auto sum = [](const std::vector<std::string> &devices) {
-    std::string text;
-    for (const auto &device : devices) text += (text.empty() ? "" : " + ") + device;
-    return text;
-  };
-  control << "let cb_up = " << sum(pullUp) << "\n";
-  control << "let cb_down = " << sum(pullDown) << "\n";
 
   std::string from1 = "from=" + number(settings.start) + " to=$&t1";
   std::string from2 = "from=$&t1 to=$&tstop";
-  control << "meas tran d_r trig " << in << " val=" << number(th.inRise * vdd) << " rise=1 targ " << out
-          << " val=" << number(outFirst) << " " << first << "=1\n";
-  control << "meas tran d_f trig " << in << " val=" << number(th.inFall * vdd) << " fall=1 targ " << out
-          << " val=" << number(outSecond) << " " << second << "=1\n";
-
   auto slewMeasure = [&](const std::string &name, const std::string &node, bool rising) {
     double low = (rising ? th.lowRise : th.lowFall) * vdd;
     double high = (rising ? th.highRise : th.highFall) * vdd;
@@ -209,11 +232,8 @@ void transitionPoint(std::ostringstream &control, const Point &point, const Kit 
     control << "meas tran " << name << " trig " << node << " val=" << number(rising ? low : high) << " "
             << edge << "=1 targ " << node << " val=" << number(rising ? high : low) << " " << edge << "=1\n";
   };
-  slewMeasure("s_r", out, point.outputRisesFirst);
-  slewMeasure("s_f", out, !point.outputRisesFirst);
   slewMeasure("sin_r", in, true);
   slewMeasure("sin_f", in, false);
-
   control << "meas tran q_r integ i(vpwr) " << from1 << "\n";
   control << "meas tran q_f integ i(vpwr) " << from2 << "\n";
   control << "meas tran il_r find i(vpwr) at=$&tend1\n";
@@ -222,24 +242,55 @@ void transitionPoint(std::ostringstream &control, const Point &point, const Kit 
   control << "meas tran pk_f min i(vpwr) " << from2 << "\n";
   control << "meas tran qin_r integ i(" << source << ") " << from1 << "\n";
   control << "meas tran qin_f integ i(" << source << ") " << from2 << "\n";
-  // the network that opposes each edge: the pull-down while the output rises
-  const char *firstOpposing = point.outputRisesFirst ? "cb_down" : "cb_up";
-  const char *secondOpposing = point.outputRisesFirst ? "cb_up" : "cb_down";
-  control << "meas tran qc_r integ " << firstOpposing << " " << from1 << "\n";
-  control << "meas tran qc_f integ " << secondOpposing << " " << from2 << "\n";
-  control << "meas tran pc_r max " << firstOpposing << " " << from1 << "\n";
-  control << "meas tran pc_f max " << secondOpposing << " " << from2 << "\n";
-  readBacks(control, point, out);
-  control << "echo \"point " << point.id
-          << " cload=$&cl_rb vdd=$&vdd_rb sin_r=$&sin_r sin_f=$&sin_f last=$&last tstop=$&tstop"
-             " d_r=$&d_r d_f=$&d_f s_r=$&s_r s_f=$&s_f q_r=$&q_r q_f=$&q_f il_r=$&il_r il_f=$&il_f"
-             " pk_r=$&pk_r pk_f=$&pk_f qin_r=$&qin_r qin_f=$&qin_f vo_r=$&vo_r vo_f=$&vo_f"
-             " qc_r=$&qc_r qc_f=$&qc_f pc_r=$&pc_r pc_f=$&pc_f"
-             " window=$&window t1=$&t1 t0=" << number(settings.start) << "\"\n";
-  control << "let txlo = (s_r le s_f) * s_r + (s_r gt s_f) * s_f\n";
-  control << "let txhi = (s_r ge s_f) * s_r + (s_r lt s_f) * s_f\n";
-  control << "set txlo_" << point.id << " = $&txlo\n";
-  control << "set txhi_" << point.id << " = $&txhi\n";
+  control << "meas tran vdd_rb find v(VPWR) at=$&t1\n";
+  control << "let last = time[length(time)-1]\n";
+
+  auto sum = [](const std::vector<std::string> &devices) {
+    std::string text;
+    for (const auto &device : devices) text += (text.empty() ? "" : " + ") + device;
+    return text;
+  };
+  for (size_t k = 0; k < group.size(); ++k) {
+    const Point &member = *group[k];
+    std::string tag = k == 0 ? "" : "_" + std::to_string(k + 1);
+    std::string out = "v(" + member.output + ")";
+    const char *first = member.outputRisesFirst ? "rise" : "fall";
+    const char *second = member.outputRisesFirst ? "fall" : "rise";
+    double outFirst = (member.outputRisesFirst ? th.outRise : th.outFall) * vdd;
+    double outSecond = (member.outputRisesFirst ? th.outFall : th.outRise) * vdd;
+    const auto &[pullUp, pullDown] = settings.crowbar.at(member.output);
+    control << "let cb_up" << tag << " = " << sum(pullUp) << "\n";
+    control << "let cb_down" << tag << " = " << sum(pullDown) << "\n";
+    control << "meas tran d_r" << tag << " trig " << in << " val=" << number(th.inRise * vdd) << " rise=1 targ " << out
+            << " val=" << number(outFirst) << " " << first << "=1\n";
+    control << "meas tran d_f" << tag << " trig " << in << " val=" << number(th.inFall * vdd) << " fall=1 targ " << out
+            << " val=" << number(outSecond) << " " << second << "=1\n";
+    slewMeasure("s_r" + tag, out, member.outputRisesFirst);
+    slewMeasure("s_f" + tag, out, !member.outputRisesFirst);
+    // the network that opposes each edge: the pull-down while the output rises
+    std::string firstOpposing = (member.outputRisesFirst ? "cb_down" : "cb_up") + tag;
+    std::string secondOpposing = (member.outputRisesFirst ? "cb_up" : "cb_down") + tag;
+    control << "meas tran qc_r" << tag << " integ " << firstOpposing << " " << from1 << "\n";
+    control << "meas tran qc_f" << tag << " integ " << secondOpposing << " " << from2 << "\n";
+    control << "meas tran pc_r" << tag << " max " << firstOpposing << " " << from1 << "\n";
+    control << "meas tran pc_f" << tag << " max " << secondOpposing << " " << from2 << "\n";
+    control << "meas tran vo_r" << tag << " find " << out << " at=$&tend1\n";
+    control << "meas tran vo_f" << tag << " find " << out << " at=$&tend2\n";
+    control << "let cl_rb" << tag << " = @cload_" << lowerCase(member.output) << "[capacitance]\n";
+    control << "echo \"point " << member.id << " cload=$&cl_rb" << tag
+            << " vdd=$&vdd_rb sin_r=$&sin_r sin_f=$&sin_f last=$&last tstop=$&tstop"
+            << " d_r=$&d_r" << tag << " d_f=$&d_f" << tag << " s_r=$&s_r" << tag << " s_f=$&s_f" << tag
+            << " q_r=$&q_r q_f=$&q_f il_r=$&il_r il_f=$&il_f pk_r=$&pk_r pk_f=$&pk_f qin_r=$&qin_r qin_f=$&qin_f"
+            << " vo_r=$&vo_r" << tag << " vo_f=$&vo_f" << tag << " qc_r=$&qc_r" << tag << " qc_f=$&qc_f" << tag
+            << " pc_r=$&pc_r" << tag << " pc_f=$&pc_f" << tag << " window=$&window t1=$&t1 t0="
+            << number(settings.start) << "\"\n";
+    control << "let txlo = (s_r" << tag << " le s_f" << tag << ") * s_r" << tag << " + (s_r" << tag << " gt s_f" << tag
+            << ") * s_f" << tag << "\n";
+    control << "let txhi = (s_r" << tag << " ge s_f" << tag << ") * s_r" << tag << " + (s_r" << tag << " lt s_f" << tag
+            << ") * s_f" << tag << "\n";
+    control << "set txlo_" << member.id << " = $&txlo\n";
+    control << "set txhi_" << member.id << " = $&txhi\n";
+  }
   control << "destroy all\n";
 }
 
@@ -293,6 +344,7 @@ void leakagePoint(std::ostringstream &control, const Point &point, const CellSpe
   control << "\n* " << point.id << " leakage vdd " << number(point.vdd) << "\n";
   control << "alterparam vdd=" << number(point.vdd) << "\n";
   control << "alterparam cload=0\n";
+  outputLoads(control, cell, nullptr);
   for (const auto &pin : cell.inputs) {
     double level = point.levels.at(pin) ? point.vdd : 0;
     control << "alterparam va0_" << pin << "=" << number(level) << "\n";
@@ -329,6 +381,7 @@ void parkedPoint(std::ostringstream &control, const Point &point, const CellSpec
   control << "\n* " << point.id << " " << pin << " parked, vdd " << number(vdd) << "\n";
   control << "alterparam vdd=" << number(vdd) << "\n";
   control << "alterparam cload=0\n";
+  outputLoads(control, cell, nullptr);
   for (const auto &input : cell.inputs) {
     double level = input == pin ? point.level * vdd : (point.levels.at(input) ? vdd : 0);
     control << "alterparam va0_" << input << "=" << number(level) << "\n";
@@ -751,9 +804,40 @@ std::string buildDeck(const std::string &templ, const Kit &kit, const CellSpec &
   }
   values["INPUT_SOURCES"] = sources;
 
+  // a cell of several outputs loads each with the point's load or the fixed one
+  if (cell.outputs.size() > 1) {
+    std::string loads;
+    for (const auto &out : cell.outputs) {
+      const std::string &o = out.name;
+      loads += "Cload_" + o + " " + o + " 0 {cload*osel_" + o + "+cother*(1-osel_" + o + ")}\n";
+      values["LEVEL_PARAMS"] += " osel_" + o + "=1";
+    }
+    values["LOADS"] = loads;
+  }
+
+  // the points of one sweep that share their related pin, side state, slew, load and supply share a
+  // transient; they are points of different outputs, as a sweep holds one point of an arc and state
+  // at each slew and load
+  std::map<std::string, std::vector<const Point *>> transients;
+  auto transientKey = [](const Point &point) {
+    size_t digits = point.id.find_first_of("0123456789"), place = point.id.rfind('s');
+    std::string key = point.id.substr(0, digits) + " " + (place == std::string::npos ? point.id : point.id.substr(place)) +
+                      " " + point.related + " " + number(point.slew) + " " + number(point.load) + " " +
+                      number(point.vdd) + " " + number(point.stepScale) + " " + number(point.windowScale);
+    for (const auto &[pin, level] : point.levels) key += " " + pin + "=" + (level ? "1" : "0");
+    return key;
+  };
+  for (const auto &point : points)
+    if (point.kind == PointKind::Transition) transients[transientKey(point)].push_back(&point);
+
   std::ostringstream body;
   for (const auto &point : points) {
-    if (point.kind == PointKind::Transition) transitionPoint(body, point, kit, cell, settings);
+    if (point.kind == PointKind::Transition) {
+      auto found = transients.find(transientKey(point));
+      if (found == transients.end()) continue;
+      transitionPoints(body, found->second, kit, cell, settings);
+      transients.erase(found);
+    }
     else if (point.kind == PointKind::Leakage) leakagePoint(body, point, cell);
     else if (point.kind == PointKind::InputEnergy) inputEnergyPoint(body, point, kit, cell, settings);
     else if (point.kind == PointKind::Parked || point.kind == PointKind::ParkedHalf ||

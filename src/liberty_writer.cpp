@@ -36,7 +36,7 @@ const Record *find(const std::vector<const Record *> &records, double slew, doub
 }  // namespace
 
 ArcTables arcTables(const std::vector<Record> &records, const Arc &arc, const Grid &grid,
-                    const std::vector<size_t> &states) {
+                    const std::vector<size_t> &states, const EnergyShare &share) {
   ArcTables tables;
   tables.related = arc.related;
   tables.output = arc.output;
@@ -84,14 +84,15 @@ ArcTables arcTables(const std::vector<Record> &records, const Arc &arc, const Gr
         (rising ? tables.riseTransition : tables.fallTransition)
             .values.push_back(worst->field(first ? "s_r" : "s_f"));
         double leakage = leakageCurrent(records, levelsAfter(worst->point, first), worst->point.vdd);
-        (rising ? tables.risePower : tables.fallPower).values.push_back(internalEnergy(*worst, first, leakage));
+        double energy = internalEnergy(*worst, first, leakage);
+        (rising ? tables.risePower : tables.fallPower).values.push_back(share ? share(*worst, first, energy) : energy);
       }
     }
   }
   return tables;
 }
 
-FigureLookup figureLookup(const std::vector<Record> &given, const CellSpec &cell, double vdd) {
+FigureLookup figureLookup(const std::vector<Record> &given, const CellSpec &cell, double vdd, const StateFilter &keep) {
   // The lookup outlives the caller's records, so it keeps its own copy.
   auto records = std::make_shared<const std::vector<Record>>(given);
   struct Place {
@@ -99,8 +100,15 @@ FigureLookup figureLookup(const std::vector<Record> &given, const CellSpec &cell
     const Record *record;
   };
   auto byGroup = std::make_shared<std::vector<std::vector<std::vector<Place>>>>();
-  for (const auto &group : timingGroups(cell.combinationalArcs())) {
+  for (auto group : timingGroups(cell.combinationalArcs())) {
     const Arc &arc = group.arc;
+    if (keep) {
+      std::vector<size_t> kept;
+      for (size_t state : group.states)
+        if (keep(ArcState{arc, state, false})) kept.push_back(state);
+      if (kept.empty()) continue;
+      group.states = kept;
+    }
     std::vector<std::vector<Place>> states(group.states.size());
     for (const auto &record : *records) {
       const auto &p = record.point;
@@ -262,6 +270,63 @@ std::vector<ArcTables> timingAndPowerTables(const std::vector<Record> &records, 
   return tables;
 }
 
+void splitOutputEnergy(std::vector<ArcTables> &tables, const std::vector<Record> &records, const CellSpec &cell,
+                       const Grid &grid) {
+  if (cell.outputs.size() != 2) throw std::invalid_argument(cell.name + ": the energy split takes a cell of two outputs");
+  auto moves = [&](const std::string &output, const std::map<std::string, bool> &levels, const std::string &pin) {
+    auto at = levels;
+    at[pin] = false;
+    bool low = cell.output(output).function.evaluate(at);
+    at[pin] = true;
+    return low != cell.output(output).function.evaluate(at);
+  };
+  auto powerTable = [&](const std::string &pin, const std::string &output) -> ArcTables & {
+    for (auto &entry : tables)
+      if (entry.related == pin && entry.output == output && entry.power) return entry;
+    throw RecordError(cell.name + ": no internal power of " + pin + " to " + output);
+  };
+  auto arcs = cell.combinationalArcs();
+  for (const auto &pin : cell.inputs) {
+    const Arc *alone = nullptr, *both = nullptr;
+    std::vector<size_t> aloneStates;
+    for (const auto &arc : arcs) {
+      if (arc.related != pin) continue;
+      const std::string &other = cell.outputs[0].name == arc.output ? cell.outputs[1].name : cell.outputs[0].name;
+      std::vector<size_t> states;
+      for (size_t state = 0; state < arc.states.size(); ++state)
+        if (!moves(other, arc.states[state].levels, pin)) states.push_back(state);
+      if (!states.empty()) {
+        if (alone) throw RecordError(cell.name + ": " + pin + " moves each output alone, so no split is defined");
+        alone = &arc;
+        aloneStates = states;
+      } else {
+        both = &arc;
+      }
+    }
+    if (!alone) throw RecordError(cell.name + ": " + pin + " moves no output alone");
+    // the first output's energy where it moves alone
+    auto own = arcTables(records, *alone, grid, aloneStates);
+    auto &aloneTable = powerTable(pin, alone->output);
+    aloneTable.risePower = own.risePower;
+    aloneTable.fallPower = own.fallPower;
+    if (!both) continue;
+    // the other output's: the transient's energy less the first output's load and entry
+    std::string first = alone->output;
+    EnergyShare share = [&, first, pin](const Record &record, bool firstEdge, double energy) {
+      const Point &p = record.point;
+      auto levels = p.levels;
+      levels[pin] = firstEdge;
+      bool firstRises = cell.output(first).function.evaluate(levels);
+      const Table &entry = firstRises ? own.risePower : own.fallPower;
+      return energy - 0.5 * p.deckLoad * p.vdd * p.vdd - entry.interpolate(p.slew, p.load);
+    };
+    auto split = arcTables(records, *both, grid, {}, share);
+    auto &bothTable = powerTable(pin, both->output);
+    bothTable.risePower = split.risePower;
+    bothTable.fallPower = split.fallPower;
+  }
+}
+
 // THREE-STATE ARCS
 
 std::vector<ThreeStateTables> threeStateTables(const std::vector<Record> &records, const CellSpec &cell,
@@ -382,6 +447,7 @@ CellLiberty cellLiberty(const std::vector<Record> &records, const Kit &kit, cons
       throw RecordError(cell.name + ": " + error.what());
     }
   }
+  if (cell.outputs.size() == 2) splitOutputEnergy(liberty.arcs, records, cell, grid);
   liberty.pins = pinCapacitances(records, cell, capacitanceSlew, capacitanceLoad);
   for (const auto &output : cell.outputs)
     if (!output.threeState.empty()) liberty.outputPins[output.name] = outputCapacitance(records, cell, output.name, grid);

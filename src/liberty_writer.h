@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <map>
 #include <string>
 #include <vector>
@@ -7,6 +8,7 @@
 #include "cell.h"
 #include "grid.h"
 #include "kit.h"
+#include "points.h"
 #include "records.h"
 
 namespace ixsat {
@@ -21,9 +23,20 @@ struct ArcTables {
   bool power = true;    // written as the pin's internal_power
 };
 
-// states limits the side states to one timing group's; empty takes every state of the arc.
+// states limits the side states to one timing group's; empty takes every state of the arc. share,
+// where given, turns the internal energy of an output edge from its record into the part that the
+// arc's output takes.
+using EnergyShare = std::function<double(const Record &record, bool firstEdge, double energy)>;
 ArcTables arcTables(const std::vector<Record> &records, const Arc &arc, const Grid &grid,
-                    const std::vector<size_t> &states = {});
+                    const std::vector<size_t> &states = {}, const EnergyShare &share = nullptr);
+
+// A cell of two outputs draws its supply energy for both on a transient that moves both. The output
+// that some side states of a pin move alone (fa_1's SUM) takes its energy from those states only,
+// and the other output (COUT) the energy of a transient that moves both, less half of C VDD^2 for
+// the first output's load and less that output's own entry for its edge there, so the two tables
+// add up to the energy that the cell draws.
+void splitOutputEnergy(std::vector<ArcTables> &tables, const std::vector<Record> &records, const CellSpec &cell,
+                       const Grid &grid);
 
 // The tables of one arc as the library writes them: the arc's own when it is unate; for a non-unate
 // arc a timing group per sense from that sense's states, and one internal_power over all states.
@@ -32,7 +45,9 @@ std::vector<ArcTables> timingAndPowerTables(const std::vector<Record> &records, 
 // The figures the refinement judges at one slew and load: delay and transition of both output
 // edges of every arc, each from the slowest side state there, and of both output edges of every
 // enable and disable, at one supply. A point that lacks a record of any of them gives nothing.
-FigureLookup figureLookup(const std::vector<Record> &records, const CellSpec &cell, double vdd);
+// keep, where given, leaves out the side states it does not pass and a group that keeps none.
+FigureLookup figureLookup(const std::vector<Record> &records, const CellSpec &cell, double vdd,
+                          const StateFilter &keep = nullptr);
 
 struct PinCapacitance {
   double rise = 0, fall = 0;   // farad

@@ -50,9 +50,20 @@ std::vector<Point> sweepPoints(const CellSpec &cell, const std::vector<double> &
                                unsigned roles, const StateFilter &keep) {
   std::vector<Point> points;
   int arcNumber = 0;
-  for (const auto &entry : arcStates(cell)) {
+  auto entries = arcStates(cell);
+  // a point of one output shares its transient with the points of the other outputs at the same
+  // pin and side levels, so a kept state keeps those too and the transient stays the same
+  auto kept = [&](const ArcState &entry) {
+    if (!keep) return true;
+    for (const auto &other : entries)
+      if (other.arc.related == entry.arc.related &&
+          other.arc.states[other.state].levels == entry.arc.states[entry.state].levels && keep(other))
+        return true;
+    return false;
+  };
+  for (const auto &entry : entries) {
     std::string base = prefix + std::to_string(arcNumber++);
-    if (keep && !keep(entry)) continue;
+    if (!kept(entry)) continue;
     for (size_t i = 0; i < slews.size(); ++i) {
       for (size_t j = 0; j < loads.size(); ++j) {
         Point point;
@@ -382,8 +393,51 @@ std::map<double, std::pair<std::vector<double>, std::vector<double>>> holdoutAxe
 
 std::string roundPrefix(size_t round) { return std::string("r") + static_cast<char>('a' + round); }
 
-std::vector<Point> refinementPoints(const CellSpec &cell, const Grid &grid, double vdd, size_t round) {
-  return sweepPoints(cell, withMidpoints(grid.slew), withMidpoints(grid.load), vdd, roundPrefix(round), RoleRefine);
+std::vector<Point> refinementPoints(const CellSpec &cell, const Grid &grid, double vdd, size_t round,
+                                   const StateFilter &keep) {
+  return sweepPoints(cell, withMidpoints(grid.slew), withMidpoints(grid.load), vdd, roundPrefix(round), RoleRefine,
+                     keep);
+}
+
+std::vector<Sequence> slowestSequences(const std::vector<Record> &records, const CellSpec &cell) {
+  std::map<std::string, std::pair<double, Sequence>> slowest;   // by output and sense
+  for (const auto &group : timingGroups(cell.combinationalArcs())) {
+    std::string kind = group.arc.output + (group.sense == Sense::Positive ? " positive" : " negative");
+    for (size_t state : group.states) {
+      const auto &levels = group.arc.states.at(state).levels;
+      double total = 0;
+      int count = 0;
+      for (const auto &record : records) {
+        const auto &p = record.point;
+        if (p.kind != PointKind::Transition || p.related != group.arc.related || p.output != group.arc.output ||
+            p.levels != levels)
+          continue;
+        total += record.field("d_r") + record.field("d_f");
+        ++count;
+      }
+      if (!count) throw RecordError(cell.shortName + ": no record of " + group.arc.related + " to " + group.arc.output +
+                                    " at " + SideState{levels}.label() + " to find the slowest sequence");
+      auto found = slowest.find(kind);
+      if (found == slowest.end() || total > found->second.first)
+        slowest[kind] = {total, Sequence{group.arc.related, levels}};
+    }
+  }
+  std::vector<Sequence> sequences;
+  for (const auto &[kind, entry] : slowest) {
+    bool known = false;
+    for (const auto &sequence : sequences)
+      known = known || (sequence.related == entry.second.related && sequence.levels == entry.second.levels);
+    if (!known) sequences.push_back(entry.second);
+  }
+  return sequences;
+}
+
+StateFilter sequenceFilter(const std::vector<Sequence> &sequences) {
+  return [sequences](const ArcState &entry) {
+    for (const auto &sequence : sequences)
+      if (sequence.related == entry.arc.related && sequence.levels == entry.arc.states[entry.state].levels) return true;
+    return false;
+  };
 }
 
 std::vector<Point> threeStateRefinementPoints(const CellSpec &cell, const Grid &grid, double vdd, size_t round,
@@ -412,6 +466,12 @@ std::vector<Point> sessionPoints(const Kit &kit, const CellSpec &cell, const Ses
     points = sweepPoints(cell, dense.slew, dense.load, plan.supply > 0 ? plan.supply : vdd, "n", RoleRefine);
   } else if (libertyOnly) {
     points = sweepPoints(cell, grid.slew, grid.load, vdd, "n", RoleLiberty);
+  } else if (!holdoutOnly && cell.outputs.size() > 1) {
+    // a cell of several outputs refines its grid on its slowest sequences alone (refine), so its
+    // session carries the frozen grid and no refinement sweep
+    points = sweepPoints(cell, grid.slew, grid.load, vdd, "n", RoleLiberty | RoleFit);
+    auto low = sweepPoints(cell, grid.slew, grid.load, fitSupplyFraction * vdd, "f", RoleFit);
+    points.insert(points.end(), low.begin(), low.end());
   } else if (!holdoutOnly) {
     auto stages = refinementStages(grid);
     for (size_t round = 0; round < stages.size(); ++round) {

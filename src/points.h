@@ -97,12 +97,23 @@ std::string roundPrefix(size_t round);
 
 // That sweep: the dense grid (every point and every geometric midpoint) of the grid that the
 // earlier rounds left.
-std::vector<Point> refinementPoints(const CellSpec &cell, const Grid &grid, double vdd, size_t round);
+std::vector<Point> refinementPoints(const CellSpec &cell, const Grid &grid, double vdd, size_t round,
+                                   const StateFilter &keep = nullptr);
 
 // The three-state sweep of the same round: both edges of every enable and disable over the dense
 // grid of the grid that the earlier rounds left.
 std::vector<Point> threeStateRefinementPoints(const CellSpec &cell, const Grid &grid, double vdd, size_t round,
                                               double resistance);
+
+// A cell of several outputs refines its grid on its slowest sequences alone: for each output and
+// sense the related pin and side levels whose delays, both edges over the given records, add up to
+// the most. Each comes once, as one transient serves every output it moves.
+struct Sequence {
+  std::string related;
+  std::map<std::string, bool> levels;
+};
+std::vector<Sequence> slowestSequences(const std::vector<Record> &records, const CellSpec &cell);
+StateFilter sequenceFilter(const std::vector<Sequence> &sequences);
 
 // What one session of a cell simulates.
 struct SessionPlan {
@@ -117,7 +128,8 @@ struct SessionPlan {
 };
 
 // The full session: each refinement round's sweep at nominal supply (the last one holds the
-// frozen grid, which serves the Liberty and the fit), the frozen grid at the low fit supply, the
+// frozen grid, which serves the Liberty and the fit; a cell of several outputs takes the frozen grid
+// alone, as it refines apart on its slowest sequences), the frozen grid at the low fit supply, the
 // hold-out grid at every supply, the input edges that leave the output still, and every leakage
 // state at nominal. A hold-out-only session keeps the hold-out grid at the states that keep
 // passes, and its points are those of the full session. A Liberty-only session keeps the frozen

@@ -1063,3 +1063,77 @@ TEST(ThreeStateSession, RefinementRoundsEndOnTheFrozenGrid) {
   EXPECT_EQ(fit, 2u * 9);
   EXPECT_EQ(low, 2u * 9);
 }
+
+// TWO OUTPUTS
+
+namespace {
+
+CellSpec fullAdder() { return readCellSpec(IXSAT_SOURCE_DIR "/cells", "fa_1"); }
+
+// Every transition and leakage record of fa_1 on a grid of two slews and two loads. A transient
+// that moves both outputs gives both of its records the same supply charge; the figures are made up.
+std::vector<Record> adderRecords(const Grid &grid) {
+  auto cell = fullAdder();
+  auto points = sweepPoints(cell, grid.slew, grid.load, 1.8, "n", RoleLiberty);
+  auto leakage = leakagePoints(cell, 1.8);
+  points.insert(points.end(), leakage.begin(), leakage.end());
+  std::vector<Record> records;
+  for (const auto &point : points) {
+    Record record;
+    record.point = point;
+    if (point.kind == PointKind::Leakage) {
+      record.fields = {{"il", 2e-11}, {"ib", 1e-12}};
+    } else {
+      // the transient's charge grows with the pin, the side levels, the slew and the load
+      double seed = (point.related[0] - 'A' + 1) * 1e-15 + (point.levels.begin()->second ? 3e-15 : 0) +
+                    (std::next(point.levels.begin())->second ? 5e-15 : 0) + point.slew * 1e-5 + point.load * 2;
+      double delay = point.output == "SUM" ? 60e-12 : 50e-12;
+      record.fields = {{"d_r", delay}, {"d_f", delay + 5e-12}, {"s_r", 30e-12}, {"s_f", 35e-12},
+                       {"q_r", -seed}, {"q_f", -0.7 * seed}, {"qin_r", -2e-15}, {"qin_f", 2e-15},
+                       {"t0", 2e-11},  {"t1", 1e-9},       {"tstop", 2e-9}};
+    }
+    records.push_back(record);
+  }
+  return records;
+}
+
+const Table &powerOf(const CellLiberty &liberty, const std::string &pin, const std::string &output, bool rise) {
+  for (const auto &tables : liberty.arcs)
+    if (tables.related == pin && tables.output == output && tables.power) return rise ? tables.risePower : tables.fallPower;
+  throw std::logic_error("no power table");
+}
+
+}  // namespace
+
+// R2-3: where A moves both outputs (B = 0, CIN = 1), COUT's and SUM's entries and the two loads'
+// half C VDD^2 add up to the transient's energy; where only SUM moves, SUM's entry takes it all and
+// COUT's nothing.
+TEST(EnergySplit, TwoOutputsAddUpToTheCellsEnergy) {
+  Grid grid{{1e-11, 1e-10}, {1e-15, 2e-14}};
+  auto records = adderRecords(grid);
+  auto liberty = cellLiberty(records, realKit(), fullAdder(), grid, grid.slew[0], grid.load[0]);
+  double vdd = 1.8, load = grid.load[1], slew = grid.slew[1];
+  auto find = [&](const std::string &output, bool b, bool cin) -> const Record & {
+    for (const auto &record : records)
+      if (record.point.kind == PointKind::Transition && record.point.output == output && record.point.related == "A" &&
+          record.point.levels.at("B") == b && record.point.levels.at("CIN") == cin && record.point.slew == slew &&
+          record.point.load == load)
+        return record;
+    throw std::logic_error("no record");
+  };
+  auto leak = [&](const Record &record, bool first) {
+    return leakageCurrent(records, levelsAfter(record.point, first), vdd) *
+           (first ? record.field("t1") - record.field("t0") : record.field("tstop") - record.field("t1"));
+  };
+  // A rising with B = 0, CIN = 1: COUT rises and SUM falls in one transient
+  const Record &both = find("COUT", false, true);
+  double measured = vdd * (-both.field("q_r") - leak(both, true));
+  double split = powerOf(liberty, "A", "COUT", true).interpolate(slew, load) +
+                 powerOf(liberty, "A", "SUM", false).interpolate(slew, load) + 2 * 0.5 * load * vdd * vdd;
+  EXPECT_NEAR(split, measured, 0.01 * std::fabs(measured));
+  // A rising with B = 0, CIN = 0: SUM rises alone, and its entry is that transient's energy
+  const Record &alone = find("SUM", false, false);
+  double aloneMeasured = vdd * (-alone.field("q_r") - leak(alone, true));
+  EXPECT_NEAR(powerOf(liberty, "A", "SUM", true).interpolate(slew, load) + 0.5 * load * vdd * vdd, aloneMeasured,
+              1e-9 * std::fabs(aloneMeasured));
+}

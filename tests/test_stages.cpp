@@ -405,3 +405,20 @@ TEST(OpposingDevices, StageWithNoDeviceAtTheRailFails) {
   }
   EXPECT_NO_THROW(opposingDevices(graph, "Y", true));
 }
+
+// fa_1: SUM follows A through two stages where B equals CIN and inverts through three where they
+// differ; COUT follows A through two.
+TEST(StageCount, Fa1SumTakesThreeStagesWhereItInverts) {
+  CellSpec cell = kitCell("fa_1");
+  StageGraph graph = extracted(cell);
+  for (bool b : {false, true})
+    for (bool cin : {false, true}) {
+      StageTrace sum = traceStages(graph, "A", "SUM", {{"B", b}, {"CIN", cin}});
+      EXPECT_EQ(sum.count, b == cin ? 2 : 3) << "B=" << b << " CIN=" << cin;
+      EXPECT_EQ(sum.follows, b == cin) << "B=" << b << " CIN=" << cin;
+      if (b == cin) continue;
+      StageTrace carry = traceStages(graph, "A", "COUT", {{"B", b}, {"CIN", cin}});
+      EXPECT_EQ(carry.count, 2);
+      EXPECT_TRUE(carry.follows);
+    }
+}

@@ -21,7 +21,8 @@ namespace ixsat::commands {
 namespace {
 
 // One lookup per refinement round, from the records of that round's sweep.
-std::vector<FigureLookup> roundLookups(const std::vector<Record> &records, const CellSpec &cell, double vdd) {
+std::vector<FigureLookup> roundLookups(const std::vector<Record> &records, const CellSpec &cell, double vdd,
+                                      const StateFilter &keep = nullptr) {
   std::vector<FigureLookup> lookups;
   for (size_t round = 0; round < refinementRoundLimit; ++round) {
     std::string prefix = roundPrefix(round);
@@ -29,7 +30,7 @@ std::vector<FigureLookup> roundLookups(const std::vector<Record> &records, const
     for (const auto &record : records)
       if (record.point.id.rfind(prefix, 0) == 0) sweep.push_back(record);
     if (sweep.empty()) break;
-    lookups.push_back(figureLookup(sweep, cell, vdd));
+    lookups.push_back(figureLookup(sweep, cell, vdd, keep));
   }
   return lookups;
 }
@@ -210,10 +211,27 @@ int refineCommand(const Options &options, const std::string &command) {
   Grid kitIndex = kitGrid(kit, cell, own);
 
   std::string templ = readFile(options.get("decks", "decks") + "/comb.sp");
+
+  // a cell of several outputs refines on the slowest sequence of each output and sense
+  StateFilter keep = nullptr;
+  if (cell.outputs.size() > 1) {
+    auto points = sweepPoints(cell, kitIndex.slew, kitIndex.load, vdd, "k", RoleRefine);
+    auto deck = buildDeck(templ, kit, cell, points, settings);
+    auto simulated = runSession(deck, points, kit, settings.netlistPath, settings.modelLibrary, options.get("run"),
+                                options.get("cache", "build/cache"));
+    auto sequences = slowestSequences(simulated.records, cell);
+    std::cout << cell.shortName << ": the kit grid (" << points.size() << " points, "
+              << (simulated.fromCache ? "from cache" : "simulated") << ") refines on";
+    for (const auto &sequence : sequences)
+      std::cout << " " << sequence.related << " at " << SideState{sequence.levels}.label() << ";";
+    std::cout << "\n";
+    keep = sequenceFilter(sequences);
+  }
+
   Grid grid = kitIndex;
   std::vector<Record> records;
   for (size_t round = 0; round < refinementRoundLimit; ++round) {
-    auto points = refinementPoints(cell, grid, vdd, round);
+    auto points = refinementPoints(cell, grid, vdd, round, keep);
     shiftDeckLoads(points, cell, own);
     auto deck = buildDeck(templ, kit, cell, points, settings);
     auto simulated = runSession(deck, points, kit, settings.netlistPath, settings.modelLibrary, options.get("run"),
@@ -226,7 +244,7 @@ int refineCommand(const Options &options, const std::string &command) {
       records.insert(records.end(), second.records.begin(), second.records.end());
       points.insert(points.end(), edges.begin(), edges.end());
     }
-    auto result = refineIndex(kitIndex.slew, kitIndex.load, roundLookups(records, cell, vdd), rule);
+    auto result = refineIndex(kitIndex.slew, kitIndex.load, roundLookups(records, cell, vdd, keep), rule);
     std::cout << "sweep " << round + 1 << " (" << points.size() << " points, "
               << (simulated.fromCache ? "from cache" : "simulated") << "): ";
     printRefinement(cell, result);
