@@ -65,7 +65,9 @@ Some arcs pass through more than one stage. mux2i_1 S to Y runs through the sele
 
 A non-unate arc gets a timing group per sense, each from its own side states, and the model fits each group as an arc of its own (``mux2i_1/S-Y/positive`` and ``mux2i_1/S-Y/negative``).
 
-A two-stage group has an internal node between the input and the last stage. It moves opposite to the input as a ramp of its own edge time, whose midpoint lies its own delay after the input's threshold crossing, and it drives both networks of the last stage and the Miller coupling. Like any stage's, the delay and edge time grow with the input ramp, so each is a constant plus a slope times the input's 0 to 100% time. The four are fitted per output edge: the delay (ps) and its slope as they are, because either may be negative when the first stage trips below the input's threshold, and the edge time (ps) and its slope as logarithms. A first version with a constant delay and edge time, both as logarithms, drove mux2i_1 S to Y's internal delay towards zero until the fit refused it. A one-stage group has no internal node, and its core is exactly the one above. Groups of three stages or more are not modelled.
+A two-stage group has an internal node between the input and the last stage. It moves opposite to the input as a ramp of its own edge time, whose midpoint lies its own delay after the input's threshold crossing, and it drives both networks of the last stage and the Miller coupling. Like any stage's, the delay and edge time grow with the input ramp, so each is a constant plus a slope times the input's 0 to 100% time. The four are fitted per output edge: the delay (ps) and its slope as they are, because either may be negative when the first stage trips below the input's threshold, and the edge time (ps) and its slope as logarithms. A first version with a constant delay and edge time, both as logarithms, drove mux2i_1 S to Y's internal delay towards zero until the fit refused it. A one-stage group has no internal node, and its core is exactly the one above.
+
+A three-stage group, such as fa_1's SUM arcs where the other two inputs differ, chains a second internal node behind the first. The first node is the second's input, so the second node moves opposite to the first, its midpoint lies its own delay after the first node's midpoint, and its delay and edge time are each a constant plus a slope times the first node's edge time. The second node drives the last stage and the Miller coupling, and the output moves opposite to the input as on a one-stage group. Its four values are fitted per output edge like the first stage's, from the same start values, within the same plausible ranges and with the same neutral values. Groups of four stages or more are not modelled.
 
 Three-state enables
 -------------------

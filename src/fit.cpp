@@ -18,7 +18,8 @@ namespace ixsat {
 
 // PARAMETER MAPPING
 
-// A one-stage arc carries no internal stage; its slots hold the start values, unused.
+// An internal stage that the arc does not have keeps the start values in its slots, unused.
+// The second internal stage starts where the first does.
 constexpr double startInternalDelay = 20e-12, startInternalEdge = 40e-12;
 constexpr double startDelaySlope = 0, startEdgeSlope = 0.1;
 
@@ -26,7 +27,8 @@ Eigen::VectorXd toParameters(const ArcModel &model) {
   Eigen::VectorXd parameters(parameterCount);
   int i = 0;
   for (const EdgeModel *edge : {&model.fall, &model.rise}) {
-    bool internal = model.stagesOf(edge == &model.rise) == 2;
+    int stages = model.stagesOf(edge == &model.rise);
+    bool internal = stages >= 2, second = stages == 3;
     parameters[i++] = std::log(edge->network.k / 1e-3);
     parameters[i++] = std::log(std::fabs(edge->network.vth));
     parameters[i++] = std::log(edge->network.alpha);
@@ -37,6 +39,10 @@ Eigen::VectorXd toParameters(const ArcModel &model) {
     parameters[i++] = std::log((internal ? edge->internalEdge : startInternalEdge) / 1e-12);
     parameters[i++] = internal ? edge->internalDelaySlope : startDelaySlope;
     parameters[i++] = std::log(internal ? edge->internalEdgeSlope : startEdgeSlope);
+    parameters[i++] = (second ? edge->secondDelay : startInternalDelay) / 1e-12;
+    parameters[i++] = std::log((second ? edge->secondEdge : startInternalEdge) / 1e-12);
+    parameters[i++] = second ? edge->secondDelaySlope : startDelaySlope;
+    parameters[i++] = std::log(second ? edge->secondEdgeSlope : startEdgeSlope);
   }
   return parameters;
 }
@@ -59,11 +65,21 @@ ArcModel fromParameters(const Eigen::VectorXd &parameters, const ArcShape &shape
     double internalEdge = std::exp(parameters[i++]) * 1e-12;
     double delaySlope = parameters[i++];
     double edgeSlope = std::exp(parameters[i++]);
-    if (stages == 2) {
+    double secondDelay = parameters[i++] * 1e-12;
+    double secondEdge = std::exp(parameters[i++]) * 1e-12;
+    double secondDelaySlope = parameters[i++];
+    double secondEdgeSlope = std::exp(parameters[i++]);
+    if (stages >= 2) {
       edge->internalDelay = internalDelay;
       edge->internalEdge = internalEdge;
       edge->internalDelaySlope = delaySlope;
       edge->internalEdgeSlope = edgeSlope;
+    }
+    if (stages == 3) {
+      edge->secondDelay = secondDelay;
+      edge->secondEdge = secondEdge;
+      edge->secondDelaySlope = secondDelaySlope;
+      edge->secondEdgeSlope = secondEdgeSlope;
     }
   }
   model.rise.network.vth = -model.rise.network.vth;
@@ -266,9 +282,9 @@ ArcModel startingPoint(const ArcShape &shape) {
   model.riseStages = shape.riseStages;
   model.opposed = shape.opposed;
   model.fall = {{0.5e-3, 0.45, 2, 1}, 5e-15, 1e-15, startInternalDelay, startInternalEdge, startDelaySlope,
-                startEdgeSlope};
+                startEdgeSlope, startInternalDelay, startInternalEdge, startDelaySlope, startEdgeSlope};
   model.rise = {{0.3e-3, -0.45, 2, 1}, 5e-15, 1e-15, startInternalDelay, startInternalEdge, startDelaySlope,
-                startEdgeSlope};
+                startEdgeSlope, startInternalDelay, startInternalEdge, startDelaySlope, startEdgeSlope};
   return model;
 }
 
@@ -288,10 +304,28 @@ const Range ranges[parametersPerEdge] = {
     scaled(internalEdgeRange, 1e-12, NAN),
     scaled(delaySlopeRange, 1, 0),            // taken as it is
     scaled(edgeSlopeRange, 1, 1e-4),
+    scaled(secondDelayRange, 1e-12, NAN),     // taken as it is
+    scaled(secondEdgeRange, 1e-12, NAN),
+    scaled(secondDelaySlopeRange, 1, 0),      // taken as it is
+    scaled(secondEdgeSlopeRange, 1, 1e-4),
 };
 const char *const parameterNames[parametersPerEdge] = {"k",    "VTH", "alpha",          "Kv",
                                                        "Cpar", "Cm",  "internal delay", "internal edge",
-                                                       "internal delay slope", "internal edge slope"};
+                                                       "internal delay slope", "internal edge slope",
+                                                       "second delay", "second edge",
+                                                       "second delay slope", "second edge slope"};
+
+// The fewest stages of an arc that uses a parameter, and whether the fitter takes it as it is
+// rather than as a logarithm.
+int stagesUsing(int kind) {
+  if (kind >= ParameterSecondDelay) return 3;
+  return kind >= ParameterInternalDelay ? 2 : 1;
+}
+
+bool plain(int kind) {
+  return kind == ParameterInternalDelay || kind == ParameterInternalDelaySlope || kind == ParameterSecondDelay ||
+         kind == ParameterSecondDelaySlope;
+}
 
 double rms(const Residuals &functor, const Eigen::VectorXd &free) {
   Eigen::VectorXd residuals(functor.values());
@@ -377,10 +411,8 @@ FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, co
     std::vector<int> free;
     for (int index = 0; index < parameterCount; ++index) {
       int kind = index % parametersPerEdge;
-      bool internal = kind == ParameterInternalDelay || kind == ParameterInternalEdge ||
-                      kind == ParameterInternalDelaySlope || kind == ParameterInternalEdgeSlope;
       if (held[index] || (quadratic && (kind == ParameterAlpha || kind == ParameterKv))) continue;
-      if (internal && shape.of(index >= parametersPerEdge) == 1) continue;
+      if (shape.of(index >= parametersPerEdge) < stagesUsing(kind)) continue;
       free.push_back(index);
     }
     return free;
@@ -409,8 +441,8 @@ FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, co
       const Range &range = ranges[index % parametersPerEdge];
       double value = std::exp(extended.full[index]);
       int kind = index % parametersPerEdge;
-      if (shape.of(index >= parametersPerEdge) == 1 && kind >= ParameterInternalDelay) continue;
-      if (kind == ParameterInternalDelay || kind == ParameterInternalDelaySlope) value = extended.full[index];
+      if (shape.of(index >= parametersPerEdge) < stagesUsing(kind)) continue;
+      if (plain(kind)) value = extended.full[index];
       if (held[index] || (value >= range.low && value <= range.high)) continue;
       std::string name = std::string(index < parametersPerEdge ? "fall " : "rise ") +
                          parameterNames[index % parametersPerEdge];
@@ -422,7 +454,7 @@ FitResult fitArc(const std::vector<Target> &targets, const KitHeader &header, co
         return result;
       }
       held[index] = true;
-      extended.full[index] = kind == ParameterInternalDelaySlope ? range.neutral : std::log(range.neutral);
+      extended.full[index] = plain(kind) ? range.neutral : std::log(range.neutral);
       result.held.push_back(name);
       ranAway = true;
     }

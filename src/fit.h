@@ -15,14 +15,15 @@ namespace ixsat {
 
 // The fitter's parameters, per edge with the fall edge first: logarithms of k (mA/V^alpha),
 // |VTH| (V), alpha, kv, Cpar (fF), the Miller capacitance (fF), and for the internal stage,
-// which only a two-stage arc uses, its delay (ps) and delay slope themselves, since either may be
-// negative, and the logarithms of its edge time (ps) and edge slope. VTH takes its sign
-// from the network.
-constexpr int parametersPerEdge = 10;
+// which two- and three-stage arcs use, its delay (ps) and delay slope themselves, since either may
+// be negative, and the logarithms of its edge time (ps) and edge slope. The second internal stage
+// of a three-stage arc follows in the same form. VTH takes its sign from the network.
+constexpr int parametersPerEdge = 14;
 constexpr int parameterCount = 2 * parametersPerEdge;
 enum Parameter {
   ParameterK, ParameterVth, ParameterAlpha, ParameterKv, ParameterCpar, ParameterMiller,
-  ParameterInternalDelay, ParameterInternalEdge, ParameterInternalDelaySlope, ParameterInternalEdgeSlope
+  ParameterInternalDelay, ParameterInternalEdge, ParameterInternalDelaySlope, ParameterInternalEdgeSlope,
+  ParameterSecondDelay, ParameterSecondEdge, ParameterSecondDelaySlope, ParameterSecondEdgeSlope
 };
 // The stages and the opposing network of an arc, which the fit does not change.
 struct ArcShape {
@@ -32,7 +33,7 @@ struct ArcShape {
   ArcShape(int stages = 1, int riseStages = 0, bool opposed = true)
       : stages(stages), riseStages(riseStages), opposed(opposed) {}
   int of(bool outputRises) const { return outputRises && riseStages ? riseStages : stages; }
-  bool modelled() const { return (stages == 1 || stages == 2) && (riseStages == 0 || riseStages == 1 || riseStages == 2); }
+  bool modelled() const { return stages >= 1 && stages <= 3 && riseStages >= 0 && riseStages <= 3; }
 };
 
 Eigen::VectorXd toParameters(const ArcModel &model);

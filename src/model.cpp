@@ -230,10 +230,13 @@ Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputR
   if (!(total > 0) || !(switching.network.k > 0) || !(vdd > 0) || !(stimulus.ramp >= 0)) return result;
   if (!(switching.network.alpha > 0) || !(switching.network.kv > 0)) return result;
   int stages = model.stagesOf(outputRises);
-  if (stages != 1 && stages != 2) return result;
+  if (stages < 1 || stages > 3) return result;
   double internalDelay = switching.internalDelay + switching.internalDelaySlope * stimulus.ramp;
   double internalEdge = switching.internalEdge + switching.internalEdgeSlope * stimulus.ramp;
-  if (stages == 2 && (!(internalEdge >= 0) || !std::isfinite(internalDelay))) return result;
+  if (stages >= 2 && (!(internalEdge >= 0) || !std::isfinite(internalDelay))) return result;
+  double secondDelay = switching.secondDelay + switching.secondDelaySlope * internalEdge;
+  double secondEdge = switching.secondEdge + switching.secondEdgeSlope * internalEdge;
+  if (stages == 3 && (!(secondEdge >= 0) || !std::isfinite(secondDelay))) return result;
 
   double polarity = outputRises ? pullUp : pullDown;
   double fullOverdrive = polarity * (polarity * vdd - switching.network.vth);
@@ -244,14 +247,20 @@ Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputR
 
 
   // The last stage's gate moves opposite to the output. It is the input itself on a one-stage arc,
-  // and the internal node on a two-stage one, whose input moves with the output.
+  // and the last internal node otherwise. Each stage inverts, so the input moves with the output
+  // on a two-stage arc and against it on a three-stage one.
   bool inputRises = stages == 2 ? outputRises : !outputRises;
   double threshold = inputRises ? stimulus.inputThresholdRise : stimulus.inputThresholdFall;
   double inputCross = (inputRises ? threshold : 1 - threshold) * stimulus.ramp;
   double gateStart = 0, ramp = stimulus.ramp;
-  if (stages == 2) {
-    gateStart = inputCross + internalDelay - 0.5 * internalEdge;
+  if (stages >= 2) {
+    double middle = inputCross + internalDelay;
     ramp = internalEdge;
+    if (stages == 3) {
+      middle += secondDelay;
+      ramp = secondEdge;
+    }
+    gateStart = middle - 0.5 * ramp;
   }
   Stimulus held = stimulus;
   held.opposing = stimulus.opposing && model.opposed;
@@ -381,11 +390,17 @@ std::string implausibleEdge(const EdgeModel &edge, double polarity, int stages) 
                               std::pair{&cparRange, edge.cpar}, std::pair{&millerRange, edge.miller}})
     if (problem.empty()) problem = outside(*range, value);
   if (problem.empty() && !(polarity * edge.network.vth > 0)) problem = "VTH carries the other network's sign";
-  if (stages == 2)
+  if (stages >= 2)
     for (auto [range, value] : {std::pair{&internalDelayRange, edge.internalDelay},
                                 std::pair{&internalEdgeRange, edge.internalEdge},
                                 std::pair{&delaySlopeRange, edge.internalDelaySlope},
                                 std::pair{&edgeSlopeRange, edge.internalEdgeSlope}})
+      if (problem.empty()) problem = outside(*range, value);
+  if (stages == 3)
+    for (auto [range, value] : {std::pair{&secondDelayRange, edge.secondDelay},
+                                std::pair{&secondEdgeRange, edge.secondEdge},
+                                std::pair{&secondDelaySlopeRange, edge.secondDelaySlope},
+                                std::pair{&secondEdgeSlopeRange, edge.secondEdgeSlope}})
       if (problem.empty()) problem = outside(*range, value);
   return problem;
 }

@@ -36,24 +36,32 @@ struct EdgeModel {
   Network network;
   double cpar = 0;             // F
   double miller = 0;           // F
-  double internalDelay = 0;    // s, input threshold to the internal node's midpoint, two-stage arcs only; may be negative
-  double internalEdge = 0;     // s, 0 to 100% time of the internal node's edge, two-stage arcs only
+  double internalDelay = 0;    // s, input threshold to the internal node's midpoint, two or three stages; may be negative
+  double internalEdge = 0;     // s, 0 to 100% time of the internal node's edge, two or three stages
   double internalDelaySlope = 0;   // added to the delay per second of input ramp
   double internalEdgeSlope = 0;    // added to the edge time per second of input ramp
+  double secondDelay = 0;          // s, first internal node's midpoint to the second's, three stages; may be negative
+  double secondEdge = 0;           // s, 0 to 100% time of the second internal node's edge, three stages
+  double secondDelaySlope = 0;     // added to the delay per second of the first internal node's edge time
+  double secondEdgeSlope = 0;      // added to the edge time per second of the first internal node's edge time
 };
 
 // Both edges of an arc; each edge's opposing network is the other edge's switching network. A
 // two-stage arc drives the last stage's networks with an internal node that moves opposite to
 // the input, a ramp of its own edge time whose midpoint lies its own delay after the input's
 // threshold crossing, so the output follows the input. Like any stage's, that delay and edge
-// time grow with the input ramp: each is a constant plus a slope times the ramp.
+// time grow with the input ramp: each is a constant plus a slope times the ramp. A three-stage arc
+// adds a second internal node that takes the first as its input. It moves opposite to the first
+// node, its midpoint lies its own delay after the first node's, and its delay and edge time grow
+// with the first node's edge time. It drives the last stage, so the output moves opposite to the
+// input.
 // On a three-state enable the two output edges go through different numbers of stages (TE_B
 // reaches one network directly and the other through an inverter), and the data input holds the
 // opposing network off, so each edge takes its own count and no opposing current flows.
 struct ArcModel {
   EdgeModel fall;      // pull-down, output falls
   EdgeModel rise;      // pull-up, output rises
-  int stages = 1;      // 1 or 2
+  int stages = 1;      // 1, 2 or 3
   int riseStages = 0;  // the rise edge's count where it differs from stages, else 0
   bool opposed = true;
   int stagesOf(bool outputRises) const { return outputRises && riseStages ? riseStages : stages; }
@@ -76,6 +84,11 @@ constexpr ParameterRange internalDelayRange{"internal delay", -1e-9, 1e-8};   //
 constexpr ParameterRange internalEdgeRange{"internal edge", 1e-14, 1e-8};     // s
 constexpr ParameterRange delaySlopeRange{"internal delay slope", -0.5, 1};
 constexpr ParameterRange edgeSlopeRange{"internal edge slope", 1e-4, 3};
+// the second internal stage of a three-stage arc, within the first stage's ranges
+constexpr ParameterRange secondDelayRange{"second delay", internalDelayRange.low, internalDelayRange.high};
+constexpr ParameterRange secondEdgeRange{"second edge", internalEdgeRange.low, internalEdgeRange.high};
+constexpr ParameterRange secondDelaySlopeRange{"second delay slope", delaySlopeRange.low, delaySlopeRange.high};
+constexpr ParameterRange secondEdgeSlopeRange{"second edge slope", edgeSlopeRange.low, edgeSlopeRange.high};
 
 // The first parameter of an edge outside its range, as text, or "" where all lie inside; the
 // network's VTH must carry the sign of its polarity. A relative 1e-9 is allowed for rounding.

@@ -43,11 +43,17 @@ nlohmann::json readJsonFile(const std::string &path) { return parseJson(readFile
 
 EdgeModel edgeFromJson(const nlohmann::json &json, int stages) {
   EdgeModel edge;
-  if (stages == 2) {
+  if (stages >= 2) {
     edge.internalDelay = json.at("internal_delay").get<double>();
     edge.internalEdge = json.at("internal_edge").get<double>();
     edge.internalDelaySlope = json.at("internal_delay_slope").get<double>();
     edge.internalEdgeSlope = json.at("internal_edge_slope").get<double>();
+  }
+  if (stages == 3) {
+    edge.secondDelay = json.at("second_delay").get<double>();
+    edge.secondEdge = json.at("second_edge").get<double>();
+    edge.secondDelaySlope = json.at("second_delay_slope").get<double>();
+    edge.secondEdgeSlope = json.at("second_edge_slope").get<double>();
   }
   edge.network.k = json.at("k").get<double>();
   edge.network.vth = json.at("vth").get<double>();
@@ -61,11 +67,17 @@ EdgeModel edgeFromJson(const nlohmann::json &json, int stages) {
 nlohmann::json edgeToJson(const EdgeModel &edge, int stages) {
   nlohmann::json json = {{"k", edge.network.k},   {"vth", edge.network.vth}, {"alpha", edge.network.alpha},
                           {"kv", edge.network.kv}, {"cpar", edge.cpar},       {"miller", edge.miller}};
-  if (stages == 2) {
+  if (stages >= 2) {
     json["internal_delay"] = edge.internalDelay;
     json["internal_edge"] = edge.internalEdge;
     json["internal_delay_slope"] = edge.internalDelaySlope;
     json["internal_edge_slope"] = edge.internalEdgeSlope;
+  }
+  if (stages == 3) {
+    json["second_delay"] = edge.secondDelay;
+    json["second_edge"] = edge.secondEdge;
+    json["second_delay_slope"] = edge.secondDelaySlope;
+    json["second_edge_slope"] = edge.secondEdgeSlope;
   }
   return json;
 }
@@ -98,7 +110,7 @@ std::vector<LoadedArc> readParameters(nlohmann::json params, const std::string &
       int stages = entry.at("stages").get<int>();
       int riseStages = entry.contains("rise_stages") ? entry.at("rise_stages").get<int>() : 0;
       bool opposed = entry.contains("opposed") ? entry.at("opposed").get<bool>() : true;
-      if ((stages != 1 && stages != 2) || (riseStages != 0 && riseStages != 1 && riseStages != 2))
+      if (stages < 1 || stages > 3 || riseStages < 0 || riseStages > 3)
         throw KitError(source + ": " + arc.name() + " has " + std::to_string(stages) + " stages");
       if (arc.enable() == opposed)
         throw KitError(source + ": " + arc.name() + (opposed ? " is an enable with an opposing network"

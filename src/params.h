@@ -18,7 +18,8 @@ namespace ixsat {
 nlohmann::json parseJson(const std::string &text, const std::string &source);
 nlohmann::json readJsonFile(const std::string &path);
 
-// One edge of an arc as params.json holds it; a two-stage arc adds its internal stage.
+// One edge of an arc as params.json holds it; a two-stage arc adds its internal stage, and a
+// three-stage arc both internal stages.
 EdgeModel edgeFromJson(const nlohmann::json &json, int stages);
 nlohmann::json edgeToJson(const EdgeModel &edge, int stages);
 

@@ -7,6 +7,8 @@
 #include "kit.h"
 #include "real_kit.h"
 #include "listed.h"
+#include "params.h"
+#include "thrown.h"
 
 using namespace ixsat;
 
@@ -226,7 +228,143 @@ TEST(Fit, RecoversATwoStageModel) {
   EXPECT_EQ(result.model.stages, 2);
   EXPECT_LT(result.rms, 0.05);
   EXPECT_TRUE(passes(holdoutErrors(result.model, grid(model, 1.71), header())));
-  EXPECT_FALSE(fitArc(targets, header(), FitSettings{}, 3).converged);
+  EXPECT_FALSE(fitArc(targets, header(), FitSettings{}, 4).converged);
+}
+
+// THREE-STAGE ARCS
+
+namespace {
+
+// The inverter behind two internal stages, each edge with its own values.
+ArcModel threeStage() {
+  ArcModel model = inverter();
+  model.stages = 3;
+  model.fall.internalDelay = 35e-12;
+  model.fall.internalEdge = 30e-12;
+  model.fall.internalDelaySlope = 0.05;
+  model.fall.internalEdgeSlope = 0.3;
+  model.fall.secondDelay = 25e-12;
+  model.fall.secondEdge = 20e-12;
+  model.fall.secondDelaySlope = 0.1;
+  model.fall.secondEdgeSlope = 0.4;
+  model.rise.internalDelay = 45e-12;
+  model.rise.internalEdge = 25e-12;
+  model.rise.internalDelaySlope = -0.02;
+  model.rise.internalEdgeSlope = 0.2;
+  model.rise.secondDelay = 30e-12;
+  model.rise.secondEdge = 35e-12;
+  model.rise.secondDelaySlope = -0.05;
+  model.rise.secondEdgeSlope = 0.25;
+  return model;
+}
+
+void expectRelative(double value, double expected, const char *what) {
+  EXPECT_NEAR(value, expected, 1e-12 * std::fabs(expected)) << what;
+}
+
+}  // namespace
+
+// Both internal stages of a three-stage edge come back from the fitter's parameters. A two-stage
+// edge neither writes its second stage's values into the parameters nor reads them back.
+TEST(Fit, MappingKeepsTheSecondInternalStage) {
+  ArcModel model = threeStage();
+  ArcModel mapped = fromParameters(toParameters(model), ArcShape(3));
+  EXPECT_EQ(mapped.stages, 3);
+  for (bool rises : {false, true}) {
+    const EdgeModel &edge = rises ? model.rise : model.fall;
+    const EdgeModel &back = rises ? mapped.rise : mapped.fall;
+    expectRelative(back.network.vth, edge.network.vth, "VTH");
+    expectRelative(back.internalDelay, edge.internalDelay, "internal delay");
+    expectRelative(back.internalEdgeSlope, edge.internalEdgeSlope, "internal edge slope");
+    expectRelative(back.secondDelay, edge.secondDelay, "second delay");
+    expectRelative(back.secondEdge, edge.secondEdge, "second edge");
+    expectRelative(back.secondDelaySlope, edge.secondDelaySlope, "second delay slope");
+    expectRelative(back.secondEdgeSlope, edge.secondEdgeSlope, "second edge slope");
+  }
+
+  ArcModel twoStage = model;
+  twoStage.stages = 2;
+  ArcModel cleared = twoStage;
+  for (EdgeModel *edge : {&cleared.fall, &cleared.rise})
+    edge->secondDelay = edge->secondEdge = edge->secondDelaySlope = edge->secondEdgeSlope = 0;
+  Eigen::VectorXd parameters = toParameters(twoStage);
+  EXPECT_TRUE((parameters.array() == toParameters(cleared).array()).all());
+  ArcModel dropped = fromParameters(toParameters(model), ArcShape(2));
+  for (const EdgeModel *edge : {&dropped.fall, &dropped.rise}) {
+    EXPECT_EQ(edge->secondDelay, 0);
+    EXPECT_EQ(edge->secondEdgeSlope, 0);
+    expectRelative(edge->internalDelay, edge == &dropped.rise ? 45e-12 : 35e-12, "internal delay");
+  }
+}
+
+// A three-stage arc comes back from its own figures. The two internal stages add up along the
+// chain, so the fit need not find each one's values, only the arc's delays and transitions.
+TEST(Fit, RecoversAThreeStageModel) {
+  ArcModel model = threeStage();
+  std::vector<Target> targets;
+  for (double vdd : {1.8, 1.62})
+    for (double slew : {10e-12, 60e-12, 360e-12})
+      for (double load : {1e-15, 8e-15, 64e-15})
+        targets.push_back(exact(model, vdd, slew, load, "t" + std::to_string(targets.size())));
+  auto result = fitArc(targets, header(), FitSettings{}, 3);
+  ASSERT_TRUE(result.converged) << result.message;
+  EXPECT_EQ(result.model.stages, 3);
+  EXPECT_LT(result.rms, 0.05);
+  EXPECT_TRUE(passes(holdoutErrors(result.model, grid(model, 1.71), header())));
+}
+
+// params.json keeps a three-stage edge's second internal stage under keys of its own. A value just
+// inside its range loads, and the core is recomputed at every fit point; one just outside, or one
+// left out, refuses the file.
+TEST(Fit, ThreeStageEdgeLoadsOnlyWithinItsRanges) {
+  ArcModel model = threeStage();
+  model.rise.secondDelaySlope = -0.4999;
+  std::vector<Target> targets;
+  for (double vdd : {1.62, 1.8})
+    for (double slew : {10e-12, 40e-12, 160e-12})
+      for (double load : {1e-15, 8e-15, 64e-15})
+        targets.push_back(exact(model, vdd, slew, load, "t" + std::to_string(targets.size())));
+  nlohmann::json entry = {{"arc", "fa_1/A-SUM/negative"},
+                          {"sense", "negative_unate"},
+                          {"states", {0}},
+                          {"holdout_states", {0}},
+                          {"cell", "fa_1"},
+                          {"related", "A"},
+                          {"output", "SUM"},
+                          {"stages", 3},
+                          {"fall", edgeToJson(model.fall, 3)},
+                          {"rise", edgeToJson(model.rise, 3)},
+                          {"droop", true},
+                          {"supply", {{"crowbar_energy", true}, {"crowbar_peak", true}, {"cycle_energy", true}}},
+                          {"supply_droop", {{"crowbar_energy", true}, {"crowbar_peak", true}, {"cycle_energy", true}}},
+                          {"calibration", calibrationToJson(buildCalibration(targets, model, header()))}};
+  entry["sha256"] = arcChecksum(entry);
+  EXPECT_EQ(entry["rise"]["second_delay_slope"], -0.4999);
+  EXPECT_FALSE(edgeToJson(model.fall, 2).contains("second_delay"));
+
+  std::vector<LoadedArc> arcs;
+  ASSERT_NO_THROW(arcs = loadParameters({{"arcs", {entry}}}, header(), "three.json"));
+  ASSERT_EQ(arcs.size(), 1u);
+  EXPECT_EQ(arcs[0].model.stages, 3);
+  EXPECT_EQ(arcs[0].model.rise.secondDelaySlope, -0.4999);
+  EXPECT_EQ(arcs[0].model.fall.secondEdge, model.fall.secondEdge);
+
+  auto refusal = [&](const char *edge, const char *key, double value) {
+    auto changed = entry;
+    changed[edge][key] = value;
+    changed["sha256"] = arcChecksum(changed);
+    return thrown<KitError>([&] { readParameters({{"arcs", {changed}}}, "three.json"); });
+  };
+  EXPECT_TRUE(contains(refusal("rise", "second_delay_slope", -0.5001),
+                       "rise edge's second delay slope -0.5001 lies outside -0.5 to 1"));
+  EXPECT_TRUE(contains(refusal("fall", "second_edge", 1.0001e-8), "fall edge's second edge 1.0001e-08 lies outside"));
+  EXPECT_TRUE(contains(refusal("fall", "second_edge_slope", 3.0001), "second edge slope 3.0001"));
+  EXPECT_TRUE(contains(refusal("rise", "second_delay", -1.0001e-9), "second delay -1.0001e-09"));
+  EXPECT_EQ(refusal("fall", "second_edge_slope", 2.9999), "");
+  auto missing = entry;
+  missing["fall"].erase("second_edge");
+  missing["sha256"] = arcChecksum(missing);
+  EXPECT_TRUE(contains(thrown<KitError>([&] { readParameters({{"arcs", {missing}}}, "three.json"); }), "second_edge"));
 }
 
 // JOINT FIT OF TIMING AND CROWBAR

@@ -301,7 +301,7 @@ TEST(Model, InternalStageOnlyWithSensibleParameters) {
   model.fall.internalEdge = -1e-12;
   EXPECT_FALSE(predict(model, step(load), false).valid);
   model.fall.internalEdge = 0;
-  model.stages = 3;
+  model.stages = 4;
   EXPECT_FALSE(predict(model, step(load), false).valid);
 }
 
@@ -325,6 +325,117 @@ TEST(ModelFixed, InternalStageSlopesAgainstAHandCalculation) {
   for (double wrong : {strongStageDelay(80e-12 + 40e-12, 140e-12), strongStageDelay(80e-12, 140e-12), strongStageDelay(100e-12, 180e-12),
                        strongStageDelay(100e-12, 100e-12)})
     EXPECT_GT(std::fabs(wrong - expected), 0.05 * expected);
+}
+
+// CHAIN OF INTERNAL STAGES
+
+namespace {
+
+// The two-stage arc above with a second internal stage behind its first: 30 ps + 0.5 e1 of delay
+// and 60 ps + 0.6 e1 of edge time, which is 80 ps and 120 ps behind the first stage's 100 ps.
+ArcModel strongThreeStage() {
+  ArcModel model = strongTwoStage();
+  model.stages = 3;
+  for (EdgeModel *edge : {&model.fall, &model.rise}) {
+    edge->secondDelay = 30e-12;
+    edge->secondEdge = 60e-12;
+    edge->secondDelaySlope = 0.5;
+    edge->secondEdgeSlope = 0.6;
+  }
+  return model;
+}
+
+// Every figure of two predictions, to the last bit.
+void expectSamePrediction(const Prediction &a, const Prediction &b, const char *what) {
+  EXPECT_EQ(a.valid, b.valid) << what;
+  EXPECT_EQ(a.delay, b.delay) << what;
+  EXPECT_EQ(a.transition, b.transition) << what;
+  EXPECT_EQ(a.saturated, b.saturated) << what;
+  EXPECT_EQ(a.isat, b.isat) << what;
+  EXPECT_EQ(a.boundLow, b.boundLow) << what;
+  EXPECT_EQ(a.boundHigh, b.boundHigh) << what;
+  EXPECT_EQ(a.crowbarCharge, b.crowbarCharge) << what;
+  EXPECT_EQ(a.crowbarPeak, b.crowbarPeak) << what;
+  EXPECT_EQ(a.steps, b.steps) << what;
+}
+
+}  // namespace
+
+// A three-stage arc with the strong last stage and a step: the first internal node's midpoint lies
+// 80 ps after the step, the second's 80 ps after that, and the last stage answers the second
+// node's 120 ps ramp as the hand calculation above does. A doubled delay or edge time of either
+// internal stage, either stage dropped, or the second stage's slopes dropped miss by more than 5%.
+TEST(ModelFixed, ChainOfInternalStagesAgainstAHandCalculation) {
+  ArcModel model = strongThreeStage();
+  double expected = 80e-12 + strongStageDelay(80e-12, 120e-12);
+  auto fall = predict(model, step(1e-15), false);
+  auto rise = predict(model, step(1e-15), true);
+  ASSERT_TRUE(fall.valid && rise.valid);
+  expectFigure("tpHL through two internal stages, ps", fall.delay * 1e12, expected * 1e12);
+  expectFigure("tpLH through two internal stages, ps", rise.delay * 1e12, expected * 1e12);
+  for (double wrong : {160e-12 + strongStageDelay(80e-12, 120e-12), 80e-12 + strongStageDelay(130e-12, 180e-12),
+                       80e-12 + strongStageDelay(160e-12, 120e-12), 80e-12 + strongStageDelay(80e-12, 240e-12),
+                       strongStageDelay(30e-12, 60e-12), strongStageDelay(80e-12, 100e-12),
+                       80e-12 + strongStageDelay(30e-12, 60e-12)})
+    EXPECT_GT(std::fabs(wrong - expected), 0.05 * expected);
+
+  // the same chain with a 200 ps input ramp: the first stage's slopes move the first node, and the
+  // second stage grows with the first node's longer edge
+  for (EdgeModel *edge : {&model.fall, &model.rise}) {
+    edge->internalDelaySlope = 0.1;
+    edge->internalEdgeSlope = 0.2;
+  }
+  Stimulus ramped = step(1e-15);
+  ramped.ramp = 200e-12;
+  double slower = 100e-12 + strongStageDelay(30e-12 + 0.5 * 140e-12, 60e-12 + 0.6 * 140e-12);
+  auto behindRamp = predict(model, ramped, false);
+  ASSERT_TRUE(behindRamp.valid);
+  expectFigure("tpHL through two internal stages, 200 ps ramp, ps", behindRamp.delay * 1e12, slower * 1e12);
+}
+
+TEST(Model, SecondInternalStageOnlyWithSensibleParameters) {
+  ArcModel model = strongThreeStage();
+  EXPECT_TRUE(predict(model, step(load), false).valid);
+  model.fall.secondDelay = -60e-12;
+  EXPECT_TRUE(predict(model, step(load), false).valid);
+  model.fall.secondEdge = -61e-12;
+  EXPECT_FALSE(predict(model, step(load), false).valid);
+  model.fall.secondEdge = 60e-12;
+  model.fall.secondDelay = NAN;
+  EXPECT_FALSE(predict(model, step(load), false).valid);
+}
+
+// One- and two-stage arcs leave the second internal stage's values alone: with them set, every
+// figure of both edges is the one without them, bit for bit, and a one-stage arc ignores the
+// first internal stage as well.
+TEST(Model, FewerThanThreeStagesIgnoreTheSecondInternalStage) {
+  ArcModel twoStage = strongTwoStage();
+  ArcModel oneStage = example();
+  for (EdgeModel *edge : {&twoStage.fall, &twoStage.rise}) {
+    edge->internalDelaySlope = 0.1;
+    edge->internalEdgeSlope = 0.2;
+  }
+  ArcModel twoStageSet = twoStage, oneStageSet = oneStage;
+  for (EdgeModel *edge : {&twoStageSet.fall, &twoStageSet.rise, &oneStageSet.fall, &oneStageSet.rise}) {
+    edge->secondDelay = 30e-12;
+    edge->secondEdge = 60e-12;
+    edge->secondDelaySlope = 0.5;
+    edge->secondEdgeSlope = 0.6;
+  }
+  for (EdgeModel *edge : {&oneStageSet.fall, &oneStageSet.rise}) {
+    edge->internalDelay = 80e-12;
+    edge->internalEdge = 100e-12;
+  }
+  for (double ramp : {0.0, 200e-12})
+    for (bool rises : {false, true}) {
+      Stimulus stimulus = step(load);
+      stimulus.ramp = ramp;
+      stimulus.opposing = true;
+      stimulus.inputThresholdRise = 0.45;
+      stimulus.inputThresholdFall = 0.55;
+      expectSamePrediction(predict(twoStageSet, stimulus, rises), predict(twoStage, stimulus, rises), "two stages");
+      expectSamePrediction(predict(oneStageSet, stimulus, rises), predict(oneStage, stimulus, rises), "one stage");
+    }
 }
 
 // CROSS-CONDUCTION
