@@ -19,6 +19,7 @@ Cpar       the output's own capacitance, added to the load              log, in 
 Cm         input-to-output coupling through which the ramp acts         log, in fF
 td, te     delay and edge time of the internal node, two-stage arcs     td in ps, log of te in ps
 sd, se     their slopes against the input ramp                          sd as it is, log of se
+td2 - se2  the same four for a second internal node, three-stage arcs   as the first node's
 =========  ===========================================================  ===================
 
 Currents are measured from each network's own rail, so the pull-down has VTH > 0 and the pull-up VTH < 0. The sign comes from the network type in the fitter's mapping, never from the fit. Each network has a polarity s, +1 for the pull-down and -1 for the pull-up, and the law is written in s times the signed voltages:
