@@ -29,7 +29,7 @@ unexport LC_CTYPE LC_MESSAGES
 APT_PACKAGES := cmake g++ make libeigen3-dev libssl-dev libgtest-dev nlohmann-json3-dev python3-matplotlib ccache
 
 .PHONY: all check packages deps library tool test unit extract simulate refine refine-check model holdout-check plots crosscheck flowcheck \
-  signoff pending study clean ci-simulate ci-holdout-check ci-library dcalc enablecheck
+  signoff pending study clean ci-simulate ci-holdout-check ci-library dcalc enablecheck yosysmap
 .DELETE_ON_ERROR:
 .NOTINTERMEDIATE:
 
@@ -213,6 +213,40 @@ dcalc: $(LIBRARY_RULE) $(BUILD)/extract/$(KIT)__ebufn_4.spice $(IXSAT)
 	  if [ $$status -ne 0 ]; then echo "dcalc: OpenSTA exited with $$status"; exit 1; fi; \
 	  if grep -qi -e warning -e error $(FLOW_LOG)_dcalc.log; then echo "dcalc: OpenSTA warned"; exit 1; fi
 	$(IXSAT) dcalc-check --cell ebufn_4 --pin A --records $(DCALC_RECORDS) --report $(FLOW_LOG)_dcalc.log
+
+# A small design mapped by Yosys onto our library alone. ABC's Liberty mappers cannot map onto these
+# cells (doc/design_review.rst, IX-36), so abc -g maps onto Yosys's gate types and techmap then
+# places our cells with the map that ixsat generates from the library's functions. The mapped
+# netlist must be proved equal to the design, and OpenSTA must link it and report a path without a
+# warning. Yosys's abc hangs where TERM is unset or dumb and TMPDIR is long, so TMPDIR is /tmp.
+YOSYSMAP_DESIGN := tests/cases/alu4.v
+YOSYSMAP_TOP := ixsat_alu4
+YOSYSMAP := $(BUILD)/yosysmap
+
+yosysmap: $(LIBRARY_RULE) $(IXSAT)
+	@for command in yosys yosys-abc sta timeout; do \
+	  command -v $$command >/dev/null || { echo "yosysmap: $$command is not on PATH"; exit 1; }; done
+	@mkdir -p $(YOSYSMAP) $(BUILD)/reports
+	@rm -f $(YOSYSMAP)/techmap.v $(YOSYSMAP)/mapped.v $(YOSYSMAP)/stat.txt
+	timeout 300 $(IXSAT) techmap --liberty $(LIBRARY) --out $(YOSYSMAP)/techmap.v
+	@echo "yosysmap: yosys -c synth/yosys_map.tcl"
+	@IXSAT_LIBERTY=$(LIBRARY) IXSAT_DESIGN=$(YOSYSMAP_DESIGN) IXSAT_TOP=$(YOSYSMAP_TOP) IXSAT_MAP=$(YOSYSMAP)/techmap.v \
+	  IXSAT_NETLIST=$(YOSYSMAP)/mapped.v IXSAT_STAT=$(YOSYSMAP)/stat.txt TMPDIR=/tmp \
+	  timeout 300 yosys -c synth/yosys_map.tcl > $(FLOW_LOG)_yosysmap.log 2>&1; status=$$?; \
+	  if [ $$status -ne 0 ]; then tail -40 $(FLOW_LOG)_yosysmap.log; echo "yosysmap: Yosys exited with $$status"; exit 1; fi; \
+	  grep '^yosysmap: abc -g' $(FLOW_LOG)_yosysmap.log; \
+	  for file in $(YOSYSMAP)/mapped.v $(YOSYSMAP)/stat.txt; do \
+	    test -s $$file || { echo "yosysmap: Yosys wrote no $$file"; exit 1; }; done; \
+	  cat $(YOSYSMAP)/stat.txt; \
+	  grep -x 'SAT proof finished - no model found: SUCCESS!' $(FLOW_LOG)_yosysmap.log \
+	    || { echo "yosysmap: the proof of the mapped netlist did not succeed"; exit 1; }
+	@echo "yosysmap: sta sta/yosys_map.tcl"
+	@IXSAT_LIBERTY=$(LIBRARY) IXSAT_NETLIST=$(YOSYSMAP)/mapped.v IXSAT_TOP=$(YOSYSMAP_TOP) \
+	  timeout 300 sta -no_init -no_splash -exit sta/yosys_map.tcl > $(FLOW_LOG)_yosysmap_sta.log 2>&1; status=$$?; \
+	  cat $(FLOW_LOG)_yosysmap_sta.log; \
+	  if [ $$status -ne 0 ]; then echo "yosysmap: OpenSTA exited with $$status"; exit 1; fi; \
+	  if grep -qi -e warning -e error $(FLOW_LOG)_yosysmap_sta.log; then echo "yosysmap: OpenSTA warned"; exit 1; fi; \
+	  grep -qx 'yosysmap: pass' $(FLOW_LOG)_yosysmap_sta.log || { echo "yosysmap: OpenSTA stopped before the end of the script"; exit 1; }
 
 # ebufn_4's falling enable from the DC state of the disabled cell, at the kit's 282 ps slew with deck
 # capacitors of 0.5 fF and 0.93 fF: against each other, where the old transient history stepped

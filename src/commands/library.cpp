@@ -13,6 +13,7 @@
 #include "liberty_writer.h"
 #include "points.h"
 #include "sta_report.h"
+#include "techmap.h"
 
 namespace ixsat::commands {
 
@@ -145,6 +146,17 @@ int dcalcCheckCommand(const Options &options, const std::string &) {
     failures += comparison.within ? 0 : 1;
   }
   return failures ? 1 : 0;
+}
+
+// Yosys's gate types as cells of the written library, for techmap after abc -g; each choice is
+// printed as it goes into the map.
+int techmapCommand(const Options &options, const std::string &command) {
+  auto cells = libraryCells(readLibertyFile(options.get("liberty")));
+  auto gates = options.has("gates") ? options.all("gates") : defaultTechmapGates();
+  auto mappings = mapGates(cells, gates);
+  writeFile(options.get("out"), writeTechmap(mappings, cells, command));
+  for (const auto &mapping : mappings) std::cout << mappingText(mapping) << "\n";
+  return 0;
 }
 
 }  // namespace ixsat::commands

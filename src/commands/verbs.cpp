@@ -66,6 +66,8 @@ const std::vector<Verb> &verbs() {
                 {"reference-transition", {Arity::One, 1e-12, 1e-8, "s"}}, {"report", Arity::One}}),
        "--cell C --netlist N --run DIR --hand DECK --slew S --deck-loads C C --reference-delay S\n"
        "    --reference-transition S --report MD [--cache DIR]"},
+      {"techmap", techmapCommand, {{"liberty", Arity::One}, {"out", Arity::One}, {"gates", Arity::Many}},
+       "--liberty LIB --out MAP.v [--gates NAND NOR ...]"},
       {"pending", pendingCommand, {{"file", Arity::One}, {"sample", Arity::One}},
        "[--file signoff/pending] [--sample ci/sample]"},
       {"holdout", holdoutCommand,
@@ -107,7 +109,7 @@ std::string usage(const Verb *only) {
   std::string text = "usage: ixsat " + names + " [--option value ...] [--help]\n";
   for (const auto &entry : verbs())
     if (!only || only == &entry) text += verbUsage(entry);
-  text += "options of every verb but pending: --pdk-root DIR --kit NAME --cells-dir DIR; numbers in SI units\n";
+  text += "options of every verb but pending and techmap: --pdk-root DIR --kit NAME --cells-dir DIR; numbers in SI units\n";
   return text;
 }
 

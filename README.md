@@ -33,6 +33,8 @@ The whole characterisation does not fit in CI. ci/sample lists every characteris
 
 `make dcalc` has OpenSTA time ebufn_4 A to Z with the written library (sta/dcalc.tcl on tests/cases/ebufn_4_wire.v), from a 50 ps edge into 0.5 fF of wire, and holds each edge's delay to a direct ngspice run of the extracted cell at the same total load (the wire plus the frozen Z capacitance) within 5% or 2 ps. It fails on any OpenSTA warning.
 
+`make yosysmap` maps a four-bit ALU slice (tests/cases/alu4.v) with Yosys onto our library alone. ABC's Liberty mappers cannot map onto these cells (doc/design_review.rst, IX-36), so `abc -g` maps onto Yosys's own gate types and `techmap` then places our cells with the map that `ixsat techmap` writes into build/yosysmap. synth/yosys_map.tcl passes abc -g exactly the gate types the map covers, fails on any internal cell left after techmap, and proves the mapped netlist equal to the design with a miter and `sat -prove`, each cell's logic built by Yosys from its Liberty function. OpenSTA (sta/yosys_map.tcl) must then link the netlist and report its longest path without a warning. reports/yosys_map.md holds the cell counts and the proof.
+
 ## Tools the project needs
 
 | tool | used for |
@@ -42,7 +44,7 @@ The whole characterisation does not fit in CI. ci/sample lists every characteris
 | `signoff` | sign-off of the written library (`signoff run signoff/ixsat.toml`) |
 | cmake, g++, ccache, Eigen, OpenSSL, GoogleTest, nlohmann-json | the `ixsat` command and its tests, installed by `make deps` |
 | Python 3 with matplotlib | the hold-out histograms, installed by `make deps` |
-| Yosys with yosys-abc, OpenSTA (`sta`) | `make flowcheck` |
+| Yosys with yosys-abc, OpenSTA (`sta`) | `make flowcheck` and `make yosysmap` |
 
 The kit is read from $PDK_ROOT (default /opt/pdk), or from `--pdk-root`, which then feeds the Liberty header, the LEF and the device models alike. Every deck runs at `.option gmin=1e-15`, and signoff's [spice] options say the same, because ngspice's default gmin of 1e-12 S swamps the device leakage. `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. While signoff/pending holds a row, the run ends SIGNOFF OPEN at best, and no release is made.
 
@@ -54,7 +56,8 @@ The kit is read from $PDK_ROOT (default /opt/pdk), or from `--pdk-root`, which t
 | src/commands/ | the verbs of the `ixsat` command, one file per group, each a thin layer over src/; src/main.cpp only dispatches |
 | decks/ | SPICE deck templates; the control block of each session is generated |
 | extract/ | Magic Tcl for the three extraction modes |
-| sta/ | the OpenSTA scripts of `make flowcheck` and `make dcalc` |
+| sta/ | the OpenSTA scripts of `make flowcheck`, `make dcalc` and `make yosysmap` |
+| synth/ | the Yosys script of `make yosysmap` |
 | cells/ | one file per cell: pins, Liberty function, three_state |
 | signoff/ | signoff configuration, the locked limits and the open items |
 | tests/ | GoogleTest sources; tests/cases holds inputs we wrote, the frozen grids and the hold-out list, tests/fixtures holds captured files, tests/faults the planted-fault patches |
@@ -78,6 +81,7 @@ Options are read strictly. An unknown or repeated option, a missing or extra val
 | `crosscheck` | second simulations of the time step, and of the written library's internal energy, pin capacitance and leakage; the first arc's core against a fresh run's crowbar peaks and its parked sweep's peak |
 | `enable-check` | a three-state output's enable from the DC state of the disabled cell at two neighbouring deck capacitors, against each other and against a hand deck |
 | `dcalc-check` | holds the delays of OpenSTA's `report_dcalc` for one arc to a direct ngspice run's records, within 5% or 2 ps on both input edges |
+| `techmap` | writes a Yosys techmap file that places each of Yosys's gate types (NOT and, unless `--gates` names others, NAND, NOR, ANDNOT, ORNOT, AOI3, MUX and NMUX) as a cell of a Liberty file with one output and no three_state, its inputs tied to the gate's inputs or constants and followed by the NOT cell where it must be, whose function has the gate's truth table. A gate that no cell realises fails the verb by name. |
 | `pending` | prints signoff/pending and fails if an accuracy gate stands in it |
 | `holdout` | writes the hold-out list of tests/cases/holdout.csv, or checks it against the rule |
 | `fit` | fits every arc of the given cells, tries the networks of each opposed arc again on timing and crowbar together, and writes params.json, the hold-out report and the error table |
