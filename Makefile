@@ -39,6 +39,7 @@ RECORDS_COMMIT = $(shell git describe --always --dirty 2>/dev/null || echo unkno
 all: deps library model plots holdout-check
 	@mkdir -p liberty model
 	cp $(BUILD)/lib/tt/ixsat_tt.lib liberty/ixsat_tt.lib
+	cp $(BUILD)/lib/tt/ixsat_tt.states.csv liberty/ixsat_tt.states.csv
 	cp $(BUILD)/model/params.json model/params.json
 
 # Installs only what is missing, so a machine that has it all needs no network. The calculator
@@ -139,7 +140,8 @@ plots: model
 # LIBRARY
 
 $(BUILD)/lib/tt/ixsat_tt.lib: $(foreach cell,$(CELLS),$(BUILD)/run/$(cell)/records.csv)
-	$(IXSAT) liberty --cells $(CELLS) --records-dir $(BUILD)/run --out $@ --records-commit $(RECORDS_COMMIT)
+	$(IXSAT) liberty --cells $(CELLS) --records-dir $(BUILD)/run --out $@ --records-commit $(RECORDS_COMMIT) \
+	  --states $(BUILD)/lib/tt/ixsat_tt.states.csv
 
 library: $(BUILD)/lib/tt/ixsat_tt.lib
 

@@ -224,6 +224,7 @@ CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const Deck
       point.stretch = 1;
       point.expectLow = std::min(earlier.field("s_r"), earlier.field("s_f"));
       point.expectHigh = std::max(earlier.field("s_r"), earlier.field("s_f"));
+      point.expectDelay = std::max(earlier.field("d_r"), earlier.field("d_f"));
       if (set == &fine) point.stepScale = 2;
       if (set == &longWindow) point.windowScale = 10;
       points.push_back(point);

@@ -150,12 +150,17 @@ void readBacks(std::ostringstream &control, const Point &point, const std::strin
 }
 
 // The step and window of an edge: from an earlier run of the point, else from the output
-// transitions that its neighbour set in the variables of these prefixes.
+// transitions that its neighbour set in the variables of these prefixes. Where a prefix of delays
+// is given, the window also covers the neighbour's longer delay, because a cell of several stages
+// with a strong output stage keeps a short edge far behind the input's (fa_1 SUM: 600 ps behind,
+// 50 ps long).
 void edgeStep(std::ostringstream &control, const Point &point, const DeckSettings &settings, const std::string &low,
-              const std::string &high) {
+              const std::string &high, const std::string &delay = "") {
+  bool delays = !delay.empty();
   if (point.expectLow > 0 && point.expectHigh > 0) {
     control << "let txlo = " << number(point.expectLow) << "\n";
     control << "let txhi = " << number(point.expectHigh) << "\n";
+    if (delays) control << "let dlhi = " << number(std::max(point.expectDelay, 0.0)) << "\n";
   } else if (point.neighbour.empty()) {
     // Nothing simulated yet sizes this point, so the guesses grow with its load: a drive stronger
     // than the strongest cell's sets the step, and one weaker than the weakest sets the window.
@@ -163,13 +168,17 @@ void edgeStep(std::ostringstream &control, const Point &point, const DeckSetting
     double window = std::max(settings.firstWindow, point.load * settings.firstWindowResistance);
     control << "let txlo = " << number(first) << "\n";
     control << "let txhi = " << number(window) << "\n";
+    if (delays) control << "let dlhi = 0\n";
   } else {
     control << "let txlo = $" << low << point.neighbour << "\n";
     control << "let txhi = $" << high << point.neighbour << "\n";
+    if (delays) control << "let dlhi = $" << delay << point.neighbour << "\n";
   }
   control << "let tmax = txlo / " << number(settings.stepDivisor * point.stepScale) << "\n";
   control << "let window = " << number(settings.settleTransitions * point.stretch * point.windowScale)
-          << " * txhi + " << number(settings.settleFloor * point.windowScale) << "\n";
+          << " * txhi + " << number(settings.settleFloor * point.windowScale);
+  if (delays) control << " + " << number(point.stretch) << " * dlhi";
+  control << "\n";
 }
 
 // One transient for the points of a cell with several outputs that share their related pin, side
@@ -193,17 +202,18 @@ void transitionPoints(std::ostringstream &control, const std::vector<const Point
   edgeSetup(control, point, cell, times);
 
   // the group's step follows its fastest neighbour and its window the slowest
-  edgeStep(control, point, settings, "txlo_", "txhi_");
+  edgeStep(control, point, settings, "txlo_", "txhi_", "dlhi_");
   for (size_t k = 1; k < group.size(); ++k) {
     std::ostringstream other;
-    edgeStep(other, *group[k], settings, "txlo_", "txhi_");
+    edgeStep(other, *group[k], settings, "txlo_", "txhi_", "dlhi_");
     std::string text = other.str();
-    control << text.substr(0, text.find("let tmax")) ;
-    control << "let tmax = (tmax le txlo / " << number(settings.stepDivisor * group[k]->stepScale)
-            << ") * tmax + (tmax gt txlo / " << number(settings.stepDivisor * group[k]->stepScale) << ") * txlo / "
-            << number(settings.stepDivisor * group[k]->stepScale) << "\n";
+    control << text.substr(0, text.find("let tmax"));
+    double divisor = settings.stepDivisor * group[k]->stepScale;
+    control << "let tmax = (tmax le txlo / " << number(divisor) << ") * tmax + (tmax gt txlo / " << number(divisor)
+            << ") * txlo / " << number(divisor) << "\n";
     control << "let slower = " << number(settings.settleTransitions * group[k]->stretch * group[k]->windowScale)
-            << " * txhi + " << number(settings.settleFloor * group[k]->windowScale) << "\n";
+            << " * txhi + " << number(settings.settleFloor * group[k]->windowScale) << " + "
+            << number(group[k]->stretch) << " * dlhi\n";
     control << "let window = (window ge slower) * window + (window lt slower) * slower\n";
   }
   control << "let t1 = " << number(settings.start + ramp) << " + window\n";
@@ -290,6 +300,10 @@ void transitionPoints(std::ostringstream &control, const std::vector<const Point
             << ") * s_f" << tag << "\n";
     control << "set txlo_" << member.id << " = $&txlo\n";
     control << "set txhi_" << member.id << " = $&txhi\n";
+    control << "let dlhi = (d_r" << tag << " ge d_f" << tag << ") * d_r" << tag << " + (d_r" << tag << " lt d_f" << tag
+            << ") * d_f" << tag << "\n";
+    control << "let dlhi = (dlhi gt 0) * dlhi\n";
+    control << "set dlhi_" << member.id << " = $&dlhi\n";
   }
   control << "destroy all\n";
 }

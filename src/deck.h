@@ -42,6 +42,7 @@ struct Point {
   std::string neighbour;              // point whose output transitions set this one's step
   double stretch = 1;                 // load and slew ratio to the neighbour
   double expectLow = 0, expectHigh = 0;  // output transitions of an earlier run of this point
+  double expectDelay = 0;             // and its longer delay
   bool sweepSupply = false;           // leakage: reach the state by a DC sweep of VPWR, not op
   double stepScale = 1;               // divides the time step further
   double windowScale = 1;             // lengthens the settling windows

@@ -19,6 +19,7 @@ struct ArcTables {
   std::string related, output;
   Sense sense = Sense::Negative;
   Table cellRise, cellFall, riseTransition, fallTransition, risePower, fallPower;
+  std::vector<std::map<std::string, bool>> riseStates, fallStates;   // the side levels each entry was taken at
   bool timing = true;   // written as a timing group
   bool power = true;    // written as the pin's internal_power
 };
@@ -111,6 +112,18 @@ struct CellLiberty {
   std::map<std::string, InputPower> inputPower;   // by input pin
 };
 
+// The side levels that each entry of every timing group of the cells was taken at, for the groups
+// of more than one state, as CSV after a line naming the command: cell, related, output, sense,
+// edge, slew, load, levels. A path
+// check ties each stage's side inputs where its table was written from.
+std::string stateTable(const std::vector<CellLiberty> &cells, const std::string &command);
+struct TableState {
+  std::string cell, related, output, sense, edge;
+  double slew = 0, load = 0;
+  std::map<std::string, bool> levels;
+};
+std::vector<TableState> parseStateTable(const std::string &text, const std::string &source);
+
 // Pin capacitance: charge into the pin over its swing, at the given slew and load of each arc
 // through that pin, slowest side state.
 std::map<std::string, PinCapacitance> pinCapacitances(const std::vector<Record> &records, const CellSpec &cell,
@@ -128,8 +141,16 @@ CellLiberty cellLiberty(const std::vector<Record> &records, const Kit &kit, cons
                         const std::vector<Record> &holdout = {});
 
 // Figures of one cell read back from a written library, in SI units.
+// A timing group of an output pin as written, in SI units.
+struct WrittenTiming {
+  std::string related, output, sense, type;   // sense as timing_sense, type as timing_type
+  Table cellRise, cellFall, riseTransition, fallTransition;
+};
+
 struct WrittenCell {
   std::map<std::string, PinCapacitance> pins;
+  std::map<std::string, double> outputCapacitance;    // outputs that carry one, farad
+  std::vector<WrittenTiming> timing;
   std::map<std::string, double> leakage;          // by when, watt
   std::map<std::string, Table> risePower, fallPower;   // by related pin, joule
   std::map<std::string, InputPower> inputPower;        // by input pin

@@ -63,7 +63,7 @@ std::string spiceContentClosure(const std::string &path) {
   return content;
 }
 
-std::string ngspiceBinary() {
+std::string programOnPath(const std::string &name) {
   const char *path = std::getenv("PATH");
   std::istringstream folders(path ? path : "");
   std::string folder;
@@ -71,12 +71,14 @@ std::string ngspiceBinary() {
     if (folder.empty()) continue;
     // a folder that cannot be searched is passed over, as the shell passes over it
     std::error_code error;
-    fs::path binary = fs::path(folder) / "ngspice";
+    fs::path binary = fs::path(folder) / name;
     if (!fs::is_regular_file(binary, error) || ::access(binary.c_str(), X_OK) != 0) continue;
     return binary.string();
   }
-  throw KitError("ngspice is not on PATH");
+  throw KitError(name + " is not on PATH");
 }
+
+std::string ngspiceBinary() { return programOnPath("ngspice"); }
 
 int runProgram(const std::vector<std::string> &arguments, const std::string &folder, int output, int keep) {
   std::vector<char *> argv;

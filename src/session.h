@@ -16,7 +16,8 @@ namespace ixsat {
 
 // Content of a SPICE file and, in order, of every file that it includes or libs.
 std::string spiceContentClosure(const std::string &path);
-// The ngspice binary that PATH gives; a folder that cannot be searched is passed over.
+// A program that PATH gives, ngspice's among them; a folder that cannot be searched is passed over.
+std::string programOnPath(const std::string &name);
 std::string ngspiceBinary();
 std::string ngspiceVersion();
 

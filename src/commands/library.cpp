@@ -44,6 +44,7 @@ int libertyCommand(const Options &options, const std::string &command) {
   std::vector<CellLiberty> cells;
   for (const auto &name : options.all("cells")) cells.push_back(cellFromRecords(kit, options, name));
   writeFile(options.get("out"), writeLiberty(libraryName(options, kit), kit, cells, command));
+  if (options.has("states")) writeFile(options.get("states"), stateTable(cells, command));
   return 0;
 }
 
