@@ -54,7 +54,7 @@ The kit is read from $PDK_ROOT (default /opt/pdk), or from `--pdk-root`, which t
 | src/commands/ | the verbs of the `ixsat` command, one file per group, each a thin layer over src/; src/main.cpp only dispatches |
 | decks/ | SPICE deck templates; the control block of each session is generated |
 | extract/ | Magic Tcl for the three extraction modes |
-| sta/ | the OpenSTA scripts of `make flowcheck` and `make dcalc` |
+| sta/ | the OpenSTA scripts of `make flowcheck` and `make dcalc`, and path.tcl, which times one path of a netlist on a SPEF or an SDF |
 | cells/ | one file per cell: pins, Liberty function, three_state |
 | signoff/ | signoff configuration, the locked limits and the open items |
 | tests/ | GoogleTest sources; tests/cases holds inputs we wrote, the frozen grids and the hold-out list, tests/fixtures holds captured files, tests/faults the planted-fault patches |
