@@ -56,7 +56,7 @@ The kit is read from $PDK_ROOT (default /opt/pdk), or from `--pdk-root`, which t
 | src/commands/ | the verbs of the `ixsat` command, one file per group, each a thin layer over src/; src/main.cpp only dispatches |
 | decks/ | SPICE deck templates; the control block of each session is generated |
 | extract/ | Magic Tcl for the three extraction modes |
-| sta/ | the OpenSTA scripts of `make flowcheck`, `make dcalc` and `make yosysmap` |
+| sta/ | the OpenSTA scripts of `make flowcheck`, `make dcalc`, `make yosysmap` and `make pathcheck` |
 | synth/ | the Yosys script of `make yosysmap` |
 | cells/ | one file per cell: pins, Liberty function, three_state |
 | signoff/ | signoff configuration, the locked limits and the open items |
