@@ -29,7 +29,7 @@ unexport LC_CTYPE LC_MESSAGES
 APT_PACKAGES := cmake g++ make libeigen3-dev libssl-dev libgtest-dev nlohmann-json3-dev python3-matplotlib ccache
 
 .PHONY: all check packages deps library tool test unit extract simulate refine refine-check model holdout-check plots crosscheck flowcheck \
-  signoff pending study clean ci-simulate ci-holdout-check ci-library dcalc enablecheck yosysmap
+  signoff pending study clean ci-simulate ci-holdout-check ci-library dcalc enablecheck yosysmap pathcheck
 .DELETE_ON_ERROR:
 .NOTINTERMEDIATE:
 
@@ -250,6 +250,22 @@ yosysmap: $(LIBRARY_RULE) $(IXSAT)
 	  if grep -qi -e warning -e error $(FLOW_LOG)_yosysmap_sta.log; then echo "yosysmap: OpenSTA warned"; exit 1; fi; \
 	  grep -qx 'yosysmap: pass' $(FLOW_LOG)_yosysmap_sta.log || { echo "yosysmap: OpenSTA stopped before the end of the script"; exit 1; }
 
+# Use case 3: the six cells of tests/cases/path.csv in a chain, timed by OpenSTA with our Liberty
+# and SPEF and with our SDF, against the same chain of extracted netlists in ngspice, on both path
+# edges at a fast and a slow slew of the kit's index. Each stage's side inputs sit where its table
+# was written from, as the state table beside the library says; CI's assembled library takes the
+# committed one, whose cells the sample reproduces.
+PATH_STAGES := tests/cases/path.csv
+PATH_CELLS = $(shell awk -F, '!/^\#/ && NF == 5 && $$1 != "instance" {print $$2}' $(PATH_STAGES))
+PATH_SLEWS := 5.31329e-11 6.50743e-10
+
+pathcheck: $(LIBRARY_RULE) $(foreach cell,$(PATH_CELLS),$(BUILD)/extract/$(KIT)__$(cell).spice) $(IXSAT)
+	@for command in sta timeout env; do \
+	  command -v $$command >/dev/null || { echo "pathcheck: $$command is not on PATH"; exit 1; }; done
+	@mkdir -p $(BUILD)/path $(BUILD)/reports
+	$(IXSAT) pathcheck --stages $(PATH_STAGES) --liberty $(LIBRARY) --states $(BUILD)/lib/tt/ixsat_tt.states.csv \
+	  --slews $(PATH_SLEWS) --extract-dir $(BUILD)/extract --out $(BUILD)/path --report $(BUILD)/reports/path.md
+
 # ebufn_4's falling enable from the DC state of the disabled cell, at the kit's 282 ps slew with deck
 # capacitors of 0.5 fF and 0.93 fF: against each other, where the old transient history stepped
 # from 224.4 ps to 33.7 ps, against a hand deck of the same state, and against the first DC-state
@@ -303,6 +319,7 @@ ci-library: $(foreach cell,$(SAMPLE),$(BUILD)/run/$(cell)/records.csv) $(IXSAT)
 	@mkdir -p $(BUILD)/lib/tt
 	$(IXSAT) assemble --cells $(CHARACTERISED) --fresh $(SAMPLE) --records-dir $(BUILD)/run \
 	  --committed liberty/ixsat_tt.lib --out $(BUILD)/lib/tt/ixsat_tt.lib
+	cp liberty/ixsat_tt.states.csv $(BUILD)/lib/tt/ixsat_tt.states.csv
 
 # The test command: unit tests, the CI sample through signoff, then the open items.
 check: deps
@@ -319,6 +336,8 @@ check: deps
 	phase flowcheck CELLS="$(CHARACTERISED)" LIBRARY_RULE=; \
 	phase dcalc LIBRARY_RULE=; \
 	phase enablecheck; \
+	phase pathcheck LIBRARY_RULE=; \
+	phase yosysmap LIBRARY_RULE=; \
 	phase signoff LIBRARY_RULE=; \
 	$(MAKE) --no-print-directory pending
 

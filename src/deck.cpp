@@ -250,8 +250,12 @@ void transitionPoints(std::ostringstream &control, const std::vector<const Point
   control << "meas tran il_f find i(vpwr) at=$&tend2\n";
   control << "meas tran pk_r min i(vpwr) " << from1 << "\n";
   control << "meas tran pk_f min i(vpwr) " << from2 << "\n";
-  control << "meas tran qin_r integ i(" << source << ") " << from1 << "\n";
-  control << "meas tran qin_f integ i(" << source << ") " << from2 << "\n";
+  // the pin's charge while its own edge moves, the driver's share of it: the receiver's Miller
+  // charge after its output has switched comes too late to slow a fast driver
+  control << "let t1ramp = t1 + " << number(ramp) << "\n";
+  control << "meas tran qin_r integ i(" << source << ") from=" << number(settings.start)
+          << " to=" << number(settings.start + ramp) << "\n";
+  control << "meas tran qin_f integ i(" << source << ") from=$&t1 to=$&t1ramp\n";
   control << "meas tran vdd_rb find v(VPWR) at=$&t1\n";
   control << "let last = time[length(time)-1]\n";
 
@@ -681,7 +685,8 @@ void enablePoint(std::ostringstream &control, const Point &point, const Kit &kit
   control << "meas tran vz0 find " << out << " at=" << number(te) << "\n";
   control << "meas tran q integ i(vpwr) from=" << number(te) << " to=$&tstop\n";
   control << "meas tran il find i(vpwr) at=$&tend\n";
-  control << "meas tran qin integ i(v" << lowerCase(point.related) << ") from=" << number(te) << " to=$&tstop\n";
+  control << "meas tran qin integ i(v" << lowerCase(point.related) << ") from=" << number(te)
+          << " to=" << number(te + ramp) << "\n";
   control << "meas tran qc integ cb from=" << number(te) << " to=$&tstop\n";
   control << "meas tran pc max cb from=" << number(te) << " to=$&tstop\n";
   control << "meas tran vo find " << out << " at=$&tend\n";
@@ -760,7 +765,8 @@ void disablePoint(std::ostringstream &control, const Point &point, const Kit &ki
   control << "meas tran sin trig " << in << " val=" << number(pinRises ? inLow : inHigh) << " " << pinEdge
           << "=1 targ " << in << " val=" << number(pinRises ? inHigh : inLow) << " " << pinEdge << "=1\n";
   control << "meas tran q integ i(vpwr) from=" << number(te) << " to=$&tstop\n";
-  control << "meas tran qin integ i(v" << lowerCase(point.related) << ") from=" << number(te) << " to=$&tstop\n";
+  control << "meas tran qin integ i(v" << lowerCase(point.related) << ") from=" << number(te)
+          << " to=" << number(te + ramp) << "\n";
   control << "meas tran vdd_rb find v(VPWR) at=" << number(te) << "\n";
   control << "let cl_rb = @cload_" << lowerCase(point.output) << "[capacitance]\n";
   control << "let rp_rb = @rpull_" << lowerCase(point.output) << "[resistance]\n";

@@ -378,7 +378,7 @@ std::vector<TableState> parseStateTable(const std::string &text, const std::stri
     std::istringstream fields(line);
     for (std::string field; std::getline(fields, field, ',');) cells.push_back(field);
     if (cells.size() != 8) throw KitError(where + ": 8 columns expected");
-    TableState state{cells[0], cells[1], cells[2], cells[3], cells[4]};
+    TableState state{cells[0], cells[1], cells[2], cells[3], cells[4], 0, 0, {}};
     if (state.edge != "rise" && state.edge != "fall") throw KitError(where + ": edge " + state.edge);
     if (state.sense != "positive_unate" && state.sense != "negative_unate") throw KitError(where + ": sense " + state.sense);
     if (!parseNumber(cells[5], state.slew) || !parseNumber(cells[6], state.load) || !(state.slew > 0) || !(state.load > 0))
@@ -633,6 +633,8 @@ WrittenCell readWrittenCell(const LibertyGroup &library, const std::string &cell
     for (const auto *power : pin->children("internal_power")) {
       const std::string *related = power->attribute("related_pin");
       if (!related) throw KitError(cellName + ": internal_power without related_pin");
+      // a three-state enable's energy holds one edge for each level of the data input
+      if (power->attribute("when")) continue;
       auto rise = power->children("rise_power");
       auto fall = power->children("fall_power");
       if (rise.size() != 1 || fall.size() != 1) throw KitError(cellName + ": internal_power needs one of each table");

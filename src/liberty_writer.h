@@ -124,8 +124,8 @@ struct TableState {
 };
 std::vector<TableState> parseStateTable(const std::string &text, const std::string &source);
 
-// Pin capacitance: charge into the pin over its swing, at the given slew and load of each arc
-// through that pin, slowest side state.
+// Pin capacitance: charge into the pin while its own edge moves (the driver waveform's span), over
+// the swing, at the given slew and load of each arc through that pin, largest over the side states.
 std::map<std::string, PinCapacitance> pinCapacitances(const std::vector<Record> &records, const CellSpec &cell,
                                                       double slew, double load);
 std::vector<LeakageState> leakageStates(const std::vector<Record> &records);

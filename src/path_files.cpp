@@ -8,6 +8,13 @@
 #include <set>
 #include <sstream>
 
+#include <fcntl.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include "files.h"
+#include "session.h"
+
 namespace ixsat {
 
 namespace {
@@ -261,6 +268,41 @@ PathReport parsePathReport(const std::string &text, const std::string &source) {
   if (!arrived) throw KitError(source + ":" + std::to_string(tableLine) + ": path table without data arrival time");
   if (report.pins.empty()) throw KitError(source + ":" + std::to_string(tableLine) + ": path table without a pin");
   return report;
+}
+
+// OPENSTA ON A PATH
+
+std::string runPathSta(const std::string &sta, const std::string &script,
+                       const std::map<std::string, std::string> &environment, const std::string &logPath, int seconds) {
+  if (seconds <= 0) throw KitError("OpenSTA needs a positive time limit");
+  const char *path = std::getenv("PATH");
+  std::vector<std::string> arguments = {programOnPath("env"), "-i", std::string("PATH=") + (path ? path : "")};
+  for (const auto &[name, value] : environment) {
+    if (name.empty() || name.find('=') != std::string::npos) throw KitError("'" + name + "' is no variable name");
+    arguments.push_back(name + "=" + value);
+  }
+  for (const auto &argument : {programOnPath("timeout"), std::string("--kill-after=10"), std::to_string(seconds), sta,
+                               std::string("-no_init"), std::string("-no_splash"), std::string("-exit"), script})
+    arguments.push_back(argument);
+
+  int log = ::open(logPath.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
+  if (log < 0) throw KitError("cannot write " + logPath);
+  int status = runProgram(arguments, "", log, -1);
+  ::close(log);
+  std::string text = readFile(logPath);
+  // timeout exits 124 when it stopped the program, and 137 when it had to kill it
+  if (WIFEXITED(status) && (WEXITSTATUS(status) == 124 || WEXITSTATUS(status) == 137))
+    throw KitError("OpenSTA did not finish within " + std::to_string(seconds) + " s; its output is " + logPath);
+  if (status != 0) throw KitError("OpenSTA " + exitText(status) + "; its output is " + logPath);
+  std::istringstream lines(text);
+  bool done = false;
+  for (std::string line; std::getline(lines, line);) {
+    if (line.find("Warning") != std::string::npos || line.find("Error") != std::string::npos)
+      throw KitError("OpenSTA warned: " + line + " (" + logPath + ")");
+    if (line == "pathcheck: done") done = true;
+  }
+  if (!done) throw KitError("OpenSTA stopped before the end of " + script + "; its output is " + logPath);
+  return text;
 }
 
 }  // namespace ixsat

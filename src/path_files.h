@@ -1,5 +1,6 @@
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -59,5 +60,13 @@ struct PathReport {
 // text without a path table or its data arrival time, a second path and a line of the table that
 // cannot be read are refused with KitError naming the source, and the line where there is one.
 PathReport parsePathReport(const std::string &text, const std::string &source);
+
+// OPENSTA ON A PATH
+// The program sta (OpenSTA) on script with only PATH and the given variables in its environment,
+// its output kept in logPath, stopped after seconds. A non-zero exit, a time-out, a line that holds
+// Warning or Error, and an output without the script's last line ("pathcheck: done") are refused with
+// KitError naming the log. Gives the output's text.
+std::string runPathSta(const std::string &sta, const std::string &script,
+                       const std::map<std::string, std::string> &environment, const std::string &logPath, int seconds);
 
 }  // namespace ixsat

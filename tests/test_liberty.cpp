@@ -1053,8 +1053,9 @@ TEST(ThreeStateSession, RefinementRoundsEndOnTheFrozenGrid) {
       EXPECT_EQ(point.kind, PointKind::Enable) << point.id;
     }
     if ((point.roles & RoleFit) && point.vdd < 1.8) ++low;
-    if (point.kind == PointKind::Enable || point.kind == PointKind::Disable)
+    if (point.kind == PointKind::Enable || point.kind == PointKind::Disable) {
       EXPECT_NEAR(point.deckLoad, point.load - ownMean, 1e-24) << point.id;
+    }
   }
   // round 1 on the dense grid of 2 x 3, round 2 on that of 3 x 3, four edges each
   EXPECT_EQ(first, 4u * 3 * 5);

@@ -43,6 +43,7 @@ int libertyCommand(const Options &options, const std::string &command);
 int assembleCommand(const Options &options, const std::string &command);
 int crosscheckCommand(const Options &options, const std::string &command);
 int dcalcCheckCommand(const Options &options, const std::string &command);
+int pathcheckCommand(const Options &options, const std::string &command);
 int techmapCommand(const Options &options, const std::string &command);
 
 // model

@@ -58,6 +58,12 @@ const std::vector<Verb> &verbs() {
       {"dcalc-check", dcalcCheckCommand,
        withKit({{"cell", Arity::One}, {"pin", Arity::One}, {"records", Arity::One}, {"report", Arity::One}}),
        "--cell C --pin P --records CSV --report TXT"},
+      {"pathcheck", pathcheckCommand,
+       withKit({{"stages", Arity::One}, {"liberty", Arity::One}, {"states", Arity::One}, {"params", Arity::One},
+                {"extract-dir", Arity::One}, {"models", Arity::One}, {"decks", Arity::One},
+                {"slews", {Arity::Many, 1e-12, 1e-8, "s"}}, {"out", Arity::One}, {"report", Arity::One}}),
+       "--stages CSV --liberty LIB --states CSV --slews S... --out DIR --report MD [--params JSON]\n"
+       "    [--extract-dir DIR] [--models LIB] [--decks DIR]"},
       {"enable-check", enableCheckCommand,
        withKit({{"cell", Arity::One}, {"netlist", Arity::One}, {"models", Arity::One}, {"run", Arity::One},
                 {"cache", Arity::One}, {"decks", Arity::One}, {"grids", Arity::One}, {"hand", Arity::One},
