@@ -11,17 +11,20 @@
 
 namespace ixsat {
 
-namespace {
-
-std::string number(double value) {
+std::string deckNumber(double value) {
   char buffer[40];
   std::snprintf(buffer, sizeof buffer, "%.9g", value);
   return buffer;
 }
 
-bool isSupply(const std::string &port) {
+bool isSupplyPort(const std::string &port) {
   return port == "VPWR" || port == "VGND" || port == "VPB" || port == "VNB";
 }
+
+namespace {
+
+std::string number(double value) { return deckNumber(value); }
+bool isSupply(const std::string &port) { return isSupplyPort(port); }
 
 }  // namespace
 

@@ -87,6 +87,8 @@ std::map<std::string, std::array<std::vector<std::string>, 2>> crowbarDevices(co
                                                                              const CellSpec &cell);
 
 std::string instantiate(const std::string &templ, const std::map<std::string, std::string> &values);
+std::string deckNumber(double value);              // %.9g, as every deck and netlist file writes numbers
+bool isSupplyPort(const std::string &port);        // VPWR, VGND, VPB or VNB
 
 // Pin charge points drive their pin through resistance ohm from a near step; expectHigh holds
 // the expected time constant.

@@ -17,15 +17,7 @@ namespace ixsat {
 
 namespace {
 
-std::string number(double value) {
-  char buffer[40];
-  std::snprintf(buffer, sizeof buffer, "%.9g", value);
-  return buffer;
-}
-
-bool isSupply(const std::string &port) {
-  return port == "VPWR" || port == "VGND" || port == "VPB" || port == "VNB";
-}
+std::string number(double value) { return deckNumber(value); }
 
 }  // namespace
 
@@ -219,7 +211,7 @@ std::string pathDeck(const std::string &templ, const Kit &kit, const std::vector
     std::string net = pathNet(chain, k);
     std::string line = "X" + stage.instance;
     for (const auto &port : ports.at(stage.cell)) {
-      if (isSupply(port)) line += " " + port;
+      if (isSupplyPort(port)) line += " " + port;
       else if (port == stage.input) line += " " + (k == 0 ? std::string("in") : pathNet(chain, k - 1));
       else if (port == stage.output) line += " " + net;
       else if (point.ties.count(port)) {

@@ -12,6 +12,7 @@
 #include <sys/wait.h>
 #include <unistd.h>
 
+#include "deck.h"
 #include "files.h"
 #include "session.h"
 
@@ -19,11 +20,7 @@ namespace ixsat {
 
 namespace {
 
-std::string number(double value) {
-  char buffer[40];
-  std::snprintf(buffer, sizeof buffer, "%.9g", value);
-  return buffer;
-}
+std::string number(double value) { return deckNumber(value); }
 
 // Names enter SPEF and SDF unquoted, so a blank, a quote, SDF's brackets, a backslash, SPEF's '*' of
 // the name map and ':' of its pin delimiter would each change what the file says.

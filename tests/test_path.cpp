@@ -16,6 +16,7 @@
 #include "path_files.h"
 #include "real_kit.h"
 #include "session.h"
+#include "scratch.h"
 #include "thrown.h"
 
 using namespace ixsat;
@@ -23,23 +24,8 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string scratch(const std::string &name) {
-  fs::path folder = fs::temp_directory_path() / ("ixsat_path_test_" + name);
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder.string();
-}
 
-std::string put(const std::string &path, const std::string &text) {
-  std::ofstream file(path, std::ios::binary);
-  file << text;
-  if (!file) throw std::runtime_error("cannot write " + path);
-  return path;
-}
 
-std::string projectPath(const std::string &relative) {
-  return fs::absolute(fs::path(IXSAT_SOURCE_DIR) / relative).lexically_normal().string();
-}
 
 StagePoint stagePoint(const std::string &instance, bool outputRises, double rise, double fall) {
   StagePoint point;
@@ -147,7 +133,7 @@ std::string fakeSta(const std::string &folder, const std::string &body) {
 }  // namespace
 
 TEST(PathSta, OnlyTheGivenVariablesReachTheScript) {
-  std::string folder = scratch("sta_environment");
+  std::string folder = scratch("path_sta_environment");
   ::setenv("IXSAT_PATH_TEST_LEAK", "leaked", 1);
   std::string sta = fakeSta(folder, "echo \"given=$IXSAT_GIVEN leak=$IXSAT_PATH_TEST_LEAK script=$4\"\necho 'pathcheck: done'");
   std::string text = runPathSta(sta, "path.tcl", {{"IXSAT_GIVEN", "yes"}}, folder + "/sta.log", 30);
@@ -156,7 +142,7 @@ TEST(PathSta, OnlyTheGivenVariablesReachTheScript) {
 }
 
 TEST(PathSta, TimeOutExitWarningAndShortOutputFail) {
-  std::string folder = scratch("sta_failures");
+  std::string folder = scratch("path_sta_failures");
   std::string log = folder + "/sta.log";
   std::string slow = fakeSta(folder, "sleep 30\necho 'pathcheck: done'");
   EXPECT_TRUE(contains(thrown<KitError>([&] { runPathSta(slow, "path.tcl", {}, log, 1); }), "did not finish within 1 s"));
@@ -288,7 +274,7 @@ namespace {
 // for one input edge at 53 ps: the stage's SDF rows against the run.
 std::vector<PathRow> mux2iStage(const std::string &statesText, bool inputRises, const std::string &name) {
   const Kit &kit = realKit();
-  std::string folder = scratch(name);
+  std::string folder = scratch("path_" + name);
   CellSpec spec = readCellSpec(projectPath("cells"), "mux2i_1");
   auto library = readLibertyFile(projectPath("liberty/ixsat_tt.lib"));
   std::map<std::string, PathCell> cells = {{"mux2i_1", {spec, readWrittenCell(library, spec.name)}}};

@@ -10,6 +10,7 @@
 #include "captured_session.h"
 #include "path_files.h"
 #include "sta_report.h"
+#include "scratch.h"
 #include "thrown.h"
 
 #include <sys/wait.h>
@@ -19,23 +20,8 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string scratch(const std::string &name) {
-  fs::path folder = fs::temp_directory_path() / ("ixsat_path_files_test_" + name);
-  fs::remove_all(folder);
-  fs::create_directories(folder);
-  return folder.string();
-}
 
-std::string put(const std::string &path, const std::string &text) {
-  std::ofstream file(path, std::ios::binary);
-  file << text;
-  if (!file) throw std::runtime_error("cannot write " + path);
-  return path;
-}
 
-std::string projectPath(const std::string &relative) {
-  return fs::absolute(fs::path(IXSAT_SOURCE_DIR) / relative).lexically_normal().string();
-}
 
 struct StaRun {
   int status = -1;

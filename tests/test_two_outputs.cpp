@@ -12,6 +12,7 @@
 #include "netlist.h"
 #include "points.h"
 #include "real_kit.h"
+#include "scratch.h"
 #include "records.h"
 #include "session.h"
 #include "stages.h"
@@ -21,18 +22,13 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string projectPath(const std::string &relative) {
-  return fs::absolute(fs::path(IXSAT_SOURCE_DIR) / relative).lexically_normal().string();
-}
 
 // fa_1's SUM points where COUT holds (B equal to CIN), at 53 ps and 10 fF, run from the given deck
 // template on the extracted fixture: each point's record.
 std::vector<Record> sumWhereCoutHolds(const std::string &templ, const std::string &name) {
   const Kit &kit = realKit();
   CellSpec cell = readCellSpec(projectPath("cells"), "fa_1");
-  fs::path folder = fs::temp_directory_path() / ("ixsat_two_outputs_test_" + name);
-  fs::remove_all(folder);
-  fs::create_directories(folder);
+  fs::path folder = scratch("two_outputs_" + name);
   auto clean = cleanNetlist(readFile(projectPath("tests/fixtures/extract/" + cell.name + ".c.spice")), cell.name,
                             commands::portsToCheck(kit, cell));
   std::string netlist = (folder / (cell.name + ".spice")).string();
