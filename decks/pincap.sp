@@ -1,4 +1,4 @@
-* ixsat pin capacitance: each input driven through a series resistor, side inputs and loads as in the arcs
+* ixsat pin capacitance: each input driven by a straight ramp, side inputs and loads as in the arcs
 .param vdd=@VDD@ cload=1f t1=1n edge=1p
 @LEVEL_PARAMS@
 .temp @TEMP@

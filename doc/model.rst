@@ -79,6 +79,15 @@ Each enable transient starts from the DC state of the disabled cell, A already a
 
 The disable has no model. Once the driver turns off, Z is moved by the deck's pull resistor, so the output equation would need that resistor in place of the opposing network, and the transient would start from the driver's DC balance against it. That is not built, and the disable stands in signoff/pending with its measured range.
 
+Two outputs
+-----------
+
+fa_1 has two outputs. An edge of A, B or CIN moves SUM at every state of the other two inputs and COUT where those two differ, so one transient serves the points of both outputs that share the pin, side levels, slew, load and supply, and each point measures its own output. Every output that the pin moves carries the point's load, so each output's tables are indexed by its own load. An output that the pin leaves still carries the deck template's fixed load, ``cother`` = 5 fF in decks/comb.sp. A second simulation with that load doubled moved SUM's delays and transitions at 53 ps and 10 fF, where COUT holds, by 0.0005% at most (``TwoOutputDeck.SumDelayBarelyMovesWithTheHeldOutputsLoadDoubled``), far inside the 5% or 2 ps of an arc.
+
+The 18 sensitising states of the nine timing groups are 12 input sequences (three pins, four states of the other two inputs). The grid is refined on the slowest sequence of each output and sense at the kit grid, and the other sequences run on the frozen grid, the fit grid at 0.90 of nominal and the hold-out grid. The session therefore has no refinement rounds of its own.
+
+The cell draws one supply charge for both outputs, so the writer splits the internal energy between them. SUM takes its entry from the states where it switches alone. COUT takes the energy of a transient that moves both, less half of C VDD^2 for SUM's load and less SUM's own entry for its edge there, so the two tables add up to the energy that the cell draws (``EnergySplit.TwoOutputsAddUpToTheCellsEnergy``).
+
 Fit
 ---
 

@@ -329,8 +329,8 @@ CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const Deck
     row("input internal energy fall, window x10", writtenPower.fall.front(), mean(stillLongRecords, false), listed);
   }
 
-  // pin capacitance through a series resistor
-  double resistance = where.resistance;
+  // pin capacitance from a straight ramp in a deck of its own
+  auto place = capacitancePoint(kitGrid(kit, cell, grid.ownCapacitance));
   std::vector<Point> pinPoints;
   for (const auto &entry : arcStates(cell)) {
     Point point;
@@ -341,14 +341,12 @@ CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const Deck
     point.state = entry.state;
     point.levels = entry.arc.states[entry.state].levels;
     point.vdd = vdd;
-    point.load = point.deckLoad = grid.load.front();
+    point.slew = place.slew;
+    point.load = point.deckLoad = place.load;
     if (!written.pins.count(point.related)) throw RecordError(libraryPath + ": no capacitance of " + point.related);
-    const auto &cap = written.pins.at(point.related);
-    point.expectHigh = resistance * std::max(cap.rise, cap.fall);
     pinPoints.push_back(point);
   }
-  auto pinDeck = buildPinDeck(readFile(where.decks + "/pincap.sp"), kit, cell, pinPoints, settings,
-                              resistance);
+  auto pinDeck = buildPinDeck(readFile(where.decks + "/pincap.sp"), kit, cell, pinPoints, settings);
   auto pinResult = runSession(pinDeck, pinPoints, kit, netlist, models, run + "/pins", cache);
   std::vector<CheckRow> capacitance;
   for (const auto &pin : cell.inputs) {
@@ -361,7 +359,8 @@ CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const Deck
       any = true;
     }
     if (!any) continue;
-    std::string where = "series resistor " + std::to_string(static_cast<int>(resistance)) + " ohm";
+    char where[96];
+    std::snprintf(where, sizeof where, "straight ramp of %.4g ps, load %.4g fF", place.slew * 1e12, place.load * 1e15);
     capacitance.push_back({cell.shortName, "capacitance " + pin + " rise", where, rise, written.pins.at(pin).rise,
                            "fF", withinPercent(written.pins.at(pin).rise, rise, 10), ""});
     capacitance.push_back({cell.shortName, "capacitance " + pin + " fall", where, fall, written.pins.at(pin).fall,
@@ -522,7 +521,8 @@ CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const Deck
             "longer, input pins at the smallest slew against half the step and a window ten times longer (10%). "
             "A row marked listed is a known miss with a row in signoff/pending.\n\n"
          << checkTable(energy) << "\n";
-  report << "Pin capacitance: the written figure against charge over swing through a series resistor (10%).\n\n"
+  report << "Pin capacitance: the written figure against the charge while the pin's own edge moves, from a straight "
+            "ramp of the same slew in a deck of its own (10%).\n\n"
          << checkTable(capacitance) << "\n";
   report << "Leakage: the written figure against the same state reached by a DC sweep of VPWR (10%).\n\n"
          << checkTable(leakage) << "\n";

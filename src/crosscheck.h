@@ -89,7 +89,6 @@ struct CrosscheckPlaces {
   std::string decks;        // the deck templates
   std::string run, cache;   // its sessions' run folder and the cache
   std::string liberty;      // the written library it reads back
-  double resistance = 20000;   // ohm, in series with a pin whose charge is measured
   std::string params;       // the fitted model whose first arc's core is compared
 };
 

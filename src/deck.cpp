@@ -510,38 +510,40 @@ std::string controlBlock(const CellSpec &cell, const std::string &body) {
          "echo \"session end " + cell.shortName + "\"\nquit\n.endc";
 }
 
-void pinChargePoint(std::ostringstream &control, const Point &point, const CellSpec &cell,
+void pinChargePoint(std::ostringstream &control, const Point &point, const Kit &kit, const CellSpec &cell,
                     const DeckSettings &settings) {
   double vdd = point.vdd;
   std::string pin = point.related;
-  control << "\n* " << point.id << " charge into " << pin << " through the series resistor\n";
+  auto times = waveformTimes(kit.header.driverWaveform, kit.header.timeScale, point.slew);
+  double ramp = times.back() - times.front();
+  if (!(ramp > 0)) throw std::invalid_argument(point.id + ": no ramp at slew " + number(point.slew));
+  double t1 = settings.start + ramp + settings.firstWindow;
+
+  control << "\n* " << point.id << " charge into " << pin << " while its straight ramp moves\n";
   control << "alterparam vdd=" << number(vdd) << "\n";
   control << "alterparam cload=" << number(point.deckLoad) << "\n";
+  control << "alterparam edge=" << number(ramp) << "\n";
+  control << "alterparam t1=" << number(t1) << "\n";
   for (const auto &input : cell.inputs) {
     bool driven = input == pin;
     double low = driven ? 0 : (point.levels.at(input) ? vdd : 0);
     double high = driven ? vdd : low;
     control << "alterparam va0_" << input << "=" << number(low) << "\n";
     control << "alterparam va1_" << input << "=" << number(high) << "\n";
-    control << "alterparam r_" << input << "=" << (driven ? "$&rdrive" : "1") << "\n";
   }
-  control << "let tau = " << number(point.expectHigh) << "\n";
-  control << "let tmax = tau / " << number(20 * settings.stepDivisor) << "\n";
-  control << "let t1 = " << number(settings.start) << " + 15 * tau\n";
-  control << "let tstop = t1 + 15 * tau\n";
-  control << "let tend2 = tstop - tmax\n";
-  control << "alterparam t1=$&t1\n";
+  double step = ramp / 200, tstop = t1 + ramp + settings.firstWindow;
   control << "reset\n";
-  control << "tran $&tmax $&tstop 0 $&tmax\n";
+  control << "tran " << number(step) << " " << number(tstop) << " 0 " << number(step) << "\n";
   std::string source = "v" + lowerCase(pin);
-  control << "meas tran q_r integ i(" << source << ") from=" << number(settings.start) << " to=$&t1\n";
-  control << "meas tran q_f integ i(" << source << ") from=$&t1 to=$&tstop\n";
-  control << "meas tran vp_r find v(" << pin << ") at=$&t1\n";
-  control << "meas tran vp_f find v(" << pin << ") at=$&tend2\n";
-  control << "meas tran vdd_rb find v(VPWR) at=$&t1\n";
+  control << "meas tran q_r integ i(" << source << ") from=" << number(settings.start)
+          << " to=" << number(settings.start + ramp) << "\n";
+  control << "meas tran q_f integ i(" << source << ") from=" << number(t1) << " to=" << number(t1 + ramp) << "\n";
+  control << "meas tran vp_r find v(" << pin << ") at=" << number(t1) << "\n";
+  control << "meas tran vp_f find v(" << pin << ") at=" << number(tstop - step) << "\n";
+  control << "meas tran vdd_rb find v(VPWR) at=" << number(t1) << "\n";
   control << "let last = time[length(time)-1]\n";
   control << "echo \"point " << point.id
-          << " vdd=$&vdd_rb q_r=$&q_r q_f=$&q_f vp_r=$&vp_r vp_f=$&vp_f last=$&last tstop=$&tstop\"\n";
+          << " vdd=$&vdd_rb q_r=$&q_r q_f=$&q_f vp_r=$&vp_r vp_f=$&vp_f last=$&last tstop=" << number(tstop) << "\"\n";
   control << "destroy all\n";
 }
 
@@ -784,24 +786,21 @@ void disablePoint(std::ostringstream &control, const Point &point, const Kit &ki
 }  // namespace
 
 std::string buildPinDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
-                      const std::vector<Point> &points, const DeckSettings &settings, double resistance) {
+                         const std::vector<Point> &points, const DeckSettings &settings) {
   auto values = commonValues(kit, cell, settings);
   std::string sources;
   for (const auto &pin : cell.inputs) {
     std::string a = "{va0_" + pin + "}", b = "{va1_" + pin + "}";
     std::string start = number(settings.start);
-    sources += "V" + pin + " " + pin + "_drive 0 PWL(0 " + a + " " + start + " " + a + " {" + start + "+edge} " + b +
+    sources += "V" + pin + " " + pin + " 0 PWL(0 " + a + " " + start + " " + a + " {" + start + "+edge} " + b +
                " {t1} " + b + " {t1+edge} " + a + ")\n";
-    sources += "R" + pin + " " + pin + "_drive " + pin + " {r_" + pin + "}\n";
-    values["LEVEL_PARAMS"] += " r_" + pin + "=1";
   }
   values["INPUT_SOURCES"] = sources;
 
   std::ostringstream body;
-  body << "let rdrive = " << number(resistance) << "\n";
   for (const auto &point : points) {
     if (point.kind != PointKind::PinCharge) throw std::invalid_argument(point.id + " is not a pin charge point");
-    pinChargePoint(body, point, cell, settings);
+    pinChargePoint(body, point, kit, cell, settings);
   }
   values["CONTROL"] = controlBlock(cell, body.str());
   return instantiate(templ, values);

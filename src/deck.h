@@ -90,10 +90,10 @@ std::string instantiate(const std::string &templ, const std::map<std::string, st
 std::string deckNumber(double value);              // %.9g, as every deck and netlist file writes numbers
 bool isSupplyPort(const std::string &port);        // VPWR, VGND, VPB or VNB
 
-// Pin charge points drive their pin through resistance ohm from a near step; expectHigh holds
-// the expected time constant.
+// Pin charge points drive their pin with a straight ramp of the point's slew and count the charge
+// while it moves, each edge on its own.
 std::string buildPinDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
-                      const std::vector<Point> &points, const DeckSettings &settings, double resistance);
+                         const std::vector<Point> &points, const DeckSettings &settings);
 
 std::string buildDeck(const std::string &templ, const Kit &kit, const CellSpec &cell,
                    const std::vector<Point> &points, const DeckSettings &settings);

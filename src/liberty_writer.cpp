@@ -502,6 +502,11 @@ PinCapacitance outputCapacitance(const std::vector<Record> &records, const CellS
   return {measured.rise, measured.fall};
 }
 
+CapacitancePoint capacitancePoint(const Grid &kitIndex) {
+  if (kitIndex.slew.size() < 3 || kitIndex.load.empty()) throw KitError("the kit's index has fewer than three slews");
+  return {kitIndex.slew[2], kitIndex.load.front()};
+}
+
 CellLiberty cellLiberty(const std::vector<Record> &records, const Kit &kit, const CellSpec &cell,
                         const Grid &grid, double capacitanceSlew, double capacitanceLoad,
                         const std::vector<Record> &holdout) {

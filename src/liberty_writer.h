@@ -135,6 +135,12 @@ std::vector<LeakageState> leakageStates(const std::vector<Record> &records);
 std::map<std::string, InputPower> inputPowers(const std::vector<Record> &records, const CellSpec &cell,
                                               const Grid &grid);
 
+// Where pin capacitance is measured: the kit's third slew (53 ps) at its smallest load.
+struct CapacitancePoint {
+  double slew = 0, load = 0;
+};
+CapacitancePoint capacitancePoint(const Grid &kitIndex);
+
 // holdout, where given, judges the three-state groups; a group that misses is left out.
 CellLiberty cellLiberty(const std::vector<Record> &records, const Kit &kit, const CellSpec &cell,
                         const Grid &grid, double capacitanceSlew, double capacitanceLoad,

@@ -47,7 +47,7 @@ TEST(Deck, EveryDeckRunsAtLowGmin) {
     ASSERT_FALSE(text.str().empty()) << name;
     auto deck = std::string(name) == "comb.sp"
                     ? buildDeck(text.str(), realKit(), cell, leakagePoints(cell, 1.8), settings(cell))
-                    : buildPinDeck(text.str(), realKit(), cell, {}, settings(cell), 20e3);
+                    : buildPinDeck(text.str(), realKit(), cell, {}, settings(cell));
     EXPECT_NE(deck.find("\n.option gmin=1e-15\n"), std::string::npos) << name;
   }
 }

@@ -38,7 +38,7 @@ TEST(Verbs, UsageNamesEveryVerbInItsFirstLine) {
 TEST(Verbs, NumericOptionsStateTheirRange) {
   std::map<std::string, std::vector<std::string>> numeric = {
       {"simulate", {"step-divisor", "slews", "loads"}},
-      {"crosscheck", {"resistance"}},
+      {"pathcheck", {"slews"}},
       {"fit", {"max-evaluations"}},
       {"predict", {"slew", "load", "vdd"}}};
   for (const auto &[name, options] : numeric)

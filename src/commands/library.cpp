@@ -33,10 +33,8 @@ CellLiberty cellFromRecords(const Kit &kit, const Options &options, const std::s
   auto records = withRole(all, RoleLiberty);
   Grid grid = frozenGrid(options, name);
   Grid kitIndex = kitGrid(kit, cell, grid.ownCapacitance);
-  // pin capacitance from the kit's third slew (53 ps) at the smallest load, where the output
-  // edge follows the input closely enough to bring its Miller charge into the swing
-  auto liberty = cellLiberty(records, kit, cell, grid, kitIndex.slew.at(2), kitIndex.load.front(),
-                             withRole(all, RoleHoldout));
+  auto place = capacitancePoint(kitIndex);
+  auto liberty = cellLiberty(records, kit, cell, grid, place.slew, place.load, withRole(all, RoleHoldout));
   for (const auto &[group, check] : liberty.threeStateChecks)
     std::printf("%s %s: %s, %d of %d hold-out figures within 5%% or 2 ps, worst %+.2f%% (%.2f bounds) at %s\n",
                 name.c_str(), group.c_str(), check.pass ? "written" : "LEFT OUT", check.within, check.count,
@@ -112,7 +110,7 @@ int crosscheckCommand(const Options &options, const std::string &) {
   Grid grid = frozenGrid(options, cell.shortName);
   std::string pendingPath = options.get("pending", "signoff/pending");
   CrosscheckPlaces where{options.get("decks", "decks"), options.get("run"), options.get("cache", "build/cache"),
-                         options.get("liberty"), options.number("resistance", 20000), options.get("params")};
+                         options.get("liberty"), options.get("params")};
   auto result = crosscheckCell(kit, cell, settings, records, parked, grid,
                                parsePending(readFile(pendingPath), pendingPath), where);
   writeFile(options.get("report"), result.report);
