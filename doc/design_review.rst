@@ -42,8 +42,8 @@ Both were run with the tool and decks of commit 7522257.
    * - DR-5
      - A path gate on the model's SDF cannot be written while path arcs miss the hold-out, so CI would fail with an accurate Liberty.
      - high
-     - The gate is OpenSTA with our Liberty and SPEF only. Not built yet.
-     - pending ``spec:use_case_3:path``
+     - The gate is OpenSTA with our Liberty and SPEF only. The SDF is written from the measured tables at each stage's slew and load, and the model's own path is reported beside it with any arc that params.json lacks named.
+     - ``make pathcheck`` in CI (reports/path.md)
    * - DR-6
      - Midpoint refinement picks the same points as a midpoint hold-out list, so hold-out points would become fit points.
      - high
@@ -87,8 +87,8 @@ Both were run with the tool and decks of commit 7522257.
    * - DR-14
      - A swapped rise and fall in the SDF moves a 500 ps path total by under 5%.
      - medium
-     - Every IOPATH value is held to 10% of its stage in the transistor-level path run. Not built yet.
-     - pending ``spec:use_case_3:path``
+     - Every IOPATH value is held to 10% of its stage in the transistor-level path run, and the SDF-annotated total to 10% of the path.
+     - ``make pathcheck`` in CI; ``PathSdfCheck.TenPercentOnEitherSide``, ``PathSdfCheck.SwappedRiseAndFallOnOneStageFails``
    * - R2-1
      - Only delay and transition remove an arc, so a fit with VTH 0.35 V and k 0.867 in place of 0.45 V and 1 passes on delay and reports crowbar energy 1.58 times the truth.
      - high
@@ -102,8 +102,8 @@ Both were run with the tool and decks of commit 7522257.
    * - R2-3
      - fa_1 internal energy is the whole cell's, so it would be written on both outputs when SUM and COUT switch together. In P1, A to SUM and A to COUT in state B=1, CIN=0 draw the same 28.57 fC on the same edge.
      - high
-     - Rule for the writer: SUM's energy from states where only SUM switches, COUT's as the both-switch energy less SUM's entry, and a test that the tables add up to the cell energy. Not built yet.
-     - P1; pending ``spec:power:fa_1_split``
+     - SUM's energy comes from the states where only SUM switches, and COUT's is the energy of a transient that moves both, less half of C VDD^2 for SUM's load and less SUM's entry for its edge there.
+     - ``EnergySplit.TwoOutputsAddUpToTheCellsEnergy`` (the two tables within 1% of the cell's energy where both switch, and SUM's entry the whole energy where it switches alone)
    * - R2-4
      - CI fits only the sampled arcs, so the hold-out gate either fails on every arc outside the sample or, narrowed to the sample, is blind to a fitter change that moves an unsampled arc.
      - medium
@@ -112,8 +112,8 @@ Both were run with the tool and decks of commit 7522257.
    * - R2-5
      - A single quadratic discharge cannot give a non-inverting or two-stage arc, where an internal delay precedes a sharp output edge. In P2 ebufn_4 A to Z falls in 169.9 ps with a 45.4 ps transition (ratio 0.27), and in P1 fa_1 A to COUT rises in 234.5 ps with a 127.7 ps transition.
      - high
-     - A two-stage timing group gets an internal stage with its own fitted delay and edge time, each growing with the input ramp, driving the last stage's networks (IX-34, IX-35). The stages come from the extracted netlist. mux2i_1 S to Y (positive) is fitted that way. Arcs of three stages (fa_1) are refused before fitting.
-     - P1, P2; IX-34; pending ``spec:model:three_stage_arcs``
+     - A two-stage timing group gets an internal stage with its own fitted delay and edge time, each growing with the input ramp, driving the last stage's networks (IX-34, IX-35). The stages come from the extracted netlist. mux2i_1 S to Y (positive) is fitted that way. A three-stage group (fa_1 SUM where B differs from CIN) chains a second internal node behind the first, whose delay and edge time grow with the first node's edge time.
+     - P1, P2; IX-34; ``StageCount.Fa1SumTakesThreeStagesWhereItInverts``; ``ModelFixed.ChainOfInternalStagesAgainstAHandCalculation`` (a doubled delay or edge time of either internal stage fails it), ``Model.FewerThanThreeStagesIgnoreTheSecondInternalStage``
    * - IX-1
      - The VPWR current sampled at the end of a window rings under the trapezoidal rule at long steps (between -54 nA and +117 nA on nand3_2 C to Y at 260 fF, where DC leakage is pA), so subtracting it as leakage moved that arc's cycle energy from 16.4 fJ to 34.5 fJ between a window and one ten times longer (``ixsat crosscheck --cell nand3_2`` with the tool of commit 666fccb).
      - high
@@ -293,8 +293,8 @@ Both were run with the tool and decks of commit 7522257.
    * - IX-36
      - Mapping a design with our library alone. With the four cells of commit 8d509fb, ``yosys -p "synth -noabc; abc -liberty liberty/ixsat_tt.lib"`` on a three-output design fails with "ABC failed with status B". ABC itself reads the library, warns that it has no buffer, AND2, NAND2, OR2 or NOR2 gate, and its &nf mapper ends with a segmentation fault (exit 139).
      - low
-     - None yet. The library has no buffer or two-input gate for ABC to build on, so mapping waits for more cells. The flow check still runs ABC's read_lib on every library.
-     - pending ``spec:use_case_3:yosys_map``
+     - ABC's Liberty mappers are not used. ``abc -g`` maps onto Yosys's own gate types that our cells cover, and ``techmap`` then places our cells with a map that ``ixsat techmap`` generates from the library's functions (NAND2 as nand3_2 with one input tied high, NOR2 as a21oi_1 with A2 high). The mapped netlist is proved equal to the design by a miter and ``sat -prove``, and OpenSTA must time it without a warning. The flow check still runs ABC's read_lib on every library.
+     - ``make yosysmap`` in CI (reports/yosys_map.md); ``Techmap.*``
    * - IX-37
      - ``ixsat predict`` read build/model/params.json, which a fresh clone does not have, so the README's example failed there. ``--help`` was an unknown option, and the usage named four of the eleven verbs.
      - medium
@@ -445,6 +445,21 @@ Both were run with the tool and decks of commit 7522257.
      - high
      - Every enable transient starts from the DC operating point of the disabled cell, with the data input already at its new level and Z held at its old rail by the keeper, which lets go as the TE_B edge begins. The three-state groups take part in the refinement as A to Z does, so the frozen grid splits where an enable or disable figure misses too.
      - ``make enablecheck`` in CI: at 282 ps the fall transitions at deck capacitors of 0.5 fF and 0.93 fF within 10% of each other (21.11 and 22.06 ps), V(Z) where the edge begins within 1% of the old rail, the delay and transition within 0.2% or 0.1 ps of a hand deck of the same DC state (tests/cases/ebufn_4_enable.sp: 206.25 and 21.10 ps) and within 1% of the first DC-state run (206.1 and 21.1 ps); fault ``enable_history``, the old history planted in a copy of the deck writer, which the step fails (203.3 against 36.6 ps); ``EnableCheck.*``, ``FigureLookup.ThreeStateEdgesBesideTheArcs``, ``ThreeStateSession.RefinementRoundsEndOnTheFrozenGrid``
+   * - FR-3
+     - A five-cell probe path with mux2i_1 A1 = 0 was timed by OpenSTA with our library within 3.2% of ngspice, but mux2i_1 A0 to Y rose 21.5% faster in the path than in our table, which holds the slowest state (A1 = 1). A 10% check per SDF stage would fail a correct library.
+     - high
+     - Each stage's side inputs sit where its table was written from. The writer keeps the side state it took at every grid point of every group whose states differ (liberty/ixsat_tt.states.csv, beside the library), and the path check takes the state of the grid point nearest the stage's slew and load in log slew and log load, for the output edge the stage sees.
+     - ``make pathcheck`` in CI, its per-stage rows; ``PathTies.NearestGridPointInBothOrders``, ``PathTies.Mux2iA0InTheCommittedLibrary``
+   * - FR-4
+     - One tie cannot be the slowest for both edges. mux2i_1 A0 with S = 0 at 50 ps and 4 fF rises slowest with A1 = 1 (149.4 against 119.1 ps) and falls slowest with A1 = 0 (64.0 against 55.5 ps).
+     - high
+     - The transistor-level path runs once per path edge and input slew, each stage tied for the output edge it sees on that path edge, and OpenSTA's path of that edge is compared with that run.
+     - ``make pathcheck`` in CI; ``PathTies.SlowerSideStateOfEachOutputEdgeInBothOrders``; ``PathTies.WrongEdgeTiesFailTheStageOnMux2i``, where a planted copy of the state table with mux2i_1's edges swapped fails the stage on both path edges
+   * - IX-84
+     - The written pin capacitance was the pin's whole charge over the transient, which holds the receiver's Miller charge after its output has switched. A receiver driven by a fast edge draws that charge after the driver's edge is over, so OpenSTA loaded the driver with more than it sees. In the five-cell path at the kit's 651 ps slew (``ixsat pathcheck`` of commit cdbf3b3 on records made before its change of the pin charge), nand3_2 A was written as 4.73 fF, the table gave inv_8's fall 26.76 ps against 23.54 ps in the path (+13.7%), and the load that makes the table agree was about 3.8 fF.
+     - high
+     - The pin's charge is counted while its own edge moves, from the start to the end of the driver waveform, at the kit's 53 ps slew and smallest load. nand3_2 A then reads 4.11 fF rising and 4.16 fF falling. In a hand deck, the same count over straight ramps of 17 to 89 ps gave 3.72 to 4.16 fF, and over the whole transient 4.73 fF at every ramp. The crosscheck's second simulation now drives a straight ramp of the same slew in a deck of its own, in place of a 20 kohm series resistor that counted the whole charge.
+     - ``ixsat crosscheck`` capacitance rows (reports/crosscheck.md); ``make pathcheck`` (reports/path.md); signoff's capacitance items (within a factor of 1.35 of charge over swing)
    * - IX-62
      - A netlist path holding a quote and a newline reached the deck's ``.include`` line, and ngspice ran a ``shell`` command from it; the session exited 0 and was cached (probe of commit 006c08d, case 1 of the repairs).
      - high
