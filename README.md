@@ -21,7 +21,7 @@ On a fresh machine of the project's kind, two commands do everything:
 | command | what it does |
 |---|---|
 | `make all` | installs missing Debian packages, extracts the cells, runs the ngspice sessions, writes the library and the model, draws the hold-out histograms in build/reports, and copies the library to liberty/ixsat_tt.lib and the model to model/params.json, both committed |
-| `make check` | the test command: unit tests, the sessions of ci/sample, the grid and hold-out list checks, the sample's refit against model/params.json and the hold-out check of every committed arc, the library assembled from the sample and liberty/ixsat_tt.lib, cross-checks, flow checks and sign-off, then the open items |
+| `make check` | the test command: unit tests, the sessions of ci/sample, the grid and hold-out list checks, the sample's refit against model/params.json and the hold-out check of every committed arc, the library assembled from the sample and liberty/ixsat_tt.lib, cross-checks, flow checks, the path and mapping checks and sign-off, then the open items |
 
 `make tool` alone builds the `ixsat` command (installing missing build packages first), which is all the calculator needs on a fresh clone. `make all CELLS="inv_8 nand3_2"` limits the run to some cells, and `make -j` runs their sessions side by side. `make refine CELLS=...` freezes a cell's refined grid in tests/cases/grids, and `make study` repeats the extraction study of doc/extraction.rst.
 
@@ -35,6 +35,8 @@ The whole characterisation does not fit in CI. ci/sample lists every characteris
 
 `make yosysmap` maps a four-bit ALU slice (tests/cases/alu4.v) with Yosys onto our library alone. ABC's Liberty mappers cannot map onto these cells (doc/design_review.rst, IX-36), so `abc -g` maps onto Yosys's own gate types and `techmap` then places our cells with the map that `ixsat techmap` writes into build/yosysmap. synth/yosys_map.tcl passes abc -g exactly the gate types the map covers, fails on any internal cell left after techmap, and proves the mapped netlist equal to the design with a miter and `sat -prove`, each cell's logic built by Yosys from its Liberty function. OpenSTA (sta/yosys_map.tcl) must then link the netlist and report its longest path without a warning. reports/yosys_map.md holds the cell counts and the proof.
 
+`make pathcheck` times the six-cell path of tests/cases/path.csv (inv_8, nand3_2, a21oi_1, mux2i_1, ebufn_4 enabled and fa_1 A to SUM, 2 fF of wire a net and 10 fF at the end) on both path edges at 53 ps and 651 ps, two slews of the kit's index. For each edge and slew, ngspice runs the chain of extracted netlists with the kit's driver waveform and measures each stage's 50% to 50% delay and the path's. OpenSTA then times the same path with our Liberty and the SPEF that ixsat writes of the wires (sta/path.tcl), and again with the SDF that ixsat writes from our tables at each stage's slew and load. OpenSTA's path delay, the SDF-annotated total and every IOPATH value must be within 10% of the ngspice run. A stage's side inputs sit where its table was written from: the writer keeps the side state it took at every grid point (liberty/ixsat_tt.states.csv), and the stage takes the state of the grid point nearest its slew and load for the output edge it sees, so mux2i_1 A0 to Y has A1 = 1 where Y rises and A1 = 0 where it falls. The model's own path, the calculator stage by stage, is reported beside. The check fails on a missing tool, any OpenSTA warning or error, a run that gives no measure, and an OpenSTA run longer than 300 s. reports/path.md holds the figures of a CI run.
+
 ## Tools the project needs
 
 | tool | used for |
@@ -44,7 +46,7 @@ The whole characterisation does not fit in CI. ci/sample lists every characteris
 | `signoff` | sign-off of the written library (`signoff run signoff/ixsat.toml`) |
 | cmake, g++, ccache, Eigen, OpenSSL, GoogleTest, nlohmann-json | the `ixsat` command and its tests, installed by `make deps` |
 | Python 3 with matplotlib | the hold-out histograms, installed by `make deps` |
-| Yosys with yosys-abc, OpenSTA (`sta`) | `make flowcheck` and `make yosysmap` |
+| Yosys with yosys-abc, OpenSTA (`sta`) | `make flowcheck`, `make yosysmap` and `make pathcheck` |
 
 The kit is read from $PDK_ROOT (default /opt/pdk), or from `--pdk-root`, which then feeds the Liberty header, the LEF and the device models alike. Every deck runs at `.option gmin=1e-15`, and signoff's [spice] options say the same, because ngspice's default gmin of 1e-12 S swamps the device leakage. `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. While signoff/pending holds a row, the run ends SIGNOFF OPEN at best, and no release is made.
 
@@ -80,6 +82,7 @@ Options are read strictly. An unknown or repeated option, a missing or extra val
 | `assemble` | writes the library of `--cells` with the cells of `--fresh` written from their records and every other cell group copied unchanged from the `--committed` library, whose header must equal the fresh one |
 | `crosscheck` | second simulations of the time step, and of the written library's internal energy, pin capacitance and leakage; the first arc's core against a fresh run's crowbar peaks and its parked sweep's peak |
 | `enable-check` | a three-state output's enable from the DC state of the disabled cell at two neighbouring deck capacitors, against each other and against a hand deck |
+| `pathcheck` | times a path of cells in ngspice and in OpenSTA with our Liberty and SPEF and with our SDF, once per path edge and input slew, and writes the report of `make pathcheck` |
 | `dcalc-check` | holds the delays of OpenSTA's `report_dcalc` for one arc to a direct ngspice run's records, within 5% or 2 ps on both input edges |
 | `techmap` | writes a Yosys techmap file that places each of Yosys's gate types (NOT and, unless `--gates` names others, NAND, NOR, ANDNOT, ORNOT, AOI3, MUX and NMUX) as a cell of a Liberty file with one output and no three_state, its inputs tied to the gate's inputs or constants and followed by the NOT cell where it must be, whose function has the gate's truth table. A gate that no cell realises fails the verb by name. |
 | `pending` | prints signoff/pending and fails if an accuracy gate stands in it |
