@@ -49,6 +49,7 @@ int techmapCommand(const Options &options, const std::string &command);
 // model
 int fitCommand(const Options &options, const std::string &command);
 int holdoutCheckCommand(const Options &options, const std::string &command);
+int playbackCommand(const Options &options, const std::string &command);
 
 // calculator
 int predictCommand(const Options &options, const std::string &command);

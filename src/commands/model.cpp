@@ -11,6 +11,7 @@
 #include "files.h"
 #include "fitting.h"
 #include "holdout_check.h"
+#include "playback_check.h"
 #include "points.h"
 
 namespace ixsat::commands {
@@ -63,6 +64,35 @@ int holdoutCheckCommand(const Options &options, const std::string &) {
     where.sample = options.all("sample");
   }
   return holdoutCheck(kit, where, std::cout, std::cerr) ? 1 : 0;
+}
+
+int playbackCommand(const Options &options, const std::string &command) {
+  Kit kit = kitFrom(options);
+  std::string params = options.get("params", "model/params.json");
+  std::string deck = options.get("decks", "decks") + "/playback.sp";
+  if (options.has("write")) {
+    if (!options.has("cell")) throw OptionError("playback: --write needs --cell");
+    std::string cell = options.get("cell");
+    auto arcs = readParameters(readJsonFile(params), params);
+    for (const auto &arc : arcs)
+      if (arc.cell == cell) checkArc(arc, kit.header, params);
+    writeFile(options.get("write"), playbackFile(readFile(deck, "playback deck template"), arcs, cell, command, params));
+    return 0;
+  }
+
+  PlaybackPlaces where;
+  where.params = params;
+  where.cells = options.all("cells");
+  where.cellsDir = options.get("cells-dir", "cells");
+  where.recordsDir = options.get("records-dir");
+  where.holdoutDir = options.get("holdout-dir", "");
+  where.holdoutList = options.get("holdout", "tests/cases/holdout.csv");
+  where.pending = options.get("pending", "signoff/pending");
+  where.deck = deck;
+  where.runDir = options.get("run");
+  where.report = options.get("report");
+  where.run = "`" + command + "`" + (options.has("commit") ? " on commit " + options.get("commit") : "");
+  return playbackCheck(kit.header, where, PlaybackSettings{}, std::cout, std::cerr) ? 1 : 0;
 }
 
 }  // namespace ixsat::commands

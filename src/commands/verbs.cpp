@@ -91,6 +91,12 @@ const std::vector<Verb> &verbs() {
                 {"pending", Arity::One}, {"holdout", Arity::One}, {"holdout-dir", Arity::One},
                 {"fresh", Arity::One}, {"sample", Arity::Many}}),
        "--cells C... --params JSON --records-dir DIR [--pending FILE] [--holdout-dir DIR --fresh JSON --sample C...]"},
+      {"playback", playbackCommand,
+       withKit({{"cells", Arity::Many}, {"cell", Arity::One}, {"params", Arity::One}, {"records-dir", Arity::One},
+                {"holdout-dir", Arity::One}, {"holdout", Arity::One}, {"pending", Arity::One}, {"run", Arity::One},
+                {"report", Arity::One}, {"decks", Arity::One}, {"write", Arity::One}, {"commit", Arity::One}}),
+       "--cells C... --records-dir DIR --run DIR --report MD [--holdout-dir DIR] [--params JSON] [--commit ID]\n"
+       "    | --cell C --write FILE.sp [--params JSON]; model/params.json unless given"},
       {"predict", predictCommand,
        withKit({{"params", Arity::One}, {"cell", Arity::One}, {"pin", Arity::One}, {"edge", Arity::One},
                 {"sense", Arity::One}, {"slew", {Arity::One, 1e-12, 1e-8, "s"}}, {"load", {Arity::One, 1e-17, 1e-10, "F"}},
