@@ -29,7 +29,7 @@ unexport LC_CTYPE LC_MESSAGES
 APT_PACKAGES := cmake g++ make libeigen3-dev libssl-dev libgtest-dev nlohmann-json3-dev python3-matplotlib ccache
 
 .PHONY: all check packages deps library tool test unit extract simulate refine refine-check model holdout-check plots crosscheck flowcheck \
-  signoff pending study clean ci-simulate ci-holdout-check ci-library dcalc enablecheck yosysmap pathcheck
+  signoff pending study clean ci-simulate ci-holdout-check ci-library dcalc enablecheck yosysmap pathcheck playback
 .DELETE_ON_ERROR:
 .NOTINTERMEDIATE:
 
@@ -133,6 +133,15 @@ model: $(BUILD)/model/params.json
 holdout-check: model
 	$(IXSAT) holdout-check --cells $(CELLS) --params $(BUILD)/model/params.json \
 	  --records-dir $(BUILD)/run --pending signoff/pending
+
+# The core of every arc of the cells as behavioural subcircuits in one ngspice session, at their
+# hold-out points, against the C++ core and the records of the cells' sessions.
+PLAYBACK_RECORDS ?= $(BUILD)/run
+
+playback: $(IXSAT)
+	@mkdir -p $(BUILD)/reports
+	$(IXSAT) playback --cells $(CELLS) --params model/params.json --records-dir $(PLAYBACK_RECORDS) \
+	  --holdout-dir $(BUILD)/holdout --run $(BUILD)/playback --report $(BUILD)/reports/playback.md --commit $(RECORDS_COMMIT)
 
 plots: model
 	/usr/bin/python3 scripts/plot_errors.py $(BUILD)/reports/holdout_errors.csv $(BUILD)/reports
@@ -330,6 +339,7 @@ check: deps
 	phase ci-simulate -j 2; \
 	phase refine-check CELLS="$(SAMPLE)"; \
 	phase ci-holdout-check CELLS="$(SAMPLE)"; \
+	phase playback CELLS="$(SAMPLE)"; \
 	phase plots CELLS="$(SAMPLE)"; \
 	phase ci-library; \
 	phase crosscheck CELLS="$(SAMPLE)" LIBRARY_RULE=; \
