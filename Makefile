@@ -135,13 +135,16 @@ holdout-check: model
 	  --records-dir $(BUILD)/run --pending signoff/pending
 
 # The core of every arc of the cells as behavioural subcircuits in one ngspice session, at their
-# hold-out points, against the C++ core and the records of the cells' sessions.
+# hold-out points, against the C++ core and the records of the cells' sessions. Records made by
+# another run are named for the report by PLAYBACK_RECORDS_RUN.
 PLAYBACK_RECORDS ?= $(BUILD)/run
+PLAYBACK_RECORDS_RUN ?=
 
 playback: $(IXSAT)
 	@mkdir -p $(BUILD)/reports
 	$(IXSAT) playback --cells $(CELLS) --params model/params.json --records-dir $(PLAYBACK_RECORDS) \
-	  --holdout-dir $(BUILD)/holdout --run $(BUILD)/playback --report $(BUILD)/reports/playback.md --commit $(RECORDS_COMMIT)
+	  --holdout-dir $(BUILD)/holdout --run $(BUILD)/playback --report $(BUILD)/reports/playback.md --commit $(RECORDS_COMMIT) \
+	  $(if $(PLAYBACK_RECORDS_RUN),--records-run "$(PLAYBACK_RECORDS_RUN)")
 
 plots: model
 	/usr/bin/python3 scripts/plot_errors.py $(BUILD)/reports/holdout_errors.csv $(BUILD)/reports

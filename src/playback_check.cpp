@@ -132,6 +132,8 @@ int playbackCheck(const KitHeader &header, const PlaybackPlaces &where, const Pl
   std::vector<std::string> listed;
   auto failures = playbackFailures(edges, pendingRows, where.pending, listed);
   std::vector<std::string> notes;
+  if (!where.recordsRun.empty())
+    notes.push_back("The transistor netlist's figures are the hold-out records of " + where.recordsRun + ".");
   char summary[240];
   std::snprintf(summary, sizeof summary,
                 "One ngspice session of %zu transients (%zu arcs, both output edges of every hold-out point at "

@@ -24,6 +24,7 @@ struct PlaybackPlaces {
   std::string runDir;                  // playback.sp and playback.log
   std::string report;                  // written whether the gates pass or not
   std::string run;                     // the command and commit that the report names
+  std::string recordsRun;              // the run that made the records, where another one did
 };
 
 // The lines that fail a playback: an edge that misses a gate without a spec:playback:ARC row, and a

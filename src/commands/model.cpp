@@ -91,6 +91,7 @@ int playbackCommand(const Options &options, const std::string &command) {
   where.deck = deck;
   where.runDir = options.get("run");
   where.report = options.get("report");
+  where.recordsRun = options.get("records-run", "");
   where.run = "`" + command + "`" + (options.has("commit") ? " on commit " + options.get("commit") : "");
   return playbackCheck(kit.header, where, PlaybackSettings{}, std::cout, std::cerr) ? 1 : 0;
 }

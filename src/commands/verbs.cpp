@@ -94,8 +94,10 @@ const std::vector<Verb> &verbs() {
       {"playback", playbackCommand,
        withKit({{"cells", Arity::Many}, {"cell", Arity::One}, {"params", Arity::One}, {"records-dir", Arity::One},
                 {"holdout-dir", Arity::One}, {"holdout", Arity::One}, {"pending", Arity::One}, {"run", Arity::One},
-                {"report", Arity::One}, {"decks", Arity::One}, {"write", Arity::One}, {"commit", Arity::One}}),
+                {"report", Arity::One}, {"decks", Arity::One}, {"write", Arity::One}, {"commit", Arity::One},
+                {"records-run", Arity::One}}),
        "--cells C... --records-dir DIR --run DIR --report MD [--holdout-dir DIR] [--params JSON] [--commit ID]\n"
+       "    [--records-run TEXT]\n"
        "    | --cell C --write FILE.sp [--params JSON]; model/params.json unless given"},
       {"predict", predictCommand,
        withKit({{"params", Arity::One}, {"cell", Arity::One}, {"pin", Arity::One}, {"edge", Arity::One},
