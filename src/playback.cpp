@@ -15,6 +15,7 @@
 #include "deck.h"
 #include "error.h"
 #include "files.h"
+#include "netlist.h"
 #include "records.h"
 #include "session.h"
 
@@ -209,7 +210,8 @@ std::string buildPlaybackDeck(const std::string &templ, const std::vector<Playba
   std::string waveParams = ".param", wave = "0 {vin0}";
   for (size_t k = 0; k < voltages.size(); ++k) {
     std::string w = "w" + std::to_string(k);
-    waveParams += " " + w + "=0";
+    // increasing until the first point sets them, so the first reading of the deck takes the PWL
+    waveParams += " " + w + "=" + std::to_string(k) + "p";
     wave += " {tin+" + w + "} {vin0+(vin1-vin0)*" + number(voltages[k]) + "}";
   }
   values["WAVE_PARAMS"] = waveParams;
@@ -304,7 +306,8 @@ std::vector<PlaybackMeasure> parsePlaybackLog(const std::string &log, const std:
     std::string where = source + ":" + std::to_string(number);
     if (line == "session begin playback") begun = true;
     if (line == "session end playback") ended = true;
-    if (isFailureLine(line)) {
+    // a behavioural deck has no cause to warn, and a warned PWL or node is not what the point asked
+    if (isFailureLine(line) || lowerCase(line).find("warning") != std::string::npos) {
       problems.push_back(where + ": " + line);
       continue;
     }

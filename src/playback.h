@@ -83,7 +83,8 @@ struct PlaybackMeasure {
 
 // The measures of every point in order. Throws RecordError listing every problem: a point missing,
 // repeated or unknown, a field that is not a number, a read-back (load, supply, input slew, last time
-// point) that differs from what the point asked, a failure line, or a session that did not end.
+// point) that differs from what the point asked, a failure or warning line, or a session that did
+// not end.
 std::vector<PlaybackMeasure> parsePlaybackLog(const std::string &log, const std::vector<PlaybackArc> &arcs,
                                               const std::vector<PlaybackPoint> &points,
                                               const PlaybackSettings &settings, const std::string &source);

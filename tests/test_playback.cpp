@@ -577,6 +577,9 @@ TEST(PlaybackLog, GarbledLogIsRefused) {
   EXPECT_TRUE(contains(c.parsed(c.log(c.line(0) + c.line(0), c.line(1))), "a second time"));
   EXPECT_TRUE(contains(c.parsed(c.log(c.line(0), c.line(1) + "playback p7 d=1\n")), "unexpected point p7"));
   EXPECT_TRUE(contains(c.parsed(c.log(c.line(0), "Error: measure d failed\n" + c.line(1))), "Error: measure"));
+  EXPECT_TRUE(contains(c.parsed(c.log(c.line(0), "Warning : voltage source vin has non-increasing PWL time points.\n" +
+                                                    c.line(1))),
+                       "non-increasing"));
   EXPECT_TRUE(contains(c.parsed("session begin playback\n" + c.line(0) + c.line(1)), "did not end"));
   EXPECT_TRUE(contains(c.parsed(c.line(0) + c.line(1) + "session end playback\n"), "never began"));
   EXPECT_TRUE(contains(c.parsed(""), "never began"));
