@@ -505,3 +505,38 @@ Both were run with the tool and decks of commit 7522257.
      - medium
      - The Makefile exports LANG and LC_ALL as C and unexports LC_CTYPE and LC_MESSAGES for every build. A run: two copies of the tree built by ``make tool`` through one ccache folder, the first with LANG=en_US.UTF-8 and LC_CTYPE set, the second with LANG and LC_ALL unset, gave 0 of 35 and then 35 of 35 hits.
      - the run above; the faults' time in CI (reports/budget.md)
+   * - FR-5
+     - The plan's first playback put Cm between the input and the output, where the C++ core couples Cm from the last stage's gate, the internal node on a two-stage arc. On mux2i_1 S to Y positive (Cm 2.07 fF, Cpar 0.99 fF, internal edge 258 ps) at 10 ps and 1 fF, Cm on S would kick the output by about 0.9 V within the 16.7 ps ramp in the output's own direction, and the 1% bound would fail a correct core.
+     - medium
+     - Cm goes to the last stage's gate, the internal PWL node on an edge of two or three stages. The input starts late enough for an internal ramp that begins before it (mux2i_1 S rise, -36.8 ps), and an internal edge time at or below zero is refused. With Cm moved back to S in a scratch build, the two-stage test failed on its values.
+     - ``PlaybackTwoStages.Mux2iSelectAtTheFastestHoldoutSlew`` (the 36 points at 13.21 ps, worst 0.05 bounds), ``PlaybackTwoStages.ZeroInternalEdgeIsRefused``, ``PlaybackThreeStages.SecondNodeDrivesTheLastStage``
+   * - IX-78
+     - The law written as two nested ternaries (off, saturated, below saturation) stopped ngspice-45 with "no such function" for the functions in the inner branch, in parentheses too, while one ternary around a function call works.
+     - medium
+     - The law keeps one ternary for the off region and holds U / VDsat at 1 with ``min()``, which gives Isat at and beyond VDsat and the reverse current below zero, as the C++ law does.
+     - ``PlaybackLaw.BSourceMatchesTheCoreInEveryRegion`` (four points of each region, both polarities, within 1e-6, and a pull-up VTH of the wrong sign conducting with its gate at VDD); with the law's 2 made 2.001, it failed
+   * - IX-79
+     - At ngspice's relative tolerance of 1e-5, inv_8 A to Y's fall delay played back 1.23 bounds off the C++ core (-0.62 ps at 1.62 V, 1136 ps and 4.17 fF), so the first gate would fail a correct core.
+     - medium
+     - The playback runs at 1e-7, where the worst of the 13 groups is 0.18 bounds; the settings' runs are in Compact model, section Playback in ngspice.
+     - ``make playback`` in CI and its report, Playback of the compact model in ngspice
+   * - IX-80
+     - An enable edge has no opposing network, so its output has no DC path when the transient starts. Without a held start, ngspice's operating point for ebufn_4's enable rise (1.62 V, 13.21 ps, 9.62 fF) warned of a singular matrix at the output, and gmin stepping left the output at 0.086 V instead of 0 V, so the delay read 50.07 ps against 54.72 ps from the held start.
+     - medium
+     - Every transient starts from an operating point with the output held at its old rail (``.ic``), and the log refuses a warning line as it refuses a failure line.
+     - the playback of ebufn_4's enable in the run over the five cells on the records of ``make check`` at commit cdf038b (216 figures, worst 0.13 bounds against the C++ core); ``PlaybackLog.GarbledLogIsRefused``
+   * - IX-81
+     - The log prints the last time point with six digits, so a read-back of the stop time within 1e-6 refused the long transients of the first inv_8 run whose stop times rounded away.
+     - low
+     - The stop time's read-back allows 1e-5 of the stop time, above the rounding of six digits. The load, supply and input slew keep the records' tolerances.
+     - ``PlaybackLog.ReadBacksJustPastTheirLimits``
+   * - IX-82
+     - CI plays back the sample cells alone, inv_8 and nand3_2, whose four groups are all one-stage and opposed, so neither a two-stage edge nor an enable is played back there.
+     - medium
+     - A unit test plays back mux2i_1 S to Y positive at the fastest hold-out slew on every build. A run of ``ixsat playback`` over the five cells on the records of ``make check`` at commit cdf038b (its hold-out sessions for the cells outside the sample) met every gate on all 13 groups, at worst 0.18, 0.15 and 0.79 bounds, with 2808 transients in 74 to 103 s on two shared cores against 22 s for the sample.
+     - ``PlaybackTwoStages.Mux2iSelectAtTheFastestHoldoutSlew``; the run above
+   * - IX-83
+     - The playback's crowbar charge is 3.5% above the C++ core's on inv_8 A to Y fall at 1.8 V, 372.9 ps and 4.17 fF (0.073 fC of 2.1 fC), and the difference stays from ngspice's tolerance of 1e-6 to 1e-7, so it lies in the core's integration of the crowbar, which rides on steps chosen for the output and takes the rest of the ramp at the quasi-static level.
+     - low
+     - None yet. The 2% bound holds there by its floor of 0.5 fC, and the calibration carries the crowbar to the records at the fit points.
+     - the playback report (Playback of the compact model in ngspice), crowbar charge of inv_8 A to Y

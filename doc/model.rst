@@ -158,3 +158,27 @@ Planted faults
 --------------
 
 The calibration absorbs what a damaged core leaves at the fit points, so the faults of the core are caught by tests with fixed parameters, not by the hold-out check. doc/design_review.rst (IX-24 to IX-26) gives what each fault does to the hold-out check and to the core's own errors, as measured.
+
+Playback in ngspice
+-------------------
+
+params.json is read by neither OpenSTA nor Yosys, so we play it back in ngspice. ``ixsat playback`` writes each arc and output edge as a subcircuit of behavioural elements from the playback deck template (decks/playback.sp). The output has Cpar to ground and Cm to the last stage's gate, and the two networks are B-source currents through the signed law above, which the template writes once as ``.func`` lines. The gate is the input on a one-stage edge. On an edge of two or three stages it is a PWL node whose midpoint and edge time follow td + sd t_ramp and te + se t_ramp for the point's input ramp, with the second node of a three-stage edge chained behind the first as in the core. An internal edge time at or below zero is refused, because no PWL source can take it. The input starts late enough for an internal ramp that begins before it, as mux2i_1 S rise does with its internal delay of -36.8 ps. ngspice loses its functions inside a nested ternary, so the law holds the ratio U / VDsat at 1 with ``min()`` instead of a second branch.
+
+One ngspice session plays back every hold-out point of the chosen cells' arcs at nominal, 0.90 and 0.95 of nominal, one transient per point and output edge, driven by the kit's driver waveform at the point's slew as the records are. A transient starts from an operating point with the output held at its old rail, because an enable's output has no DC path of its own, and ngspice's gmin stepping otherwise left it 0.086 V off the rail (Design review, IX-80). It runs until ten C VDD / Isat after the last ramp, with its largest step a fiftieth of the longer of the gate's ramp and C VDD / Isat, at a relative tolerance of 1e-7. An edge still moving when the window ends fails on its measures, and the log must hold every point once with its read-backs of load, supply, input slew and last time point, and no failure or warning line. Three gates judge each arc and edge over its points:
+
+=================================================================================  ==============
+figure                                                                             bound
+=================================================================================  ==============
+the playback against the C++ core, delay and transition                           1% or 0.5 ps
+the playback against the C++ core, crowbar charge                                 2% or 0.5 fC
+the playback plus the stored residual, interpolated as the calculator does,        5% or 2 ps
+against the records of the transistor netlist
+=================================================================================  ==============
+
+The first two are a second integration of the same equations, so a doubled k, swapped edges or a pull-up VTH of the wrong sign in the deck fails them. The playback alone against the records is the core's own error and is reported beside, as no gate. An arc that misses a gate fails the command unless it stands in signoff/pending as ``spec:playback:ARC`` with its error, and such a row for an arc that passes fails it too.
+
+We chose the settings on the hold-out points of all 13 timing groups with the committed params.json, whose comparison with the C++ core needs no records (a scratch build of the playback of commit ba125ec with the settings changed). With the step above and a window of 40 C VDD / Isat, the core's own limit, inv_8 A to Y missed at a tolerance of 1e-5 by 1.23 bounds (fall delay, -0.62 ps at 1.62 V, 1136 ps and 4.17 fF), the worst group reached 0.65 bounds at 1e-6, and at 1e-7 the worst was 0.16 bounds on nand3_2 for a quarter more time on inv_8. On nand3_2 a step eight times finer at 1e-6 gave 0.08 bounds in seven times the time of 1e-7. A window of 10 C VDD / Isat, within which every point's edge ended, took 0.6 of the time of 40 on inv_8, and left the worst of all 13 groups at 0.18 bounds.
+
+``make check`` plays back the sample's arcs, inv_8 and nand3_2, right after its hold-out check (``make playback``), and the playback report (Playback of the compact model in ngspice) gives the worst of each figure per arc and edge with its point. On the hold-out records of ``make check`` on a fresh clone of commit cdf038b, whose params.json is the committed one, the 864 transients took 22 s on two cores of a shared machine, and the worst figures were 0.16 bounds against the C++ core (nand3_2 A to Y, fall transition, +0.16% at 1.62 V), 0.15 bounds for the crowbar charge (inv_8 A to Y fall, +3.5% or 0.07 fC, a difference that lies in the C++ core's own integration, Design review, IX-83) and 0.58 bounds with the residual against the records (nand3_2 C to Y, fall delay, -2.90% at 1.71 V and 1136 ps). The same run's hold-out sessions of a21oi_1, mux2i_1 and ebufn_4 give all 13 groups, two-stage and enable groups included, and there the worst figures were 0.18, 0.15 and 0.79 bounds (a21oi_1 B1 to Y, fall delay, +3.97% at 1.71 V). That run of ``ixsat playback`` over the five cells is not part of CI.
+
+``ixsat playback --cell C --write FILE.sp`` writes the law and the subcircuits of one cell for a deck of one's own, after a first line that names the command. An edge of two or three stages takes vdd, tcross (when its input crosses its threshold) and ramp (the input's 0 to 100% time) as instance parameters.

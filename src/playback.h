@@ -53,10 +53,9 @@ std::vector<PlaybackPoint> playbackPoints(const KitHeader &header, const std::ve
 // starts late enough for an internal ramp that begins before it (mux2i_1 S rise has an internal
 // delay of -36.8 ps) to begin after the start. Throws std::invalid_argument for an internal edge
 // time at or below zero, which no PWL source can take.
-// The settings were chosen on the hold-out points of the five characterised cells: with the
-// tolerance at 1e-6 the worst figure against the C++ core was 0.65 bounds, at 1e-7 it was 0.18 for
-// the same cost, and a step four times finer at 1e-6 gave 0.08 in seven times the time. An edge
-// still moving when the window ends fails on its measures.
+// The settings were chosen on the hold-out points of the five characterised cells: at a tolerance
+// of 1e-6 the worst figure against the C++ core was 0.65 bounds, and at 1e-7 0.18 bounds for a
+// quarter more time. An edge still moving when the window ends fails on its measures.
 struct PlaybackSettings {
   double start = 20e-12;              // earliest start of the input or the gate
   double windowScales = 10;           // C VDD / Isat after the last ramp, C the output's whole capacitance

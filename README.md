@@ -86,6 +86,7 @@ Options are read strictly. An unknown or repeated option, a missing or extra val
 | `holdout` | writes the hold-out list of tests/cases/holdout.csv, or checks it against the rule |
 | `fit` | fits every arc of the given cells, tries the networks of each opposed arc again on timing and crowbar together, and writes params.json, the hold-out report and the error table |
 | `holdout-check` | loads params.json, judges every arc of it on its fresh hold-out records with the calibrated answer, and fails on an arc missing without a pending row or a pending row that no longer holds |
+| `playback` | plays back every arc of the given cells in ngspice as behavioural subcircuits of the core at its hold-out points, one session, and holds it to the C++ core (1% or 0.5 ps, crowbar charge 2% or 0.5 fC) and, with the residual, to the records (5% or 2 ps); `--cell C --write FILE.sp` writes a cell's subcircuits for a deck of one's own |
 | `predict` | delay, transition, crowbar energy and peak and cycle energy of one arc at a slew, load and supply, each with the core's value, the residual and the core's share, the two bounds and the article's forms; or the parked-input current at a level; `--questions FILE.csv` answers a file of questions in one process |
 
 `ixsat predict --cell inv_8 --pin A --edge fall --slew 50e-12 --load 10e-15 --vdd 1.8` asks for the falling output edge (Liberty's cell_fall) in SI units. It reads the committed model/params.json unless `--params` names another file, and the kit's Liberty only as far as its header. It prints the answer with the core's value, the residual and the core's share beside it, and the bounds 0.5 C VDD / Isat and ln2 C VDD / Isat. It refuses an arc that is not in params.json, a point outside the slews, loads and supplies that the arc was fitted on, and a supply between the fitted ones for an arc that missed its points there.
