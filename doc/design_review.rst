@@ -533,7 +533,7 @@ Both were run with the tool and decks of commit 7522257.
    * - IX-82
      - CI plays back the sample cells alone, inv_8 and nand3_2, whose four groups are all one-stage and opposed, so neither a two-stage edge nor an enable is played back there.
      - medium
-     - A unit test plays back mux2i_1 S to Y positive at the fastest hold-out slew on every build. A run of ``ixsat playback`` over the five cells on the records of ``make check`` at commit cdf038b (its hold-out sessions for the cells outside the sample) met every gate on all 13 groups, at worst 0.18, 0.15 and 0.79 bounds, with 2808 transients in 74 to 103 s on two shared cores against 22 s for the sample.
+     - A unit test plays back mux2i_1 S to Y positive at the fastest hold-out slew on every build. A run of ``ixsat playback`` over the five cells on the records of ``make check`` at commit cdf038b (its hold-out sessions for the cells outside the sample) met every gate on all 13 groups, at worst 0.18, 0.15 and 0.79 bounds, with 2808 transients in 74 to 103 s on two shared cores against 19 to 27 s for the sample's 864.
      - ``PlaybackTwoStages.Mux2iSelectAtTheFastestHoldoutSlew``; the run above
    * - IX-83
      - The playback's crowbar charge is 3.5% above the C++ core's on inv_8 A to Y fall at 1.8 V, 372.9 ps and 4.17 fF (0.073 fC of 2.1 fC), and the difference stays from ngspice's tolerance of 1e-6 to 1e-7, so it lies in the core's integration of the crowbar, which rides on steps chosen for the output and takes the rest of the ramp at the quasi-static level.
