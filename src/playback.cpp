@@ -9,6 +9,7 @@
 #include <cstdio>
 #include <filesystem>
 #include <map>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -217,6 +218,10 @@ std::string buildPlaybackDeck(const std::string &templ, const std::vector<Playba
   values["WAVE_PARAMS"] = waveParams;
   values["INPUT_WAVE"] = wave;
 
+  std::set<std::string> names;
+  for (const auto &arc : arcs)
+    if (!names.insert(playbackName(arc.name, false)).second)
+      throw std::invalid_argument(arc.name + ": another arc of the deck takes the same subcircuit names");
   std::string subcircuits, instances;
   for (size_t i = 0; i < arcs.size(); ++i)
     for (bool rises : {false, true}) {
@@ -522,6 +527,23 @@ std::string playbackReport(const std::vector<PlaybackEdge> &edges, const std::st
   text << "| the playback plus the stored residual, interpolated as the calculator does, against the transistor "
           "netlist | 5% or 2 ps |\n\n";
   text << "The playback alone against the transistor netlist is the core's own error and no gate.\n\n";
+
+  text << "## Worst figure per arc and edge, in bounds\n\n";
+  text << "| arc | edge | against the C++ core, delay and transition | against the C++ core, crowbar charge | "
+          "with the residual against the transistor netlist | alone against the transistor netlist, no gate | "
+          "gates |\n|---|---|---|---|---|---|---|\n";
+  auto ratio = [](const PlaybackWorst &worst) {
+    if (worst.count == 0) return std::string("none");
+    if (!std::isfinite(worst.ratio)) return std::string("inf");
+    char value[40];
+    std::snprintf(value, sizeof value, "%.3f", worst.ratio);
+    return std::string(value);
+  };
+  for (const auto &edge : edges)
+    text << "| " << edge.arc << " | " << (edge.outputRises ? "rise" : "fall") << " | " << ratio(edge.integration) << " | "
+         << ratio(edge.crowbar) << " | " << ratio(edge.calibrated) << " | " << ratio(edge.alone) << " | "
+         << (edge.passes() ? "pass" : "miss") << " |\n";
+  text << "\n";
 
   struct Column {
     const char *title;

@@ -486,6 +486,7 @@ TEST(PlaybackGate, ReportNamesEachMiss) {
   auto report = playbackReport(judgePlayback({row}), "`a run` on commit x", {});
   EXPECT_TRUE(contains(report, "Made by `a run` on commit x.")) << report;
   EXPECT_TRUE(contains(report, "cell/A-Y fall: the playback against the C++ core misses by delay +1.010%")) << report;
+  EXPECT_TRUE(contains(report, "| cell/A-Y | fall | 1.010 | 0.000 | 0.201 | 0.134 | miss |")) << report;
   auto passing = playbackReport(judgePlayback({agreeing(200e-12, 150e-12, 100e-15)}), "`a run`", {});
   EXPECT_TRUE(contains(passing, "Every arc and edge meets the three gates.")) << passing;
 }
@@ -645,6 +646,13 @@ TEST(PlaybackSubcircuit, WrittenFileNamesItsCommand) {
   EXPECT_FALSE(contains(text, "inv_8"));
   EXPECT_TRUE(contains(thrown<KitError>([&] { playbackFile(templateText(), arcs, "fa_1", "c", "p"); }), "no arc of fa_1"));
   EXPECT_TRUE(contains(thrown<KitError>([&] { playbackLaw("* no law here\n"); }), "THE SIGNED LAW"));
+}
+
+TEST(PlaybackSubcircuit, TwoArcsOfOneNameAreRefused) {
+  std::vector<PlaybackArc> arcs = {{"cell/A-Y", articleInverter()}, {"cell/A_Y", articleInverter()}};
+  std::vector<PlaybackPoint> points = {stepPoint("p0", false, 3.3, 134e-15)};
+  EXPECT_TRUE(contains(thrown<std::invalid_argument>([&] { buildPlaybackDeck(templateText(), arcs, points, {}); }),
+                       "same subcircuit names"));
 }
 
 // THE CHECK ON RECORDS
