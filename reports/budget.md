@@ -60,7 +60,7 @@ Both miss their goals. Before the first answer of an arc the calculator recomput
 
 The whole run took 37.0 minutes, inside the 45 minutes of our budget (the specification allows 60). The four planted faults took 151 s of the signoff phase. The sample's two full sessions set the simulate phase (inv_8 1093 s, nand3_2 1072 s); a cell outside the sample adds only its hold-out grid, 108 points for each side state that params.json names, and ebufn_4 adds its three-state hold-out session (290 transients, 95 s). The test phase builds the tool from nothing on two cores.
 
-The playback phase came after this run. `make playback CELLS="inv_8 nand3_2"` with the tool of commit 70cf3cd, on the hold-out records of CI's `make check` of commit cdf038b, took 20.5 s under `taskset -c 6,7` while other ngspice sessions shared the machine (load average 5.5 on 8 cores), 19.4 s of it the one ngspice session of 864 transients (its report, Playback of the compact model in ngspice).
+The playback phase came after this run. `make playback CELLS="inv_8 nand3_2"` with the tool of commit 7aeab2b, on the hold-out records of CI's `make check` of commit cdf038b, took 19.6 s under `taskset -c 6,7` while other ngspice sessions shared the machine (load average 5.1 on 8 cores), 18.5 s of it the one ngspice session of 864 transients (its report, Playback of the compact model in ngspice).
 
 ## The whole characterisation
 

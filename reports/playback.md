@@ -1,4 +1,4 @@
-Made by `ixsat playback --cells inv_8 nand3_2 --params model/params.json --records-dir /work/ci1/main/build/run --holdout-dir build/holdout --run build/playback --report build/reports/playback.md --commit 70cf3cd --records-run make check on a fresh clone of commit cdf038b (CI's run of that commit), whose model/params.json is the one played back` on commit 70cf3cd.
+Made by `ixsat playback --cells inv_8 nand3_2 --params model/params.json --records-dir /work/ci1/main/build/run --holdout-dir build/holdout --run build/playback --report build/reports/playback.md --commit 7aeab2b --records-run make check on a fresh clone of commit cdf038b (CI's run of that commit), whose model/params.json is the one played back` on commit 7aeab2b.
 
 # Playback of the compact model in ngspice
 
@@ -11,6 +11,19 @@ Each arc and output edge of model/params.json runs in ngspice as a subcircuit of
 | the playback plus the stored residual, interpolated as the calculator does, against the transistor netlist | 5% or 2 ps |
 
 The playback alone against the transistor netlist is the core's own error and no gate.
+
+## Worst figure per arc and edge, in bounds
+
+| arc | edge | against the C++ core, delay and transition | against the C++ core, crowbar charge | with the residual against the transistor netlist | alone against the transistor netlist, no gate | gates |
+|---|---|---|---|---|---|---|
+| inv_8/A-Y | fall | 0.087 | 0.146 | 0.398 | 3.848 | pass |
+| inv_8/A-Y | rise | 0.049 | 0.085 | 0.279 | 4.544 | pass |
+| nand3_2/A-Y | fall | 0.157 | 0.009 | 0.259 | 2.849 | pass |
+| nand3_2/A-Y | rise | 0.072 | 0.009 | 0.291 | 2.606 | pass |
+| nand3_2/B-Y | fall | 0.087 | 0.009 | 0.404 | 2.978 | pass |
+| nand3_2/B-Y | rise | 0.047 | 0.013 | 0.371 | 1.114 | pass |
+| nand3_2/C-Y | fall | 0.056 | 0.007 | 0.580 | 5.360 | pass |
+| nand3_2/C-Y | rise | 0.047 | 0.014 | 0.075 | 1.348 | pass |
 
 ## The playback against the C++ core, delay and transition
 
@@ -70,4 +83,4 @@ Every arc and edge meets the three gates.
 
 The transistor netlist's figures are the hold-out records of make check on a fresh clone of commit cdf038b (CI's run of that commit), whose model/params.json is the one played back.
 
-One ngspice session of 864 transients (4 arcs, both output edges of every hold-out point at three supplies) took 19.4 s of wall time.
+One ngspice session of 864 transients (4 arcs, both output edges of every hold-out point at three supplies) took 18.5 s of wall time.
