@@ -67,15 +67,16 @@ int holdoutCheckCommand(const Options &options, const std::string &) {
 }
 
 int playbackCommand(const Options &options, const std::string &command) {
-  Kit kit = kitFrom(options);
+  KitHeader header = openKitHeader(pdkRoot(options), options.get("kit", "sky130_fd_sc_hd"));
   std::string params = options.get("params", "model/params.json");
   std::string deck = options.get("decks", "decks") + "/playback.sp";
-  if (options.has("write")) {
-    if (!options.has("cell")) throw OptionError("playback: --write needs --cell");
+  if (options.has("write") || options.has("cell")) {
+    if (!options.has("write") || !options.has("cell")) throw OptionError("playback: --write and --cell go together");
+    if (options.has("cells")) throw OptionError("playback: --write writes one --cell, not --cells");
     std::string cell = options.get("cell");
     auto arcs = readParameters(readJsonFile(params), params);
     for (const auto &arc : arcs)
-      if (arc.cell == cell) checkArc(arc, kit.header, params);
+      if (arc.cell == cell) checkArc(arc, header, params);
     writeFile(options.get("write"), playbackFile(readFile(deck, "playback deck template"), arcs, cell, command, params));
     return 0;
   }
@@ -93,7 +94,7 @@ int playbackCommand(const Options &options, const std::string &command) {
   where.report = options.get("report");
   where.recordsRun = options.get("records-run", "");
   where.run = "`" + command + "`" + (options.has("commit") ? " on commit " + options.get("commit") : "");
-  return playbackCheck(kit.header, where, PlaybackSettings{}, std::cout, std::cerr) ? 1 : 0;
+  return playbackCheck(header, where, PlaybackSettings{}, std::cout, std::cerr) ? 1 : 0;
 }
 
 }  // namespace ixsat::commands
