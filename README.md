@@ -21,7 +21,7 @@ On a fresh machine of the project's kind, two commands do everything:
 | command | what it does |
 |---|---|
 | `make all` | installs missing Debian packages, extracts the cells, runs the ngspice sessions, writes the library and the model, draws the hold-out histograms in build/reports, and copies the library to liberty/ixsat_tt.lib and the model to model/params.json, both committed |
-| `make check` | the test command: unit tests, the sessions of ci/sample, the grid and hold-out list checks, the sample's refit against model/params.json and the hold-out check of every committed arc, the library assembled from the sample and liberty/ixsat_tt.lib, cross-checks, flow checks, the path and mapping checks and sign-off, then the open items |
+| `make check` | the test command: unit tests, the sessions of ci/sample, the grid and hold-out list checks, the sample's refit against model/params.json and the hold-out check of every committed arc, the model played back in ngspice, the library assembled from the sample and liberty/ixsat_tt.lib, cross-checks, flow checks, the path and mapping checks and sign-off, then the open items |
 
 `make tool` alone builds the `ixsat` command (installing missing build packages first), which is all the calculator needs on a fresh clone. `make all CELLS="inv_8 nand3_2"` limits the run to some cells, and `make -j` runs their sessions side by side. `make refine CELLS=...` freezes a cell's refined grid in tests/cases/grids, and `make study` repeats the extraction study of doc/extraction.rst.
 
