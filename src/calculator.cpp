@@ -3,11 +3,13 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <random>
 #include <set>
 #include <sstream>
 #include <stdexcept>
 
 #include "cell.h"
+#include "core_digest.h"
 #include "options.h"
 
 namespace ixsat {
@@ -39,6 +41,35 @@ const LoadedArc &arcFor(const std::vector<const LoadedArc *> &arcs, const Questi
   return *found;
 }
 
+bool AskedFigures::has(const std::string &figure) const {
+  if (figure == "delay") return delay;
+  if (figure == "transition") return transition;
+  if (figure == "crowbar_energy") return crowbarEnergy;
+  if (figure == "crowbar_peak") return crowbarPeak;
+  if (figure == "cycle_energy") return cycleEnergy;
+  return false;
+}
+
+AskedFigures askedFigures(const std::vector<std::string> &names) {
+  if (names.empty()) throw std::invalid_argument("no figure is asked");
+  AskedFigures asked;
+  std::map<std::string, bool *> figures = {{"delay", &asked.delay},
+                                           {"transition", &asked.transition},
+                                           {"crowbar_energy", &asked.crowbarEnergy},
+                                           {"crowbar_peak", &asked.crowbarPeak},
+                                           {"cycle_energy", &asked.cycleEnergy}};
+  for (auto &[name, flag] : figures) *flag = false;
+  for (const auto &name : names) {
+    auto found = figures.find(name);
+    if (found == figures.end())
+      throw std::invalid_argument("no figure " + name +
+                                  "; the figures are delay, transition, crowbar_energy, crowbar_peak and cycle_energy");
+    if (*found->second) throw std::invalid_argument("the figure " + name + " is asked twice");
+    *found->second = true;
+  }
+  return asked;
+}
+
 void refuseUnknownPin(const std::string &cellsDir, const Question &question) {
   CellSpec cell;
   try {
@@ -61,48 +92,63 @@ namespace {
 
 Answer answerArc(const LoadedArc &arc, const KitHeader &header, const Question &question) {
   const auto &supplies = arc.calibration.supplies;
-  if (!arc.droop && supplies.size() > 1 && question.vdd > supplies.front().vdd * (1 + 1e-9) &&
-      question.vdd < supplies.back().vdd * (1 - 1e-9)) {
+  bool between = supplies.size() > 1 && question.vdd > supplies.front().vdd * (1 + 1e-9) &&
+                 question.vdd < supplies.back().vdd * (1 - 1e-9);
+  if (!arc.droop && between) {
     char text[200];
     std::snprintf(text, sizeof text,
                   "%s missed its hold-out points between the fitted supplies, so %g V is refused (see signoff/pending)",
                   arc.name().c_str(), question.vdd);
     throw std::invalid_argument(text);
   }
-  auto edge = calibratedEdge(arc.calibration, arc.model, header, question.outputRises, question.slew, question.load,
-                             question.vdd);
   Answer result;
   result.arc = arc.name();
-  result.core = edge.core;
-  result.delay = edge.delay;
-  result.transition = edge.transition;
-
-  bool between = supplies.size() > 1 && question.vdd > supplies.front().vdd * (1 + 1e-9) &&
-                 question.vdd < supplies.back().vdd * (1 - 1e-9);
+  result.asked = question.figures;
   for (const char *figure : supplyFigures) {
+    if (!result.asked.has(figure)) continue;
     if (!arc.supply.at(figure))
       result.refused[figure] = arc.name() + " " + figure + " missed its hold-out points (see signoff/pending)";
     else if (between && !arc.supplyDroop.at(figure))
       result.refused[figure] = arc.name() + " " + figure + " missed its hold-out points between the fitted supplies";
   }
-  result.crowbarEnergy = edge.crowbarEnergy;
-  result.crowbarPeak = edge.crowbarPeak;
+
+  bool rises = question.outputRises;
+  double slew = question.slew, load = question.load, vdd = question.vdd;
+  // a point outside the fitted ranges is refused before the core runs
+  residual(arc.calibration, rises ? Figure::DelayRise : Figure::DelayFall, slew, load, vdd);
+  CoreNeeds needs;
+  needs.transition = result.asked.transition;
+  needs.crowbar = result.answers("crowbar_energy") || result.answers("crowbar_peak") || result.answers("cycle_energy");
+  result.core = coreEdge(arc.model, header, rises, slew, load, vdd, needs);
+
+  const Calibration &calibration = arc.calibration;
+  if (result.asked.delay)
+    result.delay = calibratedFigure(calibration, rises ? Figure::DelayRise : Figure::DelayFall, result.core.delay,
+                                    slew, load, vdd);
+  if (result.asked.transition)
+    result.transition = calibratedFigure(calibration, rises ? Figure::TransitionRise : Figure::TransitionFall,
+                                         result.core.transition, slew, load, vdd);
+  if (result.answers("crowbar_energy"))
+    result.crowbarEnergy = calibratedFigure(calibration, rises ? Figure::CrowbarEnergyRise : Figure::CrowbarEnergyFall,
+                                            vdd * result.core.crowbarCharge, slew, load, vdd);
+  if (result.answers("crowbar_peak"))
+    result.crowbarPeak = calibratedFigure(calibration, rises ? Figure::CrowbarPeakRise : Figure::CrowbarPeakFall,
+                                          result.core.crowbarPeak, slew, load, vdd);
   if (result.answers("cycle_energy")) {
     // the other edge's run of the core completes the cycle
-    bool other = !question.outputRises;
-    auto second = predict(arc.model, stimulusFor(header, question.vdd, question.slew, question.load, other), other);
+    auto second = predict(arc.model, stimulusFor(header, vdd, slew, load, !rises), !rises);
     if (!second.valid)
-      throw std::invalid_argument(arc.name() + ": the core gives no " + (other ? "rising" : "falling") +
+      throw std::invalid_argument(arc.name() + ": the core gives no " + (rises ? "falling" : "rising") +
                                   " edge for the cycle");
-    const Prediction &fall = other ? edge.core : second, &rise = other ? second : edge.core;
-    result.cycleEnergy = calibratedCycleEnergy(arc.calibration, arc.model, fall, rise, question.slew, question.load,
-                                               question.vdd);
+    const Prediction &fall = rises ? second : result.core, &rise = rises ? result.core : second;
+    result.cycleEnergy = calibratedCycleEnergy(calibration, arc.model, fall, rise, slew, load, vdd);
   }
-  result.capacitance = cycleCapacitance(arc.model, question.load);
-  const Network &network = question.outputRises ? arc.model.rise.network : arc.model.fall.network;
-  double edgeTime = stimulusFor(header, question.vdd, question.slew, question.load, question.outputRises).ramp;
-  result.articlePeak = articleCrowbarPeak(network.k, network.vth, question.vdd);
-  result.articleEnergy = articleCrowbarEnergy(network.k, network.vth, question.vdd, edgeTime);
+
+  result.capacitance = cycleCapacitance(arc.model, load);
+  const Network &network = rises ? arc.model.rise.network : arc.model.fall.network;
+  double edgeTime = stimulusFor(header, vdd, slew, load, rises).ramp;
+  result.articlePeak = articleCrowbarPeak(network.k, network.vth, vdd);
+  result.articleEnergy = articleCrowbarEnergy(network.k, network.vth, vdd, edgeTime);
   return result;
 }
 
@@ -219,6 +265,49 @@ std::vector<QuestionLine> parseQuestions(const std::string &text, const std::str
   return questions;
 }
 
+std::string questionFile(const std::vector<LoadedArc> &arcs, int count, unsigned long seed,
+                         const std::string &comment) {
+  if (arcs.empty()) throw std::invalid_argument("no arc to ask");
+  std::mt19937_64 random(seed);
+  // the distributions of <random> differ between libraries, so the draw is made here
+  auto uniform = [&] { return static_cast<double>(random() >> 11) * 0x1.0p-53; };
+  auto between = [&](double low, double high, bool logarithmic) {
+    double u = uniform();
+    return logarithmic ? std::exp(std::log(low) + u * (std::log(high) - std::log(low))) : low + u * (high - low);
+  };
+  auto pick = [&](size_t size) { return std::min(size - 1, static_cast<size_t>(uniform() * size)); };
+
+  std::string text = comment + "\n" + joined(questionColumns) + "\n";
+  for (int i = 0; i < count; ++i) {
+    const LoadedArc &arc = arcs[i % arcs.size()];
+    size_t turn = i / arcs.size();
+    const auto &supplies = arc.calibration.supplies;
+    double slewLow = 0, slewHigh = INFINITY, loadLow = 0, loadHigh = INFINITY;
+    for (const auto &supply : supplies) {
+      slewLow = std::max(slewLow, supply.slews.front());
+      slewHigh = std::min(slewHigh, supply.slews.back());
+      loadLow = std::max(loadLow, supply.loads.front());
+      loadHigh = std::min(loadHigh, supply.loads.back());
+    }
+    double slew, load, vdd;
+    if (turn % 10 == 0) {
+      const auto &supply = supplies[pick(supplies.size())];
+      vdd = supply.vdd;
+      slew = std::clamp(supply.slews[pick(supply.slews.size())], slewLow, slewHigh);
+      load = std::clamp(supply.loads[pick(supply.loads.size())], loadLow, loadHigh);
+    } else {
+      slew = between(slewLow, slewHigh, true);
+      load = between(loadLow, loadHigh, true);
+      vdd = arc.droop ? between(supplies.front().vdd, supplies.back().vdd, false) : supplies[pick(supplies.size())].vdd;
+    }
+    char line[200];
+    std::snprintf(line, sizeof line, "%s,%s,%s,%s,%.9g,%.9g,%.9g\n", arc.cell.c_str(), arc.related.c_str(),
+                  arc.enable() ? "" : arc.sense.c_str(), turn % 2 ? "rise" : "fall", slew, load, vdd);
+    text += line;
+  }
+  return text;
+}
+
 std::string answerHeader() {
   return joined(questionColumns) + ",level,arc,delay,delay_core,delay_residual,delay_core_share,transition,"
          "transition_core,transition_residual,transition_core_share,bound_low,bound_high,crowbar_energy,"
@@ -242,8 +331,8 @@ std::string answerLine(const QuestionLine &question, const Answer *answer, const
   };
   if (answer) {
     answered[0] = answer->arc;
-    put(1, answer->delay);
-    put(5, answer->transition);
+    if (answer->asked.delay) put(1, answer->delay);
+    if (answer->asked.transition) put(5, answer->transition);
     answered[9] = figureText(answer->core.boundLow);
     answered[10] = figureText(answer->core.boundHigh);
     double vdd = question.question.vdd;
@@ -265,9 +354,26 @@ std::string answerLine(const QuestionLine &question, const Answer *answer, const
   return joined(fields) + "\n";
 }
 
-Calculator::Calculator(std::vector<StoredArc> arcs, const KitHeader &header, std::string source, std::string cellsDir)
-    : stored_(std::move(arcs)), loaded_(stored_.size()), header_(header), source_(std::move(source)),
+Calculator::Calculator(const std::string &paramsPath, const KitHeader &header, std::string cellsDir)
+    : mapped_(std::make_unique<MappedFile>(paramsPath)), header_(header), source_(paramsPath),
       cellsDir_(std::move(cellsDir)) {
+  std::string fileDigest;
+  std::string_view text = mapped_->text();
+  for (auto &place : entryPlaces(text, source_, &fileDigest))
+    stored_.push_back({std::move(place.name), text.substr(place.offset, place.size), place.parked});
+  takeEntries(fileDigest);
+}
+
+Calculator::Calculator(std::vector<StoredArc> arcs, const KitHeader &header, std::string source, std::string cellsDir,
+                       const std::string &fileDigest)
+    : owned_(std::move(arcs)), header_(header), source_(std::move(source)), cellsDir_(std::move(cellsDir)) {
+  for (const auto &arc : owned_) stored_.push_back({arc.name, arc.text, arc.parked});
+  takeEntries(fileDigest);
+}
+
+void Calculator::takeEntries(const std::string &fileDigest) {
+  loaded_.resize(stored_.size());
+  if (!fileDigest.empty() && fileDigest == coreDigest(header_)) check_ = CoreCheck::Sample;
   std::set<std::string> names;
   for (const auto &arc : stored_)
     if (!arc.parked && !names.insert(arc.name).second) throw KitError(source_ + " holds arc " + arc.name + " twice");
@@ -280,7 +386,7 @@ ParkedAnswer Calculator::parked(const Question &question) {
     for (const auto &stored : stored_) {
       if (!stored.parked || stored.name != name) continue;
       nlohmann::json entry = parseJson(stored.text, source_ + ": the parked state of " + name);
-      auto state = readParkedEntry(entry, source_, &stored.text);
+      auto state = readParkedEntry(entry, source_, stored.text);
       for (size_t i = before; i < parked_.size(); ++i)
         if (parked_[i].levels == state.levels)
           throw KitError(source_ + " holds the parked state of " + name + " at " + state.label() + " twice");
@@ -296,10 +402,10 @@ Answer Calculator::answer(const Question &question) {
   for (size_t i = 0; i < stored_.size(); ++i) {
     if (stored_[i].parked || stored_[i].name.compare(0, prefix.size(), prefix) != 0) continue;
     if (!loaded_[i]) {
-      nlohmann::json entry = parseJson(stored_[i].text, source_ + ": " + stored_[i].name);
-      auto arcs = readParameters(nlohmann::json{{"arcs", {std::move(entry)}}}, source_);
-      checkArc(arcs.front(), header_, source_, &stored_[i].text);
-      loaded_[i] = std::make_unique<LoadedArc>(std::move(arcs.front()));
+      auto arc = std::make_unique<LoadedArc>(
+          readArcEntry(parseJson(stored_[i].text, source_ + ": " + stored_[i].name), source_));
+      checkArc(*arc, header_, source_, stored_[i].text, check_);
+      loaded_[i] = std::move(arc);
     }
     candidates.push_back(loaded_[i].get());
   }

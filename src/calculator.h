@@ -8,11 +8,24 @@
 #include <vector>
 
 #include "calibration.h"
+#include "files.h"
 #include "kit.h"
 #include "model.h"
 #include "params.h"
 
 namespace ixsat {
+
+// The figures of an arc that a question asks. A figure that is not asked costs no run of the core
+// and no residual, and its answer stays empty.
+struct AskedFigures {
+  bool delay = true, transition = true;
+  bool crowbarEnergy = true, crowbarPeak = true, cycleEnergy = true;
+  bool has(const std::string &figure) const;   // by the answers' names, as askedFigures reads them
+};
+
+// The names delay, transition, crowbar_energy, crowbar_peak and cycle_energy. Throws
+// std::invalid_argument for none, an unknown name or a name given twice.
+AskedFigures askedFigures(const std::vector<std::string> &names);
 
 struct Question {
   std::string cell, pin;
@@ -21,17 +34,19 @@ struct Question {
   double slew = 0, load = 0, vdd = 0;   // SI units
   bool parked = false;                  // a parked-input question asks the pin's level and the supply
   double level = 0;                     // fraction of the supply
+  AskedFigures figures{};               // every figure unless told
 };
 
 struct Answer {
   std::string arc;
+  AskedFigures asked;
   Prediction core;                      // the core alone, with its two bounds
   CalibratedAnswer delay, transition;   // core, residual and their sum
-  // The supply figures, each unless it missed its hold-out points at this supply, which refused
-  // then says by the figure's name (crowbar_energy, crowbar_peak, cycle_energy).
+  // The asked supply figures, each unless it missed its hold-out points at this supply, which
+  // refused then says by the figure's name (crowbar_energy, crowbar_peak, cycle_energy).
   std::map<std::string, std::string> refused;
   CalibratedAnswer crowbarEnergy, crowbarPeak, cycleEnergy;
-  bool answers(const std::string &figure) const { return !refused.count(figure); }
+  bool answers(const std::string &figure) const { return asked.has(figure) && !refused.count(figure); }
   double capacitance = 0;               // F, C of C VDD^2: the load and the core's Cpar
   double articlePeak = 0, articleEnergy = 0;   // the article's forms with the edge's k and VTH
 };
@@ -58,6 +73,13 @@ struct QuestionLine {
 };
 std::vector<QuestionLine> parseQuestions(const std::string &text, const std::string &source);
 
+// A fixed set of questions over every arc of params.json, each inside its arc's fitted slews, loads
+// and supplies (at a fitted supply where the arc refuses between them), as a question file whose
+// first line is the comment line given. Arcs take turns, and so do the two output edges; every tenth
+// turn asks at fit points. The same seed gives the same file on every machine.
+std::string questionFile(const std::vector<LoadedArc> &arcs, int count, unsigned long seed,
+                         const std::string &comment);
+
 // One CSV line an answer: the question as written, then the arc, each figure with the core's value,
 // the residual and the core's share, the two bounds, the supply figures with C VDD^2 and the
 // article's forms, the parked current with its side state, and the reason of a refusal.
@@ -74,8 +96,15 @@ void refuseUnknownPin(const std::string &cellsDir, const Question &question);
 
 class Calculator {
  public:
-  // cellsDir holds the cell files, which name a pin that has no arc.
-  Calculator(std::vector<StoredArc> arcs, const KitHeader &header, std::string source, std::string cellsDir = "cells");
+  // params.json mapped from its file. Where the core digest it carries is this core's, an asked arc
+  // is checked on a sample of its fit points, and otherwise on every one. cellsDir holds the cell
+  // files, which name a pin that has no arc.
+  Calculator(const std::string &paramsPath, const KitHeader &header, std::string cellsDir = "cells");
+  // The entries of a file already read, and its core digest, or "" for none.
+  Calculator(std::vector<StoredArc> arcs, const KitHeader &header, std::string source, std::string cellsDir = "cells",
+             const std::string &fileDigest = "");
+
+  CoreCheck coreCheck() const { return check_; }
 
   // A refused question throws std::invalid_argument; an entry that fails to parse or fails its
   // check throws KitError, which refuses the whole file.
@@ -83,13 +112,23 @@ class Calculator {
   ParkedAnswer parked(const Question &question);
 
  private:
-  std::vector<StoredArc> stored_;
+  struct Entry {
+    std::string name;
+    std::string_view text;   // in mapped_ or in owned_
+    bool parked = false;
+  };
+  void takeEntries(const std::string &fileDigest);
+
+  std::unique_ptr<MappedFile> mapped_;
+  std::vector<StoredArc> owned_;
+  std::vector<Entry> stored_;
   std::vector<std::unique_ptr<LoadedArc>> loaded_;   // parsed and checked, by index of stored_
   std::vector<ParkedState> parked_;                   // those of the pins asked so far
   std::set<std::string> parkedRead_;                  // cell/pin
   KitHeader header_;
   std::string source_;
   std::string cellsDir_;
+  CoreCheck check_ = CoreCheck::EveryPoint;
 };
 
 }  // namespace ixsat

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <optional>
+#include <set>
 #include <string>
 
 #include "parallel.h"
@@ -351,19 +352,17 @@ CalibratedAnswer calibratedAnswer(const Calibration &calibration, const ArcModel
 
 double cycleCapacitance(const ArcModel &model, double load) { return load + model.rise.cpar; }
 
-namespace {
-
 Prediction coreEdge(const ArcModel &model, const KitHeader &header, bool outputRises, double slew, double load,
-                    double vdd) {
-  auto prediction = predict(model, stimulusFor(header, vdd, slew, load, outputRises), outputRises);
+                    double vdd, CoreNeeds needs) {
+  auto prediction = predict(model, stimulusFor(header, vdd, slew, load, outputRises), outputRises, needs);
   if (!prediction.valid)
     throw std::invalid_argument(std::string("the core gives no ") + (outputRises ? "rising" : "falling") + " edge at " +
                                 describe(vdd, slew, load));
   return prediction;
 }
 
-CalibratedAnswer calibrated(const Calibration &calibration, Figure figure, double core, double slew, double load,
-                            double vdd) {
+CalibratedAnswer calibratedFigure(const Calibration &calibration, Figure figure, double core, double slew,
+                                  double load, double vdd) {
   CalibratedAnswer answer;
   answer.core = core;
   answer.residual = residual(calibration, figure, slew, load, vdd);
@@ -371,8 +370,6 @@ CalibratedAnswer calibrated(const Calibration &calibration, Figure figure, doubl
   checkWithinRecords(calibration, figure, answer.value);
   return answer;
 }
-
-}  // namespace
 
 void checkWithinRecords(const Calibration &calibration, Figure figure, double value) {
   double lowest = INFINITY, highest = -INFINITY, coreLow = INFINITY, coreHigh = -INFINITY;
@@ -405,10 +402,10 @@ CalibratedEdge calibratedEdge(const Calibration &calibration, const ArcModel &mo
   residual(calibration, delay, slew, load, vdd);
   CalibratedEdge result;
   result.core = coreEdge(model, header, outputRises, slew, load, vdd);
-  result.delay = calibrated(calibration, delay, result.core.delay, slew, load, vdd);
-  result.transition = calibrated(calibration, transition, result.core.transition, slew, load, vdd);
-  result.crowbarEnergy = calibrated(calibration, energy, vdd * result.core.crowbarCharge, slew, load, vdd);
-  result.crowbarPeak = calibrated(calibration, peak, result.core.crowbarPeak, slew, load, vdd);
+  result.delay = calibratedFigure(calibration, delay, result.core.delay, slew, load, vdd);
+  result.transition = calibratedFigure(calibration, transition, result.core.transition, slew, load, vdd);
+  result.crowbarEnergy = calibratedFigure(calibration, energy, vdd * result.core.crowbarCharge, slew, load, vdd);
+  result.crowbarPeak = calibratedFigure(calibration, peak, result.core.crowbarPeak, slew, load, vdd);
   return result;
 }
 
@@ -423,7 +420,8 @@ CalibratedAnswer calibratedCycleEnergy(const Calibration &calibration, const Arc
 
 CalibratedAnswer calibratedCycleEnergy(const Calibration &calibration, const ArcModel &model, const Prediction &fall,
                                        const Prediction &rise, double slew, double load, double vdd) {
-  return calibrated(calibration, Figure::CycleEnergy, cycleEnergyOf(model, fall, rise, load, vdd), slew, load, vdd);
+  return calibratedFigure(calibration, Figure::CycleEnergy, cycleEnergyOf(model, fall, rise, load, vdd), slew, load,
+                          vdd);
 }
 
 // JSON
@@ -483,7 +481,21 @@ Calibration calibrationFromJson(const nlohmann::json &json) {
 
 // VERIFICATION
 
-void verifyCalibration(const Calibration &calibration, const ArcModel &model, const KitHeader &header) {
+std::vector<size_t> checkedPoints(size_t slews, size_t loads, CoreCheck check) {
+  std::vector<size_t> points;
+  if (check == CoreCheck::EveryPoint) {
+    for (size_t i = 0; i < slews * loads; ++i) points.push_back(i);
+    return points;
+  }
+  if (slews == 0 || loads == 0) return points;
+  std::set<size_t> rows = {0, slews / 2, slews - 1}, columns = {0, loads / 2, loads - 1};
+  for (size_t row : rows)
+    for (size_t column : columns) points.push_back(row * loads + column);
+  return points;
+}
+
+void verifyCalibration(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
+                       CoreCheck check) {
   if (calibration.supplies.empty()) throw CalibrationError("the calibration holds no supply");
   std::vector<std::pair<const CalibratedSupply *, size_t>> points;
   for (const auto &supply : calibration.supplies) {
@@ -491,7 +503,7 @@ void verifyCalibration(const Calibration &calibration, const ArcModel &model, co
     if (size == 0) throw CalibrationError("a supply of the calibration has an empty grid");
     for (const auto &table : supply.core)
       if (table.size() != size) throw CalibrationError("a core table of the calibration does not match its grid");
-    for (size_t i = 0; i < size; ++i) points.emplace_back(&supply, i);
+    for (size_t i : checkedPoints(supply.slews.size(), supply.loads.size(), check)) points.emplace_back(&supply, i);
   }
 
   // the points are independent, and this is most of what a question costs

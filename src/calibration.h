@@ -69,6 +69,15 @@ struct CalibratedAnswer {
 CalibratedAnswer calibratedAnswer(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
                         Figure figure, double slew, double load, double vdd);
 
+// One run of the core on an edge at a point. Throws std::invalid_argument where it gives no edge.
+Prediction coreEdge(const ArcModel &model, const KitHeader &header, bool outputRises, double slew, double load,
+                    double vdd, CoreNeeds needs = {});
+
+// A figure's core value at a point with the residual interpolated there. Throws
+// std::invalid_argument outside the fitted ranges or for an answer beyond the records.
+CalibratedAnswer calibratedFigure(const Calibration &calibration, Figure figure, double core, double slew,
+                                  double load, double vdd);
+
 // The figures of one output edge from a single run of the core.
 struct CalibratedEdge {
   Prediction core;                      // with its two bounds
@@ -90,8 +99,17 @@ CalibratedEdge calibratedEdge(const Calibration &calibration, const ArcModel &mo
 nlohmann::json calibrationToJson(const Calibration &calibration);
 Calibration calibrationFromJson(const nlohmann::json &json);   // throws CalibrationError naming the key
 
+// The fit points at which a check recomputes the core: every one, or, where params.json was written
+// by the same core (its digest), a sample of each supply's grid at the first, middle and last slew
+// and load, which holds the four corners and interior points on both axes.
+enum class CoreCheck { EveryPoint, Sample };
+
+// The grid positions (row-major) that a check recomputes on one supply's slews x loads grid.
+std::vector<size_t> checkedPoints(size_t slews, size_t loads, CoreCheck check);
+
 // Throws CalibrationError when the core now differs from a stored core value beyond rounding.
-void verifyCalibration(const Calibration &calibration, const ArcModel &model, const KitHeader &header);
+void verifyCalibration(const Calibration &calibration, const ArcModel &model, const KitHeader &header,
+                       CoreCheck check = CoreCheck::EveryPoint);
 
 // The calibrated core, and the plain interpolation, as estimates for the hold-out comparison.
 // A question outside the fitted ranges throws.

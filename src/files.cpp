@@ -1,5 +1,7 @@
 #include "files.h"
 
+#include <fcntl.h>
+#include <sys/mman.h>
 #include <sys/stat.h>
 #include <unistd.h>
 
@@ -59,6 +61,19 @@ void checkInputFile(const std::string &path, const std::string &what) {
                    std::to_string(maxInputBytes) + " an input may have");
 }
 
+namespace {
+
+void noteInput(const std::string &path) {
+  std::error_code error;
+  auto canonical = fs::canonical(path, error);
+  if (!error) {
+    std::lock_guard<std::mutex> guard(readLock);
+    filesRead().insert(canonical.string());
+  }
+}
+
+}  // namespace
+
 std::string readFile(const std::string &path, const std::string &what) {
   std::string name = (what.empty() ? "" : what + " ") + path;
   checkInputFile(path, what);
@@ -71,13 +86,38 @@ std::string readFile(const std::string &path, const std::string &what) {
     if (static_cast<long long>(text.size()) > maxInputBytes) throw KitError("cannot read " + name + ": it grew while read");
   }
   if (file.bad()) throw KitError("cannot read " + name);
-  std::error_code error;
-  auto canonical = fs::canonical(path, error);
-  if (!error) {
-    std::lock_guard<std::mutex> guard(readLock);
-    filesRead().insert(canonical.string());
-  }
+  noteInput(path);
   return text;
+}
+
+// Mapping a file from the page cache costs a fraction of copying it into fresh memory, whose every
+// page faults on first touch. A file cut short in place while mapped would end the process with
+// SIGBUS; our writers replace a file by renaming, which leaves the mapped one whole.
+MappedFile::MappedFile(const std::string &path, const std::string &what) {
+  std::string name = (what.empty() ? "" : what + " ") + path;
+  checkInputFile(path, what);
+  int descriptor = ::open(path.c_str(), O_RDONLY | O_CLOEXEC);
+  if (descriptor < 0) throw KitError("cannot read " + name + ": " + std::strerror(errno));
+  struct stat status;
+  if (::fstat(descriptor, &status) != 0 || !S_ISREG(status.st_mode) || status.st_size > maxInputBytes) {
+    ::close(descriptor);
+    throw KitError("cannot read " + name);
+  }
+  size_ = static_cast<size_t>(status.st_size);
+  if (size_ > 0) {
+    void *mapped = ::mmap(nullptr, size_, PROT_READ, MAP_PRIVATE | MAP_POPULATE, descriptor, 0);
+    if (mapped == MAP_FAILED) {
+      ::close(descriptor);
+      throw KitError("cannot read " + name + ": " + std::strerror(errno));
+    }
+    data_ = static_cast<const char *>(mapped);
+  }
+  ::close(descriptor);
+  noteInput(path);
+}
+
+MappedFile::~MappedFile() {
+  if (data_) ::munmap(const_cast<char *>(data_), size_);
 }
 
 void writeFile(const std::string &path, const std::string &text) {

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <string>
+#include <string_view>
 
 namespace ixsat {
 
@@ -14,6 +15,22 @@ constexpr long long maxInputBytes = 512LL << 20;
 void checkInputFile(const std::string &path, const std::string &what = "");
 std::string readFile(const std::string &path, const std::string &what = "");
 void writeFile(const std::string &path, const std::string &text);
+
+// An input mapped read-only instead of copied, for a large file of which a command reads a little,
+// checked and counted as an input as readFile does.
+class MappedFile {
+ public:
+  explicit MappedFile(const std::string &path, const std::string &what = "");
+  ~MappedFile();
+  MappedFile(const MappedFile &) = delete;
+  MappedFile &operator=(const MappedFile &) = delete;
+
+  std::string_view text() const { return {data_, size_}; }
+
+ private:
+  const char *data_ = nullptr;
+  size_t size_ = 0;
+};
 
 // NAMES AND PATHS THAT ENTER A DECK
 // A cell or pin name is a plain identifier (a letter or underscore, then letters, digits and

@@ -10,6 +10,7 @@
 #include <set>
 #include <sstream>
 
+#include "core_digest.h"
 #include "params.h"
 #include "parallel.h"
 
@@ -305,6 +306,7 @@ nlohmann::json parameterFile(const std::vector<ArcFit> &fits, const std::vector<
   params["generated_by"] = command;
   if (!recordsCommit.empty()) params["records_commit"] = recordsCommit;
   params["library"] = header.libraryName;
+  params[coreDigestKey] = coreDigest(header);
   params["arcs"] = nlohmann::json::array();
   for (const auto &fit : fits) {
     if (!fit.fit.converged || !fit.pass) continue;

@@ -221,7 +221,7 @@ void quasiStaticTail(const EdgeType &edge, double from, double to, double vdd, d
 
 }  // namespace
 
-Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputRises) {
+Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputRises, CoreNeeds needs) {
   Prediction result;
   const EdgeModel &switching = outputRises ? model.rise : model.fall;
   double vdd = stimulus.vdd;
@@ -289,11 +289,13 @@ Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputR
     return outputRises ? (before < level && after >= level) : (before > level && after <= level);
   };
 
-  double charge = 0, peak = edge.opposing(drive, vout);
+  // the crowbar's window ends where a full run's does, so it needs every crossing
+  bool everyCrossing = needs.transition || needs.crowbar;
+  double charge = 0, peak = needs.crowbar ? edge.opposing(drive, vout) : 0;
   while (true) {
-    bool crossed = true;
-    for (const auto &crossing : crossings) crossed = crossed && crossing.found;
-    if (crossed && time >= ramp) break;
+    bool crossed = crossings[0].found;
+    if (everyCrossing) crossed = crossed && crossings[1].found && crossings[2].found;
+    if (crossed && (!needs.crowbar || time >= ramp)) break;
     // Once the output has passed its thresholds, what is left of the ramp only feeds the crowbar.
     // Where the output's time constant is far below it, the explicit steps would shrink to that
     // constant, so the output is taken at its quasi-static level instead.
@@ -336,10 +338,12 @@ Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputR
     }
 
     // the opposing current on the same stages, which the step control does not see
-    double g1 = edge.opposing(drive, vout), g2 = edge.opposing(d2, v2), g3 = edge.opposing(d3, v3);
-    double g4 = edge.opposing(d4, v4), g5 = edge.opposing(d5, v5), g6 = edge.opposing(d6, v6);
-    charge += h * (b1 * g1 + b3 * g3 + b4 * g4 + b5 * g5 + b6 * g6);
-    peak = std::max({peak, g2, g3, g4, g5, g6});
+    if (needs.crowbar) {
+      double g1 = edge.opposing(drive, vout), g2 = edge.opposing(d2, v2), g3 = edge.opposing(d3, v3);
+      double g4 = edge.opposing(d4, v4), g5 = edge.opposing(d5, v5), g6 = edge.opposing(d6, v6);
+      charge += h * (b1 * g1 + b3 * g3 + b4 * g4 + b5 * g5 + b6 * g6);
+      peak = std::max({peak, g2, g3, g4, g5, g6});
+    }
 
     double t1 = reachesEnd ? end : time + h;
     Drive after = reachesEnd && end == ramp ? edge.drive(t1) : d6;
@@ -367,9 +371,9 @@ Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputR
   }
 
   result.delay = crossings[0].time + gateStart - inputCross;
-  result.transition = std::fabs(crossings[2].time - crossings[1].time);
-  result.crowbarCharge = charge;
-  result.crowbarPeak = peak;
+  result.transition = everyCrossing ? std::fabs(crossings[2].time - crossings[1].time) : NAN;
+  result.crowbarCharge = needs.crowbar ? charge : NAN;
+  result.crowbarPeak = needs.crowbar ? peak : NAN;
   result.steps = steps;
   result.valid = true;
   return result;

@@ -120,6 +120,14 @@ double articleCrowbarEnergy(double k, double vth, double vdd, double edge);
 constexpr double integrationTolerance = 1e-7;
 constexpr int integrationStepLimit = 20000;
 
-Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputRises);
+// What a run must carry beyond the delay. Without the crowbar the integration stops at the last
+// crossing it needs, and the figures it skipped are NaN; the figures it carries are the same to the
+// last bit as in a full run.
+struct CoreNeeds {
+  bool transition = true;
+  bool crowbar = true;
+};
+
+Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputRises, CoreNeeds needs = {});
 
 }  // namespace ixsat

@@ -3,6 +3,7 @@
 #include <map>
 #include <nlohmann/json.hpp>
 #include <string>
+#include <string_view>
 #include <vector>
 
 #include "calibration.h"
@@ -15,7 +16,7 @@ namespace ixsat {
 
 // A JSON text or file; a parse error or a key that stands twice in one object is refused with
 // KitError naming the source.
-nlohmann::json parseJson(const std::string &text, const std::string &source);
+nlohmann::json parseJson(std::string_view text, const std::string &source);
 nlohmann::json readJsonFile(const std::string &path);
 
 // One edge of an arc as params.json holds it; a two-stage arc adds its internal stage, and a
@@ -48,40 +49,57 @@ struct LoadedArc {
   std::string name() const { return arc; }
 };
 
-// Reads every arc of params.json and refuses a file that holds one arc twice, naming it. Neither
-// the checksums nor the core are checked yet.
+// One arc's entry; throws KitError naming the file for a missing or implausible value.
+LoadedArc readArcEntry(nlohmann::json entry, const std::string &source);
+
+// Reads every arc of params.json and refuses a file that holds one arc twice, naming it, or a
+// core digest that is not one. Neither the checksums nor the core are checked yet.
 std::vector<LoadedArc> readParameters(nlohmann::json params, const std::string &source);
 
+// The key of params.json that holds the digest of the core that wrote it (core_digest.h).
+constexpr const char *coreDigestKey = "core_digest";
+
 // Refuses an arc whose entry no longer matches its checksum, or whose core no longer gives the
-// core values stored beside its residuals at every fit point, because a residual is valid only
-// with the core that made it. Throws KitError naming the arc and the file. text, where given, is
-// the entry as it stands in the file.
-void checkArc(const LoadedArc &arc, const KitHeader &header, const std::string &source,
-              const std::string *text = nullptr);
+// core values stored beside its residuals at the fit points that check names, because a residual
+// is valid only with the core that made it. Throws KitError naming the arc and the file. text,
+// where given, is the entry as it stands in the file.
+void checkArc(const LoadedArc &arc, const KitHeader &header, const std::string &source, std::string_view text = {},
+              CoreCheck check = CoreCheck::EveryPoint);
 
 // Refuses an arc whose side states or hold-out states are not sensitising states of that arc of
 // the cell, or whose hold-out states are not among its own, naming the state.
 void checkArcStates(const LoadedArc &arc, const CellSpec &cell, const std::string &source);
 
-// readParameters, then checkArc on every arc.
+// readParameters, then checkArc on every arc at every fit point, whatever the file's digest says.
 std::vector<LoadedArc> loadParameters(const nlohmann::json &params, const KitHeader &header,
                                       const std::string &source);
 
 // A parked state of params.json; its checksum is checked against text where given (the entry as
 // it stands in the file), else against the entry printed again. Throws KitError naming the file.
-ParkedState readParkedEntry(const nlohmann::json &entry, const std::string &source, const std::string *text = nullptr);
+ParkedState readParkedEntry(const nlohmann::json &entry, const std::string &source, std::string_view text = {});
 
 // Every parked state of params.json, each checked; a state held twice refuses the file.
 std::vector<ParkedState> loadParked(const nlohmann::json &params, const std::string &source);
 
-// An entry of params.json as text, found by matching brackets alone, because a full parse of
-// params.json costs more than a whole question: an arc named by its "arc", or a parked state named
-// cell/pin.
+// Where each entry of params.json stands in its text, found by matching brackets alone, because a
+// full parse of params.json costs more than a whole question: an arc named by its "arc", or a parked
+// state named cell/pin. coreDigest, where given, receives the file's core digest, or "" where it has
+// none.
+struct EntryPlace {
+  std::string name;
+  size_t offset = 0, size = 0;
+  bool parked = false;
+};
+std::vector<EntryPlace> entryPlaces(std::string_view text, const std::string &source,
+                                    std::string *coreDigest = nullptr);
+
+// The same entries with a copy of their text.
 struct StoredArc {
   std::string name;
   std::string text;
   bool parked = false;
 };
-std::vector<StoredArc> storedArcs(const std::string &text, const std::string &source);
+std::vector<StoredArc> storedArcs(const std::string &text, const std::string &source,
+                                  std::string *coreDigest = nullptr);
 
 }  // namespace ixsat

@@ -52,6 +52,7 @@ int holdoutCheckCommand(const Options &options, const std::string &command);
 
 // calculator
 int predictCommand(const Options &options, const std::string &command);
+int questionsCommand(const Options &options, const std::string &command);
 
 // pending
 int pendingCommand(const Options &options, const std::string &command);

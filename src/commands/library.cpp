@@ -226,8 +226,7 @@ int pathcheckCommand(const Options &options, const std::string &command) {
 
   // the model's arcs, where params.json holds them
   std::string paramsPath = options.get("params", "model/params.json");
-  Calculator calculator(storedArcs(readFile(paramsPath), paramsPath), kit.header, paramsPath,
-                        options.get("cells-dir", "cells"));
+  Calculator calculator(paramsPath, kit.header, options.get("cells-dir", "cells"));
 
   std::string deckTemplate = readFile(options.get("decks", "decks") + "/path.sp");
   std::ostringstream report, runs;

@@ -95,10 +95,14 @@ const std::vector<Verb> &verbs() {
        withKit({{"params", Arity::One}, {"cell", Arity::One}, {"pin", Arity::One}, {"edge", Arity::One},
                 {"sense", Arity::One}, {"slew", {Arity::One, 1e-12, 1e-8, "s"}}, {"load", {Arity::One, 1e-17, 1e-10, "F"}},
                 {"vdd", {Arity::One, 0.5, 5, "V"}}, {"level", {Arity::One, 0, 1}}, {"questions", Arity::One},
-                {"out", Arity::One}}),
+                {"out", Arity::One}, {"figures", Arity::Many}}),
        "--cell C --pin P --edge rise|fall --slew S --load F --vdd V [--sense positive_unate|negative_unate]\n"
        "    | --cell C --pin P --level FRACTION --vdd V | --questions CSV [--out CSV];\n"
+       "    [--figures delay transition crowbar_energy crowbar_peak cycle_energy], every one unless given;\n"
        "    [--params JSON], model/params.json unless given"},
+      {"questions", questionsCommand,
+       {{"params", Arity::One}, {"count", {Arity::One, 1, 1e6}}, {"seed", {Arity::One, 0, 1e9}}, {"out", Arity::One}},
+       "--out CSV [--count N] [--seed S] [--params JSON], 1000 questions, seed 1 and model/params.json unless given"},
   };
   return table;
 }
@@ -115,7 +119,8 @@ std::string usage(const Verb *only) {
   std::string text = "usage: ixsat " + names + " [--option value ...] [--help]\n";
   for (const auto &entry : verbs())
     if (!only || only == &entry) text += verbUsage(entry);
-  text += "options of every verb but pending and techmap: --pdk-root DIR --kit NAME --cells-dir DIR; numbers in SI units\n";
+  text += "options of every verb but pending, techmap and questions: --pdk-root DIR --kit NAME --cells-dir DIR;"
+          " numbers in SI units\n";
   return text;
 }
 
