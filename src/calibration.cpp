@@ -261,7 +261,11 @@ double number(const nlohmann::json &value, const std::string &path) {
 std::vector<double> numbers(const nlohmann::json &value, const std::string &path) {
   if (!value.is_array()) throw CalibrationError("calibration: " + path + " is not an array");
   std::vector<double> result;
-  for (size_t i = 0; i < value.size(); ++i) result.push_back(number(value[i], path + "[" + std::to_string(i) + "]"));
+  result.reserve(value.size());
+  for (size_t i = 0; i < value.size(); ++i) {
+    if (!value[i].is_number()) number(value[i], path + "[" + std::to_string(i) + "]");
+    result.push_back(value[i].get<double>());
+  }
   return result;
 }
 
