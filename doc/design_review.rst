@@ -505,3 +505,23 @@ Both were run with the tool and decks of commit 7522257.
      - medium
      - The Makefile exports LANG and LC_ALL as C and unexports LC_CTYPE and LC_MESSAGES for every build. A run: two copies of the tree built by ``make tool`` through one ccache folder, the first with LANG=en_US.UTF-8 and LC_CTYPE set, the second with LANG and LC_ALL unset, gave 0 of 35 and then 35 of 35 hits.
      - the run above; the faults' time in CI (reports/budget.md)
+   * - IX-74
+     - The calculator recomputed every fit point of an asked arc before its first answer, most of the 36 to 73 ms that one question took with the tool of commit cdbf3b3 (704 points for inv_8 A to Y, reports/budget.md). A check on a sample of the points where params.json was written by the same core can serve a residual of another core in two ways: a digest that misses a change of the core (a source or a header value left out of it), and a stored value changed off the sample in a file whose digest still names this core.
+     - medium
+     - The binary carries the SHA-256 of model.h, model.cpp, stimulus.h and stimulus.cpp, made by CMake from their contents alone, so every clone and build folder agrees. The digest adds every kit header value that shapes the input edge (the driver waveform, its time unit, the delay and slew thresholds), and ``ixsat fit`` writes it into params.json. With equal digests the calculator recomputes the fit points at the first, middle and last slew and load of each supply's grid (18 of inv_8's 704), with another digest or none it recomputes every point, and a digest that is not 64 hexadecimal digits refuses the file. The hold-out check, which CI runs, recomputes every fit point of every arc whatever the digest says, so a value changed off the sample still fails CI. The cycle energy's sum of the two edges lies outside the digest, in the calibration unit, and a change there moves every fit point, the corners included. This narrows IX-27 for the calculator alone.
+     - ``CoreDigest.SourceDigestIsMadeFromTheCoreSourcesAlone``, ``CoreDigest.FollowsEveryHeaderValueThatShapesTheInputEdge``, ``CoreDigest.FitWritesTheDigestOfItsCore``, ``CheckedPoints.CornersAndTheMiddleOfEachAxis``, ``CoreDigestRule.*`` (a stale value at every point with another digest or none, a changed sample value just past and just within rounding in both directions, a value off the sample left to the hold-out check, which refuses it at every point, a garbled digest)
+   * - IX-75
+     - nlohmann's parser read inv_8's entry of 231 kB in 4 to 7.5 ms (scratch probes during this work), mostly in strtod on seventeen-digit numbers, so one question could not meet 20 ms with it. A reader of our own could accept text that nlohmann refuses, read a number to another double, or give a whole number another type, so that an entry printed again no longer matches its checksum.
+     - medium
+     - One strict reader of our own builds nlohmann's values for every JSON file the tool reads and finds the calculator's entries by their brackets. Numbers must follow JSON's grammar and are read by std::from_chars, correctly rounded as strtod is. Whole numbers keep nlohmann's integer types, strings with an escape or a byte outside printable ASCII are handed to nlohmann, and nesting deeper than 64 or a key twice in one object is refused. On model/params.json its values print exactly as nlohmann's.
+     - ``Json.ReadsAsNlohmannDoes``, ``Json.GarbledTextFails``, ``Json.NestingJustPastItsLimitFails``, ``Json.KeyTwiceIsRefusedAtAnyDepth``, ``Json.EntryPlacesHoldTheEntriesAsWritten``, ``Calculator.KeyTwiceInOneObjectIsRefused``
+   * - IX-76
+     - params.json is mapped instead of copied, because a copy of 2 MB into fresh memory cost about 3 ms of page faults on this machine. A file cut short in place while a calculator holds it mapped ends that process with SIGBUS instead of a message.
+     - low
+     - None in the reader. Our writers replace a file by writing a temporary one and renaming it, which leaves a mapped file whole, so only an editor or a tool outside the project can cut it short during a run of a fraction of a second.
+     - ``MappedFile.MapsARegularFileAndCountsItAsAnInput``
+   * - IX-77
+     - A question that does not ask the supply figures stops the core at its last crossing. Stopped early, the crowbar's window would end elsewhere, and any of the speed work could move an answer in its last digit without a test seeing it.
+     - medium
+     - A run stops early only when no supply figure is asked, and the figures it gives are the full run's to the bit. The answers of 1000 fixed questions over every arc of model/params.json, from the tool of commit cdbf3b3, are committed with their questions, and a test holds the calculator to them line by line. ``make calculator-answers`` writes both again after a new fit.
+     - ``CalculatorAnswers.FrozenAnswersAreReproduced``, ``AskedFigures.ShortRunsGiveTheFullRunsFigures``, ``AskedFigures.FigureNotAskedIsLeftEmpty``, ``QuestionFile.*``

@@ -108,7 +108,7 @@ Calibration
 
 At every fit point we keep, per arc, the simulated value and the core's value of the fall delay, rise delay, fall transition and rise transition, the crowbar energy and peak of each edge, and the cycle supply energy. An answer is the core at the question's slew, load and supply plus the residual (simulated less core), interpolated bilinearly in log slew and log load at each fitted supply and linearly in supply between them. At a fit point the answer is the simulation itself. Between points the core carries the curvature that plain interpolation loses, and across supply it carries the non-linear dependence that linear scaling misses. A question outside the fitted slews, loads and supplies is refused.
 
-A residual is valid only with the core that made it. params.json stores the core's value beside each residual, and loading recomputes the core at every fit point of every arc and refuses the file on any difference beyond rounding (1e-9 relative with a 1e-18 s floor).
+A residual is valid only with the core that made it. params.json stores the core's value beside each residual, and loading recomputes the core at the fit points and refuses the file on any difference beyond rounding (1e-9 relative with a 1e-18 s floor). The hold-out check recomputes every fit point of every arc. The calculator recomputes only the arcs it is asked, and it recomputes every fit point only where params.json was written by another core. The fit writes into params.json a digest of the core's sources (the model and the stimulus unit, hashed by CMake from their contents) and of every kit header value that shapes the input edge, the driver waveform above all. Where that digest is the binary's own, the calculator recomputes the fit points at the first, middle and last slew and load of each supply's grid, which holds the four corners and interior points on both axes. A change of the waveform's interpolation moves the core only at interior slews, so the digest covers it and the sample holds interior points.
 
 Hold-out gate
 -------------

@@ -86,7 +86,8 @@ Options are read strictly. An unknown or repeated option, a missing or extra val
 | `holdout` | writes the hold-out list of tests/cases/holdout.csv, or checks it against the rule |
 | `fit` | fits every arc of the given cells, tries the networks of each opposed arc again on timing and crowbar together, and writes params.json, the hold-out report and the error table |
 | `holdout-check` | loads params.json, judges every arc of it on its fresh hold-out records with the calibrated answer, and fails on an arc missing without a pending row or a pending row that no longer holds |
-| `predict` | delay, transition, crowbar energy and peak and cycle energy of one arc at a slew, load and supply, each with the core's value, the residual and the core's share, the two bounds and the article's forms; or the parked-input current at a level; `--questions FILE.csv` answers a file of questions in one process |
+| `predict` | delay, transition, crowbar energy and peak and cycle energy of one arc at a slew, load and supply, each with the core's value, the residual and the core's share, the two bounds and the article's forms; or the parked-input current at a level; `--questions FILE.csv` answers a file of questions in one process, and `--figures` names the figures asked, so that no other costs time |
+| `questions` | writes a fixed question file over every arc of params.json, each question inside its arc's fitted ranges |
 
 `ixsat predict --cell inv_8 --pin A --edge fall --slew 50e-12 --load 10e-15 --vdd 1.8` asks for the falling output edge (Liberty's cell_fall) in SI units. It reads the committed model/params.json unless `--params` names another file, and the kit's Liberty only as far as its header. It prints the answer with the core's value, the residual and the core's share beside it, and the bounds 0.5 C VDD / Isat and ln2 C VDD / Isat. It refuses an arc that is not in params.json, a point outside the slews, loads and supplies that the arc was fitted on, and a supply between the fitted ones for an arc that missed its points there.
 
@@ -96,4 +97,6 @@ Beside delay and transition it prints the edge's crowbar energy and peak and the
 
 A question file is CSV with the header `cell,pin,sense,edge,slew,load,supply` (sense may be empty). With a seventh column `level`, a line that gives a level and leaves sense, edge, slew and load empty asks the parked-input current. Each question gets one CSV line with the arc, each figure with its core value, residual and core share, the two bounds, and the reason where it is refused. A refused line does not stop the others.
 
-Each arc of params.json carries a SHA-256 of its own entry. Before an arc answers its first question, the calculator checks that checksum and recomputes the core at every fit point, and refuses the whole file if any value differs from the one stored beside its residual. `predict` checks only the arcs it is asked, and `holdout-check`, which CI runs, checks every arc.
+Each arc of params.json carries a SHA-256 of its own entry, and a file that `ixsat fit` writes carries the digest of the core that wrote it: the core's sources and the kit header's values that shape the input edge. Before an arc answers its first question, the calculator checks that checksum and recomputes the core at the fit points, and refuses the whole file if any value differs from the one stored beside its residual. Where the file's digest is the binary's own, it recomputes the first, middle and last slew and load of each supply's grid, and every fit point otherwise. `predict` checks only the arcs it is asked, and `holdout-check`, which CI runs, checks every fit point of every arc.
+
+`make calculator-answers` writes 1000 fixed questions over every arc of model/params.json and their answers into tests/cases/calculator, and a unit test holds the calculator to those answers to the last printed digit. Run it whenever model/params.json is written again.
