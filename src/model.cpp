@@ -371,11 +371,15 @@ Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputR
   }
 
   result.delay = crossings[0].time + gateStart - inputCross;
-  result.transition = everyCrossing ? std::fabs(crossings[2].time - crossings[1].time) : NAN;
-  result.crowbarCharge = needs.crowbar ? charge : NAN;
-  result.crowbarPeak = needs.crowbar ? peak : NAN;
+  result.transition = std::fabs(crossings[2].time - crossings[1].time);
+  result.crowbarCharge = charge;
+  result.crowbarPeak = peak;
   result.steps = steps;
   result.valid = true;
+
+  // what a shortened run did not carry
+  if (!everyCrossing) result.transition = NAN;
+  if (!needs.crowbar) result.crowbarCharge = result.crowbarPeak = NAN;
   return result;
 }
 
