@@ -506,7 +506,7 @@ Both were run with the tool and decks of commit 7522257.
      - The Makefile exports LANG and LC_ALL as C and unexports LC_CTYPE and LC_MESSAGES for every build. A run: two copies of the tree built by ``make tool`` through one ccache folder, the first with LANG=en_US.UTF-8 and LC_CTYPE set, the second with LANG and LC_ALL unset, gave 0 of 35 and then 35 of 35 hits.
      - the run above; the faults' time in CI (reports/budget.md)
    * - IX-74
-     - The calculator recomputed every fit point of an asked arc before its first answer, most of the 36 to 73 ms that one question took with the tool of commit cdbf3b3 (704 points for inv_8 A to Y, reports/budget.md). A check on a sample of the points where params.json was written by the same core can serve a residual of another core in two ways: a digest that misses a change of the core (a source or a header value left out of it), and a stored value changed off the sample in a file whose digest still names this core.
+     - The calculator recomputed every fit point of an asked arc before its first answer, most of the 31 to 70 ms that one question took with the tool of commit cdbf3b3 (704 points for inv_8 A to Y, reports/budget.md). A check on a sample of the points where params.json was written by the same core can serve a residual of another core in two ways: a digest that misses a change of the core (a source or a header value left out of it), and a stored value changed off the sample in a file whose digest still names this core.
      - medium
      - The binary carries the SHA-256 of model.h, model.cpp, stimulus.h and stimulus.cpp, made by CMake from their contents alone, so every clone and build folder agrees. The digest adds every kit header value that shapes the input edge (the driver waveform, its time unit, the delay and slew thresholds), and ``ixsat fit`` writes it into params.json. With equal digests the calculator recomputes the fit points at the first, middle and last slew and load of each supply's grid (18 of inv_8's 704), with another digest or none it recomputes every point, and a digest that is not 64 hexadecimal digits refuses the file. The hold-out check, which CI runs, recomputes every fit point of every arc whatever the digest says, so a value changed off the sample still fails CI. The cycle energy's sum of the two edges lies outside the digest, in the calibration unit, and a change there moves every fit point, the corners included. This narrows IX-27 for the calculator alone.
      - ``CoreDigest.SourceDigestIsMadeFromTheCoreSourcesAlone``, ``CoreDigest.FollowsEveryHeaderValueThatShapesTheInputEdge``, ``CoreDigest.FitWritesTheDigestOfItsCore``, ``CheckedPoints.CornersAndTheMiddleOfEachAxis``, ``CoreDigestRule.*`` (a stale value at every point with another digest or none, a changed sample value just past and just within rounding in both directions, a value off the sample left to the hold-out check, which refuses it at every point, a garbled digest)

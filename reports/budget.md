@@ -31,32 +31,32 @@ A prediction costs about 37 us on an idle core (the benchmark of commit cde7abb 
 
 ## Calculator benchmarks
 
-These are benchmarks, not timed tests. They ran with the tool of commit 74ef5c2 on core 7 (`taskset -c 7`), timed by `perf stat` over 20 runs of one question and 5 runs of the file, in two passes. Four to six ngspice sessions and compilers of other work shared the machine meanwhile (load average 5.5 to 5.8 on 8 cores), so each figure is the range of the two passes. The same passes timed the tool of commit cdbf3b3, the last before this work.
+These are benchmarks, not timed tests. They ran with the tool of commit b7aa997 on core 6 (`taskset -c 6`), timed by `perf stat` over 20 runs of one question and 5 runs of the file, in two passes. Three ngspice sessions and other work shared the machine meanwhile (load average 5.0 to 5.6 on 8 cores), so each figure is the range of the two passes. The same passes timed the tool of commit cdbf3b3, the last before this work. Two earlier passes on core 7 are not used, because another process shared that core and the wall time came to twice the processor time.
 
-The calculator checks an asked arc's stored core values on a sample of its fit points only where params.json carries the digest of the binary's own core. The committed model/params.json (`make all` on commit 2572bd1) was written before the fit wrote that digest, so it is checked at every fit point. The figures with the digest use a params.json written by `ixsat fit --cells inv_8 nand3_2 a21oi_1 mux2i_1 ebufn_4` of commit bd58e5b (whose core sources are those of 74ef5c2) on the records then in the main work tree's build folder. Those are not the records of model/params.json, but the grids are the same (704 fit points for inv_8 A to Y).
+The calculator checks an asked arc's stored core values on a sample of its fit points only where params.json carries the digest of the binary's own core. The committed model/params.json (`make all` on commit 2572bd1) was written before the fit wrote that digest, so it is checked at every fit point. The figures with the digest use a params.json written by `ixsat fit --cells inv_8 nand3_2 a21oi_1 mux2i_1 ebufn_4` of commit b7aa997 on the records then in the main work tree's build folder. Those are not the records of model/params.json, but the grids are the same (704 fit points for inv_8 A to Y).
 
-| figure | goal | params.json | measured, commit 74ef5c2 | measured, commit cdbf3b3 |
+| figure | goal | params.json | measured, commit b7aa997 | measured, commit cdbf3b3 |
 |---|---|---|---|---|
-| one question on the command line, wall time | 20 ms | with this core's digest | 9.8 to 11.4 ms for inv_8 A to Y, 8.4 to 10.2 ms for nand3_2 A to Y, 10.0 to 10.5 ms for mux2i_1 A0 to Y | |
-| the same | 20 ms | model/params.json, no digest | 44.8 to 46.3 ms, 21.9 to 24.7 ms, 20.8 to 23.5 ms | 71.6 to 73.1 ms, 45.2 to 48.3 ms, 36.4 to 45.1 ms |
-| 10,000 questions from a file, wall time | 1 s of one core | with this core's digest | 0.50 to 0.72 s | |
-| the same | 1 s of one core | model/params.json, no digest | 0.75 to 0.81 s | 0.85 to 0.99 s |
-| 10,000 questions asking delay and transition alone | | with this core's digest | 0.29 to 0.35 s | |
+| one question on the command line, wall time | 20 ms | with this core's digest | 11.4 to 13.4 ms for inv_8 A to Y, 8.5 to 11.3 ms for nand3_2 A to Y, 8.7 to 11.0 ms for mux2i_1 A0 to Y | |
+| the same | 20 ms | model/params.json, no digest | 46.4 to 46.5 ms, 21.3 to 23.4 ms, 18.0 to 21.9 ms | 50.1 to 69.8 ms, 31.0 to 45.1 ms, 32.6 to 43.3 ms |
+| 10,000 questions from a file, wall time | 1 s of one core | with this core's digest | 0.50 to 0.52 s | |
+| the same | 1 s of one core | model/params.json, no digest | 0.61 to 0.70 s | 0.72 to 0.93 s |
+| 10,000 questions asking delay and transition alone | | with this core's digest | 0.26 to 0.31 s | |
 
 The question was `ixsat predict --params P --cell CELL --pin PIN --edge fall --slew 50e-12 --load 10e-15 --vdd 1.8`, and the file was `ixsat predict --params P --questions Q --out A`, where Q holds the questions of `ixsat questions --params model/params.json --count 10000 --seed 25` without their first line, 769 or 770 on each of the 13 arcs. The last row adds `--figures delay transition`.
 
-Both goals are met with a params.json that carries the digest. With the committed model/params.json one question still misses, and the row stays in signoff/pending until `make all` writes model/params.json again.
+Both goals are met with a params.json that carries the digest. With the committed model/params.json one question still misses on inv_8 and nand3_2, and the row stays in signoff/pending until `make all` writes model/params.json again.
 
-Where a question's time goes, from `perf record` of 20 questions on inv_8 A to Y with the digest (commit 74ef5c2), as shares of the process. The times of the old ways in this list come from scratch probes during the work, which timed one step both ways on this machine and were not kept.
+Where a question's time goes, from `perf record` of 20 questions on inv_8 A to Y with the digest (commit b7aa997), as shares of the process. The times of the old ways in this list come from scratch probes during the work, which timed one step both ways on this machine and were not kept.
 
-- starting the process, mostly the dynamic loader's relocation of libcrypto and libc, about a fifth. libstdc++ is linked into the binary, because its relocation took about 4 ms a question;
-- parsing inv_8's entry of 231 kB, 15%. nlohmann's parser took 4 to 7.5 ms for it, mostly in strtod, and our own reader with std::from_chars takes about 1.4 ms;
-- the sample check, 18 fit points and both edges of each, 11%. Without the digest the check covers all 704 points, which is the difference between the two rows of one question;
-- starting OpenSSL for the digest and the entry's checksum, 8% (its configuration file is no longer read, which took 0.7 ms);
-- mapping params.json and finding the entries by their brackets, 2%. A copy of the 2 MB file into fresh memory cost about 3 ms of page faults on this machine, and a scan byte by byte 1.5 ms;
-- the checksum, reading the entry's tables and freeing them at the end, 2 to 3% each. The answer itself, two runs of the core, is under 1%.
+- Starting the process takes about 18%, mostly the dynamic loader's relocation of libcrypto and libc. libstdc++ is linked into the binary, because its relocation took about 4 ms a question.
+- Parsing inv_8's entry of 231 kB takes 14%. nlohmann's parser took 4 to 7.5 ms for it, mostly in strtod, and our own reader with std::from_chars takes about 1.4 ms.
+- The sample check, 18 fit points with both edges of each, takes 9%. Without the digest the check covers all 704 points, which is the difference between the two rows of one question.
+- Starting OpenSSL for the digest and the entry's checksum takes 8%. Its configuration file is no longer read, which took 0.7 ms.
+- Mapping params.json and finding the entries by their brackets takes 2%. A copy of the 2 MB file into fresh memory cost about 3 ms of page faults on this machine, and a scan byte by byte 1.5 ms.
+- The checksum, reading the entry's tables and freeing them at the end take 2 to 3% each. The answer itself, two runs of the core, is under 1%.
 
-In the file of 10,000 questions the core's integration takes 57% of the time (its own code 34%, log, exp and pow 23%). Each question runs the core on its own edge and, for the cycle energy, on the other edge. A question that asks delay and transition alone needs one run, stopped at its last crossing, which is the last row above. Checking each answer against the range of its records takes 6%, because it scans every stored value of the figure, and printing the answers 10%.
+In the file of 10,000 questions the core's integration takes 55% of the time (its own code 32%, log, exp and pow 23%). Each question runs the core on its own edge and, for the cycle energy, on the other edge. A question that asks delay and transition alone needs one run, stopped at its last crossing, which is the last row above. Checking each answer against the range of its records takes 5%, because it scans every stored value of the figure, and printing the answers 9%.
 
 ## CI by phase
 
