@@ -53,6 +53,7 @@ int playbackCommand(const Options &options, const std::string &command);
 
 // calculator
 int predictCommand(const Options &options, const std::string &command);
+int questionsCommand(const Options &options, const std::string &command);
 
 // pending
 int pendingCommand(const Options &options, const std::string &command);
