@@ -455,11 +455,6 @@ Both were run with the tool and decks of commit 7522257.
      - high
      - The transistor-level path runs once per path edge and input slew, each stage tied for the output edge it sees on that path edge, and OpenSTA's path of that edge is compared with that run.
      - ``make pathcheck`` in CI; ``PathTies.SlowerSideStateOfEachOutputEdgeInBothOrders``; ``PathTies.WrongEdgeTiesFailTheStageOnMux2i``, where a planted copy of the state table with mux2i_1's edges swapped fails the stage on both path edges
-   * - IX-84
-     - The written pin capacitance was the pin's whole charge over the transient, which holds the receiver's Miller charge after its output has switched. A receiver driven by a fast edge draws that charge after the driver's edge is over, so OpenSTA loaded the driver with more than it sees. In the five-cell path at the kit's 651 ps slew (``ixsat pathcheck`` of commit cdbf3b3 on records made before its change of the pin charge), nand3_2 A was written as 4.73 fF, the table gave inv_8's fall 26.76 ps against 23.54 ps in the path (+13.7%), and the load that makes the table agree was about 3.8 fF.
-     - high
-     - The pin's charge is counted while its own edge moves, from the start to the end of the driver waveform, at the kit's 53 ps slew and smallest load. nand3_2 A then reads 4.11 fF rising and 4.16 fF falling. In a hand deck, the same count over straight ramps of 17 to 89 ps gave 3.72 to 4.16 fF, and over the whole transient 4.73 fF at every ramp. The crosscheck's second simulation now drives a straight ramp of the same slew in a deck of its own, in place of a 20 kohm series resistor that counted the whole charge.
-     - ``ixsat crosscheck`` capacitance rows (reports/crosscheck.md); ``make pathcheck`` (reports/path.md); signoff's capacitance items (within a factor of 1.35 of charge over swing)
    * - IX-62
      - A netlist path holding a quote and a newline reached the deck's ``.include`` line, and ngspice ran a ``shell`` command from it; the session exited 0 and was cached (probe of commit 006c08d, case 1 of the repairs).
      - high
@@ -575,3 +570,8 @@ Both were run with the tool and decks of commit 7522257.
      - low
      - None yet. The 2% bound holds there by its floor of 0.5 fC, and the calibration carries the crowbar to the records at the fit points.
      - the playback report (Playback of the compact model in ngspice), crowbar charge of inv_8 A to Y
+   * - IX-84
+     - The written pin capacitance was the pin's whole charge over the transient, which holds the receiver's Miller charge after its output has switched. A receiver driven by a fast edge draws that charge after the driver's edge is over, so OpenSTA loaded the driver with more than it sees. In the five-cell path at the kit's 651 ps slew (``ixsat pathcheck`` of commit cdbf3b3 on records made before its change of the pin charge), nand3_2 A was written as 4.73 fF, the table gave inv_8's fall 26.76 ps against 23.54 ps in the path (+13.7%), and the load that makes the table agree was about 3.8 fF.
+     - high
+     - The pin's charge is counted while its own edge moves, from the start to the end of the driver waveform, at the kit's 53 ps slew and smallest load. nand3_2 A then reads 4.11 fF rising and 4.16 fF falling. In a hand deck, the same count over straight ramps of 17 to 89 ps gave 3.72 to 4.16 fF, and over the whole transient 4.73 fF at every ramp. The crosscheck's second simulation now drives a straight ramp of the same slew in a deck of its own, in place of a 20 kohm series resistor that counted the whole charge.
+     - ``ixsat crosscheck`` capacitance rows (reports/crosscheck.md); ``make pathcheck`` (reports/path.md); signoff's capacitance items (within a factor of 1.35 of charge over swing)
