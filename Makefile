@@ -3,6 +3,8 @@
 CHARACTERISED := $(shell awk '!/^\#/ && NF {print $$1}' ci/sample)
 SAMPLE := $(shell awk '!/^\#/ && NF && / full/ {print $$1}' ci/sample)
 HOLDOUT_CELLS := $(shell awk '!/^\#/ && NF && / holdout/ {print $$1}' ci/sample)
+# The cells that CI plays back: inv_8 from its full session and nand3_2 from its hold-out one.
+PLAYBACK_CELLS := inv_8 nand3_2
 CELLS ?= $(CHARACTERISED)
 # Extraction mode that is signed off: c (ground and coupling capacitance), see doc/extraction.rst
 MODE ?= c
@@ -360,7 +362,7 @@ check: deps
 	phase ci-simulate -j 2; \
 	phase refine-check CELLS="$(SAMPLE)"; \
 	phase ci-holdout-check CELLS="$(SAMPLE)"; \
-	phase playback CELLS="$(SAMPLE)"; \
+	phase playback CELLS="$(PLAYBACK_CELLS)"; \
 	phase plots CELLS="$(SAMPLE)"; \
 	phase ci-library; \
 	phase crosscheck CELLS="$(SAMPLE)" LIBRARY_RULE=; \

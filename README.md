@@ -25,7 +25,7 @@ On a fresh machine of the project's kind, two commands do everything:
 
 `make tool` alone builds the `ixsat` command (installing missing build packages first), which is all the calculator needs on a fresh clone. `make all CELLS="inv_8 nand3_2"` limits the run to some cells, and `make -j` runs their sessions side by side. `make refine CELLS=...` freezes a cell's refined grid in tests/cases/grids, and `make study` repeats the extraction study of doc/extraction.rst.
 
-The whole characterisation does not fit in CI. ci/sample lists every characterised cell with the sessions CI runs for it. The sample cells (inv_8 and nand3_2) run their full sessions, are refitted and written afresh, and must reproduce the committed library and parameters. Every other cell runs its hold-out grid alone, at the side states that model/params.json names, its arcs are judged on those records, and its Liberty group is copied from liberty/ixsat_tt.lib.
+The whole characterisation does not fit in CI. ci/sample lists every characterised cell with the sessions CI runs for it. The sample cell, inv_8, runs its full session, is refitted and written afresh, and must reproduce the committed library and parameters. nand3_2 ran its full session in CI too until fa_1's hold-out session joined CI; it now runs its hold-out grid alone, as the architecture gives it (Budgets, the whole CI run). Every other cell runs its hold-out grid alone, at the side states that model/params.json names, its arcs are judged on those records, and its Liberty group is copied from liberty/ixsat_tt.lib.
 
 `make flowcheck` has the written library read by ABC (`read_lib`), Yosys (`read_liberty -lib`) and OpenSTA. The OpenSTA run (sta/limits.tcl on tests/cases/limits.v) sets every input slew and output load 1% past the library's max_transition and max_capacitance, then 1% inside them. The first case must report a max slew violation at every input pin and a max capacitance violation at every output pin, and the second case must report none. The check also fails on any warning while the library is read, and on a missing tool, a crash or a time-out.
 
