@@ -340,7 +340,9 @@ study: $(IXSAT)
 # The sample's fresh fit must reproduce the committed parameters of its cells, every arc of the
 # committed parameters is loaded and judged on CI's fresh hold-out records, and the library is
 # assembled from the sample's fresh cell groups and the committed groups of every other cell.
-ci-simulate: $(foreach cell,$(SAMPLE),$(BUILD)/run/$(cell)/records.csv) \
+# fa_1's hold-out session is the longest, so it is listed first and starts beside the sample's.
+ci-simulate: $(filter $(BUILD)/holdout/fa_1/records.csv,$(foreach cell,$(HOLDOUT_CELLS),$(BUILD)/holdout/$(cell)/records.csv)) \
+  $(foreach cell,$(SAMPLE),$(BUILD)/run/$(cell)/records.csv) \
   $(foreach cell,$(HOLDOUT_CELLS),$(BUILD)/holdout/$(cell)/records.csv)
 
 ci-holdout-check: model
