@@ -440,6 +440,14 @@ StateFilter sequenceFilter(const std::vector<Sequence> &sequences) {
   };
 }
 
+StateFilter namedStateFilter(const std::map<std::string, std::set<size_t>> &named) {
+  return [named](const ArcState &entry) {
+    if (named.empty()) return true;
+    auto found = named.find(entry.arc.related + "-" + entry.arc.output);
+    return found != named.end() && found->second.count(entry.state) > 0;
+  };
+}
+
 std::vector<Point> threeStateRefinementPoints(const CellSpec &cell, const Grid &grid, double vdd, size_t round,
                                               double resistance) {
   std::vector<Point> points;

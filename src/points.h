@@ -2,6 +2,7 @@
 
 #include <functional>
 #include <map>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -114,6 +115,11 @@ struct Sequence {
 };
 std::vector<Sequence> slowestSequences(const std::vector<Record> &records, const CellSpec &cell);
 StateFilter sequenceFilter(const std::vector<Sequence> &sequences);
+
+// The hold-out states of a cell that params.json holds, per arc as "RELATED-OUTPUT": an arc it
+// names keeps those states, an arc it leaves out keeps none (it stands in signoff/pending and no
+// check reads its hold-out records), and a cell with no arc named keeps every state.
+StateFilter namedStateFilter(const std::map<std::string, std::set<size_t>> &named);
 
 // What one session of a cell simulates.
 struct SessionPlan {

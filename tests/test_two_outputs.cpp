@@ -83,3 +83,23 @@ TEST(TwoOutputDeck, SumDelayBarelyMovesWithTheHeldOutputsLoadDoubled) {
     }
   std::printf("largest move of SUM's delay or transition: %.4f%%\n", 100 * largest);
 }
+
+// A hold-out-only session of fa_1 keeps the states that params.json names for the arcs it holds,
+// none of an arc it leaves out, and every state of a cell it does not name at all.
+TEST(HoldoutStates, NamedArcsKeepTheirStatesAndAnArcLeftOutKeepsNone) {
+  CellSpec cell = readCellSpec(projectPath("cells"), "fa_1");
+  auto count = [&](const StateFilter &keep, const std::string &related, const std::string &output) {
+    size_t kept = 0;
+    for (const auto &entry : arcStates(cell))
+      if (entry.arc.related == related && entry.arc.output == output && keep(entry)) ++kept;
+    return kept;
+  };
+  auto named = namedStateFilter({{"A-COUT", {1}}, {"CIN-SUM", {0, 2}}});
+  EXPECT_EQ(count(named, "A", "COUT"), 1u);
+  EXPECT_EQ(count(named, "CIN", "SUM"), 2u);
+  EXPECT_EQ(count(named, "A", "SUM"), 0u);
+  EXPECT_EQ(count(named, "B", "COUT"), 0u);
+  auto none = namedStateFilter({});
+  EXPECT_EQ(count(none, "A", "SUM"), 4u);
+  EXPECT_EQ(count(none, "B", "COUT"), 2u);
+}

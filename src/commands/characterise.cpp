@@ -35,22 +35,18 @@ std::vector<FigureLookup> roundLookups(const std::vector<Record> &records, const
   return lookups;
 }
 
-// The side states that params.json names for the hold-out grid of each arc it holds, and every
-// state of an arc it does not hold.
+// The side states that params.json names for the hold-out grid of each arc of the cell it holds.
 StateFilter holdoutStates(const Options &options, const CellSpec &cell) {
   if (!options.has("params")) return nullptr;
   std::string path = options.get("params");
-  auto chosen = std::make_shared<std::map<std::string, std::set<size_t>>>();
+  std::map<std::string, std::set<size_t>> named;
   for (const auto &arc : readParameters(readJsonFile(path), path)) {
     if (arc.cell != cell.shortName) continue;
     checkArcStates(arc, cell, path);
-    auto &states = (*chosen)[arc.related + "-" + arc.output];
+    auto &states = named[arc.related + "-" + arc.output];
     states.insert(arc.holdoutStates.begin(), arc.holdoutStates.end());
   }
-  return [chosen](const ArcState &entry) {
-    auto found = chosen->find(entry.arc.related + "-" + entry.arc.output);
-    return found == chosen->end() || found->second.count(entry.state) > 0;
-  };
+  return namedStateFilter(named);
 }
 
 // What simulate runs: the full session, or one of the three narrower kinds its options ask.
