@@ -19,15 +19,22 @@ const LoadedArc &arcFor(const std::vector<const LoadedArc *> &arcs, const Questi
   int matching = 0;
   for (const auto *arc : arcs)
     if (arc->cell == question.cell && arc->related == question.pin &&
+        (question.output.empty() || arc->output == question.output) &&
         (question.sense.empty() || arc->sense == question.sense)) {
       found = arc;
       ++matching;
     }
   if (!matching)
     throw std::invalid_argument("no model for " + question.cell + " pin " + question.pin +
+                                (question.output.empty() ? "" : " to " + question.output) +
                                 (question.sense.empty() ? "" : " " + question.sense) +
                                 ": the arc is not characterised or missed its hold-out grid (see signoff/pending)");
   if (matching > 1) {
+    for (const auto *arc : arcs)
+      if (arc->cell == question.cell && arc->related == question.pin && arc->output != found->output &&
+          (question.sense.empty() || arc->sense == question.sense))
+        throw std::invalid_argument(question.cell + " pin " + question.pin + " reaches " + arc->output + " and " +
+                                    found->output + "; name the output");
     for (const auto *arc : arcs)
       for (const auto *other : arcs)
         if (arc != other && arc->cell == question.cell && arc->related == question.pin &&
@@ -183,10 +190,11 @@ std::string joined(const std::vector<std::string> &fields) {
 
 Question readQuestion(const std::vector<std::string> &fields) {
   size_t columns = questionColumns.size();
-  if (fields.size() != columns && fields.size() != columns + 1)
-    throw std::invalid_argument(std::to_string(fields.size()) + " fields where " + std::to_string(columns) + " or " +
-                                std::to_string(columns + 1) + " are needed");
+  if (fields.size() < columns || fields.size() > columns + 2)
+    throw std::invalid_argument(std::to_string(fields.size()) + " fields where " + std::to_string(columns) + " to " +
+                                std::to_string(columns + 2) + " are needed");
   Question question;
+  if (fields.size() == columns + 2) question.output = fields[columns + 1];
   question.cell = fields[0];
   question.pin = fields[1];
   question.sense = fields[2];
@@ -241,9 +249,11 @@ std::vector<QuestionLine> parseQuestions(const std::string &text, const std::str
     if (!header) {
       auto withLevel = questionColumns;
       withLevel.push_back("level");
-      if (fields != questionColumns && fields != withLevel)
+      auto withOutput = withLevel;
+      withOutput.push_back("output");
+      if (fields != questionColumns && fields != withLevel && fields != withOutput)
         throw KitError(source + ":" + std::to_string(number) + ": the header is not " + joined(questionColumns) +
-                       " (and optionally ,level)");
+                       " (and optionally ,level or ,level,output)");
       header = true;
       columns = fields.size();
       continue;
@@ -277,7 +287,7 @@ std::string questionFile(const std::vector<LoadedArc> &arcs, int count, unsigned
   };
   auto pick = [&](size_t size) { return std::min(size - 1, static_cast<size_t>(uniform() * size)); };
 
-  std::string text = comment + "\n" + joined(questionColumns) + "\n";
+  std::string text = comment + "\n" + joined(questionColumns) + ",level,output\n";
   for (int i = 0; i < count; ++i) {
     const LoadedArc &arc = arcs[i % arcs.size()];
     size_t turn = i / arcs.size();
@@ -301,8 +311,9 @@ std::string questionFile(const std::vector<LoadedArc> &arcs, int count, unsigned
       vdd = arc.droop ? between(supplies.front().vdd, supplies.back().vdd, false) : supplies[pick(supplies.size())].vdd;
     }
     char line[200];
-    std::snprintf(line, sizeof line, "%s,%s,%s,%s,%.9g,%.9g,%.9g\n", arc.cell.c_str(), arc.related.c_str(),
-                  arc.enable() ? "" : arc.sense.c_str(), turn % 2 ? "rise" : "fall", slew, load, vdd);
+    std::snprintf(line, sizeof line, "%s,%s,%s,%s,%.9g,%.9g,%.9g,,%s\n", arc.cell.c_str(), arc.related.c_str(),
+                  arc.enable() ? "" : arc.sense.c_str(), turn % 2 ? "rise" : "fall", slew, load, vdd,
+                  arc.output.c_str());
     text += line;
   }
   return text;

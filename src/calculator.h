@@ -35,6 +35,7 @@ struct Question {
   bool parked = false;                  // a parked-input question asks the pin's level and the supply
   double level = 0;                     // fraction of the supply
   AskedFigures figures{};               // every figure unless told
+  std::string output{};                 // needed where the pin reaches several outputs (fa_1)
 };
 
 struct Answer {

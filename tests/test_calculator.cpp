@@ -498,3 +498,54 @@ TEST(Questions, LineWithMoreFieldsThanTheHeaderIsRefused) {
   EXPECT_EQ(withLevel[0].refused, "");
   EXPECT_FALSE(withLevel[1].refused.empty());
 }
+
+namespace {
+
+// The inverter's entry under fa_1's pin A to one output.
+nlohmann::json adderArc(const std::string &output) {
+  auto arc = arcEntry();
+  arc["arc"] = "fa_1/A-" + output;
+  arc["cell"] = "fa_1";
+  arc["output"] = output;
+  arc["sense"] = "positive_unate";
+  arc["sha256"] = arcChecksum(arc);
+  return arc;
+}
+
+}  // namespace
+
+// fa_1's pin A reaches COUT and SUM: a question names the output, in either order of the file.
+TEST(Calculator, PinOfTwoOutputsTakesTheNamedOne) {
+  for (bool coutFirst : {true, false}) {
+    nlohmann::json arcs = coutFirst ? nlohmann::json{adderArc("COUT"), adderArc("SUM")}
+                                    : nlohmann::json{adderArc("SUM"), adderArc("COUT")};
+    std::string text = nlohmann::json{{"arcs", arcs}}.dump();
+    Calculator calculator(storedArcs(text, "adder.json"), header(), "adder.json");
+    Question question{"fa_1", "A", "", false, 50e-12, 10e-15, 1.8};
+    std::string message = thrown<std::invalid_argument>([&] { calculator.answer(question); });
+    EXPECT_TRUE(contains(message, "name the output")) << message;
+    question.output = "SUM";
+    EXPECT_EQ(calculator.answer(question).arc, "fa_1/A-SUM");
+    question.output = "COUT";
+    EXPECT_EQ(calculator.answer(question).arc, "fa_1/A-COUT");
+    question.output = "Y";
+    message = thrown<std::invalid_argument>([&] { calculator.answer(question); });
+    EXPECT_TRUE(contains(message, "no model for fa_1 pin A to Y")) << message;
+  }
+}
+
+TEST(Questions, OutputColumnAfterTheLevel) {
+  auto questions = parseQuestions("cell,pin,sense,edge,slew,load,supply,level,output\n"
+                                  "fa_1,A,positive_unate,fall,5e-11,1e-14,1.8,,SUM\n"
+                                  "inv_8,A,,fall,5e-11,1e-14,1.8\n"
+                                  "fa_1,A,positive_unate,fall,5e-11,1e-14,1.8,,SUM,x\n",
+                                  "q.csv");
+  ASSERT_EQ(questions.size(), 3u);
+  EXPECT_EQ(questions[0].refused, "");
+  EXPECT_EQ(questions[0].question.output, "SUM");
+  EXPECT_EQ(questions[1].refused, "");
+  EXPECT_EQ(questions[1].question.output, "");
+  EXPECT_FALSE(questions[2].refused.empty());
+  EXPECT_THROW(parseQuestions("cell,pin,sense,edge,slew,load,supply,output\nfa_1,A,,fall,5e-11,1e-14,1.8,SUM\n", "q.csv"),
+               KitError);
+}

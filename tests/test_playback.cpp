@@ -644,7 +644,7 @@ TEST(PlaybackSubcircuit, WrittenFileNamesItsCommand) {
   EXPECT_TRUE(contains(text, ".func ixsat_network("));
   EXPECT_TRUE(contains(text, ".subckt ixsat_mux2i_1_S_Y_positive_rise in out vpwr vgnd params: vdd=1 tcross=0 ramp=0"));
   EXPECT_FALSE(contains(text, "inv_8"));
-  EXPECT_TRUE(contains(thrown<KitError>([&] { playbackFile(templateText(), arcs, "fa_1", "c", "p"); }), "no arc of fa_1"));
+  EXPECT_TRUE(contains(thrown<KitError>([&] { playbackFile(templateText(), arcs, "xor2_1", "c", "p"); }), "no arc of xor2_1"));
   EXPECT_TRUE(contains(thrown<KitError>([&] { playbackLaw("* no law here\n"); }), "THE SIGNED LAW"));
 }
 

@@ -42,7 +42,7 @@ int predictCommand(const Options &options, const std::string &) {
   }
 
   if (options.has("questions")) {
-    for (const char *single : {"cell", "pin", "sense", "edge", "slew", "load", "vdd", "level"})
+    for (const char *single : {"cell", "pin", "sense", "edge", "slew", "load", "vdd", "level", "output"})
       if (options.has(single)) throw OptionError(std::string("predict: --questions and --") + single + " exclude each other");
     std::string path = options.get("questions");
     auto questions = parseQuestions(readFile(path), path);
@@ -101,6 +101,7 @@ int predictCommand(const Options &options, const std::string &) {
   Question question{options.get("cell"), options.get("pin"), sense, edge == "rise", options.number("slew"),
                     options.number("load"), options.number("vdd")};
   question.figures = figures;
+  question.output = options.get("output", "");
   auto result = calculator.answer(question);
   std::cout << result.arc << ", output " << edge << "\n";
   std::cout << "                    answer        core          residual      core share\n";

@@ -276,6 +276,7 @@ int pathcheckCommand(const Options &options, const std::string &command) {
       bool modelled = true;
       for (const auto &point : points) {
         Question question{point.stage.cell, point.stage.input, point.sense, point.outputRises, modelSlew, point.load, vdd};
+        question.output = point.stage.output;
         try {
           auto answer = calculator.answer(question);
           modelDelay += answer.delay.value;

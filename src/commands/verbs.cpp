@@ -103,8 +103,9 @@ const std::vector<Verb> &verbs() {
        withKit({{"params", Arity::One}, {"cell", Arity::One}, {"pin", Arity::One}, {"edge", Arity::One},
                 {"sense", Arity::One}, {"slew", {Arity::One, 1e-12, 1e-8, "s"}}, {"load", {Arity::One, 1e-17, 1e-10, "F"}},
                 {"vdd", {Arity::One, 0.5, 5, "V"}}, {"level", {Arity::One, 0, 1}}, {"questions", Arity::One},
-                {"out", Arity::One}, {"figures", Arity::Many}}),
+                {"out", Arity::One}, {"figures", Arity::Many}, {"output", Arity::One}}),
        "--cell C --pin P --edge rise|fall --slew S --load F --vdd V [--sense positive_unate|negative_unate]\n"
+       "    [--output O], needed where the pin reaches several outputs\n"
        "    | --cell C --pin P --level FRACTION --vdd V | --questions CSV [--out CSV];\n"
        "    [--figures delay transition crowbar_energy crowbar_peak cycle_energy], every one unless given;\n"
        "    [--params JSON], model/params.json unless given"},

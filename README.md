@@ -99,7 +99,7 @@ Beside delay and transition it prints the edge's crowbar energy and peak and the
 
 `ixsat predict --cell a21oi_1 --pin B1 --level 0.5 --vdd 1.71` answers the VPWR current with B1 parked at half the supply, the largest over B1's sensitising side states, and names that state.
 
-A question file is CSV with the header `cell,pin,sense,edge,slew,load,supply` (sense may be empty). With a seventh column `level`, a line that gives a level and leaves sense, edge, slew and load empty asks the parked-input current. Each question gets one CSV line with the arc, each figure with its core value, residual and core share, the two bounds, and the reason where it is refused. A refused line does not stop the others.
+A question file is CSV with the header `cell,pin,sense,edge,slew,load,supply` (sense may be empty). With an eighth column `level`, a line that gives a level and leaves sense, edge, slew and load empty asks the parked-input current. A ninth column `output` names the output where the pin reaches more than one, as fa_1's A, B and CIN reach COUT and SUM (`--output` on the command line); a question that leaves it empty there is refused. Each question gets one CSV line with the arc, each figure with its core value, residual and core share, the two bounds, and the reason where it is refused. A refused line does not stop the others.
 
 Each arc of params.json carries a SHA-256 of its own entry, and a file that `ixsat fit` writes carries the digest of the core that wrote it: the core's sources and the kit header's values that shape the input edge. Before an arc answers its first question, the calculator checks that checksum and recomputes the core at the fit points, and refuses the whole file if any value differs from the one stored beside its residual. Where the file's digest is the binary's own, it recomputes the first, middle and last slew and load of each supply's grid, and every fit point otherwise. `predict` checks only the arcs it is asked, and `holdout-check`, which CI runs, checks every fit point of every arc.
 
