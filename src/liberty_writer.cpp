@@ -338,9 +338,13 @@ std::string stateTable(const std::vector<CellLiberty> &cells, const std::string 
   for (const auto &cell : cells)
     for (const auto &tables : cell.arcs) {
       if (!tables.timing) continue;
-      std::set<std::map<std::string, bool>> distinct(tables.riseStates.begin(), tables.riseStates.end());
-      distinct.insert(tables.fallStates.begin(), tables.fallStates.end());
-      if (distinct.size() < 2) continue;
+      // a group of one sensitising state needs no table; one of several does, even where the writer
+      // took the same state at every point (fa_1's A to SUM where B differs from CIN)
+      size_t groupStates = 0;
+      for (const auto &group : timingGroups(cell.spec.combinationalArcs()))
+        if (group.arc.related == tables.related && group.arc.output == tables.output && group.sense == tables.sense)
+          groupStates = group.states.size();
+      if (groupStates < 2) continue;
       const char *sense = tables.sense == Sense::Positive ? "positive_unate" : "negative_unate";
       for (bool rise : {true, false}) {
         const Table &table = rise ? tables.cellRise : tables.cellFall;
