@@ -294,7 +294,7 @@ Both were run with the tool and decks of commit 7522257.
      - Mapping a design with our library alone. With the four cells of commit 8d509fb, ``yosys -p "synth -noabc; abc -liberty liberty/ixsat_tt.lib"`` on a three-output design fails with "ABC failed with status B". ABC itself reads the library, warns that it has no buffer, AND2, NAND2, OR2 or NOR2 gate, and its &nf mapper ends with a segmentation fault (exit 139).
      - low
      - ABC's Liberty mappers are not used. ``abc -g`` maps onto Yosys's own gate types that our cells cover, and ``techmap`` then places our cells with a map that ``ixsat techmap`` generates from the library's functions (NAND2 as nand3_2 with one input tied high, NOR2 as a21oi_1 with A2 high). The mapped netlist is proved equal to the design by a miter and ``sat -prove``, and OpenSTA must time it without a warning. The flow check still runs ABC's read_lib on every library.
-     - ``make yosysmap`` in CI (reports/yosys_map.md); ``Techmap.*``
+     - ``make yosysmap`` in CI (reports/path.md, Mapping onto our library); ``Techmap.*``
    * - IX-37
      - ``ixsat predict`` read build/model/params.json, which a fresh clone does not have, so the README's example failed there. ``--help`` was an unknown option, and the usage named four of the eleven verbs.
      - medium

@@ -33,7 +33,7 @@ The whole characterisation does not fit in CI. ci/sample lists every characteris
 
 `make dcalc` has OpenSTA time ebufn_4 A to Z with the written library (sta/dcalc.tcl on tests/cases/ebufn_4_wire.v), from a 50 ps edge into 0.5 fF of wire, and holds each edge's delay to a direct ngspice run of the extracted cell at the same total load (the wire plus the frozen Z capacitance) within 5% or 2 ps. It fails on any OpenSTA warning.
 
-`make yosysmap` maps a four-bit ALU slice (tests/cases/alu4.v) with Yosys onto our library alone. ABC's Liberty mappers cannot map onto these cells (doc/design_review.rst, IX-36), so `abc -g` maps onto Yosys's own gate types and `techmap` then places our cells with the map that `ixsat techmap` writes into build/yosysmap. synth/yosys_map.tcl passes abc -g exactly the gate types the map covers, fails on any internal cell left after techmap, and proves the mapped netlist equal to the design with a miter and `sat -prove`, each cell's logic built by Yosys from its Liberty function. OpenSTA (sta/yosys_map.tcl) must then link the netlist and report its longest path without a warning. reports/yosys_map.md holds the cell counts and the proof.
+`make yosysmap` maps a four-bit ALU slice (tests/cases/alu4.v) with Yosys onto our library alone. ABC's Liberty mappers cannot map onto these cells (doc/design_review.rst, IX-36), so `abc -g` maps onto Yosys's own gate types and `techmap` then places our cells with the map that `ixsat techmap` writes into build/yosysmap. synth/yosys_map.tcl passes abc -g exactly the gate types the map covers, fails on any internal cell left after techmap, and proves the mapped netlist equal to the design with a miter and `sat -prove`, each cell's logic built by Yosys from its Liberty function. OpenSTA (sta/yosys_map.tcl) must then link the netlist and report its longest path without a warning. reports/path.md holds the cell counts and the proof, after the path figures.
 
 `make pathcheck` times the six-cell path of tests/cases/path.csv (inv_8, nand3_2, a21oi_1, mux2i_1, ebufn_4 enabled and fa_1 A to SUM, 2 fF of wire a net and 10 fF at the end) on both path edges at 53 ps and 651 ps, two slews of the kit's index. For each edge and slew, ngspice runs the chain of extracted netlists with the kit's driver waveform and measures each stage's 50% to 50% delay and the path's. OpenSTA then times the same path with our Liberty and the SPEF that ixsat writes of the wires (sta/path.tcl), and again with the SDF that ixsat writes from our tables at each stage's slew and load. OpenSTA's path delay, the SDF-annotated total and every IOPATH value must be within 10% of the ngspice run. A stage's side inputs sit where its table was written from: the writer keeps the side state it took at every grid point (liberty/ixsat_tt.states.csv), and the stage takes the state of the grid point nearest its slew and load for the output edge it sees, so mux2i_1 A0 to Y has A1 = 1 where Y rises and A1 = 0 where it falls. The model's own path, the calculator stage by stage, is reported beside. The check fails on a missing tool, any OpenSTA warning or error, a run that gives no measure, and an OpenSTA run longer than 300 s. reports/path.md holds the figures of a CI run.
 
