@@ -112,7 +112,7 @@ Both were run with the tool and decks of commit 7522257.
    * - R2-5
      - A single quadratic discharge cannot give a non-inverting or two-stage arc, where an internal delay precedes a sharp output edge. In P2 ebufn_4 A to Z falls in 169.9 ps with a 45.4 ps transition (ratio 0.27), and in P1 fa_1 A to COUT rises in 234.5 ps with a 127.7 ps transition.
      - high
-     - A two-stage timing group gets an internal stage with its own fitted delay and edge time, each growing with the input ramp, driving the last stage's networks (IX-34, IX-35). The stages come from the extracted netlist. mux2i_1 S to Y (positive) is fitted that way. A three-stage group (fa_1 SUM where B differs from CIN) chains a second internal node behind the first, whose delay and edge time grow with the first node's edge time.
+     - A two-stage timing group gets an internal stage with its own fitted delay and edge time, each growing with the input ramp, driving the last stage's networks (IX-34, IX-35). The stages come from the extracted netlist. mux2i_1 S to Y (positive) is fitted that way. A three-stage group (fa_1 SUM where B differs from CIN) chains a second internal node behind the first, whose delay and edge time grow with the first node's edge time. In ``make all`` on commit d766ac8 none of the three such groups fitted, each running an internal delay below -1000 ps (IX-88).
      - P1, P2; IX-34; ``StageCount.Fa1SumTakesThreeStagesWhereItInverts``; ``ModelFixed.ChainOfInternalStagesAgainstAHandCalculation`` (a doubled delay or edge time of either internal stage fails it), ``Model.FewerThanThreeStagesIgnoreTheSecondInternalStage``
    * - IX-1
      - The VPWR current sampled at the end of a window rings under the trapezoidal rule at long steps (between -54 nA and +117 nA on nand3_2 C to Y at 260 fF, where DC leakage is pA), so subtracting it as leakage moved that arc's cycle energy from 16.4 fJ to 34.5 fJ between a window and one ten times longer (``ixsat crosscheck --cell nand3_2`` with the tool of commit 666fccb).
@@ -575,3 +575,28 @@ Both were run with the tool and decks of commit 7522257.
      - high
      - The pin's charge is counted while its own edge moves, from the start to the end of the driver waveform, at the kit's 53 ps slew and smallest load. nand3_2 A then reads 4.11 fF rising and 4.16 fF falling. In a hand deck, the same count over straight ramps of 17 to 89 ps gave 3.72 to 4.16 fF, and over the whole transient 4.73 fF at every ramp. The crosscheck's second simulation now drives a straight ramp of the same slew in a deck of its own, in place of a 20 kohm series resistor that counted the whole charge.
      - ``ixsat crosscheck`` capacitance rows (reports/crosscheck.md); ``make pathcheck`` (reports/path.md); signoff's capacitance items (within a factor of 1.35 of charge over swing)
+   * - IX-85
+     - CI on the project's machine ran the fresh clone of commit 369c12a for 3016 s and failed at its hold-out check: past the 45 minutes of our budget before its last phases. fa_1 had joined ci/sample as a hold-out cell while params.json held no fa_1 arc, so its hold-out session simulated all 12 input sequences (1296 transients at about 1.4 s each), beside the full sessions of inv_8 and nand3_2.
+     - high
+     - As the architecture's budget gives it, nand3_2 runs its hold-out grid alone and inv_8's full session keeps the refit and the rebuilt library honest. A hold-out-only session of a cell that params.json holds now simulates no state of an arc left out of it, whose row stands in signoff/pending and whose hold-out records no check reads, so fa_1's session has 8 sequences, and it starts first.
+     - ``HoldoutStates.NamedArcsKeepTheirStatesAndAnArcLeftOutKeepsNone``; the fresh-clone CI run in reports/budget.md (CI by phase)
+   * - IX-86
+     - A question named a cell, pin, sense and output edge but no output, so on fa_1, whose A, B and CIN reach COUT and SUM, the calculator could not tell the two apart: the frozen answers refused fa_1 B with "a timing group of each sense" once params.json held fa_1 (``make calculator-answers`` after ``make all`` on commit eccadae).
+     - high
+     - A question may name its output: ``--output`` on the command line and an ``output`` column after ``level`` in a question file. Where the pin reaches several outputs and none is named, the question is refused with the outputs named. The question generator writes the output of every question, and the path check's model asks each stage's own output.
+     - ``Calculator.PinOfTwoOutputsTakesTheNamedOne`` (both orders of the file), ``Questions.OutputColumnAfterTheLevel``, ``CalculatorAnswers.FrozenAnswersAreReproduced``
+   * - IX-87
+     - The state table beside the library left out a timing group whose tables took the same side state at every point, as if it had one state. fa_1 A to SUM where B differs from CIN has two states, and ``make pathcheck`` on the six-cell library of commit eccadae stopped: "the state table holds no falling entry of fa_1 A to SUM negative_unate".
+     - high
+     - The table holds every group with more than one sensitising state, whichever states the writer took.
+     - ``PathTies.OneStateAtEveryPointStillHasItsRows`` (both orders of the slower state); ``make pathcheck`` (reports/path.md)
+   * - IX-88
+     - Five of fa_1's nine timing groups are not fitted in ``make all`` on commit d766ac8. On A and B to SUM where the other two inputs are equal, the fit of the internal stage was still improving after three restarts (core rms 1.24 and 1.21 bounds). On the three groups of three stages an internal delay ran below -1000 ps (A -1861 ps fall, B -1228 ps for the second node's rise, CIN -3404 ps fall), which suggests that the delay and slope pair trades against the ramp over fa_1's slow edges. CIN to SUM where A equals B, a group like the first two, fitted and passes.
+     - high
+     - None yet. The five groups stand in signoff/pending as ``spec:model:fa_1/...`` with the fit's words. Their Liberty tables come from the records and pass signoff; the calculator refuses them, and the path check's model path names them.
+     - reports/holdout.md of that run; signoff/pending
+   * - IX-89
+     - fa_1's parked-input current misses halfway between sweep levels near its peak: -35.9% (3.59 bounds) at 1.8 V on B at A = 0, CIN = 1, and -74.8% (7.48 bounds) at 1.71 V on CIN at A = 0, B = 1 (``make all`` on commit d766ac8). The peak of a 28-device cell is narrower than the sweep's step of VDD/1000 resolves with linear interpolation, or it moves with the state that sets the largest current; which of the two was not measured.
+     - medium
+     - None yet. fa_1 answers no parked question and stands in signoff/pending as ``spec:parked:fa_1``.
+     - reports/supply.md (Parked input) of that run

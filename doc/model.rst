@@ -145,23 +145,23 @@ The gate is within 10% or 1 uA at 0.95 of nominal, at levels 0.4, 0.5 and 0.6 of
 Results
 -------
 
-reports/holdout.md gives, per timing group, edge, figure and supply, the calibrated worst error and its point, the core's worst error and count within, and the plain interpolation's worst error. In the run it names (``make all`` on commit 2572bd1), all 13 timing groups of inv_8, nand3_2, a21oi_1, mux2i_1 and ebufn_4 pass use case 1 and the droop question, ebufn_4's enable included:
+reports/holdout.md gives, per timing group, edge, figure and supply, the calibrated worst error and its point, the core's worst error and count within, and the plain interpolation's worst error. In the run it names (``make all`` on commit d766ac8, records of the decks that count the pin charge while the pin moves), 17 of the 22 timing groups of the six cells are in params.json:
 
-- the worst calibrated figure at the fitted supplies is 0.54 bounds (nand3_2 C to Y fall transition at 1.62 V), and at 0.95 of nominal 0.80 bounds (a21oi_1 B1 to Y fall delay at 1136 ps);
-- ebufn_4 A to Z is at worst 0.21 bounds at the fitted supplies and 0.35 at 0.95 of nominal, its enable 0.28 and 0.43;
-- the core alone puts 226 to 409 of each group's 432 hold-out figures within the bound, with its worst at 9.28 bounds (ebufn_4's enable, rise transition at 1.8 V);
-- the plain interpolation of the two fitted grids stays within the bound at the fitted supplies on every group, but misses in 6 groups (arc, edge, figure) of the four combinational cells at 0.95 of nominal, the worst at 2.08 bounds (inv_8 fall delay). On ebufn_4, whose grid the three-state groups refined further, it stays within 0.76 bounds.
+- all 13 groups of inv_8, nand3_2, a21oi_1, mux2i_1 and ebufn_4 pass use case 1 and the droop question, at worst 0.53 bounds at the fitted supplies (nand3_2 C to Y fall transition at 1.62 V) and 0.82 bounds at 0.95 of nominal (a21oi_1 B1 to Y fall delay at 1136 ps); ebufn_4 A to Z at worst 0.21 and 0.32 bounds, its enable 0.28 and 0.43;
+- fa_1's three groups to COUT and CIN to SUM where A equals B pass use case 1, at worst 0.75 bounds (CIN to COUT rise transition at 1.62 V). A to COUT misses at 0.95 of nominal (fall transition -5.25%, 1.05 bounds, at 1136 ps and 0.69 fF), so the calculator refuses it between the fitted supplies;
+- five of fa_1's SUM groups are not fitted. On A and B to SUM where the other two inputs are equal, the fit of the internal stage still improved after three restarts (core rms 1.24 and 1.21 bounds). On the three groups of three stages, where the other two inputs differ, an internal delay ran below its range of -1000 ps (-1861, -1228 and -3404 ps). Each stands in signoff/pending as ``spec:model:ARC``;
+- the core alone puts 230 to 413 of each fitted group's 432 hold-out figures within the bound, with its worst at 9.28 bounds (ebufn_4's enable, rise transition at 1.8 V);
+- the plain interpolation of the two fitted grids stays within the bound at the fitted supplies on every group of the first five cells, and misses on all four fitted groups of fa_1 there (at worst 2.21 bounds), whose refined grid follows only its slowest sequences. At 0.95 of nominal it misses in 9 groups, at worst 2.55 bounds (fa_1 CIN to SUM rise transition).
 
 reports/supply.md gives the same for the supply figures, from the same run:
 
-- the calibrated crowbar energy passes everywhere but on ebufn_4's enable, at worst 0.13 bounds at the fitted supplies (mux2i_1 S to Y negative, rise, +16.9% under the 2 fJ floor) and 0.22 at 0.95 of nominal; the cycle energy everywhere, at worst 0.14 and 0.26 bounds;
-- the calibrated crowbar peak misses at the fitted supplies on nand3_2 C, a21oi_1 A2 and both groups of mux2i_1 S (worst 1.76 bounds, mux2i_1 S to Y negative, +17.6%), and at 0.95 of nominal also on inv_8 and nand3_2 A and B; those figures are refused and listed in signoff/pending;
+- the calibrated crowbar energy passes everywhere but on ebufn_4's enable, at worst 0.14 bounds at the fitted supplies and 0.22 at 0.95 of nominal (inv_8 at 1136 ps and 124 fF); the cycle energy everywhere, at worst 0.45 and 0.47 bounds (fa_1 A to COUT);
+- the calibrated crowbar peak passes at the fitted supplies on 11 of the 17 groups; it misses on inv_8 (-55.3% at 1.62 V, 1136 ps and 124 fF, 3.01 bounds), nand3_2 C, a21oi_1 A2, both groups of mux2i_1 S and ebufn_4's enable, and at 0.95 of nominal also on nand3_2 A and fa_1 B to COUT; those figures are refused and listed in signoff/pending;
 - ebufn_4's enable misses its crowbar energy (+150.3% at worst) and peak (-20.6%), because the core carries no opposing current on an enable while the records carry a stack node's charge; both are refused and listed;
-- the parked current of every cell passes, at worst 0.99 bounds (mux2i_1 S at A0 = 1, A1 = 0, 0.95 of nominal, -13.6% under the 1 uA floor);
-- ebufn_4 A to Z passes every supply figure at every supply;
-- the core alone is our measure of the physics, and for supply current it is poor: over the 12 opposed groups, 1322 of 1728 crowbar energy figures, 285 of 1728 peaks and 338 of 864 cycle energies lie within their bounds at the fitted supplies, the same counts as with the networks of commit 625a542, since the joint fit was refused on every group (ebufn_4's enable adds 0 of 144 of each).
+- the parked current of the first five cells passes, at worst 0.99 bounds (mux2i_1 S at A0 = 1, A1 = 0, 0.95 of nominal). fa_1's misses halfway between sweep levels near the peak, by -35.9% at 1.8 V and -74.8% at 0.95 of nominal, and stands in signoff/pending as ``spec:parked:fa_1``;
+- the joint fit of timing and crowbar was refused on all 16 opposed groups, each on a worst that rose, so the core's supply figures are those of the timing-only networks, and reports/supply.md counts them per group.
 
-One fit, the joint one included, took 7.0 to 19.1 s of processor time per group in ``make all`` on commit 2572bd1, and a calibrated two-edge prediction 24.3 us and 26.8 us over 1404 hold-out points in two runs of its hold-out check. An earlier run on inv_8 and nand3_2 alone, with the grids refined in one round (tool of commit cde7abb), gave 0.53 and 0.58 bounds at worst.
+One fit took 7.7 to 30.3 s of processor time per group in that run, and a calibrated two-edge prediction 36.2 us over 1836 hold-out points in its hold-out check (28.7 us in the same check of the run on commit eccadae, with the same parameters).
 
 Planted faults
 --------------
@@ -188,6 +188,6 @@ The first two are a second integration of the same equations, so a doubled k, sw
 
 We chose the settings on the hold-out points of all 13 timing groups with the committed params.json, whose comparison with the C++ core needs no records (a scratch build of the playback of commit ba125ec with the settings changed). With the step above and a window of 40 C VDD / Isat, the core's own limit, inv_8 A to Y missed at a tolerance of 1e-5 by 1.23 bounds (fall delay, -0.62 ps at 1.62 V, 1136 ps and 4.17 fF), the worst group reached 0.65 bounds at 1e-6, and at 1e-7 the worst was 0.16 bounds on nand3_2 for a quarter more time on inv_8. On nand3_2 a step eight times finer at 1e-6 gave 0.08 bounds in seven times the time of 1e-7. A window of 10 C VDD / Isat, within which every point's edge ended, took 0.6 of the time of 40 on inv_8, and left the worst of all 13 groups at 0.18 bounds.
 
-``make check`` plays back the sample's arcs, inv_8 and nand3_2, right after its hold-out check (``make playback``), and the playback report (Playback of the compact model in ngspice) gives the worst of each figure per arc and edge with its point. On the hold-out records of ``make check`` on a fresh clone of commit cdf038b, whose params.json is the committed one, the 864 transients took 19 to 27 s in five runs on two cores of a shared machine, and the worst figures were 0.16 bounds against the C++ core (nand3_2 A to Y, fall transition, +0.16% at 1.62 V), 0.15 bounds for the crowbar charge (inv_8 A to Y fall, +3.5% or 0.07 fC, a difference that lies in the C++ core's own integration, Design review, IX-83) and 0.58 bounds with the residual against the records (nand3_2 C to Y, fall delay, -2.90% at 1.71 V and 1136 ps). The same run's hold-out sessions of a21oi_1, mux2i_1 and ebufn_4 give all 13 groups, two-stage and enable groups included, and there the worst figures were 0.18, 0.15 and 0.79 bounds (a21oi_1 B1 to Y, fall delay, +3.97% at 1.71 V). That run of ``ixsat playback`` over the five cells is not part of CI.
+``make check`` plays back the arcs of inv_8 (from its full session) and nand3_2 (from its hold-out session), right after its hold-out check (``make playback``), and the playback report (Playback of the compact model in ngspice) gives the worst of each figure per arc and edge with its point. On the hold-out records of ``make check`` on a fresh clone of commit cdf038b, whose params.json is the committed one, the 864 transients took 19 to 27 s in five runs on two cores of a shared machine, and the worst figures were 0.16 bounds against the C++ core (nand3_2 A to Y, fall transition, +0.16% at 1.62 V), 0.15 bounds for the crowbar charge (inv_8 A to Y fall, +3.5% or 0.07 fC, a difference that lies in the C++ core's own integration, Design review, IX-83) and 0.58 bounds with the residual against the records (nand3_2 C to Y, fall delay, -2.90% at 1.71 V and 1136 ps). The same run's hold-out sessions of a21oi_1, mux2i_1 and ebufn_4 give all 13 groups, two-stage and enable groups included, and there the worst figures were 0.18, 0.15 and 0.79 bounds (a21oi_1 B1 to Y, fall delay, +3.97% at 1.71 V). That run of ``ixsat playback`` over the five cells is not part of CI.
 
 ``ixsat playback --cell C --write FILE.sp`` writes the law and the subcircuits of one cell for a deck of one's own, after a first line that names the command. An edge of two or three stages takes vdd, tcross (when its input crosses its threshold) and ramp (the input's 0 to 100% time) as instance parameters.

@@ -4,19 +4,20 @@ Each figure names its run. The machine has 8 cores, and CI is timed on two of th
 
 ## Seconds per two-edge point
 
-Each cell has one ngspice session of the arc deck. It carries a sweep of the dense grid (every point and every geometric midpoint) for each refinement round, the frozen grid at 0.90 of nominal, the hold-out grid at three supplies, the input edges that leave the output still, every leakage state and the parked-input sweeps. ebufn_4 has a second session of the three-state deck (decks/three_state.sp), with one edge per transient. The sessions below shared the machine with other work, so a point's time includes that sharing and the 10 s or so of model loading.
+Each cell has one ngspice session of the arc deck. It carries a sweep of the dense grid (every point and every geometric midpoint) for each refinement round, the frozen grid at 0.90 of nominal, the hold-out grid at three supplies, the input edges that leave the output still, every leakage state and the parked-input sweeps. fa_1 refines on its slowest sequences in `make refine` alone, so its session carries the frozen grid, the 0.90 grid and the hold-out grid of all 12 input sequences, each transient serving both outputs where the pin moves both. ebufn_4 has a second session of the three-state deck (decks/three_state.sp), with one edge per transient. A point's time below includes the sharing of the machine and the 10 s or so of model loading.
 
-| cell | side states | two-edge points | input-energy and leakage points | parked sweeps | session | per two-edge point | run |
+| cell | side states | two-edge records | input-energy and leakage records | parked sweeps | session | per two-edge record | run |
 |---|---|---|---|---|---|---|---|
-| inv_8 | 1 | 2537 | 2 | 5 | 696 s | 0.27 s | `make simulate` with the tool of commit 006c08d (decks of commit c48d42d), the four sessions and an ebufn_4 session side by side on cores 2 to 7 |
-| nand3_2 | 3 | 3024 | 116 | 15 | 686 s | 0.23 s | the same run |
-| a21oi_1 | 5 | 9555 | 99 | 25 | 3408 s | 0.36 s | the same run |
-| mux2i_1 | 6 | 5670 | 74 | 30 | 1820 s | 0.32 s | the same run |
-| ebufn_4 | 1 | 1881 | 4 | 15 | 659 s | 0.35 s | `make simulate CELLS=ebufn_4` with the tool of commit 7ea8ec9, on cores 2 and 3 |
+| inv_8 | 1 | 2537 | 2 | 5 | 1002 s | 0.39 s | `make -j5 simulate` of the first five cells with the decks that commit cdbf3b3 holds, five sessions and a `make refine` of fa_1 side by side on 8 cores |
+| nand3_2 | 3 | 3024 | 116 | 15 | 1018 s | 0.34 s | the same run |
+| mux2i_1 | 6 | 5670 | 74 | 30 | 2747 s | 0.48 s | the same run |
+| ebufn_4 | 1 | 1881 | 4 | 15 | 903 s | 0.48 s | the same run |
+| a21oi_1 | 5 | 9555 | 99 | 25 | 7430 s | 0.78 s | `make -j2 simulate CELLS="a21oi_1 fa_1"` with the same decks (tool of commit 369c12a), the two sessions alone on the machine |
+| fa_1 | 18 (12 sequences) | 6984 from 4656 transients | 8 | 60 | 6674 s | 1.43 s a transient | the same run |
 
-The same four sessions took 1286 s, 1284 s, 8207 s and 3468 s in `make simulate` with the decks of commit c48d42d while other work shared the machine, and 755 s, 737 s, 3607 s and 2103 s with the earlier decks of commit 17d71ca (no crowbar device currents and no parked sweeps).
+ebufn_4's three-state session holds 6906 transients of one edge each (3762 enables, 3142 disables and the two output-charge runs) and took 2285 s (0.33 s a transient) in the first run above. The a21oi_1 session of the first run ended unfinished at 9542 of its 9679 points after 2 hours, when the machine's processes were stopped, and the second run simulated it again from the start.
 
-ebufn_4's three-state session holds 6906 transients of one edge each: the two output-charge runs, the enables and disables of both output edges in each of the three refinement rounds (the last holds the frozen grid), the enables at 0.90 of nominal on the frozen grid, the enables on the hold-out grid at three supplies and the disables on it at nominal. It took 2048 s (0.30 s a transient) in the run above, after the arc deck's session. Freezing ebufn_4's grid with the three-state groups (`make refine CELLS=ebufn_4` with the tool of commit 7ea8ec9) simulated rounds of 845, 2375 and 4455 points (the arc deck's and the three-state deck's together), about 35 minutes on one core. The hold-out-only session that CI runs for ebufn_4 has the same 108 two-edge points and 290 three-state transients as before.
+fa_1's cost was measured before its session was planned: a probe of 24 transients (every sequence at the fastest and the slowest kit slew, one load) took 362 s beside five other sessions, the slow slews setting most of it. Its grid was frozen by `make refine CELLS=fa_1` on the slowest sequence of each output and sense, three of the 12 (A at B = 0 and CIN = 1, B at A = 0 and CIN = 1, A at B = 0 and CIN = 0), in sweeps of 882, 845, 1785 and 2565 points, the rounds after the first only next to the last splits; it took 65 minutes on one core beside other sessions and ended at 10 slews by 14 loads. Its session then took 6674 s, 111 minutes, within the two hours of one core that the plan gives.
 
 ## Model benchmarks
 
@@ -24,8 +25,8 @@ These are benchmarks, not timed tests.
 
 | figure | goal | measured | run |
 |---|---|---|---|
-| fit of one arc, processor seconds | 60 s | 7.0 to 19.1 s over the 13 timing groups, the joint fit of timing and crowbar included (inv_8 A to Y the longest, with 704 fit points) | `make all` on commit 2572bd1, build/reports/holdout.md (reports/holdout.md) |
-| one calibrated two-edge prediction | 50 us | 24.3 us and 26.8 us, over the 1404 hold-out points of those groups | two runs of `ixsat holdout-check` in the same `make all` |
+| fit of one arc, processor seconds | 60 s | 7.7 to 30.3 s over the 17 fitted timing groups, the joint fit of timing and crowbar included (a21oi_1 A2 to Y the longest) | `make all` on commit d766ac8, reports/holdout.md |
+| one calibrated two-edge prediction | 50 us | 36.2 us over the 1836 hold-out points of those groups, and 28.7 us in the same check of `make all` on commit eccadae with the same parameters | `ixsat holdout-check` in the same `make all` |
 
 A prediction costs about 37 us on an idle core (the benchmark of commit cde7abb on inv_8 and nand3_2). The integration is adaptive, so a prediction takes 20 to 40 accepted steps instead of the 1500 fixed ones of commit 1ee5f36, which took 1.3 to 1.7 ms.
 
@@ -45,7 +46,7 @@ The calculator checks an asked arc's stored core values on a sample of its fit p
 
 The question was `ixsat predict --params P --cell CELL --pin PIN --edge fall --slew 50e-12 --load 10e-15 --vdd 1.8`, and the file was `ixsat predict --params P --questions Q --out A`, where Q holds the questions of `ixsat questions --params model/params.json --count 10000 --seed 25` without their first line, 769 or 770 on each of the 13 arcs. The last row adds `--figures delay transition`.
 
-Both goals are met with a params.json that carries the digest. With the committed model/params.json one question still misses on inv_8 and nand3_2, and the row stays in signoff/pending until `make all` writes model/params.json again.
+Both goals are met with a params.json that carries the digest. `make all` on commit d766ac8 wrote model/params.json with it, for the six cells. With that file and the tool of commit d766ac8 on core 6, with two ngspice runs elsewhere on the machine, one question took 13.0 ms on inv_8 A to Y, 9.3 ms on nand3_2 A to Y and 8.7 ms on mux2i_1 A0 to Y (the mean of 20 runs each, timed by `date` around the loop), and 10,000 questions from a file 0.45 and 0.46 s in two runs (`/usr/bin/time`), so the row of the question time left signoff/pending.
 
 Where a question's time goes, from `perf record` of 20 questions on inv_8 A to Y with the digest (commit b7aa997), as shares of the process. The times of the old ways in this list come from scratch probes during the work, which timed one step both ways on this machine and were not kept.
 
