@@ -6,6 +6,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <functional>
 #include <sstream>
 
 #include "commands/commands.h"
@@ -188,27 +189,25 @@ TEST(PathTies, NearestGridPointInBothOrders) {
   EXPECT_THROW(nearestState(states, "mux2i_1", "A1", "Y", "negative_unate", true, 50e-12, 4e-15), KitError);
 }
 
-TEST(PathTies, SlowerSideStateOfEachOutputEdgeInBothOrders) {
+namespace {
+
+// mux2i_1 A0 to Y at the two side states with S = 0, on the grid, with each state's output delays
+// (rising and falling output), and a leakage record of every input state.
+struct Mux2iA0 {
   CellSpec cell = readCellSpec(projectPath("cells"), "mux2i_1");
   Arc arc;
-  for (const auto &each : cell.combinationalArcs())
-    if (each.related == "A0" && each.output == "Y") arc = each;
-  ASSERT_EQ(arc.related, "A0");
-  Grid grid{{2e-11, 5e-11}, {1e-15, 4e-15}};
-
-  // levels of A1 and S for each side state; the two states with S = 0 sensitise A0
   std::vector<size_t> sensitising;
-  for (size_t k = 0; k < arc.states.size(); ++k)
-    if (!arc.states[k].levels.at("S")) sensitising.push_back(k);
-  ASSERT_EQ(sensitising.size(), 2u);
-
-  for (bool highIsSlowerRising : {true, false}) {
+  Grid grid{{2e-11, 5e-11}, {1e-15, 4e-15}};
+  Mux2iA0() {
+    for (const auto &each : cell.combinationalArcs())
+      if (each.related == "A0" && each.output == "Y") arc = each;
+    for (size_t k = 0; k < arc.states.size(); ++k)
+      if (!arc.states[k].levels.at("S")) sensitising.push_back(k);
+  }
+  std::vector<Record> records(const std::function<std::pair<double, double>(bool a1)> &delays) const {
     std::vector<Record> records;
     for (size_t state : sensitising) {
-      bool a1 = arc.states[state].levels.at("A1");
-      // on the rising output one level of A1 is slower, on the falling output the other
-      double rise = a1 == highIsSlowerRising ? 149e-12 : 119e-12;
-      double fall = a1 == highIsSlowerRising ? 55e-12 : 64e-12;
+      auto [rise, fall] = delays(arc.states[state].levels.at("A1"));
       for (double slew : grid.slew)
         for (double load : grid.load) {
           Record record;
@@ -238,11 +237,25 @@ TEST(PathTies, SlowerSideStateOfEachOutputEdgeInBothOrders) {
           leak.fields = {{"il", 1e-11}, {"ib", 1e-12}};
           records.push_back(leak);
         }
+    return records;
+  }
+};
 
+}  // namespace
+
+TEST(PathTies, SlowerSideStateOfEachOutputEdgeInBothOrders) {
+  Mux2iA0 mux;
+  ASSERT_EQ(mux.arc.related, "A0");
+  ASSERT_EQ(mux.sensitising.size(), 2u);
+  for (bool highIsSlowerRising : {true, false}) {
+    // on the rising output one level of A1 is slower, on the falling output the other
+    auto records = mux.records([&](bool a1) {
+      return a1 == highIsSlowerRising ? std::make_pair(149e-12, 55e-12) : std::make_pair(119e-12, 64e-12);
+    });
     for (int order = 0; order < 2; ++order) {
       CellLiberty liberty;
-      liberty.spec = cell;
-      liberty.arcs.push_back(arcTables(records, arc, grid, sensitising));
+      liberty.spec = mux.cell;
+      liberty.arcs.push_back(arcTables(records, mux.arc, mux.grid, mux.sensitising));
       auto states = parseStateTable(stateTable({liberty}, "test"), "test");
       for (double load : {1e-15, 3e-15}) {
         auto rising = nearestState(states, "mux2i_1", "A0", "Y", "negative_unate", true, 30e-12, load);
@@ -330,55 +343,19 @@ TEST(PathTies, WrongEdgeTiesFailTheStageOnMux2i) {
 // A group of two side states whose tables took the same state at every point still has its rows, so
 // the path ties that state (fa_1's A to SUM where B differs from CIN was such a group).
 TEST(PathTies, OneStateAtEveryPointStillHasItsRows) {
-  CellSpec cell = readCellSpec(projectPath("cells"), "mux2i_1");
-  Arc arc;
-  for (const auto &each : cell.combinationalArcs())
-    if (each.related == "A0" && each.output == "Y") arc = each;
-  ASSERT_EQ(arc.related, "A0");
-  Grid grid{{2e-11, 5e-11}, {1e-15, 4e-15}};
-  std::vector<size_t> sensitising;
-  for (size_t k = 0; k < arc.states.size(); ++k)
-    if (!arc.states[k].levels.at("S")) sensitising.push_back(k);
-  ASSERT_EQ(sensitising.size(), 2u);
+  Mux2iA0 mux;
+  ASSERT_EQ(mux.sensitising.size(), 2u);
   for (bool slowHigh : {true, false}) {
-    std::vector<Record> records;
-    for (size_t state : sensitising) {
-      // one level of A1 is slower on both output edges
-      double delay = arc.states[state].levels.at("A1") == slowHigh ? 150e-12 : 120e-12;
-      for (double slew : grid.slew)
-        for (double load : grid.load) {
-          Record record;
-          record.point.id = "p" + std::to_string(state);
-          record.point.related = "A0";
-          record.point.output = "Y";
-          record.point.state = state;
-          record.point.levels = arc.states[state].levels;
-          record.point.slew = slew;
-          record.point.load = load;
-          record.point.deckLoad = load;
-          record.point.vdd = 1.8;
-          record.point.outputRisesFirst = false;
-          record.fields = {{"d_r", delay}, {"d_f", delay}, {"s_r", 30e-12}, {"s_f", 40e-12},
-                           {"q_r", -1e-15}, {"q_f", -2e-15}, {"t0", 2e-11}, {"t1", 1e-9}, {"tstop", 2e-9}};
-          records.push_back(record);
-        }
-    }
-    for (int a0 = 0; a0 < 2; ++a0)
-      for (int a1 = 0; a1 < 2; ++a1)
-        for (int s = 0; s < 2; ++s) {
-          Record leak;
-          leak.point.kind = PointKind::Leakage;
-          leak.point.id = "leak" + std::to_string(a0) + std::to_string(a1) + std::to_string(s);
-          leak.point.levels = {{"A0", a0 == 1}, {"A1", a1 == 1}, {"S", s == 1}};
-          leak.point.vdd = 1.8;
-          leak.fields = {{"il", 1e-11}, {"ib", 1e-12}};
-          records.push_back(leak);
-        }
+    // one level of A1 is slower on both output edges
+    auto records = mux.records([&](bool a1) {
+      double delay = a1 == slowHigh ? 150e-12 : 120e-12;
+      return std::make_pair(delay, delay);
+    });
     CellLiberty liberty;
-    liberty.spec = cell;
-    liberty.arcs.push_back(arcTables(records, arc, grid, sensitising));
+    liberty.spec = mux.cell;
+    liberty.arcs.push_back(arcTables(records, mux.arc, mux.grid, mux.sensitising));
     auto states = parseStateTable(stateTable({liberty}, "test"), "test");
-    EXPECT_EQ(states.size(), 2 * grid.slew.size() * grid.load.size());
+    EXPECT_EQ(states.size(), 2 * mux.grid.slew.size() * mux.grid.load.size());
     for (bool rise : {true, false})
       EXPECT_EQ(nearestState(states, "mux2i_1", "A0", "Y", "negative_unate", rise, 30e-12, 2e-15).at("A1"), slowHigh);
   }
