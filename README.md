@@ -8,7 +8,7 @@ The same model answers the supply-current questions: the crowbar energy and peak
 
 The cells are inv_8, nand3_2, a21oi_1, mux2i_1, ebufn_4 and fa_1, and all six are in the library (liberty/ixsat_tt.lib). fa_1 has two outputs: each transient moves every output that the pin moves, the output that it leaves still carries a fixed 5 fF, each output's tables are indexed by its own load, and its internal energy is split so that the two outputs' tables add up to what the cell draws (doc/model.rst, Two outputs). What is not built yet is listed in signoff/pending.
 
-ebufn_4's Z is a three-state output with a capacitance of its own. Its load index is the total net capacitance: the deck capacitor is the index less our Z capacitance, measured with the driver off (TE_B high) and frozen with the cell's grid, and the library writes that capacitance on Z, so OpenSTA adds it to the wire once. The three-state arcs have their own deck (decks/three_state.sp) with one edge per transient. An enable starts from the DC state of the disabled cell with A already at its new level and Z held at its old rail by a keeper switch, which lets go as the TE_B edge begins. A disable is measured into a 10 kohm pull resistor to the opposite rail until Z has moved 10% of the swing. The three-state groups take part in the refinement of the cell's grid, and the writer puts a three-state arc in the library only where its tables, interpolated as a timing tool does, meet its own hold-out records at nominal supply within 5% or 2 ps. Both do (enable at worst 0.30 bounds, disable 0.33, in `make all` on commit 2572bd1), so the library carries ebufn_4's A to Z, three_state_enable and three_state_disable arcs, its three_state function and its Z capacitance.
+ebufn_4's Z is a three-state output with a capacitance of its own. Its load index is the total net capacitance: the deck capacitor is the index less our Z capacitance, measured with the driver off (TE_B high) and frozen with the cell's grid, and the library writes that capacitance on Z, so OpenSTA adds it to the wire once. The three-state arcs have their own deck (decks/three_state.sp) with one edge per transient. An enable starts from the DC state of the disabled cell with A already at its new level and Z held at its old rail by a keeper switch, which lets go as the TE_B edge begins. A disable is measured into a 10 kohm pull resistor to the opposite rail until Z has moved 10% of the swing. The three-state groups take part in the refinement of the cell's grid, and the writer puts a three-state arc in the library only where its tables, interpolated as a timing tool does, meet its own hold-out records at nominal supply within 5% or 2 ps. Both do (enable at worst 0.30 bounds, disable 0.33, in `make all` on commit d766ac8), so the library carries ebufn_4's A to Z, three_state_enable and three_state_disable arcs, its three_state function and its Z capacitance.
 
 signoff's arcs check simulates ebufn_4 with the load index on Z as the deck capacitor, on top of Z's own capacitance in the extracted cell, so its items of that cell stand under a pending row marked 'tool:' (doc/design_review.rst, IX-57). `make dcalc` stands in for A to Z, and `make enablecheck` holds one enable against a hand deck of the same state.
 
