@@ -93,7 +93,7 @@ Fit
 
 The fit points are the refined Liberty grid at nominal supply and the same grid at 0.90 of nominal. Residuals are errors of delay and transition divided by the acceptance bound (the larger of 5% and 2 ps), so the fit works on the metric of the check. Eigen's Levenberg-Marquardt takes forward differences with a fixed step of 1e-4 in the logarithms. The integration is adaptive, so the predicted delays move in small steps as the parameters change, and Eigen's default step of the square root of the machine epsilon would difference that noise instead of the slope.
 
-The fit is staged. The quadratic core (alpha and Kv held at 2 and 1) is fitted from a fixed start, and its result starts the extended core. Eigen reports convergence on a small relative step even where the damping has only shrunk the step, so a stage counts as converged only when a run started from its end point lowers the rms by less than 1%, or ends below 1e-6 bounds, as on records that a core made itself. Up to three such restarts are made, each within 2000 residual evaluations. A stage still improving after them has stalled, and the arc fails. A parameter that leaves its plausible range is held at its neutral value and the arc refitted:
+The fit is staged. The quadratic core (alpha and Kv held at 2 and 1) is fitted from a fixed start, and its result starts the extended core. Eigen reports convergence on a small relative step even where the damping has only shrunk the step, so a stage counts as converged only when a run started from its end point lowers the rms by less than 1%, or ends below 1e-6 bounds, as on records that a core made itself. Up to ten such restarts are made, each within 2000 residual evaluations. A stage still improving after them has stalled, and the arc fails. With three, fa_1 A and B to SUM where the other two inputs are equal stalled at 1.24 and 1.21 bounds; with ten they settle after 7 and 8 runs at the same rms (a scratch fit of fa_1 alone on the records of ``make all`` on commit d766ac8), and every other group settles within three as before. A parameter that leaves its plausible range is held at its neutral value and the arc refitted:
 
 =========  ===================  ==============
 parameter  plausible range      neutral value

@@ -52,7 +52,7 @@ std::vector<Target> groupTargets(const std::vector<Record> &records, const Timin
 
 struct FitSettings {
   int maxEvaluations = 2000;   // residual evaluations of one Levenberg-Marquardt run, Jacobian columns included
-  int restarts = 3;            // runs from the end point that may still lower the rms
+  int restarts = 10;           // runs from the end point that may still lower the rms
   double settled = 0.01;       // a run that lowers the rms by less than this share has converged
   double exact = 1e-6;         // bounds; an rms below this has converged, as on a model's own figures
   // The joint fit weighs the crowbar residuals so that at the timing fit's end point they carry this
