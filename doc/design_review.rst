@@ -591,10 +591,10 @@ Both were run with the tool and decks of commit 7522257.
      - The table holds every group with more than one sensitising state, whichever states the writer took.
      - ``PathTies.OneStateAtEveryPointStillHasItsRows`` (both orders of the slower state); ``make pathcheck`` (reports/path.md)
    * - IX-88
-     - Five of fa_1's nine timing groups are not fitted in ``make all`` on commit d766ac8. On A and B to SUM where the other two inputs are equal, the fit of the internal stage was still improving after three restarts (core rms 1.24 and 1.21 bounds). On the three groups of three stages an internal delay ran below -1000 ps (A -1861 ps fall, B -1228 ps for the second node's rise, CIN -3404 ps fall), which suggests that the delay and slope pair trades against the ramp over fa_1's slow edges. CIN to SUM where A equals B, a group like the first two, fitted and passes.
+     - Five of fa_1's nine timing groups were not fitted in ``make all`` on commit d766ac8. On A and B to SUM where the other two inputs are equal, the fit of the internal stage was still improving after three restarts (core rms 1.24 and 1.21 bounds). On the three groups of three stages an internal delay ran below -1000 ps (A -1861 ps fall, B -1228 ps for the second node's rise, CIN -3404 ps fall), which suggests that the two nodes' delays, of which the output sees mostly the sum, trade against each other over fa_1's slow edges. CIN to SUM where A equals B, a group like the first two, fitted and passed.
      - high
-     - None yet. The five groups stand in signoff/pending as ``spec:model:fa_1/...`` with the fit's words. Their Liberty tables come from the records and pass signoff; the calculator refuses them, and the path check's model path names them.
-     - reports/holdout.md of that run; signoff/pending
+     - The fit makes up to ten restarts, so the two groups of two stages settle (7 and 8 runs, ``make all`` on commit b1cad2c) and pass use case 1; they miss at 0.95 of nominal and stand in signoff/pending as droop misses. Every other group settled within three restarts, and its entry in params.json is the same to the byte. The three groups of three stages have no fix yet and stand in signoff/pending as ``spec:model:fa_1/...`` with the fit's words; their Liberty tables come from the records and pass signoff, the calculator refuses them, and the path check's model path names them.
+     - ``Fit.StoppedFitIsRefusedAsStalled``; reports/holdout.md of that run; signoff/pending
    * - IX-89
      - fa_1's parked-input current misses halfway between sweep levels near its peak: -35.9% (3.59 bounds) at 1.8 V on B at A = 0, CIN = 1, and -74.8% (7.48 bounds) at 1.71 V on CIN at A = 0, B = 1 (``make all`` on commit d766ac8). The peak of a 28-device cell is narrower than the sweep's step of VDD/1000 resolves with linear interpolation, or it moves with the state that sets the largest current; which of the two was not measured.
      - medium

@@ -145,23 +145,23 @@ The gate is within 10% or 1 uA at 0.95 of nominal, at levels 0.4, 0.5 and 0.6 of
 Results
 -------
 
-reports/holdout.md gives, per timing group, edge, figure and supply, the calibrated worst error and its point, the core's worst error and count within, and the plain interpolation's worst error. In the run it names (``make all`` on commit d766ac8, records of the decks that count the pin charge while the pin moves), 17 of the 22 timing groups of the six cells are in params.json:
+reports/holdout.md gives, per timing group, edge, figure and supply, the calibrated worst error and its point, the core's worst error and count within, and the plain interpolation's worst error. In the run it names (``make all`` on commit b1cad2c, records of the decks that count the pin charge while the pin moves), 19 of the 22 timing groups of the six cells are in params.json:
 
 - all 13 groups of inv_8, nand3_2, a21oi_1, mux2i_1 and ebufn_4 pass use case 1 and the droop question, at worst 0.53 bounds at the fitted supplies (nand3_2 C to Y fall transition at 1.62 V) and 0.82 bounds at 0.95 of nominal (a21oi_1 B1 to Y fall delay at 1136 ps); ebufn_4 A to Z at worst 0.21 and 0.32 bounds, its enable 0.28 and 0.43;
-- fa_1's three groups to COUT and CIN to SUM where A equals B pass use case 1, at worst 0.75 bounds (CIN to COUT rise transition at 1.62 V). A to COUT misses at 0.95 of nominal (fall transition -5.25%, 1.05 bounds, at 1136 ps and 0.69 fF), so the calculator refuses it between the fitted supplies;
-- five of fa_1's SUM groups are not fitted. On A and B to SUM where the other two inputs are equal, the fit of the internal stage still improved after three restarts (core rms 1.24 and 1.21 bounds). On the three groups of three stages, where the other two inputs differ, an internal delay ran below its range of -1000 ps (-1861, -1228 and -3404 ps). Each stands in signoff/pending as ``spec:model:ARC``;
+- fa_1's six groups of fewer than three stages, to COUT and to SUM where the other two inputs are equal, pass use case 1, at worst 0.75 bounds (CIN to COUT rise transition at 1.62 V). A to COUT and A and B to SUM miss at 0.95 of nominal (fall transition at 1136 ps and 0.69 fF: -5.25%, -6.90% and -6.10%, up to 1.38 bounds), so the calculator refuses them between the fitted supplies;
+- fa_1's three groups of three stages, to SUM where the other two inputs differ, are not fitted: an internal delay ran below its range of -1000 ps (-1861, -1228 and -3404 ps). Each stands in signoff/pending as ``spec:model:ARC``;
 - the core alone puts 230 to 413 of each fitted group's 432 hold-out figures within the bound, with its worst at 9.28 bounds (ebufn_4's enable, rise transition at 1.8 V);
-- the plain interpolation of the two fitted grids stays within the bound at the fitted supplies on every group of the first five cells, and misses on all four fitted groups of fa_1 there (at worst 2.21 bounds), whose refined grid follows only its slowest sequences. At 0.95 of nominal it misses in 9 groups, at worst 2.55 bounds (fa_1 CIN to SUM rise transition).
+- the plain interpolation of the two fitted grids stays within the bound at the fitted supplies on every group of the first five cells, and misses on all six fitted groups of fa_1 there (at worst 2.21 bounds), whose refined grid follows only its slowest sequences. At 0.95 of nominal it misses in 11 groups, at worst 2.55 bounds (fa_1 A to SUM rise transition).
 
 reports/supply.md gives the same for the supply figures, from the same run:
 
 - the calibrated crowbar energy passes everywhere but on ebufn_4's enable, at worst 0.14 bounds at the fitted supplies and 0.22 at 0.95 of nominal (inv_8 at 1136 ps and 124 fF); the cycle energy everywhere, at worst 0.45 and 0.47 bounds (fa_1 A to COUT);
-- the calibrated crowbar peak passes at the fitted supplies on 11 of the 17 groups; it misses on inv_8 (-55.3% at 1.62 V, 1136 ps and 124 fF, 3.01 bounds), nand3_2 C, a21oi_1 A2, both groups of mux2i_1 S and ebufn_4's enable, and at 0.95 of nominal also on nand3_2 A and fa_1 B to COUT; those figures are refused and listed in signoff/pending;
+- the calibrated crowbar peak passes at the fitted supplies on 13 of the 19 groups; it misses on inv_8 (-55.3% at 1.62 V, 1136 ps and 124 fF, 3.01 bounds), nand3_2 C, a21oi_1 A2, both groups of mux2i_1 S and ebufn_4's enable, and at 0.95 of nominal also on nand3_2 A and fa_1 B to COUT; those figures are refused and listed in signoff/pending;
 - ebufn_4's enable misses its crowbar energy (+150.3% at worst) and peak (-20.6%), because the core carries no opposing current on an enable while the records carry a stack node's charge; both are refused and listed;
 - the parked current of the first five cells passes, at worst 0.99 bounds (mux2i_1 S at A0 = 1, A1 = 0, 0.95 of nominal). fa_1's misses halfway between sweep levels near the peak, by -35.9% at 1.8 V and -74.8% at 0.95 of nominal, and stands in signoff/pending as ``spec:parked:fa_1``;
-- the joint fit of timing and crowbar was refused on all 16 opposed groups, each on a worst that rose, so the core's supply figures are those of the timing-only networks, and reports/supply.md counts them per group.
+- the joint fit of timing and crowbar was refused on all 18 opposed groups, each on a worst that rose, so the core's supply figures are those of the timing-only networks, and reports/supply.md counts them per group.
 
-One fit took 7.7 to 30.3 s of processor time per group in that run, and a calibrated two-edge prediction 36.2 us over 1836 hold-out points in its hold-out check (28.7 us in the same check of the run on commit eccadae, with the same parameters).
+One fit took 6.7 to 37.2 s of processor time per group in that run (fa_1 B to SUM the longest, with 8 runs), and a calibrated two-edge prediction 31.0 us over 2052 hold-out points in its hold-out check.
 
 Planted faults
 --------------

@@ -2,13 +2,13 @@
 
 Ixsat characterises sky130_fd_sc_hd cells from their own layouts. Each cell is extracted from the kit's GDS with Magic, simulated in ngspice with one session per cell, and written as NLDM Liberty. Every table entry comes from one of our own ngspice runs. Units, thresholds, the driver waveform and the table indices are read from the kit's tt Liberty, and no table value of the kit enters our files.
 
-Beside the tables, a compact model answers delay questions without a new SPICE run. Its core is the MOS discharge of the article "Switching times and power" (sections "The discharge of the output" and "Cross-conduction power") with the velocity saturation of its section "What speed depends on", fitted per arc with Eigen's Levenberg-Marquardt on the refined Liberty grid at nominal supply and at 0.90 of it. A calibration holds the core to those runs: an answer is the core plus the residual (ngspice less core) interpolated in log slew, log load and supply. An arc enters build/model/params.json only when every calibrated hold-out figure at nominal and 0.90 is within 5% or 2 ps, and the points at 0.95 of nominal decide whether it answers between the two supplies. Every timing group of inv_8, nand3_2, a21oi_1, mux2i_1 and ebufn_4 passes both, ebufn_4's TE_B to Z enable included, at worst 0.53 bounds at the fitted supplies and 0.82 at 0.95 of nominal (reports/holdout.md, from `make all` on commit d766ac8). Of fa_1's nine groups, the three to COUT and CIN to SUM where A equals B pass use case 1 (worst 0.75 bounds), and all but A to COUT pass at 0.95 of nominal; the other five SUM groups are not fitted, two because the fit of the internal stage stalls and three, the groups of three stages, because an internal delay runs far below zero, and they stand in signoff/pending by name. ebufn_4's disable has no model and stands in signoff/pending too. doc/model.rst describes the design.
+Beside the tables, a compact model answers delay questions without a new SPICE run. Its core is the MOS discharge of the article "Switching times and power" (sections "The discharge of the output" and "Cross-conduction power") with the velocity saturation of its section "What speed depends on", fitted per arc with Eigen's Levenberg-Marquardt on the refined Liberty grid at nominal supply and at 0.90 of it. A calibration holds the core to those runs: an answer is the core plus the residual (ngspice less core) interpolated in log slew, log load and supply. An arc enters build/model/params.json only when every calibrated hold-out figure at nominal and 0.90 is within 5% or 2 ps, and the points at 0.95 of nominal decide whether it answers between the two supplies. Every timing group of inv_8, nand3_2, a21oi_1, mux2i_1 and ebufn_4 passes both, ebufn_4's TE_B to Z enable included, at worst 0.53 bounds at the fitted supplies and 0.82 at 0.95 of nominal (reports/holdout.md, from `make all` on commit b1cad2c). Of fa_1's nine groups, the six of fewer than three stages (to COUT, and to SUM where the other two inputs are equal) pass use case 1 (worst 0.75 bounds); A to COUT and A and B to SUM miss at 0.95 of nominal, so the calculator refuses them between the fitted supplies. The three groups of three stages (to SUM where the other two inputs differ) are not fitted, because an internal delay runs far below zero, and they stand in signoff/pending by name. ebufn_4's disable has no model and stands in signoff/pending too. doc/model.rst describes the design.
 
-The same model answers the supply-current questions: the crowbar energy and peak of an edge (the channel current of the output stage's devices that oppose it), the VPWR energy of a cycle, and the static current with one input parked at a level. Each is calibrated to our records like delay, and judged on the same hold-out points (reports/supply.md, the same run). The crowbar energy and the cycle energy of the 17 timing groups in params.json pass at every supply, except the crowbar energy of ebufn_4's enable, whose records carry the charge of a stack node that the core has no part for. The crowbar peak passes at the fitted supplies on 11 of the 17 groups and is answered between them on 9. The parked current passes at every supply on the first five cells; fa_1's misses by up to 74.8% halfway between sweep levels near its peak, and fa_1 answers no parked question. Where a figure misses, it is refused and stands in signoff/pending with its worst error. A refit of the networks on timing and crowbar together was refused on every group, because it raised a calibrated worst error of timing, crowbar energy or cycle energy (reports/supply.md).
+The same model answers the supply-current questions: the crowbar energy and peak of an edge (the channel current of the output stage's devices that oppose it), the VPWR energy of a cycle, and the static current with one input parked at a level. Each is calibrated to our records like delay, and judged on the same hold-out points (reports/supply.md, the same run). The crowbar energy and the cycle energy of the 19 timing groups in params.json pass at every supply, except the crowbar energy of ebufn_4's enable, whose records carry the charge of a stack node that the core has no part for. The crowbar peak passes at the fitted supplies on 13 of the 19 groups and is answered between them on 11. The parked current passes at every supply on the first five cells; fa_1's misses by up to 74.8% halfway between sweep levels near its peak, and fa_1 answers no parked question. Where a figure misses, it is refused and stands in signoff/pending with its worst error. A refit of the networks on timing and crowbar together was refused on every group, because it raised a calibrated worst error of timing, crowbar energy or cycle energy (reports/supply.md).
 
 The cells are inv_8, nand3_2, a21oi_1, mux2i_1, ebufn_4 and fa_1, and all six are in the library (liberty/ixsat_tt.lib). fa_1 has two outputs: each transient moves every output that the pin moves, the output that it leaves still carries a fixed 5 fF, each output's tables are indexed by its own load, and its internal energy is split so that the two outputs' tables add up to what the cell draws (doc/model.rst, Two outputs). What is not built yet is listed in signoff/pending.
 
-ebufn_4's Z is a three-state output with a capacitance of its own. Its load index is the total net capacitance: the deck capacitor is the index less our Z capacitance, measured with the driver off (TE_B high) and frozen with the cell's grid, and the library writes that capacitance on Z, so OpenSTA adds it to the wire once. The three-state arcs have their own deck (decks/three_state.sp) with one edge per transient. An enable starts from the DC state of the disabled cell with A already at its new level and Z held at its old rail by a keeper switch, which lets go as the TE_B edge begins. A disable is measured into a 10 kohm pull resistor to the opposite rail until Z has moved 10% of the swing. The three-state groups take part in the refinement of the cell's grid, and the writer puts a three-state arc in the library only where its tables, interpolated as a timing tool does, meet its own hold-out records at nominal supply within 5% or 2 ps. Both do (enable at worst 0.30 bounds, disable 0.33, in `make all` on commit d766ac8), so the library carries ebufn_4's A to Z, three_state_enable and three_state_disable arcs, its three_state function and its Z capacitance.
+ebufn_4's Z is a three-state output with a capacitance of its own. Its load index is the total net capacitance: the deck capacitor is the index less our Z capacitance, measured with the driver off (TE_B high) and frozen with the cell's grid, and the library writes that capacitance on Z, so OpenSTA adds it to the wire once. The three-state arcs have their own deck (decks/three_state.sp) with one edge per transient. An enable starts from the DC state of the disabled cell with A already at its new level and Z held at its old rail by a keeper switch, which lets go as the TE_B edge begins. A disable is measured into a 10 kohm pull resistor to the opposite rail until Z has moved 10% of the swing. The three-state groups take part in the refinement of the cell's grid, and the writer puts a three-state arc in the library only where its tables, interpolated as a timing tool does, meet its own hold-out records at nominal supply within 5% or 2 ps. Both do (enable at worst 0.30 bounds, disable 0.33, in `make all` on commit b1cad2c), so the library carries ebufn_4's A to Z, three_state_enable and three_state_disable arcs, its three_state function and its Z capacitance.
 
 signoff's arcs check simulates ebufn_4 with the load index on Z as the deck capacitor, on top of Z's own capacitance in the extracted cell, so its items of that cell stand under a pending row marked 'tool:' (doc/design_review.rst, IX-57). `make dcalc` stands in for A to Z, and `make enablecheck` holds one enable against a hand deck of the same state.
 

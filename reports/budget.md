@@ -25,8 +25,8 @@ These are benchmarks, not timed tests.
 
 | figure | goal | measured | run |
 |---|---|---|---|
-| fit of one arc, processor seconds | 60 s | 7.7 to 30.3 s over the 17 fitted timing groups, the joint fit of timing and crowbar included (a21oi_1 A2 to Y the longest) | `make all` on commit d766ac8, reports/holdout.md |
-| one calibrated two-edge prediction | 50 us | 36.2 us over the 1836 hold-out points of those groups, and 28.7 us in the same check of `make all` on commit eccadae with the same parameters | `ixsat holdout-check` in the same `make all` |
+| fit of one arc, processor seconds | 60 s | 6.7 to 37.2 s over the 19 fitted timing groups, the joint fit of timing and crowbar included (fa_1 B to SUM positive the longest, 8 runs of Levenberg-Marquardt) | `make all` on commit b1cad2c, reports/holdout.md |
+| one calibrated two-edge prediction | 50 us | 31.0 us over the 2052 hold-out points of those groups | `ixsat holdout-check` in the same `make all` |
 
 A prediction costs about 37 us on an idle core (the benchmark of commit cde7abb on inv_8 and nand3_2). The integration is adaptive, so a prediction takes 20 to 40 accepted steps instead of the 1500 fixed ones of commit 1ee5f36, which took 1.3 to 1.7 ms.
 

@@ -1,30 +1,30 @@
-Made by `ixsat fit --cells inv_8 nand3_2 a21oi_1 mux2i_1 ebufn_4 fa_1 --records-dir build/run --extract-dir build/extract --out build/model/params.json --records-commit d766ac8 --report build/reports/holdout.md --supply-report build/reports/supply.md --errors build/reports/holdout_errors.csv`.
+Made by `ixsat fit --cells inv_8 nand3_2 a21oi_1 mux2i_1 ebufn_4 fa_1 --records-dir build/run --extract-dir build/extract --out build/model/params.json --records-commit b1cad2c --report build/reports/holdout.md --supply-report build/reports/supply.md --errors build/reports/holdout_errors.csv`.
 
 An arc enters params.json when every calibrated hold-out figure at the fitted supplies is within 5% or 2 ps (use case 1). The points at 0.95 of nominal are the droop result. The core's own errors and the plain interpolation of the two fitted grids stand beside the calibrated answer; neither is a gate.
 
 | arc | networks | fit rms, bounds | evaluations | fit seconds | core alone within, of all | with the timing-only networks | use case 1 | droop |
 |---|---|---|---|---|---|---|---|---|
-| inv_8/A-Y | timing only | 1.197 | 602 | 24.0 | 286 of 432 | 286 of 432 | pass | pass |
-| nand3_2/A-Y | timing only | 0.846 | 802 | 9.8 | 375 of 432 | 375 of 432 | pass | pass |
-| nand3_2/B-Y | timing only | 0.903 | 659 | 9.7 | 344 of 432 | 344 of 432 | pass | pass |
-| nand3_2/C-Y | timing only | 1.361 | 601 | 7.7 | 306 of 432 | 306 of 432 | pass | pass |
-| a21oi_1/A1-Y | timing only | 0.875 | 776 | 17.2 | 358 of 432 | 358 of 432 | pass | pass |
-| a21oi_1/A2-Y | timing only | 1.125 | 1220 | 30.3 | 266 of 432 | 266 of 432 | pass | pass |
-| a21oi_1/B1-Y | timing only | 1.055 | 975 | 22.8 | 369 of 432 | 369 of 432 | pass | pass |
-| mux2i_1/A0-Y | timing only | 0.570 | 1337 | 14.0 | 413 of 432 | 413 of 432 | pass | pass |
-| mux2i_1/A1-Y | timing only | 0.574 | 1123 | 14.5 | 411 of 432 | 411 of 432 | pass | pass |
-| mux2i_1/S-Y/positive | timing only | 1.178 | 1840 | 16.3 | 324 of 432 | 324 of 432 | pass | pass |
-| mux2i_1/S-Y/negative | timing only | 1.078 | 1116 | 13.4 | 281 of 432 | 281 of 432 | pass | pass |
-| ebufn_4/A-Z | timing only | 1.828 | 1357 | 26.7 | 230 of 432 | 230 of 432 | pass | pass |
-| ebufn_4/TE_B-Z/enable | timing only | 2.078 | 1363 | 15.3 | 239 of 432 | 239 of 432 | pass | pass |
-| fa_1/A-COUT | timing only | 1.451 | 1377 | 13.7 | 268 of 432 | 268 of 432 | pass | miss |
-| fa_1/B-COUT | timing only | 1.390 | 1560 | 16.0 | 268 of 432 | 268 of 432 | pass | pass |
-| fa_1/CIN-COUT | timing only | 1.449 | 1353 | 14.1 | 255 of 432 | 255 of 432 | pass | pass |
-| fa_1/A-SUM/positive | | not fitted: extended stage: stalled: still improving after 3 restarts (rms 1.244 bounds) | | | | | miss | miss |
+| inv_8/A-Y | timing only | 1.197 | 602 | 21.7 | 286 of 432 | 286 of 432 | pass | pass |
+| nand3_2/A-Y | timing only | 0.846 | 802 | 8.2 | 375 of 432 | 375 of 432 | pass | pass |
+| nand3_2/B-Y | timing only | 0.903 | 659 | 8.9 | 344 of 432 | 344 of 432 | pass | pass |
+| nand3_2/C-Y | timing only | 1.361 | 601 | 6.7 | 306 of 432 | 306 of 432 | pass | pass |
+| a21oi_1/A1-Y | timing only | 0.875 | 776 | 14.8 | 358 of 432 | 358 of 432 | pass | pass |
+| a21oi_1/A2-Y | timing only | 1.125 | 1220 | 26.0 | 266 of 432 | 266 of 432 | pass | pass |
+| a21oi_1/B1-Y | timing only | 1.055 | 975 | 20.5 | 369 of 432 | 369 of 432 | pass | pass |
+| mux2i_1/A0-Y | timing only | 0.570 | 1337 | 12.0 | 413 of 432 | 413 of 432 | pass | pass |
+| mux2i_1/A1-Y | timing only | 0.574 | 1123 | 13.1 | 411 of 432 | 411 of 432 | pass | pass |
+| mux2i_1/S-Y/positive | timing only | 1.178 | 1840 | 13.8 | 324 of 432 | 324 of 432 | pass | pass |
+| mux2i_1/S-Y/negative | timing only | 1.078 | 1116 | 12.6 | 281 of 432 | 281 of 432 | pass | pass |
+| ebufn_4/A-Z | timing only | 1.828 | 1357 | 24.5 | 230 of 432 | 230 of 432 | pass | pass |
+| ebufn_4/TE_B-Z/enable | timing only | 2.078 | 1363 | 13.4 | 239 of 432 | 239 of 432 | pass | pass |
+| fa_1/A-COUT | timing only | 1.451 | 1377 | 12.9 | 268 of 432 | 268 of 432 | pass | miss |
+| fa_1/B-COUT | timing only | 1.390 | 1560 | 14.1 | 268 of 432 | 268 of 432 | pass | pass |
+| fa_1/CIN-COUT | timing only | 1.449 | 1353 | 12.9 | 255 of 432 | 255 of 432 | pass | pass |
+| fa_1/A-SUM/positive | timing only | 1.243 | 2643 | 26.1 | 289 of 432 | 289 of 432 | pass | miss |
 | fa_1/A-SUM/negative | | not fitted: fall internal delay ran away to -1861, outside -1000 to 1e+04 | | | | | miss | miss |
-| fa_1/B-SUM/positive | | not fitted: extended stage: stalled: still improving after 3 restarts (rms 1.209 bounds) | | | | | miss | miss |
+| fa_1/B-SUM/positive | timing only | 1.207 | 3409 | 37.2 | 285 of 432 | 285 of 432 | pass | miss |
 | fa_1/B-SUM/negative | | not fitted: rise second delay ran away to -1228, outside -1000 to 1e+04 | | | | | miss | miss |
-| fa_1/CIN-SUM/positive | timing only | 1.297 | 1881 | 22.6 | 280 of 432 | 280 of 432 | pass | pass |
+| fa_1/CIN-SUM/positive | timing only | 1.297 | 1881 | 19.8 | 280 of 432 | 280 of 432 | pass | pass |
 | fa_1/CIN-SUM/negative | | not fitted: fall internal delay ran away to -3404, outside -1000 to 1e+04 | | | | | miss | miss |
 
 Worst error per arc, output edge, figure and supply:
@@ -223,6 +223,30 @@ Worst error per arc, output edge, figure and supply:
 | fa_1/CIN-COUT | fall | transition | 1.8 V | -1.67% | 0.33 | slew 1136 ps, load 31.73 fF | -14.07% | 2.81 | 11 of 36 | +8.83% | 1.77 |
 | fa_1/CIN-COUT | rise | delay | 1.8 V | -1.51% | 0.30 | slew 1136 ps, load 0.6881 fF | +14.37% | 2.87 | 19 of 36 | +8.03% | 1.61 |
 | fa_1/CIN-COUT | rise | transition | 1.8 V | +2.37% | 0.47 | slew 1136 ps, load 4.672 fF | +8.25% | 1.65 | 33 of 36 | +10.99% | 2.20 |
+| fa_1/A-SUM/positive | fall | delay | 1.62 V | -0.88% | 0.18 | slew 13.21 ps, load 113.8 fF | -12.47% | 2.49 | 5 of 36 | +3.38% | 0.68 |
+| fa_1/A-SUM/positive | fall | transition | 1.62 V | -1.66% | 0.33 | slew 13.21 ps, load 31.73 fF | +12.48% | 2.50 | 25 of 36 | +8.43% | 1.69 |
+| fa_1/A-SUM/positive | rise | delay | 1.62 V | -0.79% | 0.16 | slew 1136 ps, load 113.8 fF | -12.02% | 2.40 | 20 of 36 | +7.93% | 1.59 |
+| fa_1/A-SUM/positive | rise | transition | 1.62 V | +0.92% | 0.18 | slew 213.7 ps, load 0.6881 fF | -7.55% | 1.51 | 34 of 36 | +10.96% | 2.19 |
+| fa_1/A-SUM/positive | fall | delay | 1.71 V (droop) | -1.05% | 0.21 | slew 13.21 ps, load 113.8 fF | -9.24% | 1.85 | 19 of 36 | +4.84% | 0.97 |
+| fa_1/A-SUM/positive | fall | transition | 1.71 V (droop) | -6.90% | 1.38 | slew 1136 ps, load 0.6881 fF | -10.10% | 2.02 | 17 of 36 | +9.46% | 1.89 |
+| fa_1/A-SUM/positive | rise | delay | 1.71 V (droop) | -0.93% | 0.19 | slew 1136 ps, load 113.8 fF | -8.70% | 1.74 | 28 of 36 | +9.56% | 1.91 |
+| fa_1/A-SUM/positive | rise | transition | 1.71 V (droop) | -3.66% | 0.73 | slew 372.9 ps, load 0.6881 fF | -4.48% | 0.90 | 36 of 36 | +12.73% | 2.55 |
+| fa_1/A-SUM/positive | fall | delay | 1.8 V | -0.62% | 0.12 | slew 1136 ps, load 113.8 fF | +10.50% | 2.10 | 22 of 36 | +3.61% | 0.72 |
+| fa_1/A-SUM/positive | fall | transition | 1.8 V | -0.97% | 0.19 | slew 1136 ps, load 31.73 fF | -10.90% | 2.18 | 19 of 36 | +8.54% | 1.71 |
+| fa_1/A-SUM/positive | rise | delay | 1.8 V | -1.34% | 0.27 | slew 1136 ps, load 0.6881 fF | +12.84% | 2.57 | 29 of 36 | +7.90% | 1.58 |
+| fa_1/A-SUM/positive | rise | transition | 1.8 V | +0.74% | 0.15 | slew 1136 ps, load 31.73 fF | +8.06% | 1.61 | 35 of 36 | +11.00% | 2.20 |
+| fa_1/B-SUM/positive | fall | delay | 1.62 V | -0.92% | 0.18 | slew 13.21 ps, load 113.8 fF | -13.03% | 2.61 | 6 of 36 | +3.52% | 0.70 |
+| fa_1/B-SUM/positive | fall | transition | 1.62 V | -1.69% | 0.34 | slew 13.21 ps, load 31.73 fF | +12.82% | 2.56 | 25 of 36 | +8.41% | 1.68 |
+| fa_1/B-SUM/positive | rise | delay | 1.62 V | -0.88% | 0.18 | slew 1136 ps, load 31.73 fF | -12.08% | 2.42 | 21 of 36 | +7.98% | 1.60 |
+| fa_1/B-SUM/positive | rise | transition | 1.62 V | +0.88% | 0.18 | slew 213.7 ps, load 0.6881 fF | -7.96% | 1.59 | 34 of 36 | +10.96% | 2.19 |
+| fa_1/B-SUM/positive | fall | delay | 1.71 V (droop) | -0.99% | 0.20 | slew 13.21 ps, load 113.8 fF | -9.78% | 1.96 | 20 of 36 | +4.98% | 1.00 |
+| fa_1/B-SUM/positive | fall | transition | 1.71 V (droop) | -6.10% | 1.22 | slew 1136 ps, load 0.6881 fF | -9.83% | 1.97 | 17 of 36 | +9.44% | 1.89 |
+| fa_1/B-SUM/positive | rise | delay | 1.71 V (droop) | -1.12% | 0.22 | slew 13.21 ps, load 113.8 fF | -10.01% | 2.00 | 28 of 36 | +9.59% | 1.92 |
+| fa_1/B-SUM/positive | rise | transition | 1.71 V (droop) | -4.23% | 0.85 | slew 372.9 ps, load 0.6881 fF | -3.59% | 0.72 | 36 of 36 | +12.73% | 2.55 |
+| fa_1/B-SUM/positive | fall | delay | 1.8 V | -0.63% | 0.13 | slew 1136 ps, load 113.8 fF | +10.52% | 2.10 | 21 of 36 | +3.78% | 0.76 |
+| fa_1/B-SUM/positive | fall | transition | 1.8 V | -1.06% | 0.21 | slew 372.9 ps, load 31.73 fF | -10.45% | 2.09 | 19 of 36 | +8.56% | 1.71 |
+| fa_1/B-SUM/positive | rise | delay | 1.8 V | -1.39% | 0.28 | slew 1136 ps, load 0.6881 fF | +11.63% | 2.33 | 24 of 36 | +7.94% | 1.59 |
+| fa_1/B-SUM/positive | rise | transition | 1.8 V | +0.73% | 0.15 | slew 372.9 ps, load 31.73 fF | +6.86% | 1.37 | 34 of 36 | +11.02% | 2.20 |
 | fa_1/CIN-SUM/positive | fall | delay | 1.62 V | -0.92% | 0.18 | slew 13.21 ps, load 113.8 fF | -15.63% | 3.13 | 6 of 36 | +3.65% | 0.73 |
 | fa_1/CIN-SUM/positive | fall | transition | 1.62 V | +2.79% | 0.56 | slew 1136 ps, load 0.6881 fF | +11.95% | 2.39 | 24 of 36 | +8.41% | 1.68 |
 | fa_1/CIN-SUM/positive | rise | delay | 1.62 V | -0.93% | 0.19 | slew 1136 ps, load 31.73 fF | -14.52% | 2.90 | 19 of 36 | +7.99% | 1.60 |

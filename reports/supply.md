@@ -1,4 +1,4 @@
-Made by `ixsat fit --cells inv_8 nand3_2 a21oi_1 mux2i_1 ebufn_4 fa_1 --records-dir build/run --extract-dir build/extract --out build/model/params.json --records-commit d766ac8 --report build/reports/holdout.md --supply-report build/reports/supply.md --errors build/reports/holdout_errors.csv`.
+Made by `ixsat fit --cells inv_8 nand3_2 a21oi_1 mux2i_1 ebufn_4 fa_1 --records-dir build/run --extract-dir build/extract --out build/model/params.json --records-commit b1cad2c --report build/reports/holdout.md --supply-report build/reports/supply.md --errors build/reports/holdout_errors.csv`.
 
 An arc answers supply-current questions when every calibrated hold-out figure at the fitted supplies is within its bound: crowbar energy and cycle energy within 10% or 2 fJ, crowbar peak within 10% or 1 uA (use case 2). The points at 0.95 of nominal are the droop result. The core's own errors and the plain interpolation of the records stand beside the calibrated answer; neither is a gate.
 
@@ -52,6 +52,12 @@ An arc answers supply-current questions when every calibrated hold-out figure at
 | fa_1/CIN-COUT | crowbar_energy | pass | pass |
 | fa_1/CIN-COUT | crowbar_peak | pass | pass |
 | fa_1/CIN-COUT | cycle_energy | pass | pass |
+| fa_1/A-SUM/positive | crowbar_energy | pass | pass |
+| fa_1/A-SUM/positive | crowbar_peak | pass | pass |
+| fa_1/A-SUM/positive | cycle_energy | pass | pass |
+| fa_1/B-SUM/positive | crowbar_energy | pass | pass |
+| fa_1/B-SUM/positive | crowbar_peak | pass | pass |
+| fa_1/B-SUM/positive | cycle_energy | pass | pass |
 | fa_1/CIN-SUM/positive | crowbar_energy | pass | pass |
 | fa_1/CIN-SUM/positive | crowbar_peak | pass | pass |
 | fa_1/CIN-SUM/positive | cycle_energy | pass | pass |
@@ -76,6 +82,8 @@ The networks of an opposed arc are refitted on timing and crowbar together, the 
 | fa_1/A-COUT | timing only: refused, the worst cycle_energy at 1.62 V rises from 0.452 to 0.452 bounds (crowbar weight 0.13, timing rms 1.530 bounds) | 131 of 216 | 131 of 216 | 4 of 216 | 4 of 216 | 0 of 108 | 0 of 108 |
 | fa_1/B-COUT | timing only: refused, the worst timing at 1.62 V rises from 0.515 to 0.520 bounds (crowbar weight 0.114, timing rms 1.477 bounds) | 129 of 216 | 129 of 216 | 0 of 216 | 0 of 216 | 0 of 108 | 0 of 108 |
 | fa_1/CIN-COUT | timing only: refused, the worst cycle_energy at 1.62 V rises from 0.454 to 0.455 bounds (crowbar weight 0.117, timing rms 1.521 bounds) | 139 of 216 | 139 of 216 | 0 of 216 | 0 of 216 | 0 of 108 | 0 of 108 |
+| fa_1/A-SUM/positive | timing only: refused, the worst cycle_energy at 1.71 V rises from 0.090 to 0.091 bounds (crowbar weight 0.129, timing rms 1.239 bounds) | 119 of 216 | 119 of 216 | 4 of 216 | 4 of 216 | 18 of 108 | 18 of 108 |
+| fa_1/B-SUM/positive | timing only: refused, the worst cycle_energy at 1.62 V rises from 0.065 to 0.065 bounds (crowbar weight 0.126, timing rms 1.218 bounds) | 129 of 216 | 129 of 216 | 0 of 216 | 0 of 216 | 18 of 108 | 18 of 108 |
 | fa_1/CIN-SUM/positive | timing only: refused, the worst cycle_energy at 1.71 V rises from 0.075 to 0.078 bounds (crowbar weight 0.105, timing rms 1.316 bounds) | 126 of 216 | 126 of 216 | 0 of 216 | 0 of 216 | 18 of 108 | 18 of 108 |
 
 Worst error per arc, output edge, figure and supply:
@@ -322,6 +330,36 @@ Worst error per arc, output edge, figure and supply:
 | fa_1/CIN-COUT | fall | crowbar_peak | 1.8 V | +13.21% | 0.43 | slew 13.21 ps, load 4.672 fF | +1078.19% | 37.98 | 0 of 36 | +9.00% | 0.30 |
 | fa_1/CIN-COUT | rise | crowbar_peak | 1.8 V | +4.58% | 0.30 | slew 213.7 ps, load 2.467 fF | +123.93% | 12.39 | 0 of 36 | -4.00% | 0.40 |
 | fa_1/CIN-COUT | both | cycle_energy | 1.8 V | +4.55% | 0.45 | slew 1136 ps, load 31.73 fF | -75.25% | 7.52 | 0 of 36 | +9.12% | 0.91 |
+| fa_1/A-SUM/positive | fall | crowbar_energy | 1.62 V | -43.19% | 0.04 | slew 1136 ps, load 113.8 fF | +678.28% | 3.47 | 6 of 36 | +8.29% | 0.01 |
+| fa_1/A-SUM/positive | rise | crowbar_energy | 1.62 V | -1.16% | 0.00 | slew 1136 ps, load 31.73 fF | -30.78% | 0.17 | 36 of 36 | +4.50% | 0.01 |
+| fa_1/A-SUM/positive | fall | crowbar_peak | 1.62 V | +22.30% | 0.43 | slew 40.22 ps, load 0.6881 fF | +1057.62% | 20.31 | 0 of 36 | +21.56% | 0.41 |
+| fa_1/A-SUM/positive | rise | crowbar_peak | 1.62 V | +1.81% | 0.12 | slew 213.7 ps, load 0.6881 fF | +82.72% | 6.88 | 4 of 36 | -2.39% | 0.17 |
+| fa_1/A-SUM/positive | both | cycle_energy | 1.62 V | -0.90% | 0.09 | slew 40.22 ps, load 0.6881 fF | -55.97% | 5.60 | 6 of 36 | +9.08% | 0.91 |
+| fa_1/A-SUM/positive | fall | crowbar_energy | 1.71 V (droop) | -82.68% | 0.09 | slew 1136 ps, load 113.8 fF | +766.08% | 4.62 | 5 of 36 | +5.90% | 0.04 |
+| fa_1/A-SUM/positive | rise | crowbar_energy | 1.71 V (droop) | -4.92% | 0.01 | slew 40.22 ps, load 16.75 fF | +22.05% | 0.11 | 36 of 36 | +4.60% | 0.01 |
+| fa_1/A-SUM/positive | fall | crowbar_peak | 1.71 V (droop) | +20.74% | 0.49 | slew 40.22 ps, load 0.6881 fF | +984.15% | 23.02 | 0 of 36 | +14.37% | 0.34 |
+| fa_1/A-SUM/positive | rise | crowbar_peak | 1.71 V (droop) | +3.42% | 0.29 | slew 13.21 ps, load 4.672 fF | +75.70% | 6.88 | 0 of 36 | +4.19% | 0.15 |
+| fa_1/A-SUM/positive | both | cycle_energy | 1.71 V (droop) | -0.90% | 0.09 | slew 40.22 ps, load 0.6881 fF | -50.08% | 5.01 | 6 of 36 | +9.43% | 0.94 |
+| fa_1/A-SUM/positive | fall | crowbar_energy | 1.8 V | -53.14% | 0.07 | slew 1136 ps, load 113.8 fF | +760.75% | 5.81 | 0 of 36 | +7.91% | 0.01 |
+| fa_1/A-SUM/positive | rise | crowbar_energy | 1.8 V | -3.80% | 0.01 | slew 1136 ps, load 113.8 fF | +46.97% | 0.27 | 36 of 36 | +4.09% | 0.01 |
+| fa_1/A-SUM/positive | fall | crowbar_peak | 1.8 V | -59.72% | 0.29 | slew 40.22 ps, load 113.8 fF | +914.19% | 25.43 | 0 of 36 | +8.39% | 0.23 |
+| fa_1/A-SUM/positive | rise | crowbar_peak | 1.8 V | +3.56% | 0.15 | slew 13.21 ps, load 31.73 fF | +72.38% | 6.97 | 0 of 36 | -1.83% | 0.18 |
+| fa_1/A-SUM/positive | both | cycle_energy | 1.8 V | -0.85% | 0.09 | slew 40.22 ps, load 0.6881 fF | -44.87% | 4.49 | 6 of 36 | +9.07% | 0.91 |
+| fa_1/B-SUM/positive | fall | crowbar_energy | 1.62 V | -28.89% | 0.03 | slew 1136 ps, load 113.8 fF | +498.36% | 2.49 | 10 of 36 | +7.86% | 0.01 |
+| fa_1/B-SUM/positive | rise | crowbar_energy | 1.62 V | -2.29% | 0.00 | slew 1136 ps, load 113.8 fF | +14.08% | 0.06 | 36 of 36 | +4.20% | 0.01 |
+| fa_1/B-SUM/positive | fall | crowbar_peak | 1.62 V | -55.15% | 0.18 | slew 13.21 ps, load 113.8 fF | +1014.96% | 19.30 | 0 of 36 | +3.85% | 0.07 |
+| fa_1/B-SUM/positive | rise | crowbar_peak | 1.62 V | -16.94% | 0.16 | slew 372.9 ps, load 113.8 fF | +117.03% | 9.54 | 0 of 36 | -2.29% | 0.15 |
+| fa_1/B-SUM/positive | both | cycle_energy | 1.62 V | -0.65% | 0.06 | slew 40.22 ps, load 0.6881 fF | -61.47% | 6.15 | 6 of 36 | +9.17% | 0.92 |
+| fa_1/B-SUM/positive | fall | crowbar_energy | 1.71 V (droop) | -66.51% | 0.08 | slew 1136 ps, load 113.8 fF | +597.44% | 3.54 | 6 of 36 | +6.70% | 0.04 |
+| fa_1/B-SUM/positive | rise | crowbar_energy | 1.71 V (droop) | -10.92% | 0.02 | slew 1136 ps, load 113.8 fF | +45.00% | 0.22 | 36 of 36 | +5.29% | 0.01 |
+| fa_1/B-SUM/positive | fall | crowbar_peak | 1.71 V (droop) | +28.90% | 0.46 | slew 1136 ps, load 0.6881 fF | +964.75% | 22.37 | 0 of 36 | +17.73% | 0.28 |
+| fa_1/B-SUM/positive | rise | crowbar_peak | 1.71 V (droop) | +3.93% | 0.32 | slew 13.21 ps, load 4.672 fF | +102.59% | 9.73 | 0 of 36 | +4.04% | 0.14 |
+| fa_1/B-SUM/positive | both | cycle_energy | 1.71 V (droop) | -0.68% | 0.07 | slew 40.22 ps, load 0.6881 fF | -54.96% | 5.50 | 6 of 36 | +9.54% | 0.95 |
+| fa_1/B-SUM/positive | fall | crowbar_energy | 1.8 V | -39.65% | 0.06 | slew 1136 ps, load 113.8 fF | +608.90% | 4.65 | 5 of 36 | +8.09% | 0.01 |
+| fa_1/B-SUM/positive | rise | crowbar_energy | 1.8 V | +1.82% | 0.01 | slew 1136 ps, load 31.73 fF | +70.60% | 0.41 | 36 of 36 | +4.07% | 0.01 |
+| fa_1/B-SUM/positive | fall | crowbar_peak | 1.8 V | -64.10% | 0.32 | slew 13.21 ps, load 113.8 fF | +909.64% | 25.12 | 0 of 36 | +3.83% | 0.15 |
+| fa_1/B-SUM/positive | rise | crowbar_peak | 1.8 V | -1.72% | 0.17 | slew 70.19 ps, load 0.6881 fF | +103.33% | 9.76 | 0 of 36 | -2.89% | 0.29 |
+| fa_1/B-SUM/positive | both | cycle_energy | 1.8 V | -0.58% | 0.06 | slew 40.22 ps, load 0.6881 fF | -49.14% | 4.91 | 6 of 36 | +9.16% | 0.92 |
 | fa_1/CIN-SUM/positive | fall | crowbar_energy | 1.62 V | -38.93% | 0.04 | slew 1136 ps, load 113.8 fF | +681.35% | 3.39 | 7 of 36 | +8.24% | 0.01 |
 | fa_1/CIN-SUM/positive | rise | crowbar_energy | 1.62 V | -3.86% | 0.01 | slew 1136 ps, load 113.8 fF | +59.56% | 0.27 | 36 of 36 | +4.88% | 0.01 |
 | fa_1/CIN-SUM/positive | fall | crowbar_peak | 1.62 V | +17.96% | 0.43 | slew 40.22 ps, load 0.6881 fF | +1261.95% | 26.27 | 0 of 36 | +16.85% | 0.41 |
