@@ -578,7 +578,7 @@ Both were run with the tool and decks of commit 7522257.
    * - IX-85
      - CI on the project's machine ran the fresh clone of commit 369c12a for 3016 s and failed at its hold-out check: past the 45 minutes of our budget before its last phases. fa_1 had joined ci/sample as a hold-out cell while params.json held no fa_1 arc, so its hold-out session simulated all 12 input sequences (1296 transients at about 1.4 s each), beside the full sessions of inv_8 and nand3_2.
      - high
-     - As the architecture's budget gives it, nand3_2 runs its hold-out grid alone and inv_8's full session keeps the refit and the rebuilt library honest. A hold-out-only session of a cell that params.json holds now simulates no state of an arc left out of it, whose row stands in signoff/pending and whose hold-out records no check reads, so fa_1's session has 8 sequences, and it starts first.
+     - As the architecture's budget gives it, nand3_2 runs its hold-out grid alone and inv_8's full session keeps the refit and the rebuilt library honest. A hold-out-only session of a cell that params.json holds now simulates no state of an arc left out of it, whose row stands in signoff/pending and whose hold-out records no check reads, so fa_1's session has 8 sequences, and it starts first. The planted fault of the pull-up's sign refits inv_8 alone in its hold-out entry, because nand3_2's full session is no longer in CI's build: with both cells, a fresh-clone CI run of commit 8f106c5 had its signoff phase simulate nand3_2's whole session in the fault's copy, over 15 minutes each time, where inv_8 alone gives the same "rise VTH ran away to 4.166e-18" (the faulted tool's fit of inv_8 on the records of ``make all`` on commit b1cad2c).
      - ``HoldoutStates.NamedArcsKeepTheirStatesAndAnArcLeftOutKeepsNone``; the fresh-clone CI run in reports/budget.md (CI by phase)
    * - IX-86
      - A question named a cell, pin, sense and output edge but no output, so on fa_1, whose A, B and CIN reach COUT and SUM, the calculator could not tell the two apart: the frozen answers refused fa_1 B with "a timing group of each sense" once params.json held fa_1 (``make calculator-answers`` after ``make all`` on commit eccadae).
