@@ -61,26 +61,30 @@ In the file of 10,000 questions the core's integration takes 55% of the time (it
 
 ## CI by phase
 
-`bash .ci/run` (which runs `make check`) on a fresh clone of commit 7686fa1, with an empty HOME, under `taskset -c 0,1`. Builds of the tool and short ngspice runs of this work shared the machine meanwhile.
+`bash .ci/run` (which runs `make check`) on a fresh clone of commit 697fff0, with an empty HOME, under `taskset -c 0,1`. Other work on the remaining cores shared the machine at times (a fit of fa_1 and a build in a scratch copy during the test phase).
 
 | phase | seconds |
 |---|---|
-| test (configure, build through ccache, 284 unit tests) | 491 |
-| ci-simulate (full sessions of inv_8 and nand3_2, hold-out sessions of inv_8, a21oi_1, mux2i_1 and ebufn_4, two at a time) | 1383 |
-| refine-check (the sample's grids and the hold-out list) | 1 |
-| ci-holdout-check (refit of the sample, every committed arc on fresh hold-out records) | 41 |
-| plots | 13 |
-| ci-library (assembly) | 1 |
-| crosscheck (three sessions a sample cell) | 103 |
+| test (configure, build from nothing with an empty ccache, 412 unit tests) | 492 |
+| ci-simulate (inv_8's full session, hold-out sessions of all six cells, two at a time, fa_1's first) | 1225 |
+| refine-check (the sample's grid and the hold-out list) | 0 |
+| ci-holdout-check (refit of inv_8, every committed arc on fresh hold-out records) | 23 |
+| playback (inv_8 and nand3_2, 864 behavioural transients) | 25 |
+| plots | 4 |
+| ci-library (assembly) | 0 |
+| crosscheck (inv_8) | 33 |
 | flowcheck (ABC, Yosys, OpenSTA) | 1 |
-| dcalc (ebufn_4 probe in ngspice, OpenSTA's delay calculation) | 22 |
-| signoff (lock, liberty, logic, arcs, reference, rebuilt, four planted faults) | 166 |
-| whole run | 2222 |
+| dcalc (ebufn_4 probe in ngspice, OpenSTA's delay calculation) | 20 |
+| enablecheck (ebufn_4's enable against a hand deck) | 20 |
+| pathcheck (the six-cell path on both edges at two slews, ngspice and OpenSTA) | 81 |
+| yosysmap | 1 |
+| signoff (lock, liberty, logic, arcs, reference, rebuilt, five planted faults) | 128 |
+| whole run | 2053 |
 
-The whole run took 37.0 minutes, inside the 45 minutes of our budget (the specification allows 60). The four planted faults took 151 s of the signoff phase. The sample's two full sessions set the simulate phase (inv_8 1093 s, nand3_2 1072 s); a cell outside the sample adds only its hold-out grid, 108 points for each side state that params.json names, and ebufn_4 adds its three-state hold-out session (290 transients, 95 s). The test phase builds the tool from nothing on two cores.
+The whole run took 34.2 minutes, inside the 45 minutes of our budget (the specification allows 60). The five planted faults took 112 s of the signoff phase. In the simulate phase, fa_1's hold-out session (2004 records of 12 input sequences, 1086 s) ran on one core beside inv_8's full session (843 s) and the other hold-out sessions (inv_8 52 s, nand3_2 88 s, a21oi_1 63 s, mux2i_1 162 s, ebufn_4 40 s and its three-state session 70 s).
 
-The playback phase came after this run. `make playback CELLS="inv_8 nand3_2"` with the tool of commit 7aeab2b, on the hold-out records of CI's `make check` of commit cdf038b, took 19.6 s under `taskset -c 6,7` while other ngspice sessions shared the machine (load average 5.1 on 8 cores), 18.5 s of it the one ngspice session of 864 transients (its report, Playback of the compact model in ngspice).
+Two earlier runs set this plan. The project's CI ran the fresh clone of commit 369c12a for 3016 s and failed at its hold-out check, with nand3_2's full session in CI and fa_1's hold-out session over all its sequences. A fresh clone of commit 8f106c5 under `taskset -c 0,1` passed every phase through yosysmap (test 345 s, ci-simulate 886 s with nand3_2 hold-out only and fa_1 at 8 sequences), and then its signoff phase simulated nand3_2's full session in the copy of a planted fault, because that fault's hold-out entry named nand3_2; it was stopped after 45 minutes in all, and the entry now refits inv_8 alone (Design review, IX-85).
 
 ## The whole characterisation
 
-The four sessions above took 60 minutes of wall time side by side, a21oi_1 being the longest. Freezing the grids (`make refine`) took three sweeps for inv_8 and a21oi_1 and two for nand3_2 and mux2i_1. The extraction study (`make study`, three modes, four cells, Liberty grids only) took 18 minutes on cores 2 to 7.
+The first run of the table above took 46 minutes of wall time for its five sessions side by side (mux2i_1 the longest, 2747 s), and the second, a21oi_1 and fa_1 side by side, 124 minutes (a21oi_1 the longer); `make all` then refits the six cells and writes the library in about 3 minutes. Freezing the grids (`make refine`) took three sweeps for inv_8 and a21oi_1, two for nand3_2 and mux2i_1, and four for fa_1 (its kit grid and three rounds, above). The extraction study (`make study`, three modes, four cells, Liberty grids only) took 18 minutes on cores 2 to 7.
