@@ -87,4 +87,4 @@ Two earlier runs set this plan. The project's CI ran the fresh clone of commit 3
 
 ## The whole characterisation
 
-The first run of the table above took 46 minutes of wall time for its five sessions side by side (mux2i_1 the longest, 2747 s), and the second, a21oi_1 and fa_1 side by side, 124 minutes (a21oi_1 the longer); `make all` then refits the six cells and writes the library in about 3 minutes. Freezing the grids (`make refine`) took three sweeps for inv_8 and a21oi_1, two for nand3_2 and mux2i_1, and four for fa_1 (its kit grid and three rounds, above). The extraction study (`make study`, three modes, four cells, Liberty grids only) took 18 minutes on cores 2 to 7.
+The first run of the table above took 54 minutes of wall time for its sessions side by side (ebufn_4's two the longest, 3188 s one after the other), and the second, a21oi_1 and fa_1 side by side, 124 minutes (a21oi_1 the longer); `make all` then refits the six cells and writes the library in about 3 minutes. Freezing the grids (`make refine`) took three sweeps for inv_8 and a21oi_1, two for nand3_2 and mux2i_1, and four for fa_1 (its kit grid and three rounds, above). The extraction study (`make study`, three modes, four cells, Liberty grids only) took 18 minutes on cores 2 to 7.
