@@ -310,9 +310,14 @@ std::vector<HoldoutPoint> holdoutPoints(const Kit &kit, const Options &options) 
   for (const auto &name : options.all("cells")) {
     CellSpec cell = readCellSpec(options.get("cells-dir", "cells"), name);
     Grid kitIndex = kitGrid(kit, cell, frozenOwnCapacitance(options, cell));
-    for (double supply : holdoutSupplyFractions)
-      for (double slew : holdoutIndex(kitIndex.slew))
+    for (double supply : holdoutSupplyFractions) {
+      auto slews = holdoutIndex(kitIndex.slew);
+      // between the fitted supplies the slews reach the end of the fitted range, where a slow edge's
+      // delay changes fastest with supply
+      if (supply != 1.0 && supply != fitSupplyFraction) slews.push_back(kitIndex.slew.back());
+      for (double slew : slews)
         for (double load : holdoutIndex(kitIndex.load)) points.push_back({name, slew, load, supply});
+    }
   }
   return points;
 }
