@@ -510,6 +510,16 @@ void verifyCalibration(const Calibration &calibration, const ArcModel &model, co
     for (size_t i : checkedPoints(supply.slews.size(), supply.loads.size(), check)) points.emplace_back(&supply, i);
   }
 
+  auto figureUnit = [](Figure figure) {
+    switch (figure) {
+      case Figure::CrowbarEnergyFall:
+      case Figure::CrowbarEnergyRise:
+      case Figure::CycleEnergy: return "J";
+      case Figure::CrowbarPeakFall:
+      case Figure::CrowbarPeakRise: return "A";
+      default: return "s";
+    }
+  };
   // the points are independent, and this is most of what a question costs
   parallelFor(points.size(), [&](size_t index) {
     const CalibratedSupply &supply = *points[index].first;
@@ -525,9 +535,10 @@ void verifyCalibration(const Calibration &calibration, const ArcModel &model, co
       if (std::fabs(now - stored) <= allowed) continue;
       char text[320];
       std::snprintf(text, sizeof text,
-                    "%s at %s: the core gives %.17g s but the calibration holds %.17g s, so it was made with "
+                    "%s at %s: the core gives %.17g %s but the calibration holds %.17g %s, so it was made with "
                     "another core",
-                    figureName(figure), describe(supply.vdd, slew, load).c_str(), now, stored);
+                    figureName(figure), describe(supply.vdd, slew, load).c_str(), now, figureUnit(figure), stored,
+                    figureUnit(figure));
       throw CalibrationError(text);
     }
   });

@@ -68,6 +68,36 @@ std::vector<CheckRow> convergenceRows(const std::string &cell, const std::vector
   return rows;
 }
 
+std::vector<CheckRow> crowbarRailRows(const std::string &cell, const Record &record, const Record &reference) {
+  const Point &p = record.point, &q = reference.point;
+  if (p.kind != PointKind::Transition || q.kind != PointKind::Transition)
+    throw RecordError(cell + ": the crowbar against the rail takes transition records, not " + p.id + " and " + q.id);
+  if (p.id == q.id || p.related != q.related || p.output != q.output || p.levels != q.levels ||
+      std::fabs(p.vdd - q.vdd) > 1e-9 * p.vdd || p.outputRisesFirst != q.outputRisesFirst)
+    throw RecordError(cell + ": " + q.id + " is not another point of the arc, state and supply of " + p.id);
+  std::vector<CheckRow> rows;
+  for (bool first : {true, false}) {
+    bool rises = first == p.outputRisesFirst;
+    const char *half = first ? "_r" : "_f";
+    // the charge the rail delivers over the edge: VPWR's current is negative while it delivers
+    auto rail = [&](const Record &r) {
+      return rises ? r.field(std::string("qg") + half) : -r.field(std::string("q") + half);
+    };
+    double state = rail(reference) - reference.field(std::string("qc") + half);
+    double expected = p.vdd * (rail(record) - state), value = p.vdd * record.field(std::string("qc") + half);
+    bool pass = std::isfinite(expected) && std::isfinite(value) &&
+                std::fabs(value - expected) <= std::max(0.10 * std::fabs(expected), 2e-15);
+    char where[160];
+    std::snprintf(where, sizeof where, "%s-%s at %s, %.4g ps, %.4g fF, %.3g V; state charge from %s", p.related.c_str(),
+                  p.output.c_str(), SideState{p.levels}.label().c_str(), p.slew * 1e12, p.load * 1e15, p.vdd,
+                  q.id.c_str());
+    rows.push_back({cell, std::string("crowbar energy, ") + (rises ? "rising output, against VGND" : "falling output, against VPWR") +
+                              " less the state charge (10% or 2 fJ)",
+                    where, expected, value, "fJ", pass, ""});
+  }
+  return rows;
+}
+
 std::string checkTable(const std::vector<CheckRow> &rows) {
   std::ostringstream text;
   text << "| cell | figure | point | reference | value | difference | pass |\n";
@@ -419,6 +449,26 @@ CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const Deck
   }
   if (supply.empty()) throw RecordError(cell.shortName + ": no record at the slowest slew and smallest load");
 
+  // the crowbar against the rail at the middle slew and smallest load, where the opposing devices
+  // carry much of the input's Miller charge back, with the state charge from the slowest slew and
+  // largest load of the same state
+  auto recordAt = [&](double slew, double load, const Record *sameState) -> const Record * {
+    for (const auto &record : records) {
+      const auto &p = record.point;
+      if (p.kind == PointKind::Transition && p.related == firstArc.related && p.output == firstArc.output &&
+          std::fabs(p.vdd - vdd) < 1e-6 && std::fabs(p.slew - slew) <= 1e-6 * slew &&
+          std::fabs(p.load - load) <= 1e-6 * load && (!sameState || p.levels == sameState->point.levels))
+        return &record;
+    }
+    return nullptr;
+  };
+  const Record *middle = recordAt(grid.slew.at(grid.slew.size() / 2), grid.load.front(), nullptr);
+  const Record *slowest = middle ? recordAt(grid.slew.back(), grid.load.back(), middle) : nullptr;
+  if (!middle || !slowest)
+    throw RecordError(cell.shortName + ": no records of " + firstArc.related + "-" + firstArc.output +
+                      " at the middle slew and smallest load and at the slowest slew and largest load");
+  for (auto &row : crowbarRailRows(cell.shortName, *middle, *slowest)) supply.push_back(row);
+
   // the cycle's VPWR energy at the largest load, which the load's C VDD^2 all but makes up
   for (const auto &record : records) {
     const auto &p = record.point;
@@ -528,8 +578,9 @@ CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const Deck
          << checkTable(leakage) << "\n";
   report << "Supply current: the crowbar charge of each edge against the quasi-static charge of the parked sweep "
             "of its state, ramp time over VDD times the integral of the DC current over the input level (25%), "
-            "its peak within 0.5 to 1.0 of the sweep's, a parked current against an operating point (1%), and the "
-            "cycle's VPWR energy at the largest load against the load's C VDD^2 (10%).\n\n"
+            "its peak within 0.5 to 1.0 of the sweep's, the crowbar energy of each edge against the rail charge of "
+            "the same run less the state charge (10% or 2 fJ), the cycle's VPWR energy at the largest load against the "
+            "load's C VDD^2 (10%), and a parked current against an operating point (1%).\n\n"
          << checkTable(supply) << "\n";
   report << "The core's cross-conduction, from " << paramsPath << ": the first arc's crowbar peak on both edges "
             "against the fresh run at the fastest slew and smallest load (25%), and the level and current where its two "

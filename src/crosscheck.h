@@ -39,6 +39,16 @@ struct CheckRow {
   std::string listed;                // pending key of a known miss, which is reported but does not fail
 };
 
+// THE CROWBAR AGAINST THE RAIL
+// The crowbar energy of both edges of a transition record against the charge that the rail of the
+// same run delivers, less its state charge: VPWR's on a falling output, VGND's on a rising one, times
+// VDD. The state charge is what the rail's own capacitances take between the two settled states;
+// it is the same at every slew and load, so it is taken from a second record of the same arc, side
+// state and supply, as that record's rail charge less its crowbar charge. A row passes within 10% or
+// 2 fJ, the bound of use case 2. Records of another arc, state or supply, the same point twice, or
+// a record without a field, are refused.
+std::vector<CheckRow> crowbarRailRows(const std::string &cell, const Record &record, const Record &reference);
+
 // Rows comparing each delay and transition of coarse records with the same points at half step.
 std::vector<CheckRow> convergenceRows(const std::string &cell, const std::vector<Record> &coarse,
                                       const std::vector<Record> &fine, const ConvergenceRule &rule = {});

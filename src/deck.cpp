@@ -34,13 +34,27 @@ std::string deviceCurrent(const Transistor &device) {
   return "@m.xdut." + lowerCase(device.name) + ".m" + lowerCase(device.model) + "[id]";
 }
 
-std::map<std::string, std::array<std::vector<std::string>, 2>> crowbarDevices(const StageGraph &graph,
-                                                                             const CellSpec &cell) {
-  std::map<std::string, std::array<std::vector<std::string>, 2>> devices;
+std::map<std::string, std::array<std::vector<CrowbarDevice>, 2>> crowbarDevices(const StageGraph &graph,
+                                                                               const CellSpec &cell) {
+  // a port is the deck's node of the same name, any other net a node inside Xdut
+  auto node = [&](int net) {
+    const std::string &name = graph.nets.at(net);
+    checkDeckText(name, "net");
+    for (const auto &port : graph.ports)
+      if (lowerCase(port) == lowerCase(name)) return "v(" + port + ")";
+    return "v(xdut." + lowerCase(name) + ")";
+  };
+  std::map<std::string, std::array<std::vector<CrowbarDevice>, 2>> devices;
   for (const auto &output : cell.outputs)
     for (int rises : {0, 1})
-      for (const auto *device : opposingDevices(graph, output.name, rises == 1))
-        devices[output.name][rises].push_back(deviceCurrent(*device));
+      for (const auto *device : opposingDevices(graph, output.name, rises == 1)) {
+        int rail = rises ? graph.ground : graph.supply;
+        int other = device->drain == rail ? device->source : device->drain;
+        std::string high = node(rises ? other : rail), low = node(rises ? rail : other);
+        std::string current = deviceCurrent(*device);
+        devices[output.name][rises].push_back(
+            {current, "abs(" + current + ") * ((" + high + " gt " + low + ") - (" + high + " lt " + low + "))"});
+      }
   return devices;
 }
 
@@ -231,7 +245,7 @@ void transitionPoints(std::ostringstream &control, const std::vector<const Point
     auto found = settings.crowbar.find(member->output);
     if (found == settings.crowbar.end()) throw std::invalid_argument(cell.name + ": no crowbar devices of " + member->output);
     for (const auto *devices : {&found->second[0], &found->second[1]})
-      for (const auto &device : *devices) control << " " << device;
+      for (const auto &device : *devices) control << " " << device.current;
   }
   control << "\n";
   control << "tran $&tmax $&tstop 0 $&tmax\n";
@@ -249,6 +263,8 @@ void transitionPoints(std::ostringstream &control, const std::vector<const Point
   slewMeasure("sin_f", in, false);
   control << "meas tran q_r integ i(vpwr) " << from1 << "\n";
   control << "meas tran q_f integ i(vpwr) " << from2 << "\n";
+  control << "meas tran qg_r integ i(vgnd) " << from1 << "\n";
+  control << "meas tran qg_f integ i(vgnd) " << from2 << "\n";
   control << "meas tran il_r find i(vpwr) at=$&tend1\n";
   control << "meas tran il_f find i(vpwr) at=$&tend2\n";
   control << "meas tran pk_r min i(vpwr) " << from1 << "\n";
@@ -262,9 +278,9 @@ void transitionPoints(std::ostringstream &control, const std::vector<const Point
   control << "meas tran vdd_rb find v(VPWR) at=$&t1\n";
   control << "let last = time[length(time)-1]\n";
 
-  auto sum = [](const std::vector<std::string> &devices) {
+  auto sum = [](const std::vector<CrowbarDevice> &devices) {
     std::string text;
-    for (const auto &device : devices) text += (text.empty() ? "" : " + ") + device;
+    for (const auto &device : devices) text += (text.empty() ? "" : " + ") + device.signedCurrent;
     return text;
   };
   for (size_t k = 0; k < group.size(); ++k) {
@@ -278,6 +294,9 @@ void transitionPoints(std::ostringstream &control, const std::vector<const Point
     const auto &[pullUp, pullDown] = settings.crowbar.at(member.output);
     control << "let cb_up" << tag << " = " << sum(pullUp) << "\n";
     control << "let cb_down" << tag << " = " << sum(pullDown) << "\n";
+    // the peak is the largest current in the crowbar direction, none where all of it flows back
+    control << "let pk_up" << tag << " = (cb_up" << tag << " gt 0) * cb_up" << tag << "\n";
+    control << "let pk_down" << tag << " = (cb_down" << tag << " gt 0) * cb_down" << tag << "\n";
     control << "meas tran d_r" << tag << " trig " << in << " val=" << number(th.inRise * vdd) << " rise=1 targ " << out
             << " val=" << number(outFirst) << " " << first << "=1\n";
     control << "meas tran d_f" << tag << " trig " << in << " val=" << number(th.inFall * vdd) << " fall=1 targ " << out
@@ -289,15 +308,17 @@ void transitionPoints(std::ostringstream &control, const std::vector<const Point
     std::string secondOpposing = (member.outputRisesFirst ? "cb_up" : "cb_down") + tag;
     control << "meas tran qc_r" << tag << " integ " << firstOpposing << " " << from1 << "\n";
     control << "meas tran qc_f" << tag << " integ " << secondOpposing << " " << from2 << "\n";
-    control << "meas tran pc_r" << tag << " max " << firstOpposing << " " << from1 << "\n";
-    control << "meas tran pc_f" << tag << " max " << secondOpposing << " " << from2 << "\n";
+    std::string firstPeak = (member.outputRisesFirst ? "pk_down" : "pk_up") + tag;
+    std::string secondPeak = (member.outputRisesFirst ? "pk_up" : "pk_down") + tag;
+    control << "meas tran pc_r" << tag << " max " << firstPeak << " " << from1 << "\n";
+    control << "meas tran pc_f" << tag << " max " << secondPeak << " " << from2 << "\n";
     control << "meas tran vo_r" << tag << " find " << out << " at=$&tend1\n";
     control << "meas tran vo_f" << tag << " find " << out << " at=$&tend2\n";
     control << "let cl_rb" << tag << " = @cload_" << lowerCase(member.output) << "[capacitance]\n";
     control << "echo \"point " << member.id << " cload=$&cl_rb" << tag
             << " vdd=$&vdd_rb sin_r=$&sin_r sin_f=$&sin_f last=$&last tstop=$&tstop"
             << " d_r=$&d_r" << tag << " d_f=$&d_f" << tag << " s_r=$&s_r" << tag << " s_f=$&s_f" << tag
-            << " q_r=$&q_r q_f=$&q_f il_r=$&il_r il_f=$&il_f pk_r=$&pk_r pk_f=$&pk_f qin_r=$&qin_r qin_f=$&qin_f"
+            << " q_r=$&q_r q_f=$&q_f qg_r=$&qg_r qg_f=$&qg_f il_r=$&il_r il_f=$&il_f pk_r=$&pk_r pk_f=$&pk_f qin_r=$&qin_r qin_f=$&qin_f"
             << " vo_r=$&vo_r" << tag << " vo_f=$&vo_f" << tag << " qc_r=$&qc_r" << tag << " qc_f=$&qc_f" << tag
             << " pc_r=$&pc_r" << tag << " pc_f=$&pc_f" << tag << " window=$&window t1=$&t1 t0="
             << number(settings.start) << "\"\n";
@@ -666,12 +687,13 @@ void enablePoint(std::ostringstream &control, const Point &point, const Kit &kit
   if (found == settings.crowbar.end()) throw std::invalid_argument(cell.name + ": no crowbar devices of " + point.output);
   const auto &opposing = found->second[rises ? 1 : 0];
   control << "save all";
-  for (const auto &device : opposing) control << " " << device;
+  for (const auto &device : opposing) control << " " << device.current;
   control << "\n";
   control << "tran $&tmax $&tstop 0 $&tmax\n";
   std::string sum;
-  for (const auto &device : opposing) sum += (sum.empty() ? "" : " + ") + device;
+  for (const auto &device : opposing) sum += (sum.empty() ? "" : " + ") + device.signedCurrent;
   control << "let cb = " << sum << "\n";
+  control << "let pk = (cb gt 0) * cb\n";
 
   std::string in = "v(" + point.related + ")", out = "v(" + point.output + ")";
   const char *edge = rises ? "rise" : "fall";
@@ -693,7 +715,7 @@ void enablePoint(std::ostringstream &control, const Point &point, const Kit &kit
   control << "meas tran qin integ i(v" << lowerCase(point.related) << ") from=" << number(te)
           << " to=" << number(te + ramp) << "\n";
   control << "meas tran qc integ cb from=" << number(te) << " to=$&tstop\n";
-  control << "meas tran pc max cb from=" << number(te) << " to=$&tstop\n";
+  control << "meas tran pc max pk from=" << number(te) << " to=$&tstop\n";
   control << "meas tran vo find " << out << " at=$&tend\n";
   control << "meas tran vdd_rb find v(VPWR) at=" << number(te) << "\n";
   control << "let cl_rb = @cload_" << lowerCase(point.output) << "[capacitance]\n";

@@ -52,6 +52,15 @@ struct Point {
   double resistance = 0;              // disable: the pull resistor of the deck, ohm
 };
 
+// A device that opposes an output edge: the vector to save, ngspice's device current, which reads
+// the same whichever way the channel conducts, and that current taken in the crowbar direction,
+// from the rail into the stage on the pull-up and from the stage into the rail on the pull-down.
+// The direction comes from the channel terminals: conduction runs from the higher to the lower.
+struct CrowbarDevice {
+  std::string current;
+  std::string signedCurrent;
+};
+
 struct DeckSettings {
   std::string modelLibrary;           // sky130.lib.spice
   std::string netlistPath;
@@ -74,17 +83,17 @@ struct DeckSettings {
   double disableFraction = 0.1;       // of the supply, the output's move that ends a disable
   double disableWindow = 2;           // pull time constants simulated after the edge
   double disableStepFloor = 0.2e-12;
-  // The device currents of each output's stage, as ngspice names them: [0] those that oppose a
-  // falling output (the pull-up at VPWR), [1] a rising one (the pull-down at VGND).
-  std::map<std::string, std::array<std::vector<std::string>, 2>> crowbar;
+  // The devices of each output's stage that oppose its edge: [0] those of a falling output (the
+  // pull-up at VPWR), [1] a rising one (the pull-down at VGND).
+  std::map<std::string, std::array<std::vector<CrowbarDevice>, 2>> crowbar;
 };
 
 // The device current vector of a transistor of the cell, with the cell instantiated as Xdut.
 std::string deviceCurrent(const Transistor &device);
 
 // The crowbar devices of every output of the cell, from its extracted netlist's stages.
-std::map<std::string, std::array<std::vector<std::string>, 2>> crowbarDevices(const StageGraph &graph,
-                                                                             const CellSpec &cell);
+std::map<std::string, std::array<std::vector<CrowbarDevice>, 2>> crowbarDevices(const StageGraph &graph,
+                                                                               const CellSpec &cell);
 
 std::string instantiate(const std::string &templ, const std::map<std::string, std::string> &values);
 std::string deckNumber(double value);              // %.9g, as every deck and netlist file writes numbers

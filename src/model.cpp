@@ -102,12 +102,12 @@ class Edge {
     return (edge_.miller * d.inputSlope + up - down) / total_;
   }
 
-  // The magnitude of the current of the network that opposes the edge, the pull-down's while the
-  // output rises. It flows backwards while the Miller charge holds the output beyond its rail, and
-  // ngspice's device current, which the records read, is a magnitude too.
+  // The current of the network that opposes the edge in the crowbar direction: from the output
+  // into VGND while the output rises, from VPWR into the output while it falls. It is negative
+  // while the Miller charge holds the output beyond its rail and the network carries it back.
   double opposing(const Drive &d, double vout) const {
-    return std::fabs(rises_ ? lawCurrent(d.isatOpposing, d.vdsatOpposing, vout)
-                            : lawCurrent(d.isatOpposing, d.vdsatOpposing, vdd_ - vout));
+    return rises_ ? lawCurrent(d.isatOpposing, d.vdsatOpposing, vout)
+                  : lawCurrent(d.isatOpposing, d.vdsatOpposing, vdd_ - vout);
   }
 
   // Positive while the switching network is saturated or off.
@@ -291,7 +291,8 @@ Prediction predict(const ArcModel &model, const Stimulus &stimulus, bool outputR
 
   // the crowbar's window ends where a full run's does, so it needs every crossing
   bool everyCrossing = needs.transition || needs.crowbar;
-  double charge = 0, peak = needs.crowbar ? edge.opposing(drive, vout) : 0;
+  // the peak is the largest current in the crowbar direction, none where it all flows back
+  double charge = 0, peak = needs.crowbar ? std::max(0.0, edge.opposing(drive, vout)) : 0;
   while (true) {
     bool crossed = crossings[0].found;
     if (everyCrossing) crossed = crossed && crossings[1].found && crossings[2].found;

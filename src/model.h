@@ -102,8 +102,8 @@ struct Prediction {
   double isat = 0;            // A, the switching network with its gate at the far rail
   double boundLow = 0;        // 0.5 C VDD / Isat, C = load + Cpar
   double boundHigh = 0;       // ln2 C VDD / Isat
-  double crowbarCharge = 0;    // C, the opposing network's current over the edge
-  double crowbarPeak = 0;      // A, its largest value
+  double crowbarCharge = 0;    // C, the opposing network's current in the crowbar direction over the edge
+  double crowbarPeak = 0;      // A, its largest value in that direction, 0 where none flows that way
   int steps = 0;              // accepted integration steps
 };
 

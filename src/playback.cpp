@@ -276,7 +276,9 @@ std::string buildPlaybackDeck(const std::string &templ, const std::vector<Playba
     control << "meas tran sin trig v(in) val=" << number(inputRises ? inLow : inHigh) << " " << inEdge
             << "=1 targ v(in) val=" << number(inputRises ? inHigh : inLow) << " " << inEdge << "=1\n";
     if (opposed) {
-      control << "let cb = abs(" << opposing << ")\n";
+      // in the crowbar direction: a B source's current runs from its first node, the output, into
+      // its rail, so the pull-down's is taken as it is and the pull-up's turned round
+      control << "let cb = " << (rises ? "" : "-") << opposing << "\n";
       control << "meas tran q integ cb from=0 to=" << number(timing.stop) << "\n";
     }
     control << "let vdd_rb = v(vpwr)[0]\n";

@@ -40,7 +40,7 @@ namespace {
 
 const std::vector<std::string> transitionFields = {
     "cload", "vdd",  "sin_r", "sin_f", "last",  "tstop", "d_r",   "d_f",  "s_r",  "s_f",    "q_r", "q_f",
-    "il_r",  "il_f", "pk_r",  "pk_f",  "qin_r", "qin_f", "vo_r",  "vo_f", "qc_r", "qc_f", "pc_r", "pc_f",
+    "qg_r", "qg_f", "il_r",  "il_f", "pk_r",  "pk_f",  "qin_r", "qin_f", "vo_r",  "vo_f", "qc_r", "qc_f", "pc_r", "pc_f",
     "window", "t0",  "t1"};
 const std::vector<std::string> inputEnergyFields = {"cload", "vdd", "sin_r", "sin_f", "last", "tstop", "q_r",
                                                     "q_f",   "vo_r", "vo_f", "window", "t0",  "t1"};

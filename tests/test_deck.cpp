@@ -27,8 +27,8 @@ DeckSettings settings(const CellSpec &cell) {
   deck.ports = cell.inputs;
   deck.ports.push_back("Y");
   for (const char *supply : {"VGND", "VNB", "VPB", "VPWR"}) deck.ports.push_back(supply);
-  deck.crowbar["Y"] = {std::vector<std::string>{"@m.xdut.x1.mpfet[id]", "@m.xdut.x2.mpfet[id]"},
-                       std::vector<std::string>{"@m.xdut.x3.mnfet[id]"}};
+  deck.crowbar["Y"] = {std::vector<CrowbarDevice>{{"@m.xdut.x1.mpfet[id]", "up1"}, {"@m.xdut.x2.mpfet[id]", "up2"}},
+                       std::vector<CrowbarDevice>{{"@m.xdut.x3.mnfet[id]", "down3"}}};
   return deck;
 }
 
@@ -131,12 +131,18 @@ TEST(Deck, CrowbarOfEachEdgeIsTheOpposingNetwork) {
   auto deck = buildDeck(templ, realKit(), cell, points, settings(cell));
   EXPECT_NE(deck.find("reset\nsave all @m.xdut.x1.mpfet[id] @m.xdut.x2.mpfet[id] @m.xdut.x3.mnfet[id]\ntran"),
             std::string::npos);
-  EXPECT_NE(deck.find("let cb_up = @m.xdut.x1.mpfet[id] + @m.xdut.x2.mpfet[id]\n"), std::string::npos);
-  EXPECT_NE(deck.find("let cb_down = @m.xdut.x3.mnfet[id]\n"), std::string::npos);
+  // the devices' currents in the crowbar direction are summed, and the peak takes only that direction
+  EXPECT_NE(deck.find("let cb_up = up1 + up2\n"), std::string::npos);
+  EXPECT_NE(deck.find("let cb_down = down3\n"), std::string::npos);
+  EXPECT_NE(deck.find("let pk_up = (cb_up gt 0) * cb_up\n"), std::string::npos);
   // the inverter's output falls on the first edge, so the pull-up opposes it there
   EXPECT_NE(deck.find("meas tran qc_r integ cb_up from="), std::string::npos);
   EXPECT_NE(deck.find("meas tran qc_f integ cb_down from="), std::string::npos);
-  EXPECT_NE(deck.find("meas tran pc_r max cb_up from="), std::string::npos);
+  EXPECT_NE(deck.find("meas tran pc_r max pk_up from="), std::string::npos);
+  EXPECT_NE(deck.find("meas tran pc_f max pk_down from="), std::string::npos);
+  // both rails' charges of each edge
+  EXPECT_NE(deck.find("meas tran q_r integ i(vpwr) from="), std::string::npos);
+  EXPECT_NE(deck.find("meas tran qg_f integ i(vgnd) from=$&t1 to=$&tstop\n"), std::string::npos);
   size_t saves = 0;
   for (size_t at = deck.find("save all"); at != std::string::npos; at = deck.find("save all", at + 1)) ++saves;
   EXPECT_EQ(saves, points.size());

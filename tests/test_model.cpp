@@ -487,3 +487,30 @@ TEST(ModelFixed, CrowbarOfTheQuasiStaticInverter) {
   ASSERT_TRUE(none.valid);
   EXPECT_EQ(none.crowbarCharge, 0);
 }
+
+// The crowbar takes the opposing network's current with its direction. On an edge much faster than
+// the output, the Miller charge holds the output beyond its rail while the opposing network is
+// still on, so that network carries charge back into its rail and nothing forward: the charge is
+// negative and the peak, the largest current in the crowbar direction, is none. Without the Miller
+// term the same edge carries charge forward only.
+TEST(ModelFixed, CrowbarCountsTheBackwardCurrentAgainstIt) {
+  ArcModel model = example();
+  model.fall.miller = model.rise.miller = 10e-15;
+  Stimulus fast = step(1e-17);
+  fast.ramp = 1e-12;
+  fast.opposing = true;
+  for (bool rises : {false, true}) {
+    auto result = predict(model, fast, rises);
+    ASSERT_TRUE(result.valid);
+    EXPECT_LT(result.crowbarCharge, 0) << (rises ? "rise" : "fall");
+    EXPECT_EQ(result.crowbarPeak, 0) << (rises ? "rise" : "fall");
+  }
+  model.fall.miller = model.rise.miller = 0;
+  fast.ramp = 30e-12;
+  for (bool rises : {false, true}) {
+    auto result = predict(model, fast, rises);
+    ASSERT_TRUE(result.valid);
+    EXPECT_GT(result.crowbarCharge, 0) << (rises ? "rise" : "fall");
+    EXPECT_GT(result.crowbarPeak, 0) << (rises ? "rise" : "fall");
+  }
+}

@@ -1,4 +1,5 @@
 #include "cell.h"
+#include "deck.h"
 #include "kit.h"
 #include "netlist.h"
 #include "stages.h"
@@ -376,6 +377,26 @@ TEST(OpposingDevices, ParallelPullUpsOfNand3) {
   auto graph = extracted(kitCell("nand3_2"));
   EXPECT_EQ(deviceNames(opposingDevices(graph, "Y", false)), (Names{"X1", "X10", "X3", "X4", "X7", "X8"}));
   EXPECT_EQ(deviceNames(opposingDevices(graph, "Y", true)), (Names{"X0", "X2"}));
+}
+
+// Each device's current is taken from its rail into the stage on the pull-up and from the stage
+// into its rail on the pull-down, whichever of its channel terminals the netlist calls the drain:
+// X0 has its drain on VGND and X2 its source. A port is the deck's node, any other net Xdut's.
+TEST(CrowbarDevices, CurrentInTheCrowbarDirectionWhicheverTerminalIsTheDrain) {
+  auto cell = kitCell("nand3_2");
+  auto devices = crowbarDevices(extracted(cell), cell);
+  const auto &up = devices.at("Y")[0], &down = devices.at("Y")[1];
+  ASSERT_EQ(up.size(), 6u);
+  ASSERT_EQ(down.size(), 2u);
+  std::string node = "v(xdut.a_277_47#)";
+  for (const auto &device : down) {
+    EXPECT_EQ(device.signedCurrent, "abs(" + device.current + ") * ((" + node + " gt v(VGND)) - (" + node +
+                                        " lt v(VGND)))");
+  }
+  EXPECT_EQ(down[0].current, "@m.xdut.x0.msky130_fd_pr__nfet_01v8[id]");
+  EXPECT_EQ(down[1].current, "@m.xdut.x2.msky130_fd_pr__nfet_01v8[id]");
+  for (const auto &device : up)
+    EXPECT_EQ(device.signedCurrent, "abs(" + device.current + ") * ((v(VPWR) gt v(Y)) - (v(VPWR) lt v(Y)))");
 }
 
 TEST(OpposingDevices, OnlyTheRailEndOfASeriesStack) {
