@@ -441,8 +441,12 @@ CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const Deck
       bool rises = first == p.outputRisesFirst;
       const char *edge = rises ? "rising output" : "falling output";
       double charge = record.field(first ? "qc_r" : "qc_f"), current = record.field(first ? "pc_r" : "pc_f");
-      supply.push_back({cell.shortName, std::string("crowbar charge, ") + edge + ", against the quasi-static charge",
-                        where, quasiStatic, charge, "fC", withinPercent(charge, quasiStatic, 25), ""});
+      CheckRow row{cell.shortName, std::string("crowbar charge, ") + edge + ", against the quasi-static charge",
+                   where, quasiStatic, charge, "fC", withinPercent(charge, quasiStatic, 25), ""};
+      // the sweep has no Miller charge, which the opposing devices carry back on a slow edge too
+      std::string key = "spec:supply:" + cell.shortName + "/" + p.related + "-" + p.output + ":quasi_static_crowbar";
+      if (!row.pass && hasRow(pending, key)) row.listed = key;
+      supply.push_back(row);
       supply.push_back({cell.shortName, std::string("crowbar peak, ") + edge + ", against the DC peak (0.5 to 1.0)",
                         where, peak, current, "uA", peakWithinDc(current, peak), ""});
     }
