@@ -443,7 +443,7 @@ CrosscheckResult crosscheckCell(const Kit &kit, const CellSpec &cell, const Deck
       double charge = record.field(first ? "qc_r" : "qc_f"), current = record.field(first ? "pc_r" : "pc_f");
       CheckRow row{cell.shortName, std::string("crowbar charge, ") + edge + ", against the quasi-static charge",
                    where, quasiStatic, charge, "fC", withinPercent(charge, quasiStatic, 25), ""};
-      // the sweep has no Miller charge, which the opposing devices carry back on a slow edge too
+      // a known miss where signoff/pending lists it
       std::string key = "spec:supply:" + cell.shortName + "/" + p.related + "-" + p.output + ":quasi_static_crowbar";
       if (!row.pass && hasRow(pending, key)) row.listed = key;
       supply.push_back(row);
