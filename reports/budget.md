@@ -8,16 +8,16 @@ Each cell has one ngspice session of the arc deck. It carries a sweep of the den
 
 | cell | side states | two-edge records | input-energy and leakage records | parked sweeps | session | per two-edge record | run |
 |---|---|---|---|---|---|---|---|
-| inv_8 | 1 | 2537 | 2 | 5 | 1002 s | 0.39 s | `make -j5 simulate` of the first five cells with the decks that commit cdbf3b3 holds, five sessions and a `make refine` of fa_1 side by side on 8 cores |
-| nand3_2 | 3 | 3024 | 116 | 15 | 1018 s | 0.34 s | the same run |
-| mux2i_1 | 6 | 5670 | 74 | 30 | 2747 s | 0.48 s | the same run |
-| ebufn_4 | 1 | 1881 | 4 | 15 | 903 s | 0.48 s | the same run |
-| a21oi_1 | 5 | 9555 | 99 | 25 | 7430 s | 0.78 s | `make -j2 simulate CELLS="a21oi_1 fa_1"` with the same decks (tool of commit 369c12a), the two sessions alone on the machine |
-| fa_1 | 18 (12 sequences) | 6984 from 4656 transients | 8 | 60 | 6674 s | 1.43 s a transient | the same run |
+| inv_8 | 1 | 2543 | 2 | 5 | 885 s | 0.35 s | `make -j6 simulate` of the six cells with the decks and hold-out list of commit da0593d, six sessions side by side on 8 cores |
+| nand3_2 | 3 | 3042 | 116 | 15 | 897 s | 0.29 s | the same run |
+| mux2i_1 | 6 | 5706 | 74 | 30 | 2661 s | 0.47 s | the same run |
+| ebufn_4 | 1 | 1887 | 4 | 15 | 781 s | 0.41 s | the same run |
+| a21oi_1 | 5 | 9585 | 99 | 25 | 5340 s | 0.56 s | the same run |
+| fa_1 | 18 (12 sequences) | 7092 from 4728 transients | 8 | 60 | 5576 s | 1.18 s a transient | the same run |
 
-ebufn_4's three-state session holds 6906 transients of one edge each (3762 enables, 3142 disables and the two output-charge runs) and took 2285 s (0.33 s a transient) in the first run above. The a21oi_1 session of the first run ended unfinished at 9542 of its 9679 points after 2 hours, when the machine's processes were stopped, and the second run simulated it again from the start.
+ebufn_4's three-state session holds 6918 records of one edge each (3774 enables, 3142 disables and the two output-charge runs) and took 2088 s (0.30 s a transient) in the same run, after its arc session. The whole run took 5581 s.
 
-fa_1's cost was measured before its session was planned: a probe of 24 transients (every sequence at the fastest and the slowest kit slew, one load) took 362 s beside five other sessions, the slow slews setting most of it. Its grid was frozen by `make refine CELLS=fa_1` on the slowest sequence of each output and sense, three of the 12 (A at B = 0 and CIN = 1, B at A = 0 and CIN = 1, A at B = 0 and CIN = 0), in sweeps of 882, 845, 1785 and 2565 points, the rounds after the first only next to the last splits; it took 65 minutes on one core beside other sessions and ended at 10 slews by 14 loads. Its session then took 6674 s, 111 minutes, within the two hours of one core that the plan gives.
+fa_1's cost was measured before its session was planned: a probe of 24 transients (every sequence at the fastest and the slowest kit slew, one load) took 362 s beside five other sessions, the slow slews setting most of it. Its grid was frozen by `make refine CELLS=fa_1` on the slowest sequence of each output and sense, three of the 12 (A at B = 0 and CIN = 1, B at A = 0 and CIN = 1, A at B = 0 and CIN = 0), in sweeps of 882, 845, 1785 and 2565 points, the rounds after the first only next to the last splits; it took 65 minutes on one core beside other sessions and ended at 10 slews by 14 loads. In the run above its session took 5576 s, 93 minutes, within the two hours of one core that the plan gives.
 
 ## Model benchmarks
 
@@ -25,8 +25,8 @@ These are benchmarks, not timed tests.
 
 | figure | goal | measured | run |
 |---|---|---|---|
-| fit of one arc, processor seconds | 60 s | 6.7 to 37.2 s over the 19 fitted timing groups, the joint fit of timing and crowbar included (fa_1 B to SUM positive the longest, 8 runs of Levenberg-Marquardt) | `make all` on commit b1cad2c, reports/holdout.md |
-| one calibrated two-edge prediction | 50 us | 31.0 us over the 2052 hold-out points of those groups | `ixsat holdout-check` in the same `make all` |
+| fit of one arc, processor seconds | 60 s | 4.6 to 27.2 s over the 19 fitted timing groups, the joint fit of timing and crowbar included (fa_1 B to SUM positive the longest) | `make all` on commit a3a4af2, reports/holdout.md |
+| one calibrated two-edge prediction | 50 us | 26.3 us over the 2166 hold-out points of those groups | `ixsat holdout-check` in the same `make all` |
 
 A prediction costs about 37 us on an idle core (the benchmark of commit cde7abb on inv_8 and nand3_2). The integration is adaptive, so a prediction takes 20 to 40 accepted steps instead of the 1500 fixed ones of commit 1ee5f36, which took 1.3 to 1.7 ms.
 
@@ -46,7 +46,7 @@ The calculator checks an asked arc's stored core values on a sample of its fit p
 
 The question was `ixsat predict --params P --cell CELL --pin PIN --edge fall --slew 50e-12 --load 10e-15 --vdd 1.8`, and the file was `ixsat predict --params P --questions Q --out A`, where Q holds the questions of `ixsat questions --params model/params.json --count 10000 --seed 25` without their first line, 769 or 770 on each of the 13 arcs. The last row adds `--figures delay transition`.
 
-Both goals are met with a params.json that carries the digest. `make all` on commit d766ac8 wrote model/params.json with it, for the six cells. With that file and the tool of commit d766ac8 on core 6, with two ngspice runs elsewhere on the machine, one question took 13.0 ms on inv_8 A to Y, 9.3 ms on nand3_2 A to Y and 8.7 ms on mux2i_1 A0 to Y (the mean of 20 runs each, timed by `date` around the loop), and 10,000 questions from a file 0.45 and 0.46 s in two runs (`/usr/bin/time`), so the row of the question time left signoff/pending.
+Both goals are met with a params.json that carries the digest. `make all` on commit a3a4af2 wrote model/params.json with it, for the six cells. With that file and the tool of commit a3a4af2 on core 6 of an otherwise quiet machine (load average 0.6), one question took 13.0 ms on inv_8 A to Y, 11.5 ms on nand3_2 A to Y and 11.3 ms on mux2i_1 A0 to Y (the mean of 20 runs each, timed by `date` around the loop), and 10,000 questions from a file (`ixsat questions --params model/params.json --count 10000 --seed 25`) 0.69 and 0.73 s in two runs (`/usr/bin/time`). The same measure on commit d766ac8's params.json and tool gave 0.45 and 0.46 s; the difference was not looked into.
 
 Where a question's time goes, from `perf record` of 20 questions on inv_8 A to Y with the digest (commit b7aa997), as shares of the process. The times of the old ways in this list come from scratch probes during the work, which timed one step both ways on this machine and were not kept.
 
