@@ -600,3 +600,13 @@ Both were run with the tool and decks of commit 7522257.
      - medium
      - None yet. fa_1 answers no parked question and stands in signoff/pending as ``spec:parked:fa_1``.
      - reports/supply.md (Parked input) of that run
+   * - IX-90
+     - Crowbar records summed ngspice's direction-blind device current, counting reverse Miller conduction: inv_8 A to Y (347.9 ps, 0.5 fF) read 10.63 fJ against -6.67 fJ at VPWR.
+     - high
+     - Currents take their terminals' direction; core and playback follow.
+     - ``CrowbarRail.*``; crosscheck rail rows
+   * - IX-91
+     - Hold-out slews at 0.95 of nominal stopped at 1136 ps; a21oi_1 B1 to Y's fall delay misses at 1.5 ns (1.35 bounds).
+     - high
+     - Those slews reach 1.5 ns; the arc is refused between fitted supplies.
+     - reports/holdout.md, ``make all`` on commit a3a4af2

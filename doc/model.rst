@@ -45,7 +45,7 @@ Beside every delay the calculator reports 0.5 C VDD / Isat and ln2 C VDD / Isat 
 Cross-conduction
 ----------------
 
-The opposing network of an edge conducts while the input passes between the two thresholds, and its current is the crowbar of that edge. The core integrates its magnitude on the same steps as the output, and its peak is the largest of its stage values. The step control does not see it, so delays and transitions are the same to the last bit as without it. The magnitude is taken because the opposing network carries current backwards while the Miller charge holds the output beyond its rail on a fast edge, and ngspice's device current, which the records read, is a magnitude too.
+The opposing network of an edge conducts while the input passes between the two thresholds, and its current is the crowbar of that edge. The core integrates that current in the crowbar direction (from VPWR into the output while it falls, from the output into VGND while it rises) on the same steps as the output, and its peak is the largest of its stage values in that direction, none where all of it flows back. While the Miller charge holds the output beyond its rail on a fast edge, the opposing network carries current back into its rail, and that part counts against the crowbar, as it does at the rail. The step control does not see the crowbar, so delays and transitions are the same to the last bit as without it.
 
 Once the output has passed its thresholds, the rest of the input ramp only feeds the crowbar. Where the output's time constant is far below what remains of the ramp (more than 200 steps of the current size would be needed), the output sits at its quasi-static level, where the network currents and the Miller current balance, and the rest is integrated at that level with 16-point Gauss-Legendre quadrature. A strong last stage behind a slow internal node would otherwise take tens of thousands of explicit steps.
 
@@ -55,9 +55,9 @@ The cycle supply energy of the core is C VDD^2, with C the load and the rising e
 
 The networks are fitted for timing first, and their k and VTH need not be the devices' own. The fit therefore tries each opposed arc's networks again on timing and crowbar together. Starting from the timing fit, k, VTH, alpha and Kv of both edges are refitted on the timing residuals and on the crowbar energy and peak of both edges, each crowbar residual in its own bound (10% or 2 fJ, 10% or 1 uA). One weight scales the crowbar residuals so that at the timing fit's end point they carry as much of the sum of squares as the timing residuals, because unweighted the peaks alone made up 75% to 96% of it. Cpar, Cm and the internal stage keep their timing values. The joint fit replaces the timing-only networks only where no calibrated worst error of timing (delay and transition of both edges), of crowbar energy or of cycle energy rises at any supply, and the timing-only networks stay otherwise, with the reason in reports/supply.md.
 
-In ``make all`` on commit 2572bd1 the joint fit was refused on 11 of the 12 opposed groups, each on a worst that rose by at most 0.023 bounds, and ebufn_4's A to Z joint fit ran its rise Kv out of range. Probes on inv_8 and nand3_2 with other weights and with Cpar and Cm free as well (the same records, in a scratch copy of the tool) moved the core's own counts of crowbar peaks within their bound from 7, 33, 34 and 40 of 216 to at most 7, 146, 154 and 98, and moved the calibrated droop peaks of nand3_2 B from 1.02 to 0.57 bounds, but every one raised a held worst error on some group. The core's crowbar peak stays far from the fresh runs at fast edges (inv_8 at 10 ps and 0.5 fF: 8.4 and 33.9 uA against 310.6 and 453.2 uA), where the opposing devices mostly carry the Miller charge backwards, so the calibration carries most of the peak.
+In ``make all`` on commit 2572bd1 the joint fit was refused on 11 of the 12 opposed groups, each on a worst that rose by at most 0.023 bounds, and ebufn_4's A to Z joint fit ran its rise Kv out of range. Probes on inv_8 and nand3_2 with other weights and with Cpar and Cm free as well (the same records, in a scratch copy of the tool) moved the core's own counts of crowbar peaks within their bound from 7, 33, 34 and 40 of 216 to at most 7, 146, 154 and 98, and moved the calibrated droop peaks of nand3_2 B from 1.02 to 0.57 bounds, but every one raised a held worst error on some group. At the fastest edges almost no current flows in the crowbar direction: a fresh run of inv_8 at 10 ps and 0.5 fF peaks at 0.79 and 0.90 pA, against the core's 1.3 uA on the falling output (crosscheck on the records of ``make all`` on commit a3a4af2).
 
-The residual of the crowbar peak is interpolated as a difference, like every other figure. As a ratio to the core, sim/core at each fit point, it was measured on inv_8 and nand3_2 with the timing-only networks and gave 10.51 bounds at worst at 0.95 of nominal on inv_8 against 1.87 as a difference, because the core's peak is a small and badly shaped part of the records there. It was not chosen.
+The residual of the crowbar peak is interpolated as a difference, like every other figure. As a ratio to the core, sim/core at each fit point, it was measured on inv_8 and nand3_2 with the timing-only networks, on the records of that time, which took the opposing devices' current without its direction, and gave 10.51 bounds at worst at 0.95 of nominal on inv_8 against 1.87 as a difference, because the core's peak is a small and badly shaped part of the records there. It was not chosen.
 
 Stages
 ------
@@ -122,7 +122,7 @@ A residual is valid only with the core that made it. params.json stores the core
 Hold-out gate
 -------------
 
-The hold-out list (tests/cases/holdout.csv) has one point inside each kit interval, at one third of even and two thirds of odd intervals in log slew and log load, at nominal, 0.90 and 0.95 of nominal. The fitter and the hold-out check fail when a listed point has no record.
+The hold-out list (tests/cases/holdout.csv) has one point inside each kit interval, at one third of even and two thirds of odd intervals in log slew and log load, at nominal, 0.90 and 0.95 of nominal. At 0.95 of nominal the slews also take the end of the fitted range, the kit's 1.5 ns, where a slow edge's delay changes fastest with supply. The fitter and the hold-out check fail when a listed point has no record.
 
 Use case 1 is judged at nominal and 0.90. An arc enters params.json only when every calibrated figure of both edges there is within 5% or 2 ps, and otherwise it stands in signoff/pending as ``spec:model:ARC`` with its worst error. The points at 0.95 are the droop question. An arc that misses there keeps its place in params.json for the fitted supplies, the calculator refuses it between them, and it stands in signoff/pending as ``spec:droop:ARC``.
 
@@ -131,7 +131,7 @@ The core alone and the plain interpolation of the two fitted grids (the voltage 
 Supply current
 --------------
 
-The records carry, for each edge, the crowbar charge and peak: the channel current of the output stage's devices that oppose the edge, read as ngspice's device current of each such device and summed. The devices come from the output's channel-connected group: those with a channel terminal on VPWR while the output falls, on VGND while it rises. Through a series stack these are the devices at the rail, and a stage before the output, such as mux2i_1's select inverter, is left out. VPWR and VGND stay whole, because the current at a rail terminal also carries the gate charge that the opposing devices hand back. The cycle supply energy is VDD times the VPWR charge of both edges.
+The records carry, for each edge, the crowbar charge and peak: the channel current of the output stage's devices that oppose the edge, in the crowbar direction, summed. The devices come from the output's channel-connected group: those with a channel terminal on VPWR while the output falls, on VGND while it rises. Through a series stack these are the devices at the rail, and a stage before the output, such as mux2i_1's select inverter, is left out. ngspice's device current reads the same whichever way the channel conducts, so each device's current takes its direction from its channel terminals, from the higher to the lower: counted forward from VPWR into the stage on the pull-up and from the stage into VGND on the pull-down, and back otherwise. The peak is the largest of the sum in the crowbar direction, none where all of it flows back. The crowbar charge so taken is the charge that the rail delivers over the edge (VPWR on a falling output, VGND on a rising one) less the rail's state charge, what its own capacitances take between the two settled states, which is the same at every slew and load; the records carry both rails' charges, and the crosscheck compares the two on the first arc of each cell. The cycle supply energy is VDD times the VPWR charge of both edges.
 
 The crowbar energy (VDD times the charge), the crowbar peak and the cycle energy are calibrated like delay. The gate is use case 2 on the same hold-out points: crowbar and cycle energy within 10% or 2 fJ, crowbar peak within 10% or 1 uA. An arc that misses keeps its delays in params.json, the calculator refuses its supply answers, and it stands in signoff/pending as ``spec:supply:ARC``. The points at 0.95 of nominal are the droop result, listed as ``spec:supply_droop:ARC`` where they miss.
 
@@ -140,28 +140,29 @@ Parked input
 
 Each input pin is swept at DC from 0 to VDD in steps of VDD/1000 at every sensitising side state, at nominal, 0.90 and 0.95 of nominal, and the VPWR current is recorded at every level. At the fitted supplies a second sweep takes the ten levels halfway between sweep levels around the peak. The answer at a level is linear between sweep levels, and the logarithm of the current is linear in supply between the fitted supplies, because the current grows almost exponentially with the supply. It is the largest over the side states, which the answer names.
 
-The gate is within 10% or 1 uA at 0.95 of nominal, at levels 0.4, 0.5 and 0.6 of the supply and at each sweep's peak, and at the fitted supplies at the half-step levels. A cell whose parked current misses is left out of params.json and stands in signoff/pending as ``spec:parked:CELL``.
+The gate is within 10% or 1 uA at 0.95 of nominal, at levels 0.4, 0.5 and 0.6 of the supply and at each sweep's peak, and at the fitted supplies at the half-step levels. At 0.95 of nominal the gate samples only the levels of that supply's own sweep; between them, near the peak, the answer fails the bound (ebufn_4 A), because the peak is narrow and moves between 1.62 V and 1.8 V, and the logarithmic interpolation in supply at a fixed level undershoots it. A cell whose parked current misses is left out of params.json and stands in signoff/pending as ``spec:parked:CELL``.
 
 Results
 -------
 
-reports/holdout.md gives, per timing group, edge, figure and supply, the calibrated worst error and its point, the core's worst error and count within, and the plain interpolation's worst error. In the run it names (``make all`` on commit b1cad2c, records of the decks that count the pin charge while the pin moves), 19 of the 22 timing groups of the six cells are in params.json:
+reports/holdout.md gives, per timing group, edge, figure and supply, the calibrated worst error and its point, the core's worst error and count within, and the plain interpolation's worst error. In the run it names (``make all`` on commit a3a4af2, records of the decks that take the crowbar in its direction), 19 of the 22 timing groups of the six cells are in params.json:
 
-- all 13 groups of inv_8, nand3_2, a21oi_1, mux2i_1 and ebufn_4 pass use case 1 and the droop question, at worst 0.53 bounds at the fitted supplies (nand3_2 C to Y fall transition at 1.62 V) and 0.82 bounds at 0.95 of nominal (a21oi_1 B1 to Y fall delay at 1136 ps); ebufn_4 A to Z at worst 0.21 and 0.32 bounds, its enable 0.28 and 0.43;
-- fa_1's six groups of fewer than three stages, to COUT and to SUM where the other two inputs are equal, pass use case 1, at worst 0.75 bounds (CIN to COUT rise transition at 1.62 V). A to COUT and A and B to SUM miss at 0.95 of nominal (fall transition at 1136 ps and 0.69 fF: -5.25%, -6.90% and -6.10%, up to 1.38 bounds), so the calculator refuses them between the fitted supplies;
+- all 13 groups of inv_8, nand3_2, a21oi_1, mux2i_1 and ebufn_4 pass use case 1, at worst 0.53 bounds (nand3_2 C to Y fall transition at 1.62 V), and all but a21oi_1 B1 to Y pass the droop question, at worst 0.56 bounds at 0.95 of nominal (inv_8 fall delay at 1.5 ns); ebufn_4 A to Z at worst 0.21 and 0.32 bounds, its enable 0.28 and 0.43;
+- a21oi_1 B1 to Y misses at 0.95 of nominal, where its fall delay is +7.23% (1.35 bounds) off at 1.5 ns and 0.66 fF: at slow edges that delay changes fast with supply, and the residual, linear in supply, does not follow it. The calculator refuses the arc between the fitted supplies;
+- fa_1's six groups of fewer than three stages, to COUT and to SUM where the other two inputs are equal, pass use case 1, at worst 0.75 bounds (CIN to COUT rise transition at 1.62 V). A and CIN to COUT and A, B and CIN to SUM miss at 0.95 of nominal (at worst A to SUM, fall transition -6.90% or 1.38 bounds at 1136 ps and 0.69 fF), so the calculator refuses them between the fitted supplies;
 - fa_1's three groups of three stages, to SUM where the other two inputs differ, are not fitted: an internal delay ran below its range of -1000 ps (-1861, -1228 and -3404 ps). Each stands in signoff/pending as ``spec:model:ARC``;
-- the core alone puts 230 to 413 of each fitted group's 432 hold-out figures within the bound, with its worst at 9.28 bounds (ebufn_4's enable, rise transition at 1.8 V);
-- the plain interpolation of the two fitted grids stays within the bound at the fitted supplies on every group of the first five cells, and misses on all six fitted groups of fa_1 there (at worst 2.21 bounds), whose refined grid follows only its slowest sequences. At 0.95 of nominal it misses in 11 groups, at worst 2.55 bounds (fa_1 A to SUM rise transition).
+- the core alone puts 240 to 430 of each fitted group's 456 hold-out figures within the bound, with its worst at 9.28 bounds (ebufn_4's enable, rise transition at 1.8 V);
+- the plain interpolation of the two fitted grids stays within the bound at the fitted supplies on every group of the first five cells, and misses on all six fitted groups of fa_1 there (at worst 2.21 bounds), whose refined grid follows only its slowest sequences. At 0.95 of nominal it misses in 11 groups, at worst 3.08 bounds (inv_8 fall delay at 1.5 ns).
 
 reports/supply.md gives the same for the supply figures, from the same run:
 
-- the calibrated crowbar energy passes everywhere but on ebufn_4's enable, at worst 0.14 bounds at the fitted supplies and 0.22 at 0.95 of nominal (inv_8 at 1136 ps and 124 fF); the cycle energy everywhere, at worst 0.45 and 0.47 bounds (fa_1 A to COUT);
-- the calibrated crowbar peak passes at the fitted supplies on 13 of the 19 groups; it misses on inv_8 (-55.3% at 1.62 V, 1136 ps and 124 fF, 3.01 bounds), nand3_2 C, a21oi_1 A2, both groups of mux2i_1 S and ebufn_4's enable, and at 0.95 of nominal also on nand3_2 A and fa_1 B to COUT; those figures are refused and listed in signoff/pending;
-- ebufn_4's enable misses its crowbar energy (+150.3% at worst) and peak (-20.6%), because the core carries no opposing current on an enable while the records carry a stack node's charge; both are refused and listed;
-- the parked current of the first five cells passes, at worst 0.99 bounds (mux2i_1 S at A0 = 1, A1 = 0, 0.95 of nominal). fa_1's misses halfway between sweep levels near the peak, by -35.9% at 1.8 V and -74.8% at 0.95 of nominal, and stands in signoff/pending as ``spec:parked:fa_1``;
-- the joint fit of timing and crowbar was refused on all 18 opposed groups, each on a worst that rose, so the core's supply figures are those of the timing-only networks, and reports/supply.md counts them per group.
+- the calibrated crowbar energy passes everywhere, at worst 0.25 bounds at the fitted supplies and 0.23 at 0.95 of nominal (ebufn_4's enable, rise, at 213.7 ps and 166.6 fF); the cycle energy everywhere, at worst 0.46 and 0.49 bounds (fa_1 CIN to COUT at 31.7 fF);
+- the calibrated crowbar peak passes at every supply on 14 of the 19 groups; it misses on inv_8 (-200.3%, 3.00 bounds, at 1.62 V, 1136 ps and 124 fF), both groups of mux2i_1 S, ebufn_4 A to Z and ebufn_4's enable; those figures are refused and listed in signoff/pending;
+- ebufn_4's enable passes its crowbar energy and misses its peak (-20.6%, 2.06 bounds): the core carries no opposing current on an enable, while the records' opposing devices carry a stack node's charge;
+- the parked current of the first five cells passes at the levels the gate samples, at worst 0.99 bounds (mux2i_1 S at A0 = 1, A1 = 0, 0.95 of nominal); between sweep levels near the peak at 0.95 of nominal, which the gate does not sample, it fails the bound (ebufn_4 A). fa_1's misses halfway between sweep levels near the peak, by -35.9% at 1.8 V and -74.8% at 0.95 of nominal, and stands in signoff/pending as ``spec:parked:fa_1``;
+- the joint fit of timing and crowbar was kept on mux2i_1 S to Y negative and refused on the other 17 opposed groups, each on a worst that rose, so their core's supply figures are those of the timing-only networks, and reports/supply.md counts them per group.
 
-One fit took 6.7 to 37.2 s of processor time per group in that run (fa_1 B to SUM the longest, with 8 runs), and a calibrated two-edge prediction 31.0 us over 2052 hold-out points in its hold-out check.
+One fit took 4.6 to 27.2 s of processor time per group in that run (fa_1 B to SUM positive the longest), and a calibrated two-edge prediction 26.3 us over 2166 hold-out points in its hold-out check.
 
 Planted faults
 --------------
@@ -175,14 +176,13 @@ params.json is read by neither OpenSTA nor Yosys, so we play it back in ngspice.
 
 One ngspice session plays back every hold-out point of the chosen cells' arcs at nominal, 0.90 and 0.95 of nominal, one transient per point and output edge, driven by the kit's driver waveform at the point's slew as the records are. A transient starts from an operating point with the output held at its old rail, because an enable's output has no DC path of its own, and ngspice's gmin stepping otherwise left it 0.086 V off the rail (Design review, IX-80). It runs until ten C VDD / Isat after the last ramp, with its largest step a fiftieth of the longer of the gate's ramp and C VDD / Isat, at a relative tolerance of 1e-7. An edge still moving when the window ends fails on its measures, and the log must hold every point once with its read-backs of load, supply, input slew and last time point, and no failure or warning line. Three gates judge each arc and edge over its points:
 
-=================================================================================  ==============
-figure                                                                             bound
-=================================================================================  ==============
-the playback against the C++ core, delay and transition                           1% or 0.5 ps
-the playback against the C++ core, crowbar charge                                 2% or 0.5 fC
-the playback plus the stored residual, interpolated as the calculator does,        5% or 2 ps
-against the records of the transistor netlist
-=================================================================================  ==============
+=========================================================================================================================  ==============
+figure                                                                                                                     bound
+=========================================================================================================================  ==============
+the playback against the C++ core, delay and transition                                                                    1% or 0.5 ps
+the playback against the C++ core, crowbar charge                                                                          2% or 0.5 fC
+the playback plus the stored residual, interpolated as the calculator does, against the records of the transistor netlist  5% or 2 ps
+=========================================================================================================================  ==============
 
 The first two are a second integration of the same equations, so a doubled k, swapped edges or a pull-up VTH of the wrong sign in the deck fails them. The playback alone against the records is the core's own error and is reported beside, as no gate. An arc that misses a gate fails the command unless it stands in signoff/pending as ``spec:playback:ARC`` with its error, and such a row for an arc that passes fails it too.
 

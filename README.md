@@ -2,9 +2,9 @@
 
 Ixsat characterises sky130_fd_sc_hd cells from their own layouts. Each cell is extracted from the kit's GDS with Magic, simulated in ngspice with one session per cell, and written as NLDM Liberty. Every table entry comes from one of our own ngspice runs. Units, thresholds, the driver waveform and the table indices are read from the kit's tt Liberty, and no table value of the kit enters our files.
 
-Beside the tables, a compact model answers delay questions without a new SPICE run. Its core is the MOS discharge of the article "Switching times and power" (sections "The discharge of the output" and "Cross-conduction power") with the velocity saturation of its section "What speed depends on", fitted per arc with Eigen's Levenberg-Marquardt on the refined Liberty grid at nominal supply and at 0.90 of it. A calibration holds the core to those runs: an answer is the core plus the residual (ngspice less core) interpolated in log slew, log load and supply. An arc enters build/model/params.json only when every calibrated hold-out figure at nominal and 0.90 is within 5% or 2 ps, and the points at 0.95 of nominal decide whether it answers between the two supplies. Every timing group of inv_8, nand3_2, a21oi_1, mux2i_1 and ebufn_4 passes both, ebufn_4's TE_B to Z enable included, at worst 0.53 bounds at the fitted supplies and 0.82 at 0.95 of nominal (reports/holdout.md, from `make all` on commit b1cad2c). Of fa_1's nine groups, the six of fewer than three stages (to COUT, and to SUM where the other two inputs are equal) pass use case 1 (worst 0.75 bounds); A to COUT and A and B to SUM miss at 0.95 of nominal, so the calculator refuses them between the fitted supplies. The three groups of three stages (to SUM where the other two inputs differ) are not fitted, because an internal delay runs far below zero, and they stand in signoff/pending by name. ebufn_4's disable has no model and stands in signoff/pending too. doc/model.rst describes the design.
+Beside the tables, a compact model answers delay questions without a new SPICE run. Its core is the MOS discharge of the article "Switching times and power" (sections "The discharge of the output" and "Cross-conduction power") with the velocity saturation of its section "What speed depends on", fitted per arc with Eigen's Levenberg-Marquardt on the refined Liberty grid at nominal supply and at 0.90 of it. A calibration holds the core to those runs: an answer is the core plus the residual (ngspice less core) interpolated in log slew, log load and supply. An arc enters build/model/params.json only when every calibrated hold-out figure at nominal and 0.90 is within 5% or 2 ps, and the points at 0.95 of nominal decide whether it answers between the two supplies. Every timing group of inv_8, nand3_2, a21oi_1, mux2i_1 and ebufn_4 passes use case 1, ebufn_4's TE_B to Z enable included, at worst 0.53 bounds, and all but a21oi_1 B1 to Y pass at 0.95 of nominal too, at worst 0.56 bounds (reports/holdout.md, from `make all` on commit a3a4af2). a21oi_1 B1 to Y's fall delay misses there by 1.35 bounds at the slowest slew, 1.5 ns, so the calculator refuses it between the fitted supplies. Of fa_1's nine groups, the six of fewer than three stages (to COUT, and to SUM where the other two inputs are equal) pass use case 1 (worst 0.75 bounds); A and CIN to COUT and all three to SUM miss at 0.95 of nominal, so the calculator refuses them between the fitted supplies. The three groups of three stages (to SUM where the other two inputs differ) are not fitted, because an internal delay runs far below zero, and they stand in signoff/pending by name. ebufn_4's disable has no model and stands in signoff/pending too. doc/model.rst describes the design.
 
-The same model answers the supply-current questions: the crowbar energy and peak of an edge (the channel current of the output stage's devices that oppose it), the VPWR energy of a cycle, and the static current with one input parked at a level. Each is calibrated to our records like delay, and judged on the same hold-out points (reports/supply.md, the same run). The crowbar energy and the cycle energy of the 19 timing groups in params.json pass at every supply, except the crowbar energy of ebufn_4's enable, whose records carry the charge of a stack node that the core has no part for. The crowbar peak passes at the fitted supplies on 13 of the 19 groups and is answered between them on 11. The parked current passes at every supply on the first five cells; fa_1's misses by up to 74.8% halfway between sweep levels near its peak, and fa_1 answers no parked question. Where a figure misses, it is refused and stands in signoff/pending with its worst error. A refit of the networks on timing and crowbar together was refused on every group, because it raised a calibrated worst error of timing, crowbar energy or cycle energy (reports/supply.md).
+The same model answers the supply-current questions: the crowbar energy and peak of an edge (the channel current of the output stage's devices that oppose it, taken in the crowbar direction, so that its charge is the rail's charge over the edge less the rail's state charge), the VPWR energy of a cycle, and the static current with one input parked at a level. Each is calibrated to our records like delay, and judged on the same hold-out points (reports/supply.md, the same run). The crowbar energy and the cycle energy of the 19 timing groups in params.json pass at every supply. The crowbar peak passes at every supply on 14 of the 19 groups. The parked current of the first five cells passes at mid-supply at every supply, and at every level at the fitted supplies. Between the fitted supplies, near its peak and between sweep levels, it fails the bound (ebufn_4 A). fa_1's parked current misses by up to 74.8% halfway between sweep levels near its peak, and fa_1 answers no parked question. Where a figure misses, it is refused and stands in signoff/pending with its worst error. A refit of the networks on timing and crowbar together was kept on one group, mux2i_1 S to Y negative, and refused on the other 17 opposed groups, because it raised a calibrated worst error of timing, crowbar energy or cycle energy (reports/supply.md).
 
 The cells are inv_8, nand3_2, a21oi_1, mux2i_1, ebufn_4 and fa_1, and all six are in the library (liberty/ixsat_tt.lib). fa_1 has two outputs: each transient moves every output that the pin moves, the output that it leaves still carries a fixed 5 fF, each output's tables are indexed by its own load, and its internal energy is split so that the two outputs' tables add up to what the cell draws (doc/model.rst, Two outputs). What is not built yet is listed in signoff/pending.
 
@@ -80,7 +80,7 @@ Options are read strictly. An unknown or repeated option, a missing or extra val
 | `refine` | decides the refined grid from a session's records, and writes it or checks it against tests/cases/grids |
 | `liberty` | writes the Liberty of the given cells |
 | `assemble` | writes the library of `--cells` with the cells of `--fresh` written from their records and every other cell group copied unchanged from the `--committed` library, whose header must equal the fresh one |
-| `crosscheck` | second simulations of the time step, and of the written library's internal energy, pin capacitance and leakage; the first arc's core against a fresh run's crowbar peaks and its parked sweep's peak |
+| `crosscheck` | second simulations of the time step, and of the written library's internal energy, pin capacitance and leakage; the first arc's crowbar energy against its rail's charge less the state charge; the first arc's core against a fresh run's crowbar peaks and its parked sweep's peak |
 | `enable-check` | a three-state output's enable from the DC state of the disabled cell at two neighbouring deck capacitors, against each other and against a hand deck |
 | `pathcheck` | times a path of cells in ngspice and in OpenSTA with our Liberty and SPEF and with our SDF, once per path edge and input slew, and writes the report of `make pathcheck` |
 | `dcalc-check` | holds the delays of OpenSTA's `report_dcalc` for one arc to a direct ngspice run's records, within 5% or 2 ps on both input edges |
