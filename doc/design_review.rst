@@ -610,3 +610,8 @@ Both were run with the tool and decks of commit 7522257.
      - high
      - Those slews reach 1.5 ns; the arc is refused between fitted supplies.
      - reports/holdout.md, ``make all`` on commit a3a4af2
+   * - IX-92
+     - CI of commit 9607bb1 failed its sample refit: inv_8's 0.36 pA crowbar peak, the opposing devices' leakage at a fast edge, came 4.5e-17 A apart between two extractions (1.2e-4 relative).
+     - medium
+     - Measured currents repeat within 1e-4 or ngspice's 1 pA ABSTOL.
+     - ``SameJson.MeasuredCurrentWithinNgspiceCurrentTolerance``

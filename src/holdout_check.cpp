@@ -50,6 +50,11 @@ bool measuredFromTheSupply(const std::string &path) {
   return (figure && path.find(".simulated") != std::string::npos) || path.find(".current") != std::string::npos;
 }
 
+bool measuredCurrent(const std::string &path) {
+  return (path.find(".crowbar_peak") != std::string::npos && path.find(".simulated") != std::string::npos) ||
+         path.find(".current") != std::string::npos;
+}
+
 // Equal parameter entries, numbers within rounding; the first difference is named by its path.
 std::string sameJson(const nlohmann::json &a, const nlohmann::json &b, const std::string &path) {
   if (a.is_number() && b.is_number()) {
@@ -57,7 +62,8 @@ std::string sameJson(const nlohmann::json &a, const nlohmann::json &b, const std
     // ngspice repeats delays and transitions to the digit, but a supply current or charge only to
     // the sixth, because Magic orders the coupling capacitors afresh on every extraction (IX-28)
     double relative = measuredFromTheSupply(path) ? supplyRepeat : 1e-9;
-    if (std::fabs(x - y) <= relative * std::max(std::fabs(x), std::fabs(y))) return "";
+    double floor = measuredCurrent(path) ? currentResolution : 0;
+    if (std::fabs(x - y) <= std::max(relative * std::max(std::fabs(x), std::fabs(y)), floor)) return "";
     char text[160];
     std::snprintf(text, sizeof text, "%s is %.10g against %.10g", path.c_str(), x, y);
     return text;

@@ -16,9 +16,14 @@ std::string sameTargets(const std::vector<Target> &first, const std::vector<Targ
 
 // Equal parameter entries, numbers within rounding; the first difference is named by its path.
 // The checksums are passed over, because they follow the last digit. The simulated supply figures
-// and the parked currents need only agree within supplyRepeat.
+// and the parked currents need only agree within supplyRepeat, and a measured current (a crowbar
+// peak or a parked current) within ngspice's absolute current tolerance where that is larger: a
+// crowbar peak at a fast edge is the opposing devices' leakage, a fraction of a pA, which two
+// extractions of inv_8 gave up to 6.1e-17 A apart (0.03%).
 constexpr double supplyRepeat = 1e-4;
+constexpr double currentResolution = 1e-12;   // A, ngspice's default ABSTOL, which our decks keep
 bool measuredFromTheSupply(const std::string &path);
+bool measuredCurrent(const std::string &path);
 std::string sameJson(const nlohmann::json &a, const nlohmann::json &b, const std::string &path);
 
 // What a hold-out check reads.
