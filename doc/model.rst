@@ -188,6 +188,6 @@ The first two are a second integration of the same equations, so a doubled k, sw
 
 We chose the settings on the hold-out points of all 13 timing groups with the committed params.json, whose comparison with the C++ core needs no records (a scratch build of the playback of commit ba125ec with the settings changed). With the step above and a window of 40 C VDD / Isat, the core's own limit, inv_8 A to Y missed at a tolerance of 1e-5 by 1.23 bounds (fall delay, -0.62 ps at 1.62 V, 1136 ps and 4.17 fF), the worst group reached 0.65 bounds at 1e-6, and at 1e-7 the worst was 0.16 bounds on nand3_2 for a quarter more time on inv_8. On nand3_2 a step eight times finer at 1e-6 gave 0.08 bounds in seven times the time of 1e-7. A window of 10 C VDD / Isat, within which every point's edge ended, took 0.6 of the time of 40 on inv_8, and left the worst of all 13 groups at 0.18 bounds.
 
-``make check`` plays back the arcs of inv_8 (from its full session) and nand3_2 (from its hold-out session), right after its hold-out check (``make playback``), and the playback report (Playback of the compact model in ngspice) gives the worst of each figure per arc and edge with its point. In ``make check`` on a fresh clone of commit 697fff0 (params.json of ``make all`` on commit b1cad2c), the 864 transients took 24.1 s on two cores, and the worst figures were 0.105 bounds against the C++ core (inv_8 A to Y, fall transition, -0.105% at 1.62 V), 0.32 bounds for the crowbar charge (inv_8 A to Y fall, +30.1% or 0.16 fC at 1136 ps and 124 fF, inside the 0.5 fC floor; the difference lies in the C++ core's own integration, Design review, IX-83) and 0.55 bounds with the residual against the records (nand3_2 C to Y, fall delay, -2.75% at 1.71 V and 1136 ps). An earlier run over the hold-out sessions of a21oi_1, mux2i_1 and ebufn_4, on CI's records of commit cdf038b and the parameters of that time, gave all 13 groups of the first five cells, two-stage and enable groups included, at worst 0.18, 0.15 and 0.79 bounds (a21oi_1 B1 to Y, fall delay, +3.97% at 1.71 V). That run of ``ixsat playback`` over the five cells is not part of CI.
+``make check`` plays back the arcs of inv_8 (from its full session) and nand3_2 (from its hold-out session), right after its hold-out check (``make playback``), and the playback report (Playback of the compact model in ngspice) gives the worst of each figure per arc and edge with its point. In ``make check`` on a fresh clone of commit 3432b9e (params.json of ``make all`` on commit a3a4af2), the 912 transients took 16.9 s on two cores, and the worst figures were 0.105 bounds against the C++ core (inv_8 A to Y, fall transition, -0.105% at 1.62 V), 0.32 bounds for the crowbar charge (inv_8 A to Y, -0.158 fC on the rise at 1.62 V, 1136 ps and 678 fF and +0.156 fC on the fall at 124 fF, where the charges themselves are a fraction of a fC, inside the 0.5 fC floor; Design review, IX-83) and 0.55 bounds with the residual against the records (inv_8 A to Y fall delay, +1.1 ps at 1.71 V, 1.5 ns and 4.17 fF, and nand3_2 B to Y fall delay, -3.5 ps at 1.71 V, 1.5 ns and 0.71 fF). An earlier run over the hold-out sessions of a21oi_1, mux2i_1 and ebufn_4, on CI's records of commit cdf038b and the parameters of that time, gave all 13 groups of the first five cells, two-stage and enable groups included, at worst 0.18, 0.15 and 0.79 bounds (a21oi_1 B1 to Y, fall delay, +3.97% at 1.71 V). That run of ``ixsat playback`` over the five cells is not part of CI.
 
 ``ixsat playback --cell C --write FILE.sp`` writes the law and the subcircuits of one cell for a deck of one's own, after a first line that names the command. An edge of two or three stages takes vdd, tcross (when its input crosses its threshold) and ramp (the input's 0 to 100% time) as instance parameters.

@@ -61,30 +61,30 @@ In the file of 10,000 questions the core's integration takes 55% of the time (it
 
 ## CI by phase
 
-`bash .ci/run` (which runs `make check`) on a fresh clone of commit 697fff0, with an empty HOME, under `taskset -c 0,1`. Other work on the remaining cores shared the machine at times (a fit of fa_1 and a build in a scratch copy during the test phase).
+`bash .ci/run` (which runs `make check`) on a fresh clone of commit 3432b9e, with an empty HOME, under `taskset -c 0,1`. Little else ran on the machine meanwhile (a crosscheck and the playback of a scratch clone on cores 4 and 5 for three minutes during its test phase).
 
 | phase | seconds |
 |---|---|
-| test (configure, build from nothing with an empty ccache, 412 unit tests) | 492 |
-| ci-simulate (inv_8's full session, hold-out sessions of all six cells, two at a time, fa_1's first) | 1225 |
+| test (configure, build from nothing with an empty ccache, 419 unit tests) | 409 |
+| ci-simulate (inv_8's full session, hold-out sessions of all six cells, two at a time, fa_1's first) | 983 |
 | refine-check (the sample's grid and the hold-out list) | 0 |
-| ci-holdout-check (refit of inv_8, every committed arc on fresh hold-out records) | 23 |
-| playback (inv_8 and nand3_2, 864 behavioural transients) | 25 |
-| plots | 4 |
+| ci-holdout-check (refit of inv_8, every committed arc on fresh hold-out records) | 19 |
+| playback (inv_8 and nand3_2, 912 behavioural transients) | 18 |
+| plots | 2 |
 | ci-library (assembly) | 0 |
-| crosscheck (inv_8) | 33 |
-| flowcheck (ABC, Yosys, OpenSTA) | 1 |
-| dcalc (ebufn_4 probe in ngspice, OpenSTA's delay calculation) | 20 |
-| enablecheck (ebufn_4's enable against a hand deck) | 20 |
-| pathcheck (the six-cell path on both edges at two slews, ngspice and OpenSTA) | 81 |
+| crosscheck (inv_8) | 21 |
+| flowcheck (ABC, Yosys, OpenSTA) | 0 |
+| dcalc (ebufn_4 probe in ngspice, OpenSTA's delay calculation) | 13 |
+| enablecheck (ebufn_4's enable against a hand deck) | 12 |
+| pathcheck (the six-cell path on both edges at two slews, ngspice and OpenSTA) | 49 |
 | yosysmap | 1 |
-| signoff (lock, liberty, logic, arcs, reference, rebuilt, five planted faults) | 128 |
-| whole run | 2053 |
+| signoff (lock, liberty, logic, arcs, reference, rebuilt, five planted faults) | 113 |
+| whole run | 1640 |
 
-The whole run took 34.2 minutes, inside the 45 minutes of our budget (the specification allows 60). The five planted faults took 112 s of the signoff phase. In the simulate phase, fa_1's hold-out session (2004 records of 12 input sequences, 1086 s) ran on one core beside inv_8's full session (843 s) and the other hold-out sessions (inv_8 52 s, nand3_2 88 s, a21oi_1 63 s, mux2i_1 162 s, ebufn_4 40 s and its three-state session 70 s).
+The whole run took 27.3 minutes, inside the 45 minutes of our budget (the specification allows 60). The five planted faults took 102 s of the signoff phase. The hold-out points at 0.95 of nominal now reach 1.5 ns, 36 points more over the six cells. In the simulate phase, fa_1's hold-out session took 2112 records in 887 s on one core. Beside it ran inv_8's full session (683 s) and the other hold-out sessions (inv_8 36 s, nand3_2 62 s, a21oi_1 46 s, mux2i_1 142 s, ebufn_4 38 s and its three-state session 53 s). The fresh clone of commit 9607bb1 just before it ran the same phases as far as its hold-out check (test 375 s, ci-simulate 986 s) and failed there (Design review, IX-92).
 
 Two earlier runs set this plan. The project's CI ran the fresh clone of commit 369c12a for 3016 s and failed at its hold-out check, with nand3_2's full session in CI and fa_1's hold-out session over all its sequences. A fresh clone of commit 8f106c5 under `taskset -c 0,1` passed every phase through yosysmap (test 345 s, ci-simulate 886 s with nand3_2 hold-out only and fa_1 at 8 sequences), and then its signoff phase simulated nand3_2's full session in the copy of a planted fault, because that fault's hold-out entry named nand3_2; it was stopped after 45 minutes in all, and the entry now refits inv_8 alone (Design review, IX-85).
 
 ## The whole characterisation
 
-The first run of the table above took 54 minutes of wall time for its sessions side by side (ebufn_4's two the longest, 3188 s one after the other), and the second, a21oi_1 and fa_1 side by side, 124 minutes (a21oi_1 the longer); `make all` then refits the six cells and writes the library in about 3 minutes. Freezing the grids (`make refine`) took three sweeps for inv_8 and a21oi_1, two for nand3_2 and mux2i_1, and four for fa_1 (its kit grid and three rounds, above). The extraction study (`make study`, three modes, four cells, Liberty grids only) took 18 minutes on cores 2 to 7.
+The run of the table above took 93 minutes of wall time for its six sessions side by side (fa_1 the longest, 5576 s; a21oi_1 5340 s); `make all` on commit a3a4af2 then refitted the six cells, wrote the library and ran its hold-out check in 76 s. Freezing the grids (`make refine`) took three sweeps for inv_8 and a21oi_1, two for nand3_2 and mux2i_1, and four for fa_1 (its kit grid and three rounds, above). The extraction study (`make study`, three modes, four cells, Liberty grids only) took 18 minutes on cores 2 to 7.

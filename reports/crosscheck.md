@@ -1,6 +1,6 @@
 # Cross-checks
 
-Made by `make check` (its crosscheck phase, `ixsat crosscheck` for each full-session cell of ci/sample) on a fresh clone of commit 7686fa1. Each table compares a figure of the written library, or of the production step, with a second simulation. CI fails when a row misses its bound, except a row marked as listed, which is a known miss with a row in signoff/pending.
+The inv_8 section was made by `make check` (its crosscheck phase, `ixsat crosscheck` for the full-session cell of ci/sample) on a fresh clone of commit 3432b9e under `taskset -c 0,1`. The nand3_2 section was made by `make crosscheck CELLS=nand3_2 LIBRARY_RULE=` with the tool of commit 3432b9e, on the records and model/params.json of `make all` on commit a3a4af2; nand3_2's crosscheck is not part of CI. Each table compares a figure of the written library, or of the production step, with a second simulation. A row marked as listed is a known miss with a row in signoff/pending and does not fail the check; in CI any other miss does.
 
 ## inv_8
 
@@ -29,16 +29,16 @@ Internal energy: output pins at the smallest slew and largest load against a win
 
 | cell | figure | point | reference | value | difference | pass |
 |---|---|---|---|---|---|---|
-| inv_8 | internal energy rise plus fall, window x10 | A-Y, smallest slew, largest load | 49.3575 fJ | 49.3490 fJ | -0.017% | yes |
-| inv_8 | internal energy rise, window x10 | A-Y, smallest slew, largest load | 1735.5185 fJ | 1735.5190 fJ | +0.000% | yes |
+| inv_8 | internal energy rise plus fall, window x10 | A-Y, smallest slew, largest load | 49.3575 fJ | 49.2410 fJ | -0.236% | yes |
+| inv_8 | internal energy rise, window x10 | A-Y, smallest slew, largest load | 1735.5185 fJ | 1735.4110 fJ | -0.006% | yes |
 | inv_8 | internal energy fall, window x10 | A-Y, smallest slew, largest load | -1686.1609 fJ | -1686.1700 fJ | -0.001% | yes |
 
-Pin capacitance: the written figure against charge over swing through a series resistor (10%).
+Pin capacitance: the written figure against the charge while the pin's own edge moves, from a straight ramp of the same slew in a deck of its own (10%).
 
 | cell | figure | point | reference | value | difference | pass |
 |---|---|---|---|---|---|---|
-| inv_8 | capacitance A rise | series resistor 20000 ohm | 19.1517 fF | 19.1512 fF | -0.002% | yes |
-| inv_8 | capacitance A fall | series resistor 20000 ohm | 19.1517 fF | 19.1512 fF | -0.003% | yes |
+| inv_8 | capacitance A rise | straight ramp of 53.13 ps, load 0.5 fF | 19.0847 fF | 19.0845 fF | -0.001% | yes |
+| inv_8 | capacitance A fall | straight ramp of 53.13 ps, load 0.5 fF | 17.6819 fF | 17.6809 fF | -0.006% | yes |
 
 Leakage: the written figure against the same state reached by a DC sweep of VPWR (10%).
 
@@ -47,16 +47,28 @@ Leakage: the written figure against the same state reached by a DC sweep of VPWR
 | inv_8 | leakage !A | DC sweep of VPWR to 1.80 V | 1.6583 pW | 1.6581 pW | -0.011% | yes |
 | inv_8 | leakage A | DC sweep of VPWR to 1.80 V | 21.6417 pW | 21.6800 pW | +0.177% | yes |
 
-Supply current: the crowbar charge of each edge against the quasi-static charge of the parked sweep of its state, ramp time over VDD times the integral of the DC current over the input level (25%), its peak within 0.5 to 1.0 of the sweep's, a parked current against an operating point (1%), and the cycle's VPWR energy at the largest load against the load's C VDD^2 (10%).
+Supply current: the crowbar charge of each edge against the quasi-static charge of the parked sweep of its state, ramp time over VDD times the integral of the DC current over the input level (25%), its peak within 0.5 to 1.0 of the sweep's, the crowbar energy of each edge against the rail charge of the same run less the state charge (10% or 2 fJ), the cycle's VPWR energy at the largest load against the load's C VDD^2 (10%), and a parked current against an operating point (1%).
 
 | cell | figure | point | reference | value | difference | pass |
 |---|---|---|---|---|---|---|
-| inv_8 | crowbar charge, falling output, against the quasi-static charge | A-Y at -, slowest slew, smallest load | 17.2418 fC | 15.6529 fC | -9.216% | yes |
+| inv_8 | crowbar charge, falling output, against the quasi-static charge | A-Y at -, slowest slew, smallest load | 17.2418 fC | 6.9323 fC | -59.794% | NO, listed as spec:supply:inv_8/A-Y:quasi_static_crowbar |
 | inv_8 | crowbar peak, falling output, against the DC peak (0.5 to 1.0) | A-Y at -, slowest slew, smallest load | 55.2857 uA | 35.0121 uA | -36.671% | yes |
-| inv_8 | crowbar charge, rising output, against the quasi-static charge | A-Y at -, slowest slew, smallest load | 17.2418 fC | 14.6790 fC | -14.864% | yes |
+| inv_8 | crowbar charge, rising output, against the quasi-static charge | A-Y at -, slowest slew, smallest load | 17.2418 fC | 6.8683 fC | -60.165% | NO, listed as spec:supply:inv_8/A-Y:quasi_static_crowbar |
 | inv_8 | crowbar peak, rising output, against the DC peak (0.5 to 1.0) | A-Y at -, slowest slew, smallest load | 55.2857 uA | 36.3368 uA | -34.275% | yes |
-| inv_8 | cycle energy against the load's C VDD^2 | A-Y, smallest slew, largest load | 3354.9228 fJ | 3404.2711 fJ | +1.471% | yes |
+| inv_8 | crowbar energy, falling output, against VPWR less the state charge (10% or 2 fJ) | A-Y at -, 347.9 ps, 0.5 fF, 1.8 V; state charge from rc0s30l42 | -6.6750 fJ | -6.6743 fJ | +0.009% | yes |
+| inv_8 | crowbar energy, rising output, against VGND less the state charge (10% or 2 fJ) | A-Y at -, 347.9 ps, 0.5 fF, 1.8 V; state charge from rc0s30l42 | -6.5102 fJ | -6.5074 fJ | +0.043% | yes |
+| inv_8 | cycle energy against the load's C VDD^2 | A-Y, smallest slew, largest load | 3354.9228 fJ | 3404.1631 fJ | +1.468% | yes |
 | inv_8 | parked current at level 0.5 against an operating point | A at - | 28.5881 uA | 28.5843 uA | -0.013% | yes |
+
+The core's cross-conduction, from model/params.json: the first arc's crowbar peak on both edges against the fresh run at the fastest slew and smallest load (25%), and the level and current where its two fitted laws carry equal current against the parked sweep's peak (0.05 of the supply, 25%).
+
+| cell | figure | point | reference | value | difference | pass |
+|---|---|---|---|---|---|---|
+| inv_8 | core's crowbar peak, falling output, against a fresh run (25%) | inv_8/A-Y, fastest slew, smallest load | 0.0000 uA | 1.2948 uA | +163373484.880% | NO, listed as spec:supply:inv_8/A-Y:core_crowbar_peak |
+| inv_8 | core's crowbar peak, rising output, against a fresh run (25%) | inv_8/A-Y, fastest slew, smallest load | 0.0000 uA | 0.0000 uA | -100.000% | NO, listed as spec:supply:inv_8/A-Y:core_crowbar_peak |
+| inv_8 | core's crossover level against the sweep's peak level (0.05 of the supply) | inv_8/A-Y at - | 0.7974 V | 0.7754 V | -2.753% | yes |
+| inv_8 | core's crossover current against the sweep's peak (25%) | inv_8/A-Y at - | 55.2857 uA | 69.5908 uA | +25.875% | NO, listed as spec:supply:inv_8/A-Y:core_crossover |
+
 
 ## nand3_2
 
@@ -69,7 +81,7 @@ Step halving: the tables' corners at the production step against half of it (0.2
 | nand3_2 | transition fall | A-Y state 0, slew 10 ps, load 0.5 fF | 26.2356 ps | 26.2364 ps | +0.003% | yes |
 | nand3_2 | transition rise | A-Y state 0, slew 10 ps, load 0.5 fF | 23.7523 ps | 23.7561 ps | +0.016% | yes |
 | nand3_2 | delay fall | A-Y state 0, slew 10 ps, load 260 fF | 1012.5400 ps | 1012.5800 ps | +0.004% | yes |
-| nand3_2 | delay rise | A-Y state 0, slew 10 ps, load 260 fF | 985.7940 ps | 985.9850 ps | +0.019% | yes |
+| nand3_2 | delay rise | A-Y state 0, slew 10 ps, load 260 fF | 985.7970 ps | 985.9870 ps | +0.019% | yes |
 | nand3_2 | transition fall | A-Y state 0, slew 10 ps, load 260 fF | 1349.8000 ps | 1350.2000 ps | +0.030% | yes |
 | nand3_2 | transition rise | A-Y state 0, slew 10 ps, load 260 fF | 1384.8100 ps | 1384.9100 ps | +0.007% | yes |
 | nand3_2 | delay fall | A-Y state 0, slew 1500 ps, load 0.5 fF | 41.9969 ps | 41.9726 ps | -0.058% | yes |
@@ -85,7 +97,7 @@ Step halving: the tables' corners at the production step against half of it (0.2
 | nand3_2 | transition fall | B-Y state 0, slew 10 ps, load 0.5 fF | 26.4524 ps | 26.4629 ps | +0.040% | yes |
 | nand3_2 | transition rise | B-Y state 0, slew 10 ps, load 0.5 fF | 32.9511 ps | 32.9641 ps | +0.039% | yes |
 | nand3_2 | delay fall | B-Y state 0, slew 10 ps, load 260 fF | 1023.7200 ps | 1023.7800 ps | +0.006% | yes |
-| nand3_2 | delay rise | B-Y state 0, slew 10 ps, load 260 fF | 998.0570 ps | 998.1870 ps | +0.013% | yes |
+| nand3_2 | delay rise | B-Y state 0, slew 10 ps, load 260 fF | 998.0590 ps | 998.1900 ps | +0.013% | yes |
 | nand3_2 | transition fall | B-Y state 0, slew 10 ps, load 260 fF | 1349.7300 ps | 1350.2000 ps | +0.035% | yes |
 | nand3_2 | transition rise | B-Y state 0, slew 10 ps, load 260 fF | 1395.2500 ps | 1395.6200 ps | +0.027% | yes |
 | nand3_2 | delay fall | B-Y state 0, slew 1500 ps, load 0.5 fF | 70.6394 ps | 70.6416 ps | +0.003% | yes |
@@ -97,11 +109,11 @@ Step halving: the tables' corners at the production step against half of it (0.2
 | nand3_2 | transition fall | B-Y state 0, slew 1500 ps, load 260 fF | 1382.1300 ps | 1383.5000 ps | +0.099% | yes |
 | nand3_2 | transition rise | B-Y state 0, slew 1500 ps, load 260 fF | 1412.7200 ps | 1413.4900 ps | +0.055% | yes |
 | nand3_2 | delay fall | C-Y state 0, slew 10 ps, load 0.5 fF | 43.0726 ps | 43.0791 ps | +0.015% | yes |
-| nand3_2 | delay rise | C-Y state 0, slew 10 ps, load 0.5 fF | 46.6556 ps | 46.6417 ps | -0.030% | yes |
+| nand3_2 | delay rise | C-Y state 0, slew 10 ps, load 0.5 fF | 46.6557 ps | 46.6414 ps | -0.031% | yes |
 | nand3_2 | transition fall | C-Y state 0, slew 10 ps, load 0.5 fF | 26.4600 ps | 26.4703 ps | +0.039% | yes |
 | nand3_2 | transition rise | C-Y state 0, slew 10 ps, load 0.5 fF | 40.9924 ps | 41.0034 ps | +0.027% | yes |
 | nand3_2 | delay fall | C-Y state 0, slew 10 ps, load 260 fF | 1027.8300 ps | 1027.9500 ps | +0.012% | yes |
-| nand3_2 | delay rise | C-Y state 0, slew 10 ps, load 260 fF | 1007.3600 ps | 1007.4400 ps | +0.008% | yes |
+| nand3_2 | delay rise | C-Y state 0, slew 10 ps, load 260 fF | 1007.3700 ps | 1007.4500 ps | +0.008% | yes |
 | nand3_2 | transition fall | C-Y state 0, slew 10 ps, load 260 fF | 1349.7500 ps | 1350.5000 ps | +0.056% | yes |
 | nand3_2 | transition rise | C-Y state 0, slew 10 ps, load 260 fF | 1403.6300 ps | 1404.2100 ps | +0.041% | yes |
 | nand3_2 | delay fall | C-Y state 0, slew 1500 ps, load 0.5 fF | 77.1323 ps | 77.1299 ps | -0.003% | yes |
@@ -117,15 +129,15 @@ Internal energy: output pins at the smallest slew and largest load against a win
 
 | cell | figure | point | reference | value | difference | pass |
 |---|---|---|---|---|---|---|
-| nand3_2 | internal energy rise plus fall, window x10 | A-Y, smallest slew, largest load | 18.7982 fJ | 18.7817 fJ | -0.088% | yes |
-| nand3_2 | internal energy rise, window x10 | A-Y, smallest slew, largest load | 440.8794 fJ | 440.8704 fJ | -0.002% | yes |
-| nand3_2 | internal energy fall, window x10 | A-Y, smallest slew, largest load | -422.0812 fJ | -422.0887 fJ | -0.002% | yes |
-| nand3_2 | internal energy rise plus fall, window x10 | B-Y, smallest slew, largest load | 25.8607 fJ | 25.5826 fJ | -1.075% | yes |
-| nand3_2 | internal energy rise, window x10 | B-Y, smallest slew, largest load | 447.8544 fJ | 447.5592 fJ | -0.066% | yes |
-| nand3_2 | internal energy fall, window x10 | B-Y, smallest slew, largest load | -421.9937 fJ | -421.9766 fJ | +0.004% | yes |
-| nand3_2 | internal energy rise plus fall, window x10 | C-Y, smallest slew, largest load | 31.2951 fJ | 30.7203 fJ | -1.837% | yes |
-| nand3_2 | internal energy rise, window x10 | C-Y, smallest slew, largest load | 453.4128 fJ | 452.8476 fJ | -0.125% | yes |
-| nand3_2 | internal energy fall, window x10 | C-Y, smallest slew, largest load | -422.1176 fJ | -422.1273 fJ | -0.002% | yes |
+| nand3_2 | internal energy rise plus fall, window x10 | A-Y, smallest slew, largest load | 18.8342 fJ | 18.8267 fJ | -0.040% | yes |
+| nand3_2 | internal energy rise, window x10 | A-Y, smallest slew, largest load | 440.9154 fJ | 440.9280 fJ | +0.003% | yes |
+| nand3_2 | internal energy fall, window x10 | A-Y, smallest slew, largest load | -422.0812 fJ | -422.1013 fJ | -0.005% | yes |
+| nand3_2 | internal energy rise plus fall, window x10 | B-Y, smallest slew, largest load | 25.8355 fJ | 25.5997 fJ | -0.913% | yes |
+| nand3_2 | internal energy rise, window x10 | B-Y, smallest slew, largest load | 447.8292 fJ | 447.5862 fJ | -0.054% | yes |
+| nand3_2 | internal energy fall, window x10 | B-Y, smallest slew, largest load | -421.9937 fJ | -421.9865 fJ | +0.002% | yes |
+| nand3_2 | internal energy rise plus fall, window x10 | C-Y, smallest slew, largest load | 31.2900 fJ | 30.7273 fJ | -1.798% | yes |
+| nand3_2 | internal energy rise, window x10 | C-Y, smallest slew, largest load | 453.4164 fJ | 452.8440 fJ | -0.126% | yes |
+| nand3_2 | internal energy fall, window x10 | C-Y, smallest slew, largest load | -422.1264 fJ | -422.1167 fJ | +0.002% | yes |
 | nand3_2 | input internal energy rise, half step | pin A, smallest slew, output still | -2.8589 fJ | -2.8604 fJ | -0.053% | yes |
 | nand3_2 | input internal energy fall, half step | pin A, smallest slew, output still | 7.1225 fJ | 7.1219 fJ | -0.007% | yes |
 | nand3_2 | input internal energy rise, window x10 | pin A, smallest slew, output still | -2.3480 fJ | -2.8604 fJ | -21.821% | NO, listed as spec:power:input_energy_window |
@@ -139,16 +151,16 @@ Internal energy: output pins at the smallest slew and largest load against a win
 | nand3_2 | input internal energy rise, window x10 | pin C, smallest slew, output still | -6.0014 fJ | -6.0014 fJ | +0.000% | yes |
 | nand3_2 | input internal energy fall, window x10 | pin C, smallest slew, output still | 6.0201 fJ | 6.0225 fJ | +0.040% | yes |
 
-Pin capacitance: the written figure against charge over swing through a series resistor (10%).
+Pin capacitance: the written figure against the charge while the pin's own edge moves, from a straight ramp of the same slew in a deck of its own (10%).
 
 | cell | figure | point | reference | value | difference | pass |
 |---|---|---|---|---|---|---|
-| nand3_2 | capacitance A rise | series resistor 20000 ohm | 4.7276 fF | 4.7277 fF | +0.002% | yes |
-| nand3_2 | capacitance A fall | series resistor 20000 ohm | 4.7271 fF | 4.7273 fF | +0.006% | yes |
-| nand3_2 | capacitance B rise | series resistor 20000 ohm | 4.8505 fF | 4.8506 fF | +0.003% | yes |
-| nand3_2 | capacitance B fall | series resistor 20000 ohm | 4.7768 fF | 4.7636 fF | -0.276% | yes |
-| nand3_2 | capacitance C rise | series resistor 20000 ohm | 4.7630 fF | 4.7631 fF | +0.001% | yes |
-| nand3_2 | capacitance C fall | series resistor 20000 ohm | 4.6764 fF | 4.6653 fF | -0.238% | yes |
+| nand3_2 | capacitance A rise | straight ramp of 53.13 ps, load 0.5 fF | 4.1061 fF | 4.1049 fF | -0.029% | yes |
+| nand3_2 | capacitance A fall | straight ramp of 53.13 ps, load 0.5 fF | 4.1586 fF | 4.1534 fF | -0.124% | yes |
+| nand3_2 | capacitance B rise | straight ramp of 53.13 ps, load 0.5 fF | 4.2911 fF | 4.2895 fF | -0.038% | yes |
+| nand3_2 | capacitance B fall | straight ramp of 53.13 ps, load 0.5 fF | 4.1494 fF | 4.1488 fF | -0.014% | yes |
+| nand3_2 | capacitance C rise | straight ramp of 53.13 ps, load 0.5 fF | 4.4577 fF | 4.4560 fF | -0.037% | yes |
+| nand3_2 | capacitance C fall | straight ramp of 53.13 ps, load 0.5 fF | 4.0615 fF | 4.0611 fF | -0.009% | yes |
 
 Leakage: the written figure against the same state reached by a DC sweep of VPWR (10%).
 
@@ -163,14 +175,25 @@ Leakage: the written figure against the same state reached by a DC sweep of VPWR
 | nand3_2 | leakage A&B&!C | DC sweep of VPWR to 1.80 V | 0.3321 pW | 0.3322 pW | +0.015% | yes |
 | nand3_2 | leakage A&B&C | DC sweep of VPWR to 1.80 V | 16.2316 pW | 16.2602 pW | +0.176% | yes |
 
-Supply current: the crowbar charge of each edge against the quasi-static charge of the parked sweep of its state, ramp time over VDD times the integral of the DC current over the input level (25%), its peak within 0.5 to 1.0 of the sweep's, a parked current against an operating point (1%), and the cycle's VPWR energy at the largest load against the load's C VDD^2 (10%).
+Supply current: the crowbar charge of each edge against the quasi-static charge of the parked sweep of its state, ramp time over VDD times the integral of the DC current over the input level (25%), its peak within 0.5 to 1.0 of the sweep's, the crowbar energy of each edge against the rail charge of the same run less the state charge (10% or 2 fJ), the cycle's VPWR energy at the largest load against the load's C VDD^2 (10%), and a parked current against an operating point (1%).
 
 | cell | figure | point | reference | value | difference | pass |
 |---|---|---|---|---|---|---|
-| nand3_2 | crowbar charge, falling output, against the quasi-static charge | A-Y at B=1 C=1, slowest slew, smallest load | 3.9577 fC | 2.9912 fC | -24.422% | yes |
+| nand3_2 | crowbar charge, falling output, against the quasi-static charge | A-Y at B=1 C=1, slowest slew, smallest load | 3.9577 fC | 0.9515 fC | -75.957% | NO, listed as spec:supply:nand3_2/A-Y:quasi_static_crowbar |
 | nand3_2 | crowbar peak, falling output, against the DC peak (0.5 to 1.0) | A-Y at B=1 C=1, slowest slew, smallest load | 12.3390 uA | 6.4767 uA | -47.510% | yes |
-| nand3_2 | crowbar charge, rising output, against the quasi-static charge | A-Y at B=1 C=1, slowest slew, smallest load | 3.9577 fC | 3.7645 fC | -4.883% | yes |
+| nand3_2 | crowbar charge, rising output, against the quasi-static charge | A-Y at B=1 C=1, slowest slew, smallest load | 3.9577 fC | -0.0255 fC | -100.644% | NO, listed as spec:supply:nand3_2/A-Y:quasi_static_crowbar |
 | nand3_2 | crowbar peak, rising output, against the DC peak (0.5 to 1.0) | A-Y at B=1 C=1, slowest slew, smallest load | 12.3390 uA | 6.6754 uA | -45.900% | yes |
-| nand3_2 | cycle energy against the load's C VDD^2 | A-Y, smallest slew, largest load | 842.4648 fJ | 861.2465 fJ | +2.229% | yes |
+| nand3_2 | crowbar energy, falling output, against VPWR less the state charge (10% or 2 fJ) | A-Y at B=1 C=1, 185.9 ps, 0.5 fF, 1.8 V; state charge from rb0s22l24 | -1.8890 fJ | -1.8873 fJ | +0.089% | yes |
+| nand3_2 | crowbar energy, rising output, against VGND less the state charge (10% or 2 fJ) | A-Y at B=1 C=1, 185.9 ps, 0.5 fF, 1.8 V; state charge from rb0s22l24 | -4.0982 fJ | -4.0985 fJ | -0.007% | yes |
+| nand3_2 | cycle energy against the load's C VDD^2 | A-Y, smallest slew, largest load | 842.4648 fJ | 861.2915 fJ | +2.235% | yes |
 | nand3_2 | parked current at level 0.5 against an operating point | A at B=1 C=1 | 7.1048 uA | 7.1039 uA | -0.013% | yes |
+
+The core's cross-conduction, from model/params.json: the first arc's crowbar peak on both edges against the fresh run at the fastest slew and smallest load (25%), and the level and current where its two fitted laws carry equal current against the parked sweep's peak (0.05 of the supply, 25%).
+
+| cell | figure | point | reference | value | difference | pass |
+|---|---|---|---|---|---|---|
+| nand3_2 | core's crowbar peak, falling output, against a fresh run (25%) | nand3_2/A-Y, fastest slew, smallest load | 0.0000 uA | 0.0000 uA | -100.000% | NO, listed as spec:supply:nand3_2/A-Y:core_crowbar_peak |
+| nand3_2 | core's crowbar peak, rising output, against a fresh run (25%) | nand3_2/A-Y, fastest slew, smallest load | 2.6900 uA | 0.0000 uA | -100.000% | NO, listed as spec:supply:nand3_2/A-Y:core_crowbar_peak |
+| nand3_2 | core's crossover level against the sweep's peak level (0.05 of the supply) | nand3_2/A-Y at B=1 C=1 | 0.8082 V | 0.7982 V | -1.241% | yes |
+| nand3_2 | core's crossover current against the sweep's peak (25%) | nand3_2/A-Y at B=1 C=1 | 12.3390 uA | 17.6241 uA | +42.833% | NO, listed as spec:supply:nand3_2/A-Y:core_crossover |
 
