@@ -136,6 +136,29 @@ TEST(HoldoutFile, InfiniteValueFails) {
   EXPECT_THROW(parseHoldoutCsv("cell,slew_s,load_f,supply_fraction\ninv_8,1e-11,1e-15,nan\n", "x"), KitError);
 }
 
+// Between the fitted supplies the committed hold-out list reaches the end of the fitted slew
+// range, 1.5 ns, at each hold-out load of every cell, where a21oi_1 B1 to Y's droop miss shows; the
+// fitted supplies hold no point at a grid slew.
+TEST(HoldoutFile, DroopPointsReachTheLastSlew) {
+  std::ifstream file(IXSAT_SOURCE_DIR "/tests/cases/holdout.csv");
+  std::stringstream text;
+  text << file.rdbuf();
+  ASSERT_FALSE(text.str().empty());
+  auto points = parseHoldoutCsv(text.str(), "tests/cases/holdout.csv");
+  for (const char *cell : {"inv_8", "nand3_2", "a21oi_1", "mux2i_1", "ebufn_4", "fa_1"}) {
+    int last = 0, loads = 0;
+    for (const auto &point : points) {
+      if (point.cell != cell) continue;
+      bool atLast = std::fabs(point.slew - 1.5e-9) < 1e-6 * 1.5e-9;
+      if (point.supply == 0.95 && atLast) ++last;
+      if (point.supply == 0.95 && std::fabs(point.slew - points.front().slew) < 1e-6 * point.slew) ++loads;
+      if (point.supply != 0.95) EXPECT_FALSE(atLast) << cell << " at " << point.supply;
+    }
+    EXPECT_GT(loads, 0) << cell;
+    EXPECT_EQ(last, loads) << cell;
+  }
+}
+
 // REFINEMENT ROUNDS
 
 namespace {
