@@ -39,9 +39,9 @@ bool isFailureLine(const std::string &line) {
 namespace {
 
 const std::vector<std::string> transitionFields = {
-    "cload", "vdd",  "sin_r", "sin_f", "last",  "tstop", "d_r",   "d_f",  "s_r",  "s_f",    "q_r", "q_f",
-    "qg_r", "qg_f", "il_r",  "il_f", "pk_r",  "pk_f",  "qin_r", "qin_f", "vo_r",  "vo_f", "qc_r", "qc_f", "pc_r", "pc_f",
-    "window", "t0",  "t1"};
+    "cload", "vdd",  "sin_r", "sin_f", "last",  "tstop", "d_r",  "d_f",  "s_r",  "s_f",    "q_r", "q_f",
+    "qg_r",  "qg_f", "il_r",  "il_f",  "pk_r",  "pk_f",  "qin_r", "qin_f", "vo_r", "vo_f",  "qc_r", "qc_f",
+    "pc_r",  "pc_f", "window", "t0",   "t1"};
 const std::vector<std::string> inputEnergyFields = {"cload", "vdd", "sin_r", "sin_f", "last", "tstop", "q_r",
                                                     "q_f",   "vo_r", "vo_f", "window", "t0",  "t1"};
 const std::vector<std::string> pinChargeFields = {"vdd", "q_r", "q_f", "vp_r", "vp_f", "last", "tstop"};
